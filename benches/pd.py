@@ -1,0 +1,86 @@
+"""Detector bench: static phase error, kickback, supply pulse and decision delay."""
+
+import re
+import sys
+from pathlib import Path
+
+from txpll import pd, spice
+from txpll.report import figure
+
+TEMPLATES = Path(__file__).parent / "pd"
+
+# Reference edges (ns): the first is the bisection's, the second the zero-skew decision's
+T1 = 4.0
+T2 = 24.0
+
+# Source delay of div that roughly cancels the reference buffer at tt
+LEAD = "0.36n"
+
+SKEW_RANGE = 200e-12
+STEPS = 16
+
+
+def fill(template: str, values: dict) -> str:
+    text = template
+    for key, value in values.items():
+        text = text.replace(f"@{key}@", str(value))
+    left = re.findall(r"@[A-Z_0-9]+@", text)
+    if left:
+        raise spice.SpiceError(f"deck template has unfilled fields {sorted(set(left))}")
+    return text
+
+
+def div_driver(corner) -> str:
+    netlist = corner.netlist.read_text(errors="replace")
+    if re.search(r"^\s*\.subckt\s+mmd_retime\b", netlist, re.IGNORECASE | re.MULTILINE):
+        return (TEMPLATES / "retime_driver.sp").read_text()
+    print("note: mmd_retime is not in the netlist, so div comes from a kit inverter", file=sys.stderr)
+    return (TEMPLATES / "inverter_driver.sp").read_text()
+
+
+def deck(corner) -> str:
+    ns = lambda value: f"{value:g}n"
+    return fill((TEMPLATES / "pd.sp").read_text(), {
+        "INCLUDES": corner.includes(),
+        "DIV_DRIVER": div_driver(corner),
+        "VDD": corner.vdd,
+        "T1": ns(T1),
+        "T2": ns(T2),
+        "LEAD": LEAD,
+        "STEP": __import__("os").environ.get("PD_STEP", "1p"),
+        "STEPS": STEPS,
+        "SKEW_LO": f"{-SKEW_RANGE:g}",
+        "SKEW_HI": f"{SKEW_RANGE:g}",
+        "T_TRIAL": ns(T1 + 2.5),
+        "T_READ": ns(T1 + 2.4),
+        "T_FULL": ns(T2 + 12),
+        "T_MID": ns(T2 - 1),
+        "T_HOLD1": ns(T1 + 9.5),
+        "T_HOLD2": ns(T2 + 9.5),
+        "T_FAST2": ns(T2 + 1.5),
+        "T_KICK0": ns(T1),
+        "T_KICK1": ns(T1 + 1.5),
+        "T_CYCLE_END": ns(T2 + 12),
+    })
+
+
+def main() -> int:
+    try:
+        corner = spice.Corner.from_env()
+        results = spice.run(deck(corner), "pd", corner.run_dir)
+        balance = pd.balance_skew(pd.trials_from(results), corner.vdd)
+        zero = pd.zero_skew(results, corner.vdd)
+    except (spice.SpiceError, pd.PdError, OSError) as error:
+        print(f"pd bench failed: {error}", file=sys.stderr)
+        return 1
+
+    figure("static_error_ps", balance * 1e12)
+    figure("decision_ps", zero.decision * 1e12)
+    figure("kickback_fc", zero.kickback * 1e15)
+    figure("supply_pulse_ua", zero.supply_peak * 1e6)
+    figure("supply_charge_fc", zero.supply_charge * 1e15)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,147 @@
+* pd bench: bang-bang detector behind the reference buffer
+@INCLUDES@
+.param skew1=0 skew2=0 width1=4n
+.param t1=@T1@ t2=@T2@ ramp=0.5n lead=@LEAD@
+
+* supplies
+vdd_main vdd 0 {vdd}
+vdd_pd vdd_pd 0 {vdd}
+vss vss 0 0
+
+* reference pin
+* 50 ohm source and 1 pF of pad and ESD, edges of 0.4 ns (10 to 90%)
+vref ref_src 0 pwl(0 0 {t1} 0 {t1+ramp} {vdd} {t1+10n} {vdd} {t1+10n+ramp} 0
++ {t2} 0 {t2+ramp} {vdd} {t2+10n} {vdd} {t2+10n+ramp} 0)
+rref ref_src ref_pin 50
+cpad ref_pin 0 1p
+xref ref_pin clk vdd vss ref_buf
+
+* logic clock root
+xmroot_n root_b clk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 m=1
+xmroot_p root_b clk vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 m=1
+cw_root clk 0 20f
+
+* divided clock
+* first pulse around the reference edge at t1, second at t2, each shifted by its skew
+@DIV_DRIVER@
+
+* gray counter input in the logic
+xmgray_n gray_b div_drv vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88 nf=1 m=1
+xmgray_p gray_b div_drv vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 m=1
+cw_div div_drv 0 10f
+
+* current probe for kickback
+vkick div_drv div 0
+
+* detector
+xdut clk div early vdd_pd vss bbpd
+
+* flop input in the logic
+xmcap_n early_b early vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88 nf=1 m=1
+xmcap_p early_b early vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 m=1
+cw_early early 0 5f
+
+.control
+set num_threads=1
+let vh = @VDD@ / 2
+
+* loop state lives in the const plot, because every tran opens a new plot
+let lo = @SKEW_LO@
+let hi = @SKEW_HI@
+let step = 0
+let trial = 0
+let offset = 0
+let zero_skew = 0
+let pass = 0
+
+* bisection on the skew at the first edge
+alterparam width1 = 4n
+while step < @STEPS@
+  if step = 0
+    let trial = lo
+  else
+    if step = 1
+      let trial = hi
+    else
+      let trial = (lo + hi) / 2
+    end
+  end
+  alterparam skew1 = $&trial
+  reset
+  tran @STEP@ @T_TRIAL@
+  meas tran clk1 when v(clk)=vh rise=1
+  meas tran div1 when v(div)=vh rise=1
+  meas tran outa find v(xdut.outa) at=@T_READ@
+  meas tran outb find v(xdut.outb) at=@T_READ@
+  meas tran early1 find v(early) at=@T_READ@
+  let pin = div1 - clk1
+  echo "RESULT step{$&step}_skew $&trial"
+  echo "RESULT step{$&step}_pin $&pin"
+  echo "RESULT step{$&step}_outa $&outa"
+  echo "RESULT step{$&step}_outb $&outb"
+  echo "RESULT step{$&step}_early $&early1"
+  if step > 1
+    if outa < outb
+      let lo = trial
+    else
+      let hi = trial
+    end
+  end
+  let step = step + 1
+end
+
+* zero skew at the pins, detector preset late and then early
+let offset = pin - trial
+let zero_skew = -offset
+while pass < 2
+  if pass = 0
+    alterparam skew1 = 5n
+  else
+    alterparam skew1 = -3n
+  end
+  alterparam width1 = 6n
+  alterparam skew2 = $&zero_skew
+  reset
+  tran @STEP@ @T_FULL@
+  let idd = -i(vdd_pd)
+  let qdiv = integ(i(vkick))
+  meas tran clk1 when v(clk)=vh rise=1
+  meas tran clk2 when v(clk)=vh rise=2
+  meas tran div2 when v(div)=vh rise=1 from=@T_MID@
+  meas tran early1 find v(early) at=@T_HOLD1@
+  meas tran early2 find v(early) at=@T_HOLD2@
+  meas tran early_fast find v(early) at=@T_FAST2@
+  meas tran kick_start find qdiv at=@T_KICK0@
+  meas tran kick_max max qdiv from=@T_KICK0@ to=@T_KICK1@
+  meas tran kick_min min qdiv from=@T_KICK0@ to=@T_KICK1@
+  meas tran idd_peak max idd from=@T_MID@ to=@T_FULL@
+  meas tran idd_charge integ idd from=@T_MID@ to=@T_CYCLE_END@
+  echo "RESULT zero{$&pass}_clk1 $&clk1"
+  echo "RESULT zero{$&pass}_clk2 $&clk2"
+  echo "RESULT zero{$&pass}_div2 $&div2"
+  echo "RESULT zero{$&pass}_early1 $&early1"
+  echo "RESULT zero{$&pass}_early2 $&early2"
+  echo "RESULT zero{$&pass}_early_fast $&early_fast"
+  echo "RESULT zero{$&pass}_kick_start $&kick_start"
+  echo "RESULT zero{$&pass}_kick_max $&kick_max"
+  echo "RESULT zero{$&pass}_kick_min $&kick_min"
+  echo "RESULT zero{$&pass}_idd_peak $&idd_peak"
+  echo "RESULT zero{$&pass}_idd_charge $&idd_charge"
+
+  * a decision that moved early is timed here, the other one in the second pass
+  if early2 > vh
+    if early1 < vh
+      meas tran decided when v(early)=vh rise=1 from=@T_MID@
+      echo "RESULT zero{$&pass}_decided $&decided"
+    end
+  else
+    if early1 > vh
+      meas tran decided when v(early)=vh fall=1 from=@T_MID@
+      echo "RESULT zero{$&pass}_decided $&decided"
+    end
+  end
+  let pass = pass + 1
+end
+
+.endc
+.end

@@ -1,0 +1,74 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the specification and the plan. They worked concrete cases through it and reported the faults they could show. A second review of the plan added cases R2-1 to R2-4. Each row gives the failing case, its severity, the fix, and the test or run that covers it. Where that test is not built yet, the row says so and the part stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 27 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - A fine unit of the smallest kit varactor switches about 1.25 fF (940 ppm) on a 0.45 pF node, twice the 500 ppm ceiling, and the off-state load of 560 unit equivalents puts 1.1 GHz out of reach.
+     - serious
+     - Units must meet four requirements (switched capacitance for 290 to 430 ppm, matching within 3%, both states saturated, scalable with band[7:6]). Kit varactors are ruled out and the off-state load is counted in the node budget.
+     - Unit bench (``make unit``), see the tuning unit note. Rows range_low, range_high, fine_gain_low and fine_gain_high on the osc bench.
+   * - 2
+     - The varactor's mismatch (about 55% of 1.25 fF) gives a hand-off residual near 9.6 units at 3 sigma against the row's 1.
+     - serious
+     - Matching requirement on the unit. The kit models a gate capacitor's mismatch only through Vth, so its simulated matching is optimistic and the datasheet says so.
+     - Unit bench with 20 samples. Row handoff_residual: TBD
+   * - 3
+     - A drift cell written as one instance with m=16 takes one mismatch draw for sixteen devices, so its sigma is four times too large, or too small where mult is not passed.
+     - serious
+     - Sixteen separate instances, or m and mult both 16. The two forms are compared once.
+     - TBD
+   * - 4
+     - In tracking gear at -92 dBc/Hz, runs of 48 equal decisions are normal, so a run-length lock test drops lock and can't re-assert.
+     - serious
+     - Lock asserts in acquisition gear and drops in tracking gear only on the frequency window or a run of 512. Thresholds are registers set from the model's run-length statistics.
+     - Not built yet (lock detector, logic bench with a million locked cycles, row drift_hold): pending.
+   * - 5
+     - After a hand-off with a one-unit residual the proportional path can't cancel it, decisions stay one-sided for about 250 cycles and each hand-off trips loss of lock.
+     - serious
+     - 64 cycles of acquisition gear after each hand-off with the run test blanked. The model's drift runs apply the hand-off bench's 3 sigma residual in both signs.
+     - Not built yet (drift tracker, model drift runs, rows drift_hold and drift_spare): pending.
+   * - 6
+     - Drift latches power up and survive a reset in any state, so a hand-off into an already set cell steps frequency by 16 units.
+     - serious
+     - The logic writes all 32 cells after every reset. Co-simulated latches start unknown.
+     - TBD
+   * - 7
+     - Three unary and four binary band cells make 6 bits, and the top band step (2.2%) exceeds the fine range, leaving gaps.
+     - serious
+     - 8-bit band array, three geometric unary cells on band[7:6] and six binary cells, so a band step is at most half the fine range.
+     - Row band_overlap on the osc bench.
+   * - 8
+     - With equal MSB cells the band quarters span 1.35 to 1.17 in capacitance and corners add 1.22, so a 300 to 420 ppm window can't hold.
+     - minor
+     - Geometric MSB cells, unit scaling in steps of about 1.25, and a 290 to 430 ppm budget.
+     - Rows fine_gain_low and fine_gain_high on the osc bench.
+   * - 9
+     - Ki = Kp/64 puts the PI zero too close to crossover, giving 0.86 to 1.2 dB of peaking.
+     - serious
+     - Ki = Kp/256, Kp times g of 65 ppm, gain calibration at M = 16384. The model sets the final registers.
+     - Ki = Kp/256 is the logic's default, covered by the PI filter test. Rows jtf_peaking and jtf_bandwidth_*: model not built yet, pending.
+   * - 10
+     - The jitter budget assumed 6 ps of PD input jitter, while the self-consistent loop gives 8.5 to 11 ps at -92 dBc/Hz.
+     - minor
+     - The DCO core is sized for -95 dBc/Hz at 1 MHz and the budget is restated at both noise levels.
+     - Rows jitter and jitter_stretch: model not built yet, pending.
+   * - 11
+     - The whole transistor loop at the 200 steps a cycle that phase needs takes hours a corner to settle.
+     - serious
+     - The lock bench uses the specification's two-run form at every corner. A whole-transistor settling run at tt is a make target.
+     - TBD
+   * - 12
+     - The loop pulls in only about 60 ppm a cycle, so a preset taken from other benches' fits can leave tens of ps of error.
+     - serious
+     - The transistor run's preset comes from an open-loop count in the same deck with the same options, and runs start in acquisition gear.
+     - TBD

@@ -1,0 +1,56 @@
+// Proportional-integral loop filter on the bang-bang decision, in fine units with
+// 16 fractional bits: y = I + Kp*e and I' = I + Ki*e, with e = +1 when div was early.
+// Ki is Kp >> 8, and acquisition gear shifts Kp left by 2 and Ki left by 4. Both I
+// and y saturate at 0 and 48 units, and while the loop is open I follows the preset.
+
+module pi_filter (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        closed,
+    input  logic [21:0] preset,
+    input  logic        early,
+    input  logic        track,
+    input  logic [15:0] kp,
+    output logic [21:0] y
+);
+
+    localparam logic [21:0] FULL_SCALE = 22'h30_0000;  // 48 units
+    localparam logic [21:0] MID_SCALE  = 22'h18_0000;  // 24 units
+
+    logic [21:0] integral;
+
+    function automatic logic [21:0] saturate(input logic signed [23:0] value);
+        if (value < 0)
+            return 22'd0;
+        else if (value > $signed({2'b00, FULL_SCALE}))
+            return FULL_SCALE;
+        else
+            return value[21:0];
+    endfunction
+
+    // Gains for the selected gear
+    logic [17:0] kp_gear;
+    logic [11:0] ki_gear;
+
+    assign kp_gear = track ? {2'b00, kp} : {kp, 2'b00};
+    assign ki_gear = track ? {4'b0000, kp[15:8]} : {kp[15:8], 4'b0000};
+
+    // Signed steps
+    logic signed [23:0] kp_step;
+    logic signed [23:0] ki_step;
+
+    assign kp_step = early ? $signed({6'd0, kp_gear}) : -$signed({6'd0, kp_gear});
+    assign ki_step = early ? $signed({12'd0, ki_gear}) : -$signed({12'd0, ki_gear});
+
+    assign y = closed ? saturate($signed({2'b00, integral}) + kp_step) : integral;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            integral <= MID_SCALE;
+        else if (!closed)
+            integral <= saturate($signed({2'b00, preset}));
+        else
+            integral <= saturate($signed({2'b00, integral}) + ki_step);
+    end
+
+endmodule

@@ -1,0 +1,108 @@
+// Reset test of txpll_core: counts output bits that are x or z after reset
+
+`timescale 1ns/1ps
+
+module tb_reset;
+
+    logic        ref_clk = 1'b0;
+    logic        rst_n = 1'b1;
+    logic        pd_early = 1'b0;
+    logic [47:0] fine;
+    logic [7:0]  band;
+    logic [3:0]  drift_row;
+    logic [7:0]  drift_col;
+    logic        drift_data;
+    logic        drift_strobe;
+    logic [2:0]  ndiv;
+    logic        loop_closed;
+    logic        decision;
+    logic [5:0]  fine_code;
+    logic [21:0] pi_out;
+
+    txpll_core dut (
+        .ref_clk        (ref_clk),
+        .rst_n          (rst_n),
+        .pd_early       (pd_early),
+        .cfg_fast_start (1'b0),
+        .cfg_track      (1'b0),
+        .cfg_ndiv       (3'd4),
+        .cfg_band       (8'h5a),
+        .cfg_kp         (16'h3000),
+        .cfg_integral   (22'h18_4000),
+        .band           (band),
+        .fine           (fine),
+        .drift_row      (drift_row),
+        .drift_col      (drift_col),
+        .drift_data     (drift_data),
+        .drift_strobe   (drift_strobe),
+        .ndiv           (ndiv),
+        .loop_closed    (loop_closed),
+        .decision       (decision),
+        .fine_code      (fine_code),
+        .pi_out         (pi_out)
+    );
+
+    always #10 ref_clk = !ref_clk;
+
+    logic [102:0] outputs;
+    logic [102:0] unknown;
+
+    assign outputs = {pi_out, fine_code, decision, loop_closed, ndiv, drift_strobe,
+                      drift_data, drift_col, drift_row, band, fine};
+
+    // Counted with a plain loop because Icarus returned wrong counts for $countones of a function result
+    logic [102:0] seen;
+    int           seen_count;
+
+    task automatic scan();
+        seen_count = 0;
+        for (int k = 0; k < 103; k++) begin
+            seen[k] = (outputs[k] !== 1'b0) && (outputs[k] !== 1'b1);
+            seen_count = seen_count + int'(seen[k]);
+        end
+    endtask
+
+    task automatic check(input string label);
+        scan();
+        unknown = unknown | seen;
+        $display("checkpoint %s unknown %0d", label, seen_count);
+    endtask
+
+    // Detector output toggles each cycle, as a running loop would see
+    always @(posedge ref_clk) pd_early <= #2 !pd_early;
+
+    initial begin
+        unknown = '0;
+
+        // Power up without reset, then assert it between clock edges
+        #30 scan();
+        $display("power_up unknown %0d", seen_count);
+        #5 rst_n = 1'b0;
+        #1 check("assert");
+
+        #100 check("held");
+        #9 rst_n = 1'b1;
+        #1 check("release");
+
+        #60 check("synchronised");
+        repeat (80) @(posedge ref_clk);
+        #1 check("writes_done");
+        repeat (20) @(negedge ref_clk);
+        #1 check("loop_running");
+
+        // Reset while running
+        #3 rst_n = 1'b0;
+        #1 check("second_assert");
+        #50 rst_n = 1'b1;
+        repeat (4) @(posedge ref_clk);
+        #1 check("second_release");
+
+        seen_count = 0;
+        for (int k = 0; k < 103; k++)
+            seen_count = seen_count + int'(unknown[k]);
+        $display("unknown_outputs %0d", seen_count);
+        $display("reset test done");
+        $finish;
+    end
+
+endmodule

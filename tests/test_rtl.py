@@ -1,0 +1,478 @@
+"""First-loop logic: Icarus testbenches, a cycle reference and the d_cosim build."""
+
+import importlib.util
+import os
+import random
+import re
+import shutil
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+RTL = ROOT / "rtl"
+TESTBENCHES = ROOT / "tests" / "rtl"
+CORE_SOURCES = [
+    RTL / f"{name}.sv"
+    for name in ("reset_sync", "pi_filter", "sigma_delta", "drift_writer", "txpll_core")
+]
+SMOKE_DECK = ROOT / "benches" / "cosim_smoke.sp"
+LOGIC_BENCH = ROOT / "benches" / "logic.py"
+
+FRAC = 16
+FULL_SCALE = 48 << FRAC
+MID_SCALE = 24 << FRAC
+PERIOD_NS = 20.0
+RESET_RELEASE_RISE = 3  # first rising edge that sees rst_n high in tb_loop
+
+
+def require(tool):
+    path = shutil.which(tool)
+    if path is None:
+        pytest.fail(f"{tool} is not installed, so this check can't run")
+    return path
+
+
+def run_icarus(testbench, workdir, plusargs=(), done_marker=None):
+    require("iverilog")
+    require("vvp")
+    image = workdir / f"{testbench}.vvp"
+    sources = [str(path) for path in CORE_SOURCES + [TESTBENCHES / f"{testbench}.sv"]]
+    build = subprocess.run(
+        ["iverilog", "-g2012", "-o", str(image), "-s", testbench] + sources,
+        capture_output=True, text=True)
+    assert build.returncode == 0, f"iverilog failed:\n{build.stdout}{build.stderr}"
+    run = subprocess.run(["vvp", "-n", str(image)] + list(plusargs),
+                         capture_output=True, text=True, timeout=120)
+    assert run.returncode == 0, f"vvp failed:\n{run.stdout}{run.stderr}"
+    assert "error" not in run.stdout.lower(), run.stdout[-2000:]
+    if done_marker is not None:
+        assert done_marker in run.stdout, f"{testbench} did not finish"
+    return run.stdout
+
+
+# Cycle reference of txpll_core
+
+@dataclass(frozen=True)
+class LoopConfig:
+    kp: int
+    integral: int
+    track: bool
+    fast_start: bool
+
+
+@dataclass(frozen=True)
+class Row:
+    rise: int
+    decision: int
+    closed: int
+    code: int
+    pi_out: int
+
+
+def saturate(value):
+    return min(max(value, 0), FULL_SCALE)
+
+
+def reference_rows(config, decisions, cycles, gain_scale=1, sign=1, extra_latency=0):
+    """Rows tb_loop prints after each falling edge, from the loop equations.
+
+    gain_scale, sign and extra_latency distort the reference, to show that the
+    comparison would catch such an error in the RTL.
+    """
+    kp_gear = config.kp if config.track else config.kp * 4
+    ki_gear = (config.kp >> 8) if config.track else (config.kp >> 8) * 16
+    kp_gear *= gain_scale
+    ki_gear *= gain_scale
+
+    stage = rst_sync = 0
+    decision = 0
+    history = []
+    closed = 0
+    integral = MID_SCALE
+    residue = 0
+    code = 24
+    pi_out = MID_SCALE
+    step = 0
+    rows = []
+    for rise in range(1, cycles + 1):
+        # Rising edge
+        if rst_sync:
+            used = history[-1 - extra_latency] if len(history) > extra_latency else 0
+            error = sign * (1 if used else -1)
+            if closed:
+                level = saturate(integral + error * kp_gear)
+                next_integral = saturate(integral + error * ki_gear)
+            else:
+                level = integral
+                next_integral = saturate(config.integral)
+            total = level + residue
+            code, residue = total >> FRAC, total & 0xFFFF
+            pi_out = level
+            integral = next_integral
+            writing = not config.fast_start and not closed
+            done = step == 64
+            closed = int(closed or config.fast_start or done)
+            if writing and not done:
+                step += 1
+        if rise >= RESET_RELEASE_RISE:
+            rst_sync, stage = stage, 1
+
+        # Falling edge
+        if rst_sync:
+            decision = decisions[rise - 1]
+            history.append(decision)
+        rows.append(Row(rise, decision, closed, code, pi_out))
+    return rows
+
+
+def parse_loop_log(text):
+    rows = []
+    fine_words = []
+    for line in text.splitlines():
+        if not line.startswith("row "):
+            continue
+        fields = line.split()
+        assert len(fields) == 7, f"garbled row: {line}"
+        rows.append(Row(int(fields[1]), int(fields[2]), int(fields[3]),
+                        int(fields[4]), int(fields[5], 16)))
+        fine_words.append(int(fields[6], 16))
+    assert rows, "tb_loop printed no rows"
+    return rows, fine_words
+
+
+def run_loop(tmp_path, config, decisions):
+    decision_file = tmp_path / "decisions.mem"
+    decision_file.write_text("".join(f"{bit}\n" for bit in decisions))
+    plusargs = [f"+decisions={decision_file}", f"+cycles={len(decisions)}",
+                f"+kp={config.kp:x}", f"+integral={config.integral:x}"]
+    if config.track:
+        plusargs.append("+track")
+    if config.fast_start:
+        plusargs.append("+fast_start")
+    text = run_icarus("tb_loop", tmp_path, plusargs, done_marker="loop test done")
+    return parse_loop_log(text)
+
+
+def random_decisions(seed, count, early_share=0.5):
+    generator = random.Random(seed)
+    return [int(generator.random() < early_share) for _ in range(count)]
+
+
+LOOP_CASES = {
+    "acquisition": (LoopConfig(kp=0x2E00, integral=0x18_4CCD, track=False, fast_start=True),
+                    random_decisions(1, 600)),
+    "tracking": (LoopConfig(kp=0x3A51, integral=0x11_8000, track=True, fast_start=True),
+                 random_decisions(2, 600, 0.6)),
+    "slow_start": (LoopConfig(kp=0x2800, integral=0x14_8000, track=False, fast_start=False),
+                   random_decisions(3, 400, 0.7)),
+    "clamp_high": (LoopConfig(kp=0xFFFF, integral=0x2F_0000, track=False, fast_start=True),
+                   [1] * 300 + random_decisions(4, 60)),
+    "clamp_low": (LoopConfig(kp=0xFFFF, integral=0x01_0000, track=False, fast_start=True),
+                  [0] * 300 + random_decisions(5, 60)),
+    "preset_above_range": (LoopConfig(kp=0x1000, integral=0x3F_FFFF, track=True, fast_start=True),
+                           random_decisions(6, 100)),
+}
+
+
+@pytest.mark.parametrize("case", sorted(LOOP_CASES))
+def test_loop_matches_reference(tmp_path, case):
+    config, decisions = LOOP_CASES[case]
+    rows, fine_words = run_loop(tmp_path, config, decisions)
+    expected = reference_rows(config, decisions, len(decisions))
+    assert len(rows) == len(expected)
+    for got, want in zip(rows, expected):
+        assert got == want, f"{case}: rise {want.rise}: got {got}, expected {want}"
+
+    # Thermometer follows the code, unit k on when the code exceeds k
+    for row, word in zip(rows, fine_words):
+        assert word == (1 << row.code) - 1, f"rise {row.rise}: fine {word:012x} for code {row.code}"
+
+    # Closed-loop rows really move, so the comparison is not of constants
+    closed_codes = {row.code for row in rows if row.closed}
+    assert len(closed_codes) >= 2 or case == "preset_above_range"
+
+
+@pytest.mark.parametrize("case", ["acquisition", "tracking"])
+def test_reference_distortions_are_caught(tmp_path, case):
+    config, decisions = LOOP_CASES[case]
+    rows, _ = run_loop(tmp_path, config, decisions)
+    assert rows == reference_rows(config, decisions, len(decisions))
+    for distortion in ({"gain_scale": 2}, {"sign": -1}, {"extra_latency": 1}):
+        wrong = reference_rows(config, decisions, len(decisions), **distortion)
+        assert rows != wrong, f"a reference with {distortion} also matches"
+    halved = LoopConfig(config.kp // 2, config.integral, config.track, config.fast_start)
+    assert rows != reference_rows(halved, decisions, len(decisions))
+
+
+def test_saturation_never_wraps(tmp_path):
+    for case, limit in (("clamp_high", FULL_SCALE), ("clamp_low", 0)):
+        config, decisions = LOOP_CASES[case]
+        rows, _ = run_loop(tmp_path, config, decisions)
+        pinned = rows[100:300]
+        assert all(row.pi_out == limit for row in pinned), case
+        assert all(row.code == limit >> FRAC for row in pinned), case
+
+
+def test_thermometer_mean_equals_y(tmp_path):
+    # Kp = 0 holds y at the preset, so the code must average to it
+    level = 0x11_4CCD
+    config = LoopConfig(kp=0, integral=level, track=True, fast_start=True)
+    decisions = random_decisions(7, 4000)
+    rows, fine_words = run_loop(tmp_path, config, decisions)
+    closed = [(row, word) for row, word in zip(rows, fine_words) if row.closed and row.pi_out == level]
+    assert len(closed) > 3900
+    units_on = sum(bin(word).count("1") for _, word in closed)
+    assert abs(units_on - len(closed) * level / 2**FRAC) < 1.0
+
+    # With a moving y the running sums differ by less than one unit
+    config, decisions = LOOP_CASES["acquisition"]
+    rows, fine_words = run_loop(tmp_path, config, decisions)
+    closed = [(row, word) for row, word in zip(rows, fine_words) if row.closed]
+    units_on = sum(bin(word).count("1") for _, word in closed)
+    level_sum = sum(row.pi_out for row, _ in closed) / 2**FRAC
+    assert abs(units_on - level_sum) < 1.0
+
+
+# Reset
+
+def test_reset_leaves_no_unknown_output(tmp_path):
+    text = run_icarus("tb_reset", tmp_path, done_marker="reset test done")
+    power_up = re.search(r"^power_up unknown (\d+)$", text, re.MULTILINE)
+    assert power_up is not None, "no power_up line"
+    # Before any reset the flops are x, which shows the scan sees unknowns
+    assert int(power_up.group(1)) >= 48
+    checkpoints = re.findall(r"^checkpoint (\w+) unknown (\d+)$", text, re.MULTILINE)
+    assert len(checkpoints) == 8
+    assert all(count == "0" for _, count in checkpoints), checkpoints
+    assert re.search(r"^unknown_outputs 0$", text, re.MULTILINE)
+
+
+# Drift start-up writes
+
+@dataclass
+class DriftLog:
+    rises: list
+    events: list  # (time, kind, value)
+
+
+def parse_drift_log(text):
+    rises = []
+    events = []
+    for line in text.splitlines():
+        fields = line.split()
+        if len(fields) < 2 or not re.fullmatch(r"\d+\.\d+", fields[0]):
+            continue
+        time, kind = float(fields[0]), fields[1]
+        if kind == "rise":
+            rises.append(time)
+        elif kind == "fall":
+            continue
+        elif kind == "address":
+            assert len(fields) == 5, f"garbled line: {line}"
+            events.append((time, kind, (int(fields[2], 2), int(fields[3], 2), int(fields[4], 2))))
+        elif kind in ("strobe", "closed", "reset", "code"):
+            events.append((time, kind, int(fields[2])))
+        else:
+            raise AssertionError(f"garbled line: {line}")
+    assert rises and events, "tb_drift printed nothing"
+    return DriftLog(rises, events)
+
+
+def one_hot_index(word, width):
+    assert word and word & (word - 1) == 0 and word < 1 << width, f"not one-hot: {word:b}"
+    return word.bit_length() - 1
+
+
+def split_by_reset(log):
+    """Events of each stretch that starts at a release of rst_n."""
+    stretches = []
+    current = None
+    for event in log.events:
+        if event[1] == "reset":
+            if event[2] == 1:
+                current = []
+                stretches.append(current)
+            else:
+                current = None
+            continue
+        if current is not None:
+            current.append(event)
+    return stretches
+
+
+def strobe_pulses(events):
+    pulses = []
+    start = None
+    for time, kind, value in events:
+        if kind == "strobe" and value == 1:
+            start = time
+        elif kind == "strobe" and value == 0 and start is not None:
+            pulses.append((start, time))
+            start = None
+    return pulses
+
+
+def test_drift_startup_sequence(tmp_path):
+    text = run_icarus("tb_drift", tmp_path, done_marker="drift test done")
+    log = parse_drift_log(text)
+    half_period = (log.rises[1] - log.rises[0]) / 2
+    assert half_period == pytest.approx(PERIOD_NS / 2)
+    stretches = split_by_reset(log)
+    assert len(stretches) == 3
+
+    # The first stretch is cut by a reset, the others run to completion
+    for stretch in stretches[1:]:
+        address = (0, 0, 0)
+        written = []
+        closed_at = None
+        for time, kind, value in stretch:
+            if kind == "address":
+                address = value
+            elif kind == "strobe" and value == 1:
+                assert closed_at is None, "strobe after the loop closed"
+                row, col, data = address
+                cell = 8 * one_hot_index(row, 4) + one_hot_index(col, 8)
+                written.append((cell, data))
+            elif kind == "closed" and value == 1:
+                closed_at = time
+        assert [cell for cell, _ in written] == list(range(32))
+        assert all(data == (cell < 16) for cell, data in written)
+        last_fall = strobe_pulses(stretch)[-1][1]
+        assert closed_at is not None and closed_at > last_fall
+        assert address == (0, 0, 0), "drift lines not released after the writes"
+
+        # The fine code only moves off the preset's dither once the loop is closed
+        codes_before = {value for time, kind, value in stretch if kind == "code" and time < closed_at}
+        assert codes_before <= {20, 21}
+        codes_after = {value for time, kind, value in stretch if kind == "code" and time > closed_at + PERIOD_NS}
+        assert codes_after - {20, 21}, "loop never moved the code"
+
+    # Pulses are half a cycle wide and start on a rising edge, unless cut by a reset
+    reset_edges = [time for time, kind, value in log.events if kind == "reset" and value == 0]
+    pulses = strobe_pulses(log.events)
+    assert len(pulses) >= 64
+    cut = [end for _, end in pulses if end in reset_edges]
+    assert len(cut) == 1, "the second reset should land inside a pulse"
+    rise_set = set(log.rises)
+    for start, end in pulses:
+        assert start in rise_set
+        if end not in reset_edges:
+            assert end - start == pytest.approx(half_period)
+
+    # Strobe low for half a cycle on both sides of every address or data change.
+    # A reset clears the lines and the strobe together, and every cell is written again after it.
+    changes = [time for time, kind, _ in log.events if kind == "address" and time not in reset_edges]
+    assert len(changes) >= 66
+    for change in changes:
+        for start, end in pulses:
+            if start <= change:
+                assert change - end >= half_period - 1e-6, f"change at {change} ns, strobe fell at {end} ns"
+            else:
+                assert start - change >= half_period - 1e-6, f"change at {change} ns, strobe rose at {start} ns"
+
+
+# Logic bench
+
+def load_logic_bench():
+    spec = importlib.util.spec_from_file_location("logic_bench", LOGIC_BENCH)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_logic_bench_prints_reset_figure(tmp_path):
+    require("iverilog")
+    environment = dict(os.environ, PYTHONPATH=str(ROOT), SIGNOFF_DIR=str(tmp_path))
+    result = subprocess.run([sys.executable, str(LOGIC_BENCH)], cwd=ROOT, env=environment,
+                            capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stderr
+    figures = re.findall(r"^(\S+) = (\S+)$", result.stdout + result.stderr, re.MULTILINE)
+    assert figures == [("reset_unknown_outputs", "0")]
+
+
+def test_logic_bench_fails_without_icarus(tmp_path):
+    environment = dict(os.environ, PYTHONPATH=str(ROOT), SIGNOFF_DIR=str(tmp_path),
+                       PATH=str(tmp_path / "empty"))
+    result = subprocess.run([sys.executable, str(LOGIC_BENCH)], cwd=ROOT, env=environment,
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode != 0
+    assert " = " not in result.stdout
+    assert "iverilog not found" in result.stderr
+
+
+def test_logic_bench_rejects_garbled_log():
+    bench = load_logic_bench()
+    good = "\n".join([f"checkpoint c{k} unknown 0" for k in range(8)]
+                     + ["unknown_outputs 3", "reset test done"])
+    assert bench.parse_unknown_count(good) == 3
+    with pytest.raises(bench.BenchError, match="did not finish"):
+        bench.parse_unknown_count(good.replace("reset test done", ""))
+    with pytest.raises(bench.BenchError, match="unknown_outputs"):
+        bench.parse_unknown_count(good.replace("unknown_outputs 3", "unknown_outputs three"))
+    with pytest.raises(bench.BenchError, match="checkpoints"):
+        bench.parse_unknown_count(good.replace("checkpoint c3 unknown 0\n", ""))
+
+
+# Co-simulation
+
+@pytest.fixture(scope="module")
+def cosim_library(tmp_path_factory):
+    require("ngspice")
+    require("verilator")
+    build_dir = tmp_path_factory.mktemp("cosim")
+    result = subprocess.run(
+        ["ngspice", "vlnggen", "--", "--top-module", "txpll_cosim", f"-I{RTL}",
+         str(RTL / "txpll_cosim.v")],
+        cwd=build_dir, capture_output=True, text=True, timeout=300)
+    library = build_dir / "txpll_cosim.so"
+    assert library.is_file(), f"vlnggen built no library:\n{result.stdout[-3000:]}{result.stderr[-3000:]}"
+
+    # Each vector must reach the shim as ports of at most 32 bits, in declaration order
+    obj_dir = build_dir / "txpll_cosim_obj_dir"
+    inputs = re.findall(r"VL_DATA\(\w*,(\w+),(\d+),(\d+)\)", (obj_dir / "inputs.h").read_text())
+    outputs = re.findall(r"VL_DATA\(\w*,(\w+),(\d+),(\d+)\)", (obj_dir / "outputs.h").read_text())
+    assert [name for name, _, _ in inputs] == ["in_bits_hi", "in_bits_lo"]
+    assert [name for name, _, _ in outputs] == ["out_bits_3", "out_bits_2", "out_bits_1", "out_bits_0"]
+    assert sum(int(msb) + 1 for _, msb, _ in inputs) == 54
+    assert sum(int(msb) + 1 for _, msb, _ in outputs) == 103
+    assert all(int(msb) < 32 for _, msb, _ in inputs + outputs)
+    return library
+
+
+def run_smoke(tmp_path, library, early_level):
+    from txpll.spice import run
+
+    deck = SMOKE_DECK.read_text()
+    assert 'simulation="build/cosim/txpll_cosim.so"' in deck
+    assert ".param early_level=1.8" in deck
+    deck = deck.replace('simulation="build/cosim/txpll_cosim.so"', f'simulation="{library}"')
+    deck = deck.replace(".param early_level=1.8", f".param early_level={early_level}")
+    results = run(deck, f"smoke_{early_level}", tmp_path)
+    names = ("fine_code_start", "fine_code_end", "band", "ndiv", "loop_closed")
+    assert set(names) <= set(results), f"missing results: {results}"
+    return results
+
+
+def test_cosim_smoke(tmp_path, cosim_library):
+    early = run_smoke(tmp_path, cosim_library, 1.8)
+    late = run_smoke(tmp_path, cosim_library, 0)
+    for result in (early, late):
+        assert result["band"] == 0xA5
+        assert result["ndiv"] == 4
+        assert result["loop_closed"] == 1
+        assert result["fine_code_start"] == 24
+
+    # About 95 closed cycles in acquisition gear: I moves 1.1 units, y another 0.75
+    assert 25 <= early["fine_code_end"] <= 26
+    assert 22 <= late["fine_code_end"] <= 23
+
+
+def test_cosim_smoke_fails_without_library(tmp_path):
+    from txpll.spice import SpiceError
+
+    with pytest.raises(SpiceError):
+        run_smoke(tmp_path, tmp_path / "missing.so", 1.8)

@@ -1,0 +1,1 @@
+"""Simulation runs and waveform measurements for the transmit clock benches."""

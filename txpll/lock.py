@@ -1,0 +1,220 @@
+"""Analysis of the lock bench: oscillator fit, start alignment, settling test and correction signs."""
+
+from __future__ import annotations
+
+import math
+
+import numpy as np
+
+# Settling test, fixed before any run. A cycle is in lock when its phase error at the
+# detector is within the specification's static phase error (20 ps) plus 10 ps for the
+# bang-bang limit cycle, and lock must hold for the last HOLD_CYCLES cycles with no run of
+# equal decisions longer than the lock detector allows.
+SETTLE_TOLERANCE = 30e-12
+HOLD_CYCLES = 200
+LONGEST_RUN = 16
+
+# Cycles whose phase error is inside the specification's static phase error may be
+# decided either way by a sound detector, so their correction is not judged.
+JUDGE_MARGIN = 20e-12
+
+DRIFT_CELLS = 32
+DRIFT_SET = 16
+FRACTION_BITS = 16
+
+
+def _array(name, values, minimum=1):
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise ValueError(f"{name} is not numeric") from None
+    if array.ndim != 1:
+        raise ValueError(f"{name} must be one-dimensional, got shape {array.shape}")
+    if array.size < minimum:
+        raise ValueError(f"{name} needs at least {minimum} values, got {array.size}")
+    if not np.all(np.isfinite(array)):
+        raise ValueError(f"{name} holds a value that is not finite")
+    return array
+
+
+def bits_to_int(levels, vdd):
+    """Integer from bridged logic levels, most significant bit first."""
+    levels = _array("bit levels", levels)
+    if vdd <= 0:
+        raise ValueError(f"vdd must be positive, got {vdd}")
+    fraction = levels / vdd
+    if np.any((fraction > 0.1) & (fraction < 0.9)):
+        raise ValueError(f"a bit sits between the rails: {np.round(fraction, 3).tolist()}")
+    value = 0
+    for bit in fraction > 0.5:
+        value = 2 * value + int(bit)
+    return value
+
+
+def longest_run(decisions):
+    decisions = _array("decisions", decisions)
+    longest = current = 1
+    for before, after in zip(decisions[:-1], decisions[1:]):
+        current = current + 1 if after == before else 1
+        longest = max(longest, current)
+    return longest
+
+
+def settle_cycle(phase, tolerance=SETTLE_TOLERANCE):
+    """First cycle from which every phase error stays within the tolerance, or None."""
+    phase = _array("phase errors", phase)
+    outside = np.flatnonzero(np.abs(phase) > tolerance)
+    if outside.size == 0:
+        return 0
+    first = int(outside[-1]) + 1
+    return first if first < phase.size else None
+
+
+def settled(phase, decisions, hold=HOLD_CYCLES, tolerance=SETTLE_TOLERANCE, longest=LONGEST_RUN):
+    """Whether the loop reached lock and held it for the last `hold` cycles.
+
+    phase and decisions are per reference cycle from the closing of the loop on.
+    """
+    phase = _array("phase errors", phase)
+    decisions = _array("decisions", decisions)
+    if phase.size != decisions.size:
+        raise ValueError(f"{phase.size} phase errors but {decisions.size} decisions")
+    if phase.size < hold:
+        raise ValueError(f"the run has {phase.size} cycles, fewer than the {hold} that lock must hold")
+    start = settle_cycle(phase, tolerance)
+    if start is None or phase.size - start < hold:
+        return False
+    return longest_run(decisions[-hold:]) <= longest
+
+
+def drift_written(states):
+    """Whether the drift latches hold mid code: cells 0 to 15 set and 16 to 31 cleared."""
+    states = _array("drift states", states)
+    if states.size != DRIFT_CELLS:
+        raise ValueError(f"expected {DRIFT_CELLS} drift states, got {states.size}")
+    if np.any((states > 0.1) & (states < 0.9)):
+        raise ValueError(f"a drift latch sits between the rails: {np.round(states, 3).tolist()}")
+    wanted = np.arange(DRIFT_CELLS) < DRIFT_SET
+    return bool(np.all((states > 0.5) == wanted))
+
+
+def fine_gain(codes, frequencies):
+    """Mean fine gain in ppm a unit over the measured span (positive when code up slows the ring)."""
+    codes = _array("codes", codes, minimum=2)
+    frequencies = _array("frequencies", frequencies, minimum=2)
+    if codes.size != frequencies.size:
+        raise ValueError(f"{codes.size} codes but {frequencies.size} frequencies")
+    if np.any(frequencies <= 0):
+        raise ValueError("frequencies must be positive")
+    low, high = np.argmin(codes), np.argmax(codes)
+    span = codes[high] - codes[low]
+    if span <= 0:
+        raise ValueError("the codes span no range")
+    return 1e6 * ((frequencies[low] / frequencies[high]) ** (1 / span) - 1)
+
+
+def drift_units(codes, frequencies, f_before, f_after):
+    """Frequency step of one drift cell, in fine units of the measured span."""
+    codes = _array("codes", codes, minimum=2)
+    frequencies = _array("frequencies", frequencies, minimum=2)
+    if min(f_before, f_after) <= 0:
+        raise ValueError("drift frequencies must be positive")
+    per_unit = math.log1p(fine_gain(codes, frequencies) / 1e6)
+    if per_unit <= 0:
+        raise ValueError("the fine array does not lower the frequency as the code rises")
+    return math.log(f_before / f_after) / per_unit
+
+
+def oscillator_table(codes, frequencies, drift_step, reach=DRIFT_CELLS):
+    """Control points (fine units, drift folded in) and frequencies for the behavioural oscillator.
+
+    Inside the measured codes the frequency is interpolated on a log scale. Outside them it
+    follows the end gains, far enough for every drift cell to be set or cleared.
+    """
+    codes = _array("codes", codes, minimum=2)
+    frequencies = _array("frequencies", frequencies, minimum=2)
+    if codes.size != frequencies.size:
+        raise ValueError(f"{codes.size} codes but {frequencies.size} frequencies")
+    if np.any(np.diff(codes) <= 0):
+        raise ValueError("codes must be strictly increasing")
+    if np.any(frequencies <= 0):
+        raise ValueError("frequencies must be positive")
+    if drift_step <= 0:
+        raise ValueError(f"the drift step must be positive, got {drift_step}")
+
+    logs = np.log(frequencies)
+    low_slope = (logs[1] - logs[0]) / (codes[1] - codes[0])
+    high_slope = (logs[-1] - logs[-2]) / (codes[-1] - codes[-2])
+    margin = reach * drift_step + 4
+    inner = np.arange(codes[0], codes[-1] + 1e-9, 2.0)
+    control = np.concatenate(([codes[0] - margin], inner, [codes[-1] + margin]))
+    log_f = np.interp(control, codes, logs)
+    log_f[0] = logs[0] - low_slope * margin
+    log_f[-1] = logs[-1] + high_slope * margin
+    return control, np.exp(log_f)
+
+
+def preset_code(f_measured, code, f_target, gain_ppm):
+    """Fractional fine code that brings a ring measured at `code` to the target frequency."""
+    if min(f_measured, f_target) <= 0:
+        raise ValueError("frequencies must be positive")
+    if gain_ppm <= 0:
+        raise ValueError(f"the fine gain must be positive, got {gain_ppm}")
+    return code + math.log(f_measured / f_target) / math.log1p(gain_ppm / 1e6)
+
+
+def fixed_point(value, bits=22):
+    """Unsigned fixed-point word with FRACTION_BITS fractional bits."""
+    word = round(value * (1 << FRACTION_BITS))
+    if not 0 <= word < (1 << bits):
+        raise ValueError(f"{value} does not fit {bits} bits with {FRACTION_BITS} fractional")
+    return word
+
+
+def divider_shift(phase_now, phase_wanted, f_dco, ratio):
+    """Divider start count and output delay that move the divided edge to the wanted phase.
+
+    A start count of k makes the divided clock k oscillator cycles early, and the delay
+    then moves it late by less than one cycle. The result is exact to within the drift of
+    the oscillator over one divided period away from N times the reference.
+    """
+    if f_dco <= 0 or ratio < 1:
+        raise ValueError("the oscillator frequency and the ratio must be positive")
+    later = ((phase_wanted - phase_now) * f_dco) % ratio
+    whole = math.floor(later)
+    count = (ratio - whole) % ratio
+    delay = (later - whole) / f_dco
+    return count, delay
+
+
+def wrong_corrections(phase, responses, codes, periods, margin=JUDGE_MARGIN):
+    """Cycles whose correction has the wrong sign, and the number of cycles judged.
+
+    phase[k] is the phase error at the detector (divided clock minus reference, positive
+    when the divided clock is late) at reference edge k. responses[k] is the change of the
+    filter output y (before the sigma-delta) registered on edge k + 1, whose sign is the
+    direction the loop took. codes[j] and periods[j] are the applied fine code and the
+    measured mean oscillator period of each divided period, which give the sign of the
+    oscillator's response. A sigma-delta step moves the code but not y, so dither
+    can't flip a verdict.
+    """
+    phase = _array("phase errors", phase)
+    responses = _array("responses", responses)
+    codes = _array("codes", codes, minimum=2)
+    periods = _array("periods", periods, minimum=2)
+    if phase.size != responses.size:
+        raise ValueError(f"{phase.size} phase errors but {responses.size} responses")
+    if codes.size != periods.size:
+        raise ValueError(f"{codes.size} codes but {periods.size} periods")
+    if np.ptp(codes) == 0:
+        raise ValueError("the applied code never changed, so the oscillator's response can't be judged")
+
+    slope = np.polyfit(codes, periods, 1)[0]
+    direction = np.sign(responses) * np.sign(slope)
+    judged = np.abs(phase) >= margin
+    if not np.any(judged):
+        raise ValueError(f"no cycle has a phase error beyond {margin * 1e12:g} ps, so no correction can be judged")
+
+    # Early (negative phase) calls for a longer period
+    wrong = judged & (direction != -np.sign(phase))
+    return int(np.count_nonzero(wrong)), int(np.count_nonzero(judged))

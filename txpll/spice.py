@@ -1,0 +1,297 @@
+"""Running ngspice decks for the benches."""
+
+from __future__ import annotations
+
+import math
+import os
+import re
+import shutil
+import subprocess
+from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+SPICEINIT = """\
+set ngbehavior=hsa
+set ng_nomodcheck
+set num_threads=1
+set numdgt=10
+"""
+
+# Lines that void a run. ngspice 45 exits 0 after most of these, so the log
+# is the only place they show.
+ERROR_PATTERNS = [re.compile(pattern, re.IGNORECASE) for pattern in (
+    r"^\s*error\b",
+    r"\bpperror\b",
+    r"%error",
+    r"fatal error",
+    r"could not find a valid modelname",
+    r"can't find model",
+    r"unknown subckt",
+    r"could not find include file",
+    r"timestep too small",
+    r"simulation\(s\) aborted",
+    r"simulation interrupted",
+    r"no such command",
+    r"cannot open shared library",
+    r"failed to load",
+    r"expression err",
+    r"formula\(\) error",
+    r"undefined parameter",
+    r"cannot compute substitute",
+    r"\bfailed!\s*$",
+    r"segmentation fault",
+)]
+
+# The two lines ngspice prints for a measure that found nothing
+MEASURE_FAILED = (
+    re.compile(r"^\s*error:\s*measure\s+(\S+)", re.IGNORECASE),
+    re.compile(r"^\s*\.?meas\w*\s+\w+\s+(\S+).*\bfailed!\s*$", re.IGNORECASE),
+)
+
+RESULT_LINE = re.compile(r"^RESULT\s+([A-Za-z_][\w.]*)\s+(\S+)\s*$")
+PRINTED_RESULT = re.compile(r"^result_(\w+)\s+=\s+(\S+)\s*$", re.IGNORECASE)
+RUN_NAME = re.compile(r"[A-Za-z0-9_][A-Za-z0-9_.+-]*")
+LOG_TAIL_LINES = 40
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    seed: int | None
+    header: Path
+    netlist: Path
+    run_dir: Path
+    root: Path
+
+    @classmethod
+    def from_env(cls, environ=None) -> Corner:
+        environ = os.environ if environ is None else environ
+
+        def required(key):
+            value = environ.get(key, "").strip()
+            if not value:
+                raise SpiceError(f"{key} is not set; run this bench through signoff")
+            return value
+
+        def number(key):
+            text = required(key)
+            try:
+                value = float(text)
+            except ValueError:
+                raise SpiceError(f"{key}={text!r} is not a number") from None
+            if not math.isfinite(value):
+                raise SpiceError(f"{key}={text!r} is not finite")
+            return value
+
+        seed_text = environ.get("SIGNOFF_SEED", "").strip()
+        try:
+            seed = int(seed_text) if seed_text else None
+        except ValueError:
+            raise SpiceError(f"SIGNOFF_SEED={seed_text!r} is not an integer") from None
+
+        header = Path(required("SIGNOFF_HEADER")).resolve()
+        netlist = Path(required("SIGNOFF_NETLIST")).resolve()
+        for key, path in (("SIGNOFF_HEADER", header), ("SIGNOFF_NETLIST", netlist)):
+            if not path.is_file():
+                raise SpiceError(f"{key} names {path}, which does not exist")
+
+        return cls(
+            name=required("SIGNOFF_CORNER"),
+            process=required("SIGNOFF_PROCESS"),
+            vdd=number("SIGNOFF_VDD"),
+            temp=number("SIGNOFF_TEMP"),
+            seed=seed,
+            header=header,
+            netlist=netlist,
+            run_dir=Path(required("SIGNOFF_DIR")).resolve(),
+            root=Path.cwd().resolve(),
+        )
+
+    def includes(self) -> str:
+        return f'.include "{self.header}"\n.include "{self.netlist}"\n'
+
+    def cell_path(self, name: str) -> Path:
+        path = self.root / "cells" / f"{name}.spice"
+        if not path.is_file():
+            raise SpiceError(f"no level file {path}")
+        return path
+
+
+def _tail(text: str) -> str:
+    return "\n".join(text.splitlines()[-LOG_TAIL_LINES:])
+
+
+def log_errors(log: str, may_fail=()) -> list[str]:
+    if isinstance(may_fail, str):
+        may_fail = (may_fail,)
+    may_fail = {measure.lower() for measure in may_fail}
+    problems = []
+    for line in log.splitlines():
+        if not any(pattern.search(line) for pattern in ERROR_PATTERNS):
+            continue
+        failed_measure = None
+        for pattern in MEASURE_FAILED:
+            match = pattern.search(line)
+            if match:
+                failed_measure = match.group(1).lower()
+        if failed_measure is not None and failed_measure in may_fail:
+            continue
+        problems.append(line.strip())
+    return problems
+
+
+def _parse_results(log: str) -> dict[str, float]:
+    results = {}
+    for line in log.splitlines():
+        text = line.strip()
+        match = RESULT_LINE.match(text) or PRINTED_RESULT.match(text)
+        if match is None:
+            if re.search(r"\bRESULT\b", text):
+                raise SpiceError(f"RESULT line not understood: {text!r}")
+            continue
+        name, value_text = match.groups()
+        if match.re is PRINTED_RESULT:
+            name = name.lower()
+        try:
+            value = float(value_text)
+        except ValueError:
+            raise SpiceError(f"RESULT {name} has no number: {text!r}") from None
+        if not math.isfinite(value):
+            raise SpiceError(f"RESULT {name} is not finite: {text!r}")
+        if name in results:
+            raise SpiceError(f"RESULT {name} is printed twice")
+        results[name] = value
+    return results
+
+
+def run(deck: str, name: str, workdir, may_fail=()) -> dict[str, float]:
+    """Run one deck in workdir/name/ and return its RESULT figures.
+
+    A deck prints a figure with `echo "RESULT name $&vector"`, which ngspice
+    rounds to six significant digits. Where more are needed, name the vector
+    result_NAME and `print` it, which gives eleven. Measures listed in
+    may_fail may fail without voiding the run, and the deck must then guard
+    their echo with `if length(name) > 0`.
+    """
+    if not isinstance(name, str) or not RUN_NAME.fullmatch(name):
+        raise ValueError(f"run name {name!r} must be a plain file name")
+
+    folder = Path(workdir) / name
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    (folder / f"{name}.sp").write_text(deck)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+
+    # No time-out here: decks bound their loops by count and signoff has its own.
+    try:
+        process = subprocess.run(
+            ["ngspice", "-b", f"{name}.sp", "-o", f"{name}.log"],
+            cwd=folder, stdin=subprocess.DEVNULL,
+            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+        )
+    except FileNotFoundError:
+        raise SpiceError("ngspice is not on PATH") from None
+    (folder / f"{name}.out").write_text(process.stdout)
+
+    log_path = folder / f"{name}.log"
+    log = log_path.read_text(errors="replace") if log_path.exists() else ""
+    everything = log + "\n" + process.stdout
+
+    problems = log_errors(everything, may_fail)
+    if process.returncode != 0:
+        first = f", first error: {problems[0]!r}" if problems else ""
+        raise SpiceError(
+            f"ngspice exited with {process.returncode} in {folder}{first}\n{_tail(everything)}")
+    if problems:
+        raise SpiceError(
+            f"ngspice reported {len(problems)} error line(s) in {log_path}, "
+            f"first: {problems[0]!r}\n{_tail(log)}")
+
+    results = _parse_results(log)
+    if not results:
+        raise SpiceError(f"{log_path} holds no RESULT line\n{_tail(log)}")
+    return results
+
+
+def run_many(jobs, workdir, workers=None) -> list[dict[str, float]]:
+    """Run (deck, name) or (deck, name, may_fail) jobs side by side, results in job order."""
+    jobs = [tuple(job) for job in jobs]
+    names = [job[1] for job in jobs]
+    if len(set(names)) != len(names):
+        raise ValueError("run names in one batch must differ")
+
+    # signoff runs three corners at once, so each takes a third of the machine
+    limit = max(1, (os.cpu_count() or 1) // 3)
+    if workers is not None:
+        if workers < 1:
+            raise ValueError(f"workers must be at least 1, got {workers}")
+        limit = min(limit, workers)
+
+    with ThreadPoolExecutor(max_workers=limit) as pool:
+        futures = [pool.submit(run, *job[:2], workdir, *job[2:]) for job in jobs]
+        wait(futures, return_when=FIRST_EXCEPTION)
+        for future in futures:
+            future.cancel()
+
+    failures = [future.exception() for future in futures
+                if not future.cancelled() and future.exception() is not None]
+    if failures:
+        raise failures[0]
+    return [future.result() for future in futures]
+
+
+def read_wrdata(path) -> np.ndarray:
+    """Read an ngspice wrdata file as a (rows, columns) array.
+
+    Without `set wr_singlescale` ngspice repeats the scale before every
+    vector, so a real vector k is column 2k + 1 with its scale in column 2k.
+    A complex vector takes three columns (scale, real, imaginary). With
+    wr_singlescale the scale is column 0 alone. A header line from
+    `set wr_vecnames` is skipped.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise SpiceError(f"wrdata file {path} does not exist")
+
+    rows = []
+    header_allowed = True
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        fields = line.split()
+        if not fields:
+            continue
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            if not header_allowed or any(_is_number(field) for field in fields):
+                raise SpiceError(f"{path} line {number} is not numeric: {line.strip()!r}") from None
+        header_allowed = False
+
+    if not rows:
+        raise SpiceError(f"wrdata file {path} holds no data")
+    width = len(rows[0])
+    for number, row in enumerate(rows, 1):
+        if len(row) != width:
+            raise SpiceError(f"{path} data row {number} has {len(row)} columns, expected {width}")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise SpiceError(f"{path} holds a value that is not finite")
+    return data
+
+
+def _is_number(text: str) -> bool:
+    try:
+        float(text)
+    except ValueError:
+        return False
+    return True
