@@ -10,14 +10,15 @@ from txpll.report import figure
 TEMPLATES = Path(__file__).parent / "pd"
 
 # Reference edges (ns): the first is the bisection's, the second the zero-skew decision's
-T1 = 4.0
-T2 = 24.0
+T1 = 2.0
+T2 = 22.0
 
-# Source delay of div that roughly cancels the reference buffer at tt
-LEAD = "0.36n"
+# Largest time step. 5 ps moves the answer by 0.1 ps, 2 ps by under 0.02 ps
+STEP = "2p"
 
-SKEW_RANGE = 200e-12
-STEPS = 16
+# Range of the bisection and trials, two ends and 12 halvings to 0.05 ps
+SKEW_RANGE = 100e-12
+STEPS = 14
 
 
 def fill(template: str, values: dict) -> str:
@@ -30,24 +31,22 @@ def fill(template: str, values: dict) -> str:
     return text
 
 
-def div_driver(corner) -> str:
+def check_netlist(corner) -> None:
     netlist = corner.netlist.read_text(errors="replace")
-    if re.search(r"^\s*\.subckt\s+mmd_retime\b", netlist, re.IGNORECASE | re.MULTILINE):
-        return (TEMPLATES / "retime_driver.sp").read_text()
-    print("note: mmd_retime is not in the netlist, so div comes from a kit inverter", file=sys.stderr)
-    return (TEMPLATES / "inverter_driver.sp").read_text()
+    for cell in ("bbpd", "ref_buf", "mmd_retime"):
+        if not re.search(rf"^\s*\.subckt\s+{cell}\b", netlist, re.IGNORECASE | re.MULTILINE):
+            raise spice.SpiceError(f"{corner.netlist} holds no {cell}")
 
 
 def deck(corner) -> str:
+    check_netlist(corner)
     ns = lambda value: f"{value:g}n"
     return fill((TEMPLATES / "pd.sp").read_text(), {
         "INCLUDES": corner.includes(),
-        "DIV_DRIVER": div_driver(corner),
         "VDD": corner.vdd,
         "T1": ns(T1),
         "T2": ns(T2),
-        "LEAD": LEAD,
-        "STEP": __import__("os").environ.get("PD_STEP", "1p"),
+        "STEP": STEP,
         "STEPS": STEPS,
         "SKEW_LO": f"{-SKEW_RANGE:g}",
         "SKEW_HI": f"{SKEW_RANGE:g}",
@@ -60,7 +59,6 @@ def deck(corner) -> str:
         "T_FAST2": ns(T2 + 1.5),
         "T_KICK0": ns(T1),
         "T_KICK1": ns(T1 + 1.5),
-        "T_CYCLE_END": ns(T2 + 12),
     })
 
 

@@ -6,8 +6,9 @@ import sys
 from pathlib import Path
 
 from txpll import spice
+from txpll.measure import crossings
 from txpll.report import figure
-from txpll.unit import UnitError, array_load, edge_capacitance, level_errors
+from txpll.unit import UnitError, array_load, edge_capacitance, level_errors, worst
 
 TEMPLATE = Path(__file__).with_name("unit") / "unit.sp"
 
@@ -23,7 +24,8 @@ RUNS = [("q0", 0, 0.0), ("q1", 1, 0.0), ("q2", 2, 0.0), ("q3", 3, 0.0), ("q0_low
 # units under test, in the order of the deck's drive nodes
 UNITS = ["fine_off", "fine_on", "drift_off", "drift_on"]
 VECTORS = [f"v({side}{k}) i(vs{side}{k})" for k in range(1, 5) for side in "pn"]
-VECTORS += ["v(xdrift_off.drive)", "v(xdrift_on.drive)"]
+VECTORS += ["v(xdrift_off.drive)", "v(xdrift_on.drive)", "v(xfine_off.sd_0)"]
+SWITCH_TIME = 5e-9
 
 
 def deck_text(corner: spice.Corner) -> str:
@@ -50,7 +52,7 @@ def deck_text(corner: spice.Corner) -> str:
     return text.replace("@INCLUDES@", includes).replace("@RUNS@", "\n".join(runs))
 
 
-def measure_run(path: Path, vdd: float, shift: float) -> dict:
+def measure_run(path: Path, vdd: float, quarter: int, shift: float) -> dict:
     data = spice.read_wrdata(path)
     expected = 1 + sum(len(entry.split()) for entry in VECTORS)
     if data.shape[1] != expected:
@@ -72,7 +74,21 @@ def measure_run(path: Path, vdd: float, shift: float) -> dict:
     windows = [(*OFF_WINDOW, 1), (*ON_WINDOW, 0)]
     result["latch_errors"] = sum(level_errors(time, data[:, column], windows, vdd)
                                  for column in (17, 18))
+
+    # The bit and the strobe rise together, as in a hand-off. The fine drive node that
+    # follows the bit is sd_0 only in quarter 0.
+    if quarter == 0:
+        result["skew"] = (first_fall(time, data[:, 17], vdd / 2, SWITCH_TIME)
+                          - first_fall(time, data[:, 19], vdd / 2, SWITCH_TIME))
     return result
+
+
+def first_fall(time, voltage, level, after):
+    falls = crossings(time, voltage, level, edge="fall")
+    falls = falls[falls > after]
+    if falls.size == 0:
+        raise UnitError(f"no fall through {level} V after {after} s")
+    return float(falls[0])
 
 
 def switched(result, unit, side):
@@ -87,12 +103,17 @@ def main() -> int:
             if results.get(f"points_{name}", 0) < 1000:
                 raise UnitError(f"run {name} wrote too few points")
         folder = corner.run_dir / "unit"
-        runs = {name: measure_run(folder / f"{name}.txt", corner.vdd, shift)
-                for name, _, shift in RUNS}
-    except (spice.SpiceError, UnitError, OSError) as error:
+        runs = {name: measure_run(folder / f"{name}.txt", corner.vdd, quarter, shift)
+                for name, quarter, shift in RUNS}
+    except (spice.SpiceError, ValueError, OSError) as error:
         print(f"unit bench failed: {error}", file=sys.stderr)
         return 1
 
+    report(runs)
+    return 0
+
+
+def report(runs: dict) -> None:
     femto = 1e15
     q0 = runs["q0"]
     fine = [0.5 * (switched(runs[f"q{q}"], "fine_off", "p") + switched(runs[f"q{q}"], "fine_off", "n"))
@@ -121,17 +142,17 @@ def main() -> int:
             lower = on.lower - off.lower
             upper = on.upper - off.upper
             changes.append((upper - lower) / (on.full - off.full))
-    figure("swing_change_pct", 100 * max(changes, key=abs))
+    figure("swing_change_pct", 100 * worst(changes))
     low_cm = 0.5 * (switched(runs["q0_low"], "fine_off", "p") + switched(runs["q0_low"], "fine_off", "n"))
     figure("cm_change_pct", 100 * (low_cm - fine[0]) / fine[0])
 
     # outputs and the preset-on unit
     imbalance = [(switched(runs[f"q{q}"], unit, "p") - switched(runs[f"q{q}"], unit, "n"))
                  / fine[q] for q in range(4) for unit in ("fine_off", "fine_on")]
-    figure("output_imbalance_pct", 100 * max(imbalance, key=abs))
+    figure("output_imbalance_pct", 100 * worst(imbalance))
     preset_gap = [(switched(runs[f"q{q}"], "fine_on", "p") - switched(runs[f"q{q}"], "fine_off", "p"))
                   / fine[q] for q in range(4)]
-    figure("preset_gap_pct", 100 * max(preset_gap, key=abs))
+    figure("preset_gap_pct", 100 * worst(preset_gap))
 
     # drift cell against sixteen fine units
     for q in range(4):
@@ -145,7 +166,7 @@ def main() -> int:
     figure("array_load_ff", array_load(fine_off_load, fine_on_load, drift_off_load, drift_on_load) * femto)
 
     figure("latch_errors", sum(run["latch_errors"] for run in runs.values()))
-    return 0
+    figure("switch_skew_ps", 1e12 * worst(run["skew"] for run in runs.values() if "skew" in run))
 
 
 if __name__ == "__main__":

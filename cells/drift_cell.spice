@@ -16,39 +16,50 @@ xmhn hold preset vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 xmhp hold preset vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=1
 
 * write enable
-* A NOR of the inverted lines is high only while strobe, row and col are all high. With
-* strobe low it stays low through any change of row, col or data, and through a reset.
-* three pmos in series at 1.68 um to pull up as fast as one nmos pulls down
-xmw1p we_1 row_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nf=1 m=1
-xmw2p we_2 col_b we_1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nf=1 m=1
-xmw3p we strobe_b we_2 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nf=1 m=1
-xmw1n we row_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=1
-xmw2n we col_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=1
-xmw3n we strobe_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=1
+* High only while strobe, row and col are all high, so it stays low through any change of
+* row, col or data with strobe low, and through a reset. Row and col are set up half a
+* cycle early, so they are combined first and strobe sees a two-high stack.
+* series pmos at four times the nmos width for balanced edges
+xma1p addr_1 row_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nf=1 m=1
+xma2p addr col_b addr_1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nf=1 m=1
+xma1n addr row_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=1
+xma2n addr col_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=1
+xmabn addr_b addr vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=1
+xmabp addr_b addr vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 m=1
+* strobe is the timing edge, so its pmos sits next to the output
+xmw1p we_1 addr_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nf=1 m=1
+xmw2p we strobe_b we_1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nf=1 m=1
+xmw1n we addr_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=1
+xmw2n we strobe_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=1
 xmwbn we_b we vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=1
 xmwbp we_b we vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 m=1
 
 * latch
-* The store node takes data_b through a transmission gate while we is high. The
-* feedback is a tristate inverter cut off during the write, so no write fights it.
-xmtn store we data_b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=1
-xmtp store we_b data_b vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 m=1
-xmln state store vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=1
-xmlp state store vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 m=1
-xmf1n fb_n state vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=1
+* The store node holds the cell's state (high when set) and drives the capacitor driver
+* directly, to keep the strobe path at four gates. It takes data through a transmission
+* gate while we is high, and the keeper is a tristate inverter cut off during the write.
+* data is set up early, so its second inverter is off the timing path
+xmdtn data_t data_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 m=1
+xmdtp data_t data_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nf=1 m=1
+* twice minimum to charge the driver's 13 fF gate within about 50 ps
+xmtn store we data_t vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 m=1
+xmtp store we_b data_t vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nf=1 m=1
+xmkn keep store vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=1
+xmkp keep store vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 m=1
+xmf1n fb_n keep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=1
 xmf2n store we_b fb_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=1
-xmf1p fb_p state vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=1
+xmf1p fb_p keep vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=1
 xmf2p store we fb_p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=1
 
 * capacitor driver
-* Drives up to 78 gate capacitors, about 90 fF, in roughly 60 ps, close to a fine unit's
-* edge so that a hand-off switches both arrays together.
-xmon drive state vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 m=1
-xmop drive state vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 m=1
+* Drives up to 64 gate capacitors, about 80 fF, so that the drift and fine arrays switch
+* together in a hand-off.
+xmon drive store vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 m=1
+xmop drive store vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1 m=1
 
 * quarter muxes
 * Each scaling group follows the cell once band[7:6] reaches its quarter and sits at the
-* preset state below it. The transmission gates are twice minimum for up to 16 devices.
+* preset state below it. The transmission gates are twice minimum for up to 14 devices.
 xmq1n sd_1 therm_1 drive vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 m=1
 xmq1p sd_1 therm_1_b drive vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 m=1
 xmh1n sd_1 therm_1_b hold vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 m=1
@@ -65,24 +76,25 @@ xmh3n sd_3 therm_3_b hold vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as
 xmh3p sd_3 therm_3 hold vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 m=1
 
 * gate capacitors
-* All 0.42 by 0.15 um, the fine unit's device kind. Groups of 20, 5, 6 and 8 give 20, 25,
-* 31 and 39 devices in quarters 0 to 3, which is sixteen fine units of 0.525, 0.655, 0.815
-* and 1.025 um. m and the kit's mult are set together so mismatch is drawn for every device.
-xcp0 drive outp drive vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=20 mult=20
-xcn0 drive outn drive vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=20 mult=20
-xcp1 sd_1 outp sd_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=5 mult=5
-xcn1 sd_1 outn sd_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=5 mult=5
-xcp2 sd_2 outp sd_2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=6 mult=6
-xcn2 sd_2 outn sd_2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=6 mult=6
-xcp3 sd_3 outp sd_3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=8 mult=8
-xcn3 sd_3 outn sd_3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=8 mult=8
+* All 0.56 by 0.15 um, the fine unit's device. Groups of 16, 4, 5 and 7 give 16, 20, 25
+* and 32 devices in quarters 0 to 3, which is sixteen fine units of 0.56, 0.7, 0.875 and
+* 2 x 0.56 um. m and the kit's mult are set together so mismatch is drawn for every device.
+xcp0 drive outp drive vss sky130_fd_pr__nfet_01v8 w=0.56 l=0.15 ad=0.1624 as=0.1624 pd=1.7 ps=1.7 nf=1 m=16 mult=16
+xcn0 drive outn drive vss sky130_fd_pr__nfet_01v8 w=0.56 l=0.15 ad=0.1624 as=0.1624 pd=1.7 ps=1.7 nf=1 m=16 mult=16
+xcp1 sd_1 outp sd_1 vss sky130_fd_pr__nfet_01v8 w=0.56 l=0.15 ad=0.1624 as=0.1624 pd=1.7 ps=1.7 nf=1 m=4 mult=4
+xcn1 sd_1 outn sd_1 vss sky130_fd_pr__nfet_01v8 w=0.56 l=0.15 ad=0.1624 as=0.1624 pd=1.7 ps=1.7 nf=1 m=4 mult=4
+xcp2 sd_2 outp sd_2 vss sky130_fd_pr__nfet_01v8 w=0.56 l=0.15 ad=0.1624 as=0.1624 pd=1.7 ps=1.7 nf=1 m=5 mult=5
+xcn2 sd_2 outn sd_2 vss sky130_fd_pr__nfet_01v8 w=0.56 l=0.15 ad=0.1624 as=0.1624 pd=1.7 ps=1.7 nf=1 m=5 mult=5
+xcp3 sd_3 outp sd_3 vss sky130_fd_pr__nfet_01v8 w=0.56 l=0.15 ad=0.1624 as=0.1624 pd=1.7 ps=1.7 nf=1 m=7 mult=7
+xcn3 sd_3 outn sd_3 vss sky130_fd_pr__nfet_01v8 w=0.56 l=0.15 ad=0.1624 as=0.1624 pd=1.7 ps=1.7 nf=1 m=7 mult=7
 
 * wiring
 * about 15 um across the latch
 cw_we we vss 1.5f
-cw_store store vss 0.5f
-cw_state state vss 0.5f
-* the drive net spans the 40 base devices, about 30 um
+cw_addr_b addr_b vss 0.5f
+cw_store store vss 1f
+cw_keep keep vss 0.3f
+* the drive net spans the 32 base devices, about 30 um
 cw_drive drive vss 3f
 cw_sd_1 sd_1 vss 1f
 cw_sd_2 sd_2 vss 1f

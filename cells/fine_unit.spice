@@ -38,20 +38,21 @@ xmh3p sd_3 sel_3 hold vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 * Gate on the ring node, source and drain tied to the drive node: 0 V puts the channel in
 * strong inversion and vdd leaves it depleted, so both states hold over the swing. The outp
 * and outn devices share a drive node, where their differential currents cancel.
-* Every device is 0.15 um long, where the switched capacitance is proportional to width
-* (0.774 fF/um at tt), so the widths step by 1.25 and match the drift cell's 0.42 um devices.
-* quarter 0, 0.41 fF, equal to 20 drift devices over 16
-xcp0 sd_0 outp sd_0 vss sky130_fd_pr__nfet_01v8 w=0.525 l=0.15 ad=0.1523 as=0.1523 pd=1.63 ps=1.63 nf=1 m=1
-xcn0 sd_0 outn sd_0 vss sky130_fd_pr__nfet_01v8 w=0.525 l=0.15 ad=0.1523 as=0.1523 pd=1.63 ps=1.63 nf=1 m=1
-* quarter 1, 25 drift devices over 16
-xcp1 sd_1 outp sd_1 vss sky130_fd_pr__nfet_01v8 w=0.655 l=0.15 ad=0.19 as=0.19 pd=1.89 ps=1.89 nf=1 m=1
-xcn1 sd_1 outn sd_1 vss sky130_fd_pr__nfet_01v8 w=0.655 l=0.15 ad=0.19 as=0.19 pd=1.89 ps=1.89 nf=1 m=1
-* quarter 2, 31 drift devices over 16
-xcp2 sd_2 outp sd_2 vss sky130_fd_pr__nfet_01v8 w=0.815 l=0.15 ad=0.2364 as=0.2364 pd=2.21 ps=2.21 nf=1 m=1
-xcn2 sd_2 outn sd_2 vss sky130_fd_pr__nfet_01v8 w=0.815 l=0.15 ad=0.2364 as=0.2364 pd=2.21 ps=2.21 nf=1 m=1
-* quarter 3, 39 drift devices over 16
-xcp3 sd_3 outp sd_3 vss sky130_fd_pr__nfet_01v8 w=1.025 l=0.15 ad=0.2973 as=0.2973 pd=2.63 ps=2.63 nf=1 m=1
-xcn3 sd_3 outn sd_3 vss sky130_fd_pr__nfet_01v8 w=1.025 l=0.15 ad=0.2973 as=0.2973 pd=2.63 ps=2.63 nf=1 m=1
+* All devices are 0.15 um long and 0.55 to 1.0 um wide, one model bin, because the kit's
+* corners shift the capacitance per width differently in each bin. Widths step by 1.25 and
+* match the drift cell's 0.56 um devices.
+* quarter 0, 0.43 fF, one drift device
+xcp0 sd_0 outp sd_0 vss sky130_fd_pr__nfet_01v8 w=0.56 l=0.15 ad=0.1624 as=0.1624 pd=1.7 ps=1.7 nf=1 m=1
+xcn0 sd_0 outn sd_0 vss sky130_fd_pr__nfet_01v8 w=0.56 l=0.15 ad=0.1624 as=0.1624 pd=1.7 ps=1.7 nf=1 m=1
+* quarter 1, 20 drift devices over 16
+xcp1 sd_1 outp sd_1 vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 nf=1 m=1
+xcn1 sd_1 outn sd_1 vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 nf=1 m=1
+* quarter 2, 25 drift devices over 16
+xcp2 sd_2 outp sd_2 vss sky130_fd_pr__nfet_01v8 w=0.875 l=0.15 ad=0.2538 as=0.2538 pd=2.33 ps=2.33 nf=1 m=1
+xcn2 sd_2 outn sd_2 vss sky130_fd_pr__nfet_01v8 w=0.875 l=0.15 ad=0.2538 as=0.2538 pd=2.33 ps=2.33 nf=1 m=1
+* quarter 3, two drift devices, since 1.12 um would leave the bin
+xcp3 sd_3 outp sd_3 vss sky130_fd_pr__nfet_01v8 w=0.56 l=0.15 ad=0.1624 as=0.1624 pd=1.7 ps=1.7 nf=1 m=2 mult=2
+xcn3 sd_3 outn sd_3 vss sky130_fd_pr__nfet_01v8 w=0.56 l=0.15 ad=0.1624 as=0.1624 pd=1.7 ps=1.7 nf=1 m=2 mult=2
 
 * wiring, about 5 um a drive node and 8 um for bit_b
 cw_bit_b bit_b vss 0.8f

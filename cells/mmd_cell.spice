@@ -1,4 +1,5 @@
 * Divide-by-2/3 cell in static CMOS, for the slower stages of the modulus chain
+* fo is clk/2, or clk/3 once while mod_in is high and p is set, and mod_out is a one-period pulse taken from mod_in
 .subckt mmd_cell clk mod_in p fo mod_out vdd vss
 
 * program input and local clocks

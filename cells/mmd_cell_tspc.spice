@@ -1,4 +1,5 @@
 * Divide-by-2/3 cell for the full DCO rate, true single-phase clocked
+* fo is clk/2, or clk/3 once while mod_in is high and p is set, and mod_out is a one-period pulse taken from mod_in
 .subckt mmd_cell_tspc clk mod_in p fo mod_out vdd vss
 
 * program and modulus inputs

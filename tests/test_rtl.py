@@ -12,6 +12,9 @@ from pathlib import Path
 
 import pytest
 
+from txpll.rtlcheck import (drift_violations, parse_drift_log, reference_period,
+                            split_by_reset, strobe_pulses)
+
 ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl"
 TESTBENCHES = ROOT / "tests" / "rtl"
@@ -36,11 +39,11 @@ def require(tool):
     return path
 
 
-def run_icarus(testbench, workdir, plusargs=(), done_marker=None):
+def run_icarus(testbench, workdir, plusargs=(), done_marker=None, sources=CORE_SOURCES):
     require("iverilog")
     require("vvp")
     image = workdir / f"{testbench}.vvp"
-    sources = [str(path) for path in CORE_SOURCES + [TESTBENCHES / f"{testbench}.sv"]]
+    sources = [str(path) for path in list(sources) + [TESTBENCHES / f"{testbench}.sv"]]
     build = subprocess.run(
         ["iverilog", "-g2012", "-o", str(image), "-s", testbench] + sources,
         capture_output=True, text=True)
@@ -253,79 +256,19 @@ def test_reset_leaves_no_unknown_output(tmp_path):
 
 # Drift start-up writes
 
-@dataclass
-class DriftLog:
-    rises: list
-    events: list  # (time, kind, value)
-
-
-def parse_drift_log(text):
-    rises = []
-    events = []
-    for line in text.splitlines():
-        fields = line.split()
-        if len(fields) < 2 or not re.fullmatch(r"\d+\.\d+", fields[0]):
-            continue
-        time, kind = float(fields[0]), fields[1]
-        if kind == "rise":
-            rises.append(time)
-        elif kind == "fall":
-            continue
-        elif kind == "address":
-            assert len(fields) == 5, f"garbled line: {line}"
-            events.append((time, kind, (int(fields[2], 2), int(fields[3], 2), int(fields[4], 2))))
-        elif kind in ("strobe", "closed", "reset", "code"):
-            events.append((time, kind, int(fields[2])))
-        else:
-            raise AssertionError(f"garbled line: {line}")
-    assert rises and events, "tb_drift printed nothing"
-    return DriftLog(rises, events)
-
-
-def one_hot_index(word, width):
-    assert word and word & (word - 1) == 0 and word < 1 << width, f"not one-hot: {word:b}"
-    return word.bit_length() - 1
-
-
-def split_by_reset(log):
-    """Events of each stretch that starts at a release of rst_n."""
-    stretches = []
-    current = None
-    for event in log.events:
-        if event[1] == "reset":
-            if event[2] == 1:
-                current = []
-                stretches.append(current)
-            else:
-                current = None
-            continue
-        if current is not None:
-            current.append(event)
-    return stretches
-
-
-def strobe_pulses(events):
-    pulses = []
-    start = None
-    for time, kind, value in events:
-        if kind == "strobe" and value == 1:
-            start = time
-        elif kind == "strobe" and value == 0 and start is not None:
-            pulses.append((start, time))
-            start = None
-    return pulses
-
-
 def test_drift_startup_sequence(tmp_path):
     text = run_icarus("tb_drift", tmp_path, done_marker="drift test done")
     log = parse_drift_log(text)
-    half_period = (log.rises[1] - log.rises[0]) / 2
+    half_period = reference_period(log) / 2
     assert half_period == pytest.approx(PERIOD_NS / 2)
-    stretches = split_by_reset(log)
-    assert len(stretches) == 3
+    stretches = split_by_reset(log.events)
+    assert [cut for _, cut in stretches] == [True, True, False]
 
-    # The first stretch is cut by a reset, the others run to completion
-    for stretch in stretches[1:]:
+    # No write, data, one-hot or timing hazard anywhere in the log
+    assert [str(violation) for violation in drift_violations(log)] == []
+
+    # The first stretch is cut by a reset, the others write cells 0 to 31 in order
+    for stretch, _ in stretches[1:]:
         address = (0, 0, 0)
         written = []
         closed_at = None
@@ -335,8 +278,7 @@ def test_drift_startup_sequence(tmp_path):
             elif kind == "strobe" and value == 1:
                 assert closed_at is None, "strobe after the loop closed"
                 row, col, data = address
-                cell = 8 * one_hot_index(row, 4) + one_hot_index(col, 8)
-                written.append((cell, data))
+                written.append((8 * (row.bit_length() - 1) + col.bit_length() - 1, data))
             elif kind == "closed" and value == 1:
                 closed_at = time
         assert [cell for cell, _ in written] == list(range(32))
@@ -363,16 +305,25 @@ def test_drift_startup_sequence(tmp_path):
         if end not in reset_edges:
             assert end - start == pytest.approx(half_period)
 
-    # Strobe low for half a cycle on both sides of every address or data change.
-    # A reset clears the lines and the strobe together, and every cell is written again after it.
+    # Enough address changes away from reset edges for the timing check to mean something
     changes = [time for time, kind, _ in log.events if kind == "address" and time not in reset_edges]
     assert len(changes) >= 66
-    for change in changes:
-        for start, end in pulses:
-            if start <= change:
-                assert change - end >= half_period - 1e-6, f"change at {change} ns, strobe fell at {end} ns"
-            else:
-                assert start - change >= half_period - 1e-6, f"change at {change} ns, strobe rose at {start} ns"
+
+
+def test_drift_checker_finds_address_moving_with_the_strobe(tmp_path):
+    # Deliberate test bug, applied to a copy: the address register moves to the rising
+    # edge, so row, column and data change at the same instant as the strobe rises.
+    source = (RTL / "drift_writer.sv").read_text()
+    assert source.count("always_ff @(negedge clk") == 2
+    buggy = tmp_path / "drift_writer.sv"
+    buggy.write_text(source.replace("always_ff @(negedge clk", "always_ff @(posedge clk", 1))
+    sources = [buggy if path.name == "drift_writer.sv" else path for path in CORE_SOURCES]
+    text = run_icarus("tb_drift", tmp_path, done_marker="drift test done", sources=sources)
+    violations = drift_violations(parse_drift_log(text))
+    assert violations and all(violation.kind == "timing" for violation in violations)
+
+    # One a pulse, cells 0 to 19 before the second reset and 32 after each later release
+    assert len(violations) == 20 + 32 + 32
 
 
 # Logic bench
@@ -384,14 +335,15 @@ def load_logic_bench():
     return module
 
 
-def test_logic_bench_prints_reset_figure(tmp_path):
+def test_logic_bench_prints_figures(tmp_path):
     require("iverilog")
     environment = dict(os.environ, PYTHONPATH=str(ROOT), SIGNOFF_DIR=str(tmp_path))
     result = subprocess.run([sys.executable, str(LOGIC_BENCH)], cwd=ROOT, env=environment,
                             capture_output=True, text=True, timeout=120)
     assert result.returncode == 0, result.stderr
     figures = re.findall(r"^(\S+) = (\S+)$", result.stdout + result.stderr, re.MULTILINE)
-    assert figures == [("reset_unknown_outputs", "0")]
+    assert figures == [("reset_unknown_outputs", "0"), ("drift_write_hazards", "0")]
+    assert (tmp_path / "logic_drift" / "violations.txt").read_text() == ""
 
 
 def test_logic_bench_fails_without_icarus(tmp_path):
@@ -415,6 +367,25 @@ def test_logic_bench_rejects_garbled_log():
         bench.parse_unknown_count(good.replace("unknown_outputs 3", "unknown_outputs three"))
     with pytest.raises(bench.BenchError, match="checkpoints"):
         bench.parse_unknown_count(good.replace("checkpoint c3 unknown 0\n", ""))
+
+
+def test_logic_bench_counts_drift_hazards(tmp_path, monkeypatch):
+    bench = load_logic_bench()
+    cases = ROOT / "tests" / "cases"
+    for case, count in (("clean", 0), ("wrong_data", 1), ("change_before_rise", 1)):
+        text = (cases / f"drift_{case}.log").read_text()
+        monkeypatch.setattr(bench, "run_icarus", lambda testbench, workdir, text=text: text)
+        workdir = tmp_path / case
+        workdir.mkdir()
+        assert bench.run_drift_test(workdir) == count
+        assert len((workdir / "violations.txt").read_text().splitlines()) == count
+
+    # A log the checker can't read stops the bench
+    for case in ("garbled", "truncated"):
+        text = (cases / f"drift_{case}.log").read_text()
+        monkeypatch.setattr(bench, "run_icarus", lambda testbench, workdir, text=text: text)
+        with pytest.raises(bench.BenchError, match="drift test log"):
+            bench.run_drift_test(tmp_path)
 
 
 # Co-simulation

@@ -77,17 +77,17 @@ def edge_capacitance(t, v, i, low, high, start, stop) -> Capacitance:
     for first, second, third in zip(marks, marks[1:], marks[2:]):
         kinds = (first[1], second[1], third[1])
         if kinds == ("low", "middle", "high"):
-            sign = 1.0
             low_time, high_time = first[0], third[0]
         elif kinds == ("high", "middle", "low"):
-            sign = -1.0
             low_time, high_time = third[0], first[0]
         else:
             continue
+
+        # On a falling edge both the charge and the step change sign, so one formula serves
         middle_time = second[0]
-        full.append(sign * (charge_at(high_time) - charge_at(low_time)) / (high - low))
-        lower.append(sign * (charge_at(middle_time) - charge_at(low_time)) / (middle - low))
-        upper.append(sign * (charge_at(high_time) - charge_at(middle_time)) / (high - middle))
+        full.append((charge_at(high_time) - charge_at(low_time)) / (high - low))
+        lower.append((charge_at(middle_time) - charge_at(low_time)) / (middle - low))
+        upper.append((charge_at(high_time) - charge_at(middle_time)) / (high - middle))
 
     if not full:
         raise UnitError(f"no whole edge between {low} V and {high} V from {start} s to {stop} s")
@@ -124,3 +124,13 @@ def array_load(fine_off, fine_on, drift_off, drift_on, fine_units=48, drift_cell
     fine = (fine_preset * fine_on + (fine_units - fine_preset) * fine_off) / stages
     drift = (drift_preset * drift_on + (drift_cells - drift_preset) * drift_off) / stages
     return fine + drift
+
+
+def worst(values) -> float:
+    """The value farthest from zero, with its sign."""
+    values = [float(value) for value in values]
+    if not values:
+        raise UnitError("no values to pick the worst of")
+    if not all(np.isfinite(values)):
+        raise UnitError("a value is not finite")
+    return max(values, key=abs)

@@ -1,5 +1,6 @@
 Lock bench, settling run with behavioural oscillator and divider
 @includes@
+.options klu
 
 * supplies
 vvdd vdd 0 {vdd}
@@ -11,25 +12,15 @@ xref ref ref_clk vdd 0 ref_buf
 * clock root to the detector and the logic, about 100 um
 cw_ref_clk ref_clk 0 10f
 
-* reset, released after two reference cycles
+* reset, released after a reference cycle
 vrst rst_n 0 pwl(0 0 30n 0 30.1n {vdd})
 
 * logic
 @logic@
 
-* drift array
-* The behavioural ring has no nodes, so the cells see its common mode through the load
-* resistance of a stage.
-vcm ring_cm 0 {vdd-0.25}
-rcm_p ring_cm ring_p 1k
-rcm_n ring_cm ring_n 1k
-xdecode band_7 band_6 sel_3 sel_2 sel_1 sel_0 sel_3_b sel_2_b sel_1_b sel_0_b
-+ therm_3 therm_2 therm_1 therm_3_b therm_2_b therm_1_b vdd 0 unit_decode
-@drift_cells@
-
 * behavioural oscillator, fitted to this run's transistor ring
-* Its control is the fine code plus each drift latch's state weighted by the measured
-* drift step, both in fine units.
+* Its control is the fine code plus the drift latches' states left by the start-up
+* writes, weighted by the measured drift step, both in fine units.
 bcontrol control 0 v=@control@
 aosc %v(control) dco_clk ring_model
 .model ring_model d_osc cntl_array=[@control_points@] freq_array=[@frequencies@]
@@ -52,6 +43,8 @@ cw_pd_early pd_early 0 2f
 set num_threads=1
 tran 100p @stop@ 0 @max_step@
 @checks@
+let points = length(time)
+echo "RESULT points $&points"
 wrdata @wave@ v(ref_clk) v(div) v(control) v(loop_closed) v(decision)
 .endc
 .end

@@ -1,7 +1,7 @@
 * pd bench: bang-bang detector behind the reference buffer
 @INCLUDES@
-.param skew1=0 skew2=0 width1=4n
-.param t1=@T1@ t2=@T2@ ramp=0.5n lead=@LEAD@
+.param skew=0 shift1=0 width1=4n
+.param t1=@T1@ t2=@T2@ ramp=0.5n
 
 * supplies
 vdd_main vdd 0 {vdd}
@@ -22,13 +22,23 @@ xmroot_p root_b clk vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 p
 cw_root clk 0 20f
 
 * divided clock
-* first pulse around the reference edge at t1, second at t2, each shifted by its skew
-@DIV_DRIVER@
+* The divider output is retimed on a 1 GHz DCO clock as in the loop. With clear tied to set, div
+* rises on the first clock edge that sees set high. Its pulses sit near the reference edges at t1
+* and t2, all shifted by skew and the first also by shift1. lead roughly cancels the reference buffer.
+.param lead=0.25n period=1n
+vdco dco_src 0 pulse({vdd} 0 {lead+skew} 50p 50p {period/2-50p} {period})
+xmdco_n dco dco_src vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 m=1
+xmdco_p dco dco_src vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 m=1
+vset set 0 pwl(0 0
++ {t1+lead+skew+shift1-period/2} 0 {t1+lead+skew+shift1-period/2+50p} {vdd}
++ {t1+lead+skew+shift1+width1-period/2} {vdd} {t1+lead+skew+shift1+width1-period/2+50p} 0
++ {t2+lead+skew-period/2} 0 {t2+lead+skew-period/2+50p} {vdd}
++ {t2+lead+skew+4n-period/2} {vdd} {t2+lead+skew+4n-period/2+50p} 0)
+xretime dco set set div_drv vdd vss mmd_retime
 
 * gray counter input in the logic
 xmgray_n gray_b div_drv vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88 nf=1 m=1
 xmgray_p gray_b div_drv vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 m=1
-cw_div div_drv 0 10f
 
 * current probe for kickback
 vkick div_drv div 0
@@ -56,6 +66,7 @@ let pass = 0
 
 * bisection on the skew at the first edge
 alterparam width1 = 4n
+alterparam shift1 = 0
 while step < @STEPS@
   if step = 0
     let trial = lo
@@ -66,7 +77,7 @@ while step < @STEPS@
       let trial = (lo + hi) / 2
     end
   end
-  alterparam skew1 = $&trial
+  alterparam skew = $&trial
   reset
   tran @STEP@ @T_TRIAL@
   meas tran clk1 when v(clk)=vh rise=1
@@ -95,12 +106,12 @@ let offset = pin - trial
 let zero_skew = -offset
 while pass < 2
   if pass = 0
-    alterparam skew1 = 5n
+    alterparam shift1 = 5n
   else
-    alterparam skew1 = -3n
+    alterparam shift1 = -1n
   end
-  alterparam width1 = 6n
-  alterparam skew2 = $&zero_skew
+  alterparam width1 = 3n
+  alterparam skew = $&zero_skew
   reset
   tran @STEP@ @T_FULL@
   let idd = -i(vdd_pd)
@@ -115,7 +126,7 @@ while pass < 2
   meas tran kick_max max qdiv from=@T_KICK0@ to=@T_KICK1@
   meas tran kick_min min qdiv from=@T_KICK0@ to=@T_KICK1@
   meas tran idd_peak max idd from=@T_MID@ to=@T_FULL@
-  meas tran idd_charge integ idd from=@T_MID@ to=@T_CYCLE_END@
+  meas tran idd_charge integ idd from=@T_MID@ to=@T_FULL@
   echo "RESULT zero{$&pass}_clk1 $&clk1"
   echo "RESULT zero{$&pass}_clk2 $&clk2"
   echo "RESULT zero{$&pass}_div2 $&div2"

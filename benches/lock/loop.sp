@@ -1,0 +1,38 @@
+Lock bench, whole transistor loop started in lock
+@includes@
+.options klu
+
+* supplies
+vvdd vdd 0 {vdd}
+
+* reference through the pad driver's 50 ohm
+* Started in lock, three short pulses take the logic out of reset and close the loop
+* before the ring has run a cycle, so the band and fine lines are in place from the
+* start. The regular edges then come at the chosen phase of the divided clock.
+vref ref_pin 0 pwl(@reference@)
+rref ref_pin ref 50
+
+* reset
+vrst rst_n 0 pwl(@reset@)
+
+* logic
+@logic@
+
+xtop ref clkout ref_clk div_clk pd_early
+@ports@
++ vdd 0 txpll_analog
+* CLKOUT pad and its trace
+cload clkout 0 200f
+
+* start-up kick for the ring, and the drift latches at mid code when started in lock
+@initial@
+
+.control
+set num_threads=1
+tran @step@ @stop@ 0 @step@
+@checks@
+let points = length(time)
+echo "RESULT points $&points"
+wrdata @wave@ @saved@
+.endc
+.end

@@ -1,0 +1,183 @@
+"""Oscillator bench: frequency at fine 0 and fine 48 for every band, drift at mid code."""
+
+import argparse
+import re
+import sys
+import time
+from pathlib import Path
+
+from txpll import osc, spice
+from txpll.report import figure
+
+TEMPLATE = Path(__file__).parent / "osc" / "band_curve.sp"
+
+BANDS = 256
+FINE_UNITS = 48
+DRIFT_ROWS = 4
+DRIFT_COLUMNS = 8
+LEAVES = ("osc_stage", "bias", "band_array", "fine_unit", "drift_cell", "unit_decode", "cml2cmos")
+
+# Expected period at tt, band b: START_NS + SLOPE_NS * b, from the schematic's own band curve.
+# It only sizes the time windows, so a corner that lands 25% off still measures.
+START_NS = 0.67
+SLOPE_NS = 0.0034
+CORNER_SCALE = {"tt": 1.0, "ss": 1.25, "ff": 0.82}
+
+STARTUP_NS = 5.0
+# A code change kicks the ring, which takes about two cycles to settle.
+SETTLE_PERIODS = 2.0
+WINDOW_PERIODS = 3.0
+STEPS_PER_PERIOD = 50
+EDGE_NS = 0.1
+BANDS_PER_DECK = 32
+
+
+def fill(template: str, values: dict) -> str:
+    text = template
+    for key, value in values.items():
+        text = text.replace(f"@{key}@", str(value))
+    left = re.findall(r"@[A-Z_0-9]+@", text)
+    if left:
+        raise spice.SpiceError(f"deck template has unfilled fields {sorted(set(left))}")
+    return text
+
+
+def period_ns(band, corner_name):
+    return (START_NS + SLOPE_NS * band) * CORNER_SCALE.get(corner_name, 1.3)
+
+
+def schedule(bands, corner_name):
+    """Segments (band, fine code, start, stop, measure start) in ns, fine code alternating to save switching."""
+    segments = []
+    now = STARTUP_NS
+    for index, band in enumerate(bands):
+        order = (0, FINE_UNITS) if index % 2 == 0 else (FINE_UNITS, 0)
+        for fine in order:
+            period = period_ns(band, corner_name)
+            length = (SETTLE_PERIODS + WINDOW_PERIODS) * period
+            start = 0.0 if not segments else now
+            segments.append((band, fine, start, now + length, now + SETTLE_PERIODS * period))
+            now += length
+    return segments
+
+
+def pwl(levels, starts, vdd):
+    """A PWL that holds levels[i] from starts[i], with EDGE_NS ramps between."""
+    points = [(0.0, levels[0])]
+    for level, start in zip(levels[1:], starts[1:]):
+        if level != points[-1][1]:
+            points.append((start, points[-1][1]))
+            points.append((start + EDGE_NS, level))
+    body = " ".join(f"{t:.4f}n {vdd * value:g}" for t, value in points)
+    return f"pwl({body})"
+
+
+def deck(corner, segments, wave_name):
+    vdd = corner.vdd
+    starts = [segment[2] for segment in segments]
+    lines = []
+    for bit in range(8):
+        levels = [(segment[0] >> bit) & 1 for segment in segments]
+        lines.append(f"vband{bit} band_src_{bit} 0 {pwl(levels, starts, vdd)}")
+        lines.append(f"rband{bit} band_src_{bit} band_{bit} 1k")
+    fine_levels = [1 if segment[1] == FINE_UNITS else 0 for segment in segments]
+    lines.append(f"vfine fine_src 0 {pwl(fine_levels, starts, vdd)}")
+    lines += [f"rfine{unit} fine_src fine_{unit} 1k" for unit in range(FINE_UNITS)]
+
+    drift_lines = ([f"drift_row_{k}" for k in range(DRIFT_ROWS)] + [f"drift_col_{k}" for k in range(DRIFT_COLUMNS)]
+                   + ["drift_data", "drift_strobe"])
+    ties = [f"r_{line} {line} 0 1k" for line in drift_lines]
+
+    initial = []
+    for cell in range(32):
+        on = cell < 16
+        initial.append(f".ic v(xdco.xd{cell}.state)={vdd if on else 0} v(xdco.xd{cell}.store)={0 if on else vdd}")
+    initial.append(f".ic v(xdco.s1p)={vdd} v(xdco.s1n)={vdd - 0.6:g}")
+
+    fastest = min(period_ns(segment[0], corner.name) for segment in segments)
+    step_ps = fastest * 1000 / STEPS_PER_PERIOD
+    stop = segments[-1][3] + EDGE_NS
+    return fill(TEMPLATE.read_text(), {
+        "INCLUDES": corner.includes().rstrip("\n"),
+        "DCO": corner.cell_path("dco"),
+        "VDD": vdd,
+        "BAND_PORTS": " ".join(f"band_{k}" for k in range(7, -1, -1)),
+        "FINE_PORTS": " ".join(f"fine_{k}" for k in range(FINE_UNITS - 1, -1, -1)),
+        "DRIFT_PORTS": " ".join([f"drift_row_{k}" for k in range(DRIFT_ROWS - 1, -1, -1)]
+                                + [f"drift_col_{k}" for k in range(DRIFT_COLUMNS - 1, -1, -1)]),
+        "SOURCES": "\n".join(lines),
+        "DRIFT_TIES": "\n".join(ties),
+        "INITIAL": "\n".join(initial),
+        "STEP": f"{step_ps:.2f}p",
+        "STOP": f"{stop:.4f}n",
+        "STOP_NS": f"{stop:.4f}",
+        "WAVE": wave_name,
+    })
+
+
+def check_netlist(corner):
+    text = corner.netlist.read_text(errors="replace")
+    missing = [cell for cell in LEAVES
+               if not re.search(rf"^\s*\.subckt\s+{cell}\b", text, re.IGNORECASE | re.MULTILINE)]
+    if missing:
+        raise spice.SpiceError(f"the netlist lacks the leaf cells {', '.join(missing)}")
+
+
+def measure_band_curve(corner, bands, workers=None):
+    chunks = [bands[i:i + BANDS_PER_DECK] for i in range(0, len(bands), BANDS_PER_DECK)]
+    plans = [schedule(chunk, corner.name) for chunk in chunks]
+    jobs = [(deck(corner, plan, "wave.txt"), f"osc_{number:02d}") for number, plan in enumerate(plans)]
+    spice.run_many(jobs, corner.run_dir)
+
+    found = {}
+    for (_, name), plan in zip(jobs, plans):
+        data = spice.read_wrdata(corner.run_dir / name / "wave.txt")
+        windows = [(segment[4] * 1e-9, segment[3] * 1e-9) for segment in plan]
+        for segment, frequency in zip(plan, osc.window_frequencies(data[:, 0], data[:, 1], windows)):
+            found[(segment[0], segment[1])] = frequency
+    f_fine0 = [found[(band, 0)] for band in bands]
+    f_fine48 = [found[(band, FINE_UNITS)] for band in bands]
+    return f_fine0, f_fine48
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--bands", help="comma-separated band codes for a design check; prints no figures")
+    args = parser.parse_args(argv)
+
+    begin = time.monotonic()
+    try:
+        corner = spice.Corner.from_env()
+        check_netlist(corner)
+        bands = list(range(BANDS)) if args.bands is None else [int(text) for text in args.bands.split(",")]
+        f_fine0, f_fine48 = measure_band_curve(corner, bands)
+        osc.write_curve(corner.run_dir / "band_curve.csv", bands, f_fine0, f_fine48)
+        summary = osc.summarise(f_fine0, f_fine48) if len(bands) > 1 else None
+    except (spice.SpiceError, osc.OscError, ValueError, OSError) as error:
+        print(f"osc bench failed: {error}", file=sys.stderr)
+        return 1
+    minutes = (time.monotonic() - begin) / 60
+
+    if args.bands is not None:
+        for band, low, high in zip(bands, f_fine0, f_fine48):
+            gain = osc.fine_gain_ppm(low, high)
+            print(f"band {band:3d}: {low / 1e9:.5f} GHz at fine 0, {high / 1e9:.5f} GHz at fine 48, "
+                  f"{gain:.1f} ppm a unit", file=sys.stderr)
+        print(f"{minutes:.1f} minutes", file=sys.stderr)
+        return 0
+
+    figure("fmin_ghz", summary.fmin_ghz)
+    figure("fmax_ghz", summary.fmax_ghz)
+    figure("overlap_min_steps", summary.overlap_min_steps)
+    figure("fine_ppm_min", summary.fine_ppm_min)
+    figure("fine_ppm_max", summary.fine_ppm_max)
+    figure("f_band0_ghz", f_fine0[0] / 1e9)
+    figure("band_step_max_pct", summary.band_step_max_pct)
+    figure("run_minutes", minutes)
+    print(f"worst overlap after band {summary.overlap_worst_band}, fine gain lowest at band "
+          f"{summary.fine_ppm_min_band} and highest at band {summary.fine_ppm_max_band}", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

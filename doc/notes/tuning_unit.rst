@@ -1,0 +1,193 @@
+Tuning unit
+===========
+
+A fine unit is a pair of thin-oxide NMOS gate capacitors (``sky130_fd_pr__nfet_01v8``), one on
+each output of a ring stage. The gate sits on the ring node and the source and drain are tied
+to a drive node that the unit's own inverter pulls to a rail. At 0 V the channel is in strong
+inversion, because the ring node never falls below about vdd - 0.5 V, and at vdd the channel is
+depleted with no inversion layer. Both states are flat over the swing, so the switched
+capacitance does not depend on where in the cycle the ring is. The outp and outn devices
+share one drive node, so their differential currents cancel there and the drive sees only
+common-mode ripple.
+
+Every gate capacitor is 0.15 um long and 0.55 to 1.0 um wide. At that length the switched
+capacitance at tt is 0.773 fF per um of width at any width, but the kit's ss and ff corners move
+it by up to 2% between model bins and by about 1% across one bin. Sixteen fine units must equal a
+drift cell at every corner, so all devices sit in the 0.55 to 1.0 um bin and, where possible, are
+the same 0.56 um device.
+
+Band scaling
+------------
+
+band[7:6] selects one of four devices in every fine unit, with widths in steps of 1.25. The
+selected device follows the thermometer bit and the other three sit at the state that the unit
+has at the preset codes (on for units 0 to 23, off for 24 to 47), so changing band[7:6] at the
+preset codes moves no capacitance. The preset state comes in on the ``preset`` port, which the
+dco ties to vdd or vss.
+
+We swap devices rather than adding one a quarter because an added device would have to be
+about a quarter of the base device. The smallest gate capacitor the kit allows
+(0.42 by 0.15 um) already switches 0.325 fF, so adding devices in steps of 1.25 needs a base of
+four such devices, or 1.3 fF a unit, and a 1.2 pF node to keep the gain near 360 ppm. That is
+three times the node the power budget allows.
+
+The drift cell does add devices, because sixteen units' worth of increment is a whole number of
+devices. It is built from 0.56 by 0.15 um devices in groups of 16, 4, 5 and 7, and each quarter
+engages one more group. The fine-unit widths are chosen so that sixteen of them equal the drift
+cell in every quarter. In quarters 0 and 3 the fine unit uses the drift cell's own device (one
+and two of them), so the match there holds at any corner.
+
++---------+-------------------+-----------------------------+--------------------------+
+| Quarter | band[7:6]         | Fine unit device (W, um)    | Drift cell devices (each |
+|         |                   |                             | 0.56 um, per output)     |
++=========+===================+=============================+==========================+
+| 0       | 00 (highest band) | 0.56                        | 16                       |
++---------+-------------------+-----------------------------+--------------------------+
+| 1       | 01                | 0.7                         | 20                       |
++---------+-------------------+-----------------------------+--------------------------+
+| 2       | 10                | 0.875                       | 25                       |
++---------+-------------------+-----------------------------+--------------------------+
+| 3       | 11                | two of 0.56                 | 32                       |
++---------+-------------------+-----------------------------+--------------------------+
+
+The quarter lines come from ``unit_decode``, a small leaf that receives band_7 and band_6
+through its own inverters and drives one-hot lines (sel_3 to sel_0, for the fine units) and
+thermometer lines (therm_3 to therm_1, for the drift cells), each with its complement.
+
+Drift cell
+----------
+
+The drift cell is a static latch and a driver. The write enable is a NOR of the inverted strobe,
+row and col lines, so it is high only while all three are high. While strobe is low it cannot
+rise, whatever row, col or data do, and a logic reset that drops every line leaves the state
+alone. The latch takes data through a transmission gate and its feedback is a tristate inverter
+that is cut off during the write. The latch powers up in either state, which is why the
+sequencer writes all 32 cells after a reset.
+
+The driver is 2 um nmos and 4 um pmos, because it carries up to 64 gate capacitors and must
+switch within the 200 ps that the hand-off allows between the drift and fine arrays. The gate
+capacitors are written with ``m`` and the kit's ``mult`` set to the group size, so that a group's
+mismatch is drawn for every device in it (see the note on drift cell mismatch).
+
+Ports
+-----
+
++-------------+-----------------------------------------------------------------------------+
+| Cell        | Ports, in order                                                             |
++=============+=============================================================================+
+| fine_unit   | outp outn bit preset sel_3 sel_2 sel_1 sel_0 sel_3_b sel_2_b sel_1_b        |
+|             | sel_0_b vdd vss                                                             |
++-------------+-----------------------------------------------------------------------------+
+| drift_cell  | outp outn row col data strobe preset therm_3 therm_2 therm_1 therm_3_b      |
+|             | therm_2_b therm_1_b vdd vss                                                 |
++-------------+-----------------------------------------------------------------------------+
+| unit_decode | band_7 band_6 sel_3 sel_2 sel_1 sel_0 sel_3_b sel_2_b sel_1_b sel_0_b       |
+|             | therm_3 therm_2 therm_1 therm_3_b therm_2_b therm_1_b vdd vss               |
++-------------+-----------------------------------------------------------------------------+
+
+A fine unit or drift cell loads one stage. 48 fine units make 16 a stage. The 32 drift cells
+can't split evenly over three stages, so they go 11, 11 and 10. The difference is one cell, about
+0.2% of a node, and the ring's period depends on the sum of the three nodes anyway.
+
+Unit bench
+----------
+
+The bench drives each output between vdd and vdd - 0.5 V (common mode vdd - 0.25 V), as a CML
+stage with resistor loads swings, with 150 ps edges at 1 GHz through 50 ohm. We use this swing
+until the ring stage exists. Capacitance is the charge that the node takes between
+vlow + 20 mV and vhigh - 20 mV on each edge, divided by the step, averaged over rising and falling
+edges. The same charge split at mid-swing gives the capacitance over each half of the swing,
+which is how we check that both states are saturated. One run covers the four quarters and a
+second common mode 0.1 V lower, and each unit sits on its own pair of driven nodes:
+
+- a fine unit that is off at the preset codes, switched by its bit at 5 ns,
+- a fine unit that is on at the preset codes, switched the same way,
+- a drift cell of each preset kind, cleared at 0.5 ns and set at 5 ns. After the write, row, col
+  and data fall with strobe low, and a last strobe comes with row and col low, which the latch
+  must ignore.
+
++----------------------+----------------------------------------------------------------------+
+| Figure               | Meaning                                                              |
++======================+======================================================================+
+| delta_c_ff           | switched capacitance per output, quarter 0                           |
++----------------------+----------------------------------------------------------------------+
+| c_off_ff, c_on_ff    | load of one output with the bit low and high, quarter 0, unit off at |
+|                      | the preset codes                                                     |
++----------------------+----------------------------------------------------------------------+
+| delta_c_q1_ff .. q3  | switched capacitance in quarters 1 to 3                              |
++----------------------+----------------------------------------------------------------------+
+| scale_step_min, max  | smallest and largest ratio between neighbouring quarters             |
++----------------------+----------------------------------------------------------------------+
+| swing_change_pct     | switched capacitance over the upper half of the swing against the    |
+|                      | lower half, worst over outputs and quarters                          |
++----------------------+----------------------------------------------------------------------+
+| cm_change_pct        | switched capacitance with the common mode 0.1 V lower                |
++----------------------+----------------------------------------------------------------------+
+| output_imbalance_pct | outp against outn, worst over units and quarters                     |
++----------------------+----------------------------------------------------------------------+
+| preset_gap_pct       | preset-on unit against preset-off unit                               |
++----------------------+----------------------------------------------------------------------+
+| drift_units_q0 .. q3 | drift cell's switched capacitance in fine units (16 is exact)        |
++----------------------+----------------------------------------------------------------------+
+| drift_c_off_ff, on   | load of one output of a drift cell fully off and fully on            |
++----------------------+----------------------------------------------------------------------+
+| array_load_ff        | load that the fine and drift arrays put on one stage output at the   |
+|                      | preset codes (fine 24, drift 16)                                     |
++----------------------+----------------------------------------------------------------------+
+| latch_errors         | windows in which a drift cell's driver left its expected rail        |
++----------------------+----------------------------------------------------------------------+
+
+Results
+-------
+
+@RESULTS@
+
+Candidates
+----------
+
+The kit's varactor (cap_var) is ruled out by the plan. A minimum device switches about 1.3 fF
+with a 55% sigma, twice the gain ceiling and far from the matching target.
+
+Kit MIM units behind a coupling capacitor can be scaled to any size, and MIM matching in the kit
+(0.47%·um) is excellent. The catch is that the unit's effective capacitance goes as the square of
+the coupling ratio, and the capacitance behind the coupling moves with the fine and drift codes.
+For a 0.4 fF unit from a 2.6 fF MIM the coupling ratio is about 0.35, with roughly 0.27 pF behind
+the coupling on each node. The drift use that the plan expects over 100 K (six cells each way, or
+about 77 fF behind the coupling a node) then moves the fine gain by about a third. This is a hand
+estimate, and we did not simulate this option.
+
+A thin-oxide NMOS gate capacitor switches 0.325 fF at the kit's minimum size (0.42 by 0.15 um),
+close to the 0.4 to 0.6 fF target, and both states are flat over the swing. We tried these ways
+of scaling it with band[7:6], by hand from the on and off capacitance per width of a small-signal
+scan at 1.55 V:
+
++-------------------------------------------+-------------------------+---------------------+
+| Scaling                                   | Unit in quarter 0       | Array load a node   |
+|                                           |                         | at the preset codes |
++===========================================+=========================+=====================+
+| Add one minimum device a quarter to a     | 1.3 fF                  | about 0.6 pF        |
+| base of four                              |                         |                     |
++-------------------------------------------+-------------------------+---------------------+
+| Four devices in every unit and every      | 0.41 fF                 | about 0.63 pF       |
+| drift unit, one selected a quarter        |                         |                     |
++-------------------------------------------+-------------------------+---------------------+
+| Selected device in fine units, added      | 0.41 fF                 | 0.25 pF (simulated) |
+| groups in drift cells (chosen)            |                         |                     |
++-------------------------------------------+-------------------------+---------------------+
+
+Open points
+-----------
+
+The kit models a gate capacitor's mismatch only through Vth, which hardly moves the capacitance
+in strong inversion or in depletion. The simulated sigma of the switched capacitance is therefore
+optimistic, and the datasheet must say so. Gate area mismatch, which the kit does not model, will
+set the real figure.
+
+The arrays put about 0.25 pF on every stage output at the preset codes, most of it from the
+drift cells. That is over half of the 0.35 to 0.5 pF node that the plan allows, and it must be
+counted in the ring's node budget before the band array is sized.
+
+The plan asks for one more device a unit in each quarter. The fine unit swaps devices instead,
+and a drift cell is sixteen fine units in switched capacitance, built from the same device kind
+at the same length, but not sixteen copies of the fine unit. Both are changes to the plan and
+need the same review as any other architecture change.

@@ -1,0 +1,298 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from txpll import lock, lock_plot
+
+PS = 1e-12
+
+
+# bits_to_int
+
+def test_bits_msb_first():
+    assert lock.bits_to_int([1.8, 0, 0, 1.8], 1.8) == 9
+    assert lock.bits_to_int([0, 0, 1.8, 1.8], 1.8) == 3
+
+
+def test_bits_between_rails_fail():
+    with pytest.raises(ValueError, match="between the rails"):
+        lock.bits_to_int([1.8, 0.9], 1.8)
+
+
+# settling test
+
+def test_longest_run():
+    assert lock.longest_run([1, 1, 0, 0, 0, 1]) == 3
+    assert lock.longest_run([0, 1, 0, 1]) == 1
+
+
+def test_settle_cycle_is_first_cycle_of_the_last_stretch_inside():
+    phase = np.array([80, -50, 10, 40, 5, -5, 8]) * PS
+    assert lock.settle_cycle(phase, 30 * PS) == 4
+
+
+def test_settle_cycle_none_when_the_last_cycle_is_outside():
+    assert lock.settle_cycle(np.array([0, 0, 31]) * PS, 30 * PS) is None
+
+
+def test_settle_cycle_sign_does_not_matter():
+    assert lock.settle_cycle(np.array([-40, 0, 0]) * PS) == lock.settle_cycle(np.array([40, 0, 0]) * PS) == 1
+
+
+def locked_cycles(count):
+    # bang-bang limit cycle: phase alternating around zero, decisions alternating
+    phase = np.tile([6, -6], count // 2) * PS
+    decisions = np.tile([0, 1], count // 2)
+    return phase, decisions
+
+
+def test_settled_after_a_pull_in():
+    phase, decisions = locked_cycles(400)
+    phase = np.concatenate((np.linspace(400, 40, 100) * PS, phase))
+    decisions = np.concatenate((np.zeros(100), decisions))
+    assert lock.settled(phase, decisions)
+
+
+def test_not_settled_when_lock_is_too_short():
+    phase, decisions = locked_cycles(400)
+    phase[-(lock.HOLD_CYCLES + 1)] = 35 * PS
+    assert lock.settled(phase, decisions)
+    phase[-lock.HOLD_CYCLES] = 35 * PS
+    assert not lock.settled(phase, decisions)
+
+
+def test_not_settled_with_a_long_run_of_decisions():
+    phase, decisions = locked_cycles(400)
+    decisions[-39:-39 + lock.LONGEST_RUN + 1] = 1
+    assert lock.longest_run(decisions) == lock.LONGEST_RUN + 1
+    assert not lock.settled(phase, decisions)
+    decisions[-39 + lock.LONGEST_RUN] = 0
+    assert lock.settled(phase, decisions)
+
+
+def test_not_settled_when_locked_off_zero():
+    # A loop that holds the phase steady but 45 ps off has not locked at the detector.
+    phase, decisions = locked_cycles(400)
+    assert not lock.settled(phase + 45 * PS, decisions)
+    assert not lock.settled(phase - 45 * PS, decisions)
+
+
+def test_settled_needs_enough_cycles():
+    phase, decisions = locked_cycles(100)
+    with pytest.raises(ValueError, match="fewer than"):
+        lock.settled(phase, decisions)
+
+
+def test_settled_lengths_must_agree():
+    phase, decisions = locked_cycles(400)
+    with pytest.raises(ValueError, match="decisions"):
+        lock.settled(phase, decisions[:-1])
+
+
+# drift latches
+
+def test_drift_written_mid_code():
+    states = np.r_[np.ones(16), np.zeros(16)]
+    assert lock.drift_written(states)
+    assert not lock.drift_written(states[::-1])
+    states[16] = 1
+    assert not lock.drift_written(states)
+
+
+def test_drift_written_rejects_a_latch_between_rails():
+    states = np.r_[np.ones(16), np.zeros(16)]
+    states[3] = 0.5
+    with pytest.raises(ValueError, match="between the rails"):
+        lock.drift_written(states)
+
+
+def test_drift_written_needs_every_cell():
+    with pytest.raises(ValueError, match="32"):
+        lock.drift_written(np.ones(31))
+
+
+# oscillator fit
+
+def ring(codes, f24=1.0e9, gain=350e-6):
+    return f24 * (1 + gain) ** (24 - np.asarray(codes, dtype=float))
+
+
+def test_fine_gain_known_answer():
+    codes = np.array([0, 12, 24, 36, 48])
+    assert lock.fine_gain(codes, ring(codes)) == pytest.approx(350, rel=1e-9)
+    # order of the points does not matter
+    assert lock.fine_gain(codes[::-1], ring(codes)[::-1]) == pytest.approx(350, rel=1e-9)
+
+
+def test_fine_gain_sign_follows_the_ring():
+    codes = np.array([0, 48])
+    rising = ring(codes)[::-1]
+    assert lock.fine_gain(codes, rising) < 0
+
+
+def test_drift_units_known_answer():
+    codes = np.array([0, 24, 48])
+    f = ring(codes)
+    assert lock.drift_units(codes, f, 1e9, 1e9 / (1 + 350e-6) ** 16) == pytest.approx(16, rel=1e-9)
+    assert lock.drift_units(codes, f, 1e9, 1e9 / (1 + 350e-6) ** 8) == pytest.approx(8, rel=1e-9)
+
+
+def test_oscillator_table_reproduces_points_and_extends():
+    codes = np.array([0, 12, 24, 36, 48.])
+    control, freq = lock.oscillator_table(codes, ring(codes), 16.0)
+    assert np.interp(codes, control, freq) == pytest.approx(ring(codes), rel=1e-9)
+    assert control[0] < -16 * 32 and control[-1] > 48 + 16 * 32
+    # the ends follow the end gains, so one drift cell far out still moves 16 units
+    assert freq[0] == pytest.approx(ring(control[0]), rel=1e-6)
+    assert freq[-1] == pytest.approx(ring(control[-1]), rel=1e-6)
+    assert np.all(np.diff(freq) < 0)
+
+
+def test_oscillator_table_rejects_bad_input():
+    codes = np.array([0, 24, 48.])
+    with pytest.raises(ValueError, match="increasing"):
+        lock.oscillator_table(codes[::-1], ring(codes), 16)
+    with pytest.raises(ValueError, match="positive"):
+        lock.oscillator_table(codes, -ring(codes), 16)
+    with pytest.raises(ValueError, match="not finite"):
+        lock.oscillator_table(codes, [1e9, np.nan, 1e9], 16)
+    with pytest.raises(ValueError, match="codes but"):
+        lock.oscillator_table(codes, ring(codes)[:2], 16)
+
+
+# presets
+
+def test_preset_code_known_answer():
+    # the ring is 2 units fast at code 24, so the preset sits 2 units higher
+    f24 = 1e9 * (1 + 350e-6) ** 2
+    assert lock.preset_code(f24, 24, 1e9, 350) == pytest.approx(26, abs=1e-9)
+    assert lock.preset_code(1e9 / (1 + 350e-6) ** 3, 24, 1e9, 350) == pytest.approx(21, abs=1e-9)
+
+
+def test_fixed_point():
+    assert lock.fixed_point(24) == 24 << 16
+    assert lock.fixed_point(0.5) == 1 << 15
+    with pytest.raises(ValueError, match="fit"):
+        lock.fixed_point(64)
+    with pytest.raises(ValueError, match="fit"):
+        lock.fixed_point(-1)
+
+
+def test_divider_shift_moves_the_edge_later():
+    # 1 GHz and N = 20: moving from -9.6 ns to +40 ps is 9.64 ns later,
+    # that is 20 - 9 = 11 cycles early and 0.64 ns late.
+    count, delay = lock.divider_shift(-9.6e-9, 40e-12, 1e9, 20)
+    assert count == 11
+    assert delay == pytest.approx(0.64e-9, rel=1e-9)
+    net = delay - count * 1e-9 + 20e-9
+    assert net == pytest.approx(9.64e-9, rel=1e-9)
+
+
+def test_divider_shift_small_and_negative_moves():
+    count, delay = lock.divider_shift(0.0, 0.3e-9, 1e9, 20)
+    assert (count, delay) == (0, pytest.approx(0.3e-9))
+    count, delay = lock.divider_shift(0.0, -0.3e-9, 1e9, 20)
+    assert count == 1 and delay == pytest.approx(0.7e-9)
+
+
+# correction signs
+
+def loop_cycles(phase_ps, direction=1):
+    """Ten cycles of a sound loop: decisions follow the phase, y moves with them,
+    and the ring slows as the code rises."""
+    phase = np.asarray(phase_ps, dtype=float) * PS
+    early = phase < 0
+    responses = np.where(early, 1, -1) * 0.0115 * direction
+    codes = np.array([23, 24, 23, 23, 24, 23, 22, 23, 23, 22])
+    periods = 1e-9 * (1 + 350e-6 * (codes - 23))
+    return phase, responses, codes, periods
+
+
+def test_sound_loop_has_no_wrong_corrections():
+    phase, responses, codes, periods = loop_cycles([60, 55, 49, 44, 38, 33, 27, 22, 16, 10])
+    assert lock.wrong_corrections(phase, responses, codes, periods) == (0, 8)
+    phase, responses, codes, periods = loop_cycles([-60, -55, -49, -44, -38, -33, -27, -22, -16, -10])
+    assert lock.wrong_corrections(phase, responses, codes, periods) == (0, 8)
+
+
+def test_swapped_detector_or_filter_sign_is_caught():
+    phase, responses, codes, periods = loop_cycles([60, 55, 49, 44, 38, 33, 27, 22, 16, 10], direction=-1)
+    assert lock.wrong_corrections(phase, responses, codes, periods) == (8, 8)
+
+
+def test_swapped_oscillator_sign_is_caught():
+    phase, responses, codes, periods = loop_cycles([60, 55, 49, 44, 38, 33, 27, 22, 16, 10])
+    periods = 1e-9 * (1 - 350e-6 * (codes - 23))
+    assert lock.wrong_corrections(phase, responses, codes, periods) == (8, 8)
+
+
+def test_one_wrong_cycle_counts_once():
+    phase, responses, codes, periods = loop_cycles([60, 55, 49, 44, 38, 33, 27, 22, 16, 10])
+    responses[3] = -responses[3]
+    assert lock.wrong_corrections(phase, responses, codes, periods) == (1, 8)
+
+
+def test_dither_step_does_not_fool_the_verdict():
+    # The sigma-delta moves the code against y now and then; the verdict reads y.
+    phase, responses, codes, periods = loop_cycles([60, 55, 49, 44, 38, 33, 27, 22, 16, 10])
+    codes = codes.copy()
+    codes[4] += 1
+    periods = 1e-9 * (1 + 350e-6 * (codes - 23))
+    assert lock.wrong_corrections(phase, responses, codes, periods) == (0, 8)
+
+
+def test_no_response_counts_as_wrong():
+    phase, responses, codes, periods = loop_cycles([60, 55, 49, 44, 38, 33, 27, 22, 16, 10])
+    responses[0] = 0.0
+    assert lock.wrong_corrections(phase, responses, codes, periods) == (1, 8)
+
+
+def test_corrections_need_a_judged_cycle_and_a_code_change():
+    phase, responses, codes, periods = loop_cycles([10] * 10)
+    with pytest.raises(ValueError, match="no cycle"):
+        lock.wrong_corrections(phase, responses, codes, periods)
+    phase, responses, codes, periods = loop_cycles([60] * 10)
+    with pytest.raises(ValueError, match="never changed"):
+        lock.wrong_corrections(phase, responses, np.full(10, 23), periods)
+
+
+def test_corrections_reject_garbled_input():
+    phase, responses, codes, periods = loop_cycles([60] * 10)
+    with pytest.raises(ValueError, match="responses"):
+        lock.wrong_corrections(phase, responses[:-1], codes, periods)
+    with pytest.raises(ValueError, match="not finite"):
+        lock.wrong_corrections(phase, responses, codes, np.r_[periods[:-1], math.nan])
+    with pytest.raises(ValueError, match="not numeric"):
+        lock.wrong_corrections(phase, responses, ["a"] * 10, periods)
+
+
+# cycle table and plot
+
+CASES = Path(__file__).parent / "cases"
+
+
+def test_read_cycles_known_table():
+    table = lock_plot.read_cycles(CASES / "lock_cycles.csv")
+    assert table.shape == (3, 4)
+    assert table[1].tolist() == [1, -12.5, 1, 24.0]
+
+
+def test_read_cycles_missing_and_garbled(tmp_path):
+    with pytest.raises(ValueError, match="does not exist"):
+        lock_plot.read_cycles(tmp_path / "none.csv")
+    bad = tmp_path / "bad.csv"
+    bad.write_text("cycle,phase_ps,decision,control_units\n0,1,x,2\n")
+    with pytest.raises(ValueError, match="four numbers"):
+        lock_plot.read_cycles(bad)
+    bad.write_text("time,phase\n0,1\n")
+    with pytest.raises(ValueError, match="header"):
+        lock_plot.read_cycles(bad)
+
+
+def test_plot_writes_a_small_png(tmp_path):
+    output = tmp_path / "lock.png"
+    lock_plot.plot(lock_plot.read_cycles(CASES / "lock_cycles.csv"), output)
+    assert output.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+    assert output.stat().st_size < 100_000

@@ -1,0 +1,144 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from txpll import osc
+
+CASES = Path(__file__).parent / "cases"
+
+
+def curve(bands=8, top=1.5e9, step=0.01, gain_ppm=300.0):
+    """Geometric band curve with a known step and fine gain."""
+    f_fine0 = top * (1 - step) ** np.arange(bands)
+    f_fine48 = f_fine0 / (1 + gain_ppm * 1e-6) ** 48
+    return f_fine0, f_fine48
+
+
+def test_fine_gain_known_answer():
+    assert osc.fine_gain_ppm(1.0e9 * 1.0003 ** 48, 1.0e9) == pytest.approx(300.0, rel=1e-9)
+
+
+def test_fine_gain_swapped_codes_is_negative():
+    assert osc.fine_gain_ppm(1.0e9, 1.0e9 * 1.0003 ** 48) == pytest.approx(-300.0, rel=1e-3)
+
+
+def test_fine_gain_per_band():
+    f_fine0, f_fine48 = curve(gain_ppm=420.0)
+    assert osc.fine_gain_ppm(f_fine0, f_fine48) == pytest.approx(np.full(8, 420.0), rel=1e-9)
+
+
+def test_band_step_sign_and_size():
+    steps = osc.band_steps([1.00e9, 0.99e9], [0.98e9, 0.97e9])
+    assert steps == pytest.approx([0.01e9])
+
+
+def test_overlap_known_answer():
+    # band 0 covers 0.98 to 1.00 GHz, band 1 0.97 to 0.99: 10 MHz shared over a 10 MHz step
+    assert osc.overlaps([1.00e9, 0.99e9], [0.98e9, 0.97e9]) == pytest.approx([1.0])
+
+
+def test_gap_is_negative():
+    # band 1 tops out at 0.96 GHz, 30 MHz below band 0's bottom, with a 40 MHz step
+    assert osc.overlaps([1.00e9, 0.96e9], [0.99e9, 0.95e9]) == pytest.approx([-0.75])
+
+
+def test_overlap_matches_fine_range():
+    # a fine range of exactly two band steps leaves one step of overlap
+    step = 0.005
+    f_fine0 = 1e9 * (1 - step) ** np.arange(6)
+    f_fine48 = 1e9 * (1 - step) ** (np.arange(6) + 2)
+    assert osc.overlaps(f_fine0, f_fine48) == pytest.approx(np.ones(5), rel=0.02)
+
+
+def test_worst_is_found_in_either_order():
+    f_fine0, f_fine48 = curve(bands=4, gain_ppm=300.0)
+    f_fine48[1] = f_fine0[1] / 1.0002 ** 48
+    first = osc.summarise(f_fine0, f_fine48)
+    assert first.fine_ppm_min == pytest.approx(200.0, rel=1e-6)
+    assert first.fine_ppm_min_band == 1
+    assert first.fine_ppm_max == pytest.approx(300.0, rel=1e-6)
+
+    f_fine0, f_fine48 = curve(bands=4, gain_ppm=300.0)
+    f_fine48[2] = f_fine0[2] / 1.0002 ** 48
+    assert osc.summarise(f_fine0, f_fine48).fine_ppm_min_band == 2
+
+    f_fine0, f_fine48 = curve(bands=4, gain_ppm=300.0)
+    f_fine48[0] = f_fine0[0] / 1.0004 ** 48
+    f_fine48[3] = f_fine0[3] / 1.0005 ** 48
+    highest = osc.summarise(f_fine0, f_fine48)
+    assert highest.fine_ppm_max == pytest.approx(500.0, rel=1e-6)
+    assert highest.fine_ppm_max_band == 3
+
+
+def test_summary_reach():
+    f_fine0, f_fine48 = curve(bands=5, top=1.2e9, step=0.1)
+    summary = osc.summarise(f_fine0, f_fine48)
+    assert summary.fmax_ghz == pytest.approx(1.2)
+    assert summary.fmin_ghz == pytest.approx(f_fine48[-1] / 1e9)
+    assert summary.overlap_min_steps < 0
+
+
+def test_overlap_smallest_pair_in_both_orders():
+    f_fine0 = np.array([1.00, 0.99, 0.97, 0.96]) * 1e9
+    f_fine48 = f_fine0 * 0.98
+    first = osc.summarise(f_fine0, f_fine48)
+    assert first.overlap_worst_band == 1
+
+    f_fine0 = np.array([1.00, 0.98, 0.97, 0.96]) * 1e9
+    f_fine48 = f_fine0 * 0.98
+    assert osc.summarise(f_fine0, f_fine48).overlap_worst_band == 0
+
+
+def test_non_monotonic_band_fails():
+    with pytest.raises(osc.OscError, match="band 2"):
+        osc.overlaps([1.0e9, 0.99e9, 0.995e9], [0.98e9, 0.97e9, 0.975e9])
+
+
+def test_garbled_input_fails():
+    with pytest.raises(osc.OscError):
+        osc.summarise([1e9, float("nan")], [0.99e9, 0.98e9])
+    with pytest.raises(osc.OscError):
+        osc.summarise([1e9, 0.9e9], [0.99e9])
+    with pytest.raises(osc.OscError):
+        osc.fine_gain_ppm([1e9, -1.0], [0.99e9, 0.98e9])
+    with pytest.raises(osc.OscError):
+        osc.band_steps([1e9], [0.99e9])
+
+
+def test_window_frequencies_known_answer():
+    t = np.linspace(0, 20e-9, 20001)
+    f = np.where(t < 10e-9, 1.0e9, 1.25e9)
+    phase = np.cumsum(f) * (t[1] - t[0])
+    v = np.sin(2 * math.pi * phase)
+    found = osc.window_frequencies(t, v, [(2e-9, 9.9e-9), (11e-9, 19.9e-9)])
+    assert found == pytest.approx([1.0e9, 1.25e9], rel=1e-3)
+
+
+def test_window_without_enough_edges_fails():
+    t = np.linspace(0, 10e-9, 1001)
+    v = np.sin(2 * math.pi * 1e8 * t)
+    with pytest.raises(osc.OscError, match="rising crossings"):
+        osc.window_frequencies(t, v, [(1e-9, 5e-9)])
+    with pytest.raises(osc.OscError, match="outside"):
+        osc.window_frequencies(t, v, [(1e-9, 11e-9)])
+
+
+def test_curve_round_trip(tmp_path):
+    f_fine0, f_fine48 = curve(bands=3)
+    path = tmp_path / "curve.csv"
+    osc.write_curve(path, [0, 1, 2], f_fine0, f_fine48)
+    bands, low, high = osc.read_curve(path)
+    assert list(bands) == [0, 1, 2]
+    assert low == pytest.approx(f_fine0, rel=1e-9)
+    assert high == pytest.approx(f_fine48, rel=1e-9)
+
+
+def test_garbled_curve_file_fails(tmp_path):
+    with pytest.raises(osc.OscError, match="does not exist"):
+        osc.read_curve(tmp_path / "missing.csv")
+    with pytest.raises(osc.OscError, match="not numeric"):
+        osc.read_curve(CASES / "osc_curve_garbled.csv")
+    with pytest.raises(osc.OscError, match="header"):
+        osc.read_curve(CASES / "osc_curve_no_header.csv")
