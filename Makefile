@@ -69,7 +69,7 @@ div: deps
 	signoff sim signoff/txpll.toml div --corner tt
 
 pd: deps
-	signoff sim signoff/txpll.toml pd --corner tt
+	signoff sim signoff/txpll.toml pd --corner tt --samples 20 -j 2
 
 logic: deps
 	signoff sim signoff/txpll.toml logic --corner tt

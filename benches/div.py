@@ -1,4 +1,4 @@
-"""Divider bench: edge counts at 0.76, 1.16 GHz and the fastest band, converter duty, block power."""
+"""Divider bench: edge counts at 0.76, 1.16 GHz and the fastest band, duty, block power."""
 
 import re
 import sys
@@ -12,21 +12,24 @@ TEMPLATES = Path(__file__).parent / "div"
 # Ratios and input frequencies (Hz)
 RATIOS = range(16, 23)
 COUNT_FREQUENCIES = (0.76e9, 1.16e9)
-# Provisional fastest band: the oscillator bench has not yet given the highest frequency band search can try.
-FAST_FREQUENCY = 1.6e9
 POWER_FREQUENCY = 1.1e9
 POWER_RATIO = 22
+
+# Fastest band that band search can try, plus 5%
+# Band 0 at fine 0 from the oscillator bench's pilot runs (schematic, drift at mid code) was
+# 1.475 GHz at tt, 1.139 GHz at ss and 1.953 GHz at ff. These must follow the oscillator.
+FASTEST_BAND = {"tt": 1.55e9, "ss": 1.20e9, "ff": 2.05e9}
 
 # Ring swing, single-ended amplitude (V), the low end of its range
 AMPLITUDE = 0.1
 
 STEPS_PER_CYCLE = 50
 SETTLE_CYCLES = 3
-# The retiming flop can start high, and then the first regular divided edge
-# waits for the end of one output period and the next mod_0, up to 2N cycles
-# (44 cycles seen at ff, 1.6 GHz, N = 19).
-START_CYCLES = 10
 PERIODS = 4
+# From the preset the first divided edge comes 4 to 5 input cycles into the run at every ratio,
+# a little later at the faster inputs because of the converter and flop delay.
+START_CYCLES = 6
+END_CYCLES = 3
 
 
 def fill(template: str, values: dict) -> str:
@@ -39,9 +42,9 @@ def fill(template: str, values: dict) -> str:
     return text
 
 
-def jobs():
+def jobs(fast_frequency):
     runs = []
-    for frequency in COUNT_FREQUENCIES + (FAST_FREQUENCY,):
+    for frequency in COUNT_FREQUENCIES + (fast_frequency,):
         for ratio in RATIOS:
             runs.append((frequency, ratio, PERIODS))
     runs.append((POWER_FREQUENCY, POWER_RATIO, 2))
@@ -61,7 +64,7 @@ def split(runs, sessions):
 
 def cycles(run):
     frequency, ratio, periods = run
-    return START_CYCLES + (periods + 2) * ratio
+    return START_CYCLES + periods * ratio + END_CYCLES
 
 
 def tag(run):
@@ -87,6 +90,7 @@ def session_deck(corner, runs):
         "INCLUDES": corner.includes(),
         "MMD": corner.cell_path("mmd"),
         "AMP": AMPLITUDE,
+        "PRESET": (TEMPLATES / "preset.sp").read_text(),
         "RUNS": "\n".join(blocks),
     })
 
@@ -94,39 +98,45 @@ def session_deck(corner, runs):
 def main() -> int:
     try:
         corner = spice.Corner.from_env()
-        groups = [group for group in split(jobs(), 2) if group]
+        fast_frequency = div.corner_value(FASTEST_BAND, corner.name, "fastest band")
+        frequencies = COUNT_FREQUENCIES + (fast_frequency,)
+        groups = [group for group in split(jobs(fast_frequency), 2) if group]
         decks = [(session_deck(corner, group), f"div_{k}") for k, group in enumerate(groups)]
-        spice.run_many(decks, corner.run_dir)
+        spice.run_many(decks, corner.run_dir, workers=2)
 
-        miscounts = {frequency: 0 for frequency in COUNT_FREQUENCIES + (FAST_FREQUENCY,)}
+        miscounts = {frequency: 0 for frequency in frequencies}
         duties = []
         power = {}
+        divided_duty = None
         for k, group in enumerate(groups):
             for run in group:
-                frequency, ratio, _ = run
+                frequency, ratio, periods = run
                 data = spice.read_wrdata(corner.run_dir / f"div_{k}" / f"{tag(run)}.txt")
                 if data.shape[1] != 7:
                     raise div.DivError(f"{tag(run)}.txt has {data.shape[1]} columns, expected 7")
                 t, vin, clk, out, i_conv, i_div, i_buf = data.T
                 settle = SETTLE_CYCLES / frequency
-                if run[2] == PERIODS:
-                    wrong, periods = div.count(t, vin, out, corner.vdd, ratio, SETTLE_CYCLES, PERIODS)
+                if periods == PERIODS:
+                    wrong, counted = div.count(t, vin, out, corner.vdd, ratio, SETTLE_CYCLES, PERIODS)
                     miscounts[frequency] += wrong
-                    print(f"f = {frequency / 1e9:.2f} GHz, N = {ratio}: {wrong} of {periods} periods wrong",
-                          file=sys.stderr)
+                    first = div.edges_after(t, out, corner.vdd, settle, minimum=1)[0]
+                    print(f"{frequency / 1e9:.3f} GHz, ratio {ratio}: {wrong} of {counted} periods wrong, "
+                          f"first edge after {first * frequency:.2f} cycles", file=sys.stderr)
                 if frequency == COUNT_FREQUENCIES[1]:
                     duties.append(div.duty_pct(t, clk, corner.vdd, settle))
                 if frequency == POWER_FREQUENCY:
                     edges = div.edges_after(t, out, corner.vdd, settle)
                     for name, current in (("cml2cmos", i_conv), ("mmd", i_div), ("out_buf", i_buf)):
                         power[name] = div.power_mw(t, current, corner.vdd, edges[0], edges[-1])
+                    divided_duty = div.duty_pct(t, out, corner.vdd, settle)
     except (spice.SpiceError, div.DivError, OSError, ValueError) as error:
         print(f"div bench failed: {error}", file=sys.stderr)
         return 1
 
     figure("miscounts", sum(miscounts[frequency] for frequency in COUNT_FREQUENCIES))
-    figure("miscounts_fast", miscounts[FAST_FREQUENCY])
+    figure("miscounts_fast", miscounts[fast_frequency])
     figure("duty_pct", div.worst_duty(duties))
+    figure("div_duty_pct", divided_duty)
     figure("cml2cmos_mw", power["cml2cmos"])
     figure("mmd_mw", power["mmd"])
     figure("out_buf_mw", power["out_buf"])

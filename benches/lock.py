@@ -24,10 +24,10 @@ PRESET_CODE = 24
 SETTLE_PHASE = 40e-12
 
 # Settling run length after the loop closes, a fixed count
-SETTLE_CYCLES = 1000
-# Trapezoidal steps a ring cycle. At 50 the ring runs about 0.13% off, but the presets
-# come from an open count in the transistor deck at the same steps, so the offset cancels.
-# 200 steps take over an hour a corner on the whole transistor deck; --steps sets them.
+SETTLE_CYCLES = 2000
+# Trapezoidal steps a ring cycle in the transistor decks. At 50 the ring runs about 0.13%
+# off, but the presets come from an open count in the transistor deck at the same steps,
+# which cancels the offset. At 200 the whole transistor deck takes over an hour a corner.
 STEPS_PER_CYCLE = 50
 # Whole-transistor run: cycles and the phase offset at its start
 TRANSISTOR_CYCLES = 10
@@ -68,7 +68,7 @@ def wrap(words, width=10):
     return "\n".join("+ " + " ".join(words[k:k + width]) for k in range(0, len(words), width))
 
 
-def logic(config, library, bridged, vdd, rst="rst_n"):
+def logic(config, library, bridged, vdd):
     """Co-simulated logic with its bridges; `bridged` lists the outputs made analog."""
     if not library.is_file():
         raise SpiceError(f"no co-simulation library {library}; build it with make cosim")
@@ -93,7 +93,7 @@ def logic(config, library, bridged, vdd, rst="rst_n"):
 .model logic_one d_pullup
 apulldown l_zero logic_zero
 .model logic_zero d_pulldown
-ain [ref_clk {rst} pd_early] [l_ref_clk l_rst_n l_pd_early] logic_in
+ain [ref_clk rst_n pd_early] [l_ref_clk l_rst_n l_pd_early] logic_in
 .model logic_in adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=100p fall_delay=100p
 alogic [
 {wrap(inputs)}
@@ -124,8 +124,8 @@ def library_path(corner):
     return corner.root / "build" / "cosim" / "txpll_cosim.so"
 
 
-def edges(t, v, vdd, edge="rise"):
-    return crossings(t, v, vdd / 2, edge)
+def edges(t, v, vdd):
+    return crossings(t, v, vdd / 2)
 
 
 # Settling run
@@ -169,7 +169,6 @@ def start_up(corner, band):
     return {
         "states": states, "written": lock.drift_written(states),
         "start_set": int(np.count_nonzero(starts > 0.5)),
-        "closed_ns": closed[0] * 1e9,
     }
 
 
@@ -291,7 +290,7 @@ SEGMENTS = (("f24", 0.0, 8e-9, 4e-9), ("f12", 8e-9, 14e-9, 9.2e-9),
             ("f36", 14e-9, 20e-9, 15.2e-9), ("f24_drift", 20e-9, 26e-9, 21.5e-9))
 
 
-def ring_controls(vdd):
+def ring_controls():
     lines = [
         "* fine 0 to 11 on, 12 to 23 off in the fine 12 window, 24 to 35 on in the fine 36 window",
         "vfine_a fine_a 0 {vdd}",
@@ -326,21 +325,37 @@ def ring_controls(vdd):
 def ring_deck(corner):
     level = corner.vdd / 2
     step = 1 / (STEPS_PER_CYCLE * F_TARGET)
+    # The ring takes about 3 ns to settle from its kick.
     search = f"""* band search on counts, fine 24 and drift at mid
 let band = 0
+let above = 0
 let bit = 128
 while bit >= 1
   let trial = band + bit
   alterparam band_code = $&trial
   reset
-  tran {step:.4e} 6.5n 0 {step:.4e}
-  meas tran search_a when v(xtop.clk)={level} rise=2
-  meas tran search_b when v(xtop.clk)={level} rise=4
+  tran {step:.4e} 7n 0 {step:.4e}
+  meas tran search_a when v(xtop.clk)={level} rise=1 td=3n
+  meas tran search_b when v(xtop.clk)={level} rise=3 td=3n
   let search_f = 2 / (search_b - search_a)
   if search_f > {F_TARGET:.6e}
     let band = trial
+    let above = search_f
   end
   let bit = floor(bit / 2)
+end
+* the next band down in frequency, where the target may sit closer
+if band < 255
+  let trial = band + 1
+  alterparam band_code = $&trial
+  reset
+  tran {step:.4e} 7n 0 {step:.4e}
+  meas tran search_a when v(xtop.clk)={level} rise=1 td=3n
+  meas tran search_b when v(xtop.clk)={level} rise=3 td=3n
+  let search_f = 2 / (search_b - search_a)
+  if {F_TARGET:.6e} - search_f < above - {F_TARGET:.6e}
+    let band = trial
+  end
 end
 echo "RESULT band $&band"
 """
@@ -362,7 +377,7 @@ echo "RESULT points $&points"
     return render(
         "ring.sp",
         includes=includes(corner, "unit_decode", "dco", "mmd", "txpll_analog"),
-        band=0, controls=ring_controls(corner.vdd), ports=PORT_LINES,
+        band=0, controls=ring_controls(), ports=PORT_LINES,
         initial=drift_initial(corner, "xtop.xdco") + "\n" + KICK.format(high=corner.vdd - 0.45, low=corner.vdd - 0.05),
         search=search, sweep=sweep,
     )
@@ -433,7 +448,7 @@ def loop_deck(corner, band, kp, integral, first_edge, cycles, stop, full=False):
     )
 
 
-def loop_waves(path, vdd):
+def loop_waves(path):
     data = read_wrdata(path)
     t = data[:, 0]
     columns = {name: data[:, 2 * k + 1] for k, name in enumerate(SAVED + CODE_BITS + Y_BITS)}
@@ -454,7 +469,7 @@ def open_count(corner, ring):
     guess = 20e-9
     results = run(loop_deck(corner, ring["band"], 0, lock.fixed_point(PRESET_CODE), guess, 0, guess + 6e-9),
                   "loop_open", work)
-    t, columns = loop_waves(work / "loop_open" / "wave.txt", corner.vdd)
+    t, columns = loop_waves(work / "loop_open" / "wave.txt")
     clk = edges(t, columns["v(xtop.clk)"], corner.vdd)
     clk = clk[clk > 3e-9]
     if clk.size < 10:
@@ -474,7 +489,8 @@ def open_count(corner, ring):
 def transistor_run(corner, ring, opened):
     """Ten reference cycles of the whole loop, started in lock 60 ps late, in acquisition gear."""
     work = corner.run_dir / "lock"
-    preset = lock.preset_code(opened["f24"], PRESET_CODE, F_TARGET, ring["gain_ppm"])
+    control, frequencies = ring["table"]
+    preset = lock.table_code(control, frequencies * opened["f24"] / ring["f24"], F_TARGET)
     kp = lock.fixed_point(KP_PPM / ring["gain_ppm"], bits=16)
 
     # From the closing of the loop the ring runs at the preset, a proportional step fast
@@ -489,7 +505,7 @@ def transistor_run(corner, ring, opened):
     stop = first + TRANSISTOR_CYCLES * T_REF + 6e-9
     results = run(loop_deck(corner, ring["band"], kp, lock.fixed_point(preset), first, TRANSISTOR_CYCLES, stop),
                   "loop", work)
-    t, columns = loop_waves(work / "loop" / "wave.txt", corner.vdd)
+    t, columns = loop_waves(work / "loop" / "wave.txt")
     ref = edges(t, columns["v(ref_clk)"], corner.vdd)
     ref = ref[ref > first - 1e-9][:TRANSISTOR_CYCLES + 1]
     div = edges(t, columns["v(div_clk)"], corner.vdd)
@@ -526,7 +542,7 @@ def full_run(corner, ring):
     stop = 10e-9 + cycles * T_REF
     results = run(loop_deck(corner, ring["band"], kp, lock.fixed_point(PRESET_CODE), 10e-9, cycles, stop, full=True),
                   "full", corner.run_dir / "lock")
-    t, columns = loop_waves(corner.run_dir / "lock" / "full" / "wave.txt", corner.vdd)
+    t, columns = loop_waves(corner.run_dir / "lock" / "full" / "wave.txt")
     closed = edges(t, columns["v(loop_closed)"], corner.vdd)
     if closed.size == 0:
         raise SpiceError("the loop never closed in the whole-transistor settling run")

@@ -1,10 +1,27 @@
-"""Oscillator bench: frequency at fine 0 and fine 48 for every band, drift at mid code."""
+"""Oscillator bench: the dco's band curve at fine 0 and fine 48, drift at mid code.
+
+In CI we measure only the bands where each figure's extreme lies. The reach ends are
+band 0 at fine 0 (fastest) and band 255 at fine 48 (slowest). The fine gain is largest
+at the first band of a band[7:6] quarter and smallest at its last, because the unit
+scaling is constant inside a quarter while the node capacitance grows with the band, so
+we measure the first and last band of every quarter. The overlap is smallest where the
+band step is largest, which is at a carry, so we measure both sides of the quarter
+boundaries (63/64, 127/128, 191/192) and of the band[5] and band[4] carries inside each
+quarter (15/16, 31/32, 47/48 plus 64, 128 and 192). That is 32 bands. --all measures
+every band (make osc-full, about two hours a corner).
+
+core_mw is the supply power of the dco core and its bias at the measured code nearest
+1.1 GHz. The converter, which loads the ring as in the loop, has its own supply.
+"""
 
 import argparse
+import math
 import re
 import sys
 import time
 from pathlib import Path
+
+import numpy as np
 
 from txpll import osc, spice
 from txpll.report import figure
@@ -15,13 +32,14 @@ BANDS = 256
 FINE_UNITS = 48
 DRIFT_ROWS = 4
 DRIFT_COLUMNS = 8
+DRIFT_CELLS = 32
 LEAVES = ("osc_stage", "bias", "band_array", "fine_unit", "drift_cell", "unit_decode", "cml2cmos")
+POWER_GHZ = 1.1
 
-# Expected period at tt, band b: START_NS + SLOPE_NS * b, from the schematic's own band curve.
-# It only sizes the time windows, so a corner that lands 25% off still measures.
-START_NS = 0.67
-SLOPE_NS = 0.0034
-CORNER_SCALE = {"tt": 1.0, "ss": 1.25, "ff": 0.82}
+# Period at fine 0 for bands 0 and 255 (ns), from the schematic's own band curve. It only
+# sizes the time windows and the step, so a corner that lands 20% off still measures.
+PERIOD_NS = {"tt": (0.66, 1.70), "ss": (0.87, 2.25), "ff": (0.51, 1.32)}
+UNKNOWN_CORNER_NS = (0.87, 2.25)
 
 STARTUP_NS = 5.0
 # A code change kicks the ring, which takes about two cycles to settle.
@@ -29,7 +47,17 @@ SETTLE_PERIODS = 2.0
 WINDOW_PERIODS = 3.0
 STEPS_PER_PERIOD = 50
 EDGE_NS = 0.1
-BANDS_PER_DECK = 32
+BANDS_PER_DECK = 16
+
+
+def ci_bands():
+    bands = set()
+    for quarter in range(4):
+        base = 64 * quarter
+        bands |= {base, base + 63}
+        for carry in (16, 32, 48):
+            bands |= {base + carry - 1, base + carry}
+    return sorted(bands)
 
 
 def fill(template: str, values: dict) -> str:
@@ -43,7 +71,8 @@ def fill(template: str, values: dict) -> str:
 
 
 def period_ns(band, corner_name):
-    return (START_NS + SLOPE_NS * band) * CORNER_SCALE.get(corner_name, 1.3)
+    fastest, slowest = PERIOD_NS.get(corner_name, UNKNOWN_CORNER_NS)
+    return fastest + (slowest - fastest) * band / (BANDS - 1)
 
 
 def schedule(bands, corner_name):
@@ -89,8 +118,8 @@ def deck(corner, segments, wave_name):
     ties = [f"r_{line} {line} 0 1k" for line in drift_lines]
 
     initial = []
-    for cell in range(32):
-        on = cell < 16
+    for cell in range(DRIFT_CELLS):
+        on = cell < DRIFT_CELLS // 2
         initial.append(f".ic v(xdco.xd{cell}.state)={vdd if on else 0} v(xdco.xd{cell}.store)={0 if on else vdd}")
     initial.append(f".ic v(xdco.s1p)={vdd} v(xdco.s1n)={vdd - 0.6:g}")
 
@@ -123,47 +152,77 @@ def check_netlist(corner):
         raise spice.SpiceError(f"the netlist lacks the leaf cells {', '.join(missing)}")
 
 
-def measure_band_curve(corner, bands, workers=None):
+def check_initial_conditions(corner):
+    # ngspice drops an .ic on a missing node with only a warning, and the latches would then
+    # settle anywhere, so we fail instead.
+    cell = corner.netlist.read_text(errors="replace")
+    body = re.search(r"^\s*\.subckt\s+drift_cell\b.*?^\s*\.ends", cell, re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    if body is None or not all(re.search(rf"\s{node}\s", body.group(0)) for node in ("state", "store")):
+        raise spice.SpiceError("drift_cell has no state and store nodes for the mid-code preset")
+
+
+def measure_band_curve(corner, bands):
+    """Frequencies at fine 0 and fine 48 for every band, and the core power at the code nearest 1.1 GHz."""
     chunks = [bands[i:i + BANDS_PER_DECK] for i in range(0, len(bands), BANDS_PER_DECK)]
     plans = [schedule(chunk, corner.name) for chunk in chunks]
     jobs = [(deck(corner, plan, "wave.txt"), f"osc_{number:02d}") for number, plan in enumerate(plans)]
     spice.run_many(jobs, corner.run_dir)
 
     found = {}
+    power = None
     for (_, name), plan in zip(jobs, plans):
         data = spice.read_wrdata(corner.run_dir / name / "wave.txt")
+        if data.ndim != 2 or data.shape[1] < 3:
+            raise osc.OscError(f"{name}/wave.txt lacks the supply current column")
         windows = [(segment[4] * 1e-9, segment[3] * 1e-9) for segment in plan]
-        for segment, frequency in zip(plan, osc.window_frequencies(data[:, 0], data[:, 1], windows)):
+        frequencies = osc.window_frequencies(data[:, 0], data[:, 1], windows)
+        for segment, window, frequency in zip(plan, windows, frequencies):
             found[(segment[0], segment[1])] = frequency
+            distance = abs(frequency / 1e9 - POWER_GHZ)
+            if power is None or distance < power[0]:
+                current = osc.cycle_mean(data[:, 0], data[:, 1], data[:, 2], *window)
+                power = (distance, -current * corner.vdd * 1e3, segment[0], segment[1], frequency)
     f_fine0 = [found[(band, 0)] for band in bands]
     f_fine48 = [found[(band, FINE_UNITS)] for band in bands]
-    return f_fine0, f_fine48
+    return f_fine0, f_fine48, power[1:]
 
 
 def main(argv=None) -> int:
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--bands", help="comma-separated band codes for a design check; prints no figures")
+    parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    choice = parser.add_mutually_exclusive_group()
+    choice.add_argument("--all", action="store_true", help="measure all 256 bands")
+    choice.add_argument("--bands", help="comma-separated band codes for a design check; prints no figures")
     args = parser.parse_args(argv)
 
     begin = time.monotonic()
     try:
         corner = spice.Corner.from_env()
         check_netlist(corner)
-        bands = list(range(BANDS)) if args.bands is None else [int(text) for text in args.bands.split(",")]
-        f_fine0, f_fine48 = measure_band_curve(corner, bands)
+        check_initial_conditions(corner)
+        if args.bands is not None:
+            bands = sorted({int(text) for text in args.bands.split(",")})
+            if not all(0 <= band < BANDS for band in bands):
+                raise ValueError(f"band codes must lie in 0 to {BANDS - 1}")
+        else:
+            bands = list(range(BANDS)) if args.all else ci_bands()
+        f_fine0, f_fine48, (core_mw, power_band, power_fine, power_hz) = measure_band_curve(corner, bands)
         osc.write_curve(corner.run_dir / "band_curve.csv", bands, f_fine0, f_fine48)
-        summary = osc.summarise(f_fine0, f_fine48) if len(bands) > 1 else None
+        summary = None if args.bands is not None else osc.summarise(f_fine0, f_fine48, bands)
+        if not (math.isfinite(core_mw) and core_mw > 0):
+            raise osc.OscError(f"core supply power {core_mw} mW is not a positive number")
     except (spice.SpiceError, osc.OscError, ValueError, OSError) as error:
         print(f"osc bench failed: {error}", file=sys.stderr)
         return 1
     minutes = (time.monotonic() - begin) / 60
 
-    if args.bands is not None:
-        for band, low, high in zip(bands, f_fine0, f_fine48):
-            gain = osc.fine_gain_ppm(low, high)
-            print(f"band {band:3d}: {low / 1e9:.5f} GHz at fine 0, {high / 1e9:.5f} GHz at fine 48, "
-                  f"{gain:.1f} ppm a unit", file=sys.stderr)
-        print(f"{minutes:.1f} minutes", file=sys.stderr)
+    gains = osc.fine_gain_ppm(np.array(f_fine0), np.array(f_fine48))
+    for band, low, high, gain in zip(bands, f_fine0, f_fine48, gains):
+        print(f"band {band:3d}: {low / 1e9:.5f} GHz at fine 0, {high / 1e9:.5f} GHz at fine 48, "
+              f"{gain:.1f} ppm a unit", file=sys.stderr)
+    print(f"core power {core_mw:.3f} mW at band {power_band}, fine {power_fine} ({power_hz / 1e9:.4f} GHz)",
+          file=sys.stderr)
+    print(f"run time: {minutes:.1f} minutes", file=sys.stderr)
+    if summary is None:
         return 0
 
     figure("fmin_ghz", summary.fmin_ghz)
@@ -171,9 +230,9 @@ def main(argv=None) -> int:
     figure("overlap_min_steps", summary.overlap_min_steps)
     figure("fine_ppm_min", summary.fine_ppm_min)
     figure("fine_ppm_max", summary.fine_ppm_max)
+    figure("core_mw", core_mw)
     figure("f_band0_ghz", f_fine0[0] / 1e9)
     figure("band_step_max_pct", summary.band_step_max_pct)
-    figure("run_minutes", minutes)
     print(f"worst overlap after band {summary.overlap_worst_band}, fine gain lowest at band "
           f"{summary.fine_ppm_min_band} and highest at band {summary.fine_ppm_max_band}", file=sys.stderr)
     return 0

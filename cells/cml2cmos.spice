@@ -3,12 +3,12 @@
 
 * two mirror amplifiers of opposite sense
 * Each input sees about 10 fF (two pair gates, overlap and wire), small beside the ring node.
-xta ta nbias vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 m=1  $ mirror of the ring tails, 150 uA at the bias point
+xta ta nbias vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=0.5 ad=2.175 as=2.175 pd=15.58 ps=15.58 nf=1 m=1  $ 1.5 bias diodes, about 144 uA at tt (113 at ss, 183 at ff), so the slow corner still passes 1.4 GHz
 xa1 da1 inn ta vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1 m=1  $ lvt for headroom at the high input common mode
 xa2 da2 inp ta vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1 m=1  $ matched to xa1
 xla1 da1 da1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 m=1  $ lvt diode keeps the drains near 1.1 V so the pair stays saturated
 xla2 da2 da1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 m=1  $ mirror output, da2 follows inn
-xtb tb nbias vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 m=1  $ same as xta
+xtb tb nbias vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=0.5 ad=2.175 as=2.175 pd=15.58 ps=15.58 nf=1 m=1  $ same as xta
 xb1 db1 inp tb vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1 m=1  $ same as xa1
 xb2 db2 inn tb vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1 m=1  $ same as xa2
 xlb1 db1 db1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 m=1  $ same as xla1

@@ -35,27 +35,29 @@ xmwbn we_b we vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 xmwbp we_b we vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 m=1
 
 * latch
-* The store node holds the cell's state (high when set) and drives the capacitor driver
-* directly, to keep the strobe path at four gates. It takes data through a transmission
-* gate while we is high, and the keeper is a tristate inverter cut off during the write.
-* data is set up early, so its second inverter is off the timing path
-xmdtn data_t data_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 m=1
-xmdtp data_t data_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nf=1 m=1
-* twice minimum to charge the driver's 13 fF gate within about 50 ps
-xmtn store we data_t vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 m=1
-xmtp store we_b data_t vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nf=1 m=1
-xmkn keep store vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=1
-xmkp keep store vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 m=1
-xmf1n fb_n keep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=1
-xmf2n store we_b fb_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=1
-xmf1p fb_p keep vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=1
-xmf2p store we fb_p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=1
+* The state node is high when the cell is set and drives the capacitor driver directly,
+* to keep the strobe path at four gates. It takes data through a transmission gate while
+* we is high, and the keeper is a tristate inverter cut off during the write. A deck can
+* start the cell with .ic on state and on its complement, store.
+* data is set up early, so its second inverter is off the timing path. It is sized to
+* charge the driver's gate through the transmission gate.
+xmdtn data_t data_b vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nf=1 m=1
+xmdtp data_t data_b vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 nf=1 m=1
+* the nmos passes most of a rising edge before we_b arrives, so it is the wider side
+xmtn state we data_t vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nf=1 m=1
+xmtp state we_b data_t vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nf=1 m=1
+xmkn store state vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=1
+xmkp store state vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 m=1
+xmf1n fb_n store vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=1
+xmf2n state we_b fb_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=1
+xmf1p fb_p store vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=1
+xmf2p state we fb_p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=1
 
 * capacitor driver
-* Drives up to 64 gate capacitors, about 80 fF, so that the drift and fine arrays switch
-* together in a hand-off.
-xmon drive store vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 m=1
-xmop drive store vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1 m=1
+* Drives up to 64 gate capacitors, about 80 fF. A larger driver loads the state node more
+* than it gains, so the write path from strobe is fastest at this size.
+xmon drive state vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 m=1
+xmop drive state vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 m=1
 
 * quarter muxes
 * Each scaling group follows the cell once band[7:6] reaches its quarter and sits at the
@@ -92,8 +94,8 @@ xcn3 sd_3 outn sd_3 vss sky130_fd_pr__nfet_01v8 w=0.56 l=0.15 ad=0.1624 as=0.162
 * about 15 um across the latch
 cw_we we vss 1.5f
 cw_addr_b addr_b vss 0.5f
-cw_store store vss 1f
-cw_keep keep vss 0.3f
+cw_state state vss 1f
+cw_store store vss 0.3f
 * the drive net spans the 32 base devices, about 30 um
 cw_drive drive vss 3f
 cw_sd_1 sd_1 vss 1f

@@ -48,8 +48,8 @@ xcn0 sd_0 outn sd_0 vss sky130_fd_pr__nfet_01v8 w=0.56 l=0.15 ad=0.1624 as=0.162
 xcp1 sd_1 outp sd_1 vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 nf=1 m=1
 xcn1 sd_1 outn sd_1 vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 nf=1 m=1
 * quarter 2, 25 drift devices over 16
-xcp2 sd_2 outp sd_2 vss sky130_fd_pr__nfet_01v8 w=0.875 l=0.15 ad=0.2538 as=0.2538 pd=2.33 ps=2.33 nf=1 m=1
-xcn2 sd_2 outn sd_2 vss sky130_fd_pr__nfet_01v8 w=0.875 l=0.15 ad=0.2538 as=0.2538 pd=2.33 ps=2.33 nf=1 m=1
+xcp2 sd_2 outp sd_2 vss sky130_fd_pr__nfet_01v8 w=0.875 l=0.15 ad=0.2537 as=0.2537 pd=2.33 ps=2.33 nf=1 m=1
+xcn2 sd_2 outn sd_2 vss sky130_fd_pr__nfet_01v8 w=0.875 l=0.15 ad=0.2537 as=0.2537 pd=2.33 ps=2.33 nf=1 m=1
 * quarter 3, two drift devices, since 1.12 um would leave the bin
 xcp3 sd_3 outp sd_3 vss sky130_fd_pr__nfet_01v8 w=0.56 l=0.15 ad=0.1624 as=0.1624 pd=1.7 ps=1.7 nf=1 m=2 mult=2
 xcn3 sd_3 outn sd_3 vss sky130_fd_pr__nfet_01v8 w=0.56 l=0.15 ad=0.1624 as=0.1624 pd=1.7 ps=1.7 nf=1 m=2 mult=2

@@ -134,3 +134,20 @@ def test_edges_after_settling():
     assert edges == pytest.approx([10 / F, 20 / F, 30 / F], abs=0.05 / F)
     with pytest.raises(div.DivError):
         div.edges_after(t, v, VDD, 35 / F)
+
+
+# Corner tables
+
+BANDS = {"tt": 1.55e9, "ss": 1.20e9, "ff": 2.05e9}
+
+
+def test_corner_value_picks_the_corner():
+    assert div.corner_value(BANDS, "tt", "fastest band") == 1.55e9
+    assert div.corner_value(BANDS, "ss", "fastest band") == 1.20e9
+    assert div.corner_value(BANDS, "ff", "fastest band") == 2.05e9
+
+
+@pytest.mark.parametrize("name", ["sf", "TT", "", None])
+def test_corner_value_refuses_an_unknown_corner(name):
+    with pytest.raises(div.DivError, match="no fastest band known"):
+        div.corner_value(BANDS, name, "fastest band")

@@ -164,11 +164,21 @@ def test_oscillator_table_rejects_bad_input():
 
 # presets
 
-def test_preset_code_known_answer():
-    # the ring is 2 units fast at code 24, so the preset sits 2 units higher
-    f24 = 1e9 * (1 + 350e-6) ** 2
-    assert lock.preset_code(f24, 24, 1e9, 350) == pytest.approx(26, abs=1e-9)
-    assert lock.preset_code(1e9 / (1 + 350e-6) ** 3, 24, 1e9, 350) == pytest.approx(21, abs=1e-9)
+def test_table_code_uses_the_local_gain():
+    # 400 ppm a unit below code 24 and 200 above: 2 units' worth of 200 ppm lands at 26
+    codes = np.array([12, 24, 36.])
+    freqs = np.array([1e9 * 1.0004 ** 12, 1e9, 1e9 / 1.0002 ** 12])
+    assert lock.table_code(codes, freqs, 1e9 / 1.0002 ** 2) == pytest.approx(26, abs=1e-9)
+    assert lock.table_code(codes, freqs, 1e9 * 1.0004 ** 3) == pytest.approx(21, abs=1e-9)
+
+
+def test_table_code_rejects_a_target_off_the_table():
+    codes = np.array([12, 24, 36.])
+    freqs = np.array([1.01e9, 1.0e9, 0.99e9])
+    with pytest.raises(ValueError, match="outside"):
+        lock.table_code(codes, freqs, 1.02e9)
+    with pytest.raises(ValueError, match="fall"):
+        lock.table_code(codes, freqs[::-1], 1.0e9)
 
 
 def test_fixed_point():

@@ -142,3 +142,83 @@ def test_garbled_curve_file_fails(tmp_path):
         osc.read_curve(CASES / "osc_curve_garbled.csv")
     with pytest.raises(osc.OscError, match="header"):
         osc.read_curve(CASES / "osc_curve_no_header.csv")
+
+
+def test_pair_overlaps_use_only_adjacent_codes():
+    # bands 0, 1 and 5, 6: two pairs, the 1/5 gap is not a pair
+    f_fine0 = np.array([1.00, 0.99, 0.95, 0.94]) * 1e9
+    f_fine48 = f_fine0 * 0.98
+    first, found = osc.pair_overlaps([0, 1, 5, 6], f_fine0, f_fine48)
+    assert list(first) == [0, 5]
+    assert found == pytest.approx(osc.overlaps(f_fine0[:2], f_fine48[:2]).tolist()
+                                  + osc.overlaps(f_fine0[2:], f_fine48[2:]).tolist())
+
+
+def test_sparse_summary_names_band_codes_in_both_orders():
+    codes = [0, 63, 64, 255]
+    f_fine0 = np.array([1.50, 1.20, 1.19, 0.70]) * 1e9
+    f_fine48 = f_fine0 / 1.0003 ** 48
+    f_fine48[1] = f_fine0[1] / 1.00025 ** 48
+    summary = osc.summarise(f_fine0, f_fine48, codes)
+    assert summary.fine_ppm_min == pytest.approx(250.0, rel=1e-6)
+    assert summary.fine_ppm_min_band == 63
+    assert summary.overlap_worst_band == 63
+    assert summary.fmax_ghz == pytest.approx(1.5)
+    assert summary.fmin_ghz == pytest.approx(0.70 / 1.0003 ** 48)
+
+    f_fine48 = f_fine0 / 1.0003 ** 48
+    f_fine48[2] = f_fine0[2] / 1.00025 ** 48
+    assert osc.summarise(f_fine0, f_fine48, codes).fine_ppm_min_band == 64
+
+
+def test_sparse_summary_step_is_the_pair_step():
+    # bands 10 and 11 differ by 1%, and the 0-to-10 jump is not a band step
+    codes = [0, 10, 11]
+    f_fine0 = np.array([1.2e9, 1.0e9, 0.99e9])
+    f_fine48 = f_fine0 * 0.98
+    summary = osc.summarise(f_fine0, f_fine48, codes)
+    assert summary.band_step_max_pct == pytest.approx(1.0, rel=1e-6)
+    assert summary.overlap_min_steps == pytest.approx(osc.overlaps(f_fine0[1:], f_fine48[1:])[0])
+
+
+def test_sparse_summary_bad_codes_fail():
+    f_fine0 = np.array([1.0e9, 0.99e9, 0.98e9])
+    f_fine48 = f_fine0 * 0.98
+    with pytest.raises(osc.OscError, match="adjacent"):
+        osc.summarise(f_fine0, f_fine48, [0, 2, 4])
+    with pytest.raises(osc.OscError, match="increasing"):
+        osc.summarise(f_fine0, f_fine48, [0, 2, 1])
+    with pytest.raises(osc.OscError, match="band codes"):
+        osc.summarise(f_fine0, f_fine48, [0, 1])
+    with pytest.raises(osc.OscError, match="integers"):
+        osc.summarise(f_fine0, f_fine48, [0.0, 1.0, 2.0])
+    with pytest.raises(osc.OscError, match="band 6"):
+        osc.pair_overlaps([5, 6], [1.0e9, 1.01e9], [0.98e9, 0.99e9])
+
+
+def test_cycle_mean_known_answer():
+    # a 1 GHz sine with a current that follows the square of the signal averages to half its peak
+    t = np.linspace(0, 10e-9, 20001)
+    v = np.sin(2 * math.pi * 1e9 * t)
+    current = -2e-3 * v ** 2
+    assert osc.cycle_mean(t, v, current, 1.1e-9, 8.9e-9) == pytest.approx(-1e-3, rel=1e-3)
+    assert osc.cycle_mean(t, v, -current, 1.1e-9, 8.9e-9) == pytest.approx(1e-3, rel=1e-3)
+
+
+def test_cycle_mean_ignores_a_partial_period():
+    # 3 mA for the first 2.5 ns, 1 mA after: whole periods from 3 ns on see only the 1 mA
+    t = np.linspace(0, 10e-9, 20001)
+    v = np.sin(2 * math.pi * 1e9 * t)
+    current = np.where(t < 2.5e-9, 3e-3, 1e-3)
+    assert osc.cycle_mean(t, v, current, 2.6e-9, 9.9e-9) == pytest.approx(1e-3, rel=1e-3)
+
+
+def test_cycle_mean_bad_input_fails():
+    t = np.linspace(0, 10e-9, 1001)
+    v = np.sin(2 * math.pi * 1e8 * t)
+    with pytest.raises(osc.OscError, match="fewer than one period"):
+        osc.cycle_mean(t, v, np.ones_like(t), 1e-9, 5e-9)
+    with pytest.raises(osc.OscError, match="samples"):
+        osc.cycle_mean(t, v, np.ones(10), 0, 10e-9)
+    with pytest.raises(osc.OscError, match="not finite"):
+        osc.cycle_mean(t, v, np.full_like(t, np.nan), 0, 10e-9)

@@ -11,6 +11,15 @@ class DivError(ValueError):
     pass
 
 
+def corner_value(table, corner_name, what):
+    """The table's entry for a corner. A corner missing from the table is an error, never a default."""
+    try:
+        return table[corner_name]
+    except (KeyError, TypeError):
+        raise DivError(
+            f"no {what} known for corner {corner_name!r} (known: {', '.join(table)})") from None
+
+
 def _window(t, settle):
     t = np.asarray(t, dtype=float)
     if not np.isfinite(settle) or settle < 0:

@@ -154,13 +154,17 @@ def oscillator_table(codes, frequencies, drift_step, reach=DRIFT_CELLS):
     return control, np.exp(log_f)
 
 
-def preset_code(f_measured, code, f_target, gain_ppm):
-    """Fractional fine code that brings a ring measured at `code` to the target frequency."""
-    if min(f_measured, f_target) <= 0:
-        raise ValueError("frequencies must be positive")
-    if gain_ppm <= 0:
-        raise ValueError(f"the fine gain must be positive, got {gain_ppm}")
-    return code + math.log(f_measured / f_target) / math.log1p(gain_ppm / 1e6)
+def table_code(control, frequencies, f_target):
+    """Control value at which the oscillator table gives the target frequency."""
+    control = _array("control points", control, minimum=2)
+    frequencies = _array("frequencies", frequencies, minimum=2)
+    if control.size != frequencies.size:
+        raise ValueError(f"{control.size} control points but {frequencies.size} frequencies")
+    if np.any(np.diff(frequencies) >= 0):
+        raise ValueError("the table's frequency must fall as the control rises")
+    if not frequencies[-1] <= f_target <= frequencies[0]:
+        raise ValueError(f"{f_target:.6g} Hz is outside the table's {frequencies[-1]:.6g} to {frequencies[0]:.6g} Hz")
+    return float(np.interp(math.log(f_target), np.log(frequencies[::-1]), control[::-1]))
 
 
 def fixed_point(value, bits=22):

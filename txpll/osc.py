@@ -69,6 +69,38 @@ def overlaps(f_fine0, f_fine48) -> np.ndarray:
     return shared / steps
 
 
+def _band_codes(bands, count) -> np.ndarray:
+    try:
+        codes = np.asarray(bands)
+    except (TypeError, ValueError):
+        raise OscError("band codes are not integers") from None
+    if codes.ndim != 1 or codes.size != count:
+        raise OscError(f"{codes.size} band codes for {count} bands")
+    if codes.dtype.kind not in "iu":
+        raise OscError("band codes are not integers")
+    if np.any(np.diff(codes) <= 0):
+        raise OscError("band codes must be strictly increasing")
+    return codes.astype(int)
+
+
+def pair_overlaps(bands, f_fine0, f_fine48):
+    """Overlaps of every measured adjacent pair (b, b + 1), as (first bands, overlaps in band steps)."""
+    low, high = _curve(f_fine0, f_fine48)
+    codes = _band_codes(bands, low.size)
+    first = np.flatnonzero(np.diff(codes) == 1)
+    if first.size == 0:
+        raise OscError("no two adjacent band codes were measured, so no overlap can be found")
+    found = []
+    for index in first:
+        pair = slice(index, index + 2)
+        try:
+            found.append(overlaps(low[pair], high[pair])[0])
+        except OscError:
+            raise OscError(f"band {codes[index] + 1} is not slower than band {codes[index]}, "
+                           "so the band step is undefined") from None
+    return codes[first], np.array(found)
+
+
 @dataclass(frozen=True)
 class Summary:
     fmin_ghz: float
@@ -82,21 +114,25 @@ class Summary:
     band_step_max_pct: float
 
 
-def summarise(f_fine0, f_fine48) -> Summary:
+def summarise(f_fine0, f_fine48, bands=None) -> Summary:
+    """Reach, fine gain and overlap of a band curve. Without band codes the bands are 0, 1, 2 and so on."""
     low, high = _curve(f_fine0, f_fine48)
+    codes = np.arange(low.size) if bands is None else _band_codes(bands, low.size)
     gain = fine_gain_ppm(low, high)
-    overlap = overlaps(low, high)
-    step_pct = band_steps(low, high) / (0.5 * (low[:-1] + high[:-1])) * 100
+    pair_bands, overlap = pair_overlaps(codes, low, high)
+    first = np.searchsorted(codes, pair_bands)
+    steps = 0.5 * ((low[first] - low[first + 1]) + (high[first] - high[first + 1]))
+    step_pct = steps / (0.5 * (low[first] + high[first])) * 100
     both = np.concatenate([low, high])
     return Summary(
         fmin_ghz=float(both.min() / 1e9),
         fmax_ghz=float(both.max() / 1e9),
         overlap_min_steps=float(overlap.min()),
-        overlap_worst_band=int(np.argmin(overlap)),
+        overlap_worst_band=int(pair_bands[np.argmin(overlap)]),
         fine_ppm_min=float(gain.min()),
-        fine_ppm_min_band=int(np.argmin(gain)),
+        fine_ppm_min_band=int(codes[np.argmin(gain)]),
         fine_ppm_max=float(gain.max()),
-        fine_ppm_max_band=int(np.argmax(gain)),
+        fine_ppm_max_band=int(codes[np.argmax(gain)]),
         band_step_max_pct=float(step_pct.max()),
     )
 
@@ -119,6 +155,24 @@ def window_frequencies(t, v, windows, min_periods=1) -> np.ndarray:
                 f"fewer than the {min_periods + 1} needed")
         found.append((inside.size - 1) / (inside[-1] - inside[0]))
     return np.array(found)
+
+
+def cycle_mean(t, v, y, start, stop) -> float:
+    """Mean of y over the whole periods of v (rising zero crossings) that lie inside (start, stop)."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if y.shape != t.shape:
+        raise OscError(f"{y.size} samples to average against {t.size} time points")
+    if not np.all(np.isfinite(y)):
+        raise OscError("the signal to average holds a value that is not finite")
+    edges = measure.crossings(t, v, 0.0, "rise")
+    inside = edges[(edges >= start) & (edges <= stop)]
+    if inside.size < 2:
+        raise OscError(f"({start:.4g}, {stop:.4g}) holds {inside.size} rising crossings, fewer than one period")
+    area = np.concatenate([[0.0], np.cumsum(0.5 * (y[1:] + y[:-1]) * np.diff(t))])
+    first, last = np.interp([inside[0], inside[-1]], t, area)
+    return float((last - first) / (inside[-1] - inside[0]))
 
 
 def write_curve(path, bands, f_fine0, f_fine48) -> None:

@@ -24,15 +24,17 @@ def tuning(curve_path, png_path, corner="tt"):
                                           gridspec_kw={"height_ratios": [2, 1]})
     upper.fill_between(bands, f_fine48 / 1e9, f_fine0 / 1e9, color="tab:blue", alpha=0.35, linewidth=0,
                        label="fine 0 to 48")
-    upper.plot(bands, f_fine0 / 1e9, color="tab:blue", linewidth=0.8)
-    upper.plot(bands, f_fine48 / 1e9, color="tab:blue", linewidth=0.8)
+    # A CI run measures 32 bands, so its points are marked.
+    marker = "." if bands.size < 256 else None
+    upper.plot(bands, f_fine0 / 1e9, color="tab:blue", linewidth=0.8, marker=marker)
+    upper.plot(bands, f_fine48 / 1e9, color="tab:blue", linewidth=0.8, marker=marker)
     for limit in (0.8, 1.1):
         upper.axhline(limit, color="grey", linestyle="--", linewidth=0.8)
     upper.set_ylabel("frequency (GHz)")
     upper.legend(loc="upper right")
     upper.grid(alpha=0.3)
 
-    lower.plot(bands, gain, color="tab:red", linewidth=0.9)
+    lower.plot(bands, gain, color="tab:red", linewidth=0.9, marker=marker)
     for limit in (250, 500):
         lower.axhline(limit, color="grey", linestyle="--", linewidth=0.8)
     lower.set_ylabel("fine gain (ppm/unit)")

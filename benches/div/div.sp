@@ -12,16 +12,15 @@ vss vss 0 0
 
 * ring output
 * Sine of the ring's swing around its common mode, through a kit poly resistor of about the ring's 300 ohm load.
+* It starts at its positive peak, where the converter output is settled low, to match the preset below.
 vcm cm 0 {vdd-0.25}
-vsp sp cm sin(0 {amp} {f} 0 0 0)
-vsn sn cm sin(0 {amp} {f} 0 0 180)
+vsp sp cm sin(0 {amp} {f} 0 0 90)
+vsn sn cm sin(0 {amp} {f} 0 0 270)
 xrp sp inp vss sky130_fd_pr__res_high_po w=2 l=0.7
 xrn sn inn vss sky130_fd_pr__res_high_po w=2 l=0.7
 
 * tail bias
-* Resistor-referenced kit mirror at about 150 uA, the same device as the converter tails.
-xrbias vdd_aux nbias vss sky130_fd_pr__res_high_po w=1 l=14
-xmbias nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 m=1
+xbias nbias vdd_aux vss bias
 
 * blocks under test
 xconv inp inn clk nbias vdd_conv vss cml2cmos
@@ -40,6 +39,11 @@ vp0 p_0 0 {p0v*vdd}
 xmload_n div_b div vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88 nf=1 m=1
 xmload_p div_b div vdd_aux vdd_aux sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 m=1
 xmpd_n pd_b div vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 m=1
+
+* divider preset
+* The divider has no reset. Every run starts from the state the chain holds about four input
+* cycles before a divided edge at N = 16, so the first counted period follows at once.
+@PRESET@
 
 .control
 set num_threads=1

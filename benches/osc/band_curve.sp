@@ -8,14 +8,16 @@
 .option method=trap klu
 
 * supply and bias
+* The dco and its bias share vdd, whose current gives the core power.
 vdd vdd 0 @VDD@
+vconv vdd_conv 0 @VDD@
 xbias nbias vdd 0 bias
 
 * DUT
 xdco outp outn nbias @BAND_PORTS@ @FINE_PORTS@ @DRIFT_PORTS@ drift_data drift_strobe vdd 0 dco
 
 * next stage
-xconv outp outn clk nbias vdd 0 cml2cmos
+xconv outp outn clk nbias vdd_conv 0 cml2cmos
 
 * band and fine lines
 * Each line is a source behind 1 kohm, roughly a logic output, stepped at the segment edges.
@@ -36,7 +38,8 @@ set num_threads=1
 set wr_singlescale
 tran @STEP@ @STOP@ 0 @STEP@
 let vdiff = v(outp) - v(outn)
-wrdata @WAVE@ vdiff
+let supply = i(vdd)
+wrdata @WAVE@ vdiff supply
 echo "RESULT stop_ns @STOP_NS@"
 .endc
 

@@ -24,3 +24,7 @@ other, which cancels most of the error. The same runs then gave 49.4% (tt),
 51.3% (ss) and 48.5% (ff), and 51.2% (ss) and 48.4% (ff) with a 0.1 V
 amplitude. The cost
 is a second 150 uA tail and twice the input capacitance, about 10 fF an input.
+
+These runs fed the tails from a stand-in mirror at about 150 uA. The figures on
+the real bias cell are in the note "Converter too slow on the real bias at the
+slow corner".

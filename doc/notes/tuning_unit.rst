@@ -136,17 +136,76 @@ second common mode 0.1 V lower, and each unit sits on its own pair of driven nod
 +----------------------+----------------------------------------------------------------------+
 | latch_errors         | windows in which a drift cell's driver left its expected rail        |
 +----------------------+----------------------------------------------------------------------+
+| switch_skew_ps       | drift cell's drive node against a fine unit's, when strobe and the   |
+|                      | bit rise together (quarter 0, both common modes)                     |
++----------------------+----------------------------------------------------------------------+
 
 Results
 -------
 
-@RESULTS@
+The table gives the mean and sigma over 20 mismatch samples (bench unit, corner tt, 20
+samples, schematic). Capacitances are per output.
+
++----------------------+-----------+-----------+---------------------------------------------+
+| Figure               | Mean      | Sigma     | Requirement of the plan                     |
++======================+===========+===========+=============================================+
+| delta_c_ff           | 0.4326    | 0.0011    | 0.4 to 0.6 fF on a 0.35 to 0.5 pF node      |
++----------------------+-----------+-----------+---------------------------------------------+
+| c_off_ff             | 2.388     | 0.002     | counted in the node budget                  |
++----------------------+-----------+-----------+---------------------------------------------+
+| c_on_ff              | 2.821     | 0.001     |                                             |
++----------------------+-----------+-----------+---------------------------------------------+
+| delta_c_q1_ff        | 0.5411    | 0.0014    |                                             |
++----------------------+-----------+-----------+---------------------------------------------+
+| delta_c_q2_ff        | 0.6757    | 0.0011    |                                             |
++----------------------+-----------+-----------+---------------------------------------------+
+| delta_c_q3_ff        | 0.8651    | 0.0023    |                                             |
++----------------------+-----------+-----------+---------------------------------------------+
+| scale_step_min       | 1.246     | 0.003     | steps of about 1.25                         |
++----------------------+-----------+-----------+---------------------------------------------+
+| scale_step_max       | 1.280     | 0.004     |                                             |
++----------------------+-----------+-----------+---------------------------------------------+
+| swing_change_pct     | 2.54      | 0.08      | both states saturated                       |
++----------------------+-----------+-----------+---------------------------------------------+
+| cm_change_pct        | -1.22     | 0.05      |                                             |
++----------------------+-----------+-----------+---------------------------------------------+
+| output_imbalance_pct | 0.09      | 0.99      | equal on both outputs                       |
++----------------------+-----------+-----------+---------------------------------------------+
+| preset_gap_pct       | 0.13      | 0.69      |                                             |
++----------------------+-----------+-----------+---------------------------------------------+
+| drift_units_q0       | 16.002    | 0.046     | 16                                          |
++----------------------+-----------+-----------+---------------------------------------------+
+| drift_units_q1       | 15.990    | 0.040     |                                             |
++----------------------+-----------+-----------+---------------------------------------------+
+| drift_units_q2       | 16.007    | 0.031     |                                             |
++----------------------+-----------+-----------+---------------------------------------------+
+| drift_units_q3       | 16.003    | 0.042     |                                             |
++----------------------+-----------+-----------+---------------------------------------------+
+| drift_c_off_ff       | 13.149    | 0.004     |                                             |
++----------------------+-----------+-----------+---------------------------------------------+
+| drift_c_on_ff        | 26.991    | 0.003     |                                             |
++----------------------+-----------+-----------+---------------------------------------------+
+| array_load_ff        | 272.4     | 0.03      | counted in the node budget                  |
++----------------------+-----------+-----------+---------------------------------------------+
+| latch_errors         | 0         | 0         | 0                                           |
++----------------------+-----------+-----------+---------------------------------------------+
+| switch_skew_ps       | 170       | 8         | 200 ps                                      |
++----------------------+-----------+-----------+---------------------------------------------+
+
+The kit's mismatch gives sigma(dC)/dC of 0.26% for a unit in quarter 0 (0.0011 over 0.4326 fF),
+well inside the 3% target, but see the first open point below. A drift cell comes to
+16.00 fine units with a sigma of 0.046 units, or 0.14 units at 3 sigma, in capacitance. This is
+not the hand-off row, which is a frequency measurement on the oscillator. The output imbalance
+and preset gap come from single devices and their sigma is that of one device against another.
+
+@CORNERS@
 
 Candidates
 ----------
 
-The kit's varactor (cap_var) is ruled out by the plan. A minimum device switches about 1.3 fF
-with a 55% sigma, twice the gain ceiling and far from the matching target.
+The kit's varactor (cap_var) is ruled out by the plan. By the design review's figures (Design
+review of the plan, findings 1 and 2) a minimum device switches about 1.3 fF with a 55% sigma,
+twice the gain ceiling and far from the matching target. We did not simulate it again.
 
 Kit MIM units behind a coupling capacitor can be scaled to any size, and MIM matching in the kit
 (0.47%·um) is excellent. The catch is that the unit's effective capacitance goes as the square of
@@ -157,9 +216,10 @@ about 77 fF behind the coupling a node) then moves the fine gain by about a thir
 estimate, and we did not simulate this option.
 
 A thin-oxide NMOS gate capacitor switches 0.325 fF at the kit's minimum size (0.42 by 0.15 um),
-close to the 0.4 to 0.6 fF target, and both states are flat over the swing. We tried these ways
-of scaling it with band[7:6], by hand from the on and off capacitance per width of a small-signal
-scan at 1.55 V:
+close to the 0.4 to 0.6 fF target, and both states are flat over the swing. We compared these
+ways of scaling it with band[7:6]. The first two are estimated from the on and off capacitance
+per width of a small-signal scan at 1.55 V, and the last two were built and run on the unit
+bench at tt:
 
 +-------------------------------------------+-------------------------+---------------------+
 | Scaling                                   | Unit in quarter 0       | Array load a node   |
@@ -172,8 +232,16 @@ scan at 1.55 V:
 | drift unit, one selected a quarter        |                         |                     |
 +-------------------------------------------+-------------------------+---------------------+
 | Selected device in fine units, added      | 0.41 fF                 | 0.25 pF (simulated) |
-| groups in drift cells (chosen)            |                         |                     |
+| groups of 0.42 um devices in drift cells  |                         |                     |
+| (first cut, failed at ss and ff)          |                         |                     |
 +-------------------------------------------+-------------------------+---------------------+
+| The same with every device in one model   | 0.43 fF                 | 0.27 pF (simulated) |
+| bin and 0.56 um drift devices (chosen)    |                         |                     |
++-------------------------------------------+-------------------------+---------------------+
+
+The first cut matched a drift cell to sixteen fine units at tt but missed by up to a quarter
+unit at ss and ff, because the kit's corners shift each width bin differently. The note "Drift
+cell against fine units at the process corners" has the record.
 
 Open points
 -----------
@@ -183,7 +251,7 @@ in strong inversion or in depletion. The simulated sigma of the switched capacit
 optimistic, and the datasheet must say so. Gate area mismatch, which the kit does not model, will
 set the real figure.
 
-The arrays put about 0.25 pF on every stage output at the preset codes, most of it from the
+The arrays put about 0.27 pF on every stage output at the preset codes, most of it from the
 drift cells. That is over half of the 0.35 to 0.5 pF node that the plan allows, and it must be
 counted in the ring's node budget before the band array is sized.
 
