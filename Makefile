@@ -8,9 +8,11 @@ export TMPDIR ?= /tmp
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM := build/cosim/txpll_cosim.so
+# Start every bench run at once, so the long lock runs are not queued behind the short ones
+SIGNOFF_JOBS ?= 40
 RTL := $(wildcard rtl/*.sv rtl/*.v)
 
-.PHONY: all deps cosim lock lock-full test pytest test-rtl signoff pending unit osc div pd logic plots clean
+.PHONY: all deps cosim lock lock-full test pytest test-rtl signoff pending unit osc osc-full div pd power handoff logic plots clean
 
 all: lock
 
@@ -32,9 +34,14 @@ $(COSIM): $(RTL) | deps
 lock: deps cosim
 	signoff sim signoff/txpll.toml lock --corner tt
 
-# Whole-transistor settling run at typical, outside CI
+# Whole-transistor settling run at typical, outside CI (days of CPU); it takes the
+# header and cell netlist that `make lock` leaves
+LOCK_TT := build/signoff/txpll.sim.lock/spec/lock/tt
 lock-full: deps cosim
-	python3 benches/lock.py --full --corner tt
+	test -f $(LOCK_TT)/header.spice || $(MAKE) lock
+	env SIGNOFF_CORNER=tt SIGNOFF_PROCESS=tt SIGNOFF_VDD=1.8 SIGNOFF_TEMP=27 SIGNOFF_SEED= \
+	  SIGNOFF_HEADER=$(LOCK_TT)/header.spice SIGNOFF_NETLIST=$(LOCK_TT)/cells.spice \
+	  SIGNOFF_DIR=$(CURDIR)/build/lock-full python3 benches/lock.py --full --steps 200
 
 # Tests: product measurement code, logic, then sign-off of every configuration
 test: deps cosim
@@ -50,7 +57,7 @@ test-rtl: deps
 signoff:
 	@status=0; \
 	for config in $(CONFIGS); do \
-	  signoff run $$config || status=1; \
+	  signoff run -j $(SIGNOFF_JOBS) $$config || status=1; \
 	done; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status
@@ -62,11 +69,28 @@ pending:
 unit: deps
 	signoff sim signoff/txpll.toml unit --corner tt --samples 20
 
+OSC_TT := build/signoff/txpll.sim.osc/spec/osc/tt
+
 osc: deps
 	signoff sim signoff/txpll.toml osc --corner tt
+	python3 -m txpll.plots tuning $(OSC_TT)/band_curve.csv doc/plots/tuning_tt.png
+
+# Every band at typical, outside CI (about two and a half hours), from the header and
+# cell netlist that the osc run above wrote
+osc-full: osc
+	rm -rf build/osc-full && mkdir -p build/osc-full
+	env SIGNOFF_CORNER=tt SIGNOFF_PROCESS=tt SIGNOFF_VDD=1.8 SIGNOFF_TEMP=27 SIGNOFF_SEED= \
+	  SIGNOFF_HEADER=$(OSC_TT)/header.spice SIGNOFF_NETLIST=$(OSC_TT)/cells.spice \
+	  SIGNOFF_DIR=$(CURDIR)/build/osc-full python3 benches/osc.py --all
 
 div: deps
 	signoff sim signoff/txpll.toml div --corner tt
+
+power: deps
+	signoff sim signoff/txpll.toml power --corner tt
+
+handoff: deps
+	signoff sim signoff/txpll.toml handoff_c --corner tt --samples 20 -j 2
 
 pd: deps
 	signoff sim signoff/txpll.toml pd --corner tt --samples 20 -j 2
@@ -74,8 +98,10 @@ pd: deps
 logic: deps
 	signoff sim signoff/txpll.toml logic --corner tt
 
+# Plots from the last tt runs of the osc and lock benches
 plots: deps
-	python3 -m txpll.plots all
+	python3 -m txpll.plots tuning $(OSC_TT)/band_curve.csv doc/plots/tuning_tt.png
+	python3 -m txpll.lock_plot $(LOCK_TT)/lock/settle_cycles.csv doc/plots/lock_tt.png
 
 clean:
 	rm -rf build .pytest_cache

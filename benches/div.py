@@ -15,9 +15,10 @@ COUNT_FREQUENCIES = (0.76e9, 1.16e9)
 POWER_FREQUENCY = 1.1e9
 POWER_RATIO = 22
 
-# Fastest band that band search can try, plus 5%
-# Band 0 at fine 0 from the oscillator bench's pilot runs (schematic, drift at mid code) was
-# 1.475 GHz at tt, 1.139 GHz at ss and 1.953 GHz at ff. These must follow the oscillator.
+# Fastest band that band search can try, plus at least 5%
+# Band 0 at fine 0 from the osc bench (schematic, drift at mid code) is 1.422 GHz at tt,
+# 1.138 GHz at ss and 1.818 GHz at ff. The table was set from an earlier cut that ran faster
+# (1.475, 1.139 and 1.953 GHz) and still covers these. It must follow the oscillator.
 FASTEST_BAND = {"tt": 1.55e9, "ss": 1.20e9, "ff": 2.05e9}
 
 # Ring swing, single-ended amplitude (V), the low end of its range

@@ -158,6 +158,7 @@ def start_up(corner, band):
         includes=includes(corner, "unit_decode"),
         logic=logic(config, library_path(corner), set(OUTPUTS[48:56] + DRIFT_LINES + ["loop_closed"]), corner.vdd),
         drift_cells=drift_cells(), stop=f"{stop:.6e}", checks="\n".join(checks), wave="wave.txt",
+        states=" ".join(f"v(xdrift{cell}.state)" for cell in range(lock.DRIFT_CELLS)),
     )
     results = run(deck, "start_up", corner.run_dir / "lock")
     data = read_wrdata(corner.run_dir / "lock" / "start_up" / "wave.txt")
@@ -325,19 +326,21 @@ def ring_controls():
 def ring_deck(corner):
     level = corner.vdd / 2
     step = 1 / (STEPS_PER_CYCLE * F_TARGET)
-    # The ring takes about 3 ns to settle from its kick.
+
+    # Two cycles counted from 3 ns, once the ring has settled from its kick
+    count = f"""  alterparam band_code = $&trial
+  reset
+  tran {step:.4e} 7n 0 {step:.4e}
+  meas tran search_a when v(xtop.clk)={level} rise=1 td=3n
+  meas tran search_b when v(xtop.clk)={level} rise=3 td=3n
+  let search_f = 2 / (search_b - search_a)"""
     search = f"""* band search on counts, fine 24 and drift at mid
 let band = 0
 let above = 0
 let bit = 128
 while bit >= 1
   let trial = band + bit
-  alterparam band_code = $&trial
-  reset
-  tran {step:.4e} 7n 0 {step:.4e}
-  meas tran search_a when v(xtop.clk)={level} rise=1 td=3n
-  meas tran search_b when v(xtop.clk)={level} rise=3 td=3n
-  let search_f = 2 / (search_b - search_a)
+{count}
   if search_f > {F_TARGET:.6e}
     let band = trial
     let above = search_f
@@ -347,12 +350,7 @@ end
 * the next band down in frequency, where the target may sit closer
 if band < 255
   let trial = band + 1
-  alterparam band_code = $&trial
-  reset
-  tran {step:.4e} 7n 0 {step:.4e}
-  meas tran search_a when v(xtop.clk)={level} rise=1 td=3n
-  meas tran search_b when v(xtop.clk)={level} rise=3 td=3n
-  let search_f = 2 / (search_b - search_a)
+{count}
   if {F_TARGET:.6e} - search_f < above - {F_TARGET:.6e}
     let band = trial
   end
@@ -390,11 +388,10 @@ def ring_run(corner):
     drift_step = lock.drift_units(codes, freqs, results["f24"], results["f24_drift"])
     return {
         "band": int(results["band"]),
-        "f24": results["f24"], "codes": codes, "freqs": freqs,
+        "f24": results["f24"], "freqs": freqs,
         "gain_ppm": lock.fine_gain(codes, freqs),
         "drift_step": drift_step,
         "table": lock.oscillator_table(codes, freqs, drift_step),
-        "points": results["points"],
     }
 
 
@@ -424,7 +421,9 @@ def loop_deck(corner, band, kp, integral, first_edge, cycles, stop, full=False):
     config = Config(band=band, kp=kp, integral=integral, fast_start=0 if full else 1)
     kick = KICK.format(high=corner.vdd - 0.45, low=corner.vdd - 0.05)
     checks = []
+    saved = SAVED + [f"v({bit})" for bit in CODE_BITS + Y_BITS]
     if full:
+        saved += [f"v(xtop.xdco.xd{cell}.state)" for cell in range(lock.DRIFT_CELLS)]
         reference = reference_pwl(corner.vdd, first_edge, cycles, quick=False)
         reset = "0 0 30n 0 30.1n {vdd}"
         initial = kick
@@ -444,7 +443,7 @@ def loop_deck(corner, band, kp, integral, first_edge, cycles, stop, full=False):
         logic=logic(config, library_path(corner), bridged, corner.vdd),
         ports=PORT_LINES, initial=initial, checks="\n".join(checks),
         step=f"{step:.4e}", stop=f"{stop:.6e}", wave="wave.txt",
-        saved=" ".join(SAVED + [f"v({bit})" for bit in CODE_BITS + Y_BITS]),
+        saved=" ".join(saved),
     )
 
 
@@ -462,13 +461,12 @@ def sample_word(t, columns, bits, when, vdd):
 def open_count(corner, ring):
     """Open-loop count of the whole transistor deck at fine 24, with the filter's gain at zero.
 
-    It runs at the transistor run's 200 steps a cycle, so its count carries the same
+    It runs at the transistor run's steps a cycle, so its count carries the same
     integration error, and it places the divided clock for the closed run.
     """
     work = corner.run_dir / "lock"
     guess = 20e-9
-    results = run(loop_deck(corner, ring["band"], 0, lock.fixed_point(PRESET_CODE), guess, 0, guess + 6e-9),
-                  "loop_open", work)
+    run(loop_deck(corner, ring["band"], 0, lock.fixed_point(PRESET_CODE), guess, 0, guess + 6e-9), "loop_open", work)
     t, columns = loop_waves(work / "loop_open" / "wave.txt")
     clk = edges(t, columns["v(xtop.clk)"], corner.vdd)
     clk = clk[clk > 3e-9]
@@ -482,7 +480,6 @@ def open_count(corner, ring):
     return {
         "f24": (clk.size - 1) / (clk[-1] - clk[0]),
         "div_edge": guess + phase_errors(ref[:1], div)[0],
-        "points": results["points"],
     }
 
 
@@ -493,12 +490,10 @@ def transistor_run(corner, ring, opened):
     preset = lock.table_code(control, frequencies * opened["f24"] / ring["f24"], F_TARGET)
     kp = lock.fixed_point(KP_PPM / ring["gain_ppm"], bits=16)
 
-    # From the closing of the loop the ring runs at the preset, a proportional step fast
-    # because the detector sees the divided clock late during the start pulses, so the
-    # first divided edge moves from where the open count saw it.
-    closing = QUICK_EDGES[-1] + 0.1e-9
-    f_closed = F_TARGET * (1 + 4 * KP_PPM * 1e-6)
-    first = closing + (opened["div_edge"] - closing) * opened["f24"] / f_closed - TRANSISTOR_PHASE
+    # The first code from the filter is registered on the first regular edge, so until
+    # then the ring runs at fine 24 as in the open count, and the divided edge comes at
+    # the same time.
+    first = opened["div_edge"] - TRANSISTOR_PHASE
     while first < 2e-9:
         first += T_REF
 
@@ -530,7 +525,7 @@ def transistor_run(corner, ring, opened):
     wrong, judged = lock.wrong_corrections(phase, responses, codes, np.array(ring_periods))
     return {
         "miscounts": miscounts, "wrong": wrong, "judged": judged, "phase": phase,
-        "preset_code": preset, "periods_counted": periods_div.size - 1, "points": results["points"],
+        "preset_code": preset, "points": results["points"],
     }
 
 

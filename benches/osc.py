@@ -8,7 +8,7 @@ we measure the first and last band of every quarter. The overlap is smallest whe
 band step is largest, which is at a carry, so we measure both sides of the quarter
 boundaries (63/64, 127/128, 191/192) and of the band[5] and band[4] carries inside each
 quarter (15/16, 31/32, 47/48 plus 64, 128 and 192). That is 32 bands. --all measures
-every band (make osc-full, about two hours a corner).
+every band (make osc-full, about two and a half hours a corner).
 
 core_mw is the supply power of the dco core and its bias at the measured code nearest
 1.1 GHz. The converter, which loads the ring as in the loop, has its own supply.
@@ -38,26 +38,19 @@ POWER_GHZ = 1.1
 
 # Period at fine 0 for bands 0 and 255 (ns), from the schematic's own band curve. It only
 # sizes the time windows and the step, so a corner that lands 20% off still measures.
-PERIOD_NS = {"tt": (0.66, 1.70), "ss": (0.87, 2.25), "ff": (0.51, 1.32)}
+PERIOD_NS = {"tt": (0.67, 1.58), "ss": (0.87, 2.0), "ff": (0.535, 1.27)}
 UNKNOWN_CORNER_NS = (0.87, 2.25)
 
-STARTUP_NS = 5.0
-# A code change kicks the ring, which takes about two cycles to settle.
-SETTLE_PERIODS = 2.0
+STARTUP_NS = 3.0
+# A code change kicks the ring. After a fine step the period is within 0.05% by the second
+# cycle, but after a band change the error only shrinks about fourfold a cycle.
+SETTLE_BAND_PERIODS = 3.0
+SETTLE_FINE_PERIODS = 2.0
 WINDOW_PERIODS = 3.0
 STEPS_PER_PERIOD = 50
 EDGE_NS = 0.1
-BANDS_PER_DECK = 16
-
-
-def ci_bands():
-    bands = set()
-    for quarter in range(4):
-        base = 64 * quarter
-        bands |= {base, base + 63}
-        for carry in (16, 32, 48):
-            bands |= {base + carry - 1, base + carry}
-    return sorted(bands)
+# Decks of neighbouring bands, so each deck's time step suits its slowest band too
+BANDS_PER_DECK = 8
 
 
 def fill(template: str, values: dict) -> str:
@@ -83,9 +76,10 @@ def schedule(bands, corner_name):
         order = (0, FINE_UNITS) if index % 2 == 0 else (FINE_UNITS, 0)
         for fine in order:
             period = period_ns(band, corner_name)
-            length = (SETTLE_PERIODS + WINDOW_PERIODS) * period
+            settle = SETTLE_FINE_PERIODS if segments and segments[-1][0] == band else SETTLE_BAND_PERIODS
+            length = (settle + WINDOW_PERIODS) * period
             start = 0.0 if not segments else now
-            segments.append((band, fine, start, now + length, now + SETTLE_PERIODS * period))
+            segments.append((band, fine, start, now + length, now + settle * period))
             now += length
     return segments
 
@@ -204,7 +198,7 @@ def main(argv=None) -> int:
             if not all(0 <= band < BANDS for band in bands):
                 raise ValueError(f"band codes must lie in 0 to {BANDS - 1}")
         else:
-            bands = list(range(BANDS)) if args.all else ci_bands()
+            bands = list(range(BANDS)) if args.all else osc.ci_bands()
         f_fine0, f_fine48, (core_mw, power_band, power_fine, power_hz) = measure_band_curve(corner, bands)
         osc.write_curve(corner.run_dir / "band_curve.csv", bands, f_fine0, f_fine48)
         summary = None if args.bands is not None else osc.summarise(f_fine0, f_fine48, bands)

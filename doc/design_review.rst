@@ -21,12 +21,12 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - The varactor's mismatch (about 55% of 1.25 fF) gives a hand-off residual near 9.6 units at 3 sigma against the row's 1.
      - serious
      - Matching requirement on the unit. The kit models a gate capacitor's mismatch only through Vth, so its simulated matching is optimistic and the datasheet says so.
-     - Unit bench with 20 samples. Row handoff_residual: TBD
+     - Unit bench with 20 samples (see the tuning unit note). Row handoff_residual on the hand-off bench, 20 samples.
    * - 3
      - A drift cell written as one instance with m=16 takes one mismatch draw for sixteen devices, so its sigma is four times too large, or too small where mult is not passed.
      - serious
      - Sixteen separate instances, or m and mult both 16. The two forms are compared once.
-     - TBD
+     - The comparison deck in the note on drift cell mismatch (sixteen instances, m=16 with mult=16, and m=16 alone, 20 seeds at tt). The drift cell keeps m and mult together.
    * - 4
      - In tracking gear at -92 dBc/Hz, runs of 48 equal decisions are normal, so a run-length lock test drops lock and can't re-assert.
      - serious
@@ -41,7 +41,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - Drift latches power up and survive a reset in any state, so a hand-off into an already set cell steps frequency by 16 units.
      - serious
      - The logic writes all 32 cells after every reset. Co-simulated latches start unknown.
-     - TBD
+     - Row logic_reset (Icarus reset test), the drift start-up test in tests/test_rtl.py and row drift_write_hold, and the lock bench's settling run, whose transistor drift latches start with no preset.
    * - 7
      - Three unary and four binary band cells make 6 bits, and the top band step (2.2%) exceeds the fine range, leaving gaps.
      - serious
@@ -66,9 +66,29 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - The whole transistor loop at the 200 steps a cycle that phase needs takes hours a corner to settle.
      - serious
      - The lock bench uses the specification's two-run form at every corner. A whole-transistor settling run at tt is a make target.
-     - TBD
+     - Rows lock_typical, lock_typical_count, lock_typical_sign and lock_every_corner*. ``make lock-full`` is the whole-transistor settling run (not run yet). The cost is recorded in the note on the transistor run.
    * - 12
      - The loop pulls in only about 60 ppm a cycle, so a preset taken from other benches' fits can leave tens of ps of error.
      - serious
      - The transistor run's preset comes from an open-loop count in the same deck with the same options, and runs start in acquisition gear.
-     - TBD
+     - Rows lock_typical_sign and lock_every_corner_sign (the preset error is printed by the lock bench). Row model_agreement waits for the model.
+   * - R2-1
+     - The divided clock is not 50% duty (the last 2/3 cell holds it high for about 8 of 22 cycles), so a loop that closes with 1000 ppm of error at an unlucky phase can slip cycles in acquisition gear and never lock.
+     - serious
+     - Not fixed yet, because the sequencer is not built. The sequencer must preset I from the two gain-calibration counts and close with Ki = 0 for 8192 cycles before enabling Ki and the lock test, and the model must use the divider's real duty and try every start phase. The div bench now prints the divided clock's duty.
+     - div bench figure div_duty_pct (68% high at N = 22 at tt). The settling-run slip recorded in the note on the lock band residual is the same mechanism. Sequencer and model: pending (review-duty-start).
+   * - R2-2
+     - A ratio written to the register never restarts the search, the band is held, and lock can assert at the old frequency.
+     - serious
+     - Not fixed yet, because registers, sequencer and lock detector are not built. Any ratio change must open the loop, clear lock and rerun the whole sequence, a register start bit starts it, and lock needs the frequency count inside its window.
+     - Pending (review-channel).
+   * - R2-3
+     - Start-up writes to the drift latches changed row, column or data while the strobe was still high, so the previous cell could take the next cell's data and a later hand-off stepped frequency by 16 units.
+     - serious
+     - The logic writes one cell every two cycles and keeps the strobe low for at least half a cycle before and after any change of row, column or data. The drift cell's write enable can only rise while the strobe is high.
+     - Drift start-up test in tests/test_rtl.py and row drift_write_hold (logic.drift_write_hazards at most 0, Icarus).
+   * - R2-4
+     - Band search can try the fastest band (1.35 GHz and more at some corners), and if the converter and divider drop edges the count reads low and the search runs away to cal_fail.
+     - serious
+     - The converter and divider must count right up to the fastest band plus 5% at every corner. The converter's tails were widened when the real bias left it short of current at ss.
+     - Row divider_count_fastest_band (div.miscounts_fast at most 0, at 1.55, 1.20 and 2.05 GHz at tt, ss and ff). The crossings are not run yet (pending).

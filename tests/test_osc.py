@@ -222,3 +222,14 @@ def test_cycle_mean_bad_input_fails():
         osc.cycle_mean(t, v, np.ones(10), 0, 10e-9)
     with pytest.raises(osc.OscError, match="not finite"):
         osc.cycle_mean(t, v, np.full_like(t, np.nan), 0, 10e-9)
+
+
+def test_ci_bands_hold_every_extreme():
+    bands = osc.ci_bands()
+    assert len(bands) == 32
+    assert bands[0] == 0 and bands[-1] == 255
+    pairs = {band for band in bands if band + 1 in bands}
+    assert {63, 127, 191} <= pairs
+    assert {31, 95, 159, 223} <= pairs
+    assert {15, 47, 79, 111, 143, 175, 207, 239} <= pairs
+    assert {0, 64, 128, 192} <= set(bands)

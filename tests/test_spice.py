@@ -98,6 +98,11 @@ def test_missing_model(tmp_path):
     expect_failure(tmp_path, deck('echo "RESULT a 1"', netlist), "could not find a valid modelname|can't find model")
 
 
+def test_initial_condition_on_missing_node(tmp_path):
+    netlist = RC + ".ic v(nosuchnode)=1\n"
+    expect_failure(tmp_path, deck('echo "RESULT a 1"', netlist), "IC on non-existent node")
+
+
 def test_missing_include(tmp_path):
     netlist = RC + f'.include "{tmp_path / "absent.spice"}"\n'
     expect_failure(tmp_path, deck('echo "RESULT a 1"', netlist), "Could not find include file")

@@ -7,6 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
+AVERAGE = 16
 TITLE = ("Generated from the lock bench at tt, settling run\n"
          "(behavioural oscillator and divider, transistor detector)")
 
@@ -38,7 +39,11 @@ def plot(table, output):
     upper.axhline(0, color="black", linewidth=0.5)
     upper.set_ylabel("phase error (ps)")
     upper.grid(alpha=0.3)
-    lower.step(cycles, control, where="post", linewidth=0.8)
+    lower.step(cycles, control, where="post", linewidth=0.5, color="0.7", label="each cycle")
+    if cycles.size >= AVERAGE:
+        mean = np.convolve(control, np.ones(AVERAGE) / AVERAGE, mode="valid")
+        lower.plot(cycles[AVERAGE - 1:], mean, linewidth=1.0, label=f"mean of {AVERAGE}")
+    lower.legend(loc="lower right", fontsize=8)
     lower.set_ylabel("fine code (units)")
     lower.set_xlabel("reference cycles after the loop closes")
     lower.grid(alpha=0.3)

@@ -39,6 +39,18 @@ def _curve(f_fine0, f_fine48):
     return low, high
 
 
+def ci_bands():
+    """Bands where the band curve's figures have their extremes: both ends of every band[7:6]
+    quarter, and both sides of every band[5] and band[4] carry."""
+    bands = set()
+    for quarter in range(4):
+        base = 64 * quarter
+        bands |= {base, base + 63}
+        for carry in (16, 32, 48):
+            bands |= {base + carry - 1, base + carry}
+    return sorted(bands)
+
+
 def fine_gain_ppm(f_fine0, f_fine48, units=FINE_UNITS):
     """Gain of one fine unit in ppm, positive when the code lowers the frequency."""
     low, high = _curve(np.atleast_1d(f_fine0), np.atleast_1d(f_fine48))

@@ -42,7 +42,7 @@ def tuning(curve_path, png_path, corner="tt"):
     lower.set_xlim(bands.min(), bands.max())
     lower.grid(alpha=0.3)
 
-    figure.suptitle(f"DCO tuning, drift at mid code (osc bench, {corner}, schematic; generated)", fontsize=10)
+    figure.suptitle(f"DCO tuning, drift at mid code\ngenerated from the osc bench at {corner}, schematic", fontsize=10)
     figure.tight_layout()
     figure.savefig(png_path, dpi=80)
     plt.close(figure)

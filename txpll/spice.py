@@ -43,6 +43,7 @@ ERROR_PATTERNS = [re.compile(pattern, re.IGNORECASE) for pattern in (
     r"cannot compute substitute",
     r"\bfailed!\s*$",
     r"segmentation fault",
+    r"ic on non-existent node",
 )]
 
 # The two lines ngspice prints for a measure that found nothing

@@ -29,6 +29,7 @@ cload clkout 0 200f
 
 .control
 set num_threads=1
+save @saved@
 tran @step@ @stop@ 0 @step@
 @checks@
 let points = length(time)

@@ -24,6 +24,7 @@ cload clkout 0 200f
 
 .control
 set num_threads=1
+save v(xtop.clk)
 @search@
 @sweep@
 .endc

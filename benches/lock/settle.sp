@@ -41,6 +41,7 @@ cw_pd_early pd_early 0 2f
 
 .control
 set num_threads=1
+save v(ref_clk) v(div) v(control) v(loop_closed) v(decision)
 tran 100p @stop@ 0 @max_step@
 @checks@
 let points = length(time)

@@ -32,6 +32,7 @@ xdecode band_7 band_6 sel_3 sel_2 sel_1 sel_0 sel_3_b sel_2_b sel_1_b sel_0_b
 
 .control
 set num_threads=1
+save v(ref_clk) v(loop_closed) v(drift_strobe) @states@
 tran 100p @stop@ 0 2n
 @checks@
 let points = length(time)

@@ -2,15 +2,16 @@ Drift cell mismatch
 ===================
 
 A drift cell's gate capacitors are written as one instance a group with ``m`` and the kit's
-``mult`` both set to the group size (20, 5, 6 and 8 devices). ngspice's ``m`` copies the device,
+``mult`` both set to the group size (16, 4, 5 and 7 devices). ngspice's ``m`` copies the device,
 but the kit draws a subcircuit's mismatch once per instance and scales it by the square root of
 ``mult``. With ``m`` alone, all sixteen devices take one full-size draw, so the group's sigma comes
 out four times too large. With ``mult`` as well, the single draw shrinks by four, which gives the
 group the same sigma as sixteen independent devices.
 
-We checked this once on a group of sixteen 0.42 by 0.15 um devices (the drift cell's device),
-written three ways side by side in one deck: sixteen separate instances, ``m=16 mult=16``, and
-``m=16`` alone, with one lone device for scale. The run used the kit's tt mismatch models, seeds 1
+We checked this once on a group of sixteen 0.42 by 0.15 um devices (the drift cell's device in
+its first cut, with the same mismatch model as today's 0.56 um device), written three ways side
+by side in one deck: sixteen separate instances, ``m=16 mult=16``, and ``m=16`` alone, with one
+lone device for scale. The run used the kit's tt mismatch models, seeds 1
 to 20, and a 1 GHz small-signal analysis of the gate current. The switched capacitance is the
 difference between the drive node at 0 V and at 1.8 V with the gate at 1.55 V. Because a gate
 capacitor in either state hardly depends on Vth, we also read the capacitance near threshold

@@ -26,5 +26,19 @@ Row and col are set up half a cycle before the strobe, so they are now combined 
 strobe meets a two-input NOR. The latch node now holds the true state and drives the capacitor
 driver directly, which removes one gate. Data passes a second inverter, off the timing path, and
 reaches the latch node through a transmission gate with a 1.68 um nmos, because the nmos carries
-most of a rising edge before we_b arrives. The same scratch run gave a skew of 171 ps at tt. The
-bench figures after the fix are in the tuning unit note.
+most of a rising edge before we_b arrives. The same scratch run gave a skew of 171 ps at tt, and
+the bench gave 212 ps at ss, still too slow. The strobe receiver, the strobe NOR and the we_b
+inverter were then doubled in width, which a scratch run of the cell at ss put at 50 ps faster.
+
++---------+------------------------------+
+| Corner  | switch_skew_ps after the fix |
++=========+==============================+
+| tt      | 137.7                        |
++---------+------------------------------+
+| ss      | 161.9                        |
++---------+------------------------------+
+| ff      | 111.6                        |
++---------+------------------------------+
+
+(bench unit, schematic, no mismatch.) The strobe input is now about 4 fF a cell, or about 0.13 pF
+for the 32 cells on the line.

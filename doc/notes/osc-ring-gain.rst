@@ -17,3 +17,11 @@ gain for less node capacitance. The price is flicker noise from a smaller
 gate area and a DCO core of about 5.5 mW instead of the 9 mW that the noise
 budget was sized for, so the phase noise must be checked against the
 -95 dBc/Hz assumption once ISF and .noise runs exist.
+
+The second pass kept the pair at minimum length but scaled the stage for the heavier
+tuning arrays (see the note on band reach at ff and ss): 64 um of pair, 2.6 mA a tail and
+about 230 ohm of load. gm and current grow together at the same current density, so by hand
+estimate the product of gm and load stays near the first cut's. The loop gain was not
+measured again, but the ring starts at tt, ss and ff in the osc bench. The
+core and its bias now take 13.4 mW at tt (bench osc, tt, schematic), above the 9 mW that
+the power budget gave them.

@@ -43,13 +43,40 @@ Both runs use trapezoidal integration at 50 steps a 1.1 GHz cycle, so
 the integration error in frequency is the same in the search and in the
 top run.
 
+Result at tt
+------------
+
+The bench was run once at tt on the schematic (``signoff sim`` of bench
+power, corner tt). The band trials went 128, 64, 32, 48, 56, 52, 54, 55,
+and band 55 ran at 1.10072 GHz at fine 24 and 1.09478 GHz at fine 48, which
+puts 1.1 GHz at fine 26.9.
+
+================================================  ==========
+Figure                                            Value
+================================================  ==========
+Supply power of the analog top (``total_mw``)     7.57 mW
+CLKOUT frequency in the window (``f_ghz``)        1.1008 GHz
+Band and fine code                                55 and 27
+Dco, bias and converter alone (``ring_mw``)       6.01 mW
+Bench run time                                    6.5 min
+================================================  ==========
+
+The specification's limit is 22 mW and the plan's analog budget is
+15 mW. ``ring_mw`` comes from the search run at fine 48 over one ring
+period, so it is a breakdown and not a second measurement of the row. The
+run time depends on the load of the machine. The search took 3.7 minutes
+and the top run (1344 time points) 2.9 minutes here. An earlier run on a
+busier machine, before the 15 fF wire load on nbias was added to the
+search, took 7.8 minutes and gave the same power to four digits. Power in
+4 ns slices of the window varied from 7.46 to 7.70 mW with no trend, so
+one reference cycle after the 3 ns start is enough.
+
 Presetting the latches
 ----------------------
 
 ngspice ignores an ``.ic`` on a node that does not exist and only writes a
-warning to the log. The latch nodes of ``drift_cell`` were renamed twice
-while this bench was written. In one run 320 initial conditions were
-dropped this way, and the run reached its end with the complements free to
-settle wherever the operating point put them. The bench now checks that
+warning to the log. The latch nodes of ``drift_cell`` have changed names
+during design, and in one search run 320 initial conditions were dropped
+this way while the run went on to its end. The bench checks that
 ``drift_cell`` still has its ``state`` and ``store`` nodes before it
 starts, and fails any run whose log holds such a warning.

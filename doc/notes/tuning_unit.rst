@@ -3,7 +3,7 @@ Tuning unit
 
 A fine unit is a pair of thin-oxide NMOS gate capacitors (``sky130_fd_pr__nfet_01v8``), one on
 each output of a ring stage. The gate sits on the ring node and the source and drain are tied
-to a drive node that the unit's own inverter pulls to a rail. At 0 V the channel is in strong
+to a drive node that the unit's own inverter pulls to a rail through a quarter mux. At 0 V the channel is in strong
 inversion, because the ring node never falls below about vdd - 0.5 V, and at vdd the channel is
 depleted with no inversion layer. Both states are flat over the swing, so the switched
 capacitance does not depend on where in the cycle the ring is. The outp and outn devices
@@ -19,8 +19,8 @@ the same 0.56 um device.
 Band scaling
 ------------
 
-band[7:6] selects one of four devices in every fine unit, with widths in steps of 1.25. The
-selected device follows the thermometer bit and the other three sit at the state that the unit
+band[7:6] selects one of four device groups in every fine unit, growing by about 1.2 from
+quarter to quarter (see the table below). The selected group follows the thermometer bit and the other three sit at the state that the unit
 has at the preset codes (on for units 0 to 23, off for 24 to 47), so changing band[7:6] at the
 preset codes moves no capacitance. The preset state comes in on the ``preset`` port, which the
 dco ties to vdd or vss.
@@ -32,22 +32,27 @@ four such devices, or 1.3 fF a unit, and a 1.2 pF node to keep the gain near 360
 three times the node the power budget allows.
 
 The drift cell does add devices, because sixteen units' worth of increment is a whole number of
-devices. It is built from 0.56 by 0.15 um devices in groups of 16, 4, 5 and 7, and each quarter
+devices. It is built from 0.56 by 0.15 um devices in groups of 40, 8, 8 and 12, and each quarter
 engages one more group. The fine-unit widths are chosen so that sixteen of them equal the drift
-cell in every quarter. In quarters 0 and 3 the fine unit uses the drift cell's own device (one
-and two of them), so the match there holds at any corner.
+cell in every quarter. In quarter 1 the fine unit uses the drift cell's own device (three of
+them), so the match there holds at any corner. In the other quarters the widths differ inside
+one model bin, which costs up to about 1% (0.15 units) at ss and ff.
+
+The sizes were set by the oscillator's fine-gain window (see the note on band reach at ff and
+ss). The load that the drift cells put on the ring is set by the largest quarter, so each quarter
+is sized for the node capacitance at the end of its own band range, where its gain is lowest.
 
 +---------+-------------------+-----------------------------+--------------------------+
 | Quarter | band[7:6]         | Fine unit device (W, um)    | Drift cell devices (each |
 |         |                   |                             | 0.56 um, per output)     |
 +=========+===================+=============================+==========================+
-| 0       | 00 (highest band) | 0.56                        | 16                       |
+| 0       | 00 (highest band) | two of 0.7                  | 40                       |
 +---------+-------------------+-----------------------------+--------------------------+
-| 1       | 01                | 0.7                         | 20                       |
+| 1       | 01                | three of 0.56               | 48                       |
 +---------+-------------------+-----------------------------+--------------------------+
-| 2       | 10                | 0.875                       | 25                       |
+| 2       | 10                | two of 0.98                 | 56                       |
 +---------+-------------------+-----------------------------+--------------------------+
-| 3       | 11                | two of 0.56                 | 32                       |
+| 3       | 11                | four of 0.595               | 68                       |
 +---------+-------------------+-----------------------------+--------------------------+
 
 The quarter lines come from ``unit_decode``, a small leaf that receives band_7 and band_6
@@ -57,15 +62,18 @@ thermometer lines (therm_3 to therm_1, for the drift cells), each with its compl
 Drift cell
 ----------
 
-The drift cell is a static latch and a driver. The write enable is a NOR of the inverted strobe,
-row and col lines, so it is high only while all three are high. While strobe is low it cannot
-rise, whatever row, col or data do, and a logic reset that drops every line leaves the state
-alone. The latch takes data through a transmission gate and its feedback is a tristate inverter
-that is cut off during the write. The latch powers up in either state, which is why the
-sequencer writes all 32 cells after a reset.
+The drift cell is a static latch and a driver. Row and col, which are set up half a cycle early,
+are combined first, and the write enable is high only while they and strobe are all high. While
+strobe is low it cannot rise, whatever row, col or data do, and a logic reset that drops every
+line leaves the state alone. The latch node holds the true state and drives the capacitor driver
+directly. It takes data through a transmission gate, and its keeper is a tristate inverter that
+is cut off during the write. The latch powers up in either state, which is why the sequencer
+writes all 32 cells after a reset. A deck can start a cell with .ic on its state node (high when
+set) and on store, the complement.
 
-The driver is 2 um nmos and 4 um pmos, because it carries up to 64 gate capacitors and must
-switch within the 200 ps that the hand-off allows between the drift and fine arrays. The gate
+The driver is 2 um nmos and 4 um pmos. It was sized for up to 64 gate capacitors, switching
+within the 200 ps that the hand-off allows between the drift and fine arrays, and now carries up
+to 136. The gate
 capacitors are written with ``m`` and the kit's ``mult`` set to the group size, so that a group's
 mismatch is drawn for every device in it (see the note on drift cell mismatch).
 
@@ -86,15 +94,17 @@ Ports
 +-------------+-----------------------------------------------------------------------------+
 
 A fine unit or drift cell loads one stage. 48 fine units make 16 a stage. The 32 drift cells
-can't split evenly over three stages, so they go 11, 11 and 10. The difference is one cell, about
-0.2% of a node, and the ring's period depends on the sum of the three nodes anyway.
+can't split evenly over three stages, so they go 11, 11 and 10. One stage then carries 13 to
+27 fF less than the others, a few percent of a node. To first order the ring's period depends
+on the sum of the three nodes, so this shifts the phase spacing slightly and not the gain.
 
 Unit bench
 ----------
 
 The bench drives each output between vdd and vdd - 0.5 V (common mode vdd - 0.25 V), as a CML
-stage with resistor loads swings, with 150 ps edges at 1 GHz through 50 ohm. We use this swing
-until the ring stage exists. Capacitance is the charge that the node takes between
+stage with resistor loads swings, with 150 ps edges at 1 GHz through 50 ohm. The ring stage
+now in the project is sized for about 0.56 V. The second run, with the common mode 0.1 V lower,
+takes the low level past that. Capacitance is the charge that the node takes between
 vlow + 20 mV and vhigh - 20 mV on each edge, divided by the step, averaged over rising and falling
 edges. The same charge split at mid-swing gives the capacitance over each half of the swing,
 which is how we check that both states are saturated. One run covers the four quarters and a
@@ -144,7 +154,9 @@ Results
 -------
 
 The table gives the mean and sigma over 20 mismatch samples (bench unit, corner tt, 20
-samples, schematic). Capacitances are per output.
+samples, schematic). Capacitances are per output. These results and the corner table below were
+measured with the earlier sizes (one 0.56 um device in quarter 0, drift groups of 16, 4, 5 and 7)
+and have not been repeated since the rescaling.
 
 +----------------------+-----------+-----------+---------------------------------------------+
 | Figure               | Mean      | Sigma     | Requirement of the plan                     |
@@ -189,16 +201,68 @@ samples, schematic). Capacitances are per output.
 +----------------------+-----------+-----------+---------------------------------------------+
 | latch_errors         | 0         | 0         | 0                                           |
 +----------------------+-----------+-----------+---------------------------------------------+
-| switch_skew_ps       | 170       | 8         | 200 ps                                      |
+| switch_skew_ps       | 137       | 6         | 200 ps                                      |
 +----------------------+-----------+-----------+---------------------------------------------+
 
 The kit's mismatch gives sigma(dC)/dC of 0.26% for a unit in quarter 0 (0.0011 over 0.4326 fF),
-well inside the 3% target, but see the first open point below. A drift cell comes to
-16.00 fine units with a sigma of 0.046 units, or 0.14 units at 3 sigma, in capacitance. This is
-not the hand-off row, which is a frequency measurement on the oscillator. The output imbalance
-and preset gap come from single devices and their sigma is that of one device against another.
+well inside the 3% target, but see the first open point below. drift_units divides a drift cell
+by one fine unit, so its sigma is mostly that unit's own mismatch times sixteen (16 x 0.26% is
+0.042 units). The hand-off bench below compares a drift cell with sixteen separate units
+instead. The output imbalance and preset gap compare single devices, so their sigma is that of
+one device against another.
 
-@CORNERS@
+At the corners without mismatch (bench unit, corners tt, ss and ff, schematic):
+
++----------------------+---------+---------+---------+
+| Figure               | tt      | ss      | ff      |
++======================+=========+=========+=========+
+| delta_c_ff           | 0.4325  | 0.4276  | 0.4354  |
++----------------------+---------+---------+---------+
+| delta_c_q3_ff        | 0.8650  | 0.8552  | 0.8707  |
++----------------------+---------+---------+---------+
+| scale_step_min       | 1.250   | 1.244   | 1.255   |
++----------------------+---------+---------+---------+
+| scale_step_max       | 1.280   | 1.292   | 1.268   |
++----------------------+---------+---------+---------+
+| swing_change_pct     | 2.42    | 2.96    | 2.11    |
++----------------------+---------+---------+---------+
+| cm_change_pct        | -1.22   | -1.65   | -1.00   |
++----------------------+---------+---------+---------+
+| drift_units_q0       | 16.000  | 16.000  | 16.000  |
++----------------------+---------+---------+---------+
+| drift_units_q1       | 15.996  | 16.077  | 15.914  |
++----------------------+---------+---------+---------+
+| drift_units_q2       | 16.001  | 16.148  | 15.852  |
++----------------------+---------+---------+---------+
+| drift_units_q3       | 16.000  | 16.000  | 16.000  |
++----------------------+---------+---------+---------+
+| array_load_ff        | 272.4   | 265.2   | 278.8   |
++----------------------+---------+---------+---------+
+| latch_errors         | 0       | 0       | 0       |
++----------------------+---------+---------+---------+
+| switch_skew_ps       | 137.7   | 161.9   | 111.6   |
++----------------------+---------+---------+---------+
+
+The switched capacitance changes by about 2.5% between the two halves of the swing and by about
+1.2% for a 0.1 V lower common mode, which we take as both states saturated. The largest step
+(1.28 to 1.29) is between quarters 2 and 3, where the fine unit goes from a 0.875 um device to
+two 0.56 um devices. In quarters 1 and 2 a drift cell is off by up to 0.15 units at ss and ff,
+because the fine unit's device there is wider than the drift cell's.
+
+Hand-off bench
+--------------
+
+The hand-off bench places the sixteen fine units that an up hand-off switches (units 20 to 35,
+each its own instance with its own mismatch) on one driven pair and drift cell 16 on another, and
+prints the drift cell's switched capacitance less the sixteen units', in units of their mean
+(residual_units, worst over the four quarters, with residual_q0_units to residual_q3_units).
+It measures capacitance, not frequency. The ring's period depends on the sum of the node
+capacitances to first order, but the oscillator's own frequency change is not measured. Three
+mismatch samples run by hand at tt (seeds 1 to 3, schematic) gave -0.016, -0.013 and 0.014 units,
+which suggests about 0.05 units at 3 sigma with the kit's mismatch. The 20-sample run that the
+row needs has not been made yet. A frequency
+measurement on the whole dco needs about 1 ppm of resolution and would take well over the
+bench's two minutes a sample.
 
 Candidates
 ----------
@@ -259,3 +323,7 @@ The plan asks for one more device a unit in each quarter. The fine unit swaps de
 and a drift cell is sixteen fine units in switched capacitance, built from the same device kind
 at the same length, but not sixteen copies of the fine unit. Both are changes to the plan and
 need the same review as any other architecture change.
+
+The hand-off bench measures capacitance. A frequency measurement of the same hand-off on the
+dco, at least once at tt, would confirm that the ring turns the capacitance match into a
+frequency match.
