@@ -8,8 +8,11 @@ export TMPDIR ?= /tmp
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM := build/cosim/txpll_cosim.so
-# Start every bench run at once, so the long lock runs are not queued behind the short ones
-SIGNOFF_JOBS ?= 40
+# Bench runs at once in a whole sign-off run, each with one ngspice process at a time. A dco
+# deck holds about 3 GB, so this keeps the run in memory, and ten slots let the long lock
+# runs start once the detector's mismatch samples are done.
+SIGNOFF_JOBS ?= 10
+SIGNOFF_WORKERS ?= 1
 RTL := $(wildcard rtl/*.sv rtl/*.v)
 
 .PHONY: all deps cosim lock lock-full test pytest test-rtl signoff pending unit osc osc-full div pd power handoff logic plots clean
@@ -57,7 +60,7 @@ test-rtl: deps
 signoff:
 	@status=0; \
 	for config in $(CONFIGS); do \
-	  signoff run -j $(SIGNOFF_JOBS) $$config || status=1; \
+	  TXPLL_WORKERS=$(SIGNOFF_WORKERS) signoff run -j $(SIGNOFF_JOBS) $$config || status=1; \
 	done; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status

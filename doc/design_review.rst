@@ -92,3 +92,55 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - serious
      - The converter and divider must count right up to the fastest band plus 5% at every corner. The converter's tails were widened when the real bias left it short of current at ss.
      - Row divider_count_fastest_band (div.miscounts_fast at most 0, at 1.55, 1.20 and 2.05 GHz at tt, ss and ff). The crossings are not run yet (pending).
+
+Review of the changes made while building the first loop
+--------------------------------------------------------
+
+The first loop changed the plan in six places: the fine unit swaps one of four devices by band[7:6] instead of adding one, the drift cell adds device groups sized to sixteen fine units in capacitance, the band array uses gate capacitors and three equal unary cells, the ring stage runs at 230 ohm and 2.6 mA with a minimum-length pair, and the ten-cycle transistor run uses 50 steps a ring cycle. These went through the same kind of review, by reading and calculation only, with the plan, the specification and the measured figures. Its findings are below. None is fixed yet, and each open one stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 27 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - C1
+     - With the fine gain measured at 358 ppm a unit below code 24 and 236 above (band 82, tt, earlier ring), one drift cell (15.06 mean units) against the units that an up hand-off trades (20 to 35) leaves +0.9 local units, and against those of a down hand-off (12 to 27) about -2.1 units. A capacitance bench can't see this.
+     - serious
+     - Build the frequency form of the hand-off bench on the dco, both directions, at the end of each quarter and at every corner. If the step at code 24 comes from the preset-dependent hold of the disengaged devices, hold them all off.
+     - Not built yet. Row handoff_residual pending, note on the drift cell against sixteen fine units in frequency.
+   * - C2
+     - The osc bench takes the fine gain as the mean over 48 units. With the same split, band 191 (254 ppm mean at tt) would give about 202 ppm a unit over codes 24 to 47, below the 250 ppm row, while the bench reports a pass.
+     - serious
+     - Also measure fine 24 and report the gain of each half of the array at every quarter end.
+     - Not built yet (pending review-fine-gain-halves).
+   * - C3
+     - At 50 steps a cycle the correction over four cycles was 41 ps against 28 ps at 200 steps, 46% apart, so a model comparison at 50 steps would compare the model with an integration error. The count and the sign are unaffected, because the preset comes from the same deck.
+     - serious
+     - model_agreement must come from a 200-step run (five cycles took 42 minutes at tt), or stay pending.
+     - Row model_agreement pending. Count and sign rows on the 50-step run.
+   * - C4
+     - The kit's nfet cards have trnqsmod = 0, so the channel resistance of the 3.8 um long band devices is not simulated. A hand estimate at ss and 125 C gives about 1.07 kohm in parallel with each 230 ohm load at 0.8 GHz, which would cut stage gain by about 19% where start-up margin was already small.
+     - serious until checked
+     - One check at ss (band 80) and ff (band 255) with the devices split into short segments, or a cap on their length near 1.9 um.
+     - Not run yet (pending review-band-channel).
+   * - C5
+     - The ss fine gain minimum of 251.7 ppm holds at drift mid. Cooling by 100 K adds about 8.7 drift cells and lowers it to about 243 ppm.
+     - minor
+     - Regroup the drift devices toward the ends of quarters 1 and 2, and report the gain with the drift array at 16 plus and minus 9 cells.
+     - Not run yet (pending review-fine-gain-drift).
+   * - C6
+     - The divided clock is high for 68% of its period at N = 22, so the late window is 6.4 ns, not 10 ns. A settling run that starts from fine 24 with half a band step of error (6.6 units at ss) can swing past it and slip.
+     - minor
+     - The sequencer's fine search brings the start within 3 units. Limit the divider's duty, or model it in the pull-in.
+     - Lock bench settling run at every corner (rows lock_every_corner). Pending review-duty-start.
+   * - C7
+     - The lock bench took 58 minutes at tt against the plan's 20, because the whole loop is about 3685 transistor instances against about 2000, 85% of them in the fine and drift arrays.
+     - minor
+     - Share the band[7:6] selection among the units of a stage to cut the array's device count.
+     - Recorded in the note on the cost of the whole transistor run.
+
+One point of that review was checked and found wrong: it held that the kit models the gate oxide's mismatch as well as Vth. In the kit's nfet_01v8 subcircuit the oxide term is commented out, so only Vth mismatch is drawn, as the tuning unit note says.

@@ -229,6 +229,13 @@ def test_run_many_raises_after_the_rest_end(tmp_path):
     assert (tmp_path / "first" / "first.log").is_file()
 
 
+@pytest.mark.parametrize("cap", ["0", "two", "-1", "1.5"])
+def test_run_many_bad_worker_cap(tmp_path, monkeypatch, cap):
+    monkeypatch.setenv("TXPLL_WORKERS", cap)
+    with pytest.raises(ValueError, match="TXPLL_WORKERS"):
+        spice.run_many([(deck('echo "RESULT a 1"'), "one")], tmp_path)
+
+
 def test_run_many_rejects_shared_names(tmp_path):
     with pytest.raises(ValueError):
         spice.run_many([(deck('echo "RESULT a 1"'), "same")] * 2, tmp_path)
@@ -236,8 +243,12 @@ def test_run_many_rejects_shared_names(tmp_path):
         spice.run_many([(deck('echo "RESULT a 1"'), "one")], tmp_path, workers=0)
 
 
-@pytest.mark.parametrize("cores, workers, expected", [(9, None, 3), (9, 2, 2), (2, None, 1), (6, 5, 2)])
-def test_run_many_parallelism(tmp_path, monkeypatch, cores, workers, expected):
+@pytest.mark.parametrize("cores, workers, cap, expected", [
+    (9, None, "", 3), (9, 2, "", 2), (2, None, "", 1), (6, 5, "", 2),
+    (9, None, "1", 1), (9, 2, "3", 2), (9, None, "5", 3),
+])
+def test_run_many_parallelism(tmp_path, monkeypatch, cores, workers, cap, expected):
+    monkeypatch.setenv("TXPLL_WORKERS", cap)
     lock = threading.Lock()
     active = [0]
     peak = [0]

@@ -234,6 +234,15 @@ def run_many(jobs, workdir, workers=None) -> list[dict[str, float]]:
 
     # signoff runs three corners at once, so each takes a third of the machine
     limit = max(1, (os.cpu_count() or 1) // 3)
+
+    # A whole sign-off run starts many benches together, and a dco deck holds about 3 GB, so
+    # TXPLL_WORKERS can lower the limit to keep the runs in memory.
+    cap = os.environ.get("TXPLL_WORKERS", "").strip()
+    if cap:
+        if not cap.isdigit() or int(cap) < 1:
+            raise ValueError(f"TXPLL_WORKERS must be a whole number of at least 1, got {cap!r}")
+        limit = min(limit, int(cap))
+
     if workers is not None:
         if workers < 1:
             raise ValueError(f"workers must be at least 1, got {workers}")
