@@ -1,6 +1,5 @@
 """Divider bench: edge counts at 0.76, 1.16 GHz and the fastest band, duty, block power."""
 
-import re
 import sys
 from pathlib import Path
 
@@ -31,16 +30,6 @@ PERIODS = 4
 # a little later at the faster inputs because of the converter and flop delay.
 START_CYCLES = 6
 END_CYCLES = 3
-
-
-def fill(template: str, values: dict) -> str:
-    text = template
-    for key, value in values.items():
-        text = text.replace(f"@{key}@", str(value))
-    left = re.findall(r"@[A-Z_0-9]+@", text)
-    if left:
-        raise spice.SpiceError(f"deck template has unfilled fields {sorted(set(left))}")
-    return text
 
 
 def jobs(fast_frequency):
@@ -79,7 +68,7 @@ def session_deck(corner, runs):
     for run in runs:
         frequency, ratio, _ = run
         bits = ratio - 16
-        blocks.append(fill(template, {
+        blocks.append(spice.fill(template, {
             "F": f"{frequency:g}",
             "P2": (bits >> 2) & 1, "P1": (bits >> 1) & 1, "P0": bits & 1,
             "TSTEP": f"{1 / (STEPS_PER_CYCLE * frequency):.4g}",
@@ -87,7 +76,7 @@ def session_deck(corner, runs):
             "FILE": f"{tag(run)}.txt",
             "TAG": tag(run),
         }))
-    return fill((TEMPLATES / "div.sp").read_text(), {
+    return spice.fill((TEMPLATES / "div.sp").read_text(), {
         "INCLUDES": corner.includes(),
         "MMD": corner.cell_path("mmd"),
         "AMP": AMPLITUDE,

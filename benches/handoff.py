@@ -37,10 +37,6 @@ def fine_units() -> str:
 
 def deck_text(corner: spice.Corner) -> str:
     includes = corner.includes()
-    if ".subckt unit_decode" not in corner.netlist.read_text().lower():
-        print("note: unit_decode is not in the cell netlist, so it is included from cells/",
-              file=sys.stderr)
-        includes += f'.include "{corner.root / "cells" / "unit_decode.spice"}"\n'
 
     runs = []
     for quarter in QUARTERS:

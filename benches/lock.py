@@ -12,7 +12,7 @@ import numpy as np
 
 from txpll import lock, report
 from txpll.measure import crossings, divider_miscounts, phase_errors
-from txpll.spice import Corner, SpiceError, read_wrdata, run
+from txpll.spice import Corner, SpiceError, fill, run
 
 TEMPLATES = Path(__file__).with_name("lock")
 RATIO = 20
@@ -55,13 +55,7 @@ class Config:
 
 
 def render(name, **fields):
-    text = (TEMPLATES / name).read_text()
-    for key, value in fields.items():
-        text = text.replace(f"@{key}@", str(value))
-    if "@" in text:
-        left = text[text.index("@"):][:40]
-        raise SpiceError(f"template {name} has an unfilled field near {left!r}")
-    return text
+    return fill((TEMPLATES / name).read_text(), fields)
 
 
 def wrap(words, width=10):
@@ -161,7 +155,7 @@ def start_up(corner, band):
         states=" ".join(f"v(xdrift{cell}.state)" for cell in range(lock.DRIFT_CELLS)),
     )
     results = run(deck, "start_up", corner.run_dir / "lock")
-    data = read_wrdata(corner.run_dir / "lock" / "start_up" / "wave.txt")
+    data = lock.read_waves(corner.run_dir / "lock" / "start_up" / "wave.txt")
     closed = edges(data[:, 0], data[:, 3], corner.vdd)
     if closed.size == 0:
         raise SpiceError("the loop never closed after the start-up writes")
@@ -194,7 +188,7 @@ def settle_deck(corner, fit, config, drift_set, cycles, start_count, shift):
 
 def cycle_table(wave, vdd):
     """Per reference cycle from the closing of the loop: phase error, decision, control."""
-    data = read_wrdata(wave)
+    data = lock.read_waves(wave)
     t = data[:, 0]
     ref = edges(t, data[:, 1], vdd)
     div = edges(t, data[:, 3], vdd)
@@ -448,7 +442,7 @@ def loop_deck(corner, band, kp, integral, first_edge, cycles, stop, full=False):
 
 
 def loop_waves(path):
-    data = read_wrdata(path)
+    data = lock.read_waves(path)
     t = data[:, 0]
     columns = {name: data[:, 2 * k + 1] for k, name in enumerate(SAVED + CODE_BITS + Y_BITS)}
     return t, columns

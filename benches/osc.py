@@ -53,16 +53,6 @@ EDGE_NS = 0.1
 BANDS_PER_DECK = 8
 
 
-def fill(template: str, values: dict) -> str:
-    text = template
-    for key, value in values.items():
-        text = text.replace(f"@{key}@", str(value))
-    left = re.findall(r"@[A-Z_0-9]+@", text)
-    if left:
-        raise spice.SpiceError(f"deck template has unfilled fields {sorted(set(left))}")
-    return text
-
-
 def period_ns(band, corner_name):
     fastest, slowest = PERIOD_NS.get(corner_name, UNKNOWN_CORNER_NS)
     return fastest + (slowest - fastest) * band / (BANDS - 1)
@@ -120,7 +110,7 @@ def deck(corner, segments, wave_name):
     fastest = min(period_ns(segment[0], corner.name) for segment in segments)
     step_ps = fastest * 1000 / STEPS_PER_PERIOD
     stop = segments[-1][3] + EDGE_NS
-    return fill(TEMPLATE.read_text(), {
+    return spice.fill(TEMPLATE.read_text(), {
         "INCLUDES": corner.includes().rstrip("\n"),
         "DCO": corner.cell_path("dco"),
         "VDD": vdd,

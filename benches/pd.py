@@ -21,16 +21,6 @@ SKEW_RANGE = 100e-12
 STEPS = 14
 
 
-def fill(template: str, values: dict) -> str:
-    text = template
-    for key, value in values.items():
-        text = text.replace(f"@{key}@", str(value))
-    left = re.findall(r"@[A-Z_0-9]+@", text)
-    if left:
-        raise spice.SpiceError(f"deck template has unfilled fields {sorted(set(left))}")
-    return text
-
-
 def check_netlist(corner) -> None:
     netlist = corner.netlist.read_text(errors="replace")
     for cell in ("bbpd", "ref_buf", "mmd_retime"):
@@ -41,7 +31,7 @@ def check_netlist(corner) -> None:
 def deck(corner) -> str:
     check_netlist(corner)
     ns = lambda value: f"{value:g}n"
-    return fill((TEMPLATES / "pd.sp").read_text(), {
+    return spice.fill((TEMPLATES / "pd.sp").read_text(), {
         "INCLUDES": corner.includes(),
         "VDD": corner.vdd,
         "T1": ns(T1),

@@ -11,7 +11,7 @@ import numpy as np
 
 from txpll import measure, power
 from txpll.report import figure
-from txpll.spice import Corner, SpiceError, read_wrdata, run
+from txpll.spice import Corner, SpiceError, fill, read_wrdata, run
 
 TEMPLATES = Path(__file__).with_name("power")
 LEAVES = ("osc_stage", "bias", "band_array", "fine_unit", "drift_cell", "unit_decode",
@@ -51,13 +51,7 @@ COMPLEMENT = "store"
 
 
 def render(name, fields):
-    text = (TEMPLATES / name).read_text()
-    for key, value in fields.items():
-        text = text.replace(f"@{key}@", str(value))
-    left = re.findall(r"@[A-Z_]+@", text)
-    if left:
-        raise SpiceError(f"template {name} has unfilled fields {sorted(set(left))}")
-    return text
+    return fill((TEMPLATES / name).read_text(), fields)
 
 
 def check_netlist(corner):

@@ -31,12 +31,6 @@ SWITCH_TIME = 5e-9
 def deck_text(corner: spice.Corner) -> str:
     includes = corner.includes()
 
-    # unit_decode is a leaf that the configuration may not list yet
-    if ".subckt unit_decode" not in corner.netlist.read_text().lower():
-        print("note: unit_decode is not in the cell netlist, so it is included from cells/",
-              file=sys.stderr)
-        includes += f'.include "{corner.root / "cells" / "unit_decode.spice"}"\n'
-
     runs = []
     for name, quarter, shift in RUNS:
         runs += [

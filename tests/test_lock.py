@@ -306,3 +306,22 @@ def test_plot_writes_a_small_png(tmp_path):
     lock_plot.plot(lock_plot.read_cycles(CASES / "lock_cycles.csv"), output)
     assert output.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
     assert output.stat().st_size < 100_000
+
+
+def test_read_waves_merges_repeated_time_points(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text(
+        " 0.0 0.0 0.0 0.0\n"
+        " 1.0 0.0 1.0 0.5\n"
+        " 1.0 0.0 1.0 1.8\n"
+        " 2.0 0.0 2.0 1.8\n")
+    data = lock.read_waves(path)
+    assert data[:, 0].tolist() == [0.0, 1.0, 2.0]
+    assert data[:, 3].tolist() == [0.0, 1.8, 1.8]
+
+
+def test_read_waves_refuses_time_running_backwards(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text(" 0.0 0.0 0.0 0.0\n 2.0 0.0 2.0 1.0\n 1.0 0.0 1.0 1.0\n")
+    with pytest.raises(ValueError, match="backwards"):
+        lock.read_waves(path)

@@ -398,3 +398,13 @@ def test_wrdata_header_is_skipped():
 def test_wrdata_bad_file(case, message):
     with pytest.raises(SpiceError, match=message):
         spice.read_wrdata(CASES / case)
+
+
+def test_fill_replaces_every_field():
+    assert spice.fill("v1 a 0 @VDD@\nr1 a b @load_ohm@", {"VDD": 1.8, "load_ohm": 50}) == "v1 a 0 1.8\nr1 a b 50"
+
+
+@pytest.mark.parametrize("template", ["v1 a 0 @VDD@", "r1 a b @load@", "@a@ @b@"])
+def test_fill_refuses_a_field_left_over(template):
+    with pytest.raises(spice.SpiceError, match="unfilled"):
+        spice.fill(template, {"other": 1})

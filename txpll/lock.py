@@ -6,6 +6,8 @@ import math
 
 import numpy as np
 
+from txpll.spice import read_wrdata
+
 # Settling test, fixed before any run. A cycle is in lock when its phase error at the
 # detector is within the specification's static phase error (20 ps) plus 10 ps for the
 # bang-bang limit cycle, and lock must hold for the last HOLD_CYCLES cycles with no run of
@@ -222,3 +224,17 @@ def wrong_corrections(phase, responses, codes, periods, margin=JUDGE_MARGIN):
     # Early (negative phase) calls for a longer period
     wrong = judged & (direction != -np.sign(phase))
     return int(np.count_nonzero(wrong)), int(np.count_nonzero(judged))
+
+
+def read_waves(path):
+    """Columns of a wrdata file with the time points that an XSPICE event repeats merged.
+
+    ngspice writes a time point twice where a digital event lands on it, the second row
+    holding the values after the event, so we keep the last row of each repeated time.
+    """
+    data = read_wrdata(path)
+    time = data[:, 0]
+    if np.any(np.diff(time) < 0):
+        raise ValueError(f"time runs backwards in {path}")
+    keep = np.append(np.diff(time) > 0, True)
+    return data[keep]

@@ -305,3 +305,14 @@ def _is_number(text: str) -> bool:
     except ValueError:
         return False
     return True
+
+
+def fill(template: str, values: dict) -> str:
+    """Replace @KEY@ fields of a deck template, failing on any field left over."""
+    text = template
+    for key, value in values.items():
+        text = text.replace(f"@{key}@", str(value))
+    left = re.findall(r"@\w+@", text)
+    if left:
+        raise SpiceError(f"deck template has unfilled fields {sorted(set(left))}")
+    return text

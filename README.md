@@ -17,7 +17,37 @@ REF ─► ref_buf ─┬──────────────────�
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (no layout is drawn yet) and names its bench and corner in the configuration `signoff/txpll.toml`. The full list of rows, met or pending, is printed by `make test`.
+
+| Row or record | Limit | Result | Run |
+|---|---|---|---|
+| Lock, settling run (lock_typical) | settled | 1 (settled after 182 cycles) | bench lock, tt: behavioural oscillator and divider fitted to this run's transistor ring, transistor detector and reference buffer, co-simulated logic, from fine 24 with a 40 ps phase error |
+| Lock, ten transistor cycles: wrong divider counts (lock_typical_count) | 0 | 0 | bench lock, tt: whole transistor loop with the co-simulated logic, started in lock with a phase offset, 50 steps a ring cycle |
+| Lock, ten transistor cycles: corrections of the wrong sign (lock_typical_sign) | 0 | 0 (10 cycles judged; the phase error went from 59.6 to 71.5 ps, see below) | same run |
+| Lock at ss and ff (lock_every_corner) | settled, 0, 0 | not met: at ff the bench does not finish within its time limit (pending); ss was not completed in time to report | bench lock, ss and ff |
+| Band reach, drift at mid | 0.8 GHz or below, 1.1 GHz or above | 0.604 to 1.422 GHz (tt), 0.486 to 1.138 GHz (ss), 0.774 to 1.818 GHz (ff) | bench osc, each corner |
+| Fine gain over bands | 250 to 500 ppm a unit | 254.4 to 350.4 (tt), 251.7 to 349.4 (ss), 255.7 to 352.3 (ff) | bench osc, each corner, mean over the 48 units of a band |
+| Smallest band overlap | 0.25 band steps | 2.05 (tt), 2.07 (ss), 2.02 (ff) | bench osc, each corner |
+| Divider miscounts, N = 16 to 22 at 0.76 and 1.16 GHz, and at the fastest band plus 5% | 0 | 0 at tt, ss and ff | bench div, each corner |
+| Static phase error | 20 ps at 3 sigma | -4.6 to +5.3 ps (mean 0.35 ps, sigma 1.64 ps) | bench pd, tt, 20 mismatch samples |
+| Power at 1.1 GHz, N = 22 | 22 mW | 15.7 mW (13.9 mW in the ring and its bias) | bench power, tt |
+| Logic outputs unknown after reset | 0 | 0 | bench logic (Icarus) |
+| Drift start-up write hazards | 0 | 0 | bench logic (Icarus) |
+| Whole transistor deck | | 3685 MOSFET instances | count of the cell files, see the note on the transistor run's cost |
+| CPU time of the transistor runs | | ten cycles at 50 steps a cycle: 2448 s; five cycles at 200 steps a cycle: 2510 s | bench lock, tt, one thread, machine shared with other runs |
+| Lock bench, whole | | about 58 minutes a corner | bench lock, tt |
+
+The lock figures at tt are from the lock bench's simulations in a whole sign-off run on a fresh clone, on the final cells (band 80, open-loop count 0.999286 GHz, preset code 22.04). That run's own analysis stopped on time points that ngspice repeats at XSPICE events in the settling run's waveform. The reader now merges them, and the figures above come from running the fixed analysis on that run's saved waveforms, without simulating again. In the ten transistor cycles every correction had the right sign, but it was too small to beat the preset's error: the phase error grew by about 1.2 ps a cycle. The ring sweep put one drift cell at 13.4 mean fine units, so the interpolated preset was some 300 ppm off (see the note on the drift cell against sixteen fine units in frequency). An earlier run on the cells before the oscillator's second pass settled after 442 cycles and took the phase from 50.8 to -29.2 ps in the ten transistor cycles, with the same counts.
+
+The osc bench measures the 32 bands where each of its figures takes its extreme value (both ends of each band[7:6] quarter and both sides of the largest carries), because the whole 256-band sweep takes about two and a half hours a corner. `make osc-full` runs every band and has not been run on these cells. The ten transistor cycles run at 50 steps a ring cycle, not the 200 of the plan, because 200 steps would take about 80 minutes a corner. The preset of that run comes from an open-loop count in the same deck with the same steps, so the count and the sign of the correction hold, but the size of the correction moves by tens of percent, and the model comparison will need 200 steps.
+
+The tuning curve at tt (osc bench, schematic) and the lock transient at tt (lock bench, settling run) are in `doc/plots/`.
+
+![Tuning curve at tt](doc/plots/tuning_tt.png)
+
+![Lock transient at tt](doc/plots/lock_tt.png)
+
+What is not built yet is listed in `signoff/pending`: the phase-domain model and the loop bench (jitter, bandwidth, peaking, spur, drift rows), the sequencer with band search and gain calibration, the drift tracker, lock detection, registers, the monitor, the logic's self-checking bench and OpenROAD flow, the oscillator layout, the four faults, the crossings and the datasheet.
 
 ## Sign-off
 
@@ -32,7 +62,7 @@ Two commands do all set-up on a fresh machine (Debian packages, a Python venv un
 | `make lock` | The main job: the lock check at the typical corner (`signoff sim signoff/txpll.toml lock --corner tt`) |
 | `make test` | The tests: pytest over the measurement code and the logic, then `signoff run` on each configuration in `signoff/`, then the pending list |
 
-One target runs each bench at tt: `make unit`, `make osc`, `make div`, `make pd`, `make power`, `make logic`. Longer runs outside CI are `make osc-full` (all 256 bands) and `make lock-full` (a whole-transistor settling run at tt).
+One target runs each bench at tt: `make unit`, `make osc`, `make div`, `make pd`, `make power`, `make handoff`, `make logic`. Longer runs outside CI are `make osc-full` (all 256 bands) and `make lock-full` (a whole-transistor settling run at tt, days of CPU, not run). A whole `make test` takes about an hour and a half on eight cores, most of it the lock bench at each corner.
 
 The machine must already hold ngspice 45, Verilator, Icarus Verilog, `signoff` and the SKY130 PDK under `$PDK_ROOT`. Every package that the specification names is served here.
 
