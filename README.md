@@ -24,7 +24,7 @@ Every figure below is from the schematic (no layout is drawn yet) and names its 
 | Lock, settling run (lock_typical) | settled | 1 (settled after 182 cycles) | bench lock, tt: behavioural oscillator and divider fitted to this run's transistor ring, transistor detector and reference buffer, co-simulated logic, from fine 24 with a 40 ps phase error |
 | Lock, ten transistor cycles: wrong divider counts (lock_typical_count) | 0 | 0 | bench lock, tt: whole transistor loop with the co-simulated logic, started in lock with a phase offset, 50 steps a ring cycle |
 | Lock, ten transistor cycles: corrections of the wrong sign (lock_typical_sign) | 0 | 0 (10 cycles judged; the phase error went from 59.6 to 71.5 ps, see below) | same run |
-| Lock at ss and ff (lock_every_corner) | settled, 0, 0 | not met: at ff the bench does not finish within its time limit (pending); ss was not completed in time to report | bench lock, ss and ff |
+| Lock at ss and ff (lock_every_corner) | settled, 0, 0 | not met: at ff the bench does not finish within its time limit (pending); at ss the divider stayed stuck after one edge in the ten transistor cycles (pending) | bench lock, ss and ff |
 | Band reach, drift at mid | 0.8 GHz or below, 1.1 GHz or above | 0.604 to 1.422 GHz (tt), 0.486 to 1.138 GHz (ss), 0.774 to 1.818 GHz (ff) | bench osc, each corner |
 | Fine gain over bands | 250 to 500 ppm a unit | 254.4 to 350.4 (tt), 251.7 to 349.4 (ss), 255.7 to 352.3 (ff) | bench osc, each corner, mean over the 48 units of a band |
 | Smallest band overlap | 0.25 band steps | 2.05 (tt), 2.07 (ss), 2.02 (ff) | bench osc, each corner |
