@@ -12,7 +12,7 @@ import numpy as np
 
 from txpll import lock, report
 from txpll.measure import crossings, divider_miscounts, phase_errors
-from txpll.spice import Corner, SpiceError, fill, run
+from txpll.spice import Corner, SpiceError, fill, joined_lines, run
 
 TEMPLATES = Path(__file__).with_name("lock")
 RATIO = 20
@@ -238,14 +238,8 @@ def settling_run(corner, fit, band, kp, drift_states):
 
 def instances(text, subckt):
     """Instance lines of `subckt` in a netlist, continuation lines joined."""
-    joined = []
-    for line in text.splitlines():
-        if line.startswith("+") and joined:
-            joined[-1] += " " + line[1:]
-        else:
-            joined.append(line)
     found = []
-    for line in joined:
+    for line in joined_lines(text):
         words = line.split("$")[0].split()
         names = [word for word in words if "=" not in word]
         if names and names[0].lower().startswith("x") and names[-1].lower() == subckt:

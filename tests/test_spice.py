@@ -408,3 +408,9 @@ def test_fill_replaces_every_field():
 def test_fill_refuses_a_field_left_over(template):
     with pytest.raises(spice.SpiceError, match="unfilled"):
         spice.fill(template, {"other": 1})
+
+
+def test_joined_lines_keeps_continuations_with_their_line():
+    text = "x1 a b\n+ c d cell\n* note\n+ stray\nr1 a 0 1k"
+    assert spice.joined_lines(text) == ["x1 a b  c d cell", "* note  stray", "r1 a 0 1k"]
+    assert spice.joined_lines("+ alone") == ["+ alone"]

@@ -8,6 +8,7 @@ import re
 import numpy as np
 
 from txpll import measure
+from txpll.spice import joined_lines
 
 FINE_UNITS = 48
 DRIFT_CELLS = 32
@@ -101,20 +102,10 @@ def mean_power_mw(t, current, vdd, start, stop):
     return power
 
 
-def _joined(text):
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    return lines
-
-
 def drift_instances(dco_text):
     """Drift cell instances of the dco, {cell number: instance name}, from their row and column lines."""
     found = {}
-    for line in _joined(dco_text):
+    for line in joined_lines(dco_text):
         words = [word for word in line.split("$")[0].split() if "=" not in word]
         if len(words) < 5 or not words[0].lower().startswith("x") or words[-1].lower() != "drift_cell":
             continue

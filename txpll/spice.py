@@ -316,3 +316,14 @@ def fill(template: str, values: dict) -> str:
     if left:
         raise SpiceError(f"deck template has unfilled fields {sorted(set(left))}")
     return text
+
+
+def joined_lines(text: str) -> list[str]:
+    """Netlist lines with their + continuation lines joined on."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
