@@ -414,3 +414,35 @@ def test_joined_lines_keeps_continuations_with_their_line():
     text = "x1 a b\n+ c d cell\n* note\n+ stray\nr1 a 0 1k"
     assert spice.joined_lines(text) == ["x1 a b  c d cell", "* note  stray", "r1 a 0 1k"]
     assert spice.joined_lines("+ alone") == ["+ alone"]
+
+
+def test_heavy_slots_from_the_environment():
+    assert spice.heavy_slots({"TXPLL_HEAVY_SLOTS": "3"}) == 3
+    with pytest.raises(ValueError):
+        spice.heavy_slots({"TXPLL_HEAVY_SLOTS": "0"})
+    with pytest.raises(ValueError):
+        spice.heavy_slots({"TXPLL_HEAVY_SLOTS": "two"})
+
+
+def test_heavy_slots_from_memory():
+    assert spice.heavy_slots({}) >= 1
+
+
+def test_heavy_slot_is_exclusive(tmp_path):
+    import fcntl
+    with spice.heavy_slot(tmp_path, slots=1):
+        with open(tmp_path / "heavy_0", "w") as other:
+            with pytest.raises(BlockingIOError):
+                fcntl.flock(other, fcntl.LOCK_EX | fcntl.LOCK_NB)
+    with open(tmp_path / "heavy_0", "w") as other:
+        fcntl.flock(other, fcntl.LOCK_EX | fcntl.LOCK_NB)
+
+
+def test_heavy_slot_takes_a_free_one(tmp_path):
+    import fcntl
+    with open(tmp_path / "heavy_0", "w") as held:
+        fcntl.flock(held, fcntl.LOCK_EX)
+        with spice.heavy_slot(tmp_path, slots=2):
+            with open(tmp_path / "heavy_1", "w") as other:
+                with pytest.raises(BlockingIOError):
+                    fcntl.flock(other, fcntl.LOCK_EX | fcntl.LOCK_NB)

@@ -2,11 +2,13 @@
 
 from __future__ import annotations
 
+import fcntl
 import math
 import os
 import re
 import shutil
 import subprocess
+from contextlib import contextmanager
 from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
 from dataclasses import dataclass
 from pathlib import Path
@@ -175,7 +177,60 @@ def _parse_results(log: str) -> dict[str, float]:
     return results
 
 
-def run(deck: str, name: str, workdir, may_fail=()) -> dict[str, float]:
+# A deck of the whole dco holds about 3.5 GB, so a sign-off run that starts many benches at
+# once lets only a few such decks run together. The slots are lock files shared by every
+# bench process of the run.
+HEAVY_GB = 4.5
+SPARE_GB = 5.0
+
+
+def heavy_slots(environ=None) -> int:
+    environ = os.environ if environ is None else environ
+    text = environ.get("TXPLL_HEAVY_SLOTS", "").strip()
+    if text:
+        if not text.isdigit() or int(text) < 1:
+            raise ValueError(f"TXPLL_HEAVY_SLOTS must be a whole number of at least 1, got {text!r}")
+        return int(text)
+    with open("/proc/meminfo") as meminfo:
+        for line in meminfo:
+            if line.startswith("MemTotal:"):
+                total_gb = int(line.split()[1]) / 1024 ** 2
+                return max(1, int((total_gb - SPARE_GB) // HEAVY_GB))
+    raise SpiceError("/proc/meminfo has no MemTotal line")
+
+
+@contextmanager
+def heavy_slot(folder=None, slots=None):
+    """Hold one of the machine's slots for a deck of the whole dco while the block runs."""
+    folder = Path(folder or os.environ.get("TXPLL_LOCK_DIR") or Path.cwd() / "build" / "locks")
+    folder.mkdir(parents=True, exist_ok=True)
+    slots = heavy_slots() if slots is None else slots
+    handle = None
+    for slot in range(slots):
+        candidate = open(folder / f"heavy_{slot}", "w")
+        try:
+            fcntl.flock(candidate, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except BlockingIOError:
+            candidate.close()
+            continue
+        handle = candidate
+        break
+    if handle is None:
+        handle = open(folder / f"heavy_{os.getpid() % slots}", "w")
+        fcntl.flock(handle, fcntl.LOCK_EX)
+    try:
+        yield
+    finally:
+        fcntl.flock(handle, fcntl.LOCK_UN)
+        handle.close()
+
+
+@contextmanager
+def _no_slot():
+    yield
+
+
+def run(deck: str, name: str, workdir, may_fail=(), heavy=False) -> dict[str, float]:
     """Run one deck in workdir/name/ and return its RESULT figures.
 
     A deck prints a figure with `echo "RESULT name $&vector"`, which ngspice
@@ -195,12 +250,14 @@ def run(deck: str, name: str, workdir, may_fail=()) -> dict[str, float]:
     (folder / ".spiceinit").write_text(SPICEINIT)
 
     # No time-out here: decks bound their loops by count and signoff has its own.
+    slot = heavy_slot() if heavy else _no_slot()
     try:
-        process = subprocess.run(
-            ["ngspice", "-b", f"{name}.sp", "-o", f"{name}.log"],
-            cwd=folder, stdin=subprocess.DEVNULL,
-            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
-        )
+        with slot:
+            process = subprocess.run(
+                ["ngspice", "-b", f"{name}.sp", "-o", f"{name}.log"],
+                cwd=folder, stdin=subprocess.DEVNULL,
+                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+            )
     except FileNotFoundError:
         raise SpiceError("ngspice is not on PATH") from None
     (folder / f"{name}.out").write_text(process.stdout)
@@ -226,7 +283,7 @@ def run(deck: str, name: str, workdir, may_fail=()) -> dict[str, float]:
 
 
 def run_many(jobs, workdir, workers=None) -> list[dict[str, float]]:
-    """Run (deck, name) or (deck, name, may_fail) jobs side by side, results in job order."""
+    """Run (deck, name), (deck, name, may_fail) or (deck, name, may_fail, heavy) jobs side by side, results in job order."""
     jobs = [tuple(job) for job in jobs]
     names = [job[1] for job in jobs]
     if len(set(names)) != len(names):
