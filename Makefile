@@ -108,3 +108,13 @@ plots: deps
 
 clean:
 	rm -rf build .pytest_cache
+
+# Co-simulation library of txpll_logic, the register-driven logic
+LOGIC_COSIM := build/logic-cosim/txpll_logic_cosim.so
+.PHONY: cosim-logic
+cosim-logic: $(LOGIC_COSIM)
+
+$(LOGIC_COSIM): $(RTL) | deps
+	rm -rf build/logic-cosim && mkdir -p build/logic-cosim
+	cd build/logic-cosim && ngspice vlnggen -- --top-module txpll_logic_cosim -I$(CURDIR)/rtl $(CURDIR)/rtl/txpll_logic_cosim.v > vlnggen.log 2>&1 || { tail -40 vlnggen.log; exit 1; }
+	test -f $@

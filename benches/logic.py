@@ -1,4 +1,4 @@
-"""Logic bench: reset and drift write tests of txpll_core in Icarus."""
+"""Logic bench: reset and drift write tests of the logic in Icarus."""
 
 import os
 import re
@@ -14,7 +14,9 @@ from txpll.rtlcheck import LogError, drift_violations, parse_drift_log
 ROOT = Path(__file__).resolve().parents[1]
 CORE_SOURCES = [
     ROOT / "rtl" / f"{name}.sv"
-    for name in ("reset_sync", "pi_filter", "sigma_delta", "drift_writer", "txpll_core")
+    for name in ("reset_sync", "pi_filter", "sigma_delta", "drift_writer", "txpll_core",
+                 "gray_counter", "freq_counter", "serial_divider", "sequencer", "drift_tracker",
+                 "lock_detector", "registers", "txpll_logic")
 ]
 TESTBENCHES = ROOT / "tests" / "rtl"
 CHECKPOINTS = 8

@@ -2,11 +2,13 @@
 // cleared, one cell every two ref_clk cycles. Row, column and data change on a
 // falling edge, the strobe is high from the next rising edge to the falling edge
 // after it, and the next change comes one cycle later, so the strobe is low for at
-// least half a cycle on both sides of every change.
+// least half a cycle on both sides of every change. A clear restarts the sequence
+// from cell 0 on the next rising edge without cutting a strobe pulse short.
 
 module drift_writer (
     input  logic       clk,
     input  logic       rst_n,
+    input  logic       clear,
     input  logic       enable,
     output logic [3:0] row,
     output logic [7:0] col,
@@ -23,6 +25,8 @@ module drift_writer (
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)
+            step <= 7'd0;
+        else if (clear)
             step <= 7'd0;
         else if (enable && !done)
             step <= step + 7'd1;

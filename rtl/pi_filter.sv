@@ -2,6 +2,8 @@
 // 16 fractional bits: y = I + Kp*e and I' = I + Ki*e, with e = +1 when div was early.
 // Ki is Kp >> 8, and acquisition gear shifts Kp left by 2 and Ki left by 4. Both I
 // and y saturate at 0 and 48 units, and while the loop is open I follows the preset.
+// A drift hand-off moves I and y by 16 units in the cycle that step_down or step_up
+// is high, so the fine code steps on the same edge as the drift strobe.
 
 module pi_filter (
     input  logic        clk,
@@ -11,13 +13,16 @@ module pi_filter (
     input  logic        early,
     input  logic        track,
     input  logic [15:0] kp,
-    output logic [21:0] y
+    input  logic        ki_enable,
+    input  logic        step_down,
+    input  logic        step_up,
+    output logic [21:0] y,
+    output logic [21:0] integral
 );
 
     localparam logic [21:0] FULL_SCALE = 22'h30_0000;  // 48 units
     localparam logic [21:0] MID_SCALE  = 22'h18_0000;  // 24 units
-
-    logic [21:0] integral;
+    localparam logic signed [23:0] HANDOFF = 24'sh10_0000;  // 16 units
 
     function automatic logic [21:0] saturate(input logic signed [23:0] value);
         if (value < 0)
@@ -40,9 +45,16 @@ module pi_filter (
     logic signed [23:0] ki_step;
 
     assign kp_step = early ? $signed({6'd0, kp_gear}) : -$signed({6'd0, kp_gear});
-    assign ki_step = early ? $signed({12'd0, ki_gear}) : -$signed({12'd0, ki_gear});
+    assign ki_step = !ki_enable ? 24'sd0
+                   : early ? $signed({12'd0, ki_gear}) : -$signed({12'd0, ki_gear});
 
-    assign y = closed ? saturate($signed({2'b00, integral}) + kp_step) : integral;
+    // Hand-off offset
+    logic signed [23:0] shifted;
+
+    assign shifted = $signed({2'b00, integral})
+                   + (step_down ? -HANDOFF : 24'sd0) + (step_up ? HANDOFF : 24'sd0);
+
+    assign y = closed ? saturate(shifted + kp_step) : integral;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)
@@ -50,7 +62,7 @@ module pi_filter (
         else if (!closed)
             integral <= saturate($signed({2'b00, preset}));
         else
-            integral <= saturate($signed({2'b00, integral}) + ki_step);
+            integral <= saturate(shifted + ki_step);
     end
 
 endmodule

@@ -59,6 +59,7 @@ module txpll_core (
     drift_writer drift_writer (
         .clk    (ref_clk),
         .rst_n  (rst_sync_n),
+        .clear  (1'b0),
         .enable (!cfg_fast_start && !loop_closed),
         .row    (drift_row),
         .col    (drift_col),
@@ -76,16 +77,21 @@ module txpll_core (
 
     // Loop filter and modulator
     logic [21:0] y;
+    logic [21:0] integral_unused;
 
     pi_filter pi_filter (
-        .clk      (ref_clk),
-        .rst_n    (rst_sync_n),
-        .closed   (loop_closed),
-        .preset   (cfg_integral),
-        .early    (decision),
-        .track    (cfg_track),
-        .kp       (cfg_kp),
-        .y        (y)
+        .clk       (ref_clk),
+        .rst_n     (rst_sync_n),
+        .closed    (loop_closed),
+        .preset    (cfg_integral),
+        .early     (decision),
+        .track     (cfg_track),
+        .kp        (cfg_kp),
+        .ki_enable (1'b1),
+        .step_down (1'b0),
+        .step_up   (1'b0),
+        .y         (y),
+        .integral  (integral_unused)
     );
 
     sigma_delta sigma_delta (

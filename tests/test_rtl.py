@@ -1,4 +1,4 @@
-"""First-loop logic: Icarus testbenches, a cycle reference and the d_cosim build."""
+"""Logic: Icarus testbenches, a cycle reference and the d_cosim build."""
 
 import importlib.util
 import os
@@ -12,15 +12,18 @@ from pathlib import Path
 
 import pytest
 
-from txpll.rtlcheck import (drift_violations, parse_drift_log, reference_period,
-                            split_by_reset, strobe_pulses)
+from txpll.rtlcheck import (FRACTION, drift_violations, handoff_violations, line_timing_violations,
+                            parse_drift_log, parse_logic_log, reference_period, split_by_reset,
+                            strobe_pulses)
 
 ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl"
 TESTBENCHES = ROOT / "tests" / "rtl"
 CORE_SOURCES = [
     RTL / f"{name}.sv"
-    for name in ("reset_sync", "pi_filter", "sigma_delta", "drift_writer", "txpll_core")
+    for name in ("reset_sync", "pi_filter", "sigma_delta", "drift_writer", "txpll_core",
+                 "gray_counter", "freq_counter", "serial_divider", "sequencer", "drift_tracker",
+                 "lock_detector", "registers", "txpll_logic")
 ]
 SMOKE_DECK = ROOT / "benches" / "cosim_smoke.sp"
 LOGIC_BENCH = ROOT / "benches" / "logic.py"
@@ -324,6 +327,249 @@ def test_drift_checker_finds_address_moving_with_the_strobe(tmp_path):
 
     # One a pulse, cells 0 to 19 before the second reset and 32 after each later release
     assert len(violations) == 20 + 32 + 32
+
+
+# Sequencer, tracker and lock detector around a behavioural ring (tb_logic)
+
+CYCLE_NS = 20.0
+COUNT_PPM = 1e6 / 1024  # one count of M = 1024
+SEQUENCE_STATES = list(range(12))
+HOLD_NS = 8192 * CYCLE_NS
+LOCK_WINDOWS_NS = 4 * 256 * CYCLE_NS
+
+# Register addresses (doc/registers.rst)
+CONTROL, RATIO = 0, 1
+MANUAL_BAND, MANUAL_KP, MANUAL_I_HIGH, MANUAL_I_LOW = 8, 9, 10, 11
+STATUS, BAND_STATUS, FINE_STATUS, DRIFT_STATUS = 16, 17, 18, 19
+COUNT_LOW, COUNT_HIGH, KP_STATUS = 20, 21, 22
+INTEGRAL_HIGH, INTEGRAL_LOW = 23, 24
+STATE_FAIL = 13
+RESET_KP = 0x3000
+
+
+def run_logic(tmp_path, **plusargs):
+    arguments = [f"+{name}={value}" for name, value in plusargs.items()]
+    text = run_icarus("tb_logic", tmp_path, arguments, done_marker="logic test done")
+    (tmp_path / "tb_logic.log").write_text(text)
+    return parse_logic_log(text)
+
+
+def writes(*pairs):
+    return ",".join(f"{addr}:{data}" for addr, data in pairs)
+
+
+def check_calibration(log):
+    """The band, fine search, gain and preset against the ring model of tb_logic."""
+    registers, model = log.registers, log.model
+    band = registers[BAND_STATUS]
+    errors = model["band"]
+    assert set(errors) == {band - 1, band, band + 1}
+    assert abs(errors[band]) <= min(abs(errors[band - 1]), abs(errors[band + 1])) + COUNT_PPM
+    assert abs(errors[band]) < 48 * model["gain"] / 2
+
+    assert abs((registers[FINE_STATUS] >> 8) - model["code"]) <= 4
+
+    delta = registers[COUNT_LOW] - registers[COUNT_HIGH]
+    measured_gain = delta * 1e6 / (24 * 16384)
+    assert measured_gain == pytest.approx(model["gain"], rel=0.02)
+    assert registers[KP_STATUS] / FRACTION * model["gain"] == pytest.approx(65.0, rel=0.03)
+
+    presets = log.times("preset")
+    preset = [value for time, kind, value in log.events if kind == "preset"][-1]
+    assert presets and abs(preset / FRACTION - model["code"]) < 0.5
+
+
+def states_after(log, time):
+    return [value for when, kind, value in log.events if kind == "state" and when >= time]
+
+
+SEQUENCE_CASES = {
+    # Ratio 20, divided clock of even duty
+    "ratio_20": dict(cycles=56000),
+    # Ratio 22 with the divider's duty of 68%, where a late edge can read as early
+    "ratio_22_duty_68": dict(cycles=56000, duty=0.68, write=writes((RATIO, 6)), seed=5),
+}
+
+
+@pytest.mark.parametrize("case", sorted(SEQUENCE_CASES))
+def test_sequence_from_reset_to_lock(tmp_path, case):
+    log = run_logic(tmp_path, **SEQUENCE_CASES[case])
+    assert log.states() == SEQUENCE_STATES
+    assert log.times("cal_fail", 1) == []
+    check_calibration(log)
+
+    # Ki = 0 for 8192 cycles after the loop closes, then four clean windows to lock
+    closed, ki = log.first("closed", 1), log.first("ki", 1)
+    assert ki - closed == pytest.approx(HOLD_NS, abs=CYCLE_NS)
+    lock = log.first("lock", 1)
+    assert LOCK_WINDOWS_NS <= lock - ki <= LOCK_WINDOWS_NS + 2048 * CYCLE_NS
+    assert log.times("lock", 0)[-1] < lock
+    assert log.times("track", 1) == [lock]
+
+    # All 32 start-up writes before the search, none later
+    strobes = log.times("strobe", 1)
+    assert len(strobes) == 32 and strobes[-1] < log.first("state", 2)
+    assert line_timing_violations(log.events, CYCLE_NS / 2) == []
+    assert log.model["cells"] == 16
+    assert log.registers[STATUS] & 0b111 == 0b101  # lock, no cal_fail, closed
+
+
+def test_ratio_write_reruns_the_sequence(tmp_path):
+    # Locked in manual mode at ratio 20, then manual off and a new ratio of 21
+    start = writes((MANUAL_BAND, 133), (MANUAL_KP, 14195), (MANUAL_I_HIGH, 27),
+                   (MANUAL_I_LOW, 0), (CONTROL, 0b11))
+    log = run_logic(tmp_path, cycles=62000, cells="0000ffff", later_at=6000,
+                    write=start, later=writes((CONTROL, 0), (RATIO, 5)))
+    ratio_write = [time for time, addr, data in log.writes if addr == RATIO][0]
+    lock = log.first("lock", 1)
+    assert lock < ratio_write
+
+    # Lock clears and the loop opens within two cycles of the write, and the whole sequence reruns
+    drops = [time for time in log.times("lock", 0) if time > ratio_write]
+    opens = [time for time in log.times("closed", 0) if time > ratio_write]
+    assert drops and drops[0] - ratio_write <= 2 * CYCLE_NS
+    assert opens and opens[0] - ratio_write <= 2 * CYCLE_NS
+    assert states_after(log, ratio_write) == SEQUENCE_STATES
+    rewrites = [time for time in log.times("strobe", 1) if time > ratio_write]
+    assert len(rewrites) == 32
+    assert log.first("lock", 1) == lock and log.times("lock", 1)[-1] > ratio_write
+
+    # 5% higher in frequency is about 22 bands down in the ring model
+    check_calibration(log)
+    assert log.registers[BAND_STATUS] - 133 == pytest.approx(-21.7, abs=1.5)
+
+
+def test_start_bit_reruns_and_manual_mode_closes_at_once(tmp_path):
+    start = writes((MANUAL_BAND, 140), (MANUAL_KP, 9000), (MANUAL_I_HIGH, 20),
+                   (MANUAL_I_LOW, 32768), (CONTROL, 0b11))
+    log = run_logic(tmp_path, cycles=3000, cells="0000ffff", write=start,
+                    later_at=2000, later=writes((CONTROL, 0b1)))
+    control = [time for time, addr, _ in log.writes if addr == CONTROL]
+    closed = log.times("closed", 1)
+    assert closed[0] - control[0] <= 10 * CYCLE_NS
+    preset = [value for _, kind, value in log.events if kind == "preset"][0]
+    assert preset == 20 * FRACTION + 32768
+    assert 140 in [value for _, kind, value in log.events if kind == "band"]
+    assert log.times("ki", 1)[0] == closed[0]
+
+    # The start bit without manual reruns the automatic sequence from the writes
+    assert states_after(log, control[1]) == [0, 1, 2]
+    assert log.times("closed", 0)[-1] - control[1] <= 2 * CYCLE_NS
+
+
+def test_cal_fail_on_low_fine_gain(tmp_path):
+    log = run_logic(tmp_path, gain=120.0, cycles=46000)
+    assert log.states() == SEQUENCE_STATES[:8] + [STATE_FAIL]
+    fail = log.first("cal_fail", 1)
+    assert log.times("closed", 1) == []
+    assert log.registers[STATUS] & 0b111 == 0b010
+    # Nothing half-written: Kp keeps its reset value and the fine code sits at 24
+    assert log.registers[KP_STATUS] == RESET_KP
+    assert log.registers[FINE_STATUS] & 0x3F == 24
+    delta = log.registers[COUNT_LOW] - log.registers[COUNT_HIGH]
+    assert delta * 1e6 / (24 * 16384) == pytest.approx(120.0, rel=0.03)
+    assert fail == log.first("state", STATE_FAIL)
+
+
+def test_cal_fail_on_high_fine_gain(tmp_path):
+    log = run_logic(tmp_path, gain=900.0, cycles=46000)
+    assert log.states()[-1] == STATE_FAIL
+    assert log.registers[KP_STATUS] == RESET_KP
+    assert log.times("closed", 1) == []
+
+
+def test_cal_fail_when_no_band_reaches(tmp_path):
+    # Ratio 22 asks for 1.1 GHz from a ring that tops out at 1.0 GHz
+    log = run_logic(tmp_path, top=1.0, cycles=9000, write=writes((RATIO, 6)))
+    assert log.states() == [0, 1, 2, 3, STATE_FAIL]
+    assert log.registers[BAND_STATUS] in (0, 1)
+    assert log.registers[STATUS] & 0b111 == 0b010
+    assert log.registers[KP_STATUS] == RESET_KP
+    assert log.times("closed", 1) == []
+
+
+def tracker_run(tmp_path, control, ramp, ramp_cycles, cycles):
+    start = writes((MANUAL_BAND, 133), (MANUAL_KP, 14195), (MANUAL_I_HIGH, 27),
+                   (MANUAL_I_LOW, 0), (CONTROL, control))
+    return run_logic(tmp_path, cycles=cycles, cells="0000ffff", write=start, ramp=ramp,
+                     ramp_start=1000, ramp_cycles=ramp_cycles)
+
+
+def test_tracker_hands_off_both_ways(tmp_path):
+    # Acquisition gear held, a ramp of 8000 ppm up and back: two cells set, then cleared
+    log = tracker_run(tmp_path, 0b0111, 8000, 8000, 18000)
+    assert handoff_violations(log, CYCLE_NS / 2) == []
+    assert [step.level for step in log.steps] == [17, 18, 17, 16]
+    moves = [(step.integral_after - step.integral_before) / FRACTION for step in log.steps]
+    assert [round(move) for move in moves] == [-16, -16, 16, 16]
+    assert all(step.integral_before >= 36 * FRACTION for step in log.steps[:2])
+    assert all(step.integral_before <= 12 * FRACTION for step in log.steps[2:])
+    assert log.registers[DRIFT_STATUS] == 16
+
+
+def test_tracker_keeps_lock_in_tracking_gear(tmp_path):
+    # A slow ramp in tracking gear: acquisition gear for 64 cycles after each hand-off
+    log = tracker_run(tmp_path, 0b0011, 3600, 26000, 56000)
+    assert handoff_violations(log, CYCLE_NS / 2) == []
+    assert [step.level for step in log.steps] == [17, 16]
+    lock = log.first("lock", 1)
+    assert lock < log.steps[0].time
+    assert log.times("lock", 0)[-1] < lock
+    for step in log.steps:
+        drop = [time for time in log.times("track", 0) if time >= step.time][0]
+        back = [time for time in log.times("track", 1) if time > drop][0]
+        assert drop == step.time
+        assert back - drop == pytest.approx(64 * CYCLE_NS)
+
+
+@pytest.mark.parametrize("direction", [1, -1])
+def test_tracker_stops_at_full_and_empty(tmp_path, direction):
+    # 9.5% of drift needs more than the 16 cells on either side. At 1.7 ppm a cycle the
+    # ramp stays within what Ki in acquisition gear follows (about 4 ppm a cycle), where
+    # 3 ppm a cycle lost the loop on the way down.
+    log = tracker_run(tmp_path, 0b0111, direction * 95000, 55000, 56500)
+    assert handoff_violations(log, CYCLE_NS / 2) == []
+    end = 32 if direction > 0 else 0
+    assert [step.level for step in log.steps] == list(range(16 + direction, end + direction, direction))
+    assert log.registers[DRIFT_STATUS] == end
+    flag = 0b100000 if direction > 0 else 0b1000000
+    assert log.registers[STATUS] & 0b1100000 == flag
+
+    # No strobe once the array is at its end, while the integral runs on past the threshold
+    assert log.times("strobe", 1)[-1] == log.steps[-1].time
+    integral = (log.registers[INTEGRAL_HIGH] << 16) | log.registers[INTEGRAL_LOW]
+    assert integral > 36 * FRACTION if direction > 0 else integral < 12 * FRACTION
+
+
+def test_handoff_checker_finds_a_late_strobe(tmp_path):
+    # Deliberate test bug, applied to a copy: the strobe pulse is registered on the
+    # falling edge, half a cycle after the fine code steps and while the lines are set.
+    source = (RTL / "drift_tracker.sv").read_text()
+    old = "    always_ff @(posedge clk or negedge rst_n) begin\n        if (!rst_n)\n            pulse <= 1'b0;"
+    assert source.count(old) == 1
+    buggy = tmp_path / "drift_tracker.sv"
+    buggy.write_text(source.replace(old, old.replace("posedge clk", "negedge clk")))
+    sources = [buggy if path.name == "drift_tracker.sv" else path for path in CORE_SOURCES]
+    start = writes((MANUAL_BAND, 133), (MANUAL_KP, 14195), (MANUAL_I_HIGH, 27),
+                   (MANUAL_I_LOW, 0), (CONTROL, 0b0111))
+    arguments = [f"+{name}={value}" for name, value in dict(
+        cycles=18000, cells="0000ffff", write=start, ramp=8000, ramp_start=1000,
+        ramp_cycles=8000).items()]
+    text = run_icarus("tb_logic", tmp_path, arguments, done_marker="logic test done", sources=sources)
+    violations = handoff_violations(parse_logic_log(text), CYCLE_NS / 2)
+    assert {violation.kind for violation in violations} >= {"step"}
+
+
+def test_reset_test_finds_an_unreset_lock(tmp_path):
+    # Deliberate test bug, applied to a copy: the lock flop loses its reset value.
+    source = (RTL / "lock_detector.sv").read_text()
+    old = "            good <= 8'd0;\n            lock <= 1'b0;\n        end else if (clear || !enable) begin"
+    assert source.count(old) == 1
+    buggy = tmp_path / "lock_detector.sv"
+    buggy.write_text(source.replace(old, old.replace("            lock <= 1'b0;\n", "", 1)))
+    sources = [buggy if path.name == "lock_detector.sv" else path for path in CORE_SOURCES]
+    text = run_icarus("tb_reset", tmp_path, done_marker="reset test done", sources=sources)
+    assert not re.search(r"^unknown_outputs 0$", text, re.MULTILINE)
 
 
 # Logic bench

@@ -1,11 +1,11 @@
-"""Drift write checker on hand-written tb_drift logs."""
+"""Drift write and hand-off checkers on hand-written tb_drift and tb_logic logs."""
 
 from pathlib import Path
 
 import pytest
 
-from txpll.rtlcheck import (LogError, drift_violations, parse_drift_log, reference_period,
-                            split_by_reset, strobe_pulses)
+from txpll.rtlcheck import (LogError, drift_violations, handoff_violations, parse_drift_log,
+                            parse_logic_log, reference_period, split_by_reset, strobe_pulses)
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -167,3 +167,100 @@ def test_log_cut_inside_a_line_raises():
 def test_non_text_raises():
     with pytest.raises(LogError):
         parse_drift_log(read_case("clean").encode())
+
+
+# Hand-offs in the closed-loop log of tb_logic
+
+HALF_CYCLE = 10.0
+
+
+def logic_case():
+    return (CASES / "logic_handoff.log").read_text()
+
+
+def handoffs_of(text):
+    return handoff_violations(parse_logic_log(text), HALF_CYCLE)
+
+
+def test_clean_handoffs():
+    log = parse_logic_log(logic_case())
+    assert [step.level for step in log.steps] == [17, 16]
+    assert log.first("closed", 1) == 410.0
+    assert log.states() == [0, 12]
+    assert log.model["band"] == {132: 3109.417, 133: 854.958, 134: -1394.434}
+    assert log.model["gain"] == 300.2565
+    assert log.registers == {19: 16}
+    assert handoff_violations(log, HALF_CYCLE) == []
+
+
+HANDOFF_FAULTS = {
+    "integral_15_units": ("1010.000 step 37 21 2359952 1311376 17",
+                          "1010.000 step 37 21 2359952 1376912 17", 1010.0, "step", "integral moved by -15.0000"),
+    "code_wrong_way": ("2010.000 step 11 27 786400 1834976 16",
+                       "2010.000 step 27 11 786400 1834976 16", 2010.0, "step", "fine code moved by -16"),
+    "wrong_cell": ("1000.000 address 0100 00000001 1",
+                   "1000.000 address 0100 00000010 1", 1010.0, "cell", "cell 17 written with 1 at drift level 17"),
+    "wrong_data": ("2000.000 address 0100 00000001 0",
+                   "2000.000 address 0100 00000001 1", 2010.0, "cell", "cell 16 written with 1 at drift level 16"),
+    "not_one_hot": ("2000.000 address 0100 00000001 0",
+                    "2000.000 address 0110 00000001 0", 2010.0, "one-hot", "row 0110"),
+    "no_step": ("1010.000 step 37 21 2359952 1311376 17", "", 1010.0, "step", "no step of the fine code"),
+    "no_strobe": ("2010.000 strobe 1", "", 2010.0, "step", "step with no strobe"),
+}
+
+
+@pytest.mark.parametrize("case", sorted(HANDOFF_FAULTS))
+def test_planted_handoff_fault(case):
+    old, new, time, kind, detail = HANDOFF_FAULTS[case]
+    violations = handoffs_of(replace_line(logic_case(), old, new))
+    assert len(violations) >= 1, case
+    assert violations[0].time == time
+    assert violations[0].kind == kind
+    assert detail in violations[0].detail
+
+
+def test_handoff_lines_need_half_a_cycle():
+    text = logic_case()
+    for moved, count in (("1000.001", 1), ("1000.000", 0)):
+        changed = shift_line(text, "1000.000 address 0100 00000001 1", f"{moved} address 0100 00000001 1")
+        assert len([v for v in handoffs_of(changed) if v.kind == "timing"]) == count, moved
+    early_clear = shift_line(text, "1040.000 address 0000 00000000 0", "1029.000 address 0000 00000000 0")
+    assert [(v.time, v.kind) for v in handoffs_of(early_clear)] == [(1029.0, "timing")]
+
+
+def test_handoff_faults_in_either_order():
+    integral = HANDOFF_FAULTS["integral_15_units"]
+    data = HANDOFF_FAULTS["wrong_data"]
+    both = replace_line(replace_line(logic_case(), *integral[:2]), *data[:2])
+    assert [(v.time, v.kind) for v in handoffs_of(both)] == [(1010.0, "step"), (2010.0, "cell")]
+    code = HANDOFF_FAULTS["code_wrong_way"]
+    cell = HANDOFF_FAULTS["wrong_cell"]
+    both = replace_line(replace_line(logic_case(), *code[:2]), *cell[:2])
+    assert [(v.time, v.kind) for v in handoffs_of(both)] == [(1010.0, "cell"), (2010.0, "step")]
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("1010.000 step 37 21 2359952 1311376 17", "1010.000 step 37 21 2359952", "garbled"),
+    ("1010.000 step 37 21 2359952 1311376 17", "1010.000 step 37 21 2359952 1311376 1x", "garbled"),
+    ("1010.000 strobe 1", "1010.000 strobe high", "garbled"),
+    ("1010.000 strobe 1", "1010.000 strobes 1", "unknown event"),
+    ("410.000 state 12", "410.000 state twelve", "garbled"),
+    ("1020.000 strobe 0", "1005.000 strobe 0", "backwards"),
+    ("model gain 300.2565", "model gain fast", "garbled"),
+    ("model gain 300.2565", "model gain", "garbled"),
+    ("register 19 16", "register 19", "garbled"),
+    ("1000.000 address 0100 00000001 1", "1000.000 address 0100 0000001 1", "binary digits"),
+    ("logic test done", "", "truncated"),
+])
+def test_garbled_logic_log_raises(old, new, message):
+    with pytest.raises(LogError, match=message):
+        parse_logic_log(replace_line(logic_case(), old, new))
+
+
+def test_logic_log_needs_events_and_text():
+    with pytest.raises(LogError, match="no events"):
+        parse_logic_log("model cells 16\nlogic test done\n")
+    with pytest.raises(LogError):
+        parse_logic_log(logic_case().encode())
+    with pytest.raises(LogError, match="no lock 1"):
+        parse_logic_log(logic_case()).first("lock", 1)

@@ -215,15 +215,17 @@ def _write_violations(log):
     return violations
 
 
-def _timing_violations(log):
-    half_cycle = reference_period(log) / 2
-    pulses = strobe_pulses(log.events)
+def line_timing_violations(events, half_cycle):
+    """Changes of row, column or data within half a cycle of a strobe edge.
 
-    # A reset clears the lines and the strobe together, which is allowed
-    reset_edges = {time for time, kind, value in log.events if kind == "reset" and value == 0}
+    A change at the instant rst_n falls is allowed, because a reset clears the
+    lines and the strobe together.
+    """
+    pulses = strobe_pulses(events)
+    reset_edges = {time for time, kind, value in events if kind == "reset" and value == 0}
 
     violations = []
-    for time, kind, _ in log.events:
+    for time, kind, _ in events:
         if kind != "address" or time in reset_edges:
             continue
         for start, end in pulses:
@@ -242,7 +244,177 @@ def _timing_violations(log):
     return violations
 
 
+def _timing_violations(log):
+    return line_timing_violations(log.events, reference_period(log) / 2)
+
+
 def drift_violations(log):
     """Every hazard of the start-up writes found in a parsed log, in time order."""
     violations = _write_violations(log) + _timing_violations(log)
+    return sorted(violations, key=lambda violation: violation.time)
+
+
+# Closed-loop log of tb_logic
+
+LOGIC_DONE = "logic test done"
+LOGIC_FLAGS = ("closed", "ki", "lock", "cal_fail", "track", "strobe")
+LOGIC_NUMBERS = ("state", "band", "preset", "integral")
+STEP_FIELDS = ("code_before", "code_after", "integral_before", "integral_after", "level")
+FRACTION = 1 << 16
+HANDOFF_UNITS = 16
+CELL_UNITS_TOLERANCE = 0.1
+
+
+class Step(NamedTuple):
+    time: float
+    code_before: int
+    code_after: int
+    integral_before: int
+    integral_after: int
+    level: int
+
+
+@dataclass
+class LogicLog:
+    events: list
+    writes: list
+    steps: list
+    model: dict
+    registers: dict
+
+    def times(self, kind, value=None):
+        return [time for time, name, level in self.events
+                if name == kind and (value is None or level == value)]
+
+    def first(self, kind, value):
+        times = self.times(kind, value)
+        if not times:
+            raise LogError(f"no {kind} {value} in the log")
+        return times[0]
+
+    def states(self):
+        return [value for _, kind, value in self.events if kind == "state"]
+
+
+def _integer(field, line):
+    if not re.fullmatch(r"-?\d+", field):
+        raise LogError(f"garbled line: {line!r}")
+    return int(field)
+
+
+def _number(field, line):
+    try:
+        value = float(field)
+    except ValueError:
+        raise LogError(f"garbled line: {line!r}") from None
+    if not math.isfinite(value):
+        raise LogError(f"garbled line: {line!r}")
+    return value
+
+
+def parse_logic_log(text):
+    """Events, hand-off steps, model figures and final registers of tb_logic."""
+    if not isinstance(text, str):
+        raise LogError(f"log must be text, got {type(text).__name__}")
+    events, writes, steps = [], [], []
+    model, registers = {}, {}
+    done = False
+    last_time = -math.inf
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields:
+            continue
+        if line.strip() == LOGIC_DONE:
+            done = True
+            continue
+        if fields[0] == "model":
+            if len(fields) == 4 and fields[1] == "band":
+                model.setdefault("band", {})[_integer(fields[2], line)] = _number(fields[3], line)
+            elif len(fields) == 3 and fields[1] in ("code", "gain", "cells"):
+                model[fields[1]] = _number(fields[2], line)
+            else:
+                raise LogError(f"garbled line: {line!r}")
+            continue
+        if fields[0] == "register":
+            if len(fields) != 3:
+                raise LogError(f"garbled line: {line!r}")
+            registers[_integer(fields[1], line)] = _integer(fields[2], line)
+            continue
+        if not line[:1].isdigit():
+            continue
+        if len(fields) < 3 or not TIME.fullmatch(fields[0]):
+            raise LogError(f"garbled line: {line!r}")
+        time, kind = float(fields[0]), fields[1]
+        if time < last_time:
+            raise LogError(f"time runs backwards in line: {line!r}")
+        last_time = time
+        if kind in LOGIC_FLAGS:
+            if len(fields) != 3 or fields[2] not in ("0", "1"):
+                raise LogError(f"garbled line: {line!r}")
+            events.append(Event(time, kind, int(fields[2])))
+        elif kind in LOGIC_NUMBERS:
+            if len(fields) != 3:
+                raise LogError(f"garbled line: {line!r}")
+            events.append(Event(time, kind, _integer(fields[2], line)))
+        elif kind == "address":
+            events.append(_event(fields, line))
+        elif kind == "write":
+            if len(fields) != 4:
+                raise LogError(f"garbled line: {line!r}")
+            writes.append((time, _integer(fields[2], line), _integer(fields[3], line)))
+        elif kind == "step":
+            if len(fields) != 7:
+                raise LogError(f"garbled line: {line!r}")
+            steps.append(Step(time, *(_integer(field, line) for field in fields[2:])))
+        else:
+            raise LogError(f"unknown event in line: {line!r}")
+    if not done:
+        raise LogError(f"log ends before '{LOGIC_DONE}', so it is truncated")
+    if not events:
+        raise LogError("log holds no events")
+    return LogicLog(events, writes, steps, model, registers)
+
+
+def handoff_violations(log, half_cycle):
+    """Faults of the tracker's hand-offs in a parsed tb_logic log, in time order.
+
+    Every hand-off strobe after the loop closed must come with a step of exactly
+    16 units of the integral (give or take one integral step), a fine code that
+    moves by about 16 on the same edge, the drift level moving by one, and the
+    cell at the drift level being addressed with the right data.
+    """
+    violations = line_timing_violations(log.events, half_cycle)
+    steps = {step.time: step for step in log.steps}
+    closed = False
+    address = (0, 0, 0)
+    for time, kind, value in log.events:
+        if kind == "closed":
+            closed = value == 1
+        elif kind == "address":
+            address = value
+        elif kind == "strobe" and value == 1 and closed:
+            step = steps.get(time)
+            if step is None:
+                violations.append(Violation(time, "step", "strobe with no step of the fine code"))
+                continue
+            moved = (step.integral_after - step.integral_before) / FRACTION
+            sign = -1 if moved < 0 else 1
+            if abs(abs(moved) - HANDOFF_UNITS) > CELL_UNITS_TOLERANCE:
+                violations.append(Violation(time, "step", f"integral moved by {moved:.4f} units"))
+            code_moved = step.code_after - step.code_before
+            if code_moved * sign <= 0 or abs(abs(code_moved) - HANDOFF_UNITS) > 3:
+                violations.append(Violation(time, "step", f"fine code moved by {code_moved}"))
+            row, col, data = address
+            if not (_one_hot(row) and _one_hot(col)):
+                violations.append(Violation(time, "one-hot", f"strobe with row {row:04b} and column {col:08b}"))
+                continue
+            cell = COLUMNS * (row.bit_length() - 1) + col.bit_length() - 1
+            expected_cell = step.level - 1 if sign < 0 else step.level
+            if cell != expected_cell or data != int(sign < 0):
+                violations.append(Violation(
+                    time, "cell", f"cell {cell} written with {data} at drift level {step.level}"))
+    for step in log.steps:
+        if not any(time == step.time and kind == "strobe" and value == 1
+                   for time, kind, value in log.events):
+            violations.append(Violation(step.time, "step", "step with no strobe"))
     return sorted(violations, key=lambda violation: violation.time)
