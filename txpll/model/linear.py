@@ -1,0 +1,237 @@
+"""The loop linearised at its own jitter.
+
+Bang-bang detector gain at the rms timing error sigma of its input:  K = sqrt(2/pi) / sigma.
+Loop gain per reference cycle, with one cycle of latency and fine gain G = g T_ref (s a unit):
+    L(z) = K G (Kp + Ki / (z - 1)) z^-1 / (z - 1),   H = L / (1 + L).
+Timing noise (one-sided, s^2/Hz) of the oscillator  S_dco = 2 L_dco(f) / (2 pi f0)^2  with
+L_dco(f) = sum over sources of a/f^2 + b/f^3, of the first-order sigma-delta  2 (G^2/12) / f_ref,
+of the detector and divider  2 sigma_pd^2 / f_ref, and of the detector's own quantisation
+2 (1 - 2/pi) / (K^2 f_ref). At the detector input
+    sigma^2 = int_0^{f_ref/2} (S_dco,aliased + S_sd + S_pd) |1/(1+L)|^2 + S_q |H|^2 df,
+solved together with K. At the output
+    S_out = (S_dco + S_sd) |1 - H|^2 + (S_pd + S_q) |H|^2,
+integrated from 10 kHz to 25 MHz for the rms jitter. The reference is taken as noiseless.
+These are estimates from simulated sensitivities and device noise.
+"""
+
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass, field
+
+import numpy as np
+from scipy import optimize
+
+JITTER_BAND = (10e3, 25e6)
+ALIASES = 16
+GRID_POINTS = 3000
+
+
+class ModelError(ValueError):
+    pass
+
+
+def _positive(name, value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        raise ModelError(f"{name} must be a positive number, got {value!r}")
+    return float(value)
+
+
+def _non_negative(name, value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
+        raise ModelError(f"{name} must be a number of at least zero, got {value!r}")
+    return float(value)
+
+
+@dataclass(frozen=True)
+class NoiseSource:
+    """One source of the oscillator's phase noise, L(f) = a/f^2 + b/f^3 (linear, not dB)."""
+
+    name: str
+    a: float
+    b: float = 0.0
+
+    def __post_init__(self):
+        _non_negative(f"{self.name} a", self.a)
+        _non_negative(f"{self.name} b", self.b)
+
+    @classmethod
+    def from_dbc(cls, name, dbc_at_1mhz, flicker_corner_hz=0.0):
+        """A source from its level at 1 MHz offset in the 1/f^2 region and its 1/f^3 corner."""
+        a = 10 ** (dbc_at_1mhz / 10) * 1e12
+        return cls(name, a, a * flicker_corner_hz)
+
+    def dbc(self, f):
+        f = np.asarray(f, dtype=float)
+        return 10 * np.log10(self.a / f**2 + self.b / f**3)
+
+
+@dataclass(frozen=True)
+class Loop:
+    """Loop parameters at one band: reference, output, local fine gain and the filter words."""
+
+    f_ref: float
+    f0: float
+    gain_ppm: float
+    kp: int
+    sources: tuple
+    pd_sigma: float = 0.0
+    track: bool = True
+    ki: int | None = None
+
+    def __post_init__(self):
+        _positive("f_ref", self.f_ref)
+        _positive("f0", self.f0)
+        _positive("gain_ppm", self.gain_ppm)
+        _non_negative("pd_sigma", self.pd_sigma)
+        if not self.sources:
+            raise ModelError("the oscillator has no noise source")
+        for source in self.sources:
+            if not isinstance(source, NoiseSource):
+                raise ModelError(f"{source!r} is not a noise source")
+        if isinstance(self.kp, bool) or not isinstance(self.kp, int) or not 0 < self.kp < 1 << 16:
+            raise ModelError(f"Kp word {self.kp!r} must be a whole number from 1 to 65535")
+
+    @property
+    def period(self):
+        return 1 / self.f_ref
+
+    @property
+    def step(self):
+        """Timing step at the detector per fine unit per cycle (s)."""
+        return self.gain_ppm * 1e-6 * self.period
+
+    @property
+    def gains(self):
+        """Proportional and integral gains in fine units per decision."""
+        ki = (self.kp >> 8) if self.ki is None else self.ki
+        if self.track:
+            return self.kp / 65536, ki / 65536
+        return 4 * self.kp / 65536, 16 * ki / 65536
+
+
+def open_loop(loop: Loop, detector_gain, f):
+    z = np.exp(2j * np.pi * np.asarray(f, dtype=float) / loop.f_ref)
+    kp, ki = loop.gains
+    return detector_gain * loop.step * (kp + ki / (z - 1)) / (z * (z - 1))
+
+
+def closed_loop(loop: Loop, detector_gain, f):
+    gain = open_loop(loop, detector_gain, f)
+    return gain / (1 + gain)
+
+
+def poles(loop: Loop, detector_gain):
+    """Closed-loop poles:  z (z - 1)^2 + K G (Kp (z - 1) + Ki) = 0."""
+    kp, ki = loop.gains
+    kg = detector_gain * loop.step
+    return np.roots([1.0, -2.0, 1.0 + kg * kp, kg * (ki - kp)])
+
+
+def dco_timing_psd(loop: Loop, f, sources=None):
+    """One-sided timing noise of the free-running oscillator (s^2/Hz)."""
+    f = np.asarray(f, dtype=float)
+    total = np.zeros_like(f)
+    for source in sources or loop.sources:
+        total += 2 * (source.a / f**2 + source.b / f**3)
+    return total / (2 * np.pi * loop.f0) ** 2
+
+
+def dco_sampled_psd(loop: Loop, f):
+    """Oscillator timing noise sampled once a reference cycle, folded into 0 to f_ref/2."""
+    f = np.asarray(f, dtype=float)
+    fr = loop.f_ref
+    a = sum(source.a for source in loop.sources)
+    b = sum(source.b for source in loop.sources)
+    white = 2 * a * (np.pi / fr) ** 2 / np.sin(np.pi * f / fr) ** 2
+    flicker = np.zeros_like(f)
+    if b > 0:
+        for m in range(-ALIASES, ALIASES + 1):
+            flicker += 2 * b / np.abs(f + m * fr) ** 3
+    return (white + flicker) / (2 * np.pi * loop.f0) ** 2
+
+
+def white_psd(loop: Loop, variance):
+    return 2 * variance / loop.f_ref
+
+
+def _grid(low, high, points=GRID_POINTS):
+    return np.geomspace(low, high, points)
+
+
+def _integrate(f, values):
+    return float(np.trapezoid(values, f))
+
+
+def sigma_at(loop: Loop, sigma):
+    """rms timing error at the detector input when the detector is linearised at sigma."""
+    gain = math.sqrt(2 / math.pi) / sigma
+    if np.any(np.abs(poles(loop, gain)) >= 1):
+        raise ModelError(f"the loop is unstable at sigma {sigma * 1e12:.3g} ps")
+    f = _grid(1.0, loop.f_ref / 2)
+    response = closed_loop(loop, gain, f)
+    error = 1 - response
+    quantisation = white_psd(loop, (1 - 2 / math.pi) / gain**2)
+    inner = (dco_sampled_psd(loop, f) + white_psd(loop, loop.step**2 / 12) + white_psd(loop, loop.pd_sigma**2))
+    variance = _integrate(f, inner * np.abs(error) ** 2 + quantisation * np.abs(response) ** 2)
+    return math.sqrt(variance)
+
+
+def solve_sigma(loop: Loop, start=10e-12, tolerance=1e-6, iterations=200):
+    """The loop's own jitter, sigma = sigma_at(sigma), by damped iteration."""
+    sigma = start
+    for _ in range(iterations):
+        new = sigma_at(loop, sigma)
+        if abs(new / sigma - 1) < tolerance:
+            return new
+        sigma = math.sqrt(sigma * new)
+    raise ModelError(f"the loop's jitter did not converge in {iterations} iterations")
+
+
+def bandwidth(loop: Loop, detector_gain):
+    """-3 dB frequency of the jitter transfer, and its peaking in dB."""
+    f = _grid(1e3, loop.f_ref / 2, 4000)
+    magnitude = np.abs(closed_loop(loop, detector_gain, f))
+    top = int(np.argmax(magnitude))
+    peak_db = max(0.0, 20 * math.log10(magnitude[top]))
+    if 0 < top < f.size - 1:
+        refined = optimize.minimize_scalar(
+            lambda x: -abs(closed_loop(loop, detector_gain, x)), bounds=(f[top - 1], f[top + 1]), method="bounded")
+        peak_db = max(peak_db, 20 * math.log10(-refined.fun))
+    below = np.flatnonzero((magnitude ** 2 < 0.5) & (np.arange(f.size) > top))
+    if below.size == 0:
+        raise ModelError("the jitter transfer never falls 3 dB below the reference rate's half")
+    k = int(below[0])
+    corner = optimize.brentq(lambda x: abs(closed_loop(loop, detector_gain, x)) ** 2 - 0.5, f[k - 1], f[k])
+    return corner, peak_db
+
+
+@dataclass
+class Result:
+    sigma: float
+    detector_gain: float
+    bandwidth_hz: float
+    peaking_db: float
+    jitter: float
+    jitter_by_source: dict = field(default_factory=dict)
+
+
+def output_psd(loop: Loop, result_gain, f):
+    """Output timing noise by source over f (s^2/Hz), each already shaped by the loop."""
+    response = closed_loop(loop, result_gain, f)
+    error = np.abs(1 - response) ** 2
+    shaped = {source.name: dco_timing_psd(loop, f, [source]) * error for source in loop.sources}
+    shaped["sigma-delta"] = white_psd(loop, loop.step**2 / 12) * error * np.ones_like(f)
+    shaped["detector and divider"] = white_psd(loop, loop.pd_sigma**2) * np.abs(response) ** 2
+    shaped["detector quantisation"] = white_psd(loop, (1 - 2 / math.pi) / result_gain**2) * np.abs(response) ** 2
+    return shaped
+
+
+def analyse(loop: Loop, band=JITTER_BAND) -> Result:
+    sigma = solve_sigma(loop)
+    gain = math.sqrt(2 / math.pi) / sigma
+    corner, peak = bandwidth(loop, gain)
+    f = _grid(*band)
+    parts = {name: math.sqrt(_integrate(f, psd)) for name, psd in output_psd(loop, gain, f).items()}
+    total = math.sqrt(sum(value**2 for value in parts.values()))
+    return Result(sigma, gain, corner, peak, total, parts)
