@@ -1,6 +1,8 @@
-"""Divider bench: edge counts at 0.76, 1.16 GHz and the fastest band, duty, block power."""
+"""Divider bench: edge counts from power-up at 0.76, 1.16 GHz and the fastest band, duty, block power."""
 
+import itertools
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 from txpll import div, spice
@@ -16,120 +18,181 @@ POWER_RATIO = 22
 
 # Fastest band that band search can try, plus at least 5%
 # Band 0 at fine 0 from the osc bench (schematic, drift at mid code) is 1.422 GHz at tt,
-# 1.138 GHz at ss and 1.818 GHz at ff. The table was set from an earlier cut that ran faster
-# (1.475, 1.139 and 1.953 GHz) and still covers these. It must follow the oscillator.
-FASTEST_BAND = {"tt": 1.55e9, "ss": 1.20e9, "ff": 2.05e9}
+# 1.138 GHz at ss and 1.818 GHz at ff. The redesigned oscillator may reach 1.6, 1.3 and
+# 2.1 GHz, so the table covers those plus 5%. It must follow the oscillator.
+FASTEST_BAND = {"tt": 1.68e9, "ss": 1.37e9, "ff": 2.21e9}
+
+# Seeded start states, three a frequency at the end and middle ratios
+START_SEEDS = range(1, 10)
+START_RATIOS = (16, 19, 22)
 
 # Ring swing, single-ended amplitude (V), the low end of its range
 AMPLITUDE = 0.1
 
-STEPS_PER_CYCLE = 50
+# Thirty steps a cycle moved divided edges by under 4 ps and the converter duty by 0.02%
+# against fifty (ss at 1 GHz and ff at 2.2 GHz), and no figure here is a frequency.
+STEPS_PER_CYCLE = 30
 SETTLE_CYCLES = 3
-PERIODS = 4
-# From the preset the first divided edge comes 4 to 5 input cycles into the run at every ratio,
-# a little later at the faster inputs because of the converter and flop delay.
-START_CYCLES = 6
+
+# From any state the first divided edge must come within one and a half periods and four
+# cycles (30.3 cycles at N = 22 was the latest seen, at ss), the next two periods are start-up,
+# and the two after them are counted.
+LEAD_CYCLES = 4
+IGNORED_PERIODS = 2
+PERIODS = 2
+POWER_PERIODS = 2
 END_CYCLES = 3
+OPERATING_POINT_SESSIONS = 4
 
 
-def jobs(fast_frequency):
-    runs = []
-    for frequency in COUNT_FREQUENCIES + (fast_frequency,):
-        for ratio in RATIOS:
-            runs.append((frequency, ratio, PERIODS))
-    runs.append((POWER_FREQUENCY, POWER_RATIO, 2))
-    return runs
+@dataclass(frozen=True)
+class Run:
+    frequency: float
+    ratio: int
+    periods: int
+    seed: int | None = None
+
+    @property
+    def cycles(self):
+        lead = self.ratio + self.ratio // 2 + LEAD_CYCLES
+        return lead + (IGNORED_PERIODS + self.periods) * self.ratio + END_CYCLES
+
+    @property
+    def tag(self):
+        start = "op" if self.seed is None else f"s{self.seed}"
+        return f"f{round(self.frequency / 1e7):03d}_n{self.ratio}_{start}"
+
+
+def plan(fast_frequency):
+    frequencies = COUNT_FREQUENCIES + (fast_frequency,)
+    counting = [Run(frequency, ratio, PERIODS) for frequency in frequencies for ratio in RATIOS]
+    power = Run(POWER_FREQUENCY, POWER_RATIO, POWER_PERIODS)
+    starts = [Run(frequency, ratio, PERIODS, seed) for seed, (frequency, ratio)
+              in zip(START_SEEDS, itertools.product(frequencies, START_RATIOS), strict=True)]
+    return counting, power, starts
 
 
 def split(runs, sessions):
     # Longest first onto the lightest session
     groups = [[] for _ in range(sessions)]
     loads = [0.0] * sessions
-    for run in sorted(runs, key=lambda run: -cycles(run)):
+    for run in sorted(runs, key=lambda run: -run.cycles):
         k = loads.index(min(loads))
         groups[k].append(run)
-        loads[k] += cycles(run)
-    return groups
+        loads[k] += run.cycles
+    return [group for group in groups if group]
 
 
-def cycles(run):
-    frequency, ratio, periods = run
-    return START_CYCLES + periods * ratio + END_CYCLES
+def run_block(run, checks=""):
+    bits = run.ratio - 16
+    return spice.fill((TEMPLATES / "run.sp").read_text(), {
+        "F": f"{run.frequency:g}",
+        "P2": (bits >> 2) & 1, "P1": (bits >> 1) & 1, "P0": bits & 1,
+        "TSTEP": f"{1 / (STEPS_PER_CYCLE * run.frequency):.4g}",
+        "TSTOP": f"{run.cycles / run.frequency:.4g}",
+        "FILE": f"{run.tag}.txt",
+        "TAG": run.tag,
+        "CHECKS": checks,
+    })
 
 
-def tag(run):
-    frequency, ratio, _ = run
-    return f"f{round(frequency / 1e7):03d}_n{ratio}"
-
-
-def session_deck(corner, runs):
-    template = (TEMPLATES / "run.sp").read_text()
-    blocks = []
-    for run in runs:
-        frequency, ratio, _ = run
-        bits = ratio - 16
-        blocks.append(spice.fill(template, {
-            "F": f"{frequency:g}",
-            "P2": (bits >> 2) & 1, "P1": (bits >> 1) & 1, "P0": bits & 1,
-            "TSTEP": f"{1 / (STEPS_PER_CYCLE * frequency):.4g}",
-            "TSTOP": f"{cycles(run) / frequency:.4g}",
-            "FILE": f"{tag(run)}.txt",
-            "TAG": tag(run),
-        }))
+def deck(corner, runs, start=""):
     return spice.fill((TEMPLATES / "div.sp").read_text(), {
         "INCLUDES": corner.includes(),
         "MMD": corner.cell_path("mmd"),
         "AMP": AMPLITUDE,
-        "PRESET": (TEMPLATES / "preset.sp").read_text(),
-        "RUNS": "\n".join(blocks),
+        "START": start,
+        "RUNS": "\n".join(run_block(run) for run in runs),
     })
+
+
+def start_deck(corner, run, levels):
+    # Each node's voltage at the operating point, to show the start state was applied
+    checks = []
+    for k, node in enumerate(levels):
+        checks.append(f"let start_{k} = v({node})[0]\n")
+        checks.append(f'echo "RESULT start_{k} $&start_{k}"\n')
+    return spice.fill((TEMPLATES / "div.sp").read_text(), {
+        "INCLUDES": corner.includes(),
+        "MMD": corner.cell_path("mmd"),
+        "AMP": AMPLITUDE,
+        "START": div.ic_lines(levels),
+        "RUNS": run_block(run, "".join(checks)),
+    })
+
+
+def read(folder, run):
+    data = spice.read_wrdata(folder / f"{run.tag}.txt")
+    if data.shape[1] != 7:
+        raise div.DivError(f"{run.tag}.txt has {data.shape[1]} columns, expected 7")
+    return data.T
+
+
+def count(corner, folder, run):
+    t, vin, clk, out, *_ = read(folder, run)
+    wrong, counted = div.count(t, vin, out, corner.vdd, run.ratio, SETTLE_CYCLES, run.periods,
+                               skip_periods=IGNORED_PERIODS)
+    first = div.edges_after(t, out, corner.vdd, SETTLE_CYCLES / run.frequency, minimum=1)[0]
+    early, _ = div.count(t, vin, out, corner.vdd, run.ratio, SETTLE_CYCLES, run.periods)
+    print(f"{run.tag}: {run.frequency / 1e9:.3f} GHz, ratio {run.ratio}: {wrong} of {counted} "
+          f"periods wrong, {early - wrong} of the first {IGNORED_PERIODS}, first edge after "
+          f"{first * run.frequency:.2f} cycles", file=sys.stderr)
+    return wrong, t, clk
 
 
 def main() -> int:
     try:
         corner = spice.Corner.from_env()
         fast_frequency = div.corner_value(FASTEST_BAND, corner.name, "fastest band")
-        frequencies = COUNT_FREQUENCIES + (fast_frequency,)
-        groups = [group for group in split(jobs(fast_frequency), 2) if group]
-        decks = [(session_deck(corner, group), f"div_{k}") for k, group in enumerate(groups)]
-        spice.run_many(decks, corner.run_dir, workers=2)
+        counting, power, starts = plan(fast_frequency)
 
-        miscounts = {frequency: 0 for frequency in frequencies}
+        sessions = split(counting + [power], OPERATING_POINT_SESSIONS)
+        jobs = [(deck(corner, group), f"div_{k}", group) for k, group in enumerate(sessions)]
+        states = {}
+        for run in starts:
+            states[run.tag] = div.start_state(run.seed)
+            jobs.append((start_deck(corner, run, states[run.tag]), f"div_{run.tag}", [run]))
+        jobs.sort(key=lambda job: -sum(run.cycles for run in job[2]))
+        results = dict(zip((job[1] for job in jobs),
+                           spice.run_many([job[:2] for job in jobs], corner.run_dir, workers=2)))
+        folders = {run.tag: corner.run_dir / name for _, name, group in jobs for run in group}
+
+        miscounts = {run.frequency: 0 for run in counting}
         duties = []
-        power = {}
-        divided_duty = None
-        for k, group in enumerate(groups):
-            for run in group:
-                frequency, ratio, periods = run
-                data = spice.read_wrdata(corner.run_dir / f"div_{k}" / f"{tag(run)}.txt")
-                if data.shape[1] != 7:
-                    raise div.DivError(f"{tag(run)}.txt has {data.shape[1]} columns, expected 7")
-                t, vin, clk, out, i_conv, i_div, i_buf = data.T
-                settle = SETTLE_CYCLES / frequency
-                if periods == PERIODS:
-                    wrong, counted = div.count(t, vin, out, corner.vdd, ratio, SETTLE_CYCLES, PERIODS)
-                    miscounts[frequency] += wrong
-                    first = div.edges_after(t, out, corner.vdd, settle, minimum=1)[0]
-                    print(f"{frequency / 1e9:.3f} GHz, ratio {ratio}: {wrong} of {counted} periods wrong, "
-                          f"first edge after {first * frequency:.2f} cycles", file=sys.stderr)
-                if frequency == COUNT_FREQUENCIES[1]:
-                    duties.append(div.duty_pct(t, clk, corner.vdd, settle))
-                if frequency == POWER_FREQUENCY:
-                    edges = div.edges_after(t, out, corner.vdd, settle)
-                    for name, current in (("cml2cmos", i_conv), ("mmd", i_div), ("out_buf", i_buf)):
-                        power[name] = div.power_mw(t, current, corner.vdd, edges[0], edges[-1])
-                    divided_duty = div.duty_pct(t, out, corner.vdd, settle)
+        for run in counting:
+            wrong, t, clk = count(corner, folders[run.tag], run)
+            miscounts[run.frequency] += wrong
+            if run.frequency == COUNT_FREQUENCIES[1]:
+                duties.append(div.duty_pct(t, clk, corner.vdd, SETTLE_CYCLES / run.frequency))
+
+        start_miscounts = 0
+        for run in starts:
+            levels = states[run.tag]
+            result = results[f"div_{run.tag}"]
+            measured = {node: result[f"start_{k}"] for k, node in enumerate(levels) if f"start_{k}" in result}
+            div.check_start(levels, measured, corner.vdd)
+            wrong, _, _ = count(corner, folders[run.tag], run)
+            start_miscounts += wrong
+
+        t, vin, clk, out, i_conv, i_div, i_buf = read(folders[power.tag], power)
+        edges = div.edges_after(t, out, corner.vdd, SETTLE_CYCLES / power.frequency,
+                                minimum=IGNORED_PERIODS + POWER_PERIODS + 1)
+        steady = edges[IGNORED_PERIODS:]
+        power_mw = {name: div.power_mw(t, current, corner.vdd, steady[0], steady[-1])
+                    for name, current in (("cml2cmos", i_conv), ("mmd", i_div), ("out_buf", i_buf))}
+        divided_duty = div.duty_pct(t, out, corner.vdd, steady[0])
     except (spice.SpiceError, div.DivError, OSError, ValueError) as error:
         print(f"div bench failed: {error}", file=sys.stderr)
         return 1
 
     figure("miscounts", sum(miscounts[frequency] for frequency in COUNT_FREQUENCIES))
     figure("miscounts_fast", miscounts[fast_frequency])
+    figure("start_miscounts", start_miscounts)
     figure("duty_pct", div.worst_duty(duties))
     figure("div_duty_pct", divided_duty)
-    figure("cml2cmos_mw", power["cml2cmos"])
-    figure("mmd_mw", power["mmd"])
-    figure("out_buf_mw", power["out_buf"])
+    figure("cml2cmos_mw", power_mw["cml2cmos"])
+    figure("mmd_mw", power_mw["mmd"])
+    figure("out_buf_mw", power_mw["out_buf"])
     return 0
 
 

@@ -1,6 +1,7 @@
 * Divide-by-2/3 cell in static CMOS, for the slower stages of the modulus chain
 * fo is clk/2, or clk/3 once while mod_in is high and p is set, and mod_out is a one-period pulse taken from mod_in
-.subckt mmd_cell clk mod_in p fo mod_out vdd vss
+* kill is fo AND NOT clk, which the last cell gives the retiming flop as its clear window.
+.subckt mmd_cell clk mod_in p fo mod_out kill vdd vss
 
 * program input and local clocks
 * The p line enters through its own inverter, then a second one restores its sense.
@@ -74,7 +75,15 @@ xmb2 mod_s mod_sb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as
 xmo1 mod_out mod_sb vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nf=1 m=1  $ output to the previous cell
 xmo2 mod_out mod_sb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nf=1 m=1  $ half of xmo1
 
+* clear window for the retiming flop, NOR(NOT fo, clk)
+* The slave node only moves while clki is high, when kill is held low, so the window has no glitch.
+xkp1 kill_a fo_s1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 m=1  $ two PMOS in series, 2x minimum
+xkp2 kill clki kill_a vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 m=1  $ series pair with xkp1
+xkn1 kill fo_s1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=1  $ lvt minimum width, the window edges are not timed
+xkn2 kill clki vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=1  $ lvt minimum width
+
 * wiring
+cw_kill kill vss 1f
 cw_clkb clkb vss 1f
 cw_clki clki vss 1.5f
 cw_fo_s fo_s vss 0.5f

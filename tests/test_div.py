@@ -1,3 +1,6 @@
+import importlib.util
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -76,6 +79,111 @@ def test_count_rejects_garbled_input():
         div.count(t, vin, out, VDD, 20)
     with pytest.raises(div.DivError):
         div.count(t, vin[:-1], divided(t, range(5, 120, 20)), VDD, 20)
+
+
+def test_count_skips_start_up_periods():
+    # Two short periods from a start state, then the ratio
+    t, vin = source(140)
+    out = divided(t, [4, 12, 25, 45, 65, 85, 105, 125], high_cycles=5)
+    assert div.count(t, vin, out, VDD, 20, minimum=2, skip_periods=2) == (0, 5)
+    assert div.count(t, vin, out, VDD, 20, minimum=2, skip_periods=1) == (1, 6)
+    assert div.count(t, vin, out, VDD, 20, minimum=2) == (2, 7)
+
+
+def test_count_needs_enough_periods_after_the_skipped_ones():
+    t, vin = source(80)
+    out = divided(t, [5, 25, 45, 65], high_cycles=5)
+    assert div.count(t, vin, out, VDD, 20, minimum=2, skip_periods=1) == (0, 2)
+    with pytest.raises(div.DivError, match="2 ignored periods"):
+        div.count(t, vin, out, VDD, 20, minimum=2, skip_periods=2)
+
+
+def test_count_after_skipping_catches_a_late_wrong_period():
+    t, vin = source(140)
+    out = divided(t, [4, 12, 25, 45, 66, 85, 105, 125], high_cycles=5)
+    assert div.count(t, vin, out, VDD, 20, minimum=2, skip_periods=2) == (2, 5)
+
+
+# Start states
+
+def test_start_state_is_fixed_by_its_seed():
+    assert div.start_state(3) == div.start_state(3)
+    assert div.start_state(3) != div.start_state(4)
+
+
+def test_start_state_covers_every_storage_node_with_complements():
+    levels = div.start_state(7)
+    complements = [pair for pair in div.STORAGE if pair[1] is not None]
+    assert len(levels) == len(div.STORAGE) + len(complements)
+    for node, complement in complements:
+        assert levels[f"xdiv.{node}"] + levels[f"xdiv.{complement}"] == 1
+    assert set(levels.values()) == {0, 1}
+    assert "xdiv.xretime.a_z" in levels and "xdiv.xcell3.mod_s1" in levels
+
+
+def test_start_states_differ_on_the_retiming_flop():
+    # Eight seeds must not all start the output flop the same way.
+    outputs = {div.start_state(seed)["xdiv.xretime.a_z"] for seed in range(1, 9)}
+    assert outputs == {0, 1}
+
+
+@pytest.mark.parametrize("seed", [None, 1.0, "1", True])
+def test_start_state_refuses_a_seed_that_is_not_an_integer(seed):
+    with pytest.raises(div.DivError, match="seed"):
+        div.start_state(seed)
+
+
+def test_ic_lines_hold_each_level():
+    text = div.ic_lines({"xdiv.a": 1, "xdiv.b": 0})
+    assert text.splitlines() == [".ic v(xdiv.a)={vdd}", ".ic v(xdiv.b)=0"]
+    with pytest.raises(div.DivError):
+        div.ic_lines({"xdiv.a": 2})
+    with pytest.raises(div.DivError):
+        div.ic_lines({})
+
+
+def test_check_start_accepts_the_requested_levels():
+    div.check_start({"n1": 1, "n2": 0}, {"n1": 1.75, "n2": 0.05}, VDD)
+
+
+@pytest.mark.parametrize("measured", [
+    {"n1": 0.05, "n2": 0.05},          # high node started low
+    {"n1": 1.75, "n2": 1.75},          # low node started high
+    {"n1": 1.75},                      # one node not read
+    {"n1": float("nan"), "n2": 0.0},   # garbled value
+])
+def test_check_start_refuses_a_state_not_applied(measured):
+    with pytest.raises(div.DivError):
+        div.check_start({"n1": 1, "n2": 0}, measured, VDD)
+
+
+# Bench plan
+
+def load_bench():
+    spec = importlib.util.spec_from_file_location("div_bench", Path(__file__).parents[1] / "benches" / "div.py")
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    return bench
+
+
+def test_plan_counts_every_ratio_and_seeds_every_frequency():
+    bench = load_bench()
+    counting, power, starts = bench.plan(2.21e9)
+    assert sorted({(run.frequency, run.ratio) for run in counting}) == sorted(
+        (frequency, ratio) for frequency in (0.76e9, 1.16e9, 2.21e9) for ratio in range(16, 23))
+    assert all(run.seed is None for run in counting + [power])
+    seeds = [run.seed for run in starts]
+    assert len(set(seeds)) == len(seeds) >= 8
+    for frequency in (0.76e9, 1.16e9, 2.21e9):
+        assert {run.ratio for run in starts if run.frequency == frequency} == {16, 19, 22}
+    assert len({run.tag for run in counting + [power] + starts}) == len(counting) + 1 + len(starts)
+
+
+def test_runs_last_long_enough_for_a_late_start():
+    bench = load_bench()
+    # one and a half periods and four cycles of lead, two ignored periods, two counted ones
+    assert bench.Run(1e9, 22, 2).cycles == 33 + 4 + 4 * 22 + 3
+    assert bench.Run(1e9, 17, 2).cycles == 25 + 4 + 4 * 17 + 3
 
 
 # Duty

@@ -12,7 +12,6 @@ vss vss 0 0
 
 * ring output
 * Sine of the ring's swing around its common mode, through a kit poly resistor of about the ring's 300 ohm load.
-* It starts at its positive peak, where the converter output is settled low, to match the preset below.
 vcm cm 0 {vdd-0.25}
 vsp sp cm sin(0 {amp} {f} 0 0 90)
 vsn sn cm sin(0 {amp} {f} 0 0 270)
@@ -40,10 +39,10 @@ xmload_n div_b div vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19
 xmload_p div_b div vdd_aux vdd_aux sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 m=1
 xmpd_n pd_b div vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 m=1
 
-* divider preset
-* The divider has no reset. Every run starts from the state the chain holds about four input
-* cycles before a divided edge at N = 16, so the first counted period follows at once.
-@PRESET@
+* divider start state
+* The divider has no reset. A run starts from the operating point, or from seeded levels on
+* every storage node when this deck holds one start state.
+@START@
 
 .control
 set num_threads=1

@@ -8,4 +8,4 @@ let vin = v(sp) - v(sn)
 wrdata @FILE@ vin v(clk) v(div) i(vconv) i(vdiv) i(vbuf)
 let points = length(time)
 echo "RESULT points_@TAG@ $&points"
-destroy all
+@CHECKS@destroy all

@@ -1,10 +1,12 @@
 Divider bench start-up and run time
 ===================================
 
-The div bench runs 22 transients in two ngspice sessions: every ratio from 16
-to 22 at 0.76 GHz, 1.16 GHz and the fastest band that band search can try at
-the corner, and one run at 1.1 GHz, N = 22, for power and the divided clock's
-duty. Every counting run must hold four divided periods after start-up.
+The div bench runs 31 transients: every ratio from 16 to 22 at 0.76 GHz,
+1.16 GHz and the fastest band that band search can try at the corner, one run at
+1.1 GHz, N = 22, for power and the divided clock's duty, and nine runs from
+seeded start states. The first 22 share four ngspice sessions, and each seeded
+run has its own deck because ``.ic`` holds for a whole session. At most two
+ngspice processes run at once.
 
 First version
 -------------
@@ -31,29 +33,11 @@ of the time.
 Preset start
 ------------
 
-The divider has no reset, so the bench now starts every run from a known
-state. The ring source starts at its positive peak, where the converter output
-is settled low, and ``.ic`` lines hold every storage node of the four cells and
-the retiming flop at the logic levels the chain has four input cycles before a
-divided edge at N = 16. We read that state from a free-running transient at
-tt, 0.76 GHz. The p lines and their inverters are left free, because they
-follow the ratio.
-
-From this state the first divided edge comes after 4.1 to 4.8 input cycles at
-every ratio, frequency and corner, and the period that it starts is already
-N cycles long. The ratio made no difference to the first edge in these
-runs, because the cells swallow only late in a period. A counting run now lasts
-4N + 9 cycles (three cycles of settling ignored by the count, about two more
-to the first edge, four periods and three cycles of margin at the end), about
-1840 cycles in all with the power run.
-
-Results
--------
-
-Times are for one ``signoff sim`` of the div bench at each corner, two ngspice
-sessions, on the schematic, with the converter tails of the note "Converter too
-slow on the real bias at the slow corner". The load average of the machine was
-about five at the time.
+The divider had no reset, so the next version started every run from a known state. The ring
+source started at its positive peak, and ``.ic`` lines held every storage node of the four cells
+and the retiming flop at the levels the chain has four input cycles before a divided edge at
+N = 16. From this state the first divided edge came after 4.1 to 4.8 input cycles, and a
+counting run lasted 4N + 9 cycles, about 1840 cycles in all with the power run.
 
 ======  ===============  ===========  ================
 Corner  Fastest band     Miscounts    Time
@@ -63,7 +47,54 @@ ss      1.20 GHz         0 and 0      5 min 14 s
 ff      2.05 GHz         0 and 0      4 min 40 s
 ======  ===============  ===========  ================
 
-The miscounts are those at 0.76 and 1.16 GHz together, then those at the
-fastest band. The fastest band is the oscillator bench's band 0 at fine 0 plus
-5%, and the table in the div bench script must follow the oscillator
-whenever its reach changes.
+The preset hid the divider's stuck state at ss (see the note "Divider stuck in the whole
+transistor loop at ss"), because a run never started the way the chip does.
+
+Start from power-up
+-------------------
+
+The preset is gone. Every counting run now starts from the operating point with no ``.ic``,
+and nine more runs start from seeded levels on all 24 storage nodes (the TSPC nodes of the first
+cell and the retiming flop, and both latches of each static cell with their complements). The
+seeds are 1 to 9, three a frequency, at N = 16, 19 and 22. Each seeded run prints every node's
+voltage at the operating point, and the bench fails unless each is within 10% of the supply of
+its level.
+
+A run lasts 1.5N + 4 cycles for the first divided edge, two periods that are ignored, two
+counted periods and three cycles of margin, about 5.5N + 7 cycles. The latest first edge seen
+was 30.3 cycles at N = 22 from seed 3. A start whose first edge comes later leaves fewer than
+two counted periods, and the bench fails.
+
+To pay for the longer runs the time step is a thirtieth of a cycle. Against a fiftieth, on the
+reproduction deck at ss and 1 GHz and at ff and 2.2 GHz, the divided edges moved by under 4 ps
+and the converter duty by 0.02% (50.579 against 50.561% and 47.623 against 47.618%). ngspice
+took about 31 points a cycle instead of 52. No figure of this bench is a frequency.
+
+The fastest band was raised to 1.68 GHz at tt, 1.37 GHz at ss and 2.21 GHz at ff, which is
+5% over the reach that the oscillator's redesign may bring. It must still follow the
+oscillator.
+
+Results
+-------
+
+One ``signoff sim`` of the div bench at each corner, on the schematic, two ngspice processes at
+once, with the machine's load average between 9 and 12. The miscounts are those at 0.76 and
+1.16 GHz, at the fastest band, and from the seeded starts.
+
+======  ===========  ========  =========  ===========  ===========
+Corner  Miscounts    div duty  Converter  Wall         CPU
+                     N = 22    duty
+======  ===========  ========  =========  ===========  ===========
+tt      0, 0 and 0   54.6%     49.0%      11 min 52 s  17 min 3 s
+ss      0, 0 and 0   59.1%     50.7%      25 min 9 s   19 min 8 s
+ff      0, 0 and 0   54.6%     48.3%      23 min 22 s  29 min 30 s
+======  ===========  ========  =========  ===========  ===========
+
+The bench runs about 3500 cycles a corner, against 1840 with the preset, and it is over the
+10 CPU-minutes we aimed for. Part of that is the load (the ss run shared the machine with a
+whole test suite as well), but ff costs more points a cycle at 0.76 GHz (40 against 31 at
+2.21 GHz). Fewer seeded runs, a shorter lead for the runs from the operating point (their
+first edge came within 25.6 cycles) or one counted period in the seeded runs would each save
+5 to 10%. In every corner one seeded run (seed 4, N = 16 at 1.16 GHz) had one wrong period
+among its first two, and every other start was right from its first period. The bench stays
+within its 40-minute limit.
