@@ -1,8 +1,12 @@
-"""Logic bench: reset and drift write tests of the logic in Icarus."""
+"""Logic bench: reset and drift write tests of the logic in Icarus, then the cocotb cases that close
+its loops around the ring, divider and detector."""
 
+import argparse
+import json
 import os
 import re
 import shutil
+import signal
 import subprocess
 import sys
 import tempfile
@@ -20,6 +24,24 @@ CORE_SOURCES = [
 ]
 TESTBENCHES = ROOT / "tests" / "rtl"
 CHECKPOINTS = 8
+COCOTB_RUN = ROOT / "benches" / "logic_cocotb" / "run.py"
+
+# Two simulators side by side: the million locked cycles alone, and every other case
+COCOTB_GROUPS = {
+    "million": {"locked_million": "locked_million_ss"},
+    "cases": {
+        "reset_lock_tt": "reset_lock_tt_n20",
+        "reset_lock_tt_flicker": "reset_lock_tt_n20_flicker",
+        "reset_lock_ss": "reset_lock_ss_n22",
+        "reset_lock_ff": "reset_lock_ff_n16",
+        "temperature_ramp": "temperature_ramp_tt",
+        "reset_while_tracking": "reset_while_tracking_ff",
+        "ratio_change": "ratio_change_tt_n20_n21",
+        "cal_fail_gain": "cal_fail_gain_900ppm",
+        "cal_fail_reach": "cal_fail_reach_n22",
+    },
+}
+COCOTB_MINUTES = 25
 
 
 class BenchError(RuntimeError):
@@ -84,17 +106,109 @@ def run_drift_test(workdir):
     return len(violations)
 
 
-def main():
+def parse_case_result(path, name):
+    """Checks and misses of one cocotb case from its result file."""
+    try:
+        result = json.loads(path.read_text())
+    except (OSError, ValueError) as error:
+        raise BenchError(f"case {name} left no readable result ({error})") from None
+    checks, misses = result.get("checks"), result.get("misses")
+    if result.get("case") != name or not isinstance(checks, int) or not isinstance(misses, list):
+        raise BenchError(f"case {name}: garbled result {path}")
+    if checks < 1 or len(misses) > checks or not all(isinstance(miss, str) for miss in misses):
+        raise BenchError(f"case {name}: {checks} checks with {len(misses)} misses in {path}")
+    return checks, misses
+
+
+def select_groups(names):
+    """The groups to run, cut down to the named cocotb tests if any are given."""
+    if not names:
+        return COCOTB_GROUPS
+    known = {test for group in COCOTB_GROUPS.values() for test in group}
+    unknown = sorted(set(names) - known)
+    if unknown:
+        raise BenchError(f"unknown cases {', '.join(unknown)}")
+    groups = {group: {test: case for test, case in tests.items() if test in names}
+              for group, tests in COCOTB_GROUPS.items()}
+    return {group: tests for group, tests in groups.items() if tests}
+
+
+def run_cocotb(workdir, groups, python=sys.executable):
+    """Builds the harness and runs each group of cases in its own simulator, two at once.
+
+    Returns (case, checks, misses) for every case, in the order of the groups.
+    """
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            raise BenchError(f"{tool} not found")
+    check = subprocess.run([python, "-c", "import cocotb, cocotb_tools.runner"], capture_output=True)
+    if check.returncode != 0:
+        raise BenchError(f"cocotb is not installed for {python}")
+
+    workdir.mkdir(parents=True, exist_ok=True)
+    build = subprocess.run([python, str(COCOTB_RUN), "build", str(workdir)], capture_output=True,
+                           text=True, timeout=300, start_new_session=True)
+    (workdir / "build.out").write_text(build.stdout + build.stderr)
+    if build.returncode != 0:
+        raise BenchError(f"harness build failed, see {workdir / 'build.out'}")
+
+    processes = {}
+    for group, tests in groups.items():
+        log = open(workdir / f"{group}.out", "w")
+        processes[group] = (subprocess.Popen(
+            [python, str(COCOTB_RUN), "test", str(workdir), group, ",".join(tests)],
+            stdout=log, stderr=subprocess.STDOUT, start_new_session=True), log)
+    try:
+        for group, (process, log) in processes.items():
+            process.wait(timeout=COCOTB_MINUTES * 60)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"cocotb cases took over {COCOTB_MINUTES} minutes") from None
+    finally:
+        for process, log in processes.values():
+            if process.poll() is None:
+                os.killpg(process.pid, signal.SIGKILL)
+                process.wait()
+            log.close()
+
+    results = []
+    for group, tests in groups.items():
+        process = processes[group][0]
+        for name in tests.values():
+            path = workdir / group / f"{name}.json"
+            if not path.is_file():
+                raise BenchError(f"case {name} left no result (simulator exit {process.returncode}), "
+                                 f"see {workdir / group / 'sim.log'}")
+            results.append((name, *parse_case_result(path, name)))
+        if process.returncode != 0:
+            raise BenchError(f"cocotb group {group} exited with {process.returncode}")
+    return results
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--cases", default="", help="comma-separated cocotb tests to run instead of all")
+    options = parser.parse_args(arguments)
     run_dir = os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="logic_")
-    # Both tests must run before either figure is printed
+
+    # Every test must run before any figure is printed
     try:
         unknown_outputs = run_reset_test(Path(run_dir) / "logic_reset")
         hazards = run_drift_test(Path(run_dir) / "logic_drift")
+        groups = select_groups([name for name in options.cases.split(",") if name])
+        results = run_cocotb(Path(run_dir) / "logic_cocotb", groups)
     except (BenchError, OSError, subprocess.SubprocessError) as error:
         print(f"logic bench: {error}", file=sys.stderr)
         return 1
+
+    # A case that misses stays in the list, with its reasons, and counts in the failures
+    for name, checks, misses in results:
+        print(f"case {name}: {checks} checks, {len(misses)} missed")
+        for miss in misses:
+            # A reason must never read as a figure line
+            print(f"  miss: {miss.replace(' = ', ' is ')}")
     figure("reset_unknown_outputs", unknown_outputs)
     figure("drift_write_hazards", hazards)
+    figure("failures", sum(len(misses) for _, _, misses in results))
     return 0
 
 

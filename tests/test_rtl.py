@@ -584,11 +584,11 @@ def load_logic_bench():
 def test_logic_bench_prints_figures(tmp_path):
     require("iverilog")
     environment = dict(os.environ, PYTHONPATH=str(ROOT), SIGNOFF_DIR=str(tmp_path))
-    result = subprocess.run([sys.executable, str(LOGIC_BENCH)], cwd=ROOT, env=environment,
-                            capture_output=True, text=True, timeout=120)
+    result = subprocess.run([sys.executable, str(LOGIC_BENCH), "--cases", "cal_fail_reach"], cwd=ROOT,
+                            env=environment, capture_output=True, text=True, timeout=300)
     assert result.returncode == 0, result.stderr
     figures = re.findall(r"^(\S+) = (\S+)$", result.stdout + result.stderr, re.MULTILINE)
-    assert figures == [("reset_unknown_outputs", "0"), ("drift_write_hazards", "0")]
+    assert figures == [("reset_unknown_outputs", "0"), ("drift_write_hazards", "0"), ("failures", "0")]
     assert (tmp_path / "logic_drift" / "violations.txt").read_text() == ""
 
 
