@@ -3,10 +3,12 @@
 .subckt bbpd clk div early vdd vss
 
 * clock buffer
-xmck1n clkb clk vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 m=1  $ small load on the reference buffer
-xmck1p clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nf=1 m=1  $ twice the nmos for equal edges
+* The lvt nmos get faster in the cold and the pmos slower, so the clock path and the latch's
+* own nmos delay are balanced by a slow pmos edge on clkd, and the div paths get quick pmos edges.
+xmck1n clkb clk vss vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nf=1 m=1  $ quick fall, about 3 fF on the reference buffer
+xmck1p clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nf=1 m=1  $ the falling clock is not timed
 xmck2n clkd clkb vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 m=1  $ about 14 fF of tail, precharge and hold clock
-xmck2p clkd clkb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1 m=1  $ sharp edge keeps the offset flat over corners
+xmck2p clkd clkb vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18 nf=1 m=1  $ weak on purpose, its rise holds the pmos share of the clock delay
 
 * true path of div
 * Four stages match the clock buffer plus the sampling delay of the latch, so the balance point
@@ -14,11 +16,11 @@ xmck2p clkd clkb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=1
 xmd1n div1 div vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 m=1  $ small load and kickback on div
 xmd1p div1 div vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nf=1 m=1  $ twice the nmos
 xmd2n div2 div1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 m=1  $ delay stage, fan-out of one
-xmd2p div2 div1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nf=1 m=1  $ twice the nmos
+xmd2p div2 div1 vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.462 as=1.462 pd=10.66 ps=10.66 nf=1 m=1  $ six times the nmos, a quick timed rise
 xmd3n div3 div2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 m=1  $ delay stage, fan-out of two
 xmd3p div3 div2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nf=1 m=1  $ twice the nmos
 xmd4n divp div3 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nf=1 m=1  $ sets the offset near zero with the divider flop on div
-xmd4p divp div3 vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 nf=1 m=1  $ twice the nmos
+xmd4p divp div3 vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02 nf=1 m=1  $ four times the nmos, a quick timed rise
 
 * complement path of div
 * A pass gate, always on, takes the place of the first inverter, so the complement arrives with the true input.
@@ -27,7 +29,7 @@ xmc1p cmp1 vss div vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872
 xmc2n cmp2 cmp1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 m=1  $ matches xmd2n
 xmc2p cmp2 cmp1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nf=1 m=1  $ matches xmd2p
 xmc3n cmp3 cmp2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 m=1  $ matches xmd3n
-xmc3p cmp3 cmp2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nf=1 m=1  $ matches xmd3p
+xmc3p cmp3 cmp2 vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.462 as=1.462 pd=10.66 ps=10.66 nf=1 m=1  $ matches xmd2p, the timed rise of this path
 xmc4n divn cmp3 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nf=1 m=1  $ matches xmd4n
 xmc4p divn cmp3 vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 nf=1 m=1  $ matches xmd4p
 
