@@ -1,77 +1,160 @@
-"""Oscillator bench: the dco's band curve at fine 0 and fine 48, drift at mid code.
+"""Oscillator bench: reach, overlap and local fine gain of the dco, on merged decks that
+each run checks against the whole dco.
 
-In CI we measure only the bands where each figure's extreme lies. The reach ends are
-band 0 at fine 0 (fastest) and band 255 at fine 48 (slowest). The fine gain is largest
-at the first band of a band[7:6] quarter and smallest at its last, because the unit
-scaling is constant inside a quarter while the node capacitance grows with the band, so
-we measure the first and last band of every quarter. The overlap is smallest where the
-band step is largest, which is at a carry, so we measure both sides of the quarter
-boundaries (63/64, 127/128, 191/192) and of the band[5] and band[4] carries inside each
-quarter (15/16, 31/32, 47/48 plus 64, 128 and 192). That is 32 bands. --all measures
-every band (make osc-full, about two and a half hours a corner).
-
-core_mw is the supply power of the dco core and its bias at the measured code nearest
-1.1 GHz. The converter, which loads the ring as in the loop, has its own supply.
+CI counts the band curve on 32 bands and the local gains at the quarter ends with the
+lowest and the highest mean gain, with the drift array nine cells off mid on the side that
+moves each extreme outward. --all counts every band, and the local gains at every quarter
+end in all three drift states.
 """
 
 import argparse
 import math
 import re
+import resource
 import sys
 import time
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
-from txpll import osc, spice
+from txpll import merge, osc, spice
 from txpll.report import figure
 
 TEMPLATE = Path(__file__).parent / "osc" / "band_curve.sp"
 
-BANDS = 256
-FINE_UNITS = 48
-DRIFT_ROWS = 4
-DRIFT_COLUMNS = 8
-DRIFT_CELLS = 32
 LEAVES = ("osc_stage", "bias", "band_array", "fine_unit", "drift_cell", "unit_decode", "cml2cmos")
 POWER_GHZ = 1.1
+LINE_OHMS = 1000.0
 
-# Period at fine 0 for bands 0 and 255 (ns), from the schematic's own band curve. It only
-# sizes the time windows and the step, so a corner that lands 20% off still measures.
-PERIOD_NS = {"tt": (0.67, 1.58), "ss": (0.87, 2.0), "ff": (0.535, 1.27)}
+# Period at fine 0 for bands 0 and 255 (ns), from the schematic's band curve. It sizes the
+# time step and the windows only, and a window holds a margin for a slower ring.
+PERIOD_NS = {"tt": (0.70, 1.58), "ss": (0.87, 2.0), "ff": (0.535, 1.27)}
 UNKNOWN_CORNER_NS = (0.87, 2.25)
-
-STARTUP_NS = 3.0
-# A code change kicks the ring. After a fine step the period is within 0.05% by the second
-# cycle, but after a band change the error only shrinks about fourfold a cycle.
-SETTLE_BAND_PERIODS = 3.0
-SETTLE_FINE_PERIODS = 2.0
-WINDOW_PERIODS = 3.0
+FINE_SPAN = 0.02
+WINDOW_MARGIN = 1.12
+# A gain deck takes its periods from the curve's count at its band, so it needs less
+MEASURED_MARGIN = 1.03
 STEPS_PER_PERIOD = 50
 EDGE_NS = 0.1
-# Decks of neighbouring bands, so each deck's time step suits its slowest band too
+
+# Drift states, as the number of cells set from cell 0 up. A cell is sixteen fine units,
+# which only sizes the windows of the states off mid code.
+DRIFT_OFFSET = 9
+DRIFT_NAMES = ("mid", "plus9", "minus9")
+DRIFT_SHIFT = {"mid": 0, "plus9": DRIFT_OFFSET, "minus9": -DRIFT_OFFSET}
+CELL_UNITS = 16
+
+# Curve decks
+# From a start at the operating point the period creeps for about 20 cycles (0.17% at
+# cycle 3, 0.01% at cycle 14 on band 0, tt), so the first band waits longer than the rest.
+CURVE_START = 12
+CURVE_BAND_SETTLE = 4
+CURVE_FINE_SETTLE = 2
+CURVE_WINDOW = 4
 BANDS_PER_DECK = 8
 
+# Gain decks
+# Three-cycle windows misread the gain by 20%. The time step beats with the period over
+# about nine cycles, by 0.05 ps a cycle, so every window holds at least 20 cycles.
+GAIN_START = 20
+GAIN_SETTLE = 3
+GAIN_WINDOW = 20
 
-def period_ns(band, corner_name):
+# Whole-deck check
+CHECK_BAND = 128
+CHECK_CODE = 24
+CHECK_START = 8
+CHECK_WINDOW = 20
+CHECK_PPM = 100.0
+
+
+@dataclass(frozen=True)
+class Level:
+    """The dco's structure, read from its level file and the leaf netlist."""
+    text: str
+    ports: list
+    bands: int
+    units: int
+    drift: dict   # cell number -> instance name
+    row_index: int
+    col_index: int
+    leaves: str
+
+    @property
+    def cells(self):
+        return len(self.drift)
+
+
+@dataclass
+class Deck:
+    name: str
+    drift: str
+    segments: list          # (band, code, settle cycles, window cycles)
+    start: int
+    line_codes: tuple       # codes that set the fine line groups
+    whole: bool
+    measured: tuple = None  # (f at fine 0, f at the last code) from the curve, in Hz
+    windows: list = field(default_factory=list)
+
+    def period_ns(self, band, code, corner_name, level):
+        if self.measured is None:
+            return period_ns(band, code, corner_name, 1 << level.bands, level.units), WINDOW_MARGIN
+        low, high = self.measured
+        units = code + CELL_UNITS * DRIFT_SHIFT[self.drift]
+        return 1e9 / low * (low / high) ** (units / level.units), MEASURED_MARGIN
+
+
+def read_level(corner):
+    leaves = corner.netlist.read_text(errors="replace")
+    missing = [cell for cell in LEAVES
+               if not re.search(rf"^\s*\.subckt\s+{cell}\b", leaves, re.IGNORECASE | re.MULTILINE)]
+    if missing:
+        raise spice.SpiceError(f"the netlist lacks the leaf cells {', '.join(missing)}")
+    check_latch(leaves)
+    text = corner.cell_path("dco").read_text()
+    ports = osc.subckt_ports(text, "dco")
+    drift, row_index, col_index = osc.drift_cells(text, leaves)
+    return Level(text, ports, osc.indexed_ports(ports, "band"), osc.indexed_ports(ports, "fine"),
+                 drift, row_index, col_index, leaves)
+
+
+def check_latch(leaves):
+    # ngspice drops an .ic on a missing node with only a warning, and the latches would then
+    # settle anywhere, so we fail instead.
+    body = re.search(r"^\s*\.subckt\s+drift_cell\b.*?^\s*\.ends", leaves, re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    if body is None or not all(re.search(rf"\s{node}\s", body.group(0)) for node in ("state", "store")):
+        raise spice.SpiceError("drift_cell has no state and store nodes for the preset")
+
+
+def set_cells(level, drift):
+    middle = level.cells // 2
+    count = {"mid": middle, "plus9": middle + DRIFT_OFFSET, "minus9": middle - DRIFT_OFFSET}[drift]
+    if not 0 <= count <= level.cells:
+        raise osc.OscError(f"drift state {drift} needs {count} of {level.cells} cells set")
+    return set(range(count))
+
+
+def period_ns(band, code, corner_name, bands=256, units=48):
     fastest, slowest = PERIOD_NS.get(corner_name, UNKNOWN_CORNER_NS)
-    return fastest + (slowest - fastest) * band / (BANDS - 1)
+    return (fastest + (slowest - fastest) * band / (bands - 1)) * (1 + FINE_SPAN * code / units)
 
 
-def schedule(bands, corner_name):
-    """Segments (band, fine code, start, stop, measure start) in ns, fine code alternating to save switching."""
-    segments = []
-    now = STARTUP_NS
-    for index, band in enumerate(bands):
-        order = (0, FINE_UNITS) if index % 2 == 0 else (FINE_UNITS, 0)
-        for fine in order:
-            period = period_ns(band, corner_name)
-            settle = SETTLE_FINE_PERIODS if segments and segments[-1][0] == band else SETTLE_BAND_PERIODS
-            length = (settle + WINDOW_PERIODS) * period
-            start = 0.0 if not segments else now
-            segments.append((band, fine, start, now + length, now + settle * period))
-            now += length
-    return segments
+# Deck text
+
+def fine_lines(level, codes):
+    """{fine port: line net} and {line net: unit count} for the line groups of these codes."""
+    nets, counts = {}, {}
+    for first, last in osc.line_groups(codes, level.units):
+        line = f"fine_line_{first}"
+        counts[line] = last - first + 1
+        for unit in range(first, last + 1):
+            nets[f"fine_{unit}"] = line
+    return nets, counts
+
+
+def dco_call(ports):
+    return f"xdco {' '.join('0' if port == 'vss' else port for port in ports)} " + "{cell}"
 
 
 def pwl(levels, starts, vdd):
@@ -85,141 +168,258 @@ def pwl(levels, starts, vdd):
     return f"pwl({body})"
 
 
-def deck(corner, segments, wave_name):
+def timeline(deck, corner_name, level):
+    """Segment start times and measuring windows in ns, and the stop time."""
+    now = deck.start * deck.period_ns(*deck.segments[0][:2], corner_name, level)[0]
+    starts, windows = [], []
+    for band, code, settle, window in deck.segments:
+        period, margin = deck.period_ns(band, code, corner_name, level)
+        starts.append(0.0 if not starts else now)
+        open_at = now + settle * period
+        # one more period, because the first rising edge can come up to a period late
+        close_at = open_at + (window + 1) * period * margin
+        windows.append((open_at, close_at))
+        now = close_at
+    return starts, windows, now + EDGE_NS
+
+
+def build(deck, corner, level):
     vdd = corner.vdd
-    starts = [segment[2] for segment in segments]
+    nets, counts = fine_lines(level, deck.line_codes)
+    unreachable = sorted({code for _, code, _, _ in deck.segments} - {0, level.units, *deck.line_codes})
+    if unreachable:
+        raise osc.OscError(f"{deck.name}: the fine lines can't set codes {unreachable}")
+    on = set_cells(level, deck.drift)
+    starts, windows, stop = timeline(deck, corner.name, level)
+    deck.windows = windows
+
     lines = []
-    for bit in range(8):
-        levels = [(segment[0] >> bit) & 1 for segment in segments]
+    for bit in range(level.bands):
+        levels = [(segment[0] >> bit) & 1 for segment in deck.segments]
         lines.append(f"vband{bit} band_src_{bit} 0 {pwl(levels, starts, vdd)}")
-        lines.append(f"rband{bit} band_src_{bit} band_{bit} 1k")
-    fine_levels = [1 if segment[1] == FINE_UNITS else 0 for segment in segments]
-    lines.append(f"vfine fine_src 0 {pwl(fine_levels, starts, vdd)}")
-    lines += [f"rfine{unit} fine_src fine_{unit} 1k" for unit in range(FINE_UNITS)]
+        lines.append(f"rband{bit} band_src_{bit} band_{bit} {LINE_OHMS:g}")
+    for line, count in counts.items():
+        first = int(line.rsplit("_", 1)[1])
+        levels = [1 if segment[1] > first else 0 for segment in deck.segments]
+        lines.append(f"v{line} {line}_src 0 {pwl(levels, starts, vdd)}")
+        if deck.whole:
+            lines += [f"r{port} {line}_src {port} {LINE_OHMS:g}" for port, net in nets.items() if net == line]
+        else:
+            # one resistor for the group, as its units' own resistors in parallel
+            lines.append(f"r{line} {line}_src {line} {LINE_OHMS / count:g}")
 
-    drift_lines = ([f"drift_row_{k}" for k in range(DRIFT_ROWS)] + [f"drift_col_{k}" for k in range(DRIFT_COLUMNS)]
-                   + ["drift_data", "drift_strobe"])
-    ties = [f"r_{line} {line} 0 1k" for line in drift_lines]
+    if deck.whole:
+        dco_text = f'.include "{corner.cell_path("dco")}"'
+        ports = level.ports
+        call = dco_call(ports).format(cell="dco")
+        latches = {name: cell in on for cell, name in level.drift.items()}
+    else:
+        dco_text, ports, latches = osc.merged_dco(level.text, level.leaves, on, nets)
+        call = dco_call(ports).format(cell="dco_merged")
 
-    initial = []
-    for cell in range(DRIFT_CELLS):
-        on = cell < DRIFT_CELLS // 2
-        initial.append(f".ic v(xdco.xd{cell}.state)={vdd if on else 0} v(xdco.xd{cell}.store)={0 if on else vdd}")
+    holds = [f"r_{port} {port} 0 {LINE_OHMS:g}" for port in ports if port.startswith("drift_")]
+    initial = [f".ic v(xdco.{name}.state)={vdd if state else 0} v(xdco.{name}.store)={0 if state else vdd}"
+               for name, state in sorted(latches.items())]
     initial.append(f".ic v(xdco.s1p)={vdd} v(xdco.s1n)={vdd - 0.6:g}")
 
-    fastest = min(period_ns(segment[0], corner.name) for segment in segments)
+    fastest = min(deck.period_ns(band, code, corner.name, level)[0] for band, code, _, _ in deck.segments)
     step_ps = fastest * 1000 / STEPS_PER_PERIOD
-    stop = segments[-1][3] + EDGE_NS
     return spice.fill(TEMPLATE.read_text(), {
+        "TITLE": f"{deck.name}, drift {deck.drift}, {'whole' if deck.whole else 'merged'} dco",
         "INCLUDES": corner.includes().rstrip("\n"),
-        "DCO": corner.cell_path("dco"),
+        "DCO": dco_text.rstrip("\n"),
         "VDD": vdd,
-        "BAND_PORTS": " ".join(f"band_{k}" for k in range(7, -1, -1)),
-        "FINE_PORTS": " ".join(f"fine_{k}" for k in range(FINE_UNITS - 1, -1, -1)),
-        "DRIFT_PORTS": " ".join([f"drift_row_{k}" for k in range(DRIFT_ROWS - 1, -1, -1)]
-                                + [f"drift_col_{k}" for k in range(DRIFT_COLUMNS - 1, -1, -1)]),
+        "DCO_CALL": call,
         "SOURCES": "\n".join(lines),
-        "DRIFT_TIES": "\n".join(ties),
+        "HOLDS": "\n".join(holds),
         "INITIAL": "\n".join(initial),
         "STEP": f"{step_ps:.2f}p",
         "STOP": f"{stop:.4f}n",
         "STOP_NS": f"{stop:.4f}",
-        "WAVE": wave_name,
+        "WAVE": "wave.txt",
     })
 
 
-def check_netlist(corner):
-    text = corner.netlist.read_text(errors="replace")
-    missing = [cell for cell in LEAVES
-               if not re.search(rf"^\s*\.subckt\s+{cell}\b", text, re.IGNORECASE | re.MULTILINE)]
-    if missing:
-        raise spice.SpiceError(f"the netlist lacks the leaf cells {', '.join(missing)}")
+# Plans
+
+def curve_lines(level):
+    # The preset ties split the array at its middle anyway, so a line there costs nothing
+    # and lets the check count fine 24 on the curve decks' groups.
+    return (0, level.units // 2, level.units)
 
 
-def check_initial_conditions(corner):
-    # ngspice drops an .ic on a missing node with only a warning, and the latches would then
-    # settle anywhere, so we fail instead.
-    cell = corner.netlist.read_text(errors="replace")
-    body = re.search(r"^\s*\.subckt\s+drift_cell\b.*?^\s*\.ends", cell, re.IGNORECASE | re.MULTILINE | re.DOTALL)
-    if body is None or not all(re.search(rf"\s{node}\s", body.group(0)) for node in ("state", "store")):
-        raise spice.SpiceError("drift_cell has no state and store nodes for the mid-code preset")
+def curve_decks(bands, level, whole):
+    full = curve_lines(level)
+    decks = []
+    for number, first in enumerate(range(0, len(bands), BANDS_PER_DECK)):
+        segments = []
+        for index, band in enumerate(bands[first:first + BANDS_PER_DECK]):
+            order = (0, level.units) if index % 2 == 0 else (level.units, 0)
+            segments.append((band, order[0], CURVE_BAND_SETTLE, CURVE_WINDOW))
+            segments.append((band, order[1], CURVE_FINE_SETTLE, CURVE_WINDOW))
+        decks.append(Deck(f"curve_{number:02d}", "mid", segments, CURVE_START, full, whole))
+    return decks
 
 
-def measure_band_curve(corner, bands):
-    """Frequencies at fine 0 and fine 48 for every band, and the core power at the code nearest 1.1 GHz."""
-    chunks = [bands[i:i + BANDS_PER_DECK] for i in range(0, len(bands), BANDS_PER_DECK)]
-    plans = [schedule(chunk, corner.name) for chunk in chunks]
-    jobs = [(deck(corner, plan, "wave.txt"), f"osc_{number:02d}") for number, plan in enumerate(plans)]
+def gain_codes(level):
+    return [code for step in osc.local_codes(level.units) for code in step]
+
+
+def gain_deck(band, drift, level, whole, measured=None):
+    segments = [(band, code, GAIN_SETTLE, GAIN_WINDOW) for code in gain_codes(level)]
+    return Deck(f"gain_{band:03d}_{drift}", drift, segments, GAIN_START, tuple(gain_codes(level)), whole,
+                measured)
+
+
+def check_decks(level):
+    segment = [(CHECK_BAND, CHECK_CODE, CHECK_START, CHECK_WINDOW)]
+    return [Deck("check_whole", "mid", segment, 0, tuple(gain_codes(level)), True),
+            Deck("check_gain_lines", "mid", segment, 0, tuple(gain_codes(level)), False),
+            Deck("check_curve_lines", "mid", segment, 0, curve_lines(level), False)]
+
+
+def frequencies(deck, corner):
+    data = spice.read_wrdata(corner.run_dir / deck.name / "wave.txt")
+    if data.ndim != 2 or data.shape[1] < 3:
+        raise osc.OscError(f"{deck.name}/wave.txt lacks the supply current column")
+    t, v = data[:, 0], data[:, 1]
+    found = []
+    for (band, code, _, cycles), (start, stop) in zip(deck.segments, deck.windows):
+        edges = osc.window_edges(t, v, start * 1e-9, stop * 1e-9, cycles)
+        frequency = cycles / (edges[-1] - edges[0])
+        current = osc.cycle_mean(t, v, data[:, 2], edges[0], edges[-1])
+        found.append((band, code, frequency, -current * corner.vdd * 1e3))
+    return found
+
+
+def cost(deck, corner):
+    """(time points, analysis seconds, peak MB) from a deck's log."""
+    log = (corner.run_dir / deck.name / f"{deck.name}.log").read_text(errors="replace")
+    found = []
+    for pattern in (r"No\. of Data Rows\s*:\s*(\d+)", r"Total analysis time \(seconds\)\s*=\s*([\d.]+)",
+                    r"Maximum ngspice program size\s*=\s*([\d.]+)\s*MB"):
+        match = re.search(pattern, log)
+        found.append(float(match.group(1)) if match else math.nan)
+    return tuple(found)
+
+
+def run(decks, corner, level, costs):
+    jobs = [(build(deck, corner, level), deck.name, (), deck.whole) for deck in decks]
     spice.run_many(jobs, corner.run_dir)
-
-    found = {}
-    power = None
-    for (_, name), plan in zip(jobs, plans):
-        data = spice.read_wrdata(corner.run_dir / name / "wave.txt")
-        if data.ndim != 2 or data.shape[1] < 3:
-            raise osc.OscError(f"{name}/wave.txt lacks the supply current column")
-        windows = [(segment[4] * 1e-9, segment[3] * 1e-9) for segment in plan]
-        frequencies = osc.window_frequencies(data[:, 0], data[:, 1], windows)
-        for segment, window, frequency in zip(plan, windows, frequencies):
-            found[(segment[0], segment[1])] = frequency
-            distance = abs(frequency / 1e9 - POWER_GHZ)
-            if power is None or distance < power[0]:
-                current = osc.cycle_mean(data[:, 0], data[:, 1], data[:, 2], *window)
-                power = (distance, -current * corner.vdd * 1e3, segment[0], segment[1], frequency)
-    f_fine0 = [found[(band, 0)] for band in bands]
-    f_fine48 = [found[(band, FINE_UNITS)] for band in bands]
-    return f_fine0, f_fine48, power[1:]
+    for deck in decks:
+        costs[deck.name] = cost(deck, corner)
+    return {deck.name: frequencies(deck, corner) for deck in decks}
 
 
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    choice = parser.add_mutually_exclusive_group()
-    choice.add_argument("--all", action="store_true", help="measure all 256 bands")
-    choice.add_argument("--bands", help="comma-separated band codes for a design check; prints no figures")
+    parser.add_argument("--all", action="store_true",
+                        help="every band in the curve, local gains at every quarter end and drift state")
     args = parser.parse_args(argv)
 
     begin = time.monotonic()
     try:
         corner = spice.Corner.from_env()
-        check_netlist(corner)
-        check_initial_conditions(corner)
-        if args.bands is not None:
-            bands = sorted({int(text) for text in args.bands.split(",")})
-            if not all(0 <= band < BANDS for band in bands):
-                raise ValueError(f"band codes must lie in 0 to {BANDS - 1}")
-        else:
-            bands = list(range(BANDS)) if args.all else osc.ci_bands()
-        f_fine0, f_fine48, (core_mw, power_band, power_fine, power_hz) = measure_band_curve(corner, bands)
+        level = read_level(corner)
+        whole = corner.seed is not None
+        bands_total = 1 << level.bands
+        bands = list(range(bands_total)) if args.all else osc.ci_bands()
+        ends = osc.quarter_ends(bands_total)
+
+        # curve and check
+        first = ([] if whole else check_decks(level)) + curve_decks(bands, level, whole)
+        costs = {}
+        results = run(first, corner, level, costs)
+        check = None
+        if not whole:
+            reference = results["check_whole"][0][2]
+            check = {name: (results[name][0][2] / reference - 1) * 1e6
+                     for name in ("check_gain_lines", "check_curve_lines")}
+            print(f"whole dco at band {CHECK_BAND}, fine {CHECK_CODE}: {reference / 1e9:.7f} GHz, merged "
+                  + ", ".join(f"{name} {ppm:+.1f} ppm" for name, ppm in check.items()), file=sys.stderr)
+
+        found = {}
+        for deck in first:
+            if deck.name.startswith("curve_"):
+                for band, code, frequency, power in results[deck.name]:
+                    found[(band, code)] = (frequency, power)
+        f_fine0 = [found[(band, 0)][0] for band in bands]
+        f_fine48 = [found[(band, level.units)][0] for band in bands]
         osc.write_curve(corner.run_dir / "band_curve.csv", bands, f_fine0, f_fine48)
-        summary = None if args.bands is not None else osc.summarise(f_fine0, f_fine48, bands)
+        summary = osc.summarise(f_fine0, f_fine48, bands)
+        nearest = min(found.items(), key=lambda item: abs(item[1][0] / 1e9 - POWER_GHZ))
+        (power_band, power_code), (power_hz, core_mw) = nearest
         if not (math.isfinite(core_mw) and core_mw > 0):
             raise osc.OscError(f"core supply power {core_mw} mW is not a positive number")
-    except (spice.SpiceError, osc.OscError, ValueError, OSError) as error:
+
+        # local gains
+        if args.all:
+            plan = [(band, drift) for band in ends for drift in DRIFT_NAMES]
+        else:
+            # In CI only the drift state that moves each extreme outward: nine cells set add
+            # capacitance and lower the gain, nine cleared raise it. make osc-full counts mid too.
+            low_bands, high_bands = osc.screen(bands, f_fine0, f_fine48, ends)
+            plan = sorted({(band, "plus9") for band in low_bands} | {(band, "minus9") for band in high_bands})
+        gain_decks = [gain_deck(band, drift, level, whole, (found[(band, 0)][0], found[(band, level.units)][0]))
+                      for band, drift in plan]
+        measured = run(gain_decks, corner, level, costs)
+        gains = []
+        for deck in gain_decks:
+            frequencies_by_code = {code: frequency for _, code, frequency, _ in measured[deck.name]}
+            gains += osc.local_gains(deck.segments[0][0], deck.drift, frequencies_by_code, level.units)
+        osc.write_gains(corner.run_dir / "local_gain.csv", gains)
+    except (spice.SpiceError, osc.OscError, merge.MergeError, ValueError, OSError) as error:
         print(f"osc bench failed: {error}", file=sys.stderr)
         return 1
     minutes = (time.monotonic() - begin) / 60
 
-    gains = osc.fine_gain_ppm(np.array(f_fine0), np.array(f_fine48))
-    for band, low, high, gain in zip(bands, f_fine0, f_fine48, gains):
-        print(f"band {band:3d}: {low / 1e9:.5f} GHz at fine 0, {high / 1e9:.5f} GHz at fine 48, "
-              f"{gain:.1f} ppm a unit", file=sys.stderr)
-    print(f"core power {core_mw:.3f} mW at band {power_band}, fine {power_fine} ({power_hz / 1e9:.4f} GHz)",
+    mean_gains = osc.fine_gain_ppm(np.array(f_fine0), np.array(f_fine48))
+    for band, low, high, gain in zip(bands, f_fine0, f_fine48, mean_gains):
+        print(f"band {band:3d}: {low / 1e9:.5f} GHz at fine 0, {high / 1e9:.5f} GHz at fine {level.units}, "
+              f"{gain:.1f} ppm a unit on average", file=sys.stderr)
+    for gain in gains:
+        print(f"band {gain.band:3d}, drift {gain.drift:6s}: fine {gain.code:2d} to {gain.code + 1:2d} "
+              f"{gain.ppm:.1f} ppm", file=sys.stderr)
+    print(f"core power {core_mw:.3f} mW at band {power_band}, fine {power_code} ({power_hz / 1e9:.4f} GHz)",
           file=sys.stderr)
-    print(f"run time: {minutes:.1f} minutes", file=sys.stderr)
-    if summary is None:
-        return 0
+    for name, (points, seconds, megabytes) in costs.items():
+        print(f"{name}: {points:.0f} points, {seconds:.0f} s, {megabytes:.0f} MB", file=sys.stderr)
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu_minutes = (usage.ru_utime + usage.ru_stime) / 60
+    print(f"dco form: {'whole (mismatch sample)' if whole else 'merged, checked against the whole dco'}; "
+          f"{minutes:.1f} minutes, {cpu_minutes:.1f} CPU-minutes", file=sys.stderr)
+
+    failed = False
+    if check is not None:
+        worst = max(check.values(), key=abs)
+        figure("merge_check_ppm", worst)
+        if abs(worst) > CHECK_PPM:
+            print(f"osc bench failed: a merged dco runs {worst:+.1f} ppm from the whole dco, "
+                  f"more than {CHECK_PPM:g} ppm", file=sys.stderr)
+            failed = True
 
     figure("fmin_ghz", summary.fmin_ghz)
     figure("fmax_ghz", summary.fmax_ghz)
     figure("overlap_min_steps", summary.overlap_min_steps)
-    figure("fine_ppm_min", summary.fine_ppm_min)
-    figure("fine_ppm_max", summary.fine_ppm_max)
+    lowest, highest = osc.gain_extremes(gains)
+    figure("fine_ppm_min", lowest.ppm)
+    figure("fine_ppm_max", highest.ppm)
+    for drift in DRIFT_NAMES:
+        subset = [gain for gain in gains if gain.drift == drift]
+        if subset:
+            low, high = osc.gain_extremes(subset)
+            figure(f"fine_ppm_min_{drift}", low.ppm)
+            figure(f"fine_ppm_max_{drift}", high.ppm)
+    figure("fine_mean_ppm_min", summary.fine_ppm_min)
+    figure("fine_mean_ppm_max", summary.fine_ppm_max)
     figure("core_mw", core_mw)
     figure("f_band0_ghz", f_fine0[0] / 1e9)
     figure("band_step_max_pct", summary.band_step_max_pct)
-    print(f"worst overlap after band {summary.overlap_worst_band}, fine gain lowest at band "
-          f"{summary.fine_ppm_min_band} and highest at band {summary.fine_ppm_max_band}", file=sys.stderr)
-    return 0
+    figure("cpu_minutes", cpu_minutes)
+    print(f"worst overlap after band {summary.overlap_worst_band}; lowest local gain at band {lowest.band}, "
+          f"drift {lowest.drift}, fine {lowest.code}; highest at band {highest.band}, drift {highest.drift}, "
+          f"fine {highest.code}", file=sys.stderr)
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":

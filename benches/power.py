@@ -1,17 +1,22 @@
-"""Power bench: supply power of the analog top at 1.1 GHz, N = 22, open loop."""
+"""Power bench: supply power of the analog top at 1.1 GHz, N = 22, open loop.
+
+The band and fine search runs on a merged dco, checked against the whole dco by a count of
+both at the found band. The power itself comes from the whole analog top.
+"""
 
 from __future__ import annotations
 
 import re
+import resource
 import sys
 import time
 from pathlib import Path
 
 import numpy as np
 
-from txpll import measure, power
+from txpll import measure, merge, osc, power
 from txpll.report import figure
-from txpll.spice import Corner, SpiceError, fill, read_wrdata, run
+from txpll.spice import Corner, SpiceError, fill, read_wrdata, run, run_many
 
 TEMPLATES = Path(__file__).with_name("power")
 LEAVES = ("osc_stage", "bias", "band_array", "fine_unit", "drift_cell", "unit_decode",
@@ -106,15 +111,18 @@ def initial(corner, prefix, kick):
     return "\n".join(lines)
 
 
-def simulate(deck, name, corner):
+def simulate(deck, name, corner, heavy):
     """Run a deck, and refuse one whose .ic names a node that is not there, which ngspice only warns of."""
-    work = corner.run_dir / "power"
-    results = run(deck, name, work)
-    log = (work / name / f"{name}.log").read_text(errors="replace")
+    results = run(deck, name, corner.run_dir / "power", heavy=heavy)
+    check_initial(name, corner)
+    return results
+
+
+def check_initial(name, corner):
+    log = (corner.run_dir / "power" / name / f"{name}.log").read_text(errors="replace")
     ignored = [line.strip() for line in log.splitlines() if "non-existent node" in line]
     if ignored:
         raise SpiceError(f"{len(ignored)} initial conditions were ignored in {name}, first: {ignored[0]!r}")
-    return results
 
 
 def step():
@@ -123,22 +131,64 @@ def step():
 
 # Band and fine search
 
-def search_deck(corner):
+# The search deck holds fine 24 or 48, so units 0 to 23 and 24 to 47 each share a line and
+# its units and the mid-code drift cells merge. A count of both forms at the found band
+# checks the merge.
+CHECK_FIRST_RISE = 3
+CHECK_LAST_RISE = 13
+CHECK_PPM = 100.0
+
+
+def dco_part(corner, merged):
+    """(dco text, its call, its line sources, its initial conditions) in whole or merged form."""
     controls = []
     for k in range(8):
         controls.append(f"vband_{k} band_src_{k} 0 {{vdd*(floor(band_code/{1 << k})%2)}}")
         controls.append(f"rband_{k} band_src_{k} band_{k} 1k")
-    for k in range(power.FINE_UNITS):
-        controls.append(f"vfine_{k} fine_src_{k} 0 {{vdd*min(max(fine_code-{k},0),1)}}")
-        controls.append(f"rfine_{k} fine_src_{k} fine_{k} 1k")
     controls.append("vline_low line_low 0 0")
     controls += [f"r{line} line_low {line} 1k" for line in drift_lines()]
+    kick = f".ic v(dco_p)={corner.vdd - 0.45:g} v(dco_n)={corner.vdd - 0.05:g}"
 
-    return render("search.sp", {
-        "INCLUDES": includes(corner, "dco"),
-        "PORTS": ports(with_divider=False),
+    if not merged:
+        for k in range(power.FINE_UNITS):
+            controls.append(f"vfine_{k} fine_src_{k} 0 {{vdd*min(max(fine_code-{k},0),1)}}")
+            controls.append(f"rfine_{k} fine_src_{k} fine_{k} 1k")
+        call = "xdco dco_p dco_n nbias\n" + ports(with_divider=False) + "\n+ vdd 0 dco"
+        return f'.include "{corner.cell_path("dco")}"', call, controls, initial(corner, "xdco", "dco")
+
+    level = corner.cell_path("dco").read_text()
+    leaves = corner.netlist.read_text(errors="replace")
+    nets = {}
+    for first, last in osc.line_groups([FINE_START, FINE_OTHER], power.FINE_UNITS):
+        line = f"fine_line_{first}"
+        nets.update({f"fine_{unit}": line for unit in range(first, last + 1)})
+        controls.append(f"v{line} {line}_src 0 {{vdd*min(max(fine_code-{first},0),1)}}")
+        controls.append(f"r{line} {line}_src {line} {1000 / (last - first + 1):g}")
+    text, merged_ports, latches = osc.merged_dco(level, leaves, set(range(DRIFT_SET)), nets)
+    call = "xdco " + " ".join({"outp": "dco_p", "outn": "dco_n", "vss": "0"}.get(port, port)
+                              for port in merged_ports) + " dco_merged"
+    lines = [f".ic v(xdco.{name}.{STATE})={corner.vdd if on else 0:g} "
+             f"v(xdco.{name}.{COMPLEMENT})={0 if on else corner.vdd:g}" for name, on in sorted(latches.items())]
+    return text.rstrip("\n"), call, controls, "\n".join(lines + [kick])
+
+
+def ring_deck(corner, merged, title, band, fine, control, fields):
+    dco, call, controls, start = dco_part(corner, merged)
+    return render("ring.sp", {
+        "TITLE": title,
+        "INCLUDES": includes(corner),
+        "BAND": band,
+        "FINE": fine,
+        "DCO": dco,
+        "DCO_CALL": call,
         "CONTROLS": "\n".join(controls),
-        "INITIAL": initial(corner, "xdco", "dco"),
+        "INITIAL": start,
+        "CONTROL": render(control, fields),
+    })
+
+
+def search_deck(corner, merged):
+    return ring_deck(corner, merged, "band and fine search", 0, FINE_START, "search.ctl", {
         "FINE_START": FINE_START,
         "FINE_OTHER": FINE_OTHER,
         "STEP": f"{step():.4e}",
@@ -153,8 +203,19 @@ def search_deck(corner):
     })
 
 
-def search(corner):
-    results = simulate(search_deck(corner), "search", corner)
+def count_deck(corner, merged, band, frequency):
+    stop = (CHECK_LAST_RISE + 1.5) / frequency
+    return ring_deck(corner, merged, f"count at band {band}, fine {FINE_START}", band, FINE_START, "count.ctl", {
+        "STEP": f"{step():.4e}",
+        "STOP": f"{stop:.4e}",
+        "LEVEL": f"{corner.vdd / 2:g}",
+        "FIRST_RISE": CHECK_FIRST_RISE,
+        "LAST_RISE": CHECK_LAST_RISE,
+    })
+
+
+def search(corner, merged):
+    results = simulate(search_deck(corner, merged), "search", corner, not merged)
     for key in ("band", "f_start", "f_other", "ring_power"):
         if key not in results:
             raise SpiceError(f"the search run printed no {key}")
@@ -162,6 +223,18 @@ def search(corner):
     code, exact = power.fine_code(F_TARGET, FINE_START, results["f_start"], FINE_OTHER, results["f_other"])
     return {"band": band, "fine": code, "fine_exact": exact, "f_start": results["f_start"],
             "f_other": results["f_other"], "ring_mw": results["ring_power"] * 1e3}
+
+
+def merge_check(corner, band, frequency):
+    """ppm of the merged search deck's count against the whole one's, at the found band and fine 24."""
+    jobs = [(count_deck(corner, merged, band, frequency), name, (), not merged)
+            for merged, name in ((False, "count_whole"), (True, "count_merged"))]
+    whole, merged = run_many(jobs, corner.run_dir / "power")
+    for name, results in (("count_whole", whole), ("count_merged", merged)):
+        check_initial(name, corner)
+        if "f_count" not in results:
+            raise SpiceError(f"the {name} run printed no f_count")
+    return (merged["f_count"] / whole["f_count"] - 1) * 1e6, whole["f_count"]
 
 
 # Whole analog top
@@ -191,7 +264,7 @@ def top_deck(corner, band, fine, stop):
 def top_run(corner, band, fine):
     first = REF_DELAY + T_REF * np.ceil((START_UP - REF_DELAY) / T_REF)
     stop = first + CYCLES * T_REF + 0.5e-9
-    results = simulate(top_deck(corner, band, fine, stop), "top", corner)
+    results = simulate(top_deck(corner, band, fine, stop), "top", corner, True)
     data = read_wrdata(corner.run_dir / "power" / "top" / "wave.txt")
     if data.shape[1] != 10:
         raise SpiceError(f"the top run's waveform file has {data.shape[1]} columns, expected 10")
@@ -218,14 +291,20 @@ def main() -> int:
         check_netlist(corner)
         check_latch(corner)
 
-        found = search(corner)
+        # mismatch samples use the whole dco
+        merged = corner.seed is None
+        found = search(corner, merged)
         searched = time.monotonic()
         print(f"band {found['band']}: {found['f_start'] / 1e9:.5f} GHz at fine {FINE_START}, "
               f"{found['f_other'] / 1e9:.5f} GHz at fine {FINE_OTHER}, fine code {found['fine']} "
               f"({found['fine_exact']:.2f}), {(searched - begin) / 60:.1f} minutes", file=sys.stderr)
 
+        check = merge_check(corner, found["band"], found["f_start"]) if merged else None
+        if check is not None:
+            print(f"band {found['band']}, fine {FINE_START}: whole dco {check[1] / 1e9:.7f} GHz, merged "
+                  f"{check[0]:+.2f} ppm", file=sys.stderr)
         top = top_run(corner, found["band"], found["fine"])
-    except (SpiceError, power.PowerError, ValueError, OSError) as error:
+    except (SpiceError, power.PowerError, osc.OscError, merge.MergeError, ValueError, OSError) as error:
         print(f"power bench failed: {error}", file=sys.stderr)
         return 1
     minutes = (time.monotonic() - begin) / 60
@@ -233,13 +312,21 @@ def main() -> int:
     print(f"top run: {top['points']:.0f} points, window {start * 1e9:.2f} to {end * 1e9:.2f} ns, "
           f"{(time.monotonic() - searched) / 60:.1f} minutes", file=sys.stderr)
 
+    if check is not None:
+        figure("merge_check_ppm", check[0])
     figure("total_mw", top["total_mw"])
     figure("f_ghz", top["f_out"] / 1e9)
     figure("band", found["band"])
     figure("fine_code", found["fine"])
     figure("ring_mw", found["ring_mw"])
     figure("run_minutes", minutes)
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figure("cpu_minutes", (usage.ru_utime + usage.ru_stime) / 60)
 
+    if check is not None and abs(check[0]) > CHECK_PPM:
+        print(f"power bench failed: the merged search deck runs {check[0]:+.1f} ppm from the whole dco, "
+              f"more than {CHECK_PPM:g} ppm", file=sys.stderr)
+        return 1
     error = top["f_out"] / F_TARGET - 1
     if abs(error) > TOLERANCE:
         print(f"power bench failed: the ring ran at {top['f_out'] / 1e9:.5f} GHz, {error * 100:+.2f}% "

@@ -212,3 +212,42 @@ def test_drift_instances_refuse_a_shared_address():
 def test_drift_instances_refuse_an_empty_file():
     with pytest.raises(power.PowerError):
         power.drift_instances("")
+
+
+# Search decks, on the small stand-in dco of the osc tests
+
+def _bench():
+    import importlib.util
+    from pathlib import Path
+    spec = importlib.util.spec_from_file_location("power_bench", Path(__file__).parents[1] / "benches" / "power.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_merged_search_deck_shares_lines_and_presets_the_groups(tmp_path):
+    import re
+    from tests.test_osc import _corner
+    bench = _bench()
+    corner = _corner(tmp_path)
+    text = bench.search_deck(corner, True)
+    assert re.search(r"^rfine_line_0 fine_line_0_src fine_line_0 41\.6667$", text, re.MULTILINE)
+    assert "{vdd*min(max(fine_code-24,0),1)}" in text
+    assert not re.search(r"^vfine_\d", text, re.MULTILINE)
+    latches = re.findall(r"^\.ic v\(xdco\.xd(\d+)\.state\)=([\d.]+)", text, re.MULTILINE)
+    assert len(latches) == 6
+    assert all((int(cell) < 16) == (level == "1.8") for cell, level in latches)
+    assert re.search(r"^xdco dco_p dco_n nbias .* vdd 0 dco_merged$", text, re.MULTILINE)
+
+    whole = bench.search_deck(corner, False)
+    assert len(re.findall(r"^vfine_\d+ ", whole, re.MULTILINE)) == 48
+    assert len(re.findall(r"^\.ic v\(xdco\.xd\d+\.state\)", whole, re.MULTILINE)) == 32
+
+
+def test_count_deck_holds_the_found_band(tmp_path):
+    from tests.test_osc import _corner
+    bench = _bench()
+    text = bench.count_deck(_corner(tmp_path), True, 40, 1.1e9)
+    assert ".param band_code=40 fine_code=24" in text
+    assert f"tran {bench.step():.4e} {14.5 / 1.1e9:.4e}" in text
+    assert "rise=3" in text and "rise=13" in text

@@ -1,15 +1,16 @@
-"""Band-curve reductions for the oscillator bench."""
+"""Band-curve and local fine-gain reductions for the oscillator bench."""
 
 from __future__ import annotations
 
 import csv
 import math
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from txpll import measure
+from txpll import measure, merge
 
 FINE_UNITS = 48
 CSV_COLUMNS = ("band", "f_fine0_hz", "f_fine48_hz")
@@ -169,6 +170,20 @@ def window_frequencies(t, v, windows, min_periods=1) -> np.ndarray:
     return np.array(found)
 
 
+def window_edges(t, v, start, stop, cycles) -> np.ndarray:
+    """The first cycles + 1 rising zero crossings at or after start, all before stop."""
+    if isinstance(cycles, bool) or not isinstance(cycles, int) or cycles < 1:
+        raise OscError(f"cycles must be a positive integer, got {cycles!r}")
+    t = np.asarray(t, dtype=float)
+    if not (math.isfinite(start) and math.isfinite(stop) and t[0] <= start < stop <= t[-1]):
+        raise OscError(f"window ({start:.4g}, {stop:.4g}) lies outside the waveform")
+    edges = measure.crossings(t, np.asarray(v, dtype=float), 0.0, "rise")
+    inside = edges[edges >= start][:cycles + 1]
+    if inside.size < cycles + 1 or inside[-1] > stop:
+        raise OscError(f"({start:.4g}, {stop:.4g}) holds fewer than {cycles} whole periods")
+    return inside
+
+
 def cycle_mean(t, v, y, start, stop) -> float:
     """Mean of y over the whole periods of v (rising zero crossings) that lie inside (start, stop)."""
     t = np.asarray(t, dtype=float)
@@ -222,3 +237,213 @@ def read_curve(path):
         raise OscError(f"{path} holds no bands")
     low, high = _curve(low, high)
     return np.array(bands), low, high
+
+
+# Local gain
+
+def local_codes(units=FINE_UNITS):
+    """Fine codes of the local steps: one unit up from 0, a quarter, half and three quarters
+    of the array, and the last unit (47 to 48 for 48 units)."""
+    if isinstance(units, bool) or not isinstance(units, int) or units < 4:
+        raise OscError(f"a fine array of {units!r} units has no quarter points")
+    starts = [0, units // 4, units // 2, 3 * units // 4, units - 1]
+    return [(start, start + 1) for start in starts]
+
+
+def line_groups(codes, units=FINE_UNITS):
+    """Fine units that can share one control line, as (first, last) ranges.
+
+    Unit k is on when the code exceeds k, so every code's set of units is a union of these
+    ranges when the ranges break at every code used.
+    """
+    cuts = set()
+    for code in codes:
+        if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code <= units:
+            raise OscError(f"fine code {code!r} lies outside 0 to {units}")
+        if 0 < code < units:
+            cuts.add(int(code))
+    edges = [0, *sorted(cuts), units]
+    return [(first, last - 1) for first, last in zip(edges[:-1], edges[1:])]
+
+
+def local_gain_ppm(f_before, f_after):
+    """Gain of one unit step in ppm, positive when the higher code lowers the frequency."""
+    before = _frequencies("frequency before the step", np.atleast_1d(f_before))
+    after = _frequencies("frequency after the step", np.atleast_1d(f_after))
+    if before.size != after.size:
+        raise OscError(f"{before.size} frequencies before the steps but {after.size} after")
+    gain = (before / after - 1.0) * 1e6
+    return float(gain[0]) if np.ndim(f_before) == 0 else gain
+
+
+@dataclass(frozen=True)
+class LocalGain:
+    band: int
+    drift: str
+    code: int
+    ppm: float
+
+
+def local_gains(band, drift, frequencies, units=FINE_UNITS):
+    """Local gains of one band and drift state from {fine code: frequency}."""
+    found = []
+    for before, after in local_codes(units):
+        if before not in frequencies or after not in frequencies:
+            raise OscError(f"band {band}, drift {drift}: fine {before} or {after} was not measured")
+        found.append(LocalGain(int(band), drift, before,
+                               local_gain_ppm(frequencies[before], frequencies[after])))
+    return found
+
+
+def gain_extremes(gains):
+    """(lowest, highest) LocalGain of a list."""
+    gains = list(gains)
+    if not gains:
+        raise OscError("no local gain was measured")
+    if not all(math.isfinite(gain.ppm) for gain in gains):
+        raise OscError("a local gain is not a number")
+    return min(gains, key=lambda gain: gain.ppm), max(gains, key=lambda gain: gain.ppm)
+
+
+def quarter_ends(bands=256, quarters=4):
+    """First and last band of every band[7:6] quarter."""
+    size = bands // quarters
+    return sorted({size * quarter for quarter in range(quarters)}
+                  | {size * quarter + size - 1 for quarter in range(quarters)})
+
+
+def screen(bands, f_fine0, f_fine48, candidates, near_pct=3.0):
+    """Bands among the candidates with the lowest and the highest mean gain over the array.
+
+    A candidate whose mean gain lies within near_pct of the extreme is kept as well, because
+    the local gain can differ from the mean by a few percent. Returns (low bands, high bands).
+    """
+    low, high = _curve(f_fine0, f_fine48)
+    codes = _band_codes(bands, low.size)
+    gain = fine_gain_ppm(low, high)
+    index = {int(band): number for number, band in enumerate(codes)}
+    missing = [band for band in candidates if band not in index]
+    if missing:
+        raise OscError(f"the curve lacks the candidate bands {missing}")
+    means = {band: float(gain[index[band]]) for band in candidates}
+    lowest = min(means.values())
+    highest = max(means.values())
+    low_bands = sorted(band for band, value in means.items() if value <= lowest * (1 + near_pct / 100))
+    high_bands = sorted(band for band, value in means.items() if value >= highest * (1 - near_pct / 100))
+    return low_bands, high_bands
+
+
+# Level structure
+
+def subckt_ports(text, name):
+    """Port names of one subcircuit, from its .subckt line and its continuations."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    for line in lines:
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == name.lower():
+            return [word for word in words[2:] if "=" not in word]
+    raise OscError(f"no subcircuit {name}")
+
+
+def indexed_ports(ports, stem):
+    """Indices of ports named stem_<k>, which must run 0 to n - 1."""
+    found = sorted(int(match.group(1)) for port in ports
+                   if (match := re.fullmatch(rf"{stem}_(\d+)", port)))
+    if not found or found != list(range(len(found))):
+        raise OscError(f"the ports {stem}_k are {found}, not 0 to n - 1")
+    return len(found)
+
+
+GAIN_COLUMNS = ("band", "drift", "fine_from", "fine_to", "gain_ppm")
+
+
+def write_gains(path, gains) -> None:
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(GAIN_COLUMNS)
+        for gain in gains:
+            writer.writerow([gain.band, gain.drift, gain.code, gain.code + 1, f"{gain.ppm:.3f}"])
+
+
+def drift_cells(level_text, leaves):
+    """Drift cells of a dco level as ({cell number: instance}, row pin index, column pin index).
+
+    Cell i answers row i / columns and column i mod columns, read from its row and column nets.
+    """
+    level_ports = subckt_ports(level_text, "dco")
+    rows = indexed_ports(level_ports, "drift_row")
+    columns = indexed_ports(level_ports, "drift_col")
+    cell_ports = [port.lower() for port in subckt_ports(leaves, "drift_cell")]
+    for port in ("row", "col"):
+        if port not in cell_ports:
+            raise OscError(f"drift_cell has no {port} port")
+    row_index, col_index = cell_ports.index("row"), cell_ports.index("col")
+    found = {}
+    for line in _joined(level_text):
+        words = [word for word in line.split() if "=" not in word]
+        if len(words) < 3 or not words[0].lower().startswith("x") or words[-1].lower() != "drift_cell":
+            continue
+        nets = words[1:-1]
+        if len(nets) != len(cell_ports):
+            raise OscError(f"drift cell {words[0]} has {len(nets)} nets for {len(cell_ports)} ports")
+        row = re.fullmatch(r"drift_row_(\d+)", nets[row_index])
+        column = re.fullmatch(r"drift_col_(\d+)", nets[col_index])
+        if row is None or column is None:
+            raise OscError(f"drift cell {words[0]} is not on a drift_row_k and drift_col_k line")
+        cell = columns * int(row.group(1)) + int(column.group(1))
+        if cell in found:
+            raise OscError(f"drift cells {found[cell]} and {words[0]} share row and column")
+        found[cell] = words[0]
+    if sorted(found) != list(range(rows * columns)):
+        raise OscError(f"the dco holds drift cells {sorted(found)}, not 0 to {rows * columns - 1}")
+    return found, row_index, col_index
+
+
+def _joined(text):
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
+def merged_dco(level_text, leaves, on, fine_nets, name="dco_merged"):
+    """A dco whose fine units and drift cells that hold one state are merged.
+
+    Every drift cell is moved onto one of two held row and column pairs by its state (set when
+    its number is in on), so cells in one state on one stage merge. The drift lines must all
+    be held low in the deck, and then this changes nothing in the circuit. Returns the text,
+    the merged ports and {drift group instance: set}.
+    """
+    drift, row_index, col_index = drift_cells(level_text, leaves)
+    held = {True: ("drift_row_0", "drift_col_0"), False: ("drift_row_0", "drift_col_1")}
+    cell_of = {instance: cell for cell, instance in drift.items()}
+    out = []
+    for line in _joined(level_text):
+        words = line.split()
+        if words and words[0] in cell_of:
+            positional = [word for word in words if "=" not in word]
+            nets = positional[1:-1]
+            nets[row_index], nets[col_index] = held[cell_of[words[0]] in on]
+            words = [positional[0], *nets, positional[-1]] + [word for word in words if "=" in word]
+        out.append(" ".join(words))
+    text, members = merge.merge_level("\n".join(out) + "\n", "dco", leaves, fine_nets, name)
+
+    latches = {}
+    for instance, group in members.items():
+        if instance in cell_of:
+            states = {cell_of[member] in on for member in group}
+            if len(states) != 1:
+                raise OscError(f"merged drift group {instance} mixes set and cleared cells")
+            latches[instance] = states.pop()
+    covered = sorted(cell_of[member] for instance in latches for member in members[instance])
+    if covered != sorted(drift):
+        raise OscError("the merged dco does not hold every drift cell exactly once")
+    return text, merge.ports(text, name), latches

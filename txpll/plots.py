@@ -37,7 +37,7 @@ def tuning(curve_path, png_path, corner="tt"):
     lower.plot(bands, gain, color="tab:red", linewidth=0.9, marker=marker)
     for limit in (250, 500):
         lower.axhline(limit, color="grey", linestyle="--", linewidth=0.8)
-    lower.set_ylabel("fine gain (ppm/unit)")
+    lower.set_ylabel("mean fine gain (ppm/unit)")
     lower.set_xlabel("band code")
     lower.set_xlim(bands.min(), bands.max())
     lower.grid(alpha=0.3)

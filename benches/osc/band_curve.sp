@@ -1,8 +1,8 @@
-* osc bench, band curve segment run
+* osc bench, @TITLE@
 
 * include
 @INCLUDES@
-.include "@DCO@"
+@DCO@
 
 * options
 .option method=trap klu
@@ -14,21 +14,21 @@ vconv vdd_conv 0 @VDD@
 xbias nbias vdd 0 bias
 
 * DUT
-xdco outp outn nbias @BAND_PORTS@ @FINE_PORTS@ @DRIFT_PORTS@ drift_data drift_strobe vdd 0 dco
+@DCO_CALL@
 
 * next stage
 xconv outp outn clk nbias vdd_conv 0 cml2cmos
 
 * band and fine lines
-* Each line is a source behind 1 kohm, roughly a logic output, stepped at the segment edges.
+* Each line is a source behind 1 kohm a unit, roughly a logic output, stepped at the segment edges.
 @SOURCES@
 
 * drift lines
-* Held low, so the latches keep the mid-code state they start in.
-@DRIFT_TIES@
+* Held low, so the latches keep the state they start in.
+@HOLDS@
 
 * start-up
-* The latches start at mid code, cells 0 to 15 set. The ring starts from an unbalanced
+* The latches start in the drift state of this deck. The ring starts from an unbalanced
 * first stage, which kicks it into oscillation within a few cycles.
 @INITIAL@
 
@@ -41,6 +41,7 @@ let vdiff = v(outp) - v(outn)
 let supply = i(vdd)
 wrdata @WAVE@ vdiff supply
 echo "RESULT stop_ns @STOP_NS@"
+rusage
 .endc
 
 .end

@@ -22,7 +22,7 @@ xmroot_p root_b clk vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 p
 cw_root clk 0 20f
 
 * divided clock
-* The divider output is retimed on a 1 GHz DCO clock as in the loop. With clear tied to set, div
+* The divider output is retimed on a 1 GHz DCO clock as in the loop. With kill tied to set, div
 * rises on the first clock edge that sees set high. Its pulses sit near the reference edges at t1
 * and t2, all shifted by skew and the first also by shift1. lead roughly cancels the reference buffer.
 .param lead=0.25n period=1n

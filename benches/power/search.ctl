@@ -1,28 +1,3 @@
-Power bench, band and fine search on the DCO with its bias and converter
-@INCLUDES@
-.option method=trap klu
-.param band_code=0 fine_code=@FINE_START@
-
-vvdd vdd 0 {vdd}
-xbias nbias vdd 0 bias
-cw_nbias nbias 0 15f
-
-xdco dco_p dco_n nbias
-@PORTS@
-+ vdd 0 dco
-cw_dco_p dco_p 0 2f
-cw_dco_n dco_n 0 2f
-
-* converter with the wiring to the buffer and divider
-xconv dco_p dco_n clk nbias vdd 0 cml2cmos
-cw_clk clk 0 4f
-
-* band and fine lines, each through 1 kohm
-@CONTROLS@
-
-* drift latches at mid code, and a kick to start the ring
-@INITIAL@
-
 .control
 set num_threads=1
 
@@ -85,5 +60,5 @@ echo "RESULT band $&band"
 print result_f_start
 print result_f_other
 echo "RESULT ring_power $&ring_power"
+rusage
 .endc
-.end
