@@ -8,14 +8,15 @@ export TMPDIR ?= /tmp
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM := build/cosim/txpll_cosim.so
-# Bench runs at once in a whole sign-off run, each with one ngspice process at a time. A dco
-# deck holds about 3 GB, so this keeps the run in memory, and ten slots let the long lock
-# runs start once the detector's mismatch samples are done.
+# Bench runs at once in a whole sign-off run, each with one ngspice process at a time. Most
+# decks are merged and hold about 1 GB, and at most three decks of the whole dco (about
+# 3.5 GB each) run together, which keeps the run in memory without swap.
 SIGNOFF_JOBS ?= 10
 SIGNOFF_WORKERS ?= 1
+SIGNOFF_HEAVY ?= 3
 RTL := $(wildcard rtl/*.sv rtl/*.v)
 
-.PHONY: all deps cosim lock lock-full test pytest test-rtl signoff pending unit osc osc-full div pd power handoff logic plots clean
+.PHONY: all deps cosim lock lock-full test pytest test-rtl signoff pending unit osc osc-full div pd power handoff loop logic plots clean
 
 all: lock
 
@@ -47,9 +48,13 @@ lock-full: deps cosim
 	  SIGNOFF_DIR=$(CURDIR)/build/lock-full python3 benches/lock.py --full --steps 200
 
 # Tests: product measurement code, logic, then sign-off of every configuration
+# pytest runs beside the sign-off run and prints when both are done
 test: deps cosim
-	$(MAKE) --no-print-directory pytest
-	$(MAKE) --no-print-directory signoff
+	@mkdir -p build; rm -f build/pytest.log; \
+	( python3 -m pytest -q tests > build/pytest.log 2>&1; echo $$? > build/pytest.status ) & \
+	$(MAKE) --no-print-directory signoff; signoff_status=$$?; \
+	wait; cat build/pytest.log; \
+	test "$$(cat build/pytest.status)" = 0 && test $$signoff_status = 0
 
 pytest:
 	python3 -m pytest -q tests
@@ -60,7 +65,8 @@ test-rtl: deps
 signoff:
 	@status=0; \
 	for config in $(CONFIGS); do \
-	  TXPLL_WORKERS=$(SIGNOFF_WORKERS) signoff run -j $(SIGNOFF_JOBS) $$config || status=1; \
+	  TXPLL_WORKERS=$(SIGNOFF_WORKERS) TXPLL_HEAVY_SLOTS=$(SIGNOFF_HEAVY) \
+	    signoff run -j $(SIGNOFF_JOBS) $$config || status=1; \
 	done; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status
@@ -78,8 +84,9 @@ osc: deps
 	signoff sim signoff/txpll.toml osc --corner tt
 	python3 -m txpll.plots tuning $(OSC_TT)/band_curve.csv doc/plots/tuning_tt.png
 
-# Every band at typical, outside CI (about two and a half hours), from the header and
-# cell netlist that the osc run above wrote
+# Every band in the curve, and the local gains at all eight quarter ends in all three drift
+# states, at typical and outside CI (about six CPU-hours, three hours on two workers, on
+# a shared machine), from the header and cell netlist that the osc run above wrote
 osc-full: osc
 	rm -rf build/osc-full && mkdir -p build/osc-full
 	env SIGNOFF_CORNER=tt SIGNOFF_PROCESS=tt SIGNOFF_VDD=1.8 SIGNOFF_TEMP=27 SIGNOFF_SEED= \
@@ -92,8 +99,15 @@ div: deps
 power: deps
 	signoff sim signoff/txpll.toml power --corner tt
 
+# The hand-off in frequency on the dco without mismatch, then its capacitance form with 20
+# samples. A seeded frequency run costs about 32 CPU-minutes, too long for CI's 20 samples.
 handoff: deps
+	signoff sim benches/long.toml handoff --corner tt --samples 0 --out build/handoff-frequency
 	signoff sim signoff/txpll.toml handoff_c --corner tt --samples 20 -j 2
+
+# Block measurements, ISF, .noise and the phase-domain model at typical, outside CI for now
+loop: deps
+	signoff sim benches/long.toml loop --corner tt --out build/loop
 
 pd: deps
 	signoff sim signoff/txpll.toml pd --corner tt --samples 20 -j 2
@@ -118,3 +132,15 @@ $(LOGIC_COSIM): $(RTL) | deps
 	rm -rf build/logic-cosim && mkdir -p build/logic-cosim
 	cd build/logic-cosim && ngspice vlnggen -- --top-module txpll_logic_cosim -I$(CURDIR)/rtl $(CURDIR)/rtl/txpll_logic_cosim.v > vlnggen.log 2>&1 || { tail -40 vlnggen.log; exit 1; }
 	test -f $@
+
+# Shortest bench of each block at the crossings of the specification's ranges, outside CI
+# (osc in its CI form). Results are recorded in doc/notes/crossings.rst.
+CROSSINGS := ss_cold,ff_hot_low,ss_passives_low,ff_passives_high
+.PHONY: crossings
+crossings: deps
+	@status=0; \
+	for bench in pd unit div osc; do \
+	  signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 -j 2 \
+	    --out build/crossings/$$bench || status=1; \
+	done; \
+	exit $$status

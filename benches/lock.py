@@ -2,6 +2,10 @@
 
 from __future__ import annotations
 
+import math
+import re
+import shutil
+import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -10,8 +14,8 @@ from pathlib import Path
 
 import numpy as np
 
-from txpll import lock, report
-from txpll.measure import crossings, divider_miscounts, phase_errors
+from txpll import lock, merge, report, spice
+from txpll.measure import crossings, divider_miscounts, duty, phase_errors
 from txpll.spice import Corner, SpiceError, fill, joined_lines, run
 
 TEMPLATES = Path(__file__).with_name("lock")
@@ -25,13 +29,22 @@ SETTLE_PHASE = 40e-12
 
 # Settling run length after the loop closes, a fixed count
 SETTLE_CYCLES = 2000
-# Trapezoidal steps a ring cycle in the transistor decks. At 50 the ring runs about 0.13%
-# off, but the presets come from an open count in the transistor deck at the same steps,
-# which cancels the offset. At 200 the whole transistor deck takes over an hour a corner.
+# Trapezoidal steps a ring cycle in the transistor decks. At 50 the ring runs about 0.1%
+# slow, but every preset comes from counts in the same deck at the same steps, which
+# cancels the offset. At 200 the ten cycles would take over an hour a corner.
 STEPS_PER_CYCLE = 50
 # Whole-transistor run: cycles and the phase offset at its start
 TRANSISTOR_CYCLES = 10
 TRANSISTOR_PHASE = 60e-12
+# The ten cycles count as started in lock within this of the aimed phase
+START_TOLERANCE = 30e-12
+
+# Ring cycles a frequency is counted over, after the ring has settled
+COUNT_CYCLES = 20
+# A merged deck must count within this of the whole deck at the same code
+MERGE_LIMIT_PPM = 100.0
+# The drift cell's nominal size in fine units, for the reach of the behavioural table only
+DRIFT_UNITS = 16.0
 
 OUTPUTS = (
     [f"fine_{k}" for k in range(48)] + [f"band_{k}" for k in range(8)]
@@ -104,13 +117,32 @@ aout [
 """
 
 
+LEVELS = ("dco", "mmd", "txpll_analog")
+
+
+def snapshot_levels(corner):
+    """Copy the level files once, so that every deck of a run sees the same cells."""
+    folder = corner.run_dir / "lock" / "levels"
+    folder.mkdir(parents=True, exist_ok=True)
+    for name in LEVELS:
+        shutil.copyfile(corner.cell_path(name), folder / f"{name}.spice")
+
+
+def level_path(corner, name):
+    path = corner.run_dir / "lock" / "levels" / f"{name}.spice"
+    if not path.is_file():
+        raise SpiceError(f"no copy of the level {name} in {path.parent}; snapshot_levels runs first")
+    return path
+
+
 def includes(corner, *cells):
     """Header and leaf netlist, plus level files and any leaf the netlist lacks."""
     lines = [corner.includes().rstrip()]
     netlist = corner.netlist.read_text().lower()
     for cell in cells:
         if f".subckt {cell} " not in netlist:
-            lines.append(f'.include "{corner.cell_path(cell)}"')
+            path = level_path(corner, cell) if cell in LEVELS else corner.cell_path(cell)
+            lines.append(f'.include "{path}"')
     return "\n".join(lines)
 
 
@@ -122,16 +154,134 @@ def edges(t, v, vdd):
     return crossings(t, v, vdd / 2)
 
 
+# Netlists of the analog top, whole or with the dco's held units merged
+
+@dataclass
+class Netlist:
+    text: str
+    top: str
+    groups: dict
+    devices: int
+
+
+def whole_netlist(corner):
+    level = level_path(corner, "dco").read_text()
+    names = [line.split()[0] for line in merge.subckts(level)["dco"][1] if line[0].lower() == "x"]
+    devices = merge.device_count(corner.netlist.read_text() + "\n" + level, "dco")
+    return Netlist(includes(corner, "unit_decode", "dco", "mmd", "txpll_analog"), "txpll_analog",
+                   {name: [name] for name in names}, devices)
+
+
+def merged_netlist(corner, nets, tag):
+    """The analog top with the dco's instances merged where `nets` makes them alike.
+
+    A merged control net is driven from the top-level line of the first dco port mapped
+    onto it, so the deck drives the lines as it would for the whole top. Mismatch samples
+    draw every device on its own, so they get the whole top.
+    """
+    if corner.seed is not None:
+        return whole_netlist(corner)
+    leaves = corner.netlist.read_text()
+    level = level_path(corner, "dco").read_text()
+    dco = f"dco_{tag}"
+    text, groups = merge.merge_level(level, "dco", leaves, nets, name=dco)
+
+    analog = merge.subckts(level_path(corner, "txpll_analog").read_text())
+    if "txpll_analog" not in analog:
+        raise SpiceError("the txpll_analog level file holds no txpll_analog subcircuit")
+    top_ports, body = analog["txpll_analog"]
+    calls = [line for line in body if line.split()[0].lower() == "xdco"]
+    if len(calls) != 1:
+        raise SpiceError(f"txpll_analog holds {len(calls)} xdco instances, not one")
+    words = [word for word in calls[0].split() if "=" not in word]
+    dco_ports = merge.ports(level, "dco")
+    if words[-1].lower() != "dco" or len(words) - 2 != len(dco_ports):
+        raise SpiceError(f"xdco does not call dco with its {len(dco_ports)} ports: {calls[0]!r}")
+    driven = {}
+    for port, net in zip(dco_ports, words[1:-1]):
+        driven.setdefault(nets.get(port, port), net)
+    call = " ".join(["xdco", *(driven[port] for port in merge.ports(text, dco)), dco])
+
+    top = f"txpll_{tag}"
+    lines = [f".subckt {top} {' '.join(top_ports)}"]
+    lines += [call if line is calls[0] else line for line in body]
+    lines.append(f".ends {top}")
+    devices = merge.device_count(leaves + "\n" + text, dco)
+    return Netlist(includes(corner, "unit_decode", "mmd") + "\n" + text + "\n".join(lines) + "\n",
+                   top, groups, devices)
+
+
+def held_drift_nets():
+    """The drift array's row and column lines, which stay low through a run once written."""
+    nets = {f"drift_row_{k}": "drift_rows" for k in range(4)}
+    nets.update({f"drift_col_{k}": "drift_cols" for k in range(8)})
+    return nets
+
+
+def loop_nets(low, high):
+    """Fine units below `low` always on and from `high` up always off; those between stay alone."""
+    nets = {f"fine_{k}": "fine_on" for k in range(low)}
+    nets.update({f"fine_{k}": "fine_off" for k in range(high, 48)})
+    nets.update(held_drift_nets())
+    return nets
+
+
+# Decks that pause their transient to alter sources
+
+PAUSE_LINE = re.compile(r"condition met: stop|pause requested|simulation interrupted", re.IGNORECASE)
+# Every stop prints both; "pause requested" is missing at the first
+PAUSE_MARKERS = ("condition met: stop", "simulation interrupted")
+
+
+def run_paused(deck, name, workdir, pauses):
+    """Like spice.run, for a deck whose transient stops `pauses` times on its own stop commands.
+
+    ngspice reports each stop as an interrupted simulation, which spice.run takes for a
+    failure, so we count those lines against the stops the deck asks for and drop them.
+    """
+    folder = Path(workdir) / name
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    (folder / f"{name}.sp").write_text(deck)
+    (folder / ".spiceinit").write_text(spice.SPICEINIT)
+    try:
+        process = subprocess.run(
+            ["ngspice", "-b", f"{name}.sp", "-o", f"{name}.log"], cwd=folder, stdin=subprocess.DEVNULL,
+            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    except FileNotFoundError:
+        raise SpiceError("ngspice is not on PATH") from None
+    (folder / f"{name}.out").write_text(process.stdout)
+    log_path = folder / f"{name}.log"
+    log = log_path.read_text(errors="replace") if log_path.exists() else ""
+
+    for marker in PAUSE_MARKERS:
+        count = len(re.findall(marker, log, re.IGNORECASE))
+        if count != pauses:
+            raise SpiceError(f"{log_path} reports '{marker}' {count} times, not the deck's {pauses} stops")
+    kept = "\n".join(line for line in (log + "\n" + process.stdout).splitlines() if not PAUSE_LINE.search(line))
+    problems = spice.log_errors(kept)
+    if process.returncode != 0 or problems:
+        first = problems[0] if problems else f"exit status {process.returncode}"
+        raise SpiceError(f"ngspice failed in {folder}, first error: {first!r}")
+    results = spice._parse_results(log)
+    if not results:
+        raise SpiceError(f"{log_path} holds no RESULT line")
+    return results
+
+
 # Settling run
 
 def drift_cells():
     lines = []
     for cell in range(lock.DRIFT_CELLS):
         row, column = divmod(cell, 8)
-        preset = "vdd" if cell < lock.DRIFT_SET else "0"
+        # cells set at mid code hold their disengaged groups on, the others hold them off
+        quarter = ("vdd vdd vdd therm_3_b therm_2_b therm_1_b" if cell < lock.DRIFT_SET
+                   else "therm_3 therm_2 therm_1 0 0 0")
         lines.append(
             f"xdrift{cell} ring_p ring_n drift_row_{row} drift_col_{column} drift_data drift_strobe "
-            f"{preset} therm_3 therm_2 therm_1 therm_3_b therm_2_b therm_1_b vdd 0 drift_cell")
+            f"{quarter} vdd 0 drift_cell")
     # Control lines run across the array, about 200 um each
     for line in DRIFT_LINES:
         lines.append(f"cw_{line} {line} 0 20f")
@@ -180,7 +330,7 @@ def settle_deck(corner, fit, config, drift_set, cycles, start_count, shift):
         control=f"({fine}) / {corner.vdd} + {drift:.6f}",
         control_points=" ".join(f"{value:.6f}" for value in control),
         frequencies=" ".join(f"{value:.9e}" for value in frequencies),
-        ratio=RATIO, half_ratio=RATIO // 2, start_count=start_count,
+        ratio=RATIO, high_cycles=fit["high_cycles"], start_count=start_count,
         shift=f"{max(shift, 1e-12):.6e}",
         stop=f"{stop:.6e}", max_step="2n", checks="", wave="wave.txt",
     )
@@ -247,17 +397,22 @@ def instances(text, subckt):
     return found
 
 
-def drift_initial(corner, prefix):
-    """.ic lines that put the dco's drift latches at mid code, keyed by their row and column lines."""
+def drift_initial(corner, prefix, groups):
+    """.ic lines that put the dco's drift latches at mid code, keyed by their row and column lines.
+
+    A merged group is reached through its first member, the only one of its name in the deck.
+    """
     lines = []
     seen = set()
-    for words in instances(corner.cell_path("dco").read_text(), "drift_cell"):
+    for words in instances(level_path(corner, "dco").read_text(), "drift_cell"):
         row, column = words[3], words[4]
         try:
             cell = 8 * int(row.rsplit("_", 1)[1]) + int(column.rsplit("_", 1)[1])
         except (IndexError, ValueError):
             raise SpiceError(f"drift cell {words[0]} has row {row} and column {column}, not drift_row_k and drift_col_k")
         seen.add(cell)
+        if words[0] not in groups:
+            continue
         level = corner.vdd if cell < lock.DRIFT_SET else 0.0
         lines.append(f".ic v({prefix}.{words[0]}.state)={level} v({prefix}.{words[0]}.store)={corner.vdd - level}")
     if seen != set(range(lock.DRIFT_CELLS)):
@@ -265,121 +420,171 @@ def drift_initial(corner, prefix):
     return "\n".join(lines)
 
 
-PORT_LINES = (
-    "+ " + " ".join(f"band_{k}" for k in range(7, -1, -1)) + "\n"
-    + "\n".join("+ " + " ".join(f"fine_{k}" for k in range(top, top - 12, -1)) for top in (47, 35, 23, 11)) + "\n"
-    + "+ " + " ".join(f"drift_row_{k}" for k in range(3, -1, -1)) + "\n"
-    + "+ " + " ".join(f"drift_col_{k}" for k in range(7, -1, -1)) + "\n"
-    + "+ drift_data drift_strobe ndiv_2 ndiv_1 ndiv_0"
-)
-
-# Sweep of the fine code in one transient: fine 24 from the start, then 12, 36, and 24
-# again with drift cell 16 set. Each window counts three cycles.
-SEGMENTS = (("f24", 0.0, 8e-9, 4e-9), ("f12", 8e-9, 14e-9, 9.2e-9),
-            ("f36", 14e-9, 20e-9, 15.2e-9), ("f24_drift", 20e-9, 26e-9, 21.5e-9))
-
-
-def ring_controls():
-    lines = [
-        "* fine 0 to 11 on, 12 to 23 off in the fine 12 window, 24 to 35 on in the fine 36 window",
-        "vfine_a fine_a 0 {vdd}",
-        "vfine_b fine_b 0 pwl(0 {vdd} 8n {vdd} 8.1n {vdd*(1-sweep)} 14n {vdd*(1-sweep)} 14.1n {vdd})",
-        "vfine_c fine_c 0 pwl(0 0 14n 0 14.1n {vdd*sweep} 20n {vdd*sweep} 20.1n 0)",
-        "vfine_d fine_d 0 0",
-    ]
-    for k in range(48):
-        lines.append(f"rfine_{k} fine_{'abcd'[k // 12]} fine_{k} 1k")
-    lines.append("* band from band_code")
-    for k in range(8):
-        lines.append(f"vband_{k} band_src_{k} 0 {{vdd*(floor(band_code/{1 << k})%2)}}")
-        lines.append(f"rband_{k} band_src_{k} band_{k} 1k")
-    lines.append("* ratio 20")
-    for k in range(3):
-        level = "{vdd}" if (NDIV >> k) & 1 else "0"
-        lines.append(f"vndiv_{k} ndiv_src_{k} 0 {level}")
-        lines.append(f"rndiv_{k} ndiv_src_{k} ndiv_{k} 1k")
-    lines.append("* drift cell 16 (row 2, column 0) written in the last window")
-    for line in DRIFT_LINES:
-        if line in ("drift_row_2", "drift_col_0", "drift_data"):
-            source = "pwl(0 0 20n 0 20.1n {vdd*sweep})"
-        elif line == "drift_strobe":
-            source = "pwl(0 0 20.2n 0 20.3n {vdd*sweep} 20.6n {vdd*sweep} 20.7n 0)"
-        else:
-            source = "0"
-        lines.append(f"v{line} {line}_src 0 {source}")
-        lines.append(f"r{line} {line}_src {line} 1k")
-    return ".param sweep=0\n" + "\n".join(lines)
-
-
-def ring_deck(corner):
-    level = corner.vdd / 2
-    step = 1 / (STEPS_PER_CYCLE * F_TARGET)
-
-    # Two cycles counted from 3 ns, once the ring has settled from its kick
-    count = f"""  alterparam band_code = $&trial
-  reset
-  tran {step:.4e} 7n 0 {step:.4e}
-  meas tran search_a when v(xtop.clk)={level} rise=1 td=3n
-  meas tran search_b when v(xtop.clk)={level} rise=3 td=3n
-  let search_f = 2 / (search_b - search_a)"""
-    search = f"""* band search on counts, fine 24 and drift at mid
-let band = 0
-let above = 0
-let bit = 128
-while bit >= 1
-  let trial = band + bit
-{count}
-  if search_f > {F_TARGET:.6e}
-    let band = trial
-    let above = search_f
-  end
-  let bit = floor(bit / 2)
-end
-* the next band down in frequency, where the target may sit closer
-if band < 255
-  let trial = band + 1
-{count}
-  if {F_TARGET:.6e} - search_f < above - {F_TARGET:.6e}
-    let band = trial
-  end
-end
-echo "RESULT band $&band"
-"""
-    measures = []
-    for name, _, _, start in SEGMENTS:
-        measures.append(f"meas tran {name}_a when v(xtop.clk)={level} rise=1 td={start:.4e}")
-        measures.append(f"meas tran {name}_b when v(xtop.clk)={level} rise=4 td={start:.4e}")
-        measures.append(f"let result_{name} = 3 / ({name}_b - {name}_a)")
-        measures.append(f"print result_{name}")
-    sweep = f"""* fine sweep at the chosen band
-alterparam band_code = $&band
-alterparam sweep = 1
-reset
-tran {step:.4e} {SEGMENTS[-1][2]:.4e} 0 {step:.4e}
-""" + "\n".join(measures) + """
-let points = length(time)
-echo "RESULT points $&points"
-"""
-    return render(
-        "ring.sp",
-        includes=includes(corner, "unit_decode", "dco", "mmd", "txpll_analog"),
-        band=0, controls=ring_controls(), ports=PORT_LINES,
-        initial=drift_initial(corner, "xtop.xdco") + "\n" + KICK.format(high=corner.vdd - 0.45, low=corner.vdd - 0.05),
-        search=search, sweep=sweep,
+def port_lines(fine="fine"):
+    """Control ports of the analog top, the fine lines on nets named `fine`_k."""
+    return (
+        "+ " + " ".join(f"band_{k}" for k in range(7, -1, -1)) + "\n"
+        + "\n".join("+ " + " ".join(f"{fine}_{k}" for k in range(top, top - 12, -1)) for top in (47, 35, 23, 11))
+        + "\n"
+        + "+ " + " ".join(f"drift_row_{k}" for k in range(3, -1, -1)) + "\n"
+        + "+ " + " ".join(f"drift_col_{k}" for k in range(7, -1, -1)) + "\n"
+        + "+ drift_data drift_strobe ndiv_2 ndiv_1 ndiv_0"
     )
 
 
+# Band search: eight binary trials and the next band down, each counting a few cycles
+# after the band lines change, then 20 cycles at the chosen band, all in one transient.
+SEARCH_TRIALS = 9
+SEARCH_TRIAL = 12e-9
+SEARCH_SETTLE = 3e-9
+SEARCH_CYCLES = 6
+SEARCH_WINDOW = 28e-9
+WINDOW_SETTLE = 5e-9
+# Fine gain assumed to place the bracketing counts, the middle of the 290 to 430 ppm range,
+# and the margin in units either side that covers the rest of that range
+GAIN_GUESS_PPM = 360.0
+BRACKET_MARGIN = 3
+
+
+def fine_levels(code, vdd):
+    return [vdd if code > k else 0.0 for k in range(48)]
+
+
+def fine_sources(windows, vdd):
+    """Each fine line from its own source, stepped to the code of each (code, start) window."""
+    lines = []
+    for k in range(48):
+        points = []
+        level = None
+        for code, start in windows:
+            new = fine_levels(code, vdd)[k]
+            if level is None:
+                points.append((0.0, new))
+            elif new != level:
+                points += [(start, level), (start + 100e-12, new)]
+            level = new
+        text = " ".join(f"{t:.4e} {v:.4g}" for t, v in points)
+        lines.append(f"vfine_{k} fine_src_{k} 0 pwl({text})")
+        lines.append(f"rfine_{k} fine_src_{k} port_fine_{k} 1k")
+    return "\n".join(lines)
+
+
+def fine_handover(when, vdd):
+    """Fine lines at code 24 from the same 1 kohm drive as the open counts, then from the logic.
+
+    The divider starts from the operating point, so the closed run must start exactly as the
+    open count that placed its divided edge.
+    """
+    lines = []
+    for k, level in enumerate(fine_levels(PRESET_CODE, vdd)):
+        lines.append(f"bfine_{k} fine_src_{k} 0 v = time < {when:.6e} ? {level:.4g} : v(fine_{k})")
+        lines.append(f"rfine_{k} fine_src_{k} port_fine_{k} 1k")
+    return "\n".join(lines)
+
+
+def band_sources(vdd, band):
+    """Band lines from DC sources through 1 kohm, which the search alters."""
+    lines = []
+    for k in range(8):
+        level = vdd if (band >> k) & 1 else 0.0
+        lines.append(f"vband_{k} band_src_{k} 0 dc {level:.4g}")
+        lines.append(f"rband_{k} band_src_{k} band_{k} 1k")
+    return "\n".join(lines)
+
+
+def band_alters(vdd, variable):
+    lines = []
+    for k in range(8):
+        lines.append(f"  let level = {vdd:.4g} * (floor({variable} / {1 << k}) - 2 * floor({variable} / {2 << k}))")
+        lines.append(f"  alter vband_{k} dc = $&level")
+    return "\n".join(lines)
+
+
+def count_lines(name, start, cycles, level):
+    return (f"meas tran {name}_a when v(xtop.clk)={level} rise=1 td={start:.6e}\n"
+            f"meas tran {name}_b when v(xtop.clk)={level} rise={cycles + 1} td={start:.6e}\n"
+            f"let result_{name} = {cycles} / ({name}_b - {name}_a)\n"
+            f"print result_{name}")
+
+
+def search_analysis(corner):
+    """Control lines of the band search; returns them and the number of stops."""
+    level = corner.vdd / 2
+    step = 1 / (STEPS_PER_CYCLE * F_TARGET)
+    window = SEARCH_TRIALS * SEARCH_TRIAL
+    stop = window + SEARCH_WINDOW
+    text = f"""* band search on counts at fine 24, drift at mid
+let band = 0
+let above = 0
+let bit = 128
+let trial = 128
+let k = 0
+stop when time > {SEARCH_TRIAL:.6e}
+tran {step:.4e} {stop:.6e} 0 {step:.4e}
+while k < {SEARCH_TRIALS}
+  let t_count = k * {SEARCH_TRIAL:.6e} + {SEARCH_SETTLE:.6e}
+  meas tran trial_a when v(xtop.clk)={level} rise=1 td=$&t_count
+  meas tran trial_b when v(xtop.clk)={level} rise={SEARCH_CYCLES + 1} td=$&t_count
+  let f = {SEARCH_CYCLES} / (trial_b - trial_a)
+  echo "RESULT trial_$&k $&trial"
+  echo "RESULT search_$&k $&f"
+  if k < {SEARCH_TRIALS - 1}
+    if f > {F_TARGET:.6e}
+      let band = trial
+      let above = f
+    end
+    let bit = floor(bit / 2)
+    let trial = band + bit
+    if bit < 1
+      let trial = band
+      if band < 255
+        let trial = band + 1
+      end
+    end
+  else
+    if band < 255
+      if {F_TARGET:.6e} - f < above - {F_TARGET:.6e}
+        let band = band + 1
+      end
+    end
+    let trial = band
+  end
+{band_alters(corner.vdd, "trial")}
+  delete all
+  if k < {SEARCH_TRIALS - 1}
+    let t_stop = (k + 2) * {SEARCH_TRIAL:.6e}
+    stop when time > $&t_stop
+  end
+  resume
+  let k = k + 1
+end
+echo "RESULT band $&band"
+* 20 cycles at the chosen band
+{count_lines("f24", window + WINDOW_SETTLE, COUNT_CYCLES, level)}"""
+    return text, SEARCH_TRIALS, stop
+
+
 def ring_run(corner):
-    results = run(ring_deck(corner), "ring", corner.run_dir / "lock")
-    codes = np.array([12.0, 24.0, 36.0])
-    freqs = np.array([results["f12"], results["f24"], results["f36"]])
-    drift_step = lock.drift_units(codes, freqs, results["f24"], results["f24_drift"])
+    """Band search and a count at the chosen band, on the loop deck with fine 24 held."""
+    netlist = merged_netlist(corner, loop_nets(PRESET_CODE, PRESET_CODE), "ring")
+    analysis, pauses, stop = search_analysis(corner)
+    deck = loop_deck(corner, netlist, 128, 0, lock.fixed_point(PRESET_CODE), OPEN_GUESS, int(stop / T_REF), stop,
+                     windows=[(PRESET_CODE, 0.0)], analysis=analysis)
+    results = run_paused(deck, "ring", corner.run_dir / "lock", pauses)
+    band = int(results["band"])
+    if not 0 <= band <= 255:
+        raise SpiceError(f"the band search ended on band {band}")
+    return {"band": band, "f24": results["f24"], "devices": netlist.devices, "points": results["points"]}
+
+
+def count_plan(ring):
+    """Codes of the open counts (24, then two that bracket the target) and the loop deck's lone units."""
+    estimate = PRESET_CODE + math.log(ring["f24"] / F_TARGET) / math.log1p(GAIN_GUESS_PPM / 1e6)
+    low = max(0, math.floor(estimate) - BRACKET_MARGIN)
+    high = min(48, math.ceil(estimate) + BRACKET_MARGIN)
     return {
-        "band": int(results["band"]),
-        "f24": results["f24"], "freqs": freqs,
-        "gain_ppm": lock.fine_gain(codes, freqs),
-        "drift_step": drift_step,
-        "table": lock.oscillator_table(codes, freqs, drift_step),
+        "codes": (PRESET_CODE, low, high),
+        "lone": (max(0, min(PRESET_CODE, low) - 4), min(48, max(PRESET_CODE, high) + 4)),
     }
 
 
@@ -404,11 +609,18 @@ CODE_BITS = [f"code_{k}" for k in range(5, -1, -1)]
 Y_BITS = [f"y_{k}" for k in range(21, -1, -1)]
 
 
-def loop_deck(corner, band, kp, integral, first_edge, cycles, stop, full=False):
-    """The analog top with the co-simulated logic, started in lock or, when full, from reset."""
+def loop_deck(corner, netlist, band, kp, integral, first_edge, cycles, stop, full=False, windows=None, checks=(),
+              analysis=None, handover=None):
+    """The analog top with the co-simulated logic, started in lock or, when full, from reset.
+
+    With `windows` the fine lines come from sources stepped to each (code, start) window
+    instead of from the logic, for the open counts. With `analysis` (the band search) the
+    band lines come from sources as well. With `handover` the fine lines hold code 24 as in
+    the open counts until that time, and follow the logic after it.
+    """
     config = Config(band=band, kp=kp, integral=integral, fast_start=0 if full else 1)
     kick = KICK.format(high=corner.vdd - 0.45, low=corner.vdd - 0.05)
-    checks = []
+    checks = list(checks)
     saved = SAVED + [f"v({bit})" for bit in CODE_BITS + Y_BITS]
     if full:
         saved += [f"v(xtop.xdco.xd{cell}.state)" for cell in range(lock.DRIFT_CELLS)]
@@ -421,17 +633,30 @@ def loop_deck(corner, band, kp, integral, first_edge, cycles, stop, full=False):
     else:
         reference = reference_pwl(corner.vdd, first_edge, cycles + 1)
         reset = "0 0 50p 0 60p {vdd}"
-        initial = drift_initial(corner, "xtop.xdco") + "\n" + kick
+        initial = drift_initial(corner, "xtop.xdco", netlist.groups) + "\n" + kick
     step = 1 / (STEPS_PER_CYCLE * F_TARGET)
     bridged = set(OUTPUTS[:73] + ["loop_closed", "decision"] + CODE_BITS + Y_BITS)
+    controls = []
+    fine = "fine" if full else "port_fine"
+    if windows is not None:
+        bridged -= set(OUTPUTS[:48])
+        controls.append(fine_sources(windows, corner.vdd))
+    elif not full:
+        if handover is None:
+            raise ValueError("a closed run started in lock needs the time its fine lines go over to the logic")
+        controls.append(fine_handover(handover, corner.vdd))
+    if analysis is not None:
+        bridged -= set(OUTPUTS[48:56])
+        controls.append(band_sources(corner.vdd, band))
+    else:
+        analysis = f"tran {step:.4e} {stop:.6e} 0 {step:.4e}"
     return render(
         "loop.sp",
-        includes=includes(corner, "unit_decode", "dco", "mmd", "txpll_analog"),
-        reference=reference, reset=reset,
+        includes=netlist.text, top=netlist.top,
+        reference=reference, reset=reset, controls="\n".join(controls), analysis=analysis,
         logic=logic(config, library_path(corner), bridged, corner.vdd),
-        ports=PORT_LINES, initial=initial, checks="\n".join(checks),
-        step=f"{step:.4e}", stop=f"{stop:.6e}", wave="wave.txt",
-        saved=" ".join(saved),
+        ports=port_lines(fine), initial=initial, checks="\n".join(checks),
+        wave="wave.txt", saved=" ".join(saved),
     )
 
 
@@ -446,48 +671,81 @@ def sample_word(t, columns, bits, when, vdd):
     return np.array([lock.bits_to_int([np.interp(moment, t, columns[bit]) for bit in bits], vdd) for moment in when])
 
 
-def open_count(corner, ring):
-    """Open-loop count of the whole transistor deck at fine 24, with the filter's gain at zero.
+# The closed run's fine lines go over to the logic this long before its first regular edge,
+# where the logic still puts out code 24
+HANDOVER_LEAD = 2e-9
+# The probe of the closed run looks for the first divided edge after the divider has left
+# its power-up state (within about 30 ring cycles of the start)
+PROBE_EDGE_AFTER = 12e-9
+PROBE_SPAN = 24e-9
 
-    It runs at the transistor run's steps a cycle, so its count carries the same
-    integration error, and it places the divided clock for the closed run.
+# Open counts: fine 24 through the first divided edge, then the two bracketing codes
+OPEN_WINDOW = 27e-9
+OPEN_FIRST = 32e-9
+OPEN_SETTLE = 8e-9
+OPEN_GUESS = 20e-9
+
+
+def open_windows(codes):
+    return [(code, 0.0 if k == 0 else OPEN_FIRST + (k - 1) * OPEN_WINDOW) for k, code in enumerate(codes)]
+
+
+def open_count(corner, netlist, band, plan, name):
+    """Open-loop counts of the analog top at the plan's codes, with the filter's gain at zero.
+
+    It runs at the ten cycles' steps a cycle, so its counts carry the same integration
+    error. The first window also places the divided clock for the closed run, and the
+    divided clock gives the real divider's duty.
     """
     work = corner.run_dir / "lock"
-    guess = 20e-9
-    run(loop_deck(corner, ring["band"], 0, lock.fixed_point(PRESET_CODE), guess, 0, guess + 6e-9), "loop_open", work)
-    t, columns = loop_waves(work / "loop_open" / "wave.txt")
-    clk = edges(t, columns["v(xtop.clk)"], corner.vdd)
-    clk = clk[clk > 3e-9]
-    if clk.size < 10:
-        raise SpiceError("the ring ran fewer than ten cycles in the open-loop count")
+    windows = open_windows(plan["codes"])
+    level = corner.vdd / 2
+    checks = [count_lines(f"open_{k}", start + WINDOW_SETTLE if k else OPEN_SETTLE, COUNT_CYCLES, level)
+              for k, (_, start) in enumerate(windows)]
+    stop = OPEN_FIRST + (len(windows) - 1) * OPEN_WINDOW
+    deck = loop_deck(corner, netlist, band, 0, lock.fixed_point(PRESET_CODE), OPEN_GUESS, 3, stop,
+                     windows=windows, checks=checks)
+    results = run(deck, name, work, heavy=name == "open_whole")
+    t, columns = loop_waves(work / name / "wave.txt")
     ref = edges(t, columns["v(ref_clk)"], corner.vdd)
     ref = ref[ref > 1e-9]
     div = edges(t, columns["v(div_clk)"], corner.vdd)
     if ref.size == 0 or div.size == 0:
-        raise SpiceError("the open-loop count saw no reference or divided edge")
+        raise SpiceError(f"the open count {name} saw no reference or divided edge")
+    later = t > OPEN_GUESS / 2
     return {
-        "f24": (clk.size - 1) / (clk[-1] - clk[0]),
-        "div_edge": guess + phase_errors(ref[:1], div)[0],
+        "codes": np.array(plan["codes"], dtype=float),
+        "freqs": np.array([results[f"open_{k}"] for k in range(len(windows))]),
+        "div_edge": OPEN_GUESS + phase_errors(ref[:1], div)[0],
+        "duty": duty(t[later], columns["v(div_clk)"][later], level),
+        "points": results["points"], "devices": netlist.devices,
     }
 
 
-def transistor_run(corner, ring, opened):
+def transistor_run(corner, netlist, ring, opened, kp):
     """Ten reference cycles of the whole loop, started in lock 60 ps late, in acquisition gear."""
     work = corner.run_dir / "lock"
-    control, frequencies = ring["table"]
-    preset = lock.table_code(control, frequencies * opened["f24"] / ring["f24"], F_TARGET)
-    kp = lock.fixed_point(KP_PPM / ring["gain_ppm"], bits=16)
+    preset = lock.bracket_code(opened["codes"][1:], opened["freqs"][1:], F_TARGET)
 
-    # The first code from the filter is registered on the first regular edge, so until
-    # then the ring runs at fine 24 as in the open count, and the divided edge comes at
-    # the same time.
-    first = opened["div_edge"] - TRANSISTOR_PHASE
-    while first < 2e-9:
-        first += T_REF
+    # The divider leaves its power-up state at a time that depends on the operating point,
+    # which differs between decks that are the same circuit (13.1 against 17.1 ns at tt).
+    # So a first pass of this very deck, with its regular reference edges beyond its end,
+    # finds the divided edge that the run starts on. Until the handover the two passes are
+    # the same simulation.
+    probe_stop = PROBE_EDGE_AFTER + PROBE_SPAN
+    later = probe_stop + T_REF
+    run(loop_deck(corner, netlist, ring["band"], kp, lock.fixed_point(preset), later, 1, probe_stop,
+                  handover=later - HANDOVER_LEAD), "loop_probe", work)
+    t, columns = loop_waves(work / "loop_probe" / "wave.txt")
+    probed = edges(t, columns["v(div_clk)"], corner.vdd)
+    probed = probed[probed > PROBE_EDGE_AFTER]
+    if probed.size == 0:
+        raise SpiceError(f"the probe of the closed run saw no divided edge after {PROBE_EDGE_AFTER * 1e9:g} ns")
+    first = probed[0] - TRANSISTOR_PHASE
 
     stop = first + TRANSISTOR_CYCLES * T_REF + 6e-9
-    results = run(loop_deck(corner, ring["band"], kp, lock.fixed_point(preset), first, TRANSISTOR_CYCLES, stop),
-                  "loop", work)
+    results = run(loop_deck(corner, netlist, ring["band"], kp, lock.fixed_point(preset), first,
+                            TRANSISTOR_CYCLES, stop, handover=first - HANDOVER_LEAD), "loop", work)
     t, columns = loop_waves(work / "loop" / "wave.txt")
     ref = edges(t, columns["v(ref_clk)"], corner.vdd)
     ref = ref[ref > first - 1e-9][:TRANSISTOR_CYCLES + 1]
@@ -510,21 +768,22 @@ def transistor_run(corner, ring, opened):
     for start, end in zip(periods_div[:-1], periods_div[1:]):
         inside = clk[(clk >= start) & (clk < end)]
         ring_periods.append((inside[-1] - inside[0]) / (inside.size - 1))
-    wrong, judged = lock.wrong_corrections(phase, responses, codes, np.array(ring_periods))
+    ring_periods = np.array(ring_periods)
+    wrong, judged = lock.wrong_corrections(phase, responses, codes, ring_periods)
     return {
         "miscounts": miscounts, "wrong": wrong, "judged": judged, "phase": phase,
-        "preset_code": preset, "points": results["points"],
+        "preset_code": preset, "kp": kp / (1 << lock.FRACTION_BITS), "points": results["points"],
+        "preset_error_ppm": lock.preset_offset(codes, ring_periods, preset, F_TARGET),
     }
 
 
-def full_run(corner, ring):
+def full_run(corner, ring, kp):
     """Whole-transistor settling run from reset: unknown latches, the writes, then the loop
     closes at fine 24 in acquisition gear. It takes days of CPU, so it stays outside CI."""
-    kp = lock.fixed_point(KP_PPM / ring["gain_ppm"], bits=16)
     cycles = 72 + SETTLE_CYCLES
     stop = 10e-9 + cycles * T_REF
-    results = run(loop_deck(corner, ring["band"], kp, lock.fixed_point(PRESET_CODE), 10e-9, cycles, stop, full=True),
-                  "full", corner.run_dir / "lock")
+    results = run(loop_deck(corner, whole_netlist(corner), ring["band"], kp, lock.fixed_point(PRESET_CODE),
+                            10e-9, cycles, stop, full=True), "full", corner.run_dir / "lock")
     t, columns = loop_waves(corner.run_dir / "lock" / "full" / "wave.txt")
     closed = edges(t, columns["v(loop_closed)"], corner.vdd)
     if closed.size == 0:
@@ -550,20 +809,31 @@ def write_cycles(path, settle):
     path.write_text("\n".join(rows) + "\n")
 
 
+def behavioural_fit(opened):
+    """Table of the settling run's oscillator from the loop deck's three open counts."""
+    codes, index = np.unique(opened["codes"], return_index=True)
+    control, frequencies = lock.oscillator_table(codes, opened["freqs"][index], DRIFT_UNITS)
+    return {"table": (control, frequencies), "drift_step": DRIFT_UNITS,
+            "high_cycles": lock.high_cycles(opened["duty"], RATIO)}
+
+
 def main(full=False):
     corner = Corner.from_env()
     work = corner.run_dir / "lock"
     work.mkdir(parents=True, exist_ok=True)
+    snapshot_levels(corner)
     seconds = {}
 
     if full:
         ring = ring_run(corner)
-        settle = full_run(corner, ring)
+        opened = open_count(corner, whole_netlist(corner), ring["band"], count_plan(ring), "open_whole")
+        kp = lock.fixed_point(KP_PPM / lock.fine_gain(opened["codes"][1:], opened["freqs"][1:]), bits=16)
+        settle = full_run(corner, ring, kp)
         write_cycles(work / "full_cycles.csv", settle)
         report.figure("full_start_phase_ps", settle["start_phase"] * 1e12)
         report.figure("full_settle_cycles", -1 if settle["settle_cycle"] is None else settle["settle_cycle"])
         report.figure("full_settled", settle["settled"])
-        return
+        return 0
 
     def timed(name, function, *arguments):
         begin = time.time()
@@ -572,30 +842,48 @@ def main(full=False):
         return result
 
     ring = timed("ring", ring_run, corner)
-    kp = lock.fixed_point(KP_PPM / ring["gain_ppm"], bits=16)
+    plan = count_plan(ring)
+    loop_netlist = merged_netlist(corner, loop_nets(*plan["lone"]), "loop")
 
-    # Two runs at a time: the transistor deck's open count and closed run on one side, the
-    # start-up writes and the settling run on the other.
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    # Two runs at a time: the loop deck's open count, its ten cycles and the settling run in
+    # this thread, the start-up writes and then the whole deck's count beside them.
+    with ThreadPoolExecutor(max_workers=1) as pool:
         start_job = pool.submit(timed, "start_up", start_up, corner, ring["band"])
-        opened = timed("open_count", open_count, corner, ring)
-        transistor_job = pool.submit(timed, "transistor", transistor_run, corner, ring, opened)
+        whole_job = pool.submit(timed, "whole_count", open_count, corner, whole_netlist(corner), ring["band"],
+                                plan, "open_whole")
+        opened = timed("open_count", open_count, corner, loop_netlist, ring["band"], plan, "open_loop")
+        gain = lock.fine_gain(opened["codes"][1:], opened["freqs"][1:])
+        kp = lock.fixed_point(KP_PPM / gain, bits=16)
+        transistor = timed("transistor", transistor_run, corner, loop_netlist, ring, opened, kp)
+        fit = behavioural_fit(opened)
         start = start_job.result()
-
-        # The behavioural ring keeps the sweep's shape at the 200-step count's level.
-        fit = dict(ring, table=(ring["table"][0], ring["table"][1] * opened["f24"] / ring["f24"]))
         settle = timed("settle", settling_run, corner, fit, ring["band"], kp, start["states"])
-        transistor = transistor_job.result()
+        whole = whole_job.result()
     write_cycles(work / "settle_cycles.csv", settle)
 
     # Oscillator, open loop, analog top with held control lines
     report.figure("ring_band", ring["band"])
-    report.figure("ring_f24_ghz", opened["f24"] / 1e9)
-    report.figure("ring_open_error_ppm", 1e6 * (opened["f24"] / F_TARGET - 1))
-    report.figure("ring_fine_ppm", ring["gain_ppm"])
-    report.figure("ring_drift_step_units", ring["drift_step"])
+    report.figure("ring_f24_ghz", whole["freqs"][0] / 1e9)
+    report.figure("ring_open_error_ppm", 1e6 * (whole["freqs"][0] / F_TARGET - 1))
+    report.figure("ring_fine_ppm", gain)
+    for code, value in zip(plan["codes"], opened["freqs"]):
+        report.figure(f"ring_fine{code}_ghz", value / 1e9, digits=9)
+    report.figure("div_duty", opened["duty"])
+    report.figure("div_duty_whole", whole["duty"])
+
+    # Merged decks against the whole deck, same codes and steps
+    ring_check = 1e6 * (ring["f24"] / whole["freqs"][0] - 1)
+    loop_check = 1e6 * (opened["freqs"] / whole["freqs"] - 1)
+    report.figure("merge_check_ring_ppm", ring_check)
+    for code, value in zip(plan["codes"], loop_check):
+        report.figure(f"merge_check_loop_ppm_fine{code}", value)
+    report.figure("merge_check_ppm", max(abs(ring_check), float(np.max(np.abs(loop_check)))))
+    report.figure("devices_whole", whole["devices"])
+    report.figure("devices_ring", ring["devices"])
+    report.figure("devices_loop", opened["devices"])
 
     # Settling run, behavioural ring and divider with transistor detector and drift latches
+    report.figure("settle_high_cycles", fit["high_cycles"])
     report.figure("drift_start_set", start["start_set"])
     report.figure("drift_written", int(start["written"]))
     report.figure("settle_start_phase_ps", settle["start_phase"] * 1e12)
@@ -603,9 +891,16 @@ def main(full=False):
     report.figure("settled", int(start["written"] and settle["settled"]))
 
     # Whole transistor loop, ten cycles from lock
+    phase = transistor["phase"]
     report.figure("preset_code", transistor["preset_code"])
-    for k, phase in enumerate(transistor["phase"]):
-        report.figure(f"transistor_phase_ps_{k}", phase * 1e12)
+    report.figure("preset_error_ppm", transistor["preset_error_ppm"])
+    report.figure("transistor_kp_units", transistor["kp"])
+    for k, value in enumerate(phase):
+        report.figure(f"transistor_phase_ps_{k}", value * 1e12)
+    report.figure("transistor_start_phase_ps", phase[0] * 1e12)
+    report.figure("transistor_end_phase_ps", phase[-1] * 1e12)
+    report.figure("transistor_correction_ps", (phase[-1] - phase[0]) / (phase.size - 1) * 1e12)
+    report.figure("transistor_phase_falls", int(abs(phase[-1]) < abs(phase[0])))
     report.figure("transistor_judged_cycles", transistor["judged"])
     report.figure("transistor_miscounts", transistor["miscounts"])
     report.figure("transistor_wrong_corrections", transistor["wrong"])
@@ -613,6 +908,20 @@ def main(full=False):
     report.figure("transistor_points", transistor["points"])
     for name, value in seconds.items():
         report.figure(f"time_{name}_s", value)
+
+    worst = max(abs(ring_check), float(np.max(np.abs(loop_check))))
+    if worst > MERGE_LIMIT_PPM:
+        print(f"lock bench failed: a merged deck counts {worst:.1f} ppm from the whole deck, "
+              f"more than {MERGE_LIMIT_PPM:g}", file=sys.stderr)
+        return 1
+
+    # The sign row means nothing on a run that is not in lock
+    if abs(phase[0] - TRANSISTOR_PHASE) > START_TOLERANCE or abs(phase[-1]) >= abs(phase[0]):
+        print(f"lock bench failed: the ten cycles went from {phase[0] * 1e12:.1f} to {phase[-1] * 1e12:.1f} ps, "
+              f"not from within {START_TOLERANCE * 1e12:g} ps of {TRANSISTOR_PHASE * 1e12:g} ps towards zero",
+              file=sys.stderr)
+        return 1
+    return 0
 
 
 def options(argv):
@@ -628,7 +937,7 @@ def options(argv):
 
 if __name__ == "__main__":
     try:
-        main(full=options(sys.argv[1:]))
+        sys.exit(main(full=options(sys.argv[1:])))
     except (SpiceError, ValueError, OSError) as error:
         print(f"lock bench failed: {error}", file=sys.stderr)
         sys.exit(1)

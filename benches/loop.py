@@ -280,7 +280,8 @@ def measure(corner):
         def band_run(ratio, merged_deck, name, extras, count=None):
             steps = band_steps(chosen[ratio], guess[ratio], extras)[:count]
             segments, stop = plan(steps)
-            spice.run(ring_deck(corner, segments, step_for(guess[ratio]), stop, merged_deck), name, corner.run_dir)
+            spice.run(ring_deck(corner, segments, step_for(guess[ratio]), stop, merged_deck), name, corner.run_dir,
+                      heavy=merged_deck is None)
             return frequencies(corner.run_dir, name, segments)
 
         def temperature_run(temperature):

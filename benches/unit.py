@@ -24,7 +24,7 @@ RUNS = [("q0", 0, 0.0), ("q1", 1, 0.0), ("q2", 2, 0.0), ("q3", 3, 0.0), ("q0_low
 # units under test, in the order of the deck's drive nodes
 UNITS = ["fine_off", "fine_on", "drift_off", "drift_on"]
 VECTORS = [f"v({side}{k}) i(vs{side}{k})" for k in range(1, 5) for side in "pn"]
-VECTORS += ["v(xdrift_off.drive)", "v(xdrift_on.drive)", "v(xfine_off.sd_0)"]
+VECTORS += ["v(xdrift_off.sd_0)", "v(xdrift_on.sd_0)", "v(xfine_off.sd_0)"]
 SWITCH_TIME = 5e-9
 
 
@@ -46,7 +46,7 @@ def deck_text(corner: spice.Corner) -> str:
     return text.replace("@INCLUDES@", includes).replace("@RUNS@", "\n".join(runs))
 
 
-def measure_run(path: Path, vdd: float, quarter: int, shift: float) -> dict:
+def measure_run(path: Path, vdd: float, shift: float) -> dict:
     data = spice.read_wrdata(path)
     expected = 1 + sum(len(entry.split()) for entry in VECTORS)
     if data.shape[1] != expected:
@@ -69,11 +69,9 @@ def measure_run(path: Path, vdd: float, quarter: int, shift: float) -> dict:
     result["latch_errors"] = sum(level_errors(time, data[:, column], windows, vdd)
                                  for column in (17, 18))
 
-    # The bit and the strobe rise together, as in a hand-off. The fine drive node that
-    # follows the bit is sd_0 only in quarter 0.
-    if quarter == 0:
-        result["skew"] = (first_fall(time, data[:, 17], vdd / 2, SWITCH_TIME)
-                          - first_fall(time, data[:, 19], vdd / 2, SWITCH_TIME))
+    # The bit and the strobe rise together, as in a hand-off. Group 0 follows them in every quarter.
+    result["skew"] = (first_fall(time, data[:, 17], vdd / 2, SWITCH_TIME)
+                      - first_fall(time, data[:, 19], vdd / 2, SWITCH_TIME))
     return result
 
 
@@ -97,8 +95,8 @@ def main() -> int:
             if results.get(f"points_{name}", 0) < 1000:
                 raise UnitError(f"run {name} wrote too few points")
         folder = corner.run_dir / "unit"
-        runs = {name: measure_run(folder / f"{name}.txt", corner.vdd, quarter, shift)
-                for name, quarter, shift in RUNS}
+        runs = {name: measure_run(folder / f"{name}.txt", corner.vdd, shift)
+                for name, _, shift in RUNS}
     except (spice.SpiceError, ValueError, OSError) as error:
         print(f"unit bench failed: {error}", file=sys.stderr)
         return 1
@@ -160,7 +158,7 @@ def report(runs: dict) -> None:
     figure("array_load_ff", array_load(fine_off_load, fine_on_load, drift_off_load, drift_on_load) * femto)
 
     figure("latch_errors", sum(run["latch_errors"] for run in runs.values()))
-    figure("switch_skew_ps", 1e12 * worst(run["skew"] for run in runs.values() if "skew" in run))
+    figure("switch_skew_ps", 1e12 * worst(run["skew"] for run in runs.values()))
 
 
 if __name__ == "__main__":

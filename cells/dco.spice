@@ -17,92 +17,92 @@ xb3 outp outn band_7 band_6 band_5 band_4 band_3 band_2 band_1 band_0 vdd vss ba
 xdec band_7 band_6 sel_3 sel_2 sel_1 sel_0 sel_3_b sel_2_b sel_1_b sel_0_b therm_3 therm_2 therm_1 therm_3_b therm_2_b therm_1_b vdd vss unit_decode
 
 * fine array
-* Unit k sits on stage k mod 3, so each stage carries 16 units. Units 0 to 23 are on
-* at fine 24, which sets their preset ties.
-xf0 s1p s1n fine_0 vdd sel_3 sel_2 sel_1 sel_0 sel_3_b sel_2_b sel_1_b sel_0_b vdd vss fine_unit
-xf1 s2p s2n fine_1 vdd sel_3 sel_2 sel_1 sel_0 sel_3_b sel_2_b sel_1_b sel_0_b vdd vss fine_unit
-xf2 outp outn fine_2 vdd sel_3 sel_2 sel_1 sel_0 sel_3_b sel_2_b sel_1_b sel_0_b vdd vss fine_unit
-xf3 s1p s1n fine_3 vdd sel_3 sel_2 sel_1 sel_0 sel_3_b sel_2_b sel_1_b sel_0_b vdd vss fine_unit
-xf4 s2p s2n fine_4 vdd sel_3 sel_2 sel_1 sel_0 sel_3_b sel_2_b sel_1_b sel_0_b vdd vss fine_unit
-xf5 outp outn fine_5 vdd sel_3 sel_2 sel_1 sel_0 sel_3_b sel_2_b sel_1_b sel_0_b vdd vss fine_unit
-xf6 s1p s1n fine_6 vdd sel_3 sel_2 sel_1 sel_0 sel_3_b sel_2_b sel_1_b sel_0_b vdd vss fine_unit
-xf7 s2p s2n fine_7 vdd sel_3 sel_2 sel_1 sel_0 sel_3_b sel_2_b sel_1_b sel_0_b vdd vss fine_unit
-xf8 outp outn fine_8 vdd sel_3 sel_2 sel_1 sel_0 sel_3_b sel_2_b sel_1_b sel_0_b vdd vss fine_unit
-xf9 s1p s1n fine_9 vdd sel_3 sel_2 sel_1 sel_0 sel_3_b sel_2_b sel_1_b sel_0_b vdd vss fine_unit
-xf10 s2p s2n fine_10 vdd sel_3 sel_2 sel_1 sel_0 sel_3_b sel_2_b sel_1_b sel_0_b vdd vss fine_unit
-xf11 outp outn fine_11 vdd sel_3 sel_2 sel_1 sel_0 sel_3_b sel_2_b sel_1_b sel_0_b vdd vss fine_unit
-xf12 s1p s1n fine_12 vdd sel_3 sel_2 sel_1 sel_0 sel_3_b sel_2_b sel_1_b sel_0_b vdd vss fine_unit
-xf13 s2p s2n fine_13 vdd sel_3 sel_2 sel_1 sel_0 sel_3_b sel_2_b sel_1_b sel_0_b vdd vss fine_unit
-xf14 outp outn fine_14 vdd sel_3 sel_2 sel_1 sel_0 sel_3_b sel_2_b sel_1_b sel_0_b vdd vss fine_unit
-xf15 s1p s1n fine_15 vdd sel_3 sel_2 sel_1 sel_0 sel_3_b sel_2_b sel_1_b sel_0_b vdd vss fine_unit
-xf16 s2p s2n fine_16 vdd sel_3 sel_2 sel_1 sel_0 sel_3_b sel_2_b sel_1_b sel_0_b vdd vss fine_unit
-xf17 outp outn fine_17 vdd sel_3 sel_2 sel_1 sel_0 sel_3_b sel_2_b sel_1_b sel_0_b vdd vss fine_unit
-xf18 s1p s1n fine_18 vdd sel_3 sel_2 sel_1 sel_0 sel_3_b sel_2_b sel_1_b sel_0_b vdd vss fine_unit
-xf19 s2p s2n fine_19 vdd sel_3 sel_2 sel_1 sel_0 sel_3_b sel_2_b sel_1_b sel_0_b vdd vss fine_unit
-xf20 outp outn fine_20 vdd sel_3 sel_2 sel_1 sel_0 sel_3_b sel_2_b sel_1_b sel_0_b vdd vss fine_unit
-xf21 s1p s1n fine_21 vdd sel_3 sel_2 sel_1 sel_0 sel_3_b sel_2_b sel_1_b sel_0_b vdd vss fine_unit
-xf22 s2p s2n fine_22 vdd sel_3 sel_2 sel_1 sel_0 sel_3_b sel_2_b sel_1_b sel_0_b vdd vss fine_unit
-xf23 outp outn fine_23 vdd sel_3 sel_2 sel_1 sel_0 sel_3_b sel_2_b sel_1_b sel_0_b vdd vss fine_unit
-xf24 s1p s1n fine_24 vss sel_3 sel_2 sel_1 sel_0 sel_3_b sel_2_b sel_1_b sel_0_b vdd vss fine_unit
-xf25 s2p s2n fine_25 vss sel_3 sel_2 sel_1 sel_0 sel_3_b sel_2_b sel_1_b sel_0_b vdd vss fine_unit
-xf26 outp outn fine_26 vss sel_3 sel_2 sel_1 sel_0 sel_3_b sel_2_b sel_1_b sel_0_b vdd vss fine_unit
-xf27 s1p s1n fine_27 vss sel_3 sel_2 sel_1 sel_0 sel_3_b sel_2_b sel_1_b sel_0_b vdd vss fine_unit
-xf28 s2p s2n fine_28 vss sel_3 sel_2 sel_1 sel_0 sel_3_b sel_2_b sel_1_b sel_0_b vdd vss fine_unit
-xf29 outp outn fine_29 vss sel_3 sel_2 sel_1 sel_0 sel_3_b sel_2_b sel_1_b sel_0_b vdd vss fine_unit
-xf30 s1p s1n fine_30 vss sel_3 sel_2 sel_1 sel_0 sel_3_b sel_2_b sel_1_b sel_0_b vdd vss fine_unit
-xf31 s2p s2n fine_31 vss sel_3 sel_2 sel_1 sel_0 sel_3_b sel_2_b sel_1_b sel_0_b vdd vss fine_unit
-xf32 outp outn fine_32 vss sel_3 sel_2 sel_1 sel_0 sel_3_b sel_2_b sel_1_b sel_0_b vdd vss fine_unit
-xf33 s1p s1n fine_33 vss sel_3 sel_2 sel_1 sel_0 sel_3_b sel_2_b sel_1_b sel_0_b vdd vss fine_unit
-xf34 s2p s2n fine_34 vss sel_3 sel_2 sel_1 sel_0 sel_3_b sel_2_b sel_1_b sel_0_b vdd vss fine_unit
-xf35 outp outn fine_35 vss sel_3 sel_2 sel_1 sel_0 sel_3_b sel_2_b sel_1_b sel_0_b vdd vss fine_unit
-xf36 s1p s1n fine_36 vss sel_3 sel_2 sel_1 sel_0 sel_3_b sel_2_b sel_1_b sel_0_b vdd vss fine_unit
-xf37 s2p s2n fine_37 vss sel_3 sel_2 sel_1 sel_0 sel_3_b sel_2_b sel_1_b sel_0_b vdd vss fine_unit
-xf38 outp outn fine_38 vss sel_3 sel_2 sel_1 sel_0 sel_3_b sel_2_b sel_1_b sel_0_b vdd vss fine_unit
-xf39 s1p s1n fine_39 vss sel_3 sel_2 sel_1 sel_0 sel_3_b sel_2_b sel_1_b sel_0_b vdd vss fine_unit
-xf40 s2p s2n fine_40 vss sel_3 sel_2 sel_1 sel_0 sel_3_b sel_2_b sel_1_b sel_0_b vdd vss fine_unit
-xf41 outp outn fine_41 vss sel_3 sel_2 sel_1 sel_0 sel_3_b sel_2_b sel_1_b sel_0_b vdd vss fine_unit
-xf42 s1p s1n fine_42 vss sel_3 sel_2 sel_1 sel_0 sel_3_b sel_2_b sel_1_b sel_0_b vdd vss fine_unit
-xf43 s2p s2n fine_43 vss sel_3 sel_2 sel_1 sel_0 sel_3_b sel_2_b sel_1_b sel_0_b vdd vss fine_unit
-xf44 outp outn fine_44 vss sel_3 sel_2 sel_1 sel_0 sel_3_b sel_2_b sel_1_b sel_0_b vdd vss fine_unit
-xf45 s1p s1n fine_45 vss sel_3 sel_2 sel_1 sel_0 sel_3_b sel_2_b sel_1_b sel_0_b vdd vss fine_unit
-xf46 s2p s2n fine_46 vss sel_3 sel_2 sel_1 sel_0 sel_3_b sel_2_b sel_1_b sel_0_b vdd vss fine_unit
-xf47 outp outn fine_47 vss sel_3 sel_2 sel_1 sel_0 sel_3_b sel_2_b sel_1_b sel_0_b vdd vss fine_unit
+* Unit k sits on stage k mod 3, so each stage carries 16 units. Units 0 to 23 are on at
+* fine 24 and hold their disengaged groups on, the others hold them off.
+xf0 s1p s1n fine_0 vdd vdd vdd therm_3_b therm_2_b therm_1_b vdd vss fine_unit
+xf1 s2p s2n fine_1 vdd vdd vdd therm_3_b therm_2_b therm_1_b vdd vss fine_unit
+xf2 outp outn fine_2 vdd vdd vdd therm_3_b therm_2_b therm_1_b vdd vss fine_unit
+xf3 s1p s1n fine_3 vdd vdd vdd therm_3_b therm_2_b therm_1_b vdd vss fine_unit
+xf4 s2p s2n fine_4 vdd vdd vdd therm_3_b therm_2_b therm_1_b vdd vss fine_unit
+xf5 outp outn fine_5 vdd vdd vdd therm_3_b therm_2_b therm_1_b vdd vss fine_unit
+xf6 s1p s1n fine_6 vdd vdd vdd therm_3_b therm_2_b therm_1_b vdd vss fine_unit
+xf7 s2p s2n fine_7 vdd vdd vdd therm_3_b therm_2_b therm_1_b vdd vss fine_unit
+xf8 outp outn fine_8 vdd vdd vdd therm_3_b therm_2_b therm_1_b vdd vss fine_unit
+xf9 s1p s1n fine_9 vdd vdd vdd therm_3_b therm_2_b therm_1_b vdd vss fine_unit
+xf10 s2p s2n fine_10 vdd vdd vdd therm_3_b therm_2_b therm_1_b vdd vss fine_unit
+xf11 outp outn fine_11 vdd vdd vdd therm_3_b therm_2_b therm_1_b vdd vss fine_unit
+xf12 s1p s1n fine_12 vdd vdd vdd therm_3_b therm_2_b therm_1_b vdd vss fine_unit
+xf13 s2p s2n fine_13 vdd vdd vdd therm_3_b therm_2_b therm_1_b vdd vss fine_unit
+xf14 outp outn fine_14 vdd vdd vdd therm_3_b therm_2_b therm_1_b vdd vss fine_unit
+xf15 s1p s1n fine_15 vdd vdd vdd therm_3_b therm_2_b therm_1_b vdd vss fine_unit
+xf16 s2p s2n fine_16 vdd vdd vdd therm_3_b therm_2_b therm_1_b vdd vss fine_unit
+xf17 outp outn fine_17 vdd vdd vdd therm_3_b therm_2_b therm_1_b vdd vss fine_unit
+xf18 s1p s1n fine_18 vdd vdd vdd therm_3_b therm_2_b therm_1_b vdd vss fine_unit
+xf19 s2p s2n fine_19 vdd vdd vdd therm_3_b therm_2_b therm_1_b vdd vss fine_unit
+xf20 outp outn fine_20 vdd vdd vdd therm_3_b therm_2_b therm_1_b vdd vss fine_unit
+xf21 s1p s1n fine_21 vdd vdd vdd therm_3_b therm_2_b therm_1_b vdd vss fine_unit
+xf22 s2p s2n fine_22 vdd vdd vdd therm_3_b therm_2_b therm_1_b vdd vss fine_unit
+xf23 outp outn fine_23 vdd vdd vdd therm_3_b therm_2_b therm_1_b vdd vss fine_unit
+xf24 s1p s1n fine_24 therm_3 therm_2 therm_1 vss vss vss vdd vss fine_unit
+xf25 s2p s2n fine_25 therm_3 therm_2 therm_1 vss vss vss vdd vss fine_unit
+xf26 outp outn fine_26 therm_3 therm_2 therm_1 vss vss vss vdd vss fine_unit
+xf27 s1p s1n fine_27 therm_3 therm_2 therm_1 vss vss vss vdd vss fine_unit
+xf28 s2p s2n fine_28 therm_3 therm_2 therm_1 vss vss vss vdd vss fine_unit
+xf29 outp outn fine_29 therm_3 therm_2 therm_1 vss vss vss vdd vss fine_unit
+xf30 s1p s1n fine_30 therm_3 therm_2 therm_1 vss vss vss vdd vss fine_unit
+xf31 s2p s2n fine_31 therm_3 therm_2 therm_1 vss vss vss vdd vss fine_unit
+xf32 outp outn fine_32 therm_3 therm_2 therm_1 vss vss vss vdd vss fine_unit
+xf33 s1p s1n fine_33 therm_3 therm_2 therm_1 vss vss vss vdd vss fine_unit
+xf34 s2p s2n fine_34 therm_3 therm_2 therm_1 vss vss vss vdd vss fine_unit
+xf35 outp outn fine_35 therm_3 therm_2 therm_1 vss vss vss vdd vss fine_unit
+xf36 s1p s1n fine_36 therm_3 therm_2 therm_1 vss vss vss vdd vss fine_unit
+xf37 s2p s2n fine_37 therm_3 therm_2 therm_1 vss vss vss vdd vss fine_unit
+xf38 outp outn fine_38 therm_3 therm_2 therm_1 vss vss vss vdd vss fine_unit
+xf39 s1p s1n fine_39 therm_3 therm_2 therm_1 vss vss vss vdd vss fine_unit
+xf40 s2p s2n fine_40 therm_3 therm_2 therm_1 vss vss vss vdd vss fine_unit
+xf41 outp outn fine_41 therm_3 therm_2 therm_1 vss vss vss vdd vss fine_unit
+xf42 s1p s1n fine_42 therm_3 therm_2 therm_1 vss vss vss vdd vss fine_unit
+xf43 s2p s2n fine_43 therm_3 therm_2 therm_1 vss vss vss vdd vss fine_unit
+xf44 outp outn fine_44 therm_3 therm_2 therm_1 vss vss vss vdd vss fine_unit
+xf45 s1p s1n fine_45 therm_3 therm_2 therm_1 vss vss vss vdd vss fine_unit
+xf46 s2p s2n fine_46 therm_3 therm_2 therm_1 vss vss vss vdd vss fine_unit
+xf47 outp outn fine_47 therm_3 therm_2 therm_1 vss vss vss vdd vss fine_unit
 
 * drift array
 * Cell i answers row i/8 and column i mod 8 and sits on stage i mod 3, so the stages carry
-* 11, 11 and 10 cells. Cells 0 to 15 are set at mid code, which sets their preset ties.
-xd0 s1p s1n drift_row_0 drift_col_0 drift_data drift_strobe vdd therm_3 therm_2 therm_1 therm_3_b therm_2_b therm_1_b vdd vss drift_cell
-xd1 s2p s2n drift_row_0 drift_col_1 drift_data drift_strobe vdd therm_3 therm_2 therm_1 therm_3_b therm_2_b therm_1_b vdd vss drift_cell
-xd2 outp outn drift_row_0 drift_col_2 drift_data drift_strobe vdd therm_3 therm_2 therm_1 therm_3_b therm_2_b therm_1_b vdd vss drift_cell
-xd3 s1p s1n drift_row_0 drift_col_3 drift_data drift_strobe vdd therm_3 therm_2 therm_1 therm_3_b therm_2_b therm_1_b vdd vss drift_cell
-xd4 s2p s2n drift_row_0 drift_col_4 drift_data drift_strobe vdd therm_3 therm_2 therm_1 therm_3_b therm_2_b therm_1_b vdd vss drift_cell
-xd5 outp outn drift_row_0 drift_col_5 drift_data drift_strobe vdd therm_3 therm_2 therm_1 therm_3_b therm_2_b therm_1_b vdd vss drift_cell
-xd6 s1p s1n drift_row_0 drift_col_6 drift_data drift_strobe vdd therm_3 therm_2 therm_1 therm_3_b therm_2_b therm_1_b vdd vss drift_cell
-xd7 s2p s2n drift_row_0 drift_col_7 drift_data drift_strobe vdd therm_3 therm_2 therm_1 therm_3_b therm_2_b therm_1_b vdd vss drift_cell
-xd8 outp outn drift_row_1 drift_col_0 drift_data drift_strobe vdd therm_3 therm_2 therm_1 therm_3_b therm_2_b therm_1_b vdd vss drift_cell
-xd9 s1p s1n drift_row_1 drift_col_1 drift_data drift_strobe vdd therm_3 therm_2 therm_1 therm_3_b therm_2_b therm_1_b vdd vss drift_cell
-xd10 s2p s2n drift_row_1 drift_col_2 drift_data drift_strobe vdd therm_3 therm_2 therm_1 therm_3_b therm_2_b therm_1_b vdd vss drift_cell
-xd11 outp outn drift_row_1 drift_col_3 drift_data drift_strobe vdd therm_3 therm_2 therm_1 therm_3_b therm_2_b therm_1_b vdd vss drift_cell
-xd12 s1p s1n drift_row_1 drift_col_4 drift_data drift_strobe vdd therm_3 therm_2 therm_1 therm_3_b therm_2_b therm_1_b vdd vss drift_cell
-xd13 s2p s2n drift_row_1 drift_col_5 drift_data drift_strobe vdd therm_3 therm_2 therm_1 therm_3_b therm_2_b therm_1_b vdd vss drift_cell
-xd14 outp outn drift_row_1 drift_col_6 drift_data drift_strobe vdd therm_3 therm_2 therm_1 therm_3_b therm_2_b therm_1_b vdd vss drift_cell
-xd15 s1p s1n drift_row_1 drift_col_7 drift_data drift_strobe vdd therm_3 therm_2 therm_1 therm_3_b therm_2_b therm_1_b vdd vss drift_cell
-xd16 s2p s2n drift_row_2 drift_col_0 drift_data drift_strobe vss therm_3 therm_2 therm_1 therm_3_b therm_2_b therm_1_b vdd vss drift_cell
-xd17 outp outn drift_row_2 drift_col_1 drift_data drift_strobe vss therm_3 therm_2 therm_1 therm_3_b therm_2_b therm_1_b vdd vss drift_cell
-xd18 s1p s1n drift_row_2 drift_col_2 drift_data drift_strobe vss therm_3 therm_2 therm_1 therm_3_b therm_2_b therm_1_b vdd vss drift_cell
-xd19 s2p s2n drift_row_2 drift_col_3 drift_data drift_strobe vss therm_3 therm_2 therm_1 therm_3_b therm_2_b therm_1_b vdd vss drift_cell
-xd20 outp outn drift_row_2 drift_col_4 drift_data drift_strobe vss therm_3 therm_2 therm_1 therm_3_b therm_2_b therm_1_b vdd vss drift_cell
-xd21 s1p s1n drift_row_2 drift_col_5 drift_data drift_strobe vss therm_3 therm_2 therm_1 therm_3_b therm_2_b therm_1_b vdd vss drift_cell
-xd22 s2p s2n drift_row_2 drift_col_6 drift_data drift_strobe vss therm_3 therm_2 therm_1 therm_3_b therm_2_b therm_1_b vdd vss drift_cell
-xd23 outp outn drift_row_2 drift_col_7 drift_data drift_strobe vss therm_3 therm_2 therm_1 therm_3_b therm_2_b therm_1_b vdd vss drift_cell
-xd24 s1p s1n drift_row_3 drift_col_0 drift_data drift_strobe vss therm_3 therm_2 therm_1 therm_3_b therm_2_b therm_1_b vdd vss drift_cell
-xd25 s2p s2n drift_row_3 drift_col_1 drift_data drift_strobe vss therm_3 therm_2 therm_1 therm_3_b therm_2_b therm_1_b vdd vss drift_cell
-xd26 outp outn drift_row_3 drift_col_2 drift_data drift_strobe vss therm_3 therm_2 therm_1 therm_3_b therm_2_b therm_1_b vdd vss drift_cell
-xd27 s1p s1n drift_row_3 drift_col_3 drift_data drift_strobe vss therm_3 therm_2 therm_1 therm_3_b therm_2_b therm_1_b vdd vss drift_cell
-xd28 s2p s2n drift_row_3 drift_col_4 drift_data drift_strobe vss therm_3 therm_2 therm_1 therm_3_b therm_2_b therm_1_b vdd vss drift_cell
-xd29 outp outn drift_row_3 drift_col_5 drift_data drift_strobe vss therm_3 therm_2 therm_1 therm_3_b therm_2_b therm_1_b vdd vss drift_cell
-xd30 s1p s1n drift_row_3 drift_col_6 drift_data drift_strobe vss therm_3 therm_2 therm_1 therm_3_b therm_2_b therm_1_b vdd vss drift_cell
-xd31 s2p s2n drift_row_3 drift_col_7 drift_data drift_strobe vss therm_3 therm_2 therm_1 therm_3_b therm_2_b therm_1_b vdd vss drift_cell
+* 11, 11 and 10 cells. Cells 0 to 15 are set at mid code and hold their disengaged groups on.
+xd0 s1p s1n drift_row_0 drift_col_0 drift_data drift_strobe vdd vdd vdd therm_3_b therm_2_b therm_1_b vdd vss drift_cell
+xd1 s2p s2n drift_row_0 drift_col_1 drift_data drift_strobe vdd vdd vdd therm_3_b therm_2_b therm_1_b vdd vss drift_cell
+xd2 outp outn drift_row_0 drift_col_2 drift_data drift_strobe vdd vdd vdd therm_3_b therm_2_b therm_1_b vdd vss drift_cell
+xd3 s1p s1n drift_row_0 drift_col_3 drift_data drift_strobe vdd vdd vdd therm_3_b therm_2_b therm_1_b vdd vss drift_cell
+xd4 s2p s2n drift_row_0 drift_col_4 drift_data drift_strobe vdd vdd vdd therm_3_b therm_2_b therm_1_b vdd vss drift_cell
+xd5 outp outn drift_row_0 drift_col_5 drift_data drift_strobe vdd vdd vdd therm_3_b therm_2_b therm_1_b vdd vss drift_cell
+xd6 s1p s1n drift_row_0 drift_col_6 drift_data drift_strobe vdd vdd vdd therm_3_b therm_2_b therm_1_b vdd vss drift_cell
+xd7 s2p s2n drift_row_0 drift_col_7 drift_data drift_strobe vdd vdd vdd therm_3_b therm_2_b therm_1_b vdd vss drift_cell
+xd8 outp outn drift_row_1 drift_col_0 drift_data drift_strobe vdd vdd vdd therm_3_b therm_2_b therm_1_b vdd vss drift_cell
+xd9 s1p s1n drift_row_1 drift_col_1 drift_data drift_strobe vdd vdd vdd therm_3_b therm_2_b therm_1_b vdd vss drift_cell
+xd10 s2p s2n drift_row_1 drift_col_2 drift_data drift_strobe vdd vdd vdd therm_3_b therm_2_b therm_1_b vdd vss drift_cell
+xd11 outp outn drift_row_1 drift_col_3 drift_data drift_strobe vdd vdd vdd therm_3_b therm_2_b therm_1_b vdd vss drift_cell
+xd12 s1p s1n drift_row_1 drift_col_4 drift_data drift_strobe vdd vdd vdd therm_3_b therm_2_b therm_1_b vdd vss drift_cell
+xd13 s2p s2n drift_row_1 drift_col_5 drift_data drift_strobe vdd vdd vdd therm_3_b therm_2_b therm_1_b vdd vss drift_cell
+xd14 outp outn drift_row_1 drift_col_6 drift_data drift_strobe vdd vdd vdd therm_3_b therm_2_b therm_1_b vdd vss drift_cell
+xd15 s1p s1n drift_row_1 drift_col_7 drift_data drift_strobe vdd vdd vdd therm_3_b therm_2_b therm_1_b vdd vss drift_cell
+xd16 s2p s2n drift_row_2 drift_col_0 drift_data drift_strobe therm_3 therm_2 therm_1 vss vss vss vdd vss drift_cell
+xd17 outp outn drift_row_2 drift_col_1 drift_data drift_strobe therm_3 therm_2 therm_1 vss vss vss vdd vss drift_cell
+xd18 s1p s1n drift_row_2 drift_col_2 drift_data drift_strobe therm_3 therm_2 therm_1 vss vss vss vdd vss drift_cell
+xd19 s2p s2n drift_row_2 drift_col_3 drift_data drift_strobe therm_3 therm_2 therm_1 vss vss vss vdd vss drift_cell
+xd20 outp outn drift_row_2 drift_col_4 drift_data drift_strobe therm_3 therm_2 therm_1 vss vss vss vdd vss drift_cell
+xd21 s1p s1n drift_row_2 drift_col_5 drift_data drift_strobe therm_3 therm_2 therm_1 vss vss vss vdd vss drift_cell
+xd22 s2p s2n drift_row_2 drift_col_6 drift_data drift_strobe therm_3 therm_2 therm_1 vss vss vss vdd vss drift_cell
+xd23 outp outn drift_row_2 drift_col_7 drift_data drift_strobe therm_3 therm_2 therm_1 vss vss vss vdd vss drift_cell
+xd24 s1p s1n drift_row_3 drift_col_0 drift_data drift_strobe therm_3 therm_2 therm_1 vss vss vss vdd vss drift_cell
+xd25 s2p s2n drift_row_3 drift_col_1 drift_data drift_strobe therm_3 therm_2 therm_1 vss vss vss vdd vss drift_cell
+xd26 outp outn drift_row_3 drift_col_2 drift_data drift_strobe therm_3 therm_2 therm_1 vss vss vss vdd vss drift_cell
+xd27 s1p s1n drift_row_3 drift_col_3 drift_data drift_strobe therm_3 therm_2 therm_1 vss vss vss vdd vss drift_cell
+xd28 s2p s2n drift_row_3 drift_col_4 drift_data drift_strobe therm_3 therm_2 therm_1 vss vss vss vdd vss drift_cell
+xd29 outp outn drift_row_3 drift_col_5 drift_data drift_strobe therm_3 therm_2 therm_1 vss vss vss vdd vss drift_cell
+xd30 s1p s1n drift_row_3 drift_col_6 drift_data drift_strobe therm_3 therm_2 therm_1 vss vss vss vdd vss drift_cell
+xd31 s2p s2n drift_row_3 drift_col_7 drift_data drift_strobe therm_3 therm_2 therm_1 vss vss vss vdd vss drift_cell
 
 * wiring
 * each ring net runs about 60 um between stages, past its arrays

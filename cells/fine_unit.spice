@@ -1,66 +1,63 @@
-* Fine unit: outp outn (one stage's outputs) bit (thermometer bit, high adds capacitance) preset (vdd if the unit is on at fine 24, else vss) sel_3..sel_0 sel_3_b..sel_0_b (one-hot band[7:6] quarter from unit_decode) vdd vss
+* Fine unit: outp outn (one stage's outputs) bit (thermometer bit, high adds capacitance) engage_3..engage_1 hold_3..hold_1 (band[7:6] quarter lines from unit_decode, wired by the unit's preset state) vdd vss
 
-.subckt fine_unit outp outn bit preset sel_3 sel_2 sel_1 sel_0 sel_3_b sel_2_b sel_1_b sel_0_b vdd vss
+.subckt fine_unit outp outn bit engage_3 engage_2 engage_1 hold_3 hold_2 hold_1 vdd vss
 
-* bit and preset receivers
-xmbn bit_b bit vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=1
-* pmos at twice the nmos width for equal edges
-xmbp bit_b bit vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 m=1
-* preset is a static tie, so a minimum inverter is enough
-xmhn hold preset vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=1
-xmhp hold preset vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=1
+* group drives
+* Group g of 1 to 3 is sd_g = not(bit and engage_g or hold_g). A unit that is off at the
+* preset codes takes therm_g on engage_g and vss on hold_g, so the gate works as a NAND and
+* holds the group off below quarter g. A unit that is on at the preset codes takes vdd on
+* engage_g and therm_g_b on hold_g, a NOR that holds the group on. One cell serves both
+* kinds, at two tied devices a group, because every bench and the library name one leaf.
+* bit drives the gates directly, since the sd nodes are small and static between codes.
+* group 0 follows the bit in every quarter and carries four devices a side
+xm0n sd_0 bit vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=1
+xm0p sd_0 bit vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 m=1
 
-* quarter muxes
-* The engaged device follows bit_b and the other three sit at the preset state, so
-* a band[7:6] change moves no capacitance at the preset codes. Minimum transmission
-* gates settle an 8 fF drive node in about 40 ps.
-xmq0n sd_0 sel_0 bit_b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=1
-xmq0p sd_0 sel_0_b bit_b vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=1
-xmh0n sd_0 sel_0_b hold vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=1
-xmh0p sd_0 sel_0 hold vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=1
+* groups 1 to 3 carry one device a side each, so minimum gates with the pmos at twice the nmos
+xm1na sd_1 bit n1_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=1
+xm1nb n1_mid engage_1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=1
+xm1nc sd_1 hold_1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=1
+xm1pa p1_mid bit vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 m=1
+xm1pb p1_mid engage_1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 m=1
+xm1pc sd_1 hold_1 p1_mid vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 m=1
 
-xmq1n sd_1 sel_1 bit_b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=1
-xmq1p sd_1 sel_1_b bit_b vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=1
-xmh1n sd_1 sel_1_b hold vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=1
-xmh1p sd_1 sel_1 hold vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=1
+xm2na sd_2 bit n2_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=1
+xm2nb n2_mid engage_2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=1
+xm2nc sd_2 hold_2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=1
+xm2pa p2_mid bit vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 m=1
+xm2pb p2_mid engage_2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 m=1
+xm2pc sd_2 hold_2 p2_mid vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 m=1
 
-xmq2n sd_2 sel_2 bit_b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=1
-xmq2p sd_2 sel_2_b bit_b vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=1
-xmh2n sd_2 sel_2_b hold vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=1
-xmh2p sd_2 sel_2 hold vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=1
-
-xmq3n sd_3 sel_3 bit_b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=1
-xmq3p sd_3 sel_3_b bit_b vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=1
-xmh3n sd_3 sel_3_b hold vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=1
-xmh3p sd_3 sel_3 hold vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=1
+xm3na sd_3 bit n3_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=1
+xm3nb n3_mid engage_3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=1
+xm3nc sd_3 hold_3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=1
+xm3pa p3_mid bit vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 m=1
+xm3pb p3_mid engage_3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 m=1
+xm3pc sd_3 hold_3 p3_mid vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 m=1
 
 * gate capacitors
-* Gate on the ring node, source and drain tied to the drive node: 0 V puts the channel in
-* strong inversion and vdd leaves it depleted, so both states hold over the swing. The outp
-* and outn devices share a drive node, where their differential currents cancel.
-* All devices are 0.15 um long and 0.55 to 1.0 um wide, one model bin, because the kit's
-* corners shift the capacitance per width differently in each bin. Sixteen units equal the
-* drift cell's 40, 48, 56 and 68 devices of 0.56 um, so the unit grows by 1.2, 1.17 and 1.21
-* from quarter to quarter, roughly in step with the node capacitance at the end of each
-* quarter. Quarter 3 is a little larger because its last band carries the most band load.
-* quarter 0, 40 drift devices over 16
-xcp0 sd_0 outp sd_0 vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 nf=1 m=2 mult=2
-xcn0 sd_0 outn sd_0 vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 nf=1 m=2 mult=2
-* quarter 1, three drift devices
-xcp1 sd_1 outp sd_1 vss sky130_fd_pr__nfet_01v8 w=0.56 l=0.15 ad=0.1624 as=0.1624 pd=1.7 ps=1.7 nf=1 m=3 mult=3
-xcn1 sd_1 outn sd_1 vss sky130_fd_pr__nfet_01v8 w=0.56 l=0.15 ad=0.1624 as=0.1624 pd=1.7 ps=1.7 nf=1 m=3 mult=3
-* quarter 2, 56 drift devices over 16
-xcp2 sd_2 outp sd_2 vss sky130_fd_pr__nfet_01v8 w=0.98 l=0.15 ad=0.2842 as=0.2842 pd=2.54 ps=2.54 nf=1 m=2 mult=2
-xcn2 sd_2 outn sd_2 vss sky130_fd_pr__nfet_01v8 w=0.98 l=0.15 ad=0.2842 as=0.2842 pd=2.54 ps=2.54 nf=1 m=2 mult=2
-* quarter 3, 68 drift devices over 16
-xcp3 sd_3 outp sd_3 vss sky130_fd_pr__nfet_01v8 w=0.595 l=0.15 ad=0.1726 as=0.1726 pd=1.77 ps=1.77 nf=1 m=4 mult=4
-xcn3 sd_3 outn sd_3 vss sky130_fd_pr__nfet_01v8 w=0.595 l=0.15 ad=0.1726 as=0.1726 pd=1.77 ps=1.77 nf=1 m=4 mult=4
+* Gate on the ring node, source and drain on the drive node: 0 V puts the channel in strong
+* inversion and vdd leaves it depleted, so both states hold over the swing. The outp and
+* outn devices share a drive node, where their differential currents cancel. Every device
+* is the kit's smallest, 0.42 by 0.15 um, and the drift cell holds exactly sixteen times
+* each group of it. Groups of 4, 1, 1 and 1 make the unit 4, 5, 6 and 7 devices in
+* quarters 0 to 3, a step of 1.25, 1.2 and 1.17, about as the node grows across the band
+* quarters. m and the kit's mult are set together so mismatch is drawn for every device.
+xcp0 sd_0 outp sd_0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=4 mult=4
+xcn0 sd_0 outn sd_0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=4 mult=4
+xcp1 sd_1 outp sd_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=1 mult=1
+xcn1 sd_1 outn sd_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=1 mult=1
+xcp2 sd_2 outp sd_2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=1 mult=1
+xcn2 sd_2 outn sd_2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=1 mult=1
+xcp3 sd_3 outp sd_3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=1 mult=1
+xcn3 sd_3 outn sd_3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=1 mult=1
 
-* wiring, about 5 um a drive node and 8 um for bit_b
-cw_bit_b bit_b vss 0.8f
-cw_sd_0 sd_0 vss 0.5f
-cw_sd_1 sd_1 vss 0.5f
-cw_sd_2 sd_2 vss 0.5f
-cw_sd_3 sd_3 vss 0.5f
+* wiring
+* about 10 um of bit line into the four gates
+cw_bit bit vss 1f
+cw_sd_0 sd_0 vss 0.8f
+cw_sd_1 sd_1 vss 0.4f
+cw_sd_2 sd_2 vss 0.4f
+cw_sd_3 sd_3 vss 0.4f
 
 .ends fine_unit

@@ -4,11 +4,13 @@
 
 * loads
 * One part xhigh_po to five of high_po in resistance, which cancels the body TCs to first
-* order. Two high_po strips of 2.85 by 2.3 um in parallel (about 190 ohm) and five xhigh_po
-* strips of 5.73 by 0.5 um in parallel (about 42 ohm) give about 230 ohm and 0.6 V of swing.
-* The load is this low because the tuning arrays put about 0.9 pF on every node.
-xrhp vdd midp vss sky130_fd_pr__res_high_po w=2.85 l=2.3 m=2 mult=2
-xrhn vdd midn vss sky130_fd_pr__res_high_po w=2.85 l=2.3 m=2 mult=2
+* order. Two high_po strips of 2.85 by 2.2 um in parallel (about 197 ohm) and five xhigh_po
+* strips of 5.73 by 0.5 um in parallel (about 42 ohm) give about 239 ohm at tt.
+* The load is this low because the tuning arrays put about 0.9 pF on every node. The strips
+* are 0.1 um shorter than the first cut's, which centres the reach between 1.1 GHz at ss
+* and 0.8 GHz at ff with the grouped tuning units.
+xrhp vdd midp vss sky130_fd_pr__res_high_po w=2.85 l=2.2 m=2 mult=2
+xrhn vdd midn vss sky130_fd_pr__res_high_po w=2.85 l=2.2 m=2 mult=2
 xrxp midp outp vss sky130_fd_pr__res_xhigh_po w=5.73 l=0.5 m=5 mult=5
 xrxn midn outn vss sky130_fd_pr__res_xhigh_po w=5.73 l=0.5 m=5 mult=5
 

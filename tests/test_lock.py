@@ -1,4 +1,5 @@
 import math
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -325,3 +326,168 @@ def test_read_waves_refuses_time_running_backwards(tmp_path):
     path.write_text(" 0.0 0.0 0.0 0.0\n 2.0 0.0 2.0 1.0\n 1.0 0.0 1.0 1.0\n")
     with pytest.raises(ValueError, match="backwards"):
         lock.read_waves(path)
+
+
+# preset between two counted codes
+
+def test_bracket_code_known_answer():
+    # 300 ppm a unit, target a quarter of the way from code 25 to code 29
+    f_low = 1.0e9 * 1.0003 ** 1
+    f_high = 1.0e9 * 1.0003 ** -3
+    assert lock.bracket_code([25, 29], [f_low, f_high], 1.0e9) == pytest.approx(26.0, abs=1e-6)
+
+
+def test_bracket_code_refuses_counts_that_miss_the_target():
+    with pytest.raises(ValueError, match="do not bracket"):
+        lock.bracket_code([25, 29], [1.002e9, 1.001e9], 1.0e9)
+    # a ring that speeds up with the code does not bracket either
+    with pytest.raises(ValueError, match="do not bracket"):
+        lock.bracket_code([25, 29], [0.999e9, 1.001e9], 1.0e9)
+
+
+def test_bracket_code_rejects_garbled_input():
+    with pytest.raises(ValueError):
+        lock.bracket_code([29, 25], [1.001e9, 0.999e9], 1.0e9)
+    with pytest.raises(ValueError):
+        lock.bracket_code([25, 27, 29], [1.001e9, 1.0e9, 0.999e9], 1.0e9)
+    with pytest.raises(ValueError):
+        lock.bracket_code([25, float("nan")], [1.001e9, 0.999e9], 1.0e9)
+
+
+def ring_periods(codes, f_at_zero=1.0e9, gain_ppm=300.0):
+    return 1 / (f_at_zero * (1 + gain_ppm / 1e6) ** -np.asarray(codes, dtype=float))
+
+
+def test_preset_offset_known_answer():
+    codes = np.array([26, 27, 26, 28, 27, 26, 27, 28, 27])
+    # ring at 1 GHz at code 27, preset at 26.5 leaves it 150 ppm fast
+    periods = ring_periods(codes - 27)
+    assert lock.preset_offset(codes, periods, 26.5, 1.0e9) == pytest.approx(150.0, abs=1.0)
+    assert lock.preset_offset(codes, periods, 27.5, 1.0e9) == pytest.approx(-150.0, abs=1.0)
+
+
+def test_preset_offset_one_code_takes_the_mean():
+    periods = np.full(5, 1 / 1.0002e9)
+    assert lock.preset_offset([27] * 5, periods, 27.0, 1.0e9) == pytest.approx(200.0, abs=0.1)
+
+
+def test_preset_offset_rejects_a_preset_off_the_run():
+    with pytest.raises(ValueError, match="outside the applied codes"):
+        lock.preset_offset([26, 27], ring_periods([0, 1]), 30.0, 1.0e9)
+    with pytest.raises(ValueError):
+        lock.preset_offset([26, 27, 28], ring_periods([0, 1]), 27.0, 1.0e9)
+
+
+def test_high_cycles_rounds_the_duty():
+    assert lock.high_cycles(0.68, 22) == 15
+    assert lock.high_cycles(0.5, 20) == 10
+    assert lock.high_cycles(0.3, 20) == 6
+
+
+def test_high_cycles_rejects_a_duty_off_range():
+    for bad in (0.0, 1.0, -0.2, 1.5):
+        with pytest.raises(ValueError):
+            lock.high_cycles(bad, 20)
+
+
+# bench helpers
+
+def load_bench():
+    import importlib.util
+    path = Path(__file__).resolve().parents[1] / "benches" / "lock.py"
+    spec = importlib.util.spec_from_file_location("lock_bench", path)
+    module = importlib.util.module_from_spec(spec)
+    # dataclasses look their module up while the class is built
+    sys.modules[spec.name] = module
+    spec.loader.exec_module(module)
+    return module
+
+
+def source_levels(text, k):
+    line = next(line for line in text.splitlines() if line.startswith(f"vfine_{k} "))
+    values = [float(word) for word in line.split("pwl(")[1].rstrip(")").split()]
+    return list(zip(values[0::2], values[1::2]))
+
+
+def test_fine_sources_step_each_line_to_its_window_code():
+    bench = load_bench()
+    text = bench.fine_sources([(24, 0.0), (26, 32e-9), (30, 59e-9)], 1.8)
+    assert source_levels(text, 23) == [(0.0, 1.8)]
+    assert source_levels(text, 24) == [(0.0, 0.0), (32e-9, 0.0), (32.1e-9, 1.8)]
+    assert source_levels(text, 27) == [(0.0, 0.0), (59e-9, 0.0), (59.1e-9, 1.8)]
+    assert source_levels(text, 30) == [(0.0, 0.0)]
+    # a lower code later turns units off again
+    text = bench.fine_sources([(24, 0.0), (20, 32e-9)], 1.8)
+    assert source_levels(text, 21) == [(0.0, 1.8), (32e-9, 1.8), (32.1e-9, 0.0)]
+
+
+def test_count_plan_brackets_the_estimate_and_keeps_the_dither_alone():
+    bench = load_bench()
+    # fine 24 counted 1000 ppm slow: about 2.8 units down at 360 ppm a unit
+    plan = bench.count_plan({"f24": 0.999e9})
+    assert plan["codes"] == (24, 18, 25)
+    assert plan["lone"] == (14, 29)
+    # counted fast: the bracket lies above 24
+    plan = bench.count_plan({"f24": 1.001e9})
+    assert plan["codes"] == (24, 23, 30)
+    assert plan["lone"] == (19, 34)
+
+
+def test_loop_nets_merge_only_units_out_of_reach():
+    bench = load_bench()
+    nets = bench.loop_nets(20, 34)
+    assert nets["fine_19"] == "fine_on" and nets["fine_34"] == "fine_off"
+    assert "fine_20" not in nets and "fine_33" not in nets
+    assert nets["drift_row_3"] == nets["drift_row_0"] and "drift_strobe" not in nets
+
+
+def test_band_alters_set_the_binary_lines():
+    bench = load_bench()
+    lines = bench.band_alters(1.8, "trial").splitlines()
+    trial = 165
+    levels = []
+    for line in lines[0::2]:
+        expression = line.split("=", 1)[1].replace("trial", str(trial)).replace("floor", "math.floor")
+        levels.append(eval(expression))
+    assert levels == [1.8 * ((trial >> k) & 1) for k in range(8)]
+
+
+def test_fine_handover_holds_code_24_until_the_logic_takes_over():
+    bench = load_bench()
+    lines = bench.fine_handover(15e-9, 1.8).splitlines()
+    sources = [line for line in lines if line.startswith("bfine_")]
+    assert len(sources) == 48
+    assert "time < 1.500000e-08 ? 1.8 : v(fine_23)" in sources[23]
+    assert "time < 1.500000e-08 ? 0 : v(fine_24)" in sources[24]
+    assert all(line.endswith("1k") for line in lines if line.startswith("rfine_"))
+
+
+PAUSED_DECK = """paused transient
+v1 a 0 dc 0
+r1 a b 1k
+c1 b 0 1p
+.control
+set num_threads=1
+stop when time > 10n
+tran 10p 30n
+alter v1 dc = 1
+delete all
+stop when time > 20n
+resume
+delete all
+resume
+meas tran settled find v(b) at=19n
+echo "RESULT settled $&settled"
+.endc
+.end
+"""
+
+
+def test_run_paused_counts_the_stops(tmp_path):
+    bench = load_bench()
+    results = bench.run_paused(PAUSED_DECK, "paused", tmp_path, 2)
+    assert results["settled"] == pytest.approx(1.0, abs=1e-3)
+    with pytest.raises(bench.SpiceError, match="not the deck's 3 stops"):
+        bench.run_paused(PAUSED_DECK, "paused", tmp_path, 3)
+    with pytest.raises(bench.SpiceError):
+        bench.run_paused(PAUSED_DECK.replace("find v(b) at=19n", "find v(b) at=99n"), "paused", tmp_path, 2)

@@ -238,3 +238,54 @@ def read_waves(path):
         raise ValueError(f"time runs backwards in {path}")
     keep = np.append(np.diff(time) > 0, True)
     return data[keep]
+
+
+def bracket_code(codes, frequencies, f_target):
+    """Fine code at the target, between two counted codes that bracket it, on a log scale."""
+    codes = _array("codes", codes, minimum=2)
+    frequencies = _array("frequencies", frequencies, minimum=2)
+    if codes.size != 2 or frequencies.size != 2:
+        raise ValueError(f"need exactly two codes and two frequencies, got {codes.size} and {frequencies.size}")
+    if codes[1] <= codes[0]:
+        raise ValueError(f"the second code must be the higher, got {codes.tolist()}")
+    if np.any(frequencies <= 0):
+        raise ValueError("frequencies must be positive")
+    if not frequencies[1] < f_target < frequencies[0]:
+        raise ValueError(f"counts of {frequencies[0]:.9g} and {frequencies[1]:.9g} Hz at codes "
+                         f"{codes[0]:g} and {codes[1]:g} do not bracket {f_target:.9g} Hz")
+    share = math.log(frequencies[0] / f_target) / math.log(frequencies[0] / frequencies[1])
+    return float(codes[0] + share * (codes[1] - codes[0]))
+
+
+def preset_offset(codes, periods, preset, f_target):
+    """The ring's frequency offset at the preset code in ppm, from a closed run's own periods.
+
+    codes[j] and periods[j] are the applied code and the mean ring period of divided
+    period j. The log frequency is fitted against the code, so the dither around the preset
+    is averaged out.
+    """
+    codes = _array("codes", codes, minimum=2)
+    periods = _array("periods", periods, minimum=2)
+    if codes.size != periods.size:
+        raise ValueError(f"{codes.size} codes but {periods.size} periods")
+    if np.any(periods <= 0) or f_target <= 0:
+        raise ValueError("periods and the target must be positive")
+    if not codes.min() - 1 <= preset <= codes.max() + 1:
+        raise ValueError(f"the preset {preset:g} lies more than a unit outside the applied codes "
+                         f"{codes.min():g} to {codes.max():g}")
+    logs = -np.log(periods)
+    if np.ptp(codes) == 0:
+        at_preset = float(np.mean(logs))
+    else:
+        slope, offset = np.polyfit(codes, logs, 1)
+        at_preset = float(offset + slope * preset)
+    return 1e6 * (math.exp(at_preset) / f_target - 1)
+
+
+def high_cycles(duty, ratio):
+    """Input cycles a behavioural divider stays high for a measured duty."""
+    if not 0 < duty < 1:
+        raise ValueError(f"the divider's duty must lie between 0 and 1, got {duty}")
+    if isinstance(ratio, bool) or not isinstance(ratio, int) or ratio < 2:
+        raise ValueError(f"ratio must be a whole number of at least 2, got {ratio!r}")
+    return min(ratio - 1, max(1, round(duty * ratio)))

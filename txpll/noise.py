@@ -1023,7 +1023,7 @@ def dco_phase_noise(corner, workdir, band, fine, drift, offsets_hz) -> PhaseNois
     count_from = STARTUP_NS * 1e-9 + SETTLE_PERIODS * period
     whole_text = whole_deck(corner, level_text, band, fine, drift, step, stop, probes)
     resistors = _behavioural_resistors(leaves, (STAGE_CELL, BIAS_CELL))
-    jobs = [(whole_text, "whole")]
+    jobs = [(whole_text, "whole", (), True)]
     if resistors:
         jobs.append((resistor_deck(corner, resistors), "resistor"))
     outcome = spice.run_many(jobs, workdir, workers=2)

@@ -48,7 +48,7 @@ rstrobe strobe_src strobe 1k
 * preset codes and 24 to 35 off, as in the dco. Drift cell 16 is off at the preset codes.
 xdecode band_7 band_6 sel_3 sel_2 sel_1 sel_0 sel_3_b sel_2_b sel_1_b sel_0_b therm_3 therm_2 therm_1 therm_3_b therm_2_b therm_1_b vdd vss unit_decode
 @FINE_UNITS@
-xdrift p2 n2 row col data strobe vss therm_3 therm_2 therm_1 therm_3_b therm_2_b therm_1_b vdd vss drift_cell
+xdrift p2 n2 row col data strobe therm_3 therm_2 therm_1 vss vss vss vdd vss drift_cell
 
 .options reltol=1e-5 abstol=1e-15 chgtol=1e-18 method=trap
 

@@ -18,9 +18,12 @@ vrst rst_n 0 pwl(@reset@)
 * logic
 @logic@
 
+* fine lines from sources in the open counts
+@controls@
+
 xtop ref clkout ref_clk div_clk pd_early
 @ports@
-+ vdd 0 txpll_analog
++ vdd 0 @top@
 * CLKOUT pad and its trace
 cload clkout 0 200f
 
@@ -30,7 +33,7 @@ cload clkout 0 200f
 .control
 set num_threads=1
 save @saved@
-tran @step@ @stop@ 0 @step@
+@analysis@
 @checks@
 let points = length(time)
 echo "RESULT points $&points"

@@ -25,8 +25,9 @@ bcontrol control 0 v=@control@
 aosc %v(control) dco_clk ring_model
 .model ring_model d_osc cntl_array=[@control_points@] freq_array=[@frequencies@]
 + duty_cycle=0.5 init_phase=0 rise_delay=1p fall_delay=1p
+* The divided clock is high for as many cycles as the transistor divider's measured duty.
 adiv dco_clk div_count divider_model
-.model divider_model d_fdiv div_factor=@ratio@ high_cycles=@half_ratio@ i_count=@start_count@
+.model divider_model d_fdiv div_factor=@ratio@ high_cycles=@high_cycles@ i_count=@start_count@
 + rise_delay=1p fall_delay=1p
 * Sets the start phase of the divided clock to a fraction of an oscillator cycle.
 ashift div_count div_shifted shift_model

@@ -53,11 +53,13 @@ vstrobe strobe_src 0 pwl(0 0 0.5n 0 0.6n {vdd} 1.5n {vdd} 1.6n 0 5n 0 5.1n {vdd}
 rstrobe strobe_src strobe 1k
 
 * units under test
+* Each kind of unit and cell is wired as in the dco: off at the preset codes with its groups
+* engaged by therm_g, or on at them with its groups held on by therm_g_b.
 xdecode band_7 band_6 sel_3 sel_2 sel_1 sel_0 sel_3_b sel_2_b sel_1_b sel_0_b therm_3 therm_2 therm_1 therm_3_b therm_2_b therm_1_b vdd vss unit_decode
-xfine_off p1 n1 bit vss sel_3 sel_2 sel_1 sel_0 sel_3_b sel_2_b sel_1_b sel_0_b vdd vss fine_unit
-xfine_on p2 n2 bit vdd sel_3 sel_2 sel_1 sel_0 sel_3_b sel_2_b sel_1_b sel_0_b vdd vss fine_unit
-xdrift_off p3 n3 row col data strobe vss therm_3 therm_2 therm_1 therm_3_b therm_2_b therm_1_b vdd vss drift_cell
-xdrift_on p4 n4 row col data strobe vdd therm_3 therm_2 therm_1 therm_3_b therm_2_b therm_1_b vdd vss drift_cell
+xfine_off p1 n1 bit therm_3 therm_2 therm_1 vss vss vss vdd vss fine_unit
+xfine_on p2 n2 bit vdd vdd vdd therm_3_b therm_2_b therm_1_b vdd vss fine_unit
+xdrift_off p3 n3 row col data strobe therm_3 therm_2 therm_1 vss vss vss vdd vss drift_cell
+xdrift_on p4 n4 row col data strobe vdd vdd vdd therm_3_b therm_2_b therm_1_b vdd vss drift_cell
 
 .options reltol=1e-5 abstol=1e-15 chgtol=1e-18 method=trap
 

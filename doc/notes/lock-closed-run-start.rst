@@ -1,0 +1,38 @@
+Closed run started four ring cycles off
+=======================================
+
+The ten transistor cycles are placed from the open count: the bench finds the divided edge
+nearest to 20 ns while the ring runs at fine 24, and puts the first regular reference edge
+60 ps ahead of it. In the reworked bench the open count drives the fine lines from sources
+through 1 kohm, so that it can step them to the bracketing codes, while the closed run took
+them straight from the logic's bridges.
+
+In the first run at tt (signoff sim, schematic, merged loop deck) the closed run's phase
+error was -3963 ps on the first edge, and it moved by about 4 ps a cycle to -3928 ps. Every
+divided period held 20 ring cycles and all ten judged corrections had the right sign, but the
+loop was four ring cycles away from lock. The divider has no reset and starts from the
+operating point, and the operating point differs when the fine lines are driven in another
+way, so its first edge came 4 ns earlier than in the open count. The whole deck's open count
+put the same edge at 13.1 ns against 17.1 ns in the merged deck, for the same reason.
+
+Attempted fix
+-------------
+
+In the closed run each fine line is now driven through the same 1 kohm by a B source that
+gives the code-24 level until 2 ns before the first regular edge and the logic's bridged line
+after it (``fine_handover``), so up to that time the closed run is the open count's circuit.
+The rerun (same cells, same open count, outside signoff) still started at -3943 ps and ended
+at -3907 ps, with no miscount and no wrong correction in 10 judged cycles, and its divided
+edge came at 13.1 ns like the whole deck's. The divider's first edge after the operating
+point is therefore not reproducible from one deck to another, even between two decks that
+are the same circuit until that edge.
+
+Fix
+---
+
+Open. The closed run must place its regular reference edges from its own divided clock: run
+to about 25 ns with a ``stop``, measure the last divided edge, set the start of a reference
+source whose period and edges are fixed (a B source keyed to a DC level that is altered, as
+in the band search) and resume. The fine handover then follows the same level. A divider with
+a reset or a self-starting divider would remove the cause. Until then the rows
+lock_*_sign pass on a run that is not in lock, as in the first loop's review.
