@@ -156,7 +156,7 @@ State  Name          What happens
 0      clear         Five cycles with the loop open while the writer, tracker and counter restart
 1      write         All 32 drift cells written, 0 to 15 set and 16 to 31 cleared
 2      band          Binary search over band[7:0] at fine 24, M = 256 a step
-3      band_final    The two neighbouring bands at M = 1024, the nearer kept
+3      band_final    The band found and each neighbour at M = 1024, the nearest kept
 4      fine          Binary search over the fine code, M = 1024 a step
 5      cal_low       Count at fine 12, M = 16384
 6      cal_high      Count at fine 36, M = 16384

@@ -81,8 +81,9 @@ module sequencer (
     // Search registers
     logic [7:0]  band_mask;
     logic [7:0]  band_found;
-    logic        second;
-    logic [15:0] count_first;
+    logic [7:0]  band_centre;
+    logic [7:0]  band_kept;
+    logic [15:0] error_kept;
     logic [5:0]  fine_mask;
     logic [5:0]  fine_trial;
     logic [2:0]  clear_left;
@@ -92,21 +93,36 @@ module sequencer (
 
     assign fine_trial = fine_found | fine_mask;
 
-    // Distances from M = 1024
-    logic [15:0] error_first;
+    // Nearest band so far, from distances to M = 1024
     logic [15:0] error_now;
+    logic        now_nearer;
+    logic [7:0]  band_chosen;
+    logic [15:0] error_chosen;
+    logic        band_last;
+    logic [7:0]  band_next;
 
     function automatic logic [15:0] distance(input logic [15:0] value);
         return (value >= 16'd1024) ? value - 16'd1024 : 16'd1024 - value;
     endfunction
 
-    logic        first_nearer;
-    logic [15:0] error_best;
-
-    assign error_first = distance(count_first);
     assign error_now = distance(count);
-    assign first_nearer = error_first <= error_now;
-    assign error_best = first_nearer ? error_first : error_now;
+    assign now_nearer = (band == band_centre) || (error_now < error_kept);
+    assign band_chosen = now_nearer ? band : band_kept;
+    assign error_chosen = now_nearer ? error_now : error_kept;
+
+    // The centre band first, then the faster and the slower neighbour where they exist
+    always_comb begin
+        band_last = 1'b0;
+        band_next = band_centre + 8'd1;
+        if (band == band_centre) begin
+            if (band_centre != 8'd0)
+                band_next = band_centre - 8'd1;
+        end else if (band < band_centre) begin
+            band_last = (band_centre == 8'hFF);
+        end else begin
+            band_last = 1'b1;
+        end
+    end
 
     // Calibration arithmetic
     logic [16:0] delta;
@@ -189,8 +205,9 @@ module sequencer (
             band <= 8'h80;
             band_mask <= 8'h80;
             band_found <= 8'd0;
-            second <= 1'b0;
-            count_first <= 16'd0;
+            band_centre <= 8'd0;
+            band_kept <= 8'd0;
+            error_kept <= 16'd0;
             fine_mask <= 6'd32;
             fine_found <= 6'd0;
             count_low <= 16'd0;
@@ -249,9 +266,8 @@ module sequencer (
                         measuring <= 1'b0;
                         settle <= SETTLE;
                         if (band_mask[0]) begin
-                            band <= (count >= 16'd256) ? ((band == 8'hFF) ? 8'hFE : band)
-                                                       : ((band_found == 8'hFF) ? 8'hFE : band_found);
-                            second <= 1'b0;
+                            band <= (count >= 16'd256) ? band : band_found;
+                            band_centre <= (count >= 16'd256) ? band : band_found;
                             state <= BAND_FINAL;
                         end else begin
                             if (count >= 16'd256) begin
@@ -264,20 +280,21 @@ module sequencer (
                         end
                     end
 
-                    // The nearer of two neighbouring bands, and its window
+                    // One count at M = 256 is worth more than a band step, so the search can
+                    // end one band off either way. The nearest of the band and its neighbours
+                    // is kept, ties going to the band counted first.
                     BAND_FINAL: if (measured) begin
                         measuring <= 1'b0;
                         settle <= SETTLE;
-                        if (!second) begin
-                            count_first <= count;
-                            band <= band + 8'd1;
-                            second <= 1'b1;
+                        band_kept <= band_chosen;
+                        error_kept <= error_chosen;
+                        if (!band_last) begin
+                            band <= band_next;
                         end else begin
                             fine_mask <= 6'd32;
                             fine_found <= 6'd0;
-                            if (first_nearer)
-                                band <= band - 8'd1;
-                            if (error_best > {8'd0, band_window}) begin
+                            band <= band_chosen;
+                            if (error_chosen > {8'd0, band_window}) begin
                                 cal_fail <= 1'b1;
                                 state <= FAIL;
                             end else begin

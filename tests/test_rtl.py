@@ -343,7 +343,7 @@ MANUAL_BAND, MANUAL_KP, MANUAL_I_HIGH, MANUAL_I_LOW = 8, 9, 10, 11
 STATUS, BAND_STATUS, FINE_STATUS, DRIFT_STATUS = 16, 17, 18, 19
 COUNT_LOW, COUNT_HIGH, KP_STATUS = 20, 21, 22
 INTEGRAL_HIGH, INTEGRAL_LOW = 23, 24
-STATE_FAIL = 13
+STATE_BAND_FINAL, STATE_FINE, STATE_FAIL = 3, 4, 13
 RESET_KP = 0x3000
 
 
@@ -363,8 +363,9 @@ def check_calibration(log):
     registers, model = log.registers, log.model
     band = registers[BAND_STATUS]
     errors = model["band"]
-    assert set(errors) == {band - 1, band, band + 1}
-    assert abs(errors[band]) <= min(abs(errors[band - 1]), abs(errors[band + 1])) + COUNT_PPM
+    neighbours = {code for code in (band - 1, band, band + 1) if 0 <= code <= 255}
+    assert set(errors) == neighbours
+    assert abs(errors[band]) <= min(abs(errors[code]) for code in neighbours) + COUNT_PPM
     assert abs(errors[band]) < 48 * model["gain"] / 2
 
     assert abs((registers[FINE_STATUS] >> 8) - model["code"]) <= 4
@@ -383,6 +384,16 @@ def states_after(log, time):
     return [value for when, kind, value in log.events if kind == "state" and when >= time]
 
 
+def final_step_bands(log, after=0.0):
+    """Bands counted in the first final band step after a time, in order."""
+    states = [(when, value) for when, kind, value in log.events if kind == "state" and when >= after]
+    index = next(index for index, (_, value) in enumerate(states) if value == STATE_BAND_FINAL)
+    start, end = states[index][0], states[index + 1][0]
+    bands = [(when, value) for when, kind, value in log.events if kind == "band"]
+    return ([value for when, value in bands if when <= start][-1:]
+            + [value for when, value in bands if start < when < end])
+
+
 SEQUENCE_CASES = {
     # Ratio 20, divided clock of even duty
     "ratio_20": dict(cycles=56000),
@@ -397,6 +408,8 @@ def test_sequence_from_reset_to_lock(tmp_path, case):
     assert log.states() == SEQUENCE_STATES
     assert log.times("cal_fail", 1) == []
     check_calibration(log)
+    centre = final_step_bands(log)[0]
+    assert final_step_bands(log) == [centre, centre - 1, centre + 1]
 
     # Ki = 0 for 8192 cycles after the loop closes, then four clean windows to lock
     closed, ki = log.first("closed", 1), log.first("ki", 1)
@@ -412,6 +425,30 @@ def test_sequence_from_reset_to_lock(tmp_path, case):
     assert line_timing_violations(log.events, CYCLE_NS / 2) == []
     assert log.model["cells"] == 16
     assert log.registers[STATUS] & 0b111 == 0b101  # lock, no cal_fail, closed
+
+
+# Band steps of 6000 ppm, so that counts at M = 256 tell every band from its neighbours.
+# Band 50 is 105 ppm fast and 51 is 5878 ppm slow.
+WIDE_BANDS = dict(band_step=0.006, cycles=56000)
+
+
+def test_final_step_takes_the_faster_neighbour(tmp_path):
+    # The ring reads 7000 ppm fast during the binary search, so the search ends on band 51
+    log = run_logic(tmp_path, search_ppm=7000.0, **WIDE_BANDS)
+    assert final_step_bands(log) == [51, 50, 52]
+    assert log.registers[BAND_STATUS] == 50
+    assert log.states() == SEQUENCE_STATES
+    check_calibration(log)
+
+
+@pytest.mark.parametrize("top, counted", [(4.62, [255, 254]), (1.0005, [0, 1])])
+def test_final_step_at_the_ends_of_the_band_range(tmp_path, top, counted):
+    # Bands 255 and 0 are the nearest (395 and 500 ppm fast) and have one neighbour each
+    log = run_logic(tmp_path, top=top, **WIDE_BANDS)
+    assert final_step_bands(log) == counted
+    assert log.registers[BAND_STATUS] == counted[0]
+    assert log.states() == SEQUENCE_STATES
+    check_calibration(log)
 
 
 def test_ratio_write_reruns_the_sequence(tmp_path):

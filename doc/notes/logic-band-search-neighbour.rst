@@ -26,7 +26,22 @@ the right band.
 Fix
 ---
 
-The sequencer has not been changed yet. Its final step should
-compare the band the search ends on with both neighbours (three counts at M = 1024,
-about 3100 more cycles), or start its pair one band faster. Both cases stay in the
-bench as listed misses (logic.failures counts them) until the sequencer changes.
+The final step now counts the band the search ends on, then its faster and its slower
+neighbour, each over M = 1024, and keeps the nearest to 1024 (a tie keeps the band
+counted first). At band 0 or 255 only the one neighbour that exists is counted, so the
+band code never wraps. The band window and cal_fail act on the kept band's count as
+before. The step costs one more count of about 1040 cycles, so the loop closes about
+21 µs later than it did.
+
+With the fixed sequencer, ``signoff sim signoff/txpll.toml logic --corner tt`` gave
+failures = 0, with no misses in any of the ten cases. ``reset_lock_tt_n20_flicker``
+now locks at fine codes 22 to 24 and ``ratio_change_tt_n20_n21`` at 26 to 28. The
+final step took 3129 cycles in the automatic runs and 2086 in ``cal_fail_reach_n22``,
+which ends at band 0.
+
+``tb_logic`` can now widen the band step (``+band_step``) and run the ring fast during
+the binary search only (``+search_ppm``). With bands 6000 ppm apart and the ring 7000 ppm
+fast during the search, the search ends on band 51, 5878 ppm slow, and the final step
+must pick band 50, 105 ppm fast. The sequencer before the fix kept band 51 there
+(``test_final_step_takes_the_faster_neighbour`` in ``tests/test_rtl.py``). Two more
+cases lock at bands 255 and 0 and check that only the existing neighbour is counted.

@@ -5,7 +5,6 @@
 module tb_logic;
 
     localparam real REF_PERIOD = 20.0;
-    localparam real BAND_STEP = 0.00225;
 
     logic        ref_clk = 1'b0;
     logic        rst_n = 1'b1;
@@ -55,6 +54,8 @@ module tb_logic;
 
     // Settings
     real    gain_ppm = 300.0;
+    real    band_step = 0.00225;
+    real    search_ppm = 0.0;
     real    top_ghz = 1.35;
     real    jitter_ps = 3.0;
     real    ramp_ppm = 0.0;
@@ -98,18 +99,22 @@ module tb_logic;
     function automatic real ring_ghz(input int band_code, input real units, input int set);
         real gain;
         gain = gain_ppm * 1e-6;
-        return top_ghz * $exp(-BAND_STEP * band_code)
+        return top_ghz * $exp(-band_step * band_code)
                * (1.0 - gain * (units - 24.0) - 16.0 * gain * (set - 16)) * (1.0 + drift);
     endfunction
 
-    // Divider and its clock, one period a divided cycle
+    // Divider and its clock, one period a divided cycle. With +search_ppm the ring runs
+    // that much faster during the binary band search only, which stands in for the count
+    // error at M = 256 that can keep a band slower than the target.
     real period;
+    real search_offset;
     int  noise_seed;
 
     initial begin
         #3.7;
         forever begin
-            period = (16 + ndiv) / ring_ghz(band, ones(fine), cell_count(cells));
+            search_offset = (dut.state == 4'd2) ? 1e-6 * search_ppm : 0.0;
+            period = (16 + ndiv) / (ring_ghz(band, ones(fine), cell_count(cells)) * (1.0 + search_offset));
             period = period + 1e-3 * jitter_ps * $dist_normal(noise_seed, 0, 1000) / 1000.0;
             div_clk = 1'b1;
             #(period * duty);
@@ -201,9 +206,9 @@ module tb_logic;
         set = cell_count(cells);
         target = (16 + ndiv) * 1.0 / REF_PERIOD;
         unit = gain_ppm * 1e-6;
-        for (int offset = -1; offset <= 1; offset++)
-            $display("model band %0d %.3f", band + offset,
-                     1e6 * (ring_ghz(band + offset, 24.0, set) / target - 1.0));
+        for (int code = int'(band) - 1; code <= int'(band) + 1; code++)
+            if (code >= 0 && code <= 255)
+                $display("model band %0d %.3f", code, 1e6 * (ring_ghz(code, 24.0, set) / target - 1.0));
         $display("model code %.4f", 24.0 + (ring_ghz(band, 24.0, set) / target - 1.0) / unit);
         $display("model gain %.4f", 1e6 * (ring_ghz(band, 12.0, set) - ring_ghz(band, 36.0, set))
                                     / (24.0 * target));
@@ -235,6 +240,8 @@ module tb_logic;
         string list;
 
         void'($value$plusargs("gain=%f", gain_ppm));
+        void'($value$plusargs("band_step=%f", band_step));
+        void'($value$plusargs("search_ppm=%f", search_ppm));
         void'($value$plusargs("top=%f", top_ghz));
         void'($value$plusargs("jitter=%f", jitter_ps));
         void'($value$plusargs("ramp=%f", ramp_ppm));
