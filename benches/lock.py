@@ -717,6 +717,7 @@ def open_count(corner, netlist, band, plan, name):
         "codes": np.array(plan["codes"], dtype=float),
         "freqs": np.array([results[f"open_{k}"] for k in range(len(windows))]),
         "div_edge": OPEN_GUESS + phase_errors(ref[:1], div)[0],
+        "ref_delay": ref[0] - OPEN_GUESS,
         "duty": duty(t[later], columns["v(div_clk)"][later], level),
         "points": results["points"], "devices": netlist.devices,
     }
@@ -741,7 +742,9 @@ def transistor_run(corner, netlist, ring, opened, kp):
     probed = probed[probed > PROBE_EDGE_AFTER]
     if probed.size == 0:
         raise SpiceError(f"the probe of the closed run saw no divided edge after {PROBE_EDGE_AFTER * 1e9:g} ns")
-    first = probed[0] - TRANSISTOR_PHASE
+    # The reference edge is placed on the pin, and reaches the detector through the pad and
+    # the reference buffer, whose delay the open count measured
+    first = probed[0] - TRANSISTOR_PHASE - opened["ref_delay"]
 
     stop = first + TRANSISTOR_CYCLES * T_REF + 6e-9
     results = run(loop_deck(corner, netlist, ring["band"], kp, lock.fixed_point(preset), first,

@@ -31,17 +31,17 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - In tracking gear at -92 dBc/Hz, runs of 48 equal decisions are normal, so a run-length lock test drops lock and can't re-assert.
      - serious
      - Lock asserts in acquisition gear and drops in tracking gear only on the frequency window or a run of 512. Thresholds are registers set from the model's run-length statistics.
-     - Not built yet (lock detector, logic bench with a million locked cycles, row drift_hold): pending.
+     - Lock detector built with register thresholds. The cocotb logic bench's case locked_million_ss (a million locked cycles with model noise at -92 dBc/Hz) saw no loss of lock and a longest run of 249. Row drift_hold: the loop bench's model runs at the simulated noise still lose lock (pending).
    * - 5
      - After a hand-off with a one-unit residual the proportional path can't cancel it, decisions stay one-sided for about 250 cycles and each hand-off trips loss of lock.
      - serious
      - 64 cycles of acquisition gear after each hand-off with the run test blanked. The model's drift runs apply the hand-off bench's 3 sigma residual in both signs.
-     - Not built yet (drift tracker, model drift runs, rows drift_hold and drift_spare): pending.
+     - Drift tracker built. The cocotb bench's temperature_ramp_tt case holds lock through hand-offs both ways, each exactly 16 units. The model's drift runs apply a one-unit residual in both signs and show that 64 cycles of acquisition gear are too short for it (note on the hand-off boost). Rows drift_hold and drift_spare pending.
    * - 6
      - Drift latches power up and survive a reset in any state, so a hand-off into an already set cell steps frequency by 16 units.
      - serious
      - The logic writes all 32 cells after every reset. Co-simulated latches start unknown.
-     - Row logic_reset (Icarus reset test), the drift start-up test in tests/test_rtl.py and row drift_write_hold, and the lock bench's settling run, whose transistor drift latches start with no preset.
+     - Row logic_reset (Icarus reset test, now covering txpll_logic and every new module), the drift start-up test in tests/test_rtl.py and row drift_write_hold, the lock bench's settling run, whose transistor drift latches start with no preset, and the cocotb case reset_while_tracking_ff.
    * - 7
      - Three unary and four binary band cells make 6 bits, and the top band step (2.2%) exceeds the fine range, leaving gaps.
      - serious
@@ -75,13 +75,13 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - R2-1
      - The divided clock is not 50% duty (the last 2/3 cell holds it high for about 8 of 22 cycles), so a loop that closes with 1000 ppm of error at an unlucky phase can slip cycles in acquisition gear and never lock.
      - serious
-     - Not fixed yet, because the sequencer is not built. The sequencer must preset I from the two gain-calibration counts and close with Ki = 0 for 8192 cycles before enabling Ki and the lock test, and the model must use the divider's real duty and try every start phase. The div bench now prints the divided clock's duty.
-     - div bench figure div_duty_pct (68% high at N = 22 at tt). The settling-run slip recorded in the note on the lock band residual is the same mechanism. Sequencer and model: pending (review-duty-start).
+     - The sequencer presets I from the two gain-calibration counts and closes with Ki = 0 for 8192 cycles. The divider's release is now four input cycles long, so the divided clock is high for about N - 9 cycles (54.6 to 59.1% at N = 22). The model's pull-in from every start phase is not run yet.
+     - test_sequence_from_reset_to_lock in tests/test_rtl.py (Icarus, with 68% duty at N = 22), the cocotb case reset_lock_ss_n22, and div bench figure div_duty_pct. Model part pending (review-duty-start).
    * - R2-2
      - A ratio written to the register never restarts the search, the band is held, and lock can assert at the old frequency.
      - serious
-     - Not fixed yet, because registers, sequencer and lock detector are not built. Any ratio change must open the loop, clear lock and rerun the whole sequence, a register start bit starts it, and lock needs the frequency count inside its window.
-     - Pending (review-channel).
+     - A write of the ratio register or the start bit opens the loop, clears lock and reruns the whole sequence, and in tracking gear lock drops when the frequency count leaves its window.
+     - test_ratio_write_reruns_the_sequence and test_start_bit_reruns_and_manual_mode_closes_at_once (Icarus), and the cocotb case ratio_change_tt_n20_n21 (row logic_bench). That case first showed the band search ending one band slow, which the final step's comparison of both neighbours mended (note on the band search neighbour).
    * - R2-3
      - Start-up writes to the drift latches changed row, column or data while the strobe was still high, so the previous cell could take the next cell's data and a later hand-off stepped frequency by 16 units.
      - serious
@@ -91,12 +91,12 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - Band search can try the fastest band (1.35 GHz and more at some corners), and if the converter and divider drop edges the count reads low and the search runs away to cal_fail.
      - serious
      - The converter and divider must count right up to the fastest band plus 5% at every corner. The converter's tails were widened when the real bias left it short of current at ss.
-     - Row divider_count_fastest_band (div.miscounts_fast at most 0, at 1.55, 1.20 and 2.05 GHz at tt, ss and ff). The crossings are not run yet (pending).
+     - Row divider_count_fastest_band (div.miscounts_fast at most 0, now at 1.68, 1.37 and 2.21 GHz at tt, ss and ff, from the operating point), and the div bench at ss and -40 C (note on the crossings).
 
 Review of the changes made while building the first loop
 --------------------------------------------------------
 
-The first loop changed the plan in six places: the fine unit swaps one of four devices by band[7:6] instead of adding one, the drift cell adds device groups sized to sixteen fine units in capacitance, the band array uses gate capacitors and three equal unary cells, the ring stage runs at 230 ohm and 2.6 mA with a minimum-length pair, and the ten-cycle transistor run uses 50 steps a ring cycle. These went through the same kind of review, by reading and calculation only, with the plan, the specification and the measured figures. Its findings are below. None is fixed yet, and each open one stands in signoff/pending.
+The first loop changed the plan in six places: the fine unit swaps one of four devices by band[7:6] instead of adding one, the drift cell adds device groups sized to sixteen fine units in capacitance, the band array uses gate capacitors and three equal unary cells, the ring stage runs at 230 ohm and 2.6 mA with a minimum-length pair, and the ten-cycle transistor run uses 50 steps a ring cycle. These went through the same kind of review, by reading and calculation only, with the plan, the specification and the measured figures. Its findings are below, with what has been built for each since. Each open one stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -111,12 +111,12 @@ The first loop changed the plan in six places: the fine unit swaps one of four d
      - With the fine gain measured at 358 ppm a unit below code 24 and 236 above (band 82, tt, earlier ring), one drift cell (15.06 mean units) against the units that an up hand-off trades (20 to 35) leaves +0.9 local units, and against those of a down hand-off (12 to 27) about -2.1 units. A capacitance bench can't see this.
      - serious
      - Build the frequency form of the hand-off bench on the dco, both directions, at the end of each quarter and at every corner. If the step at code 24 comes from the preset-dependent hold of the disengaged devices, hold them all off.
-     - Not built yet. Row handoff_residual pending, note on the drift cell against sixteen fine units in frequency.
+     - The frequency form is built (``make handoff``, note on the hand-off in frequency). At tt its worst trade is -0.067 units. Row handoff_residual pending, because its 20 seeded runs do not fit CI.
    * - C2
      - The osc bench takes the fine gain as the mean over 48 units. With the same split, band 191 (254 ppm mean at tt) would give about 202 ppm a unit over codes 24 to 47, below the 250 ppm row, while the bench reports a pass.
      - serious
      - Also measure fine 24 and report the gain of each half of the array at every quarter end.
-     - Not built yet (pending review-fine-gain-halves).
+     - The osc bench now takes the local gain at fine 0, 12, 24, 36 and 48 (note on the local fine gain), rows fine_gain_low and fine_gain_high.
    * - C3
      - At 50 steps a cycle the correction over four cycles was 41 ps against 28 ps at 200 steps, 46% apart, so a model comparison at 50 steps would compare the model with an integration error. The count and the sign are unaffected, because the preset comes from the same deck.
      - serious
@@ -131,7 +131,7 @@ The first loop changed the plan in six places: the fine unit swaps one of four d
      - The ss fine gain minimum of 251.7 ppm holds at drift mid. Cooling by 100 K adds about 8.7 drift cells and lowers it to about 243 ppm.
      - minor
      - Regroup the drift devices toward the ends of quarters 1 and 2, and report the gain with the drift array at 16 plus and minus 9 cells.
-     - Not run yet (pending review-fine-gain-drift).
+     - The osc bench counts the local gains with the drift array 9 cells off mid on the side that moves each extreme outward, and ``make osc-full`` at mid and both sides.
    * - C6
      - The divided clock is high for 68% of its period at N = 22, so the late window is 6.4 ns, not 10 ns. A settling run that starts from fine 24 with half a band step of error (6.6 units at ss) can swing past it and slip.
      - minor
@@ -144,3 +144,88 @@ The first loop changed the plan in six places: the fine unit swaps one of four d
      - Recorded in the note on the cost of the whole transistor run.
 
 One point of that review was checked and found wrong: it held that the kit models the gate oxide's mismatch as well as Vth. In the kit's nfet_01v8 subcircuit the oxide term is commented out, so only Vth mismatch is drawn, as the tuning unit note says.
+
+Review of the first loop and of the revised plan
+------------------------------------------------
+
+The first loop was reviewed from its netlists, benches, notes and a whole sign-off run (L1 to L9), and the revised plan by reading and calculation (P1 to P5). The rows give what was built for each and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 27 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - The drift cell was sixteen fine units of the same device only in quarter 1.
+     - serious
+     - Fine unit and drift cell of one 0.42 by 0.15 um device in cumulative groups of 4, 1, 1, 1 and exactly sixteen times that, gated by one AOI a group.
+     - Unit bench (drift_units_q0 to q3 = 15.999 at tt, 15.996 to 16.000 over 19 of 20 samples, one sample stopped on a time step). Hand-off in frequency at tt, ``make handoff``. Row handoff_residual pending.
+   * - L2
+     - The fine gain rows were judged on the mean over 48 units.
+     - serious
+     - The osc bench takes the local gain of one unit step at fine 0, 12, 24, 36 and 48, with the drift array 9 cells off mid.
+     - Rows fine_gain_low and fine_gain_high on the osc bench, and ``make osc-full`` for every quarter end and drift state.
+   * - L3
+     - The divider stuck after one edge at ss.
+     - serious
+     - A timing hazard of the retiming flop's one-edge release, not a power-up state. The release is now a level four input cycles long.
+     - Rows divider_count and divider_start (nine seeded power-up states and the operating point, every corner), note on the divider stuck at ss.
+   * - L4
+     - The ten transistor cycles passed the sign row while the phase grew, because the preset was 300 ppm off.
+     - serious
+     - The preset comes from two 20-cycle counts in the same deck that bracket the target, the divided edge is taken from a first pass of the same deck, and the bench fails unless the run starts within 30 ps of its aim and the phase falls.
+     - Rows lock_typical_sign and lock_every_corner_sign (tt: 59.9 to -6.3 ps over the ten cycles, preset 6.8 ppm off). The bench prints preset_error_ppm and the phase of every cycle.
+   * - L5
+     - CI took about 90 minutes on 8 cores with 16 GB of swap.
+     - serious
+     - Merged decks checked against the whole deck in the same run, at most three whole-dco decks at once, no swap. The loop and hand-off benches stay outside CI until they fit.
+     - Note on simulation cost, and the CI log. Still open (pending ci-time).
+   * - L6
+     - At ff every band-search trial needed minutes of gmin stepping.
+     - serious
+     - The band lines are stepped between trials inside one transient.
+     - Lock bench at ff: the search finished in 14.9 minutes on band 157.
+   * - L7
+     - The schematic reach at ss was 3.5% over the row.
+     - serious
+     - Four attempts at 1.2 GHz at ss and 0.76 GHz at ff together, none met both within the 16 mW core (note on the grouped tuning units).
+     - Rows range_high and range_low on the osc bench. The plan's margins are pending (reach-margin).
+   * - L8
+     - The bias mirror's noise reaches all three tails at once.
+     - minor
+     - The noise analysis reports the bias mirror as its own source. It dominates (-92.8 dBc/Hz at 1 MHz at tt of a total of -91.6), so the mirror must be rebuilt.
+     - Plot of phase noise by source, the note on the bias flicker and row jitter (pending).
+   * - L9
+     - The settling run's behavioural divider had 50% duty.
+     - minor
+     - The behavioural divider takes the transistor divider's duty measured in the same run.
+     - Rows lock_every_corner (figure settle_high_cycles).
+   * - P1
+     - With n = (3, 1, 1, 1) the lowest gain fell to about 272 ppm at the end of quarter 0.
+     - serious
+     - n = (4, 1, 1, 1) on the 0.42 um device, which the collapsed ring put at 298.5 ppm or more at every quarter end with the drift array 9 cells above mid, at tt, ss and ff.
+     - Row fine_gain_low on the osc bench.
+   * - P2
+     - ngspice applies no TC to the xhigh_po body.
+     - serious
+     - The loop bench measures the frequency at -40 and 125 C and the model's drift runs use it, with the kit-coefficient estimate beside it (-677 against about -230 ppm/K at tt).
+     - Rows drift_hold and drift_spare (loop bench, pending).
+   * - P3
+     - Gating alone cut the arrays by a tenth.
+     - serious
+     - Merged decks in the osc, power, lock and loop benches.
+     - Note on merged decks (the merged dco within 1 ppm of the whole one in a quarter of the time) and note on simulation cost.
+   * - P4
+     - The new osc and hand-off contents come to about 1100 core-minutes.
+     - serious
+     - The osc bench screens the quarter ends by their mean gain and counts local gains only where the extremes lie; the hand-off in frequency runs outside CI.
+     - Note on simulation cost. Still over the 60-minute aim (pending ci-time).
+   * - P5
+     - A replay with the ring gain measured in the same deck agrees by construction.
+     - serious
+     - txpll.model.replay uses the model's own parameters and its own gain calibration, and takes only the start phase and the preset's offset from the transistor deck.
+     - Row model_agreement, pending until the lock bench calls it.

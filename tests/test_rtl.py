@@ -337,7 +337,7 @@ SEQUENCE_STATES = list(range(12))
 HOLD_NS = 8192 * CYCLE_NS
 LOCK_WINDOWS_NS = 4 * 256 * CYCLE_NS
 
-# Register addresses (doc/registers.rst)
+# Register addresses, as in the README
 CONTROL, RATIO = 0, 1
 MANUAL_BAND, MANUAL_KP, MANUAL_I_HIGH, MANUAL_I_LOW = 8, 9, 10, 11
 STATUS, BAND_STATUS, FINE_STATUS, DRIFT_STATUS = 16, 17, 18, 19

@@ -20,7 +20,7 @@ OUTPUTS = (
     + ["lock", "cal_fail"] + [f"reg_rdata_{k}" for k in range(16)]
 )
 
-# Register map (doc/registers.rst)
+# Register map, as in the README
 CONTROL = 0x00
 RATIO = 0x01
 KP_TARGET = 0x02

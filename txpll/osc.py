@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from txpll import measure, merge
+from txpll import measure, merge, spice
 
 FINE_UNITS = 48
 CSV_COLUMNS = ("band", "f_fine0_hz", "f_fine48_hz")
@@ -384,7 +384,7 @@ def drift_cells(level_text, leaves):
             raise OscError(f"drift_cell has no {port} port")
     row_index, col_index = cell_ports.index("row"), cell_ports.index("col")
     found = {}
-    for line in _joined(level_text):
+    for line in spice.joined_lines(level_text):
         words = [word for word in line.split() if "=" not in word]
         if len(words) < 3 or not words[0].lower().startswith("x") or words[-1].lower() != "drift_cell":
             continue
@@ -404,16 +404,6 @@ def drift_cells(level_text, leaves):
     return found, row_index, col_index
 
 
-def _joined(text):
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    return lines
-
-
 def merged_dco(level_text, leaves, on, fine_nets, name="dco_merged"):
     """A dco whose fine units and drift cells that hold one state are merged.
 
@@ -426,7 +416,7 @@ def merged_dco(level_text, leaves, on, fine_nets, name="dco_merged"):
     held = {True: ("drift_row_0", "drift_col_0"), False: ("drift_row_0", "drift_col_1")}
     cell_of = {instance: cell for cell, instance in drift.items()}
     out = []
-    for line in _joined(level_text):
+    for line in spice.joined_lines(level_text):
         words = line.split()
         if words and words[0] in cell_of:
             positional = [word for word in words if "=" not in word]

@@ -1,6 +1,8 @@
 Drift cell against sixteen fine units in frequency
 ==================================================
 
+The 15.06 units came from three-cycle windows. The hand-off is now measured in frequency on the dco with 20-cycle windows, see the note on the hand-off in frequency.
+
 In capacitance a drift cell equals sixteen fine units. The capacitance form of the hand-off
 bench (``make handoff``, bench handoff_c, tt, 20 mismatch samples, schematic) gives a residual
 between -0.020 and +0.021 units with a sigma of 0.012 units.

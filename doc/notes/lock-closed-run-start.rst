@@ -30,9 +30,14 @@ are the same circuit until that edge.
 Fix
 ---
 
-Open. The closed run must place its regular reference edges from its own divided clock: run
-to about 25 ns with a ``stop``, measure the last divided edge, set the start of a reference
-source whose period and edges are fixed (a B source keyed to a DC level that is altered, as
-in the band search) and resume. The fine handover then follows the same level. A divider with
-a reset or a self-starting divider would remove the cause. Until then the rows
-lock_*_sign pass on a run that is not in lock, as in the first loop's review.
+The closed run now finds its own divided edge in a first pass of the very same deck, whose
+regular reference edges and fine handover lie beyond its 36 ns stop, so the two passes are
+one simulation up to the handover. The first divided edge after 12 ns in that pass sets the
+run's first reference edge, 60 ps ahead of it less the delay from the reference pin to the
+detector (the pad and the reference buffer), which the open count measures on its own first
+regular edge. Leaving that delay out placed the start at -33.4 ps in the fresh-clone CI run.
+
+With both, ``signoff sim signoff/txpll.toml lock --corner tt`` (schematic) started the ten
+cycles at +59.9 ps and ended them at -6.3 ps, falling every cycle, with no miscount and no
+wrong correction in 7 judged cycles and the preset 6.8 ppm off. The probe adds about 36 ns
+of the closed deck, some 3 minutes at tt.

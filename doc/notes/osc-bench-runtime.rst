@@ -1,6 +1,8 @@
 Oscillator bench run time
 =========================
 
+The bench described here was replaced by the merged form, see the notes on merged dco decks and on simulation cost.
+
 The osc bench simulates the whole dco (ring, three band arrays, 48 fine units, 32 drift
 cells and the quarter decoder) with its bias and the converter that loads it in the loop.
 That netlist expands to about 3000 kit transistors and 16700 circuit equations. With the

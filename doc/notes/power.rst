@@ -1,6 +1,8 @@
 Power bench
 ===========
 
+The band search of this bench now runs on a merged dco, see the note on simulation cost.
+
 The power row is measured on the whole analog top (``txpll_analog``) as
 transistors, open loop, with the ring set to 1.1 GHz and the divider at
 N = 22 (ndiv = 6). The bench finds the codes for 1.1 GHz itself, because

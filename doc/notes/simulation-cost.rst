@@ -101,3 +101,32 @@ The search is where merging pays, because each trial's operating point and start
 most of its cost, so the bench keeps the merged search with its check. The top run stays
 whole: merging it would need a merged copy of txpll_analog and a check of its own, for one
 reference cycle.
+
+Other benches
+-------------
+
+Figures from each bench's own run with ``signoff sim`` at the corner named, schematic,
+on the same shared machine (load 9 to 14 on 8 cores), so wall times run long.
+
+=========================  ========  ==============  ===========================================
+Bench                      Corner    CPU-minutes     Largest parts
+=========================  ========  ==============  ===========================================
+div                        tt        17.1            nine seeded start states and the operating
+                                                     point at three input frequencies
+div                        ss        19.1            (25 minutes wall)
+div                        ff        29.5            40 points a cycle at 0.76 GHz
+lock (parts, wall)         tt        about 104       whole-deck check count 31, ten cycles 27,
+                                                     start-up writes 12.7, settling run 12.7,
+                                                     open count 12.5, band search 8.1
+loop                       tt        about 36        block decks 23 (whole-deck check 5, band
+                                                     scan 3.4), ISF and .noise 10, model 3
+noise (in loop)            tt        7.3             whole dco 5, reduced ring and .noise 2.3
+handoff, frequency form    tt        35.9            two merged decks of 1.9 GB, 14 each
+handoff, seeded run        tt        about 32        so 20 samples need about 12 CPU-hours
+logic                      none      about 10        a million locked cycles in cocotb 6.5
+=========================  ========  ==============  ===========================================
+
+The loop and hand-off benches therefore run outside CI (``make loop``, ``make handoff``,
+configuration benches/long.toml) until they fit, and their rows stay pending. The lock
+bench's whole-deck check count is its largest part, and the decks that hold the
+co-simulated logic take about 76 time points a nanosecond against 52 without it.

@@ -1,6 +1,8 @@
 Tuning unit
 ===========
 
+The units described here were replaced by one device in cumulative groups, see the note on tuning units of one device in cumulative groups.
+
 A fine unit is a pair of thin-oxide NMOS gate capacitors (``sky130_fd_pr__nfet_01v8``), one on
 each output of a ring stage. The gate sits on the ring node and the source and drain are tied
 to a drive node that the unit's own inverter pulls to a rail through a quarter mux. At 0 V the channel is in strong

@@ -1,12 +1,13 @@
 # elk-pacer: transmit clock PLL on SKY130
 
-elk-pacer is the transmit clock of a multi-rate serial-link PHY: an integer-N digital bang-bang PLL on the SKY130 open PDK that makes 0.8 to 1.1 GHz in 50 MHz channels from a 50 MHz reference (N = 16 to 22). A sense-amplifier flop compares the reference with the divided clock, and its early bit drives a proportional-integral filter in logic, clocked by the reference, with a first-order sigma-delta on the last fine unit. The oscillator is a three-stage CML ring of source-coupled pairs with mixed poly-resistor loads, tuned by three capacitor arrays: an 8-bit band array set by band search, 48 thermometer fine units driven by the filter, and 32 latched drift cells (four rows by eight columns, each sixteen fine units) that track temperature while the loop is locked.
+elk-pacer is the transmit clock of a multi-rate serial-link PHY: an integer-N digital bang-bang PLL on the SKY130 open PDK that makes 0.8 to 1.1 GHz in 50 MHz channels from a 50 MHz reference (N = 16 to 22). A sense-amplifier flop compares the reference with the divided clock, and its early bit drives a proportional-integral filter in logic, clocked by the reference, with a first-order sigma-delta on the last fine unit. The oscillator is a three-stage CML ring of source-coupled pairs with mixed poly-resistor loads, tuned by three capacitor arrays: an 8-bit band array set by band search, 48 thermometer fine units driven by the filter, and 32 latched drift cells (four rows by eight columns, each sixteen fine units) that track temperature while the loop is locked. A fine unit and a drift cell are built of one gate-capacitor device in cumulative groups, so a drift cell is exactly sixteen fine units in every band quarter. After reset the logic writes every drift cell, searches the band and the fine code, calibrates the loop gain from two counts, and closes the loop; while locked, its drift tracker trades one drift cell for sixteen fine units in a single reference cycle.
 
 ```
 REF ─► ref_buf ─┬──────────────────────────────► ref_clk (logic clock)
                 ▼
-          bbpd (SA flop + SR latch) ── early ──► logic: PI filter and sigma-delta,
-                ▲ div                            drift start-up writer, presets
+          bbpd (SA flop + SR latch) ── early ──► logic: sequencer, band and fine search,
+                ▲ div                            gain calibration, PI filter and sigma-delta,
+                │                                drift tracker, lock detector, registers
                 │                                      │ band[7:0]  fine[47:0]
          mmd (÷16..22) ◄── ndiv                        │ drift row[3:0] col[7:0] data strobe
                 ▲                                      ▼
@@ -17,37 +18,92 @@ REF ─► ref_buf ─┬──────────────────�
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet) and names its bench and corner in the configuration `signoff/txpll.toml`. The full list of rows, met or pending, is printed by `make test`.
+Every figure below is from the schematic (no layout is drawn yet). Unless a row says otherwise it comes from one whole `make test` run on a fresh clone (configuration `signoff/txpll.toml`), and names its bench and corner. The lock rows at tt come from `signoff sim signoff/txpll.toml lock --corner tt` on the final code, because that CI run still placed the ten cycles' first reference edge without the reference buffer's delay (it started them at -33.4 ps and failed its start check). The full list of rows, met or pending, is printed by `make test`.
 
 | Row or record | Limit | Result | Run |
 |---|---|---|---|
-| Lock, settling run (lock_typical) | settled | 1 (settled after 182 cycles) | bench lock, tt: behavioural oscillator and divider fitted to this run's transistor ring, transistor detector and reference buffer, co-simulated logic, from fine 24 with a 40 ps phase error |
-| Lock, ten transistor cycles: wrong divider counts (lock_typical_count) | 0 | 0 | bench lock, tt: whole transistor loop with the co-simulated logic, started in lock with a phase offset, 50 steps a ring cycle |
-| Lock, ten transistor cycles: corrections of the wrong sign (lock_typical_sign) | 0 | 0 (10 cycles judged; the phase error went from 59.6 to 71.5 ps, see below) | same run |
-| Lock at ss and ff (lock_every_corner) | settled, 0, 0 | not met: at ff the bench does not finish within its time limit (pending); at ss the divider stayed stuck after one edge in the ten transistor cycles (pending) | bench lock, ss and ff |
-| Band reach, drift at mid | 0.8 GHz or below, 1.1 GHz or above | 0.604 to 1.422 GHz (tt), 0.486 to 1.138 GHz (ss), 0.774 to 1.818 GHz (ff) | bench osc, each corner |
-| Fine gain over bands | 250 to 500 ppm a unit | 254.4 to 350.4 (tt), 251.7 to 349.4 (ss), 255.7 to 352.3 (ff) | bench osc, each corner, mean over the 48 units of a band |
-| Smallest band overlap | 0.25 band steps | 2.05 (tt), 2.07 (ss), 2.02 (ff) | bench osc, each corner |
-| Divider miscounts, N = 16 to 22 at 0.76 and 1.16 GHz, and at the fastest band plus 5% | 0 | 0 at tt, ss and ff | bench div, each corner |
-| Static phase error | 20 ps at 3 sigma | -4.6 to +5.3 ps (mean 0.35 ps, sigma 1.64 ps) | bench pd, tt, 20 mismatch samples |
+| Band reach, drift at mid | 0.8 GHz or below, 1.1 GHz or above | 0.607 to 1.412 GHz (tt), 0.488 to 1.126 GHz (ss), 0.778 to 1.804 GHz (ff) | bench osc, each corner, merged dco checked against the whole dco (within 0.5 ppm) |
+| Fine gain, lowest and highest local gain | 250 to 500 ppm a unit | 296.6 to 460.3 (tt), 288.8 to 440.1 (ss), 290.6 to 456.0 (ff) | bench osc, one unit step at fine 0, 12, 24, 36 and 48 over 20 ring cycles, at the screened quarter ends with the drift array 9 cells off mid |
+| Smallest band overlap | 0.25 band steps | 2.97 (tt), 2.90 (ss), 2.90 (ff) | bench osc, each corner |
+| Hand-off residual, frequency form | 1 fine unit at 3 sigma | pending: worst -0.067 units at tt without mismatch, capacitance part 0.0002 | bench handoff outside CI (`make handoff`), tt, one run without mismatch |
+| Divider miscounts, N = 16 to 22 at 0.76 and 1.16 GHz and the fastest band plus 5%, from the operating point | 0 | 0 at tt, ss and ff | bench div, each corner |
+| Divider miscounts from nine seeded power-up states (own row) | 0 | 0 at tt, ss and ff | bench div, each corner |
+| Static phase error | 20 ps at 3 sigma | -4.2 to +5.9 ps (mean 0.87 ps, sigma 1.67 ps) | bench pd, tt, 20 mismatch samples |
+| Static phase error without mismatch (own rows) | 8 ps | 1.05 (tt), -2.16 (ss), 4.45 (ff), -3.94 ps (ss at -40 C) | bench pd, each corner |
 | Power at 1.1 GHz, N = 22 | 22 mW | 15.7 mW (13.9 mW in the ring and its bias) | bench power, tt |
-| Logic outputs unknown after reset | 0 | 0 | bench logic (Icarus) |
-| Drift start-up write hazards | 0 | 0 | bench logic (Icarus) |
-| Whole transistor deck | | 3685 MOSFET instances | count of the cell files, see the note on the transistor run's cost |
-| CPU time of the transistor runs | | ten cycles at 50 steps a cycle: 2448 s; five cycles at 200 steps a cycle: 2510 s | bench lock, tt, one thread, machine shared with other runs |
-| Lock bench, whole | | about 58 minutes a corner | bench lock, tt |
+| Lock, settling run (lock_typical) | settled | 1 (settled after 541 cycles from a 41 ps phase error, starting at fine 24) | bench lock, tt: behavioural oscillator and divider fitted to this run's transistor ring, with the transistor divider's duty, transistor detector and reference buffer, co-simulated logic |
+| Lock, ten transistor cycles: wrong divider counts and corrections of the wrong sign | 0 and 0 | 0 and 0 (7 corrections judged); the phase went from 59.9 to -6.3 ps, the preset was 6.8 ppm off | bench lock, tt: whole transistor loop with merged held units, started in lock from a preset bracketed by two 20-cycle counts in the same deck, 50 steps a ring cycle |
+| Lock at ss and ff (lock_every_corner) | settled, 0, 0 | pending: at ss a count of the band search found no edge in its window and the bench stopped, and at ff the closed run's operating point failed gmin and source stepping and the bench reached its time limit | bench lock, ss and ff |
+| Logic outputs unknown after reset, drift write hazards | 0, 0 | 0, 0 | bench logic (Icarus) |
+| Self-checking logic bench (logic_bench) | 0 failures | 0 failures in 10 cases, including a million locked cycles and two calibration failures | bench logic (cocotb and Icarus around a plant fed from the model), run with `signoff sim` after the band search's last fix |
+| Loop rows (bandwidth, peaking, jitter, spur, drift) | see the specification | pending: at tt 0.209 to 0.318 MHz, 0.987 dB, 41.7 ps, -81.4 dBc, 1709 losses of lock, 18.75% spare | bench loop outside CI (`make loop`), tt, model fed from schematic blocks; jitter is an estimate from simulated sensitivities and device noise |
+| DCO phase noise at 1 MHz | budget -95 dBc/Hz | -91.6 dBc/Hz, of which the bias mirror -92.8 (flicker), pair -99.9, tails -104.0, loads -106.1 | txpll.noise at tt, band 80, fine 24, drift 16 (ISF from 48 kicks, .noise at 24 bias points), run outside CI |
+| Whole sign-off run | 60 minutes on 8 cores | 92 minutes and 426 CPU-minutes, over the 60-minute aim (pending); the osc bench takes 62 to 75 CPU-minutes a corner and the lock bench runs until its time limit at ff | `.ci/run` on a fresh clone, no swap |
 
-The lock figures at tt are from the lock bench's simulations in a whole sign-off run on a fresh clone, on the final cells (band 80, open-loop count 0.999286 GHz, preset code 22.04). That run's own analysis stopped on time points that ngspice repeats at XSPICE events in the settling run's waveform. The reader now merges them, and the figures above come from running the fixed analysis on that run's saved waveforms, without simulating again. In the ten transistor cycles every correction had the right sign, but it was too small to beat the preset's error: the phase error grew by about 1.2 ps a cycle. The ring sweep put one drift cell at 13.4 mean fine units, so the interpolated preset was some 300 ppm off (see the note on the drift cell against sixteen fine units in frequency). An earlier run on the cells before the oscillator's second pass settled after 442 cycles and took the phase from 50.8 to -29.2 ps in the ten transistor cycles, with the same counts.
-
-The osc bench measures the 32 bands where each of its figures takes its extreme value (both ends of each band[7:6] quarter and both sides of the largest carries), because the whole 256-band sweep takes about two and a half hours a corner. `make osc-full` runs every band and has not been run on these cells. The ten transistor cycles run at 50 steps a ring cycle, not the 200 of the plan, because 200 steps would take about 80 minutes a corner. The preset of that run comes from an open-loop count in the same deck with the same steps, so the count and the sign of the correction hold, but the size of the correction moves by tens of percent, and the model comparison will need 200 steps.
-
-The tuning curve at tt (osc bench, schematic) and the lock transient at tt (lock bench, settling run) are in `doc/plots/`.
+The hand-off and loop benches run outside CI because a seeded hand-off run costs about 32 CPU-minutes (the row's 20 samples would take about 12 CPU-hours) and the loop bench about 36 CPU-minutes a corner. The tuning curve at tt (osc bench, schematic), the lock transient at tt and the phase noise by source at tt are in `doc/plots/`.
 
 ![Tuning curve at tt](doc/plots/tuning_tt.png)
 
 ![Lock transient at tt](doc/plots/lock_tt.png)
 
-What is not built yet is listed in `signoff/pending`: the phase-domain model and the loop bench (jitter, bandwidth, peaking, spur, drift rows), the sequencer with band search and gain calibration, the drift tracker, lock detection, registers, the monitor, the logic's self-checking bench and OpenROAD flow, the oscillator layout, the four faults, the crossings and the datasheet.
+![Phase noise by source at tt](doc/plots/phase_noise_tt.png)
+
+What is not built or not met yet is listed in `signoff/pending`: the lock bench at ss and ff, the model's comparison with the transistor cycles, the loop rows, the hand-off row's samples, the co-simulation of the register-driven logic in the lock bench, the monitor, the logic's OpenROAD flow, the oscillator layout, the four faults, the datasheet and the CI time.
+
+## Registers
+
+The logic has 32 addresses of 16 bits on ref_clk. A write takes `reg_addr`, `reg_wdata` and `reg_we` on a rising edge, and `reg_rdata` shows the addressed register combinationally. Bits not listed read as zero and ignore writes, and so do the unmapped addresses.
+
+Writing the ratio register, or the control register with its start bit set, opens the loop, clears lock and reruns the whole sequence from the drift writes, starting one cycle after the write. The manual bit and the manual values take effect at the next restart, the kp target and band window during the next calibration, and the other settings at once. After a reset the sequence runs in automatic mode with the reset values below.
+
+| Address | Field | Reset | Access | Meaning |
+|---|---|---|---|---|
+| 0x00 | control[0] start | 0 | W | Writing 1 restarts the sequence. Reads as 0. |
+| 0x00 | control[1] manual | 0 | RW | At the next restart, skip the drift writes and the calibration and close the loop at once from the manual band, Kp and integral. |
+| 0x00 | control[3:2] gear | 0 | RW | 0 follows lock (acquisition until lock asserts, then tracking), 1 holds acquisition gear, 2 holds tracking gear. In modes 0 and 2 every drift hand-off still forces 64 cycles of acquisition gear. |
+| 0x00 | control[4] tracker_off | 0 | RW | 1 stops the drift tracker from making hand-offs. |
+| 0x01 | ratio[2:0] | 4 | RW | P of the divider, N = 16 + P (4 gives N = 20, 1.0 GHz). A write restarts the sequence. |
+| 0x02 | kp_target[15:0] | 65 | RW | Kp times the measured fine gain after calibration, in ppm. |
+| 0x03 | run_acquire[15:0] | 16 | RW | Longest run of equal decisions allowed in a clean 256-cycle window out of lock. |
+| 0x04 | lock_windows[7:0] | 4 | RW | Clean windows in a row needed for lock. |
+| 0x05 | run_track[15:0] | 512 | RW | A run of this length drops lock. |
+| 0x06 | freq_window[7:0] | 2 | RW | Largest distance of the frequency count (M = 1024) from 1024 for lock. Lock asserts only with the last count inside, and a count outside drops it. |
+| 0x07 | band_window[7:0] | 8 | RW | Largest distance of the chosen band's count (M = 1024, fine 24) from 1024. Further off sets cal_fail. |
+| 0x08 | manual_band[7:0] | 0x80 | RW | Band of the manual mode. |
+| 0x09 | manual_kp[15:0] | 0x3000 | RW | Kp of the manual mode, in fine units with 16 fractional bits. |
+| 0x0A | manual_integral[21:16] | 24 | RW | Integer part of the manual mode's integral preset, in fine units. |
+| 0x0B | manual_integral[15:0] | 0 | RW | Fraction of the manual mode's integral preset. |
+| 0x10 | status | 0 | R | Bit 0 lock, 1 cal_fail, 2 loop closed, 3 tracking gear, 4 Ki enabled, 5 drift array full, 6 drift array empty, bits 11:8 sequencer state (table below). |
+| 0x11 | band[7:0] | 0x80 | R | Band in use. |
+| 0x12 | fine | 24 | R | Bits 5:0 the fine code in use, bits 13:8 the fine search result. |
+| 0x13 | drift_level[5:0] | 16 | R | Drift cells set (cells 0 to level - 1 are set). |
+| 0x14 | count_low[15:0] | 0 | R | Count at fine 12 over M = 16384. |
+| 0x15 | count_high[15:0] | 0 | R | Count at fine 36 over M = 16384. The fine gain in ppm is (count_low - count_high) / 0.393216. |
+| 0x16 | kp[15:0] | 0x3000 | R | Kp in use (tracking gear), in fine units with 16 fractional bits. Ki is Kp / 256. |
+| 0x17 | integral[21:16] | 24 | R | Integer part of the PI filter's integral. |
+| 0x18 | integral[15:0] | 0 | R | Fraction of the integral. |
+| 0x19 | freq_count[15:0] | 0 | R | The last count of the frequency counter. |
+
+The sequencer's states, as read in status bits 11:8:
+
+| State | Name | What happens |
+|---|---|---|
+| 0 | clear | Five cycles with the loop open while the writer, tracker and counter restart |
+| 1 | write | All 32 drift cells written, 0 to 15 set and 16 to 31 cleared |
+| 2 | band | Binary search over band[7:0] at fine 24, M = 256 a step |
+| 3 | band_final | The band found and each neighbour at M = 1024, the nearest kept |
+| 4 | fine | Binary search over the fine code, M = 1024 a step |
+| 5 | cal_low | Count at fine 12, M = 16384 |
+| 6 | cal_high | Count at fine 36, M = 16384 |
+| 7 | gain | Kp from the two counts |
+| 8 | offset | Integral preset from the two counts |
+| 9 | close | Preset loaded, loop still open |
+| 10 | hold | Loop closed in acquisition gear with Ki = 0 for 8192 cycles |
+| 11 | run | Ki enabled, lock test and drift tracker running |
+| 12 | manual | Loop closed from the manual values, Ki enabled, lock test and tracker running |
+| 13 | fail | cal_fail set, loop open at fine 24 |
+
+For example, a bench that wants the loop closed at once at band 82 with Kp of 0.2166 units and the integral at 26.5 units writes 82 to 0x08, 0x3773 to 0x09, 26 to 0x0A, 0x8000 to 0x0B and then 0b0111 to 0x00 (start, manual, acquisition gear held). The integral and the fine code hold the preset from the third rising edge after the control write, and the loop closes on the seventh. `txpll.cosim.manual_start` gives this sequence and `txpll.cosim.Schedule` clocks it in on short pulses before the reference starts.
 
 ## Sign-off
 
@@ -55,14 +111,14 @@ What is not built yet is listed in `signoff/pending`: the phase-domain model and
 
 ## Set-up and use
 
-Two commands do all set-up on a fresh machine (Debian packages, a Python venv under `build/`, the co-simulation library) and then run:
+Two commands do all set-up on a fresh machine (Debian packages, a Python venv under `build/` with cocotb, the co-simulation library) and then run:
 
 | Command | What it does |
 |---|---|
 | `make lock` | The main job: the lock check at the typical corner (`signoff sim signoff/txpll.toml lock --corner tt`) |
-| `make test` | The tests: pytest over the measurement code and the logic, then `signoff run` on each configuration in `signoff/`, then the pending list |
+| `make test` | The tests: pytest over the measurement code, the model and the logic, beside `signoff run` on each configuration in `signoff/`, then the pending list |
 
-One target runs each bench at tt: `make unit`, `make osc`, `make div`, `make pd`, `make power`, `make handoff`, `make logic`. Longer runs outside CI are `make osc-full` (all 256 bands) and `make lock-full` (a whole-transistor settling run at tt, days of CPU, not run). A whole `make test` takes about an hour and a half on eight cores, most of it the lock bench at each corner.
+One target runs each bench at tt: `make unit`, `make osc`, `make div`, `make pd`, `make power`, `make logic`. Two benches run outside CI until their cost fits, from the configuration `benches/long.toml`: `make handoff` (the hand-off in frequency on the dco, then its capacitance form with 20 samples) and `make loop` (block measurements, ISF, .noise and the phase-domain model). Other runs outside CI are `make osc-full` (every band, and the local gains at every quarter end in all three drift states), `make crossings` (each block's shortest bench at the crossings of the specification's ranges, configuration `benches/crossings.toml`), `make lock-full` (a whole-transistor settling run at tt, days of CPU, not run) and `make cosim-logic` (the co-simulation library of the register-driven logic). A whole `make test` took 92 minutes on eight cores on a fresh clone, most of it the osc bench at each corner and the lock bench at ff.
 
 The machine must already hold ngspice 45, Verilator, Icarus Verilog, `signoff` and the SKY130 PDK under `$PDK_ROOT`. Every package that the specification names is served here.
 
@@ -71,9 +127,9 @@ The machine must already hold ngspice 45, Verilator, Icarus Verilog, `signoff` a
 | Folder | Contents |
 |---|---|
 | `cells/` | One hand-written SPICE subcircuit a block, and the levels `dco`, `mmd` and `txpll_analog` |
-| `rtl/` | Synthesisable SystemVerilog of the logic and the co-simulation wrapper |
-| `benches/` | One bench script a row group, with its ngspice deck templates |
-| `txpll/` | Measurement code used by the benches |
+| `rtl/` | Synthesisable SystemVerilog of the logic, one module a file, and the co-simulation wrappers |
+| `benches/` | One bench script a row group with its ngspice deck templates, the cocotb logic bench, and the configurations for runs outside CI |
+| `txpll/` | Measurement code used by the benches, merged decks, the DCO noise analysis, and the phase-domain model (`txpll/model/`) |
 | `tests/` | pytest tests, RTL testbenches, and test inputs in `tests/cases/` |
 | `signoff/` | The configuration, the locked limits and the pending list |
 | `doc/` | Design review, notes on each design failure, plots |
