@@ -3,9 +3,7 @@
 from __future__ import annotations
 
 import math
-import re
 import shutil
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -227,48 +225,6 @@ def loop_nets(low, high):
 
 
 # Decks that pause their transient to alter sources
-
-PAUSE_LINE = re.compile(r"condition met: stop|pause requested|simulation interrupted", re.IGNORECASE)
-# Every stop prints both; "pause requested" is missing at the first
-PAUSE_MARKERS = ("condition met: stop", "simulation interrupted")
-
-
-def run_paused(deck, name, workdir, pauses):
-    """Like spice.run, for a deck whose transient stops `pauses` times on its own stop commands.
-
-    ngspice reports each stop as an interrupted simulation, which spice.run takes for a
-    failure, so we count those lines against the stops the deck asks for and drop them.
-    """
-    folder = Path(workdir) / name
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    (folder / f"{name}.sp").write_text(deck)
-    (folder / ".spiceinit").write_text(spice.SPICEINIT)
-    try:
-        process = subprocess.run(
-            ["ngspice", "-b", f"{name}.sp", "-o", f"{name}.log"], cwd=folder, stdin=subprocess.DEVNULL,
-            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    except FileNotFoundError:
-        raise SpiceError("ngspice is not on PATH") from None
-    (folder / f"{name}.out").write_text(process.stdout)
-    log_path = folder / f"{name}.log"
-    log = log_path.read_text(errors="replace") if log_path.exists() else ""
-
-    for marker in PAUSE_MARKERS:
-        count = len(re.findall(marker, log, re.IGNORECASE))
-        if count != pauses:
-            raise SpiceError(f"{log_path} reports '{marker}' {count} times, not the deck's {pauses} stops")
-    kept = "\n".join(line for line in (log + "\n" + process.stdout).splitlines() if not PAUSE_LINE.search(line))
-    problems = spice.log_errors(kept)
-    if process.returncode != 0 or problems:
-        first = problems[0] if problems else f"exit status {process.returncode}"
-        raise SpiceError(f"ngspice failed in {folder}, first error: {first!r}")
-    results = spice._parse_results(log)
-    if not results:
-        raise SpiceError(f"{log_path} holds no RESULT line")
-    return results
-
 
 # Settling run
 
@@ -570,7 +526,7 @@ def ring_run(corner):
     analysis, pauses, stop = search_analysis(corner)
     deck = loop_deck(corner, netlist, 128, 0, lock.fixed_point(PRESET_CODE), OPEN_GUESS, int(stop / T_REF), stop,
                      windows=[(PRESET_CODE, 0.0)], analysis=analysis)
-    results = run_paused(deck, "ring", corner.run_dir / "lock", pauses)
+    results = run(deck, "ring", corner.run_dir / "lock", pauses=pauses)
     band = int(results["band"])
     if not 0 <= band <= 255:
         raise SpiceError(f"the band search ended on band {band}")

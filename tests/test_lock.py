@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from txpll import lock, lock_plot
+from txpll import lock, lock_plot, spice
 
 PS = 1e-12
 
@@ -483,11 +483,12 @@ echo "RESULT settled $&settled"
 """
 
 
-def test_run_paused_counts_the_stops(tmp_path):
-    bench = load_bench()
-    results = bench.run_paused(PAUSED_DECK, "paused", tmp_path, 2)
+def test_run_counts_the_stops(tmp_path):
+    results = spice.run(PAUSED_DECK, "paused", tmp_path, pauses=2)
     assert results["settled"] == pytest.approx(1.0, abs=1e-3)
-    with pytest.raises(bench.SpiceError, match="not the deck's 3 stops"):
-        bench.run_paused(PAUSED_DECK, "paused", tmp_path, 3)
-    with pytest.raises(bench.SpiceError):
-        bench.run_paused(PAUSED_DECK.replace("find v(b) at=19n", "find v(b) at=99n"), "paused", tmp_path, 2)
+    with pytest.raises(spice.SpiceError, match="not the deck's 3 stops"):
+        spice.run(PAUSED_DECK, "paused", tmp_path, pauses=3)
+    with pytest.raises(spice.SpiceError):
+        spice.run(PAUSED_DECK.replace("find v(b) at=19n", "find v(b) at=99n"), "paused", tmp_path, pauses=2)
+    with pytest.raises(spice.SpiceError):
+        spice.run(PAUSED_DECK, "paused", tmp_path)

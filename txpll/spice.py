@@ -230,14 +230,24 @@ def _no_slot():
     yield
 
 
-def run(deck: str, name: str, workdir, may_fail=(), heavy=False) -> dict[str, float]:
+# A deck that stops its own transient (stop, alter, resume) makes ngspice print these lines
+# at every stop, and report the stop as an interrupted simulation
+PAUSE_LINE = re.compile(r"condition met: stop|pause requested|simulation interrupted", re.IGNORECASE)
+# Every stop prints both; "pause requested" is missing at the first
+PAUSE_MARKERS = ("condition met: stop", "simulation interrupted")
+
+
+def run(deck: str, name: str, workdir, may_fail=(), heavy=False, pauses=0) -> dict[str, float]:
     """Run one deck in workdir/name/ and return its RESULT figures.
 
     A deck prints a figure with `echo "RESULT name $&vector"`, which ngspice
     rounds to six significant digits. Where more are needed, name the vector
     result_NAME and `print` it, which gives eleven. Measures listed in
     may_fail may fail without voiding the run, and the deck must then guard
-    their echo with `if length(name) > 0`.
+    their echo with `if length(name) > 0`. A deck of the whole dco passes
+    heavy=True, so that it waits for one of the machine's heavy slots. A deck
+    whose transient stops on its own stop commands passes their count as
+    pauses, and must stop exactly that often.
     """
     if not isinstance(name, str) or not RUN_NAME.fullmatch(name):
         raise ValueError(f"run name {name!r} must be a plain file name")
@@ -265,6 +275,12 @@ def run(deck: str, name: str, workdir, may_fail=(), heavy=False) -> dict[str, fl
     log_path = folder / f"{name}.log"
     log = log_path.read_text(errors="replace") if log_path.exists() else ""
     everything = log + "\n" + process.stdout
+    if pauses:
+        for marker in PAUSE_MARKERS:
+            count = len(re.findall(marker, log, re.IGNORECASE))
+            if count != pauses:
+                raise SpiceError(f"{log_path} reports '{marker}' {count} times, not the deck's {pauses} stops")
+        everything = "\n".join(line for line in everything.splitlines() if not PAUSE_LINE.search(line))
 
     problems = log_errors(everything, may_fail)
     if process.returncode != 0:
