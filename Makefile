@@ -16,7 +16,7 @@ SIGNOFF_WORKERS ?= 1
 SIGNOFF_HEAVY ?= 3
 RTL := $(wildcard rtl/*.sv rtl/*.v)
 
-.PHONY: all deps cosim lock lock-full test pytest test-rtl signoff pending unit osc osc-full div pd power handoff loop logic plots clean
+.PHONY: all deps cosim lock lock-full test pytest test-rtl signoff pending unit osc osc-full div pd power handoff loop logic band-channel plots clean
 
 all: lock
 
@@ -105,15 +105,21 @@ handoff: deps
 	signoff sim benches/long.toml handoff --corner tt --samples 0 --out build/handoff-frequency
 	signoff sim signoff/txpll.toml handoff_c --corner tt --samples 20 -j 2
 
-# Block measurements, ISF, .noise and the phase-domain model at typical, outside CI for now
+# Block measurements, ISF, .noise and the phase-domain model at typical
 loop: deps
-	signoff sim benches/long.toml loop --corner tt --out build/loop
+	signoff sim signoff/txpll.toml loop --corner tt --out build/loop
 
 pd: deps
 	signoff sim signoff/txpll.toml pd --corner tt --samples 20 -j 2
 
 logic: deps
 	signoff sim signoff/txpll.toml logic --corner tt
+
+# Band devices split into series segments against the drawn array, at ss (band 80) and ff
+# (band 255) on merged decks, outside CI. One deck a corner at a time keeps two ngspice runs.
+band-channel: deps
+	TXPLL_WORKERS=1 signoff sim benches/band_channel/band_channel.toml band_channel --corner ss,ff \
+	  --samples 0 -j 2 --out build/band-channel
 
 # Plots from the last tt runs of the osc and lock benches
 plots: deps

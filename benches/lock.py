@@ -390,12 +390,19 @@ def port_lines(fine="fine"):
 
 # Band search: eight binary trials and the next band down, each counting a few cycles
 # after the band lines change, then 20 cycles at the chosen band, all in one transient.
+# A trial ends on a count of ring edges, not at a fixed time, because the ring runs as
+# slow as 0.49 GHz on the top band at ss (125 C).
 SEARCH_TRIALS = 9
-SEARCH_TRIAL = 12e-9
 SEARCH_SETTLE = 3e-9
 SEARCH_CYCLES = 6
 SEARCH_WINDOW = 28e-9
 WINDOW_SETTLE = 5e-9
+# Each trial first pauses once the slowest ring the search allows has given two edges after
+# the settle, measures one period there and runs on to its last counted edge with this margin
+# on the six periods
+SLOWEST_RING = 0.4e9
+SEARCH_PROBE = SEARCH_SETTLE + 2.5 / SLOWEST_RING
+SEARCH_MARGIN = 1.25
 # Fine gain assumed to place the bracketing counts, the middle of the 290 to 430 ppm range,
 # and the margin in units either side that covers the rest of that range
 GAIN_GUESS_PPM = 360.0
@@ -428,13 +435,29 @@ def fine_sources(windows, vdd):
 def fine_handover(when, vdd):
     """Fine lines at code 24 from the same 1 kohm drive as the open counts, then from the logic.
 
-    The divider starts from the operating point, so the closed run must start exactly as the
-    open count that placed its divided edge.
+    The handover is made on the digital side, each line through a gate that holds its code-24
+    level until `when`, into a bridge of its own. A B source that switched on time did the
+    same, but at ff (-40 C) its closed deck found no operating point where the open count's
+    deck with its plain sources found one.
     """
-    lines = []
+    lines = [
+        f"vhold hold 0 pwl(0 {vdd:.4g} {when:.6e} {vdd:.4g} {when + 100e-12:.6e} 0)",
+        "ahold [hold] [l_hold] hold_in",
+        f".model hold_in adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p",
+        "arelease l_hold l_release hold_not",
+        ".model hold_not d_inverter rise_delay=1p fall_delay=1p",
+        ".model hold_high d_or rise_delay=1p fall_delay=1p",
+        ".model hold_low d_and rise_delay=1p fall_delay=1p",
+    ]
     for k, level in enumerate(fine_levels(PRESET_CODE, vdd)):
-        lines.append(f"bfine_{k} fine_src_{k} 0 v = time < {when:.6e} ? {level:.4g} : v(fine_{k})")
-        lines.append(f"rfine_{k} fine_src_{k} port_fine_{k} 1k")
+        if level > 0:
+            lines.append(f"agate_{k} [l_fine_{k} l_hold] l_held_{k} hold_high")
+        else:
+            lines.append(f"agate_{k} [l_fine_{k} l_release] l_held_{k} hold_low")
+    held = [f"l_held_{k}" for k in range(48)]
+    sources = [f"fine_src_{k}" for k in range(48)]
+    lines += ["afine [", wrap(held), "+ ] [", wrap(sources), "+ ] logic_out"]
+    lines += [f"rfine_{k} fine_src_{k} port_fine_{k} 1k" for k in range(48)]
     return "\n".join(lines)
 
 
@@ -457,29 +480,37 @@ def band_alters(vdd, variable):
 
 
 def count_lines(name, start, cycles, level):
-    return (f"meas tran {name}_a when v(xtop.clk)={level} rise=1 td={start:.6e}\n"
-            f"meas tran {name}_b when v(xtop.clk)={level} rise={cycles + 1} td={start:.6e}\n"
+    """Measures of a count over `cycles` ring cycles after `start`, a time or a control variable."""
+    start = start if isinstance(start, str) else f"{start:.6e}"
+    return (f"meas tran {name}_a when v(xtop.clk)={level} rise=1 td={start}\n"
+            f"meas tran {name}_b when v(xtop.clk)={level} rise={cycles + 1} td={start}\n"
             f"let result_{name} = {cycles} / ({name}_b - {name}_a)\n"
             f"print result_{name}")
 
 
 def search_analysis(corner):
-    """Control lines of the band search; returns them and the number of stops."""
+    """Control lines of the band search; returns them, the number of stops and a bound on its end."""
     level = corner.vdd / 2
     step = 1 / (STEPS_PER_CYCLE * F_TARGET)
-    window = SEARCH_TRIALS * SEARCH_TRIAL
-    stop = window + SEARCH_WINDOW
+    longest = SEARCH_PROBE + SEARCH_MARGIN * (SEARCH_CYCLES + 1) / SLOWEST_RING
+    bound = SEARCH_TRIALS * longest + SEARCH_WINDOW
     text = f"""* band search on counts at fine 24, drift at mid
 let band = 0
 let above = 0
 let bit = 128
 let trial = 128
 let k = 0
-stop when time > {SEARCH_TRIAL:.6e}
-tran {step:.4e} {stop:.6e} 0 {step:.4e}
+let t_end = 0
+stop when time > {SEARCH_PROBE:.6e}
+tran {step:.4e} {bound:.6e} 0 {step:.4e}
 while k < {SEARCH_TRIALS}
-  let t_count = k * {SEARCH_TRIAL:.6e} + {SEARCH_SETTLE:.6e}
+  let t_count = t_end + {SEARCH_SETTLE:.6e}
   meas tran trial_a when v(xtop.clk)={level} rise=1 td=$&t_count
+  meas tran trial_c when v(xtop.clk)={level} rise=2 td=$&t_count
+  let t_end = trial_a + {SEARCH_MARGIN * SEARCH_CYCLES:g} * (trial_c - trial_a)
+  delete all
+  stop when time > $&t_end
+  resume
   meas tran trial_b when v(xtop.clk)={level} rise={SEARCH_CYCLES + 1} td=$&t_count
   let f = {SEARCH_CYCLES} / (trial_b - trial_a)
   echo "RESULT trial_$&k $&trial"
@@ -508,16 +539,19 @@ while k < {SEARCH_TRIALS}
 {band_alters(corner.vdd, "trial")}
   delete all
   if k < {SEARCH_TRIALS - 1}
-    let t_stop = (k + 2) * {SEARCH_TRIAL:.6e}
-    stop when time > $&t_stop
+    let t_stop = t_end + {SEARCH_PROBE:.6e}
+  else
+    let t_stop = t_end + {SEARCH_WINDOW:.6e}
   end
+  stop when time > $&t_stop
   resume
   let k = k + 1
 end
 echo "RESULT band $&band"
-* 20 cycles at the chosen band
-{count_lines("f24", window + WINDOW_SETTLE, COUNT_CYCLES, level)}"""
-    return text, SEARCH_TRIALS, stop
+* 20 cycles at the chosen band, after which the transient stays stopped
+let t_count = t_end + {WINDOW_SETTLE:.6e}
+{count_lines("f24", "$&t_count", COUNT_CYCLES, level)}"""
+    return text, 1 + 2 * SEARCH_TRIALS, bound
 
 
 def ring_run(corner):
@@ -600,6 +634,7 @@ def loop_deck(corner, netlist, band, kp, integral, first_edge, cycles, stop, ful
     elif not full:
         if handover is None:
             raise ValueError("a closed run started in lock needs the time its fine lines go over to the logic")
+        bridged -= set(OUTPUTS[:48])
         controls.append(fine_handover(handover, corner.vdd))
     if analysis is not None:
         bridged -= set(OUTPUTS[48:56])
@@ -684,8 +719,7 @@ def transistor_run(corner, netlist, ring, opened, kp):
     work = corner.run_dir / "lock"
     preset = lock.bracket_code(opened["codes"][1:], opened["freqs"][1:], F_TARGET)
 
-    # The divider leaves its power-up state at a time that depends on the operating point,
-    # which differs between decks that are the same circuit (13.1 against 17.1 ns at tt).
+    # The divider leaves its power-up state at a time that depends on the operating point.
     # So a first pass of this very deck, with its regular reference edges beyond its end,
     # finds the divided edge that the run starts on. Until the handover the two passes are
     # the same simulation.
@@ -728,11 +762,16 @@ def transistor_run(corner, netlist, ring, opened, kp):
         inside = clk[(clk >= start) & (clk < end)]
         ring_periods.append((inside[-1] - inside[0]) / (inside.size - 1))
     ring_periods = np.array(ring_periods)
-    wrong, judged = lock.wrong_corrections(phase, responses, codes, ring_periods)
+    # Should y stay inside one code, the open counts give the oscillator's sign and gain
+    low, high = opened["codes"][1:]
+    open_slope = (1 / opened["freqs"][2] - 1 / opened["freqs"][1]) / (high - low)
+    open_gain = math.log(opened["freqs"][2] / opened["freqs"][1]) / (high - low)
+    wrong, judged = lock.wrong_corrections(phase, responses, codes, ring_periods, open_slope=open_slope)
     return {
         "miscounts": miscounts, "wrong": wrong, "judged": judged, "phase": phase,
+        "codes_applied": int(np.unique(codes).size),
         "preset_code": preset, "kp": kp / (1 << lock.FRACTION_BITS), "points": results["points"],
-        "preset_error_ppm": lock.preset_offset(codes, ring_periods, preset, F_TARGET),
+        "preset_error_ppm": lock.preset_offset(codes, ring_periods, preset, F_TARGET, open_gain=open_gain),
     }
 
 
@@ -820,8 +859,14 @@ def main(full=False):
         whole = whole_job.result()
     write_cycles(work / "settle_cycles.csv", settle)
 
+    # Start of the ten cycles, for a replay of them elsewhere
+    band = ring["band"]
+    preset_code = transistor["preset_code"]
+    preset_error_ppm = transistor["preset_error_ppm"]
+    start_phase_ps = transistor["phase"][0] * 1e12
+
     # Oscillator, open loop, analog top with held control lines
-    report.figure("ring_band", ring["band"])
+    report.figure("ring_band", band)
     report.figure("ring_f24_ghz", whole["freqs"][0] / 1e9)
     report.figure("ring_open_error_ppm", 1e6 * (whole["freqs"][0] / F_TARGET - 1))
     report.figure("ring_fine_ppm", gain)
@@ -851,16 +896,17 @@ def main(full=False):
 
     # Whole transistor loop, ten cycles from lock
     phase = transistor["phase"]
-    report.figure("preset_code", transistor["preset_code"])
-    report.figure("preset_error_ppm", transistor["preset_error_ppm"])
+    report.figure("preset_code", preset_code)
+    report.figure("preset_error_ppm", preset_error_ppm)
     report.figure("transistor_kp_units", transistor["kp"])
     for k, value in enumerate(phase):
         report.figure(f"transistor_phase_ps_{k}", value * 1e12)
-    report.figure("transistor_start_phase_ps", phase[0] * 1e12)
+    report.figure("transistor_start_phase_ps", start_phase_ps)
     report.figure("transistor_end_phase_ps", phase[-1] * 1e12)
     report.figure("transistor_correction_ps", (phase[-1] - phase[0]) / (phase.size - 1) * 1e12)
     report.figure("transistor_phase_falls", int(abs(phase[-1]) < abs(phase[0])))
     report.figure("transistor_judged_cycles", transistor["judged"])
+    report.figure("transistor_codes_applied", transistor["codes_applied"])
     report.figure("transistor_miscounts", transistor["miscounts"])
     report.figure("transistor_wrong_corrections", transistor["wrong"])
     report.figure("transistor_steps_per_cycle", STEPS_PER_CYCLE)

@@ -24,8 +24,9 @@ TARGET_RATIO = 20
 CHANNEL_RATIOS = (16, 20, 22)
 FINE_CODES = (12, 24, 36)
 
-# Coarse scan at fine 24: bands across the middle of the array, each a fixed segment
-SCAN_BANDS = (16, 48, 80, 112, 144, 176, 208, 240)
+# Coarse scan at fine 24, each band a fixed segment. The ends of the array are in it because
+# 1.1 GHz at ss and 0.8 GHz at ff lie near them.
+SCAN_BANDS = (0, 16, 48, 80, 112, 144, 176, 208, 240, 255)
 SCAN_SEGMENT = 8e-9
 SCAN_SETTLE = 3e-9
 # A coarse step is enough to pick a band, and the band figures come from later decks
@@ -268,7 +269,7 @@ def measure(corner):
         seconds[name] = time.monotonic() - begin
         return result
 
-    # One run in this thread and one beside it: the detector, then the whole deck
+    # The detector and the temperature decks run beside the band decks
     with ThreadPoolExecutor(max_workers=1) as pool:
         detector_job = pool.submit(timed, "pd", detector, corner)
         scanned = timed("scan", scan, corner, merged)
@@ -277,11 +278,10 @@ def measure(corner):
                  for ratio in CHANNEL_RATIOS}
         target = chosen[TARGET_RATIO]
 
-        def band_run(ratio, merged_deck, name, extras, count=None):
-            steps = band_steps(chosen[ratio], guess[ratio], extras)[:count]
+        def band_run(ratio, name, extras):
+            steps = band_steps(chosen[ratio], guess[ratio], extras)
             segments, stop = plan(steps)
-            spice.run(ring_deck(corner, segments, step_for(guess[ratio]), stop, merged_deck), name, corner.run_dir,
-                      heavy=merged_deck is None)
+            spice.run(ring_deck(corner, segments, step_for(guess[ratio]), stop, merged), name, corner.run_dir)
             return frequencies(corner.run_dir, name, segments)
 
         def temperature_run(temperature):
@@ -294,24 +294,21 @@ def measure(corner):
                       corner.run_dir)
             return float(frequencies(corner.run_dir, name, segments)[0])
 
-        # The whole deck repeats the target band's first two windows at the same step
-        whole_job = pool.submit(timed, "whole", band_run, TARGET_RATIO, None, "loop_whole", False, 2)
-        target_run = timed("target", band_run, TARGET_RATIO, merged, "loop_target", True)
-        whole = whole_job.result()
+        # the temperature decks queue behind the detector
+        temperatures = sorted({drift.RANGE_C[0], corner.temp, drift.RANGE_C[1]})
+        hot_cold_jobs = {temperature: pool.submit(timed, f"temp_{temperature:g}", temperature_run, temperature)
+                         for temperature in temperatures if temperature != corner.temp}
+        target_run = timed("target", band_run, TARGET_RATIO, "loop_target", True)
         others = {}
         for ratio in CHANNEL_RATIOS:
             if ratio != TARGET_RATIO:
-                others[ratio] = timed(f"band_{ratio}", band_run, ratio, merged, f"loop_band_{ratio}", False)
-        temperatures = sorted({drift.RANGE_C[0], corner.temp, drift.RANGE_C[1]})
-        hot_cold = {}
-        for temperature in temperatures:
-            if temperature != corner.temp:
-                hot_cold[temperature] = timed(f"temp_{temperature:g}", temperature_run, temperature)
+                others[ratio] = timed(f"band_{ratio}", band_run, ratio, f"loop_band_{ratio}", False)
+        hot_cold = {temperature: job.result() for temperature, job in hot_cold_jobs.items()}
         found = detector_job.result()
 
     hot_cold[corner.temp] = float(target_run[0])
-    return {"scan": scanned, "chosen": chosen, "target": target_run, "others": others, "whole": whole,
-            "temperatures": hot_cold, "detector": found, "seconds": seconds}
+    return {"scan": scanned, "chosen": chosen, "target": target_run, "others": others,
+            "step": step_for(guess[TARGET_RATIO]), "temperatures": hot_cold, "detector": found, "seconds": seconds}
 
 
 # Model
@@ -319,16 +316,31 @@ def measure(corner):
 NOISE_OFFSETS = (1e4, 3e4, 1e5, 3e5, 1e6, 3e6, 1e7, 2.5e7)
 
 
-def oscillator_noise(corner, band):
-    """The dco's noise by source from the ISF and .noise runs, at the target band, fine 24, drift mid."""
+def oscillator_noise(corner, band, step):
+    """The dco's noise by source from the ISF and .noise runs, at the target band, fine 24, drift mid.
+
+    The whole dco runs at the target deck's step, so its count is the merge check and the
+    bench needs no whole deck of its own. Each source is fitted as
+    (a/f^2 + b/f^3) / (1 + (f/pole)^2) over the offsets, with a and b held at their 1 MHz
+    values, because the filtered bias line falls faster than 1/f^2 above its pole and a fit
+    at 1 MHz alone would understate it below.
+    """
     noise = importlib.import_module("txpll.noise")
-    found = noise.dco_phase_noise(corner, corner.run_dir / "noise", band, 24, 16, NOISE_OFFSETS)
+    found = noise.dco_phase_noise(corner, corner.run_dir / "noise", band, 24, 16, NOISE_OFFSETS, step)
     if not found.check.ok:
         raise BenchError(f"the collapsed ring departs from the whole dco by {found.check.frequency_error_pct:.2f}% "
                          f"in frequency and {found.check.swing_error_pct:.1f}% in swing")
-    sources = tuple(linear.NoiseSource(name, source.white_a, source.flicker_b)
-                    for name, source in found.sources.items() if source.white_a > 0 or source.flicker_b > 0)
-    return found, sources
+    for line in found.describe():
+        print(line, file=sys.stderr)
+    sources = []
+    for name, source in found.sources.items():
+        if not (source.white_a > 0 or source.flicker_b > 0):
+            continue
+        fitted, misfit = linear.NoiseSource.fit(name, source.offsets, source.white, source.flicker)
+        print(f"{name}: fitted a {fitted.a:.4g} Hz, b {fitted.b:.4g} Hz^2, pole {fitted.pole:.4g} Hz, "
+              f"largest misfit {misfit:.2f} dB", file=sys.stderr)
+        sources.append(fitted)
+    return found, tuple(sources)
 
 
 def by_code(windows):
@@ -394,7 +406,7 @@ def write_noise(path, found, result):
     rows = ["offset_hz," + ",".join(f"free_{name}" for name in names) + ","
             + ",".join(f"locked_{name}" for name in shaped)]
     for k, offset in enumerate(offsets):
-        free = [10 * np.log10(source.a / offset**2 + source.b / offset**3) for source in loop.sources]
+        free = [float(source.dbc(offset)) for source in loop.sources]
         locked = [10 * np.log10(psd[k] * (2 * np.pi * loop.f0) ** 2 / 2) for psd in shaped.values()]
         rows.append(f"{offset:.6g}," + ",".join(f"{value:.3f}" for value in free + locked))
     path.write_text("\n".join(rows) + "\n")
@@ -402,8 +414,6 @@ def write_noise(path, found, result):
 
 def print_blocks(corner, measured):
     target = measured["target"]
-    merged_windows = target[:2]
-    figure("merge_check_ppm", blocks.merge_check_ppm(merged_windows, measured["whole"]))
     figure("band_target", measured["chosen"][TARGET_RATIO])
     for ratio in CHANNEL_RATIOS:
         figure(f"band_n{ratio}", measured["chosen"][ratio])
@@ -469,7 +479,8 @@ def plot(csv_path, png_path):
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--blocks", action="store_true",
-                        help="measure the blocks and print their figures only, without the model")
+                        help="measure the blocks and print their figures only, without the model or the "
+                             "merge check, which takes the noise run's whole dco")
     parser.add_argument("--plot", nargs=2, metavar=("CSV", "PNG"),
                         help="plot a run's phase noise by source and stop")
     args = parser.parse_args(argv)
@@ -489,11 +500,14 @@ def main(argv=None) -> int:
             importlib.import_module("txpll.noise")
         measured = measure(corner)
         print_blocks(corner, measured)
-        if abs(blocks.merge_check_ppm(measured["target"][:2], measured["whole"])) > 100:
-            raise BenchError("the merged dco departs from the whole dco by more than 100 ppm")
         if args.blocks:
             return 0
-        found, sources = oscillator_noise(corner, measured["chosen"][TARGET_RATIO])
+        found, sources = oscillator_noise(corner, measured["chosen"][TARGET_RATIO], measured["step"])
+        # fine 24 in the merged target deck against the whole dco in the noise run, same codes and step
+        merge_check = blocks.merge_check_ppm([measured["target"][0]], [found.check.whole_hz])
+        figure("merge_check_ppm", merge_check)
+        if abs(merge_check) > 100:
+            raise BenchError("the merged dco departs from the whole dco by more than 100 ppm")
         # No bench gives the device noise of the detector and divider, so only the metastable
         # window stands for them in the model
         result = model(corner, measured, sources, found.f0, 0.0)

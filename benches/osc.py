@@ -1,10 +1,10 @@
 """Oscillator bench: reach, overlap and local fine gain of the dco, on merged decks that
 each run checks against the whole dco.
 
-CI counts the band curve on 32 bands and the local gains at the quarter ends with the
-lowest and the highest mean gain, with the drift array nine cells off mid on the side that
-moves each extreme outward. --all counts every band, and the local gains at every quarter
-end in all three drift states.
+CI counts the band curve on 14 bands, and the local gains at the quarter ends with the lowest
+and the highest mean gain, at drift mid and nine cells off mid on the side that moves each
+extreme outward. --all counts every band, and the local gains at every quarter end in all
+three drift states.
 """
 
 import argparse
@@ -53,6 +53,9 @@ CURVE_BAND_SETTLE = 4
 CURVE_FINE_SETTLE = 2
 CURVE_WINDOW = 4
 BANDS_PER_DECK = 8
+# A deck's time step suits its fastest band, so a deck ends before its slowest band would
+# take more than this many times the points a cycle
+CURVE_PERIOD_SPREAD = 1.4
 
 # Gain decks
 # Three-cycle windows misread the gain by 20%. The time step beats with the period over
@@ -60,6 +63,23 @@ BANDS_PER_DECK = 8
 GAIN_START = 20
 GAIN_SETTLE = 3
 GAIN_WINDOW = 20
+# After a write of nine cells at band 63, ff, the period was within 200 ppm one cycle after
+# the strobe fell and within the grid's 60 ppm a cycle after two
+DRIFT_SETTLE = 4
+
+# Drift write, one strobe a row of cells with row and columns set up half a nanosecond ahead
+WRITE_SETUP_NS = 0.5
+WRITE_STROBE_NS = 1.0
+WRITE_ROW_NS = 2.5
+
+# Screening
+# The same bands counted on decks with different time steps gave mean gains within 0.2%, so
+# quarter ends within 0.5% of the extreme are counted as well.
+SCREEN_TIE_PCT = 0.5
+
+# Two decks at a time unless TXPLL_WORKERS asks for fewer. A whole sign-off run sets one, so
+# that three corners beside the lock and loop benches stay in memory without swap.
+WORKERS = 2
 
 # Whole-deck check
 CHECK_BAND = 128
@@ -77,6 +97,7 @@ class Level:
     bands: int
     units: int
     drift: dict   # cell number -> instance name
+    columns: int
     row_index: int
     col_index: int
     leaves: str
@@ -89,19 +110,22 @@ class Level:
 @dataclass
 class Deck:
     name: str
-    drift: str
-    segments: list          # (band, code, settle cycles, window cycles)
+    segments: list          # (band, code, drift, settle cycles, window cycles)
     start: int
     line_codes: tuple       # codes that set the fine line groups
     whole: bool
     measured: tuple = None  # (f at fine 0, f at the last code) from the curve, in Hz
+    target: str = None      # drift state the deck writes to, which sets its moving cells
     windows: list = field(default_factory=list)
+    write_at: float = None
+    watched: list = field(default_factory=list)
+    written: int = 0
 
-    def period_ns(self, band, code, corner_name, level):
+    def period_ns(self, band, code, drift, corner_name, level):
         if self.measured is None:
             return period_ns(band, code, corner_name, 1 << level.bands, level.units), WINDOW_MARGIN
         low, high = self.measured
-        units = code + CELL_UNITS * DRIFT_SHIFT[self.drift]
+        units = code + CELL_UNITS * DRIFT_SHIFT[drift]
         return 1e9 / low * (low / high) ** (units / level.units), MEASURED_MARGIN
 
 
@@ -116,7 +140,7 @@ def read_level(corner):
     ports = osc.subckt_ports(text, "dco")
     drift, row_index, col_index = osc.drift_cells(text, leaves)
     return Level(text, ports, osc.indexed_ports(ports, "band"), osc.indexed_ports(ports, "fine"),
-                 drift, row_index, col_index, leaves)
+                 drift, osc.indexed_ports(ports, "drift_col"), row_index, col_index, leaves)
 
 
 def check_latch(leaves):
@@ -168,29 +192,88 @@ def pwl(levels, starts, vdd):
     return f"pwl({body})"
 
 
-def timeline(deck, corner_name, level):
-    """Segment start times and measuring windows in ns, and the stop time."""
-    now = deck.start * deck.period_ns(*deck.segments[0][:2], corner_name, level)[0]
-    starts, windows = [], []
-    for band, code, settle, window in deck.segments:
-        period, margin = deck.period_ns(band, code, corner_name, level)
+def moving_cells(deck, level):
+    if deck.target is None:
+        return set()
+    return set_cells(level, deck.segments[0][2]) ^ set_cells(level, deck.target)
+
+
+def write_rows(deck, level, moving):
+    """{row line: [column lines]} that select the moving cells, one strobe a row."""
+    if not moving:
+        return {}
+    if not deck.whole:
+        return {osc.MOVING_LINES[0]: [osc.MOVING_LINES[1]]}
+    rows = {}
+    for cell in sorted(moving):
+        row, column = divmod(cell, level.columns)
+        rows.setdefault(f"drift_row_{row}", []).append(f"drift_col_{column}")
+    return rows
+
+
+def timeline(deck, corner_name, level, rows=1):
+    """Segment start times, measuring windows and the drift write's start in ns, and the stop time."""
+    band, code, drift = deck.segments[0][:3]
+    now = deck.start * deck.period_ns(band, code, drift, corner_name, level)[0]
+    starts, windows, write_at = [], [], None
+    for index, (band, code, drift, settle, window) in enumerate(deck.segments):
+        if index and drift != deck.segments[index - 1][2]:
+            if write_at is not None or drift != deck.target:
+                raise osc.OscError(f"{deck.name}: the deck can only write the drift array once, to {deck.target}")
+            write_at = now
+            now += WRITE_ROW_NS * rows + WRITE_SETUP_NS
+        period, margin = deck.period_ns(band, code, drift, corner_name, level)
         starts.append(0.0 if not starts else now)
         open_at = now + settle * period
         # one more period, because the first rising edge can come up to a period late
         close_at = open_at + (window + 1) * period * margin
         windows.append((open_at, close_at))
         now = close_at
-    return starts, windows, now + EDGE_NS
+    return starts, windows, write_at, now + EDGE_NS
+
+
+def pulses(intervals, vdd):
+    """A PWL that is high inside each (on, off) interval in ns."""
+    points = [(0.0, 0.0)]
+    for on, off in intervals:
+        points += [(on, 0.0), (on + EDGE_NS, vdd), (off, vdd), (off + EDGE_NS, 0.0)]
+    return "pwl(" + " ".join(f"{t:.4f}n {value:g}" for t, value in points) + ")"
+
+
+def write_sources(deck, rows, data, vdd):
+    """Sources that write the moving cells row by row at deck.write_at, and the drift lines they drive."""
+    if deck.write_at is None:
+        return [], set()
+    selects, strobes = {}, []
+    for number, (row, columns) in enumerate(rows.items()):
+        on = deck.write_at + WRITE_ROW_NS * number
+        strobe_on = on + WRITE_SETUP_NS
+        strobe_off = strobe_on + WRITE_STROBE_NS
+        strobes.append((strobe_on, strobe_off))
+        for line in (row, *columns):
+            selects.setdefault(line, []).append((on, strobe_off + WRITE_SETUP_NS))
+    selects["drift_strobe"] = strobes
+    lines = []
+    for line, intervals in selects.items():
+        lines.append(f"v{line} {line}_src 0 {pulses(intervals, vdd)}")
+        lines.append(f"r{line} {line}_src {line} {LINE_OHMS:g}")
+    if data:
+        lines.append(f"vdrift_data drift_data_src 0 {pulses([(deck.write_at, 1e6)], vdd)}")
+        lines.append(f"rdrift_data drift_data_src drift_data {LINE_OHMS:g}")
+    driven = set(selects) | {"drift_data"} if data else set(selects)
+    return lines, driven
 
 
 def build(deck, corner, level):
     vdd = corner.vdd
     nets, counts = fine_lines(level, deck.line_codes)
-    unreachable = sorted({code for _, code, _, _ in deck.segments} - {0, level.units, *deck.line_codes})
+    unreachable = sorted({code for _, code, *_ in deck.segments} - {0, level.units, *deck.line_codes})
     if unreachable:
         raise osc.OscError(f"{deck.name}: the fine lines can't set codes {unreachable}")
-    on = set_cells(level, deck.drift)
-    starts, windows, stop = timeline(deck, corner.name, level)
+    on = set_cells(level, deck.segments[0][2])
+    moving = moving_cells(deck, level)
+    rows = write_rows(deck, level, moving)
+    starts, windows, deck.write_at, stop = timeline(deck, corner.name, level, len(rows))
     deck.windows = windows
 
     lines = []
@@ -214,29 +297,38 @@ def build(deck, corner, level):
         call = dco_call(ports).format(cell="dco")
         latches = {name: cell in on for cell, name in level.drift.items()}
     else:
-        dco_text, ports, latches = osc.merged_dco(level.text, level.leaves, on, nets)
+        dco_text, ports, latches = osc.merged_dco(level.text, level.leaves, on, nets, moving=moving, tie_held=True)
         call = dco_call(ports).format(cell="dco_merged")
 
-    holds = [f"r_{port} {port} 0 {LINE_OHMS:g}" for port in ports if port.startswith("drift_")]
+    # every moving cell goes the same way, because each drift state sets cells from 0 up
+    setting = bool(moving) and min(moving) in set_cells(level, deck.target)
+    writes, driven = write_sources(deck, rows, setting, vdd)
+    cell_of = {name: cell for cell, name in level.drift.items()}
+    deck.watched = sorted(name for name in latches if cell_of[name] in moving) if deck.write_at is not None else []
+    deck.written = int(setting)
+    holds = [f"r_{port} {port} 0 {LINE_OHMS:g}" for port in ports if port.startswith("drift_") and port not in driven]
     initial = [f".ic v(xdco.{name}.state)={vdd if state else 0} v(xdco.{name}.store)={0 if state else vdd}"
                for name, state in sorted(latches.items())]
     initial.append(f".ic v(xdco.s1p)={vdd} v(xdco.s1n)={vdd - 0.6:g}")
 
-    fastest = min(deck.period_ns(band, code, corner.name, level)[0] for band, code, _, _ in deck.segments)
+    fastest = min(deck.period_ns(band, code, drift, corner.name, level)[0]
+                  for band, code, drift, _, _ in deck.segments)
     step_ps = fastest * 1000 / STEPS_PER_PERIOD
+    drifts = "drift " + " then ".join(dict.fromkeys(segment[2] for segment in deck.segments))
     return spice.fill(TEMPLATE.read_text(), {
-        "TITLE": f"{deck.name}, drift {deck.drift}, {'whole' if deck.whole else 'merged'} dco",
+        "TITLE": f"{deck.name}, {drifts}, {'whole' if deck.whole else 'merged'} dco",
         "INCLUDES": corner.includes().rstrip("\n"),
         "DCO": dco_text.rstrip("\n"),
         "VDD": vdd,
         "DCO_CALL": call,
         "SOURCES": "\n".join(lines),
-        "HOLDS": "\n".join(holds),
+        "HOLDS": "\n".join(writes + holds),
         "INITIAL": "\n".join(initial),
         "STEP": f"{step_ps:.2f}p",
         "STOP": f"{stop:.4f}n",
         "STOP_NS": f"{stop:.4f}",
         "WAVE": "wave.txt",
+        "WATCH": "".join(f" v(xdco.{name}.state)" for name in deck.watched),
     })
 
 
@@ -248,16 +340,30 @@ def curve_lines(level):
     return (0, level.units // 2, level.units)
 
 
-def curve_decks(bands, level, whole):
+def curve_groups(bands, corner_name, level):
+    groups = []
+    for band in bands:
+        if groups:
+            group = groups[-1]
+            spread = period_ns(band, 0, corner_name, 1 << level.bands) / period_ns(group[0], 0, corner_name,
+                                                                                      1 << level.bands)
+            if len(group) < BANDS_PER_DECK and spread <= CURVE_PERIOD_SPREAD:
+                group.append(band)
+                continue
+        groups.append([band])
+    return groups
+
+
+def curve_decks(bands, corner_name, level, whole):
     full = curve_lines(level)
     decks = []
-    for number, first in enumerate(range(0, len(bands), BANDS_PER_DECK)):
+    for number, group in enumerate(curve_groups(bands, corner_name, level)):
         segments = []
-        for index, band in enumerate(bands[first:first + BANDS_PER_DECK]):
+        for index, band in enumerate(group):
             order = (0, level.units) if index % 2 == 0 else (level.units, 0)
-            segments.append((band, order[0], CURVE_BAND_SETTLE, CURVE_WINDOW))
-            segments.append((band, order[1], CURVE_FINE_SETTLE, CURVE_WINDOW))
-        decks.append(Deck(f"curve_{number:02d}", "mid", segments, CURVE_START, full, whole))
+            segments.append((band, order[0], "mid", CURVE_BAND_SETTLE, CURVE_WINDOW))
+            segments.append((band, order[1], "mid", CURVE_FINE_SETTLE, CURVE_WINDOW))
+        decks.append(Deck(f"curve_{number:02d}", segments, CURVE_START, full, whole))
     return decks
 
 
@@ -265,30 +371,43 @@ def gain_codes(level):
     return [code for step in osc.local_codes(level.units) for code in step]
 
 
-def gain_deck(band, drift, level, whole, measured=None):
-    segments = [(band, code, GAIN_SETTLE, GAIN_WINDOW) for code in gain_codes(level)]
-    return Deck(f"gain_{band:03d}_{drift}", drift, segments, GAIN_START, tuple(gain_codes(level)), whole,
-                measured)
+def gain_deck(band, drifts, level, whole, measured=None):
+    """Local steps at one band in one or two drift states. The deck writes the drift array
+    once between the two, and counts the second state's codes in reverse, so the write
+    happens at the last code of the first."""
+    codes = gain_codes(level)
+    segments = []
+    for number, drift in enumerate(drifts):
+        for index, code in enumerate(codes if number % 2 == 0 else codes[::-1]):
+            settle = DRIFT_SETTLE if number and not index else GAIN_SETTLE
+            segments.append((band, code, drift, settle, GAIN_WINDOW))
+    target = drifts[-1] if len(drifts) > 1 else None
+    return Deck(f"gain_{band:03d}_{drifts[-1]}", segments, GAIN_START, tuple(codes), whole, measured, target)
 
 
 def check_decks(level):
-    segment = [(CHECK_BAND, CHECK_CODE, CHECK_START, CHECK_WINDOW)]
-    return [Deck("check_whole", "mid", segment, 0, tuple(gain_codes(level)), True),
-            Deck("check_gain_lines", "mid", segment, 0, tuple(gain_codes(level)), False),
-            Deck("check_curve_lines", "mid", segment, 0, curve_lines(level), False)]
+    segment = [(CHECK_BAND, CHECK_CODE, "mid", CHECK_START, CHECK_WINDOW)]
+    return [Deck("check_whole", segment, 0, tuple(gain_codes(level)), True),
+            Deck("check_gain_lines", segment, 0, tuple(gain_codes(level)), False, target="plus9"),
+            Deck("check_curve_lines", segment, 0, curve_lines(level), False)]
 
 
 def frequencies(deck, corner):
     data = spice.read_wrdata(corner.run_dir / deck.name / "wave.txt")
-    if data.ndim != 2 or data.shape[1] < 3:
-        raise osc.OscError(f"{deck.name}/wave.txt lacks the supply current column")
+    if data.ndim != 2 or data.shape[1] < 3 + len(deck.watched):
+        raise osc.OscError(f"{deck.name}/wave.txt lacks the supply current or latch state columns")
     t, v = data[:, 0], data[:, 1]
+    for column, name in enumerate(deck.watched, 3):
+        level = data[-1, column] / corner.vdd
+        if abs(level - deck.written) > 0.1:
+            raise osc.OscError(f"{deck.name}: drift group {name} ends at {level:.2f} vdd after its write, "
+                               f"not at {deck.written}")
     found = []
-    for (band, code, _, cycles), (start, stop) in zip(deck.segments, deck.windows):
+    for (band, code, drift, _, cycles), (start, stop) in zip(deck.segments, deck.windows):
         edges = osc.window_edges(t, v, start * 1e-9, stop * 1e-9, cycles)
         frequency = cycles / (edges[-1] - edges[0])
         current = osc.cycle_mean(t, v, data[:, 2], edges[0], edges[-1])
-        found.append((band, code, frequency, -current * corner.vdd * 1e3))
+        found.append((band, code, drift, frequency, -current * corner.vdd * 1e3))
     return found
 
 
@@ -304,8 +423,9 @@ def cost(deck, corner):
 
 
 def run(decks, corner, level, costs):
-    jobs = [(build(deck, corner, level), deck.name, (), deck.whole) for deck in decks]
-    spice.run_many(jobs, corner.run_dir)
+    texts = [build(deck, corner, level) for deck in decks]
+    spice.run_many([(text, deck.name, (), deck.whole) for text, deck in zip(texts, decks)], corner.run_dir,
+                   workers=WORKERS)
     for deck in decks:
         costs[deck.name] = cost(deck, corner)
     return {deck.name: frequencies(deck, corner) for deck in decks}
@@ -327,13 +447,14 @@ def main(argv=None) -> int:
         ends = osc.quarter_ends(bands_total)
 
         # curve and check
-        first = ([] if whole else check_decks(level)) + curve_decks(bands, level, whole)
+        # the whole-dco check goes first, because it is the longest deck before the screen
+        first = ([] if whole else check_decks(level)) + curve_decks(bands, corner.name, level, whole)
         costs = {}
         results = run(first, corner, level, costs)
         check = None
         if not whole:
-            reference = results["check_whole"][0][2]
-            check = {name: (results[name][0][2] / reference - 1) * 1e6
+            reference = results["check_whole"][0][3]
+            check = {name: (results[name][0][3] / reference - 1) * 1e6
                      for name in ("check_gain_lines", "check_curve_lines")}
             print(f"whole dco at band {CHECK_BAND}, fine {CHECK_CODE}: {reference / 1e9:.7f} GHz, merged "
                   + ", ".join(f"{name} {ppm:+.1f} ppm" for name, ppm in check.items()), file=sys.stderr)
@@ -341,7 +462,7 @@ def main(argv=None) -> int:
         found = {}
         for deck in first:
             if deck.name.startswith("curve_"):
-                for band, code, frequency, power in results[deck.name]:
+                for band, code, _, frequency, power in results[deck.name]:
                     found[(band, code)] = (frequency, power)
         f_fine0 = [found[(band, 0)][0] for band in bands]
         f_fine48 = [found[(band, level.units)][0] for band in bands]
@@ -353,20 +474,23 @@ def main(argv=None) -> int:
             raise osc.OscError(f"core supply power {core_mw} mW is not a positive number")
 
         # local gains
+        # Nine cells set add capacitance and lower the gain, nine cleared raise it, so the
+        # lowest band goes on to +9 and the highest to -9 in the same deck.
         if args.all:
-            plan = [(band, drift) for band in ends for drift in DRIFT_NAMES]
+            plan = [(band, drifts) for band in ends for drifts in (("mid", "plus9"), ("minus9",))]
         else:
-            # In CI only the drift state that moves each extreme outward: nine cells set add
-            # capacitance and lower the gain, nine cleared raise it. make osc-full counts mid too.
-            low_bands, high_bands = osc.screen(bands, f_fine0, f_fine48, ends)
-            plan = sorted({(band, "plus9") for band in low_bands} | {(band, "minus9") for band in high_bands})
-        gain_decks = [gain_deck(band, drift, level, whole, (found[(band, 0)][0], found[(band, level.units)][0]))
-                      for band, drift in plan]
+            low_bands, high_bands = osc.screen(bands, f_fine0, f_fine48, ends, near_pct=SCREEN_TIE_PCT)
+            plan = [(band, ("mid", "plus9")) for band in low_bands]
+            plan += [(band, ("minus9",) if band in low_bands else ("mid", "minus9")) for band in high_bands]
+        gain_decks = [gain_deck(band, drifts, level, whole, (found[(band, 0)][0], found[(band, level.units)][0]))
+                      for band, drifts in plan]
         measured = run(gain_decks, corner, level, costs)
         gains = []
         for deck in gain_decks:
-            frequencies_by_code = {code: frequency for _, code, frequency, _ in measured[deck.name]}
-            gains += osc.local_gains(deck.segments[0][0], deck.drift, frequencies_by_code, level.units)
+            for drift in dict.fromkeys(segment[2] for segment in deck.segments):
+                frequencies_by_code = {code: frequency for _, code, state, frequency, _ in measured[deck.name]
+                                       if state == drift}
+                gains += osc.local_gains(deck.segments[0][0], drift, frequencies_by_code, level.units)
         osc.write_gains(corner.run_dir / "local_gain.csv", gains)
     except (spice.SpiceError, osc.OscError, merge.MergeError, ValueError, OSError) as error:
         print(f"osc bench failed: {error}", file=sys.stderr)

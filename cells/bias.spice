@@ -1,4 +1,4 @@
-* Resistor-referenced NMOS current mirror for the ring tails and the CML converter
+* Resistor-referenced NMOS current mirror for the ring tails and the CML converter, with its gate line filtered
 
 .subckt bias nbias vdd vss
 
@@ -6,14 +6,23 @@
 * Same mix as the ring loads (one part xhigh_po to five of high_po), so the swing tracks
 * the resistor corners. About 9.3 kohm sets 100 uA at tt.
 xrh vdd mid vss sky130_fd_pr__res_high_po w=0.69 l=15
-xrx mid nbias vss sky130_fd_pr__res_xhigh_po w=0.69 l=0.6
+xrx mid diode vss sky130_fd_pr__res_xhigh_po w=0.69 l=0.6
 
 * diode
 * one unit of the ring tails, so a tail of ten units carries 1.0 mA
-xmd nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1 m=1 mult=1
+xmd diode diode vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1 m=1 mult=1
+
+* gate line filter
+* The diode's flicker reaches all three tails at once and would set the ring's phase noise,
+* so the tails take their gate through a low-pass at about 28 kHz. The loop removes what
+* stays below that, and the line still settles within 60 us of power-up (time constant
+* 5.6 us). Only gates hang on nbias, so no DC current flows in the resistor and the bias
+* point is the diode's own.
+xrf diode nbias vss sky130_fd_pr__res_xhigh_po w=0.69 l=60  $ about 189 kohm, its own 4kTR rolled off by the same pole
+xcf vss nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 nf=1 m=40 mult=40  $ about 30 pF of inverted gate, 7.5 fF/um2 against 2 for the MIM
 
 * decoupling
-* A 20 um square MIM, about 0.8 pF, filters the reference noise ahead of the tails.
+* A 20 um square MIM, about 0.8 pF, holds nbias against the tails' kickback at the ring frequency.
 xcd nbias vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=1 mult=1
 
 * wiring

@@ -56,17 +56,17 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - Ki = Kp/64 puts the PI zero too close to crossover, giving 0.86 to 1.2 dB of peaking.
      - serious
      - Ki = Kp/256, Kp times g of 65 ppm, gain calibration at M = 16384. The model sets the final registers.
-     - Ki = Kp/256 is the logic's default, covered by the PI filter test. Rows jtf_peaking and jtf_bandwidth_*: model not built yet, pending.
+     - Ki = Kp/256 is the logic's default, covered by the PI filter test. Row jtf_peaking on the loop bench (0.14, 0.17 and 0.12 dB at tt, ss and ff). Row jtf_bandwidth_high is missed at tt and ff (pending).
    * - 10
      - The jitter budget assumed 6 ps of PD input jitter, while the self-consistent loop gives 8.5 to 11 ps at -92 dBc/Hz.
      - minor
      - The DCO core is sized for -95 dBc/Hz at 1 MHz and the budget is restated at both noise levels.
-     - Rows jitter and jitter_stretch: model not built yet, pending.
+     - Rows jitter and jitter_stretch on the loop bench: 4.55 (tt), 5.81 (ss) and 3.82 ps (ff), model estimate on schematic blocks with the filtered bias (DCO -97.6 dBc/Hz at 1 MHz at tt).
    * - 11
      - The whole transistor loop at the 200 steps a cycle that phase needs takes hours a corner to settle.
      - serious
      - The lock bench uses the specification's two-run form at every corner. A whole-transistor settling run at tt is a make target.
-     - Rows lock_typical, lock_typical_count, lock_typical_sign and lock_every_corner*. ``make lock-full`` is the whole-transistor settling run (not run yet). The cost is recorded in the note on the transistor run.
+     - Rows lock_typical, lock_typical_count, lock_typical_sign and lock_every_corner*, met at tt, ss and ff. ``make lock-full`` is the whole-transistor settling run (not run yet). The cost is recorded in the note on the transistor run.
    * - 12
      - The loop pulls in only about 60 ppm a cycle, so a preset taken from other benches' fits can leave tens of ps of error.
      - serious
@@ -124,19 +124,19 @@ The first loop changed the plan in six places: the fine unit swaps one of four d
      - Row model_agreement pending. Count and sign rows on the 50-step run.
    * - C4
      - The kit's nfet cards have trnqsmod = 0, so the channel resistance of the 3.8 um long band devices is not simulated. A hand estimate at ss and 125 C gives about 1.07 kohm in parallel with each 230 ohm load at 0.8 GHz, which would cut stage gain by about 19% where start-up margin was already small.
-     - serious until checked
-     - One check at ss (band 80) and ff (band 255) with the devices split into short segments, or a cap on their length near 1.9 um.
-     - Not run yet (pending review-band-channel).
+     - serious (confirmed)
+     - One check at ss (band 80) and ff (band 255) with the devices split into short segments. It showed far more than the estimate, so the band array needs shorter devices and the ring more speed. A redesign with 0.8 um lvt band devices, a 16 mW ring and longer unit devices meets 1.278 GHz at ss and 0.751 GHz at ff with the channel simulated, but its fine gain window and drift match are still open and it is not installed.
+     - ``make band-channel`` (note on the band devices' channel resistance): ss band 80 runs 33.5% faster with 235 mV of swing against 489, the ring stops at ss band 255, and ff band 255, fine 48 rises from 0.777 to 0.963 GHz. The redesign is in the note on the band array with short gate capacitors. Pending review-band-channel.
    * - C5
      - The ss fine gain minimum of 251.7 ppm holds at drift mid. Cooling by 100 K adds about 8.7 drift cells and lowers it to about 243 ppm.
      - minor
      - Regroup the drift devices toward the ends of quarters 1 and 2, and report the gain with the drift array at 16 plus and minus 9 cells.
-     - The osc bench counts the local gains with the drift array 9 cells off mid on the side that moves each extreme outward, and ``make osc-full`` at mid and both sides.
+     - The osc bench counts the local gains at drift mid and at 9 cells off mid on the side that moves each extreme outward, both in one deck that writes the drift array between them, and ``make osc-full`` counts every quarter end in all three states.
    * - C6
      - The divided clock is high for 68% of its period at N = 22, so the late window is 6.4 ns, not 10 ns. A settling run that starts from fine 24 with half a band step of error (6.6 units at ss) can swing past it and slip.
      - minor
      - The sequencer's fine search brings the start within 3 units. Limit the divider's duty, or model it in the pull-in.
-     - Lock bench settling run at every corner (rows lock_every_corner). Pending review-duty-start.
+     - Lock bench settling run at every corner (rows lock_every_corner): settled at tt after 203 cycles, ss after 462 and ff after 413. The model's pull-in from every start phase is pending (review-duty-start).
    * - C7
      - The lock bench took 58 minutes at tt against the plan's 20, because the whole loop is about 3685 transistor instances against about 2000, 85% of them in the fine and drift arrays.
      - minor
@@ -178,7 +178,7 @@ The first loop was reviewed from its netlists, benches, notes and a whole sign-o
      - The ten transistor cycles passed the sign row while the phase grew, because the preset was 300 ppm off.
      - serious
      - The preset comes from two 20-cycle counts in the same deck that bracket the target, the divided edge is taken from a first pass of the same deck, and the bench fails unless the run starts within 30 ps of its aim and the phase falls.
-     - Rows lock_typical_sign and lock_every_corner_sign (tt: 59.9 to -6.3 ps over the ten cycles, preset 6.8 ppm off). The bench prints preset_error_ppm and the phase of every cycle.
+     - Rows lock_typical_sign and lock_every_corner_sign (tt +59.6 to +7.7 ps, preset -61.1 ppm; ss +60.2 to +14.4 ps, -46.5 ppm; ff +59.0 to +10.2 ps, -86.9 ppm). The bench prints preset_error_ppm and the phase of every cycle. Where the ten cycles apply one code, the sign is judged on the slope of the two bracketing open counts (note on one applied code).
    * - L5
      - CI took about 90 minutes on 8 cores with 16 GB of swap.
      - serious
@@ -187,8 +187,8 @@ The first loop was reviewed from its netlists, benches, notes and a whole sign-o
    * - L6
      - At ff every band-search trial needed minutes of gmin stepping.
      - serious
-     - The band lines are stepped between trials inside one transient.
-     - Lock bench at ff: the search finished in 14.9 minutes on band 157.
+     - The band lines are stepped between trials inside one transient, each trial ends on a count of ring edges, and the fine handover to the logic is made on the digital side, whose B sources had stopped the closed deck's operating point at ff.
+     - Rows lock_every_corner at ss and ff (notes on the band search pauses and on the closed deck's operating point at ff).
    * - L7
      - The schematic reach at ss was 3.5% over the row.
      - serious
@@ -197,13 +197,13 @@ The first loop was reviewed from its netlists, benches, notes and a whole sign-o
    * - L8
      - The bias mirror's noise reaches all three tails at once.
      - minor
-     - The noise analysis reports the bias mirror as its own source. It dominates (-92.8 dBc/Hz at 1 MHz at tt of a total of -91.6), so the mirror must be rebuilt.
-     - Plot of phase noise by source, the note on the bias flicker and row jitter (pending).
+     - The noise analysis reports the bias mirror as its own source. It dominated (-92.8 of -91.6 dBc/Hz at tt), so nbias is now filtered at about 28 kHz (189 kohm of xhigh_po into 30 pF of gate), which leaves the DC bias unchanged. The bias mirror is now -117.3 dBc/Hz of a total of -97.6 at tt.
+     - Loop bench rows jitter and jitter_stretch (4.55, 5.81 and 3.82 ps at tt, ss and ff), the plot of phase noise by source, and the notes on the bias flicker and the bias filter's settling.
    * - L9
      - The settling run's behavioural divider had 50% duty.
      - minor
      - The behavioural divider takes the transistor divider's duty measured in the same run.
-     - Rows lock_every_corner (figure settle_high_cycles).
+     - Rows lock_every_corner at tt, ss and ff (figure settle_high_cycles).
    * - P1
      - With n = (3, 1, 1, 1) the lowest gain fell to about 272 ppm at the end of quarter 0.
      - serious
@@ -222,10 +222,10 @@ The first loop was reviewed from its netlists, benches, notes and a whole sign-o
    * - P4
      - The new osc and hand-off contents come to about 1100 core-minutes.
      - serious
-     - The osc bench screens the quarter ends by their mean gain and counts local gains only where the extremes lie; the hand-off in frequency runs outside CI.
-     - Note on simulation cost. Still over the 60-minute aim (pending ci-time).
+     - The osc bench screens the quarter ends by mean gain (0.5% tie) and counts both drift states of each extreme in one deck, on merged decks whose held drift groups keep only drivers and gate capacitors. The hand-off in frequency runs outside CI.
+     - Note on simulation cost (osc at ff 50.2 CPU-minutes, at tt 63.1). Still over the 60-minute aim (pending ci-time).
    * - P5
      - A replay with the ring gain measured in the same deck agrees by construction.
      - serious
      - txpll.model.replay uses the model's own parameters and its own gain calibration, and takes only the start phase and the preset's offset from the transistor deck.
-     - Row model_agreement, pending until the lock bench calls it.
+     - txpll.lock_model measures the model's gain in its own block run of the dco at the lock bench's corner and band (merged, checked against the whole dco, 0.002 ppm at tt) and prints the model's and the calibrated gain, with tests/test_model_replay.py. Row model_agreement pending: 26.3% at tt on the last lock run's decks, outside signoff (note on the model replay), and the lock bench does not call it yet.

@@ -269,6 +269,17 @@ def test_corrections_need_a_judged_cycle_and_a_code_change():
         lock.wrong_corrections(phase, responses, np.full(10, 23), periods)
 
 
+def test_one_code_is_judged_on_the_open_slope():
+    phase, responses, codes, periods = loop_cycles([60, 55, 49, 44, 38, 33, 27, 22, 16, 10])
+    codes = np.full(10, 23)
+    periods = np.full(10, 1e-9)
+    assert lock.wrong_corrections(phase, responses, codes, periods, open_slope=0.35e-12) == (0, 8)
+    assert lock.wrong_corrections(phase, responses, codes, periods, open_slope=-0.35e-12) == (8, 8)
+    for slope in (0.0, math.nan):
+        with pytest.raises(ValueError, match="never changed"):
+            lock.wrong_corrections(phase, responses, codes, periods, open_slope=slope)
+
+
 def test_corrections_reject_garbled_input():
     phase, responses, codes, periods = loop_cycles([60] * 10)
     with pytest.raises(ValueError, match="responses"):
@@ -371,6 +382,15 @@ def test_preset_offset_one_code_takes_the_mean():
     assert lock.preset_offset([27] * 5, periods, 27.0, 1.0e9) == pytest.approx(200.0, abs=0.1)
 
 
+def test_preset_offset_one_code_carried_to_the_preset():
+    # 200 ppm fast at code 27, and the ring slows by 350 ppm a unit
+    periods = np.full(5, 1 / 1.0002e9)
+    gain = math.log1p(-350e-6)
+    offset = lock.preset_offset([27] * 5, periods, 27.5, 1.0e9, open_gain=gain)
+    assert offset == pytest.approx(1e6 * (1.0002 * math.exp(0.5 * gain) - 1), abs=0.01)
+    assert offset == pytest.approx(25.0, abs=0.1)
+
+
 def test_preset_offset_rejects_a_preset_off_the_run():
     with pytest.raises(ValueError, match="outside the applied codes"):
         lock.preset_offset([26, 27], ring_periods([0, 1]), 30.0, 1.0e9)
@@ -452,14 +472,84 @@ def test_band_alters_set_the_binary_lines():
     assert levels == [1.8 * ((trial >> k) & 1) for k in range(8)]
 
 
-def test_fine_handover_holds_code_24_until_the_logic_takes_over():
+HANDOVER_DECK = """fine handover
+vlow low 0 dc 0
+vhigh high 0 dc 1.8
+alevels [{inputs}] [{digital}] levels_in
+.model levels_in adc_bridge in_low=0.9 in_high=0.9 rise_delay=1p fall_delay=1p
+.model logic_out dac_bridge out_low=0 out_high=1.8 t_rise=100p t_fall=100p
+{handover}
+{loads}
+.control
+set num_threads=1
+tran 10p 10n
+{checks}
+.endc
+.end
+"""
+
+
+def test_fine_handover_holds_code_24_until_the_logic_takes_over(tmp_path):
     bench = load_bench()
-    lines = bench.fine_handover(15e-9, 1.8).splitlines()
-    sources = [line for line in lines if line.startswith("bfine_")]
-    assert len(sources) == 48
-    assert "time < 1.500000e-08 ? 1.8 : v(fine_23)" in sources[23]
-    assert "time < 1.500000e-08 ? 0 : v(fine_24)" in sources[24]
-    assert all(line.endswith("1k") for line in lines if line.startswith("rfine_"))
+    # the logic puts out the even lines low and the odd lines high
+    checks = []
+    for k in range(48):
+        for name, when in (("before", "4n"), ("after", "9n")):
+            checks.append(f"meas tran {name}_{k} find v(port_fine_{k}) at={when}")
+            checks.append(f'echo "RESULT {name}_{k} $&{name}_{k}"')
+    deck = HANDOVER_DECK.format(
+        inputs=" ".join("high" if k % 2 else "low" for k in range(48)),
+        digital=" ".join(f"l_fine_{k}" for k in range(48)),
+        handover=bench.fine_handover(5e-9, 1.8),
+        loads="\n".join(f"cport_{k} port_fine_{k} 0 10f" for k in range(48)),
+        checks="\n".join(checks),
+    )
+    results = spice.run(deck, "handover", tmp_path)
+    for k in range(48):
+        assert results[f"before_{k}"] == pytest.approx(1.8 if k < 24 else 0.0, abs=1e-3), k
+        assert results[f"after_{k}"] == pytest.approx(1.8 if k % 2 else 0.0, abs=1e-3), k
+    assert all(line.endswith("1k") for line in deck.splitlines() if line.startswith("rfine_"))
+
+
+# Band search on a ring of XSPICE parts that runs 0.6 GHz at the first trial (band 128), as the
+# ring at ss does, and 1.0 GHz near band 62
+SEARCH_DECK = """band search
+{sources}
+bcontrol control 0 v = {control}
+acontrol control dcontrol ring_bits
+.model ring_bits adc_bridge in_low=0 in_high=0 rise_delay=1p fall_delay=1p
+aosc control ring_digital ring_osc
+.model ring_osc d_osc cntl_array=[0 64 128 255] freq_array=[1.6e9 0.98e9 0.6e9 0.45e9] init_phase=0 rise_delay=1p fall_delay=1p
+aclk [ring_digital] [xtop.clk] clk_out
+.model clk_out dac_bridge out_low=0 out_high=1.8 t_rise=20p t_fall=20p
+rclk xtop.clk 0 1meg
+.control
+set num_threads=1
+{analysis}
+.endc
+.end
+"""
+
+
+def test_band_search_counts_a_slow_first_trial(tmp_path):
+    bench = load_bench()
+    analysis, pauses, bound = bench.search_analysis(type("Corner", (), {"vdd": 1.8})())
+    control = " + ".join(f"v(band_{k}) * {(1 << k) / 1.8:.9g}" for k in range(8))
+    deck = SEARCH_DECK.format(
+        sources=bench.band_sources(1.8, 128) + "\n" + "\n".join(f"cband_{k} band_{k} 0 1f" for k in range(8)),
+        control=control, analysis=analysis,
+    ).replace("acontrol control dcontrol ring_bits\n.model ring_bits adc_bridge in_low=0 in_high=0 "
+              "rise_delay=1p fall_delay=1p\n", "")
+    results = spice.run(deck, "search", tmp_path, pauses=pauses)
+    def ring(band):
+        return np.interp(band, [0, 64, 128, 255], [1.6e9, 0.98e9, 0.6e9, 0.45e9])
+
+    # 1.0 GHz falls at band 61.9, between 61 (1.0094 GHz) and 62 (0.9997 GHz)
+    assert results["band"] == 62
+    assert results["trial_0"] == 128
+    assert results["search_0"] == pytest.approx(ring(128), rel=1e-3)
+    assert results["f24"] == pytest.approx(ring(62), rel=1e-3)
+    assert pauses == 19 and bound > 250e-9
 
 
 PAUSED_DECK = """paused transient

@@ -181,3 +181,47 @@ def test_calibration_words_as_the_sequencer_computes_them():
     assert below.preset < 12 < above.preset
     # a target beyond the low end of the array clamps to zero
     assert calibration.from_counts(16300, 16182).preset == 0.0
+
+
+def test_fit_finds_the_pole_of_a_filtered_source():
+    offsets = np.array([1e4, 3e4, 1e5, 3e5, 1e6, 3e6, 1e7, 2.5e7])
+    filtered = linear.NoiseSource("bias", 2e3, 5e8, 28e3)
+    white = (filtered.a / offsets**2) / (1 + (offsets / filtered.pole) ** 2)
+    flicker = (filtered.b / offsets**3) / (1 + (offsets / filtered.pole) ** 2)
+    fitted, misfit = linear.NoiseSource.fit("bias", offsets, white, flicker)
+    assert fitted.pole == pytest.approx(28e3, rel=0.01)
+    assert fitted.a == pytest.approx(2e3, rel=0.02)
+    assert fitted.b == pytest.approx(5e8, rel=0.02)
+    assert misfit < 0.05
+
+
+def test_fit_keeps_a_plain_source_without_pole():
+    offsets = np.geomspace(1e4, 2.5e7, 8)
+    white = 80.0 / offsets**2
+    flicker = 8e6 / offsets**2.83
+    fitted, misfit = linear.NoiseSource.fit("pair", offsets, white, flicker)
+    assert fitted.pole == math.inf
+    assert fitted.a == pytest.approx(80.0, rel=1e-6)
+    assert fitted.level(1e6) == pytest.approx(80.0 / 1e12 + 8e6 / 1e6**2.83, rel=1e-6)
+    # the 1/f^3 form is 0.17 decade steeper than this flicker, 3.4 dB over 2 decades
+    assert misfit < 4.0
+
+
+def test_pole_lowers_the_source_above_it_only():
+    plain = linear.NoiseSource("bias", 1e3, 1e8)
+    filtered = linear.NoiseSource("bias", 1e3, 1e8, 1e4)
+    assert filtered.level(1e2) == pytest.approx(plain.level(1e2), rel=1e-3)
+    assert filtered.dbc(1e6) == pytest.approx(plain.dbc(1e6) - 40, abs=0.01)
+    assert bands.scaled_sources((filtered,), 2e9, 1e9)[0].pole == 1e4
+    with pytest.raises(linear.ModelError):
+        linear.NoiseSource("bias", 1.0, 0.0, -5.0)
+
+
+def test_filtered_source_folds_into_the_sampled_band():
+    # A pole far above the reference rate changes nothing, one far below it removes the source
+    plain = linear.Loop(F_REF, 1e9, 300.0, 14199, (linear.NoiseSource("ring", 100.0, 1e6),))
+    high = linear.Loop(F_REF, 1e9, 300.0, 14199, (linear.NoiseSource("ring", 100.0, 1e6, 1e12),))
+    low = linear.Loop(F_REF, 1e9, 300.0, 14199, (linear.NoiseSource("ring", 100.0, 1e6, 1e3),))
+    f = np.geomspace(1e5, F_REF / 2, 50)
+    assert linear.dco_sampled_psd(high, f) == pytest.approx(linear.dco_sampled_psd(plain, f), rel=0.02)
+    assert np.all(linear.dco_sampled_psd(low, f) < 1e-3 * linear.dco_sampled_psd(plain, f))

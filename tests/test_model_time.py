@@ -182,3 +182,13 @@ def test_lost_lock_falls_back_to_acquisition_gear_and_counts_once():
     kinds = [kind for _, kind in trace.events]
     assert kinds == ["run", "lock"]
     assert trace.events[0][0] == timedomain.RUN_LIMIT
+
+
+def test_frequency_noise_follows_a_pole():
+    # Above the pole the filtered white FM is gone, so the cycle steps shrink by about the
+    # square root of the pole over half the reference rate
+    a = 1000.0
+    rng = np.random.default_rng(3)
+    filtered = timedomain.frequency_noise((linear.NoiseSource("bias", a, 0.0, 250e3),), 1e9, F_REF, 1 << 16, rng)
+    expected = math.sqrt(a / 1e18 * 2 * 250e3 * math.atan(F_REF / 2 / 250e3) / F_REF**2 * 2 / 2)
+    assert np.std(filtered / F_REF) == pytest.approx(expected, rel=0.05)

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from txpll import osc
+from txpll import merge, osc
 
 CASES = Path(__file__).parent / "cases"
 
@@ -227,13 +227,11 @@ def test_cycle_mean_bad_input_fails():
 
 def test_ci_bands_hold_every_extreme():
     bands = osc.ci_bands()
-    assert len(bands) == 32
+    assert len(bands) == 14
     assert bands[0] == 0 and bands[-1] == 255
     pairs = {band for band in bands if band + 1 in bands}
-    assert {63, 127, 191} <= pairs
-    assert {31, 95, 159, 223} <= pairs
-    assert {15, 47, 79, 111, 143, 175, 207, 239} <= pairs
-    assert {0, 64, 128, 192} <= set(bands)
+    assert pairs == {15, 31, 47, 63, 127, 191}
+    assert set(osc.quarter_ends()) <= set(bands)
 
 
 # Local gain
@@ -434,27 +432,163 @@ def test_gain_deck_steps_the_right_lines(tmp_path):
     bench = _bench()
     corner = _corner(tmp_path)
     level = bench.read_level(corner)
-    deck = bench.gain_deck(63, "plus9", level, False, (1.0e9, 0.98e9))
+    deck = bench.gain_deck(63, ("mid", "plus9"), level, False, (1.0e9, 0.98e9))
     text = bench.build(deck, corner, level)
     starts = [0.0] + [window[1] for window in deck.windows[:-1]]
-    # fine_line_12 rises when the code goes from 12 to 13, the fourth segment
+    # fine_line_12 rises when the code goes from 12 to 13, the fourth segment, and falls
+    # again on the way back down at +9
     source = next(line for line in text.splitlines() if line.startswith("vfine_line_12 "))
     assert f"{starts[3]:.4f}n 0 " in source and f"{starts[3] + 0.1:.4f}n 1.8" in source
-    assert source.count(" 1.8") == 1
+    assert source.endswith(f"{starts[17]:.4f}n 1.8 {starts[17] + 0.1:.4f}n 0)") and source.count("n 1.8") == 2
     # the eleven units 1 to 11 share one line behind 1 kohm / 11
     assert re.search(r"^rfine_line_1 fine_line_1_src fine_line_1 90\.9091$", text, re.MULTILINE)
-    set_lines = [line for line in text.splitlines() if line.startswith(".ic v(xdco.xd") and "state)=1.8" in line]
-    assert sorted(re.search(r"xd(\d+)", line).group(1) for line in set_lines) == sorted(["0", "1", "2", "16", "17", "18"])
+    # mid at the start, with cells 16 to 24 cleared on the moving lines, and only their
+    # groups keep a latch to start
+    latch_lines = [line for line in text.splitlines() if line.startswith(".ic v(xdco.xd")]
+    assert [re.search(r"xd(\d+)\.state\)=(\S+)", line).groups() for line in latch_lines] == [
+        ("16", "0"), ("17", "0"), ("18", "0")]
+    assert re.search(r"^xd0 s1p s1n .* drift_cell__x6__set$", text, re.MULTILINE)
+    assert deck.watched == ["xd16", "xd17", "xd18"] and deck.written == 1
+    assert re.search(r"^xd16 s2p s2n drift_row_1 drift_col_2 ", text, re.MULTILINE)
     # windows hold 20 measured periods with the margin, and open after the settling cycles
+    assert deck.windows[0][1] - deck.windows[0][0] == pytest.approx(21 * 1.03, rel=1e-9)
     # 21 periods of the +9 state, 144 units of (1 / 0.98) ** (1 / 48) each, with the margin
-    assert deck.windows[0][1] - deck.windows[0][0] == pytest.approx(21 * 1.03 / 0.98 ** 3, rel=1e-9)
+    assert deck.windows[10][1] - deck.windows[10][0] == pytest.approx(21 * 1.03 / 0.98 ** 4, rel=1e-9)
+
+
+def test_gain_deck_writes_the_drift_array_once(tmp_path):
+    bench = _bench()
+    corner = _corner(tmp_path)
+    level = bench.read_level(corner)
+    deck = bench.gain_deck(63, ("mid", "plus9"), level, False, (1.0e9, 0.98e9))
+    text = bench.build(deck, corner, level)
+    codes = [segment[1] for segment in deck.segments]
+    assert codes[:10] == bench.gain_codes(level) and codes[10:] == bench.gain_codes(level)[::-1]
+    assert deck.write_at == pytest.approx(deck.windows[9][1])
+    strobe = next(line for line in text.splitlines() if line.startswith("vdrift_strobe "))
+    assert f"{deck.write_at + 0.5:.4f}n 0 " in strobe and f"{deck.write_at + 1.5:.4f}n 1.8" in strobe
+    for line in ("drift_row_1", "drift_col_2", "drift_data", "drift_strobe"):
+        assert re.search(rf"^r{line} {line}_src {line} 1000$", text, re.MULTILINE)
+        assert f"r_{line} " not in text
+    assert re.search(r"^r_drift_row_0 drift_row_0 0 1000$", text, re.MULTILINE)
+    assert "wrdata wave.txt vdiff supply v(xdco.xd16.state) v(xdco.xd17.state) v(xdco.xd18.state)" in text
+    # the first +9 window opens after the write and the drift settling
+    period = 1 / 0.98 ** 4
+    assert deck.windows[10][0] == pytest.approx(deck.write_at + 3.0 + bench.DRIFT_SETTLE * period)
+
+    clearing = bench.gain_deck(0, ("mid", "minus9"), level, False, (1.0e9, 0.98e9))
+    text = bench.build(clearing, corner, level)
+    assert clearing.written == 0 and "vdrift_data" not in text and "r_drift_data " in text
+    assert bench.moving_cells(clearing, level) == set(range(7, 16))
+
+    twice = bench.Deck("twice", [(0, 0, "mid", 3, 20), (0, 0, "plus9", 3, 20), (0, 0, "mid", 3, 20)], 20,
+                       (0, 48), False, (1.0e9, 0.98e9), "plus9")
+    with pytest.raises(osc.OscError, match="once"):
+        bench.build(twice, corner, level)
+
+
+def test_whole_dco_writes_row_by_row(tmp_path):
+    bench = _bench()
+    corner = _corner(tmp_path)
+    level = bench.read_level(corner)
+    deck = bench.gain_deck(63, ("mid", "plus9"), level, True, (1.0e9, 0.98e9))
+    rows = bench.write_rows(deck, level, bench.moving_cells(deck, level))
+    assert rows == {"drift_row_2": [f"drift_col_{column}" for column in range(8)], "drift_row_3": ["drift_col_0"]}
+    text = bench.build(deck, corner, level)
+    strobe = next(line for line in text.splitlines() if line.startswith("vdrift_strobe "))
+    assert strobe.count(" 1.8") == 4
+    assert deck.watched == [f"xd{cell}" for cell in sorted(range(16, 25), key=str)]
+
+
+def test_merged_moving_cells_keep_their_own_groups(tmp_path):
+    bench = _bench()
+    level = bench.read_level(_corner(tmp_path))
+    nets, _ = bench.fine_lines(level, bench.gain_codes(level))
+    text, _, latches = osc.merged_dco(level.text, level.leaves, set(range(16)), nets, moving=set(range(16, 25)))
+    assert len(latches) == 9 and not latches["xd16"] and latches["xd0"]
+    assert re.search(r"^xd16 s2p s2n drift_row_1 drift_col_2 drift_data drift_strobe vss vdd vss drift_cell__x3$",
+                     text, re.MULTILINE)
+    with pytest.raises(osc.OscError, match="no drift cells"):
+        osc.merged_dco(level.text, level.leaves, set(range(16)), nets, moving={40})
+
+
+DRIFT_CELL = """\
+.subckt drift_cell outp outn row col data strobe preset vdd vss
+xmr row_b row vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+xml state row_b store vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+xmk store state vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+xm0n sd_0 state vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=1
+xm0p sd_0 state vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 m=1
+xm1a sd_1 state n1_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+xm1b n1_mid preset vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 m=1
+xcp0 sd_0 outp sd_0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=64 mult=64
+xcn1 sd_1 outn sd_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=16 mult=16
+cw_sd_0 sd_0 vss 5.8f
+cw_state state vss 1f
+.ends drift_cell
+"""
+
+
+def test_tied_drift_cell_keeps_the_drivers_and_capacitors():
+    ports, body = merge.subckts(DRIFT_CELL)["drift_cell"]
+    kept = osc.tied_drift_cell(body, "vdd", set(ports))
+    assert [line.split()[0] for line in kept] == ["xm0n", "xm0p", "xm1a", "xm1b", "xcp0", "xcn1", "cw_sd_0"]
+    assert kept[0].startswith("xm0n sd_0 vdd vss vss ") and not any("state" in line.split() for line in kept)
+    assert osc.tied_drift_cell(body, "vss", set(ports))[2].startswith("xm1a sd_1 vss n1_mid vss ")
+
+    body = [line.replace("xm1b n1_mid preset", "xm1b n1_mid store") for line in body]
+    with pytest.raises(osc.OscError, match="dropped node store"):
+        osc.tied_drift_cell(body, "vdd", set(ports))
+    with pytest.raises(osc.OscError, match="no state node"):
+        osc.tied_drift_cell([line for line in body if "state" not in line.split()], "vdd", set(ports))
+
+
+def test_merged_dco_ties_only_the_held_groups(tmp_path):
+    bench = _bench()
+    level = bench.read_level(_corner(tmp_path))
+    leaves = level.leaves.replace(LEAF_TEXT[LEAF_TEXT.index(".subckt drift_cell"):], DRIFT_CELL)
+    nets, _ = bench.fine_lines(level, bench.gain_codes(level))
+    text, _, latches = osc.merged_dco(level.text, leaves, set(range(16)), nets, moving=set(range(16, 25)),
+                                      tie_held=True)
+    assert sorted(latches) == ["xd16", "xd17", "xd18"] and not any(latches.values())
+    cells = merge.subckts(text)
+    assert {"drift_cell__x6__set", "drift_cell__x3__clear", "drift_cell__x2__clear"} <= set(cells)
+    assert "drift_cell__x3" in cells and len(cells["drift_cell__x3"][1]) == 11
+    assert len(cells["drift_cell__x6__set"][1]) == 7
+    assert re.search(r"^xd25 s2p s2n drift_row_0 drift_col_1 .* drift_cell__x3__clear$", text, re.MULTILINE)
+    assert re.search(r"^xd16 s2p s2n drift_row_1 drift_col_2 .* drift_cell__x3$", text, re.MULTILINE)
+
+
+def test_latch_that_misses_its_write_fails(tmp_path):
+    bench = _bench()
+    corner = _corner(tmp_path)
+    deck = bench.Deck("late", [(63, 0, "plus9", 0, 2)], 0, (0, 48), False, watched=["xd16"], written=1)
+    deck.windows = [(0.0, 10.0)]
+    folder = corner.run_dir / deck.name
+    folder.mkdir(parents=True)
+    t = np.linspace(0, 10e-9, 2001)
+    rows = np.column_stack([t, np.sin(2 * np.pi * 1e9 * t - 0.1), np.full_like(t, -1e-3), np.full_like(t, 0.2)])
+    np.savetxt(folder / "wave.txt", rows)
+    with pytest.raises(osc.OscError, match="xd16 ends at 0.11 vdd"):
+        bench.frequencies(deck, corner)
+    rows[:, 3] = 1.8
+    np.savetxt(folder / "wave.txt", rows)
+    assert bench.frequencies(deck, corner)[0][3] == pytest.approx(1e9, rel=1e-6)
+
+
+def test_curve_decks_split_where_the_period_spreads():
+    bench = _bench()
+    level = type("Level", (), {"bands": 8, "units": 48})()
+    assert bench.curve_groups(osc.ci_bands(), "ff", level) == [
+        [0, 15, 16, 31, 32, 47, 48, 63], [64, 127, 128], [191, 192, 255]]
+    assert len(bench.curve_groups(list(range(256)), "tt", level)) == 32
 
 
 def test_curve_deck_can_not_set_codes_its_lines_lack(tmp_path):
     bench = _bench()
     corner = _corner(tmp_path)
     level = bench.read_level(corner)
-    deck = bench.Deck("bad", "mid", [(0, 13, 2, 4)], 5, bench.curve_lines(level), False)
+    deck = bench.Deck("bad", [(0, 13, "mid", 2, 4)], 5, bench.curve_lines(level), False)
     with pytest.raises(osc.OscError, match="codes \\[13\\]"):
         bench.build(deck, corner, level)
 
@@ -462,7 +596,7 @@ def test_curve_deck_can_not_set_codes_its_lines_lack(tmp_path):
 def test_deck_cost_from_its_log(tmp_path):
     bench = _bench()
     corner = _corner(tmp_path)
-    deck = bench.Deck("gain_063_plus9", "plus9", [], 0, (0, 48), False)
+    deck = bench.Deck("gain_063_plus9", [], 0, (0, 48), False)
     folder = corner.run_dir / deck.name
     folder.mkdir(parents=True)
     (folder / f"{deck.name}.log").write_text("No. of Data Rows : 11294\nTotal analysis time (seconds) = 388.701\n"

@@ -193,7 +193,7 @@ def divider_shift(phase_now, phase_wanted, f_dco, ratio):
     return count, delay
 
 
-def wrong_corrections(phase, responses, codes, periods, margin=JUDGE_MARGIN):
+def wrong_corrections(phase, responses, codes, periods, margin=JUDGE_MARGIN, open_slope=None):
     """Cycles whose correction has the wrong sign, and the number of cycles judged.
 
     phase[k] is the phase error at the detector (divided clock minus reference, positive
@@ -203,6 +203,10 @@ def wrong_corrections(phase, responses, codes, periods, margin=JUDGE_MARGIN):
     measured mean oscillator period of each divided period, which give the sign of the
     oscillator's response. A sigma-delta step moves the code but not y, so dither
     can't flip a verdict.
+
+    When y stays inside one code through the run, the applied code never changes and the
+    oscillator's sign is taken from open_slope, the period's slope against the code in
+    open-loop counts of the same deck. Without it such a run can't be judged.
     """
     phase = _array("phase errors", phase)
     responses = _array("responses", responses)
@@ -212,10 +216,13 @@ def wrong_corrections(phase, responses, codes, periods, margin=JUDGE_MARGIN):
         raise ValueError(f"{phase.size} phase errors but {responses.size} responses")
     if codes.size != periods.size:
         raise ValueError(f"{codes.size} codes but {periods.size} periods")
-    if np.ptp(codes) == 0:
+    if np.ptp(codes) > 0:
+        slope = np.polyfit(codes, periods, 1)[0]
+    elif open_slope is not None and math.isfinite(open_slope) and open_slope != 0:
+        slope = open_slope
+    else:
         raise ValueError("the applied code never changed, so the oscillator's response can't be judged")
 
-    slope = np.polyfit(codes, periods, 1)[0]
     direction = np.sign(responses) * np.sign(slope)
     judged = np.abs(phase) >= margin
     if not np.any(judged):
@@ -257,12 +264,13 @@ def bracket_code(codes, frequencies, f_target):
     return float(codes[0] + share * (codes[1] - codes[0]))
 
 
-def preset_offset(codes, periods, preset, f_target):
+def preset_offset(codes, periods, preset, f_target, open_gain=None):
     """The ring's frequency offset at the preset code in ppm, from a closed run's own periods.
 
     codes[j] and periods[j] are the applied code and the mean ring period of divided
     period j. The log frequency is fitted against the code, so the dither around the preset
-    is averaged out.
+    is averaged out. When the run applied one code only, the mean is carried to the preset
+    with open_gain, the log frequency's slope against the code in open-loop counts.
     """
     codes = _array("codes", codes, minimum=2)
     periods = _array("periods", periods, minimum=2)
@@ -276,6 +284,8 @@ def preset_offset(codes, periods, preset, f_target):
     logs = -np.log(periods)
     if np.ptp(codes) == 0:
         at_preset = float(np.mean(logs))
+        if open_gain is not None:
+            at_preset += open_gain * (preset - codes[0])
     else:
         slope, offset = np.polyfit(codes, logs, 1)
         at_preset = float(offset + slope * preset)

@@ -978,7 +978,7 @@ def _bias_point_deck(corner, ring_text, bias_text, nets, clean, weights, tf_sour
     })
 
 
-def dco_phase_noise(corner, workdir, band, fine, drift, offsets_hz) -> PhaseNoise:
+def dco_phase_noise(corner, workdir, band, fine, drift, offsets_hz, step_s=None) -> PhaseNoise:
     """Phase noise of the dco by source, at one corner and code, from ISF and .noise.
 
     corner is a txpll.spice.Corner (Corner.from_env() in a bench) and workdir a folder for
@@ -988,6 +988,9 @@ def dco_phase_noise(corner, workdir, band, fine, drift, offsets_hz) -> PhaseNois
     ["bias"] and ["other"] each hold l_dbc (at the offsets), white and flicker (1/Hz),
     white_a (L = a / f^2), flicker_b (L = b / f^3), corner_hz and l_1mhz_dbc, and isf
     holds Gamma_rms and Gamma_dc of every ring node. describe() gives lines for a log.
+
+    step_s, if given, is the time step of the whole dco and the ring check in place of
+    CHECK_STEPS a guessed cycle, so that a bench can hold its own deck against the whole count.
 
     The ring check is reported, never waived, so a caller must test result.check.ok.
     A mismatch sample (corner.seed set) is refused, because merged devices share one draw.
@@ -1018,7 +1021,7 @@ def dco_phase_noise(corner, workdir, band, fine, drift, offsets_hz) -> PhaseNois
 
     # whole dco and resistor calibration
     period = period_guess_ns(band, corner.name) * 1e-9
-    step = period / CHECK_STEPS
+    step = period / CHECK_STEPS if step_s is None else step_s
     stop = STARTUP_NS * 1e-9 + (SETTLE_PERIODS + COUNT_PERIODS + 1) * period * 1.25
     count_from = STARTUP_NS * 1e-9 + SETTLE_PERIODS * period
     whole_text = whole_deck(corner, level_text, band, fine, drift, step, stop, probes)

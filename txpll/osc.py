@@ -42,13 +42,13 @@ def _curve(f_fine0, f_fine48):
 
 def ci_bands():
     """Bands where the band curve's figures have their extremes: both ends of every band[7:6]
-    quarter, and both sides of every band[5] and band[4] carry."""
-    bands = set()
+    quarter, and both sides of the band[5] and band[4] carries in quarter 0.
+
+    Each quarter has about one band step more overlap than the one before, so the carries of
+    quarters 1 to 3 can't hold the smallest overlap."""
+    bands = {0, 15, 16, 31, 32, 47, 48}
     for quarter in range(4):
-        base = 64 * quarter
-        bands |= {base, base + 63}
-        for carry in (16, 32, 48):
-            bands |= {base + carry - 1, base + carry}
+        bands |= {64 * quarter, 64 * quarter + 63}
     return sorted(bands)
 
 
@@ -404,24 +404,35 @@ def drift_cells(level_text, leaves):
     return found, row_index, col_index
 
 
-def merged_dco(level_text, leaves, on, fine_nets, name="dco_merged"):
+# A merged deck moves the drift cells it writes during the transient onto this row and column
+MOVING_LINES = ("drift_row_1", "drift_col_2")
+
+
+def merged_dco(level_text, leaves, on, fine_nets, name="dco_merged", moving=frozenset(), tie_held=False):
     """A dco whose fine units and drift cells that hold one state are merged.
 
     Every drift cell is moved onto one of two held row and column pairs by its state (set when
-    its number is in on), so cells in one state on one stage merge. The drift lines must all
-    be held low in the deck, and then this changes nothing in the circuit. Returns the text,
-    the merged ports and {drift group instance: set}.
+    its number is in on), so cells in one state on one stage merge. The cells in moving go
+    onto MOVING_LINES instead, so a deck can write them all with one strobe. The drift lines
+    must be held low in the deck, except where it writes, and then this changes nothing in
+    the circuit. With tie_held, the held groups keep only their drivers and gate capacitors,
+    with the state node tied to its rail (see tied_drift_cell). Returns the text, the merged
+    ports and {drift group instance: set} for every group that still holds a latch.
     """
     drift, row_index, col_index = drift_cells(level_text, leaves)
     held = {True: ("drift_row_0", "drift_col_0"), False: ("drift_row_0", "drift_col_1")}
+    unknown = sorted(set(moving) - set(drift))
+    if unknown:
+        raise OscError(f"the dco has no drift cells {unknown}")
     cell_of = {instance: cell for cell, instance in drift.items()}
     out = []
     for line in spice.joined_lines(level_text):
         words = line.split()
         if words and words[0] in cell_of:
+            cell = cell_of[words[0]]
             positional = [word for word in words if "=" not in word]
             nets = positional[1:-1]
-            nets[row_index], nets[col_index] = held[cell_of[words[0]] in on]
+            nets[row_index], nets[col_index] = MOVING_LINES if cell in moving else held[cell in on]
             words = [positional[0], *nets, positional[-1]] + [word for word in words if "=" in word]
         out.append(" ".join(words))
     text, members = merge.merge_level("\n".join(out) + "\n", "dco", leaves, fine_nets, name)
@@ -429,11 +440,92 @@ def merged_dco(level_text, leaves, on, fine_nets, name="dco_merged"):
     latches = {}
     for instance, group in members.items():
         if instance in cell_of:
-            states = {cell_of[member] in on for member in group}
+            states = {(cell_of[member] in on, cell_of[member] in moving) for member in group}
             if len(states) != 1:
-                raise OscError(f"merged drift group {instance} mixes set and cleared cells")
-            latches[instance] = states.pop()
+                raise OscError(f"merged drift group {instance} mixes set and cleared or held and moving cells")
+            latches[instance] = states.pop()[0]
     covered = sorted(cell_of[member] for instance in latches for member in members[instance])
     if covered != sorted(drift):
         raise OscError("the merged dco does not hold every drift cell exactly once")
+    if tie_held:
+        held_groups = {instance for instance in latches if cell_of[instance] not in moving}
+        text = _tie_groups(text, leaves, held_groups, latches, name)
+        latches = {instance: state for instance, state in latches.items() if instance not in held_groups}
     return text, merge.ports(text, name), latches
+
+
+RAILS = ("vdd", "vss")
+
+
+def tied_drift_cell(body, state_rail, cell_ports):
+    """The lines of a drift cell body that a held cell needs: the gate capacitors on the ring
+    and the devices channel-connected to their drive nets, with the state node on its rail.
+
+    A held latch never switches, so its receivers, write enable and latch only add devices
+    to every time point. Fails if a kept device takes its gate from a dropped node other than
+    the state node.
+    """
+    if not any("state" in line.split() for line in body):
+        raise OscError("the drift cell has no state node to tie")
+    devices = []
+    for line in body:
+        words = [word for word in line.split() if "=" not in word]
+        if not words or words[0][0].lower() not in "xc":
+            continue
+        nets = words[1:5] if words[0][0].lower() == "x" else words[1:3]
+        channel = [nets[0], nets[2]] if len(nets) == 4 else nets
+        devices.append((line, nets, channel))
+
+    kept = set()
+    for _, nets, channel in devices:
+        if {"outp", "outn"} & set(nets):
+            kept |= {net for net in channel if net not in RAILS and net not in ("outp", "outn")}
+    growing = True
+    while growing:
+        growing = False
+        for _, nets, channel in devices:
+            if len(nets) == 4 and kept & set(channel):
+                new = {net for net in channel if net not in RAILS and net not in kept}
+                if new:
+                    kept |= new
+                    growing = True
+
+    out = []
+    for line, nets, channel in devices:
+        if not (kept & set(channel) or {"outp", "outn"} & set(nets)):
+            continue
+        for net in nets:
+            if net not in kept and net not in cell_ports and net != "state" and net not in RAILS:
+                raise OscError(f"a held drift cell keeps {line.split()[0]}, which needs the dropped node {net}")
+        words = line.split()
+        out.append(" ".join(state_rail if word == "state" else word for word in words))
+    return out
+
+
+def _tie_groups(text, leaves, groups, latches, name):
+    """Point the held drift groups of a merged level at tied copies of their cells."""
+    cells = merge.subckts(text)
+    cells.update({key: value for key, value in merge.subckts(leaves).items() if key not in cells})
+    made = {}
+    out = []
+    inside = False
+    for line in text.splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", name]:
+            inside = True
+        elif words[:1] == [".ends"]:
+            inside = False
+        if inside and words and words[0] in groups:
+            positional = [word for word in words if "=" not in word]
+            cell = positional[-1].lower()
+            state = latches[words[0]]
+            tied = f"{cell}__{'set' if state else 'clear'}"
+            if tied not in made:
+                ports, body = cells[cell]
+                kept = tied_drift_cell(body, RAILS[0] if state else RAILS[1], set(ports))
+                made[tied] = f".subckt {tied} {' '.join(ports)}\n" + "\n".join(kept) + f"\n.ends {tied}\n"
+            at = len(positional) - 1
+            words = [tied if index == at else word for index, word in enumerate(words)]
+            line = " ".join(words)
+        out.append(line)
+    return "".join(made.values()) + "\n".join(out) + "\n"

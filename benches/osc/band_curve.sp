@@ -24,7 +24,8 @@ xconv outp outn clk nbias vdd_conv 0 cml2cmos
 @SOURCES@
 
 * drift lines
-* Held low, so the latches keep the state they start in.
+* Held low, so the latches keep the state they start in, except where a gain deck writes
+* its moving cells once between two drift states.
 @HOLDS@
 
 * start-up
@@ -39,7 +40,7 @@ set wr_singlescale
 tran @STEP@ @STOP@ 0 @STEP@
 let vdiff = v(outp) - v(outn)
 let supply = i(vdd)
-wrdata @WAVE@ vdiff supply
+wrdata @WAVE@ vdiff supply@WATCH@
 echo "RESULT stop_ns @STOP_NS@"
 rusage
 .endc

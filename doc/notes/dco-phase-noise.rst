@@ -62,6 +62,17 @@ At tt the five runs take 7.3 CPU-minutes, about 5 of them in the whole dco.
 The whole dco's frequency at the asked codes and step is in the result
 (``check.whole_hz`` and ``check.step_s``), so a bench that needs the same
 count for a merged deck can take it from there instead of running it again.
+A bench can also pass its own step (``step_s``). The loop bench does, and its
+merge check compares its merged deck at fine 24 with this count. On the loop
+bench's tt run the two decks differed by 2.7 ppm, all of it from the decks
+themselves (ideal control lines against lines behind 1 kohm, and other
+windows), since the merged and the whole dco in the same deck agreed within
+0.002 ppm.
+
+A filtered bias also changes what the runs see (see the note on the bias
+filter's settling). The dco runs about 450 ppm slow at tt for microseconds
+after its start, which the ring check shares, and the bias points take the
+settled operating point.
 
 Caveats
 -------

@@ -41,3 +41,24 @@ With both, ``signoff sim signoff/txpll.toml lock --corner tt`` (schematic) start
 cycles at +59.9 ps and ended them at -6.3 ps, falling every cycle, with no miscount and no
 wrong correction in 7 judged cycles and the preset 6.8 ppm off. The probe adds about 36 ns
 of the closed deck, some 3 minutes at tt.
+
+Handover on the digital side
+----------------------------
+
+The B sources of ``fine_handover`` were later replaced by gates on the digital side (see the
+note on the closed deck's operating point at ff), after which the closed deck finds the same
+operating point as the open count. The probe's first divided edge after 12 ns then matched
+the open count's to 0.3 ps (lock bench through ``signoff sim``, schematic):
+
+======  ===============  ================
+Corner  ``open_loop``    ``loop_probe``
+======  ===============  ================
+tt      29.2110 ns       29.2110 ns
+ss      23.9286 ns       23.9288 ns
+ff      24.3777 ns       24.3780 ns
+======  ===============  ================
+
+So the 4 ns offset above most likely came from a different operating point that the B sources
+led ngspice to, and not from the divider itself. The probe stays in the bench for now. It costs
+one more operating point and 36 ns of the closed deck (2.7 minutes at tt, 4.6 at ss and 6.1
+at ff), and the open count's own edge could take its place.

@@ -15,5 +15,8 @@ band lines by PWL sources inside one transient.
 Fix
 ---
 
-Open. The search should take one operating point and step the band lines within a transient,
-as the osc bench does, or start each trial from the previous trial's state.
+The search now takes one operating point and steps the band lines within a transient (see the
+note on the band search inside one transient). In the fresh-clone CI run on commit 98f3979
+(lock bench, ff, schematic) the ring deck needed true gmin stepping once and finished its
+search in 14 minutes. The closed deck then failed at ff in another way (see the note on the
+closed deck's operating point at ff).

@@ -115,3 +115,44 @@ band search needed true gmin stepping once and finished in 14.9 minutes on band 
 again at 0.9986005, 1.0005979 and 0.9986279 GHz, a gain of 282 ppm a unit, a preset of 19.12
 and a duty of 0.4996. The ten cycles, the whole count, the start-up writes and the settling
 run were not run at ff, and nothing was run at ss.
+
+Runs at ss and ff
+-----------------
+
+``signoff sim signoff/txpll.toml lock --corner ss`` and ``--corner ff`` were run side by side
+on the schematic, with the band search ending its trials on edges and the fine handover on
+the digital side (see their notes), while the machine ran about nine other ngspice decks.
+Both met lock_every_corner, lock_every_corner_count and lock_every_corner_sign.
+
+=============================  ===================  ===================
+Figure                         ss (125 C)           ff (-40 C)
+=============================  ===================  ===================
+band, fine 24 (whole deck)     23, 1.00093 GHz      157, 1.00089 GHz
+fine gain                      371.1 ppm a unit     354.4 ppm a unit
+preset, its offset             26.555, -46.5 ppm    26.595, -86.9 ppm
+largest merge check            22.5 ppm             11.0 ppm
+settling run                   settled after 462    settled after 413
+                               cycles from +39.1 ps cycles from +39.4 ps
+ten cycles                     +60.2 to +14.4 ps    +59.0 to +10.2 ps
+judged, wrong, miscounts       9, 0, 0             7, 0, 0
+wall minutes, CPU minutes      47.6, 58.8           67.9, 98.8
+=============================  ===================  ===================
+
+Wall-clock minutes of each part (ngspice, one thread each, two at a time):
+
+===============  =====  =====
+Part             ss     ff
+===============  =====  =====
+``ring``         6.7    13.1
+``open_loop``    10.3   16.6
+probe and loop   24.3   32.1
+``settle``       6.2    6.0
+``start_up``     14.0   15.7
+``open_whole``   19.3   37.7
+===============  =====  =====
+
+At ff every deck of the dco needs true gmin stepping for its operating point (about a minute
+of the merged deck), and the ring runs with more time points a nanosecond. The two threads of
+the bench take about the same time at ff, 67.8 minutes for the ring, open count, ten cycles
+and settling run, and 66.5 for the ring, start-up writes and whole count. So dropping the probe
+alone would not shorten the run there.

@@ -44,8 +44,34 @@ at its detector grows.
 Fix
 ---
 
-Open, and it belongs to the bias. The plan already calls for filtering the mirror if its
-noise dominates. An RC low-pass on nbias with its corner well below the loop bandwidth would
-remove this source above the corner, and the loop's own bandwidth then recovers because
-sigma falls. The bandwidth and jitter rows stay unmet until the oscillator's noise is redone
-with the filtered mirror.
+The bias cell now filters nbias with a pole near 28 kHz, far below the loop bandwidth (see
+the note on the bias mirror's flicker). The loop bench then gave, on the schematic blocks
+with the model's estimates (``signoff sim benches/long.toml loop --corner C --out
+build/work/loop/RUN``):
+
+============================  ==================  ==================  ==================  ===============
+Figure                        tt (tt2, band 79)   ss (ss3, band 23)   ff (ff1, band 157)  Specification
+============================  ==================  ==================  ==================  ===============
+DCO L(1 MHz)                  -97.6 dBc/Hz        -94.9 dBc/Hz        -99.6 dBc/Hz        (plan: -95)
+Bias mirror at 1 MHz          -117.3 dBc/Hz       -118.5 dBc/Hz       -117.3 dBc/Hz
+Integrated jitter             4.55 ps rms         5.81 ps rms         3.82 ps rms         15 (stretch 12)
+rms error at the detector     4.60 ps             5.89 ps             3.87 ps
+Bandwidth over bands          2.96 to 3.49 MHz    1.92 to 2.12 MHz    4.08 to 4.73 MHz    0.6 to 2.5
+Peaking                       0.14 dB             0.17 dB             0.12 dB             1
+Reference spur                -93.3 dBc           -90.0 dBc           -100.8 dBc          -35
+Drift hold, losses of lock    459                 329                 391                 0
+Drift array spare             18.75%              18.75%              18.75%              10
+CPU time                      20.6 minutes        20.4 minutes        27.5 minutes
+============================  ==================  ==================  ==================  ===============
+
+At tt the jitter splits as pairs 2.54 ps, sigma-delta 2.36 ps, tails 1.60 ps, bias mirror
+1.59 ps, detector quantisation 1.41 ps and loads 1.26 ps. At ss the pairs lead with 4.02 ps.
+In a million locked cycles without drift lock never dropped at any corner (longest runs 277,
+169 and 232). The plot doc/plots/phase_noise_tt.png shows the tt run. An earlier tt run
+(tt1), before the scan took in the array's ends and the merge check moved to the noise run,
+gave the same figures within 0.01 ps and 0.01 MHz, 457 losses of lock and 25.7 CPU-minutes.
+
+The jitter rows are met at every corner. With sigma down by a factor of nine the bang-bang
+gain rose by the same factor, so the bandwidth now overshoots the row's upper end at tt and ff
+(see the note on the loop bandwidth at the lower noise), and drift_hold still misses (see the
+note on drift hold and the bias flicker).

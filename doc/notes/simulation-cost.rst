@@ -8,71 +8,171 @@ Merging the units and cells that hold one state (see the note "Merged dco decks"
 the ring, the three band arrays and the decoder (299 instances) and one scaled copy of a
 unit or cell for each group, so the saving depends on how many groups a deck needs.
 
-All figures below are from ``signoff sim signoff/txpll.toml BENCH --corner tt``, on the
-schematic, one thread a run. The machine ran the other engineers' benches at the same time
-(a load of 9 to 13 on 8 cores). The deck times are ngspice's total analysis time
+All figures below are from ``signoff sim signoff/txpll.toml BENCH`` at the corner each
+section names, on the schematic, one thread a run. The machine ran the other engineers'
+benches at the same time (a load of 9 to 13 on 8 cores). The deck times are ngspice's total analysis time
 (``rusage``), which is elapsed time and so includes the waits for a core, and peak memory
 is its maximum program size. The CPU time of a whole run is the bench's own ``cpu_minutes``
 figure, the user and system time of all its ngspice processes. On a quieter machine the
 merged deck with 17 fine groups took 34 ms a point and the whole dco 113 ms, both in CPU
 time.
 
-Oscillator bench, tt
---------------------
+Oscillator bench
+----------------
 
-One run of the CI form, on the cells committed before the rebuild of the tuning cells.
-The check decks count band 128, fine 24 for 20 cycles. The curve decks hold one fine line
-for units 0 to 23 and one for 24 to 47, which the preset ties split anyway, so their dco
-has 6 fine and 6 drift groups. The gain decks step nine fine lines (units 0, 1 to 11, 12,
-13 to 23 and so on), which gives 17 fine groups, and 6 drift groups at mid code or 9 off
-it.
+The CI form counts the band curve on 14 bands and the local gains at two quarter ends. The
+curve decks hold quarter 0 (bands 0, 15, 16, 31, 32, 47, 48 and 63), where the smallest
+overlap and the largest band step lie, and both ends of quarters 1 to 3 (64, 127, 128, 191,
+192 and 255). Each quarter has about one band step more overlap than the one before. In
+the last CI run at ff the smallest overlap of each quarter was 2.90, 3.73, 4.56 and 6.06
+band steps, the first three at the quarter's last band, so the carries of quarters 1 to 3
+are no longer counted in CI. A curve deck ends before its slowest band would need 1.4 times
+the points a cycle of its fastest, which gives three decks for the 14 bands.
 
-=======================  ===========  ===========  ==========  ========  =========
-Deck                     dco groups   Time points  ms a point  Time (s)  Peak (MB)
-=======================  ===========  ===========  ==========  ========  =========
-check_whole              whole        1599         172         275       2813
-check_gain_lines         17 + 6       1599         62          99        938
-check_curve_lines        6 + 6        1599         40          65        684
-curve_00 to curve_03     6 + 6        33829        40          1369      834
-gain, drift mid (3)      17 + 6       40568        60          2423      1281
-gain, drift off mid (3)  17 + 9       40598        64          2613      1465
-=======================  ===========  ===========  ==========  ========  =========
+The screen takes the quarter end with the lowest mean gain and the one with the highest, and
+any within 0.5% of either. The same bands counted on two different time steps gave mean
+gains within 0.2%, while the second lowest quarter end lay 0.7% to 0.9% above the lowest,
+so the curves of all three corners in the last CI run pick one band a side (63 and 0). On
+the filtered bias cell band 127 came within 0.44% of band 63 at tt, so that run counted
+both. Each band picked gets one gain deck. It counts the five local steps at drift mid,
+writes nine drift cells through the array's own row, column, data and strobe lines, and
+counts the steps again at +9 cells (lowest band) or −9 (highest), in reverse order so the
+write falls at fine 48. One operating point and one start-up thus serve both drift states. After the write at band 63, ff, the period was
+within 200 ppm one cycle after the strobe fell and within the time grid's 60 ppm a cycle
+after two (scratch deck of code 48 with one write, merged, 4.1 CPU-minutes), and the first
+window opens four cycles after the write.
 
-The gain decks ran at bands 0, 127 and 191, at mid code and at −9 (band 0) or +9 cells.
-The run took 60.7 minutes on two workers and 75.8 CPU-minutes, against the 20 that CI
-allows a corner. Shared out by the analysis times, the check took about 5 CPU-minutes,
-the curve 15 and the six gain decks 56.
+In the merged decks the drift groups that hold their state for the whole deck keep only
+their drivers and gate capacitors, with the latch's state node tied to its rail
+(``tie_held`` in ``txpll.osc.merged_dco``). Their receivers, write enable and latch never
+switch, yet they are 30 of a drift cell's 58 devices. The group that is written keeps its
+whole cell. This takes a gain deck from 1297 to 1117 kit devices and a curve deck from 815 to
+635. The gain lines' check deck at ff, run in both forms side by side, took 66 s against
+85 s and moved by +0.05 ppm, and both merged forms still sit within 0.3 ppm of the whole dco
+in the run below.
 
-The merged decks agreed with the whole one to +0.0002 ppm (17 + 6 groups) and +1.7 ppm
-(6 + 6 groups) at band 128, fine 24 (849.26696 MHz on the whole dco).
+The bench runs two decks at a time whatever TXPLL_WORKERS says, because its two gain decks
+are its critical path. Three corners at once then hold at most six merged decks of 1.7 GB
+and the three whole-dco checks, which wait for the heavy slots as before.
 
-What the osc bench costs
-------------------------
+Runs at ff
+~~~~~~~~~~
 
-The old CI form (32 bands at fine 0 and 48, three-cycle windows, whole dco) took 17 to 20
-minutes a corner on two workers, about 36 CPU-minutes. The same content on merged decks is
-the four curve decks, about 15 CPU-minutes in this run, with longer windows and start-up.
+``signoff sim signoff/txpll.toml osc --corner ff``, schematic, one thread a deck, with a load
+of 7 to 10 on 8 cores. The last CI run (fresh clone, one worker) used the committed cells.
+The first run of the new form used the same cells and full drift cells. The second added the
+tied drift groups and started at 23:41 UTC on 20 December, after the bias cell had gained its
+gate line filter (note on bias filter settling). Times are ngspice's analysis times in
+seconds, which include the waits for a core.
 
-The local gains are what make the bench expensive. One local gain is two windows of at
-least 20 cycles, so a band and drift state with its five local steps is about 260 cycles
-with the start-up and settling, 13500 points, or about 9 CPU-minutes on this machine. The
-full set that the rows ask for (eight quarter ends in three drift states) is 24 such decks,
-which with the 256-band curve of ``make osc-full`` comes to about six CPU-hours a corner.
-The CI form therefore screens the quarter ends by their mean gain from the curve and counts
-the local gains only where the extremes lie: the band with the lowest mean (and any within
-3% of it) at drift mid and +9, and the band with the highest mean at mid and −9. At tt that
-was bands 127 and 191 against band 0, six gain decks.
+=======================  ===========  ===========  ===========
+Part                     CI           New form     Tied groups
+=======================  ===========  ===========  ===========
+check_whole              390          304          378
+merged checks (2)        147          141          120
+curve decks              1126 (4)     544 (3)      356 (3)
+gain decks               3129 (5)     2521 (2)     2144 (2)
+CPU-minutes              74.7         55.5         50.2
+Wall minutes             81.2         30.5         26.3
+=======================  ===========  ===========  ===========
 
-Without the near tie (band 127 was within 3% of band 191) the run would have needed four
-gain decks and about 57 CPU-minutes. Counting only the drift state that moves the gain
-outward (no drift-mid local gains in CI) would leave two gain decks and about 39. Neither
-meets 20, and the second gives up the drift-mid figures. Which to keep is open.
+A gain deck now holds about 27000 time points, twice the old one, and took 1048 to 1096 s
+with tied groups against 1256 to 1265 s with full ones.
 
-A merged deck with 17 fine groups costs 1.5 times one with 6, and the ring, band arrays
-and decoder are about a third of it, so no regrouping of the lines saves more than a
-fraction of a gain deck. ``.option bypass=1`` cut 17% of the time on a merged deck but
-moved the frequency by 360 ppm (1.41152 against 1.41101 GHz at band 0, fine 24), so it is
-not used.
+=======================  ===========  ===========  ===========
+Figure                   CI           New form     Tied groups
+=======================  ===========  ===========  ===========
+merge_check_ppm          −0.377       −0.377       −0.282
+fmin_ghz                 0.777684     0.777698     0.777275
+fmax_ghz                 1.80436      1.80436      1.80356
+overlap_min_steps        2.9044       2.9044       2.9066
+fine_ppm_min             290.565      296.618      299.902
+fine_ppm_max             456.004      460.359      458.204
+fine_ppm_min_mid         not counted  307.819      306.911
+fine_ppm_max_mid         not counted  428.731      430.051
+fine_ppm_min_plus9       290.565      296.618      299.902
+fine_ppm_max_plus9       312.780      311.464      309.273
+fine_ppm_min_minus9      424.774      426.002      423.737
+fine_ppm_max_minus9      456.004      460.359      458.204
+fine_mean_ppm_min        320.669      320.669      321.498
+fine_mean_ppm_max        417.211      417.211      419.166
+core_mw                  18.1125      18.1153      18.0510
+band_step_max_pct        0.45405      0.45405      0.45601
+=======================  ===========  ===========  ===========
+
+The quarter 0 deck is the same in CI and the new form, and its bands came out identical.
+The bands of quarters 1 to 3 moved by up to 590 ppm at a four-cycle window, because their
+decks now have a different time step. The local gains also moved by up to 2% between CI and
+the new form at the same band and drift state. The deck's time step now comes from the mid
+state, which is faster than the +9 state alone, so this is how far the 20-cycle count
+repeats when the grid moves. The lowest gain of the CI run (290.6 ppm, band 191, +9, fine
+12) came from a band the screen no longer picks, and the same step read 316 ppm at tt, so it
+was most likely the grid as well. ``make osc-full`` still counts every quarter end.
+
+The second run reads every band 440 to 570 ppm slower. That is the bias filter's start-up
+dip (note on bias filter settling), not the tied groups, which moved the check deck by
+0.05 ppm. The dip differs between fine 0 and fine 48 of one band by up to 94 ppm (band 0),
+so it also moves the mean gains by up to 0.5%, and the screen's 0.5% no longer holds twice
+the spread it was sized on. The bench does not hold nbias through the start-up yet.
+
+Run at tt
+~~~~~~~~~
+
+The same command at tt on the tied form and the filtered bias cell started at 00:10 UTC on
+21 December, at a load of 5 to 7. It counted three gain decks (bands 63 and 127 at mid and
++9, band 0 at mid and −9), so the third ran alone after the first two.
+
+=======================  ===========  ===========
+Part                     CI           Tied groups
+=======================  ===========  ===========
+check_whole              269          182
+merged checks (2)        122          102
+curve decks              1112 (4)     300 (3)
+gain decks               2732 (5)     3176 (3)
+CPU-minutes              66.1         63.1
+Wall minutes             71.8         40.7
+=======================  ===========  ===========
+
+=======================  ===========  ===========
+Figure                   CI           Tied groups
+=======================  ===========  ===========
+merge_check_ppm          −0.092       +0.104
+fmin_ghz                 0.606600     0.606325
+fmax_ghz                 1.41178      1.41122
+overlap_min_steps        2.9709       2.9531
+fine_ppm_min             296.597      298.333
+fine_ppm_max             460.302      455.427
+fine_ppm_min_mid         not counted  310.674
+fine_ppm_max_mid         not counted  429.546
+fine_ppm_min_plus9       296.597      298.333
+fine_ppm_max_plus9       328.801      313.836
+fine_ppm_min_minus9      426.949      422.985
+fine_ppm_max_minus9      460.302      455.427
+fine_mean_ppm_min        319.970      321.276
+fine_mean_ppm_max        418.671      420.505
+core_mw                  13.4490      13.4051
+band_step_max_pct        0.46372      0.46365
+=======================  ===========  ===========
+
+The lowest gain stays at band 63, +9, fine 0 (298.3 against 296.6 ppm). The highest +9 gain
+of the CI run (328.8 ppm) was band 255's last step, which the screen no longer picks.
+
+What is still over
+~~~~~~~~~~~~~~~~~~
+
+The aim is about 25 minutes and 45 CPU-minutes a corner. The ff run took 26.3 and 50.2,
+with the gain decks 71% of it, and the tt run 40.7 and 63.1 because it counted three gain
+decks. A third gain deck runs alone after the first two, so splitting every deck into its
+two drift states when the count is odd would save about 6 of its 41 minutes, for one more
+operating point and start-up a deck. Each of the four drift states costs about 240 cycles of
+20-cycle windows with their settling, and the ring, band arrays, decoder and fine groups
+(775 of a gain deck's 1117 devices) switch in every deck. Shorter settling (two cycles
+instead of three) and a tighter window margin would save about 5% of a gain deck, at the
+price of a bias of about 0.25% on the local gains after the larger code steps, so they are
+not used. ss has not been run on this form yet.
+
+The full set (``make osc-full``) is 16 gain decks, one with mid and +9 and one at −9 for each
+quarter end, and every band in the curve.
 
 Power bench, tt
 ---------------
@@ -115,18 +215,23 @@ div                        tt        17.1            nine seeded start states an
                                                      point at three input frequencies
 div                        ss        19.1            (25 minutes wall)
 div                        ff        29.5            40 points a cycle at 0.76 GHz
-lock (parts, wall)         tt        about 104       whole-deck check count 31, ten cycles 27,
-                                                     start-up writes 12.7, settling run 12.7,
-                                                     open count 12.5, band search 8.1
-loop                       tt        about 36        block decks 23 (whole-deck check 5, band
-                                                     scan 3.4), ISF and .noise 10, model 3
-noise (in loop)            tt        7.3             whole dco 5, reduced ring and .noise 2.3
+lock                       tt        66.6            42.4 minutes wall: whole-deck count 16.5,
+                                                     probe and ten cycles 21.4, ring 9.1,
+                                                     start-up writes 7.8, open count 7.6
+lock                       ss        58.8            47.6 minutes wall, whole-deck count 19.3
+lock                       ff        98.8            67.9 minutes wall: whole-deck count 37.7,
+                                                     probe and ten cycles 32.1, open count 16.6
+loop                       tt        20.6            the noise module's whole dco now serves
+                                                     the merge check, saving 5.1
+loop                       ss        20.4
+loop                       ff        27.5
 handoff, frequency form    tt        35.9            two merged decks of 1.9 GB, 14 each
 handoff, seeded run        tt        about 32        so 20 samples need about 12 CPU-hours
 logic                      none      about 10        a million locked cycles in cocotb 6.5
 =========================  ========  ==============  ===========================================
 
-The loop and hand-off benches therefore run outside CI (``make loop``, ``make handoff``,
-configuration benches/long.toml) until they fit, and their rows stay pending. The lock
-bench's whole-deck check count is its largest part, and the decks that hold the
+The hand-off bench therefore runs outside CI (``make handoff``, configuration
+benches/long.toml) and its row stays pending. The loop bench joined CI once it fell to about
+20 CPU-minutes a corner. The lock bench's whole-deck count and its start-up writes run one
+after the other and are its largest parts, and the decks that hold the
 co-simulated logic take about 76 time points a nanosecond against 52 without it.

@@ -50,7 +50,7 @@ class BandResult:
 
 def scaled_sources(sources, f0, f_noise):
     factor = (f0 / f_noise) ** 2
-    return tuple(linear.NoiseSource(source.name, source.a * factor, source.b * factor) for source in sources)
+    return tuple(source.scaled(factor) for source in sources)
 
 
 def analyse_band(band: Band, f_ref, sources, f_noise, pd_sigma):

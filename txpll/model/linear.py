@@ -4,9 +4,10 @@ Bang-bang detector gain at the rms timing error sigma of its input:  K = sqrt(2/
 Loop gain per reference cycle, with one cycle of latency and fine gain G = g T_ref (s a unit):
     L(z) = K G (Kp + Ki / (z - 1)) z^-1 / (z - 1),   H = L / (1 + L).
 Timing noise (one-sided, s^2/Hz) of the oscillator  S_dco = 2 L_dco(f) / (2 pi f0)^2  with
-L_dco(f) = sum over sources of a/f^2 + b/f^3, of the first-order sigma-delta  2 (G^2/12) / f_ref,
-of the detector and divider  2 sigma_pd^2 / f_ref, and of the detector's own quantisation
-2 (1 - 2/pi) / (K^2 f_ref). At the detector input
+L_dco(f) = sum over sources of (a/f^2 + b/f^3) / (1 + (f/p)^2), where only a source filtered
+ahead of the ring (the bias line) has a finite pole p, of the first-order sigma-delta
+2 (G^2/12) / f_ref, of the detector and divider  2 sigma_pd^2 / f_ref, and of the detector's
+own quantisation  2 (1 - 2/pi) / (K^2 f_ref). At the detector input
     sigma^2 = int_0^{f_ref/2} (S_dco,aliased + S_sd + S_pd) |1/(1+L)|^2 + S_q |H|^2 df,
 solved together with K. At the output
     S_out = (S_dco + S_sd) |1 - H|^2 + (S_pd + S_q) |H|^2,
@@ -17,7 +18,7 @@ These are estimates from simulated sensitivities and device noise.
 from __future__ import annotations
 
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 import numpy as np
 from scipy import optimize
@@ -45,15 +46,18 @@ def _non_negative(name, value):
 
 @dataclass(frozen=True)
 class NoiseSource:
-    """One source of the oscillator's phase noise, L(f) = a/f^2 + b/f^3 (linear, not dB)."""
+    """One source of the oscillator's phase noise, L(f) = (a/f^2 + b/f^3) / (1 + (f/pole)^2), linear."""
 
     name: str
     a: float
     b: float = 0.0
+    pole: float = math.inf
 
     def __post_init__(self):
         _non_negative(f"{self.name} a", self.a)
         _non_negative(f"{self.name} b", self.b)
+        if self.pole != math.inf:
+            _positive(f"{self.name} pole", self.pole)
 
     @classmethod
     def from_dbc(cls, name, dbc_at_1mhz, flicker_corner_hz=0.0):
@@ -61,9 +65,64 @@ class NoiseSource:
         a = 10 ** (dbc_at_1mhz / 10) * 1e12
         return cls(name, a, a * flicker_corner_hz)
 
-    def dbc(self, f):
+    @classmethod
+    def fit(cls, name, offsets, white, flicker, anchor=1e6):
+        """A source from L(f) tables of its white and flicker parts.
+
+        a and b hold the tables at the anchor offset, and the pole is the one that fits the
+        tables best on log axes over every offset, or none where no pole fits better. Returns
+        the source and the largest misfit in dB.
+        """
+        offsets = np.asarray(offsets, dtype=float)
+        parts = [np.asarray(white, dtype=float), np.asarray(flicker, dtype=float)]
+        if offsets.ndim != 1 or offsets.size < 3 or any(part.shape != offsets.shape for part in parts):
+            raise ModelError(f"{name} needs white and flicker tables over three or more offsets")
+        if np.any(offsets <= 0) or any(np.any(part < 0) or not np.all(np.isfinite(part)) for part in parts):
+            raise ModelError(f"{name} tables must be finite and not negative")
+        if not offsets[0] <= anchor <= offsets[-1]:
+            raise ModelError(f"the anchor {anchor:g} Hz lies outside {name}'s offsets")
+        log_offsets = np.log(offsets)
+
+        def at_anchor(part):
+            if not np.any(part > 0):
+                return 0.0
+            return float(np.exp(np.interp(math.log(anchor), log_offsets, np.log(np.maximum(part, 1e-300)))))
+
+        white_1, flicker_1 = at_anchor(parts[0]), at_anchor(parts[1])
+        total = parts[0] + parts[1]
+        if not np.all(total > 0):
+            raise ModelError(f"{name} has no noise at some offset")
+
+        def model(pole):
+            shape = (1 + (anchor / pole) ** 2) / (1 + (offsets / pole) ** 2)
+            return (white_1 * (anchor / offsets) ** 2 + flicker_1 * (anchor / offsets) ** 3) * shape
+
+        def misfit(pole):
+            return float(np.max(np.abs(10 * np.log10(model(pole) / total))))
+
+        best, error = math.inf, misfit(math.inf)
+        for pole in np.geomspace(offsets[0] / 10, offsets[-1] * 10, 400):
+            trial = misfit(pole)
+            if trial < error - 0.05:
+                best, error = float(pole), trial
+        if best != math.inf:
+            refined = optimize.minimize_scalar(lambda x: misfit(math.exp(x)), method="bounded",
+                                               bounds=(math.log(best) - 0.1, math.log(best) + 0.1))
+            if refined.fun < error:
+                best, error = math.exp(refined.x), float(refined.fun)
+        scale = 1e12 * (1 + (anchor / best) ** 2)
+        return cls(name, white_1 * scale, flicker_1 * scale * anchor, best), error
+
+    def level(self, f):
+        """L(f), linear."""
         f = np.asarray(f, dtype=float)
-        return 10 * np.log10(self.a / f**2 + self.b / f**3)
+        return (self.a / f**2 + self.b / f**3) / (1 + (f / self.pole) ** 2)
+
+    def dbc(self, f):
+        return 10 * np.log10(self.level(f))
+
+    def scaled(self, factor):
+        return replace(self, a=self.a * factor, b=self.b * factor)
 
 
 @dataclass(frozen=True)
@@ -133,7 +192,7 @@ def dco_timing_psd(loop: Loop, f, sources=None):
     f = np.asarray(f, dtype=float)
     total = np.zeros_like(f)
     for source in sources or loop.sources:
-        total += 2 * (source.a / f**2 + source.b / f**3)
+        total += 2 * source.level(f)
     return total / (2 * np.pi * loop.f0) ** 2
 
 
@@ -141,14 +200,20 @@ def dco_sampled_psd(loop: Loop, f):
     """Oscillator timing noise sampled once a reference cycle, folded into 0 to f_ref/2."""
     f = np.asarray(f, dtype=float)
     fr = loop.f_ref
-    a = sum(source.a for source in loop.sources)
-    b = sum(source.b for source in loop.sources)
+    plain = [source for source in loop.sources if source.pole == math.inf]
+    filtered = [source for source in loop.sources if source.pole != math.inf]
+    a = sum(source.a for source in plain)
+    b = sum(source.b for source in plain)
     white = 2 * a * (np.pi / fr) ** 2 / np.sin(np.pi * f / fr) ** 2
-    flicker = np.zeros_like(f)
-    if b > 0:
+    folded = np.zeros_like(f)
+    if b > 0 or filtered:
         for m in range(-ALIASES, ALIASES + 1):
-            flicker += 2 * b / np.abs(f + m * fr) ** 3
-    return (white + flicker) / (2 * np.pi * loop.f0) ** 2
+            image = np.abs(f + m * fr)
+            folded += 2 * b / image**3
+            # a filtered source falls at least as 1/f^4 beyond its pole, so its images converge
+            for source in filtered:
+                folded += 2 * source.level(image)
+    return (white + folded) / (2 * np.pi * loop.f0) ** 2
 
 
 def white_psd(loop: Loop, variance):

@@ -5,11 +5,11 @@ metastable window. The code registered on edge k+1 runs the oscillator over cycl
     ln f[k]/f_target = ln f(code, cells) + drift[k] + y_noise[k]
     theta[k+1] = theta[k] + T_ref (1 / (1 + delta[k]) - 1),   delta = f/f_target - 1.
 The oscillator noise y_noise is fractional frequency averaged over a reference cycle, with
-one-sided spectrum 2 (a + b/f) / f0^2 for L(f) = a/f^2 + b/f^3. The loop starts locked. Lock
-drops when a run of equal decisions reaches 512 outside the 64 cycles after a hand-off, or on a
-cycle slip (|theta| beyond half a reference period), and the loop then runs in acquisition gear
-until four windows of 256 cycles in a row hold no run longer than 16. The lock detector's
-frequency-count test is taken as passed.
+one-sided spectrum 2 f^2 L(f) / f0^2. The loop starts locked. Lock drops when a run of equal
+decisions reaches 512 outside the 64 cycles after a hand-off, or on a cycle slip (|theta|
+beyond half a reference period), and the loop then runs in acquisition gear until four
+windows of 256 cycles in a row hold no run longer than 16. The lock detector's frequency-count
+test is taken as passed.
 """
 
 from __future__ import annotations
@@ -70,11 +70,10 @@ class Oscillator:
 def frequency_noise(sources, f0, f_ref, cycles, rng):
     """Cycle-averaged fractional frequency noise of the oscillator, seeded."""
     length = 1 << max(4, math.ceil(math.log2(max(cycles, 2))))
-    a = sum(source.a for source in sources)
-    b = sum(source.b for source in sources)
     f = np.fft.rfftfreq(length, 1 / f_ref)
     psd = np.zeros_like(f)
-    psd[1:] = 2 * (a + b / f[1:]) / f0**2
+    for source in sources:
+        psd[1:] += 2 * source.level(f[1:]) * f[1:] ** 2 / f0**2
     white = rng.standard_normal(length)
     shaped = np.fft.irfft(np.fft.rfft(white) * np.sqrt(psd * f_ref / 2), length)
     return shaped[:cycles]

@@ -18,7 +18,7 @@ REF ─► ref_buf ─┬──────────────────�
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet). Unless a row says otherwise it comes from one whole `make test` run on a fresh clone (configuration `signoff/txpll.toml`), and names its bench and corner. The lock rows at tt come from `signoff sim signoff/txpll.toml lock --corner tt` on the final code, because that CI run still placed the ten cycles' first reference edge without the reference buffer's delay (it started them at -33.4 ps and failed its start check). The full list of rows, met or pending, is printed by `make test`.
+Every figure below is from the schematic (no layout is drawn yet). Unless a row says otherwise it comes from one whole `make test` run on a fresh clone (configuration `signoff/txpll.toml`), and names its bench and corner. Rows marked "one run" come from `signoff sim signoff/txpll.toml BENCH --corner X` on the committed cells, before the last fresh-clone run. The full list of rows, met or pending, is printed by `make test`.
 
 | Row or record | Limit | Result | Run |
 |---|---|---|---|
@@ -31,16 +31,19 @@ Every figure below is from the schematic (no layout is drawn yet). Unless a row 
 | Static phase error | 20 ps at 3 sigma | -4.2 to +5.9 ps (mean 0.87 ps, sigma 1.67 ps) | bench pd, tt, 20 mismatch samples |
 | Static phase error without mismatch (own rows) | 8 ps | 1.05 (tt), -2.16 (ss), 4.45 (ff), -3.94 ps (ss at -40 C) | bench pd, each corner |
 | Power at 1.1 GHz, N = 22 | 22 mW | 15.7 mW (13.9 mW in the ring and its bias) | bench power, tt |
-| Lock, settling run (lock_typical) | settled | 1 (settled after 541 cycles from a 41 ps phase error, starting at fine 24) | bench lock, tt: behavioural oscillator and divider fitted to this run's transistor ring, with the transistor divider's duty, transistor detector and reference buffer, co-simulated logic |
-| Lock, ten transistor cycles: wrong divider counts and corrections of the wrong sign | 0 and 0 | 0 and 0 (7 corrections judged); the phase went from 59.9 to -6.3 ps, the preset was 6.8 ppm off | bench lock, tt: whole transistor loop with merged held units, started in lock from a preset bracketed by two 20-cycle counts in the same deck, 50 steps a ring cycle |
-| Lock at ss and ff (lock_every_corner) | settled, 0, 0 | pending: at ss a count of the band search found no edge in its window and the bench stopped, and at ff the closed run's operating point failed gmin and source stepping and the bench reached its time limit | bench lock, ss and ff |
+| Lock, settling run (lock_typical, lock_every_corner) | settled | 1 at tt (203 cycles), ss (462) and ff (413), each from about 39 ps, starting at fine 24 | bench lock, tt: behavioural oscillator and divider fitted to this run's transistor ring, with the transistor divider's duty, transistor detector and reference buffer, co-simulated logic |
+| Lock, ten transistor cycles: wrong divider counts and corrections of the wrong sign | 0 and 0 | 0 and 0 at every corner (7, 9 and 7 corrections judged at tt, ss and ff); the phase went from 59.6 to 7.7 ps (tt), 60.2 to 14.4 ps (ss) and 59.0 to 10.2 ps (ff), presets 61.1, 46.5 and 86.9 ppm slow | bench lock, tt: whole transistor loop with merged held units, started in lock from a preset bracketed by two 20-cycle counts in the same deck, 50 steps a ring cycle |
+| Model against the ten cycles (model_agreement) | 20% | pending: 26.3% at tt (model gain 376.4 ppm, calibrated 378.9 ppm), on the last tt lock run's decks outside signoff | txpll.lock_model, its own merged dco block run |
 | Logic outputs unknown after reset, drift write hazards | 0, 0 | 0, 0 | bench logic (Icarus) |
 | Self-checking logic bench (logic_bench) | 0 failures | 0 failures in 10 cases, including a million locked cycles and two calibration failures | bench logic (cocotb and Icarus around a plant fed from the model), run with `signoff sim` after the band search's last fix |
-| Loop rows (bandwidth, peaking, jitter, spur, drift) | see the specification | pending: at tt 0.209 to 0.318 MHz, 0.987 dB, 41.7 ps, -81.4 dBc, 1709 losses of lock, 18.75% spare | bench loop outside CI (`make loop`), tt, model fed from schematic blocks; jitter is an estimate from simulated sensitivities and device noise |
-| DCO phase noise at 1 MHz | budget -95 dBc/Hz | -91.6 dBc/Hz, of which the bias mirror -92.8 (flicker), pair -99.9, tails -104.0, loads -106.1 | txpll.noise at tt, band 80, fine 24, drift 16 (ISF from 48 kicks, .noise at 24 bias points), run outside CI |
-| Whole sign-off run | 60 minutes on 8 cores | 92 minutes and 426 CPU-minutes, over the 60-minute aim (pending); the osc bench takes 62 to 75 CPU-minutes a corner and the lock bench runs until its time limit at ff | `.ci/run` on a fresh clone, no swap |
+| Integrated jitter, 10 kHz to 25 MHz | 15 ps (stretch 12) | 4.55 (tt), 5.81 (ss), 3.82 ps (ff) | bench loop, one run a corner; model estimate from simulated sensitivities and device noise |
+| Jitter-transfer bandwidth over bands | 0.6 to 2.5 MHz | 2.96 to 3.49 (tt), 1.92 to 2.12 (ss), 4.08 to 4.73 MHz (ff); pending above 2.5 at tt and ff | bench loop, one run a corner, model |
+| Peaking, reference spur, drift spare | 1 dB, -35 dBc, 10% | 0.14 / 0.17 / 0.12 dB, -93.3 / -90.0 / -100.8 dBc, 18.75% at every corner | bench loop, one run a corner, model |
+| Losses of lock over temperature (drift_hold) | 0 | pending: 459 (tt), 329 (ss), 391 (ff), from the bias flicker below its filter's pole | bench loop, one run a corner, model |
+| DCO phase noise at 1 MHz | budget -95 dBc/Hz | -97.6 (tt), -94.9 (ss), -99.6 dBc/Hz (ff); bias mirror -117.3 at tt behind its 28 kHz filter | txpll.noise inside bench loop, target band, fine 24, drift at mid |
+| Whole sign-off run | 60 minutes on 8 cores | over the 60-minute aim (pending ci-time); the lock bench takes 42 to 68 minutes a corner | `.ci/run` on a fresh clone, no swap |
 
-The hand-off and loop benches run outside CI because a seeded hand-off run costs about 32 CPU-minutes (the row's 20 samples would take about 12 CPU-hours) and the loop bench about 36 CPU-minutes a corner. The tuning curve at tt (osc bench, schematic), the lock transient at tt and the phase noise by source at tt are in `doc/plots/`.
+The hand-off bench runs outside CI because a seeded hand-off run costs about 32 CPU-minutes (the row's 20 samples would take about 12 CPU-hours). The band array's channel resistance, which the kit's quasi-static models leave out, is checked by `make band-channel`; it raises the slow bands far enough to break the reach, so the array is being redesigned (pending review-band-channel). The tuning curve at tt (osc bench, schematic), the lock transient at tt and the phase noise by source at tt are in `doc/plots/`.
 
 ![Tuning curve at tt](doc/plots/tuning_tt.png)
 
@@ -48,7 +51,7 @@ The hand-off and loop benches run outside CI because a seeded hand-off run costs
 
 ![Phase noise by source at tt](doc/plots/phase_noise_tt.png)
 
-What is not built or not met yet is listed in `signoff/pending`: the lock bench at ss and ff, the model's comparison with the transistor cycles, the loop rows, the hand-off row's samples, the co-simulation of the register-driven logic in the lock bench, the monitor, the logic's OpenROAD flow, the oscillator layout, the four faults, the datasheet and the CI time.
+What is not built or not met yet is listed in `signoff/pending`: the model's comparison with the transistor cycles, the loop bandwidth at tt and ff and the hold over temperature, the band array's channel resistance, the hand-off row's samples, the co-simulation of the register-driven logic in the lock bench, the monitor, the logic's OpenROAD flow, the oscillator layout, the four faults, the datasheet and the CI time.
 
 ## Registers
 
