@@ -136,7 +136,7 @@ The first loop changed the plan in six places: the fine unit swaps one of four d
      - The divided clock is high for 68% of its period at N = 22, so the late window is 6.4 ns, not 10 ns. A settling run that starts from fine 24 with half a band step of error (6.6 units at ss) can swing past it and slip.
      - minor
      - The sequencer's fine search brings the start within 3 units. Limit the divider's duty, or model it in the pull-in.
-     - Lock bench settling run at every corner (rows lock_every_corner): settled at tt after 203 cycles, ss after 462 and ff after 413. The model's pull-in from every start phase is pending (review-duty-start).
+     - Lock bench settling run at every corner (rows lock_every_corner): settled at tt after 203 cycles, ss after 179 and ff after 67 (fresh-clone CI run). The model's pull-in from every start phase is pending (review-duty-start).
    * - C7
      - The lock bench took 58 minutes at tt against the plan's 20, because the whole loop is about 3685 transistor instances against about 2000, 85% of them in the fine and drift arrays.
      - minor
@@ -178,7 +178,7 @@ The first loop was reviewed from its netlists, benches, notes and a whole sign-o
      - The ten transistor cycles passed the sign row while the phase grew, because the preset was 300 ppm off.
      - serious
      - The preset comes from two 20-cycle counts in the same deck that bracket the target, the divided edge is taken from a first pass of the same deck, and the bench fails unless the run starts within 30 ps of its aim and the phase falls.
-     - Rows lock_typical_sign and lock_every_corner_sign (tt +59.6 to +7.7 ps, preset -61.1 ppm; ss +60.2 to +14.4 ps, -46.5 ppm; ff +59.0 to +10.2 ps, -86.9 ppm). The bench prints preset_error_ppm and the phase of every cycle. Where the ten cycles apply one code, the sign is judged on the slope of the two bracketing open counts (note on one applied code).
+     - Rows lock_typical_sign and lock_every_corner_sign (fresh-clone CI run: tt +59.6 to +7.7 ps, preset -61.1 ppm; ss +60.2 to +21.0 ps, -56.2 ppm; ff +59.1 to +9.5 ps, -35.5 ppm). The bench prints preset_error_ppm and the phase of every cycle. Where the ten cycles apply one code, the sign is judged on the slope of the two bracketing open counts (note on one applied code).
    * - L5
      - CI took about 90 minutes on 8 cores with 16 GB of swap.
      - serious

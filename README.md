@@ -18,30 +18,30 @@ REF ─► ref_buf ─┬──────────────────�
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet). Unless a row says otherwise it comes from one whole `make test` run on a fresh clone (configuration `signoff/txpll.toml`), and names its bench and corner. Rows marked "one run" come from `signoff sim signoff/txpll.toml BENCH --corner X` on the committed cells, before the last fresh-clone run. The full list of rows, met or pending, is printed by `make test`.
+Every figure below is from the schematic (no layout is drawn yet). Unless a row says otherwise it comes from one whole `make test` run on a fresh clone (configuration `signoff/txpll.toml`), and names its bench and corner. The last such run was on the commit that brought the lock bench to ss and ff and the loop bench into CI. The full list of rows, met or pending, is printed by `make test`.
 
 | Row or record | Limit | Result | Run |
 |---|---|---|---|
-| Band reach, drift at mid | 0.8 GHz or below, 1.1 GHz or above | 0.607 to 1.412 GHz (tt), 0.488 to 1.126 GHz (ss), 0.778 to 1.804 GHz (ff) | bench osc, each corner, merged dco checked against the whole dco (within 0.5 ppm) |
-| Fine gain, lowest and highest local gain | 250 to 500 ppm a unit | 296.6 to 460.3 (tt), 288.8 to 440.1 (ss), 290.6 to 456.0 (ff) | bench osc, one unit step at fine 0, 12, 24, 36 and 48 over 20 ring cycles, at the screened quarter ends with the drift array 9 cells off mid |
-| Smallest band overlap | 0.25 band steps | 2.97 (tt), 2.90 (ss), 2.90 (ff) | bench osc, each corner |
+| Band reach, drift at mid | 0.8 GHz or below, 1.1 GHz or above | 0.606 to 1.411 GHz (tt), 0.488 to 1.125 GHz (ss), 0.777 to 1.804 GHz (ff) | bench osc, each corner, merged dco checked against the whole dco (within 0.51 ppm) |
+| Fine gain, lowest and highest local gain | 250 to 500 ppm a unit | 298.3 to 455.4 (tt), 291.3 to 440.2 (ss), 299.9 to 458.2 (ff) | bench osc, one unit step at fine 0, 12, 24, 36 and 48 over 20 ring cycles, at the screened quarter ends at drift mid and 9 cells off mid |
+| Smallest band overlap | 0.25 band steps | 2.95 (tt), 2.88 (ss), 2.91 (ff) | bench osc, each corner |
 | Hand-off residual, frequency form | 1 fine unit at 3 sigma | pending: worst -0.067 units at tt without mismatch, capacitance part 0.0002 | bench handoff outside CI (`make handoff`), tt, one run without mismatch |
 | Divider miscounts, N = 16 to 22 at 0.76 and 1.16 GHz and the fastest band plus 5%, from the operating point | 0 | 0 at tt, ss and ff | bench div, each corner |
 | Divider miscounts from nine seeded power-up states (own row) | 0 | 0 at tt, ss and ff | bench div, each corner |
 | Static phase error | 20 ps at 3 sigma | -4.2 to +5.9 ps (mean 0.87 ps, sigma 1.67 ps) | bench pd, tt, 20 mismatch samples |
 | Static phase error without mismatch (own rows) | 8 ps | 1.05 (tt), -2.16 (ss), 4.45 (ff), -3.94 ps (ss at -40 C) | bench pd, each corner |
 | Power at 1.1 GHz, N = 22 | 22 mW | 15.7 mW (13.9 mW in the ring and its bias) | bench power, tt |
-| Lock, settling run (lock_typical, lock_every_corner) | settled | 1 at tt (203 cycles), ss (462) and ff (413), each from about 39 ps, starting at fine 24 | bench lock, tt: behavioural oscillator and divider fitted to this run's transistor ring, with the transistor divider's duty, transistor detector and reference buffer, co-simulated logic |
-| Lock, ten transistor cycles: wrong divider counts and corrections of the wrong sign | 0 and 0 | 0 and 0 at every corner (7, 9 and 7 corrections judged at tt, ss and ff); the phase went from 59.6 to 7.7 ps (tt), 60.2 to 14.4 ps (ss) and 59.0 to 10.2 ps (ff), presets 61.1, 46.5 and 86.9 ppm slow | bench lock, tt: whole transistor loop with merged held units, started in lock from a preset bracketed by two 20-cycle counts in the same deck, 50 steps a ring cycle |
+| Lock, settling run (lock_typical, lock_every_corner) | settled | 1 at tt (203 cycles), ss (179) and ff (67), each from about 39 ps, starting at fine 24 | bench lock, tt: behavioural oscillator and divider fitted to this run's transistor ring, with the transistor divider's duty, transistor detector and reference buffer, co-simulated logic |
+| Lock, ten transistor cycles: wrong divider counts and corrections of the wrong sign | 0 and 0 | 0 and 0 at every corner (7, 10 and 7 corrections judged at tt, ss and ff); the phase went from 59.6 to 7.7 ps (tt), 60.2 to 21.0 ps (ss) and 59.1 to 9.5 ps (ff), presets 61.1, 56.2 and 35.5 ppm slow | bench lock, tt: whole transistor loop with merged held units, started in lock from a preset bracketed by two 20-cycle counts in the same deck, 50 steps a ring cycle |
 | Model against the ten cycles (model_agreement) | 20% | pending: 26.3% at tt (model gain 376.4 ppm, calibrated 378.9 ppm), on the last tt lock run's decks outside signoff | txpll.lock_model, its own merged dco block run |
 | Logic outputs unknown after reset, drift write hazards | 0, 0 | 0, 0 | bench logic (Icarus) |
 | Self-checking logic bench (logic_bench) | 0 failures | 0 failures in 10 cases, including a million locked cycles and two calibration failures | bench logic (cocotb and Icarus around a plant fed from the model), run with `signoff sim` after the band search's last fix |
-| Integrated jitter, 10 kHz to 25 MHz | 15 ps (stretch 12) | 4.55 (tt), 5.81 (ss), 3.82 ps (ff) | bench loop, one run a corner; model estimate from simulated sensitivities and device noise |
-| Jitter-transfer bandwidth over bands | 0.6 to 2.5 MHz | 2.96 to 3.49 (tt), 1.92 to 2.12 (ss), 4.08 to 4.73 MHz (ff); pending above 2.5 at tt and ff | bench loop, one run a corner, model |
-| Peaking, reference spur, drift spare | 1 dB, -35 dBc, 10% | 0.14 / 0.17 / 0.12 dB, -93.3 / -90.0 / -100.8 dBc, 18.75% at every corner | bench loop, one run a corner, model |
-| Losses of lock over temperature (drift_hold) | 0 | pending: 459 (tt), 329 (ss), 391 (ff), from the bias flicker below its filter's pole | bench loop, one run a corner, model |
+| Integrated jitter, 10 kHz to 25 MHz | 15 ps (stretch 12) | 4.55 (tt), 5.81 (ss), 3.82 ps (ff) | bench loop, each corner; model estimate from simulated sensitivities and device noise |
+| Jitter-transfer bandwidth over bands | 0.6 to 2.5 MHz | 2.96 to 3.49 (tt), 1.92 to 2.12 (ss), 4.08 to 4.73 MHz (ff); pending above 2.5 at tt and ff | bench loop, each corner, model |
+| Peaking, reference spur, drift spare | 1 dB, -35 dBc, 10% | 0.14 / 0.17 / 0.12 dB, -93.3 / -90.0 / -100.8 dBc, 18.75% at every corner | bench loop, each corner, model |
+| Losses of lock over temperature (drift_hold) | 0 | pending: 459 (tt), 329 (ss), 391 (ff), from the bias flicker below its filter's pole | bench loop, each corner, model |
 | DCO phase noise at 1 MHz | budget -95 dBc/Hz | -97.6 (tt), -94.9 (ss), -99.6 dBc/Hz (ff); bias mirror -117.3 at tt behind its 28 kHz filter | txpll.noise inside bench loop, target band, fine 24, drift at mid |
-| Whole sign-off run | 60 minutes on 8 cores | over the 60-minute aim (pending ci-time); the lock bench takes 42 to 68 minutes a corner | `.ci/run` on a fresh clone, no swap |
+| Whole sign-off run | 60 minutes on 8 cores | 85.7 minutes and 545 CPU-minutes, over the 60-minute aim (pending ci-time); the lock bench at ff is the longest part | `.ci/run` on a fresh clone, no swap |
 
 The hand-off bench runs outside CI because a seeded hand-off run costs about 32 CPU-minutes (the row's 20 samples would take about 12 CPU-hours). The band array's channel resistance, which the kit's quasi-static models leave out, is checked by `make band-channel`; it raises the slow bands far enough to break the reach, so the array is being redesigned (pending review-band-channel). The tuning curve at tt (osc bench, schematic), the lock transient at tt and the phase noise by source at tt are in `doc/plots/`.
 
