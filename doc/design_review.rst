@@ -183,7 +183,7 @@ The first loop was reviewed from its netlists, benches, notes and a whole sign-o
      - CI took about 90 minutes on 8 cores with 16 GB of swap.
      - serious
      - Merged decks checked against the whole deck in the same run, at most three whole-dco decks at once, no swap. The loop and hand-off benches stay outside CI until they fit.
-     - Note on simulation cost, and the CI log. Still open (pending ci-time).
+     - Note on simulation cost, and the CI log: 85.7 minutes and 545 CPU-minutes on a fresh clone with the lock bench at every corner and the loop bench in CI. Still open (pending ci-time).
    * - L6
      - At ff every band-search trial needed minutes of gmin stepping.
      - serious
@@ -192,7 +192,7 @@ The first loop was reviewed from its netlists, benches, notes and a whole sign-o
    * - L7
      - The schematic reach at ss was 3.5% over the row.
      - serious
-     - Four attempts at 1.2 GHz at ss and 0.76 GHz at ff together, none met both within the 16 mW core (note on the grouped tuning units).
+     - Four attempts at 1.2 GHz at ss and 0.76 GHz at ff together, none met both within the 16 mW core (note on the grouped tuning units). The band array redesign that the channel resistance calls for (change review C4) meets both, 1.278 and 0.751 GHz with the channel simulated, and is not installed yet (note on the band array with short gate capacitors).
      - Rows range_high and range_low on the osc bench. The plan's margins are pending (reach-margin).
    * - L8
      - The bias mirror's noise reaches all three tails at once.
