@@ -39,7 +39,7 @@ Fix
 The circuit is right and the check was wrong. With nbias held at the diode's level by an
 ideal switch until 3 ns and then released, the same deck gave 1.0011359 GHz against the old
 cell's 1.0011321 GHz (+3.9 ppm), nbias 0.893546 V in the window and 7.4680 mA of supply
-current (+0.02%). Run: ``build/work/loop/size/freqcheck.py`` (scratch), tt, schematic,
+current (+0.02%). Run: a one-off check deck on the loop bench's ring template (not kept), tt, schematic,
 4.1 CPU-minutes for both decks.
 
 Every other bench that counts the ring from its operating point reads about 450 ppm low at

@@ -79,7 +79,7 @@ Offset     Old cell        New cell
 
 The resistor's body noise (56 nV/rtHz, put back by the noise bench's
 injector) adds about 1.6 nV/rtHz at 1 MHz. The loop bench at tt
-(``signoff sim benches/long.toml loop --corner tt --out build/work/loop/tt1``,
+(``signoff sim signoff/txpll.toml loop --corner tt``,
 schematic, model estimate, band 79) then gave:
 
 ===========  ==================  =============  ===============

@@ -45,6 +45,6 @@ source at its code-24 level through 1 kohm, as in the open count. The same 40 ps
 closed deck at ff then completed true gmin stepping in 63 s, and its solution matched ``open_loop``
 within 1 mV on every common node of ``xtop``.
 
-Runs: ``build/work/lock`` scratch decks from the CI run's ff netlist (schematic), band 157,
+Runs: one-off decks (not kept) from the CI run's ff netlist (schematic), band 157,
 and then the lock bench at ff through ``signoff sim`` (see the note on the merged decks for
 its figures).

@@ -9,12 +9,11 @@ What failed
 -----------
 
 With the bias mirror's flicker filtered, sigma at the detector fell from 42 ps to 4.6 ps, and
-the loop bench at tt (``signoff sim benches/long.toml loop --corner tt --out
-build/work/loop/tt1``, schematic, model estimate) gave a jitter-transfer bandwidth of 2.96 to
+the loop bench at tt (``signoff sim signoff/txpll.toml loop --corner tt``, schematic, model estimate) gave a jitter-transfer bandwidth of 2.96 to
 3.49 MHz over its three bands and both calibration count errors, against 0.6 to 2.5 MHz. The
 widest case is band 54 (N = 22), local gain 333.7 ppm, calibrated 325.5 ppm, Kp word 13086.
-At ff (``--out build/work/loop/ff1``) the bandwidth was 4.08 to 4.73 MHz (sigma 3.87 ps,
-widest at band 246), and at ss (``--out build/work/loop/ss3``) 1.92 to 2.12 MHz, inside the
+At ff the bandwidth was 4.08 to 4.73 MHz (sigma 3.87 ps,
+widest at band 246), and at ss 1.92 to 2.12 MHz, inside the
 row.
 
 Cause
@@ -22,7 +21,7 @@ Cause
 
 The loop is now quiet enough that 65 ppm a decision is a wide loop. The bandwidth rises
 faster than the gain, because a wider loop also lowers sigma. The linear model on the same
-run's block figures (scratch script ``build/work/loop/kp_target.py``, tt) gives:
+run's block figures (a one-off script on txpll.model.linear, not kept, tt) gives:
 
 ==========  ====================  =========  ========
 kp_target   Bandwidth over bands  Peaking    Jitter
@@ -39,7 +38,7 @@ Fix
 Open. The register target belongs to the logic and to the plan, and the model takes the same
 default from the register file. About 50 ppm centres the loop near the specification's
 1.5 MHz at tt. A narrower loop holds slow wander less well, though. At 50 ppm the model's
-drift runs on the same figures (scratch script ``build/work/loop/drift_kp50.py``) lose lock
+drift runs on the same figures (a one-off script on txpll.model.drift, not kept) lose lock
 1601 times (777 with every cell exactly 16 units) against 461 and 402 at 65 ppm. The bias
 flicker below the filter's pole must therefore come down before the target is lowered (see
 the note on drift hold and the bias flicker), and the loop bench must then be run at every

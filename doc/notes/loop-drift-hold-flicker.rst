@@ -8,18 +8,17 @@ of one unit), with the oscillator's noise by source from the ISF and .noise runs
 What failed
 -----------
 
-With the bias filtered, the loop bench at tt (``signoff sim benches/long.toml loop --corner tt
---out build/work/loop/tt1``, schematic, model estimate) counted 457 losses of lock over the
+With the bias filtered, the loop bench at tt (``signoff sim signoff/txpll.toml loop --corner
+tt``, schematic, model estimate) counted 457 losses of lock over the
 twelve runs, down from 1709, with runs of equal decisions up to 679. The drift array kept
 18.75% spare, and a million locked cycles without a temperature change never lost lock
-(longest run 274). At ff (``--out build/work/loop/ff1``) the count was 391 and at ss
-(``--out build/work/loop/ss3``) 329, with the same spare.
+(longest run 274). At ff the count was 391 and at ss 329, with the same spare.
 
 Cause
 -----
 
-The drift runs were repeated on the same run's figures with the causes taken apart (scratch
-scripts ``build/work/loop/drift_cause.py`` and ``drift_cause2.py``, tt):
+The drift runs were repeated on the same run's figures with the causes taken apart (one-off
+scripts on txpll.model.drift, not kept, tt):
 
 ==========================================================  ==============  ===========
 Case                                                        Losses of lock  Longest run

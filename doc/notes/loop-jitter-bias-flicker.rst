@@ -46,8 +46,7 @@ Fix
 
 The bias cell now filters nbias with a pole near 28 kHz, far below the loop bandwidth (see
 the note on the bias mirror's flicker). The loop bench then gave, on the schematic blocks
-with the model's estimates (``signoff sim benches/long.toml loop --corner C --out
-build/work/loop/RUN``):
+with the model's estimates (``signoff sim signoff/txpll.toml loop --corner C``):
 
 ============================  ==================  ==================  ==================  ===============
 Figure                        tt (tt2, band 79)   ss (ss3, band 23)   ff (ff1, band 157)  Specification

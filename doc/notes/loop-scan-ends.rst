@@ -7,8 +7,7 @@ the merged dco at fine 24, one 8 ns segment a band, and interpolates on log freq
 What failed
 -----------
 
-The first run at ss (``signoff sim benches/long.toml loop --corner ss --out
-build/work/loop/ss1``, schematic, 3.8 CPU-minutes) stopped after the scan with "1.1 GHz is
+The first run at ss (``signoff sim signoff/txpll.toml loop --corner ss``, schematic, 3.8 CPU-minutes) stopped after the scan with "1.1 GHz is
 outside the scan's 0.5089 to 1.032 GHz". The scan ran bands 16 to 240 only.
 
 Cause
