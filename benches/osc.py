@@ -234,10 +234,8 @@ def timeline(deck, corner_name, level, rows=1):
 
 def pulses(intervals, vdd):
     """A PWL that is high inside each (on, off) interval in ns."""
-    points = [(0.0, 0.0)]
-    for on, off in intervals:
-        points += [(on, 0.0), (on + EDGE_NS, vdd), (off, vdd), (off + EDGE_NS, 0.0)]
-    return "pwl(" + " ".join(f"{t:.4f}n {value:g}" for t, value in points) + ")"
+    starts = [0.0] + [time for interval in intervals for time in interval]
+    return pwl([0] + [1, 0] * len(intervals), starts, vdd)
 
 
 def write_sources(deck, rows, data, vdd):
