@@ -99,11 +99,12 @@ div: deps
 power: deps
 	signoff sim signoff/txpll.toml power --corner tt
 
-# The hand-off in frequency on the dco without mismatch, then its capacitance form with 20
-# samples. A seeded frequency run costs about 32 CPU-minutes, too long for CI's 20 samples.
+# The hand-off bench at the three corners, then at tt with the row's 20 mismatch samples.
+# A seeded run costs about 19 CPU-minutes (its frequency decks are the same in every
+# sample), so the samples take some 6 CPU-hours and stay outside CI.
 handoff: deps
-	signoff sim benches/long.toml handoff --corner tt --samples 0 --out build/handoff-frequency
-	signoff sim signoff/txpll.toml handoff_c --corner tt --samples 20 -j 2
+	signoff sim benches/long.toml handoff --corner tt,ss,ff --samples 0 -j 2 --out build/handoff
+	signoff sim benches/long.toml handoff --corner tt --samples 20 -j 2 --out build/handoff-samples
 
 # Block measurements, ISF, .noise and the phase-domain model at typical
 loop: deps
@@ -141,11 +142,14 @@ $(LOGIC_COSIM): $(RTL) | deps
 
 # Shortest bench of each block at the crossings of the specification's ranges, outside CI
 # (osc in its CI form). Results are recorded in doc/notes/crossings.rst.
+# These runs use spare cycles of a shared machine, so they run niced, with one ngspice a
+# corner and one deck of the whole dco at a time.
 CROSSINGS := ss_cold,ff_hot_low,ss_passives_low,ff_passives_high
 .PHONY: crossings
 crossings: deps
 	@status=0; \
 	for bench in pd unit div osc; do \
+	  TXPLL_WORKERS=1 TXPLL_HEAVY_SLOTS=1 nice -n 19 \
 	  signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 -j 2 \
 	    --out build/crossings/$$bench || status=1; \
 	done; \

@@ -3,25 +3,42 @@
 from __future__ import annotations
 
 import argparse
+import math
 import re
+import resource
 import sys
 import time
 from pathlib import Path
 
-from txpll import merge, spice
+from txpll import merge, osc, spice
 from txpll.handoff import CODES, TRADES, HandoffError, agreement_ppm, residual, window_frequency
 from txpll.report import figure
 from txpll.unit import UnitError, edge_capacitance, worst
 
 FOLDER = Path(__file__).with_name("handoff")
-ERRORS = (spice.SpiceError, merge.MergeError, HandoffError, ValueError, OSError)
+ERRORS = (spice.SpiceError, merge.MergeError, osc.OscError, HandoffError, ValueError, OSError)
+
+
+def deck_cost(folder, name):
+    """Time points of every analysis, analysis seconds and peak MB from a deck's log."""
+    log = (folder / name / f"{name}.log").read_text(errors="replace")
+    points = sum(int(value) for value in re.findall(r"No\. of Data Rows\s*:\s*(\d+)", log))
+
+    def last(pattern):
+        values = re.findall(pattern, log)
+        return float(values[-1]) if values else math.nan
+
+    return (points, last(r"Total analysis time \(seconds\)\s*=\s*([\d.]+)"),
+            last(r"Maximum ngspice program size\s*=\s*([\d.]+)\s*MB"))
+
 
 # Capacitance form
 
 SWING = 0.5
 LEVEL_MARGIN = 0.02
-BEFORE = (1.8e-9, 4.95e-9)
-AFTER = (6.3e-9, 10.15e-9)
+# two rising and two falling edges each
+BEFORE = (1.8e-9, 3.95e-9)
+AFTER = (5.3e-9, 7.65e-9)
 QUARTERS = range(4)
 
 # an up hand-off takes the fine code from 36 to 20, so units 20 to 35 switch off
@@ -49,11 +66,12 @@ def capacitance_deck(corner: spice.Corner) -> str:
         runs += [
             f"alterparam quarter={quarter}",
             "reset",
-            "tran 2p 10.2n 0 5p",
+            "tran 2p 7.7n 0 5p",
             f"wrdata q{quarter}.txt {' '.join(VECTORS)}",
             "let points = length(time)",
             f'echo "RESULT points_q{quarter} $&points"',
         ]
+    runs.append("rusage")
     return spice.fill((FOLDER / "handoff.sp").read_text(), {
         "INCLUDES": corner.includes(), "FINE_UNITS": fine_units(), "RUNS": "\n".join(runs)})
 
@@ -88,32 +106,45 @@ def capacitance_form(corner: spice.Corner) -> list[float]:
     for quarter in QUARTERS:
         if results.get(f"points_q{quarter}", 0) < 1000:
             raise UnitError(f"quarter {quarter} wrote too few points")
+    points, seconds, megabytes = deck_cost(corner.run_dir, "handoff")
+    print(f"capacitance: {points:.0f} points, {seconds:.0f} s, {megabytes:.0f} MB", file=sys.stderr)
     return [capacitance_residual(corner.run_dir / "handoff" / f"q{quarter}.txt", corner.vdd)
             for quarter in QUARTERS]
 
 
 # Frequency form
 
-FINE_UNITS = 48
+# last band of every band[7:6] quarter, one deck each so that each gets its own time step
+BANDS = (63, 127, 191, 255)
 SWITCHING_CELL = 16
-SET_CELLS = 16
-TRADING = range(12, 36)
-# last band of every band[7:6] quarter, two bands a deck so each deck's step suits both
-DECKS = ((63, 127), (191, 255))
+SET_CELLS = frozenset(range(16))
+# Each line's units are all on or all off at every visited code, so they merge.
+FINE_LINES = {"fine_set": range(0, 12), "fine_low": range(12, 20), "fine_mid": range(20, 28),
+              "fine_high": range(28, 36), "fine_clear": range(36, 48)}
+LINE_OHMS = 1000.0
 
-# Period at fine 24 for bands 0 and 255 (ns), from the schematic's band curve. It sizes the
-# windows and the step, and a guess more than 13% short fails the cycle count.
-PERIOD_NS = {"tt": (0.72, 1.66), "ss": (0.82, 2.0), "ff": (0.58, 1.32)}
-UNKNOWN_CORNER_NS = (0.85, 2.1)
+# Period at fine 24 for bands 0 and 255 (ns), a straight line through this bench's counts at
+# bands 63 and 255 (ff 63 and 127), which lies within 0.1% of the others. It sizes the windows
+# and the step, and a guess more than about 9% short fails the cycle count.
+PERIOD_NS = {"tt": (0.715, 1.641), "ss": (0.897, 2.039), "ff": (0.560, 1.278)}
+UNKNOWN_CORNER_NS = (0.95, 2.2)
 
+# nbias is held at the diode's level until the ring has started
 STARTUP_NS = 3.0
-SETTLE_BAND_PERIODS = 8
+START_PERIODS = 12
 SETTLE_PERIODS = 4
+WRITE_PERIODS = 6
 WINDOW_PERIODS = 23
-STEPS_PER_PERIOD = 50
+# Half a step over 50 a period, because at a whole number the crossings drift slowly across
+# the time grid and a window no longer averages out the interpolation error. At exactly 50
+# one trade at band 255, tt, read 0.09 units away from its value at 49.4 steps a period.
+STEPS_PER_PERIOD = 50.5
 EDGE_NS = 0.1
-# The strobe pulses after the data line has settled, then the ring settles for SETTLE_PERIODS.
+# The strobe pulses after the data line has settled.
 STROBE_NS = (0.3, 1.3)
+
+CHECK_BAND = BANDS[0]
+CHECK_PPM = 100.0
 
 
 def period_ns(band, corner_name):
@@ -121,216 +152,232 @@ def period_ns(band, corner_name):
     return fastest + (slowest - fastest) * band / 255
 
 
-def held_nets() -> dict[str, str]:
-    """Control lines that hold through the run, onto shared nets. The trading units' bits,
-    the switching cell's row and column, data and strobe keep their own lines."""
-    nets = {f"fine_{unit}": "fine_set" for unit in range(TRADING.start)}
-    nets.update({f"fine_{unit}": "fine_clear" for unit in range(TRADING.stop, FINE_UNITS)})
-    row, column = divmod(SWITCHING_CELL, 8)
-    nets.update({f"drift_row_{other}": "drift_idle" for other in range(4) if other != row})
-    nets.update({f"drift_col_{other}": "drift_idle" for other in range(8) if other != column})
-    return nets
-
-
-def schedule(bands, corner_name):
-    """Segments (band, code, start, measure start, stop) in ns. The codes run forward in even
-    bands and backward in odd ones, so the cell switches once a band and never with the band."""
+def schedule(band, corner_name):
+    """Segments (code, start, measure start, stop) in ns, one for each code in CODES order."""
+    period = period_ns(band, corner_name)
     segments = []
     now = STARTUP_NS
-    for index, band in enumerate(bands):
-        period = period_ns(band, corner_name)
-        codes = CODES if index % 2 == 0 else CODES[::-1]
-        for position, code in enumerate(codes):
-            settle = (SETTLE_BAND_PERIODS if position == 0 else SETTLE_PERIODS) * period
-            start = 0.0 if not segments else now
-            measure = now + settle
-            stop = measure + WINDOW_PERIODS * period
-            segments.append((band, code, start, measure, stop))
-            now = stop
+    for index, code in enumerate(CODES):
+        if index == 0:
+            settle = START_PERIODS
+        elif code.cell_set != CODES[index - 1].cell_set:
+            settle = WRITE_PERIODS
+        else:
+            settle = SETTLE_PERIODS
+        start = 0.0 if index == 0 else now
+        measure = now + settle * period
+        stop = measure + WINDOW_PERIODS * period
+        segments.append((code, start, measure, stop))
+        now = stop
     return segments
 
 
-def pwl(levels, starts, vdd, delay=0.0):
+def line_level(units, code):
+    if code.fine >= units.stop:
+        return 1
+    if code.fine <= units.start:
+        return 0
+    raise HandoffError(f"fine {code.fine} splits units {units.start} to {units.stop - 1}")
+
+
+def pwl(levels, starts, vdd):
     points = [(0.0, levels[0])]
     for level, start in zip(levels[1:], starts[1:]):
         if level != points[-1][1]:
-            points.append((start + delay, points[-1][1]))
-            points.append((start + delay + EDGE_NS, level))
+            points.append((start, points[-1][1]))
+            points.append((start + EDGE_NS, level))
     return "pwl(" + " ".join(f"{t:.4f}n {vdd * value:g}" for t, value in points) + ")"
 
 
 def strobe_pwl(segments, vdd):
     points = [(0.0, 0.0)]
     for previous, segment in zip(segments, segments[1:]):
-        if segment[1].cell_set != previous[1].cell_set:
-            rise, fall = segment[2] + STROBE_NS[0], segment[2] + STROBE_NS[1]
+        if segment[0].cell_set != previous[0].cell_set:
+            rise, fall = segment[1] + STROBE_NS[0], segment[1] + STROBE_NS[1]
             points += [(rise, 0.0), (rise + EDGE_NS, vdd), (fall, vdd), (fall + EDGE_NS, 0.0)]
     return "pwl(" + " ".join(f"{t:.4f}n {value:g}" for t, value in points) + ")"
 
 
-def sources(ports, segments, vdd) -> list[str]:
-    starts = [segment[2] for segment in segments]
-    row, column = divmod(SWITCHING_CELL, 8)
+def sources(ports, band, segments, vdd, cell_lines) -> list[str]:
+    starts = [segment[1] for segment in segments]
+    codes = [segment[0] for segment in segments]
     lines = []
     for port in dict.fromkeys(ports):
         if port in ("outp", "outn", "nbias", "vdd", "vss"):
             continue
-        match = re.fullmatch(r"(band|fine)_(\d+)", port)
-        if match and match.group(1) == "band":
-            bit = int(match.group(2))
-            value = pwl([(segment[0] >> bit) & 1 for segment in segments], starts, vdd)
-        elif match:
-            unit = int(match.group(2))
-            if unit not in TRADING:
-                raise HandoffError(f"fine_{unit} holds in this bench and must be on a shared net")
-            value = pwl([1 if unit < segment[1].fine else 0 for segment in segments], starts, vdd)
-        elif port == "fine_set" or port in (f"drift_row_{row}", f"drift_col_{column}"):
-            value = f"{vdd}"
-        elif port in ("fine_clear", "drift_idle"):
+        ohms = LINE_OHMS
+        unit = re.fullmatch(r"fine_(\d+)", port)
+        if port.startswith("band_"):
+            value = f"{vdd * ((band >> int(port[5:])) & 1):g}"
+        elif port in FINE_LINES:
+            units = FINE_LINES[port]
+            value = pwl([line_level(units, code) for code in codes], starts, vdd)
+            # one resistor for the line, as its units' own resistors in parallel
+            ohms = LINE_OHMS / len(units)
+        elif unit:
+            value = pwl([1 if int(unit.group(1)) < code.fine else 0 for code in codes], starts, vdd)
+        elif port in cell_lines:
+            value = f"{vdd:g}"
+        elif port.startswith(("drift_row_", "drift_col_")):
             value = "0"
         elif port == "drift_data":
-            value = pwl([1 if segment[1].cell_set else 0 for segment in segments], starts, vdd)
+            value = pwl([1 if code.cell_set else 0 for code in codes], starts, vdd)
         elif port == "drift_strobe":
             value = strobe_pwl(segments, vdd)
         else:
             raise HandoffError(f"the dco port {port} has no source in this bench")
         lines.append(f"v_{port} {port}_src 0 {value}")
-        lines.append(f"r_{port} {port}_src {port} 1k")
+        lines.append(f"r_{port} {port}_src {port} {ohms:g}")
     return lines
 
 
-def latch_initial(groups, first_set, vdd) -> list[str]:
-    """.ic lines for every drift instance, which must hold cells of one state."""
-    lines = []
-    for name, members in groups.items():
-        cells = [int(member[2:]) for member in members if re.fullmatch(r"xd\d+", member)]
-        if not cells:
-            continue
-        states = {(cell < SET_CELLS) if cell != SWITCHING_CELL else first_set for cell in cells}
-        if len(states) != 1 or len(cells) != len(members):
-            raise HandoffError(f"{name} merges drift cells {cells} that start in different states")
-        level = vdd if states.pop() else 0.0
-        lines.append(f".ic v(xdco.{name}.state)={level:g} v(xdco.{name}.store)={vdd - level:g}")
-    return lines
-
-
-def frequency_deck(corner, dco_path, cell, ports, groups, segments, wave):
+def frequency_deck(corner, includes, dco_text, cell, ports, latches, band, segments, cell_lines):
     vdd = corner.vdd
-    fastest = min(period_ns(segment[0], corner.name) for segment in segments)
-    step_ps = fastest * 1000 / STEPS_PER_PERIOD
-    stop = segments[-1][4] + EDGE_NS
+    step_ps = period_ns(band, corner.name) * 1000 / STEPS_PER_PERIOD
     connections = ["0" if port == "vss" else port for port in ports]
-    initial = latch_initial(groups, segments[0][1].cell_set, vdd)
+    initial = [f".ic v(xdco.{name}.state)={vdd if state else 0:g} v(xdco.{name}.store)={0 if state else vdd:g}"
+               for name, state in sorted(latches.items())]
     initial.append(f".ic v(xdco.s1p)={vdd} v(xdco.s1n)={vdd - 0.6:g}")
     return spice.fill((FOLDER / "frequency.sp").read_text(), {
-        "INCLUDES": corner.includes().rstrip("\n"),
-        "DCO": dco_path,
+        "TITLE": f"band {band}, {'whole' if cell == 'dco' else 'merged'} dco",
+        "INCLUDES": includes,
+        "DCO": dco_text,
         "VDD": vdd,
         "PORTS": " ".join(connections),
         "CELL": cell,
-        "SOURCES": "\n".join(sources(ports, segments, vdd)),
+        "SOURCES": "\n".join(sources(ports, band, segments, vdd, cell_lines)),
+        "RELEASE": f"{STARTUP_NS:.4f}n",
+        "RELEASED": f"{STARTUP_NS + EDGE_NS:.4f}n",
         "INITIAL": "\n".join(initial),
         "STEP": f"{step_ps:.2f}p",
-        "STOP": f"{stop:.4f}n",
-        "WAVE": wave,
+        "STOP": f"{segments[-1][3] + EDGE_NS:.4f}n",
+        "WAVE": "wave.txt",
     })
 
 
-def check_trading_instances(groups):
-    alone = [f"xf{unit}" for unit in TRADING] + [f"xd{SWITCHING_CELL}"]
-    merged = [name for name in alone if groups.get(name) != [name]]
-    if merged:
-        raise HandoffError(f"{', '.join(merged)} must keep their own instances")
+def nominal_header(corner) -> Path:
+    """The corner's header with the kit's mismatch switched off."""
+    text = corner.header.read_text()
+    switch = re.compile(r"^\s*\.param\s+MC_MM_SWITCH\s*=\s*\S+\s*$", re.IGNORECASE | re.MULTILINE)
+    if len(switch.findall(text)) != 1:
+        raise HandoffError(f"{corner.header} must set MC_MM_SWITCH exactly once")
+    path = corner.run_dir / "nominal_header.spice"
+    path.write_text(switch.sub(".param MC_MM_SWITCH=0", text))
+    return path
+
+
+def merged_dco(level, leaves):
+    """The dco with every line's units merged and the held drift groups tied, and its latches."""
+    nets = {f"fine_{unit}": line for line, units in FINE_LINES.items() for unit in units}
+    text, ports, latches = osc.merged_dco(level, leaves, SET_CELLS, nets, moving={SWITCHING_CELL}, tie_held=True)
+    drift, _, _ = osc.drift_cells(level, leaves)
+    if latches != {drift[SWITCHING_CELL]: False}:
+        raise HandoffError(f"the merged dco keeps latches {sorted(latches)}, not cell {SWITCHING_CELL} alone")
+    return text, ports, latches
 
 
 def segment_frequencies(path, segments) -> dict:
     data = spice.read_wrdata(path)
     if data.ndim != 2 or data.shape[1] != 2:
         raise HandoffError(f"{path} must hold time and the differential output")
-    found = {}
-    for band, code, _, measure, stop in segments:
-        found[band, code] = window_frequency(data[:, 0], data[:, 1], measure * 1e-9, stop * 1e-9)
-    return found
+    return {code: window_frequency(data[:, 0], data[:, 1], measure * 1e-9, stop * 1e-9)
+            for code, _, measure, stop in segments}
 
 
 def frequency_form(corner: spice.Corner, check_whole: bool):
+    """Trades by quarter and direction on nominal devices, and the merged deck against the whole dco."""
     leaves = corner.netlist.read_text(errors="replace")
     level_path = corner.cell_path("dco")
     level = level_path.read_text()
-    nets = held_nets()
-    text, groups = merge.merge_level(level, "dco", leaves, nets, "dco_merged")
-    check_trading_instances(groups)
+    includes = f'.include "{nominal_header(corner)}"\n.include "{corner.netlist}"'
+    text, ports, latches = merged_dco(level, leaves)
     merged_path = corner.run_dir / "dco_merged.spice"
     merged_path.write_text(text)
-    merged_ports = merge.ports(text, "dco_merged")
+    devices = merge.device_count(leaves + text, "dco_merged")
+    print(f"merged dco: {devices} kit device lines", file=sys.stderr)
 
-    plans = [schedule(bands, corner.name) for bands in DECKS]
-    jobs = [(frequency_deck(corner, merged_path, "dco_merged", merged_ports, groups, plan, "wave.txt"),
-             f"frequency_{number}") for number, plan in enumerate(plans)]
+    dco_text = f'.include "{merged_path}"'
+    plans = {band: schedule(band, corner.name) for band in BANDS}
+    jobs = [(frequency_deck(corner, includes, dco_text, "dco_merged", ports, latches, band, plan,
+                            osc.MOVING_LINES), f"band_{band}")
+            for band, plan in plans.items()]
 
-    # The whole deck runs the first segment of the first deck, whose band sets the same step.
+    # The whole dco runs the first window of the first band, and goes first because it is the longest deck.
     if check_whole:
-        whole_ports = [nets.get(port, port) for port in merge.ports(level, "dco")]
-        whole_groups = {name: [name] for name in (f"xd{cell}" for cell in range(32))}
-        first = plans[0][:1]
-        deck = frequency_deck(corner, level_path, "dco", whole_ports, whole_groups, first, "wave.txt")
-        jobs.append((deck, "whole"))
+        drift, _, _ = osc.drift_cells(level, leaves)
+        whole_latches = {name: cell in SET_CELLS for cell, name in drift.items()}
+        row, column = divmod(SWITCHING_CELL, 8)
+        deck = frequency_deck(corner, includes, f'.include "{level_path}"', "dco", merge.ports(level, "dco"),
+                              whole_latches, CHECK_BAND, plans[CHECK_BAND][:1],
+                              (f"drift_row_{row}", f"drift_col_{column}"))
+        jobs.insert(0, (deck, "whole", (), True))
 
     # A mismatch sample runs its decks one at a time, because signoff runs the samples side by side.
     results = spice.run_many(jobs, corner.run_dir, workers=1 if corner.seed is not None else None)
-    for (_, name), result in zip(jobs, results):
+    for job, result in zip(jobs, results):
         if result.get("points", 0) < 1000:
-            raise HandoffError(f"{name} wrote too few points")
+            raise HandoffError(f"{job[1]} wrote too few points")
+        points, seconds, megabytes = deck_cost(corner.run_dir, job[1])
+        print(f"{job[1]}: {points:.0f} points, {seconds:.0f} s, {megabytes:.0f} MB", file=sys.stderr)
 
-    frequencies = {}
-    for (_, name), plan in zip(jobs, plans):
-        frequencies.update(segment_frequencies(corner.run_dir / name / "wave.txt", plan))
-    residuals = {(band, direction): residual({code: frequencies[band, code] for code in CODES}, direction)
-                 for bands in DECKS for band in bands for direction in TRADES}
+    frequencies = {band: segment_frequencies(corner.run_dir / f"band_{band}" / "wave.txt", plan)
+                   for band, plan in plans.items()}
+    residuals = {(band, direction): residual(frequencies[band], direction)
+                 for band in BANDS for direction in TRADES}
+    for band in BANDS:
+        print(f"band {band}: " + ", ".join(f"fine {code.fine} cell {'set' if code.cell_set else 'clear'} "
+                                           f"{frequency / 1e9:.7f} GHz"
+                                           for code, frequency in frequencies[band].items()), file=sys.stderr)
 
     agreement = None
     if check_whole:
-        whole = segment_frequencies(corner.run_dir / "whole" / "wave.txt", plans[0][:1])
-        key = next(iter(whole))
-        agreement = agreement_ppm(frequencies[key], whole[key])
+        first = plans[CHECK_BAND][:1]
+        whole = segment_frequencies(corner.run_dir / "whole" / "wave.txt", first)
+        code = first[0][0]
+        agreement = agreement_ppm(frequencies[CHECK_BAND][code], whole[code])
+        print(f"whole dco at band {CHECK_BAND}, fine {code.fine}: {whole[code] / 1e9:.7f} GHz, merged "
+              f"{agreement:+.2f} ppm", file=sys.stderr)
     return residuals, agreement
 
 
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--form", choices=("both", "capacitance"), default="both")
-    args = parser.parse_args(argv)
+    parser.parse_args(argv)
 
     begin = time.monotonic()
     try:
         corner = spice.Corner.from_env()
         capacitance = capacitance_form(corner)
-        if args.form == "both":
-            # A mismatch sample has no whole deck of its own to agree with, so only the
-            # corner runs compare the merged deck with the whole one.
-            frequency, agreement = frequency_form(corner, check_whole=corner.seed is None)
+        # A mismatch sample has no whole deck of its own to agree with, so only the
+        # corner runs compare the merged deck with the whole one.
+        frequency, agreement = frequency_form(corner, check_whole=corner.seed is None)
     except ERRORS as error:
         print(f"handoff bench failed: {error}", file=sys.stderr)
         return 1
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"frequency form on nominal devices, capacitance form "
+          f"{'without mismatch' if corner.seed is None else f'with the mismatch of seed {corner.seed}'}; "
+          f"{(time.monotonic() - begin) / 60:.1f} minutes", file=sys.stderr)
 
     figure("residual_cap_units", worst(capacitance))
     for quarter, value in zip(QUARTERS, capacitance):
         figure(f"residual_cap_q{quarter}_units", value)
-    if args.form == "both":
-        bands = [band for pair in DECKS for band in pair]
-        figure("residual_freq_units", worst(frequency.values()))
-        for quarter, band in enumerate(bands):
-            for direction in TRADES:
-                figure(f"residual_freq_q{quarter}_{direction}_units", frequency[band, direction])
-        # each trade with its own quarter's capacitance sample
-        figure("residual_units", worst(frequency[band, direction] + capacitance[quarter]
-                                       for quarter, band in enumerate(bands) for direction in TRADES))
-        if agreement is not None:
-            figure("merge_check_ppm", agreement)
-    else:
-        figure("residual_units", worst(capacitance))
-    print(f"run time: {(time.monotonic() - begin) / 60:.1f} minutes", file=sys.stderr)
-    return 0
+    figure("residual_freq_units", worst(frequency.values()))
+    for quarter, band in enumerate(BANDS):
+        for direction in TRADES:
+            figure(f"residual_freq_q{quarter}_{direction}_units", frequency[band, direction])
+    # each trade with its own quarter's capacitance residual
+    figure("residual_units", worst(frequency[band, direction] + capacitance[quarter]
+                                   for quarter, band in enumerate(BANDS) for direction in TRADES))
+    failed = False
+    if agreement is not None:
+        figure("merge_check_ppm", agreement)
+        if abs(agreement) > CHECK_PPM:
+            print(f"handoff bench failed: the merged dco runs {agreement:+.1f} ppm from the whole dco, "
+                  f"more than {CHECK_PPM:g} ppm", file=sys.stderr)
+            failed = True
+    figure("cpu_minutes", (usage.ru_utime + usage.ru_stime) / 60)
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":

@@ -12,8 +12,10 @@ from pathlib import Path
 
 import numpy as np
 
-from txpll import lock, merge, report, spice
+from txpll import lock, lock_model, merge, report, spice
 from txpll.measure import crossings, divider_miscounts, duty, phase_errors
+from txpll.model import calibration, pullin
+from txpll.model.linear import ModelError
 from txpll.spice import Corner, SpiceError, fill, joined_lines, run
 
 TEMPLATES = Path(__file__).with_name("lock")
@@ -21,7 +23,6 @@ RATIO = 20
 NDIV = RATIO - 16
 F_TARGET = 1.0e9
 T_REF = 1 / 50e6
-KP_PPM = 65.0
 PRESET_CODE = 24
 SETTLE_PHASE = 40e-12
 
@@ -665,10 +666,12 @@ def sample_word(t, columns, bits, when, vdd):
 # The closed run's fine lines go over to the logic this long before its first regular edge,
 # where the logic still puts out code 24
 HANDOVER_LEAD = 2e-9
-# The probe of the closed run looks for the first divided edge after the divider has left
+# The closed run starts on the open count's first divided edge after the divider has left
 # its power-up state (within about 30 ring cycles of the start)
-PROBE_EDGE_AFTER = 12e-9
-PROBE_SPAN = 24e-9
+START_EDGE_AFTER = 12e-9
+# An edge this soon after the first step of the open count's fine lines still comes from
+# ring cycles at code 24, through the divider's latency
+STEP_LATENCY = 1e-9
 
 # Open counts: fine 24 through the first divided edge, then the two bracketing codes
 OPEN_WINDOW = 27e-9
@@ -681,7 +684,7 @@ def open_windows(codes):
     return [(code, 0.0 if k == 0 else OPEN_FIRST + (k - 1) * OPEN_WINDOW) for k, code in enumerate(codes)]
 
 
-def open_count(corner, netlist, band, plan, name):
+def open_count(corner, netlist, band, plan, name, with_duty=True):
     """Open-loop counts of the analog top at the plan's codes, with the filter's gain at zero.
 
     It runs at the ten cycles' steps a cycle, so its counts carry the same integration
@@ -704,64 +707,75 @@ def open_count(corner, netlist, band, plan, name):
     if ref.size == 0 or div.size == 0:
         raise SpiceError(f"the open count {name} saw no reference or divided edge")
     later = t > OPEN_GUESS / 2
+    start = div[(div > START_EDGE_AFTER) & (div < OPEN_FIRST + STEP_LATENCY)]
     return {
         "codes": np.array(plan["codes"], dtype=float),
         "freqs": np.array([results[f"open_{k}"] for k in range(len(windows))]),
         "div_edge": OPEN_GUESS + phase_errors(ref[:1], div)[0],
+        "start_edge": start[0] if start.size else None,
         "ref_delay": ref[0] - OPEN_GUESS,
-        "duty": duty(t[later], columns["v(div_clk)"][later], level),
+        "duty": duty(t[later], columns["v(div_clk)"][later], level) if with_duty else None,
         "points": results["points"], "devices": netlist.devices,
     }
 
 
-def transistor_run(corner, netlist, ring, opened, kp):
+def transistor_run(corner, netlist, band, opened, preset, kp):
     """Ten reference cycles of the whole loop, started in lock 60 ps late, in acquisition gear."""
     work = corner.run_dir / "lock"
-    preset = lock.bracket_code(opened["codes"][1:], opened["freqs"][1:], F_TARGET)
+    if opened["start_edge"] is None:
+        raise SpiceError(f"the open count saw no divided edge at fine 24 after {START_EDGE_AFTER * 1e9:g} ns")
 
-    # The divider leaves its power-up state at a time that depends on the operating point.
-    # So a first pass of this very deck, with its regular reference edges beyond its end,
-    # finds the divided edge that the run starts on. Until the handover the two passes are
-    # the same simulation.
-    probe_stop = PROBE_EDGE_AFTER + PROBE_SPAN
-    later = probe_stop + T_REF
-    run(loop_deck(corner, netlist, ring["band"], kp, lock.fixed_point(preset), later, 1, probe_stop,
-                  handover=later - HANDOVER_LEAD), "loop_probe", work)
-    t, columns = loop_waves(work / "loop_probe" / "wave.txt")
-    probed = edges(t, columns["v(div_clk)"], corner.vdd)
-    probed = probed[probed > PROBE_EDGE_AFTER]
-    if probed.size == 0:
-        raise SpiceError(f"the probe of the closed run saw no divided edge after {PROBE_EDGE_AFTER * 1e9:g} ns")
-    # The reference edge is placed on the pin, and reaches the detector through the pad and
-    # the reference buffer, whose delay the open count measured
-    first = probed[0] - TRANSISTOR_PHASE - opened["ref_delay"]
+    # The divider leaves its power-up state at a time that depends on the operating point,
+    # and until the handover this deck is the open count's circuit, so the open count's first
+    # divided edge at fine 24 is the one the run starts on. The reference edge is placed on
+    # the pin, and reaches the detector through the pad and the reference buffer, whose delay
+    # the open count measured as well.
+    first = opened["start_edge"] - TRANSISTOR_PHASE - opened["ref_delay"]
 
     stop = first + TRANSISTOR_CYCLES * T_REF + 6e-9
-    results = run(loop_deck(corner, netlist, ring["band"], kp, lock.fixed_point(preset), first,
+    results = run(loop_deck(corner, netlist, band, kp, lock.fixed_point(preset), first,
                             TRANSISTOR_CYCLES, stop, handover=first - HANDOVER_LEAD), "loop", work)
-    t, columns = loop_waves(work / "loop" / "wave.txt")
-    ref = edges(t, columns["v(ref_clk)"], corner.vdd)
+    figures = transistor_figures(work / "loop" / "wave.txt", corner.vdd, first, opened, preset)
+    figures.update(kp=kp / (1 << lock.FRACTION_BITS), points=results["points"])
+    return figures
+
+
+def steady_periods(codes, periods, preset):
+    """Divided periods whose code is that of the period before, for the offset at the preset.
+
+    The divider's latency puts about 2 ns of the previous code into a divided period that
+    follows a change. The first period follows code 24, which the fine lines hold until the
+    handover. Should fewer than two such periods remain, or none within a unit of the
+    preset, every period is used.
+    """
+    steady = codes == np.concatenate(([PRESET_CODE], codes[:-1]))
+    if np.count_nonzero(steady) >= 2 and codes[steady].min() - 1 <= preset <= codes[steady].max() + 1:
+        return codes[steady], periods[steady]
+    return codes, periods
+
+
+def transistor_figures(wave, vdd, first, opened, preset):
+    """Phases, counts and correction signs of the ten cycles, and the offset at the preset."""
+    t, columns = loop_waves(wave)
+    ref = edges(t, columns["v(ref_clk)"], vdd)
     ref = ref[ref > first - 1e-9][:TRANSISTOR_CYCLES + 1]
-    div = edges(t, columns["v(div_clk)"], corner.vdd)
-    clk = edges(t, columns["v(xtop.clk)"], corner.vdd)
+    div = edges(t, columns["v(div_clk)"], vdd)
+    clk = edges(t, columns["v(xtop.clk)"], vdd)
     if ref.size < TRANSISTOR_CYCLES + 1:
         raise SpiceError(f"the transistor run has {ref.size} reference edges, fewer than {TRANSISTOR_CYCLES + 1}")
     phase = phase_errors(ref[:TRANSISTOR_CYCLES], div)
 
     # Filter output registered on each edge, the response to the decision of the edge before
-    y = sample_word(t, columns, Y_BITS, ref + 5e-9, corner.vdd) / (1 << lock.FRACTION_BITS)
+    y = sample_word(t, columns, Y_BITS, ref + 5e-9, vdd) / (1 << lock.FRACTION_BITS)
     responses = np.diff(y)
 
     # Divided periods of the run, with their codes and mean ring periods
     periods_div = div[(div > ref[0] - T_REF / 2) & (div < ref[-1] + T_REF / 2)]
     miscounts = divider_miscounts(clk, periods_div, RATIO)
     middles = (periods_div[:-1] + periods_div[1:]) / 2
-    codes = sample_word(t, columns, CODE_BITS, middles, corner.vdd)
-    ring_periods = []
-    for start, end in zip(periods_div[:-1], periods_div[1:]):
-        inside = clk[(clk >= start) & (clk < end)]
-        ring_periods.append((inside[-1] - inside[0]) / (inside.size - 1))
-    ring_periods = np.array(ring_periods)
+    codes = sample_word(t, columns, CODE_BITS, middles, vdd)
+    ring_periods = lock.ring_periods(periods_div, RATIO)
+    offset_codes, offset_periods = steady_periods(codes, ring_periods, preset)
     # Should y stay inside one code, the open counts give the oscillator's sign and gain
     low, high = opened["codes"][1:]
     open_slope = (1 / opened["freqs"][2] - 1 / opened["freqs"][1]) / (high - low)
@@ -770,8 +784,10 @@ def transistor_run(corner, netlist, ring, opened, kp):
     return {
         "miscounts": miscounts, "wrong": wrong, "judged": judged, "phase": phase,
         "codes_applied": int(np.unique(codes).size),
-        "preset_code": preset, "kp": kp / (1 << lock.FRACTION_BITS), "points": results["points"],
-        "preset_error_ppm": lock.preset_offset(codes, ring_periods, preset, F_TARGET, open_gain=open_gain),
+        "preset_error_ppm": lock.preset_offset(offset_codes, offset_periods, preset, F_TARGET, open_gain=open_gain),
+        "offset_periods": offset_codes.size,
+        # The logic's first registered output lies 4 Kp above the preset when it held an early decision
+        "first_early": bool(y[0] > preset),
     }
 
 
@@ -825,7 +841,8 @@ def main(full=False):
     if full:
         ring = ring_run(corner)
         opened = open_count(corner, whole_netlist(corner), ring["band"], count_plan(ring), "open_whole")
-        kp = lock.fixed_point(KP_PPM / lock.fine_gain(opened["codes"][1:], opened["freqs"][1:]), bits=16)
+        kp = lock.fixed_point(calibration.KP_TARGET_PPM / lock.fine_gain(opened["codes"][1:], opened["freqs"][1:]),
+                              bits=16)
         settle = full_run(corner, ring, kp)
         write_cycles(work / "full_cycles.csv", settle)
         report.figure("full_start_phase_ps", settle["start_phase"] * 1e12)
@@ -833,37 +850,69 @@ def main(full=False):
         report.figure("full_settled", settle["settled"])
         return 0
 
-    def timed(name, function, *arguments):
+    def timed(name, function, *arguments, **keywords):
         begin = time.time()
-        result = function(*arguments)
+        result = function(*arguments, **keywords)
         seconds[name] = time.time() - begin
         return result
 
+    begin = time.time()
     ring = timed("ring", ring_run, corner)
+    band = ring["band"]
     plan = count_plan(ring)
     loop_netlist = merged_netlist(corner, loop_nets(*plan["lone"]), "loop")
 
-    # Two runs at a time: the loop deck's open count, its ten cycles and the settling run in
-    # this thread, the start-up writes and then the whole deck's count beside them.
-    with ThreadPoolExecutor(max_workers=1) as pool:
-        start_job = pool.submit(timed, "start_up", start_up, corner, ring["band"])
-        whole_job = pool.submit(timed, "whole_count", open_count, corner, whole_netlist(corner), ring["band"],
-                                plan, "open_whole")
-        opened = timed("open_count", open_count, corner, loop_netlist, ring["band"], plan, "open_loop")
+    # Two decks at a time. The ten cycles wait only for the loop deck's open count, so they
+    # go first, and the whole deck's count, the model's block run and the settling run share
+    # the other worker and whatever the ten cycles leave.
+    pool = ThreadPoolExecutor(max_workers=2)
+    try:
+        open_job = pool.submit(timed, "open_count", open_count, corner, loop_netlist, band, plan, "open_loop")
+        start_job = pool.submit(timed, "start_up", start_up, corner, band)
+        opened = open_job.result()
         gain = lock.fine_gain(opened["codes"][1:], opened["freqs"][1:])
-        kp = lock.fixed_point(KP_PPM / gain, bits=16)
-        transistor = timed("transistor", transistor_run, corner, loop_netlist, ring, opened, kp)
+        kp = lock.fixed_point(calibration.KP_TARGET_PPM / gain, bits=16)
+        preset_code = lock.bracket_code(opened["codes"][1:], opened["freqs"][1:], F_TARGET)
+        transistor_job = pool.submit(timed, "transistor", transistor_run, corner, loop_netlist, band, opened,
+                                     preset_code, kp)
+        # The whole deck counts at fine 24 only, which is enough to check the merged deck and
+        # takes about a third of the time of all three windows
+        whole_plan = {"codes": plan["codes"][:1], "lone": plan["lone"]}
+        whole_job = pool.submit(timed, "whole_count", open_count, corner, whole_netlist(corner), band, whole_plan,
+                                "open_whole", with_duty=False)
+        model_job = pool.submit(timed, "model_block", lock_model.block_figures, corner, band, preset_code,
+                                ratio=RATIO, f_ref=1 / T_REF, steps_per_cycle=STEPS_PER_CYCLE, workers=1)
         fit = behavioural_fit(opened)
         start = start_job.result()
-        settle = timed("settle", settling_run, corner, fit, ring["band"], kp, start["states"])
+        settle_job = pool.submit(timed, "settle", settling_run, corner, fit, band, kp, start["states"])
+        transistor = transistor_job.result()
         whole = whole_job.result()
+        settle = settle_job.result()
+        model_failure = None
+        try:
+            block, model = model_job.result()
+        except (ModelError, SpiceError) as error:
+            block, model, model_failure = None, {}, error
+    except BaseException:
+        pool.shutdown(wait=True, cancel_futures=True)
+        raise
+    pool.shutdown()
+    seconds["total"] = time.time() - begin
     write_cycles(work / "settle_cycles.csv", settle)
 
-    # Start of the ten cycles, for a replay of them elsewhere
-    band = ring["band"]
-    preset_code = transistor["preset_code"]
+    # Start of the ten cycles, for the model's replay of them
     preset_error_ppm = transistor["preset_error_ppm"]
     start_phase_ps = transistor["phase"][0] * 1e12
+
+    # Model pull-in from every start phase at this run's duty, gain and preset error
+    closing = timed("pullin", pullin.pull_in, opened["duty"], gain, RATIO, preset_error_ppm)
+    if block is not None:
+        try:
+            model.update(lock_model.replay_figures(block, band, preset_code, start_phase_ps, preset_error_ppm,
+                                                   transistor["phase"] * 1e12, ratio=RATIO, f_ref=1 / T_REF,
+                                                   first_decision=transistor["first_early"]))
+        except ModelError as error:
+            model_failure = error
 
     # Oscillator, open loop, analog top with held control lines
     report.figure("ring_band", band)
@@ -873,13 +922,14 @@ def main(full=False):
     for code, value in zip(plan["codes"], opened["freqs"]):
         report.figure(f"ring_fine{code}_ghz", value / 1e9, digits=9)
     report.figure("div_duty", opened["duty"])
-    report.figure("div_duty_whole", whole["duty"])
+    for name, value in closing.figures().items():
+        report.figure(name, value)
 
-    # Merged decks against the whole deck, same codes and steps
+    # Merged decks against the whole deck, fine 24 and the same steps
     ring_check = 1e6 * (ring["f24"] / whole["freqs"][0] - 1)
-    loop_check = 1e6 * (opened["freqs"] / whole["freqs"] - 1)
+    loop_check = 1e6 * (opened["freqs"][:1] / whole["freqs"] - 1)
     report.figure("merge_check_ring_ppm", ring_check)
-    for code, value in zip(plan["codes"], loop_check):
+    for code, value in zip(whole_plan["codes"], loop_check):
         report.figure(f"merge_check_loop_ppm_fine{code}", value)
     report.figure("merge_check_ppm", max(abs(ring_check), float(np.max(np.abs(loop_check)))))
     report.figure("devices_whole", whole["devices"])
@@ -911,8 +961,19 @@ def main(full=False):
     report.figure("transistor_wrong_corrections", transistor["wrong"])
     report.figure("transistor_steps_per_cycle", STEPS_PER_CYCLE)
     report.figure("transistor_points", transistor["points"])
+    report.figure("transistor_start_edge_ns", opened["start_edge"] * 1e9)
+    report.figure("transistor_offset_periods", transistor["offset_periods"])
+    report.figure("transistor_first_early", int(transistor["first_early"]))
+
+    # The model's own block run of the dco and its replay of the ten cycles
+    for name, value in model.items():
+        report.figure(name, value)
     for name, value in seconds.items():
         report.figure(f"time_{name}_s", value)
+
+    # A failed replay leaves model_error_pct out, so its row reads as not measured
+    if model_failure is not None:
+        print(f"lock bench: the model's replay failed: {model_failure}", file=sys.stderr)
 
     worst = max(abs(ring_check), float(np.max(np.abs(loop_check))))
     if worst > MERGE_LIMIT_PPM:

@@ -26,17 +26,17 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - A drift cell written as one instance with m=16 takes one mismatch draw for sixteen devices, so its sigma is four times too large, or too small where mult is not passed.
      - serious
      - Sixteen separate instances, or m and mult both 16. The two forms are compared once.
-     - The comparison deck in the note on drift cell mismatch (sixteen instances, m=16 with mult=16, and m=16 alone, 20 seeds at tt). The drift cell keeps m and mult together.
+     - The comparison deck in the note on drift cell mismatch (sixteen instances, m=16 with mult=16, and m=16 alone, 20 seeds at tt). The drift cell keeps m and mult together. The hand-off bench draws mismatch only in its capacitance form, where units 20 to 35 and cell 16 are their own instances, and its merged frequency decks run with the kit's mismatch switched off.
    * - 4
      - In tracking gear at -92 dBc/Hz, runs of 48 equal decisions are normal, so a run-length lock test drops lock and can't re-assert.
      - serious
      - Lock asserts in acquisition gear and drops in tracking gear only on the frequency window or a run of 512. Thresholds are registers set from the model's run-length statistics.
-     - Lock detector built with register thresholds. The cocotb logic bench's case locked_million_ss (a million locked cycles with model noise at -92 dBc/Hz) saw no loss of lock and a longest run of 249. Row drift_hold: the loop bench's model runs at the simulated noise still lose lock (pending).
+     - Lock detector built with register thresholds. The cocotb logic bench's case locked_million_ss (a million locked cycles with model noise at -92 dBc/Hz) saw no loss of lock and a longest run of 249. Row drift_hold on the loop bench: no loss of lock at tt, ss and ff with Ki = Kp/64 at 44 ppm (longest runs 275, 270 and 244 against 512), note on the integral gain.
    * - 5
      - After a hand-off with a one-unit residual the proportional path can't cancel it, decisions stay one-sided for about 250 cycles and each hand-off trips loss of lock.
      - serious
      - 64 cycles of acquisition gear after each hand-off with the run test blanked. The model's drift runs apply the hand-off bench's 3 sigma residual in both signs.
-     - Drift tracker built. The cocotb bench's temperature_ramp_tt case holds lock through hand-offs both ways, each exactly 16 units. The model's drift runs apply a one-unit residual in both signs and show that 64 cycles of acquisition gear are too short for it (note on the hand-off boost). Rows drift_hold and drift_spare pending.
+     - Drift tracker built. The cocotb bench's temperature_ramp_tt case holds lock through hand-offs both ways, each exactly 16 units. The model's drift runs apply a one-unit residual in both signs and show that 64 cycles of acquisition gear are too short for it at Ki = Kp/256 (note on the hand-off boost). With Ki = Kp/64 at 44 ppm, rows drift_hold and drift_spare are met on the loop bench (0 losses, 18.75% spare at every corner).
    * - 6
      - Drift latches power up and survive a reset in any state, so a hand-off into an already set cell steps frequency by 16 units.
      - serious
@@ -55,13 +55,13 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - 9
      - Ki = Kp/64 puts the PI zero too close to crossover, giving 0.86 to 1.2 dB of peaking.
      - serious
-     - Ki = Kp/256, Kp times g of 65 ppm, gain calibration at M = 16384. The model sets the final registers.
-     - Ki = Kp/256 is the logic's default, covered by the PI filter test. Row jtf_peaking on the loop bench (0.14, 0.17 and 0.12 dB at tt, ss and ff). Row jtf_bandwidth_high is missed at tt and ff (pending).
+     - Ki = Kp >> ki_shift (reset 6, so Kp/64) and Kp times g of 44 ppm, gain calibration at M = 16384. The model set the final registers: at Kp/256 and Kp/128 the loop could not hold lock through the temperature ramp inside the bandwidth row (note on the integral gain). At 44 ppm the peaking stays under 1 dB.
+     - Icarus PI filter and register tests and the cocotb logic bench. Loop bench rows jtf_peaking (0.74, 0.98 and 0.62 dB at tt, ss and ff), jtf_bandwidth_low and jtf_bandwidth_high (1.61 to 1.81, 1.06 to 1.14 and 2.18 to 2.46 MHz) and drift_hold (0 at every corner).
    * - 10
      - The jitter budget assumed 6 ps of PD input jitter, while the self-consistent loop gives 8.5 to 11 ps at -92 dBc/Hz.
      - minor
      - The DCO core is sized for -95 dBc/Hz at 1 MHz and the budget is restated at both noise levels.
-     - Rows jitter and jitter_stretch on the loop bench: 4.55 (tt), 5.81 (ss) and 3.82 ps (ff), model estimate on schematic blocks with the filtered bias (DCO -97.6 dBc/Hz at 1 MHz at tt).
+     - Rows jitter and jitter_stretch on the loop bench: 4.85 (tt), 6.84 (ss) and 3.87 ps (ff) with Ki = Kp/64 at 44 ppm, model estimate on schematic blocks with the filtered bias (DCO -97.6 dBc/Hz at 1 MHz at tt).
    * - 11
      - The whole transistor loop at the 200 steps a cycle that phase needs takes hours a corner to settle.
      - serious
@@ -75,8 +75,8 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - R2-1
      - The divided clock is not 50% duty (the last 2/3 cell holds it high for about 8 of 22 cycles), so a loop that closes with 1000 ppm of error at an unlucky phase can slip cycles in acquisition gear and never lock.
      - serious
-     - The sequencer presets I from the two gain-calibration counts and closes with Ki = 0 for 8192 cycles. The divider's release is now four input cycles long, so the divided clock is high for about N - 9 cycles (54.6 to 59.1% at N = 22). The model's pull-in from every start phase is not run yet.
-     - test_sequence_from_reset_to_lock in tests/test_rtl.py (Icarus, with 68% duty at N = 22), the cocotb case reset_lock_ss_n22, and div bench figure div_duty_pct. Model part pending (review-duty-start).
+     - The sequencer presets I from the two gain-calibration counts and closes with Ki = 0 for 8192 cycles. The divider's release is now four input cycles long, so the divided clock is high for about N - 9 cycles (54.6 to 59.1% at N = 22). The model runs the closing from every start phase at the divider's duty (txpll.model.pullin).
+     - test_sequence_from_reset_to_lock in tests/test_rtl.py (Icarus, with 68% duty at N = 22), the cocotb case reset_lock_ss_n22, div bench figure div_duty_pct, tests/test_model_pullin.py and the note on the model's pull-in: at the lock bench's tt, ss and ff figures no start slips and every start locks within 11008 cycles. At 44 ppm some starts fail beyond about 140 ppm of preset error at duty 0.7 (fast ring) or 0.3 (slow ring), so the margin stays pending (review-duty-start).
    * - R2-2
      - A ratio written to the register never restarts the search, the band is held, and lock can assert at the old frequency.
      - serious
@@ -111,7 +111,7 @@ The first loop changed the plan in six places: the fine unit swaps one of four d
      - With the fine gain measured at 358 ppm a unit below code 24 and 236 above (band 82, tt, earlier ring), one drift cell (15.06 mean units) against the units that an up hand-off trades (20 to 35) leaves +0.9 local units, and against those of a down hand-off (12 to 27) about -2.1 units. A capacitance bench can't see this.
      - serious
      - Build the frequency form of the hand-off bench on the dco, both directions, at the end of each quarter and at every corner. If the step at code 24 comes from the preset-dependent hold of the disengaged devices, hold them all off.
-     - The frequency form is built (``make handoff``, note on the hand-off in frequency). At tt its worst trade is -0.067 units. Row handoff_residual pending, because its 20 seeded runs do not fit CI.
+     - Bench handoff (``make handoff``, configuration benches/long.toml, note on the hand-off in frequency): worst trade -0.060, -0.065 and -0.079 units at tt, ss and ff without mismatch, gains of units 12 to 19 and 28 to 35 within 0.8% of each other, merged dco within 2.9 ppm of the whole dco. Own row handoff_frequency met at the three corners. Row handoff_residual pending, because a seeded run costs 17.5 to 20 CPU-minutes and its 20 samples do not fit CI.
    * - C2
      - The osc bench takes the fine gain as the mean over 48 units. With the same split, band 191 (254 ppm mean at tt) would give about 202 ppm a unit over codes 24 to 47, below the 250 ppm row, while the bench reports a pass.
      - serious
@@ -177,8 +177,8 @@ The first loop was reviewed from its netlists, benches, notes and a whole sign-o
    * - L4
      - The ten transistor cycles passed the sign row while the phase grew, because the preset was 300 ppm off.
      - serious
-     - The preset comes from two 20-cycle counts in the same deck that bracket the target, the divided edge is taken from a first pass of the same deck, and the bench fails unless the run starts within 30 ps of its aim and the phase falls.
-     - Rows lock_typical_sign and lock_every_corner_sign (fresh-clone CI run: tt +59.6 to +7.7 ps, preset -61.1 ppm; ss +60.2 to +21.0 ps, -56.2 ppm; ff +59.1 to +9.5 ps, -35.5 ppm). The bench prints preset_error_ppm and the phase of every cycle. Where the ten cycles apply one code, the sign is judged on the slope of the two bracketing open counts (note on one applied code).
+     - The preset comes from two 20-cycle counts in the same deck that bracket the target, the divided edge is the open count's first edge at code 24 (within 0.31 ps of the former probe pass at every corner), the preset offset comes from the divided periods' lengths on periods that follow no code change, and the bench fails unless the run starts within 30 ps of its aim and the phase falls.
+     - Rows lock_typical_sign and lock_every_corner_sign (fresh-clone CI run: tt +59.6 to +7.7 ps, preset -61.1 ppm; ss +60.2 to +21.0 ps, -56.2 ppm; ff +59.1 to +9.5 ps, -35.5 ppm). The bench prints preset_error_ppm and the phase of every cycle, and tests/test_lock.py holds a ring with alternating periods that the former averaging read 55 ppm off. Where the ten cycles apply one code, the sign is judged on the slope of the two bracketing open counts (note on one applied code).
    * - L5
      - CI took about 90 minutes on 8 cores with 16 GB of swap.
      - serious
@@ -198,7 +198,7 @@ The first loop was reviewed from its netlists, benches, notes and a whole sign-o
      - The bias mirror's noise reaches all three tails at once.
      - minor
      - The noise analysis reports the bias mirror as its own source. It dominated (-92.8 of -91.6 dBc/Hz at tt), so nbias is now filtered at about 28 kHz (189 kohm of xhigh_po into 30 pF of gate), which leaves the DC bias unchanged. The bias mirror is now -117.3 dBc/Hz of a total of -97.6 at tt.
-     - Loop bench rows jitter and jitter_stretch (4.55, 5.81 and 3.82 ps at tt, ss and ff), the plot of phase noise by source, and the notes on the bias flicker and the bias filter's settling.
+     - Loop bench rows jitter and jitter_stretch (4.85, 6.84 and 3.87 ps at tt, ss and ff with Ki = Kp/64 at 44 ppm), the plot of phase noise by source, and the notes on the bias flicker and the bias filter's settling.
    * - L9
      - The settling run's behavioural divider had 50% duty.
      - minor
@@ -213,7 +213,7 @@ The first loop was reviewed from its netlists, benches, notes and a whole sign-o
      - ngspice applies no TC to the xhigh_po body.
      - serious
      - The loop bench measures the frequency at -40 and 125 C and the model's drift runs use it, with the kit-coefficient estimate beside it (-677 against about -230 ppm/K at tt).
-     - Rows drift_hold and drift_spare (loop bench, pending).
+     - Rows drift_hold and drift_spare on the loop bench, met at tt, ss and ff (0 losses, 18.75% spare).
    * - P3
      - Gating alone cut the arrays by a tenth.
      - serious
@@ -228,4 +228,4 @@ The first loop was reviewed from its netlists, benches, notes and a whole sign-o
      - A replay with the ring gain measured in the same deck agrees by construction.
      - serious
      - txpll.model.replay uses the model's own parameters and its own gain calibration, and takes only the start phase and the preset's offset from the transistor deck.
-     - txpll.lock_model measures the model's gain in its own block run of the dco at the lock bench's corner and band (merged, checked against the whole dco, 0.002 ppm at tt) and prints the model's and the calibrated gain, with tests/test_model_replay.py. Row model_agreement pending: 26.3% at tt on the last lock run's decks, outside signoff (note on the model replay), and the lock bench does not call it yet.
+     - The lock bench runs txpll.lock_model's block run at every corner beside the ten cycles (merged, checked against the whole dco: 0.002, 0.006 and -0.006 ppm at tt, ss and ff) and prints model_error_pct with the model's local and calibrated gains, with tests/test_model_replay.py. The replay takes from the transistor deck only the start phase, the decision held at the start and the preset offset. Bench runs before the last two fixes (signoff sim, Kp 65 ppm, Ki = Kp/256): tt 1.1%, ss 55.5%, ff stopped at the time limit. The finished analysis on the same decks: 2.2, 3.9 and 17.3%. Row model_agreement pending until a bench run at every corner with the logic's Kp/64 (note on the model replay).

@@ -1,9 +1,9 @@
 // Proportional-integral loop filter on the bang-bang decision, in fine units with
 // 16 fractional bits: y = I + Kp*e and I' = I + Ki*e, with e = +1 when div was early.
-// Ki is Kp >> 8, and acquisition gear shifts Kp left by 2 and Ki left by 4. Both I
-// and y saturate at 0 and 48 units, and while the loop is open I follows the preset.
-// A drift hand-off moves I and y by 16 units in the cycle that step_down or step_up
-// is high, so the fine code steps on the same edge as the drift strobe.
+// Ki is Kp >> ki_shift, and acquisition gear shifts Kp left by 2 and Ki left by 4.
+// Both I and y saturate at 0 and 48 units, and while the loop is open I follows the
+// preset. A drift hand-off moves I and y by 16 units in the cycle that step_down or
+// step_up is high, so the fine code steps on the same edge as the drift strobe.
 
 module pi_filter (
     input  logic        clk,
@@ -13,6 +13,7 @@ module pi_filter (
     input  logic        early,
     input  logic        track,
     input  logic [15:0] kp,
+    input  logic [3:0]  ki_shift,
     input  logic        ki_enable,
     input  logic        step_down,
     input  logic        step_up,
@@ -34,11 +35,13 @@ module pi_filter (
     endfunction
 
     // Gains for the selected gear
+    logic [15:0] ki;
     logic [17:0] kp_gear;
-    logic [11:0] ki_gear;
+    logic [19:0] ki_gear;
 
+    assign ki = kp >> ki_shift;
     assign kp_gear = track ? {2'b00, kp} : {kp, 2'b00};
-    assign ki_gear = track ? {4'b0000, kp[15:8]} : {kp[15:8], 4'b0000};
+    assign ki_gear = track ? {4'b0000, ki} : {ki, 4'b0000};
 
     // Signed steps
     logic signed [23:0] kp_step;
@@ -46,7 +49,7 @@ module pi_filter (
 
     assign kp_step = early ? $signed({6'd0, kp_gear}) : -$signed({6'd0, kp_gear});
     assign ki_step = !ki_enable ? 24'sd0
-                   : early ? $signed({12'd0, ki_gear}) : -$signed({12'd0, ki_gear});
+                   : early ? $signed({4'd0, ki_gear}) : -$signed({4'd0, ki_gear});
 
     // Hand-off offset
     logic signed [23:0] shifted;

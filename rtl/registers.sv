@@ -16,6 +16,7 @@ module registers (
     output logic        tracker_off,
     output logic [2:0]  ratio,
     output logic [15:0] kp_target,
+    output logic [3:0]  ki_shift,
     output logic [15:0] run_acquire,
     output logic [7:0]  windows,
     output logic [15:0] run_track,
@@ -57,6 +58,7 @@ module registers (
     localparam logic [4:0] MANUAL_KP      = 5'h09;
     localparam logic [4:0] MANUAL_I_HIGH  = 5'h0A;
     localparam logic [4:0] MANUAL_I_LOW   = 5'h0B;
+    localparam logic [4:0] KI_SHIFT       = 5'h0C;
     localparam logic [4:0] STATUS         = 5'h10;
     localparam logic [4:0] BAND_STATUS    = 5'h11;
     localparam logic [4:0] FINE_STATUS    = 5'h12;
@@ -75,7 +77,8 @@ module registers (
             gear <= 2'd0;
             tracker_off <= 1'b0;
             ratio <= 3'd4;
-            kp_target <= 16'd65;
+            kp_target <= 16'd44;
+            ki_shift <= 4'd6;
             run_acquire <= 16'd16;
             windows <= 8'd4;
             run_track <= 16'd512;
@@ -104,6 +107,7 @@ module registers (
                     MANUAL_KP:     manual_kp <= wdata;
                     MANUAL_I_HIGH: manual_integral[21:16] <= wdata[5:0];
                     MANUAL_I_LOW:  manual_integral[15:0] <= wdata;
+                    KI_SHIFT:      ki_shift <= wdata[3:0];
                     default: ;
                 endcase
             end
@@ -125,6 +129,7 @@ module registers (
             MANUAL_KP:     rdata = manual_kp;
             MANUAL_I_HIGH: rdata = {10'd0, manual_integral[21:16]};
             MANUAL_I_LOW:  rdata = manual_integral[15:0];
+            KI_SHIFT:      rdata = {12'd0, ki_shift};
             STATUS:        rdata = {4'd0, state, 1'b0, empty, full, ki_enable, track, closed,
                                     cal_fail, lock};
             BAND_STATUS:   rdata = {8'd0, band};

@@ -26,6 +26,9 @@ module txpll_core (
     output logic [21:0] pi_out
 );
 
+    // Same as the register file's reset value
+    localparam logic [3:0] KI_SHIFT = 4'd6;
+
     logic rst_sync_n;
 
     reset_sync reset_sync (
@@ -87,6 +90,7 @@ module txpll_core (
         .early     (decision),
         .track     (cfg_track),
         .kp        (cfg_kp),
+        .ki_shift  (KI_SHIFT),
         .ki_enable (1'b1),
         .step_down (1'b0),
         .step_up   (1'b0),

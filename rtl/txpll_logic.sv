@@ -51,6 +51,7 @@ module txpll_logic (
     logic [1:0]  gear;
     logic        tracker_off;
     logic [15:0] kp_target;
+    logic [3:0]  ki_shift;
     logic [15:0] run_acquire;
     logic [7:0]  windows;
     logic [15:0] run_track;
@@ -86,6 +87,7 @@ module txpll_logic (
         .tracker_off     (tracker_off),
         .ratio           (ndiv),
         .kp_target       (kp_target),
+        .ki_shift        (ki_shift),
         .run_acquire     (run_acquire),
         .windows         (windows),
         .run_track       (run_track),
@@ -260,6 +262,7 @@ module txpll_logic (
         .early     (decision),
         .track     (track),
         .kp        (kp),
+        .ki_shift  (ki_shift),
         .ki_enable (ki_enable),
         .step_down (step_down),
         .step_up   (step_up),

@@ -8,6 +8,7 @@ from pathlib import Path
 import pytest
 
 from txpll import cosim
+from txpll.model import fixed
 
 ROOT = Path(__file__).resolve().parents[1]
 WRAPPER = ROOT / "rtl" / "txpll_logic_cosim.sv"
@@ -195,6 +196,8 @@ def test_register_writes_take_effect_through_d_cosim(tmp_path, library):
         assert result["code_start"] == 30
         assert result["lock"] == 0 and result["cal_fail"] == 0
 
-    # 40 cycles in acquisition gear from 30 units: the integral moves 0.47, y 0.75 more
-    assert early["code_end"] == 31
-    assert late["code_end"] == 29
+    # 40 cycles in acquisition gear from 30 units: the integral moves 40 Ki steps and y one Kp
+    # step more (1.88 and 0.75 units at Ki = Kp/64)
+    move = (smoke.CYCLES * ((smoke.KP >> fixed.INTEGRAL_SHIFT) << 4) + (smoke.KP << 2)) / 65536
+    assert abs(early["code_end"] - (30 + move)) <= 1.2
+    assert abs(late["code_end"] - (30 - move)) <= 1.2

@@ -391,6 +391,38 @@ def test_preset_offset_one_code_carried_to_the_preset():
     assert offset == pytest.approx(25.0, abs=0.1)
 
 
+def test_ring_periods_of_an_alternating_ring():
+    # 1000.7 and 998.6 ps in turn, 20 cycles a divided period, two codes with a known offset
+    ratio = 20
+    pair = np.array([1000.7e-12, 998.6e-12])
+    codes = np.array([26, 27, 26, 26, 27, 27, 26, 27, 26])
+    scale = (1 + 350e-6) ** (codes - 26.5)
+    intervals = np.concatenate([np.tile(pair, ratio // 2) * factor for factor in scale])
+    clk = np.concatenate(([0.0], np.cumsum(intervals)))
+    divided = clk[::ratio]
+    wanted = 1e6 * (1e-9 / pair.mean() - 1)
+
+    periods = lock.ring_periods(divided, ratio)
+    assert periods == pytest.approx(pair.mean() * scale, rel=1e-12)
+    assert lock.preset_offset(codes, periods, 26.5, 1.0e9) == pytest.approx(wanted, abs=0.01)
+
+    # The mean of the intervals between the first and last ring edge of a divided period
+    # leaves one 1000.7 ps interval unpaired and reads 55 ppm low
+    inside = [clk[(clk >= start) & (clk < end)] for start, end in zip(divided[:-1], divided[1:])]
+    edge_means = np.array([(edges[-1] - edges[0]) / (edges.size - 1) for edges in inside])
+    biased = lock.preset_offset(codes, edge_means, 26.5, 1.0e9)
+    assert biased - wanted == pytest.approx(-55.3, abs=1.0)
+
+
+def test_ring_periods_reject_garbled_edges():
+    with pytest.raises(ValueError):
+        lock.ring_periods([0.0, 20e-9, 19e-9], 20)
+    with pytest.raises(ValueError):
+        lock.ring_periods([0.0], 20)
+    with pytest.raises(ValueError):
+        lock.ring_periods([0.0, 20e-9], 0)
+
+
 def test_preset_offset_rejects_a_preset_off_the_run():
     with pytest.raises(ValueError, match="outside the applied codes"):
         lock.preset_offset([26, 27], ring_periods([0, 1]), 30.0, 1.0e9)
@@ -582,3 +614,15 @@ def test_run_counts_the_stops(tmp_path):
         spice.run(PAUSED_DECK.replace("find v(b) at=19n", "find v(b) at=99n"), "paused", tmp_path, pauses=2)
     with pytest.raises(spice.SpiceError):
         spice.run(PAUSED_DECK, "paused", tmp_path)
+
+
+def test_offset_skips_periods_that_follow_a_code_change():
+    bench = load_bench()
+    codes = np.array([26, 25, 25, 25, 26, 26, 25])
+    periods = np.arange(codes.size, dtype=float)
+    kept_codes, kept = bench.steady_periods(codes, periods, 25.7)
+    assert kept_codes.tolist() == [25, 25, 26]
+    assert kept.tolist() == [2.0, 3.0, 5.0]
+    # a run that changes code every period keeps them all
+    codes = np.array([26, 25, 26, 25])
+    assert bench.steady_periods(codes, periods[:4], 25.5)[0].tolist() == codes.tolist()

@@ -103,7 +103,7 @@ def test_calibration_kp_and_preset():
 
     cal = calibration.calibrate(frequency, ratio, F_REF)
     assert cal.gain_ppm == pytest.approx(300.0, rel=0.02)
-    assert cal.kp_units * cal.gain_ppm == pytest.approx(65.0, rel=0.02)
+    assert cal.kp_units * cal.gain_ppm == pytest.approx(calibration.KP_TARGET_PPM, rel=0.02)
     assert cal.preset == pytest.approx(20.0, abs=0.1)
 
 
@@ -174,7 +174,7 @@ def test_spur_rejects_bad_inputs():
 
 def test_calibration_words_as_the_sequencer_computes_them():
     above = calibration.from_counts(16500, 16382)
-    assert above.kp == 65 * 25770 // 118
+    assert above.kp == calibration.KP_TARGET_PPM * 25770 // 118
     assert above.preset == pytest.approx(12 + (116 * 24 * 65536 // 118) / 65536)
     below = calibration.from_counts(16350, 16232)
     assert below.preset == pytest.approx(12 - (34 * 24 * 65536 // 118) / 65536)

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from txpll import lock_model
-from txpll.model import replay
+from txpll.model import calibration, fixed, replay
 from txpll.model.linear import ModelError
 
 F_REF = 50e6
@@ -25,9 +25,17 @@ def fall_per_cycle(gain_ppm, preset, code, offset_ppm):
     return PERIOD * (1 - math.exp(-gain_ppm * 1e-6 * (preset - code)) / (1 + offset_ppm * 1e-6))
 
 
+@pytest.fixture
+def tt_run_registers(monkeypatch):
+    # The tt cycles were taken at a 65 ppm target with Ki = Kp/256, and the closed forms below
+    # hold for those registers
+    monkeypatch.setattr(calibration, "KP_TARGET_PPM", 65)
+    monkeypatch.setattr(fixed, "INTEGRAL_SHIFT", 8)
+
+
 # replay
 
-def test_replay_held_code_has_a_closed_form():
+def test_replay_held_code_has_a_closed_form(tt_run_registers):
     # From 30.8 the late decision held at reset gives y = 30.8 - 4 Kp (about 30.09), and the
     # integral steps of the late decisions after it keep the dithered code at 30 for nine cycles.
     result = replay.replay(60e-12, 40.0, GAIN, 30.8, F_REF, RATIO, first_decision=False)
@@ -43,7 +51,7 @@ def test_replay_calibrates_its_own_kp():
     result = replay.replay(60e-12, 40.0, GAIN, 30.8, F_REF, RATIO, first_decision=False)
     assert result.gain_ppm == GAIN
     assert result.calibrated_gain_ppm == pytest.approx(GAIN, rel=0.01)
-    assert result.kp_units * result.calibrated_gain_ppm == pytest.approx(65.0, rel=0.01)
+    assert result.kp_units * result.calibrated_gain_ppm == pytest.approx(calibration.KP_TARGET_PPM, rel=0.01)
 
 
 def test_first_cycle_code_follows_the_held_decision():
@@ -128,7 +136,7 @@ def test_windows_start_at_24_then_the_preset_side():
     assert lock_model.window_codes(21.3) == (24, 12, 36)
 
 
-def test_agreement_on_the_tt_cycles():
+def test_agreement_on_the_tt_cycles(tt_run_registers):
     figures = lock_model.agreement(TT_PHASES[0], TT_OFFSET, TT_PHASES, GAIN, TT_PRESET, RATIO, F_REF)
     assert figures["transistor_phase_fall_ps"] == pytest.approx(66.17685)
     assert figures["model_phase_ps_0"] == pytest.approx(TT_PHASES[0])
@@ -139,6 +147,22 @@ def test_agreement_on_the_tt_cycles():
     assert figures["model_error_pct"] == pytest.approx(error)
     assert figures["model_gain_ppm"] == GAIN
     assert figures["model_calibrated_gain_ppm"] == pytest.approx(GAIN, rel=0.01)
+
+
+def test_replay_figures_start_from_the_held_decision():
+    block = {"codes": lock_model.window_codes(TT_PRESET), "gain_ppm": GAIN}
+    late = lock_model.replay_figures(block, 79, TT_PRESET, TT_PHASES[0], TT_OFFSET, TT_PHASES, ratio=RATIO, f_ref=F_REF,
+                                     first_decision=False)
+    early = lock_model.replay_figures(block, 79, TT_PRESET, TT_PHASES[0], TT_OFFSET, TT_PHASES, ratio=RATIO,
+                                      f_ref=F_REF, first_decision=True)
+    # an early decision held from reset puts the first cycle 8 Kp higher, so it corrects less
+    assert early["model_phase_ps_1"] > late["model_phase_ps_1"]
+    with pytest.raises(ModelError):
+        lock_model.replay_figures(block, 79, TT_PRESET, TT_PHASES[0], TT_OFFSET, TT_PHASES, ratio=RATIO, f_ref=F_REF,
+                                  first_decision=None)
+    with pytest.raises(ModelError):
+        lock_model.replay_figures({"codes": (24, 12, 36), "gain_ppm": GAIN}, 79, TT_PRESET, TT_PHASES[0], TT_OFFSET,
+                                  TT_PHASES, ratio=RATIO, f_ref=F_REF)
 
 
 @pytest.mark.parametrize("change", [

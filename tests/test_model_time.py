@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from txpll.model import drift, fixed, linear, replay, timedomain
+from txpll.model import calibration, drift, fixed, linear, replay, timedomain
 
 F_REF = 50e6
 KP = 14199
@@ -12,8 +12,9 @@ KP = 14199
 # fixed-point arithmetic
 
 def test_gear_steps_follow_the_rtl_shifts():
-    assert fixed.gear_steps(0x3780, True) == (0x3780, 0x37)
-    assert fixed.gear_steps(0x3780, False) == (0x3780 << 2, 0x37 << 4)
+    ki = 0x3780 >> fixed.INTEGRAL_SHIFT
+    assert fixed.gear_steps(0x3780, True) == (0x3780, ki)
+    assert fixed.gear_steps(0x3780, False) == (0x3780 << 2, ki << 4)
 
 
 def test_early_raises_the_code_and_late_lowers_it():
@@ -21,8 +22,8 @@ def test_early_raises_the_code_and_late_lowers_it():
     up.step(True, KP, True)
     down = fixed.LoopState(integral=fixed.word(24.0))
     down.step(False, KP, True)
-    assert up.integral == fixed.word(24.0) + (KP >> 8)
-    assert down.integral == fixed.word(24.0) - (KP >> 8)
+    assert up.integral == fixed.word(24.0) + (KP >> fixed.INTEGRAL_SHIFT)
+    assert down.integral == fixed.word(24.0) - (KP >> fixed.INTEGRAL_SHIFT)
     assert (up.code, down.code) == (24, 23)
 
 
@@ -102,7 +103,14 @@ def test_acquisition_lock_needs_four_clean_windows():
 
 # replay
 
-def test_replay_first_cycles_by_hand():
+@pytest.fixture
+def earlier_registers(monkeypatch):
+    # The hand figures below were worked out for a 65 ppm target with Ki = Kp/256
+    monkeypatch.setattr(calibration, "KP_TARGET_PPM", 65)
+    monkeypatch.setattr(fixed, "INTEGRAL_SHIFT", 8)
+
+
+def test_replay_first_cycles_by_hand(earlier_registers):
     # No preset error, code 24 in the first cycle and the preset at 24: the ring is on target until
     # the first decision's code arrives, so the phase holds for one cycle and then moves the right way.
     result = replay.replay(60e-12, 0.0, 300.0, 24.0, F_REF, 20)
@@ -113,7 +121,7 @@ def test_replay_first_cycles_by_hand():
     assert result.correction > 0
 
 
-def test_replay_uses_its_own_gain():
+def test_replay_uses_its_own_gain(earlier_registers):
     right = replay.replay(60e-12, 0.0, 300.0, 24.0, F_REF, 20)
     wrong = replay.replay(60e-12, 0.0, 240.0, 24.0, F_REF, 20)
     assert right.calibrated_gain_ppm == pytest.approx(300.0, rel=0.02)

@@ -12,6 +12,7 @@ from pathlib import Path
 
 import pytest
 
+from txpll.model import calibration, fixed
 from txpll.rtlcheck import (FRACTION, drift_violations, handoff_violations, line_timing_violations,
                             parse_drift_log, parse_logic_log, reference_period, split_by_reset,
                             strobe_pulses)
@@ -90,7 +91,7 @@ def reference_rows(config, decisions, cycles, gain_scale=1, sign=1, extra_latenc
     comparison would catch such an error in the RTL.
     """
     kp_gear = config.kp if config.track else config.kp * 4
-    ki_gear = (config.kp >> 8) if config.track else (config.kp >> 8) * 16
+    ki_gear = (config.kp >> fixed.INTEGRAL_SHIFT) * (1 if config.track else 16)
     kp_gear *= gain_scale
     ki_gear *= gain_scale
 
@@ -338,7 +339,8 @@ HOLD_NS = 8192 * CYCLE_NS
 LOCK_WINDOWS_NS = 4 * 256 * CYCLE_NS
 
 # Register addresses, as in the README
-CONTROL, RATIO = 0, 1
+CONTROL, RATIO, KP_TARGET = 0, 1, 2
+KI_SHIFT = 12
 MANUAL_BAND, MANUAL_KP, MANUAL_I_HIGH, MANUAL_I_LOW = 8, 9, 10, 11
 STATUS, BAND_STATUS, FINE_STATUS, DRIFT_STATUS = 16, 17, 18, 19
 COUNT_LOW, COUNT_HIGH, KP_STATUS = 20, 21, 22
@@ -373,7 +375,8 @@ def check_calibration(log):
     delta = registers[COUNT_LOW] - registers[COUNT_HIGH]
     measured_gain = delta * 1e6 / (24 * 16384)
     assert measured_gain == pytest.approx(model["gain"], rel=0.02)
-    assert registers[KP_STATUS] / FRACTION * model["gain"] == pytest.approx(65.0, rel=0.03)
+    target = registers[KP_TARGET]
+    assert registers[KP_STATUS] / FRACTION * model["gain"] == pytest.approx(target, rel=0.03)
 
     presets = log.times("preset")
     preset = [value for time, kind, value in log.events if kind == "preset"][-1]
@@ -406,6 +409,8 @@ SEQUENCE_CASES = {
 def test_sequence_from_reset_to_lock(tmp_path, case):
     log = run_logic(tmp_path, **SEQUENCE_CASES[case])
     assert log.states() == SEQUENCE_STATES
+    assert log.registers[KP_TARGET] == calibration.KP_TARGET_PPM
+    assert log.registers[KI_SHIFT] == fixed.INTEGRAL_SHIFT
     assert log.times("cal_fail", 1) == []
     check_calibration(log)
     centre = final_step_bands(log)[0]
@@ -525,34 +530,66 @@ def test_cal_fail_when_no_band_reaches(tmp_path):
     assert log.times("closed", 1) == []
 
 
-def tracker_run(tmp_path, control, ramp, ramp_cycles, cycles):
-    start = writes((MANUAL_BAND, 133), (MANUAL_KP, 14195), (MANUAL_I_HIGH, 27),
-                   (MANUAL_I_LOW, 0), (CONTROL, control))
+RAMP_START = 3000
+
+
+def tracker_run(tmp_path, control, ramp, ramp_cycles, cycles, shift=None):
+    settings = [(MANUAL_BAND, 133), (MANUAL_KP, 14195), (MANUAL_I_HIGH, 27), (MANUAL_I_LOW, 0)]
+    if shift is not None:
+        settings.append((KI_SHIFT, shift))
+    start = writes(*settings, (CONTROL, control))
     return run_logic(tmp_path, cycles=cycles, cells="0000ffff", write=start, ramp=ramp,
-                     ramp_start=1000, ramp_cycles=ramp_cycles)
+                     ramp_start=RAMP_START, ramp_cycles=ramp_cycles)
+
+
+def ramp_steps(log):
+    # The manual start closes the loop with Ki on at once, and with Ki = Kp/64 its pull-in
+    # from the start phase can swing the integral across both thresholds for up to about
+    # 2000 cycles. Those sets and clears must cancel, so only the hand-offs after the ramp
+    # begins are compared.
+    begin = RAMP_START * CYCLE_NS
+    before = [step for step in log.steps if step.time < begin]
+    assert not before or before[-1].level == 16
+    return [step for step in log.steps if step.time >= begin]
 
 
 def test_tracker_hands_off_both_ways(tmp_path):
     # Acquisition gear held, a ramp of 8000 ppm up and back: two cells set, then cleared
-    log = tracker_run(tmp_path, 0b0111, 8000, 8000, 18000)
+    log = tracker_run(tmp_path, 0b0111, 8000, 8000, 20000)
     assert handoff_violations(log, CYCLE_NS / 2) == []
-    assert [step.level for step in log.steps] == [17, 18, 17, 16]
-    moves = [(step.integral_after - step.integral_before) / FRACTION for step in log.steps]
+    steps = ramp_steps(log)
+    assert [step.level for step in steps] == [17, 18, 17, 16]
+    moves = [(step.integral_after - step.integral_before) / FRACTION for step in steps]
     assert [round(move) for move in moves] == [-16, -16, 16, 16]
-    assert all(step.integral_before >= 36 * FRACTION for step in log.steps[:2])
-    assert all(step.integral_before <= 12 * FRACTION for step in log.steps[2:])
+    assert all(step.integral_before >= 36 * FRACTION for step in steps[:2])
+    assert all(step.integral_before <= 12 * FRACTION for step in steps[2:])
     assert log.registers[DRIFT_STATUS] == 16
+
+
+@pytest.mark.parametrize("shift", [None, 8])
+def test_integral_step_follows_the_shift_register(tmp_path, shift):
+    # The hand-off cycle's integral moves 16 units plus one acquisition-gear Ki step
+    log = tracker_run(tmp_path, 0b0111, 8000, 8000, 20000, shift)
+    used = fixed.INTEGRAL_SHIFT if shift is None else shift
+    assert log.registers[KI_SHIFT] == used
+    ki_acquire = (14195 >> used) << 4
+    steps = ramp_steps(log)
+    assert len(steps) == 4
+    for step, handoff in zip(steps, (-16, -16, 16, 16)):
+        move = step.integral_after - step.integral_before - handoff * FRACTION
+        assert abs(move) == ki_acquire
 
 
 def test_tracker_keeps_lock_in_tracking_gear(tmp_path):
     # A slow ramp in tracking gear: acquisition gear for 64 cycles after each hand-off
-    log = tracker_run(tmp_path, 0b0011, 3600, 26000, 56000)
+    log = tracker_run(tmp_path, 0b0011, 3600, 26000, 58000)
     assert handoff_violations(log, CYCLE_NS / 2) == []
-    assert [step.level for step in log.steps] == [17, 16]
+    steps = ramp_steps(log)
+    assert [step.level for step in steps] == [17, 16]
     lock = log.first("lock", 1)
-    assert lock < log.steps[0].time
+    assert lock < steps[0].time
     assert log.times("lock", 0)[-1] < lock
-    for step in log.steps:
+    for step in steps:
         drop = [time for time in log.times("track", 0) if time >= step.time][0]
         back = [time for time in log.times("track", 1) if time > drop][0]
         assert drop == step.time
@@ -562,12 +599,11 @@ def test_tracker_keeps_lock_in_tracking_gear(tmp_path):
 @pytest.mark.parametrize("direction", [1, -1])
 def test_tracker_stops_at_full_and_empty(tmp_path, direction):
     # 9.5% of drift needs more than the 16 cells on either side. At 1.7 ppm a cycle the
-    # ramp stays within what Ki in acquisition gear follows (about 4 ppm a cycle), where
-    # 3 ppm a cycle lost the loop on the way down.
-    log = tracker_run(tmp_path, 0b0111, direction * 95000, 55000, 56500)
+    # ramp stays well within what Ki in acquisition gear follows (about 16 ppm a cycle).
+    log = tracker_run(tmp_path, 0b0111, direction * 95000, 55000, 58500)
     assert handoff_violations(log, CYCLE_NS / 2) == []
     end = 32 if direction > 0 else 0
-    assert [step.level for step in log.steps] == list(range(16 + direction, end + direction, direction))
+    assert [step.level for step in ramp_steps(log)] == list(range(16 + direction, end + direction, direction))
     assert log.registers[DRIFT_STATUS] == end
     flag = 0b100000 if direction > 0 else 0b1000000
     assert log.registers[STATUS] & 0b1100000 == flag
@@ -720,9 +756,12 @@ def test_cosim_smoke(tmp_path, cosim_library):
         assert result["loop_closed"] == 1
         assert result["fine_code_start"] == 24
 
-    # About 95 closed cycles in acquisition gear: I moves 1.1 units, y another 0.75
-    assert 25 <= early["fine_code_end"] <= 26
-    assert 22 <= late["fine_code_end"] <= 23
+    # About 95 closed cycles in acquisition gear with Kp = 0x3000: I moves 95 Ki steps and
+    # y one Kp step more (4.45 and 0.75 units at Ki = Kp/64)
+    kp = 0x3000
+    move = (95 * ((kp >> fixed.INTEGRAL_SHIFT) << 4) + (kp << 2)) / 2**FRAC
+    assert abs(early["fine_code_end"] - (24 + move)) <= 1.2
+    assert abs(late["fine_code_end"] - (24 - move)) <= 1.2
 
 
 def test_cosim_smoke_fails_without_library(tmp_path):

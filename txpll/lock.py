@@ -264,6 +264,22 @@ def bracket_code(codes, frequencies, f_target):
     return float(codes[0] + share * (codes[1] - codes[0]))
 
 
+def ring_periods(divided, ratio):
+    """Mean ring period of each divided period, from the divided edges alone.
+
+    A divided period holds exactly `ratio` ring cycles, so its length over the ratio is the
+    mean of whole ring cycles. Averaging the ring edges inside it instead leaves one interval
+    unpaired, which biases every period when the ring periods alternate.
+    """
+    divided = _array("divided edges", divided, minimum=2)
+    if isinstance(ratio, bool) or not isinstance(ratio, int) or ratio < 1:
+        raise ValueError(f"ratio must be a whole number of at least 1, got {ratio!r}")
+    lengths = np.diff(divided)
+    if np.any(lengths <= 0):
+        raise ValueError("divided edges must rise in time")
+    return lengths / ratio
+
+
 def preset_offset(codes, periods, preset, f_target, open_gain=None):
     """The ring's frequency offset at the preset code in ppm, from a closed run's own periods.
 

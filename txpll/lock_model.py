@@ -96,11 +96,11 @@ def transistor_inputs(band, preset, start_phase_ps, offset_ppm, phases_ps):
     return int(band), preset, start, offset, phases
 
 
-def agreement(start_phase_ps, offset_ppm, phases_ps, gain_ppm, preset, ratio, f_ref):
+def agreement(start_phase_ps, offset_ppm, phases_ps, gain_ppm, preset, ratio, f_ref, first_decision=FIRST_DECISION):
     """Replay from the transistor run's start and the figures that compare the two."""
     phases = _numbers("transistor phases", phases_ps, replay.CYCLES)
     model = replay.replay(start_phase_ps * 1e-12, offset_ppm, gain_ppm, preset, f_ref, ratio,
-                          first_decision=FIRST_DECISION)
+                          first_decision=first_decision)
     transistor = float(phases[0] - phases[-1])
     model_fall = model.correction * 1e12
     figures = {
@@ -133,7 +133,7 @@ def window_frequency(t, v, window):
     return WINDOW_CYCLES / (edges[-1] - edges[0])
 
 
-def block_run(corner, band, preset, ratio, f_ref, steps_per_cycle=STEPS_PER_CYCLE):
+def block_run(corner, band, preset, ratio, f_ref, steps_per_cycle=STEPS_PER_CYCLE, workers=2):
     """Open-loop counts of the dco alone at the band, merged and whole, at the ten cycles' steps.
 
     The merged deck counts 20 cycles at each of fine 24, 36 and 12. The whole deck repeats
@@ -159,7 +159,7 @@ def block_run(corner, band, preset, ratio, f_ref, steps_per_cycle=STEPS_PER_CYCL
         (loop.ring_deck(corner, merged_segments, step, merged_stop, merged), "model_merged", (), False),
         (loop.ring_deck(corner, whole_segments, step, whole_stop, None), "model_whole", (), True),
     ]
-    spice.run_many(jobs, work, workers=2)
+    spice.run_many(jobs, work, workers=workers)
 
     def counted(name, segments):
         data = spice.read_wrdata(work / name / "wave.txt")
@@ -181,6 +181,45 @@ def block_run(corner, band, preset, ratio, f_ref, steps_per_cycle=STEPS_PER_CYCL
     }
 
 
+def block_figures(corner, band, preset, *, ratio, f_ref, steps_per_cycle=STEPS_PER_CYCLE, workers=2):
+    """The model's block run of the dco at the corner and band, for a preset on either side of 24.
+
+    It needs nothing of the ten cycles but the side of 24 that the preset lies on, so the lock
+    bench can run it beside them. Returns the block run and its figures.
+    """
+    if isinstance(band, (bool, np.bool_)) or not isinstance(band, (int, np.integer)) or not 0 <= band <= 255:
+        raise ModelError(f"the band must be a whole number from 0 to 255, got {band!r}")
+    preset = _number("preset code", preset)
+    if not 0 <= preset <= 48:
+        raise ModelError(f"the preset {preset} lies outside the fine array's 0 to 48")
+    block = block_run(corner, int(band), preset, ratio, f_ref, steps_per_cycle, workers)
+
+    figures = {"model_band": int(band)}
+    for code in FINE_CODES:
+        figures[f"model_fine{code}_ghz"] = block["frequencies"][code] / 1e9
+    figures["model_merge_check_ppm"] = block["merge_check_ppm"]
+    figures["model_whole_gain_ppm"] = block["whole_gain_ppm"]
+    if abs(block["merge_check_ppm"]) > MERGE_LIMIT_PPM:
+        raise ModelError(f"the merged dco counts {block['merge_check_ppm']:.1f} ppm from the whole dco, "
+                         f"more than {MERGE_LIMIT_PPM:g}")
+    return block, figures
+
+
+def replay_figures(block, band, preset, start_phase_ps, offset_ppm, phases_ps, *, ratio, f_ref,
+                   first_decision=FIRST_DECISION):
+    """The replay of the ten cycles on a block run made for the same band and preset side.
+
+    first_decision is the decision the logic held from reset when the run started (True for
+    early), part of the start state like the start phase.
+    """
+    band, preset, start, offset, phases = transistor_inputs(band, preset, start_phase_ps, offset_ppm, phases_ps)
+    if not isinstance(first_decision, (bool, np.bool_)):
+        raise ModelError(f"the first decision must be True (early) or False (late), got {first_decision!r}")
+    if window_codes(preset) != tuple(block["codes"]):
+        raise ModelError(f"the block run stepped fine {block['codes']}, not the codes for a preset of {preset:g}")
+    return agreement(start, offset, phases, block["gain_ppm"], preset, ratio, f_ref, bool(first_decision))
+
+
 def model_agreement(corner, band, preset, start_phase_ps, offset_ppm, phases_ps, *, ratio, f_ref,
                     steps_per_cycle=STEPS_PER_CYCLE):
     """Figures of the row model_agreement for the lock bench's ten transistor cycles.
@@ -189,20 +228,11 @@ def model_agreement(corner, band, preset, start_phase_ps, offset_ppm, phases_ps,
     From the transistor deck it takes only the start phase (ps) and the preset's frequency
     offset (ppm), and its ten phases (ps) serve only for the comparison.
     """
-    band, preset, start, offset, phases = transistor_inputs(band, preset, start_phase_ps, offset_ppm, phases_ps)
+    transistor_inputs(band, preset, start_phase_ps, offset_ppm, phases_ps)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    block = block_run(corner, band, preset, ratio, f_ref, steps_per_cycle)
+    block, figures = block_figures(corner, band, preset, ratio=ratio, f_ref=f_ref, steps_per_cycle=steps_per_cycle)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
-
-    figures = {"model_band": band}
-    for code in FINE_CODES:
-        figures[f"model_fine{code}_ghz"] = block["frequencies"][code] / 1e9
-    figures["model_merge_check_ppm"] = block["merge_check_ppm"]
-    figures["model_whole_gain_ppm"] = block["whole_gain_ppm"]
     figures["model_block_cpu_minutes"] = cpu / 60
-    if abs(block["merge_check_ppm"]) > MERGE_LIMIT_PPM:
-        raise ModelError(f"the merged dco counts {block['merge_check_ppm']:.1f} ppm from the whole dco, "
-                         f"more than {MERGE_LIMIT_PPM:g}")
-    figures.update(agreement(start, offset, phases, block["gain_ppm"], preset, ratio, f_ref))
+    figures.update(replay_figures(block, band, preset, start_phase_ps, offset_ppm, phases_ps, ratio=ratio, f_ref=f_ref))
     return figures

@@ -26,9 +26,9 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 
 * logic lines
-* Driven through 1 kohm with 100 ps edges. The sixteen fine bits fall at 5 ns, as in an up
-* hand-off from fine 36 to fine 20, and the drift cell is cleared at 0.5 ns and set at 5 ns.
-vbit bit_src 0 pwl(0 {vdd} 5n {vdd} 5.1n 0)
+* Driven through 1 kohm with 100 ps edges. The sixteen fine bits fall at 4 ns, as in an up
+* hand-off from fine 36 to fine 20, and the drift cell is cleared at 0.5 ns and set at 4 ns.
+vbit bit_src 0 pwl(0 {vdd} 4n {vdd} 4.1n 0)
 vband7 b7_src 0 {b7}
 rband7 b7_src band_7 1k
 vband6 b6_src 0 {b6}
@@ -37,9 +37,9 @@ vrow row_src 0 {vdd}
 rrow row_src row 1k
 vcol col_src 0 {vdd}
 rcol col_src col 1k
-vdata data_src 0 pwl(0 0 4.5n 0 4.6n {vdd})
+vdata data_src 0 pwl(0 0 3.5n 0 3.6n {vdd})
 rdata data_src data 1k
-vstrobe strobe_src 0 pwl(0 0 0.5n 0 0.6n {vdd} 1.5n {vdd} 1.6n 0 5n 0 5.1n {vdd} 6n {vdd} 6.1n 0)
+vstrobe strobe_src 0 pwl(0 0 0.5n 0 0.6n {vdd} 1.5n {vdd} 1.6n 0 4n 0 4.1n {vdd} 5n {vdd} 5.1n 0)
 rstrobe strobe_src strobe 1k
 
 * units under test

@@ -32,7 +32,7 @@ HOLD_CYCLES = 8192
 LOCK_WINDOWS = 4 * 256
 COUNT_PPM = 1e6 / 1024
 WRITTEN_CELLS = 0x0000FFFF
-KP_TARGET_PPM = 65
+KP_TARGET_PPM = calibration.KP_TARGET_PPM
 FREQ_WINDOW = 2
 RUN_TRACK = 512
 BOOST_CYCLES = 64
@@ -463,7 +463,7 @@ async def locked_million(dut):
 
 def check_handoffs(case, strobes, kp):
     """Each hand-off moves the integral by exactly 16 units, with one drift cell on the same edge."""
-    ki_acquire = (kp >> 8) << 4
+    ki_acquire = (kp >> fixed.INTEGRAL_SHIFT) << 4
     kp_units = ((kp << 2) + kp) / fixed.ONE
     for strobe in strobes:
         up = strobe.cells_after & ~strobe.cells_before
@@ -492,9 +492,7 @@ def check_handoffs(case, strobes, kp):
 @cocotb.test()
 async def temperature_ramp(dut):
     # Up by 4500 ppm and down to -1500 ppm at 0.1 ppm a cycle, about the slope of 100 K in
-    # 10 ms, so that the lock code of this ring meets a hand-off each way. Tracking gear's Ki
-    # follows at most Kp g / 256, about 0.25 ppm a cycle, and at 0.15 ppm a cycle the model's
-    # own loop already slipped cycles with this noise.
+    # 10 ms, so that the lock code of this ring meets a hand-off each way
     high_ppm, low_ppm, slope_ppm, start = 4500.0, -1500.0, 0.1, 2000
     up, down, back = (round(high_ppm / slope_ppm), round((high_ppm - low_ppm) / slope_ppm),
                       round(-low_ppm / slope_ppm))

@@ -2,11 +2,19 @@ Hand-off bench in frequency
 ===========================
 
 The hand-off bench (bench handoff) measures one drift cell against the sixteen fine units
-that the tracker trades for it, as a change of the dco's open-loop frequency. It runs the
-whole dco with its bias and the converter that loads it in the loop, and steps the control
-lines inside one transient. At the last band of every band[7:6] quarter (63, 127, 191 and
-255) it visits four codes, each held for a 23-period window after 4 periods of settling (8
-after a band change), at 50 steps a period of the fastest band in the deck:
+that the tracker trades for it. The residual splits into a systematic part, which we take
+from the dco's open-loop frequency on nominal devices, and a random part, which we take from
+the switched capacitance of the same units and cell with each device's own mismatch. The
+bench prints the two apart, and residual_units as their sum quarter by quarter.
+
+Frequency form
+--------------
+
+The frequency form runs the dco with its bias and the converter that loads it, open loop,
+and steps the fine lines and writes drift cell 16 inside one transient. There is one deck
+for the last band of every band[7:6] quarter (63, 127, 191 and 255), each at 50.5 steps of
+its own period (see the time grid below). A deck visits four codes, each held for a window
+of 23 periods:
 
 +-------------+-------------------+------------------------------------------------------+
 | Fine code   | Drift cell 16     | Use                                                  |
@@ -21,11 +29,73 @@ after a band change), at 50 steps a period of the fastest band in the deck:
 +-------------+-------------------+------------------------------------------------------+
 
 Cells 0 to 15 stay set, so cell 16 is the next cell of an up hand-off and the last of a
-down one. The residual is the frequency change of the trade over the local gain of the
-eight units next to it (units 28 to 35 for up, 12 to 19 for down), in fine units, positive
-when the cell outweighs the sixteen units in either direction. A window counts every rising
-zero crossing of the differential output and must hold at least 20 whole cycles, so a
-period guess more than 13% short fails the run instead of measuring a short window.
+down one. The cell is written once a deck, between fine 28 and fine 20, through its own row,
+column, data and strobe lines. The residual is the frequency change of the trade over the
+local gain of the eight units next to it (units 28 to 35 for up, 12 to 19 for down), in fine
+units, positive when the cell outweighs the sixteen units in either direction.
+
+A window counts every rising zero crossing of the differential output and must hold at
+least 20 whole cycles, so a period guess more than about 9% short fails the run instead of
+measuring a short window. The first window opens 12 periods after nbias is released (see
+below), the window after the write 6 periods after the data line steps (at least 4.5
+periods after the strobe falls), and the others 4 periods after the fine step.
+
+The ring's start pulls about 14 fC off nbias, which the bias filter returns only over
+microseconds (note on the bias filter's settling), and an unsettled bias would drift the
+ring by some 8 ppm over a deck, about 0.025 units. Each deck therefore holds nbias at the
+diode's level (``xbias.diode``, through a voltage-controlled copy and an ideal switch) until
+3 ns and then releases it. Should the bias cell lose that node, the copy senses a floating
+node and the deck's operating point fails with a singular matrix, so the run fails instead
+of running without the hold.
+
+Merged deck
+-----------
+
+The frequency decks use a merged dco. Every fine unit is put on one of five lines, and the
+units of a line on the same stage and with the same hold wiring merge into one instance with
+m and mult scaled on the device lines (txpll.merge):
+
+============  ==========  ===============================
+Line          Units       Level at fine 36, 28, 20, 12
+============  ==========  ===============================
+fine_set      0 to 11     on, on, on, on
+fine_low      12 to 19    on, on, on, off
+fine_mid      20 to 27    on, on, off, off
+fine_high     28 to 35    on, off, off, off
+fine_clear    36 to 47    off, off, off, off
+============  ==========  ===============================
+
+Units 20 to 23 hold their disengaged groups on and 24 to 27 hold them off, so fine_mid
+gives six groups and the other lines three each. The drift cells that hold their state are
+merged by state and stage and keep only their drivers and gate capacitors, as in the osc
+bench (``tie_held`` in ``txpll.osc.merged_dco``). Cell 16 keeps its whole cell and its own
+latch, and the bench fails if the merged dco holds any other latch. The merged dco holds
+1029 kit device lines against 3499 in the whole one (the previous form, with the 24 trading
+units as separate instances and full drift groups, held 1893).
+
+Every corner run (no seed) also runs the whole dco for the first window of band 63 (fine
+36, cell 16 clear) at the same step and times, and prints the merged deck's frequency
+against it as merge_check_ppm. The bench fails beyond 100 ppm.
+
+Mismatch
+--------
+
+The frequency decks always run on nominal devices. The bench copies the corner's model
+header with the kit's mismatch switch set off (``.param MC_MM_SWITCH=0``) and fails if the
+header does not set that switch exactly once. A merged group therefore never draws mismatch,
+and in a seeded run the frequency form repeats the nominal decks of the tt corner run and
+gives the same systematic part.
+
+The random part comes from the capacitance form, which runs on the corner's own header, so
+in a seeded run it carries that sample's mismatch. Fine units 20 to 35 and cell 16 are each
+their own instance on driven nodes (a CML swing between vdd and vdd - 0.5 V), and the form
+compares the capacitance that cell 16 switches with that of the sixteen units, in units of
+their mean, at each quarter. It counts two rising and two falling edges before the switch
+and as many after it. Without mismatch it reads within 0.005 units of zero at every corner,
+so almost all of a seeded run's capacitance residual is that sample's mismatch.
+
+A seeded run has no whole deck with the same draws to agree with, and its merged deck is
+nominal, so the merge check runs only in the corner runs.
 
 Figures
 -------
@@ -33,79 +103,148 @@ Figures
 +--------------------------------+---------------------------------------------------------+
 | Figure                         | Meaning                                                 |
 +================================+=========================================================+
-| residual_freq_units            | worst trade in frequency, over quarters and directions  |
-+--------------------------------+---------------------------------------------------------+
-| residual_freq_qQ_up_units,     | each trade                                              |
+| residual_freq_qQ_up_units,     | systematic part, each trade                             |
 | residual_freq_qQ_down_units    |                                                         |
 +--------------------------------+---------------------------------------------------------+
-| residual_cap_units,            | the capacitance form of this run (units 20 to 35 and    |
-| residual_cap_qQ_units          | cell 16 on driven nodes, each unit its own instance)    |
+| residual_freq_units            | worst systematic trade (row handoff_frequency)          |
 +--------------------------------+---------------------------------------------------------+
-| residual_units                 | worst over quarters and directions of the frequency     |
-|                                | residual plus the same quarter's capacitance residual   |
+| residual_cap_qQ_units,         | random part, each quarter, and its worst                |
+| residual_cap_units             |                                                         |
 +--------------------------------+---------------------------------------------------------+
-| merge_check_ppm                | merged deck against the whole dco at band 63, fine 36,  |
-|                                | cell 16 clear (corner runs only)                        |
+| residual_units                 | worst over quarters and directions of the trade plus    |
+|                                | its own quarter's capacitance residual                  |
+|                                | (row handoff_residual)                                  |
++--------------------------------+---------------------------------------------------------+
+| merge_check_ppm                | merged dco against the whole dco (corner runs only)     |
++--------------------------------+---------------------------------------------------------+
+| cpu_minutes                    | user and system time of the run's ngspice processes     |
 +--------------------------------+---------------------------------------------------------+
 
-residual_units adds the two forms quarter by quarter rather than adding the two worst
-figures, because the worst frequency trade and the worst capacitance sample can sit in
-different quarters with opposite signs. The bench handoff_c runs the capacitance form alone.
+residual_units adds the two parts quarter by quarter rather than adding the two worst
+figures, because the worst trade and the worst capacitance sample can sit in different
+quarters with opposite signs.
 
-Merged deck
------------
+Time grid
+---------
 
-The dco is merged with txpll.merge. Fine units 0 to 11 (always on), 36 to 47 (always off) and
-the drift rows and columns that never write are mapped onto shared lines, so the units and
-cells that hold their state merge into one instance a stage and kind. The 24 units that
-trade (12 to 35) and cell 16 keep their own instances, and the bench fails if merging takes
-any of them. The merged dco holds 1893 kit device lines against 3499 in the whole one.
+A window's frequency comes from zero crossings interpolated on the transient's time grid.
+When a period holds a whole number of steps, each crossing falls at nearly the same place on
+the grid as the one before, and the interpolation error drifts slowly instead of averaging
+out over the window. We met this when the period guesses were set from the counts of the
+first runs, which put every deck at 50.0 steps a period. The same tt decks gave, in fine
+units:
 
-In a mismatch sample the merged deck is the sample's deck. Its merged groups carry their
-mismatch through the kit's mult, which draws one value scaled for the group (the note on drift
-cell mismatch shows that this gives the same sigma as separate devices), and every device
-that trades has its own draw. The frequency form therefore holds this sample's mismatch
-as well, and adding the capacitance form's sample counts the random part twice, which errs on
-the safe side. A sample has no whole deck with the same draws to agree with, so the merge
-check runs only in the corner runs.
+=======  =========  ==================  ==========  ==========
+Quarter  Direction  49.4 to 49.6 steps  50.0 steps  50.5 steps
+=======  =========  ==================  ==========  ==========
+0        up         -0.034              -0.019      -0.013
+0        down       +0.033              +0.033      +0.036
+1        up         -0.044              -0.050      -0.056
+1        down       -0.003              +0.003      +0.004
+2        up         -0.066              -0.070      -0.060
+2        down       -0.029              -0.016      -0.037
+3        up         -0.072              -0.065      -0.046
+3        down       -0.025              +0.067      -0.032
+=======  =========  ==================  ==========  ==========
 
-The row handoff_residual takes residual_units from 20 samples at tt. The own row
-handoff_frequency holds residual_freq_units to one unit at tt, ss and ff without mismatch.
+The first column is the first corner run (period guesses from the schematic's band curve,
+about 1% long), the second the nominal decks of two seeded runs, and the third the corner
+run of the results below. At 50.0 steps the down trade of quarter 3 moved by 0.09 units.
+Between the two grids off a whole number no trade moved by more than 0.026 units, and at ss
+(51.0 to 53.0 steps against 50.5) by no more than 0.011 units, so we take the form's
+resolution as about 0.03 units.
+
+The four codes move the period by about 0.4% either way, so 50.5 steps keep the fraction of
+a step between about 0.3 and 0.7 and the crossing error changes sign every few cycles. The
+period guesses (``PERIOD_NS``) are straight lines through the counts at bands 63 and 255 of
+these runs (63 and 127 at ff), which lie within 0.1% of the other two bands.
 
 Results
 -------
 
-Bench handoff, tt, schematic, no mismatch (signoff sim, configuration txpll), in fine units:
+Bench handoff, schematic, frequency form on nominal devices, capacitance form without
+mismatch (``signoff sim signoff/txpll.toml handoff --corner C --samples 0``, before the bench moved to the
+configuration for long benches), in fine units:
 
-+---------+-------+---------------+-----------------+-----------------+
-| Quarter | Band  | Local gain    | Up trade        | Down trade      |
-|         |       | (ppm a unit)  |                 |                 |
-+=========+=======+===============+=================+=================+
-| 0       | 63    | 323           | -0.061          | +0.035          |
-+---------+-------+---------------+-----------------+-----------------+
-| 1       | 127   | 322           | -0.045          | -0.014          |
-+---------+-------+---------------+-----------------+-----------------+
-| 2       | 191   | 324           | -0.067          | -0.003          |
-+---------+-------+---------------+-----------------+-----------------+
-| 3       | 255   | 323           | -0.063          | -0.022          |
-+---------+-------+---------------+-----------------+-----------------+
+=======  =========  ======  ======  ======
+Quarter  Direction  tt      ss      ff
+=======  =========  ======  ======  ======
+0        up         -0.013  -0.026  -0.028
+0        down       +0.036  +0.023  +0.029
+1        up         -0.056  -0.042  -0.051
+1        down       +0.004  +0.001  +0.008
+2        up         -0.060  -0.057  -0.070
+2        down       -0.037  -0.020  -0.020
+3        up         -0.046  -0.065  -0.079
+3        down       -0.032  -0.034  -0.032
+=======  =========  ======  ======  ======
 
-(The local gain is that of units 28 to 35 with cell 16 clear.) A drift cell now trades for
-sixteen units within 0.07 units in frequency. With the first loop's swapped devices, a drift
-cell measured 15.93 units over 20-cycle windows at band 80 (15.06 over three-cycle windows,
-see the note on the drift cell against sixteen fine units in frequency). The same run's capacitance form gave at most 0.0002 units. The frequency form
-has not been run at ss and ff, nor with mismatch.
+================================  =======  =======  =======
+Figure                            tt       ss       ff
+================================  =======  =======  =======
+residual_freq_units               -0.060   -0.065   -0.079
+residual_cap_units (no mismatch)  +0.0002  -0.0049  +0.0002
+residual_units                    -0.060   -0.070   -0.079
+merge_check_ppm                   +1.53    +0.57    +2.84
+cpu_minutes                       24.6     23.6     28.0
+================================  =======  =======  =======
+
+The local gains of units 28 to 35 and of units 12 to 19, above and below code 24, lie
+within 0.8% of each other at every quarter end and corner (319 to 324 ppm at tt, 310 to
+316 ppm at ss, 319 to 331 ppm at ff), so the step at code 24 that the earlier ring sweep
+showed is gone. Every trade is below 0.08 units, about half the proportional step of 0.15
+to 0.2 units.
+
+Seeded runs at tt (``--samples 2``) print the same systematic part as the corner run, since
+their frequency decks are the same nominal decks (the figures agree to every printed digit),
+and their own capacitance residuals (run seeded4, ``signoff sim`` on a scratch configuration
+that holds only the handoff bench, so that the corner run is not repeated):
+
+====  =======  =======  =======  =======  ==============  ===========
+Seed  Cap. q0  Cap. q1  Cap. q2  Cap. q3  residual_units  CPU-minutes
+====  =======  =======  =======  =======  ==============  ===========
+1     +0.0003  +0.0062  +0.0058  +0.0056  -0.054          20.1
+2     +0.0025  +0.0061  +0.0023  -0.0030  -0.058          17.6
+====  =======  =======  =======  =======  ==============  ===========
+
+The capacitance form's 20 samples of the previous bench (bench handoff_c, tt) gave a sigma of
+0.012 units, so the random part at 3 sigma is about 0.04 units against a systematic part of
+at most 0.079 units (ff, quarter 3 up). Two samples say nothing about the sigma, and the row
+needs its 20.
 
 Cost
 ----
 
-On the shared machine, the corner run at tt took 34.7 minutes and 35.9 CPU-minutes in all:
-4.3 minutes for the capacitance form, 20.3 and 21.2 minutes for the two frequency decks side
-by side (1.9 GB each), and 9 minutes for the whole-deck check (2.8 GB). The merged deck agreed
-with the whole dco to 7e-8 ppm (merge_check_ppm). A mismatch sample runs the same decks
-without the check, one at a time to halve its memory. That is about 32 CPU-minutes a sample,
-or some 12 CPU-hours for the 20 samples and three corners. This is far over
-the hour that the bench was given. The frequency form's cost is set by the 1893 kit devices of
-the merged deck, of which the 24 trading units (672) and the merged drift groups (744) are
-most, and by the 430 periods that 16 windows of 20 periods need. We did not find a form that
-keeps a frequency measurement in every sample within the hour.
+CPU-minutes are the bench's own cpu_minutes figure (user and system time of its ngspice
+processes), on the shared machine at a load of 9 to 15 on 8 cores. Deck seconds are
+ngspice's analysis time, which includes waits for a core.
+
+==========================  ==========  ============  ===========  =====  ================================
+Run                         Corner      Steps a       CPU-minutes  Wall   Decks
+                                        period                     min.
+==========================  ==========  ============  ===========  =====  ================================
+tt                          tt          49.4 to 49.6  22.8         16.2   two at a time
+ss                          ss          51.0 to 53.0  21.1         25.4   one at a time
+tt_seeded                   tt, seed 1  50.0          17.5         18     one at a time, seeds side by side
+tt_seeded                   tt, seed 2  50.0          17.9         18     one at a time, seeds side by side
+ssff3                       ss          50.5          23.6         23.8   one at a time
+ssff3                       ff          50.5          28.0         32.2   one at a time, waited for the
+                                                                          whole-dco slot
+tt4                         tt          50.5          24.6         25.0   one at a time
+seeded4                     tt, seed 1  50.5          20.1         20.4   one at a time
+seeded4                     tt, seed 2  50.5          17.6         17.6   one at a time
+==========================  ==========  ============  ===========  =====  ================================
+
+Within a run the capacitance deck took 47 to 60 s (0.45 GB), the whole-dco check 198 to
+333 s (2.96 GB), and each merged band deck 198 to 343 s (1.0 GB) for about 6100 points.
+
+A seeded run is the capacitance form (about 1 CPU-minute) and the four nominal frequency
+decks (about 4 each), so it takes 17.5 to 20 CPU-minutes against the 4 that CI can give it.
+The frequency decks cost about 35 ms a time point (1029 devices), and their length is set by
+the 20 cycles that each of the 16 windows needs. The row's 20 samples therefore cost about
+6.3 CPU-hours, and the three corner runs another 76 CPU-minutes, against about 12 CPU-hours
+for the previous form. Two seeded runs side by side each take 18 to 20 minutes of wall time.
+
+The bench therefore stays outside CI, in the configuration for long benches
+(``make handoff`` runs the three corners, then the 20 samples at tt), and the capacitance form
+no longer runs in CI on its own, since no row reads it.

@@ -24,7 +24,9 @@ driven node does not see that, because it holds the node's swing and common mode
 Fix
 ---
 
-Open. The hand-off row stays pending until a frequency form of the hand-off bench on the dco
-exists. It must switch one drift cell against the sixteen fine units that the tracker
-actually trades (codes 36 down to 20, and 12 up to 28), and the fine array must be checked for
-a gain step at code 24.
+The frequency form of the hand-off bench switches one drift cell against the sixteen fine
+units that the tracker trades (codes 36 down to 20, and 12 up to 28) at the end of every
+quarter, with 23-period windows on a settled bias, and runs outside CI as bench handoff (note on
+the hand-off in frequency). At tt without mismatch the worst trade is -0.072 units, so the step
+that the ring sweep showed at code 24 does not survive long windows. The row
+handoff_residual stays pending until its 20 seeded runs are in CI.

@@ -59,6 +59,16 @@ ff      24.3777 ns       24.3780 ns
 ======  ===============  ================
 
 So the 4 ns offset above most likely came from a different operating point that the B sources
-led ngspice to, and not from the divider itself. The probe stays in the bench for now. It costs
-one more operating point and 36 ns of the closed deck (2.7 minutes at tt, 4.6 at ss and 6.1
-at ff), and the open count's own edge could take its place.
+led ngspice to, and not from the divider itself.
+
+Probe replaced by the open count's edge
+---------------------------------------
+
+The probe cost one more operating point and 36 ns of the closed deck (2.7 minutes at tt, 4.6 at
+ss and 6.1 at ff), so the closed run now starts on the open count's own first divided edge after
+12 ns, which comes while the fine lines still hold code 24. The bench's analysis, repeated on the
+saved waveforms of the three runs in the table above, finds that edge 0.04 ps after the probe's
+at tt, 0.25 ps before it at ss and 0.31 ps before it at ff. An edge up to 1 ns after the open
+count's first code step still counts, because the divider's latency keeps it on code-24 cycles.
+The bench prints the edge as ``transistor_start_edge_ns``, and the 30 ps start check still
+catches a closed deck whose divider starts elsewhere.

@@ -59,15 +59,18 @@ The ring deck's count at fine 24 places two codes 3 units either side of the cod
 of 360 ppm a unit predicts, the middle of the allowed 290 to 430 ppm, so the bracket holds for
 any gain in that range. The preset is interpolated on a log scale between the two counts of
 the loop deck, and the bench fails if they do not bracket the target. The same two counts
-give the local fine gain, which sets Kp for 65 ppm and is printed as ``ring_fine_ppm``.
+give the local fine gain, which sets Kp for the target of the sequencer's gain calibration
+(``txpll.model.calibration.KP_TARGET_PPM``, 65 ppm) and is printed as ``ring_fine_ppm``.
 
 The settling run's behavioural oscillator takes its table from the loop deck's three counts,
 and its divider stays high for the number of ring cycles nearest to the duty of the
 transistor divider in the ``open_loop`` run (``div_duty``, ``settle_high_cycles``).
 
-The preset's frequency offset is read from the ten cycles themselves: the log of the mean ring
-frequency of each divided period is fitted against its applied code, and the fit at the
-preset code gives ``preset_error_ppm``.
+The preset's frequency offset is read from the ten cycles themselves. Each divided period holds
+exactly 20 ring cycles, so its length over 20 is its mean ring period. The log of that mean
+frequency is fitted against the applied code, and the fit at the preset code gives
+``preset_error_ppm`` (see the note on the model replay for why the ring edges inside the
+period are not used).
 
 Level files
 -----------

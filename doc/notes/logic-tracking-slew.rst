@@ -29,3 +29,7 @@ proportional path slewed the phase, so the loop cycled through hand-offs and nev
 locked. The automatic sequence closes with Ki = 0 for 8192 cycles and did not show
 this. The bench's manual starts now put the divided edge 40 ps before the reference
 edge when the loop closes, as a start in lock.
+
+The model's drift rows later showed that Kp/256 could not hold lock through the ramp at the
+ring's measured noise, so Ki is now Kp/64 (register ki_shift) with a 44 ppm target, which
+follows about 0.69 ppm a cycle (see the note on the integral gain).

@@ -35,11 +35,10 @@ kp_target   Bandwidth over bands  Peaking    Jitter
 Fix
 ---
 
-Open. The register target belongs to the logic and to the plan, and the model takes the same
-default from the register file. About 50 ppm centres the loop near the specification's
-1.5 MHz at tt. A narrower loop holds slow wander less well, though. At 50 ppm the model's
-drift runs on the same figures (a one-off script on txpll.model.drift, not kept) lose lock
-1601 times (777 with every cell exactly 16 units) against 461 and 402 at 65 ppm. The bias
-flicker below the filter's pole must therefore come down before the target is lowered (see
-the note on drift hold and the bias flicker), and the loop bench must then be run at every
-corner with the new target, because the bandwidth moves steeply with it.
+The target alone can't fix this, because a narrower loop holds slow wander less well. At
+50 ppm the model's drift runs on the same figures (a one-off script on txpll.model.drift, not
+kept) lost lock 1601 times (777 with every cell exactly 16 units) against 461 and 402 at
+65 ppm. The integral step therefore went up to Kp/64 and the target down to 44 ppm, which
+puts the bandwidth inside its row at every corner in the model, with 2.46 MHz at ff the
+closest (see the note on the integral gain). The bandwidth moves steeply with the target, so
+the loop bench must be run at every corner after any change to either register.

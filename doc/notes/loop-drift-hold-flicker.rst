@@ -50,9 +50,10 @@ The model takes the bias flicker as 1/f below 10 kHz, where the kit's diode fall
 Fix
 ---
 
-Open. The filter can't remove noise below its own pole, and that is by design. The next
-attempt is a bias diode of larger area, which lowers the flicker at every offset: four units
-at 400 uA (about 0.54 mW more) take 6 dB off, and a longer diode more at no power but with a
+The integral now steps by Kp/64 instead of Kp/256, with the target at 44 ppm, so tracking
+gear follows up to 0.69 ppm a cycle against the ramp's 0.14. The model's drift runs on the
+same block figures then lost lock at no corner (see the note on the integral gain). The filter
+can't remove noise below its own pole, and that is by design. A bias diode of larger area
+would still widen the margin, because it lowers the flicker at every offset: four units at
+400 uA (about 0.54 mW more) take 6 dB off, and a longer diode more at no power but with a
 re-centred mirror. The drift tracker's 64 cycles of acquisition gear are the plan's and stay.
-A lower Kp target, which the bandwidth row asks for, makes this worse (1601 losses at 50 ppm,
-see the note on the loop bandwidth at the lower noise).

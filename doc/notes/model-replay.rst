@@ -5,7 +5,8 @@ Row model_agreement compares the phase correction of the lock bench's ten transi
 with the model's replay of them from the same start. The model must not borrow its gain from
 the transistor deck, or it agrees whatever its own parameters are (review row P5). So
 ``txpll.lock_model`` makes its own block run of the dco at the lock bench's corner and band,
-and takes from the transistor deck only the start phase and the preset's frequency offset.
+and takes from the transistor deck only its start (phase and held decision) and the preset's
+frequency offset.
 
 Block run
 ---------
@@ -15,8 +16,13 @@ from benches/loop.py), loaded by the converter and stepped through fine 24, then
 the preset's side of 24, then the other of 12 and 36. Each window counts 20 ring cycles at the
 ten cycles' own 50 steps a cycle (20 ps at 1 GHz), after 12 cycles of settling from the start
 and 5 after each step of the fine lines. The deck merges the held units and cells with the
-loop bench's grouping. The whole dco repeats the first two windows side by side with it, and
-the run fails when the two count more than 100 ppm apart.
+loop bench's grouping. The whole dco repeats the first two windows, and the run fails when
+the two count more than 100 ppm apart.
+
+The lock bench runs the block run at every corner beside its ten transistor cycles. It needs
+only the band and the side of 24 that the preset lies on, so it starts as soon as the open
+counts give the preset code, and its two decks run one after the other to keep the bench at
+two ngspice processes.
 
 The model's gain is the local gain over the span that holds the preset (24 to 36 for a preset
 above 24). The replay builds a constant-gain oscillator through the preset offset at the preset
@@ -24,75 +30,131 @@ code, calibrates Kp on it with the sequencer's counts at 12 and 36, and runs nin
 cycles with the logic's fixed-point filter and sigma-delta in acquisition gear. Both the local
 gain and the calibrated gain are printed.
 
-The closed deck hands the fine lines to the logic 2 ns before its first regular edge, and on
-that edge the logic registers the first cycle's code from the decision it holds from reset,
-which is late. The first cycle therefore runs at the preset minus 4 Kp, not at code 24, and the
-replay does the same (``first_decision=False``).
+Start of the replay
+-------------------
 
-Results at tt
+The replay starts from the transistor run's state at its first regular edge, which is more than
+its phase. The closed deck hands the fine lines to the logic 2 ns before that edge, and on it the
+logic registers the first cycle's code from the decision it holds from reset. In acquisition gear
+that code lies 4 Kp above or below the preset, and the held decision is not the same in every run.
+The earlier tt runs held a late decision, while the ss run below held an early one, so its first
+cycle ran on code 26 instead of 25 and its phase rose by 0.9 ps. The bench reads the held decision
+from the logic's first registered output (above the preset means early), prints it as
+``transistor_first_early`` and passes it to the replay. Like the start phase it is part of the
+state the run starts from, not a parameter of the model.
+
+Preset offset
 -------------
 
-The block runs below were made by ``txpll.lock_model.model_agreement`` outside signoff, with
-the header, the leaf netlist and the ten-cycle figures of the last tt lock bench run
-(``signoff sim signoff/txpll.toml lock --corner tt``, schematic: band 79, preset 26.7382,
-preset offset -6.82 ppm, Kp 0.1768 unit from the lock bench's 367.7 ppm, phases from +59.88 to
--6.30 ps).
+In the closed run the ring periods alternate, about 998.6 and 1000.7 ps at tt. The bench used to
+take each divided period's ring period as the mean of the 19 intervals between its first and last
+ring edge. That leaves one interval unpaired, and because a divided period holds an even number
+of ring cycles the same one is left out every time, so the offset read 60 to 77 ppm low. A
+divided period holds exactly 20 ring cycles, so the bench now takes its length over 20
+(``txpll.lock.ring_periods``).
 
-=============================  =================  =================
-Figure                         Settling 6 cycles  Settling 12 cycles
-=============================  =================  =================
-fine 12, 24, 36 (GHz)          1.00557, 1.00097,  1.00557, 1.00099,
-                               0.996477           0.996483
-merged against whole (ppm)     0.0023             0.0022
-local gain 24 to 36 (ppm)      375.25             376.44
-calibrated gain (ppm)          373.84             378.93
-Kp (units)                     0.17386            0.17152
-model phase fall (ps)          56.13              48.79
-transistor phase fall (ps)     66.18              66.18
-model_error_pct                15.2               26.3
-ngspice CPU (minutes)          10.5               11.3
-=============================  =================  =================
+The divider's latency adds a smaller error. The ring cycles that a divided period counts begin
+about 2 ns before its first edge, so a period that follows a code change holds about 2 ns of the
+previous code, and the first period holds code 24 from before the handover. Only the periods on
+the same code as the period before are fitted (``transistor_offset_periods``), and every period is
+used when fewer than two of them remain or none lies within a unit of the preset.
 
-The whole dco gave the same local gain as the merged one to 0.01 ppm. A rerun of the second
-form reproduced every figure (11.2 CPU-minutes). The peak memory was 3.1 GB, nearly all of it
-the whole deck, which also takes about two thirds of the CPU time.
+The bench's analysis was repeated on the saved waveforms of five lock bench runs (schematic,
+``signoff sim``). The first three are the runs from before this change at tt, ss and ff, the last two are the
+runs in the table of results.
 
-Start-up creep in the first window
-----------------------------------
+===================  ==================  ===============  ==================
+Run                  Ring edges inside   Divided period   Steady periods
+                     (ppm)               (ppm)            only (ppm)
+===================  ==================  ===============  ==================
+tt, band 79          -61.1               +4.8             +2.7
+ss, band 23          -46.5               +54.1            +3.2
+ff, band 157         -86.9               -10.1            -24.0
+tt, band 79, rerun                       +3.8             +0.7
+ss, band 23, rerun                       +44.1            -4.4
+===================  ==================  ===============  ==================
 
-With 6 cycles of settling the first window read 27 ppm slow. The ring period creeps from
-999.21 ps at the seventh cycle to 999.01 ps at the twentieth, while a step of the fine lines
-settles within four cycles (1001.42, 996.36, 994.69, 994.50 ps after the step from 36 to 12).
-Twelve cycles of settling moved fine 24 by 20 ppm and the local gain by 1.2 ppm.
+Both ss runs started with one period on code 26, which also holds 2 ns of code 24, and that
+period set the slope of the fit. The steady periods agree with the
+mean ring period on code 25 carried to the preset with the open counts' gain (-3.1 ppm in the
+rerun).
 
-Miss at tt (open)
------------------
+Results
+-------
 
-The second run misses the row with 26.3%. Two causes add up.
+The lock bench ran at tt, ss and ff side by side (``signoff sim signoff/txpll.toml lock --corner
+CORNER``, schematic), with the ring period from the divided
+period and the replay inside the bench. The held decision and the steady-period fit were added
+while these runs were under way, so the bench used all periods and a late first decision. The
+rows marked finished repeat the bench's analysis and the replay with the finished code on the
+same saved decks and block runs.
 
-The preset offset that the lock bench prints is 60 to 77 ppm low. In the closed run the ring
-periods alternate between about 998.6 and 1000.7 ps, and the bench takes each divided period's
-ring period as the mean of the 19 intervals between its first and last ring edge, so every mean
-carries half of one unpaired interval. The divided period itself holds exactly 20 ring cycles,
-and it gives +326 ppm at code 26 and +70.0 ppm at the preset (the bench's own fit), against the
--6.82 ppm it printed. The transistor phase falls about 6.3 ps a cycle at code 26, and the
-replay with -6.82 ppm falls 5.4 ps.
+==========================  ============  ============  ============
+Figure                      tt            ss            ff
+==========================  ============  ============  ============
+band                        79            23            157
+preset code                 25.747        25.698        25.137
+preset offset (ppm)         +3.8          +44.1         +37.6
+first decision held         late          early         late
+phases (ps)                 +59.6 to      +60.5 to      +59.3 to
+                            +7.8          +21.2         +9.9
+model local gain (ppm)      376.0         365.4         354.2
+model calibrated gain (ppm) 373.8         363.7         356.0
+merged against whole (ppm)  0.002         0.006         -0.006
+model phase fall (ps)       51.2          61.2          58.0
+transistor phase fall (ps)  51.8          39.4          49.4
+model_error_pct, bench      1.1           55.5          not printed
+offset, finished code (ppm) +0.7          -4.4          +37.6
+model_error_pct, finished   2.2           3.9           17.3
+==========================  ============  ============  ============
 
-The other cause is the dither. At this preset the filter output starts 0.03 to 0.05 unit above
-26 and falls 0.011 unit a cycle, so whether one cycle at code 25 lands in the nine is decided by
-a few hundredths of a unit. One such cycle is about 7 ps, a tenth of the correction, and the
-figure moves in steps of that size with Kp. The transistor run has its cycle at code 25 in
-cycle 6. The model's calibrated Kp of 0.1715 unit (0.7% of it from the count quantisation of
-the calibration) puts none in the nine, and the first run's 0.1739 put it in cycle 8.
+The ff run did not finish. Its whole-deck count took 51 minutes at the machine's load, and
+signoff stopped the bench at its 100-minute limit while the model's whole dco and the settling
+run were still running, so no figure of it was printed. Its ff column comes from the bench's
+analysis on the saved decks (ten cycles, open counts and the merged block run, which had
+finished), and the merge check of its block run is from a separate run of the block run and
+the settling run on the same netlist (19.7 CPU-minutes). On those
+decks ff counted 0 miscounts and 0 wrong corrections of 7 judged, the merged loop deck came
+within 18.6 ppm of the whole deck, and the settling run settled after 26 cycles from +39.4 ps.
+At ff the code dithers between 24 and 25 with one cycle in three on 25, so fewer than two
+steady periods lie within a unit of the preset, and every period is fitted.
 
-Replayed offline with the same model (gain 376.44 ppm) and the offset from the divided periods,
-the error is 5.4% (+70.0 ppm, phases 59.9, 52.9, 46.0, 39.0, 32.1, 25.1, 18.1, 11.2, 4.2, -2.7 ps).
-With +54.7 ppm, the offset at the preset from code 26 by the lock bench's gain, it is 9.6%.
-These are not bench runs. The next step is for the lock bench to take each ring period as its
-divided period's length over the ring edges that it holds, and then to rerun the lock bench at
-tt.
+The ss miss in the bench run is the start state and the offset together. The replay's first
+cycle ran on code 24, 8 Kp below the transistor's code 26, and fell 13.3 ps against a rise of
+0.9 ps. Its later cycles on code 25 fell 6.0 ps each against the transistor's 5.1 to 5.3 ps,
+because the offset was 48 ppm high. The offline figures use the logic's integral shift of 8 (Ki
+is Kp/256), which the co-simulated core in these decks has. Note that ``txpll.model.fixed`` now
+shifts by 6 and the calibration aims Kp at 44 ppm, so the next lock bench run compares a model
+with the new arithmetic against the co-simulated core until the lock bench runs the register
+logic.
 
-The first cycle of the transistor run falls 7.9 ps against about 6.3 ps for the later ones,
-because its divided period still counts ring cycles run at code 24 before the fine lines
-switched, through the divider's latency (about 2 ns of them, judged by the extra fall). The
-replay leaves this out. It is about 1.6 ps, 2% of the correction.
+Dither
+------
+
+A few hundredths of a unit of the filter output decide whether a cycle on the next code down lands
+in the nine, and one such cycle is about 7 ps, a tenth of the correction. The figure therefore
+moves in steps of that size with Kp. At tt the filter output starts 0.03 to 0.05 unit above the
+code and falls by Ki a cycle, so a 0.7% change of the calibrated Kp from the count quantisation
+of the calibration can move one cycle in or out. With the current arithmetic (an integral step of
+Kp/4 a cycle in acquisition gear, against Kp/16 in the decks' core) the replay of the ss rerun
+puts such a cycle in cycle 7, and the figure rises from 3.9% to 14.7%.
+
+Earlier offline runs at tt
+--------------------------
+
+Before the bench called it, ``txpll.lock_model.model_agreement`` was run outside signoff on the
+header, leaf netlist and ten-cycle figures of an earlier tt lock bench run (band 79, preset
+26.7382, offset -6.82 ppm as the bench then read it, phases from +59.88 to -6.30 ps). With 12
+cycles of settling before the first window it gave a local gain of 376.44 ppm, a calibrated
+gain of 378.93 ppm and 26.3%, in 11.3 CPU-minutes, nearly all of it and 3.1 GB of memory for the
+whole dco. The whole dco gave the same local gain as the merged one to 0.01 ppm. With the offset
+from the divided periods (+70.0 ppm) the same replay gave 5.4%.
+
+With 6 cycles of settling the first window read 27 ppm slow. The ring period creeps from 999.21
+ps at the seventh cycle to 999.01 ps at the twentieth, while a step of the fine lines settles
+within four cycles (1001.42, 996.36, 994.69, 994.50 ps after the step from 36 to 12), so the block
+run now settles for 12 cycles first and 5 after each step.
+
+The first cycle of a transistor run falls about 1.6 ps more than the replay, because its divided
+period still counts about 2 ns of code-24 cycles through the divider's latency. That is 2% of
+the correction and is left out of the replay.

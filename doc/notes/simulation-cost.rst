@@ -225,13 +225,23 @@ loop                       tt        20.6            the noise module's whole dc
                                                      the merge check, saving 5.1
 loop                       ss        20.4
 loop                       ff        27.5
-handoff, frequency form    tt        35.9            two merged decks of 1.9 GB, 14 each
-handoff, seeded run        tt        about 32        so 20 samples need about 12 CPU-hours
+handoff, corner run        tt        24.6            four nominal merged decks of 1.0 GB and
+                                                     the whole-dco check
+handoff, seeded run        tt        17.6 to 20.1    so 20 samples need about 6.3 CPU-hours
 logic                      none      about 10        a million locked cycles in cocotb 6.5
 =========================  ========  ==============  ===========================================
 
 The hand-off bench therefore runs outside CI (``make handoff``, configuration
-benches/long.toml) and its row stays pending. The loop bench joined CI once it fell to about
-20 CPU-minutes a corner. The lock bench's whole-deck count and its start-up writes run one
-after the other and are its largest parts, and the decks that hold the
-co-simulated logic take about 76 time points a nanosecond against 52 without it.
+benches/long.toml) and its row stays pending. Its seeded runs repeat the same nominal
+frequency decks, which are most of their cost. The loop bench joined CI once it fell to about
+20 CPU-minutes a corner. The decks that hold the co-simulated logic take about 76 time points a nanosecond against
+52 without it.
+
+The lock bench now runs its steps on two workers, without the probe pass of the closed deck,
+and with the model's own block run of the dco beside its ten cycles. At tt on a machine
+loaded with about twelve other runs (``signoff sim signoff/txpll.toml lock --corner tt``),
+it took 43.5 minutes of wall time: band search 8.5, open count and start-up writes 8.6 side
+by side, ten cycles 19.0, whole-deck count 17.4, model block run 9.1 and settling run 4.3
+minutes. The whole deck was then cut to count at fine 24 alone, which is all the merge check
+needs. At tt that count took 7 minutes on the same loaded machine, against 32 for the three
+windows in an earlier run, and read the same 1.00064 GHz.

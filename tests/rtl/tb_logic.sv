@@ -213,7 +213,7 @@ module tb_logic;
         $display("model gain %.4f", 1e6 * (ring_ghz(band, 12.0, set) - ring_ghz(band, 36.0, set))
                                     / (24.0 * target));
         $display("model cells %0d", set);
-        for (int addr = 16; addr < 26; addr++) begin
+        for (int addr = 0; addr < 26; addr++) begin
             read_register(5'(addr), value);
             $display("register %0d %0d", addr, value);
         end

@@ -19,7 +19,7 @@ from txpll.model import fixed
 M_CYCLES = 16384
 LOW_CODE = 12
 HIGH_CODE = 36
-KP_TARGET_PPM = 65
+KP_TARGET_PPM = 44
 KP_SCALE = 25770
 DELTA_RANGE = (59, 294)
 OFFSET_CLAMP = 2047
@@ -49,7 +49,9 @@ def count(frequency: float, ratio: int, f_ref: float, cycles: int = M_CYCLES, er
     return math.floor(cycles * frequency / (ratio * f_ref)) + error
 
 
-def from_counts(count_low: int, count_high: int, target_ppm: int = KP_TARGET_PPM) -> Calibration:
+def from_counts(count_low: int, count_high: int, target_ppm: int | None = None) -> Calibration:
+    if target_ppm is None:
+        target_ppm = KP_TARGET_PPM
     delta = count_low - count_high
     if not DELTA_RANGE[0] <= delta <= DELTA_RANGE[1]:
         raise CalibrationError(f"counts {count_low} at fine 12 and {count_high} at fine 36 differ by {delta}, "
@@ -67,7 +69,7 @@ def from_counts(count_low: int, count_high: int, target_ppm: int = KP_TARGET_PPM
     return Calibration(count_low, count_high, gain_ppm, kp, preset / fixed.ONE)
 
 
-def calibrate(frequency_at, ratio: int, f_ref: float, errors=(0, 0), target_ppm: int = KP_TARGET_PPM) -> Calibration:
+def calibrate(frequency_at, ratio: int, f_ref: float, errors=(0, 0), target_ppm: int | None = None) -> Calibration:
     """Calibration on an oscillator given as frequency_at(code), with count errors at 12 and 36."""
     low = count(frequency_at(LOW_CODE), ratio, f_ref, M_CYCLES, errors[0])
     high = count(frequency_at(HIGH_CODE), ratio, f_ref, M_CYCLES, errors[1])

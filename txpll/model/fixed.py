@@ -1,7 +1,7 @@
 """The logic's fixed-point loop arithmetic, cycle by cycle.
 
 PI filter in fine units with 16 fractional bits, as in the RTL:
-    y[k] = sat(I[k] + Kp e[k]),   I[k+1] = sat(I[k] + Ki e[k]),   Ki = Kp >> 8,
+    y[k] = sat(I[k] + Kp e[k]),   I[k+1] = sat(I[k] + Ki e[k]),   Ki = Kp >> INTEGRAL_SHIFT,
 with Kp << 2 and Ki << 4 in acquisition gear, and both words saturating at 0 and 48 units.
 First-order sigma-delta:  s = y + r,  code = s >> 16,  r' = s mod 2^16.
 Drift tracker on the integral:  I >= 36  ->  one cell set, I -= 16, y -= 16;
@@ -17,6 +17,7 @@ ONE = 1 << FRACTION_BITS
 FULL_SCALE = 48 * ONE
 MID_SCALE = 24 * ONE
 KP_BITS = 16
+INTEGRAL_SHIFT = 6
 
 DRIFT_CELLS = 32
 DRIFT_MID = 16
@@ -42,9 +43,10 @@ def gear_steps(kp: int, track: bool) -> tuple[int, int]:
     """Proportional and integral steps of one decision, in 2^-16 units."""
     if not 0 < kp < (1 << KP_BITS):
         raise ValueError(f"Kp word {kp} does not fit {KP_BITS} bits or is zero")
+    ki = kp >> INTEGRAL_SHIFT
     if track:
-        return kp, kp >> 8
-    return kp << 2, (kp >> 8) << 4
+        return kp, ki
+    return kp << 2, ki << 4
 
 
 @dataclass

@@ -23,6 +23,8 @@ from dataclasses import dataclass, field, replace
 import numpy as np
 from scipy import optimize
 
+from txpll.model import fixed
+
 JITTER_BAND = (10e3, 25e6)
 ALIASES = 16
 GRID_POINTS = 3000
@@ -163,7 +165,7 @@ class Loop:
     @property
     def gains(self):
         """Proportional and integral gains in fine units per decision."""
-        ki = (self.kp >> 8) if self.ki is None else self.ki
+        ki = (self.kp >> fixed.INTEGRAL_SHIFT) if self.ki is None else self.ki
         if self.track:
             return self.kp / 65536, ki / 65536
         return 4 * self.kp / 65536, 16 * ki / 65536

@@ -1,20 +1,24 @@
 """The loop cycle by cycle, with the logic's arithmetic and seeded oscillator noise.
 
-Detector input at edge k:  x[k] = theta[k] + n_pd[k], early when x < 0, a coin toss inside the
-metastable window. The code registered on edge k+1 runs the oscillator over cycle k+1:
+Detector input at edge k:  x[k] = theta[k] + n_pd[k]. The detector samples the divided clock,
+which is high for a share D of its period, so x wraps into -D T_ref to (1 - D) T_ref and is
+early when below 0, a coin toss inside the metastable window around the rising edge. The falling
+edge gets no window, because only a slip crosses it. The code registered on edge k+1 runs the
+oscillator over cycle k+1:
     ln f[k]/f_target = ln f(code, cells) + drift[k] + y_noise[k]
     theta[k+1] = theta[k] + T_ref (1 / (1 + delta[k]) - 1),   delta = f/f_target - 1.
 The oscillator noise y_noise is fractional frequency averaged over a reference cycle, with
-one-sided spectrum 2 f^2 L(f) / f0^2. The loop starts locked. Lock drops when a run of equal
-decisions reaches 512 outside the 64 cycles after a hand-off, or on a cycle slip (|theta|
-beyond half a reference period), and the loop then runs in acquisition gear until four
-windows of 256 cycles in a row hold no run longer than 16. The lock detector's frequency-count
-test is taken as passed.
+one-sided spectrum 2 f^2 L(f) / f0^2. The loop starts locked unless told otherwise. Lock drops
+when a run of equal decisions reaches 512 outside the 64 cycles after a hand-off, or on a cycle
+slip (theta leaving -D T_ref to (1 - D) T_ref), and the loop then runs in acquisition gear until
+four windows of 256 cycles in a row hold no run longer than 16. The lock detector's
+frequency-count test is taken as passed.
 """
 
 from __future__ import annotations
 
 import math
+import numbers
 from dataclasses import dataclass, field
 
 import numpy as np
@@ -90,20 +94,30 @@ class Trace:
     unlocks: int = 0
     slips: int = 0
     longest_run: int = 0
+    locked: bool = True
     events: list = field(default_factory=list)
 
 
 def run(oscillator: Oscillator, kp: int, f_ref: float, cycles: int, *, theta0=0.0, integral=24.0,
         code=None, cells=fixed.DRIFT_MID, track=True, drift=None, noise=None, pd_sigma=0.0,
         metastable=0.0, residual=0.0, seed=1, integral_on=True, tracker_on=True,
-        acquire_after_handoff=fixed.ACQUIRE_AFTER_HANDOFF) -> Trace:
+        acquire_after_handoff=fixed.ACQUIRE_AFTER_HANDOFF, duty=0.5, hold=0, locked=True) -> Trace:
     """Closed loop for a fixed count of reference cycles.
 
     drift and noise are per-cycle additions to ln f (arrays of `cycles` values or None), and
-    residual is added to every drift cell's step, in fine units.
+    residual is added to every drift cell's step, in fine units. duty is the divided clock's
+    high share. For the first `hold` cycles the integral path, the drift tracker and the lock
+    detector stay idle, as while the sequencer holds Ki at 0. A theta0 outside the duty's
+    window is wrapped into it without counting a slip.
     """
     if cycles < 1:
         raise ModelError("the run needs at least one cycle")
+    if isinstance(duty, bool) or not isinstance(duty, numbers.Real) or not 0 < duty < 1:
+        raise ModelError(f"the divided clock's duty must lie strictly between 0 and 1, got {duty!r}")
+    if isinstance(hold, bool) or not isinstance(hold, numbers.Integral) or hold < 0:
+        raise ModelError(f"the hold must be a whole number of cycles, got {hold!r}")
+    if isinstance(theta0, bool) or not isinstance(theta0, numbers.Real) or not math.isfinite(theta0):
+        raise ModelError(f"the start phase must be a finite number, got {theta0!r}")
     for name, series in (("drift", drift), ("noise", noise)):
         if series is not None and len(series) < cycles:
             raise ModelError(f"{name} holds {len(series)} values for {cycles} cycles")
@@ -115,12 +129,21 @@ def run(oscillator: Oscillator, kp: int, f_ref: float, cycles: int, *, theta0=0.
     coins = rng.random(cycles) < 0.5
     drift = np.zeros(cycles) if drift is None else np.asarray(drift, dtype=float)
     noise = np.zeros(cycles) if noise is None else np.asarray(noise, dtype=float)
+
+    # Plain lists index several times faster than arrays in the cycle loop
+    pd_noise, coins = pd_noise.tolist(), coins.tolist()
+    drift, noise = drift[:cycles].tolist(), noise[:cycles].tolist()
     half_window = metastable / 2
+    early_span = duty * period
+    late_span = period - early_span
 
     state = fixed.LoopState(integral=fixed.word(integral), cells=cells, acquire_after_handoff=acquire_after_handoff)
     applied_code = int(round(integral)) if code is None else int(code)
     applied_cells = cells
-    theta = theta0
+    locked = bool(locked)
+    theta = float(theta0)
+    if theta < -early_span or theta > late_span:
+        theta -= period * math.floor((theta + early_span) / period)
 
     thetas = np.empty(cycles + 1)
     decisions = np.empty(cycles, dtype=np.int8)
@@ -131,7 +154,6 @@ def run(oscillator: Oscillator, kp: int, f_ref: float, cycles: int, *, theta0=0.
     run_length = 0
     last = None
     blank = 0
-    locked = True
     window_cycle = 0
     window_long = False
     good_windows = 0
@@ -139,11 +161,16 @@ def run(oscillator: Oscillator, kp: int, f_ref: float, cycles: int, *, theta0=0.
 
     for k in range(cycles):
         x = theta + pd_noise[k]
-        early = bool(coins[k]) if abs(x) < half_window else x < 0
-        handoff = state.step(early, kp, track and locked, integral_on, tracker_on)
+        if x < -early_span or x > late_span:
+            x -= period * math.floor((x + early_span) / period)
+        early = coins[k] if abs(x) < half_window else x < 0
+        holding = k < hold
+        handoff = state.step(early, kp, track and locked, integral_on and not holding, tracker_on and not holding)
 
         # Run length, blanked after a hand-off
-        if handoff:
+        if holding:
+            run_length = 0
+        elif handoff:
             trace.handoffs += 1
             blank = acquire_after_handoff
             run_length = 0
@@ -156,7 +183,9 @@ def run(oscillator: Oscillator, kp: int, f_ref: float, cycles: int, *, theta0=0.
         last = early
 
         # Lock detector
-        if locked:
+        if holding:
+            pass
+        elif locked:
             if run_length >= RUN_LIMIT:
                 locked = False
                 trace.unlocks += 1
@@ -175,10 +204,11 @@ def run(oscillator: Oscillator, kp: int, f_ref: float, cycles: int, *, theta0=0.
         # Oscillator over the cycle, on the code registered at this edge's start
         log_f = table[applied_code] - (applied_cells - fixed.DRIFT_MID) * cell_step + drift[k] + noise[k]
         theta += period * (math.exp(-log_f) - 1)
-        if abs(theta) > period / 2:
-            trace.slips += 1
+        if theta < -early_span or theta > late_span:
+            turns = math.floor((theta + early_span) / period)
+            trace.slips += abs(turns)
             trace.events.append((k, "slip"))
-            theta -= math.copysign(period, theta)
+            theta -= turns * period
             if locked:
                 locked = False
                 trace.unlocks += 1
@@ -190,6 +220,7 @@ def run(oscillator: Oscillator, kp: int, f_ref: float, cycles: int, *, theta0=0.
         codes[k] = applied_code
         cell_trace[k] = applied_cells
         integrals[k] = state.integral / fixed.ONE
+    trace.locked = locked
     return trace
 
 

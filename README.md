@@ -25,7 +25,7 @@ Every figure below is from the schematic (no layout is drawn yet). Unless a row 
 | Band reach, drift at mid | 0.8 GHz or below, 1.1 GHz or above | 0.606 to 1.411 GHz (tt), 0.488 to 1.125 GHz (ss), 0.777 to 1.804 GHz (ff) | bench osc, each corner, merged dco checked against the whole dco (within 0.51 ppm) |
 | Fine gain, lowest and highest local gain | 250 to 500 ppm a unit | 298.3 to 455.4 (tt), 291.3 to 440.2 (ss), 299.9 to 458.2 (ff) | bench osc, one unit step at fine 0, 12, 24, 36 and 48 over 20 ring cycles, at the screened quarter ends at drift mid and 9 cells off mid |
 | Smallest band overlap | 0.25 band steps | 2.95 (tt), 2.88 (ss), 2.91 (ff) | bench osc, each corner |
-| Hand-off residual, frequency form | 1 fine unit at 3 sigma | pending: worst -0.067 units at tt without mismatch, capacitance part 0.0002 | bench handoff outside CI (`make handoff`), tt, one run without mismatch |
+| Hand-off residual (handoff_residual, and own row handoff_frequency) | 1 fine unit at 3 sigma | pending: worst trade -0.060 (tt), -0.070 (ss), -0.079 units (ff) without mismatch, within 0.03 units of resolution; seeds 1 and 2 at tt -0.054 and -0.058; the 20 samples (about 6 CPU-hours) not run | bench handoff outside CI (`signoff sim`, configuration benches/long.toml), frequency form on nominal merged decks checked against the whole dco (within 2.9 ppm), capacitance form with the sample's mismatch |
 | Divider miscounts, N = 16 to 22 at 0.76 and 1.16 GHz and the fastest band plus 5%, from the operating point | 0 | 0 at tt, ss and ff | bench div, each corner |
 | Divider miscounts from nine seeded power-up states (own row) | 0 | 0 at tt, ss and ff | bench div, each corner |
 | Static phase error | 20 ps at 3 sigma | -4.2 to +5.9 ps (mean 0.87 ps, sigma 1.67 ps) | bench pd, tt, 20 mismatch samples |
@@ -36,10 +36,10 @@ Every figure below is from the schematic (no layout is drawn yet). Unless a row 
 | Model against the ten cycles (model_agreement) | 20% | pending: 26.3% at tt (model gain 376.4 ppm, calibrated 378.9 ppm), on the last tt lock run's decks outside signoff | txpll.lock_model, its own merged dco block run |
 | Logic outputs unknown after reset, drift write hazards | 0, 0 | 0, 0 | bench logic (Icarus) |
 | Self-checking logic bench (logic_bench) | 0 failures | 0 failures in 10 cases, including a million locked cycles and two calibration failures | bench logic (cocotb and Icarus around a plant fed from the model), run with `signoff sim` after the band search's last fix |
-| Integrated jitter, 10 kHz to 25 MHz | 15 ps (stretch 12) | 4.55 (tt), 5.81 (ss), 3.82 ps (ff) | bench loop, each corner; model estimate from simulated sensitivities and device noise |
-| Jitter-transfer bandwidth over bands | 0.6 to 2.5 MHz | 2.96 to 3.49 (tt), 1.92 to 2.12 (ss), 4.08 to 4.73 MHz (ff); pending above 2.5 at tt and ff | bench loop, each corner, model |
-| Peaking, reference spur, drift spare | 1 dB, -35 dBc, 10% | 0.14 / 0.17 / 0.12 dB, -93.3 / -90.0 / -100.8 dBc, 18.75% at every corner | bench loop, each corner, model |
-| Losses of lock over temperature (drift_hold) | 0 | pending: 459 (tt), 329 (ss), 391 (ff), from the bias flicker below its filter's pole | bench loop, each corner, model |
+| Integrated jitter, 10 kHz to 25 MHz | 15 ps (stretch 12) | 4.85 (tt), 6.84 (ss), 3.87 ps (ff) | bench loop, each corner (`signoff sim`), Ki = Kp/64 at 44 ppm; model estimate from simulated sensitivities and device noise |
+| Jitter-transfer bandwidth over bands | 0.6 to 2.5 MHz | 1.61 to 1.81 (tt), 1.06 to 1.14 (ss), 2.18 to 2.46 MHz (ff) | bench loop, each corner (`signoff sim`), model |
+| Peaking, reference spur, drift spare | 1 dB, -35 dBc, 10% | 0.74 / 0.98 / 0.62 dB, -93.3 / -90.0 / -100.8 dBc, 18.75% at every corner | bench loop, each corner (`signoff sim`), model |
+| Losses of lock over temperature (drift_hold) | 0 | 0 at tt, ss and ff (longest runs 275, 270 and 244 against the run limit of 512) | bench loop, each corner (`signoff sim`), model |
 | DCO phase noise at 1 MHz | budget -95 dBc/Hz | -97.6 (tt), -94.9 (ss), -99.6 dBc/Hz (ff); bias mirror -117.3 at tt behind its 28 kHz filter | txpll.noise inside bench loop, target band, fine 24, drift at mid |
 | Whole sign-off run | 60 minutes on 8 cores | 85.7 minutes and 545 CPU-minutes, over the 60-minute aim (pending ci-time); the lock bench at ff is the longest part | `.ci/run` on a fresh clone, no swap |
 
@@ -66,7 +66,7 @@ Writing the ratio register, or the control register with its start bit set, open
 | 0x00 | control[3:2] gear | 0 | RW | 0 follows lock (acquisition until lock asserts, then tracking), 1 holds acquisition gear, 2 holds tracking gear. In modes 0 and 2 every drift hand-off still forces 64 cycles of acquisition gear. |
 | 0x00 | control[4] tracker_off | 0 | RW | 1 stops the drift tracker from making hand-offs. |
 | 0x01 | ratio[2:0] | 4 | RW | P of the divider, N = 16 + P (4 gives N = 20, 1.0 GHz). A write restarts the sequence. |
-| 0x02 | kp_target[15:0] | 65 | RW | Kp times the measured fine gain after calibration, in ppm. |
+| 0x02 | kp_target[15:0] | 44 | RW | Kp times the measured fine gain after calibration, in ppm. |
 | 0x03 | run_acquire[15:0] | 16 | RW | Longest run of equal decisions allowed in a clean 256-cycle window out of lock. |
 | 0x04 | lock_windows[7:0] | 4 | RW | Clean windows in a row needed for lock. |
 | 0x05 | run_track[15:0] | 512 | RW | A run of this length drops lock. |
@@ -76,13 +76,14 @@ Writing the ratio register, or the control register with its start bit set, open
 | 0x09 | manual_kp[15:0] | 0x3000 | RW | Kp of the manual mode, in fine units with 16 fractional bits. |
 | 0x0A | manual_integral[21:16] | 24 | RW | Integer part of the manual mode's integral preset, in fine units. |
 | 0x0B | manual_integral[15:0] | 0 | RW | Fraction of the manual mode's integral preset. |
+| 0x0C | ki_shift[3:0] | 6 | RW | Ki is Kp >> ki_shift in tracking gear (6 gives Kp/64), and acquisition gear multiplies it by 16. Takes effect at once. |
 | 0x10 | status | 0 | R | Bit 0 lock, 1 cal_fail, 2 loop closed, 3 tracking gear, 4 Ki enabled, 5 drift array full, 6 drift array empty, bits 11:8 sequencer state (table below). |
 | 0x11 | band[7:0] | 0x80 | R | Band in use. |
 | 0x12 | fine | 24 | R | Bits 5:0 the fine code in use, bits 13:8 the fine search result. |
 | 0x13 | drift_level[5:0] | 16 | R | Drift cells set (cells 0 to level - 1 are set). |
 | 0x14 | count_low[15:0] | 0 | R | Count at fine 12 over M = 16384. |
 | 0x15 | count_high[15:0] | 0 | R | Count at fine 36 over M = 16384. The fine gain in ppm is (count_low - count_high) / 0.393216. |
-| 0x16 | kp[15:0] | 0x3000 | R | Kp in use (tracking gear), in fine units with 16 fractional bits. Ki is Kp / 256. |
+| 0x16 | kp[15:0] | 0x3000 | R | Kp in use (tracking gear), in fine units with 16 fractional bits. Ki is Kp >> ki_shift. |
 | 0x17 | integral[21:16] | 24 | R | Integer part of the PI filter's integral. |
 | 0x18 | integral[15:0] | 0 | R | Fraction of the integral. |
 | 0x19 | freq_count[15:0] | 0 | R | The last count of the frequency counter. |
@@ -121,7 +122,7 @@ Two commands do all set-up on a fresh machine (Debian packages, a Python venv un
 | `make lock` | The main job: the lock check at the typical corner (`signoff sim signoff/txpll.toml lock --corner tt`) |
 | `make test` | The tests: pytest over the measurement code, the model and the logic, beside `signoff run` on each configuration in `signoff/`, then the pending list |
 
-One target runs each bench at tt: `make unit`, `make osc`, `make div`, `make pd`, `make power`, `make logic`. Two benches run outside CI until their cost fits, from the configuration `benches/long.toml`: `make handoff` (the hand-off in frequency on the dco, then its capacitance form with 20 samples) and `make loop` (block measurements, ISF, .noise and the phase-domain model). Other runs outside CI are `make osc-full` (every band, and the local gains at every quarter end in all three drift states), `make crossings` (each block's shortest bench at the crossings of the specification's ranges, configuration `benches/crossings.toml`), `make lock-full` (a whole-transistor settling run at tt, days of CPU, not run) and `make cosim-logic` (the co-simulation library of the register-driven logic). A whole `make test` took 92 minutes on eight cores on a fresh clone, most of it the osc bench at each corner and the lock bench at ff.
+One target runs each bench at tt: `make unit`, `make osc`, `make div`, `make pd`, `make power`, `make logic`. The hand-off bench runs outside CI until its cost fits, from the configuration `benches/long.toml`: `make handoff` (the frequency form on nominal merged decks and the capacitance form, at tt, ss and ff, then at tt with the row's 20 mismatch samples, about 6 CPU-hours). `make loop` runs the loop bench (block measurements, ISF, .noise and the phase-domain model) at tt. Other runs outside CI are `make osc-full` (every band, and the local gains at every quarter end in all three drift states), `make crossings` (each block's shortest bench at the crossings of the specification's ranges, configuration `benches/crossings.toml`), `make lock-full` (a whole-transistor settling run at tt, days of CPU, not run) and `make cosim-logic` (the co-simulation library of the register-driven logic). A whole `make test` took 85.7 minutes on eight cores on a fresh clone, most of it the osc bench at each corner and the lock bench at ff.
 
 The machine must already hold ngspice 45, Verilator, Icarus Verilog, `signoff` and the SKY130 PDK under `$PDK_ROOT`. Every package that the specification names is served here.
 
