@@ -178,12 +178,12 @@ The first loop was reviewed from its netlists, benches, notes and a whole sign-o
      - The ten transistor cycles passed the sign row while the phase grew, because the preset was 300 ppm off.
      - serious
      - The preset comes from two 20-cycle counts in the same deck that bracket the target, the divided edge is the open count's first edge at code 24 (within 0.31 ps of the former probe pass at every corner), the preset offset comes from the divided periods' lengths on periods that follow no code change, and the bench fails unless the run starts within 30 ps of its aim and the phase falls.
-     - Rows lock_typical_sign and lock_every_corner_sign (fresh-clone CI run: tt +59.6 to +7.7 ps, preset -61.1 ppm; ss +60.2 to +21.0 ps, -56.2 ppm; ff +59.1 to +9.5 ps, -35.5 ppm). The bench prints preset_error_ppm and the phase of every cycle, and tests/test_lock.py holds a ring with alternating periods that the former averaging read 55 ppm off. Where the ten cycles apply one code, the sign is judged on the slope of the two bracketing open counts (note on one applied code).
+     - Rows lock_typical_sign and lock_every_corner_sign (fresh-clone CI run with Ki = Kp/64 at 44 ppm: tt +59.6 to +15.9 ps, preset +4.8 ppm; ss +60.5 to +29.0 ps, -3.1 ppm; ff +59.3 to +17.5 ps, +40.6 ppm). The bench prints preset_error_ppm and the phase of every cycle, and tests/test_lock.py holds a ring with alternating periods that the former averaging read 55 ppm off. Where the ten cycles apply one code, the sign is judged on the slope of the two bracketing open counts (note on one applied code).
    * - L5
      - CI took about 90 minutes on 8 cores with 16 GB of swap.
      - serious
      - Merged decks checked against the whole deck in the same run, at most three whole-dco decks at once, no swap. The loop and hand-off benches stay outside CI until they fit.
-     - Note on simulation cost, and the CI log: 85.7 minutes and 545 CPU-minutes on a fresh clone with the lock bench at every corner and the loop bench in CI. Still open (pending ci-time).
+     - Note on simulation cost, and the CI log: 82.6 minutes and 520 CPU-minutes on a fresh clone, the lock bench at 44.8, 35.7 and 54.4 minutes a corner with its model replay inside. Still open (pending ci-time).
    * - L6
      - At ff every band-search trial needed minutes of gmin stepping.
      - serious
@@ -228,4 +228,4 @@ The first loop was reviewed from its netlists, benches, notes and a whole sign-o
      - A replay with the ring gain measured in the same deck agrees by construction.
      - serious
      - txpll.model.replay uses the model's own parameters and its own gain calibration, and takes only the start phase and the preset's offset from the transistor deck.
-     - The lock bench runs txpll.lock_model's block run at every corner beside the ten cycles (merged, checked against the whole dco: 0.002, 0.006 and -0.006 ppm at tt, ss and ff) and prints model_error_pct with the model's local and calibrated gains, with tests/test_model_replay.py. The replay takes from the transistor deck only the start phase, the decision held at the start and the preset offset. Bench runs before the last two fixes (signoff sim, Kp 65 ppm, Ki = Kp/256): tt 1.1%, ss 55.5%, ff stopped at the time limit. The finished analysis on the same decks: 2.2, 3.9 and 17.3%. Row model_agreement pending until a bench run at every corner with the logic's Kp/64 (note on the model replay).
+     - The lock bench runs txpll.lock_model's block run at every corner beside the ten cycles (merged, checked against the whole dco: 0.002, 0.006 and -0.006 ppm at tt, ss and ff) and prints model_error_pct with the model's local and calibrated gains, with tests/test_model_replay.py. The replay takes from the transistor deck only the start phase, the decision held at the start and the preset offset. Fresh-clone CI run (Ki = Kp/64, 44 ppm): 0.39% at tt and 2.45% at ss, met; 22.9% at ff, where the replay falls 51.5 ps against the transistor run's 41.9, so row model_agreement stays pending (note on the model replay).

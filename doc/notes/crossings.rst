@@ -6,7 +6,10 @@ with cold. Before the corners count as closed, the shortest bench of every
 block is run once more at the crossings that the ranges allow. These runs are
 not part of CI. `make crossings` runs the pd, unit, div and osc benches (osc
 in its CI form) through benches/crossings.toml, which includes the sign-off
-configuration and adds four corners:
+configuration and adds four corners. The runs use the spare cycles of a shared
+machine, so each goes under ``nice -n 19`` with ``TXPLL_WORKERS=1`` and
+``TXPLL_HEAVY_SLOTS=1``, which keeps one ngspice a bench process and one deck of
+the whole dco at a time.
 
 ================= ======= ====== ====== =========== ===================================
 Corner            Devices Supply Temp   Resistors,  Crosses
@@ -60,9 +63,90 @@ ss                1.255      15.996         0            236.9          603.3
 ff                1.313      15.999         0            136.7          628.0
 ================= ========== ============== ============ ============== =============
 
-The divider (div) and the oscillator (osc) have not been run at the crossings
-yet, because both blocks are being reworked. `make crossings` runs them with
-the others.
+Oscillator, bench osc in its CI form (merged dco decks checked against the
+whole dco, drift at mid code for the reach). The last tt and ff runs of the
+bench on the same cells are given for comparison. The merge check is the
+bench's own, which fails a merged deck that runs more than 100 ppm from the
+whole dco, and the core power is taken at the band nearest 1.1 GHz.
+
+================= ====== ======= ======== ========= ========= ======== ======
+Corner            Lowest Highest Overlap  Fine gain Fine gain Merge    Core
+                  (GHz)  (GHz)   (steps)  min (ppm) max (ppm) check    (mW)
+                                                              (ppm)
+================= ====== ======= ======== ========= ========= ======== ======
+Limit             0.8    1.1     0.25     250       500       100
+ss_cold           0.539  1.263   2.55     296.5     453.4     +0.07    10.22
+ff_hot_low        0.688  1.550   2.39     286.1     429.1     +4.83    13.22
+ss_passives_low   0.631  1.443   2.43     287.9     435.9     +0.26    12.68
+ff_passives_high  0.607  1.419   2.35     open      open      -10.3
+tt                0.606  1.411   2.95     298.3     455.4     +0.10    13.41
+ff                0.777  1.804   2.91     299.9     458.2     -0.28    18.05
+================= ====== ======= ======== ========= ========= ======== ======
+
+The limits are those of range_low (at most), range_high, band_overlap and
+fine_gain_low (at least) and fine_gain_high (at most). Every row is met at
+ss_cold, ff_hot_low and ss_passives_low. At ff_passives_high the reach and
+overlap rows are met, and the fine gains are not counted yet.
+
+Divider, bench div. Two of the runs below are not under a crossing's name,
+and two went through a copy of the configuration, for the reasons given in the
+divider section further down. Each loads the same header as the crossing it
+stands for.
+
+================= ======== ============ ========= ============ ========
+Corner            Fastest  Miscounts    Miscounts Start        div duty
+                  band     (0.76 and    (fastest  miscounts    N = 22
+                  (GHz)    1.16 GHz)    band)
+================= ======== ============ ========= ============ ========
+Limit                      0            0         0
+ff_hot_low        2.21     0            0         0            54.6%
+ss_cold           1.37     0            0         0            59.0%
+ss_passives_low   1.52     0            0         0            59.1%
+ff_passives_high  2.21     0            0         0            54.5%
+================= ======== ============ ========= ============ ========
+
+Every row of the divider is met at every crossing. Only one seeded start
+(seed 4, N = 16 at 1.16 GHz) had a wrong period among its first two, which the
+row ignores, as it does at tt, ss and ff.
+
+Runs
+----
+
+Every run is one ``signoff sim`` with ``TXPLL_WORKERS=1`` and
+``TXPLL_HEAVY_SLOTS=1`` in the environment:
+
+.. code-block:: sh
+
+   nice -n 19 signoff sim benches/crossings.toml osc --corner ff_hot_low --samples 0
+   nice -n 19 signoff sim benches/crossings.toml div --corner ff --at vdd=1.71 --at temp=125 \
+       --samples 0
+
+The other osc runs differ only in the corner. The div runs at the passive
+crossings used a copy of the configuration, not kept:
+
+.. code-block:: sh
+
+   nice -n 19 signoff sim COPY.toml div --corner ss_passives_low --samples 0
+
+The CPU time is user plus system time of the whole ``signoff sim`` from
+``/usr/bin/time``. The slow and cold div run was made earlier for the note on the divider stuck at ss
+(``--corner ss --at temp=-40``, plain ``time``, two ngspice at once). The
+ff_passives_high osc run was stopped after 54.4 minutes, in its second gain
+deck, and its 37.6 CPU-minutes leave out about 17 of that stopped deck.
+
+================ ================= ========= ========== ==================
+Bench            Corner            Wall      CPU        Gain decks
+                                   (min)     (min)
+================ ================= ========= ========== ==================
+div              ff_hot_low        13.9      13.9
+osc              ff_hot_low        47.8      41.6       2
+osc              ss_cold           91.3      81.6       4
+osc              ss_passives_low   48.5      43.7       2
+div              ss_passives_low   13.6      13.6
+osc              ff_passives_high  54.4      37.6       stopped in 2nd
+div              ff_passives_high  20.2      20.2
+div              ss_cold           17.1      21.3
+================ ================= ========= ========== ==================
 
 Detector
 --------
@@ -84,3 +168,68 @@ kit resistors, is where these two crossings matter.
 Because the command line's corners replace each row's own, the cold row also
 runs the pd bench at -40 C at every crossing given to `signoff sim`. Those
 extra runs are harmless, and the one at ff_hot_low is shown above.
+
+Oscillator
+----------
+
+The closest margins are range_high at ss_cold (1.263 GHz against 1.1 GHz),
+range_low at ff_hot_low (0.688 GHz against 0.8 GHz, still wider than the
+0.777 GHz of ff) and the lowest fine gain, also at ff_hot_low (286.1 ppm at
+band 63, drift +9, fine 24, which is 36 ppm over fine_gain_low). The highest
+gain is 453.4 ppm at ss_cold, at band 0 with drift -9, below the 458.2 ppm of
+ff. The passive corners matter here, unlike for the detector and the tuning
+units. With the same fast devices, supply and temperature, the high resistors
+and capacitors pull band 0 from 1.804 GHz (ff) down to 1.419 GHz
+(ff_passives_high).
+
+The osc bench sizes the time step of its curve decks from a table of periods
+that knows only tt, ss and ff, and gives any other corner its slowest guess
+(0.87 ns at band 0). The curve decks at the crossings therefore ran with a step
+limit of 17.4 ps, against 10.7 ps at ff. ngspice took about as many points
+anyway (9020 in curve_00 at ff_hot_low, 8829 at ff), and the gain decks take
+their periods from the curve's own counts, so we take the figures as they
+are.
+
+The ff_passives_high run was stopped in its gain decks, so only the curve's
+figures and the merge check are given for it. Its lowest and highest fine
+gains are still to be counted, with the same command at that corner.
+
+The cost depends on how many gain decks the screen keeps. ss_cold kept four
+(bands 63, 191 and 255 at drift +9 and band 0 at -9) and cost 81.6
+CPU-minutes, while ff_hot_low kept two and cost 41.6. The ss_cold run also
+waited about four minutes for the whole-dco slot while ff_hot_low held it.
+
+Divider
+-------
+
+The div bench reads the fastest band that band search can try from its own
+table (``FASTEST_BAND`` in benches/div.py), which holds tt, ss and ff only, and
+it stops at any other corner name before it simulates. So
+``signoff sim benches/crossings.toml div --corner ff_hot_low`` fails at once
+(no fastest band known for corner 'ff_hot_low'), and `make crossings` fails for
+div as well.
+
+We ran fast and hot as ff with ``--at vdd=1.71 --at temp=125``. That loads
+exactly the header of ff_hot_low (ff devices, low resistors and capacitors,
+1.71 V, 125 C) and keeps ff's 2.21 GHz. The oscillator reaches only 1.550 GHz
+at band 0 at this crossing, so its fastest band plus 5% would be 1.63 GHz, and
+the run at 2.21 GHz is the harder case. Slow and cold was run the same way,
+as ss at -40 C with ss's 1.37 GHz, which covers the 1.33 GHz that follows from
+ss_cold's 1.263 GHz band 0.
+
+The ss_passives_low crossing needs 1.52 GHz, above the 1.37 GHz of ss, and
+ff_passives_high differs from ff only in its passives, which ``--at`` cannot
+set. We ran both once through a copy of the sign-off configuration kept
+outside the project, whose div command
+adds the missing entries to the table before the bench starts. It gives
+ss_passives_low 1.52 GHz and ff_passives_high the 2.21 GHz of ff, where the
+oscillator reaches only 1.419 GHz. The rows judge these runs as usual.
+
+For `make crossings` to run div under the crossing names, the table in
+benches/div.py needs an entry for each of the four corners, and like the
+others it must follow the oscillator. From the osc runs above, these must be
+at least 1.33 GHz (ss_cold), 1.63 GHz (ff_hot_low), 1.52 GHz (ss_passives_low)
+and 1.49 GHz (ff_passives_high). The ss entry of 1.37 GHz does not cover
+ss_passives_low, because the low resistor and capacitor corner lifts the
+ring's reach at slow devices (band 0 at 1.443 GHz, against 1.263 GHz at
+ss_cold).

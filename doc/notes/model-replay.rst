@@ -99,12 +99,12 @@ first decision held         late          early         late
 phases (ps)                 +59.6 to      +60.5 to      +59.3 to
                             +7.8          +21.2         +9.9
 model local gain (ppm)      376.0         365.4         354.2
-model calibrated gain (ppm) 373.8         363.7         356.0
+model calibrated (ppm)      373.8         363.7         356.0
 merged against whole (ppm)  0.002         0.006         -0.006
 model phase fall (ps)       51.2          61.2          58.0
 transistor phase fall (ps)  51.8          39.4          49.4
 model_error_pct, bench      1.1           55.5          not printed
-offset, finished code (ppm) +0.7          -4.4          +37.6
+offset, finished (ppm)      +0.7          -4.4          +37.6
 model_error_pct, finished   2.2           3.9           17.3
 ==========================  ============  ============  ============
 
@@ -138,6 +138,28 @@ code and falls by Ki a cycle, so a 0.7% change of the calibrated Kp from the cou
 of the calibration can move one cycle in or out. With the current arithmetic (an integral step of
 Kp/4 a cycle in acquisition gear, against Kp/16 in the decks' core) the replay of the ss rerun
 puts such a cycle in cycle 7, and the figure rises from 3.9% to 14.7%.
+
+Fresh-clone CI run
+------------------
+
+The lock bench in the fresh-clone run of .ci/run (schematic, logic with Ki = Kp/64 and a 44 ppm
+target, model and co-simulated logic on the same arithmetic):
+
+======  ====  ==========  ==========  =============  ===============  ===============  ========
+Corner  Band  Preset      Offset      Merge check    Model gain,      Phase fall,      Error
+              code        (ppm)       (ppm)          calibrated       transistor and
+                                                     (ppm)            model (ps)
+======  ====  ==========  ==========  =============  ===============  ===============  ========
+tt      79    25.747      +4.8        0.002          376.0, 373.8     43.7, 43.9       0.39%
+ss      23    25.698      -3.1        0.006          365.4, 366.2     31.5, 30.8       2.45%
+ff      157   25.137      +40.6       -0.006         354.2, 356.0     41.9, 51.5       22.9%
+======  ====  ==========  ==========  =============  ===============  ===============  ========
+
+At ff both runs step the phase alternately by a large and a small amount as the code toggles
+(about 7.0 and 1.5 ps in the transistor run, 8.9 and 1.8 ps in the replay), so the replay runs
+about a fifth fast on every cycle. The model's local gain and Kp agree with the bench's within
+0.4%, which leaves the +40.6 ppm offset as the likely cause. The row stays pending at ff. The
+next attempt is to check the offset fit at ff against the divided periods of the same run.
 
 Earlier offline runs at tt
 --------------------------

@@ -245,3 +245,9 @@ by side, ten cycles 19.0, whole-deck count 17.4, model block run 9.1 and settlin
 minutes. The whole deck was then cut to count at fine 24 alone, which is all the merge check
 needs. At tt that count took 7 minutes on the same loaded machine, against 32 for the three
 windows in an earlier run, and read the same 1.00064 GHz.
+
+In the fresh-clone run of .ci/run on the same code (82.6 minutes, 520 CPU-minutes in all) the
+lock bench took 44.8 (tt), 35.7 (ss) and 54.4 minutes (ff) of wall time, its whole-deck count
+7.5, 6.2 and 18.2 of them. signoff started the ff corner 27 minutes into the run, after the pd
+samples, the osc, div and loop benches and the other two lock corners, so the lock bench at ff
+ended the run.
