@@ -197,7 +197,7 @@ to 0.2 units.
 
 Seeded runs at tt (``--samples 2``) print the same systematic part as the corner run, since
 their frequency decks are the same nominal decks (the figures agree to every printed digit),
-and their own capacitance residuals (run seeded4, ``signoff sim`` on a scratch configuration
+and their own capacitance residuals (the final seeded runs, ``signoff sim`` on a scratch configuration
 that holds only the handoff bench, so that the corner run is not repeated):
 
 ====  =======  =======  =======  =======  ==============  ===========
@@ -223,16 +223,16 @@ ngspice's analysis time, which includes waits for a core.
 Run                         Corner      Steps a       CPU-minutes  Wall   Decks
                                         period                     min.
 ==========================  ==========  ============  ===========  =====  ================================
-tt                          tt          49.4 to 49.6  22.8         16.2   two at a time
-ss                          ss          51.0 to 53.0  21.1         25.4   one at a time
-tt_seeded                   tt, seed 1  50.0          17.5         18     one at a time, seeds side by side
-tt_seeded                   tt, seed 2  50.0          17.9         18     one at a time, seeds side by side
-ssff3                       ss          50.5          23.6         23.8   one at a time
-ssff3                       ff          50.5          28.0         32.2   one at a time, waited for the
+first grid                  tt          49.4 to 49.6  22.8         16.2   two at a time
+first grid                  ss          51.0 to 53.0  21.1         25.4   one at a time
+grid of 50.0                tt, seed 1  50.0          17.5         18     one at a time, seeds side by side
+grid of 50.0                tt, seed 2  50.0          17.9         18     one at a time, seeds side by side
+final                       ss          50.5          23.6         23.8   one at a time
+final                       ff          50.5          28.0         32.2   one at a time, waited for the
                                                                           whole-dco slot
-tt4                         tt          50.5          24.6         25.0   one at a time
-seeded4                     tt, seed 1  50.5          20.1         20.4   one at a time
-seeded4                     tt, seed 2  50.5          17.6         17.6   one at a time
+final                       tt          50.5          24.6         25.0   one at a time
+final                       tt, seed 1  50.5          20.1         20.4   one at a time
+final                       tt, seed 2  50.5          17.6         17.6   one at a time
 ==========================  ==========  ============  ===========  =====  ================================
 
 Within a run the capacitance deck took 47 to 60 s (0.45 GB), the whole-dco check 198 to
