@@ -158,8 +158,17 @@ ff      157   25.137      +40.6       -0.006         354.2, 356.0     41.9, 51.5
 At ff both runs step the phase alternately by a large and a small amount as the code toggles
 (about 7.0 and 1.5 ps in the transistor run, 8.9 and 1.8 ps in the replay), so the replay runs
 about a fifth fast on every cycle. The model's local gain and Kp agree with the bench's within
-0.4%, which leaves the +40.6 ppm offset as the likely cause. The row stays pending at ff. The
-next attempt is to check the offset fit at ff against the divided periods of the same run.
+0.4%, so the offset is the suspect.
+
+At ff the code alternates between 24 and 25 on every cycle, so no period follows one of its own
+code and the offset is fitted on all ten. Each divided period is labelled with its code, but
+holds about 2 ns of the code before it, so the fitted slope comes out near 280 ppm a unit
+against the 355 ppm of the open counts, and carried from the mean code (24.5) to the preset
+(25.137) it reads the offset about 40 ppm high. Fitted against the time-weighted code of each
+period (a tenth of the previous code), the same ten periods of the CI run's ff deck give a slope
+of 337 ppm a unit and an offset of -0.9 ppm, and the replay with that offset gives 5.0% (44.0 ps
+against 41.9). This was worked out on the saved waveform with a one-off script, not in the bench.
+The row stays pending at ff until the bench fits the time-weighted code and is rerun.
 
 Earlier offline runs at tt
 --------------------------
