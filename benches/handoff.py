@@ -181,21 +181,16 @@ def line_level(units, code):
 
 
 def pwl(levels, starts, vdd):
-    points = [(0.0, levels[0])]
-    for level, start in zip(levels[1:], starts[1:]):
-        if level != points[-1][1]:
-            points.append((start, points[-1][1]))
-            points.append((start + EDGE_NS, level))
-    return "pwl(" + " ".join(f"{t:.4f}n {vdd * value:g}" for t, value in points) + ")"
+    return spice.held_pwl(levels, starts, vdd, EDGE_NS)
 
 
 def strobe_pwl(segments, vdd):
-    points = [(0.0, 0.0)]
+    levels, starts = [0], [0.0]
     for previous, segment in zip(segments, segments[1:]):
         if segment[0].cell_set != previous[0].cell_set:
-            rise, fall = segment[1] + STROBE_NS[0], segment[1] + STROBE_NS[1]
-            points += [(rise, 0.0), (rise + EDGE_NS, vdd), (fall, vdd), (fall + EDGE_NS, 0.0)]
-    return "pwl(" + " ".join(f"{t:.4f}n {value:g}" for t, value in points) + ")"
+            levels += [1, 0]
+            starts += [segment[1] + STROBE_NS[0], segment[1] + STROBE_NS[1]]
+    return pwl(levels, starts, vdd)
 
 
 def sources(ports, band, segments, vdd, cell_lines) -> list[str]:

@@ -183,13 +183,7 @@ def dco_call(ports):
 
 def pwl(levels, starts, vdd):
     """A PWL that holds levels[i] from starts[i], with EDGE_NS ramps between."""
-    points = [(0.0, levels[0])]
-    for level, start in zip(levels[1:], starts[1:]):
-        if level != points[-1][1]:
-            points.append((start, points[-1][1]))
-            points.append((start + EDGE_NS, level))
-    body = " ".join(f"{t:.4f}n {vdd * value:g}" for t, value in points)
-    return f"pwl({body})"
+    return spice.held_pwl(levels, starts, vdd, EDGE_NS)
 
 
 def moving_cells(deck, level):

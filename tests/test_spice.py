@@ -446,3 +446,8 @@ def test_heavy_slot_takes_a_free_one(tmp_path):
             with open(tmp_path / "heavy_1", "w") as other:
                 with pytest.raises(BlockingIOError):
                     fcntl.flock(other, fcntl.LOCK_EX | fcntl.LOCK_NB)
+
+
+def test_held_pwl_ramps_only_where_the_level_changes():
+    text = spice.held_pwl([0, 1, 1, 0], [0.0, 2.0, 3.0, 5.0], 1.8, 0.1)
+    assert text == "pwl(0.0000n 0 2.0000n 0 2.1000n 1.8 5.0000n 1.8 5.1000n 0)"

@@ -400,3 +400,14 @@ def joined_lines(text: str) -> list[str]:
         else:
             lines.append(line)
     return lines
+
+
+def held_pwl(levels, starts, vdd, edge_ns):
+    """A PWL that holds levels[i] (fractions of vdd) from starts[i] ns, with edge_ns ramps between."""
+    points = [(0.0, levels[0])]
+    for level, start in zip(levels[1:], starts[1:]):
+        if level != points[-1][1]:
+            points.append((start, points[-1][1]))
+            points.append((start + edge_ns, level))
+    body = " ".join(f"{t:.4f}n {vdd * value:g}" for t, value in points)
+    return f"pwl({body})"

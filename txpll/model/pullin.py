@@ -86,12 +86,6 @@ class PullIn:
         }
 
 
-def _number(name, value):
-    if isinstance(value, (bool, np.bool_)) or not isinstance(value, numbers.Real) or not math.isfinite(value):
-        raise ModelError(f"{name} must be a finite number, got {value!r}")
-    return float(value)
-
-
 def _count(name, value, low):
     if isinstance(value, (bool, np.bool_)) or not isinstance(value, numbers.Integral) or value < low:
         raise ModelError(f"{name} must be a whole number of at least {low}, got {value!r}")
@@ -123,16 +117,16 @@ def pull_in(duty, gain_ppm, ratio, preset_error_ppm, *, f_ref=F_REF, phases=PHAS
     then gives its own Kp and preset, as the sequencer's calibration would. The loop closes in
     acquisition gear with Ki held at 0 for `hold` cycles and runs `bound` cycles in all.
     """
-    duty = _number("the divided clock's duty", duty)
+    duty = replay._number("the divided clock's duty", duty)
     if not 0 < duty < 1:
         raise ModelError(f"the divided clock's duty must lie strictly between 0 and 1, got {duty}")
-    gain_ppm = _number("the fine gain", gain_ppm)
+    gain_ppm = replay._number("the fine gain", gain_ppm)
     if gain_ppm <= 0:
         raise ModelError(f"the fine gain must be positive, got {gain_ppm}")
-    preset_error_ppm = _number("the preset error", preset_error_ppm)
+    preset_error_ppm = replay._number("the preset error", preset_error_ppm)
     if preset_error_ppm <= -1e6:
         raise ModelError(f"a preset error of {preset_error_ppm} ppm stops the ring")
-    f_ref = _number("the reference frequency", f_ref)
+    f_ref = replay._number("the reference frequency", f_ref)
     if f_ref <= 0:
         raise ModelError(f"the reference frequency must be positive, got {f_ref}")
     ratio = _count("the ratio", ratio, 1)
@@ -149,9 +143,7 @@ def pull_in(duty, gain_ppm, ratio, preset_error_ppm, *, f_ref=F_REF, phases=PHAS
     f_target = ratio * f_ref
     counted = replay.oscillator(gain_ppm, LOCK_CODE, 0.0)
     grid = np.arange(len(counted.log_frequency), dtype=float)
-
-    def frequency_at(code):
-        return f_target * math.exp(np.interp(code, grid, counted.log_frequency))
+    frequency_at = replay.frequency_function(counted, f_target)
 
     exact = calibration.calibrate(frequency_at, ratio, f_ref, (0, 0), target_ppm)
     ring = replay.oscillator(gain_ppm, exact.preset, preset_error_ppm)

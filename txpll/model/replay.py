@@ -42,6 +42,12 @@ def _number(name, value):
     return float(value)
 
 
+def frequency_function(model, f_target):
+    """The ring's frequency at any code, interpolated on the model's table of ln f."""
+    codes = np.arange(len(model.log_frequency), dtype=float)
+    return lambda code: f_target * math.exp(np.interp(code, codes, model.log_frequency))
+
+
 def oscillator(gain_ppm, preset, offset_ppm):
     codes = np.arange(49, dtype=float)
     table = math.log1p(offset_ppm * 1e-6) - gain_ppm * 1e-6 * (codes - preset)
@@ -72,8 +78,7 @@ def replay(start_phase, offset_ppm, gain_ppm, preset, f_ref, ratio, *, first_cod
 
     model = oscillator(gain_ppm, preset, offset_ppm)
     f_target = ratio * f_ref
-    cal = calibration.calibrate(lambda code: f_target * math.exp(np.interp(code, np.arange(49), model.log_frequency)),
-                                ratio, f_ref)
+    cal = calibration.calibrate(frequency_function(model, f_target), ratio, f_ref)
 
     # Filter and modulator with the logic's arithmetic, no tracker in ten cycles
     state = fixed.LoopState(integral=fixed.word(preset))

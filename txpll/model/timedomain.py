@@ -137,13 +137,20 @@ def run(oscillator: Oscillator, kp: int, f_ref: float, cycles: int, *, theta0=0.
     early_span = duty * period
     late_span = period - early_span
 
+    def outside(value):
+        return value < -early_span or value > late_span
+
+    def turns(value):
+        """Whole periods that take value back into -early_span to late_span."""
+        return math.floor((value + early_span) / period)
+
     state = fixed.LoopState(integral=fixed.word(integral), cells=cells, acquire_after_handoff=acquire_after_handoff)
     applied_code = int(round(integral)) if code is None else int(code)
     applied_cells = cells
     locked = bool(locked)
     theta = float(theta0)
-    if theta < -early_span or theta > late_span:
-        theta -= period * math.floor((theta + early_span) / period)
+    if outside(theta):
+        theta -= period * turns(theta)
 
     thetas = np.empty(cycles + 1)
     decisions = np.empty(cycles, dtype=np.int8)
@@ -161,8 +168,8 @@ def run(oscillator: Oscillator, kp: int, f_ref: float, cycles: int, *, theta0=0.
 
     for k in range(cycles):
         x = theta + pd_noise[k]
-        if x < -early_span or x > late_span:
-            x -= period * math.floor((x + early_span) / period)
+        if outside(x):
+            x -= period * turns(x)
         early = coins[k] if abs(x) < half_window else x < 0
         holding = k < hold
         handoff = state.step(early, kp, track and locked, integral_on and not holding, tracker_on and not holding)
@@ -204,11 +211,11 @@ def run(oscillator: Oscillator, kp: int, f_ref: float, cycles: int, *, theta0=0.
         # Oscillator over the cycle, on the code registered at this edge's start
         log_f = table[applied_code] - (applied_cells - fixed.DRIFT_MID) * cell_step + drift[k] + noise[k]
         theta += period * (math.exp(-log_f) - 1)
-        if theta < -early_span or theta > late_span:
-            turns = math.floor((theta + early_span) / period)
-            trace.slips += abs(turns)
+        if outside(theta):
+            slipped = turns(theta)
+            trace.slips += abs(slipped)
             trace.events.append((k, "slip"))
-            theta -= turns * period
+            theta -= slipped * period
             if locked:
                 locked = False
                 trace.unlocks += 1
