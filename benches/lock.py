@@ -740,18 +740,28 @@ def transistor_run(corner, netlist, band, opened, preset, kp):
     return figures
 
 
-def steady_periods(codes, periods, preset):
-    """Divided periods whose code is that of the period before, for the offset at the preset.
+# Grid on which the code word is read for the time-weighted code of each divided period
+CODE_GRID = 10e-12
 
-    The divider's latency puts about 2 ns of the previous code into a divided period that
-    follows a change. The first period follows code 24, which the fine lines hold until the
-    handover. Should fewer than two such periods remain, or none within a unit of the
-    preset, every period is used.
+
+def counted_codes(t, columns, clk, periods_div, vdd):
+    """The code that the ring cycles of each divided period saw, weighted by time.
+
+    A divided edge leaves the retiming flop on a ring clock edge, so the ring cycles that a
+    divided period counts lie between the clock edges that made its two divided edges. The
+    logic changes the code about 2 ns after a reference edge, so a period that follows a
+    change holds that long of the code before, which labelling the period with its middle's
+    code misses.
     """
-    steady = codes == np.concatenate(([PRESET_CODE], codes[:-1]))
-    if np.count_nonzero(steady) >= 2 and codes[steady].min() - 1 <= preset <= codes[steady].max() + 1:
-        return codes[steady], periods[steady]
-    return codes, periods
+    made = np.searchsorted(clk, periods_div, side="left") - 1
+    if np.any(made < 0):
+        raise SpiceError("a divided edge of the run has no ring clock edge before it")
+    counted = clk[made]
+    grid = np.arange(counted[0], counted[-1] + CODE_GRID, CODE_GRID)
+    grid_codes = np.zeros(grid.size)
+    for bit in CODE_BITS:
+        grid_codes = 2 * grid_codes + (np.interp(grid, t, columns[bit]) > vdd / 2)
+    return lock.held_means(grid, grid_codes, counted)
 
 
 def transistor_figures(wave, vdd, first, opened, preset):
@@ -775,7 +785,7 @@ def transistor_figures(wave, vdd, first, opened, preset):
     middles = (periods_div[:-1] + periods_div[1:]) / 2
     codes = sample_word(t, columns, CODE_BITS, middles, vdd)
     ring_periods = lock.ring_periods(periods_div, RATIO)
-    offset_codes, offset_periods = steady_periods(codes, ring_periods, preset)
+    weighted = counted_codes(t, columns, clk, periods_div, vdd)
     # Should y stay inside one code, the open counts give the oscillator's sign and gain
     low, high = opened["codes"][1:]
     open_slope = (1 / opened["freqs"][2] - 1 / opened["freqs"][1]) / (high - low)
@@ -784,8 +794,8 @@ def transistor_figures(wave, vdd, first, opened, preset):
     return {
         "miscounts": miscounts, "wrong": wrong, "judged": judged, "phase": phase,
         "codes_applied": int(np.unique(codes).size),
-        "preset_error_ppm": lock.preset_offset(offset_codes, offset_periods, preset, F_TARGET, open_gain=open_gain),
-        "offset_periods": offset_codes.size,
+        "preset_error_ppm": lock.preset_offset(weighted, ring_periods, preset, F_TARGET, open_gain=open_gain),
+        "offset_periods": weighted.size,
         # The logic's first registered output lies 4 Kp above the preset when it held an early decision
         "first_early": bool(y[0] > preset),
     }

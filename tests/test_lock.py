@@ -616,13 +616,30 @@ def test_run_counts_the_stops(tmp_path):
         spice.run(PAUSED_DECK, "paused", tmp_path)
 
 
-def test_offset_skips_periods_that_follow_a_code_change():
+def test_held_means_known_answer():
+    # code 25 until 2 ns, then 26; periods of 20 ns from 0 and from 20 ns
+    means = lock.held_means([0.0, 2e-9, 30e-9], [25, 26, 27], [0.0, 20e-9, 40e-9])
+    assert means[0] == pytest.approx(25.9)
+    assert means[1] == pytest.approx(26.5)
+    with pytest.raises(ValueError):
+        lock.held_means([1e-9, 2e-9], [25, 26], [0.0, 20e-9])
+    with pytest.raises(ValueError):
+        lock.held_means([0.0, 2e-9], [25, 26], [20e-9, 10e-9])
+
+
+def test_counted_codes_weights_the_code_before_a_change():
     bench = load_bench()
-    codes = np.array([26, 25, 25, 25, 26, 26, 25])
-    periods = np.arange(codes.size, dtype=float)
-    kept_codes, kept = bench.steady_periods(codes, periods, 25.7)
-    assert kept_codes.tolist() == [25, 25, 26]
-    assert kept.tolist() == [2.0, 3.0, 5.0]
-    # a run that changes code every period keeps them all
-    codes = np.array([26, 25, 26, 25])
-    assert bench.steady_periods(codes, periods[:4], 25.5)[0].tolist() == codes.tolist()
+    vdd = 1.8
+    t = np.linspace(0.0, 60e-9, 6001)
+    clk_level = vdd * (np.sin(2 * np.pi * 1e9 * t) > 0)
+    code = np.where(t < 22e-9, 25, 26)
+    columns = {bit: vdd * ((code >> (5 - k)) & 1) for k, bit in enumerate(bench.CODE_BITS)}
+    columns["v(xtop.clk)"] = clk_level
+    clk = np.arange(0.0, 60e-9, 1e-9)
+    # divided edges 0.2 ns after the ring clock edges that made them
+    divided = np.array([0.2e-9, 20.2e-9, 40.2e-9])
+    weighted = bench.counted_codes(t, columns, clk, divided, vdd)
+    assert weighted == pytest.approx([25.0, 25.9], abs=1e-3)
+    with pytest.raises(bench.SpiceError):
+        bench.counted_codes(t, columns, clk, np.array([-1e-9, 20.2e-9]), vdd)
+

@@ -280,11 +280,34 @@ def ring_periods(divided, ratio):
     return lengths / ratio
 
 
+def held_means(times, values, edges):
+    """Time-weighted mean of a held signal over each interval between successive edges.
+
+    values[i] holds from times[i] until times[i + 1], and the last value holds on. A divided
+    period that starts before a code change holds the earlier code for part of its length,
+    and the mean over the period is the code that its ring cycles saw.
+    """
+    times = _array("times", times, minimum=2)
+    values = _array("values", values, minimum=2)
+    edges = _array("edges", edges, minimum=2)
+    if times.size != values.size:
+        raise ValueError(f"{times.size} times but {values.size} values")
+    if np.any(np.diff(times) <= 0) or np.any(np.diff(edges) <= 0):
+        raise ValueError("times and edges must rise")
+    if edges[0] < times[0]:
+        raise ValueError(f"the first edge {edges[0]:.6g} s comes before the signal's first time {times[0]:.6g} s")
+    area = np.concatenate(([0.0], np.cumsum(values[:-1] * np.diff(times))))
+    held = np.searchsorted(times, edges, side="right") - 1
+    integral = area[held] + values[held] * (edges - times[held])
+    return np.diff(integral) / np.diff(edges)
+
+
 def preset_offset(codes, periods, preset, f_target, open_gain=None):
     """The ring's frequency offset at the preset code in ppm, from a closed run's own periods.
 
-    codes[j] and periods[j] are the applied code and the mean ring period of divided
-    period j. The log frequency is fitted against the code, so the dither around the preset
+    codes[j] and periods[j] are the code the ring cycles of divided period j saw (a
+    time-weighted mean where the code changed inside the period) and their mean ring
+    period. The log frequency is fitted against the code, so the dither around the preset
     is averaged out. When the run applied one code only, the mean is carried to the preset
     with open_gain, the log frequency's slope against the code in open-loop counts.
     """
