@@ -19,8 +19,13 @@ POWER_RATIO = 22
 # Fastest band that band search can try, plus at least 5%
 # Band 0 at fine 0 from the osc bench (schematic, drift at mid code) is 1.422 GHz at tt,
 # 1.138 GHz at ss and 1.818 GHz at ff. The redesigned oscillator may reach 1.6, 1.3 and
-# 2.1 GHz, so the table covers those plus 5%. It must follow the oscillator.
-FASTEST_BAND = {"tt": 1.68e9, "ss": 1.37e9, "ff": 2.21e9}
+# 2.1 GHz, so the table covers those plus 5%. At the crossings band 0 reaches 1.263
+# (ss_cold), 1.550 (ff_hot_low), 1.443 (ss_passives_low) and 1.419 GHz (ff_passives_high).
+# The table must follow the oscillator.
+FASTEST_BAND = {
+    "tt": 1.68e9, "ss": 1.37e9, "ff": 2.21e9,
+    "ss_cold": 1.37e9, "ff_hot_low": 2.21e9, "ss_passives_low": 1.52e9, "ff_passives_high": 2.21e9,
+}
 
 # Seeded start states, three a frequency at the end and middle ratios
 START_SEEDS = range(1, 10)
@@ -43,6 +48,8 @@ PERIODS = 2
 POWER_PERIODS = 2
 END_CYCLES = 3
 OPERATING_POINT_SESSIONS = 4
+# Three decks at once keep the ff run well inside its 40 minutes on a loaded machine
+WORKERS = 3
 
 
 @dataclass(frozen=True)
@@ -154,7 +161,7 @@ def main() -> int:
             jobs.append((start_deck(corner, run, states[run.tag]), f"div_{run.tag}", [run]))
         jobs.sort(key=lambda job: -sum(run.cycles for run in job[2]))
         results = dict(zip((job[1] for job in jobs),
-                           spice.run_many([job[:2] for job in jobs], corner.run_dir, workers=2)))
+                           spice.run_many([job[:2] for job in jobs], corner.run_dir, workers=WORKERS)))
         folders = {run.tag: corner.run_dir / name for _, name, group in jobs for run in group}
 
         miscounts = {run.frequency: 0 for run in counting}

@@ -75,8 +75,8 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - R2-1
      - The divided clock is not 50% duty (the last 2/3 cell holds it high for about 8 of 22 cycles), so a loop that closes with 1000 ppm of error at an unlucky phase can slip cycles in acquisition gear and never lock.
      - serious
-     - The sequencer presets I from the two gain-calibration counts and closes with Ki = 0 for 8192 cycles. The divider's release is now four input cycles long, so the divided clock is high for about N - 9 cycles (54.6 to 59.1% at N = 22). The model runs the closing from every start phase at the divider's duty (txpll.model.pullin).
-     - test_sequence_from_reset_to_lock in tests/test_rtl.py (Icarus, with 68% duty at N = 22), the cocotb case reset_lock_ss_n22, div bench figure div_duty_pct, tests/test_model_pullin.py and the note on the model's pull-in: at the lock bench's tt, ss and ff figures no start slips and every start locks within 11008 cycles. At 44 ppm some starts fail beyond about 140 ppm of preset error at duty 0.7 (fast ring) or 0.3 (slow ring), so the margin stays pending (review-duty-start).
+     - The sequencer presets I from the two gain-calibration counts and closes with Ki = 0 for 8192 cycles, during which acquisition gear runs Kp x 16 (704 ppm a decision at the 44 ppm target), then Kp returns to x 4 and Ki starts. The divider's release is now four input cycles long, so the divided clock is high for about N - 9 cycles (54.6 to 59.1% at N = 22). The model runs the closing from every start phase at the divider's duty (txpll.model.pullin).
+     - test_sequence_from_reset_to_lock in tests/test_rtl.py (Icarus, with 68% duty at N = 22, the filter matching the model bit for bit from the closing to 512 cycles after Ki starts), the cocotb case reset_lock_ss_n22, div bench figure div_duty_pct, tests/test_model_pullin.py and the note on the model's pull-in: at the lock bench's last tt, ss and ff figures no start slips and every start locks within 9472 cycles, and every start is clean up to 600 ppm of preset error either way at duty 0.3 to 0.7 (model). The lock bench prints pullin_failures for its own row pull_in_every_phase at every corner.
    * - R2-2
      - A ratio written to the register never restarts the search, the band is held, and lock can assert at the old frequency.
      - serious

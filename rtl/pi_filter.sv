@@ -1,6 +1,7 @@
 // Proportional-integral loop filter on the bang-bang decision, in fine units with
 // 16 fractional bits: y = I + Kp*e and I' = I + Ki*e, with e = +1 when div was early.
 // Ki is Kp >> ki_shift, and acquisition gear shifts Kp left by 2 and Ki left by 4.
+// While Ki is off in acquisition gear (the sequencer's hold) Kp is shifted left by 4.
 // Both I and y saturate at 0 and 48 units, and while the loop is open I follows the
 // preset. A drift hand-off moves I and y by 16 units in the cycle that step_down or
 // step_up is high, so the fine code steps on the same edge as the drift strobe.
@@ -36,18 +37,26 @@ module pi_filter (
 
     // Gains for the selected gear
     logic [15:0] ki;
-    logic [17:0] kp_gear;
+    logic [19:0] kp_gear;
     logic [19:0] ki_gear;
 
+    always_comb begin
+        if (track)
+            kp_gear = {4'b0000, kp};
+        else if (ki_enable)
+            kp_gear = {2'b00, kp, 2'b00};
+        else
+            kp_gear = {kp, 4'b0000};
+    end
+
     assign ki = kp >> ki_shift;
-    assign kp_gear = track ? {2'b00, kp} : {kp, 2'b00};
     assign ki_gear = track ? {4'b0000, ki} : {ki, 4'b0000};
 
     // Signed steps
     logic signed [23:0] kp_step;
     logic signed [23:0] ki_step;
 
-    assign kp_step = early ? $signed({6'd0, kp_gear}) : -$signed({6'd0, kp_gear});
+    assign kp_step = early ? $signed({4'd0, kp_gear}) : -$signed({4'd0, kp_gear});
     assign ki_step = !ki_enable ? 24'sd0
                    : early ? $signed({4'd0, ki_gear}) : -$signed({4'd0, ki_gear});
 

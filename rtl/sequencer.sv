@@ -1,8 +1,9 @@
 // Start-up sequencer. After a reset or a restart it writes every drift cell, finds
 // the band and then the fine code by binary searches on div_clk counts, and counts
 // at fine 12 and 36 to set Kp and the integral preset. The loop then closes with
-// Ki = 0 for 8192 cycles before Ki and the lock test start, and a band or fine gain
-// out of its window stops it with cal_fail set and the loop open.
+// Ki = 0 for 8192 cycles, in which the filter's acquisition gear runs Kp x 16, before
+// Ki and the lock test start. A band or fine gain out of its window stops it with
+// cal_fail set and the loop open.
 
 module sequencer (
     input  logic        clk,

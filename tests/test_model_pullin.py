@@ -69,9 +69,10 @@ def test_half_duty_and_no_preset_error_lock_from_every_phase():
     # The four clean windows of the lock test follow the hold at once
     assert result.worst_lock_cycles == pullin.HOLD_CYCLES + 4 * timedomain.ACQUIRE_WINDOW
 
-    # Proportional path alone: the furthest start, half a period less half a step, at 4 Kp g a cycle
+    # Proportional path alone in the hold gear: the furthest start, half a period less half a step,
+    # at 16 Kp g a cycle
     kp = result.runs[0].kp
-    speed = 1 - math.exp(-4 * kp / fixed.ONE * 300e-6)
+    speed = 1 - math.exp(-(1 << fixed.HOLD_SHIFT) * kp / fixed.ONE * 300e-6)
     assert result.worst_pull_in_cycles == pytest.approx(0.5 * (1 - 1 / pullin.PHASES) / speed, rel=0.02)
 
 

@@ -17,6 +17,19 @@ def test_gear_steps_follow_the_rtl_shifts():
     assert fixed.gear_steps(0x3780, False) == (0x3780 << 2, ki << 4)
 
 
+def test_hold_gear_is_kp_times_sixteen_in_acquisition_only():
+    assert fixed.HOLD_SHIFT == 4
+    assert fixed.gear_steps(0x3780, False, integral_on=False) == (0x3780 << 4, 0)
+    assert fixed.gear_steps(0x3780, True, integral_on=False) == (0x3780, 0)
+
+
+def test_hold_step_moves_the_level_by_the_hold_gear():
+    state = fixed.LoopState(integral=fixed.word(24.0))
+    state.step(True, KP, False, integral_on=False, tracker_on=False)
+    assert state.integral == fixed.word(24.0)
+    assert (state.code << fixed.FRACTION_BITS) + state.residue == fixed.word(24.0) + (KP << fixed.HOLD_SHIFT)
+
+
 def test_early_raises_the_code_and_late_lowers_it():
     up = fixed.LoopState(integral=fixed.word(24.0))
     up.step(True, KP, True)

@@ -5,7 +5,7 @@ The div bench runs 31 transients: every ratio from 16 to 22 at 0.76 GHz,
 1.16 GHz and the fastest band that band search can try at the corner, one run at
 1.1 GHz, N = 22, for power and the divided clock's duty, and nine runs from
 seeded start states. The first 22 share four ngspice sessions, and each seeded
-run has its own deck because ``.ic`` holds for a whole session. At most two
+run has its own deck because ``.ic`` holds for a whole session. At most three
 ngspice processes run at once.
 
 First version
@@ -98,3 +98,22 @@ first edge came within 25.6 cycles) or one counted period in the seeded runs wou
 5 to 10%. In every corner one seeded run (seed 4, N = 16 at 1.16 GHz) had one wrong period
 among its first two, and every other start was right from its first period. The bench stays
 within its 40-minute limit.
+
+Time-out in CI
+--------------
+
+In the fresh-clone run of .ci/run on commit 0618937 (82.6 minutes in all) the div bench at ff
+started 5.7 minutes into the run, beside the osc, loop and power benches, and took 37.0
+minutes of wall time against its limit of 40. The CI run of commit 899bb0c then ended with a
+failed sign-off after 94.8 minutes, with every row that failed printed outside the part of the
+log that was kept. A fresh-clone run of the same commit on this machine, with two more lock
+benches running beside it (a load of 13 to 20 on 8 cores), had all three div corners stopped at
+their 40-minute limit, each inside its second or third deck, while the other benches were
+still within theirs. A bench that is stopped fails its rows, so the div bench's limit was the
+weak point, and under that load the power bench (36 minutes against 40) and the loop bench at
+ff (50 minutes against 60) came close as well.
+
+The div bench now runs three decks at once instead of two. Its four operating-point sessions
+take about half of its CPU time, so the longest worker holds about a third of the work
+instead of a half. Its limit is now 60 minutes, and the loop and power benches have 90 and 60
+minutes, well above what they took under that load.

@@ -197,6 +197,34 @@ module tb_logic;
         traced++;
     end
 
+    // Filter words on every closed edge up to 512 cycles after Ki starts, with +loop_trace.
+    // The lines carry no time, so the log parser passes over them.
+    bit          loop_trace;
+    int          since_ki = 0;
+    logic        closed_before;
+    logic        decision_before;
+    logic        ki_before;
+    logic        track_before;
+    logic [15:0] residue_before;
+
+    initial loop_trace = $test$plusargs("loop_trace");
+
+    always @(posedge ref_clk) begin
+        if (loop_trace && since_ki < 512) begin
+            closed_before = loop_closed;
+            decision_before = decision;
+            ki_before = dut.ki_enable;
+            track_before = dut.track;
+            residue_before = dut.sigma_delta.residue;
+            #1;
+            if (closed_before)
+                $display("loop %b %b %b %0d %0d %0d %0d %0d", decision_before, ki_before, track_before,
+                         residue_before, pi_out, dut.integral, fine_code, dut.sigma_delta.residue);
+            if (ki_before)
+                since_ki++;
+        end
+    end
+
     // Model figures at the end, for the band in use and its neighbours
     task automatic report();
         logic [15:0] value;

@@ -2,7 +2,8 @@
 
 PI filter in fine units with 16 fractional bits, as in the RTL:
     y[k] = sat(I[k] + Kp e[k]),   I[k+1] = sat(I[k] + Ki e[k]),   Ki = Kp >> INTEGRAL_SHIFT,
-with Kp << 2 and Ki << 4 in acquisition gear, and both words saturating at 0 and 48 units.
+with Kp << 2 and Ki << 4 in acquisition gear, Kp << HOLD_SHIFT in acquisition gear while Ki is off
+(the sequencer's hold), and both words saturating at 0 and 48 units.
 First-order sigma-delta:  s = y + r,  code = s >> 16,  r' = s mod 2^16.
 Drift tracker on the integral:  I >= 36  ->  one cell set, I -= 16, y -= 16;
 I <= 12  ->  one cell cleared, I += 16, y += 16, each in the cycle it is seen.
@@ -18,6 +19,7 @@ FULL_SCALE = 48 * ONE
 MID_SCALE = 24 * ONE
 KP_BITS = 16
 INTEGRAL_SHIFT = 6
+HOLD_SHIFT = 4
 
 DRIFT_CELLS = 32
 DRIFT_MID = 16
@@ -39,13 +41,15 @@ def word(units: float) -> int:
     return value
 
 
-def gear_steps(kp: int, track: bool) -> tuple[int, int]:
+def gear_steps(kp: int, track: bool, integral_on: bool = True) -> tuple[int, int]:
     """Proportional and integral steps of one decision, in 2^-16 units."""
     if not 0 < kp < (1 << KP_BITS):
         raise ValueError(f"Kp word {kp} does not fit {KP_BITS} bits or is zero")
     ki = kp >> INTEGRAL_SHIFT
     if track:
-        return kp, ki
+        return kp, ki if integral_on else 0
+    if not integral_on:
+        return kp << HOLD_SHIFT, 0
     return kp << 2, ki << 4
 
 
@@ -66,7 +70,7 @@ class LoopState:
         Returns +1 or -1 when the tracker set or cleared a cell on this edge, else 0.
         """
         in_track = track and self.acquire_left == 0
-        kp_step, ki_step = gear_steps(kp, in_track)
+        kp_step, ki_step = gear_steps(kp, in_track, integral_on)
         sign = 1 if early else -1
 
         handoff = 0
@@ -77,7 +81,7 @@ class LoopState:
                 handoff = -1
         shifted = self.integral - handoff * HANDOFF_STEP
         y = saturate(shifted + sign * kp_step)
-        integral = saturate(shifted + (sign * ki_step if integral_on else 0))
+        integral = saturate(shifted + sign * ki_step)
         if handoff:
             self.cells += handoff
             self.acquire_left = self.acquire_after_handoff

@@ -114,8 +114,9 @@ def pull_in(duty, gain_ppm, ratio, preset_error_ppm, *, f_ref=F_REF, phases=PHAS
 
     The ring has the fine gain gain_ppm and runs preset_error_ppm off target (positive fast)
     at the preset that error-free counts give. Each pair of count errors, at fine 12 and 36,
-    then gives its own Kp and preset, as the sequencer's calibration would. The loop closes in
-    acquisition gear with Ki held at 0 for `hold` cycles and runs `bound` cycles in all.
+    then gives its own Kp and preset, as the sequencer's calibration would. The loop closes with
+    Ki held at 0 and Kp in the hold gear (fixed.HOLD_SHIFT) for `hold` cycles, goes on in
+    acquisition gear and runs `bound` cycles in all.
     """
     duty = replay._number("the divided clock's duty", duty)
     if not 0 < duty < 1:

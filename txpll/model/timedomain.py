@@ -107,7 +107,8 @@ def run(oscillator: Oscillator, kp: int, f_ref: float, cycles: int, *, theta0=0.
     drift and noise are per-cycle additions to ln f (arrays of `cycles` values or None), and
     residual is added to every drift cell's step, in fine units. duty is the divided clock's
     high share. For the first `hold` cycles the integral path, the drift tracker and the lock
-    detector stay idle, as while the sequencer holds Ki at 0. A theta0 outside the duty's
+    detector stay idle and acquisition gear runs the hold's Kp, as while the sequencer holds Ki
+    at 0. A theta0 outside the duty's
     window is wrapped into it without counting a slip.
     """
     if cycles < 1:

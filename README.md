@@ -103,7 +103,7 @@ The sequencer's states, as read in status bits 11:8:
 | 7 | gain | Kp from the two counts |
 | 8 | offset | Integral preset from the two counts |
 | 9 | close | Preset loaded, loop still open |
-| 10 | hold | Loop closed in acquisition gear with Ki = 0 for 8192 cycles |
+| 10 | hold | Loop closed with Ki = 0 for 8192 cycles, acquisition gear running Kp x 16 |
 | 11 | run | Ki enabled, lock test and drift tracker running |
 | 12 | manual | Loop closed from the manual values, Ki enabled, lock test and tracker running |
 | 13 | fail | cal_fail set, loop open at fine 24 |
