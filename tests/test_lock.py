@@ -643,3 +643,193 @@ def test_counted_codes_weights_the_code_before_a_change():
     with pytest.raises(bench.SpiceError):
         bench.counted_codes(t, columns, clk, np.array([-1e-9, 20.2e-9]), vdd)
 
+
+
+# The logic's start in each deck, co-simulated alone with the deck's own reference, reset and writes
+
+VDD = 1.8
+ROOT = Path(__file__).resolve().parents[1]
+T_REF = 20e-9
+
+
+@pytest.fixture(scope="module")
+def logic_library(tmp_path_factory):
+    import shutil
+
+    from txpll import cosim
+
+    for tool in ("ngspice", "verilator"):
+        if shutil.which(tool) is None:
+            pytest.fail(f"{tool} is not installed, so this check can't run")
+    return cosim.build_library(ROOT / "rtl", tmp_path_factory.mktemp("lock_logic"))
+
+
+LOGIC_DECK = """lock bench logic alone
+.param vdd={vdd}
+{sources}
+vpd pd_early 0 {early}
+vdiv div_clk 0 0
+{logic}
+.control
+set num_threads=1
+tran 20p {stop:.6e} 0 100p
+{checks}
+wrdata wave.txt {saved}
+.endc
+.end
+"""
+
+
+def run_logic(tmp_path, library, name, sources, schedule, stop, checks, saved, early=0):
+    from txpll import cosim
+
+    bridged = (cosim.bus("band", 8) + cosim.bus("code", 6) + cosim.bus("y", 22) + cosim.bus("reg_rdata", 16)
+               + ["loop_closed", "decision", "drift_strobe"])
+    deck = LOGIC_DECK.format(
+        vdd=VDD, sources=sources, early=early * VDD, stop=stop, saved=" ".join(f"v({node})" for node in saved),
+        logic=cosim.logic_block(library, VDD, "ref_clk", "rst_n", "pd_early", "div_clk", schedule, bridged),
+        checks="\n".join(cosim.read_word(word, nodes, when, VDD) for word, nodes, when in checks),
+    )
+    results = spice.run(deck, name, tmp_path)
+    data = np.loadtxt(tmp_path / name / "wave.txt", ndmin=2)
+    return results, data[:, 0], {node: data[:, 2 * k + 1] for k, node in enumerate(saved)}
+
+
+def template_sources(name, **fields):
+    """The deck template's reference and reset, the reference taken straight to ref_clk."""
+    lines = []
+    for line in (ROOT / "benches" / "lock" / name).read_text().splitlines():
+        if line.startswith(("vref ", "vrst ")):
+            for key, value in fields.items():
+                line = line.replace(f"@{key}@", value)
+            lines.append(line.replace("ref_pin", "ref_clk"))
+    assert len(lines) == 2, f"{name} has no vref and vrst lines"
+    return "\n".join(lines)
+
+
+def word_checks(when):
+    from txpll import cosim
+
+    return [("band", cosim.bus("band", 8), when), ("code", cosim.bus("code", 6), when),
+            ("y_units", cosim.bus("y", 22)[:6], when), ("y_fraction", cosim.bus("y", 22)[6:], when),
+            ("status", cosim.bus("reg_rdata", 16), when), ("closed", ["loop_closed"], when),
+            ("decision", ["decision"], when)]
+
+
+def words_at(tmp_path, library, name, sources, schedule, stop, moments, saved=("ref_clk",), early=0):
+    checks = [(f"{word}_{label}", nodes, when) for label, when in moments.items()
+              for word, nodes, _ in word_checks(when)]
+    results, t, columns = run_logic(tmp_path, library, name, sources, schedule, stop, checks, list(saved), early)
+    words = {}
+    for label in moments:
+        word = {key: int(results[f"{key}_{label}"]) for key, _, _ in word_checks(0.0)}
+        word["y"] = (word.pop("y_units") << 16) + word.pop("y_fraction")
+        word["state"] = (word.pop("status") >> 8) & 15
+        words[label] = word
+    return words, t, columns
+
+
+MANUAL_STATE = 12
+
+
+CLOSED_CASES = [(0, 25.7575), (1, 25.7575), (0, 23.1234), (1, 24.0)]
+
+
+@pytest.mark.parametrize("early, preset_units", CLOSED_CASES)
+def test_closed_deck_starts_as_a_loop_closed_from_reset(tmp_path, logic_library, early, preset_units):
+    from txpll import cosim
+    from txpll.model import fixed
+
+    bench = load_bench()
+    band, kp, preset = 79, 0x1DC7, lock.fixed_point(preset_units)
+    first = 29.15e-9
+    cycles = 6
+    handover = first - bench.HANDOVER_LEAD
+    reference, reset, schedule = bench.start_sources(VDD, band, kp, preset, first, cycles, handover=handover)
+
+    # Writes after the quick pulses, with the preset's fraction written last, seven pulses after
+    # the control write and all over before the fine lines go over to the logic
+    assert schedule.writes[:4] == cosim.manual_start(band, kp, preset, ratio=20)[:4]
+    assert schedule.writes[-2][0] == cosim.CONTROL and schedule.writes[-1] == (cosim.MANUAL_INTEGRAL_LOW,
+                                                                                preset & 0xFFFF)
+    assert schedule.start > bench.QUICK_EDGES[-1] + 0.3e-9
+    assert schedule.pulses - 1 - (schedule.control_pulse - 1) == 7
+    assert schedule.end < handover
+
+    sources = f"vref ref_clk 0 pwl({reference})\nvrst rst_n 0 pwl({reset})"
+    moments = {"counts": bench.OPEN_SETTLE - 2e-9, "handover": handover}
+    moments.update({f"edge{k}": first + k * T_REF + 5e-9 for k in range(cycles)})
+    words, _, _ = words_at(tmp_path, logic_library, "closed", sources, schedule, first + cycles * T_REF, moments,
+                           early=early)
+
+    # Band in place before the open counts start, loop closed in manual mode at the handover,
+    # with the preset and the detector's decision held
+    assert words["counts"]["band"] == band
+    assert words["handover"]["closed"] == 1 and words["handover"]["state"] == MANUAL_STATE
+    assert words["handover"]["y"] == preset
+    assert words["handover"]["decision"] == early
+
+    # From the first regular edge the codes are those of the filter and modulator started from
+    # the preset with no residue, the first applying the decision held, four Kp in acquisition gear
+    assert words["edge0"]["y"] == preset + (4 * kp if early else -4 * kp)
+    state = fixed.LoopState(integral=preset)
+    for k in range(cycles):
+        state.step(bool(early), kp, False, True, False)
+        assert words[f"edge{k}"]["code"] == state.code, f"edge {k}"
+
+
+def test_start_up_deck_finishes_the_drift_writes(tmp_path, logic_library):
+    bench = load_bench()
+    stop = 30e-9 + bench.START_UP_CYCLES * T_REF
+    sources = template_sources("start.sp")
+    checks = [("state", bench.state_bits(), stop - 1e-9), ("state_early", bench.state_bits(), stop - 3 * T_REF)]
+    results, t, columns = run_logic(tmp_path, logic_library, "start", sources, bench.start_up_schedule(), stop,
+                                    checks, ["drift_strobe"])
+    strobes = np.count_nonzero((columns["drift_strobe"][1:] > VDD / 2) & (columns["drift_strobe"][:-1] <= VDD / 2))
+    assert strobes == 32
+    # two cycles of margin on the band search
+    assert results["state"] == bench.BAND_SEARCH and results["state_early"] == bench.BAND_SEARCH
+
+
+@pytest.mark.parametrize("early", [0, 1])
+def test_settling_deck_closes_on_its_first_reference_edge(tmp_path, logic_library, early):
+    bench = load_bench()
+    kp = 0x1DBC
+    preset = lock.fixed_point(bench.PRESET_CODE)
+    schedule = bench.settle_schedule(79, kp)
+    sources = template_sources("settle.sp", ref_delay=f"{bench.SETTLE_REF:.6e}")
+    moments = {"before": bench.SETTLE_REF - 1e-9, "first": bench.SETTLE_REF + 5e-9,
+               "second": bench.SETTLE_REF + T_REF + 5e-9}
+    words, _, _ = words_at(tmp_path, logic_library, "settle", sources, schedule, bench.SETTLE_REF + 2 * T_REF,
+                           moments, early=early)
+    assert words["before"]["closed"] == 0 and words["before"]["y"] == preset
+    assert words["first"]["closed"] == 1 and words["first"]["y"] == preset
+    assert words["first"]["band"] == 79
+    assert words["second"]["y"] == preset + (4 * kp if early else -4 * kp)
+
+
+def test_full_run_writes_the_cells_then_closes_on_a_manual_start(tmp_path, logic_library):
+    bench = load_bench()
+    band, kp, preset = 79, 0x1DBC, lock.fixed_point(bench.PRESET_CODE)
+    first = 10e-9
+    cycles = bench.FULL_CLOSING_EDGE + 2
+    reference, reset, schedule = bench.start_sources(VDD, band, kp, preset, first, cycles, full=True)
+    sources = f"vref ref_clk 0 pwl({reference})\nvrst rst_n 0 pwl({reset})"
+    closing = first + (bench.FULL_CLOSING_EDGE - 1) * T_REF
+    moments = {"searching": closing - 3 * T_REF, "closed": closing + 5e-9, "next": closing + T_REF + 5e-9}
+    words, t, columns = words_at(tmp_path, logic_library, "full", sources, schedule, first + cycles * T_REF, moments,
+                                 saved=("ref_clk", "loop_closed", "drift_strobe"))
+
+    def rises(name):
+        level = columns[name] > VDD / 2
+        return t[1:][level[1:] & ~level[:-1]]
+
+    closed = rises("loop_closed")
+    refs = rises("ref_clk")
+    assert closed.size == 1
+    assert np.count_nonzero(refs < closed[0]) == bench.FULL_CLOSING_EDGE
+    assert np.count_nonzero(rises("drift_strobe") < closed[0]) == 32
+    assert words["searching"]["band"] == 0x80 and words["searching"]["closed"] == 0
+    assert words["closed"]["band"] == band and words["closed"]["state"] == MANUAL_STATE
+    assert words["closed"]["y"] == preset
+    assert words["next"]["y"] in (preset - 4 * kp, preset + 4 * kp)
