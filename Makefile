@@ -7,7 +7,7 @@ export PYTHONPATH := $(CURDIR)
 export TMPDIR ?= /tmp
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-COSIM := build/cosim/txpll_logic_cosim.so
+COSIM := build/cosim/txpll_cosim.so
 # Bench runs at once in a whole sign-off run, each with one ngspice process at a time. Most
 # decks are merged and hold about 1 GB, and at most three decks of the whole dco (about
 # 3.5 GB each) run together, which keeps the run in memory without swap.
@@ -30,8 +30,8 @@ $(VENV)/.installed: tools/install-deps
 cosim: $(COSIM)
 
 $(COSIM): $(RTL) | deps
-	mkdir -p build/cosim && rm -rf build/cosim/txpll_logic_cosim*
-	cd build/cosim && ngspice vlnggen -- --top-module txpll_logic_cosim -I$(CURDIR)/rtl $(CURDIR)/rtl/txpll_logic_cosim.v > vlnggen.log 2>&1 || { tail -40 vlnggen.log; exit 1; }
+	rm -rf build/cosim && mkdir -p build/cosim
+	cd build/cosim && ngspice vlnggen -- --top-module txpll_cosim -I$(CURDIR)/rtl $(CURDIR)/rtl/txpll_cosim.v > vlnggen.log 2>&1 || { tail -40 vlnggen.log; exit 1; }
 	test -f $@
 
 # Main job: the lock check at the typical corner
@@ -129,6 +129,16 @@ plots: deps
 
 clean:
 	rm -rf build .pytest_cache
+
+# Co-simulation library of txpll_logic, the register-driven logic
+LOGIC_COSIM := build/logic-cosim/txpll_logic_cosim.so
+.PHONY: cosim-logic
+cosim-logic: $(LOGIC_COSIM)
+
+$(LOGIC_COSIM): $(RTL) | deps
+	rm -rf build/logic-cosim && mkdir -p build/logic-cosim
+	cd build/logic-cosim && ngspice vlnggen -- --top-module txpll_logic_cosim -I$(CURDIR)/rtl $(CURDIR)/rtl/txpll_logic_cosim.v > vlnggen.log 2>&1 || { tail -40 vlnggen.log; exit 1; }
+	test -f $@
 
 # Shortest bench of each block at the crossings of the specification's ranges, outside CI
 # (osc in its CI form). Results are recorded in doc/notes/crossings.rst.

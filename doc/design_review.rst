@@ -228,4 +228,4 @@ The first loop was reviewed from its netlists, benches, notes and a whole sign-o
      - A replay with the ring gain measured in the same deck agrees by construction.
      - serious
      - txpll.model.replay uses the model's own parameters and its own gain calibration, and takes only the start phase and the preset's offset from the transistor deck.
-     - The lock bench runs txpll.lock_model's block run at every corner beside the ten cycles (merged, checked against the whole dco: 0.002, 0.006 and -0.006 ppm at tt, ss and ff) and prints model_error_pct with the model's local and calibrated gains, with tests/test_model_replay.py. The replay takes from the transistor deck only the start phase, the decision held at the start and the preset offset. Fresh-clone CI run (Ki = Kp/64, 44 ppm): 0.39% at tt and 2.45% at ss, met; 22.9% at ff, where the replay falls 51.5 ps against the transistor run's 41.9 because the offset fit ignores the 2 ns of the previous code in each divided period (5.0% offline with the time-weighted code), so row model_agreement stays pending (note on the model replay).
+     - The lock bench runs txpll.lock_model's block run at every corner beside the ten cycles (merged, checked against the whole dco: 0.002, 0.006 and -0.006 ppm at tt, ss and ff) and prints model_error_pct with the model's local and calibrated gains, with tests/test_model_replay.py. The replay takes from the transistor deck only the start phase, the decision held at the start and the preset offset, which the bench fits against each divided period's time-weighted code (tests/test_lock.py). Row model_agreement, met on the first loop's core: 1.2% at tt (offline on the last tt deck), 0.33% at ss and 12.2% at ff (one lock bench run each, note on the model replay); the fresh-clone CI run gives the figures of record.

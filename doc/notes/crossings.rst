@@ -78,20 +78,17 @@ Limit             0.8    1.1     0.25     250       500       100
 ss_cold           0.539  1.263   2.55     296.5     453.4     +0.07    10.22
 ff_hot_low        0.688  1.550   2.39     286.1     429.1     +4.83    13.22
 ss_passives_low   0.631  1.443   2.43     287.9     435.9     +0.26    12.68
-ff_passives_high  0.607  1.419   2.35     open      open      -10.3
+ff_passives_high  0.607  1.419   2.35     298.7     465.4     -10.3    14.02
 tt                0.606  1.411   2.95     298.3     455.4     +0.10    13.41
 ff                0.777  1.804   2.91     299.9     458.2     -0.28    18.05
 ================= ====== ======= ======== ========= ========= ======== ======
 
 The limits are those of range_low (at most), range_high, band_overlap and
 fine_gain_low (at least) and fine_gain_high (at most). Every row is met at
-ss_cold, ff_hot_low and ss_passives_low. At ff_passives_high the reach and
-overlap rows are met, and the fine gains are not counted yet.
+every crossing.
 
-Divider, bench div. Two of the runs below are not under a crossing's name,
-and two went through a copy of the configuration, for the reasons given in the
-divider section further down. Each loads the same header as the crossing it
-stands for.
+Divider, bench div, run under the crossings' own names with the fastest band of
+each from the bench's table.
 
 ================= ======== ============ ========= ============ ========
 Corner            Fastest  Miscounts    Miscounts Start        div duty
@@ -105,47 +102,37 @@ ss_passives_low   1.52     0            0         0            59.1%
 ff_passives_high  2.21     0            0         0            54.5%
 ================= ======== ============ ========= ============ ========
 
-Every row of the divider is met at every crossing. Only one seeded start
-(seed 4, N = 16 at 1.16 GHz) had a wrong period among its first two, which the
-row ignores, as it does at tt, ss and ff.
+Every row of the divider is met at every crossing, and every seeded start was
+right from its first counted period.
 
 Runs
 ----
 
 Every run is one ``signoff sim`` with ``TXPLL_WORKERS=1`` and
-``TXPLL_HEAVY_SLOTS=1`` in the environment:
+``TXPLL_HEAVY_SLOTS=1`` in the environment, as `make crossings` gives it:
 
 .. code-block:: sh
 
    nice -n 19 signoff sim benches/crossings.toml osc --corner ff_hot_low --samples 0
-   nice -n 19 signoff sim benches/crossings.toml div --corner ff --at vdd=1.71 --at temp=125 \
-       --samples 0
+   nice -n 19 signoff sim benches/crossings.toml div \
+       --corner ss_cold,ff_hot_low,ss_passives_low,ff_passives_high --samples 0 -j 2
 
-The other osc runs differ only in the corner. The div runs at the passive
-crossings used a copy of the configuration, not kept:
-
-.. code-block:: sh
-
-   nice -n 19 signoff sim COPY.toml div --corner ss_passives_low --samples 0
-
-The CPU time is user plus system time of the whole ``signoff sim`` from
-``/usr/bin/time``. The slow and cold div run was made earlier for the note on the divider stuck at ss
-(``--corner ss --at temp=-40``, plain ``time``, two ngspice at once). The
-ff_passives_high osc run was stopped after 54.4 minutes, in its second gain
-deck, and its 37.6 CPU-minutes leave out about 17 of that stopped deck.
+The other osc runs differ only in the corner. The CPU time is user plus system
+time of the whole ``signoff sim`` from ``/usr/bin/time``. The div run took 42.4
+minutes and 70.8 CPU-minutes for the four crossings, two at a time with three
+ngspice each, on a machine that ran three lock benches beside it. A first
+ff_passives_high osc run was stopped after 54.4 minutes in its second gain
+deck, and the one in the table ran to the end beside three lock benches.
 
 ================ ================= ========= ========== ==================
 Bench            Corner            Wall      CPU        Gain decks
                                    (min)     (min)
 ================ ================= ========= ========== ==================
-div              ff_hot_low        13.9      13.9
 osc              ff_hot_low        47.8      41.6       2
 osc              ss_cold           91.3      81.6       4
 osc              ss_passives_low   48.5      43.7       2
-div              ss_passives_low   13.6      13.6
-osc              ff_passives_high  54.4      37.6       stopped in 2nd
-div              ff_passives_high  20.2      20.2
-div              ss_cold           17.1      21.3
+osc              ff_passives_high  76.7      76.3       3
+div              all four          42.4      70.8
 ================ ================= ========= ========== ==================
 
 Detector
@@ -190,9 +177,10 @@ anyway (9020 in curve_00 at ff_hot_low, 8829 at ff), and the gain decks take
 their periods from the curve's own counts, so we take the figures as they
 are.
 
-The ff_passives_high run was stopped in its gain decks, so only the curve's
-figures and the merge check are given for it. Its lowest and highest fine
-gains are still to be counted, with the same command at that corner.
+At ff_passives_high the screen kept three gain decks (bands 63 and 191 at
+drift +9 and band 0 at -9). The lowest gain is 298.7 ppm (band 63, drift +9,
+fine 12) and the highest 465.4 ppm (band 0, drift -9, fine 47), which is the
+highest of every corner and crossing so far, 35 ppm under fine_gain_high.
 
 The cost depends on how many gain decks the screen keeps. ss_cold kept four
 (bands 63, 191 and 255 at drift +9 and band 0 at -9) and cost 81.6
@@ -203,33 +191,18 @@ Divider
 -------
 
 The div bench reads the fastest band that band search can try from its own
-table (``FASTEST_BAND`` in benches/div.py), which holds tt, ss and ff only, and
-it stops at any other corner name before it simulates. So
-``signoff sim benches/crossings.toml div --corner ff_hot_low`` fails at once
-(no fastest band known for corner 'ff_hot_low'), and `make crossings` fails for
-div as well.
+table (``FASTEST_BAND`` in benches/div.py), and a corner missing from it stops
+the bench before it simulates. The table first held tt, ss and ff only, so
+`make crossings` stopped at div. It now has an entry for each crossing, and
+like the others each must follow the oscillator. From the osc runs above they
+must be at least 1.33 GHz (ss_cold), 1.63 GHz (ff_hot_low), 1.52 GHz
+(ss_passives_low) and 1.49 GHz (ff_passives_high). The table gives 1.37, 2.21,
+1.52 and 2.21 GHz. The ss entry alone would not cover ss_passives_low, because
+the low resistor and capacitor corner lifts the ring's reach at slow devices
+(band 0 at 1.443 GHz, against 1.263 GHz at ss_cold).
 
-We ran fast and hot as ff with ``--at vdd=1.71 --at temp=125``. That loads
-exactly the header of ff_hot_low (ff devices, low resistors and capacitors,
-1.71 V, 125 C) and keeps ff's 2.21 GHz. The oscillator reaches only 1.550 GHz
-at band 0 at this crossing, so its fastest band plus 5% would be 1.63 GHz, and
-the run at 2.21 GHz is the harder case. Slow and cold was run the same way,
-as ss at -40 C with ss's 1.37 GHz, which covers the 1.33 GHz that follows from
-ss_cold's 1.263 GHz band 0.
-
-The ss_passives_low crossing needs 1.52 GHz, above the 1.37 GHz of ss, and
-ff_passives_high differs from ff only in its passives, which ``--at`` cannot
-set. We ran both once through a copy of the sign-off configuration kept
-outside the project, whose div command
-adds the missing entries to the table before the bench starts. It gives
-ss_passives_low 1.52 GHz and ff_passives_high the 2.21 GHz of ff, where the
-oscillator reaches only 1.419 GHz. The rows judge these runs as usual.
-
-For `make crossings` to run div under the crossing names, the table in
-benches/div.py needs an entry for each of the four corners, and like the
-others it must follow the oscillator. From the osc runs above, these must be
-at least 1.33 GHz (ss_cold), 1.63 GHz (ff_hot_low), 1.52 GHz (ss_passives_low)
-and 1.49 GHz (ff_passives_high). The ss entry of 1.37 GHz does not cover
-ss_passives_low, because the low resistor and capacitor corner lifts the
-ring's reach at slow devices (band 0 at 1.443 GHz, against 1.263 GHz at
-ss_cold).
+Before the table had these entries, the same four cases were run as ss at
+-40 C and ff at 1.71 V and 125 C through ``--at``, and the passive crossings
+through a copy of the configuration that added the entries. They gave the same
+rows, with one seeded start that had a wrong period among the two that the row
+ignores.

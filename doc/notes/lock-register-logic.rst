@@ -1,11 +1,11 @@
 Lock bench on the register-driven logic
 =======================================
 
-Every co-simulated deck of the lock bench now runs ``txpll_logic`` (library
-``build/cosim/txpll_logic_cosim.so``, built by ``make cosim``) and sets it up through its
-register port. The first loop's core with its preset pins is gone from the bench, and so is
-its co-simulation wrapper. The core itself stays in ``rtl/`` because the logic bench's reset
-and drift write tests and the Icarus loop test still run on it.
+The lock bench still co-simulates the first loop's core (``txpll_core`` through
+``build/cosim/txpll_cosim.so``) with its band, Kp and integral on preset pins. We moved every
+co-simulated deck of the bench to ``txpll_logic``, set up through its register port, and took
+the change out again after the run at ss failed its merge check. This note keeps that attempt,
+its two faults and the next step. The form below was built and run, and is not installed.
 
 How each deck starts
 --------------------
@@ -126,3 +126,28 @@ moved from 2.5 to 12.6 ppm with the code pattern alone, because the fit sees the
 through a different mix of codes 25 and 26. The whole bench has not been run with the fix,
 so the settling run and the counts above come from the run before it. The settling deck's
 preset of 24 units has no fraction, so the fix does not change it.
+
+Runs at ss and ff with the fix
+------------------------------
+
+The whole bench with the residue fix was then started at tt, ss and ff side by side
+(``signoff sim signoff/txpll.toml lock --corner X``, schematic). At ss it stopped on its own
+merge check: the band-search ring deck counted 0.999872 GHz at fine 24 and band 23, and the
+whole analog top 0.999879 GHz against it in the same corner, 731.4 ppm apart (merged loop deck
+against the whole top -6.7 ppm, the model's block run 0.006 ppm). The bench fails a merged deck
+that runs more than 100 ppm from the whole one, so no row was judged.
+
+Cause: the core held the run's band on its preset pins from time zero, while the register
+logic puts out its reset band, 0x80, until the manual band is written about 5 ns into the run.
+The ring thus starts at band 128 and changes to the run's band 3 ns before the first open count.
+Against the run on the core at ss, the whole top's three windows read 700 ppm slow at fine 24
+(8 to 28 ns), 26 ppm slow at fine 22 (37 to 57 ns) and 4 ppm slow at fine 29 (64 to 84 ns), so
+the ring settles from the band change over some tens of ns, and the first window, the one the
+merge check uses, catches most of it. The merged and whole top decks share the same start and
+agree with each other, but not with the ring deck, which has the run's band from the start. At
+tt the same effect moved the merge check from 24.0 to 31.3 ppm, which passed.
+
+Next attempt: hold the band lines of the analog top at the run's band from time zero, as the
+fine lines are held at code 24 until the handover, and check at the end of each deck that the
+logic's own band output has reached the same band. Then run the three corners again before the
+change goes in. Until then the row registers stays pending.

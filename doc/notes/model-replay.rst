@@ -168,7 +168,35 @@ against the 355 ppm of the open counts, and carried from the mean code (24.5) to
 period (a tenth of the previous code), the same ten periods of the CI run's ff deck give a slope
 of 337 ppm a unit and an offset of -0.9 ppm, and the replay with that offset gives 5.0% (44.0 ps
 against 41.9). This was worked out on the saved waveform with a one-off script, not in the bench.
-The row stays pending at ff until the bench fits the time-weighted code and is rerun.
+The bench now fits the time-weighted code, below.
+
+Time-weighted code
+------------------
+
+The bench now labels each divided period with the time-weighted mean of the code over the ring
+cycles it counts (``counted_codes`` in the lock bench, ``held_means`` in txpll.lock). A divided
+edge leaves the retiming flop about 196 ps after the ring clock edge that made it, so those
+cycles lie between the clock edges before the period's two divided edges, and the code is read
+on a 10 ps grid between them. At tt the run started with 24.935 (the 2 ns of code 24 before the
+handover) and the periods after a change read 25.934 and 25.066.
+
+Runs with the first loop's core, each ``signoff sim signoff/txpll.toml lock --corner X``,
+schematic, with the bench's own replay:
+
+======  ============  ==============  ==================  =========  ===========================
+Corner  Offset (ppm)  Replay (%)      Transistor (ps)     CPU (min)  Run
+======  ============  ==============  ==================  =========  ===========================
+tt      +6.8          1.2             59.6 to 15.9        none       earlier tt deck, offline
+ss      +0.6          0.33            60.5 to 29.0        54.7       whole bench, 32.3 min wall
+ff      +15.8         12.2            59.3 to 17.5        89.4       whole bench, 57.2 min wall
+======  ============  ==============  ==================  =========  ===========================
+
+At ff the offset falls from +40.6 to +15.8 ppm and the row is met with 7.8 points to spare. The
+earlier one-off estimate of -0.9 ppm assumed that every period after a change held 2 ns of the
+previous code, where the measured share includes the flop's delay and varies from period to
+period. The bench now fits every divided period, so ``transistor_offset_periods`` is ten. The
+lock bench now runs the register-driven logic (note on the lock bench on the register-driven
+logic), and its runs are given there.
 
 Earlier offline runs at tt
 --------------------------

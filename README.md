@@ -52,7 +52,7 @@ The hand-off bench runs outside CI because a seeded hand-off run costs about 32 
 
 ![Phase noise by source at tt](doc/plots/phase_noise_tt.png)
 
-What is not built or not met yet is listed in `signoff/pending`: the model's comparison with the transistor cycles, the loop bandwidth at tt and ff and the hold over temperature, the band array's channel resistance, the hand-off row's samples, the co-simulation of the register-driven logic in the lock bench, the monitor, the logic's OpenROAD flow, the oscillator layout, the four faults, the datasheet and the CI time.
+What is not built or not met yet is listed in `signoff/pending`: the band array's channel resistance and the plan's reach margins, the hand-off row's samples, the co-simulation of the register-driven logic in the lock bench, the monitor, the logic's OpenROAD flow, the oscillator layout, the four faults, the datasheet and the CI time.
 
 ## Registers
 
@@ -108,7 +108,7 @@ The sequencer's states, as read in status bits 11:8:
 | 12 | manual | Loop closed from the manual values, Ki enabled, lock test and tracker running |
 | 13 | fail | cal_fail set, loop open at fine 24 |
 
-For example, a bench that wants the loop closed at once at band 82 with Kp of 0.2166 units and the integral at 26.5 units writes 82 to 0x08, 0x3773 to 0x09, 26 to 0x0A, 0x8000 to 0x0B and then 0b0111 to 0x00 (start, manual, acquisition gear held). The integral and the fine code hold the preset from the third rising edge after the control write, and the loop closes on the seventh. `txpll.cosim.manual_start` gives this sequence and `txpll.cosim.Schedule` clocks it in on short pulses before the reference starts.
+For example, a bench that wants the loop closed at once at band 82 with Kp of 0.2166 units and the integral at 26.5 units writes 82 to 0x08, 0x3773 to 0x09, 26 to 0x0A, 0x8000 to 0x0B and then 0b0111 to 0x00 (start, manual, acquisition gear held). The integral and the fine code hold the preset from the third rising edge after the control write, and the loop closes on the seventh. `txpll.cosim.manual_start` gives this sequence and `txpll.cosim.Schedule` clocks it in on short pulses before the reference starts, which is how the lock bench starts its decks.
 
 ## Sign-off
 
@@ -123,7 +123,7 @@ Two commands do all set-up on a fresh machine (Debian packages, a Python venv un
 | `make lock` | The main job: the lock check at the typical corner (`signoff sim signoff/txpll.toml lock --corner tt`) |
 | `make test` | The tests: pytest over the measurement code, the model and the logic, beside `signoff run` on each configuration in `signoff/`, then the pending list |
 
-One target runs each bench at tt: `make unit`, `make osc`, `make div`, `make pd`, `make power`, `make logic`. The hand-off bench runs outside CI until its cost fits, from the configuration `benches/long.toml`: `make handoff` (the frequency form on nominal merged decks and the capacitance form, at tt, ss and ff, then at tt with the row's 20 mismatch samples, about 6 CPU-hours). `make loop` runs the loop bench (block measurements, ISF, .noise and the phase-domain model) at tt. Other runs outside CI are `make osc-full` (every band, and the local gains at every quarter end in all three drift states), `make crossings` (each block's shortest bench at the crossings of the specification's ranges, configuration `benches/crossings.toml`), `make lock-full` (a whole-transistor settling run at tt, days of CPU, not run) and `make cosim-logic` (the co-simulation library of the register-driven logic). A whole `.ci/run` took 82.6 minutes on eight cores on a fresh clone, most of it the osc bench at each corner and the lock bench at ff.
+One target runs each bench at tt: `make unit`, `make osc`, `make div`, `make pd`, `make power`, `make logic`. The hand-off bench runs outside CI until its cost fits, from the configuration `benches/long.toml`: `make handoff` (the frequency form on nominal merged decks and the capacitance form, at tt, ss and ff, then at tt with the row's 20 mismatch samples, about 6 CPU-hours). `make loop` runs the loop bench (block measurements, ISF, .noise and the phase-domain model) at tt. Other runs outside CI are `make osc-full` (every band, and the local gains at every quarter end in all three drift states), `make crossings` (each block's shortest bench at the crossings of the specification's ranges, configuration `benches/crossings.toml`) and `make lock-full` (a whole-transistor settling run at tt, days of CPU, not run). A whole `.ci/run` took 82.6 minutes on eight cores on a fresh clone, most of it the osc bench at each corner and the lock bench at ff.
 
 The machine must already hold ngspice 45, Verilator, Icarus Verilog, `signoff` and the SKY130 PDK under `$PDK_ROOT`. Every package that the specification names is served here.
 
@@ -132,7 +132,7 @@ The machine must already hold ngspice 45, Verilator, Icarus Verilog, `signoff` a
 | Folder | Contents |
 |---|---|
 | `cells/` | One hand-written SPICE subcircuit a block, and the levels `dco`, `mmd` and `txpll_analog` |
-| `rtl/` | Synthesisable SystemVerilog of the logic, one module a file, and the co-simulation wrappers |
+| `rtl/` | Synthesisable SystemVerilog of the logic, one module a file, and the co-simulation wrapper |
 | `benches/` | One bench script a row group with its ngspice deck templates, the cocotb logic bench, and the configurations for runs outside CI |
 | `txpll/` | Measurement code used by the benches, merged decks, the DCO noise analysis, and the phase-domain model (`txpll/model/`) |
 | `tests/` | pytest tests, RTL testbenches, and test inputs in `tests/cases/` |
