@@ -183,7 +183,7 @@ The first loop was reviewed from its netlists, benches, notes and a whole sign-o
      - CI took about 90 minutes on 8 cores with 16 GB of swap.
      - serious
      - Merged decks checked against the whole deck in the same run, at most three whole-dco decks at once, no swap. The loop and hand-off benches stay outside CI until they fit.
-     - Note on simulation cost, and the CI log: 82.6 minutes and 520 CPU-minutes on a fresh clone, the lock bench at 44.8, 35.7 and 54.4 minutes a corner with its model replay inside. Still open (pending ci-time).
+     - Note on simulation cost, and the CI log: 81.5 minutes and 496 CPU-minutes on a fresh clone of 283b31c, the lock bench at 40, 31 and 52 minutes a corner with its model replay inside. Still open (pending ci-time).
    * - L6
      - At ff every band-search trial needed minutes of gmin stepping.
      - serious
@@ -228,4 +228,4 @@ The first loop was reviewed from its netlists, benches, notes and a whole sign-o
      - A replay with the ring gain measured in the same deck agrees by construction.
      - serious
      - txpll.model.replay uses the model's own parameters and its own gain calibration, and takes only the start phase and the preset's offset from the transistor deck.
-     - The lock bench runs txpll.lock_model's block run at every corner beside the ten cycles (merged, checked against the whole dco: 0.002, 0.006 and -0.006 ppm at tt, ss and ff) and prints model_error_pct with the model's local and calibrated gains, with tests/test_model_replay.py. The replay takes from the transistor deck only the start phase, the decision held at the start and the preset offset, which the bench fits against each divided period's time-weighted code (tests/test_lock.py). Row model_agreement, met on the first loop's core: 1.2% at tt (offline on the last tt deck), 0.33% at ss and 12.2% at ff (one lock bench run each, note on the model replay); the fresh-clone CI run gives the figures of record.
+     - The lock bench runs txpll.lock_model's block run at every corner beside the ten cycles (merged, checked against the whole dco: 0.002, 0.006 and -0.006 ppm at tt, ss and ff) and prints model_error_pct with the model's local and calibrated gains, with tests/test_model_replay.py. The replay takes from the transistor deck only the start phase, the decision held at the start and the preset offset, which the bench fits against each divided period's time-weighted code (tests/test_lock.py). Row model_agreement, met on the first loop's core in the fresh-clone CI run of 283b31c: 1.22% at tt, 0.33% at ss and 12.2% at ff (note on the model replay).

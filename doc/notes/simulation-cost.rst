@@ -251,3 +251,25 @@ lock bench took 44.8 (tt), 35.7 (ss) and 54.4 minutes (ff) of wall time, its who
 7.5, 6.2 and 18.2 of them. signoff started the ff corner 27 minutes into the run, after the pd
 samples, the osc, div and loop benches and the other two lock corners, so the lock bench at ff
 ended the run.
+
+Fresh-clone run of 283b31c
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``.ci/run`` on a fresh clone of 283b31c (8 cores, no swap, nothing else running) took 81.5
+minutes and 496 CPU-minutes, with pytest beside the sign-off run. The div bench now runs three
+decks at once (note on the div bench's run time). Start and end of each bench, in minutes
+from the start of the sign-off run:
+
+=========  ===========  ===========  ===========  ====================
+Bench      tt           ss           ff           CPU-minutes
+=========  ===========  ===========  ===========  ====================
+osc        0 to 69      0 to 51      0 to 56      56.3, 38.5, 43.2
+div        3 to 28      5 to 26      5 to 39
+loop       5 to 30      5 to 29      5 to 38
+power      5 to 17
+lock       17 to 57     26 to 57     28 to 80     ss 54.7 and ff 89.4 in
+                                                  their own runs
+=========  ===========  ===========  ===========  ====================
+
+The lock bench at ff still ends the run. signoff starts the lock bench only after the pd
+samples, osc, div, loop and power, so its ff corner starts 28 minutes in.

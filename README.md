@@ -18,7 +18,7 @@ REF ─► ref_buf ─┬──────────────────�
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet). Unless a row says otherwise it comes from one whole `make test` run on a fresh clone (configuration `signoff/txpll.toml`), and names its bench and corner. The last such run was on the commit that brought the lock bench to ss and ff and the loop bench into CI. The full list of rows, met or pending, is printed by `make test`.
+Every figure below is from the schematic (no layout is drawn yet). Unless a row says otherwise it comes from one whole `make test` run on a fresh clone (configuration `signoff/txpll.toml`), and names its bench and corner. The last such run was on commit 283b31c, with the hold gear of Kp x 16 and the lock bench's offset fitted on the time-weighted code. The full list of rows, met or pending, is printed by `make test`.
 
 | Row or record | Limit | Result | Run |
 |---|---|---|---|
@@ -32,9 +32,9 @@ Every figure below is from the schematic (no layout is drawn yet). Unless a row 
 | Static phase error without mismatch (own rows) | 8 ps | 1.05 (tt), -2.16 (ss), 4.45 (ff), -3.94 ps (ss at -40 C) | bench pd, each corner |
 | Power at 1.1 GHz, N = 22 | 22 mW | 15.7 mW (13.9 mW in the ring and its bias) | bench power, tt |
 | Lock, settling run (lock_typical, lock_every_corner) | settled | 1 at tt (146 cycles), ss (132) and ff (46), each from about 39 ps, starting at fine 24 | bench lock at each corner in the fresh-clone CI run: behavioural oscillator and divider fitted to this run's transistor ring, with the transistor divider's duty, transistor detector and reference buffer, co-simulated logic (Ki = Kp/64, 44 ppm) |
-| Lock, ten transistor cycles: wrong divider counts and corrections of the wrong sign | 0 and 0 | 0 and 0 at every corner (9, 10 and 9 corrections judged at tt, ss and ff); the phase went from 59.6 to 15.9 ps (tt), 60.5 to 29.0 ps (ss) and 59.3 to 17.5 ps (ff), presets +4.8, -3.1 and +40.6 ppm off | bench lock at each corner in the fresh-clone CI run: whole transistor loop with merged held units, started in lock from a preset bracketed by two 20-cycle counts in the same deck, 50 steps a ring cycle |
-| Model against the ten cycles (model_agreement) | 20% | 0.39% (tt), 2.45% (ss), pending at ff with 22.9% (model gains 376.0 / 365.4 / 354.2 ppm, calibrated 373.8 / 366.2 / 356.0 ppm) | bench lock at each corner in the fresh-clone CI run, txpll.lock_model's own merged dco block run (within 0.007 ppm of the whole dco) |
-| Model pull-in from every start phase (own row pull_in_every_phase) | 0 failures | 0 of 320 starts at tt, ss and ff, no slips, all locked within 9216 cycles | bench lock at each corner in the fresh-clone CI run, txpll.model.pullin at the run's duty (0.499 to 0.500), gain and preset error (model) |
+| Lock, ten transistor cycles: wrong divider counts and corrections of the wrong sign | 0 and 0 | 0 and 0 at every corner (9, 10 and 9 corrections judged at tt, ss and ff); the phase went from 59.6 to 15.9 ps (tt), 60.5 to 29.0 ps (ss) and 59.3 to 17.5 ps (ff), presets +6.8, +0.6 and +15.8 ppm off | bench lock at each corner in the fresh-clone CI run: whole transistor loop with merged held units, started in lock from a preset bracketed by two 20-cycle counts in the same deck, 50 steps a ring cycle |
+| Model against the ten cycles (model_agreement) | 20% | 1.22% (tt), 0.33% (ss), 12.2% (ff) (model gains 376.0 / 365.4 / 354.2 ppm, calibrated 376.4 / 366.2 / 353.5 ppm) | bench lock at each corner in the fresh-clone CI run, txpll.lock_model's own merged dco block run (within 0.007 ppm of the whole dco) |
+| Model pull-in from every start phase (own row pull_in_every_phase) | 0 failures | 0 of 320 starts at tt, ss and ff, no slips, all locked within 9216 cycles, with the hold at Kp x 16 | bench lock at each corner in the fresh-clone CI run, txpll.model.pullin at the run's duty (0.499 to 0.500), gain and preset error (model) |
 | Logic outputs unknown after reset, drift write hazards | 0, 0 | 0, 0 | bench logic (Icarus) |
 | Self-checking logic bench (logic_bench) | 0 failures | 0 failures in 10 cases, including a million locked cycles and two calibration failures | bench logic (cocotb and Icarus around a plant fed from the model), run with `signoff sim` after the band search's last fix |
 | Integrated jitter, 10 kHz to 25 MHz | 15 ps (stretch 12) | 4.85 (tt), 6.84 (ss), 3.87 ps (ff) | bench loop, each corner (`signoff sim`), Ki = Kp/64 at 44 ppm; model estimate from simulated sensitivities and device noise |
@@ -42,7 +42,7 @@ Every figure below is from the schematic (no layout is drawn yet). Unless a row 
 | Peaking, reference spur, drift spare | 1 dB, -35 dBc, 10% | 0.74 / 0.98 / 0.62 dB, -93.3 / -90.0 / -100.8 dBc, 18.75% at every corner | bench loop, each corner (`signoff sim`), model |
 | Losses of lock over temperature (drift_hold) | 0 | 0 at tt, ss and ff (longest runs 275, 270 and 244 against the run limit of 512) | bench loop, each corner (`signoff sim`), model |
 | DCO phase noise at 1 MHz | budget -95 dBc/Hz | -97.6 (tt), -94.9 (ss), -99.6 dBc/Hz (ff); bias mirror -117.3 at tt behind its 28 kHz filter | txpll.noise inside bench loop, target band, fine 24, drift at mid |
-| Whole sign-off run | 60 minutes on 8 cores | 82.6 minutes and 520 CPU-minutes, over the 60-minute aim (pending ci-time); the lock bench at ff (54.4 minutes, started 27 minutes in) and the osc bench are the longest parts | `.ci/run` on a fresh clone, no swap |
+| Whole sign-off run | 60 minutes on 8 cores | 81.5 minutes and 496 CPU-minutes, over the 60-minute aim (pending ci-time); the lock bench at ff (52 minutes, started 28 minutes in) and the osc bench at tt (69 minutes) are the longest parts | `.ci/run` on a fresh clone of 283b31c, no swap |
 
 The hand-off bench runs outside CI because a seeded hand-off run costs about 32 CPU-minutes (the row's 20 samples would take about 12 CPU-hours). The band array's channel resistance, which the kit's quasi-static models leave out, is checked by `make band-channel`; it raises the slow bands far enough to break the reach, so the array is being redesigned (pending review-band-channel). The tuning curve at tt (osc bench, schematic), the lock transient at tt and the phase noise by source at tt are in `doc/plots/`.
 
@@ -123,7 +123,7 @@ Two commands do all set-up on a fresh machine (Debian packages, a Python venv un
 | `make lock` | The main job: the lock check at the typical corner (`signoff sim signoff/txpll.toml lock --corner tt`) |
 | `make test` | The tests: pytest over the measurement code, the model and the logic, beside `signoff run` on each configuration in `signoff/`, then the pending list |
 
-One target runs each bench at tt: `make unit`, `make osc`, `make div`, `make pd`, `make power`, `make logic`. The hand-off bench runs outside CI until its cost fits, from the configuration `benches/long.toml`: `make handoff` (the frequency form on nominal merged decks and the capacitance form, at tt, ss and ff, then at tt with the row's 20 mismatch samples, about 6 CPU-hours). `make loop` runs the loop bench (block measurements, ISF, .noise and the phase-domain model) at tt. Other runs outside CI are `make osc-full` (every band, and the local gains at every quarter end in all three drift states), `make crossings` (each block's shortest bench at the crossings of the specification's ranges, configuration `benches/crossings.toml`) and `make lock-full` (a whole-transistor settling run at tt, days of CPU, not run). A whole `.ci/run` took 82.6 minutes on eight cores on a fresh clone, most of it the osc bench at each corner and the lock bench at ff.
+One target runs each bench at tt: `make unit`, `make osc`, `make div`, `make pd`, `make power`, `make logic`. The hand-off bench runs outside CI until its cost fits, from the configuration `benches/long.toml`: `make handoff` (the frequency form on nominal merged decks and the capacitance form, at tt, ss and ff, then at tt with the row's 20 mismatch samples, about 6 CPU-hours). `make loop` runs the loop bench (block measurements, ISF, .noise and the phase-domain model) at tt. Other runs outside CI are `make osc-full` (every band, and the local gains at every quarter end in all three drift states), `make crossings` (each block's shortest bench at the crossings of the specification's ranges, configuration `benches/crossings.toml`) and `make lock-full` (a whole-transistor settling run at tt, days of CPU, not run). A whole `.ci/run` took 81.5 minutes on eight cores on a fresh clone, most of it the osc bench at each corner and the lock bench at ff.
 
 The machine must already hold ngspice 45, Verilator, Icarus Verilog, `signoff` and the SKY130 PDK under `$PDK_ROOT`. Every package that the specification names is served here.
 
