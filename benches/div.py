@@ -48,7 +48,7 @@ PERIODS = 2
 POWER_PERIODS = 2
 END_CYCLES = 3
 OPERATING_POINT_SESSIONS = 4
-# Three decks at once keep the ff run well inside its 40 minutes on a loaded machine
+# Three decks at once keep the ff run well inside its time limit on a loaded machine
 WORKERS = 3
 
 
