@@ -20,7 +20,7 @@ from txpll.report import figure
 
 OSC_BENCH = Path(__file__).with_name("osc.py")
 BAND_CELL = "band_array"
-KIT_NFET = "sky130_fd_pr__nfet_01v8"
+KIT_NFETS = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__nfet_01v8_lvt")
 
 # A form cuts every gate capacitor into `pieces` devices in parallel, the longest to its
 # length over pieces, which is a change of layout. It then cuts each piece of a device that
@@ -103,11 +103,11 @@ def _device(line):
 
 
 def is_gate_capacitor(line):
-    """A kit nfet with drain and source on one net, the way the band cells use it."""
+    """A thin-oxide kit nfet with drain and source on one net, the way the band cells use it."""
     if line[0].lower() != "x":
         return False
     _, nets, cell, _, _ = _device(line)
-    return cell.lower() == KIT_NFET and len(nets) == 4 and nets[0] == nets[2]
+    return cell.lower() in KIT_NFETS and len(nets) == 4 and nets[0] == nets[2]
 
 
 def gate_lengths(netlist, cell=BAND_CELL):

@@ -14,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from txpll import merge, osc, pd, spice
+from txpll import load_mix, merge, osc, pd, spice
 from txpll.model import bands, blocks, calibration, drift, linear, spur, timedomain
 from txpll.report import figure
 
@@ -51,9 +51,8 @@ WRITE_COLUMN = 0
 SUPPLY_RESISTANCE = 2.0
 
 # The temperature curve by the kit's coefficients, an estimate beside the simulated one. ngspice
-# drops the TC of the xhigh_po body, about 42 of the 232 ohm of a stage load, and the ring's
-# frequency goes roughly as 1/R of its load.
-XHIGH_BODY_SHARE = 42 / 232
+# drops the TC of the xhigh_po body (its share of a stage load is read from osc_stage), and the
+# ring's frequency goes roughly as 1/R of its load.
 XHIGH_TC1 = -2.47e-3
 
 # Locked cycles for the run-length statistics of tracking gear
@@ -495,6 +494,8 @@ def main(argv=None) -> int:
         corner = spice.Corner.from_env()
         if corner.seed is not None:
             raise BenchError("the loop bench has no mismatch form; run it without SIGNOFF_SEED")
+        xhigh_share = load_mix.xhigh_body_share(corner.netlist.read_text(errors="replace"))
+        print(f"xhigh_po body share of a stage load: {xhigh_share:.3f}", file=sys.stderr)
         if not args.blocks:
             # Fail before an hour of simulation when the noise can't be had
             importlib.import_module("txpll.noise")
@@ -533,7 +534,7 @@ def main(argv=None) -> int:
     figure("drift_unlocks_measured_step", drift.summary(result["measured_runs"])[0])
     figure("drift_longest_run", max(run.longest_run for run in result["runs"]))
     figure("tc_sim_ppm_per_k", result["curve"].ppm_per_k())
-    figure("tc_kit_estimate_ppm_per_k", result["curve"].ppm_per_k() - 1e6 * XHIGH_BODY_SHARE * XHIGH_TC1)
+    figure("tc_kit_estimate_ppm_per_k", result["curve"].ppm_per_k() - 1e6 * xhigh_share * XHIGH_TC1)
     figure("locked_longest_run", result["locked"].longest_run)
     figure("locked_unlocks", result["locked"].unlocks)
     figure("kp_word", result["cal"].kp)

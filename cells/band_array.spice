@@ -77,28 +77,32 @@ xmdt3p drv_t3 en_t3 vdd vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16
 * the fine unit. A low drive line inverts the channel (cell on), a high one leaves it depleted.
 * We use these instead of MIM squares because a 0.97 um MIM square moves by -25% at ff and
 * +31% at ss with the kit's edge term, while a gate capacitor moves by under 2%.
-* The LSB is one 0.42 by 1.9 um device (about 5.1 fF switched, 1.2 fF off). Every other
-* cell uses devices twice as long, each worth two LSBs, because the off load per switched
-* fF falls with length. The three unary cells hold 64 LSBs each, one more than the binary
-* cells together, so the band curve stays monotonic across the band[7:6] steps.
-xc0p drv_0 outp drv_0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=1
-xc0n drv_0 outn drv_0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=1
-xc1p drv_1 outp drv_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=3.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=1
-xc1n drv_1 outn drv_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=3.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=1
-xc2p drv_2 outp drv_2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=3.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=2 mult=2
-xc2n drv_2 outn drv_2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=3.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=2 mult=2
-xc3p drv_3 outp drv_3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=3.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=4 mult=4
-xc3n drv_3 outn drv_3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=3.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=4 mult=4
-xc4p drv_4 outp drv_4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=3.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=8 mult=8
-xc4n drv_4 outn drv_4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=3.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=8 mult=8
-xc5p drv_5 outp drv_5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=3.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=16 mult=16
-xc5n drv_5 outn drv_5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=3.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=16 mult=16
-xct1p drv_t1 outp drv_t1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=3.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=32 mult=32
-xct1n drv_t1 outn drv_t1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=3.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=32 mult=32
-xct2p drv_t2 outp drv_t2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=3.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=32 mult=32
-xct2n drv_t2 outn drv_t2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=3.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=32 mult=32
-xct3p drv_t3 outp drv_t3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=3.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=32 mult=32
-xct3n drv_t3 outn drv_t3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=3.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=32 mult=32
+* Every device is 0.8 um long, because the charge of an on device reaches its drive line
+* through the channel, whose resistance the kit's quasi-static cards leave out. At 3.8 um it
+* stopped the ring at ss, at 0.8 um it moves the frequency by under 1%. lvt switches the most
+* for its off load. The LSB is one 1.463 um device (about 7 fF switched) and every other cell
+* uses devices twice as wide, so each is worth two LSBs. The array switches 1.42 times the
+* capacitance of the 3.8 um array, which together with the faster ring sets the reach at
+* both ends. The three unary cells hold 64 LSBs each, one more than the binary cells
+* together, so the band curve stays monotonic across the band[7:6] steps.
+xc0p drv_0 outp drv_0 vss sky130_fd_pr__nfet_01v8_lvt w=1.463 l=0.8 ad=0.4243 as=0.4243 pd=3.506 ps=3.506 nf=1 m=1
+xc0n drv_0 outn drv_0 vss sky130_fd_pr__nfet_01v8_lvt w=1.463 l=0.8 ad=0.4243 as=0.4243 pd=3.506 ps=3.506 nf=1 m=1
+xc1p drv_1 outp drv_1 vss sky130_fd_pr__nfet_01v8_lvt w=2.926 l=0.8 ad=0.8485 as=0.8485 pd=6.432 ps=6.432 nf=1 m=1
+xc1n drv_1 outn drv_1 vss sky130_fd_pr__nfet_01v8_lvt w=2.926 l=0.8 ad=0.8485 as=0.8485 pd=6.432 ps=6.432 nf=1 m=1
+xc2p drv_2 outp drv_2 vss sky130_fd_pr__nfet_01v8_lvt w=2.926 l=0.8 ad=0.8485 as=0.8485 pd=6.432 ps=6.432 nf=1 m=2 mult=2
+xc2n drv_2 outn drv_2 vss sky130_fd_pr__nfet_01v8_lvt w=2.926 l=0.8 ad=0.8485 as=0.8485 pd=6.432 ps=6.432 nf=1 m=2 mult=2
+xc3p drv_3 outp drv_3 vss sky130_fd_pr__nfet_01v8_lvt w=2.926 l=0.8 ad=0.8485 as=0.8485 pd=6.432 ps=6.432 nf=1 m=4 mult=4
+xc3n drv_3 outn drv_3 vss sky130_fd_pr__nfet_01v8_lvt w=2.926 l=0.8 ad=0.8485 as=0.8485 pd=6.432 ps=6.432 nf=1 m=4 mult=4
+xc4p drv_4 outp drv_4 vss sky130_fd_pr__nfet_01v8_lvt w=2.926 l=0.8 ad=0.8485 as=0.8485 pd=6.432 ps=6.432 nf=1 m=8 mult=8
+xc4n drv_4 outn drv_4 vss sky130_fd_pr__nfet_01v8_lvt w=2.926 l=0.8 ad=0.8485 as=0.8485 pd=6.432 ps=6.432 nf=1 m=8 mult=8
+xc5p drv_5 outp drv_5 vss sky130_fd_pr__nfet_01v8_lvt w=2.926 l=0.8 ad=0.8485 as=0.8485 pd=6.432 ps=6.432 nf=1 m=16 mult=16
+xc5n drv_5 outn drv_5 vss sky130_fd_pr__nfet_01v8_lvt w=2.926 l=0.8 ad=0.8485 as=0.8485 pd=6.432 ps=6.432 nf=1 m=16 mult=16
+xct1p drv_t1 outp drv_t1 vss sky130_fd_pr__nfet_01v8_lvt w=2.926 l=0.8 ad=0.8485 as=0.8485 pd=6.432 ps=6.432 nf=1 m=32 mult=32
+xct1n drv_t1 outn drv_t1 vss sky130_fd_pr__nfet_01v8_lvt w=2.926 l=0.8 ad=0.8485 as=0.8485 pd=6.432 ps=6.432 nf=1 m=32 mult=32
+xct2p drv_t2 outp drv_t2 vss sky130_fd_pr__nfet_01v8_lvt w=2.926 l=0.8 ad=0.8485 as=0.8485 pd=6.432 ps=6.432 nf=1 m=32 mult=32
+xct2n drv_t2 outn drv_t2 vss sky130_fd_pr__nfet_01v8_lvt w=2.926 l=0.8 ad=0.8485 as=0.8485 pd=6.432 ps=6.432 nf=1 m=32 mult=32
+xct3p drv_t3 outp drv_t3 vss sky130_fd_pr__nfet_01v8_lvt w=2.926 l=0.8 ad=0.8485 as=0.8485 pd=6.432 ps=6.432 nf=1 m=32 mult=32
+xct3n drv_t3 outn drv_t3 vss sky130_fd_pr__nfet_01v8_lvt w=2.926 l=0.8 ad=0.8485 as=0.8485 pd=6.432 ps=6.432 nf=1 m=32 mult=32
 
 * wiring
 * about 120 um of each output across the array

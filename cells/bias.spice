@@ -3,10 +3,10 @@
 .subckt bias nbias vdd vss
 
 * reference resistor
-* Same mix as the ring loads (one part xhigh_po to five of high_po), so the swing tracks
-* the resistor corners. About 9.3 kohm sets 100 uA at tt.
-xrh vdd mid vss sky130_fd_pr__res_high_po w=0.69 l=15
-xrx mid diode vss sky130_fd_pr__res_xhigh_po w=0.69 l=0.6
+* Same mix as the ring loads (nearly a quarter of the resistance in xhigh_po body), so the
+* swing tracks the resistor corners. About 9.5 kohm sets 100 uA at tt.
+xrh vdd mid vss sky130_fd_pr__res_high_po w=0.69 l=14.05
+xrx mid diode vss sky130_fd_pr__res_xhigh_po w=0.69 l=0.74
 
 * diode
 * one unit of the ring tails, so a tail of ten units carries 1.0 mA

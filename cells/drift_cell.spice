@@ -54,9 +54,9 @@ xmf1p fb_p store vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 xmf2p state we fb_p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=1
 
 * group drivers
-* Group 0 follows the state in every quarter. Its inverter drives 128 gate capacitors, about
-* 80 fF, and at 4 um / 8 um it switches within 200 ps of a fine unit when strobe and bit
-* rise together (a 2 um / 4 um driver left 260 ps).
+* Group 0 follows the state in every quarter. Its inverter drives 96 gate capacitors, about
+* 76 fF when on, and at 4 um / 8 um it switches within 180 ps of a fine unit at tt (231 ps at
+* ss) when strobe and bit rise together. A 2 um / 4 um driver left 260 ps on the first cut.
 xm0n sd_0 state vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 m=1
 xm0p sd_0 state vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 m=1
 
@@ -83,16 +83,16 @@ xm3pb p3_mid engage_3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as
 xm3pc sd_3 hold_3 p3_mid vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nf=1 m=1
 
 * gate capacitors
-* Exactly sixteen times each of the fine unit's groups, of the same 0.42 by 0.15 um device.
+* Exactly sixteen times each of the fine unit's groups, of the same lvt 0.42 by 0.235 um device.
 * m and the kit's mult are set together so mismatch is drawn for every device.
-xcp0 sd_0 outp sd_0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=64 mult=64
-xcn0 sd_0 outn sd_0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=64 mult=64
-xcp1 sd_1 outp sd_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=16 mult=16
-xcn1 sd_1 outn sd_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=16 mult=16
-xcp2 sd_2 outp sd_2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=16 mult=16
-xcn2 sd_2 outn sd_2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=16 mult=16
-xcp3 sd_3 outp sd_3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=16 mult=16
-xcn3 sd_3 outn sd_3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=16 mult=16
+xcp0 sd_0 outp sd_0 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.235 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=48 mult=48
+xcn0 sd_0 outn sd_0 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.235 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=48 mult=48
+xcp1 sd_1 outp sd_1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.235 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=16 mult=16
+xcn1 sd_1 outn sd_1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.235 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=16 mult=16
+xcp2 sd_2 outp sd_2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.235 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=16 mult=16
+xcn2 sd_2 outn sd_2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.235 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=16 mult=16
+xcp3 sd_3 outp sd_3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.235 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=16 mult=16
+xcn3 sd_3 outn sd_3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.235 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=16 mult=16
 
 * wiring
 * about 15 um across the latch

@@ -9,7 +9,7 @@
 * engage_g and therm_g_b on hold_g, a NOR that holds the group on. One cell serves both
 * kinds, at two tied devices a group, because every bench and the library name one leaf.
 * bit drives the gates directly, since the sd nodes are small and static between codes.
-* group 0 follows the bit in every quarter and carries four devices a side
+* group 0 follows the bit in every quarter and carries three devices a side
 xm0n sd_0 bit vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=1
 xm0p sd_0 bit vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 m=1
 
@@ -39,18 +39,21 @@ xm3pc sd_3 hold_3 p3_mid vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=
 * Gate on the ring node, source and drain on the drive node: 0 V puts the channel in strong
 * inversion and vdd leaves it depleted, so both states hold over the swing. The outp and
 * outn devices share a drive node, where their differential currents cancel. Every device
-* is the kit's smallest, 0.42 by 0.15 um, and the drift cell holds exactly sixteen times
-* each group of it. Groups of 4, 1, 1 and 1 make the unit 4, 5, 6 and 7 devices in
-* quarters 0 to 3, a step of 1.25, 1.2 and 1.17, about as the node grows across the band
-* quarters. m and the kit's mult are set together so mismatch is drawn for every device.
-xcp0 sd_0 outp sd_0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=4 mult=4
-xcn0 sd_0 outn sd_0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=4 mult=4
-xcp1 sd_1 outp sd_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=1 mult=1
-xcn1 sd_1 outn sd_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=1 mult=1
-xcp2 sd_2 outp sd_2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=1 mult=1
-xcn2 sd_2 outn sd_2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=1 mult=1
-xcp3 sd_3 outp sd_3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=1 mult=1
-xcn3 sd_3 outn sd_3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=1 mult=1
+* is an lvt 0.42 by 0.235 um, the one device of both tuning arrays, and the drift cell holds
+* exactly sixteen times each group of it. At the kit's minimum length a device holds as much
+* when off as it switches (0.31 against 0.32 fF at tt), while this one switches 0.50 fF and
+* holds 0.29 fF, and the off load of the whole arrays is what the reach turns on. Groups of
+* 3, 1, 1 and 1 make the unit 3, 4, 5 and 6 devices in quarters 0 to 3, a step of 1.33, 1.25
+* and 1.2, about as the node grows across the band quarters. m and the kit's mult are set
+* together so mismatch is drawn for every device.
+xcp0 sd_0 outp sd_0 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.235 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=3 mult=3
+xcn0 sd_0 outn sd_0 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.235 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=3 mult=3
+xcp1 sd_1 outp sd_1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.235 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=1 mult=1
+xcn1 sd_1 outn sd_1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.235 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=1 mult=1
+xcp2 sd_2 outp sd_2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.235 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=1 mult=1
+xcn2 sd_2 outn sd_2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.235 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=1 mult=1
+xcp3 sd_3 outp sd_3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.235 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=1 mult=1
+xcn3 sd_3 outn sd_3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.235 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=1 mult=1
 
 * wiring
 * about 10 um of bit line into the four gates

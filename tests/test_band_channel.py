@@ -36,7 +36,7 @@ def gate_area(text, cell):
         if not line.lower().startswith("x"):
             continue
         name, nets, model, parameters, _ = bench._device(line)
-        if model != bench.KIT_NFET:
+        if model not in bench.KIT_NFETS:
             continue
         w, l = merge.spice_number(parameters["w"]), merge.spice_number(parameters["l"])
         key = (nets[1], name.split("_")[0])
@@ -48,7 +48,7 @@ def chains(text, cell):
     """{original device: [(left, right) of each segment]} for split gate capacitors."""
     found = {}
     for name, nets, model, parameters, _ in devices(text, cell):
-        if model == bench.KIT_NFET and "_" in name:
+        if model in bench.KIT_NFETS and "_" in name:
             found.setdefault(name.split("_")[0], []).append((nets[0], nets[2]))
     return found
 
@@ -82,7 +82,7 @@ def test_series_form_chains_the_long_device_between_its_drive_line():
 
 def test_inner_ends_have_no_diffusion():
     for name, nets, model, parameters, _ in devices(bench.band_form(ARRAY, "series_4", 3), "band_array_series_4_b3"):
-        if model != bench.KIT_NFET or "_" not in name:
+        if model not in bench.KIT_NFETS or "_" not in name:
             continue
         assert (parameters["ad"] == "0") == (nets[0] != "drv_1" and nets[0] != "drv_0")
         assert (parameters["as"] == "0") == (nets[2] != "drv_1" and nets[2] != "drv_0")
@@ -131,6 +131,23 @@ def test_switches_and_wires_are_untouched():
     body = merge.subckts(text)["band_array_cap19_series_2_b3"][1]
     assert "xmd1n drv_1 en_1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1" in body
     assert "cw_outp outp vss 12f" in body
+
+
+@pytest.mark.parametrize("model, found", [("sky130_fd_pr__nfet_01v8", True), ("sky130_fd_pr__nfet_01v8_lvt", True),
+                                          ("sky130_fd_pr__pfet_01v8", False), ("sky130_fd_pr__nfet_g5v0d10v5", False)])
+def test_gate_capacitors_of_both_thin_oxide_nfets(model, found):
+    line = f"xc drv_0 outp drv_0 vss {model} w=1.5 l=0.8 m=2"
+    assert bench.is_gate_capacitor(line) is found
+    assert not bench.is_gate_capacitor(f"xm drv_0 outp vss vss {model} w=1.5 l=0.8 m=2")
+
+
+def test_lvt_array_splits_its_lvt_devices():
+    lvt = "\n".join(line.replace("nfet_01v8 ", "nfet_01v8_lvt ") if line.startswith("xc") else line
+                    for line in ARRAY.splitlines())
+    assert bench.gate_lengths(lvt) == pytest.approx([1.9, 3.8])
+    body = merge.subckts(bench.band_form(lvt, "series_2", 3))["band_array_series_2_b3"][1]
+    # the 1.9 um device stays whole and the 3.8 um one is cut in two
+    assert sum("nfet_01v8_lvt" in line for line in body) == 3
 
 
 def test_cuts():
