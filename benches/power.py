@@ -45,9 +45,11 @@ LAST_RISE = 4
 OTHER_SLOWER = 1.03
 
 # Top run
-# The ring is running within 3 ns, so the window opens at the first reference edge.
+# The ring is running within 3 ns, but the divider's first two output periods after power-up
+# may run long (the divider_start row judges only the later ones), so the window opens at the
+# first reference edge after them.
 REF_DELAY = 3e-9
-START_UP = 3e-9
+START_UP = 3e-9 + 2 * T_REF
 CYCLES = 1
 
 # Latch nodes of drift_cell, set when state is high
