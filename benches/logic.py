@@ -10,6 +10,7 @@ import signal
 import subprocess
 import sys
 import tempfile
+import time
 from pathlib import Path
 
 from txpll.report import figure
@@ -20,13 +21,14 @@ CORE_SOURCES = [
     ROOT / "rtl" / f"{name}.sv"
     for name in ("reset_sync", "pi_filter", "sigma_delta", "drift_writer", "txpll_core",
                  "gray_counter", "freq_counter", "serial_divider", "sequencer", "drift_tracker",
-                 "lock_detector", "registers", "txpll_logic")
+                 "lock_detector", "registers", "kp_adapt", "txpll_logic")
 ]
 TESTBENCHES = ROOT / "tests" / "rtl"
 CHECKPOINTS = 8
 COCOTB_RUN = ROOT / "benches" / "logic_cocotb" / "run.py"
 
-# Two simulators side by side: the million locked cycles alone, and every other case
+# Two simulators at a time: the million locked cycles alone, every other case, and the Kp
+# adaptation's cases once either is done
 COCOTB_GROUPS = {
     "million": {"locked_million": "locked_million_ss"},
     "cases": {
@@ -40,7 +42,18 @@ COCOTB_GROUPS = {
         "cal_fail_gain": "cal_fail_gain_900ppm",
         "cal_fail_reach": "cal_fail_reach_n22",
     },
+    "adapt": {
+        "adapt_tt_low": "adapt_tt_from_low",
+        "adapt_tt_high": "adapt_tt_from_high",
+        "adapt_ss_low": "adapt_ss_from_low",
+        "adapt_ss_high": "adapt_ss_from_high",
+        "adapt_ff_low": "adapt_ff_from_low",
+        "adapt_ff_high": "adapt_ff_from_high",
+        "adapt_frozen_in_handoffs": "adapt_frozen_in_handoffs_tt",
+        "adapt_off": "adapt_off_ss",
+    },
 }
+SIMULATORS = 2
 COCOTB_MINUTES = 25
 
 
@@ -153,16 +166,24 @@ def run_cocotb(workdir, groups, python=sys.executable):
         raise BenchError(f"harness build failed, see {workdir / 'build.out'}")
 
     processes = {}
-    for group, tests in groups.items():
-        log = open(workdir / f"{group}.out", "w")
-        processes[group] = (subprocess.Popen(
-            [python, str(COCOTB_RUN), "test", str(workdir), group, ",".join(tests)],
-            stdout=log, stderr=subprocess.STDOUT, start_new_session=True), log)
+    waiting = list(groups.items())
+    started = {}
     try:
-        for group, (process, log) in processes.items():
-            process.wait(timeout=COCOTB_MINUTES * 60)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"cocotb cases took over {COCOTB_MINUTES} minutes") from None
+        while waiting or any(process.poll() is None for process, _ in processes.values()):
+            running = sum(1 for process, _ in processes.values() if process.poll() is None)
+            while waiting and running < SIMULATORS:
+                group, tests = waiting.pop(0)
+                log = open(workdir / f"{group}.out", "w")
+                processes[group] = (subprocess.Popen(
+                    [python, str(COCOTB_RUN), "test", str(workdir), group, ",".join(tests)],
+                    stdout=log, stderr=subprocess.STDOUT, start_new_session=True), log)
+                started[group] = time.monotonic()
+                running += 1
+            late = [group for group, (process, _) in processes.items()
+                    if process.poll() is None and time.monotonic() - started[group] > COCOTB_MINUTES * 60]
+            if late:
+                raise BenchError(f"cocotb group {late[0]} took over {COCOTB_MINUTES} minutes")
+            time.sleep(1)
     finally:
         for process, log in processes.values():
             if process.poll() is None:

@@ -4,6 +4,7 @@ from __future__ import annotations
 
 import argparse
 import importlib
+import json
 import importlib.util
 import math
 import re
@@ -15,7 +16,7 @@ from pathlib import Path
 import numpy as np
 
 from txpll import merge, osc, pd, spice
-from txpll.model import bands, blocks, calibration, drift, linear, spur, timedomain
+from txpll.model import bands, blocks, calibration, drift, fixed, linear, spur, timedomain, transfer
 from txpll.report import figure
 
 TEMPLATES = Path(__file__).with_name("loop")
@@ -343,12 +344,53 @@ def oscillator_noise(corner, band, step):
     return found, tuple(sources)
 
 
+def save_inputs(path, measured, sources, f_noise):
+    """The block figures and fitted noise that the model runs on, so the model can be rerun alone."""
+    def plain(value):
+        if isinstance(value, dict):
+            return {str(key): plain(item) for key, item in value.items()}
+        if isinstance(value, (list, tuple, np.ndarray)):
+            return [plain(item) for item in value]
+        return float(value) if isinstance(value, (float, np.floating)) else value
+
+    record = {"measured": plain({key: value for key, value in measured.items() if key != "seconds"}),
+              "sources": [{"name": source.name, "a": source.a, "b": source.b,
+                           "pole": None if source.pole == math.inf else source.pole} for source in sources],
+              "f_noise": float(f_noise)}
+    Path(path).write_text(json.dumps(record, indent=1))
+
+
+def load_inputs(path):
+    """Block figures and noise sources as save_inputs wrote them."""
+    try:
+        record = json.loads(Path(path).read_text())
+        found = record["measured"]
+        measured = {
+            "scan": np.asarray(found["scan"], dtype=float),
+            "chosen": {int(ratio): int(band) for ratio, band in found["chosen"].items()},
+            "target": np.asarray(found["target"], dtype=float),
+            "others": {int(ratio): np.asarray(values, dtype=float) for ratio, values in found["others"].items()},
+            "step": float(found["step"]),
+            "temperatures": {float(t): float(f) for t, f in found["temperatures"].items()},
+            "detector": {name: float(value) for name, value in found["detector"].items()},
+        }
+        sources = tuple(linear.NoiseSource(item["name"], item["a"], item["b"],
+                                           math.inf if item["pole"] is None else item["pole"])
+                        for item in record["sources"])
+        f_noise = float(record["f_noise"])
+    except (KeyError, TypeError, ValueError) as error:
+        raise BenchError(f"{path} holds no usable model inputs ({error})") from None
+    if TARGET_RATIO not in measured["chosen"] or measured["target"].size != 5 or not sources:
+        raise BenchError(f"{path} lacks the target band's figures or the noise sources")
+    return measured, sources, f_noise
+
+
 def by_code(windows):
     """Frequencies at fine 12, 24 and 36 from a band deck's windows, which run 24, 12, 36."""
     return (float(windows[1]), float(windows[0]), float(windows[2]))
 
 
-def model(corner, measured, sources, f_noise, detector_sigma):
+def model(corner, measured, sources, f_noise, detector_sigma, adapt=fixed.ADAPT_RESET):
     codes = np.array(FINE_CODES, dtype=float)
     target = measured["target"]
     band_list = [bands.Band(f"band {measured['chosen'][TARGET_RATIO]}", tuple(codes), by_code(target),
@@ -358,42 +400,129 @@ def model(corner, measured, sources, f_noise, detector_sigma):
 
     window = measured["detector"]["window"]
     pd_sigma = math.hypot(detector_sigma, window / math.sqrt(12))
-    low, high, peak = bands.worst(band_list, F_REF, sources, f_noise, pd_sigma)
-
-    # Jitter at 1.0 GHz on the target band, calibrated without count error
     f_target = TARGET_RATIO * F_REF
     target_band = band_list[0]
     cal = calibration.calibrate(target_band.frequency_at, TARGET_RATIO, F_REF)
-    local_low, local_high = target_band.local_gains_ppm()
-    loops = [linear.Loop(F_REF, f_target, gain, cal.kp, bands.scaled_sources(sources, f_target, f_noise), pd_sigma)
-             for gain in (local_low, local_high)]
+    mean_gain = blocks.gain_ppm(12, target[1], 36, target[2])
+    drift_step = blocks.drift_units(target[0], target[3], mean_gain)
+    scaled = bands.scaled_sources(sources, f_target, f_noise)
+
+    # Jitter transfer and jitter at the Kp that the adaptation holds
+    low, high, peak, settled = bands.worst_adapted(band_list, F_REF, sources, f_noise, pd_sigma, window, adapt,
+                                                   drift_step)
+    held = [item for item in settled if item.band == target_band.name]
+    kp_start = round(float(np.mean([item.settled.kp_mean for item in held])))
+    loops = [linear.Loop(F_REF, f_target, item.gain_ppm, kp, scaled, pd_sigma)
+             for item in held for kp in (item.settled.kp_low, item.settled.kp_high)]
     results = [linear.analyse(loop) for loop in loops]
     worst_jitter = max(range(len(results)), key=lambda k: results[k].jitter)
     jitter, loop = results[worst_jitter], loops[worst_jitter]
 
-    mean_gain = blocks.gain_ppm(12, target[1], 36, target[2])
-    drift_step = blocks.drift_units(target[0], target[3], mean_gain)
     sensitivity = blocks.supply_sensitivity(target[3], target[4], SUPPLY_STEP)
     spur_dbc = spur.detector_spur_dbc(measured["detector"]["supply_charge"], measured["detector"]["kickback"],
                                       SUPPLY_RESISTANCE, sensitivity, F_REF)
 
+    # Drift runs and the locked run adapt from the settled Kp, with the calibrated word as the start's base
     temperatures = sorted(measured["temperatures"])
     curve = drift.TemperatureCurve.fit(temperatures, [measured["temperatures"][t] for t in temperatures])
     oscillator = timedomain.Oscillator.from_table(codes, by_code(target), f_target, drift_step)
-    runs = drift.run_all(oscillator, cal.kp, F_REF, curve, RESIDUAL_3SIGMA, bands.scaled_sources(sources, f_target,
-                                                                                                  f_noise),
-                         f_target, pd_sigma, window)
+    runs = drift.run_all(oscillator, cal.kp, F_REF, curve, RESIDUAL_3SIGMA, scaled, f_target, pd_sigma, window,
+                         adapt=adapt, kp_start=kp_start)
     unlocks, spare = drift.summary(runs)
-    scaled = bands.scaled_sources(sources, f_target, f_noise)
     noise = timedomain.frequency_noise(scaled, f_target, F_REF, LOCKED_CYCLES, np.random.default_rng(29))
     locked = timedomain.run(oscillator, cal.kp, F_REF, LOCKED_CYCLES, integral=cal.preset, noise=noise,
-                            pd_sigma=pd_sigma, metastable=window, seed=31, tracker_on=False)
-    measured_runs = drift.run_measured(oscillator, cal.kp, F_REF, curve,
-                                       bands.scaled_sources(sources, f_target, f_noise), f_target, pd_sigma, window)
+                            pd_sigma=pd_sigma, metastable=window, seed=31, tracker_on=False, adapt=adapt,
+                            kp_start=kp_start)
+    measured_runs = drift.run_measured(oscillator, cal.kp, F_REF, curve, scaled, f_target, pd_sigma, window,
+                                       adapt=adapt, kp_start=kp_start)
+    timed = time_transfer(held[worst_jitter // 2], f_target, scaled, pd_sigma, window, drift_step, jitter.sigma)
     return {"low": low, "high": high, "peak": peak, "jitter": jitter, "loop": loop, "cal": cal, "mean_gain": mean_gain,
             "drift_step": drift_step, "sensitivity": sensitivity, "spur": spur_dbc, "curve": curve,
             "runs": runs, "unlocks": unlocks, "spare": spare, "measured_runs": measured_runs,
-            "locked": locked}
+            "locked": locked, "settled": settled, "kp_start": kp_start, "timed": timed}
+
+
+# Time-domain jitter transfer: the settled Kp held fixed, one tone of TRANSFER_SHARE of the
+# loop's own jitter at a time
+TRANSFER_SHARE = 0.5
+TRANSFER_CYCLES = 64_000
+TRANSFER_SETTLE = 4_000
+
+
+def time_transfer(held, f0, sources, pd_sigma, window, drift_step, sigma, seed=61):
+    """Jitter transfer of the time-domain loop at one band's local gain and settled Kp, beside its linearisation."""
+    kp = round(held.settled.kp_mean)
+    oscillator = timedomain.Oscillator.linear(held.gain_ppm, drift_step)
+    noise = timedomain.frequency_noise(sources, f0, F_REF, TRANSFER_CYCLES, np.random.default_rng(seed))
+
+    def simulate(reference):
+        trace = timedomain.run(oscillator, kp, F_REF, TRANSFER_CYCLES, noise=noise, pd_sigma=pd_sigma,
+                               metastable=window, seed=seed + 1, tracker_on=False, reference=reference)
+        if trace.unlocks:
+            raise BenchError(f"the loop lost lock under the reference modulation at Kp {kp}")
+        return trace.theta[:-1]
+
+    found = transfer.measure(simulate, F_REF, TRANSFER_SHARE * sigma, TRANSFER_CYCLES, TRANSFER_SETTLE)
+    linearised = linear.analyse(linear.Loop(F_REF, f0, held.gain_ppm, kp, sources, pd_sigma))
+    return {"kp": kp, "gain_ppm": held.gain_ppm, "transfer": found, "linear": linearised}
+
+
+def print_adaptation(result):
+    """Settled Kp by band and the time-domain jitter transfer beside the linearised one."""
+    settled = result["settled"]
+    figure("kp_settled_word", result["kp_start"])
+    figure("kp_g_settled_min_ppm", min(item.settled.kp_low * item.gain_ppm / 65536 for item in settled))
+    figure("kp_g_settled_max_ppm", max(item.settled.kp_high * item.gain_ppm / 65536 for item in settled))
+    for item in settled:
+        found = item.settled
+        print(f"{item.band}, local {item.gain_ppm:.1f} ppm: Kp from {found.kp_start} settled at {found.kp_low} to "
+              f"{found.kp_high} (mean {found.kp_mean:.0f}, Kp g {found.kp_mean * item.gain_ppm / 65536:.1f} ppm), "
+              f"lag correlation {found.correlation:.4f}", file=sys.stderr)
+    timed = result["timed"]
+    figure("jtf_bw_time_mhz", timed["transfer"].bandwidth_hz / 1e6)
+    figure("jtf_bw_lin_same_mhz", timed["linear"].bandwidth_hz / 1e6)
+    figure("jtf_peaking_time_db", timed["transfer"].peaking_db)
+    for frequency, response in zip(timed["transfer"].frequencies, timed["transfer"].responses):
+        print(f"time-domain transfer at {frequency / 1e6:.3f} MHz: {20 * math.log10(abs(response)):.2f} dB, "
+              f"{math.degrees(np.angle(response)):.1f} deg", file=sys.stderr)
+    kp_runs = [run for run in result["runs"] if run.kp_low is not None]
+    if kp_runs:
+        print(f"drift runs held Kp from {min(run.kp_low for run in kp_runs)} to {max(run.kp_high for run in kp_runs)}",
+              file=sys.stderr)
+
+
+def print_model(result):
+    """Every figure of the model."""
+    figure("jtf_bw_min_mhz", result["low"].result.bandwidth_hz / 1e6)
+    figure("jtf_bw_max_mhz", result["high"].result.bandwidth_hz / 1e6)
+    figure("jtf_peaking_db", result["peak"].result.peaking_db)
+    figure("jitter_ps", result["jitter"].jitter * 1e12)
+    figure("sigma_pd_ps", result["jitter"].sigma * 1e12)
+    figure("ref_spur_dbc", result["spur"])
+    figure("drift_unlocks", result["unlocks"])
+    figure("drift_spare_pct", result["spare"])
+    figure("drift_unlocks_measured_step", drift.summary(result["measured_runs"])[0])
+    figure("drift_longest_run", max(run.longest_run for run in result["runs"]))
+    figure("tc_sim_ppm_per_k", result["curve"].ppm_per_k())
+    figure("tc_kit_estimate_ppm_per_k", result["curve"].ppm_per_k() - 1e6 * XHIGH_BODY_SHARE * XHIGH_TC1)
+    figure("locked_longest_run", result["locked"].longest_run)
+    figure("locked_unlocks", result["locked"].unlocks)
+    figure("kp_word", result["cal"].kp)
+    figure("cal_gain_ppm", result["cal"].gain_ppm)
+    for case, label in ((result["low"], "lowest"), (result["high"], "highest"), (result["peak"], "peaking")):
+        print(f"{label}: {case.band}, local {case.gain_ppm:.1f} ppm, Kp g {case.calibrated_ppm:.1f} ppm, "
+              f"Kp {case.kp}", file=sys.stderr)
+    for name, value in result["jitter"].jitter_by_source.items():
+        print(f"jitter from {name}: {value * 1e12:.2f} ps", file=sys.stderr)
+    print_adaptation(result)
+
+
+def rerun_model(inputs):
+    """The model alone on a saved run's block figures, with every figure printed as the bench prints it."""
+    measured, sources, f_noise = load_inputs(inputs)
+    result = model(None, measured, sources, f_noise, 0.0)
+    print_model(result)
+    return result
 
 
 def write_noise(path, found, result):
@@ -483,7 +612,16 @@ def main(argv=None) -> int:
                              "merge check, which takes the noise run's whole dco")
     parser.add_argument("--plot", nargs=2, metavar=("CSV", "PNG"),
                         help="plot a run's phase noise by source and stop")
+    parser.add_argument("--model", metavar="INPUTS",
+                        help="rerun the model alone on a run's model_inputs.json and stop (not a sign-off figure)")
     args = parser.parse_args(argv)
+    if args.model:
+        try:
+            rerun_model(args.model)
+        except (linear.ModelError, BenchError, ValueError, OSError) as error:
+            print(f"loop model failed: {error}", file=sys.stderr)
+            return 1
+        return 0
     if args.plot:
         try:
             plot(*args.plot)
@@ -510,6 +648,7 @@ def main(argv=None) -> int:
             raise BenchError("the merged dco departs from the whole dco by more than 100 ppm")
         # No bench gives the device noise of the detector and divider, so only the metastable
         # window stands for them in the model
+        save_inputs(corner.run_dir / "model_inputs.json", measured, sources, found.f0)
         result = model(corner, measured, sources, found.f0, 0.0)
         write_noise(corner.run_dir / "phase_noise.csv", found, result)
     except ModuleNotFoundError as error:
@@ -522,27 +661,7 @@ def main(argv=None) -> int:
         return 1
 
     figure("dco_l_1mhz_dbc", found.total.l_1mhz_dbc)
-    figure("jtf_bw_min_mhz", result["low"].result.bandwidth_hz / 1e6)
-    figure("jtf_bw_max_mhz", result["high"].result.bandwidth_hz / 1e6)
-    figure("jtf_peaking_db", result["peak"].result.peaking_db)
-    figure("jitter_ps", result["jitter"].jitter * 1e12)
-    figure("sigma_pd_ps", result["jitter"].sigma * 1e12)
-    figure("ref_spur_dbc", result["spur"])
-    figure("drift_unlocks", result["unlocks"])
-    figure("drift_spare_pct", result["spare"])
-    figure("drift_unlocks_measured_step", drift.summary(result["measured_runs"])[0])
-    figure("drift_longest_run", max(run.longest_run for run in result["runs"]))
-    figure("tc_sim_ppm_per_k", result["curve"].ppm_per_k())
-    figure("tc_kit_estimate_ppm_per_k", result["curve"].ppm_per_k() - 1e6 * XHIGH_BODY_SHARE * XHIGH_TC1)
-    figure("locked_longest_run", result["locked"].longest_run)
-    figure("locked_unlocks", result["locked"].unlocks)
-    figure("kp_word", result["cal"].kp)
-    figure("cal_gain_ppm", result["cal"].gain_ppm)
-    for case, label in ((result["low"], "lowest"), (result["high"], "highest"), (result["peak"], "peaking")):
-        print(f"{label}: {case.band}, local {case.gain_ppm:.1f} ppm, calibrated {case.calibrated_ppm:.1f} ppm, "
-              f"Kp {case.kp}", file=sys.stderr)
-    for name, value in result["jitter"].jitter_by_source.items():
-        print(f"jitter from {name}: {value * 1e12:.2f} ps", file=sys.stderr)
+    print_model(result)
     return 0
 
 

@@ -25,6 +25,9 @@ module registers (
     output logic [7:0]  manual_band,
     output logic [15:0] manual_kp,
     output logic [21:0] manual_integral,
+    output logic        adapt_on,
+    output logic [7:0]  adapt_target,
+    output logic [3:0]  adapt_rate,
 
     // Status
     input  logic        lock,
@@ -59,6 +62,7 @@ module registers (
     localparam logic [4:0] MANUAL_I_HIGH  = 5'h0A;
     localparam logic [4:0] MANUAL_I_LOW   = 5'h0B;
     localparam logic [4:0] KI_SHIFT       = 5'h0C;
+    localparam logic [4:0] KP_ADAPT       = 5'h0D;
     localparam logic [4:0] STATUS         = 5'h10;
     localparam logic [4:0] BAND_STATUS    = 5'h11;
     localparam logic [4:0] FINE_STATUS    = 5'h12;
@@ -87,6 +91,9 @@ module registers (
             manual_band <= 8'h80;
             manual_kp <= 16'h3000;
             manual_integral <= 22'h18_0000;
+            adapt_on <= 1'b1;
+            adapt_target <= 8'd72;
+            adapt_rate <= 4'd8;
         end else begin
             restart <= we && ((addr == RATIO) || (addr == CONTROL && wdata[0]));
             if (we) begin
@@ -108,6 +115,11 @@ module registers (
                     MANUAL_I_HIGH: manual_integral[21:16] <= wdata[5:0];
                     MANUAL_I_LOW:  manual_integral[15:0] <= wdata;
                     KI_SHIFT:      ki_shift <= wdata[3:0];
+                    KP_ADAPT: begin
+                        adapt_on <= wdata[0];
+                        adapt_rate <= wdata[7:4];
+                        adapt_target <= wdata[15:8];
+                    end
                     default: ;
                 endcase
             end
@@ -130,6 +142,7 @@ module registers (
             MANUAL_I_HIGH: rdata = {10'd0, manual_integral[21:16]};
             MANUAL_I_LOW:  rdata = manual_integral[15:0];
             KI_SHIFT:      rdata = {12'd0, ki_shift};
+            KP_ADAPT:      rdata = {adapt_target, adapt_rate, 3'd0, adapt_on};
             STATUS:        rdata = {4'd0, state, 1'b0, empty, full, ki_enable, track, closed,
                                     cal_fail, lock};
             BAND_STATUS:   rdata = {8'd0, band};

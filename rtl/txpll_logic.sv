@@ -3,7 +3,8 @@
 // calibration to a closed loop, the drift tracker and lock detector run once it is
 // closed, and every setting and status goes through the register port. The
 // detector's decision is taken on the falling edge and the fine code registered on
-// the next rising edge, one cycle of latency.
+// the next rising edge, one cycle of latency. Kp adapts to the loop's own jitter in
+// tracking gear, starting from the calibrated word.
 
 module txpll_logic (
     input  logic        ref_clk,
@@ -60,6 +61,9 @@ module txpll_logic (
     logic [7:0]  manual_band;
     logic [15:0] manual_kp;
     logic [21:0] manual_integral;
+    logic        adapt_on;
+    logic [7:0]  adapt_target;
+    logic [3:0]  adapt_rate;
 
     logic        track;
     logic        ki_enable;
@@ -70,6 +74,7 @@ module txpll_logic (
     logic [5:0]  level;
     logic [15:0] count_low;
     logic [15:0] count_high;
+    logic [15:0] kp_calibrated;
     logic [15:0] kp;
     logic [21:0] integral;
     logic [15:0] count;
@@ -96,6 +101,9 @@ module txpll_logic (
         .manual_band     (manual_band),
         .manual_kp       (manual_kp),
         .manual_integral (manual_integral),
+        .adapt_on        (adapt_on),
+        .adapt_target    (adapt_target),
+        .adapt_rate      (adapt_rate),
         .lock            (lock),
         .cal_fail        (cal_fail),
         .closed          (loop_closed),
@@ -169,7 +177,7 @@ module txpll_logic (
         .cal_fail        (cal_fail),
         .band            (band),
         .preset          (preset),
-        .kp              (kp),
+        .kp              (kp_calibrated),
         .fine_found      (fine_found),
         .count_low       (count_low),
         .count_high      (count_high)
@@ -249,6 +257,20 @@ module txpll_logic (
         .windows     (windows),
         .freq_window (freq_window),
         .lock        (lock)
+    );
+
+    // Kp for the filter
+    kp_adapt kp_adapt (
+        .clk           (ref_clk),
+        .rst_n         (rst_sync_n),
+        .on            (adapt_on),
+        .target        (adapt_target),
+        .rate          (adapt_rate),
+        .running       (running),
+        .tracking      (track),
+        .early         (decision),
+        .kp_calibrated (kp_calibrated),
+        .kp            (kp)
     );
 
     // Loop filter and modulator

@@ -9,5 +9,6 @@
 `include "drift_tracker.sv"
 `include "lock_detector.sv"
 `include "registers.sv"
+`include "kp_adapt.sv"
 `include "txpll_logic.sv"
 `include "txpll_logic_cosim.sv"

@@ -76,3 +76,34 @@ def test_bench_fails_without_signoff(monkeypatch, capsys):
         monkeypatch.delenv(key, raising=False)
     assert bench.main([]) == 1
     assert "loop bench failed" in capsys.readouterr().err
+
+
+def test_model_inputs_round_trip(tmp_path):
+    import math
+
+    import numpy as np
+
+    from txpll.model import linear
+
+    measured = {"scan": np.array([1.4e9, 1.0e9]), "chosen": {16: 148, 20: 79, 22: 54},
+                "target": np.array([1.0e9, 1.004e9, 0.996e9, 0.999e9, 1.0001e9]),
+                "others": {16: np.array([8e8, 8.03e8, 7.97e8])}, "step": 2e-11,
+                "temperatures": {-40.0: 1.05e9, 27.0: 1.0e9}, "detector": {"window": 5e-14, "offset": 1e-12},
+                "seconds": {"scan": 10.0}}
+    sources = (linear.NoiseSource("pair", 100.0, 3e6), linear.NoiseSource("bias", 5.0, 0.0, 2.8e4))
+    path = tmp_path / "inputs.json"
+    bench.save_inputs(path, measured, sources, 1.0007e9)
+    found, loaded, f_noise = bench.load_inputs(path)
+    assert f_noise == 1.0007e9
+    assert loaded[0].pole == math.inf and loaded[1].pole == 2.8e4 and loaded[1].a == 5.0
+    assert found["chosen"] == {16: 148, 20: 79, 22: 54}
+    assert found["temperatures"][-40.0] == 1.05e9
+    assert np.array_equal(found["target"], measured["target"])
+
+
+@pytest.mark.parametrize("text", ["", "{}", '{"measured": {}, "sources": [], "f_noise": 1e9}', "[1, 2"])
+def test_model_inputs_refuse_a_garbled_file(tmp_path, text):
+    path = tmp_path / "inputs.json"
+    path.write_text(text)
+    with pytest.raises((bench.BenchError, ValueError)):
+        bench.load_inputs(path)

@@ -24,7 +24,7 @@ CORE_SOURCES = [
     RTL / f"{name}.sv"
     for name in ("reset_sync", "pi_filter", "sigma_delta", "drift_writer", "txpll_core",
                  "gray_counter", "freq_counter", "serial_divider", "sequencer", "drift_tracker",
-                 "lock_detector", "registers", "txpll_logic")
+                 "lock_detector", "registers", "kp_adapt", "txpll_logic")
 ]
 SMOKE_DECK = ROOT / "benches" / "cosim_smoke.sp"
 LOGIC_BENCH = ROOT / "benches" / "logic.py"
@@ -804,3 +804,97 @@ def test_cosim_smoke_fails_without_library(tmp_path):
 
     with pytest.raises(SpiceError):
         run_smoke(tmp_path, tmp_path / "missing.so", 1.8)
+
+
+# Kp adaptation against the model's fixed-point step
+
+def adapt_stimulus(seed, cycles):
+    """Rows of (kp_calibrated, settings, running, tracking, early) over spans of different loops."""
+    generator = random.Random(seed)
+    rows = []
+    kp_calibrated = 0x2400
+    settings = fixed.AdaptSettings(True, -16, 4)
+    running, frozen, flip, limit_cycle, phase = True, 0, 0.5, False, 0
+    early = 1
+    for k in range(cycles):
+        if k % 10000 == 0:
+            span = k // 10000
+            flip = (0.5, 0.2, 0.8, 0.05, 0.35, 0.65)[span % 6]
+            limit_cycle = span % 5 == 3
+            rate = 1 if limit_cycle else generator.choice([1, 2, 4, 6])
+            settings = fixed.AdaptSettings(span % 7 != 5, generator.randrange(-60, 40), rate)
+        if k % 20000 == 14500:
+            running = False
+        # The sequencer changes the calibrated word only while the loop is not running
+        if not running and generator.random() < 0.01:
+            kp_calibrated = generator.choice([0x0003, 0x1800, 0x2400, 0x6000, 0xFFFF])
+        elif not running and generator.random() < 0.01:
+            running = True
+        if frozen:
+            frozen -= 1
+        elif generator.random() < 4e-5:
+            frozen = 64
+        if limit_cycle:
+            early = int(phase % 4 < 2)
+            phase += 1 + (generator.random() < 0.05)
+        elif span % 4 == 1:
+            early = int(generator.random() < (0.56, 0.25)[(k // 5000) % 2])
+        elif generator.random() < flip:
+            early ^= 1
+        rows.append((kp_calibrated, settings, running, not frozen, early))
+
+    # Both bounds: a slow loop at a high word, then a fast one at a low word and a mid one
+    fast = fixed.AdaptSettings(True, 0, 1)
+    for kp_calibrated, pattern in ((0x6000, [1] * 8 + [0] * 8), (0x0003, [1, 0]), (0x2400, [1, 0])):
+        rows += [(kp_calibrated, fast, False, True, 0)] * 4
+        rows += [(kp_calibrated, fast, True, True, pattern[k % len(pattern)]) for k in range(5 * 4096)]
+    return rows
+
+
+def test_kp_adapt_matches_the_model_bit_for_bit(tmp_path):
+    rows = adapt_stimulus(17, 120000)
+    stimulus = tmp_path / "stimulus.mem"
+    stimulus.write_text("".join(
+        f"{(kp << 16) | ((s.target & 0xFF) << 8) | (s.rate << 4) | (s.on << 3) | (run << 2) | (track << 1) | e:08x}\n"
+        for kp, s, run, track, e in rows))
+    text = run_icarus("tb_kp_adapt", tmp_path, [f"+stimulus={stimulus}", f"+cycles={len(rows)}"],
+                      done_marker="adapt test done", sources=[RTL / "kp_adapt.sv"])
+    assert re.search(r"^reset kp 3000$", text, re.MULTILINE)
+    got = [int(word, 16) for word in re.findall(r"^kp \d+ ([0-9a-f]{4})$", text, re.MULTILINE)]
+    assert len(got) == len(rows)
+
+    adapter = fixed.KpAdapter(0x3000)
+    expected = []
+    for kp, settings, running, tracking, early in rows:
+        adapter.settings = settings
+        expected.append(adapter.step(bool(early), kp, running, tracking))
+    first = next((k for k, (a, b) in enumerate(zip(got, expected)) if a != b), None)
+    assert first is None, f"cycle {first}: RTL Kp {got[first]:#06x}, model {expected[first]:#06x}"
+
+    # The comparison covers steps both ways and both bounds
+    assert adapter.updates > 10
+    moves = [b - a for a, b in zip(expected, expected[1:]) if b != a]
+    assert any(move > 0 for move in moves) and any(move < 0 for move in moves)
+    assert 0xFFFF in expected and 1 in expected and 0x0900 in expected
+    assert adapter.held >= 2
+
+
+def test_kp_adapt_comparison_catches_a_swapped_lag(tmp_path):
+    rows = adapt_stimulus(23, 20000)
+    adapter = fixed.KpAdapter(0x3000)
+    swapped = fixed.KpAdapter(0x3000)
+    straight, crossed = [], []
+    for kp, settings, running, tracking, early in rows:
+        adapter.settings = swapped.settings = settings
+        straight.append(adapter.step(bool(early), kp, running, tracking))
+        crossed.append(swapped.step(not early, kp, running, tracking))
+    # the sign of e cancels in e[k] e[k - 2], so flipping every decision changes nothing
+    assert straight == crossed
+    lag_one = fixed.KpAdapter(0x3000)
+    lagged = []
+    previous = 0
+    for kp, settings, running, tracking, early in rows:
+        lag_one.settings = settings
+        lagged.append(lag_one.step(bool(early ^ previous), kp, running, tracking))
+        previous = early
+    assert lagged != straight

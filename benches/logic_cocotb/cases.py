@@ -9,17 +9,19 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 import cocotb
+import numpy as np
 from cocotb.clock import Clock
 from cocotb.handle import Immediate
 from cocotb.triggers import RisingEdge, Timer
 
 import plant as plantlib
 from plant import CORNERS, F_REF, Plant, PlantError, Ring
-from txpll.model import calibration, fixed
+from txpll.model import adaptation, calibration, fixed, linear, timedomain
 
 # Registers
 CONTROL, RATIO = 0x00, 0x01
 MANUAL_BAND, MANUAL_KP, MANUAL_I_HIGH, MANUAL_I_LOW = 0x08, 0x09, 0x0A, 0x0B
+KP_ADAPT = 0x0D
 STATUS, BAND_STATUS, FINE_STATUS, DRIFT_STATUS = 0x10, 0x11, 0x12, 0x13
 COUNT_LOW, COUNT_HIGH, KP_STATUS = 0x14, 0x15, 0x16
 RESET_KP = 0x3000
@@ -72,6 +74,8 @@ class Record:
     error_low: float = 0.0
     error_high: float = 0.0
     previous: dict | None = None
+    kp_changes: list = field(default_factory=list)
+    untracked: int = 0
 
     def first(self, name, value, after=0):
         return next((cycle for cycle, kind, flag in self.events if kind == name and flag == value
@@ -209,6 +213,12 @@ class Case:
         else:
             record.run = 0
         record.last_early = early
+
+        # Kp changes, each with the cycles since the loop last left tracking gear
+        if previous is not view and view["kp"] != previous["kp"]:
+            record.kp_changes.append((cycle, previous["kp"], view["kp"], cycle - record.untracked, view["boost"]))
+        if not (view["track"] and view["closed"]):
+            record.untracked = cycle
         record.previous = view
         error = self.plant.phase_error
         if error < record.error_low:
@@ -258,9 +268,9 @@ class Case:
                                f"{self.record.counts[-1][2] if self.record.counts else None})")
         return bool(seen)
 
-    async def manual_lock(self, ratio, gear=0):
+    async def manual_lock(self, ratio, gear=0, kp_scale=1.0, wait=True):
         """Closes the loop at once from the band, Kp and integral that the model's calibration
-        gives on this ring, then waits for lock."""
+        gives on this ring, Kp scaled by kp_scale, then waits for lock if told to."""
         ring = self.plant.ring
         target = (16 + ratio) * F_REF
         band = ring.best_band(target, WRITTEN_CELLS)
@@ -270,7 +280,7 @@ class Case:
         if ratio != 4:
             await self.write(RATIO, ratio)
         await self.write(MANUAL_BAND, band)
-        await self.write(MANUAL_KP, cal.kp)
+        await self.write(MANUAL_KP, round(cal.kp * kp_scale))
         await self.write(MANUAL_I_HIGH, integral >> 16)
         await self.write(MANUAL_I_LOW, integral & 0xFFFF)
 
@@ -281,7 +291,7 @@ class Case:
         # proportional path slews the phase, and the loop never settles (seen here at tt).
         await self.wait_for("manual close", 20, lambda view: view["state"] == CLOSE)
         self.plant.align(-40e-12)
-        locked = await self.wait_for("lock in manual mode", 20000, lambda view: view["lock"])
+        locked = await self.wait_for("lock in manual mode", 20000, lambda view: view["lock"]) if wait else True
         return band, cal, locked
 
     def finish(self):
@@ -626,3 +636,183 @@ async def cal_fail_reach(dut):
     # N = 22 (1.1 GHz) asked of a ring whose fastest band runs near 1.0 GHz
     slow = plantlib.Corner("slow", 1.0e9, 0.45e9, 300.0, 250.0)
     await calibration_failure(dut, "cal_fail_reach_n22", Ring(slow, 71), 6, 171, 3)
+
+
+# Kp adaptation
+
+# Ring noise at 1 MHz of each corner, from the loop bench's phase noise at the target band
+# (schematic, the last runs at each corner), with the plant's flicker corner
+CORNER_NOISE_DBC = {"tt": -97.6, "ss": -94.9, "ff": -99.6}
+# A faster rate than after reset, so that a case settles in tens of windows. The bounds are a
+# quarter and four times the written word, so far high is twice the calibrated word, which
+# leaves room below it at ff.
+CASE_RATE = 5
+SETTLE_WINDOWS = 36
+SPAN_WINDOWS = 24
+FAR_LOW, FAR_HIGH = 0.4, 2.0
+WINDOW = 1 << fixed.ADAPT_WINDOW_BITS
+
+
+def settled_kp(case, since):
+    """Mean Kp over the last SPAN_WINDOWS windows, from the recorded changes."""
+    end = case.cycle
+    start = end - SPAN_WINDOWS * WINDOW
+    changes = [(cycle, new) for cycle, _, new, _, _ in case.record.kp_changes if cycle > since]
+    level = next((old for cycle, old, _, _, _ in case.record.kp_changes if cycle > start), case.record.previous["kp"])
+    total, at = 0.0, start
+    for cycle, new in changes:
+        if cycle <= start:
+            continue
+        total += level * (cycle - at)
+        at, level = cycle, new
+    total += level * (end - at)
+    return total / (end - start)
+
+
+def model_settled(ring, band, noise_source, cycles, kp, settings):
+    """Kp at which the model's time-domain loop settles on the same ring gain and noise."""
+    gain = ring.gain_ppm(band)
+    noise = timedomain.frequency_noise([noise_source], 1e9, F_REF, cycles, np.random.default_rng(3))
+    found = adaptation.settle(timedomain.Oscillator.linear(gain, 16.0), kp, F_REF, noise, settings,
+                              pd_sigma=1.2e-12, metastable=1.0e-12, seed=5, settle_windows=SETTLE_WINDOWS,
+                              span_windows=SPAN_WINDOWS)
+    return found.kp_mean
+
+
+async def adapt_from(dut, name, corner, seed, kp_scale):
+    # Tracking gear is held, so that the adaptation runs from the loop's closing. A start far
+    # low is too slow for the lock test's runs of 16, so lock is not waited for.
+    ratio = 4
+    cycles = (SETTLE_WINDOWS + SPAN_WINDOWS) * WINDOW
+    dbc = CORNER_NOISE_DBC[corner]
+    case = Case(dut, name, corner_ring(corner, seed), seed + 100,
+                noise=plantlib.ring_noise(cycles + 30000, (16 + ratio) * F_REF, seed, dbc_at_1mhz=dbc))
+    await case.start()
+    settings = fixed.AdaptSettings(True, fixed.ADAPT_RESET.target, CASE_RATE)
+    await case.write(KP_ADAPT, settings.word)
+    band, cal, closed = await case.manual_lock(ratio, gear=2, kp_scale=kp_scale, wait=False)
+    await case.run(2)
+    closing = case.record.first("closed", 1)
+    case.check(closing is not None, "the loop did not close in manual mode")
+    if closed and closing is not None:
+        await case.run(max(0, closing + SETTLE_WINDOWS * WINDOW - case.cycle))
+        since = case.mark()
+        await case.run(SPAN_WINDOWS * WINDOW)
+        check_locked(case, since, ratio)
+        start = round(cal.kp * kp_scale)
+        held = settled_kp(case, since)
+        source = linear.NoiseSource.from_dbc("ring", dbc, 100e3)
+        try:
+            expected = model_settled(case.plant.ring, band, source, cycles + 8, start, settings)
+        except linear.ModelError as error:
+            case.check(False, f"the model's loop did not settle: {error}")
+            expected = math.nan
+        case.check(abs(held / expected - 1) <= 0.2,
+                   f"Kp settled at {held:.0f} from {start}, the model's loop settles at {expected:.0f}")
+        reading = await case.read(KP_STATUS)
+        case.check(reading == case.record.previous["kp"], f"Kp reads {reading:#06x}, the filter has "
+                                                          f"{case.record.previous['kp']:#06x}")
+        case.check(all(elapsed >= WINDOW for cycle, _, _, elapsed, _ in case.record.kp_changes if cycle > closing + 1),
+                   "Kp changed within a window of leaving tracking gear")
+        cocotb.log.info("%s: Kp from %d settled at %.0f (model %.0f), calibrated %d, %d changes", name, start, held,
+                        expected, cal.kp, len(case.record.kp_changes))
+    case.finish()
+
+
+@cocotb.test()
+async def adapt_tt_low(dut):
+    await adapt_from(dut, "adapt_tt_from_low", "tt", 81, FAR_LOW)
+
+
+@cocotb.test()
+async def adapt_tt_high(dut):
+    await adapt_from(dut, "adapt_tt_from_high", "tt", 81, FAR_HIGH)
+
+
+@cocotb.test()
+async def adapt_ss_low(dut):
+    await adapt_from(dut, "adapt_ss_from_low", "ss", 82, FAR_LOW)
+
+
+@cocotb.test()
+async def adapt_ss_high(dut):
+    await adapt_from(dut, "adapt_ss_from_high", "ss", 82, FAR_HIGH)
+
+
+@cocotb.test()
+async def adapt_ff_low(dut):
+    await adapt_from(dut, "adapt_ff_from_low", "ff", 83, FAR_LOW)
+
+
+@cocotb.test()
+async def adapt_ff_high(dut):
+    await adapt_from(dut, "adapt_ff_from_high", "ff", 83, FAR_HIGH)
+
+
+@cocotb.test()
+async def adapt_frozen_in_handoffs(dut):
+    # Ramps of 0.3 ppm a cycle, each long enough for a hand-off, between flat spans. The
+    # decisions lean in a ramp, so Kp only moves in the flat spans, and never within a window
+    # of the acquisition gear that follows a hand-off.
+    ratio = 4
+    ramp, flat, rounds, slope_ppm = 16000, 16000, 4, 0.3
+    case = Case(dut, "adapt_frozen_in_handoffs_tt", corner_ring("tt", 84), 184,
+                noise=plantlib.ring_noise(rounds * (ramp + flat) + 40000, (16 + ratio) * F_REF, 84,
+                                          dbc_at_1mhz=CORNER_NOISE_DBC["tt"]))
+    await case.start()
+    await case.write(KP_ADAPT, fixed.AdaptSettings(True, fixed.ADAPT_RESET.target, 3).word)
+    band, cal, locked = await case.manual_lock(ratio)
+    if locked:
+        since = case.mark()
+        first = since + 1000
+
+        def drift(cycle):
+            position = max(0, cycle - first)
+            whole, part = divmod(position, ramp + flat)
+            whole = min(whole, rounds)
+            ramped = whole * ramp + (min(part, ramp) if whole < rounds else 0)
+            return 1e-6 * slope_ppm * ramped
+
+        await case.run(rounds * (ramp + flat) + 2000, drift=drift)
+        record = case.record
+        strobes = [strobe for strobe in record.strobes if strobe.cycle > since]
+        changes = [change for change in record.kp_changes if change[0] > since]
+        case.check(len(strobes) >= rounds, f"{len(strobes)} hand-offs in {rounds} ramps")
+        case.check(len(changes) >= rounds, f"Kp changed {len(changes)} times")
+        early = [(cycle - since, elapsed) for cycle, _, _, elapsed, _ in changes if elapsed < WINDOW]
+        case.check(not early, f"Kp changed within a window of a hand-off: {early[:3]}")
+        check_handoffs(case, strobes, max([cal.kp] + [new for _, _, new, _, _ in changes]))
+        check_locked(case, since, ratio)
+        cocotb.log.info("%s: hand-offs at %s, Kp changes at %s", case.name,
+                        [strobe.cycle - since for strobe in strobes], [(c - since, new) for c, _, new, _, _ in changes])
+    case.finish()
+
+
+@cocotb.test()
+async def adapt_off(dut):
+    # Off at the fastest rate, so that any step would show at once, then on again
+    ratio = 4
+    case = Case(dut, "adapt_off_ss", corner_ring("ss", 85), 185,
+                noise=plantlib.ring_noise(90000, (16 + ratio) * F_REF, 85, dbc_at_1mhz=CORNER_NOISE_DBC["ss"]))
+    await case.start()
+    reset_word = await case.read(KP_ADAPT)
+    case.check(reset_word == fixed.ADAPT_RESET.word,
+               f"adaptation register reads {reset_word:#06x} after reset, the model's reset is "
+               f"{fixed.ADAPT_RESET.word:#06x}")
+    await case.write(KP_ADAPT, fixed.AdaptSettings(False, fixed.ADAPT_RESET.target, 1).word)
+    band, cal, locked = await case.manual_lock(ratio, kp_scale=FAR_HIGH)
+    if locked:
+        since = case.mark()
+        await case.run(50000)
+        start = round(cal.kp * FAR_HIGH)
+        changes = [change for change in case.record.kp_changes if change[0] > since]
+        case.check(not changes, f"Kp changed {len(changes)} times with the adaptation off")
+        reading = await case.read(KP_STATUS)
+        case.check(reading == start, f"Kp reads {reading:#06x} with the adaptation off, written {start:#06x}")
+        check_locked(case, since, ratio)
+        turned_on = case.cycle
+        await case.write(KP_ADAPT, fixed.AdaptSettings(True, fixed.ADAPT_RESET.target, 1).word)
+        await case.run(3 * WINDOW)
+        changes = [change for change in case.record.kp_changes if change[0] > turned_on]
+        case.check(changes and changes[0][2] < start, f"Kp changes once on again: {changes[:2]}")
+    case.finish()

@@ -73,9 +73,9 @@ module harness;
     always @(slot5) div_clk <= #(slot5[29:0] * 1.0e-6) slot5[31];
 
     // Everything the plant and the checks read, in one word
-    logic [133:0] view;
+    logic [149:0] view;
 
-    assign view = {dut.count_done, dut.count, fine_code, dut.ki_enable, dut.boost, dut.track,
+    assign view = {dut.kp, dut.count_done, dut.count, fine_code, dut.ki_enable, dut.boost, dut.track,
                    dut.level, dut.integral, dut.state, loop_closed, cal_fail, lock, drift_col,
                    drift_row, drift_data, drift_strobe, ndiv, band, fine};
 

@@ -33,7 +33,7 @@ DELAY_LIMIT = (1 << 30) - 1
 VIEW_FIELDS = (
     ("fine", 48), ("band", 8), ("ndiv", 3), ("strobe", 1), ("data", 1), ("row", 4), ("col", 8),
     ("lock", 1), ("cal_fail", 1), ("closed", 1), ("state", 4), ("integral", 22), ("level", 6),
-    ("track", 1), ("boost", 1), ("ki", 1), ("code", 6), ("count", 16), ("count_done", 1),
+    ("track", 1), ("boost", 1), ("ki", 1), ("code", 6), ("count", 16), ("count_done", 1), ("kp", 16),
 )
 
 

@@ -13,7 +13,8 @@ HERE = Path(__file__).resolve().parent
 RTL = [
     ROOT / "rtl" / f"{name}.sv"
     for name in ("reset_sync", "pi_filter", "sigma_delta", "drift_writer", "gray_counter", "freq_counter",
-                 "serial_divider", "sequencer", "drift_tracker", "lock_detector", "registers", "txpll_logic")
+                 "serial_divider", "sequencer", "drift_tracker", "lock_detector", "registers", "kp_adapt",
+                 "txpll_logic")
 ]
 SOURCES = RTL + [HERE / "harness.sv"]
 

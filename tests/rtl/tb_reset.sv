@@ -1,5 +1,5 @@
-// Reset test of txpll_core and txpll_logic: counts output bits, and bits of every
-// register read, that are x or z after reset
+// Reset test of txpll_core and txpll_logic: counts output bits, bits of every
+// register read and the Kp adaptation's output that are x or z after reset
 
 `timescale 1ns/1ps
 
@@ -91,7 +91,8 @@ module tb_reset;
     localparam int CORE_BITS = 103;
     localparam int LOGIC_BITS = 105;
     localparam int READ_BITS = 32 * 16;
-    localparam int BITS = CORE_BITS + LOGIC_BITS + READ_BITS;
+    localparam int ADAPT_BITS = 16;
+    localparam int BITS = CORE_BITS + LOGIC_BITS + READ_BITS + ADAPT_BITS;
 
     logic [BITS-1:0] outputs;
     logic [BITS-1:0] unknown;
@@ -107,7 +108,7 @@ module tb_reset;
             #0.01;
             reads[16 * addr +: 16] = reg_rdata;
         end
-        outputs = {reads, logic_pi_out, logic_code, logic_decision, logic_closed, logic_cal_fail,
+        outputs = {logic_top.kp_adapt.kp, reads, logic_pi_out, logic_code, logic_decision, logic_closed, logic_cal_fail,
                    logic_ndiv, logic_strobe, logic_data, logic_col, logic_row, logic_fine,
                    logic_band, logic_lock, pi_out, fine_code, decision, loop_closed, ndiv,
                    drift_strobe, drift_data, drift_col, drift_row, band, fine};

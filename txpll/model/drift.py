@@ -71,10 +71,12 @@ class DriftRun:
     cells_used: int
     handoffs: int
     longest_run: int
+    kp_low: int | None = None
+    kp_high: int | None = None
 
 
 def run_one(oscillator, kp, f_ref, curve, start_c, change_k, residual, sources, f0, pd_sigma, metastable, seed,
-            ramp_seconds=RAMP_SECONDS, acquire_after_handoff=fixed.ACQUIRE_AFTER_HANDOFF):
+            ramp_seconds=RAMP_SECONDS, acquire_after_handoff=fixed.ACQUIRE_AFTER_HANDOFF, adapt=None, kp_start=None):
     ramp = int(round(ramp_seconds * f_ref))
     cycles = ramp + HOLD_CYCLES
     temperature = start_c + change_k * np.minimum(np.arange(cycles) / ramp, 1.0)
@@ -92,14 +94,18 @@ def run_one(oscillator, kp, f_ref, curve, start_c, change_k, residual, sources, 
         oscillator.gain_ppm, oscillator.drift_units)
     trace = timedomain.run(shifted, kp, f_ref, cycles, integral=integral, drift=drift, noise=noise,
                            pd_sigma=pd_sigma, metastable=metastable, residual=residual, seed=seed + 1,
-                           acquire_after_handoff=acquire_after_handoff)
+                           acquire_after_handoff=acquire_after_handoff, adapt=adapt, kp_start=kp_start)
     used = int(np.max(np.abs(trace.cells.astype(int) - fixed.DRIFT_MID)))
-    return DriftRun(start_c, change_k, residual, trace.unlocks, used, trace.handoffs, trace.longest_run)
+    kp_span = (None, None) if trace.kp is None else (int(trace.kp.min()), int(trace.kp.max()))
+    return DriftRun(start_c, change_k, residual, trace.unlocks, used, trace.handoffs, trace.longest_run, *kp_span)
 
 
 def run_all(oscillator, kp, f_ref, curve, residual_3sigma, sources, f0, pd_sigma=0.0, metastable=0.0, seed=11,
-            ramp_seconds=RAMP_SECONDS, acquire_after_handoff=fixed.ACQUIRE_AFTER_HANDOFF):
-    """Every start and direction, with each cell's step at 16 units plus and minus the 3 sigma residual."""
+            ramp_seconds=RAMP_SECONDS, acquire_after_handoff=fixed.ACQUIRE_AFTER_HANDOFF, adapt=None, kp_start=None):
+    """Every start and direction, with each cell's step at 16 units plus and minus the 3 sigma residual.
+
+    With adapt given, Kp adapts from kp_start in every run, kp being the calibrated word.
+    """
     if not residual_3sigma >= 0:
         raise ModelError("the hand-off residual is given as its 3 sigma size, at least zero")
     runs = []
@@ -108,15 +114,15 @@ def run_all(oscillator, kp, f_ref, curve, residual_3sigma, sources, f0, pd_sigma
             residual = 16 + sign * residual_3sigma - oscillator.drift_units
             runs.append(run_one(oscillator, kp, f_ref, curve, start_c, change_k, residual,
                                 sources, f0, pd_sigma, metastable, seed + 7 * number + (sign > 0),
-                                ramp_seconds, acquire_after_handoff))
+                                ramp_seconds, acquire_after_handoff, adapt, kp_start))
     return runs
 
 
 def run_measured(oscillator, kp, f_ref, curve, sources, f0, pd_sigma=0.0, metastable=0.0, seed=101,
-                 ramp_seconds=RAMP_SECONDS):
+                 ramp_seconds=RAMP_SECONDS, adapt=None, kp_start=None):
     """Every start and direction with each cell at its measured step alone, no residual added."""
     return [run_one(oscillator, kp, f_ref, curve, start_c, change_k, 0.0, sources, f0, pd_sigma, metastable,
-                    seed + 7 * number, ramp_seconds)
+                    seed + 7 * number, ramp_seconds, adapt=adapt, kp_start=kp_start)
             for number, (start_c, change_k) in enumerate(starts())]
 
 

@@ -7,6 +7,11 @@ with Kp << 2 and Ki << 4 in acquisition gear, Kp << HOLD_SHIFT in acquisition ge
 First-order sigma-delta:  s = y + r,  code = s >> 16,  r' = s mod 2^16.
 Drift tracker on the integral:  I >= 36  ->  one cell set, I -= 16, y -= 16;
 I <= 12  ->  one cell cleared, I += 16, y += 16, each in the cycle it is seen.
+Kp adaptation in tracking gear: over each window of 2^ADAPT_WINDOW_BITS decision pairs the sum
+of e[k] e[k - ADAPT_LAG] is compared with the target (a signed fraction of 1/128), and Kp steps
+by Kp >> rate, up when the sum is above the target and down when below, held within a quarter
+and four times the calibrated Kp. A window whose decisions lean by more than ADAPT_LEAN_SHARE
+of its pairs one way (a temperature ramp) leaves Kp as it is.
 """
 
 from __future__ import annotations
@@ -27,6 +32,13 @@ HANDOFF_HIGH = 36 * ONE
 HANDOFF_LOW = 12 * ONE
 HANDOFF_STEP = 16 * ONE
 ACQUIRE_AFTER_HANDOFF = 64
+
+ADAPT_LAG = 1
+ADAPT_WINDOW_BITS = 12
+ADAPT_TARGET_BITS = 8
+ADAPT_TARGET_SHIFT = ADAPT_WINDOW_BITS - (ADAPT_TARGET_BITS - 1)
+ADAPT_LEAN_SHIFT = 3
+ADAPT_LEAN_LIMIT = 1 << (ADAPT_WINDOW_BITS - ADAPT_LEAN_SHIFT)
 
 
 def saturate(value: int) -> int:
@@ -63,6 +75,7 @@ class LoopState:
     cells: int = DRIFT_MID
     acquire_left: int = 0
     acquire_after_handoff: int = ACQUIRE_AFTER_HANDOFF
+    tracking: bool = False
 
     def step(self, early: bool, kp: int, track: bool, integral_on: bool = True, tracker_on: bool = True) -> int:
         """One reference edge: the decision in, the registered fine code out.
@@ -70,6 +83,7 @@ class LoopState:
         Returns +1 or -1 when the tracker set or cleared a cell on this edge, else 0.
         """
         in_track = track and self.acquire_left == 0
+        self.tracking = in_track
         kp_step, ki_step = gear_steps(kp, in_track, integral_on)
         sign = 1 if early else -1
 
@@ -93,3 +107,91 @@ class LoopState:
         self.residue = total & (ONE - 1)
         self.integral = integral
         return handoff
+
+
+@dataclass(frozen=True)
+class AdaptSettings:
+    """The adaptation's register fields: on, target (signed, 1/128 of the lag correlation), rate."""
+
+    on: bool = True
+    target: int = 0
+    rate: int = 6
+
+    def __post_init__(self):
+        limit = 1 << (ADAPT_TARGET_BITS - 1)
+        if not -limit <= self.target < limit:
+            raise ValueError(f"target {self.target} does not fit {ADAPT_TARGET_BITS} signed bits")
+        if not 0 <= self.rate < 16:
+            raise ValueError(f"rate {self.rate} does not fit four bits")
+
+    @property
+    def word(self) -> int:
+        """The register word: target in bits 15 to 8, rate in 7 to 4, on in bit 0."""
+        return ((self.target & 0xFF) << 8) | (self.rate << 4) | int(self.on)
+
+    @classmethod
+    def from_word(cls, word: int) -> AdaptSettings:
+        target = (word >> 8) & 0xFF
+        return cls(bool(word & 1), target - 256 if target & 0x80 else target, (word >> 4) & 0xF)
+
+
+def adapt_bounds(kp_calibrated: int) -> tuple[int, int]:
+    return max(kp_calibrated >> 2, 1), min(kp_calibrated << 2, (1 << KP_BITS) - 1)
+
+
+@dataclass
+class KpAdapter:
+    """Registers of the Kp adaptation, stepped on the same edges as LoopState."""
+
+    kp: int
+    settings: AdaptSettings = AdaptSettings()
+    history: int = 0
+    filled: int = 0
+    total: int = 0
+    lean: int = 0
+    count: int = 0
+    updates: int = 0
+    held: int = 0
+
+    def clear(self) -> None:
+        self.history = self.filled = self.total = self.lean = self.count = 0
+
+    def step(self, early: bool, kp_calibrated: int, running: bool, tracking: bool) -> int:
+        """One reference edge: returns the Kp in use from the next edge on.
+
+        Off, or with the sequencer not running the loop, Kp follows the calibrated word. Outside
+        tracking gear it holds and the window starts again.
+        """
+        settings = self.settings
+        if not (settings.on and running):
+            self.kp = kp_calibrated
+            self.clear()
+            return self.kp
+        if not tracking:
+            self.clear()
+            return self.kp
+
+        if self.filled >= ADAPT_LAG:
+            lagged = (self.history >> (ADAPT_LAG - 1)) & 1
+            self.total += 1 if int(early) == lagged else -1
+            self.lean += 1 if early else -1
+            self.count += 1
+            if self.count == 1 << ADAPT_WINDOW_BITS:
+                low, high = adapt_bounds(kp_calibrated)
+                target = settings.target << ADAPT_TARGET_SHIFT
+                step = self.kp >> settings.rate
+                if abs(self.lean) > ADAPT_LEAN_LIMIT:
+                    self.held += 1
+                elif self.total > target:
+                    self.kp = min(self.kp + step, high)
+                elif self.total < target:
+                    self.kp = max(self.kp - step, low)
+                self.updates += 1
+                self.total = self.lean = self.count = 0
+        self.history = ((self.history << 1) | int(early)) & ((1 << ADAPT_LAG) - 1)
+        self.filled = min(self.filled + 1, ADAPT_LAG)
+        return self.kp
+
+
+# Reset values of the adaptation's register
+ADAPT_RESET = AdaptSettings(True, 72, 8)

@@ -12,7 +12,9 @@ one-sided spectrum 2 f^2 L(f) / f0^2. The loop starts locked unless told otherwi
 when a run of equal decisions reaches 512 outside the 64 cycles after a hand-off, or on a cycle
 slip (theta leaving -D T_ref to (1 - D) T_ref), and the loop then runs in acquisition gear until
 four windows of 256 cycles in a row hold no run longer than 16. The lock detector's
-frequency-count test is taken as passed.
+frequency-count test is taken as passed. With the adaptation on, Kp follows fixed.KpAdapter from
+the calibrated word, and a reference phase modulation r[k] (seconds, late positive) moves the
+detector's input to x[k] = theta[k] - r[k] + n_pd[k].
 """
 
 from __future__ import annotations
@@ -96,12 +98,14 @@ class Trace:
     longest_run: int = 0
     locked: bool = True
     events: list = field(default_factory=list)
+    kp: np.ndarray | None = None
 
 
 def run(oscillator: Oscillator, kp: int, f_ref: float, cycles: int, *, theta0=0.0, integral=24.0,
         code=None, cells=fixed.DRIFT_MID, track=True, drift=None, noise=None, pd_sigma=0.0,
         metastable=0.0, residual=0.0, seed=1, integral_on=True, tracker_on=True,
-        acquire_after_handoff=fixed.ACQUIRE_AFTER_HANDOFF, duty=0.5, hold=0, locked=True) -> Trace:
+        acquire_after_handoff=fixed.ACQUIRE_AFTER_HANDOFF, duty=0.5, hold=0, locked=True, adapt=None,
+        reference=None, kp_start=None) -> Trace:
     """Closed loop for a fixed count of reference cycles.
 
     drift and noise are per-cycle additions to ln f (arrays of `cycles` values or None), and
@@ -109,7 +113,9 @@ def run(oscillator: Oscillator, kp: int, f_ref: float, cycles: int, *, theta0=0.
     high share. For the first `hold` cycles the integral path, the drift tracker and the lock
     detector stay idle and acquisition gear runs the hold's Kp, as while the sequencer holds Ki
     at 0. A theta0 outside the duty's
-    window is wrapped into it without counting a slip.
+    window is wrapped into it without counting a slip. adapt (fixed.AdaptSettings) turns the Kp
+    adaptation on, with kp as the calibrated word and kp_start as the adapted word it starts
+    from (kp if None), and reference is the reference phase modulation per cycle.
     """
     if cycles < 1:
         raise ModelError("the run needs at least one cycle")
@@ -119,7 +125,7 @@ def run(oscillator: Oscillator, kp: int, f_ref: float, cycles: int, *, theta0=0.
         raise ModelError(f"the hold must be a whole number of cycles, got {hold!r}")
     if isinstance(theta0, bool) or not isinstance(theta0, numbers.Real) or not math.isfinite(theta0):
         raise ModelError(f"the start phase must be a finite number, got {theta0!r}")
-    for name, series in (("drift", drift), ("noise", noise)):
+    for name, series in (("drift", drift), ("noise", noise), ("reference", reference)):
         if series is not None and len(series) < cycles:
             raise ModelError(f"{name} holds {len(series)} values for {cycles} cycles")
     rng = np.random.default_rng(seed)
@@ -134,6 +140,7 @@ def run(oscillator: Oscillator, kp: int, f_ref: float, cycles: int, *, theta0=0.
     # Plain lists index several times faster than arrays in the cycle loop
     pd_noise, coins = pd_noise.tolist(), coins.tolist()
     drift, noise = drift[:cycles].tolist(), noise[:cycles].tolist()
+    reference = [0.0] * cycles if reference is None else np.asarray(reference, dtype=float)[:cycles].tolist()
     half_window = metastable / 2
     early_span = duty * period
     late_span = period - early_span
@@ -146,6 +153,13 @@ def run(oscillator: Oscillator, kp: int, f_ref: float, cycles: int, *, theta0=0.
         return math.floor((value + early_span) / period)
 
     state = fixed.LoopState(integral=fixed.word(integral), cells=cells, acquire_after_handoff=acquire_after_handoff)
+    adapter = None
+    kp_now = kp
+    if adapt is not None:
+        fixed.gear_steps(kp, True)
+        adapter = fixed.KpAdapter(kp if kp_start is None else int(kp_start), adapt)
+        kp_now = adapter.kp
+        fixed.gear_steps(kp_now, True)
     applied_code = int(round(integral)) if code is None else int(code)
     applied_cells = cells
     locked = bool(locked)
@@ -159,6 +173,8 @@ def run(oscillator: Oscillator, kp: int, f_ref: float, cycles: int, *, theta0=0.
     cell_trace = np.empty(cycles, dtype=np.int16)
     integrals = np.empty(cycles)
     trace = Trace(thetas, decisions, codes, cell_trace, integrals)
+    if adapter is not None:
+        trace.kp = np.empty(cycles, dtype=np.int32)
     run_length = 0
     last = None
     blank = 0
@@ -168,12 +184,16 @@ def run(oscillator: Oscillator, kp: int, f_ref: float, cycles: int, *, theta0=0.
     thetas[0] = theta
 
     for k in range(cycles):
-        x = theta + pd_noise[k]
+        x = theta - reference[k] + pd_noise[k]
         if outside(x):
             x -= period * turns(x)
         early = coins[k] if abs(x) < half_window else x < 0
         holding = k < hold
-        handoff = state.step(early, kp, track and locked, integral_on and not holding, tracker_on and not holding)
+        handoff = state.step(early, kp_now, track and locked, integral_on and not holding,
+                             tracker_on and not holding)
+        if adapter is not None:
+            kp_now = adapter.step(early, kp, not holding, state.tracking)
+            trace.kp[k] = kp_now
 
         # Run length, blanked after a hand-off
         if holding:
