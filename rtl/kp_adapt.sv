@@ -1,14 +1,12 @@
-// Kp adaptation. In tracking gear we sum e[k] e[k - LAG] of the detector's decisions
-// over windows of 2^WINDOW_BITS pairs, and at the end of each window step Kp by
-// Kp >> rate, up when the sum is above the target and down when below. The limit
-// cycle of a loop with too much gain pulls the sum negative and a slow loop pulls it
-// positive, so Kp settles where the decisions hold the target. Outside tracking gear
-// Kp holds and the window starts again, and while the adaptation is off or the
-// sequencer is not running the loop, Kp is the calibrated word.
+// Kp adaptation to the loop's own jitter. In tracking gear we sum e[k] e[k - LAG] of
+// the decisions over windows of 2^WINDOW_BITS pairs and then step Kp by Kp >> rate,
+// up when the sum is above the target (a slow loop makes runs) and down when below (a
+// fast one alternates). Outside tracking gear Kp holds and the window starts again, and
+// while the adaptation is off or the loop is not running Kp is the calibrated word.
 //
-// A window whose decisions lean more than an eighth one way leaves Kp alone. A fast
-// temperature ramp makes the decisions lean, which lowers their correlation and would
-// otherwise walk Kp down by a fifth just when the drift hold needs the integral's speed.
+// A window whose decisions lean more than an eighth one way leaves Kp alone, because
+// a fast temperature ramp lowers the correlation and would walk Kp down just when the
+// drift hold needs the integral's speed.
 
 module kp_adapt #(
     parameter int LAG = 1,

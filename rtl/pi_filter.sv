@@ -1,6 +1,7 @@
 // Proportional-integral loop filter on the bang-bang decision, in fine units with
 // 16 fractional bits: y = I + Kp*e and I' = I + Ki*e, with e = +1 when div was early.
-// Ki is Kp >> ki_shift, and acquisition gear shifts Kp left by 2 and Ki left by 4.
+// Kp is the word in use, adapted in tracking gear by kp_adapt, and Ki is Kp >> ki_shift,
+// so Ki follows it. Acquisition gear shifts Kp left by 2 and Ki left by 4.
 // While Ki is off in acquisition gear (the sequencer's hold) Kp is shifted left by 4.
 // Both I and y saturate at 0 and 48 units, and while the loop is open I follows the
 // preset. A drift hand-off moves I and y by 16 units in the cycle that step_down or

@@ -40,7 +40,7 @@ def pack(values):
 def test_view_width_matches_the_harness():
     text = (BENCH_DIR / "harness.sv").read_text()
     width = re.search(r"logic \[(\d+):0\] view;", text)
-    assert width and int(width.group(1)) + 1 == plant.VIEW_BITS == 134
+    assert width and int(width.group(1)) + 1 == plant.VIEW_BITS == 150
 
 
 def test_unpack_returns_each_field():
@@ -231,3 +231,24 @@ def test_bench_fails_without_cocotb(tmp_path):
     python.chmod(0o755)
     with pytest.raises(bench.BenchError, match="cocotb is not installed"):
         bench.run_cocotb(tmp_path / "work", bench.COCOTB_GROUPS, python=str(python))
+
+
+def test_no_more_than_two_simulators_at_once(tmp_path):
+    bench = load_logic_bench()
+    python = tmp_path / "python3"
+    python.write_text(
+        "#!/bin/sh\n"
+        "[ \"$1\" = -c ] && exit 0\n"
+        "[ \"$2\" = build ] && exit 0\n"
+        "mkdir -p \"$3/$4\" \"$3/running\"\n"
+        "touch \"$3/running/$4\"\n"
+        "ls \"$3/running\" | wc -l >> \"$3/counts\"\n"
+        "sleep 1.5\n"
+        "rm \"$3/running/$4\"\n"
+        "printf '{\"case\": \"%s\", \"checks\": 1, \"misses\": []}' \"$5\" > \"$3/$4/$5.json\"\n")
+    python.chmod(0o755)
+    groups = {group: {group: group} for group in ("first", "second", "third")}
+    results = bench.run_cocotb(tmp_path / "work", groups, python=str(python))
+    assert [name for name, _, _ in results] == ["first", "second", "third"]
+    counts = [int(line) for line in (tmp_path / "work" / "counts").read_text().split()]
+    assert len(counts) == 3 and max(counts) == 2

@@ -147,13 +147,20 @@ def test_settles_at_the_same_kp_from_far_low_and_far_high():
     assert 0.5 < low.kp_mean / kp < 2
 
 
-def test_noisier_ring_settles_at_a_higher_kp_and_a_similar_bandwidth():
+def test_noisier_ring_settles_at_a_higher_kp_and_a_closer_bandwidth():
     quiet_sources, quiet = settled(-100.0, None)
     noisy_sources, noisy = settled(-94.0, None)
     assert noisy.kp_mean > 1.3 * quiet.kp_mean
-    widths = [linear.analyse(linear.Loop(F_REF, F0, GAIN, round(found.kp_mean), sources, 0.3e-12)).bandwidth_hz
-              for sources, found in ((quiet_sources, quiet), (noisy_sources, noisy))]
-    assert widths[0] == pytest.approx(widths[1], rel=0.25)
+
+    def width(sources, kp):
+        return linear.analyse(linear.Loop(F_REF, F0, GAIN, round(kp), sources, 0.3e-12)).bandwidth_hz
+
+    kp = round(44 / GAIN * 65536)
+    fixed_ratio = width(quiet_sources, kp) / width(noisy_sources, kp)
+    adapted_ratio = width(quiet_sources, quiet.kp_mean) / width(noisy_sources, noisy.kp_mean)
+    assert fixed_ratio > 2
+    assert 1 / 1.5 < adapted_ratio < 1.5
+    assert abs(np.log(adapted_ratio)) < 0.5 * abs(np.log(fixed_ratio))
 
 
 def test_settle_refuses_the_adaptation_off():

@@ -1,0 +1,130 @@
+Kp adapted to the loop's own jitter
+===================================
+
+A bang-bang detector's gain is sqrt(2/pi) / sigma, where sigma is the loop's own jitter at
+the detector, so the loop gain that sets the jitter-transfer bandwidth and peaking is
+K G Kp = sqrt(2/pi) Kp g T_ref / sigma. The gain calibration holds Kp g at the register
+target, but sigma still changes by a factor of 1.8 between the corners. With Kp g held at
+44 ppm the loop bench gave 1.06 to 2.46 MHz over the corners and bands, and 0.98 dB of
+peaking at ss, against rows of 0.6 to 2.5 MHz and 1 dB. No single target holds both rows
+with margin, because peaking is worst in the narrowest loop (ss) and the bandwidth row is set
+by the widest (ff).
+
+We therefore let the logic measure the loop gain from the decisions themselves and adjust Kp
+until it is the same at every corner. The calibration still gives the starting word.
+
+Operation
+---------
+
+``kp_adapt`` sits between the sequencer's calibrated Kp and the PI filter. In tracking gear
+it sums e[k] e[k-1] of the detector's decisions (e = +1 early, -1 late) over a window of 4096
+pairs. At the end of each window it compares the sum with the target times 32 and steps Kp by
+Kp >> rate, up when the sum is above the target (a slow loop whose decisions come in runs) and
+down when below (a fast loop whose decisions alternate). Ki is Kp >> ki_shift in the filter,
+so the integral path follows. Kp stays between a quarter and four times the calibrated word.
+
+The adaptation holds Kp and starts its window again whenever the filter leaves tracking gear:
+during the 64 cycles of acquisition gear after a drift hand-off, while lock is lost in gear 0,
+and always in gear 1 (acquisition held). While it is off, and in every sequencer state before
+the loop runs (calibration, and the 8192 cycles of the hold with Ki at 0), Kp is the calibrated
+word. A window whose decisions lean more than an eighth one way (|sum of e| over 512) leaves
+Kp as it is (see below). Kp in use reads at 0x16.
+
+================  ==========  ======  ===========================================================
+Field (0x0D)      Bits        Reset   Meaning
+================  ==========  ======  ===========================================================
+on                0           1       Adaptation on
+rate              7:4         8       Kp steps by Kp >> rate a window (8 gives 0.39%)
+target            15:8        72      Lag-1 correlation the adaptation holds, signed, in 1/128
+================  ==========  ======  ===========================================================
+
+The register reads 0x4881 after reset. We leave the adaptation on after reset because the
+jitter-transfer rows are only held with it. It can't act in a deck that holds acquisition gear
+(gear 1), where Kp is the calibrated word exactly as before, so the lock bench's decks see no
+change whether it is on or off.
+
+Choice of lag and target
+------------------------
+
+Every figure in this section comes from ``python3 -m txpll.model.adaptation`` on the block
+figures and noise sources of the loop bench at tt (``signoff sim signoff/txpll.toml loop
+--corner tt``, schematic, model estimate, before this change), with the oscillator's noise
+scaled by -2.0 and +2.7 dB to stand for ff and ss (their phase noise at 1 MHz is 2.0 dB below
+and 2.7 dB above tt's). The time-domain loop ran 200,000 cycles at each fixed Kp, and the
+linearised loop was analysed at the same Kp.
+
+For each lag, the table gives the target that puts the tt loop at 1.75 MHz, and the
+linearised bandwidth and peaking that the same target gives at the other noise levels. The
+last row is the calibration alone at 44 ppm.
+
+================  ========  ===================  ===================  ===================
+Lag               Target    ff noise (-2.0 dB)   tt noise             ss noise (+2.7 dB)
+================  ========  ===================  ===================  ===================
+1                 0.565     1.83 MHz, 0.68 dB    1.75 MHz, 0.71 dB    1.84 MHz, 0.68 dB
+2                 0.301     1.63 MHz, 0.74 dB    1.75 MHz, 0.71 dB    2.11 MHz, 0.64 dB
+3                 0.186     1.49 MHz, 0.78 dB    1.75 MHz, 0.71 dB    2.21 MHz, 0.63 dB
+4                 0.152     1.47 MHz, 0.78 dB    1.75 MHz, 0.71 dB    2.10 MHz, 0.64 dB
+Kp g = 44 ppm               2.20 MHz, 0.62 dB    1.64 MHz, 0.73 dB    0.99 MHz, 1.02 dB
+================  ========  ===================  ===================  ===================
+
+Lag 1 holds the bandwidth within 5% over the 4.7 dB of noise, and longer lags let it spread
+by up to 48%. With one cycle of latency the loop's limit cycle is + + - -, which lag 1 does
+not see and lag 2 sees fully, but here the loop is dominated by the oscillator's noise (sigma
+of 4 to 7 ps against a proportional step under 1 ps), and the limit cycle barely shows. Lag 1
+then measures the loop gain against the noise most directly, while longer lags also weigh the
+shape of the noise spectrum, which differs between the sources.
+
+The target of 72/128 (0.5625) centres the settled loop between the peaking row, which needs
+about 1.2 MHz for 0.9 dB, and 2.375 MHz. The rate sets how far Kp wanders once settled,
+because the sign of each window's sum is nearly random near the target. On the same figures
+at tt (target 74, 64 windows after 96 of settling), rate 6 held Kp within 6972 to 8309 and the
+linearised bandwidth within 1.38 to 1.91 MHz, and rate 8 within 7482 to 7836 and 1.57 to
+1.72 MHz. We chose rate 8. A step of 0.39% a window is slow, so the loop bench gives every
+run 256 windows (21 ms) to settle from the calibrated word before it looks at Kp.
+
+What failed first
+-----------------
+
+With the adaptation acting on every window, the model's drift runs on the tt figures lost
+lock 16 times, against none with Kp fixed. Kp fell from 7380 to 5748 during the temperature
+ramps, because the decisions must lean about 37 to 63 to follow the ramp, and the lean comes
+as short patterns (- - + - - +) whose lag-1 correlation sits at 0.50 to 0.60 instead of rising.
+A lower Kp also lowers Ki, so the integral follows the ramp more slowly and runs grow past 512.
+
+Without a ramp the decisions of a 4096-pair window never leaned by more than 0.09 in 400
+windows at each noise level, and during the ramp they leaned by 0.19 to 0.28. Windows that
+lean more than 0.125 now leave Kp alone, and the same drift runs held Kp within 7324 to 7380
+with no loss of lock. A ramp slower than the specification's can still pull Kp down a little,
+but then the loop needs less of its integral's speed.
+
+How the loop bench uses it
+--------------------------
+
+The model runs the same fixed-point step as the logic (``txpll.model.fixed.KpAdapter``, checked
+bit for bit against the RTL over 181,452 cycles in the Icarus test). At every band and both
+local gains the loop bench runs the adaptation in the time-domain loop at that band's noise,
+from the error-free calibration, for 256 windows to settle and 128 more, and analyses the
+linearised loop at the lowest and highest Kp of those 128 windows. The rows take the lowest
+and highest bandwidth and the highest peaking over all of them, and the jitter row the worst
+of the target band's. A run that reaches a bound or whose halves differ by more than 8% fails
+the bench. The drift runs and the million locked cycles start from the target band's settled
+Kp with the adaptation on.
+
+The time-domain loop also measures the jitter transfer at the target band and its settled Kp,
+held fixed, with a sinusoidal reference phase modulation of half the loop's jitter at thirteen
+tones from 0.25 to 5 MHz (64,000 cycles each, fixed seeds). It gives a lower bandwidth than the
+linearisation at the same Kp, as the describing function predicts.
+
+Results
+-------
+
+RESULTS_TABLE
+
+The logic bench (``signoff sim signoff/txpll.toml logic``) runs the adaptation around the plant
+at each corner's noise (tt -97.6, ss -94.9 and ff -99.6 dBc/Hz at 1 MHz) from 0.4 and 2 times
+the calibrated Kp, with tracking gear held and the rate at 5, and compares the Kp that the RTL
+holds over its last 24 windows with the model's time-domain loop on the same ring and noise. A
+ramp between flat spans checks that Kp never moves within a window of a hand-off, and a case
+with the adaptation off checks that Kp holds the written word and moves once it is on again.
+
+LOGIC_TABLE
