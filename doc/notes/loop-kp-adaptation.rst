@@ -118,7 +118,36 @@ linearisation at the same Kp, as the describing function predicts.
 Results
 -------
 
-RESULTS_TABLE
+The loop bench was run at each corner with the adaptation at its reset values (``signoff sim
+signoff/txpll.toml loop --corner X``, schematic blocks, model estimate). The bandwidth and
+peaking rows now hold at least 5% inside their limits at every corner, and drift_hold misses
+at ff (see below).
+
+==========================  ============  ============  ============  ==================
+Figure                      tt            ss            ff            Row
+==========================  ============  ============  ============  ==================
+jtf_bw_min_mhz              1.504         1.697         1.385         0.6 min (0.63)
+jtf_bw_max_mhz              2.060         2.188         1.949         2.5 max (2.375)
+jtf_peaking_db              0.769         0.714         0.812         1.0 max (0.9)
+jitter_ps                   4.98          5.96          4.35          15 (12)
+ref_spur_dbc                -93.3         -90.0         -100.8        -35 max
+drift_unlocks               0             0             1             0 max
+drift_spare_pct             18.75         18.75         18.75         10 min
+drift_longest_run           253           130           547
+locked_longest_run          205           106           539
+locked_unlocks              0             0             1
+kp_word (calibrated)        7661          7819          8157
+kp_settled_word             7979          10794         6970
+Settled Kp g over bands     41.1-49.7     55.5-63.5     33.8-41.0     ppm
+jtf_bw_time_mhz             1.315         1.501         1.261
+jtf_bw_lin_same_mhz         1.628         1.895         1.501
+CPU minutes (wall)          22.1 (19.3)   21.7 (19.7)   26.3 (24.2)
+==========================  ============  ============  ============  ==================
+
+kp_settled_word is the mean of the target band's two settled runs, from which the drift runs
+and the locked run start. The time-domain bandwidth is 19 to 21% below the linearised one at
+the same Kp and gain. At tt the block figures were the same as in the run before this change,
+so the tt column is also the model rerun on those figures that chose the target.
 
 The logic bench (``signoff sim signoff/txpll.toml logic``) runs the adaptation around the plant
 at each corner's noise (tt -97.6, ss -94.9 and ff -99.6 dBc/Hz at 1 MHz) from 0.4 and 2 times
@@ -128,3 +157,30 @@ ramp between flat spans checks that Kp never moves within a window of a hand-off
 with the adaptation off checks that Kp holds the written word and moves once it is on again.
 
 LOGIC_TABLE
+
+What is still missed
+--------------------
+
+At ff the drift runs lost lock once (drift_hold, longest run 547) and the million locked cycles
+once (longest run 539), against none with Kp g held at 44 ppm (longest runs 244 and 107).
+The adaptation holds K G Kp, so at ff, the quietest corner, it settles at a Kp g of 34 to 41
+ppm, and Ki g, which follows Kp, falls by the same factor to about 0.59 ppm a cycle. ff also
+has the highest flicker corner in its bias source (b/a of 315 kHz against 160 kHz at ss), so
+the integral follows the slow wander less well and the longest runs reach the limit of 512.
+At ss the same rule raises Kp g to 56 to 64 ppm and the runs shorten (130 and 106).
+
+The next step is to take Ki from the calibrated word (Ki = Kp_calibrated >> ki_shift) while
+Kp adapts, which keeps the integral at the 0.69 ppm a cycle that held lock at every corner
+before, and moves the PI zero only by the ratio of the settled to the calibrated Kp (0.85 at
+ff, 1.38 at ss). That departs from the plan, in which Ki follows Kp, and its peaking at ff
+must be checked in the model first. A lower target is no way out, because ss already reaches
+2.19 MHz against 2.375.
+
+One attempt was made in the model on the ff run's block figures (a scratch script on
+``txpll.model.drift`` and ``txpll.model.timedomain``, not kept). With Ki taken from the
+calibrated word and the adaptation starting from the settled 6970, the drift runs held lock
+(longest run 265) and so did the million locked cycles (longest 252). But the adaptation then
+walked Kp down to 3183 in the locked run, because a relatively stronger integral path changes
+the decisions' correlation at a given loop gain, and at Kp 6296 the linearised peaking is
+already 1.00 to 1.09 dB. The target must be chosen again for that arrangement, so it was not
+adopted.
