@@ -2,9 +2,10 @@
 each run checks against the whole dco.
 
 CI counts the band curve on 14 bands, and the local gains at the quarter ends with the lowest
-and the highest mean gain, at drift mid and nine cells off mid on the side that moves each
+and the highest mean gain, at drift mid and 13 cells off mid on the side that moves each
 extreme outward. --all counts every band, and the local gains at every quarter end in all
-three drift states.
+three drift states. Each deck holds one band, and simulates the channel of every band gate
+capacitor that is on there.
 """
 
 import argparse
@@ -13,12 +14,12 @@ import re
 import resource
 import sys
 import time
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
 
-from txpll import merge, osc, spice
+from txpll import channel, merge, osc, spice
 from txpll.report import figure
 
 TEMPLATE = Path(__file__).parent / "osc" / "band_curve.sp"
@@ -38,24 +39,23 @@ MEASURED_MARGIN = 1.03
 STEPS_PER_PERIOD = 50
 EDGE_NS = 0.1
 
-# Drift states, as the number of cells set from cell 0 up. A cell is sixteen fine units,
-# which only sizes the windows of the states off mid code.
-DRIFT_OFFSET = 9
-DRIFT_NAMES = ("mid", "plus9", "minus9")
-DRIFT_SHIFT = {"mid": 0, "plus9": DRIFT_OFFSET, "minus9": -DRIFT_OFFSET}
+# Drift states, as the number of cells set from cell 0 up. The model's drift runs reach 13
+# cells either side of mid code. A cell is sixteen fine units, which only sizes the windows
+# of the states off mid code.
+DRIFT_OFFSET = 13
+PLUS = f"plus{DRIFT_OFFSET}"
+MINUS = f"minus{DRIFT_OFFSET}"
+DRIFT_NAMES = ("mid", PLUS, MINUS)
+DRIFT_SHIFT = {"mid": 0, PLUS: DRIFT_OFFSET, MINUS: -DRIFT_OFFSET}
 CELL_UNITS = 16
 
 # Curve decks
 # From a start at the operating point the period creeps for about 20 cycles (0.17% at
-# cycle 3, 0.01% at cycle 14 on band 0, tt), so the first band waits longer than the rest.
+# cycle 3, 0.01% at cycle 14 on band 0, tt), so the band waits longer than the fine step.
 CURVE_START = 12
 CURVE_BAND_SETTLE = 4
 CURVE_FINE_SETTLE = 2
 CURVE_WINDOW = 4
-BANDS_PER_DECK = 8
-# A deck's time step suits its fastest band, so a deck ends before its slowest band would
-# take more than this many times the points a cycle
-CURVE_PERIOD_SPREAD = 1.4
 
 # Gain decks
 # Three-cycle windows misread the gain by 20%. The time step beats with the period over
@@ -64,13 +64,18 @@ GAIN_START = 20
 GAIN_SETTLE = 3
 GAIN_WINDOW = 20
 # After a write of nine cells at band 63, ff, the period was within 200 ppm one cycle after
-# the strobe fell and within the grid's 60 ppm a cycle after two
+# the strobe fell and within the grid's 60 ppm a cycle after two. A write of 13 cells is
+# about 1.4 times the step.
 DRIFT_SETTLE = 4
 
 # Drift write, one strobe a row of cells with row and columns set up half a nanosecond ahead
 WRITE_SETUP_NS = 0.5
 WRITE_STROBE_NS = 1.0
 WRITE_ROW_NS = 2.5
+
+# A running ring swings several hundred millivolts across its outputs, so one that swings
+# less than this in a window has stopped
+STOPPED_SWING = 0.1
 
 # Screening
 # The same bands counted on decks with different time steps gave mean gains within 0.2%, so
@@ -82,10 +87,13 @@ SCREEN_TIE_PCT = 0.5
 WORKERS = 2
 
 # Whole-deck check
+# Its decks count the same segments from the same start on one time grid, so the creep
+# after the start and the grid's bias on a short window are common to all three, and ten
+# cycles from the fifth compare them to well under the limit.
 CHECK_BAND = 128
 CHECK_CODE = 24
-CHECK_START = 8
-CHECK_WINDOW = 20
+CHECK_START = 5
+CHECK_WINDOW = 10
 CHECK_PPM = 100.0
 
 
@@ -101,6 +109,8 @@ class Level:
     row_index: int
     col_index: int
     leaves: str
+    # leaves then hold the band array's form at each band (txpll.channel)
+    channel: bool = False
 
     @property
     def cells(self):
@@ -152,8 +162,9 @@ def check_latch(leaves):
 
 
 def set_cells(level, drift):
-    middle = level.cells // 2
-    count = {"mid": middle, "plus9": middle + DRIFT_OFFSET, "minus9": middle - DRIFT_OFFSET}[drift]
+    if drift not in DRIFT_SHIFT:
+        raise osc.OscError(f"unknown drift state {drift!r}")
+    count = level.cells // 2 + DRIFT_SHIFT[drift]
     if not 0 <= count <= level.cells:
         raise osc.OscError(f"drift state {drift} needs {count} of {level.cells} cells set")
     return set(range(count))
@@ -258,6 +269,12 @@ def write_sources(deck, rows, data, vdd):
 
 def build(deck, corner, level):
     vdd = corner.vdd
+    text = level.text
+    if level.channel:
+        bands = sorted({segment[0] for segment in deck.segments})
+        if len(bands) != 1:
+            raise osc.OscError(f"{deck.name}: a deck that simulates the band channel holds one band, not {bands}")
+        text = channel.with_band_cell(text, bands[0])
     nets, counts = fine_lines(level, deck.line_codes)
     unreachable = sorted({code for _, code, *_ in deck.segments} - {0, level.units, *deck.line_codes})
     if unreachable:
@@ -284,12 +301,12 @@ def build(deck, corner, level):
             lines.append(f"r{line} {line}_src {line} {LINE_OHMS / count:g}")
 
     if deck.whole:
-        dco_text = f'.include "{corner.cell_path("dco")}"'
+        dco_text = text
         ports = level.ports
         call = dco_call(ports).format(cell="dco")
         latches = {name: cell in on for cell, name in level.drift.items()}
     else:
-        dco_text, ports, latches = osc.merged_dco(level.text, level.leaves, on, nets, moving=moving, tie_held=True)
+        dco_text, ports, latches = osc.merged_dco(text, level.leaves, on, nets, moving=moving, tie_held=True)
         call = dco_call(ports).format(cell="dco_merged")
 
     # every moving cell goes the same way, because each drift state sets cells from 0 up
@@ -332,31 +349,10 @@ def curve_lines(level):
     return (0, level.units // 2, level.units)
 
 
-def curve_groups(bands, corner_name, level):
-    groups = []
-    for band in bands:
-        if groups:
-            group = groups[-1]
-            spread = period_ns(band, 0, corner_name, 1 << level.bands) / period_ns(group[0], 0, corner_name,
-                                                                                      1 << level.bands)
-            if len(group) < BANDS_PER_DECK and spread <= CURVE_PERIOD_SPREAD:
-                group.append(band)
-                continue
-        groups.append([band])
-    return groups
-
-
-def curve_decks(bands, corner_name, level, whole):
-    full = curve_lines(level)
-    decks = []
-    for number, group in enumerate(curve_groups(bands, corner_name, level)):
-        segments = []
-        for index, band in enumerate(group):
-            order = (0, level.units) if index % 2 == 0 else (level.units, 0)
-            segments.append((band, order[0], "mid", CURVE_BAND_SETTLE, CURVE_WINDOW))
-            segments.append((band, order[1], "mid", CURVE_FINE_SETTLE, CURVE_WINDOW))
-        decks.append(Deck(f"curve_{number:02d}", segments, CURVE_START, full, whole))
-    return decks
+def curve_decks(bands, level, whole):
+    return [Deck(f"curve_{band:03d}", [(band, 0, "mid", CURVE_BAND_SETTLE, CURVE_WINDOW),
+                                       (band, level.units, "mid", CURVE_FINE_SETTLE, CURVE_WINDOW)],
+                 CURVE_START, curve_lines(level), whole) for band in bands]
 
 
 def gain_codes(level):
@@ -380,7 +376,7 @@ def gain_deck(band, drifts, level, whole, measured=None):
 def check_decks(level):
     segment = [(CHECK_BAND, CHECK_CODE, "mid", CHECK_START, CHECK_WINDOW)]
     return [Deck("check_whole", segment, 0, tuple(gain_codes(level)), True),
-            Deck("check_gain_lines", segment, 0, tuple(gain_codes(level)), False, target="plus9"),
+            Deck("check_gain_lines", segment, 0, tuple(gain_codes(level)), False, target=PLUS),
             Deck("check_curve_lines", segment, 0, curve_lines(level), False)]
 
 
@@ -396,6 +392,9 @@ def frequencies(deck, corner):
                                f"not at {deck.written}")
     found = []
     for (band, code, drift, _, cycles), (start, stop) in zip(deck.segments, deck.windows):
+        if not osc.ring_runs(t, v, start * 1e-9, stop * 1e-9, STOPPED_SWING):
+            found.append((band, code, drift, math.nan, math.nan))
+            continue
         edges = osc.window_edges(t, v, start * 1e-9, stop * 1e-9, cycles)
         frequency = cycles / (edges[-1] - edges[0])
         current = osc.cycle_mean(t, v, data[:, 2], edges[0], edges[-1])
@@ -423,6 +422,31 @@ def run(decks, corner, level, costs):
     return {deck.name: frequencies(deck, corner) for deck in decks}
 
 
+def print_costs(costs):
+    """Print each deck's cost and return the CPU-minutes of every ngspice run so far."""
+    for name, (points, seconds, megabytes) in costs.items():
+        print(f"{name}: {points:.0f} points, {seconds:.0f} s, {megabytes:.0f} MB", file=sys.stderr)
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (usage.ru_utime + usage.ru_stime) / 60
+
+
+def ring_stopped(stopped, results, costs, begin):
+    """Print what the curve and check decks counted, and fail, because a ring that does not run
+    leaves the reach and the screen undefined."""
+    for name, found in results.items():
+        for band, code, _, frequency, _ in found:
+            if math.isfinite(frequency):
+                print(f"{name}: band {band:3d}, fine {code:2d}: {frequency / 1e9:.5f} GHz", file=sys.stderr)
+    for name, band, code in stopped:
+        print(f"{name}: band {band:3d}, fine {code:2d}: the ring does not run", file=sys.stderr)
+    cpu_minutes = print_costs(costs)
+    print(f"osc bench failed: the ring does not run at {len(stopped)} codes with the band channel simulated; "
+          f"{(time.monotonic() - begin) / 60:.1f} minutes, {cpu_minutes:.1f} CPU-minutes", file=sys.stderr)
+    figure("rings_stopped", len(stopped))
+    figure("cpu_minutes", cpu_minutes)
+    return 1
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     parser.add_argument("--all", action="store_true",
@@ -438,11 +462,25 @@ def main(argv=None) -> int:
         bands = list(range(bands_total)) if args.all else osc.ci_bands()
         ends = osc.quarter_ends(bands_total)
 
+        # band channel
+        # The kit's cards are quasi-static and leave out the channel of a long gate capacitor,
+        # so each deck runs the band array's form at its band from the run folder's netlist.
+        corner, leaves, on = channel.channel_corner(corner, {*bands, *ends, CHECK_BAND}, level.bands)
+        level = replace(level, leaves=leaves, channel=True)
+        devices = sorted({device for device, _ in channel.gate_capacitors(leaves).values()})
+        print(f"reach, gain and check decks simulate the channel: {channel.SWITCH} on the band_array gate "
+              f"capacitors ({', '.join(devices)}) that are on at the deck's band, {len(on[0])} lines at band 0 "
+              f"and {len(on[bands_total - 1])} at band {bands_total - 1}", file=sys.stderr)
+
         # curve and check
         # the whole-dco check goes first, because it is the longest deck before the screen
-        first = ([] if whole else check_decks(level)) + curve_decks(bands, corner.name, level, whole)
+        first = ([] if whole else check_decks(level)) + curve_decks(bands, level, whole)
         costs = {}
         results = run(first, corner, level, costs)
+        stopped = [(deck.name, band, code) for deck in first
+                   for band, code, _, frequency, _ in results[deck.name] if not math.isfinite(frequency)]
+        if stopped:
+            return ring_stopped(stopped, results, costs, begin)
         check = None
         if not whole:
             reference = results["check_whole"][0][3]
@@ -466,14 +504,14 @@ def main(argv=None) -> int:
             raise osc.OscError(f"core supply power {core_mw} mW is not a positive number")
 
         # local gains
-        # Nine cells set add capacitance and lower the gain, nine cleared raise it, so the
-        # lowest band goes on to +9 and the highest to -9 in the same deck.
+        # Cells set add capacitance and lower the gain, cells cleared raise it, so the lowest
+        # band goes on to +13 and the highest to -13 in the same deck.
         if args.all:
-            plan = [(band, drifts) for band in ends for drifts in (("mid", "plus9"), ("minus9",))]
+            plan = [(band, drifts) for band in ends for drifts in (("mid", PLUS), (MINUS,))]
         else:
             low_bands, high_bands = osc.screen(bands, f_fine0, f_fine48, ends, near_pct=SCREEN_TIE_PCT)
-            plan = [(band, ("mid", "plus9")) for band in low_bands]
-            plan += [(band, ("minus9",) if band in low_bands else ("mid", "minus9")) for band in high_bands]
+            plan = [(band, ("mid", PLUS)) for band in low_bands]
+            plan += [(band, (MINUS,) if band in low_bands else ("mid", MINUS)) for band in high_bands]
         gain_decks = [gain_deck(band, drifts, level, whole, (found[(band, 0)][0], found[(band, level.units)][0]))
                       for band, drifts in plan]
         measured = run(gain_decks, corner, level, costs)
@@ -484,7 +522,7 @@ def main(argv=None) -> int:
                                        if state == drift}
                 gains += osc.local_gains(deck.segments[0][0], drift, frequencies_by_code, level.units)
         osc.write_gains(corner.run_dir / "local_gain.csv", gains)
-    except (spice.SpiceError, osc.OscError, merge.MergeError, ValueError, OSError) as error:
+    except (spice.SpiceError, osc.OscError, merge.MergeError, channel.ChannelError, ValueError, OSError) as error:
         print(f"osc bench failed: {error}", file=sys.stderr)
         return 1
     minutes = (time.monotonic() - begin) / 60
@@ -498,10 +536,7 @@ def main(argv=None) -> int:
               f"{gain.ppm:.1f} ppm", file=sys.stderr)
     print(f"core power {core_mw:.3f} mW at band {power_band}, fine {power_code} ({power_hz / 1e9:.4f} GHz)",
           file=sys.stderr)
-    for name, (points, seconds, megabytes) in costs.items():
-        print(f"{name}: {points:.0f} points, {seconds:.0f} s, {megabytes:.0f} MB", file=sys.stderr)
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu_minutes = (usage.ru_utime + usage.ru_stime) / 60
+    cpu_minutes = print_costs(costs)
     print(f"dco form: {'whole (mismatch sample)' if whole else 'merged, checked against the whole dco'}; "
           f"{minutes:.1f} minutes, {cpu_minutes:.1f} CPU-minutes", file=sys.stderr)
 

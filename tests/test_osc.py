@@ -264,21 +264,21 @@ def test_local_gain_known_answer_and_sign():
 def test_local_gains_of_one_band():
     frequencies = {code: 1e9 / 1.0003 ** code for code in (0, 1, 12, 13, 24, 25, 36, 37, 47, 48)}
     frequencies[37] = frequencies[36] / 1.0006
-    gains = osc.local_gains(64, "plus9", frequencies)
+    gains = osc.local_gains(64, "plus13", frequencies)
     assert [gain.code for gain in gains] == [0, 12, 24, 36, 47]
     assert [gain.ppm for gain in gains] == pytest.approx([300, 300, 300, 600, 300], rel=1e-6)
     del frequencies[13]
     with pytest.raises(osc.OscError, match="fine 12 or 13"):
-        osc.local_gains(64, "plus9", frequencies)
+        osc.local_gains(64, "plus13", frequencies)
 
 
 def test_gain_extremes_in_either_order():
     first = osc.LocalGain(0, "mid", 0, 310.0)
-    second = osc.LocalGain(255, "plus9", 47, 240.0)
-    third = osc.LocalGain(192, "minus9", 12, 520.0)
+    second = osc.LocalGain(255, "plus13", 47, 240.0)
+    third = osc.LocalGain(192, "minus13", 12, 520.0)
     for order in ([first, second, third], [third, second, first]):
         low, high = osc.gain_extremes(order)
-        assert (low.band, low.drift, high.band, high.code) == (255, "plus9", 192, 12)
+        assert (low.band, low.drift, high.band, high.code) == (255, "plus13", 192, 12)
     with pytest.raises(osc.OscError):
         osc.gain_extremes([])
     with pytest.raises(osc.OscError):
@@ -341,8 +341,8 @@ def test_subckt_ports_with_continuation():
 
 def test_gains_file(tmp_path):
     path = tmp_path / "gains.csv"
-    osc.write_gains(path, [osc.LocalGain(63, "plus9", 47, 251.25)])
-    assert path.read_text().splitlines() == ["band,drift,fine_from,fine_to,gain_ppm", "63,plus9,47,48,251.250"]
+    osc.write_gains(path, [osc.LocalGain(63, "plus13", 47, 251.25)])
+    assert path.read_text().splitlines() == ["band,drift,fine_from,fine_to,gain_ppm", "63,plus13,47,48,251.250"]
 
 
 # Bench decks, on a small stand-in for the dco
@@ -409,7 +409,7 @@ def test_merged_drift_groups_hold_one_state(tmp_path):
     level = bench.read_level(_corner(tmp_path))
     nets, _ = bench.fine_lines(level, bench.gain_codes(level))
     cell_of = {name: cell for cell, name in level.drift.items()}
-    for drift, count, groups in (("mid", 16, 6), ("plus9", 25, 9), ("minus9", 7, 9)):
+    for drift, count, groups in (("mid", 16, 6), ("plus13", 29, 9), ("minus13", 3, 9)):
         text, ports, latches = osc.merged_dco(level.text, level.leaves, set(range(count)), nets)
         assert len(latches) == groups
         assert "fine_line_1" in ports and "fine_1" not in ports
@@ -432,17 +432,17 @@ def test_gain_deck_steps_the_right_lines(tmp_path):
     bench = _bench()
     corner = _corner(tmp_path)
     level = bench.read_level(corner)
-    deck = bench.gain_deck(63, ("mid", "plus9"), level, False, (1.0e9, 0.98e9))
+    deck = bench.gain_deck(63, ("mid", "plus13"), level, False, (1.0e9, 0.98e9))
     text = bench.build(deck, corner, level)
     starts = [0.0] + [window[1] for window in deck.windows[:-1]]
     # fine_line_12 rises when the code goes from 12 to 13, the fourth segment, and falls
-    # again on the way back down at +9
+    # again on the way back down at +13
     source = next(line for line in text.splitlines() if line.startswith("vfine_line_12 "))
     assert f"{starts[3]:.4f}n 0 " in source and f"{starts[3] + 0.1:.4f}n 1.8" in source
     assert source.endswith(f"{starts[17]:.4f}n 1.8 {starts[17] + 0.1:.4f}n 0)") and source.count("n 1.8") == 2
     # the eleven units 1 to 11 share one line behind 1 kohm / 11
     assert re.search(r"^rfine_line_1 fine_line_1_src fine_line_1 90\.9091$", text, re.MULTILINE)
-    # mid at the start, with cells 16 to 24 cleared on the moving lines, and only their
+    # mid at the start, with cells 16 to 28 cleared on the moving lines, and only their
     # groups keep a latch to start
     latch_lines = [line for line in text.splitlines() if line.startswith(".ic v(xdco.xd")]
     assert [re.search(r"xd(\d+)\.state\)=(\S+)", line).groups() for line in latch_lines] == [
@@ -452,15 +452,15 @@ def test_gain_deck_steps_the_right_lines(tmp_path):
     assert re.search(r"^xd16 s2p s2n drift_row_1 drift_col_2 ", text, re.MULTILINE)
     # windows hold 20 measured periods with the margin, and open after the settling cycles
     assert deck.windows[0][1] - deck.windows[0][0] == pytest.approx(21 * 1.03, rel=1e-9)
-    # 21 periods of the +9 state, 144 units of (1 / 0.98) ** (1 / 48) each, with the margin
-    assert deck.windows[10][1] - deck.windows[10][0] == pytest.approx(21 * 1.03 / 0.98 ** 4, rel=1e-9)
+    # 21 periods of fine 48 at +13, 256 units of (1 / 0.98) ** (1 / 48) each, with the margin
+    assert deck.windows[10][1] - deck.windows[10][0] == pytest.approx(21 * 1.03 / 0.98 ** (256 / 48), rel=1e-9)
 
 
 def test_gain_deck_writes_the_drift_array_once(tmp_path):
     bench = _bench()
     corner = _corner(tmp_path)
     level = bench.read_level(corner)
-    deck = bench.gain_deck(63, ("mid", "plus9"), level, False, (1.0e9, 0.98e9))
+    deck = bench.gain_deck(63, ("mid", "plus13"), level, False, (1.0e9, 0.98e9))
     text = bench.build(deck, corner, level)
     codes = [segment[1] for segment in deck.segments]
     assert codes[:10] == bench.gain_codes(level) and codes[10:] == bench.gain_codes(level)[::-1]
@@ -472,17 +472,17 @@ def test_gain_deck_writes_the_drift_array_once(tmp_path):
         assert f"r_{line} " not in text
     assert re.search(r"^r_drift_row_0 drift_row_0 0 1000$", text, re.MULTILINE)
     assert "wrdata wave.txt vdiff supply v(xdco.xd16.state) v(xdco.xd17.state) v(xdco.xd18.state)" in text
-    # the first +9 window opens after the write and the drift settling
-    period = 1 / 0.98 ** 4
+    # the first +13 window opens after the write and the drift settling
+    period = 1 / 0.98 ** (256 / 48)
     assert deck.windows[10][0] == pytest.approx(deck.write_at + 3.0 + bench.DRIFT_SETTLE * period)
 
-    clearing = bench.gain_deck(0, ("mid", "minus9"), level, False, (1.0e9, 0.98e9))
+    clearing = bench.gain_deck(0, ("mid", "minus13"), level, False, (1.0e9, 0.98e9))
     text = bench.build(clearing, corner, level)
     assert clearing.written == 0 and "vdrift_data" not in text and "r_drift_data " in text
-    assert bench.moving_cells(clearing, level) == set(range(7, 16))
+    assert bench.moving_cells(clearing, level) == set(range(3, 16))
 
-    twice = bench.Deck("twice", [(0, 0, "mid", 3, 20), (0, 0, "plus9", 3, 20), (0, 0, "mid", 3, 20)], 20,
-                       (0, 48), False, (1.0e9, 0.98e9), "plus9")
+    twice = bench.Deck("twice", [(0, 0, "mid", 3, 20), (0, 0, "plus13", 3, 20), (0, 0, "mid", 3, 20)], 20,
+                       (0, 48), False, (1.0e9, 0.98e9), "plus13")
     with pytest.raises(osc.OscError, match="once"):
         bench.build(twice, corner, level)
 
@@ -491,13 +491,14 @@ def test_whole_dco_writes_row_by_row(tmp_path):
     bench = _bench()
     corner = _corner(tmp_path)
     level = bench.read_level(corner)
-    deck = bench.gain_deck(63, ("mid", "plus9"), level, True, (1.0e9, 0.98e9))
+    deck = bench.gain_deck(63, ("mid", "plus13"), level, True, (1.0e9, 0.98e9))
     rows = bench.write_rows(deck, level, bench.moving_cells(deck, level))
-    assert rows == {"drift_row_2": [f"drift_col_{column}" for column in range(8)], "drift_row_3": ["drift_col_0"]}
+    assert rows == {"drift_row_2": [f"drift_col_{column}" for column in range(8)],
+                    "drift_row_3": [f"drift_col_{column}" for column in range(5)]}
     text = bench.build(deck, corner, level)
     strobe = next(line for line in text.splitlines() if line.startswith("vdrift_strobe "))
     assert strobe.count(" 1.8") == 4
-    assert deck.watched == [f"xd{cell}" for cell in sorted(range(16, 25), key=str)]
+    assert deck.watched == [f"xd{cell}" for cell in sorted(range(16, 29), key=str)]
 
 
 def test_merged_moving_cells_keep_their_own_groups(tmp_path):
@@ -562,7 +563,7 @@ def test_merged_dco_ties_only_the_held_groups(tmp_path):
 def test_latch_that_misses_its_write_fails(tmp_path):
     bench = _bench()
     corner = _corner(tmp_path)
-    deck = bench.Deck("late", [(63, 0, "plus9", 0, 2)], 0, (0, 48), False, watched=["xd16"], written=1)
+    deck = bench.Deck("late", [(63, 0, "plus13", 0, 2)], 0, (0, 48), False, watched=["xd16"], written=1)
     deck.windows = [(0.0, 10.0)]
     folder = corner.run_dir / deck.name
     folder.mkdir(parents=True)
@@ -576,12 +577,30 @@ def test_latch_that_misses_its_write_fails(tmp_path):
     assert bench.frequencies(deck, corner)[0][3] == pytest.approx(1e9, rel=1e-6)
 
 
-def test_curve_decks_split_where_the_period_spreads():
+def test_curve_decks_hold_one_band_each():
     bench = _bench()
     level = type("Level", (), {"bands": 8, "units": 48})()
-    assert bench.curve_groups(osc.ci_bands(), "ff", level) == [
-        [0, 15, 16, 31, 32, 47, 48, 63], [64, 127, 128], [191, 192, 255]]
-    assert len(bench.curve_groups(list(range(256)), "tt", level)) == 32
+    decks = bench.curve_decks([0, 15, 255], level, False)
+    assert [deck.name for deck in decks] == ["curve_000", "curve_015", "curve_255"]
+    assert [[segment[:2] for segment in deck.segments] for deck in decks] == [
+        [(band, 0), (band, 48)] for band in (0, 15, 255)]
+
+
+def test_channel_deck_runs_one_band_on_its_form(tmp_path):
+    from dataclasses import replace
+    bench = _bench()
+    corner = _corner(tmp_path)
+    level = bench.read_level(corner)
+    text = level.text.replace("cw_outp outp vss 6f", "xb3 outp outn band_7 band_6 vdd vss band_array\ncw_outp outp vss 6f")
+    leaves = level.leaves + ".subckt band_array_b63 outp outn band_7 band_6 vdd vss\n.ends band_array_b63\n"
+    level = replace(level, text=text, leaves=leaves, channel=True)
+    for whole in (False, True):
+        deck_text = bench.build(bench.curve_decks([63], level, whole)[0], corner, level)
+        assert re.search(r"^xb3 outp outn band_7 band_6 vdd vss band_array_b63$", deck_text, re.MULTILINE)
+        assert not re.search(r" band_array$", deck_text, re.MULTILINE)
+    two = bench.Deck("two", [(63, 0, "mid", 4, 4), (64, 0, "mid", 4, 4)], 12, (0, 24, 48), False)
+    with pytest.raises(osc.OscError, match="one band, not \\[63, 64\\]"):
+        bench.build(two, corner, level)
 
 
 def test_curve_deck_can_not_set_codes_its_lines_lack(tmp_path):
@@ -604,3 +623,32 @@ def test_deck_cost_from_its_log(tmp_path):
     assert bench.cost(deck, corner) == (11294, 388.701, 1214.742)
     (folder / f"{deck.name}.log").write_text("No. of Data Rows : 11294\n")
     assert math.isnan(bench.cost(deck, corner)[1])
+
+
+def test_ring_runs_by_its_swing():
+    t = np.linspace(0, 10e-9, 2001)
+    running = 0.2 * np.sin(2 * np.pi * 1e9 * t)
+    assert osc.ring_runs(t, running, 2e-9, 8e-9, 0.1)
+    assert not osc.ring_runs(t, 0.1 * running, 2e-9, 8e-9, 0.1)
+    # a ring that dies out before the window
+    dying = running * np.exp(-t / 1e-9)
+    assert osc.ring_runs(t, dying, 0, 2e-9, 0.1) and not osc.ring_runs(t, dying, 5e-9, 8e-9, 0.1)
+    with pytest.raises(osc.OscError, match="no samples"):
+        osc.ring_runs(t, running, 11e-9, 12e-9, 0.1)
+    with pytest.raises(osc.OscError, match="not finite"):
+        osc.ring_runs(t, np.where(t > 5e-9, np.nan, running), 2e-9, 8e-9, 0.1)
+
+
+def test_stopped_ring_reads_as_no_frequency(tmp_path):
+    bench = _bench()
+    corner = _corner(tmp_path)
+    deck = bench.Deck("stopped", [(255, 0, "mid", 2, 4), (255, 48, "mid", 2, 4)], 0, (0, 48), False)
+    deck.windows = [(1.0, 6.0), (6.0, 11.0)]
+    folder = corner.run_dir / "stopped"
+    folder.mkdir(parents=True)
+    t = np.linspace(0, 12e-9, 4801)
+    v = np.where(t < 6e-9, 0.3 * np.sin(2 * np.pi * 1e9 * t), 0.01 * np.sin(2 * np.pi * 1e9 * t))
+    np.savetxt(folder / "wave.txt", np.column_stack([t, v, -np.full_like(t, 1e-3)]))
+    (running, stopped) = bench.frequencies(deck, corner)
+    assert running[3] == pytest.approx(1e9, rel=1e-4) and running[4] == pytest.approx(1.8, rel=1e-6)
+    assert math.isnan(stopped[3]) and math.isnan(stopped[4])

@@ -170,6 +170,18 @@ def window_frequencies(t, v, windows, min_periods=1) -> np.ndarray:
     return np.array(found)
 
 
+def ring_runs(t, v, start, stop, swing) -> bool:
+    """Whether v swings by at least swing peak to peak inside (start, stop)."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    inside = (t >= start) & (t <= stop)
+    if not np.any(inside):
+        raise OscError(f"({start:.4g}, {stop:.4g}) holds no samples")
+    if not np.all(np.isfinite(v[inside])):
+        raise OscError("the ring's signal holds a value that is not finite")
+    return bool(np.ptp(v[inside]) >= swing)
+
+
 def window_edges(t, v, start, stop, cycles) -> np.ndarray:
     """The first cycles + 1 rising zero crossings at or after start, all before stop."""
     if isinstance(cycles, bool) or not isinstance(cycles, int) or cycles < 1:
