@@ -29,7 +29,8 @@ POWER_GHZ = 1.1
 LINE_OHMS = 1000.0
 
 # Period at fine 0 for bands 0 and 255 (ns), from the schematic's band curve. It sizes the
-# time step and the windows only, and a window holds a margin for a slower ring.
+# time step and the windows of the first and last band's decks only, whose counts size the
+# rest, and a window holds a margin for a slower ring.
 PERIOD_NS = {"tt": (0.70, 1.58), "ss": (0.87, 2.0), "ff": (0.535, 1.27)}
 UNKNOWN_CORNER_NS = (0.87, 2.25)
 FINE_SPAN = 0.02
@@ -130,10 +131,11 @@ class Deck:
     write_at: float = None
     watched: list = field(default_factory=list)
     written: int = 0
+    ends: tuple = None      # periods at fine 0 of the first and last band in ns, in place of the table
 
     def period_ns(self, band, code, drift, corner_name, level):
         if self.measured is None:
-            return period_ns(band, code, corner_name, 1 << level.bands, level.units), WINDOW_MARGIN
+            return period_ns(band, code, corner_name, 1 << level.bands, level.units, self.ends), WINDOW_MARGIN
         low, high = self.measured
         units = code + CELL_UNITS * DRIFT_SHIFT[drift]
         return 1e9 / low * (low / high) ** (units / level.units), MEASURED_MARGIN
@@ -170,8 +172,8 @@ def set_cells(level, drift):
     return set(range(count))
 
 
-def period_ns(band, code, corner_name, bands=256, units=48):
-    fastest, slowest = PERIOD_NS.get(corner_name, UNKNOWN_CORNER_NS)
+def period_ns(band, code, corner_name, bands=256, units=48, ends=None):
+    fastest, slowest = ends or PERIOD_NS.get(corner_name, UNKNOWN_CORNER_NS)
     return (fastest + (slowest - fastest) * band / (bands - 1)) * (1 + FINE_SPAN * code / units)
 
 
@@ -349,10 +351,10 @@ def curve_lines(level):
     return (0, level.units // 2, level.units)
 
 
-def curve_decks(bands, level, whole):
+def curve_decks(bands, level, whole, ends=None):
     return [Deck(f"curve_{band:03d}", [(band, 0, "mid", CURVE_BAND_SETTLE, CURVE_WINDOW),
                                        (band, level.units, "mid", CURVE_FINE_SETTLE, CURVE_WINDOW)],
-                 CURVE_START, curve_lines(level), whole) for band in bands]
+                 CURVE_START, curve_lines(level), whole, ends=ends) for band in bands]
 
 
 def gain_codes(level):
@@ -373,11 +375,11 @@ def gain_deck(band, drifts, level, whole, measured=None):
     return Deck(f"gain_{band:03d}_{drifts[-1]}", segments, GAIN_START, tuple(codes), whole, measured, target)
 
 
-def check_decks(level):
+def check_decks(level, ends=None):
     segment = [(CHECK_BAND, CHECK_CODE, "mid", CHECK_START, CHECK_WINDOW)]
-    return [Deck("check_whole", segment, 0, tuple(gain_codes(level)), True),
-            Deck("check_gain_lines", segment, 0, tuple(gain_codes(level)), False, target=PLUS),
-            Deck("check_curve_lines", segment, 0, curve_lines(level), False)]
+    return [Deck("check_whole", segment, 0, tuple(gain_codes(level)), True, ends=ends),
+            Deck("check_gain_lines", segment, 0, tuple(gain_codes(level)), False, target=PLUS, ends=ends),
+            Deck("check_curve_lines", segment, 0, curve_lines(level), False, ends=ends)]
 
 
 def frequencies(deck, corner):
@@ -420,6 +422,12 @@ def run(decks, corner, level, costs):
     for deck in decks:
         costs[deck.name] = cost(deck, corner)
     return {deck.name: frequencies(deck, corner) for deck in decks}
+
+
+def stopped_codes(decks, results):
+    """(deck, band, fine code) of every window in which the ring did not run."""
+    return [(deck.name, band, code) for deck in decks
+            for band, code, _, frequency, _ in results[deck.name] if not math.isfinite(frequency)]
 
 
 def print_costs(costs):
@@ -473,12 +481,19 @@ def main(argv=None) -> int:
               f"and {len(on[bands_total - 1])} at band {bands_total - 1}", file=sys.stderr)
 
         # curve and check
-        # the whole-dco check goes first, because it is the longest deck before the screen
-        first = ([] if whole else check_decks(level)) + curve_decks(bands, level, whole)
+        # The first and last band go first, and their periods size every other deck. The
+        # whole-dco check then leads, because it is the longest deck before the screen.
+        edges = curve_decks([bands[0], bands[-1]], level, whole)
         costs = {}
-        results = run(first, corner, level, costs)
-        stopped = [(deck.name, band, code) for deck in first
-                   for band, code, _, frequency, _ in results[deck.name] if not math.isfinite(frequency)]
+        results = run(edges, corner, level, costs)
+        stopped = stopped_codes(edges, results)
+        if stopped:
+            return ring_stopped(stopped, results, costs, begin)
+        ends = tuple(1e9 / results[deck.name][0][3] for deck in edges)
+        rest = ([] if whole else check_decks(level, ends)) + curve_decks(bands[1:-1], level, whole, ends)
+        results.update(run(rest, corner, level, costs))
+        first = edges + rest
+        stopped = stopped_codes(first, results)
         if stopped:
             return ring_stopped(stopped, results, costs, begin)
         check = None

@@ -584,6 +584,15 @@ def test_curve_decks_hold_one_band_each():
     assert [deck.name for deck in decks] == ["curve_000", "curve_015", "curve_255"]
     assert [[segment[:2] for segment in deck.segments] for deck in decks] == [
         [(band, 0), (band, 48)] for band in (0, 15, 255)]
+    # measured periods of the end bands take the table's place
+    table = decks[1].period_ns(15, 0, "mid", "tt", level)
+    assert table == (pytest.approx(0.70 + 0.88 * 15 / 255), bench.WINDOW_MARGIN)
+    sized = bench.curve_decks([15], level, False, ends=(0.5, 1.52))[0]
+    assert sized.period_ns(15, 0, "mid", "tt", level)[0] == pytest.approx(0.5 + 1.02 * 15 / 255)
+    assert sized.period_ns(15, 48, "mid", "tt", level)[0] == pytest.approx((0.5 + 1.02 * 15 / 255) * 1.02)
+    checks = bench.check_decks(type("Level", (), {"bands": 8, "units": 48})(), ends=(0.5, 1.52))
+    assert [deck.period_ns(128, 24, "mid", "tt", level)[0] for deck in checks] == [
+        pytest.approx((0.5 + 1.02 * 128 / 255) * 1.01)] * 3
 
 
 def test_channel_deck_runs_one_band_on_its_form(tmp_path):
