@@ -26,8 +26,11 @@ overlap and the largest band step lie, and both ends of quarters 1 to 3 (64, 127
 192 and 255). Each quarter has about one band step more overlap than the one before. In
 the last CI run at ff the smallest overlap of each quarter was 2.90, 3.73, 4.56 and 6.06
 band steps, the first three at the quarter's last band, so the carries of quarters 1 to 3
-are no longer counted in CI. A curve deck ends before its slowest band would need 1.4 times
-the points a cycle of its fastest, which gives three decks for the 14 bands.
+are no longer counted in CI. Since the bench simulates the band channel (note on the band
+channel in the oscillator bench), a deck holds exactly one band, so the 14 bands are 14 curve
+decks. The decks of bands 0 and 255 run first, and their counts size the time step and
+windows of the others. Before that, a curve deck ended before its slowest band would need
+1.4 times the points a cycle of its fastest, which gave three decks for the 14 bands.
 
 The screen takes the quarter end with the lowest mean gain and the one with the highest, and
 any within 0.5% of either. The same bands counted on two different time steps gave mean
@@ -35,9 +38,9 @@ gains within 0.2%, while the second lowest quarter end lay 0.7% to 0.9% above th
 so the curves of all three corners in the last CI run pick one band a side (63 and 0). On
 the filtered bias cell band 127 came within 0.44% of band 63 at tt, so that run counted
 both. Each band picked gets one gain deck. It counts the five local steps at drift mid,
-writes nine drift cells through the array's own row, column, data and strobe lines, and
-counts the steps again at +9 cells (lowest band) or −9 (highest), in reverse order so the
-write falls at fine 48. One operating point and one start-up thus serve both drift states. After the write at band 63, ff, the period was
+writes 13 drift cells (nine before the channel form) through the array's own row, column,
+data and strobe lines, and counts the steps again at +13 cells (lowest band) or −13
+(highest), in reverse order so the write falls at fine 48. One operating point and one start-up thus serve both drift states. After the write at band 63, ff, the period was
 within 200 ppm one cycle after the strobe fell and within the time grid's 60 ppm a cycle
 after two (scratch deck of code 48 with one write, merged, 4.1 CPU-minutes), and the first
 window opens four cycles after the write.
@@ -51,8 +54,12 @@ whole cell. This takes a gain deck from 1297 to 1117 kit devices and a curve dec
 85 s and moved by +0.05 ppm, and both merged forms still sit within 0.3 ppm of the whole dco
 in the run below.
 
-The bench runs two decks at a time whatever TXPLL_WORKERS says, because its two gain decks
-are its critical path. Three corners at once then hold at most six merged decks of 1.7 GB
+The whole-dco merge check counts ten cycles from the fifth (20 from the eighth before the
+channel form). Its three decks run the same segments from the same start on one time grid,
+so what a short window misreads is common to all three.
+
+The bench runs two decks at a time unless TXPLL_WORKERS asks for fewer, because its two
+gain decks are its critical path. Three corners at once then hold at most six merged decks of 1.7 GB
 and the three whole-dco checks, which wait for the heavy slots as before.
 
 Runs at ff
