@@ -89,16 +89,21 @@ Device, corner   Quasi-static   trnqsmod=1     Series 4        Series 8         
                  0.031 uS       0.436 uS       0.404 uS (2)    0.631 uS (4)     3.120 fF
 3.8 um, ff       12.60 fF,      12.18 fF,      12.46 fF,       12.89 fF,        13.04 /
                  0.43 uS        11.0 uS        10.5 uS         11.9 uS          13.61 fF
+lvt 0.8 um, ss   2.369 fF,      2.363 fF,      2.483 fF,       2.708 fF,        2.485 /
+                 0.024 uS       0.283 uS       0.277 uS (2)    0.459 uS (4)     2.711 fF
+lvt 0.8 um, ff   2.416 fF,      2.411 fF,      2.546 fF,       2.805 fF,        2.546 /
+                 0.016 uS       0.081 uS       0.077 uS (2)    0.116 uS (4)     2.805 fF
 ===============  =============  =============  ==============  ===============  ===============
 
-At 0.8 um the 0.8 um row gives two and four segments (a segment under 0.15 um has no model).
+The 0.8 um rows give two and four segments, because a segment under 0.15 um has no model,
+and the lvt rows are nfet_01v8_lvt of the same size.
 The series split converges on a conductance near 24.5 uS for the 3.8 um device at ss (16
 segments gave 24.4 uS), while the charge-deficit model, which has a single time constant,
 gives 32 uS, a third more. There the product of frequency and channel RC is about 6, far past
 the single pole's range. At 1.9 um and at ff the two agree within about 20%, and at 0.8 um,
-the length of the rebuilt array, they agree within 8% on a conductance that no longer
-matters. The model therefore reads today's 3.8 um devices as lossier than the split does,
-and the rebuilt short devices the same as the split.
+near the length planned for the rebuilt array, they agree within 8% on a conductance that no longer
+matters, for nfet_01v8_lvt within 5%. The model therefore reads today's 3.8 um devices as
+lossier than the split does, and short devices the same as the split.
 
 On one merged dco deck (osc bench deck functions, drift at mid code, 20 cycles counted after
 23, schematic, today's cells):
