@@ -164,6 +164,32 @@ band_step_max_pct        0.46372      0.46365
 The lowest gain stays at band 63, +9, fine 0 (298.3 against 296.6 ppm). The highest +9 gain
 of the CI run (328.8 ppm) was band 255's last step, which the screen no longer picks.
 
+Channel form
+~~~~~~~~~~~~
+
+With the band channel simulated every curve deck holds one band, so the curve costs 14
+operating points and start-ups instead of three. The run at tt on the product loop's cells
+(``signoff sim signoff/txpll.toml osc --corner tt``, started at 20:04 UTC on 21 December at a
+load of about 11, with the whole-dco check at ten cycles from the eighth) stopped after the
+curve, because the ring does not run from band 191 on:
+
+=======================  ==============  ===========  ==============
+Part                     Quasi-static    Channel      Time points
+                         (tied groups)                a deck
+=======================  ==============  ===========  ==============
+check_whole              182             158          1036
+merged checks (2)        102             77           1036
+curve decks              300 (3)         517 (14)     1488 to 1504
+=======================  ==============  ===========  ==============
+
+A curve deck takes 31 to 42 s, of which the operating point and the 16 cycles before its
+first window are more than half. The curve therefore costs about 3.6 CPU-minutes more a
+corner than before. The whole-dco check counted ten cycles instead of 20, which saved about
+a sixth of its time (most of it is the operating point), and it now starts counting at the
+fifth cycle instead of the eighth. The two gain decks of the
+13-cell form (band 63 with +13 and band 0 with −13, tt, run on their own) held about 27600
+time points each and took 1163 and 1179 s, as the nine-cell decks did.
+
 What is still over
 ~~~~~~~~~~~~~~~~~~
 
