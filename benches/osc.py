@@ -132,6 +132,7 @@ class Deck:
     watched: list = field(default_factory=list)
     written: int = 0
     ends: tuple = None      # periods at fine 0 of the first and last band in ns, in place of the table
+    creep: list = field(default_factory=list)  # period creep across each window in ppm
 
     def period_ns(self, band, code, drift, corner_name, level):
         if self.measured is None:
@@ -398,6 +399,7 @@ def frequencies(deck, corner):
             found.append((band, code, drift, math.nan, math.nan))
             continue
         edges = osc.window_edges(t, v, start * 1e-9, stop * 1e-9, cycles)
+        deck.creep.append(osc.period_creep_ppm(edges))
         frequency = cycles / (edges[-1] - edges[0])
         current = osc.cycle_mean(t, v, data[:, 2], edges[0], edges[-1])
         found.append((band, code, drift, frequency, -current * corner.vdd * 1e3))
@@ -551,6 +553,10 @@ def main(argv=None) -> int:
               f"{gain.ppm:.1f} ppm", file=sys.stderr)
     print(f"core power {core_mw:.3f} mW at band {power_band}, fine {power_code} ({power_hz / 1e9:.4f} GHz)",
           file=sys.stderr)
+    for kind in ("curve", "gain"):
+        creep = [value for deck in first + gain_decks if deck.name.startswith(kind) for value in deck.creep]
+        print(f"{kind} windows: the period moves by {max(creep, key=abs):+.0f} ppm at most from the first "
+              "half of a window to the second", file=sys.stderr)
     cpu_minutes = print_costs(costs)
     print(f"dco form: {'whole (mismatch sample)' if whole else 'merged, checked against the whole dco'}; "
           f"{minutes:.1f} minutes, {cpu_minutes:.1f} CPU-minutes", file=sys.stderr)

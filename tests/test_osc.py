@@ -661,3 +661,15 @@ def test_stopped_ring_reads_as_no_frequency(tmp_path):
     (running, stopped) = bench.frequencies(deck, corner)
     assert running[3] == pytest.approx(1e9, rel=1e-4) and running[4] == pytest.approx(1.8, rel=1e-6)
     assert math.isnan(stopped[3]) and math.isnan(stopped[4])
+
+
+def test_period_creep_known_answer_and_sign():
+    # four periods of 1.0, 1.0, 1.001 and 1.001 ns: the second half is 1000 ppm longer
+    edges = np.cumsum([0.0, 1.0, 1.0, 1.001, 1.001])
+    assert osc.period_creep_ppm(edges) == pytest.approx(1000.0, rel=1e-6)
+    assert osc.period_creep_ppm(edges[::-1] * -1) == pytest.approx(-1000.0 / 1.001, rel=1e-6)
+    # an odd count leaves the middle period out
+    assert osc.period_creep_ppm(np.cumsum([0.0, 1.0, 5.0, 1.002])) == pytest.approx(2000.0, rel=1e-6)
+    for bad in ([0.0, 1.0], [0.0, 2.0, 1.0], [0.0, 1.0, np.nan]):
+        with pytest.raises(osc.OscError, match="three rising crossings"):
+            osc.period_creep_ppm(bad)

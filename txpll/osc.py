@@ -196,6 +196,15 @@ def window_edges(t, v, start, stop, cycles) -> np.ndarray:
     return inside
 
 
+def period_creep_ppm(edges) -> float:
+    """How far the mean period of the last half of a window lies from that of the first half, in ppm."""
+    periods = np.diff(np.asarray(edges, dtype=float))
+    if periods.size < 2 or not np.all(np.isfinite(periods)) or np.any(periods <= 0):
+        raise OscError("a period creep needs at least three rising crossings in increasing order")
+    half = periods.size // 2
+    return float((periods[-half:].mean() / periods[:half].mean() - 1) * 1e6)
+
+
 def cycle_mean(t, v, y, start, stop) -> float:
     """Mean of y over the whole periods of v (rising zero crossings) that lie inside (start, stop)."""
     t = np.asarray(t, dtype=float)
