@@ -160,6 +160,14 @@ dco and on both merged forms. These are the readings the note on channel resista
 expected of the 3.8 um devices, and they are why the band array is being rebuilt with short
 devices. No cell was changed for this run.
 
+Near the bands that stop, the ring has so little gain to spare that it takes tens of cycles
+to settle. At band 128 its swing fell from 396 to 221 mV over about 20 cycles after the
+start, and its period was still moving by about 60 ppm a cycle at the end of the fine 0
+window and by 1000 ppm a cycle in the fine 48 window, so the 4.0% between those two counts is
+not the fine range. Band 0 and band 63 settled within a few cycles (568 and 400 mV). The bench
+now prints how far the period moves between the halves of its windows, so an unsettled count
+shows in its output.
+
 Gain decks with 13 cells
 ------------------------
 
