@@ -28,11 +28,11 @@ LEAVES = ("osc_stage", "bias", "band_array", "fine_unit", "drift_cell", "unit_de
 POWER_GHZ = 1.1
 LINE_OHMS = 1000.0
 
-# Period at fine 0 for bands 0 and 255 (ns), from the schematic's band curve. It sizes the
-# time step and the windows of the first and last band's decks only, whose counts size the
-# rest, and a window holds a margin for a slower ring.
-PERIOD_NS = {"tt": (0.70, 1.58), "ss": (0.87, 2.0), "ff": (0.535, 1.27)}
-UNKNOWN_CORNER_NS = (0.87, 2.25)
+# Period at fine 0 for bands 0 and 255 (ns), about the reach of the arrays rebuilt for the
+# channel. It sizes the time step and the windows of the first and last band's decks only,
+# whose counts size the rest, and a window holds a margin for a slower ring.
+PERIOD_NS = {"tt": (0.64, 1.66), "ss": (0.80, 2.1), "ff": (0.50, 1.28)}
+UNKNOWN_CORNER_NS = (0.80, 2.25)
 FINE_SPAN = 0.02
 WINDOW_MARGIN = 1.12
 # A gain deck takes its periods from the curve's count at its band, so it needs less

@@ -586,7 +586,7 @@ def test_curve_decks_hold_one_band_each():
         [(band, 0), (band, 48)] for band in (0, 15, 255)]
     # measured periods of the end bands take the table's place
     table = decks[1].period_ns(15, 0, "mid", "tt", level)
-    assert table == (pytest.approx(0.70 + 0.88 * 15 / 255), bench.WINDOW_MARGIN)
+    assert table == (pytest.approx(0.64 + 1.02 * 15 / 255), bench.WINDOW_MARGIN)
     sized = bench.curve_decks([15], level, False, ends=(0.5, 1.52))[0]
     assert sized.period_ns(15, 0, "mid", "tt", level)[0] == pytest.approx(0.5 + 1.02 * 15 / 255)
     assert sized.period_ns(15, 48, "mid", "tt", level)[0] == pytest.approx((0.5 + 1.02 * 15 / 255) * 1.02)
