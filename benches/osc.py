@@ -491,8 +491,8 @@ def main(argv=None) -> int:
         stopped = stopped_codes(edges, results)
         if stopped:
             return ring_stopped(stopped, results, costs, begin)
-        ends = tuple(1e9 / results[deck.name][0][3] for deck in edges)
-        rest = ([] if whole else check_decks(level, ends)) + curve_decks(bands[1:-1], level, whole, ends)
+        periods = tuple(1e9 / results[deck.name][0][3] for deck in edges)
+        rest = ([] if whole else check_decks(level, periods)) + curve_decks(bands[1:-1], level, whole, periods)
         results.update(run(rest, corner, level, costs))
         first = edges + rest
         stopped = stopped_codes(first, results)
