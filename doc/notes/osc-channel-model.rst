@@ -198,3 +198,62 @@ between 491 and 512 ppm, past the 500 ppm of fine_gain_high. The 13 cells cost
 10.5% of the gain at band 63 and add 12.7% at band 0, about 0.8% and 1.0% a cell. Both latch
 groups that the decks wrote ended in their new state. Each deck held about 27600 time points
 and took 1163 and 1179 s (1.75 GB), against 1048 to 1096 s for the nine-cell decks at ff.
+
+Rebuilt arrays at ss and ff
+---------------------------
+
+The arrays rebuilt for the channel (0.8 um nfet_01v8_lvt band devices, one 0.42 by 0.235 um
+nfet_01v8_lvt device in the fine unit and the drift cell, the ring on 3.2 mA into 174 ohm)
+were run with ``TXPLL_WORKERS=1 signoff sim signoff/txpll.toml osc --corner ss,ff -j 2``
+(schematic, merged decks, one ngspice run a corner). The bench found the new device and the
+same drive lines without a change, and put the charge-deficit copy on 18 lines at band 255
+and none at band 0. Every ring settled within three cycles of its start.
+
+The first run stopped at the screen, because the end bands' periods had taken the name of the
+quarter ends in the bench (fixed, and the run repeated). Its curve and check decks are the
+same decks as the second run's.
+
+=========================  ===========  ===========  ===========
+Figure                     Limit        ss           ff
+=========================  ===========  ===========  ===========
+fmin_ghz (range_low)       0.8 at most  0.49242      0.76408
+fmax_ghz (range_high)      1.1 at least 1.24843      1.98431
+overlap_min_steps          0.25         2.204        2.183
+(band_overlap)                          (band 31)    (band 31)
+band_step_max_pct                       0.540        0.558
+mean gain over the array   (screen)     290.2 (63)   297.9 (63)
+(ppm, band)                             to 394.0 (0) to 408.4 (0)
+merge check (ppm)          100 at most  +0.0, +0.4   +0.1, +0.2
+=========================  ===========  ===========  ===========
+
+Both reach rows and the overlap row are met at ss and ff with the channel simulated, and the
+plan's budgets as well (1.2 GHz or above at ss band 0, 0.79 GHz or below at ff band 255,
+fine 48), with 4.0% and 3.4% to spare. The smallest overlap moved from the quarter ends to the
+band[5] carry of quarter 0 (31 to 32), which the curve counts for that reason. The merge check
+compares the whole dco at band 128, fine 24 (0.7089759 GHz at ss, 1.1068323 GHz at ff) with
+the gain decks' and the curve decks' merged forms.
+
+The screen picked band 63 (lowest mean gain) and band 0 (highest) at both corners. Local gain
+in ppm a unit of the second run, one unit step at each fine code, 20 counted cycles:
+
+==========  ======  ========  ======  ======  ======  ======  ======
+Corner      Band    Drift     0 to 1  12      24      36      47
+==========  ======  ========  ======  ======  ======  ======  ======
+ss          63      mid       282.7   285.5   283.8   281.1   294.5
+ss          63      +13       273.6   271.3   271.3   271.5   280.2
+ss          0       mid       380.1   384.0   380.8   378.0   401.4
+ss          0       −13       425.9   423.1   424.3   419.7   433.0
+ff          63      mid       288.5   285.7   290.2   289.5   298.0
+ff          63      +13       276.3   274.6   273.5   272.8   287.5
+ff          0       mid       389.1   394.2   387.1   389.9   411.5
+ff          0       −13       435.8   435.5   432.8   429.7   450.0
+==========  ======  ========  ======  ======  ======  ======  ======
+
+The period moved by 12 ppm at most between the halves of a 20-cycle window (and by 165 ppm
+at most across the four-cycle windows of the curve). Both fine gain rows are met at both
+corners: the lowest local gain is 271.3 ppm at ss (band 63, +13 cells, fine 12) and the
+highest 450.0 ppm at ff (band 0, −13 cells, fine 47), inside the plan's 263 to 475 ppm window
+as well. The 13 cells take 3.2% to 5.8% off band 63 and add 7.9% to 12.0% to band 0, so the
+drift states, not the fine code, set both extremes. The core drew 12.34 mW at ss (band 16,
+fine 48, 1.123 GHz) and 22.20 mW at ff (band 127, fine 48, 1.103 GHz). The tt corner was not
+run on the rebuilt arrays.

@@ -190,6 +190,27 @@ fifth cycle instead of the eighth. The two gain decks of the
 13-cell form (band 63 with +13 and band 0 with −13, tt, run on their own) held about 27600
 time points each and took 1163 and 1179 s, as the nine-cell decks did.
 
+On the arrays rebuilt for the channel, ss and ff ran side by side, one ngspice run each
+(``TXPLL_WORKERS=1 signoff sim signoff/txpll.toml osc --corner ss,ff -j 2``, from 21:34 UTC on
+21 December at a load of 8 to 11, after a first run that stopped at the screen):
+
+=======================  ===========  ===========
+Part (s)                 ss           ff
+=======================  ===========  ===========
+check_whole              86           137
+merged checks (2)        50           62
+curve decks (14)         369          466
+gain deck at band 63     903          959
+gain deck at band 0      784          838
+CPU-minutes              36.3         40.7
+Wall minutes             38.0         42.4
+=======================  ===========  ===========
+
+The first run's curve and check decks took 382 and 421 s (curves) and 110 and 193 s (whole
+dco) at ss and ff. A gain deck at band 63 held 26930 time points and 1.6 GB. One corner on one
+ngspice run takes as long in wall time as in CPU time, so a corner that runs its decks two at
+a time finishes in a little over half that.
+
 What is still over
 ~~~~~~~~~~~~~~~~~~
 
@@ -203,6 +224,15 @@ operating point and start-up a deck. Each of the four drift states costs about 2
 instead of three) and a tighter window margin would save about 5% of a gain deck, at the
 price of a bias of about 0.25% on the local gains after the larger code steps, so they are
 not used. ss has not been run on this form yet.
+
+On the rebuilt arrays the channel form took 36.3 CPU-minutes at ss and 40.7 at ff, against
+38.5 and 43.2 in the fresh-clone CI run of 283b31c, with two gain decks a corner in both. It
+adds about 4 CPU-minutes a corner to the curve, because each of its 14 bands needs its own
+operating point and start-up, and saves 1 to 4 on the whole-dco check.
+A gain deck at band 63 took 903 s at ss, against 1048 to 1096 s for the nine-cell decks at
+ff before, with about the same number of time points (26930). The gain decks are still most
+of the cost, and their 20-cycle windows and three cycles of settling are what their figures
+need, so no further lever that keeps every figure was taken.
 
 The full set (``make osc-full``) is 16 gain decks, one with mid and +9 and one at −9 for each
 quarter end, and every band in the curve.
