@@ -170,6 +170,18 @@ def window_frequencies(t, v, windows, min_periods=1) -> np.ndarray:
     return np.array(found)
 
 
+def ring_runs(t, v, start, stop, swing) -> bool:
+    """Whether v swings by at least swing peak to peak inside (start, stop)."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    inside = (t >= start) & (t <= stop)
+    if not np.any(inside):
+        raise OscError(f"({start:.4g}, {stop:.4g}) holds no samples")
+    if not np.all(np.isfinite(v[inside])):
+        raise OscError("the ring's signal holds a value that is not finite")
+    return bool(np.ptp(v[inside]) >= swing)
+
+
 def window_edges(t, v, start, stop, cycles) -> np.ndarray:
     """The first cycles + 1 rising zero crossings at or after start, all before stop."""
     if isinstance(cycles, bool) or not isinstance(cycles, int) or cycles < 1:
@@ -182,6 +194,15 @@ def window_edges(t, v, start, stop, cycles) -> np.ndarray:
     if inside.size < cycles + 1 or inside[-1] > stop:
         raise OscError(f"({start:.4g}, {stop:.4g}) holds fewer than {cycles} whole periods")
     return inside
+
+
+def period_creep_ppm(edges) -> float:
+    """How far the mean period of the last half of a window lies from that of the first half, in ppm."""
+    periods = np.diff(np.asarray(edges, dtype=float))
+    if periods.size < 2 or not np.all(np.isfinite(periods)) or np.any(periods <= 0):
+        raise OscError("a period creep needs at least three rising crossings in increasing order")
+    half = periods.size // 2
+    return float((periods[-half:].mean() / periods[:half].mean() - 1) * 1e6)
 
 
 def cycle_mean(t, v, y, start, stop) -> float:

@@ -26,8 +26,11 @@ overlap and the largest band step lie, and both ends of quarters 1 to 3 (64, 127
 192 and 255). Each quarter has about one band step more overlap than the one before. In
 the last CI run at ff the smallest overlap of each quarter was 2.90, 3.73, 4.56 and 6.06
 band steps, the first three at the quarter's last band, so the carries of quarters 1 to 3
-are no longer counted in CI. A curve deck ends before its slowest band would need 1.4 times
-the points a cycle of its fastest, which gives three decks for the 14 bands.
+are no longer counted in CI. Since the bench simulates the band channel (note on the band
+channel in the oscillator bench), a deck holds exactly one band, so the 14 bands are 14 curve
+decks. The decks of bands 0 and 255 run first, and their counts size the time step and
+windows of the others. Before that, a curve deck ended before its slowest band would need
+1.4 times the points a cycle of its fastest, which gave three decks for the 14 bands.
 
 The screen takes the quarter end with the lowest mean gain and the one with the highest, and
 any within 0.5% of either. The same bands counted on two different time steps gave mean
@@ -35,9 +38,9 @@ gains within 0.2%, while the second lowest quarter end lay 0.7% to 0.9% above th
 so the curves of all three corners in the last CI run pick one band a side (63 and 0). On
 the filtered bias cell band 127 came within 0.44% of band 63 at tt, so that run counted
 both. Each band picked gets one gain deck. It counts the five local steps at drift mid,
-writes nine drift cells through the array's own row, column, data and strobe lines, and
-counts the steps again at +9 cells (lowest band) or −9 (highest), in reverse order so the
-write falls at fine 48. One operating point and one start-up thus serve both drift states. After the write at band 63, ff, the period was
+writes 13 drift cells (nine before the channel form) through the array's own row, column,
+data and strobe lines, and counts the steps again at +13 cells (lowest band) or −13
+(highest), in reverse order so the write falls at fine 48. One operating point and one start-up thus serve both drift states. After the write at band 63, ff, the period was
 within 200 ppm one cycle after the strobe fell and within the time grid's 60 ppm a cycle
 after two (scratch deck of code 48 with one write, merged, 4.1 CPU-minutes), and the first
 window opens four cycles after the write.
@@ -51,8 +54,12 @@ whole cell. This takes a gain deck from 1297 to 1117 kit devices and a curve dec
 85 s and moved by +0.05 ppm, and both merged forms still sit within 0.3 ppm of the whole dco
 in the run below.
 
-The bench runs two decks at a time whatever TXPLL_WORKERS says, because its two gain decks
-are its critical path. Three corners at once then hold at most six merged decks of 1.7 GB
+The whole-dco merge check counts ten cycles from the fifth (20 from the eighth before the
+channel form). Its three decks run the same segments from the same start on one time grid,
+so what a short window misreads is common to all three.
+
+The bench runs two decks at a time unless TXPLL_WORKERS asks for fewer, because its two
+gain decks are its critical path. Three corners at once then hold at most six merged decks of 1.7 GB
 and the three whole-dco checks, which wait for the heavy slots as before.
 
 Runs at ff
@@ -157,6 +164,53 @@ band_step_max_pct        0.46372      0.46365
 The lowest gain stays at band 63, +9, fine 0 (298.3 against 296.6 ppm). The highest +9 gain
 of the CI run (328.8 ppm) was band 255's last step, which the screen no longer picks.
 
+Channel form
+~~~~~~~~~~~~
+
+With the band channel simulated every curve deck holds one band, so the curve costs 14
+operating points and start-ups instead of three. The run at tt on the product loop's cells
+(``signoff sim signoff/txpll.toml osc --corner tt``, started at 20:04 UTC on 21 December at a
+load of about 11, with the whole-dco check at ten cycles from the eighth) stopped after the
+curve, because the ring does not run from band 191 on:
+
+=======================  ==============  ===========  ==============
+Part                     Quasi-static    Channel      Time points
+                         (tied groups)                a deck
+=======================  ==============  ===========  ==============
+check_whole              182             158          1036
+merged checks (2)        102             77           1036
+curve decks              300 (3)         517 (14)     1488 to 1504
+=======================  ==============  ===========  ==============
+
+A curve deck takes 31 to 42 s, of which the operating point and the 16 cycles before its
+first window are more than half. The curve therefore costs about 3.6 CPU-minutes more a
+corner than before. The whole-dco check counted ten cycles instead of 20, which saved about
+a sixth of its time (most of it is the operating point), and it now starts counting at the
+fifth cycle instead of the eighth. The two gain decks of the
+13-cell form (band 63 with +13 and band 0 with −13, tt, run on their own) held about 27600
+time points each and took 1163 and 1179 s, as the nine-cell decks did.
+
+On the arrays rebuilt for the channel, ss and ff ran side by side, one ngspice run each
+(``TXPLL_WORKERS=1 signoff sim signoff/txpll.toml osc --corner ss,ff -j 2``, from 21:34 UTC on
+21 December at a load of 8 to 11, after a first run that stopped at the screen):
+
+=======================  ===========  ===========
+Part (s)                 ss           ff
+=======================  ===========  ===========
+check_whole              86           137
+merged checks (2)        50           62
+curve decks (14)         369          466
+gain deck at band 63     903          959
+gain deck at band 0      784          838
+CPU-minutes              36.3         40.7
+Wall minutes             38.0         42.4
+=======================  ===========  ===========
+
+The first run's curve and check decks took 382 and 421 s (curves) and 110 and 193 s (whole
+dco) at ss and ff. A gain deck at band 63 held 26930 time points and 1.6 GB. One corner on one
+ngspice run takes as long in wall time as in CPU time, so a corner that runs its decks two at
+a time finishes in a little over half that.
+
 What is still over
 ~~~~~~~~~~~~~~~~~~
 
@@ -170,6 +224,15 @@ operating point and start-up a deck. Each of the four drift states costs about 2
 instead of three) and a tighter window margin would save about 5% of a gain deck, at the
 price of a bias of about 0.25% on the local gains after the larger code steps, so they are
 not used. ss has not been run on this form yet.
+
+On the rebuilt arrays the channel form took 36.3 CPU-minutes at ss and 40.7 at ff, against
+38.5 and 43.2 in the fresh-clone CI run of 283b31c, with two gain decks a corner in both. It
+adds about 4 CPU-minutes a corner to the curve, because each of its 14 bands needs its own
+operating point and start-up, and saves 1 to 4 on the whole-dco check.
+A gain deck at band 63 took 903 s at ss, against 1048 to 1096 s for the nine-cell decks at
+ff before, with about the same number of time points (26930). The gain decks are still most
+of the cost, and their 20-cycle windows and three cycles of settling are what their figures
+need, so no further lever that keeps every figure was taken.
 
 The full set (``make osc-full``) is 16 gain decks, one with mid and +9 and one at −9 for each
 quarter end, and every band in the curve.
