@@ -7,7 +7,7 @@ export PYTHONPATH := $(CURDIR)
 export TMPDIR ?= /tmp
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-COSIM := build/cosim/txpll_cosim.so
+COSIM := build/cosim/txpll_logic_cosim.so
 # Bench runs at once in a whole sign-off run, each with one ngspice process at a time. Most
 # decks are merged and hold about 1 GB, and at most three decks of the whole dco (about
 # 3.5 GB each) run together, which keeps the run in memory without swap.
@@ -16,7 +16,7 @@ SIGNOFF_WORKERS ?= 1
 SIGNOFF_HEAVY ?= 3
 RTL := $(wildcard rtl/*.sv rtl/*.v)
 
-.PHONY: all deps cosim lock lock-full test pytest test-rtl signoff pending unit osc osc-full div pd power handoff loop logic band-channel plots clean
+.PHONY: all deps cosim lock test pytest test-rtl signoff pending unit osc osc-full div pd power handoff loop logic band-channel plots clean
 
 all: lock
 
@@ -30,22 +30,13 @@ $(VENV)/.installed: tools/install-deps
 cosim: $(COSIM)
 
 $(COSIM): $(RTL) | deps
-	rm -rf build/cosim && mkdir -p build/cosim
-	cd build/cosim && ngspice vlnggen -- --top-module txpll_cosim -I$(CURDIR)/rtl $(CURDIR)/rtl/txpll_cosim.v > vlnggen.log 2>&1 || { tail -40 vlnggen.log; exit 1; }
+	mkdir -p build/cosim && rm -rf build/cosim/txpll_logic_cosim*
+	cd build/cosim && ngspice vlnggen -- --top-module txpll_logic_cosim -I$(CURDIR)/rtl $(CURDIR)/rtl/txpll_logic_cosim.v > vlnggen.log 2>&1 || { tail -40 vlnggen.log; exit 1; }
 	test -f $@
 
 # Main job: the lock check at the typical corner
 lock: deps cosim
 	signoff sim signoff/txpll.toml lock --corner tt
-
-# Whole-transistor settling run at typical, outside CI (days of CPU); it takes the
-# header and cell netlist that `make lock` leaves
-LOCK_TT := build/signoff/txpll.sim.lock/spec/lock/tt
-lock-full: deps cosim
-	test -f $(LOCK_TT)/header.spice || $(MAKE) lock
-	env SIGNOFF_CORNER=tt SIGNOFF_PROCESS=tt SIGNOFF_VDD=1.8 SIGNOFF_TEMP=27 SIGNOFF_SEED= \
-	  SIGNOFF_HEADER=$(LOCK_TT)/header.spice SIGNOFF_NETLIST=$(LOCK_TT)/cells.spice \
-	  SIGNOFF_DIR=$(CURDIR)/build/lock-full python3 benches/lock.py --full --steps 200
 
 # Tests: product measurement code, logic, then sign-off of every configuration
 # pytest runs beside the sign-off run and prints when both are done
@@ -129,16 +120,6 @@ plots: deps
 
 clean:
 	rm -rf build .pytest_cache
-
-# Co-simulation library of txpll_logic, the register-driven logic
-LOGIC_COSIM := build/logic-cosim/txpll_logic_cosim.so
-.PHONY: cosim-logic
-cosim-logic: $(LOGIC_COSIM)
-
-$(LOGIC_COSIM): $(RTL) | deps
-	rm -rf build/logic-cosim && mkdir -p build/logic-cosim
-	cd build/logic-cosim && ngspice vlnggen -- --top-module txpll_logic_cosim -I$(CURDIR)/rtl $(CURDIR)/rtl/txpll_logic_cosim.v > vlnggen.log 2>&1 || { tail -40 vlnggen.log; exit 1; }
-	test -f $@
 
 # Shortest bench of each block at the crossings of the specification's ranges, outside CI
 # (osc in its CI form). Results are recorded in doc/notes/crossings.rst.

@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from txpll import lock, lock_model, merge, report, spice
+from txpll import cosim, lock, lock_model, merge, report, spice
 from txpll.measure import crossings, divider_miscounts, duty, phase_errors
 from txpll.model import calibration, pullin
 from txpll.model.linear import ModelError
@@ -20,7 +20,6 @@ from txpll.spice import Corner, SpiceError, fill, joined_lines, run
 
 TEMPLATES = Path(__file__).with_name("lock")
 RATIO = 20
-NDIV = RATIO - 16
 F_TARGET = 1.0e9
 T_REF = 1 / 50e6
 PRESET_CODE = 24
@@ -45,25 +44,10 @@ MERGE_LIMIT_PPM = 100.0
 # The drift cell's nominal size in fine units, for the reach of the behavioural table only
 DRIFT_UNITS = 16.0
 
-OUTPUTS = (
-    [f"fine_{k}" for k in range(48)] + [f"band_{k}" for k in range(8)]
-    + [f"drift_row_{k}" for k in range(4)] + [f"drift_col_{k}" for k in range(8)]
-    + ["drift_data", "drift_strobe"] + [f"ndiv_{k}" for k in range(3)]
-    + ["loop_closed", "decision"] + [f"code_{k}" for k in range(6)] + [f"y_{k}" for k in range(22)]
-)
+OUTPUTS = cosim.OUTPUTS
 KICK = ".ic v(xtop.dco_p)={high} v(xtop.dco_n)={low}"
 DRIFT_LINES = ([f"drift_row_{k}" for k in range(4)] + [f"drift_col_{k}" for k in range(8)]
                + ["drift_data", "drift_strobe"])
-
-
-@dataclass
-class Config:
-    band: int
-    kp: int
-    integral: int
-    fast_start: int = 0
-    track: int = 0
-    ndiv: int = NDIV
 
 
 def render(name, **fields):
@@ -74,46 +58,33 @@ def wrap(words, width=10):
     return "\n".join("+ " + " ".join(words[k:k + width]) for k in range(0, len(words), width))
 
 
-def logic(config, library, bridged, vdd):
-    """Co-simulated logic with its bridges; `bridged` lists the outputs made analog."""
+def logic(corner, nodes, schedule, bridged):
+    """The co-simulated txpll_logic, its bridges and its register writes.
+
+    `nodes` names the deck's ref_clk, rst_n, pd_early and div_clk, and `bridged` lists
+    the outputs made analog.
+    """
+    library = library_path(corner)
     if not library.is_file():
         raise SpiceError(f"no co-simulation library {library}; build it with make cosim")
-    bits = {0: "l_ref_clk", 1: "l_rst_n", 2: "l_pd_early"}
+    try:
+        return cosim.logic_block(library, corner.vdd, *nodes, schedule, sorted(bridged))
+    except cosim.CosimError as error:
+        raise SpiceError(str(error)) from None
 
-    def preset(low, width, value):
-        if not 0 <= value < (1 << width):
-            raise SpiceError(f"preset {value} does not fit {width} bits")
-        for k in range(width):
-            bits[low + k] = "l_one" if (value >> k) & 1 else "l_zero"
 
-    preset(3, 1, config.fast_start)
-    preset(4, 1, config.track)
-    preset(5, 3, config.ndiv)
-    preset(8, 8, config.band)
-    preset(16, 16, config.kp)
-    preset(32, 22, config.integral)
-    inputs = [bits[k] for k in range(53, -1, -1)]
-    outputs = [f"l_{OUTPUTS[k]}" for k in range(102, -1, -1)]
-    analog = [name for name in OUTPUTS if name in bridged]
-    return f"""apullup l_one logic_one
-.model logic_one d_pullup
-apulldown l_zero logic_zero
-.model logic_zero d_pulldown
-ain [ref_clk rst_n pd_early] [l_ref_clk l_rst_n l_pd_early] logic_in
-.model logic_in adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=100p fall_delay=100p
-alogic [
-{wrap(inputs)}
-+ ] [
-{wrap(outputs)}
-+ ] txpll_logic
-.model txpll_logic d_cosim simulation="{library}"
-aout [
-{wrap([f"l_{name}" for name in analog])}
-+ ] [
-{wrap(analog)}
-+ ] logic_out
-.model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
-"""
+def manual_schedule(start, period, band, kp, integral, trailing, edge=cosim.EDGE):
+    """Manual start in acquisition gear at N = 20, the band, Kp and integral written as registers."""
+    try:
+        return cosim.Schedule(start=start, period=period, edge=edge, trailing=trailing,
+                              writes=cosim.manual_start(band, kp, integral, ratio=RATIO))
+    except cosim.CosimError as error:
+        raise SpiceError(str(error)) from None
+
+
+def state_bits():
+    """Sequencer state in the status register, read back on reg_rdata bits 11 to 8."""
+    return [f"reg_rdata_{k}" for k in range(11, 7, -1)]
 
 
 LEVELS = ("dco", "mmd", "txpll_analog")
@@ -146,7 +117,7 @@ def includes(corner, *cells):
 
 
 def library_path(corner):
-    return corner.root / "build" / "cosim" / "txpll_cosim.so"
+    return corner.root / "build" / "cosim" / f"{cosim.TOP}.so"
 
 
 def edges(t, v, vdd):
@@ -245,27 +216,40 @@ def drift_cells():
     return "\n".join(lines)
 
 
-def start_up(corner, band):
+# The start-up deck runs the logic from reset with its registers at their reset values (auto
+# start, N = 20), because a manual start skips the drift writes. The sequencer clears for five
+# cycles once the reset at 30.1 ns is synchronised and takes 65 to write the 32 cells, so it
+# reaches the band search (state 2) 72 cycles after the reference starts at 10 ns.
+START_UP_CYCLES = 75
+BAND_SEARCH = 2
+
+
+def start_up_schedule():
+    """No register writes, the lines idle and reading the status register."""
+    return cosim.Schedule(start=1e-9, period=1e-9, writes=(), trailing=0, sync=0)
+
+
+def start_up(corner):
     """The start-up writes into the 32 transistor latches, from unknown states."""
-    config = Config(band=band, kp=0, integral=lock.fixed_point(PRESET_CODE))
-    stop = 30e-9 + 69 * T_REF
-    checks = []
+    stop = 30e-9 + START_UP_CYCLES * T_REF
+    checks = [cosim.read_word("sequencer_state", state_bits(), stop - 1e-9, corner.vdd)]
     for when, name in ((0.0, "start"), (stop - 1e-9, "state")):
         for cell in range(lock.DRIFT_CELLS):
             checks.append(f"meas tran {name}_{cell} find v(xdrift{cell}.state) at={when:.6e}")
             checks.append(f'echo "RESULT {name}_{cell} $&{name}_{cell}"')
+    bridged = OUTPUTS[48:56] + DRIFT_LINES + ["loop_closed"] + state_bits()
     deck = render(
         "start.sp",
         includes=includes(corner, "unit_decode"),
-        logic=logic(config, library_path(corner), set(OUTPUTS[48:56] + DRIFT_LINES + ["loop_closed"]), corner.vdd),
+        logic=logic(corner, ("ref_clk", "rst_n", "pd_early", "div_clk"), start_up_schedule(), bridged),
         drift_cells=drift_cells(), stop=f"{stop:.6e}", checks="\n".join(checks), wave="wave.txt",
-        states=" ".join(f"v(xdrift{cell}.state)" for cell in range(lock.DRIFT_CELLS)),
+        states=" ".join([f"v(xdrift{cell}.state)" for cell in range(lock.DRIFT_CELLS)]
+                        + [f"v({bit})" for bit in state_bits()]),
     )
     results = run(deck, "start_up", corner.run_dir / "lock")
-    data = lock.read_waves(corner.run_dir / "lock" / "start_up" / "wave.txt")
-    closed = edges(data[:, 0], data[:, 3], corner.vdd)
-    if closed.size == 0:
-        raise SpiceError("the loop never closed after the start-up writes")
+    if int(results["sequencer_state"]) != BAND_SEARCH:
+        raise SpiceError(f"the sequencer was in state {int(results['sequencer_state'])} at the end of the "
+                         f"start-up deck, not past the drift writes in the band search")
     states = np.array([results[f"state_{cell}"] for cell in range(lock.DRIFT_CELLS)]) / corner.vdd
     starts = np.array([results[f"start_{cell}"] for cell in range(lock.DRIFT_CELLS)]) / corner.vdd
     return {
@@ -274,16 +258,32 @@ def start_up(corner, band):
     }
 
 
-def settle_deck(corner, fit, config, drift_set, cycles, start_count, shift):
-    stop = 30e-9 + cycles * T_REF
+# The settling deck releases the reset at 30.1 ns and writes the manual start on 1 ns pulses
+# after it. Its first reference edge is the seventh after the control write, the one that
+# closes the loop, so the first closed correction acts on that edge's own decision.
+SETTLE_WRITES = 31e-9
+SETTLE_REF = 50e-9
+
+
+def settle_schedule(band, kp):
+    schedule = manual_schedule(SETTLE_WRITES, 1e-9, band, kp, lock.fixed_point(PRESET_CODE),
+                               cosim.MANUAL_SETTLE_PULSES)
+    if schedule.end >= SETTLE_REF:
+        raise SpiceError(f"the settling deck's writes end at {schedule.end * 1e9:.2f} ns, after its reference starts")
+    return schedule
+
+
+def settle_deck(corner, fit, band, kp, drift_set, cycles, start_count, shift):
+    stop = SETTLE_REF + T_REF + cycles * T_REF
     control, frequencies = fit["table"]
     fine = " + ".join(f"v(fine_{k})" for k in range(48))
     drift = fit["drift_step"] * (drift_set - lock.DRIFT_SET)
     return render(
         "settle.sp",
         includes=includes(corner),
-        ref_delay="10n",
-        logic=logic(config, library_path(corner), set(OUTPUTS[:48] + ["loop_closed", "decision"]), corner.vdd),
+        ref_delay=f"{SETTLE_REF:.6e}",
+        logic=logic(corner, ("ref_clk", "rst_n", "pd_early", "div"), settle_schedule(band, kp),
+                    OUTPUTS[:48] + ["loop_closed", "decision"]),
         control=f"({fine}) / {corner.vdd} + {drift:.6f}",
         control_points=" ".join(f"{value:.6f}" for value in control),
         frequencies=" ".join(f"{value:.9e}" for value in frequencies),
@@ -319,19 +319,18 @@ def settling_run(corner, fit, band, kp, drift_states):
     The drift latches keep the states that the start-up writes left, because nothing
     writes them once the loop is closed, so the oscillator's drift term is fixed.
     """
-    config = Config(band=band, kp=kp, integral=lock.fixed_point(PRESET_CODE), fast_start=1)
     work = corner.run_dir / "lock"
     drift_set = float(np.sum(drift_states))
 
     # A short first pass finds the phase at which the loop closes, and the second starts
     # the divider so that it closes 40 ps late.
-    run(settle_deck(corner, fit, config, drift_set, 6, 0, 0.0), "settle_align", work)
+    run(settle_deck(corner, fit, band, kp, drift_set, 6, 0, 0.0), "settle_align", work)
     ref, phase, _, control = cycle_table(work / "settle_align" / "wave.txt", corner.vdd)
     f_close = float(np.exp(np.interp(control[0], fit["table"][0], np.log(fit["table"][1]))))
     count, shift = lock.divider_shift(phase[0], SETTLE_PHASE, f_close, RATIO)
 
-    closing = int(round((ref[0] - 10e-9) / T_REF))
-    run(settle_deck(corner, fit, config, drift_set, closing + SETTLE_CYCLES, count, shift), "settle", work)
+    closing = int(round((ref[0] - SETTLE_REF) / T_REF))
+    run(settle_deck(corner, fit, band, kp, drift_set, closing + SETTLE_CYCLES, count, shift), "settle", work)
     ref, phase, decisions, control = cycle_table(work / "settle" / "wave.txt", corner.vdd)
     return {
         "settled": int(lock.settled(phase, decisions)),
@@ -377,11 +376,11 @@ def drift_initial(corner, prefix, groups):
     return "\n".join(lines)
 
 
-def port_lines(fine="fine"):
-    """Control ports of the analog top, the fine lines on nets named `fine`_k."""
+def port_lines():
+    """Control ports of the analog top, the fine lines on nets port_fine_k."""
     return (
         "+ " + " ".join(f"band_{k}" for k in range(7, -1, -1)) + "\n"
-        + "\n".join("+ " + " ".join(f"{fine}_{k}" for k in range(top, top - 12, -1)) for top in (47, 35, 23, 11))
+        + "\n".join("+ " + " ".join(f"port_fine_{k}" for k in range(top, top - 12, -1)) for top in (47, 35, 23, 11))
         + "\n"
         + "+ " + " ".join(f"drift_row_{k}" for k in range(3, -1, -1)) + "\n"
         + "+ " + " ".join(f"drift_col_{k}" for k in range(7, -1, -1)) + "\n"
@@ -433,40 +432,84 @@ def fine_sources(windows, vdd):
     return "\n".join(lines)
 
 
+HOLD_MODELS = """.model hold_in adc_bridge in_low={half:g} in_high={half:g} rise_delay=1p fall_delay=1p
+.model hold_not d_inverter rise_delay=1p fall_delay=1p
+.model hold_high d_or rise_delay=1p fall_delay=1p
+.model hold_low d_and rise_delay=1p fall_delay=1p"""
+
+
+def hold_models(vdd):
+    return HOLD_MODELS.format(half=vdd / 2)
+
+
+def held_bus(name, levels, when, vdd, nodes):
+    """Logic outputs `name`_k held at `levels` until `when`, then the logic's own, bridged to `nodes`.
+
+    Each line goes through a gate on the digital side that forces its held level until the
+    hold line falls. Where the logic already puts out the held level the release is seamless.
+    """
+    lines = [
+        f"v{name}_hold {name}_hold 0 pwl(0 {vdd:.4g} {when:.6e} {vdd:.4g} {when + 100e-12:.6e} 0)",
+        f"a{name}_hold [{name}_hold] [l_{name}_hold] hold_in",
+        f"a{name}_release l_{name}_hold l_{name}_release hold_not",
+    ]
+    for k, level in enumerate(levels):
+        if level > 0:
+            lines.append(f"a{name}_gate_{k} [l_{name}_{k} l_{name}_hold] l_{name}_held_{k} hold_high")
+        else:
+            lines.append(f"a{name}_gate_{k} [l_{name}_{k} l_{name}_release] l_{name}_held_{k} hold_low")
+    held = [f"l_{name}_held_{k}" for k in range(len(levels))]
+    lines += [f"a{name}_out [", wrap(held), "+ ] [", wrap(nodes), "+ ] logic_out"]
+    return lines
+
+
 def fine_handover(when, vdd):
     """Fine lines at code 24 from the same 1 kohm drive as the open counts, then from the logic.
 
-    The handover is made on the digital side, each line through a gate that holds its code-24
-    level until `when`, into a bridge of its own. A B source that switched on time did the
-    same, but at ff (-40 C) its closed deck found no operating point where the open count's
-    deck with its plain sources found one.
+    A B source that switched on time did the same as the gates of `held_bus`, but at ff
+    (-40 C) its closed deck found no operating point where the open count's deck with its
+    plain sources found one.
     """
-    lines = [
-        f"vhold hold 0 pwl(0 {vdd:.4g} {when:.6e} {vdd:.4g} {when + 100e-12:.6e} 0)",
-        "ahold [hold] [l_hold] hold_in",
-        f".model hold_in adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p",
-        "arelease l_hold l_release hold_not",
-        ".model hold_not d_inverter rise_delay=1p fall_delay=1p",
-        ".model hold_high d_or rise_delay=1p fall_delay=1p",
-        ".model hold_low d_and rise_delay=1p fall_delay=1p",
-    ]
-    for k, level in enumerate(fine_levels(PRESET_CODE, vdd)):
-        if level > 0:
-            lines.append(f"agate_{k} [l_fine_{k} l_hold] l_held_{k} hold_high")
-        else:
-            lines.append(f"agate_{k} [l_fine_{k} l_release] l_held_{k} hold_low")
-    held = [f"l_held_{k}" for k in range(48)]
-    sources = [f"fine_src_{k}" for k in range(48)]
-    lines += ["afine [", wrap(held), "+ ] [", wrap(sources), "+ ] logic_out"]
+    lines = held_bus("fine", fine_levels(PRESET_CODE, vdd), when, vdd, [f"fine_src_{k}" for k in range(48)])
     lines += [f"rfine_{k} fine_src_{k} port_fine_{k} 1k" for k in range(48)]
     return "\n".join(lines)
+
+
+# The band lines of a deck started in lock hold the run's band from time zero, because the
+# logic puts out its reset band (0x80) until the manual band is written about 2 ns into the
+# run, and a ring started on another band is still settling when the first count begins.
+# They go over to the logic 1 ns before the open counts start, once its band output has been
+# read back equal to the run's band.
+BAND_RELEASE = 7e-9
+BAND_READ = BAND_RELEASE - 0.2e-9
+LOGIC_BAND = [f"logic_band_{k}" for k in range(7, -1, -1)]
+
+
+def band_levels(band, vdd):
+    return [vdd if (band >> k) & 1 else 0.0 for k in range(8)]
+
+
+def band_hold(band, vdd):
+    """Band lines at `band` until BAND_RELEASE, then from the logic, and the logic's band read back."""
+    lines = held_bus("band", band_levels(band, vdd), BAND_RELEASE, vdd, [f"band_{k}" for k in range(8)])
+    lines += ["aband_read [", wrap([f"l_band_{k}" for k in range(8)]), "+ ] [",
+              wrap([f"logic_band_{k}" for k in range(8)]), "+ ] logic_out"]
+    return "\n".join(lines)
+
+
+def check_held_band(results, band, name):
+    """The deck's band lines went over to a logic that put out another band: its run is void."""
+    if "logic_band" not in results:
+        raise SpiceError(f"the deck {name} did not read back the logic's band")
+    if int(results["logic_band"]) != band:
+        raise SpiceError(f"the logic put out band {int(results['logic_band'])} in the deck {name} when its band "
+                         f"lines were let go from band {band}")
 
 
 def band_sources(vdd, band):
     """Band lines from DC sources through 1 kohm, which the search alters."""
     lines = []
-    for k in range(8):
-        level = vdd if (band >> k) & 1 else 0.0
+    for k, level in enumerate(band_levels(band, vdd)):
         lines.append(f"vband_{k} band_src_{k} 0 dc {level:.4g}")
         lines.append(f"rband_{k} band_src_{k} band_{k} 1k")
     return "\n".join(lines)
@@ -600,54 +643,86 @@ CODE_BITS = [f"code_{k}" for k in range(5, -1, -1)]
 Y_BITS = [f"y_{k}" for k in range(21, -1, -1)]
 
 
-def loop_deck(corner, netlist, band, kp, integral, first_edge, cycles, stop, full=False, windows=None, checks=(),
+# Register writes of the decks of the analog top, on short pulses after the three quick
+# reference pulses. The band and the integral are in place about 5 ns into the run, 3 ns
+# before the open counts start. Seven pulses after the control write leave the loop closed on
+# the last pulse, so the first regular edge acts on the decision that the detector took on the
+# quick pulses.
+WRITE_START = 1.0e-9
+WRITE_PERIOD = 0.2e-9
+WRITE_EDGE = 20e-12
+CLOSED_TRAILING = cosim.MANUAL_SETTLE_PULSES + 1
+def closed_writes(band, kp, integral):
+    """A manual start after which the modulator holds no residue on the first regular edge.
+
+    The integral follows the manual registers from the first edge after the control write,
+    and the modulator adds its fraction on the next six edges up to the closing one. The first
+    of them gets a fraction that cancels the other five, so the ten cycles start from the state
+    of a loop closed straight after reset, which the model's replay starts from as well.
+    """
+    low = integral & 0xFFFF
+    cancel = (-(CLOSED_TRAILING - 2) * low) & 0xFFFF
+    try:
+        writes = cosim.manual_start(band, kp, integral - low + cancel, ratio=RATIO)
+    except cosim.CosimError as error:
+        raise SpiceError(str(error)) from None
+    return writes + ((cosim.MANUAL_INTEGRAL_LOW, low),)
+
+
+def start_sources(vdd, band, kp, integral, first_edge, cycles, handover=None):
+    """Reference, reset and register writes of a deck of the analog top."""
+    reference = reference_pwl(vdd, first_edge, cycles + 1)
+    try:
+        schedule = cosim.Schedule(start=WRITE_START, period=WRITE_PERIOD, edge=WRITE_EDGE,
+                                  writes=closed_writes(band, kp, integral), trailing=CLOSED_TRAILING - 1)
+    except cosim.CosimError as error:
+        raise SpiceError(str(error)) from None
+    latest = first_edge - 1e-9 if handover is None else min(handover, first_edge - 1e-9)
+    if schedule.end >= min(latest, BAND_READ - 1e-9):
+        raise SpiceError(f"the register writes end at {schedule.end * 1e9:.2f} ns, after "
+                         f"{min(latest, BAND_READ - 1e-9) * 1e9:.2f} ns")
+    return reference, "0 0 50p 0 60p {vdd}", schedule
+
+
+def loop_deck(corner, netlist, band, kp, integral, first_edge, cycles, stop, windows=None, checks=(),
               analysis=None, handover=None):
-    """The analog top with the co-simulated logic, started in lock or, when full, from reset.
+    """The analog top with the co-simulated logic, started in lock.
 
     With `windows` the fine lines come from sources stepped to each (code, start) window
     instead of from the logic, for the open counts. With `analysis` (the band search) the
-    band lines come from sources as well. With `handover` the fine lines hold code 24 as in
-    the open counts until that time, and follow the logic after it.
+    band lines come from sources as well, and otherwise they hold `band` until BAND_RELEASE.
+    With `handover` the fine lines hold code 24 as in the open counts until that time, and
+    follow the logic after it.
     """
-    config = Config(band=band, kp=kp, integral=integral, fast_start=0 if full else 1)
     kick = KICK.format(high=corner.vdd - 0.45, low=corner.vdd - 0.05)
     checks = list(checks)
     saved = SAVED + [f"v({bit})" for bit in CODE_BITS + Y_BITS]
-    if full:
-        saved += [f"v(xtop.xdco.xd{cell}.state)" for cell in range(lock.DRIFT_CELLS)]
-        reference = reference_pwl(corner.vdd, first_edge, cycles, quick=False)
-        reset = "0 0 30n 0 30.1n {vdd}"
-        initial = kick
-        for cell in range(lock.DRIFT_CELLS):
-            checks.append(f"meas tran state_{cell} find v(xtop.xdco.xd{cell}.state) at={stop - 1e-9:.6e}")
-            checks.append(f'echo "RESULT state_{cell} $&state_{cell}"')
-    else:
-        reference = reference_pwl(corner.vdd, first_edge, cycles + 1)
-        reset = "0 0 50p 0 60p {vdd}"
-        initial = drift_initial(corner, "xtop.xdco", netlist.groups) + "\n" + kick
+    reference, reset, schedule = start_sources(corner.vdd, band, kp, integral, first_edge, cycles, handover)
+    initial = drift_initial(corner, "xtop.xdco", netlist.groups) + "\n" + kick
     step = 1 / (STEPS_PER_CYCLE * F_TARGET)
-    bridged = set(OUTPUTS[:73] + ["loop_closed", "decision"] + CODE_BITS + Y_BITS)
-    controls = []
-    fine = "fine" if full else "port_fine"
+    bridged = set(OUTPUTS[:73] + ["loop_closed", "decision"] + CODE_BITS + Y_BITS) - set(OUTPUTS[48:56])
+    controls = [hold_models(corner.vdd)]
     if windows is not None:
         bridged -= set(OUTPUTS[:48])
         controls.append(fine_sources(windows, corner.vdd))
-    elif not full:
+    else:
         if handover is None:
             raise ValueError("a closed run started in lock needs the time its fine lines go over to the logic")
         bridged -= set(OUTPUTS[:48])
         controls.append(fine_handover(handover, corner.vdd))
     if analysis is not None:
-        bridged -= set(OUTPUTS[48:56])
         controls.append(band_sources(corner.vdd, band))
     else:
+        controls.append(band_hold(band, corner.vdd))
+        checks.append(cosim.read_word("logic_band", LOGIC_BAND, BAND_READ, corner.vdd))
+        saved += [f"v({node})" for node in LOGIC_BAND]
         analysis = f"tran {step:.4e} {stop:.6e} 0 {step:.4e}"
     return render(
         "loop.sp",
         includes=netlist.text, top=netlist.top,
         reference=reference, reset=reset, controls="\n".join(controls), analysis=analysis,
-        logic=logic(config, library_path(corner), bridged, corner.vdd),
-        ports=port_lines(fine), initial=initial, checks="\n".join(checks),
+        logic=logic(corner, ("ref_clk", "rst_n", "pd_early", "div_clk"), schedule, bridged),
+        ports=port_lines(), initial=initial, checks="\n".join(checks),
         wave="wave.txt", saved=" ".join(saved),
     )
 
@@ -663,8 +738,8 @@ def sample_word(t, columns, bits, when, vdd):
     return np.array([lock.bits_to_int([np.interp(moment, t, columns[bit]) for bit in bits], vdd) for moment in when])
 
 
-# The closed run's fine lines go over to the logic this long before its first regular edge,
-# where the logic still puts out code 24
+# The closed run's fine lines go over to the logic this long before its first regular edge.
+# The logic holds the preset's code by then, so the ring runs at it from the handover.
 HANDOVER_LEAD = 2e-9
 # The closed run starts on the open count's first divided edge after the divider has left
 # its power-up state (within about 30 ring cycles of the start)
@@ -700,6 +775,7 @@ def open_count(corner, netlist, band, plan, name, with_duty=True):
     deck = loop_deck(corner, netlist, band, 0, lock.fixed_point(PRESET_CODE), OPEN_GUESS, 3, stop,
                      windows=windows, checks=checks)
     results = run(deck, name, work, heavy=name == "open_whole")
+    check_held_band(results, band, name)
     t, columns = loop_waves(work / name / "wave.txt")
     ref = edges(t, columns["v(ref_clk)"], corner.vdd)
     ref = ref[ref > 1e-9]
@@ -735,6 +811,7 @@ def transistor_run(corner, netlist, band, opened, preset, kp):
     stop = first + TRANSISTOR_CYCLES * T_REF + 6e-9
     results = run(loop_deck(corner, netlist, band, kp, lock.fixed_point(preset), first,
                             TRANSISTOR_CYCLES, stop, handover=first - HANDOVER_LEAD), "loop", work)
+    check_held_band(results, band, "loop")
     figures = transistor_figures(work / "loop" / "wave.txt", corner.vdd, first, opened, preset)
     figures.update(kp=kp / (1 << lock.FRACTION_BITS), points=results["points"])
     return figures
@@ -801,31 +878,6 @@ def transistor_figures(wave, vdd, first, opened, preset):
     }
 
 
-def full_run(corner, ring, kp):
-    """Whole-transistor settling run from reset: unknown latches, the writes, then the loop
-    closes at fine 24 in acquisition gear. It takes days of CPU, so it stays outside CI."""
-    cycles = 72 + SETTLE_CYCLES
-    stop = 10e-9 + cycles * T_REF
-    results = run(loop_deck(corner, whole_netlist(corner), ring["band"], kp, lock.fixed_point(PRESET_CODE),
-                            10e-9, cycles, stop, full=True), "full", corner.run_dir / "lock")
-    t, columns = loop_waves(corner.run_dir / "lock" / "full" / "wave.txt")
-    closed = edges(t, columns["v(loop_closed)"], corner.vdd)
-    if closed.size == 0:
-        raise SpiceError("the loop never closed in the whole-transistor settling run")
-    ref = edges(t, columns["v(ref_clk)"], corner.vdd)
-    div = edges(t, columns["v(div_clk)"], corner.vdd)
-    ref = ref[(ref > closed[0]) & (ref < div[-1])]
-    phase = phase_errors(ref, div)
-    decisions = np.interp(ref + 0.75 * T_REF, t, columns["v(decision)"]) > corner.vdd / 2
-    control = sample_word(t, columns, CODE_BITS, ref + 0.5 * T_REF, corner.vdd)
-    states = np.array([results[f"state_{cell}"] for cell in range(lock.DRIFT_CELLS)]) / corner.vdd
-    return {
-        "settled": int(lock.drift_written(states) and lock.settled(phase, decisions.astype(float))),
-        "settle_cycle": lock.settle_cycle(phase), "start_phase": phase[0],
-        "phase": phase, "decisions": decisions, "control": control,
-    }
-
-
 def write_cycles(path, settle):
     rows = ["cycle,phase_ps,decision,control_units"]
     for k, (phase, decision, control) in enumerate(zip(settle["phase"], settle["decisions"], settle["control"])):
@@ -841,24 +893,12 @@ def behavioural_fit(opened):
             "high_cycles": lock.high_cycles(opened["duty"], RATIO)}
 
 
-def main(full=False):
+def main():
     corner = Corner.from_env()
     work = corner.run_dir / "lock"
     work.mkdir(parents=True, exist_ok=True)
     snapshot_levels(corner)
     seconds = {}
-
-    if full:
-        ring = ring_run(corner)
-        opened = open_count(corner, whole_netlist(corner), ring["band"], count_plan(ring), "open_whole")
-        kp = lock.fixed_point(calibration.KP_TARGET_PPM / lock.fine_gain(opened["codes"][1:], opened["freqs"][1:]),
-                              bits=16)
-        settle = full_run(corner, ring, kp)
-        write_cycles(work / "full_cycles.csv", settle)
-        report.figure("full_start_phase_ps", settle["start_phase"] * 1e12)
-        report.figure("full_settle_cycles", -1 if settle["settle_cycle"] is None else settle["settle_cycle"])
-        report.figure("full_settled", settle["settled"])
-        return 0
 
     def timed(name, function, *arguments, **keywords):
         begin = time.time()
@@ -878,7 +918,7 @@ def main(full=False):
     pool = ThreadPoolExecutor(max_workers=2)
     try:
         open_job = pool.submit(timed, "open_count", open_count, corner, loop_netlist, band, plan, "open_loop")
-        start_job = pool.submit(timed, "start_up", start_up, corner, band)
+        start_job = pool.submit(timed, "start_up", start_up, corner)
         opened = open_job.result()
         gain = lock.fine_gain(opened["codes"][1:], opened["freqs"][1:])
         kp = lock.fixed_point(calibration.KP_TARGET_PPM / gain, bits=16)
@@ -1000,20 +1040,9 @@ def main(full=False):
     return 0
 
 
-def options(argv):
-    global STEPS_PER_CYCLE
-    full = "--full" in argv
-    if "--steps" in argv:
-        try:
-            STEPS_PER_CYCLE = int(argv[argv.index("--steps") + 1])
-        except (IndexError, ValueError):
-            raise ValueError("--steps needs a whole number of steps a ring cycle") from None
-    return full
-
-
 if __name__ == "__main__":
     try:
-        sys.exit(main(full=options(sys.argv[1:])))
+        sys.exit(main())
     except (SpiceError, ValueError, OSError) as error:
         print(f"lock bench failed: {error}", file=sys.stderr)
         sys.exit(1)

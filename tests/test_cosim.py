@@ -98,6 +98,45 @@ def test_schedule_rejects_bad_values():
         cosim.Schedule(0.0, 4e-9, ())
 
 
+def test_short_pulses_and_later_writes():
+    later = ((40e-9, 56e-9, cosim.CONTROL, 0b0111),)
+    schedule = cosim.Schedule(start=1e-9, period=0.2e-9, edge=20e-12, writes=((cosim.RATIO, 4),), trailing=7,
+                              later=later)
+    text = cosim.register_sources(schedule, VDD)
+    clock = pwl_points(text, "vl_write_clock")
+    rises = [time for (time, level), (_, before) in zip(clock[1:], clock) if level > before]
+    assert rises == pytest.approx([1e-9 + k * 0.2e-9 + 20e-12 for k in range(3 + 1 + 7)])
+    assert schedule.end == pytest.approx(1e-9 + 10 * 0.2e-9 + 0.1e-9 + 20e-12)
+    assert schedule.control_pulse == 3
+
+    # The later word stays on the lines from its start to its stop, then the status is read
+    we = pwl_points(text, "vl_reg_we")
+    for time, enabled, addr, data in ((39e-9, 0, cosim.STATUS, 0), (48e-9, 1, cosim.CONTROL, 0b0111),
+                                      (57e-9, 0, cosim.STATUS, 0)):
+        assert level_at(we, time) == enabled
+        assert sum(level_at(pwl_points(text, f"vl_reg_addr_{k}"), time) << k for k in range(5)) == addr
+        assert sum(level_at(pwl_points(text, f"vl_reg_wdata_{k}"), time) << k for k in range(16)) == data
+
+    with pytest.raises(cosim.CosimError, match="overlaps"):
+        cosim.Schedule(start=1e-9, period=0.2e-9, edge=20e-12, writes=(), later=((2e-9, 3e-9, 0, 1),))
+    with pytest.raises(cosim.CosimError, match="too short"):
+        cosim.Schedule(start=1e-9, period=0.15e-9, edge=20e-12, writes=())
+
+
+def test_schedule_without_pulses_holds_the_lines_idle():
+    schedule = cosim.Schedule(start=1e-9, period=1e-9, writes=(), trailing=0, sync=0)
+    assert schedule.pulses == 0 and schedule.end == 1e-9
+    text = cosim.register_sources(schedule, VDD)
+    assert "vl_write_clock l_write_clock_a 0 dc 0" in text.splitlines()
+    for time in (0.8e-9, 1e-6):
+        assert level_at(pwl_points(text, "vl_reg_we"), time) == 0
+        assert sum(level_at(pwl_points(text, f"vl_reg_addr_{k}"), time) << k for k in range(5)) == cosim.STATUS
+    with pytest.raises(cosim.CosimError, match="reset synchroniser"):
+        cosim.Schedule(start=1e-9, period=1e-9, writes=((cosim.RATIO, 4),), sync=1)
+    with pytest.raises(cosim.CosimError, match="no write"):
+        schedule.control_pulse
+
+
 def test_manual_start_writes():
     writes = cosim.manual_start(band=0x5A, kp=0x1234, integral=(30 << 16) + 0x8000, track=True, ratio=21)
     assert writes == ((cosim.RATIO, 5), (cosim.MANUAL_BAND, 0x5A), (cosim.MANUAL_KP, 0x1234),

@@ -510,6 +510,7 @@ vhigh high 0 dc 1.8
 alevels [{inputs}] [{digital}] levels_in
 .model levels_in adc_bridge in_low=0.9 in_high=0.9 rise_delay=1p fall_delay=1p
 .model logic_out dac_bridge out_low=0 out_high=1.8 t_rise=100p t_fall=100p
+{models}
 {handover}
 {loads}
 .control
@@ -532,6 +533,7 @@ def test_fine_handover_holds_code_24_until_the_logic_takes_over(tmp_path):
     deck = HANDOVER_DECK.format(
         inputs=" ".join("high" if k % 2 else "low" for k in range(48)),
         digital=" ".join(f"l_fine_{k}" for k in range(48)),
+        models=bench.hold_models(1.8),
         handover=bench.fine_handover(5e-9, 1.8),
         loads="\n".join(f"cport_{k} port_fine_{k} 0 10f" for k in range(48)),
         checks="\n".join(checks),
@@ -643,3 +645,207 @@ def test_counted_codes_weights_the_code_before_a_change():
     with pytest.raises(bench.SpiceError):
         bench.counted_codes(t, columns, clk, np.array([-1e-9, 20.2e-9]), vdd)
 
+
+
+# The logic's start in each deck, co-simulated alone with the deck's own reference, reset and writes
+
+VDD = 1.8
+ROOT = Path(__file__).resolve().parents[1]
+T_REF = 20e-9
+
+
+@pytest.fixture(scope="module")
+def logic_library(tmp_path_factory):
+    import shutil
+
+    from txpll import cosim
+
+    for tool in ("ngspice", "verilator"):
+        if shutil.which(tool) is None:
+            pytest.fail(f"{tool} is not installed, so this check can't run")
+    return cosim.build_library(ROOT / "rtl", tmp_path_factory.mktemp("lock_logic"))
+
+
+LOGIC_DECK = """lock bench logic alone
+.param vdd={vdd}
+{sources}
+vpd pd_early 0 {early}
+vdiv div_clk 0 0
+{logic}
+.control
+set num_threads=1
+tran 20p {stop:.6e} 0 100p
+{checks}
+wrdata wave.txt {saved}
+.endc
+.end
+"""
+
+
+def run_logic(tmp_path, library, name, sources, schedule, stop, checks, saved, early=0, band=True):
+    from txpll import cosim
+
+    bridged = ((cosim.bus("band", 8) if band else []) + cosim.bus("code", 6) + cosim.bus("y", 22) + cosim.bus("reg_rdata", 16)
+               + ["loop_closed", "decision", "drift_strobe"])
+    deck = LOGIC_DECK.format(
+        vdd=VDD, sources=sources, early=early * VDD, stop=stop, saved=" ".join(f"v({node})" for node in saved),
+        logic=cosim.logic_block(library, VDD, "ref_clk", "rst_n", "pd_early", "div_clk", schedule, bridged),
+        checks="\n".join(cosim.read_word(word, nodes, when, VDD) for word, nodes, when in checks),
+    )
+    results = spice.run(deck, name, tmp_path)
+    data = np.loadtxt(tmp_path / name / "wave.txt", ndmin=2)
+    return results, data[:, 0], {node: data[:, 2 * k + 1] for k, node in enumerate(saved)}
+
+
+def template_sources(name, **fields):
+    """The deck template's reference and reset, the reference taken straight to ref_clk."""
+    lines = []
+    for line in (ROOT / "benches" / "lock" / name).read_text().splitlines():
+        if line.startswith(("vref ", "vrst ")):
+            for key, value in fields.items():
+                line = line.replace(f"@{key}@", value)
+            lines.append(line.replace("ref_pin", "ref_clk"))
+    assert len(lines) == 2, f"{name} has no vref and vrst lines"
+    return "\n".join(lines)
+
+
+def word_checks(when):
+    from txpll import cosim
+
+    return [("band", cosim.bus("band", 8), when), ("code", cosim.bus("code", 6), when),
+            ("y_units", cosim.bus("y", 22)[:6], when), ("y_fraction", cosim.bus("y", 22)[6:], when),
+            ("status", cosim.bus("reg_rdata", 16), when), ("closed", ["loop_closed"], when),
+            ("decision", ["decision"], when)]
+
+
+def words_at(tmp_path, library, name, sources, schedule, stop, moments, saved=("ref_clk",), early=0):
+    checks = [(f"{word}_{label}", nodes, when) for label, when in moments.items()
+              for word, nodes, _ in word_checks(when)]
+    results, t, columns = run_logic(tmp_path, library, name, sources, schedule, stop, checks, list(saved), early)
+    words = {}
+    for label in moments:
+        word = {key: int(results[f"{key}_{label}"]) for key, _, _ in word_checks(0.0)}
+        word["y"] = (word.pop("y_units") << 16) + word.pop("y_fraction")
+        word["state"] = (word.pop("status") >> 8) & 15
+        words[label] = word
+    return words, t, columns
+
+
+MANUAL_STATE = 12
+
+
+CLOSED_CASES = [(0, 25.7575), (1, 25.7575), (0, 23.1234), (1, 24.0)]
+
+
+@pytest.mark.parametrize("early, preset_units", CLOSED_CASES)
+def test_closed_deck_starts_as_a_loop_closed_from_reset(tmp_path, logic_library, early, preset_units):
+    from txpll import cosim
+    from txpll.model import fixed
+
+    bench = load_bench()
+    band, kp, preset = 79, 0x1DC7, lock.fixed_point(preset_units)
+    first = 29.15e-9
+    cycles = 6
+    handover = first - bench.HANDOVER_LEAD
+    reference, reset, schedule = bench.start_sources(VDD, band, kp, preset, first, cycles, handover=handover)
+
+    # Writes after the quick pulses, with the preset's fraction written last, seven pulses after
+    # the control write and all over before the fine lines go over to the logic
+    assert schedule.writes[:4] == cosim.manual_start(band, kp, preset, ratio=20)[:4]
+    assert schedule.writes[-2][0] == cosim.CONTROL and schedule.writes[-1] == (cosim.MANUAL_INTEGRAL_LOW,
+                                                                                preset & 0xFFFF)
+    assert schedule.start > bench.QUICK_EDGES[-1] + 0.3e-9
+    assert schedule.pulses - 1 - (schedule.control_pulse - 1) == 7
+    assert schedule.end < handover
+
+    sources = f"vref ref_clk 0 pwl({reference})\nvrst rst_n 0 pwl({reset})"
+    moments = {"counts": bench.OPEN_SETTLE - 2e-9, "handover": handover}
+    moments.update({f"edge{k}": first + k * T_REF + 5e-9 for k in range(cycles)})
+    words, _, _ = words_at(tmp_path, logic_library, "closed", sources, schedule, first + cycles * T_REF, moments,
+                           early=early)
+
+    # Band in place before the open counts start, loop closed in manual mode at the handover,
+    # with the preset and the detector's decision held
+    assert words["counts"]["band"] == band
+    assert words["handover"]["closed"] == 1 and words["handover"]["state"] == MANUAL_STATE
+    assert words["handover"]["y"] == preset
+    assert words["handover"]["decision"] == early
+
+    # From the first regular edge the codes are those of the filter and modulator started from
+    # the preset with no residue, the first applying the decision held, four Kp in acquisition gear
+    assert words["edge0"]["y"] == preset + (4 * kp if early else -4 * kp)
+    state = fixed.LoopState(integral=preset)
+    for k in range(cycles):
+        state.step(bool(early), kp, False, True, False)
+        assert words[f"edge{k}"]["code"] == state.code, f"edge {k}"
+
+
+def test_start_up_deck_finishes_the_drift_writes(tmp_path, logic_library):
+    bench = load_bench()
+    stop = 30e-9 + bench.START_UP_CYCLES * T_REF
+    sources = template_sources("start.sp")
+    checks = [("state", bench.state_bits(), stop - 1e-9), ("state_early", bench.state_bits(), stop - 3 * T_REF)]
+    results, t, columns = run_logic(tmp_path, logic_library, "start", sources, bench.start_up_schedule(), stop,
+                                    checks, ["drift_strobe"])
+    strobes = np.count_nonzero((columns["drift_strobe"][1:] > VDD / 2) & (columns["drift_strobe"][:-1] <= VDD / 2))
+    assert strobes == 32
+    # two cycles of margin on the band search
+    assert results["state"] == bench.BAND_SEARCH and results["state_early"] == bench.BAND_SEARCH
+
+
+@pytest.mark.parametrize("early", [0, 1])
+def test_settling_deck_closes_on_its_first_reference_edge(tmp_path, logic_library, early):
+    bench = load_bench()
+    kp = 0x1DBC
+    preset = lock.fixed_point(bench.PRESET_CODE)
+    schedule = bench.settle_schedule(79, kp)
+    sources = template_sources("settle.sp", ref_delay=f"{bench.SETTLE_REF:.6e}")
+    moments = {"before": bench.SETTLE_REF - 1e-9, "first": bench.SETTLE_REF + 5e-9,
+               "second": bench.SETTLE_REF + T_REF + 5e-9}
+    words, _, _ = words_at(tmp_path, logic_library, "settle", sources, schedule, bench.SETTLE_REF + 2 * T_REF,
+                           moments, early=early)
+    assert words["before"]["closed"] == 0 and words["before"]["y"] == preset
+    assert words["first"]["closed"] == 1 and words["first"]["y"] == preset
+    assert words["first"]["band"] == 79
+    assert words["second"]["y"] == preset + (4 * kp if early else -4 * kp)
+
+
+def held_band_run(tmp_path, library, name, held, written):
+    """A deck's start with its band lines held at `held` while the writes set `written`."""
+    from txpll import cosim
+
+    bench = load_bench()
+    first = 29.15e-9
+    reference, reset, schedule = bench.start_sources(VDD, written, 0x1DC7, lock.fixed_point(25.7575), first, 2,
+                                                     handover=first - bench.HANDOVER_LEAD)
+    sources = "\n".join([f"vref ref_clk 0 pwl({reference})", f"vrst rst_n 0 pwl({reset})",
+                         bench.hold_models(VDD), bench.band_hold(held, VDD)]
+                        + [f"cband_{k} band_{k} 0 10f" for k in range(8)])
+    moments = {"writing": 1.5e-9, "written": 5e-9, "released": bench.BAND_RELEASE + 2e-9}
+    checks = [(f"lines_{label}", cosim.bus("band", 8), when) for label, when in moments.items()]
+    checks += [(f"logic_{label}", bench.LOGIC_BAND, when) for label, when in moments.items()]
+    checks.append(("logic_band", bench.LOGIC_BAND, bench.BAND_READ))
+    results, _, _ = run_logic(tmp_path, library, name, sources, schedule, first, checks, ["ref_clk"], band=False)
+    return bench, {key: int(value) for key, value in results.items() if key != "points"}
+
+
+def test_band_lines_hold_the_run_band_until_the_logic_puts_it_out(tmp_path, logic_library):
+    # Band 79 differs from the reset band 0x80 in every bit
+    bench, results = held_band_run(tmp_path, logic_library, "held", 79, 79)
+    assert results["logic_writing"] == 0x80
+    assert results["logic_written"] == 79 and results["logic_band"] == 79
+    assert results["lines_writing"] == 79
+    assert results["lines_written"] == 79
+    assert results["lines_released"] == 79
+    bench.check_held_band(results, 79, "held")
+
+
+def test_band_lines_let_go_onto_another_band_fail_the_deck(tmp_path, logic_library):
+    bench, results = held_band_run(tmp_path, logic_library, "other", 79, 80)
+    assert results["lines_written"] == 79
+    assert results["lines_released"] == 80
+    with pytest.raises(bench.SpiceError, match="band 80"):
+        bench.check_held_band(results, 79, "other")
+    results.pop("logic_band")
+    with pytest.raises(bench.SpiceError, match="read back"):
+        bench.check_held_band(results, 79, "other")

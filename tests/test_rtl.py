@@ -1,4 +1,4 @@
-"""Logic: Icarus testbenches, a cycle reference and the d_cosim build."""
+"""Logic: Icarus testbenches and a cycle reference."""
 
 import importlib.util
 import os
@@ -26,7 +26,6 @@ CORE_SOURCES = [
                  "gray_counter", "freq_counter", "serial_divider", "sequencer", "drift_tracker",
                  "lock_detector", "registers", "txpll_logic")
 ]
-SMOKE_DECK = ROOT / "benches" / "cosim_smoke.sp"
 LOGIC_BENCH = ROOT / "benches" / "logic.py"
 
 FRAC = 16
@@ -740,67 +739,3 @@ def test_logic_bench_counts_drift_hazards(tmp_path, monkeypatch):
         monkeypatch.setattr(bench, "run_icarus", lambda testbench, workdir, text=text: text)
         with pytest.raises(bench.BenchError, match="drift test log"):
             bench.run_drift_test(tmp_path)
-
-
-# Co-simulation
-
-@pytest.fixture(scope="module")
-def cosim_library(tmp_path_factory):
-    require("ngspice")
-    require("verilator")
-    build_dir = tmp_path_factory.mktemp("cosim")
-    result = subprocess.run(
-        ["ngspice", "vlnggen", "--", "--top-module", "txpll_cosim", f"-I{RTL}",
-         str(RTL / "txpll_cosim.v")],
-        cwd=build_dir, capture_output=True, text=True, timeout=300)
-    library = build_dir / "txpll_cosim.so"
-    assert library.is_file(), f"vlnggen built no library:\n{result.stdout[-3000:]}{result.stderr[-3000:]}"
-
-    # Each vector must reach the shim as ports of at most 32 bits, in declaration order
-    obj_dir = build_dir / "txpll_cosim_obj_dir"
-    inputs = re.findall(r"VL_DATA\(\w*,(\w+),(\d+),(\d+)\)", (obj_dir / "inputs.h").read_text())
-    outputs = re.findall(r"VL_DATA\(\w*,(\w+),(\d+),(\d+)\)", (obj_dir / "outputs.h").read_text())
-    assert [name for name, _, _ in inputs] == ["in_bits_hi", "in_bits_lo"]
-    assert [name for name, _, _ in outputs] == ["out_bits_3", "out_bits_2", "out_bits_1", "out_bits_0"]
-    assert sum(int(msb) + 1 for _, msb, _ in inputs) == 54
-    assert sum(int(msb) + 1 for _, msb, _ in outputs) == 103
-    assert all(int(msb) < 32 for _, msb, _ in inputs + outputs)
-    return library
-
-
-def run_smoke(tmp_path, library, early_level):
-    from txpll.spice import run
-
-    deck = SMOKE_DECK.read_text()
-    assert 'simulation="build/cosim/txpll_cosim.so"' in deck
-    assert ".param early_level=1.8" in deck
-    deck = deck.replace('simulation="build/cosim/txpll_cosim.so"', f'simulation="{library}"')
-    deck = deck.replace(".param early_level=1.8", f".param early_level={early_level}")
-    results = run(deck, f"smoke_{early_level}", tmp_path)
-    names = ("fine_code_start", "fine_code_end", "band", "ndiv", "loop_closed")
-    assert set(names) <= set(results), f"missing results: {results}"
-    return results
-
-
-def test_cosim_smoke(tmp_path, cosim_library):
-    early = run_smoke(tmp_path, cosim_library, 1.8)
-    late = run_smoke(tmp_path, cosim_library, 0)
-    for result in (early, late):
-        assert result["band"] == 0xA5
-        assert result["ndiv"] == 4
-        assert result["loop_closed"] == 1
-        assert result["fine_code_start"] == 24
-
-    # About 95 closed cycles in acquisition gear with Kp = 0x3000: I moves 95 Ki steps and
-    # y one Kp step more (4.45 and 0.75 units at Ki = Kp/64)
-    kp = 0x3000
-    move = (95 * ((kp >> fixed.INTEGRAL_SHIFT) << 4) + (kp << 2)) / 2**FRAC
-    assert abs(early["fine_code_end"] - (24 + move)) <= 1.2
-    assert abs(late["fine_code_end"] - (24 - move)) <= 1.2
-
-
-def test_cosim_smoke_fails_without_library(tmp_path):
-    from txpll.spice import SpiceError
-
-    with pytest.raises(SpiceError):
-        run_smoke(tmp_path, tmp_path / "missing.so", 1.8)

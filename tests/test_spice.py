@@ -198,7 +198,7 @@ def test_kit_bin_missing():
 
 
 @pytest.mark.parametrize("line, may_fail, found", [
-    ("%Error: txpll_cosim.sv:40: Assertion failed", (), True),
+    ("%Error: txpll_logic_cosim.sv:40: Assertion failed", (), True),
     ("Error: measure  tlock  when(WHEN) : out of interval", "tlock", False),
     (" meas tran tlock when v(lock)=0.9 rise=1 failed!", ("TLOCK",), False),
     (" meas tran tlock when v(lock)=0.9 rise=1 failed!", ("tlock2",), True),

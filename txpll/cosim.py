@@ -63,31 +63,49 @@ class CosimError(ValueError):
 
 @dataclass(frozen=True)
 class Schedule:
-    """Register writes on short clock pulses before the reference starts."""
+    """Register writes on short clock pulses before the reference starts.
+
+    Writes in `later`, each (start, stop, addr, data), hold their word on the lines
+    from start to stop and are taken on the deck's own reference edges in between.
+    """
     start: float
     period: float
     writes: tuple
     trailing: int = MANUAL_SETTLE_PULSES
     read_addr: int = STATUS
+    edge: float = EDGE
+    sync: int = SYNC_PULSES
+    later: tuple = ()
 
     def __post_init__(self):
-        if self.period < 8 * EDGE:
-            raise CosimError(f"pulse period {self.period} s is too short for 100 ps edges")
+        if self.edge <= 0:
+            raise CosimError("pulse edges must take some time")
+        if self.period < 8 * self.edge:
+            raise CosimError(f"pulse period {self.period} s is too short for {self.edge * 1e12:g} ps edges")
         if self.start <= 0:
             raise CosimError("write pulses must start after time zero")
-        for addr, data in self.writes:
+        for addr, data in self.writes + tuple(word[2:] for word in self.later):
             if not 0 <= addr < 32:
                 raise CosimError(f"register address {addr} does not fit 5 bits")
             if not 0 <= data < 1 << 16:
                 raise CosimError(f"register data {data} does not fit 16 bits")
         if not 0 <= self.read_addr < 32:
             raise CosimError(f"read address {self.read_addr} does not fit 5 bits")
-        if self.trailing < 0:
-            raise CosimError("trailing pulse count can't be negative")
+        if self.trailing < 0 or self.sync < 0:
+            raise CosimError("pulse counts can't be negative")
+        if self.writes and self.sync < 2:
+            raise CosimError("writes need at least two pulses to release the reset synchroniser")
+        if self.pulse_time(self.sync) <= self.period / 2:
+            raise CosimError("the register lines would change before time zero")
+        after = self.end
+        for start, stop, _, _ in self.later:
+            if start < after or stop <= start:
+                raise CosimError(f"later write from {start} to {stop} s overlaps the pulses or the write before")
+            after = stop
 
     @property
     def pulses(self):
-        return SYNC_PULSES + len(self.writes) + self.trailing
+        return self.sync + len(self.writes) + self.trailing
 
     def pulse_time(self, index):
         return self.start + index * self.period
@@ -95,7 +113,16 @@ class Schedule:
     @property
     def end(self):
         """Time after the last pulse has fallen, from which the reference may run."""
-        return self.pulse_time(self.pulses - 1) + self.period / 2 + EDGE
+        if self.pulses == 0:
+            return self.start
+        return self.pulse_time(self.pulses - 1) + self.period / 2 + self.edge
+
+    @property
+    def control_pulse(self):
+        """Index of the pulse that takes the last write."""
+        if not self.writes:
+            raise CosimError("the schedule holds no write")
+        return self.sync + len(self.writes) - 1
 
 
 def manual_start(band, kp, integral, track=False, ratio=None):
@@ -121,14 +148,14 @@ def wrap(words, width=10):
     return "\n".join("+ " + " ".join(words[k:k + width]) for k in range(0, len(words), width))
 
 
-def _pwl(points, vdd):
-    """PWL text of a logic level given as (time, level) steps with 100 ps edges."""
+def _pwl(points, vdd, edge=EDGE):
+    """PWL text of a logic level given as (time, level) steps."""
     text = ["0 0"]
     level = 0
     for time, new in points:
         if new == level:
             continue
-        text.append(f"{time:.6g} {level * vdd:g} {time + EDGE:.6g} {new * vdd:g}")
+        text.append(f"{time:.6g} {level * vdd:g} {time + edge:.6g} {new * vdd:g}")
         level = new
     return " ".join(text)
 
@@ -143,23 +170,31 @@ def register_sources(schedule, vdd, prefix="l_"):
 
     # Each write is set up half a period before its pulse and held half a period after
     lines = {name: [] for name in INPUTS[4:]}
-    for index, (addr, data) in enumerate(schedule.writes):
-        change = schedule.pulse_time(SYNC_PULSES + index) - period / 2
-        word = {"reg_we": 1}
+
+    def put(time, addr, data, we=1):
+        word = {"reg_we": we}
         word.update({f"reg_addr_{k}": (addr >> k) & 1 for k in range(5)})
         word.update({f"reg_wdata_{k}": (data >> k) & 1 for k in range(16)})
         for name, level in word.items():
-            lines[name].append((change, level))
-    # Then the lines go idle and the address selects the register read back
-    idle = schedule.pulse_time(SYNC_PULSES + len(schedule.writes)) - period / 2
-    for name in lines:
-        lines[name].append((idle, 0))
-    for k in range(5):
-        lines[f"reg_addr_{k}"][-1] = (idle, (schedule.read_addr >> k) & 1)
+            lines[name].append((time, level))
 
-    text = [f"v{prefix}write_clock {prefix}write_clock_a 0 pwl({_pwl(pulses, vdd)})"]
+    for index, (addr, data) in enumerate(schedule.writes):
+        put(schedule.pulse_time(schedule.sync + index) - period / 2, addr, data)
+
+    # Then the lines go idle and the address selects the register read back
+    idle = schedule.pulse_time(schedule.sync + len(schedule.writes)) - period / 2
+    put(idle, schedule.read_addr, 0, we=0)
+    for start, stop, addr, data in schedule.later:
+        put(start, addr, data)
+        put(stop, schedule.read_addr, 0, we=0)
+
+    if pulses:
+        clock = f"pwl({_pwl(pulses, vdd, schedule.edge)})"
+    else:
+        clock = "dc 0"
+    text = [f"v{prefix}write_clock {prefix}write_clock_a 0 {clock}"]
     for name, points in lines.items():
-        text.append(f"v{prefix}{name} {prefix}{name}_a 0 pwl({_pwl(points, vdd)})")
+        text.append(f"v{prefix}{name} {prefix}{name}_a 0 pwl({_pwl(points, vdd, schedule.edge)})")
     return "\n".join(text)
 
 
@@ -168,8 +203,8 @@ def logic_block(library, vdd, ref_clk, rst_n, pd_early, div_clk, schedule, bridg
 
     ref_clk, rst_n, pd_early and div_clk name analog nodes of the deck. The
     logic's clock is ref_clk or-ed with the write pulses, so the deck's
-    reference must stay low until schedule.end. Outputs named in `bridged`
-    come back as analog nodes of the same name.
+    reference must stay low from schedule.start until schedule.end. Outputs
+    named in `bridged` come back as analog nodes of the same name.
     """
     library = Path(library).resolve()
     if not library.is_file():

@@ -6,9 +6,8 @@ Lock bench, whole transistor loop started in lock
 vvdd vdd 0 {vdd}
 
 * reference through the pad driver's 50 ohm
-* Started in lock, three short pulses take the logic out of reset and close the loop
-* before the ring has run a cycle, so the band and fine lines are in place from the
-* start. The regular edges then come at the chosen phase of the divided clock.
+* Started in lock, three short pulses leave the detector holding a decision before the
+* register writes, and the regular edges then come at the chosen phase of the divided clock.
 vref ref_pin 0 pwl(@reference@)
 rref ref_pin ref 50
 

@@ -12,7 +12,7 @@ xref ref ref_clk vdd 0 ref_buf
 * clock root to the detector and the logic, about 100 um
 cw_ref_clk ref_clk 0 10f
 
-* reset, released after a reference cycle
+* reset, released before the register writes
 vrst rst_n 0 pwl(0 0 30n 0 30.1n {vdd})
 
 * logic

@@ -15,8 +15,10 @@ cw_ref_clk ref_clk 0 10f
 * reset, released after a reference cycle
 vrst rst_n 0 pwl(0 0 30n 0 30.1n {vdd})
 
-* The loop stays open until the writes are done, so the detector's decision is held late.
+* The loop stays open, so the detector's decision is held late.
 vpd pd_early 0 0
+* No divider runs, so the frequency counter stays at zero.
+vdiv div_clk 0 0
 
 * logic
 @logic@

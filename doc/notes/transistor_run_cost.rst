@@ -64,9 +64,9 @@ missed it by different amounts. The phase fell by 41 ps over four cycles at 50 s
 and by 28 ps at 200, so the two runs agree on the signs but not yet on the size of the
 correction, and the model comparison should use runs at 200 steps.
 
-A whole-transistor settling run (``make lock-full``, about 2000 cycles after the start-up
-writes) would need some 8 million time points at 200 steps a cycle, which is days of CPU
-at these rates. It has not been run.
+A whole-transistor settling run (about 2000 cycles after the start-up writes) would need
+some 8 million time points at 200 steps a cycle, which is days of CPU at these rates. It was
+never run, and its target has been removed.
 
 Lock bench schedule
 -------------------

@@ -1,6 +1,0 @@
-`include "reset_sync.sv"
-`include "pi_filter.sv"
-`include "sigma_delta.sv"
-`include "drift_writer.sv"
-`include "txpll_core.sv"
-`include "txpll_cosim.sv"
