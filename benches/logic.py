@@ -16,11 +16,10 @@ from txpll.report import figure
 from txpll.rtlcheck import LogError, drift_violations, parse_drift_log
 
 ROOT = Path(__file__).resolve().parents[1]
-CORE_SOURCES = [
+LOGIC_SOURCES = [
     ROOT / "rtl" / f"{name}.sv"
-    for name in ("reset_sync", "pi_filter", "sigma_delta", "drift_writer", "txpll_core",
-                 "gray_counter", "freq_counter", "serial_divider", "sequencer", "drift_tracker",
-                 "lock_detector", "registers", "txpll_logic")
+    for name in ("reset_sync", "pi_filter", "sigma_delta", "drift_writer", "gray_counter", "freq_counter",
+                 "serial_divider", "sequencer", "drift_tracker", "lock_detector", "registers", "txpll_logic")
 ]
 TESTBENCHES = ROOT / "tests" / "rtl"
 CHECKPOINTS = 8
@@ -66,7 +65,7 @@ def run_icarus(testbench, workdir):
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise BenchError(f"{tool} not found")
-    sources = CORE_SOURCES + [TESTBENCHES / f"{testbench}.sv"]
+    sources = LOGIC_SOURCES + [TESTBENCHES / f"{testbench}.sv"]
     for source in sources:
         if not source.is_file():
             raise BenchError(f"missing source {source.name}")

@@ -20,19 +20,15 @@ from txpll.rtlcheck import (FRACTION, drift_violations, handoff_violations, line
 ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl"
 TESTBENCHES = ROOT / "tests" / "rtl"
-CORE_SOURCES = [
+LOGIC_SOURCES = [
     RTL / f"{name}.sv"
-    for name in ("reset_sync", "pi_filter", "sigma_delta", "drift_writer", "txpll_core",
-                 "gray_counter", "freq_counter", "serial_divider", "sequencer", "drift_tracker",
-                 "lock_detector", "registers", "txpll_logic")
+    for name in ("reset_sync", "pi_filter", "sigma_delta", "drift_writer", "gray_counter", "freq_counter",
+                 "serial_divider", "sequencer", "drift_tracker", "lock_detector", "registers", "txpll_logic")
 ]
 LOGIC_BENCH = ROOT / "benches" / "logic.py"
 
 FRAC = 16
-FULL_SCALE = 48 << FRAC
-MID_SCALE = 24 << FRAC
 PERIOD_NS = 20.0
-RESET_RELEASE_RISE = 3  # first rising edge that sees rst_n high in tb_loop
 
 
 def require(tool):
@@ -42,7 +38,7 @@ def require(tool):
     return path
 
 
-def run_icarus(testbench, workdir, plusargs=(), done_marker=None, sources=CORE_SOURCES):
+def run_icarus(testbench, workdir, plusargs=(), done_marker=None, sources=LOGIC_SOURCES):
     require("iverilog")
     require("vvp")
     image = workdir / f"{testbench}.vvp"
@@ -60,94 +56,42 @@ def run_icarus(testbench, workdir, plusargs=(), done_marker=None, sources=CORE_S
     return run.stdout
 
 
-# Cycle reference of txpll_core
+# Filter and modulator after a manual start, against the model's fixed-point loop (tb_loop)
 
 @dataclass(frozen=True)
 class LoopConfig:
     kp: int
     integral: int
     track: bool
-    fast_start: bool
 
 
 @dataclass(frozen=True)
 class Row:
     rise: int
     decision: int
-    closed: int
+    ki: int
+    track: int
+    residue_before: int
+    y: int
+    integral: int
     code: int
-    pi_out: int
+    residue: int
+    fine: int
 
-
-def saturate(value):
-    return min(max(value, 0), FULL_SCALE)
-
-
-def reference_rows(config, decisions, cycles, gain_scale=1, sign=1, extra_latency=0):
-    """Rows tb_loop prints after each falling edge, from the loop equations.
-
-    gain_scale, sign and extra_latency distort the reference, to show that the
-    comparison would catch such an error in the RTL.
-    """
-    kp_gear = config.kp if config.track else config.kp * 4
-    ki_gear = (config.kp >> fixed.INTEGRAL_SHIFT) * (1 if config.track else 16)
-    kp_gear *= gain_scale
-    ki_gear *= gain_scale
-
-    stage = rst_sync = 0
-    decision = 0
-    history = []
-    closed = 0
-    integral = MID_SCALE
-    residue = 0
-    code = 24
-    pi_out = MID_SCALE
-    step = 0
-    rows = []
-    for rise in range(1, cycles + 1):
-        # Rising edge
-        if rst_sync:
-            used = history[-1 - extra_latency] if len(history) > extra_latency else 0
-            error = sign * (1 if used else -1)
-            if closed:
-                level = saturate(integral + error * kp_gear)
-                next_integral = saturate(integral + error * ki_gear)
-            else:
-                level = integral
-                next_integral = saturate(config.integral)
-            total = level + residue
-            code, residue = total >> FRAC, total & 0xFFFF
-            pi_out = level
-            integral = next_integral
-            writing = not config.fast_start and not closed
-            done = step == 64
-            closed = int(closed or config.fast_start or done)
-            if writing and not done:
-                step += 1
-        if rise >= RESET_RELEASE_RISE:
-            rst_sync, stage = stage, 1
-
-        # Falling edge
-        if rst_sync:
-            decision = decisions[rise - 1]
-            history.append(decision)
-        rows.append(Row(rise, decision, closed, code, pi_out))
-    return rows
+    def words(self):
+        return (self.rise, self.decision, self.residue_before, self.y, self.integral, self.code, self.residue)
 
 
 def parse_loop_log(text):
     rows = []
-    fine_words = []
     for line in text.splitlines():
         if not line.startswith("row "):
             continue
         fields = line.split()
-        assert len(fields) == 7, f"garbled row: {line}"
-        rows.append(Row(int(fields[1]), int(fields[2]), int(fields[3]),
-                        int(fields[4]), int(fields[5], 16)))
-        fine_words.append(int(fields[6], 16))
+        assert len(fields) == 11, f"garbled row: {line}"
+        rows.append(Row(*(int(field) for field in fields[1:10]), int(fields[10], 16)))
     assert rows, "tb_loop printed no rows"
-    return rows, fine_words
+    return rows
 
 
 def run_loop(tmp_path, config, decisions):
@@ -157,10 +101,38 @@ def run_loop(tmp_path, config, decisions):
                 f"+kp={config.kp:x}", f"+integral={config.integral:x}"]
     if config.track:
         plusargs.append("+track")
-    if config.fast_start:
-        plusargs.append("+fast_start")
     text = run_icarus("tb_loop", tmp_path, plusargs, done_marker="loop test done")
     return parse_loop_log(text)
+
+
+def model_rows(config, decisions, first, residue, count, gain_scale=1, sign=1, extra_latency=0):
+    """Rows of the closed edges from `first`, from the model started at the preset.
+
+    gain_scale, sign and extra_latency distort the model, to show that the comparison would
+    catch such an error in the RTL. The decision of rise R was taken after rise R - 1.
+    """
+    state = fixed.LoopState(integral=config.integral, residue=residue)
+    rows = []
+    for rise in range(first, first + count):
+        index = rise - 2 - extra_latency
+        early = decisions[index] if index >= 0 else 0
+        if sign < 0:
+            early = 1 - early
+        before = state.residue
+        state.step(bool(early), config.kp * gain_scale, config.track, integral_on=True, tracker_on=False)
+        level = (state.code << FRAC) + state.residue - before
+        rows.append((rise, early, before, level, state.integral, state.code, state.residue))
+    return rows
+
+
+def check_rows(rows, config, decisions):
+    """Closed rows from the closing edge to the last, equal to the model's."""
+    first = rows[0].rise
+    assert [row.rise for row in rows] == list(range(first, len(decisions) + 1))
+    assert all(row.ki == 1 and row.track == config.track for row in rows)
+    expected = model_rows(config, decisions, first, rows[0].residue_before, len(rows))
+    for got, want in zip(rows, expected):
+        assert got.words() == want, f"rise {got.rise}: got {got.words()}, expected {want}"
 
 
 def random_decisions(seed, count, early_share=0.5):
@@ -169,77 +141,69 @@ def random_decisions(seed, count, early_share=0.5):
 
 
 LOOP_CASES = {
-    "acquisition": (LoopConfig(kp=0x2E00, integral=0x18_4CCD, track=False, fast_start=True),
-                    random_decisions(1, 600)),
-    "tracking": (LoopConfig(kp=0x3A51, integral=0x11_8000, track=True, fast_start=True),
-                 random_decisions(2, 600, 0.6)),
-    "slow_start": (LoopConfig(kp=0x2800, integral=0x14_8000, track=False, fast_start=False),
-                   random_decisions(3, 400, 0.7)),
-    "clamp_high": (LoopConfig(kp=0xFFFF, integral=0x2F_0000, track=False, fast_start=True),
-                   [1] * 300 + random_decisions(4, 60)),
-    "clamp_low": (LoopConfig(kp=0xFFFF, integral=0x01_0000, track=False, fast_start=True),
-                  [0] * 300 + random_decisions(5, 60)),
-    "preset_above_range": (LoopConfig(kp=0x1000, integral=0x3F_FFFF, track=True, fast_start=True),
-                           random_decisions(6, 100)),
+    "acquisition": (LoopConfig(kp=0x2E00, integral=0x18_4CCD, track=False), random_decisions(1, 600)),
+    "tracking": (LoopConfig(kp=0x3A51, integral=0x11_8000, track=True), random_decisions(2, 600, 0.6)),
+    "clamp_high": (LoopConfig(kp=0xFFFF, integral=0x2F_0000, track=False), [1] * 300 + random_decisions(4, 60)),
+    "clamp_low": (LoopConfig(kp=0xFFFF, integral=0x01_0000, track=False), [0] * 300 + random_decisions(5, 60)),
 }
 
 
 @pytest.mark.parametrize("case", sorted(LOOP_CASES))
-def test_loop_matches_reference(tmp_path, case):
+def test_loop_matches_model(tmp_path, case):
     config, decisions = LOOP_CASES[case]
-    rows, fine_words = run_loop(tmp_path, config, decisions)
-    expected = reference_rows(config, decisions, len(decisions))
-    assert len(rows) == len(expected)
-    for got, want in zip(rows, expected):
-        assert got == want, f"{case}: rise {want.rise}: got {got}, expected {want}"
+    rows = run_loop(tmp_path, config, decisions)
+
+    # The manual start closes within 20 edges of the release
+    assert rows[0].rise < 30
+    check_rows(rows, config, decisions)
 
     # Thermometer follows the code, unit k on when the code exceeds k
-    for row, word in zip(rows, fine_words):
-        assert word == (1 << row.code) - 1, f"rise {row.rise}: fine {word:012x} for code {row.code}"
+    for row in rows:
+        assert row.fine == (1 << row.code) - 1, f"rise {row.rise}: fine {row.fine:012x} for code {row.code}"
 
     # Closed-loop rows really move, so the comparison is not of constants
-    closed_codes = {row.code for row in rows if row.closed}
-    assert len(closed_codes) >= 2 or case == "preset_above_range"
+    assert len({row.code for row in rows}) >= 2
 
 
 @pytest.mark.parametrize("case", ["acquisition", "tracking"])
-def test_reference_distortions_are_caught(tmp_path, case):
+def test_model_distortions_are_caught(tmp_path, case):
     config, decisions = LOOP_CASES[case]
-    rows, _ = run_loop(tmp_path, config, decisions)
-    assert rows == reference_rows(config, decisions, len(decisions))
+    rows = run_loop(tmp_path, config, decisions)
+    got = [row.words() for row in rows]
+    first, residue = rows[0].rise, rows[0].residue_before
+    assert got == model_rows(config, decisions, first, residue, len(rows))
     for distortion in ({"gain_scale": 2}, {"sign": -1}, {"extra_latency": 1}):
-        wrong = reference_rows(config, decisions, len(decisions), **distortion)
-        assert rows != wrong, f"a reference with {distortion} also matches"
-    halved = LoopConfig(config.kp // 2, config.integral, config.track, config.fast_start)
-    assert rows != reference_rows(halved, decisions, len(decisions))
+        wrong = model_rows(config, decisions, first, residue, len(rows), **distortion)
+        assert got != wrong, f"a model with {distortion} also matches"
+    halved = LoopConfig(config.kp // 2, config.integral, config.track)
+    assert got != model_rows(halved, decisions, first, residue, len(rows))
 
 
 def test_saturation_never_wraps(tmp_path):
-    for case, limit in (("clamp_high", FULL_SCALE), ("clamp_low", 0)):
+    for case, limit in (("clamp_high", fixed.FULL_SCALE), ("clamp_low", 0)):
         config, decisions = LOOP_CASES[case]
-        rows, _ = run_loop(tmp_path, config, decisions)
-        pinned = rows[100:300]
-        assert all(row.pi_out == limit for row in pinned), case
+        rows = run_loop(tmp_path, config, decisions)
+        pinned = [row for row in rows if 100 <= row.rise < 300]
+        assert len(pinned) == 200
+        assert all(row.y == limit for row in pinned), case
         assert all(row.code == limit >> FRAC for row in pinned), case
 
 
 def test_thermometer_mean_equals_y(tmp_path):
     # Kp = 0 holds y at the preset, so the code must average to it
     level = 0x11_4CCD
-    config = LoopConfig(kp=0, integral=level, track=True, fast_start=True)
-    decisions = random_decisions(7, 4000)
-    rows, fine_words = run_loop(tmp_path, config, decisions)
-    closed = [(row, word) for row, word in zip(rows, fine_words) if row.closed and row.pi_out == level]
-    assert len(closed) > 3900
-    units_on = sum(bin(word).count("1") for _, word in closed)
-    assert abs(units_on - len(closed) * level / 2**FRAC) < 1.0
+    config = LoopConfig(kp=0, integral=level, track=True)
+    rows = run_loop(tmp_path, config, random_decisions(7, 4000))
+    held = [row for row in rows if row.y == level]
+    assert len(held) > 3900
+    units_on = sum(bin(row.fine).count("1") for row in held)
+    assert abs(units_on - len(held) * level / 2**FRAC) < 1.0
 
     # With a moving y the running sums differ by less than one unit
     config, decisions = LOOP_CASES["acquisition"]
-    rows, fine_words = run_loop(tmp_path, config, decisions)
-    closed = [(row, word) for row, word in zip(rows, fine_words) if row.closed]
-    units_on = sum(bin(word).count("1") for _, word in closed)
-    level_sum = sum(row.pi_out for row, _ in closed) / 2**FRAC
+    rows = run_loop(tmp_path, config, decisions)
+    units_on = sum(bin(row.fine).count("1") for row in rows)
+    level_sum = sum(row.y for row in rows) / 2**FRAC
     assert abs(units_on - level_sum) < 1.0
 
 
@@ -270,31 +234,22 @@ def test_drift_startup_sequence(tmp_path):
     # No write, data, one-hot or timing hazard anywhere in the log
     assert [str(violation) for violation in drift_violations(log)] == []
 
-    # The first stretch is cut by a reset, the others write cells 0 to 31 in order
+    # The first stretch is cut by a reset, the others write cells 0 to 31 in order and then
+    # leave the lines idle through the band search, with the loop open
     for stretch, _ in stretches[1:]:
         address = (0, 0, 0)
         written = []
-        closed_at = None
         for time, kind, value in stretch:
             if kind == "address":
                 address = value
             elif kind == "strobe" and value == 1:
-                assert closed_at is None, "strobe after the loop closed"
                 row, col, data = address
                 written.append((8 * (row.bit_length() - 1) + col.bit_length() - 1, data))
-            elif kind == "closed" and value == 1:
-                closed_at = time
+            elif kind == "closed":
+                assert value == 0, "the loop closed without a divided clock"
         assert [cell for cell, _ in written] == list(range(32))
         assert all(data == (cell < 16) for cell, data in written)
-        last_fall = strobe_pulses(stretch)[-1][1]
-        assert closed_at is not None and closed_at > last_fall
         assert address == (0, 0, 0), "drift lines not released after the writes"
-
-        # The fine code only moves off the preset's dither once the loop is closed
-        codes_before = {value for time, kind, value in stretch if kind == "code" and time < closed_at}
-        assert codes_before <= {20, 21}
-        codes_after = {value for time, kind, value in stretch if kind == "code" and time > closed_at + PERIOD_NS}
-        assert codes_after - {20, 21}, "loop never moved the code"
 
     # Pulses are half a cycle wide and start on a rising edge, unless cut by a reset
     reset_edges = [time for time, kind, value in log.events if kind == "reset" and value == 0]
@@ -320,13 +275,13 @@ def test_drift_checker_finds_address_moving_with_the_strobe(tmp_path):
     assert source.count("always_ff @(negedge clk") == 2
     buggy = tmp_path / "drift_writer.sv"
     buggy.write_text(source.replace("always_ff @(negedge clk", "always_ff @(posedge clk", 1))
-    sources = [buggy if path.name == "drift_writer.sv" else path for path in CORE_SOURCES]
+    sources = [buggy if path.name == "drift_writer.sv" else path for path in LOGIC_SOURCES]
     text = run_icarus("tb_drift", tmp_path, done_marker="drift test done", sources=sources)
     violations = drift_violations(parse_drift_log(text))
     assert violations and all(violation.kind == "timing" for violation in violations)
 
-    # One a pulse, cells 0 to 19 before the second reset and 32 after each later release
-    assert len(violations) == 20 + 32 + 32
+    # One a pulse, cells 0 to 17 before the second reset and 32 after each later release
+    assert len(violations) == 18 + 32 + 32
 
 
 # Sequencer, tracker and lock detector around a behavioural ring (tb_logic)
@@ -656,7 +611,7 @@ def test_handoff_checker_finds_a_late_strobe(tmp_path):
     assert source.count(old) == 1
     buggy = tmp_path / "drift_tracker.sv"
     buggy.write_text(source.replace(old, old.replace("posedge clk", "negedge clk")))
-    sources = [buggy if path.name == "drift_tracker.sv" else path for path in CORE_SOURCES]
+    sources = [buggy if path.name == "drift_tracker.sv" else path for path in LOGIC_SOURCES]
     start = writes((MANUAL_BAND, 133), (MANUAL_KP, 14195), (MANUAL_I_HIGH, 27),
                    (MANUAL_I_LOW, 0), (CONTROL, 0b0111))
     arguments = [f"+{name}={value}" for name, value in dict(
@@ -674,7 +629,7 @@ def test_reset_test_finds_an_unreset_lock(tmp_path):
     assert source.count(old) == 1
     buggy = tmp_path / "lock_detector.sv"
     buggy.write_text(source.replace(old, old.replace("            lock <= 1'b0;\n", "", 1)))
-    sources = [buggy if path.name == "lock_detector.sv" else path for path in CORE_SOURCES]
+    sources = [buggy if path.name == "lock_detector.sv" else path for path in LOGIC_SOURCES]
     text = run_icarus("tb_reset", tmp_path, done_marker="reset test done", sources=sources)
     assert not re.search(r"^unknown_outputs 0$", text, re.MULTILINE)
 

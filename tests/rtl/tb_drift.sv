@@ -8,6 +8,13 @@ module tb_drift;
     logic        ref_clk = 1'b0;
     logic        rst_n = 1'b1;
     logic        pd_early = 1'b1;
+    logic        div_clk = 1'b0;
+    logic [4:0]  reg_addr = '0;
+    logic [15:0] reg_wdata = '0;
+    logic        reg_we = 1'b0;
+    logic [15:0] reg_rdata;
+    logic        lock;
+    logic        cal_fail;
     logic [47:0] fine;
     logic [7:0]  band;
     logic [3:0]  drift_row;
@@ -20,28 +27,8 @@ module tb_drift;
     logic [5:0]  fine_code;
     logic [21:0] pi_out;
 
-    txpll_core dut (
-        .ref_clk        (ref_clk),
-        .rst_n          (rst_n),
-        .pd_early       (pd_early),
-        .cfg_fast_start (1'b0),
-        .cfg_track      (1'b0),
-        .cfg_ndiv       (3'd4),
-        .cfg_band       (8'h80),
-        .cfg_kp         (16'h3000),
-        .cfg_integral   (22'h14_8000),
-        .band           (band),
-        .fine           (fine),
-        .drift_row      (drift_row),
-        .drift_col      (drift_col),
-        .drift_data     (drift_data),
-        .drift_strobe   (drift_strobe),
-        .ndiv           (ndiv),
-        .loop_closed    (loop_closed),
-        .decision       (decision),
-        .fine_code      (fine_code),
-        .pi_out         (pi_out)
-    );
+    // Registers at their reset values, so the sequencer starts on its own
+    txpll_logic dut (.*);
 
     always #10 ref_clk = !ref_clk;
 
@@ -60,8 +47,8 @@ module tb_drift;
         #1 rst_n = 1'b0;
         #34 rst_n = 1'b1;
 
-        // The second reset lands inside a strobe pulse, the third once the loop runs
-        repeat (41) @(posedge ref_clk);
+        // The second reset lands inside a strobe pulse, the third in the band search
+        repeat (42) @(posedge ref_clk);
         #7 rst_n = 1'b0;
         #30 rst_n = 1'b1;
         repeat (100) @(posedge ref_clk);

@@ -1,4 +1,5 @@
-// Decision sequence in, loop state out on every falling edge
+// Manual start through the register port, then a decision sequence in and the filter
+// and modulator words out on every closed edge
 
 `timescale 1ns/1ps
 
@@ -9,10 +10,13 @@ module tb_loop;
     logic        ref_clk = 1'b0;
     logic        rst_n = 1'b1;
     logic        pd_early = 1'b0;
-    logic        cfg_fast_start = 1'b0;
-    logic        cfg_track = 1'b0;
-    logic [15:0] cfg_kp = '0;
-    logic [21:0] cfg_integral = '0;
+    logic        div_clk = 1'b0;
+    logic [4:0]  reg_addr = '0;
+    logic [15:0] reg_wdata = '0;
+    logic        reg_we = 1'b0;
+    logic [15:0] reg_rdata;
+    logic        lock;
+    logic        cal_fail;
     logic [47:0] fine;
     logic [7:0]  band;
     logic [3:0]  drift_row;
@@ -25,33 +29,15 @@ module tb_loop;
     logic [5:0]  fine_code;
     logic [21:0] pi_out;
 
-    txpll_core dut (
-        .ref_clk        (ref_clk),
-        .rst_n          (rst_n),
-        .pd_early       (pd_early),
-        .cfg_fast_start (cfg_fast_start),
-        .cfg_track      (cfg_track),
-        .cfg_ndiv       (3'd4),
-        .cfg_band       (8'h80),
-        .cfg_kp         (cfg_kp),
-        .cfg_integral   (cfg_integral),
-        .band           (band),
-        .fine           (fine),
-        .drift_row      (drift_row),
-        .drift_col      (drift_col),
-        .drift_data     (drift_data),
-        .drift_strobe   (drift_strobe),
-        .ndiv           (ndiv),
-        .loop_closed    (loop_closed),
-        .decision       (decision),
-        .fine_code      (fine_code),
-        .pi_out         (pi_out)
-    );
+    txpll_logic dut (.*);
 
-    logic decisions [MAX_CYCLES];
-    string decision_file;
-    int cycles;
-    int rise_count = 0;
+    logic        decisions [MAX_CYCLES];
+    string       decision_file;
+    int          cycles;
+    int          rise_count = 0;
+    logic [15:0] kp = '0;
+    logic [21:0] integral = '0;
+    bit          track;
 
     // Rising edges at 10, 30, 50 ns
     always #10 ref_clk = !ref_clk;
@@ -62,9 +48,31 @@ module tb_loop;
         pd_early <= #2 decisions[rise_count - 1];
     end
 
-    always @(negedge ref_clk) begin
-        #1 $display("row %0d %b %b %0d %h %h", rise_count, decision, loop_closed,
-                    fine_code, pi_out, fine);
+    task automatic write_register(input logic [4:0] addr, input logic [15:0] data);
+        @(negedge ref_clk);
+        reg_addr = addr;
+        reg_wdata = data;
+        reg_we = 1'b1;
+        @(negedge ref_clk);
+        reg_we = 1'b0;
+    endtask
+
+    // Words before and after each closed edge
+    logic        decision_before;
+    logic        ki_before;
+    logic        track_before;
+    logic [15:0] residue_before;
+
+    always @(posedge ref_clk) begin
+        if (loop_closed) begin
+            decision_before = decision;
+            ki_before = dut.ki_enable;
+            track_before = dut.track;
+            residue_before = dut.sigma_delta.residue;
+            #1 $display("row %0d %b %b %b %0d %0d %0d %0d %0d %h", rise_count, decision_before, ki_before,
+                        track_before, residue_before, pi_out, dut.integral, fine_code,
+                        dut.sigma_delta.residue, fine);
+        end
     end
 
     initial begin
@@ -76,15 +84,21 @@ module tb_loop;
             $display("error: +cycles missing or too large");
             $finish;
         end
-        void'($value$plusargs("kp=%h", cfg_kp));
-        void'($value$plusargs("integral=%h", cfg_integral));
-        cfg_fast_start = $test$plusargs("fast_start");
-        cfg_track = $test$plusargs("track");
+        void'($value$plusargs("kp=%h", kp));
+        void'($value$plusargs("integral=%h", integral));
+        track = $test$plusargs("track");
         $readmemb(decision_file, decisions);
 
-        // Reset from 1 ns, released 5 ns after the second rising edge
         #1 rst_n = 1'b0;
         #34 rst_n = 1'b1;
+        repeat (3) @(posedge ref_clk);
+
+        // Manual start with the drift tracker off, the gear written explicitly
+        write_register(5'h08, 16'h0080);
+        write_register(5'h09, kp);
+        write_register(5'h0A, 16'(integral[21:16]));
+        write_register(5'h0B, integral[15:0]);
+        write_register(5'h00, 16'b1_0011 | (track ? 16'b1000 : 16'b0100));
         wait (rise_count == cycles);
         #15 $display("loop test done");
         $finish;

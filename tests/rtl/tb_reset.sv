@@ -1,5 +1,5 @@
-// Reset test of txpll_core and txpll_logic: counts output bits, and bits of every
-// register read, that are x or z after reset
+// Reset test of txpll_logic: counts output bits, and bits of every register read,
+// that are x or z after reset
 
 `timescale 1ns/1ps
 
@@ -8,42 +8,7 @@ module tb_reset;
     logic        ref_clk = 1'b0;
     logic        rst_n = 1'b1;
     logic        pd_early = 1'b0;
-    logic [47:0] fine;
-    logic [7:0]  band;
-    logic [3:0]  drift_row;
-    logic [7:0]  drift_col;
-    logic        drift_data;
-    logic        drift_strobe;
-    logic [2:0]  ndiv;
-    logic        loop_closed;
-    logic        decision;
-    logic [5:0]  fine_code;
-    logic [21:0] pi_out;
-
-    txpll_core dut (
-        .ref_clk        (ref_clk),
-        .rst_n          (rst_n),
-        .pd_early       (pd_early),
-        .cfg_fast_start (1'b0),
-        .cfg_track      (1'b0),
-        .cfg_ndiv       (3'd4),
-        .cfg_band       (8'h5a),
-        .cfg_kp         (16'h3000),
-        .cfg_integral   (22'h18_4000),
-        .band           (band),
-        .fine           (fine),
-        .drift_row      (drift_row),
-        .drift_col      (drift_col),
-        .drift_data     (drift_data),
-        .drift_strobe   (drift_strobe),
-        .ndiv           (ndiv),
-        .loop_closed    (loop_closed),
-        .decision       (decision),
-        .fine_code      (fine_code),
-        .pi_out         (pi_out)
-    );
-
-    // New logic with every register read in turn
+    // Every register read in turn
     logic        div_clk = 1'b0;
     logic [4:0]  reg_addr = '0;
     logic [15:0] reg_rdata;
@@ -88,10 +53,9 @@ module tb_reset;
     always #10 ref_clk = !ref_clk;
     always #9.3 div_clk = !div_clk;
 
-    localparam int CORE_BITS = 103;
     localparam int LOGIC_BITS = 105;
     localparam int READ_BITS = 32 * 16;
-    localparam int BITS = CORE_BITS + LOGIC_BITS + READ_BITS;
+    localparam int BITS = LOGIC_BITS + READ_BITS;
 
     logic [BITS-1:0] outputs;
     logic [BITS-1:0] unknown;
@@ -109,8 +73,7 @@ module tb_reset;
         end
         outputs = {reads, logic_pi_out, logic_code, logic_decision, logic_closed, logic_cal_fail,
                    logic_ndiv, logic_strobe, logic_data, logic_col, logic_row, logic_fine,
-                   logic_band, logic_lock, pi_out, fine_code, decision, loop_closed, ndiv,
-                   drift_strobe, drift_data, drift_col, drift_row, band, fine};
+                   logic_band, logic_lock};
         seen_count = 0;
         for (int k = 0; k < BITS; k++) begin
             seen[k] = (outputs[k] !== 1'b0) && (outputs[k] !== 1'b1);
