@@ -39,8 +39,10 @@ START_TOLERANCE = 30e-12
 
 # Ring cycles a frequency is counted over, after the ring has settled
 COUNT_CYCLES = 20
-# A merged deck must count within this of the whole deck at the same code
-MERGE_LIMIT_PPM = 100.0
+# The band search's deck must count within this of the loop deck at fine 24. Both are
+# merged, but a ring that starts on another band reads slow in its first count for some
+# tens of ns.
+DECK_LIMIT_PPM = 100.0
 # The drift cell's nominal size in fine units, for the reach of the behavioural table only
 DRIFT_UNITS = 16.0
 
@@ -759,7 +761,7 @@ def open_windows(codes):
     return [(code, 0.0 if k == 0 else OPEN_FIRST + (k - 1) * OPEN_WINDOW) for k, code in enumerate(codes)]
 
 
-def open_count(corner, netlist, band, plan, name, with_duty=True):
+def open_count(corner, netlist, band, plan, name):
     """Open-loop counts of the analog top at the plan's codes, with the filter's gain at zero.
 
     It runs at the ten cycles' steps a cycle, so its counts carry the same integration
@@ -774,7 +776,7 @@ def open_count(corner, netlist, band, plan, name, with_duty=True):
     stop = OPEN_FIRST + (len(windows) - 1) * OPEN_WINDOW
     deck = loop_deck(corner, netlist, band, 0, lock.fixed_point(PRESET_CODE), OPEN_GUESS, 3, stop,
                      windows=windows, checks=checks)
-    results = run(deck, name, work, heavy=name == "open_whole")
+    results = run(deck, name, work, heavy=netlist.top == "txpll_analog")
     check_held_band(results, band, name)
     t, columns = loop_waves(work / name / "wave.txt")
     ref = edges(t, columns["v(ref_clk)"], corner.vdd)
@@ -790,13 +792,17 @@ def open_count(corner, netlist, band, plan, name, with_duty=True):
         "div_edge": OPEN_GUESS + phase_errors(ref[:1], div)[0],
         "start_edge": start[0] if start.size else None,
         "ref_delay": ref[0] - OPEN_GUESS,
-        "duty": duty(t[later], columns["v(div_clk)"][later], level) if with_duty else None,
+        "duty": duty(t[later], columns["v(div_clk)"][later], level),
         "points": results["points"], "devices": netlist.devices,
     }
 
 
-def transistor_run(corner, netlist, band, opened, preset, kp):
-    """Ten reference cycles of the whole loop, started in lock 60 ps late, in acquisition gear."""
+def transistor_run(corner, netlist, band, opened, preset, kp, lone):
+    """Ten reference cycles of the whole loop, started in lock 60 ps late, in acquisition gear.
+
+    The merged deck holds the fine units below lone[0] on and from lone[1] up off, so a code
+    outside that range voids the run.
+    """
     work = corner.run_dir / "lock"
     if opened["start_edge"] is None:
         raise SpiceError(f"the open count saw no divided edge at fine 24 after {START_EDGE_AFTER * 1e9:g} ns")
@@ -813,6 +819,9 @@ def transistor_run(corner, netlist, band, opened, preset, kp):
                             TRANSISTOR_CYCLES, stop, handover=first - HANDOVER_LEAD), "loop", work)
     check_held_band(results, band, "loop")
     figures = transistor_figures(work / "loop" / "wave.txt", corner.vdd, first, opened, preset)
+    if figures["codes"].min() < lone[0] or figures["codes"].max() > lone[1]:
+        raise SpiceError(f"the ten cycles applied codes {figures['codes'].min():g} to {figures['codes'].max():g}, "
+                         f"outside the loop deck's lone units {lone[0]} to {lone[1]}")
     figures.update(kp=kp / (1 << lock.FRACTION_BITS), points=results["points"])
     return figures
 
@@ -870,7 +879,7 @@ def transistor_figures(wave, vdd, first, opened, preset):
     wrong, judged = lock.wrong_corrections(phase, responses, codes, ring_periods, open_slope=open_slope)
     return {
         "miscounts": miscounts, "wrong": wrong, "judged": judged, "phase": phase,
-        "codes_applied": int(np.unique(codes).size),
+        "codes": codes, "codes_applied": int(np.unique(codes).size),
         "preset_error_ppm": lock.preset_offset(weighted, ring_periods, preset, F_TARGET, open_gain=open_gain),
         "offset_periods": weighted.size,
         # The logic's first registered output lies 4 Kp above the preset when it held an early decision
@@ -913,8 +922,9 @@ def main():
     loop_netlist = merged_netlist(corner, loop_nets(*plan["lone"]), "loop")
 
     # Two decks at a time. The ten cycles wait only for the loop deck's open count, so they
-    # go first, and the whole deck's count, the model's block run and the settling run share
-    # the other worker and whatever the ten cycles leave.
+    # go first, and the model's block run and the settling run share the other worker and
+    # whatever the ten cycles leave. The merged decks are checked against the whole top by a
+    # structural test, not by a count of the whole top here.
     pool = ThreadPoolExecutor(max_workers=2)
     try:
         open_job = pool.submit(timed, "open_count", open_count, corner, loop_netlist, band, plan, "open_loop")
@@ -924,19 +934,13 @@ def main():
         kp = lock.fixed_point(calibration.KP_TARGET_PPM / gain, bits=16)
         preset_code = lock.bracket_code(opened["codes"][1:], opened["freqs"][1:], F_TARGET)
         transistor_job = pool.submit(timed, "transistor", transistor_run, corner, loop_netlist, band, opened,
-                                     preset_code, kp)
-        # The whole deck counts at fine 24 only, which is enough to check the merged deck and
-        # takes about a third of the time of all three windows
-        whole_plan = {"codes": plan["codes"][:1], "lone": plan["lone"]}
-        whole_job = pool.submit(timed, "whole_count", open_count, corner, whole_netlist(corner), band, whole_plan,
-                                "open_whole", with_duty=False)
+                                     preset_code, kp, plan["lone"])
         model_job = pool.submit(timed, "model_block", lock_model.block_figures, corner, band, preset_code,
                                 ratio=RATIO, f_ref=1 / T_REF, steps_per_cycle=STEPS_PER_CYCLE, workers=1)
         fit = behavioural_fit(opened)
         start = start_job.result()
         settle_job = pool.submit(timed, "settle", settling_run, corner, fit, band, kp, start["states"])
         transistor = transistor_job.result()
-        whole = whole_job.result()
         settle = settle_job.result()
         model_failure = None
         try:
@@ -966,8 +970,8 @@ def main():
 
     # Oscillator, open loop, analog top with held control lines
     report.figure("ring_band", band)
-    report.figure("ring_f24_ghz", whole["freqs"][0] / 1e9)
-    report.figure("ring_open_error_ppm", 1e6 * (whole["freqs"][0] / F_TARGET - 1))
+    report.figure("ring_f24_ghz", opened["freqs"][0] / 1e9)
+    report.figure("ring_open_error_ppm", 1e6 * (opened["freqs"][0] / F_TARGET - 1))
     report.figure("ring_fine_ppm", gain)
     for code, value in zip(plan["codes"], opened["freqs"]):
         report.figure(f"ring_fine{code}_ghz", value / 1e9, digits=9)
@@ -975,14 +979,9 @@ def main():
     for name, value in closing.figures().items():
         report.figure(name, value)
 
-    # Merged decks against the whole deck, fine 24 and the same steps
-    ring_check = 1e6 * (ring["f24"] / whole["freqs"][0] - 1)
-    loop_check = 1e6 * (opened["freqs"][:1] / whole["freqs"] - 1)
-    report.figure("merge_check_ring_ppm", ring_check)
-    for code, value in zip(whole_plan["codes"], loop_check):
-        report.figure(f"merge_check_loop_ppm_fine{code}", value)
-    report.figure("merge_check_ppm", max(abs(ring_check), float(np.max(np.abs(loop_check)))))
-    report.figure("devices_whole", whole["devices"])
+    # The band search's deck against the loop deck, both merged, at fine 24 and the same steps
+    deck_check = 1e6 * (ring["f24"] / opened["freqs"][0] - 1)
+    report.figure("deck_check_ppm", deck_check)
     report.figure("devices_ring", ring["devices"])
     report.figure("devices_loop", opened["devices"])
 
@@ -1025,10 +1024,9 @@ def main():
     if model_failure is not None:
         print(f"lock bench: the model's replay failed: {model_failure}", file=sys.stderr)
 
-    worst = max(abs(ring_check), float(np.max(np.abs(loop_check))))
-    if worst > MERGE_LIMIT_PPM:
-        print(f"lock bench failed: a merged deck counts {worst:.1f} ppm from the whole deck, "
-              f"more than {MERGE_LIMIT_PPM:g}", file=sys.stderr)
+    if abs(deck_check) > DECK_LIMIT_PPM:
+        print(f"lock bench failed: the band search's deck counts {deck_check:.1f} ppm from the loop deck "
+              f"at fine 24, more than {DECK_LIMIT_PPM:g}", file=sys.stderr)
         return 1
 
     # The sign row means nothing on a run that is not in lock

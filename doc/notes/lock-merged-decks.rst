@@ -13,7 +13,6 @@ Run             Netlist                          What it does
 ``open_loop``   merged, units near the preset    20 cycles at fine 24 and at two codes that
                 alone                            bracket the target, the divider's duty
 ``loop``        the same as ``open_loop``        ten reference cycles closed, from the preset
-``open_whole``  whole                            the ``open_loop`` counts, for the check
 ``start_up``    32 drift cells, no ring          the start-up writes
 ``settle``      behavioural ring and divider     settling run, 2000 cycles
 ==============  ===============================  ===========================================
@@ -45,12 +44,30 @@ draws one mismatch for all its members.
 The check
 ---------
 
-The whole top runs the open counts of the loop deck, at the same band, codes and steps. The
-bench prints the difference of each merged count from the whole count (``merge_check_ring_ppm``
-for the ring deck's fine 24, ``merge_check_loop_ppm_fineN`` for the loop deck's three codes,
-and ``merge_check_ppm`` for the largest). Over 100 ppm it prints every figure and then exits
-with a failure. The two merged decks can only be compared with a whole deck of their own kind
-(see the note on the step density of the decks).
+The merged decks are checked against the whole top by a test (tests/test_lock_merge.py),
+not by a simulation in the bench. It flattens the whole top and each merged top down to the
+kit's devices, capacitors and resistors, and sums each device's m, each capacitor's value and
+each resistor's conductance by kind, parameters and nets. A net inside an instance is named by
+the cells on its path and its own name, and a top net by the line that drives it in the merged
+deck, so a group of alike instances gives the same sums as its members. The sums must agree to
+1e-9 for the band search's deck and for the loop decks of rings 1% slow, on target and 1%
+fast at fine 24. The test also shows that a group scaled by one unit too many, or a unit put
+into the wrong group, fails. The osc bench's whole-dco count stays as the one merge check in
+simulation at each corner.
+
+Merging is exact only while the lines of a group carry the same level. The ring deck holds
+fine 24 and the open counts apply codes inside the lone units by construction, and the bench
+fails a ten-cycle run whose applied codes leave the lone units.
+
+The bench still compares its two merged decks at fine 24, the band search's last count
+against the loop deck's first window, and fails above 100 ppm (``deck_check_ppm``). Both start
+from the same band, code and drift state, so a difference there comes from how a deck starts.
+That is how the first register-driven form of the bench failed at ss (note on the lock bench
+on the register-driven logic).
+
+Until the runs of the register-driven logic the whole top also ran the open counts of the loop
+deck in the bench (``open_whole``), at 7 to 38 minutes a corner. The merged decks counted
+within 24.5 ppm of it at every corner.
 
 Preset, gain and duty
 ---------------------
