@@ -391,6 +391,25 @@ def test_preset_offset_one_code_carried_to_the_preset():
     assert offset == pytest.approx(25.0, abs=0.1)
 
 
+def test_preset_offset_narrow_spread_takes_the_open_slope():
+    # 250 ppm fast at code 25 and 350 ppm a unit, the first period 0.07 unit up and 40 ppm slow
+    # by noise, as at ss: a fitted slope would carry that noise 0.64 unit to the preset
+    gain = math.log1p(-350e-6)
+    codes = np.array([25.07] + [25.0] * 9)
+    frequencies = 1.00025e9 * np.exp(gain * (codes - 25))
+    frequencies[0] *= 1 - 40e-6
+    wanted = 1e6 * (1.00025 * math.exp(0.64 * gain) - 1) - 4.0
+    for order in (slice(None), slice(None, None, -1)):
+        offset = lock.preset_offset(codes[order], 1 / frequencies[order], 25.64, 1.0e9, open_gain=gain)
+        assert offset == pytest.approx(wanted, abs=0.5)
+    fitted = lock.preset_offset(codes, 1 / frequencies, 25.64, 1.0e9)
+    assert abs(fitted - wanted) > 100
+    # From half a unit up the run's own slope is fitted
+    wide = np.array([25.5] + [25.0] * 9)
+    periods = 1 / (1.00025e9 * np.exp(2 * gain * (wide - 25)))
+    assert lock.preset_offset(wide, periods, 25.0, 1.0e9, open_gain=gain) == pytest.approx(250.0, abs=0.1)
+
+
 def test_ring_periods_of_an_alternating_ring():
     # 1000.7 and 998.6 ps in turn, 20 cycles a divided period, two codes with a known offset
     ratio = 20

@@ -302,14 +302,21 @@ def held_means(times, values, edges):
     return np.diff(integral) / np.diff(edges)
 
 
+# Below this spread of the periods' codes the run can't give its own slope. A run that
+# applied one code has only the part of a period that held the code before (0.07 unit at ss),
+# and a slope fitted on it is mostly period noise.
+SLOPE_SPREAD = 0.5
+
+
 def preset_offset(codes, periods, preset, f_target, open_gain=None):
     """The ring's frequency offset at the preset code in ppm, from a closed run's own periods.
 
     codes[j] and periods[j] are the code the ring cycles of divided period j saw (a
     time-weighted mean where the code changed inside the period) and their mean ring
     period. The log frequency is fitted against the code, so the dither around the preset
-    is averaged out. When the run applied one code only, the mean is carried to the preset
-    with open_gain, the log frequency's slope against the code in open-loop counts.
+    is averaged out. When the codes span less than SLOPE_SPREAD, each period is carried to
+    the preset with open_gain, the log frequency's slope against the code in open-loop
+    counts, and the mean is taken.
     """
     codes = _array("codes", codes, minimum=2)
     periods = _array("periods", periods, minimum=2)
@@ -321,10 +328,9 @@ def preset_offset(codes, periods, preset, f_target, open_gain=None):
         raise ValueError(f"the preset {preset:g} lies more than a unit outside the applied codes "
                          f"{codes.min():g} to {codes.max():g}")
     logs = -np.log(periods)
-    if np.ptp(codes) == 0:
-        at_preset = float(np.mean(logs))
-        if open_gain is not None:
-            at_preset += open_gain * (preset - codes[0])
+    spread = np.ptp(codes)
+    if spread == 0 or (spread < SLOPE_SPREAD and open_gain is not None):
+        at_preset = float(np.mean(logs + (open_gain or 0.0) * (preset - codes)))
     else:
         slope, offset = np.polyfit(codes, logs, 1)
         at_preset = float(offset + slope * preset)
