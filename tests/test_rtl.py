@@ -221,6 +221,25 @@ def test_reset_leaves_no_unknown_output(tmp_path):
     assert re.search(r"^unknown_outputs 0$", text, re.MULTILINE)
 
 
+def test_reset_test_covers_every_module_of_the_logic():
+    # Every module file but the co-simulation wrapper is compiled, and each sits under txpll_logic
+    modules = {path.stem for path in RTL.glob("*.sv")} - {"txpll_logic_cosim"}
+    assert {path.stem for path in LOGIC_SOURCES} == modules
+
+    def children(name):
+        text = (RTL / f"{name}.sv").read_text()
+        return {other for other in modules if re.search(rf"^\s*{other}\s+\w+\s*\(", text, re.MULTILINE)}
+
+    reached = set()
+    pending = ["txpll_logic"]
+    while pending:
+        name = pending.pop()
+        reached.add(name)
+        pending += sorted(children(name) - reached)
+    assert reached == modules
+    assert re.search(r"^\s*txpll_logic\s+\w+\s*\(", (TESTBENCHES / "tb_reset.sv").read_text(), re.MULTILINE)
+
+
 # Drift start-up writes
 
 def test_drift_startup_sequence(tmp_path):
