@@ -65,9 +65,10 @@ from the same band, code and drift state, so a difference there comes from how a
 That is how the first register-driven form of the bench failed at ss (note on the lock bench
 on the register-driven logic).
 
-Until the runs of the register-driven logic the whole top also ran the open counts of the loop
-deck in the bench (``open_whole``), at 7 to 38 minutes a corner. The merged decks counted
-within 24.5 ppm of it at every corner.
+Up to the first runs on the register-driven logic with held band lines, the whole top also
+ran the loop deck's open count at fine 24 in the bench (``open_whole``), at 7 to 38 minutes a
+corner. The merged decks counted within 24.5 ppm of it in every run, and within 16.0 ppm (tt)
+and 20.3 ppm (ss) in those last runs.
 
 Preset, gain and duty
 ---------------------

@@ -5,8 +5,8 @@ The PI filter's integral step is Kp >> ki_shift. The register ki_shift (address 
 to 6, so in tracking gear Ki = Kp/64, and acquisition gear still multiplies Kp by 4 and Ki by
 16. The gain calibration now sets Kp times the measured fine gain to 44 ppm, the new reset
 value of kp_target. The model holds the same two numbers as
-``txpll.model.fixed.INTEGRAL_SHIFT`` and ``txpll.model.calibration.KP_TARGET_PPM``, and
-txpll_core, which has no register file, ties its shift to 6.
+``txpll.model.fixed.INTEGRAL_SHIFT`` and ``txpll.model.calibration.KP_TARGET_PPM``. The first
+loop's core (txpll_core, since removed) had no register file and tied its shift to 6.
 
 What failed
 -----------
