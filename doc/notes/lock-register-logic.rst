@@ -195,12 +195,13 @@ with the open counts' slope and the mean is taken (``txpll.lock.preset_offset``,
 tests/test_lock.py with the case of ss). The replay of the ss run's own outputs with the fix
 read 1.57%, and the tt figures do not change.
 
-The second runs at ss and ff had the fix, and no whole-top count in the bench. A structural
-test of the merged decks against the whole top replaces the count (see the note on the lock
-bench's merged decks), and the osc bench keeps its whole-dco count at each corner.
+The second runs at tt, ss and ff had the fix, and no whole-top count in the bench. A
+structural test of the merged decks against the whole top replaces the count (see the note on
+the lock bench's merged decks), and the osc bench keeps its whole-dco count at each corner.
+The second run at tt gave every figure of the first to the digits printed.
 
 =============================  ===================  ===================  ===================
-Figure (schematic)             tt, first run        ss, second run       ff, second run
+Figure (schematic)             tt, second run       ss, second run       ff, second run
 =============================  ===================  ===================  ===================
 band, fine gain                79, 379.2 ppm        23, 370.4 ppm        157, 350.2 ppm
 deck_check_ppm                 23.6                 16.6                 17.5
@@ -225,12 +226,14 @@ Run                                CPU minutes  Wall minutes  Whole count  Ten c
 =================================  ===========  ============  ===========  ==========
 tt, first run                      66.2         47.5          9.3          25.9
 ss, first run                      56.3         40.2          7.5          19.3
+tt, second run                     54.5         33.5                       19.1
 ss, second run                     52.0         33.2                       17.2
 ff, second run                     73.0         48.6                       25.8
 =================================  ===========  ============  ===========  ==========
 
 Without the whole-top count the bench saves its CPU (7.5 to 9.3 minutes here, up to 38 at
-ff in earlier runs) but little wall time, because the count ran on the worker beside the
-ten cycles. The run's length is set by the band search, the loop deck's open count and the
-ten cycles in a row (10.0, 12.1 and 25.8 minutes at ff), so at ff the bench still takes more
-than the 40 minutes aimed at for three corners side by side.
+ff in earlier runs). The count ran on the worker beside the ten cycles, so it saves little
+wall time. The 14 minutes between the two runs at tt came from the machine's load, since the
+same ten cycles took 25.9 and 19.1 minutes. The run's length is set by the band search, the
+loop deck's open count and the ten cycles in a row (10.0, 12.1 and 25.8 minutes at ff), so at
+ff the bench still takes more than the 40 minutes aimed at for three corners side by side.
