@@ -99,12 +99,12 @@ div: deps
 power: deps
 	signoff sim signoff/txpll.toml power --corner tt
 
-# The hand-off bench at the three corners, then at tt with the row's 20 mismatch samples.
-# A seeded run costs about 19 CPU-minutes (its frequency decks are the same in every
-# sample), so the samples take some 6 CPU-hours and stay outside CI.
+# The hand-off bench as CI runs it: the frequency form at tt with the 20 mismatch samples of
+# the capacitance form, then the frequency form at ss and ff. One deck a run keeps two ngspice
+# runs.
 handoff: deps
-	signoff sim benches/long.toml handoff --corner tt,ss,ff --samples 0 -j 2 --out build/handoff
-	signoff sim benches/long.toml handoff --corner tt --samples 20 -j 2 --out build/handoff-samples
+	TXPLL_WORKERS=1 signoff sim signoff/txpll.toml handoff --corner tt -j 2 --out build/handoff-tt
+	TXPLL_WORKERS=1 signoff sim signoff/txpll.toml handoff --corner ss,ff --samples 0 -j 2 --out build/handoff
 
 # Block measurements, ISF, .noise and the phase-domain model at typical
 loop: deps

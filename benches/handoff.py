@@ -10,8 +10,8 @@ import sys
 import time
 from pathlib import Path
 
-from txpll import merge, osc, spice
-from txpll.handoff import CODES, TRADES, HandoffError, agreement_ppm, residual, window_frequency
+from txpll import merge, osc, spice, structure
+from txpll.handoff import CODES, TRADES, HandoffError, residual, window_frequency
 from txpll.report import figure
 from txpll.unit import UnitError, edge_capacitance, worst
 
@@ -66,7 +66,7 @@ def capacitance_deck(corner: spice.Corner) -> str:
         runs += [
             f"alterparam quarter={quarter}",
             "reset",
-            "tran 2p 7.7n 0 5p",
+            "tran 2p 7.7n 0 10p",
             f"wrdata q{quarter}.txt {' '.join(VECTORS)}",
             "let points = length(time)",
             f'echo "RESULT points_q{quarter} $&points"',
@@ -143,9 +143,6 @@ EDGE_NS = 0.1
 # The strobe pulses after the data line has settled.
 STROBE_NS = (0.3, 1.3)
 
-CHECK_BAND = BANDS[0]
-CHECK_PPM = 100.0
-
 
 def period_ns(band, corner_name):
     fastest, slowest = PERIOD_NS.get(corner_name, UNKNOWN_CORNER_NS)
@@ -201,7 +198,6 @@ def sources(ports, band, segments, vdd, cell_lines) -> list[str]:
         if port in ("outp", "outn", "nbias", "vdd", "vss"):
             continue
         ohms = LINE_OHMS
-        unit = re.fullmatch(r"fine_(\d+)", port)
         if port.startswith("band_"):
             value = f"{vdd * ((band >> int(port[5:])) & 1):g}"
         elif port in FINE_LINES:
@@ -209,8 +205,6 @@ def sources(ports, band, segments, vdd, cell_lines) -> list[str]:
             value = pwl([line_level(units, code) for code in codes], starts, vdd)
             # one resistor for the line, as its units' own resistors in parallel
             ohms = LINE_OHMS / len(units)
-        elif unit:
-            value = pwl([1 if int(unit.group(1)) < code.fine else 0 for code in codes], starts, vdd)
         elif port in cell_lines:
             value = f"{vdd:g}"
         elif port.startswith(("drift_row_", "drift_col_")):
@@ -234,7 +228,7 @@ def frequency_deck(corner, includes, dco_text, cell, ports, latches, band, segme
                for name, state in sorted(latches.items())]
     initial.append(f".ic v(xdco.s1p)={vdd} v(xdco.s1n)={vdd - 0.6:g}")
     return spice.fill((FOLDER / "frequency.sp").read_text(), {
-        "TITLE": f"band {band}, {'whole' if cell == 'dco' else 'merged'} dco",
+        "TITLE": f"band {band}, merged dco",
         "INCLUDES": includes,
         "DCO": dco_text,
         "VDD": vdd,
@@ -271,6 +265,65 @@ def merged_dco(level, leaves):
     return text, ports, latches
 
 
+def switching_lines(level, leaves):
+    """The row and column lines of the switching cell in the whole dco."""
+    drift, row_index, col_index = osc.drift_cells(level, leaves)
+    for line in spice.joined_lines(level):
+        positional = [word for word in line.split() if "=" not in word]
+        if positional and positional[0] == drift[SWITCHING_CELL]:
+            nets = positional[1:-1]
+            return nets[row_index], nets[col_index]
+    raise HandoffError(f"the dco has no instance line for drift cell {SWITCHING_CELL}")
+
+
+def drive_labels(ports, selected):
+    """Control nets onto what drives them in these decks: a fine unit onto its line, and a
+    drift row or column onto the held high or low level."""
+    lines = {f"fine_{unit}": line for line, units in FINE_LINES.items() for unit in units}
+    labels = {}
+    for port in ports:
+        if port in lines:
+            labels[port] = lines[port]
+        elif port.startswith(("drift_row_", "drift_col_")):
+            labels[port] = "drift_high" if port in selected else "drift_low"
+    return labels
+
+
+def tied_dco(level, leaves):
+    """The whole dco with every held drift cell tied on its own, as merged_dco ties their groups."""
+    drift, _, _ = osc.drift_cells(level, leaves)
+    cells = merge.subckts(leaves)
+    if "drift_cell" not in cells:
+        raise HandoffError("the netlist holds no drift_cell")
+    ports, body = cells["drift_cell"]
+    text = ""
+    for state in (True, False):
+        name = f"drift_cell__{'set' if state else 'clear'}"
+        kept = osc.tied_drift_cell(body, osc.RAILS[0] if state else osc.RAILS[1], set(ports))
+        text += f".subckt {name} {' '.join(ports)}\n" + "\n".join(kept) + f"\n.ends {name}\n"
+    held = {instance: cell in SET_CELLS for cell, instance in drift.items() if cell != SWITCHING_CELL}
+    lines = []
+    for line in spice.joined_lines(level):
+        words = line.split()
+        if words and words[0] in held:
+            suffix = "set" if held[words[0]] else "clear"
+            words = [f"drift_cell__{suffix}" if word.lower() == "drift_cell" else word for word in words]
+        lines.append(" ".join(words))
+    return text + "\n".join(lines) + "\n"
+
+
+def check_merge(level, leaves, merged_text):
+    """The merged dco against the whole one with its held cells tied, node by node.
+
+    Returns the kit devices compared (m counted). The tie itself is checked in frequency
+    by the osc bench, whose merged decks tie their held groups in the same way.
+    """
+    whole = tied_dco(level, leaves)
+    return structure.check(leaves + whole, "dco", leaves + merged_text, "dco_merged",
+                           drive_labels(merge.ports(level, "dco"), switching_lines(level, leaves)),
+                           drive_labels(merge.ports(merged_text, "dco_merged"), osc.MOVING_LINES))
+
+
 def segment_frequencies(path, segments) -> dict:
     data = spice.read_wrdata(path)
     if data.ndim != 2 or data.shape[1] != 2:
@@ -279,36 +332,24 @@ def segment_frequencies(path, segments) -> dict:
             for code, _, measure, stop in segments}
 
 
-def frequency_form(corner: spice.Corner, check_whole: bool):
-    """Trades by quarter and direction on nominal devices, and the merged deck against the whole dco."""
+def frequency_form(corner: spice.Corner):
+    """Trades by quarter and direction on nominal devices, on the merged dco."""
     leaves = corner.netlist.read_text(errors="replace")
-    level_path = corner.cell_path("dco")
-    level = level_path.read_text()
+    level = corner.cell_path("dco").read_text()
     includes = f'.include "{nominal_header(corner)}"\n.include "{corner.netlist}"'
     text, ports, latches = merged_dco(level, leaves)
+    devices = check_merge(level, leaves, text)
     merged_path = corner.run_dir / "dco_merged.spice"
     merged_path.write_text(text)
-    devices = merge.device_count(leaves + text, "dco_merged")
-    print(f"merged dco: {devices} kit device lines", file=sys.stderr)
+    print(f"merged dco: {merge.device_count(leaves + text, 'dco_merged')} kit device lines, "
+          f"the same {devices} devices a node as the whole dco", file=sys.stderr)
 
     dco_text = f'.include "{merged_path}"'
     plans = {band: schedule(band, corner.name) for band in BANDS}
     jobs = [(frequency_deck(corner, includes, dco_text, "dco_merged", ports, latches, band, plan,
                             osc.MOVING_LINES), f"band_{band}")
             for band, plan in plans.items()]
-
-    # The whole dco runs the first window of the first band, and goes first because it is the longest deck.
-    if check_whole:
-        drift, _, _ = osc.drift_cells(level, leaves)
-        whole_latches = {name: cell in SET_CELLS for cell, name in drift.items()}
-        row, column = divmod(SWITCHING_CELL, 8)
-        deck = frequency_deck(corner, includes, f'.include "{level_path}"', "dco", merge.ports(level, "dco"),
-                              whole_latches, CHECK_BAND, plans[CHECK_BAND][:1],
-                              (f"drift_row_{row}", f"drift_col_{column}"))
-        jobs.insert(0, (deck, "whole", (), True))
-
-    # A mismatch sample runs its decks one at a time, because signoff runs the samples side by side.
-    results = spice.run_many(jobs, corner.run_dir, workers=1 if corner.seed is not None else None)
+    results = spice.run_many(jobs, corner.run_dir)
     for job, result in zip(jobs, results):
         if result.get("points", 0) < 1000:
             raise HandoffError(f"{job[1]} wrote too few points")
@@ -317,22 +358,11 @@ def frequency_form(corner: spice.Corner, check_whole: bool):
 
     frequencies = {band: segment_frequencies(corner.run_dir / f"band_{band}" / "wave.txt", plan)
                    for band, plan in plans.items()}
-    residuals = {(band, direction): residual(frequencies[band], direction)
-                 for band in BANDS for direction in TRADES}
     for band in BANDS:
         print(f"band {band}: " + ", ".join(f"fine {code.fine} cell {'set' if code.cell_set else 'clear'} "
                                            f"{frequency / 1e9:.7f} GHz"
                                            for code, frequency in frequencies[band].items()), file=sys.stderr)
-
-    agreement = None
-    if check_whole:
-        first = plans[CHECK_BAND][:1]
-        whole = segment_frequencies(corner.run_dir / "whole" / "wave.txt", first)
-        code = first[0][0]
-        agreement = agreement_ppm(frequencies[CHECK_BAND][code], whole[code])
-        print(f"whole dco at band {CHECK_BAND}, fine {code.fine}: {whole[code] / 1e9:.7f} GHz, merged "
-              f"{agreement:+.2f} ppm", file=sys.stderr)
-    return residuals, agreement
+    return {(band, direction): residual(frequencies[band], direction) for band in BANDS for direction in TRADES}
 
 
 def main(argv=None) -> int:
@@ -342,37 +372,30 @@ def main(argv=None) -> int:
     begin = time.monotonic()
     try:
         corner = spice.Corner.from_env()
-        capacitance = capacitance_form(corner)
-        # A mismatch sample has no whole deck of its own to agree with, so only the
-        # corner runs compare the merged deck with the whole one.
-        frequency, agreement = frequency_form(corner, check_whole=corner.seed is None)
+        # A corner run holds the systematic part and a mismatch sample the random part, so a
+        # sample never repeats the nominal frequency decks.
+        if corner.seed is None:
+            frequency = frequency_form(corner)
+        else:
+            capacitance = capacitance_form(corner)
     except ERRORS as error:
         print(f"handoff bench failed: {error}", file=sys.stderr)
         return 1
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"frequency form on nominal devices, capacitance form "
-          f"{'without mismatch' if corner.seed is None else f'with the mismatch of seed {corner.seed}'}; "
+    print(f"{'frequency form on nominal devices' if corner.seed is None else f'capacitance form with the mismatch of seed {corner.seed}'}; "
           f"{(time.monotonic() - begin) / 60:.1f} minutes", file=sys.stderr)
 
-    figure("residual_cap_units", worst(capacitance))
-    for quarter, value in zip(QUARTERS, capacitance):
-        figure(f"residual_cap_q{quarter}_units", value)
-    figure("residual_freq_units", worst(frequency.values()))
-    for quarter, band in enumerate(BANDS):
-        for direction in TRADES:
-            figure(f"residual_freq_q{quarter}_{direction}_units", frequency[band, direction])
-    # each trade with its own quarter's capacitance residual
-    figure("residual_units", worst(frequency[band, direction] + capacitance[quarter]
-                                   for quarter, band in enumerate(BANDS) for direction in TRADES))
-    failed = False
-    if agreement is not None:
-        figure("merge_check_ppm", agreement)
-        if abs(agreement) > CHECK_PPM:
-            print(f"handoff bench failed: the merged dco runs {agreement:+.1f} ppm from the whole dco, "
-                  f"more than {CHECK_PPM:g} ppm", file=sys.stderr)
-            failed = True
+    if corner.seed is None:
+        figure("residual_freq_units", worst(frequency.values()))
+        for quarter, band in enumerate(BANDS):
+            for direction in TRADES:
+                figure(f"residual_freq_q{quarter}_{direction}_units", frequency[band, direction])
+    else:
+        figure("residual_units", worst(capacitance))
+        for quarter, value in zip(QUARTERS, capacitance):
+            figure(f"residual_cap_q{quarter}_units", value)
     figure("cpu_minutes", (usage.ru_utime + usage.ru_stime) / 60)
-    return 1 if failed else 0
+    return 0
 
 
 if __name__ == "__main__":

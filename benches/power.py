@@ -1,7 +1,7 @@
 """Power bench: supply power of the analog top at 1.1 GHz, N = 22, open loop.
 
-The band and fine search runs on a merged dco, checked against the whole dco by a count of
-both at the found band. The power itself comes from the whole analog top.
+The band and fine search runs on a merged dco, checked node by node against the whole dco.
+The power itself comes from the whole analog top.
 """
 
 from __future__ import annotations
@@ -14,9 +14,9 @@ from pathlib import Path
 
 import numpy as np
 
-from txpll import measure, merge, osc, power
+from txpll import measure, merge, osc, power, structure
 from txpll.report import figure
-from txpll.spice import Corner, SpiceError, fill, read_wrdata, run, run_many
+from txpll.spice import Corner, SpiceError, fill, read_wrdata, run
 
 TEMPLATES = Path(__file__).with_name("power")
 LEAVES = ("osc_stage", "bias", "band_array", "fine_unit", "drift_cell", "unit_decode",
@@ -132,11 +132,23 @@ def step():
 # Band and fine search
 
 # The search deck holds fine 24 or 48, so units 0 to 23 and 24 to 47 each share a line and
-# its units and the mid-code drift cells merge. A count of both forms at the found band
-# checks the merge.
-CHECK_FIRST_RISE = 3
-CHECK_LAST_RISE = 13
-CHECK_PPM = 100.0
+# its units and the mid-code drift cells merge.
+
+def merged_dco(level, leaves):
+    """The search deck's dco, its ports, its latches and {line: (first unit, last unit)}."""
+    groups = {f"fine_line_{first}": (first, last)
+              for first, last in osc.line_groups([FINE_START, FINE_OTHER], power.FINE_UNITS)}
+    nets = {f"fine_{unit}": line for line, (first, last) in groups.items() for unit in range(first, last + 1)}
+    text, merged_ports, latches = osc.merged_dco(level, leaves, set(range(DRIFT_SET)), nets)
+    return text, merged_ports, latches, groups
+
+
+def check_merge(level, leaves):
+    """The merged search dco against the whole dco, node by node, with every drift line held low."""
+    text, _, _, groups = merged_dco(level, leaves)
+    low = {line: "line_low" for line in drift_lines()}
+    lines = {f"fine_{unit}": line for line, (first, last) in groups.items() for unit in range(first, last + 1)}
+    return structure.check(leaves + level, "dco", leaves + text, "dco_merged", {**lines, **low}, low)
 
 
 def dco_part(corner, merged):
@@ -158,13 +170,10 @@ def dco_part(corner, merged):
 
     level = corner.cell_path("dco").read_text()
     leaves = corner.netlist.read_text(errors="replace")
-    nets = {}
-    for first, last in osc.line_groups([FINE_START, FINE_OTHER], power.FINE_UNITS):
-        line = f"fine_line_{first}"
-        nets.update({f"fine_{unit}": line for unit in range(first, last + 1)})
+    text, merged_ports, latches, groups = merged_dco(level, leaves)
+    for line, (first, last) in groups.items():
         controls.append(f"v{line} {line}_src 0 {{vdd*min(max(fine_code-{first},0),1)}}")
         controls.append(f"r{line} {line}_src {line} {1000 / (last - first + 1):g}")
-    text, merged_ports, latches = osc.merged_dco(level, leaves, set(range(DRIFT_SET)), nets)
     call = "xdco " + " ".join({"outp": "dco_p", "outn": "dco_n", "vss": "0"}.get(port, port)
                               for port in merged_ports) + " dco_merged"
     lines = [f".ic v(xdco.{name}.{STATE})={corner.vdd if on else 0:g} "
@@ -203,17 +212,6 @@ def search_deck(corner, merged):
     })
 
 
-def count_deck(corner, merged, band, frequency):
-    stop = (CHECK_LAST_RISE + 1.5) / frequency
-    return ring_deck(corner, merged, f"count at band {band}, fine {FINE_START}", band, FINE_START, "count.ctl", {
-        "STEP": f"{step():.4e}",
-        "STOP": f"{stop:.4e}",
-        "LEVEL": f"{corner.vdd / 2:g}",
-        "FIRST_RISE": CHECK_FIRST_RISE,
-        "LAST_RISE": CHECK_LAST_RISE,
-    })
-
-
 def search(corner, merged):
     results = simulate(search_deck(corner, merged), "search", corner, not merged)
     for key in ("band", "f_start", "f_other", "ring_power"):
@@ -223,18 +221,6 @@ def search(corner, merged):
     code, exact = power.fine_code(F_TARGET, FINE_START, results["f_start"], FINE_OTHER, results["f_other"])
     return {"band": band, "fine": code, "fine_exact": exact, "f_start": results["f_start"],
             "f_other": results["f_other"], "ring_mw": results["ring_power"] * 1e3}
-
-
-def merge_check(corner, band, frequency):
-    """ppm of the merged search deck's count against the whole one's, at the found band and fine 24."""
-    jobs = [(count_deck(corner, merged, band, frequency), name, (), not merged)
-            for merged, name in ((False, "count_whole"), (True, "count_merged"))]
-    whole, merged = run_many(jobs, corner.run_dir / "power")
-    for name, results in (("count_whole", whole), ("count_merged", merged)):
-        check_initial(name, corner)
-        if "f_count" not in results:
-            raise SpiceError(f"the {name} run printed no f_count")
-    return (merged["f_count"] / whole["f_count"] - 1) * 1e6, whole["f_count"]
 
 
 # Whole analog top
@@ -293,16 +279,15 @@ def main() -> int:
 
         # mismatch samples use the whole dco
         merged = corner.seed is None
+        if merged:
+            devices = check_merge(corner.cell_path("dco").read_text(), corner.netlist.read_text(errors="replace"))
+            print(f"merged search dco: the same {devices} kit devices a node as the whole dco", file=sys.stderr)
         found = search(corner, merged)
         searched = time.monotonic()
         print(f"band {found['band']}: {found['f_start'] / 1e9:.5f} GHz at fine {FINE_START}, "
               f"{found['f_other'] / 1e9:.5f} GHz at fine {FINE_OTHER}, fine code {found['fine']} "
               f"({found['fine_exact']:.2f}), {(searched - begin) / 60:.1f} minutes", file=sys.stderr)
 
-        check = merge_check(corner, found["band"], found["f_start"]) if merged else None
-        if check is not None:
-            print(f"band {found['band']}, fine {FINE_START}: whole dco {check[1] / 1e9:.7f} GHz, merged "
-                  f"{check[0]:+.2f} ppm", file=sys.stderr)
         top = top_run(corner, found["band"], found["fine"])
     except (SpiceError, power.PowerError, osc.OscError, merge.MergeError, ValueError, OSError) as error:
         print(f"power bench failed: {error}", file=sys.stderr)
@@ -312,8 +297,6 @@ def main() -> int:
     print(f"top run: {top['points']:.0f} points, window {start * 1e9:.2f} to {end * 1e9:.2f} ns, "
           f"{(time.monotonic() - searched) / 60:.1f} minutes", file=sys.stderr)
 
-    if check is not None:
-        figure("merge_check_ppm", check[0])
     figure("total_mw", top["total_mw"])
     figure("f_ghz", top["f_out"] / 1e9)
     figure("band", found["band"])
@@ -323,10 +306,6 @@ def main() -> int:
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     figure("cpu_minutes", (usage.ru_utime + usage.ru_stime) / 60)
 
-    if check is not None and abs(check[0]) > CHECK_PPM:
-        print(f"power bench failed: the merged search deck runs {check[0]:+.1f} ppm from the whole dco, "
-              f"more than {CHECK_PPM:g} ppm", file=sys.stderr)
-        return 1
     error = top["f_out"] / F_TARGET - 1
     if abs(error) > TOLERANCE:
         print(f"power bench failed: the ring ran at {top['f_out'] / 1e9:.5f} GHz, {error * 100:+.2f}% "

@@ -3,8 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from txpll.handoff import (CODES, TRADES, Code, HandoffError, agreement_ppm, residual,
-                           window_frequency)
+from txpll.handoff import CODES, TRADES, Code, HandoffError, residual, window_frequency
 
 
 def sine(frequency, cycles=30, points=50, phase=0.3):
@@ -91,9 +90,3 @@ def test_missing_or_garbled_frequency_fails():
     with pytest.raises(HandoffError):
         residual(ring(16.0), "sideways")
 
-
-def test_agreement_in_ppm_keeps_its_sign():
-    assert agreement_ppm(1.0001e9, 1.0e9) == pytest.approx(100.0, rel=1e-6)
-    assert agreement_ppm(1.0e9, 1.0001e9) == pytest.approx(-99.99, rel=1e-4)
-    with pytest.raises(HandoffError):
-        agreement_ppm(0.0, 1.0e9)

@@ -92,7 +92,7 @@ def test_merged_dco_keeps_one_latch_and_lines_of_one_kind(tmp_path):
 
 
 def test_every_port_gets_a_source():
-    ports = ["outp", "outn", "band_7", "band_0", "fine_low", "fine_30", "drift_row_1", "drift_col_5",
+    ports = ["outp", "outn", "band_7", "band_0", "fine_low", "drift_row_1", "drift_col_5",
              "drift_data", "drift_strobe", "vdd", "vss"]
     lines = bench.sources(ports, 127, bench.schedule(127, "tt"), 1.8, ("drift_row_1", "drift_col_2"))
     named = {line.split()[0] for line in lines}
@@ -100,8 +100,10 @@ def test_every_port_gets_a_source():
     assert "v_band_7 band_7_src 0 0" in lines and "v_band_0 band_0_src 0 1.8" in lines
     assert "v_drift_row_1 drift_row_1_src 0 1.8" in lines and "v_drift_col_5 drift_col_5_src 0 0" in lines
     assert "r_fine_low fine_low_src fine_low 125" in lines
-    with pytest.raises(HandoffError, match="no source"):
-        bench.sources(["clock"], 127, bench.schedule(127, "tt"), 1.8, ())
+    # the merged dco has no single fine unit left
+    for port in ("clock", "fine_30"):
+        with pytest.raises(HandoffError, match="no source"):
+            bench.sources([port], 127, bench.schedule(127, "tt"), 1.8, ())
 
 
 # Reading the decks
@@ -194,3 +196,86 @@ def test_garbled_capacitance_wave_fails(tmp_path):
     _capacitance_wave(tmp_path / "swapped.txt", 1.8, -2, 16)
     with pytest.raises(bench.UnitError, match="not positive"):
         bench.capacitance_residual(tmp_path / "swapped.txt", 1.8)
+
+
+# Runs
+
+def _environment(monkeypatch, tmp_path, seed):
+    corner = _corner(tmp_path, seed=seed)
+    for key, value in (("SIGNOFF_CORNER", "tt"), ("SIGNOFF_PROCESS", "tt"), ("SIGNOFF_VDD", "1.8"),
+                       ("SIGNOFF_TEMP", "27"), ("SIGNOFF_HEADER", str(corner.header)),
+                       ("SIGNOFF_NETLIST", str(corner.netlist)), ("SIGNOFF_DIR", str(corner.run_dir))):
+        monkeypatch.setenv(key, value)
+    if seed is None:
+        monkeypatch.delenv("SIGNOFF_SEED", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_SEED", str(seed))
+
+
+def _refuse(message):
+    def refuse(corner):
+        raise AssertionError(message)
+    return refuse
+
+
+def _figures(text):
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in text.splitlines() if " = " in line}
+
+
+@pytest.mark.parametrize("quarters, expected", [([0.01, -0.03, 0.02, 0.0], -0.03), ([0.01, 0.03, -0.02, 0.0], 0.03)])
+def test_a_sample_runs_the_capacitance_form_alone(monkeypatch, tmp_path, capsys, quarters, expected):
+    _environment(monkeypatch, tmp_path, 7)
+    monkeypatch.setattr(bench, "capacitance_form", lambda corner: quarters)
+    monkeypatch.setattr(bench, "frequency_form", _refuse("a sample ran the frequency decks"))
+    assert bench.main([]) == 0
+    figures = _figures(capsys.readouterr().out)
+    assert figures["residual_units"] == pytest.approx(expected)
+    assert figures["residual_cap_q1_units"] == pytest.approx(quarters[1])
+    assert not any(name.startswith("residual_freq") for name in figures)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_a_corner_run_prints_the_worst_trade_with_its_sign(monkeypatch, tmp_path, capsys, sign):
+    _environment(monkeypatch, tmp_path, None)
+    trades = {(band, direction): 0.01 for band in bench.BANDS for direction in TRADES}
+    trades[bench.BANDS[2], "down"] = 0.06 * sign
+    trades[bench.BANDS[1], "up"] = -0.05 * sign
+    monkeypatch.setattr(bench, "frequency_form", lambda corner: trades)
+    monkeypatch.setattr(bench, "capacitance_form", _refuse("a corner run ran the capacitance form"))
+    assert bench.main([]) == 0
+    figures = _figures(capsys.readouterr().out)
+    assert figures["residual_freq_units"] == pytest.approx(0.06 * sign)
+    assert figures["residual_freq_q2_down_units"] == pytest.approx(0.06 * sign)
+    assert "residual_units" not in figures
+
+
+def test_a_failed_form_fails_the_run(monkeypatch, tmp_path, capsys):
+    _environment(monkeypatch, tmp_path, 3)
+
+    def failed(corner):
+        raise spice.SpiceError("ngspice exited with 1")
+
+    monkeypatch.setattr(bench, "capacitance_form", failed)
+    assert bench.main([]) == 1
+    assert "residual_units" not in capsys.readouterr().out
+
+
+# Structural check of the merged dco
+
+def test_drive_labels_follow_the_deck_sources():
+    ports = ["fine_0", "fine_23", "fine_24", "fine_47", "drift_row_2", "drift_col_0", "drift_col_1", "band_3"]
+    labels = bench.drive_labels(ports, ("drift_row_2", "drift_col_0"))
+    assert labels == {"fine_0": "fine_set", "fine_23": "fine_mid", "fine_24": "fine_mid", "fine_47": "fine_clear",
+                      "drift_row_2": "drift_high", "drift_col_0": "drift_high", "drift_col_1": "drift_low"}
+
+
+def test_held_cells_are_tied_on_their_own_and_the_switching_cell_is_whole(tmp_path):
+    corner = _corner(tmp_path)
+    leaves = corner.netlist.read_text()
+    level = (ROOT / "cells" / "dco.spice").read_text()
+    text = bench.tied_dco(level, leaves)
+    body = merge.subckts(text)["dco"][1]
+    calls = [line.split()[-1] for line in body if line.startswith("xd")]
+    assert calls.count("drift_cell__set") == len(bench.SET_CELLS)
+    assert calls.count("drift_cell") == 1
+    assert bench.switching_lines(level, leaves) == ("drift_row_2", "drift_col_0")

@@ -243,11 +243,3 @@ def test_merged_search_deck_shares_lines_and_presets_the_groups(tmp_path):
     assert len(re.findall(r"^vfine_\d+ ", whole, re.MULTILINE)) == 48
     assert len(re.findall(r"^\.ic v\(xdco\.xd\d+\.state\)", whole, re.MULTILINE)) == 32
 
-
-def test_count_deck_holds_the_found_band(tmp_path):
-    from tests.test_osc import _corner
-    bench = _bench()
-    text = bench.count_deck(_corner(tmp_path), True, 40, 1.1e9)
-    assert ".param band_code=40 fine_code=24" in text
-    assert f"tran {bench.step():.4e} {14.5 / 1.1e9:.4e}" in text
-    assert "rise=3" in text and "rise=13" in text

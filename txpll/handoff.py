@@ -91,10 +91,3 @@ def residual(frequencies, direction) -> float:
     change = (_frequency(frequencies, after) - _frequency(frequencies, before)) / gain
     return -change if after.cell_set else change
 
-
-def agreement_ppm(merged, whole) -> float:
-    """Merged deck's frequency against the whole deck's, in ppm."""
-    for name, value in (("merged", merged), ("whole", whole)):
-        if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value) or value <= 0:
-            raise HandoffError(f"{name} frequency {value!r} is not a positive number")
-    return (merged / whole - 1.0) * 1e6

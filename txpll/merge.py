@@ -112,6 +112,18 @@ def _scaled_value(text: str, factor: float) -> str:
     return f"{spice_number(text) * factor:.6g}"
 
 
+def device_count_of(name: str, values: dict, key: str) -> int:
+    """The whole count that parameter key (m or mult) gives a kit device, 1 when it is absent."""
+    text = values.get(key, "1")
+    try:
+        count = spice_number(text)
+    except MergeError:
+        raise MergeError(f"{name} has {key}={text}, which is not a number") from None
+    if count != int(count) or count < 1:
+        raise MergeError(f"{name} has {key}={text}, which is not a whole count")
+    return int(count)
+
+
 def _scale_device(line: str, factor: int) -> str:
     name, nets, cell, parameters = _instance(line)
     if not cell.lower().startswith(KIT_PREFIX):
@@ -123,14 +135,7 @@ def _scale_device(line: str, factor: int) -> str:
         values[key.lower()] = value
         order.append(key.lower())
     for key in ("m", "mult"):
-        old = values.get(key, "1")
-        try:
-            count = spice_number(old)
-        except MergeError:
-            raise MergeError(f"{name} has {key}={old}, which is not a number") from None
-        if count != int(count) or count < 1:
-            raise MergeError(f"{name} has {key}={old}, which is not a whole count")
-        values[key] = str(int(count) * factor)
+        values[key] = str(device_count_of(name, values, key) * factor)
         if key not in order:
             order.append(key)
     return " ".join([name, *nets, cell] + [f"{key}={values[key]}" for key in order])
