@@ -4,8 +4,22 @@ Hand-off bench in frequency
 The hand-off bench (bench handoff) measures one drift cell against the sixteen fine units
 that the tracker trades for it. The residual splits into a systematic part, which we take
 from the dco's open-loop frequency on nominal devices, and a random part, which we take from
-the switched capacitance of the same units and cell with each device's own mismatch. The
-bench prints the two apart, and residual_units as their sum quarter by quarter.
+the switched capacitance of the same units and cell with each device's own mismatch. The two
+are judged apart, each at half of the specification's unit, so together they hold its one
+unit by plain addition:
+
+==================  ==============================  ==========================================
+Row                 Figure                          Held to
+==================  ==============================  ==========================================
+handoff_frequency   handoff.residual_freq_units     plus or minus 0.5 unit at tt, ss and ff
+handoff_random      handoff.residual_units          plus or minus 0.5 unit at 3 sigma, 20
+                                                    samples at tt
+handoff_residual    handoff.residual_units          the specification's one unit at 3 sigma,
+                                                    on the same samples
+==================  ==============================  ==========================================
+
+A corner run (no seed) runs the frequency form alone, and a mismatch sample the capacitance
+form alone, so no sample repeats the nominal frequency decks.
 
 Frequency form
 --------------
@@ -73,29 +87,32 @@ latch, and the bench fails if the merged dco holds any other latch. The merged d
 1029 kit device lines against 3499 in the whole one (the previous form, with the 24 trading
 units as separate instances and full drift groups, held 1893).
 
-Every corner run (no seed) also runs the whole dco for the first window of band 63 (fine
-36, cell 16 clear) at the same step and times, and prints the merged deck's frequency
-against it as merge_check_ppm. The bench fails beyond 100 ppm.
+Before it simulates, every corner run checks the merged dco node by node against the whole
+dco with each held drift cell tied on its own (``txpll.structure``, note on merged dco decks),
+with the fine lines and the held drift lines labelled by what drives them in these decks. On
+the cells of this commit both hold 10774 kit devices counted by m. The bench fails on any difference,
+and no whole dco is counted in this bench any more. Until the structural check came in, every
+corner run also counted the whole dco for the first window of band 63 and read the merged
+deck within +0.57 to +2.84 ppm of it (results below).
 
 Mismatch
 --------
 
 The frequency decks always run on nominal devices. The bench copies the corner's model
 header with the kit's mismatch switch set off (``.param MC_MM_SWITCH=0``) and fails if the
-header does not set that switch exactly once. A merged group therefore never draws mismatch,
-and in a seeded run the frequency form repeats the nominal decks of the tt corner run and
-gives the same systematic part.
+header does not set that switch exactly once, so a merged group never draws mismatch.
 
-The random part comes from the capacitance form, which runs on the corner's own header, so
-in a seeded run it carries that sample's mismatch. Fine units 20 to 35 and cell 16 are each
-their own instance on driven nodes (a CML swing between vdd and vdd - 0.5 V), and the form
-compares the capacitance that cell 16 switches with that of the sixteen units, in units of
-their mean, at each quarter. It counts two rising and two falling edges before the switch
-and as many after it. Without mismatch it reads within 0.005 units of zero at every corner,
-so almost all of a seeded run's capacitance residual is that sample's mismatch.
+The random part comes from the capacitance form, which a mismatch sample runs on its own
+header, so it carries that sample's mismatch. Fine units 20 to 35 and cell 16 are each their
+own instance on driven nodes (a CML swing between vdd and vdd - 0.5 V), and the form compares
+the capacitance that cell 16 switches with that of the sixteen units, in units of their mean,
+at each quarter. It counts two rising and two falling edges before the switch and as many
+after it. Without mismatch it reads within 0.005 units of zero at every corner (results
+below), so almost all of a sample's residual is its mismatch.
 
-A seeded run has no whole deck with the same draws to agree with, and its merged deck is
-nominal, so the merge check runs only in the corner runs.
+The deck runs at reltol 1e-4 with a 10 ps ceiling on the step. Seed 1 read +0.0003, +0.0062,
++0.0058 and +0.0056 units at reltol 1e-5 and 5 ps (3.1 CPU-minutes), and +0.0002, +0.0062,
++0.0058 and +0.0057 units at the new settings (1.2 CPU-minutes), on the same header and cells.
 
 Figures
 -------
@@ -103,26 +120,18 @@ Figures
 +--------------------------------+---------------------------------------------------------+
 | Figure                         | Meaning                                                 |
 +================================+=========================================================+
-| residual_freq_qQ_up_units,     | systematic part, each trade                             |
+| residual_freq_qQ_up_units,     | systematic part, each trade (corner runs)               |
 | residual_freq_qQ_down_units    |                                                         |
 +--------------------------------+---------------------------------------------------------+
-| residual_freq_units            | worst systematic trade (row handoff_frequency)          |
+| residual_freq_units            | worst systematic trade, with its sign (corner runs)     |
 +--------------------------------+---------------------------------------------------------+
-| residual_cap_qQ_units,         | random part, each quarter, and its worst                |
-| residual_cap_units             |                                                         |
+| residual_cap_qQ_units          | random part, each quarter (mismatch samples)            |
 +--------------------------------+---------------------------------------------------------+
-| residual_units                 | worst over quarters and directions of the trade plus    |
-|                                | its own quarter's capacitance residual                  |
-|                                | (row handoff_residual)                                  |
-+--------------------------------+---------------------------------------------------------+
-| merge_check_ppm                | merged dco against the whole dco (corner runs only)     |
+| residual_units                 | worst quarter of the random part, with its sign         |
+|                                | (mismatch samples)                                      |
 +--------------------------------+---------------------------------------------------------+
 | cpu_minutes                    | user and system time of the run's ngspice processes     |
 +--------------------------------+---------------------------------------------------------+
-
-residual_units adds the two parts quarter by quarter rather than adding the two worst
-figures, because the worst trade and the worst capacitance sample can sit in different
-quarters with opposite signs.
 
 Time grid
 ---------
@@ -161,6 +170,51 @@ these runs (63 and 127 at ff), which lie within 0.1% of the other two bands.
 
 Results
 -------
+
+Bench handoff in its CI form, schematic, on the cells of this commit (before the tuning
+arrays are rebuilt)
+(``signoff sim signoff/txpll.toml handoff --corner tt``, which runs the tt corner run and the
+20 samples, then ``--corner ss --samples 0`` and ``--corner ff --samples 0``). Systematic part,
+in fine units:
+
+=======  =========  ======  ======  ======
+Quarter  Direction  tt      ss      ff
+=======  =========  ======  ======  ======
+0        up         -0.013  -0.026  -0.028
+0        down       +0.036  +0.023  +0.029
+1        up         -0.056  -0.042  -0.051
+1        down       +0.004  +0.001  +0.008
+2        up         -0.060  -0.057  -0.070
+2        down       -0.037  -0.020  -0.020
+3        up         -0.046  -0.065  -0.079
+3        down       -0.032  -0.034  -0.032
+=======  =========  ======  ======  ======
+
+residual_freq_units is -0.060 (tt), -0.065 (ss) and -0.079 (ff), so row handoff_frequency is met
+at every corner. The frequency decks are those of the first form, and every trade at tt and
+ss repeats its earlier figure to the printed digit.
+
+Random part, 20 samples at tt (capacitance form with each sample's mismatch):
+
+==============================  =======  =======  =======  =======  ==============
+Figure                          q0       q1       q2       q3       residual_units
+==============================  =======  =======  =======  =======  ==============
+mean                            -0.0023  -0.0007  +0.0003  -0.0002  -0.0019
+sigma                           0.0121   0.0103   0.0106   0.0092   0.0137
+==============================  =======  =======  =======  =======  ==============
+
+The samples' residual_units run from -0.028 to +0.017, and mean plus or minus 3 sigma is
+-0.043 to +0.039 units, so rows handoff_random (0.5 unit) and handoff_residual (the
+specification's one unit) are met. With the worst systematic trade the two parts add to
+about 0.12 units. The kit models a thin-oxide gate capacitor's mismatch only through its
+threshold, which barely moves it in strong inversion, so this matching is optimistic and the
+datasheet must say so.
+
+Results of the first form
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Before the bench came into CI, every run ran both forms, and residual_units added them
+quarter by quarter.
 
 Bench handoff, schematic, frequency form on nominal devices, capacitance form without
 mismatch (``signoff sim signoff/txpll.toml handoff --corner C --samples 0``, before the bench moved to the
@@ -216,6 +270,37 @@ Cost
 ----
 
 CPU-minutes are the bench's own cpu_minutes figure (user and system time of its ngspice
+processes), on the shared machine at a load of 9 to 11 on 8 cores, with one ngspice process
+a bench run (``TXPLL_WORKERS=1``, ``-j 2`` for tt with its samples). Deck seconds are
+ngspice's analysis time, which includes waits for a core.
+
+===================  ============  =====================  ==========================
+Run                  CPU-minutes   Wall minutes           Decks
+===================  ============  =====================  ==========================
+tt corner run        15.9          about 18                four, 228 to 284 s each
+ss corner run        14.7          18.1                    four, 251 to 270 s each
+ff corner run        17.3          18.4                    four, 249 to 322 s each
+20 samples at tt     1.16 to 1.85  1.4 to 3.0 each         one capacitance deck each
+                     (29.9 in all)
+===================  ============  =====================  ==========================
+
+The tt command with its samples took 37.5 minutes of wall time and 46.1 CPU-minutes with
+signoff itself. A corner run's merged decks hold about 1.0 GB and 6180 time points, at about
+40 ms a point. The capacitance deck holds 0.46 GB and about 6600 points over its four
+quarters. Each quarter is a new circuit (``alterparam`` and ``reset``), and the analysis time
+that the run prints (24 to 31 s) is the last quarter's alone. We also tried all four quarters
+in one transient, with band[7:6] stepped at the start of each 8 ns segment. At reltol 1e-5
+that deck had used 5.5 CPU-minutes on seed 1 when we stopped it, against 3.1 for the four
+separate quarters, so the deck keeps one transient a quarter.
+
+The bench's CI cost is therefore about 78 CPU-minutes (three corner runs and 20
+samples), against 6.3 CPU-hours of samples in the first form. The whole-dco check, 198 to
+333 s and 2.96 GB a corner, is gone.
+
+Cost of the first form
+~~~~~~~~~~~~~~~~~~~~~~
+
+CPU-minutes are the bench's own cpu_minutes figure (user and system time of its ngspice
 processes), on the shared machine at a load of 9 to 15 on 8 cores. Deck seconds are
 ngspice's analysis time, which includes waits for a core.
 
@@ -235,8 +320,9 @@ final                       tt, seed 1  50.5          20.1         20.4   one at
 final                       tt, seed 2  50.5          17.6         17.6   one at a time
 ==========================  ==========  ============  ===========  =====  ================================
 
-Within a run the capacitance deck took 47 to 60 s (0.45 GB), the whole-dco check 198 to
-333 s (2.96 GB), and each merged band deck 198 to 343 s (1.0 GB) for about 6100 points.
+Within a run the capacitance deck's last quarter took 47 to 60 s (0.45 GB), the whole-dco
+check 198 to 333 s (2.96 GB), and each merged band deck 198 to 343 s (1.0 GB) for about 6100
+points.
 
 A seeded run is the capacitance form (about 1 CPU-minute) and the four nominal frequency
 decks (about 4 each), so it takes 17.5 to 20 CPU-minutes against the 4 that CI can give it.
@@ -245,6 +331,4 @@ the 20 cycles that each of the 16 windows needs. The row's 20 samples therefore 
 6.3 CPU-hours, and the three corner runs another 76 CPU-minutes, against about 12 CPU-hours
 for the previous form. Two seeded runs side by side each take 18 to 20 minutes of wall time.
 
-The bench therefore stays outside CI, in the configuration for long benches
-(``make handoff`` runs the three corners, then the 20 samples at tt), and the capacitance form
-no longer runs in CI on its own, since no row reads it.
+That kept the bench outside CI until each sample ran the capacitance form alone.

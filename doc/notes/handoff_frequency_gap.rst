@@ -26,7 +26,7 @@ Fix
 
 The frequency form of the hand-off bench switches one drift cell against the sixteen fine
 units that the tracker trades (codes 36 down to 20, and 12 up to 28) at the end of every
-quarter, with 23-period windows on a settled bias, and runs outside CI as bench handoff (note on
-the hand-off in frequency). At tt without mismatch the worst trade is -0.072 units, so the step
-that the ring sweep showed at code 24 does not survive long windows. The row
-handoff_residual stays pending until its 20 seeded runs are in CI.
+quarter, with 23-period windows on a settled bias (note on the hand-off in frequency). At tt
+without mismatch the worst trade is -0.072 units, so the step that the ring sweep showed at
+code 24 does not survive long windows. The bench now runs in CI: the frequency form at every
+corner and the capacitance form alone in each of the 20 mismatch samples.

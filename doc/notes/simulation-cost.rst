@@ -202,6 +202,13 @@ most of its cost, so the bench keeps the merged search with its check. The top r
 whole: merging it would need a merged copy of txpll_analog and a check of its own, for one
 reference cycle.
 
+The two counts are gone since the merged search dco is checked node by node against the
+whole dco (note on merged dco decks), which takes under a second. On the cells of this commit
+(``signoff sim signoff/txpll.toml power --corner tt``, one ngspice process, load about 10 on
+8 cores) the bench took 5.96 minutes and 5.18 CPU-minutes, against 8.7 and 8.2 with the
+counts: search 1.2 minutes, top run 4.7 minutes (1344 points). It found band 53, fine 32, and
+15.72 mW at 1.1006 GHz, as before.
+
 Other benches
 -------------
 
@@ -225,16 +232,19 @@ loop                       tt        20.6            the noise module's whole dc
                                                      the merge check, saving 5.1
 loop                       ss        20.4
 loop                       ff        27.5
-handoff, corner run        tt        24.6            four nominal merged decks of 1.0 GB and
-                                                     the whole-dco check
-handoff, seeded run        tt        17.6 to 20.1    so 20 samples need about 6.3 CPU-hours
+handoff, corner run        tt        15.9            four nominal merged decks of 1.0 GB, no
+                                                     whole dco (24.6 with it, before)
+handoff, corner run        ss        14.7
+handoff, corner run        ff        17.3
+handoff, mismatch sample   tt        1.16 to 1.85    the capacitance form alone (17.6 to 20.1
+                                                     with the frequency decks, before)
 logic                      none      about 10        a million locked cycles in cocotb 6.5
 =========================  ========  ==============  ===========================================
 
-The hand-off bench therefore runs outside CI (``make handoff``, configuration
-benches/long.toml) and its row stays pending. Its seeded runs repeat the same nominal
-frequency decks, which are most of their cost. The loop bench joined CI once it fell to about
-20 CPU-minutes a corner. The decks that hold the co-simulated logic take about 76 time points a nanosecond against
+The hand-off bench ran outside CI while its seeded runs repeated the nominal frequency decks.
+It is in CI now, with the frequency form in the corner runs and the capacitance form alone
+in each sample (note on the hand-off in frequency). The loop bench joined CI once it fell to
+about 20 CPU-minutes a corner. The decks that hold the co-simulated logic take about 76 time points a nanosecond against
 52 without it.
 
 The lock bench now runs its steps on two workers, without the probe pass of the closed deck,
@@ -273,3 +283,31 @@ lock       17 to 57     26 to 57     28 to 80     ss 54.7 and ff 89.4 in
 
 The lock bench at ff still ends the run. signoff starts the lock bench only after the pd
 samples, osc, div, loop and power, so its ff corner starts 28 minutes in.
+
+Hand-off rows and structural merge checks
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The plan's budget is 420 CPU-minutes and 60 minutes on 8 cores for a whole run with the
+hand-off rows in it. With the merge checks moved to the structural check, the osc bench keeps
+the one whole-dco count a corner (the loop bench's noise run still counts the whole dco,
+which its collapsed ring needs anyway). Bench by bench, from the runs named above and in the
+note on the hand-off in frequency (schematic, on the cells of this commit before the tuning
+arrays are rebuilt, shared machine):
+
+==================================  ==================  =====================================
+Change                              CPU-minutes         Run
+==================================  ==================  =====================================
+hand-off corner runs                +15.9, +14.7,       handoff at tt, ss and ff
+                                    +17.3
+hand-off samples                    +29.9 (20 of 1.5)   handoff at tt, 20 samples
+power bench without its counts      -3.0 (5.2 from      power at tt
+                                    8.2)
+loop bench                          0 (22.1 in all,     loop at tt, unchanged
+                                    20.6 before)
+==================================  ==================  =====================================
+
+The CI run of 283b31c took 496 CPU-minutes, so these put it near 570 CPU-minutes before the
+osc and lock benches' own savings, over the 420 of the plan. The hand-off bench's largest part
+is its twelve frequency decks (about 46 CPU-minutes). The plan's lever for them is to take the
+hand-off trades inside the osc bench's gain decks, which already step the fine code and write
+drift cells from one operating point, and that is not done yet.
