@@ -50,9 +50,9 @@ xdecode band_7 band_6 sel_3 sel_2 sel_1 sel_0 sel_3_b sel_2_b sel_1_b sel_0_b th
 @FINE_UNITS@
 xdrift p2 n2 row col data strobe therm_3 therm_2 therm_1 vss vss vss vdd vss drift_cell
 
-* reltol 1e-4 and a 10 ps ceiling moved the residuals of seed 1 by at most 1e-4 units against
-* 1e-5 and 5 ps, at 40% of the CPU time.
-.options reltol=1e-4 abstol=1e-15 chgtol=1e-18 method=trap klu
+* reltol 3e-4 and a 10 ps ceiling moved the residuals of seed 1 by at most 1.3e-4 units
+* against 1e-5 and 5 ps, at a third of the CPU time.
+.options reltol=3e-4 abstol=1e-15 chgtol=1e-18 method=trap klu
 
 .control
 set num_threads=1
