@@ -110,9 +110,19 @@ at each quarter. It counts two rising and two falling edges before the switch an
 after it. Without mismatch it reads within 0.005 units of zero at every corner (results
 below), so almost all of a sample's residual is its mismatch.
 
-The deck runs at reltol 1e-4 with a 10 ps ceiling on the step. Seed 1 read +0.0003, +0.0062,
-+0.0058 and +0.0056 units at reltol 1e-5 and 5 ps (3.1 CPU-minutes), and +0.0002, +0.0062,
-+0.0058 and +0.0057 units at the new settings (1.2 CPU-minutes), on the same header and cells.
+The deck runs at reltol 3e-4 with a 10 ps ceiling on the step. On the same header and cells,
+seed 1 read in quarters 0 to 3:
+
+===========================  =======  =======  =======  =======  ===========
+Settings                     q0       q1       q2       q3       CPU-minutes
+===========================  =======  =======  =======  =======  ===========
+reltol 1e-5, 5 ps (before)   +0.0003  +0.0062  +0.0058  +0.0056  3.1
+reltol 1e-4, 10 ps           +0.0002  +0.0062  +0.0058  +0.0057  1.2
+reltol 1e-4, 20 ps           +0.0002  +0.0062  +0.0058  +0.0056  1.3
+reltol 3e-4, 10 ps (used)    +0.0003  +0.0062  +0.0058  +0.0056  1.0
+===========================  =======  =======  =======  =======  ===========
+
+No quarter moved by more than 1.3e-4 units, against a sample sigma of about 0.012.
 
 Figures
 -------
@@ -199,13 +209,14 @@ Random part, 20 samples at tt (capacitance form with each sample's mismatch):
 ==============================  =======  =======  =======  =======  ==============
 Figure                          q0       q1       q2       q3       residual_units
 ==============================  =======  =======  =======  =======  ==============
-mean                            -0.0023  -0.0007  +0.0003  -0.0002  -0.0019
-sigma                           0.0121   0.0103   0.0106   0.0092   0.0137
+mean                            -0.0022  -0.0006  +0.0003  -0.0003  -0.0018
+sigma                           0.0121   0.0103   0.0106   0.0092   0.0136
 ==============================  =======  =======  =======  =======  ==============
 
-The samples' residual_units run from -0.028 to +0.017, and mean plus or minus 3 sigma is
+The samples' residual_units run from -0.028 to +0.018, and mean plus or minus 3 sigma is
 -0.043 to +0.039 units, so rows handoff_random (0.5 unit) and handoff_residual (the
-specification's one unit) are met. With the worst systematic trade the two parts add to
+specification's one unit) are met. The same samples at reltol 1e-4 gave a mean of -0.0019 and
+a sigma of 0.0137. With the worst systematic trade the two parts add to
 about 0.12 units. The kit models a thin-oxide gate capacitor's mismatch only through its
 threshold, which barely moves it in strong inversion, so this matching is optimistic and the
 datasheet must say so.
@@ -270,30 +281,30 @@ Cost
 ----
 
 CPU-minutes are the bench's own cpu_minutes figure (user and system time of its ngspice
-processes), on the shared machine at a load of 9 to 11 on 8 cores, with one ngspice process
+processes), on the shared machine at a load of 8 to 11 on 8 cores, with one ngspice process
 a bench run (``TXPLL_WORKERS=1``, ``-j 2`` for tt with its samples). Deck seconds are
 ngspice's analysis time, which includes waits for a core.
 
 ===================  ============  =====================  ==========================
 Run                  CPU-minutes   Wall minutes           Decks
 ===================  ============  =====================  ==========================
-tt corner run        15.9          about 18                four, 228 to 284 s each
+tt corner run        13.7          about 14                four, 196 to 207 s each
 ss corner run        14.7          18.1                    four, 251 to 270 s each
 ff corner run        17.3          18.4                    four, 249 to 322 s each
-20 samples at tt     1.16 to 1.85  1.4 to 3.0 each         one capacitance deck each
-                     (29.9 in all)
+20 samples at tt     0.84 to 1.44  0.8 to 1.5 each         one capacitance deck each
+                     (20.9 in all)
 ===================  ============  =====================  ==========================
 
-The tt command with its samples took 37.5 minutes of wall time and 46.1 CPU-minutes with
-signoff itself. A corner run's merged decks hold about 1.0 GB and 6180 time points, at about
-40 ms a point. The capacitance deck holds 0.46 GB and about 6600 points over its four
+The tt command with its samples took 24.3 minutes of wall time and 34.8 CPU-minutes with
+signoff itself. A corner run's merged decks hold about 1.0 GB and 6180 time points, at 33 to
+41 ms a point. The capacitance deck holds 0.46 GB and about 5100 points over its four
 quarters. Each quarter is a new circuit (``alterparam`` and ``reset``), and the analysis time
-that the run prints (24 to 31 s) is the last quarter's alone. We also tried all four quarters
+that the run prints (9 to 21 s) is the last quarter's alone. We also tried all four quarters
 in one transient, with band[7:6] stepped at the start of each 8 ns segment. At reltol 1e-5
 that deck had used 5.5 CPU-minutes on seed 1 when we stopped it, against 3.1 for the four
 separate quarters, so the deck keeps one transient a quarter.
 
-The bench's CI cost is therefore about 78 CPU-minutes (three corner runs and 20
+The bench's CI cost is therefore about 67 CPU-minutes (three corner runs and 20
 samples), against 6.3 CPU-hours of samples in the first form. The whole-dco check, 198 to
 333 s and 2.96 GB a corner, is gone.
 

@@ -232,11 +232,11 @@ loop                       tt        20.6            the noise module's whole dc
                                                      the merge check, saving 5.1
 loop                       ss        20.4
 loop                       ff        27.5
-handoff, corner run        tt        15.9            four nominal merged decks of 1.0 GB, no
+handoff, corner run        tt        13.7            four nominal merged decks of 1.0 GB, no
                                                      whole dco (24.6 with it, before)
 handoff, corner run        ss        14.7
 handoff, corner run        ff        17.3
-handoff, mismatch sample   tt        1.16 to 1.85    the capacitance form alone (17.6 to 20.1
+handoff, mismatch sample   tt        0.84 to 1.44    the capacitance form alone (17.6 to 20.1
                                                      with the frequency decks, before)
 logic                      none      about 10        a million locked cycles in cocotb 6.5
 =========================  ========  ==============  ===========================================
@@ -297,17 +297,18 @@ arrays are rebuilt, shared machine):
 ==================================  ==================  =====================================
 Change                              CPU-minutes         Run
 ==================================  ==================  =====================================
-hand-off corner runs                +15.9, +14.7,       handoff at tt, ss and ff
+hand-off corner runs                +13.7, +14.7,       handoff at tt, ss and ff
                                     +17.3
-hand-off samples                    +29.9 (20 of 1.5)   handoff at tt, 20 samples
+hand-off samples                    +20.9 (20 of 1.0)   handoff at tt, 20 samples
 power bench without its counts      -3.0 (5.2 from      power at tt
                                     8.2)
 loop bench                          0 (22.1 in all,     loop at tt, unchanged
                                     20.6 before)
 ==================================  ==================  =====================================
 
-The CI run of 283b31c took 496 CPU-minutes, so these put it near 570 CPU-minutes before the
+The CI run of 283b31c took 496 CPU-minutes, so these put it near 560 CPU-minutes before the
 osc and lock benches' own savings, over the 420 of the plan. The hand-off bench's largest part
-is its twelve frequency decks (about 46 CPU-minutes). The plan's lever for them is to take the
-hand-off trades inside the osc bench's gain decks, which already step the fine code and write
-drift cells from one operating point, and that is not done yet.
+is its twelve frequency decks (about 46 CPU-minutes), and its 20 samples take about 21. The
+plan's lever for the frequency decks is to take the hand-off trades inside the osc bench's
+gain decks, which already step the fine code and write drift cells from one operating point,
+and that is not done yet.
