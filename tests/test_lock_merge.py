@@ -3,17 +3,18 @@
 import importlib.util
 import re
 import sys
-from collections import Counter
 from pathlib import Path
 
 import pytest
 
-from txpll import merge, spice
+from txpll import merge, spice, structure
+from txpll.merge import MergeError
 
 ROOT = Path(__file__).resolve().parents[1]
 LEAVES = ["osc_stage", "bias", "band_array", "fine_unit", "drift_cell", "unit_decode", "cml2cmos", "out_buf",
           "mmd_cell_tspc", "mmd_cell", "mmd_retime", "bbpd", "ref_buf"]
-SCALED = re.compile(r"__x\d+$")
+# Every scaled value in these decks is written in full, so the totals agree to rounding
+TOLERANCE = 1e-9
 
 
 def load_bench():
@@ -36,60 +37,8 @@ def corner(tmp_path):
     return corner
 
 
-def flat_weights(text, top, top_nets, aliases=None):
-    """Every kit device, capacitor and resistor under `top`, with its total weight.
-
-    A device counts its m (with mult equal to it), a capacitor its value and a resistor its conductance. Nets
-    of `top` are renamed by `top_nets`, and a net inside an instance is named by the cells
-    on its path (a scaled copy named as its cell, and the cells of `aliases` by their alias)
-    and its own name, so that alike instances merged into one give the same keys as the
-    instances themselves.
-    """
-    aliases = aliases or {}
-    cells = merge.subckts(text)
-    weights = Counter()
-
-    def expand(cell, nets, path):
-        ports, body = cells[cell]
-
-        def net(name):
-            if name in nets:
-                return nets[name]
-            return name if name in ("0", "vdd", "vss") else (path, name)
-
-        for line in body:
-            words = line.split()
-            letter = line[0].lower()
-            if letter == "x":
-                _, instance_nets, called, parameters = merge._instance(line)
-                called = called.lower()
-                if called.startswith(merge.KIT_PREFIX):
-                    values = dict(parameter.lower().split("=", 1) for parameter in parameters)
-                    # The kit's subcircuit takes mult for its own model and m for the count
-                    count = merge.spice_number(values.pop("m", "1"))
-                    assert merge.spice_number(values.pop("mult", str(count))) == count, line
-                    weights[(called, tuple(sorted(values.items())), tuple(net(name) for name in instance_nets))] \
-                        += count
-                else:
-                    child_ports = cells[called][0]
-                    assert len(child_ports) == len(instance_nets), line
-                    expand(called, dict(zip(child_ports, (net(name) for name in instance_nets))),
-                           path + (aliases.get(called, SCALED.sub("", called)),))
-            elif letter == "c":
-                weights[("c", tuple(sorted(map(str, (net(words[1]), net(words[2]))))))] \
-                    += merge.spice_number(words[3])
-            elif letter == "r":
-                weights[("r", tuple(sorted(map(str, (net(words[1]), net(words[2]))))))] \
-                    += 1 / merge.spice_number(words[3])
-            else:
-                raise AssertionError(f"{cell}: unexpected line {line!r}")
-
-    expand(top.lower(), {name: top_nets.get(name, name) for name in cells[top.lower()][0]}, ())
-    return weights
-
-
 def whole_top_nets(corner, nets):
-    """Each top net of the whole deck named as the merged deck drives the dco port it feeds."""
+    """Each top net of the whole deck labelled by the net that drives its dco port in the merged deck."""
     bench = load_bench()
     level = bench.level_path(corner, "dco").read_text()
     analog = merge.subckts(bench.level_path(corner, "txpll_analog").read_text())["txpll_analog"][1]
@@ -102,26 +51,30 @@ def whole_top_nets(corner, nets):
     return renamed
 
 
-def compare(corner, nets, tag):
+def deck_text(netlist):
+    """The deck with its includes read back in."""
+    parts = re.findall(r'^\.include "([^"]+)"$', netlist.text, re.MULTILINE)
+    inline = re.sub(r'^\.include "[^"]+"$', "", netlist.text, flags=re.MULTILINE)
+    return "\n".join(Path(part).read_text() for part in parts) + "\n" + inline
+
+
+def decks(corner, nets, tag):
     bench = load_bench()
-    whole = bench.whole_netlist(corner)
-    merged = bench.merged_netlist(corner, nets, tag)
-
-    def text(netlist):
-        # the deck's includes, read back
-        parts = re.findall(r'^\.include "([^"]+)"$', netlist.text, re.MULTILINE)
-        inline = re.sub(r'^\.include "[^"]+"$', "", netlist.text, flags=re.MULTILINE)
-        return "\n".join(Path(part).read_text() for part in parts) + "\n" + inline
-
-    expected = flat_weights(text(whole), whole.top, whole_top_nets(corner, nets))
-    got = flat_weights(text(merged), merged.top, {}, {f"dco_{tag}": "dco"})
-    return expected, got, whole, merged
+    return bench.whole_netlist(corner), bench.merged_netlist(corner, nets, tag)
 
 
-def assert_same(expected, got):
-    assert set(got) == set(expected), sorted(set(got) ^ set(expected), key=str)[:5]
-    for key, value in expected.items():
-        assert got[key] == pytest.approx(value, rel=1e-9), key
+def check(corner, whole, merged, nets):
+    """Kit devices compared, or MergeError where the merged deck departs from the whole top merged by `nets`."""
+    return structure.check(deck_text(whole), whole.top, deck_text(merged), merged.top,
+                           whole_top_nets(corner, nets), tolerance=TOLERANCE)
+
+
+def assert_counts_alike(netlist):
+    # The kit's subcircuit takes mult for its own model and m for the count, so the two must agree
+    elements, _ = structure.flatten(deck_text(netlist), netlist.top)
+    unequal = [element for element in elements
+               if element.kind[0] == "x" and element.weights[0] != element.weights[1]]
+    assert not unequal, unequal[:3]
 
 
 def loop_deck_units(f24):
@@ -134,18 +87,19 @@ def loop_deck_units(f24):
                                        (loop_deck_units(1.0e9), "loop"), (loop_deck_units(1.01e9), "loop"),
                                        ((0, 48), "loop")])
 def test_merged_deck_holds_the_whole_top(corner, lone, tag):
-    bench = load_bench()
-    expected, got, whole, merged = compare(corner, bench.loop_nets(*lone), tag)
-    assert_same(expected, got)
+    nets = load_bench().loop_nets(*lone)
+    whole, merged = decks(corner, nets, tag)
+    assert check(corner, whole, merged, nets) > 1000
+    assert_counts_alike(whole)
+    assert_counts_alike(merged)
     # The drift cells merge even where every fine unit stays alone
     assert merged.devices < whole.devices
-    assert sum(expected.values()) > 1000
 
 
 def test_structural_check_finds_a_group_scaled_wrong(corner, monkeypatch):
-    bench = load_bench()
-    nets = bench.loop_nets(16, 33)
-    expected, got, _, _ = compare(corner, nets, "loop")
+    nets = load_bench().loop_nets(16, 33)
+    whole, merged = decks(corner, nets, "loop")
+    check(corner, whole, merged, nets)
 
     # One unit too many in each merged group of fine units
     original = merge.scaled_cell
@@ -154,17 +108,17 @@ def test_structural_check_finds_a_group_scaled_wrong(corner, monkeypatch):
         return original(leaves, cell, factor + 1 if cell == "fine_unit" else factor, name)
 
     monkeypatch.setattr(merge, "scaled_cell", scaled)
-    _, wrong, _, _ = compare(corner, nets, "loop")
-    with pytest.raises(AssertionError):
-        assert_same(expected, wrong)
+    _, wrong = decks(corner, nets, "loop")
+    with pytest.raises(MergeError, match="differs"):
+        check(corner, whole, wrong, nets)
 
 
 def test_structural_check_finds_a_line_on_the_wrong_group(corner):
-    bench = load_bench()
-    nets = bench.loop_nets(16, 33)
-    expected, _, _, _ = compare(corner, nets, "loop")
+    nets = load_bench().loop_nets(16, 33)
+    whole, merged = decks(corner, nets, "loop")
+    check(corner, whole, merged, nets)
 
     # Unit 20 merged with the units held on, so its gate would hang on fine_0's line
-    _, wrong, _, _ = compare(corner, dict(nets, fine_20="fine_on"), "loop")
-    with pytest.raises(AssertionError):
-        assert_same(expected, wrong)
+    _, wrong = decks(corner, dict(nets, fine_20="fine_on"), "loop")
+    with pytest.raises(MergeError, match="differs"):
+        check(corner, whole, wrong, nets)

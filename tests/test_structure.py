@@ -85,6 +85,17 @@ def test_a_moved_device_shows_on_both_nodes():
     assert any(", a, " in line for line in differences) and any(", b, " in line for line in differences)
 
 
+def test_a_tighter_tolerance_catches_a_small_capacitance_step():
+    merged = _merged()
+    assert "cw_a a vss 6f" in merged
+    stepped = merged.replace("cw_a a vss 6f", "cw_a a vss 6.00001f")
+    assert _compare(stepped) == []
+    differences = structure.compare(LEAVES + LEVEL, "top", stepped, "top_merged", HELD, tolerance=1e-9)
+    assert "capacitor on vss, a: whole 6 fF, merged 6.00001 fF" in differences
+    with pytest.raises(MergeError, match="differs"):
+        structure.check(LEAVES + LEVEL, "top", stepped, "top_merged", HELD, tolerance=1e-9)
+
+
 @pytest.mark.parametrize("extra", ["cx a vss 1f\n", "xextra a b bit_3 vdd vss unit\n"])
 def test_an_extra_element_fails_on_either_side(extra):
     merged = _merged().replace(".ends top_merged", extra + ".ends top_merged")

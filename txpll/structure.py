@@ -222,24 +222,26 @@ def _weight_text(kind, weights):
     return f"{weights[0] * 1e3:.6g} mS"
 
 
-def _equal(kind, first, second):
+def _equal(kind, first, second, tolerance):
     if first is None or second is None:
         return first is second
     if kind[0] == "x":
         return first == second
-    return all(math.isclose(a, b, rel_tol=RELATIVE_TOLERANCE) for a, b in zip(first, second))
+    return all(math.isclose(a, b, rel_tol=tolerance) for a, b in zip(first, second))
 
 
 def compare(whole: str, whole_top: str, merged: str, merged_top: str, whole_labels=None,
-            merged_labels=None) -> list[str]:
+            merged_labels=None, tolerance=RELATIVE_TOLERANCE) -> list[str]:
     """Differences between a merged deck and its whole deck, node by node.
 
     Both texts hold every subcircuit that their top calls (the leaf cells too). The labels
     map nets of each top level onto what drives them, for example every fine line of a
     group onto the group's line. Every node of the merged deck must carry the same kit
     devices (same model, sizes and pins, m and mult summed), capacitance and conductance as
-    the nodes of the whole deck that it stands for. Returns one line for each class of
-    element that differs, or an empty list.
+    the nodes of the whole deck that it stands for. Capacitance and conductance agree to
+    within the relative tolerance, whose default allows for the six digits that a scaled
+    value is written with. Returns one line for each class of element that differs, or an
+    empty list.
     """
     whole_elements, whole_names = flatten(whole, whole_top, whole_labels)
     merged_elements, merged_names = flatten(merged, merged_top, merged_labels)
@@ -252,16 +254,16 @@ def compare(whole: str, whole_top: str, merged: str, merged_top: str, whole_labe
     for key in sorted(set(whole_totals) | set(merged_totals)):
         kind, shown = merged_example.get(key) or whole_example[key]
         first, second = whole_totals.get(key), merged_totals.get(key)
-        if not _equal(kind, first, second):
+        if not _equal(kind, first, second, tolerance):
             differences.append(f"{_describe(kind, shown)}: whole {_weight_text(kind, first)}, "
                                f"merged {_weight_text(kind, second)}")
     return differences
 
 
 def check(whole: str, whole_top: str, merged: str, merged_top: str, whole_labels=None,
-          merged_labels=None) -> int:
+          merged_labels=None, tolerance=RELATIVE_TOLERANCE) -> int:
     """Raise MergeError unless the merged deck matches its whole deck; returns the kit devices compared."""
-    differences = compare(whole, whole_top, merged, merged_top, whole_labels, merged_labels)
+    differences = compare(whole, whole_top, merged, merged_top, whole_labels, merged_labels, tolerance)
     if differences:
         shown = "\n  ".join(differences[:MAX_REPORTED])
         more = f"\n  and {len(differences) - MAX_REPORTED} more" if len(differences) > MAX_REPORTED else ""

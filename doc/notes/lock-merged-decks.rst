@@ -45,15 +45,16 @@ The check
 ---------
 
 The merged decks are checked against the whole top by a test (tests/test_lock_merge.py),
-not by a simulation in the bench. It flattens the whole top and each merged top down to the
-kit's devices, capacitors and resistors, and sums each device's m, each capacitor's value and
-each resistor's conductance by kind, parameters and nets. A net inside an instance is named by
-the cells on its path and its own name, and a top net by the line that drives it in the merged
-deck, so a group of alike instances gives the same sums as its members. The sums must agree to
-1e-9 for the band search's deck and for the loop decks of rings 1% slow, on target and 1%
-fast at fine 24. The test also shows that a group scaled by one unit too many, or a unit put
-into the wrong group, fails. The osc bench's whole-dco count stays as the one merge check in
-simulation at each corner.
+not by a simulation in the bench. It runs the benches' structural check (``txpll.structure``,
+see the note on merged dco decks) on the whole top and each merged top. A top net of the whole
+deck is labelled by the net that drives its dco port in the merged deck, so the fine lines of
+a group all carry the group's line. Every scaled value in these decks prints in full, so
+capacitance and conductance must agree to 1e-9 rather than the check's usual tolerance, and
+every kit line must keep m equal to mult. The decks checked are the band search's deck, the
+loop decks of rings 1% slow, on target and 1% fast at fine 24, and the loop deck with every
+unit alone (0 to 48). The test also shows that a group scaled by one unit too many, or a unit
+put into the wrong group, fails. The osc bench's whole-dco count stays as the one merge check
+in simulation at each corner.
 
 Merging is exact only while the lines of a group carry the same level. The ring deck holds
 fine 24 and the open counts apply codes inside the lone units by construction, and the bench

@@ -41,7 +41,8 @@ splitting. Counts play no part in those names, so sixteen alike units and one un
 sixteen fall into one class. In each class the check then sums m and mult of every kit device
 of the same model, sizes and pins, every capacitance and every conductance, and the two decks
 must agree exactly (capacitance and conductance to 1e-5, because the scaled copies print six
-digits). Any difference fails the bench, and the message names the device and its nodes.
+digits). A caller whose scaled values print in full can pass a tighter tolerance. Any
+difference fails the bench, and the message names the device and its nodes.
 
 The check works on any pair of netlists that hold their subcircuits, given the top level of
 each and the drive labels of their control nets. It refuses what it can't follow: a parameter
