@@ -163,7 +163,10 @@ def test_handoff_check_catches_a_planted_bad_merge(cells, handoff):
         scaled = merged.index(".subckt fine_unit__x")
         count = int(merged[scaled:].split()[1].rsplit("x", 1)[1])
         body = merged[scaled:merged.index(".ends", scaled)]
-        short = body.replace(f"m={4 * count} mult={4 * count}", f"m={4 * (count - 1)} mult={4 * (count - 1)}")
+        group = next(line for line in body.splitlines() if line.startswith("xcp0"))
+        devices = int(group.split("m=", 1)[1].split()[0])
+        per_unit = devices // count
+        short = body.replace(f"m={devices} mult={devices}", f"m={devices - per_unit} mult={devices - per_unit}")
         assert short != body
         return merged.replace(body, short)
 
