@@ -111,7 +111,7 @@ The first loop changed the plan in six places: the fine unit swaps one of four d
      - With the fine gain measured at 358 ppm a unit below code 24 and 236 above (band 82, tt, earlier ring), one drift cell (15.06 mean units) against the units that an up hand-off trades (20 to 35) leaves +0.9 local units, and against those of a down hand-off (12 to 27) about -2.1 units. A capacitance bench can't see this.
      - serious
      - Build the frequency form of the hand-off bench on the dco, both directions, at the end of each quarter and at every corner. If the step at code 24 comes from the preset-dependent hold of the disengaged devices, hold them all off.
-     - Bench handoff (``make handoff``, configuration benches/long.toml, note on the hand-off in frequency): worst trade -0.060, -0.065 and -0.079 units at tt, ss and ff without mismatch, gains of units 12 to 19 and 28 to 35 within 0.8% of each other, merged dco within 2.9 ppm of the whole dco. Own row handoff_frequency met at the three corners. Row handoff_residual pending, because a seeded run costs 17.5 to 20 CPU-minutes and its 20 samples do not fit CI.
+     - Bench handoff in CI (note on the hand-off in frequency): worst trade -0.060, -0.065 and -0.079 units at tt, ss and ff without mismatch, the merged dco checked node by node against the whole dco. Rows handoff_frequency, handoff_random and handoff_residual (``signoff sim``, met).
    * - C2
      - The osc bench takes the fine gain as the mean over 48 units. With the same split, band 191 (254 ppm mean at tt) would give about 202 ppm a unit over codes 24 to 47, below the 250 ppm row, while the bench reports a pass.
      - serious
@@ -163,7 +163,7 @@ The first loop was reviewed from its netlists, benches, notes and a whole sign-o
      - The drift cell was sixteen fine units of the same device only in quarter 1.
      - serious
      - Fine unit and drift cell of one 0.42 by 0.15 um device in cumulative groups of 4, 1, 1, 1 and exactly sixteen times that, gated by one AOI a group.
-     - Unit bench (drift_units_q0 to q3 = 15.999 at tt, 15.996 to 16.000 over 19 of 20 samples, one sample stopped on a time step). Hand-off in frequency at tt, ``make handoff``. Row handoff_residual pending.
+     - Unit bench (drift_units_q0 to q3 = 15.999 at tt, 15.996 to 16.000 over 19 of 20 samples, one sample stopped on a time step). Rows handoff_residual, handoff_random and handoff_frequency on the hand-off bench in CI.
    * - L2
      - The fine gain rows were judged on the mean over 48 units.
      - serious
@@ -182,7 +182,7 @@ The first loop was reviewed from its netlists, benches, notes and a whole sign-o
    * - L5
      - CI took about 90 minutes on 8 cores with 16 GB of swap.
      - serious
-     - Merged decks checked against the whole deck in the same run, at most three whole-dco decks at once, no swap. The loop and hand-off benches stay outside CI until they fit.
+     - Merged decks checked against the whole deck in the same run, at most three whole-dco decks at once, no swap. Since then one whole-dco check a corner (the osc bench's) and structural checks of every other merged deck (R3-5), with the loop and hand-off benches in CI.
      - Note on simulation cost, and the CI log: 81.5 minutes and 496 CPU-minutes on a fresh clone of 283b31c, the lock bench at 40, 31 and 52 minutes a corner with its model replay inside. Still open (pending ci-time).
    * - L6
      - At ff every band-search trial needed minutes of gmin stepping.
@@ -229,3 +229,83 @@ The first loop was reviewed from its netlists, benches, notes and a whole sign-o
      - serious
      - txpll.model.replay uses the model's own parameters and its own gain calibration, and takes only the start phase and the preset's offset from the transistor deck.
      - The lock bench runs txpll.lock_model's block run at every corner beside the ten cycles (merged, checked against the whole dco: 0.002, 0.006 and -0.006 ppm at tt, ss and ff) and prints model_error_pct with the model's local and calibrated gains, with tests/test_model_replay.py. The replay takes from the transistor deck only the start phase, the decision held at the start and the preset offset, which the bench fits against each divided period's time-weighted code (tests/test_lock.py). Row model_agreement, met on the first loop's core in the fresh-clone CI run of 283b31c: 1.22% at tt, 0.33% at ss and 12.2% at ff (note on the model replay).
+
+Review of the product loop and of the third plan
+------------------------------------------------
+
+The product loop was reviewed from its netlists, notes and a whole sign-off run (R3-1 to R3-8), and the plan revised for those findings by reading and calculation (Q1 to Q5). Figures are schematic unless they say model, and name their run. The rebuilt arrays, the osc bench's channel form and the Kp adaptation were built and measured but are not installed, because on the rebuilt arrays the loop rows miss with a fixed Kp and drift_hold misses at ff with the adaptation (note on the rebuilt arrays and the loop gain).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 27 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R3-1
+     - The band array's 3.8 um gate capacitors lose their reach once their channel is simulated, so range_low and range_high hold only on the kit's quasi-static cards.
+     - serious
+     - Built, not installed: 0.8 um nfet_01v8_lvt band devices and a 3.2 mA ring into 174 ohm. The osc bench's channel form runs every deck at one band, with the band gate capacitors that are on calling a run-time copy of their kit card with trnqsmod=1 (the off ones keep the kit's card, whose charge-deficit form drops their capacitance).
+     - Osc bench in its channel form on the rebuilt arrays (``signoff sim``): 0.492 to 1.248 GHz at ss and 0.764 to 1.984 GHz at ff, overlap 2.20 and 2.18 band steps. On the installed cells the same form stops the ring from band 191 at tt. Pending review-band-channel and reach-margin.
+   * - R3-2
+     - The candidate that met both reach budgets built the drift cell of a longer device standing for two fine devices.
+     - serious (specification)
+     - Built, not installed: one nfet_01v8_lvt device of 0.42 by 0.235 um in both arrays, groups of 3, 1, 1 and 1 in the fine unit and exactly sixteen times each in the drift cell.
+     - Unit bench on the rebuilt arrays: drift_units 15.995 to 15.999 in every quarter at tt, ss and ff (``signoff sim``). The installed cells keep one 0.42 by 0.15 um device in both.
+   * - R3-3
+     - The lock bench co-simulated the first loop's core, not the logic that ships.
+     - serious
+     - Every lock deck co-simulates txpll_logic through its register port, and txpll_core and its wrapper are gone.
+     - Rows lock_typical, lock_every_corner, lock_every_corner_count, lock_every_corner_sign and model_agreement on txpll_logic, met at tt, ss and ff (``signoff sim``, note on the lock bench on the register-driven logic), and the Icarus testbenches tb_loop, tb_drift and tb_reset on txpll_logic.
+   * - R3-4
+     - Each hand-off sample repeated the four nominal frequency decks, so the row's 20 samples did not fit CI.
+     - serious
+     - A seeded run runs the capacitance form alone, a corner run the frequency form alone. Own rows handoff_random (random part, 0.5 unit at 3 sigma) and handoff_frequency (systematic worst trade, 0.5 unit at every corner).
+     - Rows handoff_residual, handoff_random and handoff_frequency in CI. ``signoff sim``: random part -0.043 to +0.039 units at 3 sigma over 20 samples at tt, worst trade -0.060, -0.065 and -0.079 units at tt, ss and ff (note on the hand-off in frequency), tests/test_handoff_bench.py.
+   * - R3-5
+     - A whole CI run took 81.5 minutes and 496 CPU-minutes before the hand-off rows.
+     - serious
+     - One whole-dco merge check a corner (the osc bench's), every other merged deck checked structurally by txpll.structure in a test, the lock bench's whole-top count and the power bench's whole-dco counts removed, the hand-off capacitance deck at a looser tolerance checked against the tight one.
+     - tests/test_structure.py and tests/test_lock_merge.py (planted bad merges must fail), the note on simulation cost and the CI log. Still over the aim (pending ci-time).
+   * - R3-6
+     - No single Kp times g holds the bandwidth and peaking rows with margin at every corner.
+     - serious
+     - Attempt 1, a sign-sign Kp adaptation on the lag-1 correlation of the decisions with Ki following Kp, held the bandwidth and peaking margins at every corner in the model, but lost lock in the drift runs at ff on both the installed and the rebuilt arrays, so it is not installed.
+     - Loop bench runs in the note on the rebuilt arrays and the loop gain. Rows jtf_bandwidth_low, jtf_bandwidth_high and jtf_peaking met without the plan's margins on the installed cells (pending kp-adaptation).
+   * - R3-7
+     - The describing function overstates the bandwidth against a time-domain run of the same loop.
+     - minor
+     - The model's time-domain loop measured the jitter transfer with sinusoidal reference phase modulation (16 to 21% under the linearisation). Built with the adaptation and not installed with it.
+     - Pending kp-adaptation.
+   * - R3-8
+     - The resistor mix nulled the load's TC but left about -185 ppm/K of the devices' in the ring.
+     - serious (specification)
+     - Built with the rebuilt arrays, not installed: about 0.23 of the load's resistance in xhigh_po body, which put the ring at +1 ppm/K by the kit's coefficients and -560 ppm/K simulated at band 85, tt.
+     - Note on the tuning arrays for the channel. Pending review-band-channel.
+   * - Q1
+     - One device in both arrays reached only 1.166 GHz at ss band 0 and 0.766 GHz at ff band 255 at 16 mW.
+     - serious
+     - A longer lvt unit device (0.235 um) and a 3.2 mA ring, built and not installed.
+     - Osc bench's channel form on the rebuilt arrays: 1.248 GHz at ss band 0 and 0.764 GHz at ff band 255, fine 48. Pending reach-margin.
+   * - Q2
+     - The gain screen stopped at 9 drift cells, while the drift runs reach 13.
+     - serious
+     - The osc bench's channel form counts the local gains at drift mid and 13 cells either side. Not installed with it.
+     - On the rebuilt arrays: 271.3 to 433.0 ppm (ss) and 272.8 to 450.0 ppm (ff). Pending review-band-channel.
+   * - Q3
+     - Centring Kp times g between the corners takes ss over 1 dB of peaking.
+     - serious
+     - Taken into the adaptation of R3-6.
+     - As R3-6.
+   * - Q4
+     - The plan's CPU budget sat under the measured cost before the hand-off rows.
+     - serious
+     - As R3-5.
+     - As R3-5.
+   * - Q5
+     - Started through the register port alone, the whole-top deck ran at the logic's reset band for the first cycles.
+     - serious
+     - The decks of the analog top hold the band lines at the run's band from time zero and let go at 7 ns, once the logic's band output has been read back equal to it. The bench fails a deck where they differ.
+     - tests/test_lock.py (band 79 held while the logic puts out 0x80, and a written band 80 failing the deck), rows lock_every_corner and model_agreement.

@@ -18,23 +18,23 @@ REF ─► ref_buf ─┬──────────────────�
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet). Unless a row says otherwise it comes from one whole `make test` run on a fresh clone (configuration `signoff/txpll.toml`), and names its bench and corner. The last such run was on commit 283b31c, with the hold gear of Kp x 16 and the lock bench's offset fitted on the time-weighted code. The full list of rows, met or pending, is printed by `make test`.
+Every figure below is from the schematic (no layout is drawn yet). Unless a row says otherwise it comes from one whole `make test` run on a fresh clone (configuration `signoff/txpll.toml`), and names its bench and corner. The last such run was on commit 283b31c. Rows whose bench changed since then (hand-off, lock, power) give their figures from single-bench `signoff sim` runs, and say so. The full list of rows, met or pending, is printed by `make test`.
 
 | Row or record | Limit | Result | Run |
 |---|---|---|---|
 | Band reach, drift at mid | 0.8 GHz or below, 1.1 GHz or above | 0.606 to 1.411 GHz (tt), 0.488 to 1.125 GHz (ss), 0.777 to 1.804 GHz (ff) | bench osc, each corner, merged dco checked against the whole dco (within 0.51 ppm) |
 | Fine gain, lowest and highest local gain | 250 to 500 ppm a unit | 298.3 to 455.4 (tt), 291.3 to 440.2 (ss), 299.9 to 458.2 (ff) | bench osc, one unit step at fine 0, 12, 24, 36 and 48 over 20 ring cycles, at the screened quarter ends at drift mid and 9 cells off mid |
 | Smallest band overlap | 0.25 band steps | 2.95 (tt), 2.88 (ss), 2.91 (ff) | bench osc, each corner |
-| Hand-off residual (handoff_residual, and own row handoff_frequency) | 1 fine unit at 3 sigma | pending: worst trade -0.060 (tt), -0.070 (ss), -0.079 units (ff) without mismatch, within 0.03 units of resolution; seeds 1 and 2 at tt -0.054 and -0.058; the 20 samples (about 6 CPU-hours) not run | bench handoff outside CI (`signoff sim`, configuration benches/long.toml), frequency form on nominal merged decks checked against the whole dco (within 2.9 ppm), capacitance form with the sample's mismatch |
+| Hand-off residual (handoff_residual, and own rows handoff_random and handoff_frequency) | 1 fine unit at 3 sigma (own rows 0.5 unit each) | random part -0.043 to +0.039 units at 3 sigma (mean -0.0018, sigma 0.0136, 20 samples at tt); worst trade -0.060 (tt), -0.065 (ss), -0.079 units (ff) without mismatch | bench handoff (`signoff sim`): frequency form on nominal merged decks at each corner, checked node by node against the whole dco; capacitance form alone in each mismatch sample |
 | Divider miscounts, N = 16 to 22 at 0.76 and 1.16 GHz and the fastest band plus 5%, from the operating point | 0 | 0 at tt, ss and ff | bench div, each corner |
 | Divider miscounts from nine seeded power-up states (own row) | 0 | 0 at tt, ss and ff | bench div, each corner |
 | Static phase error | 20 ps at 3 sigma | -4.2 to +5.9 ps (mean 0.87 ps, sigma 1.67 ps) | bench pd, tt, 20 mismatch samples |
 | Static phase error without mismatch (own rows) | 8 ps | 1.05 (tt), -2.16 (ss), 4.45 (ff), -3.94 ps (ss at -40 C) | bench pd, each corner |
-| Power at 1.1 GHz, N = 22 | 22 mW | 15.7 mW (13.9 mW in the ring and its bias) | bench power, tt |
-| Lock, settling run (lock_typical, lock_every_corner) | settled | 1 at tt (146 cycles), ss (132) and ff (46), each from about 39 ps, starting at fine 24 | bench lock at each corner in the fresh-clone CI run: behavioural oscillator and divider fitted to this run's transistor ring, with the transistor divider's duty, transistor detector and reference buffer, co-simulated logic (Ki = Kp/64, 44 ppm) |
-| Lock, ten transistor cycles: wrong divider counts and corrections of the wrong sign | 0 and 0 | 0 and 0 at every corner (9, 10 and 9 corrections judged at tt, ss and ff); the phase went from 59.6 to 15.9 ps (tt), 60.5 to 29.0 ps (ss) and 59.3 to 17.5 ps (ff), presets +6.8, +0.6 and +15.8 ppm off | bench lock at each corner in the fresh-clone CI run: whole transistor loop with merged held units, started in lock from a preset bracketed by two 20-cycle counts in the same deck, 50 steps a ring cycle |
-| Model against the ten cycles (model_agreement) | 20% | 1.22% (tt), 0.33% (ss), 12.2% (ff) (model gains 376.0 / 365.4 / 354.2 ppm, calibrated 376.4 / 366.2 / 353.5 ppm) | bench lock at each corner in the fresh-clone CI run, txpll.lock_model's own merged dco block run (within 0.007 ppm of the whole dco) |
-| Model pull-in from every start phase (own row pull_in_every_phase) | 0 failures | 0 of 320 starts at tt, ss and ff, no slips, all locked within 9216 cycles, with the hold at Kp x 16 | bench lock at each corner in the fresh-clone CI run, txpll.model.pullin at the run's duty (0.499 to 0.500), gain and preset error (model) |
+| Power at 1.1 GHz, N = 22 | 22 mW | 15.7 mW (13.9 mW in the ring and its bias) | bench power, tt (`signoff sim`, merged search dco checked node by node against the whole dco) |
+| Lock, settling run (lock_typical, lock_every_corner) | settled | 1 at tt (145 cycles), ss (130) and ff (52), each from about 39 ps, starting at fine 24 | bench lock at each corner (`signoff sim`): behavioural oscillator and divider fitted to this run's transistor ring, with the transistor divider's duty, transistor detector and reference buffer, co-simulated txpll_logic started through its register port (Ki = Kp/64, 44 ppm) |
+| Lock, ten transistor cycles: wrong divider counts and corrections of the wrong sign | 0 and 0 | 0 and 0 at every corner (9 corrections judged at tt, ss and ff); the phase went from 60.8 to 17.9 ps (tt), 61.4 to 16.0 ps (ss) and 60.7 to 13.2 ps (ff), presets +23.2, +14.2 and +35.3 ppm off | bench lock at each corner (`signoff sim`): whole transistor loop with merged held units (checked node by node against the whole top in tests/test_lock_merge.py), co-simulated txpll_logic with the band lines held at the run's band until the logic puts it out, started in lock from a preset bracketed by two 20-cycle counts in the same deck, 50 steps a ring cycle |
+| Model against the ten cycles (model_agreement) | 20% | 8.09% (tt), 1.57% (ss), 11.16% (ff) | bench lock at each corner (`signoff sim`), txpll.lock_model's own merged dco block run |
+| Model pull-in from every start phase (own row pull_in_every_phase) | 0 failures | 0 of 320 starts at tt, ss and ff | bench lock at each corner (`signoff sim`), txpll.model.pullin at the run's duty (0.499 to 0.500), gain and preset error (model) |
 | Logic outputs unknown after reset, drift write hazards | 0, 0 | 0, 0 | bench logic (Icarus) |
 | Self-checking logic bench (logic_bench) | 0 failures | 0 failures in 10 cases, including a million locked cycles and two calibration failures | bench logic (cocotb and Icarus around a plant fed from the model), run with `signoff sim` after the band search's last fix |
 | Integrated jitter, 10 kHz to 25 MHz | 15 ps (stretch 12) | 4.85 (tt), 6.84 (ss), 3.87 ps (ff) | bench loop, each corner (`signoff sim`), Ki = Kp/64 at 44 ppm; model estimate from simulated sensitivities and device noise |
@@ -44,7 +44,7 @@ Every figure below is from the schematic (no layout is drawn yet). Unless a row 
 | DCO phase noise at 1 MHz | budget -95 dBc/Hz | -97.6 (tt), -94.9 (ss), -99.6 dBc/Hz (ff); bias mirror -117.3 at tt behind its 28 kHz filter | txpll.noise inside bench loop, target band, fine 24, drift at mid |
 | Whole sign-off run | 60 minutes on 8 cores | 81.5 minutes and 496 CPU-minutes, over the 60-minute aim (pending ci-time); the lock bench at ff (52 minutes, started 28 minutes in) and the osc bench at tt (69 minutes) are the longest parts | `.ci/run` on a fresh clone of 283b31c, no swap |
 
-The hand-off bench runs outside CI because a seeded hand-off run costs about 32 CPU-minutes (the row's 20 samples would take about 12 CPU-hours). The band array's channel resistance, which the kit's quasi-static models leave out, is checked by `make band-channel`; it raises the slow bands far enough to break the reach, so the array is being redesigned (pending review-band-channel). The tuning curve at tt (osc bench, schematic), the lock transient at tt and the phase noise by source at tt are in `doc/plots/`.
+The hand-off residual is judged in two halves, each at half of the specification's unit. The corner runs of the hand-off bench measure the systematic part in frequency (one drift cell against the sixteen fine units that the tracker trades, both directions, at the end of every band quarter), and each mismatch sample measures only the capacitance form, about a CPU-minute a sample. Their sum stays within the specification's one unit, which handoff_residual still judges on the samples. The band array's channel resistance, which the kit's quasi-static models leave out, is checked by `make band-channel`. It raises the slow bands far enough to break the reach, so the arrays were rebuilt with short band devices. The rebuilt arrays meet every osc row with the channel simulated but are not installed yet, because the loop rows miss on them without an adaptive loop gain (pending review-band-channel and kp-adaptation). The tuning curve at tt (osc bench, schematic), the lock transient at tt and the phase noise by source at tt are in `doc/plots/`.
 
 ![Tuning curve at tt](doc/plots/tuning_tt.png)
 
@@ -52,7 +52,7 @@ The hand-off bench runs outside CI because a seeded hand-off run costs about 32 
 
 ![Phase noise by source at tt](doc/plots/phase_noise_tt.png)
 
-What is not built or not met yet is listed in `signoff/pending`: the band array's channel resistance and the plan's reach margins, the hand-off row's samples, the co-simulation of the register-driven logic in the lock bench, the monitor, the logic's OpenROAD flow, the oscillator layout, the four faults, the datasheet and the CI time.
+What is not built or not met yet is listed in `signoff/pending`: the band array's channel resistance and the plan's reach margins (rebuilt arrays measured but not installed), the plan's jitter-transfer margins (Kp adaptation), the monitor, the logic's OpenROAD flow, the oscillator layout, the four faults, the datasheet and the CI time.
 
 ## Registers
 
@@ -108,7 +108,7 @@ The sequencer's states, as read in status bits 11:8:
 | 12 | manual | Loop closed from the manual values, Ki enabled, lock test and tracker running |
 | 13 | fail | cal_fail set, loop open at fine 24 |
 
-For example, a bench that wants the loop closed at once at band 82 with Kp of 0.2166 units and the integral at 26.5 units writes 82 to 0x08, 0x3773 to 0x09, 26 to 0x0A, 0x8000 to 0x0B and then 0b0111 to 0x00 (start, manual, acquisition gear held). The integral and the fine code hold the preset from the third rising edge after the control write, and the loop closes on the seventh. `txpll.cosim.manual_start` gives this sequence and `txpll.cosim.Schedule` clocks it in on short pulses before the reference starts, which is how the lock bench starts its decks.
+For example, a bench that wants the loop closed at once at band 82 with Kp of 0.2166 units and the integral at 26.5 units writes 82 to 0x08, 0x3773 to 0x09, 26 to 0x0A, 0x8000 to 0x0B and then 0b0111 to 0x00 (start, manual, acquisition gear held). The integral and the fine code hold the preset from the third rising edge after the control write, and the loop closes on the seventh. The gear field is always written, so a bench that holds acquisition gear says so. Until the manual start takes effect the band output reads the reset band 0x80. `txpll.cosim.manual_start` gives this sequence and `txpll.cosim.Schedule` clocks it in on short pulses before the reference starts, which is how the lock bench starts its decks. Its decks of the analog top hold the band lines at the run's band from time zero and let them go at 7 ns, once the logic's band output has been read back equal to it.
 
 ## Sign-off
 
@@ -123,7 +123,7 @@ Two commands do all set-up on a fresh machine (Debian packages, a Python venv un
 | `make lock` | The main job: the lock check at the typical corner (`signoff sim signoff/txpll.toml lock --corner tt`) |
 | `make test` | The tests: pytest over the measurement code, the model and the logic, beside `signoff run` on each configuration in `signoff/`, then the pending list |
 
-One target runs each bench at tt: `make unit`, `make osc`, `make div`, `make pd`, `make power`, `make logic`. The hand-off bench runs outside CI until its cost fits, from the configuration `benches/long.toml`: `make handoff` (the frequency form on nominal merged decks and the capacitance form, at tt, ss and ff, then at tt with the row's 20 mismatch samples, about 6 CPU-hours). `make loop` runs the loop bench (block measurements, ISF, .noise and the phase-domain model) at tt. Other runs outside CI are `make osc-full` (every band, and the local gains at every quarter end in all three drift states), `make crossings` (each block's shortest bench at the crossings of the specification's ranges, configuration `benches/crossings.toml`) and `make lock-full` (a whole-transistor settling run at tt, days of CPU, not run). A whole `.ci/run` took 81.5 minutes on eight cores on a fresh clone, most of it the osc bench at each corner and the lock bench at ff.
+One target runs each bench at tt: `make unit`, `make osc`, `make div`, `make pd`, `make power`, `make logic`. `make handoff` runs the hand-off bench as CI does (tt with its 20 mismatch samples, then ss and ff). `make loop` runs the loop bench (block measurements, ISF, .noise and the phase-domain model) at tt. Other runs outside CI are `make osc-full` (every band, and the local gains at every quarter end in all three drift states), `make crossings` (each block's shortest bench at the crossings of the specification's ranges, configuration `benches/crossings.toml`). A whole `.ci/run` took 81.5 minutes on eight cores on a fresh clone, most of it the osc bench at each corner and the lock bench at ff.
 
 The machine must already hold ngspice 45, Verilator, Icarus Verilog, `signoff` and the SKY130 PDK under `$PDK_ROOT`. Every package that the specification names is served here.
 
