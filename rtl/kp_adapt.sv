@@ -52,7 +52,7 @@ module kp_adapt #(
     logic                         window_end;
 
     assign shifted = {history, early};
-    assign pair = (filled == LAG);
+    assign pair = (filled == ($clog2(LAG+1))'(LAG));
     assign total_next = total + ((early == history[LAG-1]) ? AGREE : DIFFER);
     assign lean_next = lean + (early ? AGREE : DIFFER);
     assign lean_limit = AGREE <<< (WINDOW_BITS - LEAN_SHIFT);
