@@ -76,13 +76,23 @@ osc: deps
 	python3 -m txpll.plots tuning $(OSC_TT)/band_curve.csv doc/plots/tuning_tt.png
 
 # Every band in the curve, and the local gains at all eight quarter ends in all three drift
-# states, at typical and outside CI (about six CPU-hours, three hours on two workers, on
-# a shared machine), from the header and cell netlist that the osc run above wrote
-osc-full: osc
-	rm -rf build/osc-full && mkdir -p build/osc-full
-	env SIGNOFF_CORNER=tt SIGNOFF_PROCESS=tt SIGNOFF_VDD=1.8 SIGNOFF_TEMP=27 SIGNOFF_SEED= \
-	  SIGNOFF_HEADER=$(OSC_TT)/header.spice SIGNOFF_NETLIST=$(OSC_TT)/cells.spice \
-	  SIGNOFF_DIR=$(CURDIR)/build/osc-full python3 benches/osc.py --all
+# states, outside CI (about six CPU-hours a corner), from the header and cell netlist of an
+# osc run at the same corner, which it runs first. `make osc-full` runs tt and
+# `make osc-full OSC_CORNER=ss` runs ss. The corner's supply and temperature are the specification's.
+# OSC_FULL_WORKERS sets the decks at a time of the --all run (two by default).
+OSC_CORNER ?= tt
+OSC_FULL_ENV_tt := SIGNOFF_PROCESS=tt SIGNOFF_VDD=1.8 SIGNOFF_TEMP=27
+OSC_FULL_ENV_ss := SIGNOFF_PROCESS=ss SIGNOFF_VDD=1.71 SIGNOFF_TEMP=125
+OSC_FULL_ENV_ff := SIGNOFF_PROCESS=ff SIGNOFF_VDD=1.89 SIGNOFF_TEMP=-40
+OSC_FULL_WORKERS ?= 2
+OSC_RUN = build/osc-full-run-$(OSC_CORNER)/spec/osc/$(OSC_CORNER)
+osc-full: deps
+	test -n "$(OSC_FULL_ENV_$(OSC_CORNER))" || { echo "OSC_CORNER must be tt, ss or ff"; exit 1; }
+	signoff sim signoff/txpll.toml osc --corner $(OSC_CORNER) --out build/osc-full-run-$(OSC_CORNER)
+	rm -rf build/osc-full-$(OSC_CORNER) && mkdir -p build/osc-full-$(OSC_CORNER)
+	env SIGNOFF_CORNER=$(OSC_CORNER) $(OSC_FULL_ENV_$(OSC_CORNER)) SIGNOFF_SEED= \
+	  SIGNOFF_HEADER=$(OSC_RUN)/header.spice SIGNOFF_NETLIST=$(OSC_RUN)/cells.spice \
+	  SIGNOFF_DIR=$(CURDIR)/build/osc-full-$(OSC_CORNER) python3 benches/osc.py --all --workers $(OSC_FULL_WORKERS)
 
 div: deps
 	signoff sim signoff/txpll.toml div --corner tt

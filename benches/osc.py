@@ -417,10 +417,14 @@ def cost(deck, corner):
     return tuple(found)
 
 
-def run(decks, corner, level, costs):
+def run(decks, corner, level, costs, workers=None):
     texts = [build(deck, corner, level) for deck in decks]
-    spice.run_many([(text, deck.name, (), deck.whole) for text, deck in zip(texts, decks)], corner.run_dir,
-                   workers=WORKERS)
+    jobs = [(text, deck.name, (), deck.whole) for text, deck in zip(texts, decks)]
+    if workers is None:
+        spice.run_many(jobs, corner.run_dir, workers=WORKERS)
+    else:
+        # a run made alone outside signoff, which may take the whole machine
+        spice.run_many(jobs, corner.run_dir, workers=workers, share=1)
     for deck in decks:
         costs[deck.name] = cost(deck, corner)
     return {deck.name: frequencies(deck, corner) for deck in decks}
@@ -461,7 +465,12 @@ def main(argv=None) -> int:
     parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     parser.add_argument("--all", action="store_true",
                         help="every band in the curve, local gains at every quarter end and drift state")
+    parser.add_argument("--workers", type=int, metavar="N",
+                        help="decks at a time for a run made alone outside signoff (default 2, within a "
+                             "third of the machine); TXPLL_WORKERS still caps it")
     args = parser.parse_args(argv)
+    if args.workers is not None and args.workers < 1:
+        parser.error("--workers must be at least 1")
 
     begin = time.monotonic()
     try:
@@ -487,13 +496,13 @@ def main(argv=None) -> int:
         # whole-dco check then leads, because it is the longest deck before the screen.
         edges = curve_decks([bands[0], bands[-1]], level, whole)
         costs = {}
-        results = run(edges, corner, level, costs)
+        results = run(edges, corner, level, costs, args.workers)
         stopped = stopped_codes(edges, results)
         if stopped:
             return ring_stopped(stopped, results, costs, begin)
         periods = tuple(1e9 / results[deck.name][0][3] for deck in edges)
         rest = ([] if whole else check_decks(level, periods)) + curve_decks(bands[1:-1], level, whole, periods)
-        results.update(run(rest, corner, level, costs))
+        results.update(run(rest, corner, level, costs, args.workers))
         first = edges + rest
         stopped = stopped_codes(first, results)
         if stopped:
@@ -531,7 +540,7 @@ def main(argv=None) -> int:
             plan += [(band, (MINUS,) if band in low_bands else ("mid", MINUS)) for band in high_bands]
         gain_decks = [gain_deck(band, drifts, level, whole, (found[(band, 0)][0], found[(band, level.units)][0]))
                       for band, drifts in plan]
-        measured = run(gain_decks, corner, level, costs)
+        measured = run(gain_decks, corner, level, costs, args.workers)
         gains = []
         for deck in gain_decks:
             for drift in dict.fromkeys(segment[2] for segment in deck.segments):

@@ -65,8 +65,8 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - 11
      - The whole transistor loop at the 200 steps a cycle that phase needs takes hours a corner to settle.
      - serious
-     - The lock bench uses the specification's two-run form at every corner. A whole-transistor settling run at tt is a make target.
-     - Rows lock_typical, lock_typical_count, lock_typical_sign and lock_every_corner*, met at tt, ss and ff. ``make lock-full`` is the whole-transistor settling run (not run yet). The cost is recorded in the note on the transistor run.
+     - The lock bench uses the specification's two-run form at every corner. The whole-transistor settling target, which co-simulated the first loop's core, went with that core (R3-3) and was never run.
+     - Rows lock_typical, lock_typical_count, lock_typical_sign and lock_every_corner*, met at tt, ss and ff. The cost is recorded in the note on the transistor run.
    * - 12
      - The loop pulls in only about 60 ppm a cycle, so a preset taken from other benches' fits can leave tens of ps of error.
      - serious

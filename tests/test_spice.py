@@ -451,3 +451,32 @@ def test_heavy_slot_takes_a_free_one(tmp_path):
 def test_held_pwl_ramps_only_where_the_level_changes():
     text = spice.held_pwl([0, 1, 1, 0], [0.0, 2.0, 3.0, 5.0], 1.8, 0.1)
     assert text == "pwl(0.0000n 0 2.0000n 0 2.1000n 1.8 5.0000n 1.8 5.1000n 0)"
+
+
+def test_run_many_share(tmp_path, monkeypatch):
+    # A run made alone may take the whole machine, a corner of signoff's a third of it
+    seen = []
+    real_pool = spice.ThreadPoolExecutor
+
+    class Pool:
+        def __init__(self, max_workers):
+            seen.append(max_workers)
+            self.inner = real_pool(max_workers=max_workers)
+
+        def __enter__(self):
+            return self.inner.__enter__()
+
+        def __exit__(self, *args):
+            return self.inner.__exit__(*args)
+
+    monkeypatch.setattr(spice, "ThreadPoolExecutor", Pool)
+    monkeypatch.setattr(spice.os, "cpu_count", lambda: 8)
+    monkeypatch.delenv("TXPLL_WORKERS", raising=False)
+    job = [(deck('echo "RESULT a 1"'), "one")]
+    spice.run_many(job, tmp_path / "third", workers=6)
+    spice.run_many(job, tmp_path / "alone", workers=6, share=1)
+    monkeypatch.setenv("TXPLL_WORKERS", "3")
+    spice.run_many(job, tmp_path / "capped", workers=6, share=1)
+    assert seen == [2, 6, 3]
+    with pytest.raises(ValueError, match="share"):
+        spice.run_many(job, tmp_path / "none", share=0)

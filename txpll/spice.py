@@ -298,15 +298,19 @@ def run(deck: str, name: str, workdir, may_fail=(), heavy=False, pauses=0) -> di
     return results
 
 
-def run_many(jobs, workdir, workers=None) -> list[dict[str, float]]:
-    """Run (deck, name), (deck, name, may_fail) or (deck, name, may_fail, heavy) jobs side by side, results in job order."""
+def run_many(jobs, workdir, workers=None, share=3) -> list[dict[str, float]]:
+    """Run (deck, name), (deck, name, may_fail) or (deck, name, may_fail, heavy) jobs side by side, results in job order.
+
+    share is the number of runs that split the machine: signoff runs three corners at once, so
+    each takes a third of it, and a run made alone outside signoff may pass 1."""
     jobs = [tuple(job) for job in jobs]
     names = [job[1] for job in jobs]
     if len(set(names)) != len(names):
         raise ValueError("run names in one batch must differ")
+    if share < 1:
+        raise ValueError(f"share must be at least 1, got {share}")
 
-    # signoff runs three corners at once, so each takes a third of the machine
-    limit = max(1, (os.cpu_count() or 1) // 3)
+    limit = max(1, (os.cpu_count() or 1) // share)
 
     # A whole sign-off run starts many benches together, and a dco deck holds about 3 GB, so
     # TXPLL_WORKERS can lower the limit to keep the runs in memory.

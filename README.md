@@ -78,13 +78,16 @@ Writing the ratio register, or the control register with its start bit set, open
 | 0x0A | manual_integral[21:16] | 24 | RW | Integer part of the manual mode's integral preset, in fine units. |
 | 0x0B | manual_integral[15:0] | 0 | RW | Fraction of the manual mode's integral preset. |
 | 0x0C | ki_shift[3:0] | 6 | RW | Ki is Kp >> ki_shift in tracking gear (6 gives Kp/64), and acquisition gear multiplies it by 16. Takes effect at once. |
+| 0x0D | adapt[0] on | 1 | RW | Kp adaptation on. Off, Kp is the calibrated word. |
+| 0x0D | adapt[7:4] rate | 8 | RW | At the end of each window of 4096 decision pairs in tracking gear, Kp steps by Kp >> rate (8 gives 0.39%). |
+| 0x0D | adapt[15:8] target | 72 | RW | Lag-1 correlation of the decisions that the adaptation holds, signed, in 1/128 (72 gives 0.5625). Kp steps up when the window's correlation is above it and down when below, stays within a quarter and four times the calibrated word, and holds outside tracking gear, through the 64 cycles after a hand-off and in windows whose decisions lean more than an eighth one way. |
 | 0x10 | status | 0 | R | Bit 0 lock, 1 cal_fail, 2 loop closed, 3 tracking gear, 4 Ki enabled, 5 drift array full, 6 drift array empty, bits 11:8 sequencer state (table below). |
 | 0x11 | band[7:0] | 0x80 | R | Band in use. |
 | 0x12 | fine | 24 | R | Bits 5:0 the fine code in use, bits 13:8 the fine search result. |
 | 0x13 | drift_level[5:0] | 16 | R | Drift cells set (cells 0 to level - 1 are set). |
 | 0x14 | count_low[15:0] | 0 | R | Count at fine 12 over M = 16384. |
 | 0x15 | count_high[15:0] | 0 | R | Count at fine 36 over M = 16384. The fine gain in ppm is (count_low - count_high) / 0.393216. |
-| 0x16 | kp[15:0] | 0x3000 | R | Kp in use (tracking gear), in fine units with 16 fractional bits. Ki is Kp >> ki_shift. |
+| 0x16 | kp[15:0] | 0x3000 | R | Kp in use (tracking gear), in fine units with 16 fractional bits: the calibrated word, or the adaptation's while it runs. Ki is Kp >> ki_shift. |
 | 0x17 | integral[21:16] | 24 | R | Integer part of the PI filter's integral. |
 | 0x18 | integral[15:0] | 0 | R | Fraction of the integral. |
 | 0x19 | freq_count[15:0] | 0 | R | The last count of the frequency counter. |
