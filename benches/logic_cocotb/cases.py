@@ -673,9 +673,11 @@ def model_settled(ring, band, noise_source, cycles, kp, settings):
     """Kp at which the model's time-domain loop settles on the same ring gain and noise."""
     gain = ring.gain_ppm(band)
     noise = timedomain.frequency_noise([noise_source], 1e9, F_REF, cycles, np.random.default_rng(3))
+    # At the case's rate Kp wanders by several percent a window, so the halves of a short span
+    # can differ by more than the loop bench allows at the reset rate
     found = adaptation.settle(timedomain.Oscillator.linear(gain, 16.0), kp, F_REF, noise, settings,
                               pd_sigma=1.2e-12, metastable=1.0e-12, seed=5, settle_windows=SETTLE_WINDOWS,
-                              span_windows=SPAN_WINDOWS)
+                              span_windows=SPAN_WINDOWS, settled_drift=0.2)
     return found.kp_mean
 
 

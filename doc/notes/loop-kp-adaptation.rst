@@ -145,9 +145,10 @@ CPU minutes (wall)          22.1 (19.3)   21.7 (19.7)   26.3 (24.2)
 ==========================  ============  ============  ============  ==================
 
 kp_settled_word is the mean of the target band's two settled runs, from which the drift runs
-and the locked run start. The time-domain bandwidth is 19 to 21% below the linearised one at
-the same Kp and gain. At tt the block figures were the same as in the run before this change,
-so the tt column is also the model rerun on those figures that chose the target.
+and the locked run start. The time-domain bandwidth is 19 and 21% below the linearised one at
+the same Kp and gain at tt and ss, and 16% below at ff. At tt the block figures were the same
+as in the run before this change, so the tt column is also the model rerun on those figures
+that chose the target.
 
 The logic bench (``signoff sim signoff/txpll.toml logic``) runs the adaptation around the plant
 at each corner's noise (tt -97.6, ss -94.9 and ff -99.6 dBc/Hz at 1 MHz) from 0.4 and 2 times

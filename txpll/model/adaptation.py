@@ -48,7 +48,8 @@ def window_cycles():
 
 
 def settle(oscillator, kp, f_ref, noise, settings, *, pd_sigma=0.0, metastable=0.0, integral=24.0, seed=1,
-           kp_start=None, settle_windows=SETTLE_WINDOWS, span_windows=SPAN_WINDOWS) -> Settled:
+           kp_start=None, settle_windows=SETTLE_WINDOWS, span_windows=SPAN_WINDOWS,
+           settled_drift=SETTLED_DRIFT) -> Settled:
     """Adaptation run in tracking gear from kp_start (the calibrated kp if None) at the given noise.
 
     The drift tracker is off, so that the run stays in tracking gear throughout, and the noise
@@ -67,7 +68,7 @@ def settle(oscillator, kp, f_ref, noise, settings, *, pd_sigma=0.0, metastable=0
     if span.min() <= low or span.max() >= high:
         raise ModelError(f"Kp reached its bound ({span.min()} to {span.max()} within {low} to {high}) while adapting")
     halves = np.array_split(span.astype(float), 2)
-    if abs(halves[1].mean() / halves[0].mean() - 1) > SETTLED_DRIFT:
+    if abs(halves[1].mean() / halves[0].mean() - 1) > settled_drift:
         raise ModelError(f"Kp moved from a mean of {halves[0].mean():.0f} to {halves[1].mean():.0f} over the span "
                          f"that should be settled")
     return Settled(int(kp if kp_start is None else kp_start), int(span.min()), int(span.max()), float(span.mean()),
