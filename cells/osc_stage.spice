@@ -8,7 +8,7 @@
 * arrays' own slowing, so the ring's frequency TC by the kit's coefficients is near zero at
 * 1.0 GHz. Two high_po strips of 4.05 by 1.89 um in parallel (about 127 ohm) and five
 * xhigh_po strips of 8.13 by 0.86 um in parallel (about 48 ohm, 40 of it body) give about
-* 174 ohm at tt. The load is this low because the arrays put about 1.2 pF on every node.
+* 174 ohm at tt. The load is this low because the arrays put 1.2 pF on every node at band 0.
 xrhp vdd midp vss sky130_fd_pr__res_high_po w=4.05 l=1.89 m=2 mult=2
 xrhn vdd midn vss sky130_fd_pr__res_high_po w=4.05 l=1.89 m=2 mult=2
 xrxp midp outp vss sky130_fd_pr__res_xhigh_po w=8.13 l=0.86 m=5 mult=5
