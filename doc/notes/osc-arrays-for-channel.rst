@@ -81,13 +81,15 @@ Band, drift state               0       12      24      36      47
 63, mid plus 13 cells           272.1   273.9   274.3   269.6   283.4
 ==============================  ======  ======  ======  ======  ======
 
-The same decks at the other corners and at tt band 255, on the installed cells:
+The same decks at the other corners and at more quarter ends at tt, on the installed cells:
 
 ==============================  ======  ======  ======  ======  ======
 Corner, band, drift state       0       12      24      36      47
 ==============================  ======  ======  ======  ======  ======
 ss, 0, mid minus 13 cells       421.4   423.7   419.1   416.2   432.2
 ss, 63, mid plus 13 cells       268.8   271.9   268.9   266.6   280.1
+tt, 127, mid plus 13 cells      286.7   284.8   283.5   283.7   293.7
+tt, 128, mid minus 13 cells     416.4   413.4   416.5   412.0   418.4
 tt, 255, mid plus 13 cells      299.5   293.8   294.4   296.3   305.0
 ff, 0, mid minus 13 cells       441.7   443.0   427.8   433.5   446.4
 ff, 63, mid plus 13 cells       273.0   276.5   270.4   273.8   282.7
@@ -96,8 +98,8 @@ ff, 63, mid plus 13 cells       273.0   276.5   270.4   273.8   282.7
 The local gains counted span 266.6 ppm (ss, band 63) to 446.4 ppm (ff, band 0), inside the
 263 to 475 ppm window with 1.4% to spare at the bottom and 6.0% at the top. Band 0 and
 band 63 were the extremes of every earlier screen, and band 64 at tt stays under band 0.
-Band 255 at tt sits about 9% above band 63. The other quarter ends (127, 128, 191 and 192)
-and band 255 at ss and ff were not counted on the installed cells. The mean gain at tt band 0, drift mid, is 408 ppm (fine 0 against fine 48).
+At tt, bands 127 and 255 sit 5% and 9% above band 63, and band 128 under band 0. Bands 191
+and 192, and every quarter end but 0 and 63 at ss and ff, were not counted. The mean gain at tt band 0, drift mid, is 408 ppm (fine 0 against fine 48).
 The unit bench on the installed cells (``signoff sim signoff/txpll.toml unit``, schematic)
 gives drift_units of 15.999 at tt and ff in every quarter and 15.995 to 15.999 at ss, and a
 unit that switches 1.507 fF at tt in quarter 0 (3.014 fF in quarter 3) with 1.748 fF off
@@ -202,7 +204,7 @@ Open points
 Cost
 ----
 
-The scratch decks took 230 minutes of ngspice analysis time over 40 decks, at most three at a
+The scratch decks took about 260 minutes of ngspice analysis time over 45 decks, at most three at a
 time on a shared machine: reach decks of 1 to 3 minutes, ten-code gain decks of 8 to 15
 minutes and 0.55 GB, and the attempt 3 gain decks with two drift states of 35 minutes and
 1.7 GB each. The unit bench took 1.9, 2 and 2.9 minutes at tt, ff and ss, the power bench
