@@ -186,29 +186,87 @@ with ramps between flat spans (four hand-offs, Kp changes only in the flat spans
 within a window of a hand-off) and the case with the adaptation off (Kp held the written
 word for 50,000 cycles at rate 1, then moved once it was on) passed in both runs.
 
-What is still missed
---------------------
+Drift hold at ff
+----------------
 
-At ff the drift runs lost lock once (drift_hold, longest run 547) and the million locked cycles
-once (longest run 539), against none with Kp g held at 44 ppm (longest runs 244 and 107).
-The adaptation holds K G Kp, so at ff, the quietest corner, it settles at a Kp g of 34 to 41
-ppm, and Ki g, which follows Kp, falls by the same factor to about 0.59 ppm a cycle. ff also
-has the highest flicker corner in its bias source (b/a of 315 kHz against 160 kHz at ss), so
-the integral follows the slow wander less well and the longest runs reach the limit of 512.
-At ss the same rule raises Kp g to 56 to 64 ppm and the runs shorten (130 and 106).
+The results above are on the first loop's cells. At ff the drift runs lost lock once
+(drift_hold, longest run 547) and the million locked cycles once (longest run 539), against
+none with Kp g held at 44 ppm (longest runs 244 and 107). On the rebuilt tuning arrays the
+loop bench at ff gave 2 losses (longest run 575), with the bandwidth and peaking rows met
+(1.41 to 1.98 MHz, 0.80 dB). The adaptation holds K G Kp, so at ff, the quietest corner, it
+settles at a Kp g of 34 to 41 ppm, and Ki g, which follows Kp, falls by the same factor to
+about 0.59 ppm a cycle. ff also has the highest flicker corner in its bias source (b/a of 315
+kHz against 160 kHz at ss), so the integral follows the slow wander less well and the longest
+runs reach the limit of 512.
 
-The next step is to take Ki from the calibrated word (Ki = Kp_calibrated >> ki_shift) while
-Kp adapts, which keeps the integral at the 0.69 ppm a cycle that held lock at every corner
-before, and moves the PI zero only by the ratio of the settled to the calibrated Kp (0.85 at
-ff, 1.38 at ss). That departs from the plan, in which Ki follows Kp, and its peaking at ff
-must be checked in the model first. A lower target is no way out, because ss already reaches
-2.19 MHz against 2.375.
+Three attempts are recorded, each judged by the model's drift runs at ff:
 
-One attempt was made in the model on the ff run's block figures (a scratch script on
-``txpll.model.drift`` and ``txpll.model.timedomain``, not kept). With Ki taken from the
-calibrated word and the adaptation starting from the settled 6970, the drift runs held lock
-(longest run 265) and so did the million locked cycles (longest 252). But the adaptation then
-walked Kp down to 3183 in the locked run, because a relatively stronger integral path changes
-the decisions' correlation at a given loop gain, and at Kp 6296 the linearised peaking is
-already 1.00 to 1.09 dB. The target must be chosen again for that arrangement, so it was not
-adopted.
+#. Ki following Kp, as above: 1 loss on the first loop's cells, 2 on the rebuilt arrays.
+#. Ki taken from the calibrated word (Ki = Kp_calibrated >> ki_shift) while Kp adapts, in a
+   scratch script on ``txpll.model.drift`` and ``txpll.model.timedomain`` with the ff run's
+   block figures on the first loop's cells (not kept). The drift runs held lock (longest run
+   265) and so did the million locked cycles (longest 252). But the adaptation then walked Kp
+   down to 3183 in the locked run, because a relatively stronger integral path changes the
+   decisions' correlation at a given loop gain, and at Kp 6296 the linearised peaking is
+   already 1.00 to 1.09 dB. With Ki fixed the correlation falls as Kp falls, so the
+   adaptation runs away, and this form was dropped.
+#. Less wander instead of a faster integral. The note on the drift hold lost to the bias
+   flicker found that every loss needs the bias diode's flicker below the filter's pole, and
+   that four diode units at 400 uA take 6 dB off it. The loop bench's model was rerun on the
+   rebuilt arrays' ff and ss block figures (``python3 benches/loop.py --model`` on the runs'
+   model_inputs.json, not a sign-off figure) with the bias source's flicker coefficient scaled:
+
+   ======================  ===============  ===============  ===============
+   Figure                  ff, flicker      ff, flicker      ss, flicker
+                           -3 dB            -6 dB            -6 dB
+   ======================  ===============  ===============  ===============
+   jtf_bw_min_mhz          1.690            1.937            1.940
+   jtf_bw_max_mhz          2.135            2.230            2.296
+   jtf_peaking_db          0.713            0.663            0.663
+   drift_unlocks           0                0                0
+   drift_longest_run       253              195              124
+   locked_longest_run      104              95               179
+   ======================  ===============  ===============  ===============
+
+   The bias cell now has four diode units at 400 uA with its reference resistors four in
+   parallel, so nbias and every tail current are as before and the cell takes 0.54 mW more.
+   Ki follows Kp as the plan has it.
+
+Results on the rebuilt arrays
+-----------------------------
+
+The loop bench on the rebuilt arrays with the four-unit bias cell and the adaptation at its
+reset values (``signoff sim signoff/txpll.toml loop --corner X``, schematic blocks, model
+estimate, commit "Bias cell on four diode units at 400 uA"):
+
+==========================  ============  ============  ============  ==================
+Figure                      tt            ss            ff            Row
+==========================  ============  ============  ============  ==================
+jtf_bw_min_mhz              1.866         1.869         1.907         0.6 min (0.63)
+jtf_bw_max_mhz              2.170         2.318         2.175         2.5 max (2.375)
+jtf_peaking_db              0.674         0.678         0.667         1.0 max (0.9)
+jitter_ps                   4.31          5.60          3.62          15 (12)
+ref_spur_dbc                -96.2         -92.3         -107.6        -35 max
+drift_unlocks               0             0             0             0 max
+drift_spare_pct             25            18.75         31.25         10 min
+drift_longest_run           117           164           211
+locked_longest_run          315           179           94
+locked_unlocks              0             0             0
+dco_l_1mhz_dbc              -98.2         -95.0         -100.5
+kp_word (calibrated)        8216          9071          8337
+kp_settled_word             8543          12759         7281
+Settled Kp g over bands     44.2-47.8     58.1-63.9     37.0-41.2     ppm
+jtf_bw_time_mhz             1.635         1.636         1.641
+jtf_bw_lin_same_mhz         2.038         2.141         2.040
+jtf_peaking_time_db         1.04          0.97          0.98
+tc_sim / tc_kit (ppm/K)     -588 / -26
+==========================  ============  ============  ============  ==================
+
+Every loop row holds at every corner, the jitter-transfer rows with the plan's margins. The
+time-domain loop, at the target band's settled Kp with a sinusoidal reference phase
+modulation of half the loop's jitter, gives a bandwidth 20 to 24% under the linearisation at
+the same Kp and about 1 dB of peaking against the linearisation's 0.67 to 0.68. The rows are
+the specification's linearised figures, and the time-domain ones are printed beside them. With
+a modulation that small against the loop's own jitter, each tone's estimate over 64,000
+cycles still carries noise, so we read the difference as the describing function's lower
+effective gain with the same integral path, and not as a margin to rely on.
