@@ -8,7 +8,6 @@ import dataclasses
 import importlib.util
 import math
 import re
-import resource
 import sys
 import time
 from pathlib import Path
@@ -16,7 +15,7 @@ from pathlib import Path
 import numpy as np
 
 from txpll import merge, osc, spice
-from txpll.report import figure
+from txpll.report import cpu_minutes, figure
 
 OSC_BENCH = Path(__file__).with_name("osc.py")
 BAND_CELL = "band_array"
@@ -404,12 +403,11 @@ def main(argv=None) -> int:
               f"({result.swing_start * 1e3:.1f} to {result.swing_end * 1e3:.1f}), {state}", file=sys.stderr)
     for name, (points, seconds, megabytes) in costs.items():
         print(f"{name}: {points:.0f} points, {seconds:.0f} s, {megabytes:.0f} MB", file=sys.stderr)
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu_minutes = (usage.ru_utime + usage.ru_stime) / 60
-    print(f"{(time.monotonic() - begin) / 60:.1f} minutes, {cpu_minutes:.1f} CPU-minutes", file=sys.stderr)
+    spent = cpu_minutes()
+    print(f"{(time.monotonic() - begin) / 60:.1f} minutes, {spent:.1f} CPU-minutes", file=sys.stderr)
 
     status = report(corner, results)
-    figure("cpu_minutes", cpu_minutes)
+    figure("cpu_minutes", spent)
     return status
 
 

@@ -6,7 +6,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from txpll import div, spice
-from txpll.report import figure
+from txpll.report import cpu_minutes, figure
 
 TEMPLATES = Path(__file__).parent / "div"
 
@@ -202,6 +202,7 @@ def main() -> int:
     figure("cml2cmos_mw", power_mw["cml2cmos"])
     figure("mmd_mw", power_mw["mmd"])
     figure("out_buf_mw", power_mw["out_buf"])
+    figure("cpu_minutes", cpu_minutes())
     return 0
 
 

@@ -5,14 +5,13 @@ from __future__ import annotations
 import argparse
 import math
 import re
-import resource
 import sys
 import time
 from pathlib import Path
 
 from txpll import merge, osc, spice, structure
 from txpll.handoff import CODES, TRADES, HandoffError, residual, window_frequency
-from txpll.report import figure
+from txpll.report import cpu_minutes, figure
 from txpll.unit import UnitError, edge_capacitance, worst
 
 FOLDER = Path(__file__).with_name("handoff")
@@ -381,7 +380,7 @@ def main(argv=None) -> int:
     except ERRORS as error:
         print(f"handoff bench failed: {error}", file=sys.stderr)
         return 1
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    spent = cpu_minutes()
     print(f"{'frequency form on nominal devices' if corner.seed is None else f'capacitance form with the mismatch of seed {corner.seed}'}; "
           f"{(time.monotonic() - begin) / 60:.1f} minutes", file=sys.stderr)
 
@@ -394,7 +393,7 @@ def main(argv=None) -> int:
         figure("residual_units", worst(capacitance))
         for quarter, value in zip(QUARTERS, capacitance):
             figure(f"residual_cap_q{quarter}_units", value)
-    figure("cpu_minutes", (usage.ru_utime + usage.ru_stime) / 60)
+    figure("cpu_minutes", spent)
     return 0
 
 

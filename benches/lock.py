@@ -1019,6 +1019,7 @@ def main():
         report.figure(name, value)
     for name, value in seconds.items():
         report.figure(f"time_{name}_s", value)
+    report.figure("cpu_minutes", report.cpu_minutes())
 
     # A failed replay leaves model_error_pct out, so its row reads as not measured
     if model_failure is not None:

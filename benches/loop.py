@@ -17,7 +17,7 @@ import numpy as np
 
 from txpll import load_mix, merge, osc, pd, spice
 from txpll.model import bands, blocks, calibration, drift, fixed, linear, spur, timedomain, transfer
-from txpll.report import figure
+from txpll.report import cpu_minutes, figure
 
 TEMPLATES = Path(__file__).with_name("loop")
 F_REF = 50e6
@@ -666,6 +666,7 @@ def main(argv=None) -> int:
 
     figure("dco_l_1mhz_dbc", found.total.l_1mhz_dbc)
     print_model(result, xhigh_share)
+    figure("cpu_minutes", cpu_minutes())
     return 0
 
 

@@ -11,7 +11,6 @@ capacitor that is on there.
 import argparse
 import math
 import re
-import resource
 import sys
 import time
 from dataclasses import dataclass, field, replace
@@ -19,7 +18,7 @@ from pathlib import Path
 
 import numpy as np
 
-from txpll import channel, merge, osc, spice
+from txpll import channel, merge, osc, report, spice
 from txpll.report import figure
 
 TEMPLATE = Path(__file__).parent / "osc" / "band_curve.sp"
@@ -440,8 +439,7 @@ def print_costs(costs):
     """Print each deck's cost and return the CPU-minutes of every ngspice run so far."""
     for name, (points, seconds, megabytes) in costs.items():
         print(f"{name}: {points:.0f} points, {seconds:.0f} s, {megabytes:.0f} MB", file=sys.stderr)
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (usage.ru_utime + usage.ru_stime) / 60
+    return report.cpu_minutes()
 
 
 def ring_stopped(stopped, results, costs, begin):

@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 from txpll import pd, spice
-from txpll.report import figure
+from txpll.report import cpu_minutes, figure
 
 TEMPLATES = Path(__file__).parent / "pd"
 
@@ -67,6 +67,7 @@ def main() -> int:
     figure("kickback_fc", zero.kickback * 1e15)
     figure("supply_pulse_ua", zero.supply_peak * 1e6)
     figure("supply_charge_fc", zero.supply_charge * 1e15)
+    figure("cpu_minutes", cpu_minutes())
     return 0
 
 

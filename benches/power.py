@@ -7,7 +7,6 @@ The power itself comes from the whole analog top.
 from __future__ import annotations
 
 import re
-import resource
 import sys
 import time
 from pathlib import Path
@@ -15,7 +14,7 @@ from pathlib import Path
 import numpy as np
 
 from txpll import measure, merge, osc, power, structure
-from txpll.report import figure
+from txpll.report import cpu_minutes, figure
 from txpll.spice import Corner, SpiceError, fill, read_wrdata, run
 
 TEMPLATES = Path(__file__).with_name("power")
@@ -304,8 +303,7 @@ def main() -> int:
     figure("fine_code", found["fine"])
     figure("ring_mw", found["ring_mw"])
     figure("run_minutes", minutes)
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figure("cpu_minutes", (usage.ru_utime + usage.ru_stime) / 60)
+    figure("cpu_minutes", cpu_minutes())
 
     error = top["f_out"] / F_TARGET - 1
     if abs(error) > TOLERANCE:

@@ -233,7 +233,7 @@ The first loop was reviewed from its netlists, benches, notes and a whole sign-o
 Review of the product loop and of the third plan
 ------------------------------------------------
 
-The product loop was reviewed from its netlists, notes and a whole sign-off run (R3-1 to R3-8), and the plan revised for those findings by reading and calculation (Q1 to Q5). Figures are schematic unless they say model, and name their run. The rebuilt arrays, the osc bench's channel form and the Kp adaptation were built and measured but are not installed, because on the rebuilt arrays the loop rows miss with a fixed Kp and drift_hold misses at ff with the adaptation (note on the rebuilt arrays and the loop gain).
+The product loop was reviewed from its netlists, notes and a whole sign-off run (R3-1 to R3-8), and the plan revised for those findings by reading and calculation (Q1 to Q5). Figures are schematic unless they say model, and name their run. The rebuilt arrays, the osc bench's channel form and the Kp adaptation are installed together with a four-unit bias cell, and the ring's pair was widened to 96 um for the crossing of ff devices, 1.71 V and 125 C with the low resistors. Where a row names the CI run, its figures are in the README's table.
 
 .. list-table::
    :header-rows: 1
@@ -247,13 +247,13 @@ The product loop was reviewed from its netlists, notes and a whole sign-off run 
    * - R3-1
      - The band array's 3.8 um gate capacitors lose their reach once their channel is simulated, so range_low and range_high hold only on the kit's quasi-static cards.
      - serious
-     - Built, not installed: 0.8 um nfet_01v8_lvt band devices and a 3.2 mA ring into 174 ohm. The osc bench's channel form runs every deck at one band, with the band gate capacitors that are on calling a run-time copy of their kit card with trnqsmod=1 (the off ones keep the kit's card, whose charge-deficit form drops their capacitance).
-     - Osc bench in its channel form on the rebuilt arrays (``signoff sim``): 0.492 to 1.248 GHz at ss and 0.764 to 1.984 GHz at ff, overlap 2.20 and 2.18 band steps. On the installed cells the same form stops the ring from band 191 at tt. Pending review-band-channel and reach-margin.
+     - Installed: 0.8 um nfet_01v8_lvt band devices and a 3.2 mA ring into 174 ohm. The osc bench runs every deck at one band, with the band gate capacitors that are on calling a run-time copy of their kit card with trnqsmod=1 (the off ones keep the kit's card, whose charge-deficit form drops their capacitance).
+     - Rows range_low, range_high and band_overlap judged in CI on the osc bench's decks with the channel simulated, at tt, ss and ff; tests/test_channel.py (only the on devices get the copy, the copy against the kit's card on a known answer, garbled inputs fail). Note on the band channel in the oscillator bench.
    * - R3-2
      - The candidate that met both reach budgets built the drift cell of a longer device standing for two fine devices.
      - serious (specification)
-     - Built, not installed: one nfet_01v8_lvt device of 0.42 by 0.235 um in both arrays, groups of 3, 1, 1 and 1 in the fine unit and exactly sixteen times each in the drift cell.
-     - Unit bench on the rebuilt arrays: drift_units 15.995 to 15.999 in every quarter at tt, ss and ff (``signoff sim``). The installed cells keep one 0.42 by 0.15 um device in both.
+     - Installed: one nfet_01v8_lvt device of 0.42 by 0.235 um in both arrays, groups of 3, 1, 1 and 1 in the fine unit and exactly sixteen times each in the drift cell.
+     - Unit bench in CI, drift_units in every quarter at tt, ss and ff.
    * - R3-3
      - The lock bench co-simulated the first loop's core, not the logic that ships.
      - serious
@@ -272,28 +272,28 @@ The product loop was reviewed from its netlists, notes and a whole sign-off run 
    * - R3-6
      - No single Kp times g holds the bandwidth and peaking rows with margin at every corner.
      - serious
-     - Attempt 1, a sign-sign Kp adaptation on the lag-1 correlation of the decisions with Ki following Kp, held the bandwidth and peaking margins at every corner in the model, but lost lock in the drift runs at ff on both the installed and the rebuilt arrays, so it is not installed.
-     - Loop bench runs in the note on the rebuilt arrays and the loop gain. Rows jtf_bandwidth_low, jtf_bandwidth_high and jtf_peaking met without the plan's margins on the installed cells (pending kp-adaptation).
+     - Installed: kp_adapt, a sign-sign update of Kp on the lag-1 correlation of the decisions over 4096 pairs in tracking gear (register 0x0D), frozen outside tracking gear and in leaning windows, with Ki following Kp. Its first form lost lock in the model's drift runs at ff. Three attempts are recorded; the one kept cuts the bias diode's flicker by 6 dB with four diode units, and every loop row then held at every corner.
+     - Rows jtf_bandwidth_low, jtf_bandwidth_high, jtf_peaking, jitter, drift_hold and drift_spare on the loop bench in CI, with the plan's margins; tests/test_model_adapt.py and the Icarus test of kp_adapt bit for bit against the model (tests/test_rtl.py); logic bench cases converging from far low and far high Kp at each corner's noise, frozen through hand-offs, and off. Note on the Kp adaptation.
    * - R3-7
      - The describing function overstates the bandwidth against a time-domain run of the same loop.
      - minor
-     - The model's time-domain loop measured the jitter transfer with sinusoidal reference phase modulation (16 to 21% under the linearisation). Built with the adaptation and not installed with it.
-     - Pending kp-adaptation.
+     - The model's time-domain loop measures the jitter transfer with sinusoidal reference phase modulation at thirteen tones (fixed seeds), and the loop bench prints that bandwidth and peaking beside the linearised ones at the same Kp.
+     - Figures jtf_bw_time_mhz, jtf_bw_lin_same_mhz and jtf_peaking_time_db of the loop bench; tests/test_model_transfer.py (a linear loop's closed form).
    * - R3-8
      - The resistor mix nulled the load's TC but left about -185 ppm/K of the devices' in the ring.
      - serious (specification)
-     - Built with the rebuilt arrays, not installed: about 0.23 of the load's resistance in xhigh_po body, which put the ring at +1 ppm/K by the kit's coefficients and -560 ppm/K simulated at band 85, tt.
-     - Note on the tuning arrays for the channel. Pending review-band-channel.
+     - Installed with the rebuilt arrays: about 0.23 of the load's resistance in xhigh_po body, which puts the ring near 0 ppm/K by the kit's coefficients. The drift rows stay on the simulated TC, and the loop bench prints both.
+     - Figures tc_sim_ppm_per_k and tc_kit_estimate_ppm_per_k of the loop bench (-588 and -26 ppm/K at tt on the 72 um pair, ``signoff sim``); tests/test_load_mix.py.
    * - Q1
      - One device in both arrays reached only 1.166 GHz at ss band 0 and 0.766 GHz at ff band 255 at 16 mW.
      - serious
-     - A longer lvt unit device (0.235 um) and a 3.2 mA ring, built and not installed.
-     - Osc bench's channel form on the rebuilt arrays: 1.248 GHz at ss band 0 and 0.764 GHz at ff band 255, fine 48. Pending reach-margin.
+     - A longer lvt unit device (0.235 um) and a 3.2 mA ring, installed.
+     - Rows range_low and range_high in CI with the channel simulated (reach at ss band 0 and ff band 255, fine 48, in the README).
    * - Q2
      - The gain screen stopped at 9 drift cells, while the drift runs reach 13.
      - serious
-     - The osc bench's channel form counts the local gains at drift mid and 13 cells either side. Not installed with it.
-     - On the rebuilt arrays: 271.3 to 433.0 ppm (ss) and 272.8 to 450.0 ppm (ff). Pending review-band-channel.
+     - The osc bench counts the local gains at drift mid and 13 cells either side, installed.
+     - Rows fine_gain_low and fine_gain_high in CI.
    * - Q3
      - Centring Kp times g between the corners takes ss over 1 dB of peaking.
      - serious

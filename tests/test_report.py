@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+from txpll import report
 from txpll.report import figure
 
 
@@ -43,3 +44,13 @@ def test_figure_refuses_bad_names(capsys, name):
 def test_figure_refuses_bad_digits(digits):
     with pytest.raises(ValueError, match="digits"):
         figure("total_mw", 1.0, digits=digits)
+
+
+def test_cpu_minutes_counts_waited_children():
+    import subprocess
+    import sys
+
+    before = report.cpu_minutes()
+    subprocess.run([sys.executable, "-c", "sum(i * i for i in range(3_000_000))"], check=True)
+    after = report.cpu_minutes()
+    assert after > before >= 0

@@ -3,6 +3,7 @@
 import math
 import numbers
 import re
+import resource
 
 FIGURE_NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 
@@ -21,3 +22,10 @@ def figure(name: str, value, digits: int = 6) -> None:
         raise ValueError(f"figure {name} is not finite: {value!r}")
 
     print(f"{name} = {value:.{digits}g}", flush=True)
+
+
+def cpu_minutes() -> float:
+    """User and system CPU time, in minutes, of every child process this one has waited for:
+    the bench's simulator runs."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (usage.ru_utime + usage.ru_stime) / 60

@@ -3,12 +3,13 @@ Rebuilt arrays and the loop gain
 
 We rebuilt the tuning arrays for the band devices' channel, gave the osc bench a form that
 simulates that channel, and added a Kp adaptation to the logic and the model. Each part met
-its own rows, but together they do not yet hold every loop row, so none of the three is
-installed. The cells, benches, logic and notes of all three are kept in the project's history
-under the commit "Rebuilt arrays, channel form of the osc bench and Kp adaptation, not
-installed", whose notes (on the tuning arrays for the channel, on the band channel in the
-oscillator bench and on the Kp adaptation) give every run in full. Figures are schematic
-unless they say model.
+its own rows, but on the first try they did not hold every loop row together (drift_hold at
+ff with the adaptation), so they were first kept in the project's history unused, under the
+commit "Rebuilt arrays, channel form of the osc bench and Kp adaptation, not installed". With
+the bias diode's flicker cut by 6 dB (four diode units, note on the Kp adaptation) every loop
+row held, and the three parts are now installed together. The notes on the tuning arrays for
+the channel, on the band channel in the oscillator bench and on the Kp adaptation give every
+run in full. Figures are schematic unless they say model.
 
 Rebuilt arrays
 --------------
@@ -99,10 +100,36 @@ bias flicker corner is highest. Taking Ki from the calibrated word held lock in 
 the stronger integral changed the decisions' correlation and the adaptation then walked Kp
 down to where the peaking passes 1 dB, so the target must be chosen again for that form.
 
-Next step
+Installed
 ---------
 
-Ki from the calibrated word, the adaptation's target and bounds chosen again in the model on
-the rebuilt arrays' block figures at every corner, then the rebuilt arrays, the channel form
-and the adaptation installed together and the lock, hand-off, div and crossings runs repeated
-on them.
+The four-unit bias cell came with the installation. On it the loop bench met every row at
+every corner with the adaptation at its reset values (table in the note on the Kp
+adaptation: 1.87 to 2.32 MHz, at most 0.68 dB, no loss of lock). The lock bench on the same
+cells (``signoff sim signoff/txpll.toml lock --corner X``, with co-simulated txpll_logic, the
+72 um pair) met every lock row at every corner:
+
+================================  ============  ============  ============
+Figure                            tt            ss            ff
+================================  ============  ============  ============
+model_error_pct                   7.26          0.22          1.23
+phase over the ten cycles (ps)    57.5 to 14.5  57.8 to 14.4  58.7 to 17.4
+preset_error_ppm                  +6.6          -6.7          -3.2
+wrong counts, wrong signs         0, 0          0, 0          0, 0
+ring_open_error_ppm               -1841         -1682         -472
+settle_cycles                     1020          843           56
+wall minutes, machine shared      52.3          40.7          64.4
+================================  ============  ============  ============
+
+The settling run starts at fine 24 with the ring as far off its target as the open count at the
+chosen band says (ring_open_error_ppm), at tt and ss about five fine units. The proportional
+step covers 44 ppm a cycle, so the integral must walk the rest, and at ss the phase reached
+2.1 ns before it turned. Each run then settled within 30 ps and held it to its end (2000
+cycles). The 3.8 um arrays, with a finer band step, had left the ring 145 and 130 cycles from
+settling at tt and ss. In the product the sequencer presets the integral from its two counts,
+which the settling run does not use.
+
+The lock bench at ff and the whole set of benches then ran again on the 96 um pair, which the
+crossing of ff devices, 1.71 V and 125 C with the low resistors needed (note on the ring
+stopped at ff, 1.71 V, 125 C). Those figures are the README's, from the fresh-clone CI run
+that it names.

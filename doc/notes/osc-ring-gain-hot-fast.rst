@@ -1,0 +1,68 @@
+Ring stopped at ff, 1.71 V, 125 C with the low resistors
+=======================================================
+
+What failed
+-----------
+
+The osc bench at the crossing ff_hot_low (ff devices, 1.71 V, 125 C, low resistors and
+capacitors; ``make crossings``, configuration benches/crossings.toml) stopped after its first
+two curve decks on the rebuilt arrays with a 72 um input pair: band 0 ran at 1.733 GHz (fine
+0) with a differential swing of only 140 mV peak to peak, and band 255 did not run at all.
+
+Scratch merged dco decks built with the osc bench's deck functions (schematic, 12 cycles of
+start, the band channel simulated unless a line says otherwise) then found:
+
+=======================================================  ==========================
+Deck                                                     Result
+=======================================================  ==========================
+bands 64, 128, 160, 192, 224, 240, 255                   ring stops
+bands 192 and 255, kit's quasi-static cards              ring stops
+band 192, 60 cycles of start                             swing decays about 25% every 10 ns
+band 64, nominal resistors and capacitors                1.097 GHz
+band 64, 1.89 V                                          1.289 GHz
+band 64, 27 C                                            1.328 GHz
+ss_passives_low (ss, 1.71 V, 125 C, low passives),       1.616, 1.187 and 0.655 GHz
+bands 0, 64, 255
+=======================================================  ==========================
+
+Cause
+-----
+
+The stage has too little gain at that crossing. The ring stops with the kit's quasi-static
+cards too, so the band channel is not the cause, and its swing decays from the start instead
+of growing slowly. Each of the three conditions alone (heat, low supply, low resistors) leaves
+the ring running, so only their sum takes the stage gain below the ring's need. The low
+resistors lower the load, and the tail current, set by a resistor of the same mix, rises by
+the same factor, so the swing holds while gm R falls, by the square-root law about as the
+square root of the resistance. Heat lowers the pair's mobility as well. The rebuild for the
+channel cut the load from 239 to 174 ohm for the reach and widened the pair only from 64 to
+72 um, which by the same law leaves about 14% less stage gain than the first loop's ring had,
+and that ring ran at this crossing on the kit's cards. Why the ss devices still run at the
+same crossing (ss_passives_low) was not taken apart. The gain was not measured directly; the
+decks show only whether the ring runs and with what swing.
+
+Fix
+---
+
+A wider pair raises gm at the same current and adds only gate capacitance. The same scratch
+decks at ff_hot_low (swing as differential peak to peak over the last 30% of the deck) and at
+ss band 0, fine 0 (the plan's reach budget of 1.2 GHz):
+
+=========  ============  ============  ============  ==============
+Pair       ff_hot_low    ff_hot_low    ff_hot_low    ss band 0
+           band 0        band 128      band 255      (GHz)
+=========  ============  ============  ============  ==============
+72 um      140 mV        stops         stops         1.248
+88 um      286 mV        249 mV        243 mV        1.237
+96 um      314 mV        284 mV        281 mV        1.231
+108 um     341 mV        317 mV        314 mV        1.221
+=========  ============  ============  ============  ==============
+
+The pair is now 96 um (m = 48). It keeps 2.6% over the reach budget at ss band 0 and about
+the swing that ss has at its own corner (371 to 387 mV at 72 um). The fine gain falls by about
+the pair's share of the node capacitance, which the osc bench judges at every corner. A load
+of 15% more resistance also ran at ff_hot_low (0.645 GHz at band 255) but cost 7.8% of the
+frequency at band 0, which the reach budget at ss can't afford.
+
+The crossing stays a run of ``make crossings`` (note on the crossings), whose osc part was
+run again on the 96 um pair.

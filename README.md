@@ -44,7 +44,7 @@ Every figure below is from the schematic (no layout is drawn yet). Unless a row 
 | DCO phase noise at 1 MHz | budget -95 dBc/Hz | -97.6 (tt), -94.9 (ss), -99.6 dBc/Hz (ff); bias mirror -117.3 at tt behind its 28 kHz filter | txpll.noise inside bench loop, target band, fine 24, drift at mid |
 | Whole sign-off run | 60 minutes and 420 CPU-minutes on 8 cores | 85.0 minutes and 561 CPU-minutes with pytest beside it, over both aims (pending ci-time); the lock bench at ff (55 minutes, started 30 minutes in) ends the run | `.ci/run` on a fresh clone of e6b14d1, no swap |
 
-The hand-off residual is judged in two halves, each at half of the specification's unit. The corner runs of the hand-off bench measure the systematic part in frequency (one drift cell against the sixteen fine units that the tracker trades, both directions, at the end of every band quarter), and each mismatch sample measures only the capacitance form, about a CPU-minute a sample. Their sum stays within the specification's one unit, which handoff_residual still judges on the samples. The band array's channel resistance, which the kit's quasi-static models leave out, is checked by `make band-channel`. It raises the slow bands far enough to break the reach, so the arrays were rebuilt with short band devices. The rebuilt arrays meet every osc row with the channel simulated but are not installed yet, because the loop rows miss on them without an adaptive loop gain (pending review-band-channel and kp-adaptation). The tuning curve at tt (osc bench, schematic), the lock transient at tt and the phase noise by source at tt are in `doc/plots/`.
+The hand-off residual is judged in two halves, each at half of the specification's unit. The corner runs of the hand-off bench measure the systematic part in frequency (one drift cell against the sixteen fine units that the tracker trades, both directions, at the end of every band quarter), and each mismatch sample measures only the capacitance form, about a CPU-minute a sample. Their sum stays within the specification's one unit, which handoff_residual still judges on the samples. The kit's cards are quasi-static and leave out a gate capacitor's channel, so the osc bench simulates the channel of every band device that is on in each of its decks (a run-time copy of the kit's card with trnqsmod=1), and the reach, overlap and fine-gain rows are judged there. The loop gain adapts to the loop's own jitter (register 0x0D), so the jitter-transfer rows hold with the same margin at every corner. The tuning curve at tt (osc bench, schematic), the lock transient at tt and the phase noise by source at tt are in `doc/plots/`.
 
 ![Tuning curve at tt](doc/plots/tuning_tt.png)
 
@@ -52,7 +52,7 @@ The hand-off residual is judged in two halves, each at half of the specification
 
 ![Phase noise by source at tt](doc/plots/phase_noise_tt.png)
 
-What is not built or not met yet is listed in `signoff/pending`: the band array's channel resistance and the plan's reach margins (rebuilt arrays measured but not installed), the plan's jitter-transfer margins (Kp adaptation), the monitor, the logic's OpenROAD flow, the oscillator layout, the four faults, the datasheet and the CI time.
+What is not built or not met yet is listed in `signoff/pending`: the monitor, the logic's OpenROAD flow, the oscillator layout, the four faults, the datasheet, the CI time, and the full osc run at tt.
 
 ## Registers
 
@@ -126,7 +126,7 @@ Two commands do all set-up on a fresh machine (Debian packages, a Python venv un
 | `make lock` | The main job: the lock check at the typical corner (`signoff sim signoff/txpll.toml lock --corner tt`) |
 | `make test` | The tests: pytest over the measurement code, the model and the logic, beside `signoff run` on each configuration in `signoff/`, then the pending list |
 
-One target runs each bench at tt: `make unit`, `make osc`, `make div`, `make pd`, `make power`, `make logic`. `make handoff` runs the hand-off bench as CI does (tt with its 20 mismatch samples, then ss and ff). `make loop` runs the loop bench (block measurements, ISF, .noise and the phase-domain model) at tt. Other runs outside CI are `make osc-full` (every band, and the local gains at every quarter end in all three drift states), `make crossings` (each block's shortest bench at the crossings of the specification's ranges, configuration `benches/crossings.toml`). A whole `.ci/run` took 81.5 minutes on eight cores on a fresh clone, most of it the osc bench at each corner and the lock bench at ff.
+One target runs each bench at tt: `make unit`, `make osc`, `make div`, `make pd`, `make power`, `make logic`. `make handoff` runs the hand-off bench as CI does (tt with its 20 mismatch samples, then ss and ff). `make loop` runs the loop bench (block measurements, ISF, .noise and the phase-domain model) at tt. Other runs outside CI are `make osc-full` (every band, and the local gains at every quarter end in all three drift states, at tt; `make osc-full OSC_CORNER=ss` at ss; about six CPU-hours a corner), `make crossings` (each block's shortest bench at the crossings of the specification's ranges, configuration `benches/crossings.toml`). A whole `.ci/run` took 81.5 minutes on eight cores on a fresh clone, most of it the osc bench at each corner and the lock bench at ff.
 
 The machine must already hold ngspice 45, Verilator, Icarus Verilog, `signoff` and the SKY130 PDK under `$PDK_ROOT`. Every package that the specification names is served here.
 
