@@ -126,7 +126,7 @@ The first loop changed the plan in six places: the fine unit swaps one of four d
      - The kit's nfet cards have trnqsmod = 0, so the channel resistance of the 3.8 um long band devices is not simulated. A hand estimate at ss and 125 C gives about 1.07 kohm in parallel with each 230 ohm load at 0.8 GHz, which would cut stage gain by about 19% where start-up margin was already small.
      - serious (confirmed)
      - One check at ss (band 80) and ff (band 255) with the devices split into short segments. It showed far more than the estimate, so the band array needs shorter devices and the ring more speed. A redesign with 0.8 um lvt band devices, a 16 mW ring and longer unit devices meets 1.278 GHz at ss and 0.751 GHz at ff with the channel simulated, but its fine gain window and drift match are still open and it is not installed.
-     - ``make band-channel`` (note on the band devices' channel resistance): ss band 80 runs 33.5% faster with 235 mV of swing against 489, the ring stops at ss band 255, and ff band 255, fine 48 rises from 0.777 to 0.963 GHz. The redesign is in the note on the band array with short gate capacitors. Pending review-band-channel.
+     - ``make band-channel`` (note on the band devices' channel resistance): ss band 80 runs 33.5% faster with 235 mV of swing against 489, the ring stops at ss band 255, and ff band 255, fine 48 rises from 0.777 to 0.963 GHz. The arrays rebuilt for the channel (0.8 um lvt band devices) are installed, and the osc bench simulates the channel of the on band devices in every deck (R3-1).
    * - C5
      - The ss fine gain minimum of 251.7 ppm holds at drift mid. Cooling by 100 K adds about 8.7 drift cells and lowers it to about 243 ppm.
      - minor
@@ -192,13 +192,13 @@ The first loop was reviewed from its netlists, benches, notes and a whole sign-o
    * - L7
      - The schematic reach at ss was 3.5% over the row.
      - serious
-     - Four attempts at 1.2 GHz at ss and 0.76 GHz at ff together, none met both within the 16 mW core (note on the grouped tuning units). The band array redesign that the channel resistance calls for (change review C4) meets both, 1.278 and 0.751 GHz with the channel simulated, and is not installed yet (note on the band array with short gate capacitors).
-     - Rows range_high and range_low on the osc bench. The plan's margins are pending (reach-margin).
+     - Four attempts at 1.2 GHz at ss and 0.76 GHz at ff together, none met both within the 16 mW core (note on the grouped tuning units). The arrays rebuilt for the channel are installed (R3-1, Q1), with the plan's later budgets of 1.2 GHz at ss band 0 and 0.79 GHz at ff band 255, fine 48, and a 96 um pair (note on the ring stopped at ff, 1.71 V, 125 C).
+     - Rows range_high and range_low on the osc bench in CI, with the channel simulated; the osc part of ``make crossings`` (note on the crossings).
    * - L8
      - The bias mirror's noise reaches all three tails at once.
      - minor
-     - The noise analysis reports the bias mirror as its own source. It dominated (-92.8 of -91.6 dBc/Hz at tt), so nbias is now filtered at about 28 kHz (189 kohm of xhigh_po into 30 pF of gate), which leaves the DC bias unchanged. The bias mirror is now -117.3 dBc/Hz of a total of -97.6 at tt.
-     - Loop bench rows jitter and jitter_stretch (4.85, 6.84 and 3.87 ps at tt, ss and ff with Ki = Kp/64 at 44 ppm), the plot of phase noise by source, and the notes on the bias flicker and the bias filter's settling.
+     - The noise analysis reports the bias mirror as its own source. It dominated (-92.8 of -91.6 dBc/Hz at tt), so nbias is now filtered at about 28 kHz (189 kohm of xhigh_po into 30 pF of gate), which leaves the DC bias unchanged, and the diode is four units at 400 uA, which takes 6 dB off its flicker below the filter's pole, where the loop's integral must follow it (R3-6).
+     - Loop bench rows jitter, jitter_stretch and drift_hold in CI, the plot of phase noise by source, and the notes on the bias flicker, the bias filter's settling and the Kp adaptation.
    * - L9
      - The settling run's behavioural divider had 50% duty.
      - minor

@@ -104,3 +104,6 @@ it is what now breaks the drift_hold row (see the note on drift hold and the
 bias flicker). A larger diode would lower it at every offset, and costs
 either power (more units) or a re-centred mirror (a longer one).
 
+
+The diode is now four units at 400 uA with its reference resistors four in parallel, which
+keeps nbias and costs 0.54 mW (note on the Kp adaptation, third attempt).
