@@ -4,17 +4,18 @@
 
 * reference resistor
 * Same mix as the ring loads (nearly a quarter of the resistance in xhigh_po body), so the
-* swing tracks the resistor corners. Four legs of about 9.5 kohm set 400 uA at tt, 100 uA a
+* swing tracks the resistor corners. Three legs of about 9.5 kohm set 300 uA at tt, 100 uA a
 * diode unit, so the current density and nbias are those of one unit at 100 uA.
-xrh vdd mid vss sky130_fd_pr__res_high_po w=0.69 l=14.05 m=4 mult=4
-xrx mid diode vss sky130_fd_pr__res_xhigh_po w=0.69 l=0.74 m=4 mult=4
+xrh vdd mid vss sky130_fd_pr__res_high_po w=0.69 l=14.05 m=3 mult=3
+xrx mid diode vss sky130_fd_pr__res_xhigh_po w=0.69 l=0.74 m=3 mult=3
 
 * diode
-* Four units of the ring tails, so a tail of 32 units carries 3.2 mA. Four units rather than
-* one take 6 dB off the diode's flicker and the reference's noise on nbias (about 0.54 mW
-* more): below the filter's pole that flicker moves the ring by tens of ppm, which the loop's
-* integral must follow while the drift tracker holds lock.
-xmd diode diode vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1 m=4 mult=4
+* Three units of the ring tails, so a tail of 32 units carries 3.2 mA. Three units rather
+* than one take 4.8 dB off the diode's flicker and the reference's noise on nbias (about
+* 0.36 mW more, which keeps the dco and bias inside 17 mW): below the filter's pole that
+* flicker moves the ring by tens of ppm, which the loop's integral must follow while the
+* drift tracker holds lock.
+xmd diode diode vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1 m=3 mult=3
 
 * gate line filter
 * The diode's flicker reaches all three tails at once and would set the ring's phase noise,

@@ -197,7 +197,7 @@ The first loop was reviewed from its netlists, benches, notes and a whole sign-o
    * - L8
      - The bias mirror's noise reaches all three tails at once.
      - minor
-     - The noise analysis reports the bias mirror as its own source. It dominated (-92.8 of -91.6 dBc/Hz at tt), so nbias is now filtered at about 28 kHz (189 kohm of xhigh_po into 30 pF of gate), which leaves the DC bias unchanged, and the diode is four units at 400 uA, which takes 6 dB off its flicker below the filter's pole, where the loop's integral must follow it (R3-6).
+     - The noise analysis reports the bias mirror as its own source. It dominated (-92.8 of -91.6 dBc/Hz at tt), so nbias is now filtered at about 28 kHz (189 kohm of xhigh_po into 30 pF of gate), which leaves the DC bias unchanged, and the diode is three units at 300 uA, which takes 4.8 dB off its flicker below the filter's pole, where the loop's integral must follow it (R3-6).
      - Loop bench rows jitter, jitter_stretch and drift_hold in CI, the plot of phase noise by source, and the notes on the bias flicker, the bias filter's settling and the Kp adaptation.
    * - L9
      - The settling run's behavioural divider had 50% duty.
@@ -233,7 +233,7 @@ The first loop was reviewed from its netlists, benches, notes and a whole sign-o
 Review of the product loop and of the third plan
 ------------------------------------------------
 
-The product loop was reviewed from its netlists, notes and a whole sign-off run (R3-1 to R3-8), and the plan revised for those findings by reading and calculation (Q1 to Q5). Figures are schematic unless they say model, and name their run. The rebuilt arrays, the osc bench's channel form and the Kp adaptation are installed together with a four-unit bias cell, and the ring's pair was widened to 96 um for the crossing of ff devices, 1.71 V and 125 C with the low resistors. Where a row names the CI run, its figures are in the README's table.
+The product loop was reviewed from its netlists, notes and a whole sign-off run (R3-1 to R3-8), and the plan revised for those findings by reading and calculation (Q1 to Q5). Figures are schematic unless they say model, and name their run. The rebuilt arrays, the osc bench's channel form and the Kp adaptation are installed together with a three-unit bias cell, and the ring's pair was widened to 96 um for the crossing of ff devices, 1.71 V and 125 C with the low resistors. Where a row names the CI run, its figures are in the README's table.
 
 .. list-table::
    :header-rows: 1
@@ -272,7 +272,7 @@ The product loop was reviewed from its netlists, notes and a whole sign-off run 
    * - R3-6
      - No single Kp times g holds the bandwidth and peaking rows with margin at every corner.
      - serious
-     - Installed: kp_adapt, a sign-sign update of Kp on the lag-1 correlation of the decisions over 4096 pairs in tracking gear (register 0x0D), frozen outside tracking gear and in leaning windows, with Ki following Kp. Its first form lost lock in the model's drift runs at ff. Three attempts are recorded; the one kept cuts the bias diode's flicker by 6 dB with four diode units, and every loop row then held at every corner.
+     - Installed: kp_adapt, a sign-sign update of Kp on the lag-1 correlation of the decisions over 4096 pairs in tracking gear (register 0x0D), frozen outside tracking gear and in leaning windows, with Ki following Kp. Its first form lost lock in the model's drift runs at ff. Three attempts are recorded; the one kept cuts the bias diode's flicker with more diode units (6 dB with four in the loop bench's runs, 4.8 dB with the three installed for the 17 mW budget), and every loop row then held at every corner.
      - Rows jtf_bandwidth_low, jtf_bandwidth_high, jtf_peaking, jitter, drift_hold and drift_spare on the loop bench in CI, with the plan's margins; tests/test_model_adapt.py and the Icarus test of kp_adapt bit for bit against the model (tests/test_rtl.py); logic bench cases converging from far low and far high Kp at each corner's noise, frozen through hand-offs, and off. Note on the Kp adaptation.
    * - R3-7
      - The describing function overstates the bandwidth against a time-domain run of the same loop.

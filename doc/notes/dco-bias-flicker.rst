@@ -105,5 +105,6 @@ bias flicker). A larger diode would lower it at every offset, and costs
 either power (more units) or a re-centred mirror (a longer one).
 
 
-The diode is now four units at 400 uA with its reference resistors four in parallel, which
-keeps nbias and costs 0.54 mW (note on the Kp adaptation, third attempt).
+The diode is now three units at 300 uA with its reference resistors three in parallel, which
+keeps nbias, takes 4.8 dB off its noise and costs 0.36 mW (note on the Kp adaptation, third
+attempt).

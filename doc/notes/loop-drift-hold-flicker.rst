@@ -58,6 +58,6 @@ would still widen the margin, because it lowers the flicker at every offset: fou
 400 uA (about 0.54 mW more) take 6 dB off, and a longer diode more at no power but with a
 re-centred mirror. The drift tracker's 64 cycles of acquisition gear are the plan's and stay.
 
-The bias cell now has four diode units at 400 uA, because the Kp adaptation lowers Ki with Kp at
-the quietest corner and the drift runs at ff lost lock again without it (note on the Kp
+The bias cell now has three diode units at 300 uA, because the Kp adaptation lowers Ki with Kp
+at the quietest corner and the drift runs at ff lost lock again without it (note on the Kp
 adaptation).

@@ -228,15 +228,17 @@ Three attempts are recorded, each judged by the model's drift runs at ff:
    locked_longest_run      104              95               179
    ======================  ===============  ===============  ===============
 
-   The bias cell now has four diode units at 400 uA with its reference resistors four in
-   parallel, so nbias and every tail current are as before and the cell takes 0.54 mW more.
-   Ki follows Kp as the plan has it.
+   The bias cell first took four diode units at 400 uA with its reference resistors four in
+   parallel, so nbias and every tail current were as before and the cell took 0.54 mW more.
+   That put the dco and its bias at 17.04 mW at tt (osc bench, band 64, fine 48, 1.110 GHz),
+   over the plan's 17 mW, so the cell now has three units at 300 uA (4.8 dB, 0.36 mW), between
+   the two model cases above. Ki follows Kp as the plan has it.
 
 Results on the rebuilt arrays
 -----------------------------
 
-The loop bench on the rebuilt arrays with the four-unit bias cell and the adaptation at its
-reset values (``signoff sim signoff/txpll.toml loop --corner X``, schematic blocks, model
+The loop bench on the rebuilt arrays with the four-unit bias cell, the 72 um pair and the
+adaptation at its reset values (``signoff sim signoff/txpll.toml loop --corner X``, schematic blocks, model
 estimate, commit "Bias cell on four diode units at 400 uA"):
 
 ==========================  ============  ============  ============  ==================
@@ -268,5 +270,10 @@ modulation of half the loop's jitter, gives a bandwidth 20 to 24% under the line
 the same Kp and about 1 dB of peaking against the linearisation's 0.67 to 0.68. The rows are
 the specification's linearised figures, and the time-domain ones are printed beside them. With
 a modulation that small against the loop's own jitter, each tone's estimate over 64,000
-cycles still carries noise, so we read the difference as the describing function's lower
-effective gain with the same integral path, and not as a margin to rely on.
+cycles still carries noise. We read the difference as the describing function's lower
+effective gain against the same integral path, so the linearised peaking does not bound the
+time-domain one.
+
+On the three-unit bias cell and the 96 um pair that the crossings later called for (note on
+the ring stopped at ff, 1.71 V, 125 C), the loop figures are those of the README, from the
+fresh-clone CI run that it names.

@@ -6,7 +6,7 @@ simulates that channel, and added a Kp adaptation to the logic and the model. Ea
 its own rows, but on the first try they did not hold every loop row together (drift_hold at
 ff with the adaptation), so they were first kept in the project's history unused, under the
 commit "Rebuilt arrays, channel form of the osc bench and Kp adaptation, not installed". With
-the bias diode's flicker cut by 6 dB (four diode units, note on the Kp adaptation) every loop
+the bias diode's flicker cut by more diode units (note on the Kp adaptation) every loop
 row held, and the three parts are now installed together. The notes on the tuning arrays for
 the channel, on the band channel in the oscillator bench and on the Kp adaptation give every
 run in full. Figures are schematic unless they say model.
@@ -103,7 +103,8 @@ down to where the peaking passes 1 dB, so the target must be chosen again for th
 Installed
 ---------
 
-The four-unit bias cell came with the installation. On it the loop bench met every row at
+A bias cell of four diode units came with the installation, later three (note on the Kp
+adaptation). On four the loop bench met every row at
 every corner with the adaptation at its reset values (table in the note on the Kp
 adaptation: 1.87 to 2.32 MHz, at most 0.68 dB, no loss of lock). The lock bench on the same
 cells (``signoff sim signoff/txpll.toml lock --corner X``, with co-simulated txpll_logic, the
