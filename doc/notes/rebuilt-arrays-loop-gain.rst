@@ -104,10 +104,9 @@ Installed
 ---------
 
 A bias cell of four diode units came with the installation, later three (note on the Kp
-adaptation). On four the loop bench met every row at
-every corner with the adaptation at its reset values (table in the note on the Kp
-adaptation: 1.87 to 2.32 MHz, at most 0.68 dB, no loss of lock). The lock bench on the same
-cells (``signoff sim signoff/txpll.toml lock --corner X``, with co-simulated txpll_logic, the
+adaptation). On four the loop bench met every row at every corner with the adaptation at its
+reset values (table in the note on the Kp adaptation: 1.87 to 2.32 MHz, at most 0.68 dB, no
+loss of lock). The lock bench on the same cells (``signoff sim signoff/txpll.toml lock --corner X``, with co-simulated txpll_logic, the
 72 um pair) met every lock row at every corner:
 
 ================================  ============  ============  ============
