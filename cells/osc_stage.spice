@@ -15,12 +15,13 @@ xrxp midp outp vss sky130_fd_pr__res_xhigh_po w=8.13 l=0.86 m=5 mult=5
 xrxn midn outn vss sky130_fd_pr__res_xhigh_po w=8.13 l=0.86 m=5 mult=5
 
 * input pair
-* lvt at minimum length. 96 um keeps the ring running at ff, 1.71 V and 125 C with the low
-* resistors, where 72 um left too little gain for any band past 0; it costs 1.4% of the reach
-* at ss band 0 (1.231 GHz). A longer pair would add more node capacitance than the reach can
-* afford.
-xm1 outn inp tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 m=48 mult=48
-xm2 outp inn tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 m=48 mult=48
+* lvt at minimum length. 80 um keeps the ring running at ff, 1.71 V and 125 C with the low
+* resistors, where 72 um left too little gain for any band past 0. A wider pair ran there with
+* more swing but moved the ring's TC further negative (96 um: -702 ppm/K at ss against -616,
+* and the drift array's spare fell below its row). A longer pair would add more node
+* capacitance than the reach can afford.
+xm1 outn inp tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 m=40 mult=40
+xm2 outp inn tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 m=40 mult=40
 
 * tail
 * 32 copies of the bias diode for 3.2 mA, long for output resistance and matching. The core

@@ -52,17 +52,44 @@ ss band 0, fine 0 (the plan's reach budget of 1.2 GHz):
 Pair       ff_hot_low    ff_hot_low    ff_hot_low    ss band 0
            band 0        band 128      band 255      (GHz)
 =========  ============  ============  ============  ==============
-72 um      140 mV        stops         stops         1.248
+72 um      140 mV (1)    stops         stops         1.248
 88 um      286 mV        249 mV        243 mV        1.237
 96 um      314 mV        284 mV        281 mV        1.231
 108 um     341 mV        317 mV        314 mV        1.221
 =========  ============  ============  ============  ==============
 
-The pair is now 96 um (m = 48). It keeps 2.6% over the reach budget at ss band 0 and about
-the swing that ss has at its own corner (371 to 387 mV at 72 um). The fine gain falls by about
-the pair's share of the node capacitance, which the osc bench judges at every corner. A load
-of 15% more resistance also ran at ff_hot_low (0.645 GHz at band 255) but cost 7.8% of the
-frequency at band 0, which the reach budget at ss can't afford.
+(1) From the crossing run's own curve deck (12 cycles of start), the others from scratch decks
+with the band channel simulated.
+
+The pair was first widened to 96 um (m = 48), which kept 2.6% over the reach budget at ss
+band 0. The loop bench at ss on it (``signoff sim signoff/txpll.toml loop --corner ss``,
+three-unit bias cell) then missed drift_spare: the wider pair had moved the ring's TC further
+negative, so the drift array spent more cells over the 100 K changes. The same bench on three
+pairs at ss:
+
+=========  ==============  ==============  ===============  ===============
+Pair       tc_sim          tc_kit          drift_spare_pct  Bias cell
+           (ppm/K)         (ppm/K)
+=========  ==============  ==============  ===============  ===============
+72 um      -616            -55             18.75            four units
+80 um      -650            -88             12.5             three units
+96 um      -702            -141            6.25 (missed)    three units
+=========  ==============  ==============  ===============  ===============
+
+The bias cell's units do not move the TC (same current density, same nbias). The pair is now
+80 um (m = 40). At ff_hot_low the osc bench's curve on it ran at every band, with about 180 mV
+of differential swing at the slow bands (curve decks of ``make crossings``, note on the
+crossings), about half of what ss has at its own corner, so the margin there is small. At ff
+the loop bench met every row (drift_spare 25%, no loss of lock). The fine gain falls by about
+the pair's share of the node capacitance, which the osc bench judges at every corner.
+
+The mix that nulled the ring's TC by the kit's coefficients (R3-8) was set on the 72 um pair,
+and on 80 um the kit-coefficient TC at ss is -88 ppm/K. Moving more of the load into xhigh_po
+body would bring it back toward zero, but it lowers the load when hot, and with it the gain at
+this very crossing, so the pair, the load and the mix must be chosen again together. That is
+left open (pending review-mix-tc). A load of 15% more resistance also ran at ff_hot_low (0.645
+GHz at band 255) but cost 7.8% of the frequency at band 0, which the reach budget at ss can't
+afford.
 
 The crossing stays a run of ``make crossings`` (note on the crossings), whose osc part was
-run again on the 96 um pair.
+run again on the 80 um pair.
