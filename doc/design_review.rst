@@ -192,7 +192,7 @@ The first loop was reviewed from its netlists, benches, notes and a whole sign-o
    * - L7
      - The schematic reach at ss was 3.5% over the row.
      - serious
-     - Four attempts at 1.2 GHz at ss and 0.76 GHz at ff together, none met both within the 16 mW core (note on the grouped tuning units). The arrays rebuilt for the channel are installed (R3-1, Q1), with the plan's later budgets of 1.2 GHz at ss band 0 and 0.79 GHz at ff band 255, fine 48, and a 96 um pair (note on the ring stopped at ff, 1.71 V, 125 C).
+     - Four attempts at 1.2 GHz at ss and 0.76 GHz at ff together, none met both within the 16 mW core (note on the grouped tuning units). The arrays rebuilt for the channel are installed (R3-1, Q1), with the plan's later budgets of 1.2 GHz at ss band 0 and 0.79 GHz at ff band 255, fine 48, and an 80 um pair (note on the ring stopped at ff, 1.71 V, 125 C).
      - Rows range_high and range_low on the osc bench in CI, with the channel simulated; the osc part of ``make crossings`` (note on the crossings).
    * - L8
      - The bias mirror's noise reaches all three tails at once.
@@ -233,7 +233,7 @@ The first loop was reviewed from its netlists, benches, notes and a whole sign-o
 Review of the product loop and of the third plan
 ------------------------------------------------
 
-The product loop was reviewed from its netlists, notes and a whole sign-off run (R3-1 to R3-8), and the plan revised for those findings by reading and calculation (Q1 to Q5). Figures are schematic unless they say model, and name their run. The rebuilt arrays, the osc bench's channel form and the Kp adaptation are installed together with a three-unit bias cell, and the ring's pair was widened to 96 um for the crossing of ff devices, 1.71 V and 125 C with the low resistors. Where a row names the CI run, its figures are in the README's table.
+The product loop was reviewed from its netlists, notes and a whole sign-off run (R3-1 to R3-8), and the plan revised for those findings by reading and calculation (Q1 to Q5). Figures are schematic unless they say model, and name their run. The rebuilt arrays, the osc bench's channel form and the Kp adaptation are installed together with a three-unit bias cell, and the ring's pair was widened to 80 um for the crossing of ff devices, 1.71 V and 125 C with the low resistors. Where a row names the CI run, its figures are in the README's table.
 
 .. list-table::
    :header-rows: 1
@@ -283,7 +283,7 @@ The product loop was reviewed from its netlists, notes and a whole sign-off run 
      - The resistor mix nulled the load's TC but left about -185 ppm/K of the devices' in the ring.
      - serious (specification)
      - Installed with the rebuilt arrays: about 0.23 of the load's resistance in xhigh_po body, which puts the ring near 0 ppm/K by the kit's coefficients. The drift rows stay on the simulated TC, and the loop bench prints both.
-     - Figures tc_sim_ppm_per_k and tc_kit_estimate_ppm_per_k of the loop bench (-588 and -26 ppm/K at tt on the 72 um pair, ``signoff sim``); tests/test_load_mix.py.
+     - Figures tc_sim_ppm_per_k and tc_kit_estimate_ppm_per_k of the loop bench (-588 and -26 ppm/K at tt on the 72 um pair, ``signoff sim``); tests/test_load_mix.py. On the installed 80 um pair the kit-coefficient TC is -88 ppm/K at ss, and the mix is to be chosen again with the pair and the load (pending review-mix-tc).
    * - Q1
      - One device in both arrays reached only 1.166 GHz at ss band 0 and 0.766 GHz at ff band 255 at 16 mW.
      - serious

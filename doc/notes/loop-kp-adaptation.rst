@@ -274,6 +274,6 @@ cycles still carries noise. We read the difference as the describing function's 
 effective gain against the same integral path, so the linearised peaking does not bound the
 time-domain one.
 
-On the three-unit bias cell and the 96 um pair that the crossings later called for (note on
+On the three-unit bias cell and the 80 um pair that the crossings later called for (note on
 the ring stopped at ff, 1.71 V, 125 C), the loop figures are those of the README, from the
 fresh-clone CI run that it names.

@@ -25,9 +25,9 @@ bias           high_po 0.69 by 14.05 um and xhigh_po 0.69 by 0.74 um, about 9.5 
 =============  ==================================================================================
 
 The disengaged groups stay at their preset state (the dco's wiring is unchanged). The figures
-of this note are on the 72 um pair. The pair was widened to 96 um afterwards, because 72 um
+of this note are on the 72 um pair. The pair was widened to 80 um afterwards, because 72 um
 stopped the ring at the crossing of ff devices, 1.71 V and 125 C with the low resistors (note
-on the ring stopped at ff, 1.71 V, 125 C), and the osc bench's runs on the 96 um pair are in
+on the ring stopped at ff, 1.71 V, 125 C), and the osc bench's runs on the 80 um pair are in
 the README.
 
 Simulating the channel
