@@ -129,7 +129,7 @@ cycles). The 3.8 um arrays, with a finer band step, had left the ring 145 and 13
 settling at tt and ss. In the product the sequencer presets the integral from its two counts,
 which the settling run does not use.
 
-The lock bench at ff and the whole set of benches then ran again on the 80 um pair, which the
-crossing of ff devices, 1.71 V and 125 C with the low resistors needed (note on the ring
+The whole set of benches then ran again on the three-unit bias cell and the 80 um pair, which
+the crossing of ff devices, 1.71 V and 125 C with the low resistors needed (note on the ring
 stopped at ff, 1.71 V, 125 C). Those figures are the README's, from the fresh-clone CI run
 that it names.
