@@ -52,6 +52,12 @@ Both budgets of the frequency plan hold with the channel simulated (1.2 GHz at s
 quarter at tt, ss and ff, the power bench 18.8 mW at tt, and the div bench at ff no miscount
 up to 2.21 GHz. tt was not run in the channel form.
 
+The hand-off bench on the rebuilt arrays at tt (``signoff sim signoff/txpll.toml handoff
+--corner tt``, with its 20 mismatch samples) met all three hand-off rows: the worst trade in
+frequency was +0.099 units (quarter 0, down), and the capacitance form gave -0.0082 to
++0.0087 units at 3 sigma (sigma 0.0028), against -0.043 to +0.039 on the installed 0.15 um
+device. ss and ff were not run.
+
 Loop rows on the rebuilt arrays
 -------------------------------
 
@@ -80,8 +86,9 @@ Kp adaptation, attempt 1
 kp_adapt stepped Kp by Kp >> 8 in tracking gear from the lag-1 correlation of the decisions
 over 4096 pairs, aimed at 72/128, with Ki following Kp. The model (loop bench, each corner)
 held the bandwidth 5% inside both limits and the peaking under 0.9 dB at every corner and band
-on the installed cells (1.38 to 2.19 MHz, at most 0.81 dB), and at ff on the rebuilt arrays
-(1.41 to 1.98 MHz, 0.80 dB). Its own time-domain loop gave a bandwidth 16 to 21% under the
+on the installed cells (1.38 to 2.19 MHz, at most 0.81 dB), and at ss and ff on the rebuilt
+arrays (1.60 to 2.20 MHz and 0.74 dB at ss with no loss of lock, 1.41 to 1.98 MHz and 0.80 dB
+at ff). tt was not run on the rebuilt arrays with the adaptation. Its own time-domain loop gave a bandwidth 16 to 21% under the
 linearisation at the same Kp.
 
 It misses drift_hold at ff: 1 loss of lock in the drift runs on the installed cells (longest
