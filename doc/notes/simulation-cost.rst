@@ -312,3 +312,23 @@ is its twelve frequency decks (about 46 CPU-minutes), and its 20 samples take ab
 plan's lever for the frequency decks is to take the hand-off trades inside the osc bench's
 gain decks, which already step the fine code and write drift cells from one operating point,
 and that is not done yet.
+
+Fresh-clone run of e6b14d1
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``.ci/run`` on a fresh clone of e6b14d1 (8 cores, no swap, empty HOME, nothing else running
+for most of it) took 85.0 minutes of wall time and 561 CPU-minutes of user and system time,
+pytest included, and ended SIGNOFF OPEN with 33 of 38 rows passed, the five failing rows being
+the flow's. The hand-off bench is now in CI and the lock bench runs txpll_logic without its
+whole-top count. CPU-minutes of the benches that print them:
+
+=========  ======  ======  ======  ==========================
+Bench      tt      ss      ff      Samples
+=========  ======  ======  ======  ==========================
+osc        58.2    39.5    46.3
+handoff    15.4    15.0    17.8    20.8 for 20 at tt
+power      4.8
+=========  ======  ======  ======  ==========================
+
+The lock bench took 48.8 (tt), 40.3 (ss) and 54.8 minutes (ff) of its own time, started at
+about 17, 27 and 28 minutes into the sign-off run, so the ff corner again ended the run.

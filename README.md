@@ -18,7 +18,7 @@ REF ─► ref_buf ─┬──────────────────�
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet). Unless a row says otherwise it comes from one whole `make test` run on a fresh clone (configuration `signoff/txpll.toml`), and names its bench and corner. The last such run was on commit 283b31c. Rows whose bench changed since then (hand-off, lock, power) give their figures from single-bench `signoff sim` runs, and say so. The full list of rows, met or pending, is printed by `make test`.
+Every figure below is from the schematic (no layout is drawn yet). Unless a row says otherwise it comes from one whole `make test` run on a fresh clone (configuration `signoff/txpll.toml`), and names its bench and corner. The last such run was on commit e6b14d1. It gave the same figures as the single-bench `signoff sim` runs named in the hand-off, lock and power rows, and the same osc, div, pd and loop figures as the run of 283b31c. The full list of rows, met or pending, is printed by `make test`.
 
 | Row or record | Limit | Result | Run |
 |---|---|---|---|
@@ -42,7 +42,7 @@ Every figure below is from the schematic (no layout is drawn yet). Unless a row 
 | Peaking, reference spur, drift spare | 1 dB, -35 dBc, 10% | 0.74 / 0.98 / 0.62 dB, -93.3 / -90.0 / -100.8 dBc, 18.75% at every corner | bench loop, each corner (`signoff sim`), model |
 | Losses of lock over temperature (drift_hold) | 0 | 0 at tt, ss and ff (longest runs 275, 270 and 244 against the run limit of 512) | bench loop, each corner (`signoff sim`), model |
 | DCO phase noise at 1 MHz | budget -95 dBc/Hz | -97.6 (tt), -94.9 (ss), -99.6 dBc/Hz (ff); bias mirror -117.3 at tt behind its 28 kHz filter | txpll.noise inside bench loop, target band, fine 24, drift at mid |
-| Whole sign-off run | 60 minutes on 8 cores | 81.5 minutes and 496 CPU-minutes, over the 60-minute aim (pending ci-time); the lock bench at ff (52 minutes, started 28 minutes in) and the osc bench at tt (69 minutes) are the longest parts | `.ci/run` on a fresh clone of 283b31c, no swap |
+| Whole sign-off run | 60 minutes and 420 CPU-minutes on 8 cores | 85.0 minutes and 561 CPU-minutes with pytest beside it, over both aims (pending ci-time); the lock bench at ff (55 minutes, started 30 minutes in) ends the run | `.ci/run` on a fresh clone of e6b14d1, no swap |
 
 The hand-off residual is judged in two halves, each at half of the specification's unit. The corner runs of the hand-off bench measure the systematic part in frequency (one drift cell against the sixteen fine units that the tracker trades, both directions, at the end of every band quarter), and each mismatch sample measures only the capacitance form, about a CPU-minute a sample. Their sum stays within the specification's one unit, which handoff_residual still judges on the samples. The band array's channel resistance, which the kit's quasi-static models leave out, is checked by `make band-channel`. It raises the slow bands far enough to break the reach, so the arrays were rebuilt with short band devices. The rebuilt arrays meet every osc row with the channel simulated but are not installed yet, because the loop rows miss on them without an adaptive loop gain (pending review-band-channel and kp-adaptation). The tuning curve at tt (osc bench, schematic), the lock transient at tt and the phase noise by source at tt are in `doc/plots/`.
 
