@@ -135,20 +135,19 @@ def step():
 # its units and the mid-code drift cells merge.
 
 def merged_dco(level, leaves):
-    """The search deck's dco, its ports, its latches and {line: (first unit, last unit)}."""
+    """The search deck's dco, its ports, its latches, {line: (first unit, last unit)} and {unit net: line}."""
     groups = {f"fine_line_{first}": (first, last)
               for first, last in osc.line_groups([FINE_START, FINE_OTHER], power.FINE_UNITS)}
     nets = {f"fine_{unit}": line for line, (first, last) in groups.items() for unit in range(first, last + 1)}
     text, merged_ports, latches = osc.merged_dco(level, leaves, set(range(DRIFT_SET)), nets)
-    return text, merged_ports, latches, groups
+    return text, merged_ports, latches, groups, nets
 
 
 def check_merge(level, leaves):
     """The merged search dco against the whole dco, node by node, with every drift line held low."""
-    text, _, _, groups = merged_dco(level, leaves)
+    text, _, _, _, nets = merged_dco(level, leaves)
     low = {line: "line_low" for line in drift_lines()}
-    lines = {f"fine_{unit}": line for line, (first, last) in groups.items() for unit in range(first, last + 1)}
-    return structure.check(leaves + level, "dco", leaves + text, "dco_merged", {**lines, **low}, low)
+    return structure.check(leaves + level, "dco", leaves + text, "dco_merged", {**nets, **low}, low)
 
 
 def dco_part(corner, merged):
@@ -170,7 +169,7 @@ def dco_part(corner, merged):
 
     level = corner.cell_path("dco").read_text()
     leaves = corner.netlist.read_text(errors="replace")
-    text, merged_ports, latches, groups = merged_dco(level, leaves)
+    text, merged_ports, latches, groups, _ = merged_dco(level, leaves)
     for line, (first, last) in groups.items():
         controls.append(f"v{line} {line}_src 0 {{vdd*min(max(fine_code-{first},0),1)}}")
         controls.append(f"r{line} {line}_src {line} {1000 / (last - first + 1):g}")
