@@ -17,16 +17,14 @@ POWER_FREQUENCY = 1.1e9
 POWER_RATIO = 22
 
 # Fastest band that band search can try, plus at least 5%
-# Band 0 at fine 0 with the arrays rebuilt for the channel (merged dco decks, schematic, drift
-# at mid code) is 1.559 GHz at tt, 1.251 GHz at ss and 1.984 GHz at ff, so the table covers
-# 1.6, 1.3 and 2.1 GHz plus 5%. The crossings were last counted on the 3.8 um arrays, where
-# band 0 reached 1.263 (ss_cold), 1.550 (ff_hot_low), 1.443 (ss_passives_low) and 1.419 GHz
-# (ff_passives_high). Their entries are those figures raised by the rise of their main
-# corner's band 0 (1.10 at ss, 1.09 at ff) plus 5%, until the crossings are counted again.
+# Band 0 at fine 0 on the rebuilt arrays and the 80 um pair (osc bench, schematic, drift at
+# mid code) is 1.559 GHz at tt, 1.243 GHz at ss and 1.991 GHz at ff, so the table covers
+# 1.6, 1.3 and 2.1 GHz plus 5%. At the crossings it is 1.396 (ss_cold), 1.718 (ff_hot_low),
+# 1.603 (ss_passives_low) and 1.565 GHz (ff_passives_high), each covered here plus 5%.
 # The table must follow the oscillator.
 FASTEST_BAND = {
     "tt": 1.68e9, "ss": 1.37e9, "ff": 2.21e9,
-    "ss_cold": 1.46e9, "ff_hot_low": 2.21e9, "ss_passives_low": 1.67e9, "ff_passives_high": 2.21e9,
+    "ss_cold": 1.47e9, "ff_hot_low": 2.21e9, "ss_passives_low": 1.69e9, "ff_passives_high": 2.21e9,
 }
 
 # Seeded start states, three a frequency at the end and middle ratios

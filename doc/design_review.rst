@@ -263,12 +263,12 @@ The product loop was reviewed from its netlists, notes and a whole sign-off run 
      - Each hand-off sample repeated the four nominal frequency decks, so the row's 20 samples did not fit CI.
      - serious
      - A seeded run runs the capacitance form alone, a corner run the frequency form alone. Own rows handoff_random (random part, 0.5 unit at 3 sigma) and handoff_frequency (systematic worst trade, 0.5 unit at every corner).
-     - Rows handoff_residual, handoff_random and handoff_frequency in CI. ``signoff sim``: random part -0.043 to +0.039 units at 3 sigma over 20 samples at tt, worst trade -0.060, -0.065 and -0.079 units at tt, ss and ff (note on the hand-off in frequency), tests/test_handoff_bench.py.
+     - Rows handoff_residual, handoff_random and handoff_frequency in CI (fresh-clone run of ccf5f96: random part -0.0082 to +0.0087 units at 3 sigma over 20 samples at tt, worst trade +0.102, +0.092 and +0.096 units at tt, ss and ff), tests/test_handoff_bench.py.
    * - R3-5
      - A whole CI run took 81.5 minutes and 496 CPU-minutes before the hand-off rows.
      - serious
      - One whole-dco merge check a corner (the osc bench's), every other merged deck checked structurally by txpll.structure in a test, the lock bench's whole-top count and the power bench's whole-dco counts removed, the hand-off capacitance deck at a looser tolerance checked against the tight one.
-     - tests/test_structure.py and tests/test_lock_merge.py (planted bad merges must fail), the note on simulation cost and the CI log. Still over the aim (pending ci-time).
+     - tests/test_structure.py and tests/test_lock_merge.py (planted bad merges must fail), the note on simulation cost and the CI log: 74.0 minutes and 480.8 CPU-minutes on a fresh clone of ccf5f96, every simulating bench printing its CPU-minutes. Still over the aim (pending ci-time).
    * - R3-6
      - No single Kp times g holds the bandwidth and peaking rows with margin at every corner.
      - serious

@@ -135,6 +135,47 @@ osc              ff_passives_high  76.7      76.3       3
 div              all four          42.4      70.8
 ================ ================= ========= ========== ==================
 
+Oscillator on the rebuilt arrays
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The table above is on the 3.8 um band array and the kit's quasi-static cards. The osc part of
+`make crossings` was run again on the arrays rebuilt for the channel, with the channel of every
+on band device simulated. On the 72 um pair the ring stopped at ff_hot_low from band 64 on
+(band 0 ran at 1.733 GHz with 140 mV of swing), which the note on the ring stopped at ff, 1.71
+V, 125 C takes apart. On the installed 80 um pair and three-unit bias cell (``signoff sim
+benches/crossings.toml osc --corner ff_hot_low,ss_cold,ss_passives_low,ff_passives_high
+--samples 0 -j 4`` with ``TXPLL_WORKERS=1`` and ``TXPLL_HEAVY_SLOTS=1``, the same cells as
+ccf5f96):
+
+================= ====== ======= ======== ========= ========= ======== ====== ======
+Corner            Lowest Highest Overlap  Fine gain Fine gain Merge    Core   CPU
+                  (GHz)  (GHz)   (steps)  min (ppm) max (ppm) check    (mW)   (min)
+                                                              (ppm)
+================= ====== ======= ======== ========= ========= ======== ====== ======
+Limit             0.8    1.1     0.25     250       500       100
+ss_cold           0.535  1.396   2.15     274.8     449.8     -0.10    12.82  36.8
+ff_hot_low        0.703  1.718   2.10     86.7 (1)  445.1     -0.06    16.63  33.1
+ss_passives_low   0.643  1.603   2.18     250.7     425.6     +0.20    15.97  33.4
+ff_passives_high  0.600  1.565   2.17     276.2     449.0     -0.53    17.60  43.2
+================= ====== ======= ======== ========= ========= ======== ====== ======
+
+(1) Band 63, drift +13 cells, fine 47 to 48: the first step counted after the drift write,
+where the period still moved by 322 ppm from the first half of a window to the second (at
+most 52 ppm at the other crossings). The other nine steps of band 63 gave 256.7 to 307.8 ppm.
+The ring runs at every band there, with about 180 mV of differential swing at the slow bands,
+and settles slowly after a disturbance. This is a miss of fine_gain_low at the crossing, and
+it stays listed (pending crossing-ff-hot-low) until the pair, the load and the mix are chosen
+again.
+
+Every other row is met at every crossing. The lowest fine gain apart from that step is 250.7
+ppm at ss_passives_low (band 63, drift +13), 0.7 ppm over the row. The machine ran the
+fresh-clone CI run beside these four, which had the four under ``nice -n 19`` for most of
+their time, so their wall times (33 to 97 minutes) say little.
+
+The fastest bands (band 0, fine 0) rise to 1.396 GHz at ss_cold and 1.603 GHz at
+ss_passives_low, so the div bench's table now holds 1.47 and 1.69 GHz for them (fastest band
+plus 5%). The div bench was not run again at the crossings.
+
 Detector
 --------
 

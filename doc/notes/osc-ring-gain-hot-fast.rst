@@ -92,4 +92,7 @@ GHz at band 255) but cost 7.8% of the frequency at band 0, which the reach budge
 afford.
 
 The crossing stays a run of ``make crossings`` (note on the crossings), whose osc part was
-run again on the 80 um pair.
+run again on the 80 um pair. It met every row but one there: the first gain step counted
+after the drift write at band 63 read 86.7 ppm, because the ring had not settled (the period
+moved by 322 ppm within the window), so ff_hot_low stays listed (pending
+crossing-ff-hot-low) until the pair, the load and the mix are chosen again.

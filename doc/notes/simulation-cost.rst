@@ -395,3 +395,37 @@ power      4.8
 
 The lock bench took 48.8 (tt), 40.3 (ss) and 54.8 minutes (ff) of its own time, started at
 about 17, 27 and 28 minutes into the sign-off run, so the ff corner again ended the run.
+
+Fresh-clone run of ccf5f96
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``.ci/run`` on a fresh clone of ccf5f96 (8 cores, no swap, empty HOME) took 74.0 minutes of
+wall time and 480.8 CPU-minutes of user and system time, pytest included (931 tests, 7.8
+minutes beside the sign-off run), and ended SIGNOFF OPEN with 33 of 38 rows passed, the five
+failing rows being the flow's. The rebuilt arrays, the osc bench's channel form and the Kp
+adaptation are installed, and every simulating bench now prints its CPU-minutes. Four osc
+runs of ``make crossings`` ran beside it under ``nice -n 19`` for its first 80 minutes, so
+they took only cycles that the sign-off run left idle.
+
+Start and end of each bench in minutes from the start of .ci/run (from the run folders' file
+times, so within about a minute), and CPU-minutes as each bench printed them:
+
+=========  ===========  ===========  ===========  ================================
+Bench      tt           ss           ff           CPU-minutes (tt, ss, ff)
+=========  ===========  ===========  ===========  ================================
+osc        1 to 56      1 to 53      1 to 59      37.2, 35.4, 39.8
+div        9 to 29      9 to 26      10 to 41     13.5, 11.8, 20.7
+loop       10 to 34     11 to 32     11 to 41     17.6, 15.2, 20.3
+power      11 to 25                               9.8
+lock       25 to 64     26 to 61     29 to 74     46.5, 40.4, 56.3
+handoff    34 to 54     41 to 57     41 to 60     12.6, 11.4, 13.5; samples 21.5
+pd                                                1.0 a corner; samples 21.2
+=========  ===========  ===========  ===========  ================================
+
+The benches that print their cost add up to about 449 CPU-minutes; the logic bench, pytest
+and the build make the rest. The osc bench took 112 CPU-minutes against 144 in the run of
+e6b14d1, with one band a deck; the cause of the difference was not taken apart. The lock bench is now the largest (143 CPU-minutes), and its ff corner,
+which signoff starts 29 minutes in, ends the run. The run is 14 minutes and 61 CPU-minutes over
+the plan's aim (pending ci-time). The plan's levers not yet taken are the hand-off trades
+inside the osc bench's gain decks (about 38 CPU-minutes of corner runs) and a shorter lock
+bench at ff.

@@ -18,31 +18,31 @@ REF ─► ref_buf ─┬──────────────────�
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet). Unless a row says otherwise it comes from one whole `make test` run on a fresh clone (configuration `signoff/txpll.toml`), and names its bench and corner. The last such run was on commit e6b14d1. It gave the same figures as the single-bench `signoff sim` runs named in the hand-off, lock and power rows, and the same osc, div, pd and loop figures as the run of 283b31c. The full list of rows, met or pending, is printed by `make test`.
+Every figure below is from the schematic (no layout is drawn yet). Unless a row says otherwise it comes from one whole `make test` run on a fresh clone of commit ccf5f96 (configuration `signoff/txpll.toml`), and names its bench and corner. The full list of rows, met or pending, is printed by `make test`.
 
 | Row or record | Limit | Result | Run |
 |---|---|---|---|
-| Band reach, drift at mid | 0.8 GHz or below, 1.1 GHz or above | 0.606 to 1.411 GHz (tt), 0.488 to 1.125 GHz (ss), 0.777 to 1.804 GHz (ff) | bench osc, each corner, merged dco checked against the whole dco (within 0.51 ppm) |
-| Fine gain, lowest and highest local gain | 250 to 500 ppm a unit | 298.3 to 455.4 (tt), 291.3 to 440.2 (ss), 299.9 to 458.2 (ff) | bench osc, one unit step at fine 0, 12, 24, 36 and 48 over 20 ring cycles, at the screened quarter ends at drift mid and 9 cells off mid |
-| Smallest band overlap | 0.25 band steps | 2.95 (tt), 2.88 (ss), 2.91 (ff) | bench osc, each corner |
-| Hand-off residual (handoff_residual, and own rows handoff_random and handoff_frequency) | 1 fine unit at 3 sigma (own rows 0.5 unit each) | random part -0.043 to +0.039 units at 3 sigma (mean -0.0018, sigma 0.0136, 20 samples at tt); worst trade -0.060 (tt), -0.065 (ss), -0.079 units (ff) without mismatch | bench handoff (`signoff sim`): frequency form on nominal merged decks at each corner, checked node by node against the whole dco; capacitance form alone in each mismatch sample |
+| Band reach, drift at mid | 0.8 GHz or below, 1.1 GHz or above | 0.604 to 1.559 GHz (tt), 0.493 to 1.243 GHz (ss), 0.770 to 1.991 GHz (ff) | bench osc, each corner, the channel of every on band device simulated, merged dco checked against the whole dco (within 0.46 ppm) |
+| Fine gain, lowest and highest local gain | 250 to 500 ppm a unit | 271.4 to 446.1 (tt), 270.1 to 427.8 (ss), 274.8 to 448.3 (ff) | bench osc, one unit step at fine 0, 12, 24, 36 and 48 over 20 ring cycles, at the screened quarter ends at drift mid and 13 cells off mid |
+| Smallest band overlap | 0.25 band steps | 2.19 (tt), 2.21 (ss), 2.18 (ff) | bench osc, each corner |
+| Hand-off residual (handoff_residual, and own rows handoff_random and handoff_frequency) | 1 fine unit at 3 sigma (own rows 0.5 unit each) | random part -0.0082 to +0.0087 units at 3 sigma (mean 0.0002, sigma 0.0028, 20 samples at tt); worst trade +0.102 (tt), +0.092 (ss), +0.096 units (ff) without mismatch | bench handoff: frequency form on nominal merged decks at each corner, checked node by node against the whole dco; capacitance form alone in each mismatch sample |
 | Divider miscounts, N = 16 to 22 at 0.76 and 1.16 GHz and the fastest band plus 5%, from the operating point | 0 | 0 at tt, ss and ff | bench div, each corner |
 | Divider miscounts from nine seeded power-up states (own row) | 0 | 0 at tt, ss and ff | bench div, each corner |
 | Static phase error | 20 ps at 3 sigma | -4.2 to +5.9 ps (mean 0.87 ps, sigma 1.67 ps) | bench pd, tt, 20 mismatch samples |
 | Static phase error without mismatch (own rows) | 8 ps | 1.05 (tt), -2.16 (ss), 4.45 (ff), -3.94 ps (ss at -40 C) | bench pd, each corner |
-| Power at 1.1 GHz, N = 22 | 22 mW | 15.7 mW (13.9 mW in the ring and its bias) | bench power, tt (`signoff sim`, merged search dco checked node by node against the whole dco) |
-| Lock, settling run (lock_typical, lock_every_corner) | settled | 1 at tt (145 cycles), ss (130) and ff (52), each from about 39 ps, starting at fine 24 | bench lock at each corner (`signoff sim`): behavioural oscillator and divider fitted to this run's transistor ring, with the transistor divider's duty, transistor detector and reference buffer, co-simulated txpll_logic started through its register port (Ki = Kp/64, 44 ppm) |
-| Lock, ten transistor cycles: wrong divider counts and corrections of the wrong sign | 0 and 0 | 0 and 0 at every corner (9 corrections judged at tt, ss and ff); the phase went from 60.8 to 17.9 ps (tt), 61.4 to 16.0 ps (ss) and 60.7 to 13.2 ps (ff), presets +23.2, +14.2 and +35.3 ppm off | bench lock at each corner (`signoff sim`): whole transistor loop with merged held units (checked node by node against the whole top in tests/test_lock_merge.py), co-simulated txpll_logic with the band lines held at the run's band until the logic puts it out, started in lock from a preset bracketed by two 20-cycle counts in the same deck, 50 steps a ring cycle |
-| Model against the ten cycles (model_agreement) | 20% | 8.09% (tt), 1.57% (ss), 11.16% (ff) | bench lock at each corner (`signoff sim`), txpll.lock_model's own merged dco block run |
-| Model pull-in from every start phase (own row pull_in_every_phase) | 0 failures | 0 of 320 starts at tt, ss and ff | bench lock at each corner (`signoff sim`), txpll.model.pullin at the run's duty (0.499 to 0.500), gain and preset error (model) |
+| Power at 1.1 GHz, N = 22 | 22 mW | 19.15 mW (17.62 mW in the ring, its bias and the converter) | bench power, tt (band 65, merged search dco checked node by node against the whole dco) |
+| Lock, settling run (lock_typical, lock_every_corner) | settled | 1 at tt (524 cycles), ss (113) and ff (109), each from about 39 ps, starting at fine 24 | bench lock at each corner: behavioural oscillator and divider fitted to this run's transistor ring, with the transistor divider's duty, transistor detector and reference buffer, co-simulated txpll_logic started through its register port (Ki = Kp/64, 44 ppm) |
+| Lock, ten transistor cycles: wrong divider counts and corrections of the wrong sign | 0 and 0 | 0 and 0 at every corner (9 corrections judged at tt, ss and ff); the phase went from 61.0 to 19.3 ps (tt), 60.6 to 18.2 ps (ss) and 60.2 to 19.4 ps (ff), presets -5.6, +0.5 and +0.9 ppm off | bench lock at each corner: whole transistor loop with merged held units (checked node by node against the whole top in tests/test_lock_merge.py), co-simulated txpll_logic with the band lines held at the run's band until the logic puts it out, started in lock from a preset bracketed by two 20-cycle counts in the same deck, 50 steps a ring cycle |
+| Model against the ten cycles (model_agreement) | 20% | 2.71% (tt), 0.46% (ss), 0.23% (ff) | bench lock at each corner, txpll.lock_model's own merged dco block run |
+| Model pull-in from every start phase (own row pull_in_every_phase) | 0 failures | 0 of 320 starts at tt, ss and ff | bench lock at each corner, txpll.model.pullin at the run's duty (0.499 to 0.500), gain and preset error (model) |
 | Logic outputs unknown after reset, drift write hazards | 0, 0 | 0, 0 | bench logic (Icarus) |
-| Self-checking logic bench (logic_bench) | 0 failures | 0 failures in 10 cases, including a million locked cycles and two calibration failures | bench logic (cocotb and Icarus around a plant fed from the model), run with `signoff sim` after the band search's last fix |
-| Integrated jitter, 10 kHz to 25 MHz | 15 ps (stretch 12) | 4.85 (tt), 6.84 (ss), 3.87 ps (ff) | bench loop, each corner (`signoff sim`), Ki = Kp/64 at 44 ppm; model estimate from simulated sensitivities and device noise |
-| Jitter-transfer bandwidth over bands | 0.6 to 2.5 MHz | 1.61 to 1.81 (tt), 1.06 to 1.14 (ss), 2.18 to 2.46 MHz (ff) | bench loop, each corner (`signoff sim`), model |
-| Peaking, reference spur, drift spare | 1 dB, -35 dBc, 10% | 0.74 / 0.98 / 0.62 dB, -93.3 / -90.0 / -100.8 dBc, 18.75% at every corner | bench loop, each corner (`signoff sim`), model |
-| Losses of lock over temperature (drift_hold) | 0 | 0 at tt, ss and ff (longest runs 275, 270 and 244 against the run limit of 512) | bench loop, each corner (`signoff sim`), model |
-| DCO phase noise at 1 MHz | budget -95 dBc/Hz | -97.6 (tt), -94.9 (ss), -99.6 dBc/Hz (ff); bias mirror -117.3 at tt behind its 28 kHz filter | txpll.noise inside bench loop, target band, fine 24, drift at mid |
-| Whole sign-off run | 60 minutes and 420 CPU-minutes on 8 cores | 85.0 minutes and 561 CPU-minutes with pytest beside it, over both aims (pending ci-time); the lock bench at ff (55 minutes, started 30 minutes in) ends the run | `.ci/run` on a fresh clone of e6b14d1, no swap |
+| Self-checking logic bench (logic_bench) | 0 failures | 0 failures in 18 cases, including a million locked cycles, two calibration failures and eight cases of the Kp adaptation (from far low and far high Kp at each corner's noise, frozen through hand-offs, and off) | bench logic (cocotb and Icarus around a plant fed from the model) |
+| Integrated jitter, 10 kHz to 25 MHz | 15 ps (stretch 12) | 5.13 (tt), 5.64 (ss), 3.70 ps (ff) | bench loop, each corner, Kp adapted (register 0x0D at reset) and Ki = Kp/64; model estimate from simulated sensitivities and device noise |
+| Jitter-transfer bandwidth over bands | 0.6 to 2.5 MHz (plan: 5% inside) | 1.45 to 2.04 (tt), 1.86 to 2.26 (ss), 1.78 to 2.18 MHz (ff); the model's time-domain loop at the target band gives 1.23, 1.58 and 1.56 MHz where the linearisation at the same Kp gives 1.61, 2.05 and 1.92 | bench loop, each corner, Kp adapted, model (linearised at the loop's own jitter, as the specification defines the row) |
+| Peaking, reference spur, drift spare | 1 dB (plan: 0.9), -35 dBc, 10% | 0.79 / 0.68 / 0.70 dB, -95.8 / -91.9 / -106.8 dBc, 18.75 / 12.5 / 25% at tt / ss / ff | bench loop, each corner, model |
+| Losses of lock over temperature (drift_hold) | 0 | 0 at tt, ss and ff (longest runs 327, 132 and 282 against the run limit of 512) | bench loop, each corner, model, Kp adapted |
+| DCO phase noise at 1 MHz | budget -95 dBc/Hz | -97.6 (tt), -95.1 (ss), -100.4 dBc/Hz (ff) | txpll.noise inside bench loop, target band, fine 24, drift at mid |
+| Whole sign-off run | 60 minutes and 420 CPU-minutes on 8 cores | 74.0 minutes and 480.8 CPU-minutes with pytest beside it, over both aims (pending ci-time); the lock bench at ff ends the run | `.ci/run` on a fresh clone of ccf5f96, no swap |
 
 The hand-off residual is judged in two halves, each at half of the specification's unit. The corner runs of the hand-off bench measure the systematic part in frequency (one drift cell against the sixteen fine units that the tracker trades, both directions, at the end of every band quarter), and each mismatch sample measures only the capacitance form, about a CPU-minute a sample. Their sum stays within the specification's one unit, which handoff_residual still judges on the samples. The kit's cards are quasi-static and leave out a gate capacitor's channel, so the osc bench simulates the channel of every band device that is on in each of its decks (a run-time copy of the kit's card with trnqsmod=1), and the reach, overlap and fine-gain rows are judged there. The loop gain adapts to the loop's own jitter (register 0x0D), so the jitter-transfer rows hold with the same margin at every corner. The tuning curve at tt (osc bench, schematic), the lock transient at tt and the phase noise by source at tt are in `doc/plots/`.
 
@@ -126,7 +126,7 @@ Two commands do all set-up on a fresh machine (Debian packages, a Python venv un
 | `make lock` | The main job: the lock check at the typical corner (`signoff sim signoff/txpll.toml lock --corner tt`) |
 | `make test` | The tests: pytest over the measurement code, the model and the logic, beside `signoff run` on each configuration in `signoff/`, then the pending list |
 
-One target runs each bench at tt: `make unit`, `make osc`, `make div`, `make pd`, `make power`, `make logic`. `make handoff` runs the hand-off bench as CI does (tt with its 20 mismatch samples, then ss and ff). `make loop` runs the loop bench (block measurements, ISF, .noise and the phase-domain model) at tt. Other runs outside CI are `make osc-full` (every band, and the local gains at every quarter end in all three drift states, at tt; `make osc-full OSC_CORNER=ss` at ss; about six CPU-hours a corner), `make crossings` (each block's shortest bench at the crossings of the specification's ranges, configuration `benches/crossings.toml`). A whole `.ci/run` took 81.5 minutes on eight cores on a fresh clone, most of it the osc bench at each corner and the lock bench at ff.
+One target runs each bench at tt: `make unit`, `make osc`, `make div`, `make pd`, `make power`, `make logic`. `make handoff` runs the hand-off bench as CI does (tt with its 20 mismatch samples, then ss and ff). `make loop` runs the loop bench (block measurements, ISF, .noise and the phase-domain model) at tt. Other runs outside CI are `make osc-full` (every band, and the local gains at every quarter end in all three drift states, at tt; `make osc-full OSC_CORNER=ss` at ss; about six CPU-hours a corner), `make crossings` (each block's shortest bench at the crossings of the specification's ranges, configuration `benches/crossings.toml`). A whole `.ci/run` took 74.0 minutes on eight cores on a fresh clone of ccf5f96, and the lock bench at ff ended it.
 
 The machine must already hold ngspice 45, Verilator, Icarus Verilog, `signoff` and the SKY130 PDK under `$PDK_ROOT`. Every package that the specification names is served here.
 
