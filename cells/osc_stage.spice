@@ -4,9 +4,10 @@
 
 * loads
 * Nearly a quarter of the load's resistance is xhigh_po body, whose tc1 of -2.47e-3 /K by the
-* kit's coefficients pulls the load down as it warms. That cancels the pair's, tail's and
-* arrays' own slowing, so the ring's frequency TC by the kit's coefficients is near zero at
-* 1.0 GHz. Two high_po strips of 4.05 by 1.89 um in parallel (about 127 ohm) and five
+* kit's coefficients pulls the load down as it warms. That cancelled the pair's, tail's and
+* arrays' own slowing on the 72 um pair, where the ring's frequency TC by the kit's
+* coefficients was near zero at 1.0 GHz; on the 80 um pair it is -64 ppm/K at tt and -88 at
+* ss, and the mix is to be chosen again with the pair. Two high_po strips of 4.05 by 1.89 um in parallel (about 127 ohm) and five
 * xhigh_po strips of 8.13 by 0.86 um in parallel (about 48 ohm, 40 of it body) give about
 * 174 ohm at tt. The load is this low because the arrays put 1.2 pF on every node at band 0.
 xrhp vdd midp vss sky130_fd_pr__res_high_po w=4.05 l=1.89 m=2 mult=2
@@ -25,7 +26,8 @@ xm2 outp inn tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=
 
 * tail
 * 32 copies of the bias diode for 3.2 mA, long for output resistance and matching. The core
-* then takes about 16.5 mW at tt, inside the 17 mW that the reach at ss band 0 may use.
+* and its bias then take about 16.8 mW at tt near 1.1 GHz, inside the 17 mW that the reach at
+* ss band 0 may use.
 xmt tail nbias vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1 m=32 mult=32
 
 * wiring
