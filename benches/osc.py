@@ -60,13 +60,13 @@ CURVE_WINDOW = 4
 # Gain decks
 # Three-cycle windows misread the gain by 20%. The time step beats with the period over
 # about nine cycles, by 0.05 ps a cycle, so every window holds at least 20 cycles.
-GAIN_START = 20
+# At ff, 1.71 V, 125 C with the low passives the ring's amplitude settles slowly, its
+# period error falling to 0.77 of itself each cycle (a tenth each cycle at tt and ff), so
+# the start and the first window after the drift write wait for it.
+GAIN_START = 30
 GAIN_SETTLE = 3
 GAIN_WINDOW = 20
-# After a write of nine cells at band 63, ff, the period was within 200 ppm one cycle after
-# the strobe fell and within the grid's 60 ppm a cycle after two. A write of 13 cells is
-# about 1.4 times the step.
-DRIFT_SETTLE = 4
+DRIFT_SETTLE = 24
 
 # Drift write, one strobe a row of cells with row and columns set up half a nanosecond ahead
 WRITE_SETUP_NS = 0.5

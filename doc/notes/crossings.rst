@@ -154,18 +154,22 @@ Corner            Lowest Highest Overlap  Fine gain Fine gain Merge    Core   CP
 ================= ====== ======= ======== ========= ========= ======== ====== ======
 Limit             0.8    1.1     0.25     250       500       100
 ss_cold           0.535  1.396   2.15     274.8     449.8     -0.10    12.82  36.8
-ff_hot_low        0.703  1.718   2.10     86.7 (1)  445.1     -0.06    16.63  33.1
+ff_hot_low        0.703  1.718   2.10     270.2 (1) 417.7     -0.06    16.63  40.3
 ss_passives_low   0.643  1.603   2.18     250.7     425.6     +0.20    15.97  33.4
 ff_passives_high  0.600  1.565   2.17     276.2     449.0     -0.53    17.60  43.2
 ================= ====== ======= ======== ========= ========= ======== ====== ======
 
-(1) Band 63, drift +13 cells, fine 47 to 48: the first step counted after the drift write,
-where the period still moved by 322 ppm from the first half of a window to the second (at
-most 52 ppm at the other crossings). The other nine steps of band 63 gave 256.7 to 307.8 ppm.
-The ring runs at every band there, with about 180 mV of differential swing at the slow bands,
-and settles slowly after a disturbance. This is a miss of fine_gain_low at the crossing, and
-it stays listed (pending crossing-ff-hot-low) until the pair, the load and the mix are chosen
-again.
+(1) On the osc bench as it is now, which waits 30 cycles from the start and 24 after the drift
+write (``signoff sim benches/crossings.toml osc --corner ff_hot_low --samples 0 -j 2`` with
+``TXPLL_WORKERS=2``, the commit after 12ba772 that sets these waits, cells unchanged). With the
+four cycles after the write of the earlier run, the first step counted after the write (band 63,
+drift +13 cells, fine 47 to 48) read 86.7 ppm, because the period was still moving by 322 ppm
+within the window. At this crossing the ring runs at every band with about 180 mV of
+differential swing, and after a disturbance its period error falls to only 0.77 of itself each
+cycle (to a tenth each cycle at tt and ff), so it took about 20 cycles after the write and 35
+after the start to come within the time grid. With the longer waits the largest creep in a gain
+window is 59 ppm and every row is met, the lowest gain being 270.2 ppm at that same step. The
+other columns of this row are from the new run, the CPU time included.
 
 Every other row is met at every crossing. The lowest fine gain apart from that step is 250.7
 ppm at ss_passives_low (band 63, drift +13), 0.7 ppm over the row. The machine ran the

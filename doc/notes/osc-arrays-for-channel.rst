@@ -214,3 +214,34 @@ minutes and 0.55 GB, and the attempt 3 gain decks with two drift states of 35 mi
 1.7 GB each. The unit bench took 1.9, 2 and 2.9 minutes at tt, ff and ss, the power bench
 12.1 minutes (11.7 CPU-minutes) at tt, and the div bench 14.0 minutes (22.6 CPU-minutes) at ff
 on two processes.
+
+Every band and quarter end
+--------------------------
+
+``make osc-full`` ran once at tt and once at ss on the installed cells (12ba772, schematic,
+``OSC_FULL_WORKERS=3``, merged decks with the channel of the on band devices simulated, the
+osc bench's waits of that commit: 20 cycles from the start and 4 after the drift write). It
+counts all 256 bands and the five local steps at all eight quarter ends in all three drift
+states.
+
+========================= ========= =========
+Figure                    tt        ss
+========================= ========= =========
+Lowest band (GHz)         0.604     0.493
+Highest band (GHz)        1.559     1.243
+Smallest overlap (steps)  2.19      2.19
+Largest band step (%)     0.60      0.57
+Local gain min (ppm)      271.4     270.1
+Local gain max (ppm)      444.2     428.5
+Mean gain min (ppm)       295.8     289.2
+Mean gain max (ppm)       403.8     391.1
+Merge check (ppm)         +0.37     +0.45
+Core power (mW)           16.84     12.61
+CPU-minutes               331.2     312.2
+========================= ========= =========
+
+Every reach, overlap and gain row is met at every band and quarter end. The lowest gain lies
+at band 63 with 13 cells set at both corners, and the highest at band 0 with 13 cleared,
+the same places that the CI screen picks. The largest creep within a gain window was 17 ppm
+(tt) and 11 ppm (ss), so the longer waits that the bench has since taken for ff, 1.71 V,
+125 C would not move these figures beyond the time grid.

@@ -92,7 +92,9 @@ GHz at band 255) but cost 7.8% of the frequency at band 0, which the reach budge
 afford.
 
 The crossing stays a run of ``make crossings`` (note on the crossings), whose osc part was
-run again on the 80 um pair. It met every row but one there: the first gain step counted
-after the drift write at band 63 read 86.7 ppm, because the ring had not settled (the period
-moved by 322 ppm within the window), so ff_hot_low stays listed (pending
-crossing-ff-hot-low) until the pair, the load and the mix are chosen again.
+run again on the 80 um pair. The first gain step counted after the drift write at band 63
+read 86.7 ppm there, because the ring had not settled (the period moved by 322 ppm within the
+window). The ring's period error falls to 0.77 of itself each cycle at this crossing, against
+a tenth at tt and ff, so the osc bench now waits 30 cycles from its start and 24 after the
+write. The crossing then met every row, with a lowest gain of 270.2 ppm (note on the
+crossings). The slow settling is what is left of the small gain margin here.

@@ -43,7 +43,9 @@ data and strobe lines, and counts the steps again at +13 cells (lowest band) or 
 (highest), in reverse order so the write falls at fine 48. One operating point and one start-up thus serve both drift states. After the write at band 63, ff, the period was
 within 200 ppm one cycle after the strobe fell and within the time grid's 60 ppm a cycle
 after two (scratch deck of code 48 with one write, merged, 4.1 CPU-minutes), and the first
-window opens four cycles after the write.
+window opened four cycles after the write. The ring settles far more slowly at ff, 1.71 V,
+125 C with the low passives (note on the crossings), so the deck now starts 30 cycles ahead
+of its first window and waits 24 cycles after the write, about 6% more points a gain deck.
 
 In the merged decks the drift groups that hold their state for the whole deck keep only
 their drivers and gate capacitors, with the latch's state node tied to its rail
