@@ -52,7 +52,7 @@ The hand-off residual is judged in two halves, each at half of the specification
 
 ![Phase noise by source at tt](doc/plots/phase_noise_tt.png)
 
-What is not built or not met yet is listed in `signoff/pending`: the monitor, the logic's OpenROAD flow, the oscillator layout, the four faults, the datasheet, the CI time, the full osc runs at tt and ss, the load mix's TC on the 80 um pair, and the crossing of ff devices, 1.71 V and 125 C with the low passives, where one fine-gain step misses.
+What is not built or not met yet is listed in `signoff/pending`: the monitor, the logic's OpenROAD flow, the oscillator layout, the four faults, the datasheet, the CI time, and the load mix's TC on the 80 um pair, which misses after three recorded attempts.
 
 ## Registers
 
