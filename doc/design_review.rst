@@ -282,7 +282,7 @@ The product loop was reviewed from its netlists, notes and a whole sign-off run 
    * - R3-8
      - The resistor mix nulled the load's TC but left about -185 ppm/K of the devices' in the ring.
      - serious (specification)
-     - Installed with the rebuilt arrays: about 0.23 of the load's resistance in xhigh_po body, which puts the ring near 0 ppm/K by the kit's coefficients. The drift rows stay on the simulated TC, and the loop bench prints both.
+     - Installed with the rebuilt arrays: about 0.23 of the load's resistance in xhigh_po body, which put the ring near 0 ppm/K by the kit's coefficients on the 72 um pair, but not on the installed 80 um pair. The drift rows stay on the simulated TC, and the loop bench prints both.
      - Figures tc_sim_ppm_per_k and tc_kit_estimate_ppm_per_k of the loop bench (-588 and -26 ppm/K at tt on the 72 um pair, ``signoff sim``); tests/test_load_mix.py. On the installed 80 um pair the kit-coefficient TC is -64 (tt), -88 (ss) and -22 (ff) ppm/K (fresh-clone CI of ccf5f96), a miss after three recorded attempts on the pair (72, 96 and 80 um, note on the ring stopped at ff, 1.71 V, 125 C), listed as pending review-mix-tc with that best figure.
    * - Q1
      - One device in both arrays reached only 1.166 GHz at ss band 0 and 0.766 GHz at ff band 255 at 16 mW.
