@@ -31,12 +31,12 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - In tracking gear at -92 dBc/Hz, runs of 48 equal decisions are normal, so a run-length lock test drops lock and can't re-assert.
      - serious
      - Lock asserts in acquisition gear and drops in tracking gear only on the frequency window or a run of 512. Thresholds are registers set from the model's run-length statistics.
-     - Lock detector built with register thresholds. The cocotb logic bench's case locked_million_ss (a million locked cycles with model noise at -92 dBc/Hz) saw no loss of lock and a longest run of 249. Row drift_hold on the loop bench: no loss of lock at tt, ss and ff with Ki = Kp/64 at 44 ppm (longest runs 275, 270 and 244 against 512), note on the integral gain.
+     - Lock detector built with register thresholds. The cocotb logic bench's case locked_million_ss (a million locked cycles with model noise at -92 dBc/Hz) saw no loss of lock and a longest run of 249. Row drift_hold on the loop bench: no loss of lock at tt, ss and ff with Kp adapted and Ki = Kp/64 (longest runs 327, 132 and 282 against 512, model, fresh-clone CI run of c8743c8), notes on the integral gain and the Kp adaptation.
    * - 5
      - After a hand-off with a one-unit residual the proportional path can't cancel it, decisions stay one-sided for about 250 cycles and each hand-off trips loss of lock.
      - serious
      - 64 cycles of acquisition gear after each hand-off with the run test blanked. The model's drift runs apply the hand-off bench's 3 sigma residual in both signs.
-     - Drift tracker built. The cocotb bench's temperature_ramp_tt case holds lock through hand-offs both ways, each exactly 16 units. The model's drift runs apply a one-unit residual in both signs and show that 64 cycles of acquisition gear are too short for it at Ki = Kp/256 (note on the hand-off boost). With Ki = Kp/64 at 44 ppm, rows drift_hold and drift_spare are met on the loop bench (0 losses, 18.75% spare at every corner).
+     - Drift tracker built. The cocotb bench's temperature_ramp_tt case holds lock through hand-offs both ways, each exactly 16 units. The model's drift runs apply a one-unit residual in both signs and show that 64 cycles of acquisition gear are too short for it at Ki = Kp/256 (note on the hand-off boost). With Kp adapted and Ki = Kp/64, rows drift_hold and drift_spare are met on the loop bench (0 losses, and 18.75, 12.5 and 25% spare at tt, ss and ff, model, fresh-clone CI run of c8743c8).
    * - 6
      - Drift latches power up and survive a reset in any state, so a hand-off into an already set cell steps frequency by 16 units.
      - serious
@@ -55,13 +55,13 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - 9
      - Ki = Kp/64 puts the PI zero too close to crossover, giving 0.86 to 1.2 dB of peaking.
      - serious
-     - Ki = Kp >> ki_shift (reset 6, so Kp/64) and Kp times g of 44 ppm, gain calibration at M = 16384. The model set the final registers: at Kp/256 and Kp/128 the loop could not hold lock through the temperature ramp inside the bandwidth row (note on the integral gain). At 44 ppm the peaking stays under 1 dB.
-     - Icarus PI filter and register tests and the cocotb logic bench. Loop bench rows jtf_peaking (0.74, 0.98 and 0.62 dB at tt, ss and ff), jtf_bandwidth_low and jtf_bandwidth_high (1.61 to 1.81, 1.06 to 1.14 and 2.18 to 2.46 MHz) and drift_hold (0 at every corner).
+     - Ki = Kp >> ki_shift (reset 6, so Kp/64), gain calibration at M = 16384 for Kp times g of 44 ppm, and since R3-6 Kp adapted to the loop's own jitter. The model set the final registers: at Kp/256 and Kp/128 the loop could not hold lock through the temperature ramp inside the bandwidth row (note on the integral gain).
+     - Icarus PI filter and register tests and the cocotb logic bench. Loop bench rows jtf_peaking (0.79, 0.68 and 0.70 dB at tt, ss and ff), jtf_bandwidth_low and jtf_bandwidth_high (1.45 to 2.04, 1.86 to 2.26 and 1.78 to 2.18 MHz) and drift_hold (0 at every corner), model, fresh-clone CI run of c8743c8.
    * - 10
      - The jitter budget assumed 6 ps of PD input jitter, while the self-consistent loop gives 8.5 to 11 ps at -92 dBc/Hz.
      - minor
      - The DCO core is sized for -95 dBc/Hz at 1 MHz and the budget is restated at both noise levels.
-     - Rows jitter and jitter_stretch on the loop bench: 4.85 (tt), 6.84 (ss) and 3.87 ps (ff) with Ki = Kp/64 at 44 ppm, model estimate on schematic blocks with the filtered bias (DCO -97.6 dBc/Hz at 1 MHz at tt).
+     - Rows jitter and jitter_stretch on the loop bench: 5.13 (tt), 5.64 (ss) and 3.70 ps (ff) with Kp adapted, model estimate on schematic blocks with the filtered bias (DCO -97.6, -95.1 and -100.4 dBc/Hz at 1 MHz), fresh-clone CI run of c8743c8.
    * - 11
      - The whole transistor loop at the 200 steps a cycle that phase needs takes hours a corner to settle.
      - serious
@@ -71,7 +71,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - The loop pulls in only about 60 ppm a cycle, so a preset taken from other benches' fits can leave tens of ps of error.
      - serious
      - The transistor run's preset comes from an open-loop count in the same deck with the same options, and runs start in acquisition gear.
-     - Rows lock_typical_sign and lock_every_corner_sign (the preset error is printed by the lock bench). Row model_agreement waits for the model.
+     - Rows lock_typical_sign and lock_every_corner_sign (the preset error is printed by the lock bench), and row model_agreement, whose replay takes the preset's offset from the same deck (P5).
    * - R2-1
      - The divided clock is not 50% duty (the last 2/3 cell holds it high for about 8 of 22 cycles), so a loop that closes with 1000 ppm of error at an unlucky phase can slip cycles in acquisition gear and never lock.
      - serious
@@ -111,7 +111,7 @@ The first loop changed the plan in six places: the fine unit swaps one of four d
      - With the fine gain measured at 358 ppm a unit below code 24 and 236 above (band 82, tt, earlier ring), one drift cell (15.06 mean units) against the units that an up hand-off trades (20 to 35) leaves +0.9 local units, and against those of a down hand-off (12 to 27) about -2.1 units. A capacitance bench can't see this.
      - serious
      - Build the frequency form of the hand-off bench on the dco, both directions, at the end of each quarter and at every corner. If the step at code 24 comes from the preset-dependent hold of the disengaged devices, hold them all off.
-     - Bench handoff in CI (note on the hand-off in frequency): worst trade -0.060, -0.065 and -0.079 units at tt, ss and ff without mismatch, the merged dco checked node by node against the whole dco. Rows handoff_frequency, handoff_random and handoff_residual (``signoff sim``, met).
+     - Bench handoff in CI (note on the hand-off in frequency): worst trade +0.102, +0.092 and +0.096 units at tt, ss and ff without mismatch, the merged dco checked node by node against the whole dco, and the random part -0.0082 to +0.0087 units at 3 sigma over 20 samples at tt. Rows handoff_frequency, handoff_random and handoff_residual, met in the fresh-clone CI run of c8743c8.
    * - C2
      - The osc bench takes the fine gain as the mean over 48 units. With the same split, band 191 (254 ppm mean at tt) would give about 202 ppm a unit over codes 24 to 47, below the 250 ppm row, while the bench reports a pass.
      - serious
@@ -121,7 +121,7 @@ The first loop changed the plan in six places: the fine unit swaps one of four d
      - At 50 steps a cycle the correction over four cycles was 41 ps against 28 ps at 200 steps, 46% apart, so a model comparison at 50 steps would compare the model with an integration error. The count and the sign are unaffected, because the preset comes from the same deck.
      - serious
      - model_agreement must come from a 200-step run (five cycles took 42 minutes at tt), or stay pending.
-     - Row model_agreement pending. Count and sign rows on the 50-step run.
+     - The model's block run counts the dco at the ten cycles' own 50 steps a cycle, and the model takes only the start and the preset's offset from the transistor deck (P5, note on the model replay). Row model_agreement met: 2.71, 0.46 and 0.23% at tt, ss and ff (fresh-clone CI run of c8743c8). Count and sign rows on the same 50-step run.
    * - C4
      - The kit's nfet cards have trnqsmod = 0, so the channel resistance of the 3.8 um long band devices is not simulated. A hand estimate at ss and 125 C gives about 1.07 kohm in parallel with each 230 ohm load at 0.8 GHz, which would cut stage gain by about 19% where start-up margin was already small.
      - serious (confirmed)
@@ -131,12 +131,12 @@ The first loop changed the plan in six places: the fine unit swaps one of four d
      - The ss fine gain minimum of 251.7 ppm holds at drift mid. Cooling by 100 K adds about 8.7 drift cells and lowers it to about 243 ppm.
      - minor
      - Regroup the drift devices toward the ends of quarters 1 and 2, and report the gain with the drift array at 16 plus and minus 9 cells.
-     - The osc bench counts the local gains at drift mid and at 9 cells off mid on the side that moves each extreme outward, both in one deck that writes the drift array between them, and ``make osc-full`` counts every quarter end in all three states.
+     - The osc bench counts the local gains at drift mid and at 13 cells off mid (the furthest state that the model's drift runs reach, Q2) on the side that moves each extreme outward, both in one deck that writes the drift array between them, and ``make osc-full`` counts every quarter end in all three states (note on the arrays rebuilt for the channel).
    * - C6
      - The divided clock is high for 68% of its period at N = 22, so the late window is 6.4 ns, not 10 ns. A settling run that starts from fine 24 with half a band step of error (6.6 units at ss) can swing past it and slip.
      - minor
      - The sequencer's fine search brings the start within 3 units. Limit the divider's duty, or model it in the pull-in.
-     - Lock bench settling run at every corner (rows lock_every_corner): settled at tt after 203 cycles, ss after 179 and ff after 67 (fresh-clone CI run). The model's pull-in from every start phase is pending (review-duty-start).
+     - Lock bench settling run at every corner (rows lock_every_corner): settled at tt after 524 cycles, ss after 113 and ff after 109 (fresh-clone CI run of c8743c8). The model's pull-in from every start phase at the divider's duty is row pull_in_every_phase: 0 failures of 320 starts at every corner (R2-1).
    * - C7
      - The lock bench took 58 minutes at tt against the plan's 20, because the whole loop is about 3685 transistor instances against about 2000, 85% of them in the fine and drift arrays.
      - minor
@@ -162,12 +162,12 @@ The first loop was reviewed from its netlists, benches, notes and a whole sign-o
    * - L1
      - The drift cell was sixteen fine units of the same device only in quarter 1.
      - serious
-     - Fine unit and drift cell of one 0.42 by 0.15 um device in cumulative groups of 4, 1, 1, 1 and exactly sixteen times that, gated by one AOI a group.
-     - Unit bench (drift_units_q0 to q3 = 15.999 at tt, 15.996 to 16.000 over 19 of 20 samples, one sample stopped on a time step). Rows handoff_residual, handoff_random and handoff_frequency on the hand-off bench in CI.
+     - Fine unit and drift cell of one 0.42 by 0.235 um nfet_01v8_lvt device in cumulative groups of 3, 1, 1, 1 and exactly sixteen times that, each group gated by a NAND or a NOR by the unit's preset state (R3-2).
+     - Unit bench, outside CI (``make unit``, ``signoff sim``): drift_units 15.999 at tt and ff in every quarter and 15.995 to 15.999 at ss on the installed cells (note on the arrays rebuilt for the channel). Rows handoff_residual, handoff_random and handoff_frequency on the hand-off bench in CI.
    * - L2
      - The fine gain rows were judged on the mean over 48 units.
      - serious
-     - The osc bench takes the local gain of one unit step at fine 0, 12, 24, 36 and 48, with the drift array 9 cells off mid.
+     - The osc bench takes the local gain of one unit step at fine 0, 12, 24, 36 and 48, with the drift array at mid and 13 cells off mid (Q2).
      - Rows fine_gain_low and fine_gain_high on the osc bench, and ``make osc-full`` for every quarter end and drift state.
    * - L3
      - The divider stuck after one edge at ss.
@@ -178,12 +178,12 @@ The first loop was reviewed from its netlists, benches, notes and a whole sign-o
      - The ten transistor cycles passed the sign row while the phase grew, because the preset was 300 ppm off.
      - serious
      - The preset comes from two 20-cycle counts in the same deck that bracket the target, the divided edge is the open count's first edge at code 24 (within 0.31 ps of the former probe pass at every corner), the preset offset comes from the divided periods' lengths on periods that follow no code change, and the bench fails unless the run starts within 30 ps of its aim and the phase falls.
-     - Rows lock_typical_sign and lock_every_corner_sign (fresh-clone CI run with Ki = Kp/64 at 44 ppm: tt +59.6 to +15.9 ps, preset +4.8 ppm; ss +60.5 to +29.0 ps, -3.1 ppm; ff +59.3 to +17.5 ps, +40.6 ppm). The bench prints preset_error_ppm and the phase of every cycle, and tests/test_lock.py holds a ring with alternating periods that the former averaging read 55 ppm off. Where the ten cycles apply one code, the sign is judged on the slope of the two bracketing open counts (note on one applied code).
+     - Rows lock_typical_sign and lock_every_corner_sign (fresh-clone CI run of c8743c8, on txpll_logic: tt +61.0 to +19.3 ps, preset -5.6 ppm; ss +60.6 to +18.2 ps, +0.5 ppm; ff +60.2 to +19.4 ps, +0.9 ppm). The bench prints preset_error_ppm and the phase of every cycle, and tests/test_lock.py holds a ring with alternating periods that the former averaging read 55 ppm off. Where the ten cycles apply one code, the sign is judged on the slope of the two bracketing open counts (note on one applied code).
    * - L5
      - CI took about 90 minutes on 8 cores with 16 GB of swap.
      - serious
      - Merged decks checked against the whole deck in the same run, at most three whole-dco decks at once, no swap. Since then one whole-dco check a corner (the osc bench's) and structural checks of every other merged deck (R3-5), with the loop and hand-off benches in CI.
-     - Note on simulation cost, and the CI log: 81.5 minutes and 496 CPU-minutes on a fresh clone of 283b31c, the lock bench at 40, 31 and 52 minutes a corner with its model replay inside. Still open (pending ci-time).
+     - Note on simulation cost, and the CI log: 34.7 minutes and 238.3 CPU-minutes in the fresh-clone CI run of c8743c8, the lock bench at 21, 18 and 23 minutes a corner with its model block run inside, against 85.3 minutes and 577 CPU-minutes for the same commit on a slower machine. Still open (pending ci-time).
    * - L6
      - At ff every band-search trial needed minutes of gmin stepping.
      - serious
@@ -207,13 +207,13 @@ The first loop was reviewed from its netlists, benches, notes and a whole sign-o
    * - P1
      - With n = (3, 1, 1, 1) the lowest gain fell to about 272 ppm at the end of quarter 0.
      - serious
-     - n = (4, 1, 1, 1) on the 0.42 um device, which the collapsed ring put at 298.5 ppm or more at every quarter end with the drift array 9 cells above mid, at tt, ss and ff.
+     - The first form took n = (4, 1, 1, 1) on a 0.42 by 0.15 um device. The arrays rebuilt for the channel use n = (3, 1, 1, 1) on the 0.42 by 0.235 um lvt device (R3-2, Q1), and the plan's gain window became the row's 250 to 500 ppm with 263 to 475 ppm as its margin (Q2). The lowest local gain stays at the end of quarter 0 with the drift array 13 cells above mid.
      - Row fine_gain_low on the osc bench.
    * - P2
      - ngspice applies no TC to the xhigh_po body.
      - serious
-     - The loop bench measures the frequency at -40 and 125 C and the model's drift runs use it, with the kit-coefficient estimate beside it (-677 against about -230 ppm/K at tt).
-     - Rows drift_hold and drift_spare on the loop bench, met at tt, ss and ff (0 losses, 18.75% spare).
+     - The loop bench measures the frequency at -40 and 125 C and the model's drift runs use it, with the kit-coefficient estimate beside it (-625 against -64 ppm/K at tt, fresh-clone CI run of c8743c8).
+     - Rows drift_hold and drift_spare on the loop bench, met at tt, ss and ff (0 losses, 18.75, 12.5 and 25% spare, model, fresh-clone CI run of c8743c8).
    * - P3
      - Gating alone cut the arrays by a tenth.
      - serious
@@ -222,13 +222,13 @@ The first loop was reviewed from its netlists, benches, notes and a whole sign-o
    * - P4
      - The new osc and hand-off contents come to about 1100 core-minutes.
      - serious
-     - The osc bench screens the quarter ends by mean gain (0.5% tie) and counts both drift states of each extreme in one deck, on merged decks whose held drift groups keep only drivers and gate capacitors. The hand-off in frequency runs outside CI.
-     - Note on simulation cost (osc at ff 50.2 CPU-minutes, at tt 63.1). Still over the 60-minute aim (pending ci-time).
+     - The osc bench screens the quarter ends by mean gain (0.5% tie) and counts both drift states of each extreme in one deck, on merged decks whose held drift groups keep only drivers and gate capacitors. The hand-off in frequency runs in the corner runs of the hand-off bench and its samples run the capacitance form alone (R3-4).
+     - Note on simulation cost (osc 18.9, 17.8 and 20.1 CPU-minutes at tt, ss and ff, hand-off 6.5, 6.1 and 7.1 and 8.3 for the samples, fresh-clone CI run of c8743c8). Pending ci-time.
    * - P5
      - A replay with the ring gain measured in the same deck agrees by construction.
      - serious
      - txpll.model.replay uses the model's own parameters and its own gain calibration, and takes only the start phase and the preset's offset from the transistor deck.
-     - The lock bench runs txpll.lock_model's block run at every corner beside the ten cycles (merged, checked against the whole dco: 0.002, 0.006 and -0.006 ppm at tt, ss and ff) and prints model_error_pct with the model's local and calibrated gains, with tests/test_model_replay.py. The replay takes from the transistor deck only the start phase, the decision held at the start and the preset offset, which the bench fits against each divided period's time-weighted code (tests/test_lock.py). Row model_agreement, met on the first loop's core in the fresh-clone CI run of 283b31c: 1.22% at tt, 0.33% at ss and 12.2% at ff (note on the model replay).
+     - The lock bench runs txpll.lock_model's block run at every corner beside the ten cycles (merged, checked against the whole dco: +0.002, -0.004 and -0.23 ppm at tt, ss and ff, fresh-clone CI run of c8743c8) and prints model_error_pct with the model's local and calibrated gains, with tests/test_model_replay.py. The replay takes from the transistor deck only the start phase, the decision held at the start and the preset offset, which the bench fits against each divided period's time-weighted code (tests/test_lock.py). Row model_agreement, met on txpll_logic: 2.71% at tt, 0.46% at ss and 0.23% at ff (fresh-clone CI run of c8743c8, note on the model replay).
 
 Review of the product loop and of the third plan
 ------------------------------------------------
@@ -253,7 +253,7 @@ The product loop was reviewed from its netlists, notes and a whole sign-off run 
      - The candidate that met both reach budgets built the drift cell of a longer device standing for two fine devices.
      - serious (specification)
      - Installed: one nfet_01v8_lvt device of 0.42 by 0.235 um in both arrays, groups of 3, 1, 1 and 1 in the fine unit and exactly sixteen times each in the drift cell.
-     - Unit bench in CI, drift_units in every quarter at tt, ss and ff.
+     - Unit bench, drift_units in every quarter at tt, ss and ff (``signoff sim``, outside CI, because no row of the sign-off reads it: 15.995 to 15.999). Rows handoff_frequency and handoff_random in CI.
    * - R3-3
      - The lock bench co-simulated the first loop's core, not the logic that ships.
      - serious
@@ -268,7 +268,7 @@ The product loop was reviewed from its netlists, notes and a whole sign-off run 
      - A whole CI run took 81.5 minutes and 496 CPU-minutes before the hand-off rows.
      - serious
      - One whole-dco merge check a corner (the osc bench's), every other merged deck checked structurally by txpll.structure in a test, the lock bench's whole-top count and the power bench's whole-dco counts removed, the hand-off capacitance deck at a looser tolerance checked against the tight one.
-     - tests/test_structure.py and tests/test_lock_merge.py (planted bad merges must fail), the note on simulation cost and the CI log: 74.0 minutes and 480.8 CPU-minutes on a fresh clone of ccf5f96, every simulating bench printing its CPU-minutes. Still over the aim (pending ci-time).
+     - tests/test_structure.py and tests/test_lock_merge.py (planted bad merges must fail), the note on simulation cost and the CI log: 74.0 minutes and 480.8 CPU-minutes on a fresh clone of ccf5f96, and 34.7 minutes and 238.3 CPU-minutes in the fresh-clone CI run of c8743c8 on a machine about twice as fast, every simulating bench printing its CPU-minutes. Pending ci-time until the slower machine meets the aim too.
    * - R3-6
      - No single Kp times g holds the bandwidth and peaking rows with margin at every corner.
      - serious

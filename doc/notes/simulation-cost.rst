@@ -431,3 +431,33 @@ which signoff starts 29 minutes in, ends the run. The run is 14 minutes and 61 C
 the plan's aim (pending ci-time). The plan's levers not yet taken are the hand-off trades
 inside the osc bench's gain decks (about 38 CPU-minutes of corner runs) and a shorter lock
 bench at ff.
+
+Fresh-clone run of c8743c8
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``.ci/run`` on a fresh clone of c8743c8 (8 cores, no swap, empty HOME, nothing else running)
+took 34.7 minutes of wall time and 238.3 CPU-minutes of user and system time, pytest included
+(931 tests, 3.1 minutes beside the sign-off run), and ended SIGNOFF OPEN with 33 of 38 rows
+passed, the five failing rows being the flow's. Every figure equals the run of ccf5f96 except the
+osc bench's local gains, which moved with its longer waits (note on the crossings). The same
+commit took 85.3 minutes and 577 CPU-minutes in the fresh-clone run of the review of the rebuilt
+arrays. Each bench printed about half the CPU-minutes of the run of ccf5f96 on the same decks
+(osc 18.9 against 37.2 at tt, lock 25.0 against 46.5), so the machine, not the project, makes
+the difference. The aims of 60 minutes and 420 CPU-minutes are met on this machine only, and
+ci-time stays pending until a run on the slower machine meets them too.
+
+=========  ===========  ===========  ===========  ================================
+Bench      tt           ss           ff           CPU-minutes (tt, ss, ff)
+=========  ===========  ===========  ===========  ================================
+osc        0 to 27      0 to 26      0 to 29      18.9, 17.8, 20.1
+div        3 to 12      4 to 11      4 to 17      6.2, 5.5, 9.3
+loop       4 to 15      4 to 14      4 to 18      8.8, 7.6, 9.9
+power      4 to 11                                4.9
+lock       11 to 32     11 to 29     12 to 35     25.0, 21.4, 28.6
+handoff    15 to 26     17 to 26     18 to 29     6.5, 6.1, 7.1; samples 8.3
+pd         20 to 21     21 to 21     21 to 22     0.5 a corner (0.5 at ss and -40 C); samples 9.2
+=========  ===========  ===========  ===========  ================================
+
+Start and end are minutes from the start of .ci/run, from the run folders' file times. The
+benches that print their cost add up to 223 CPU-minutes; the logic bench, pytest and the build
+make the rest. The lock bench at ff, started 12 minutes in, again ends the run.

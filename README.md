@@ -18,12 +18,12 @@ REF ─► ref_buf ─┬──────────────────�
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet). Unless a row says otherwise it comes from one whole `make test` run on a fresh clone of commit ccf5f96 (configuration `signoff/txpll.toml`), and names its bench and corner. The full list of rows, met or pending, is printed by `make test`.
+Every figure below is from the schematic (no layout is drawn yet). Unless a row says otherwise it comes from one whole `make test` run on a fresh clone of commit c8743c8 (configuration `signoff/txpll.toml`), and names its bench and corner. The full list of rows, met or pending, is printed by `make test`.
 
 | Row or record | Limit | Result | Run |
 |---|---|---|---|
 | Band reach, drift at mid | 0.8 GHz or below, 1.1 GHz or above | 0.604 to 1.559 GHz (tt), 0.493 to 1.243 GHz (ss), 0.770 to 1.991 GHz (ff) | bench osc, each corner, the channel of every on band device simulated, merged dco checked against the whole dco (within 0.46 ppm) |
-| Fine gain, lowest and highest local gain | 250 to 500 ppm a unit | 271.4 to 446.1 (tt), 270.1 to 427.8 (ss), 274.8 to 448.3 (ff) | bench osc, one unit step at fine 0, 12, 24, 36 and 48 over 20 ring cycles, at the screened quarter ends at drift mid and 13 cells off mid |
+| Fine gain, lowest and highest local gain | 250 to 500 ppm a unit | 273.9 to 447.2 (tt), 266.0 to 430.5 (ss), 273.6 to 449.1 (ff) | bench osc, one unit step at fine 0, 12, 24, 36 and 48 over 20 ring cycles, at the screened quarter ends at drift mid and 13 cells off mid |
 | Smallest band overlap | 0.25 band steps | 2.19 (tt), 2.21 (ss), 2.18 (ff) | bench osc, each corner |
 | Hand-off residual (handoff_residual, and own rows handoff_random and handoff_frequency) | 1 fine unit at 3 sigma (own rows 0.5 unit each) | random part -0.0082 to +0.0087 units at 3 sigma (mean 0.0002, sigma 0.0028, 20 samples at tt); worst trade +0.102 (tt), +0.092 (ss), +0.096 units (ff) without mismatch | bench handoff: frequency form on nominal merged decks at each corner, checked node by node against the whole dco; capacitance form alone in each mismatch sample |
 | Divider miscounts, N = 16 to 22 at 0.76 and 1.16 GHz and the fastest band plus 5%, from the operating point | 0 | 0 at tt, ss and ff | bench div, each corner |
@@ -42,7 +42,7 @@ Every figure below is from the schematic (no layout is drawn yet). Unless a row 
 | Peaking, reference spur, drift spare | 1 dB (plan: 0.9), -35 dBc, 10% | 0.79 / 0.68 / 0.70 dB, -95.8 / -91.9 / -106.8 dBc, 18.75 / 12.5 / 25% at tt / ss / ff | bench loop, each corner, model |
 | Losses of lock over temperature (drift_hold) | 0 | 0 at tt, ss and ff (longest runs 327, 132 and 282 against the run limit of 512) | bench loop, each corner, model, Kp adapted |
 | DCO phase noise at 1 MHz | budget -95 dBc/Hz | -97.6 (tt), -95.1 (ss), -100.4 dBc/Hz (ff) | txpll.noise inside bench loop, target band, fine 24, drift at mid |
-| Whole sign-off run | 60 minutes and 420 CPU-minutes on 8 cores | 74.0 minutes and 480.8 CPU-minutes with pytest beside it, over both aims (pending ci-time); the lock bench at ff ends the run | `.ci/run` on a fresh clone of ccf5f96, no swap |
+| Whole sign-off run | 60 minutes and 420 CPU-minutes on 8 cores | 34.7 minutes and 238.3 CPU-minutes with pytest beside it; the same commit took 85.3 minutes and 577 CPU-minutes on a slower 8-core machine in the fresh-clone run of the review of the rebuilt arrays (pending ci-time); the lock bench at ff ends the run | `.ci/run` on a fresh clone of c8743c8, no swap |
 
 The hand-off residual is judged in two halves, each at half of the specification's unit. The corner runs of the hand-off bench measure the systematic part in frequency (one drift cell against the sixteen fine units that the tracker trades, both directions, at the end of every band quarter), and each mismatch sample measures only the capacitance form, about a CPU-minute a sample. Their sum stays within the specification's one unit, which handoff_residual still judges on the samples. The kit's cards are quasi-static and leave out a gate capacitor's channel, so the osc bench simulates the channel of every band device that is on in each of its decks (a run-time copy of the kit's card with trnqsmod=1), and the reach, overlap and fine-gain rows are judged there. The loop gain adapts to the loop's own jitter (register 0x0D), so the jitter-transfer rows hold with the same margin at every corner. The tuning curve at tt (osc bench, schematic), the lock transient at tt and the phase noise by source at tt are in `doc/plots/`.
 
@@ -126,7 +126,7 @@ Two commands do all set-up on a fresh machine (Debian packages, a Python venv un
 | `make lock` | The main job: the lock check at the typical corner (`signoff sim signoff/txpll.toml lock --corner tt`) |
 | `make test` | The tests: pytest over the measurement code, the model and the logic, beside `signoff run` on each configuration in `signoff/`, then the pending list |
 
-One target runs each bench at tt: `make unit`, `make osc`, `make div`, `make pd`, `make power`, `make logic`. `make handoff` runs the hand-off bench as CI does (tt with its 20 mismatch samples, then ss and ff). `make loop` runs the loop bench (block measurements, ISF, .noise and the phase-domain model) at tt. Other runs outside CI are `make osc-full` (every band, and the local gains at every quarter end in all three drift states, at tt; `make osc-full OSC_CORNER=ss` at ss; about six CPU-hours a corner), `make crossings` (each block's shortest bench at the crossings of the specification's ranges, configuration `benches/crossings.toml`). A whole `.ci/run` took 74.0 minutes on eight cores on a fresh clone of ccf5f96, and the lock bench at ff ended it.
+One target runs each bench at tt: `make unit`, `make osc`, `make div`, `make pd`, `make power`, `make logic`. `make handoff` runs the hand-off bench as CI does (tt with its 20 mismatch samples, then ss and ff). `make loop` runs the loop bench (block measurements, ISF, .noise and the phase-domain model) at tt. Other runs outside CI are `make osc-full` (every band, and the local gains at every quarter end in all three drift states, at tt; `make osc-full OSC_CORNER=ss` at ss; about six CPU-hours a corner), `make crossings` (each block's shortest bench at the crossings of the specification's ranges, configuration `benches/crossings.toml`). A whole `.ci/run` took 34.7 minutes on eight cores on a fresh clone of c8743c8, and 85.3 minutes on a slower machine of eight cores, and the lock bench at ff ended both.
 
 The machine must already hold ngspice 45, Verilator, Icarus Verilog, `signoff` and the SKY130 PDK under `$PDK_ROOT`. Every package that the specification names is served here.
 
