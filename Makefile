@@ -16,7 +16,7 @@ SIGNOFF_WORKERS ?= 1
 SIGNOFF_HEAVY ?= 3
 RTL := $(wildcard rtl/*.sv rtl/*.v)
 
-.PHONY: all deps cosim lock test pytest test-rtl signoff pending unit osc osc-full div pd power handoff loop logic band-channel plots clean
+.PHONY: all deps cosim lock test pytest test-rtl signoff pending unit osc osc-full div pd power handoff loop logic band-channel core-flat core-forms plots clean
 
 all: lock
 
@@ -122,6 +122,25 @@ logic: deps
 band-channel: deps
 	TXPLL_WORKERS=1 signoff sim benches/band_channel/band_channel.toml band_channel --corner ss,ff \
 	  --samples 0 -j 2 --out build/band-channel
+
+# The core in the flat form that its extraction will take (net x1/n as x1_n, devices renumbered),
+# and the osc, loop and lock benches at tt on it beside their runs on the cell files, outside CI
+CORE_FLAT := build/core/osc_core.flat.spice
+CORE_FORM_BENCHES := osc loop lock
+
+$(CORE_FLAT): cells/osc_core.spice cells/osc_stage.spice cells/fine_unit.spice txpll/core.py | deps
+	python3 -m txpll.core cells/osc_core.spice cells/osc_stage.spice cells/fine_unit.spice --out $@
+
+core-flat: $(CORE_FLAT)
+
+core-forms: deps cosim $(CORE_FLAT)
+	@status=0; \
+	for bench in $(CORE_FORM_BENCHES); do \
+	  signoff sim signoff/txpll.toml $$bench --corner tt --out build/core-forms/cells/$$bench || status=1; \
+	  signoff sim signoff/txpll.toml $$bench --corner tt -D core=$(CORE_FLAT) \
+	    --out build/core-forms/flat/$$bench || status=1; \
+	done; \
+	exit $$status
 
 # Plots from the last tt runs of the osc and lock benches
 plots: deps

@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from txpll import cosim, lock, lock_model, merge, report, spice
+from txpll import core, cosim, lock, lock_model, merge, report, spice
 from txpll.measure import crossings, divider_miscounts, duty, phase_errors
 from txpll.model import calibration, pullin
 from txpll.model.linear import ModelError
@@ -156,7 +156,7 @@ def merged_netlist(corner, nets, tag):
     leaves = corner.netlist.read_text()
     level = level_path(corner, "dco").read_text()
     dco = f"dco_{tag}"
-    text, groups = merge.merge_level(level, "dco", leaves, nets, name=dco)
+    text, groups = core.merge_level(level, "dco", leaves, nets, name=dco)
 
     analog = merge.subckts(level_path(corner, "txpll_analog").read_text())
     if "txpll_analog" not in analog:

@@ -15,7 +15,7 @@ from pathlib import Path
 
 import numpy as np
 
-from txpll import load_mix, merge, osc, pd, spice
+from txpll import core, load_mix, merge, osc, pd, spice
 from txpll.model import bands, blocks, calibration, drift, fixed, linear, spur, timedomain, transfer
 from txpll.report import cpu_minutes, figure
 
@@ -260,7 +260,7 @@ def detector(corner):
 def measure(corner):
     leaves = corner.netlist.read_text()
     level = corner.cell_path("dco").read_text()
-    merged = merge.merge_level(level, "dco", leaves, merge_map(), "dco_merged")
+    merged = core.merge_level(level, "dco", leaves, merge_map(), "dco_merged")
     seconds = {}
 
     def timed(name, function, *arguments):

@@ -56,11 +56,18 @@ xcp3 sd_3 outp sd_3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.235 ad=0.1218 as=
 xcn3 sd_3 outn sd_3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.235 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=1 mult=1
 
 * wiring
+xwire bit sd_0 sd_1 sd_2 sd_3 vss fine_unit_wiring
+
+.ends fine_unit
+
+* Estimated wire loads of one unit, kept apart from its devices so that the drawn core's LVS
+* schematic can leave them out and its extraction replaces them
+
+.subckt fine_unit_wiring bit sd_0 sd_1 sd_2 sd_3 vss
 * about 10 um of bit line into the four gates
 cw_bit bit vss 1f
 cw_sd_0 sd_0 vss 0.8f
 cw_sd_1 sd_1 vss 0.4f
 cw_sd_2 sd_2 vss 0.4f
 cw_sd_3 sd_3 vss 0.4f
-
-.ends fine_unit
+.ends fine_unit_wiring

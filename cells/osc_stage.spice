@@ -31,11 +31,18 @@ xm2 outp inn tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=
 xmt tail nbias vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1 m=32 mult=32
 
 * wiring
+xwire outp outn midp midn tail vss osc_stage_wiring
+
+.ends osc_stage
+
+* Estimated wire loads of one stage, kept apart from its devices so that the drawn core's LVS
+* schematic can leave them out and its extraction replaces them
+
+.subckt osc_stage_wiring outp outn midp midn tail vss
 * about 40 um from each load to the pair and on to the next stage
 cw_outp outp vss 4f
 cw_outn outn vss 4f
 cw_midp midp vss 1f
 cw_midn midn vss 1f
 cw_tail tail vss 3f
-
-.ends osc_stage
+.ends osc_stage_wiring

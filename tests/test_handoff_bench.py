@@ -9,7 +9,7 @@ from txpll import merge, spice
 from txpll.handoff import CODES, MIN_CYCLES, TRADES, Code, HandoffError
 
 ROOT = Path(__file__).parents[1]
-LEAVES = ("osc_stage", "bias", "band_array", "fine_unit", "drift_cell", "unit_decode", "cml2cmos")
+LEAVES = ("osc_core", "osc_stage", "bias", "band_array", "fine_unit", "drift_cell", "unit_decode", "cml2cmos")
 
 
 def _bench():

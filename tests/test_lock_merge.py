@@ -7,11 +7,11 @@ from pathlib import Path
 
 import pytest
 
-from txpll import merge, spice, structure
+from txpll import core, merge, spice, structure
 from txpll.merge import MergeError
 
 ROOT = Path(__file__).resolve().parents[1]
-LEAVES = ["osc_stage", "bias", "band_array", "fine_unit", "drift_cell", "unit_decode", "cml2cmos", "out_buf",
+LEAVES = ["osc_core", "osc_stage", "bias", "band_array", "fine_unit", "drift_cell", "unit_decode", "cml2cmos", "out_buf",
           "mmd_cell_tspc", "mmd_cell", "mmd_retime", "bbpd", "ref_buf"]
 # Every scaled value in these decks is written in full, so the totals agree to rounding
 TOLERANCE = 1e-9
@@ -102,12 +102,12 @@ def test_structural_check_finds_a_group_scaled_wrong(corner, monkeypatch):
     check(corner, whole, merged, nets)
 
     # One unit too many in each merged group of fine units
-    original = merge.scaled_cell
+    original = core._scaled
 
-    def scaled(leaves, cell, factor, name=None):
-        return original(leaves, cell, factor + 1 if cell == "fine_unit" else factor, name)
+    def scaled(element, factor):
+        return original(element, factor + 1)
 
-    monkeypatch.setattr(merge, "scaled_cell", scaled)
+    monkeypatch.setattr(core, "_scaled", scaled)
     _, wrong = decks(corner, nets, "loop")
     with pytest.raises(MergeError, match="differs"):
         check(corner, whole, wrong, nets)

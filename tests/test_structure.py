@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from txpll import merge, structure
+from txpll import core, merge, structure
 from txpll.merge import MergeError
 from tests.test_merge import LEAVES, LEVEL
 
@@ -127,7 +127,7 @@ def test_a_missing_merged_top_fails():
 
 # The benches' merged decks on the committed cells
 
-DCO_LEAVES = ("osc_stage", "bias", "band_array", "fine_unit", "drift_cell", "unit_decode", "cml2cmos")
+DCO_LEAVES = ("osc_core", "osc_stage", "bias", "band_array", "fine_unit", "drift_cell", "unit_decode", "cml2cmos")
 
 
 def _load(name):
@@ -159,22 +159,23 @@ def test_handoff_check_catches_a_planted_bad_merge(cells, handoff):
     text, _, _ = handoff.merged_dco(level, leaves)
 
     def wrong_count(merged):
-        """Deliberate test bug: one scaled fine group one unit short."""
-        scaled = merged.index(".subckt fine_unit__x")
-        count = int(merged[scaled:].split()[1].rsplit("x", 1)[1])
-        body = merged[scaled:merged.index(".ends", scaled)]
-        group = next(line for line in body.splitlines() if line.startswith("xcp0"))
-        devices = int(group.split("m=", 1)[1].split()[0])
-        per_unit = devices // count
-        short = body.replace(f"m={devices} mult={devices}", f"m={devices - per_unit} mult={devices - per_unit}")
-        assert short != body
-        return merged.replace(body, short)
+        """Deliberate test bug: one merged fine group one unit short."""
+        body = merged[merged.index(".subckt dco_merged__core"):merged.index(".ends dco_merged__core")]
+        line = next(line for line in body.splitlines()
+                    if "nfet_01v8_lvt" in line and " m=3 " not in line and " m=1 " not in line
+                    and "w=0.42" in line and "l=0.235" in line)
+        devices = int(line.split(" m=", 1)[1].split()[0])
+        short = line.replace(f"m={devices} mult={devices}", f"m={devices - 3} mult={devices - 3}")
+        assert short != line
+        return merged.replace(line, short)
 
     def moved_group(merged):
-        """Deliberate test bug: a merged fine group moved from stage 1 to stage 2."""
-        line = next(line for line in merged.splitlines()
-                    if line.startswith("xf") and line.split()[1:3] == ["s1p", "s1n"])
-        return merged.replace(line, line.replace("s1p s1n", "s2p s2n", 1))
+        """Deliberate test bug: one merged fine group's capacitors moved from stage 1 to stage 2."""
+        body = merged[merged.index(".subckt dco_merged__core"):merged.index(".ends dco_merged__core")]
+        lines = [line for line in body.splitlines()
+                 if "nfet_01v8_lvt" in line and " m=3 " not in line and " m=1 " not in line and " s1p " in line]
+        assert lines
+        return "\n".join(line.replace(" s1p ", " s2p ") if line in lines else line for line in merged.splitlines())
 
     for bug in (wrong_count, moved_group):
         with pytest.raises(MergeError, match="differs"):
@@ -189,5 +190,5 @@ def test_power_search_dco_matches_the_whole_one(cells):
 def test_loop_merged_dco_matches_the_whole_one(cells):
     leaves, level = cells
     nets = _load("loop").merge_map()
-    text, _ = merge.merge_level(level, "dco", leaves, nets, "dco_merged")
+    text, _ = core.merge_level(level, "dco", leaves, nets, "dco_merged")
     assert structure.compare(leaves + level, "dco", leaves + text, "dco_merged", nets) == []

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from txpll import merge, osc, spice
+from txpll import core, merge, osc, spice
 from txpll.model import blocks, replay
 from txpll.model.linear import ModelError
 
@@ -151,7 +151,7 @@ def block_run(corner, band, preset, ratio, f_ref, steps_per_cycle=STEPS_PER_CYCL
 
     try:
         level = corner.cell_path("dco").read_text()
-        merged = merge.merge_level(level, "dco", corner.netlist.read_text(), loop.merge_map(), "dco_merged")
+        merged = core.merge_level(level, "dco", corner.netlist.read_text(), loop.merge_map(), "dco_merged")
     except merge.MergeError as error:
         raise ModelError(f"the dco can't be merged: {error}") from None
     work = corner.run_dir / "lock_model"

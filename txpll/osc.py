@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from txpll import measure, merge, spice
+from txpll import core, measure, merge, spice
 
 FINE_UNITS = 48
 CSV_COLUMNS = ("band", "f_fine0_hz", "f_fine48_hz")
@@ -456,7 +456,7 @@ def merged_dco(level_text, leaves, on, fine_nets, name="dco_merged", moving=froz
             nets[row_index], nets[col_index] = MOVING_LINES if cell in moving else held[cell in on]
             words = [positional[0], *nets, positional[-1]] + [word for word in words if "=" in word]
         out.append(" ".join(words))
-    text, members = merge.merge_level("\n".join(out) + "\n", "dco", leaves, fine_nets, name)
+    text, members = core.merge_level("\n".join(out) + "\n", "dco", leaves, fine_nets, name)
 
     latches = {}
     for instance, group in members.items():

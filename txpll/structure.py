@@ -145,7 +145,9 @@ def _refine(decks, colours):
 
     A top node's colour is its label. An inner node's colour grows from the set (never the
     count) of elements on it and the colours of their other nodes, so K alike instances and
-    one instance scaled K times colour alike.
+    one instance scaled K times colour alike. Capacitors take no part in the colouring: a merged
+    group carries the sum of its members' capacitors, and an extracted unit's coupling to its
+    neighbours differs from unit to unit, so they are only summed between node classes.
     """
     kinds = {}
     coloured = []
@@ -155,7 +157,8 @@ def _refine(decks, colours):
         for element in elements:
             kinds.setdefault(element.kind, colours(("kind", element.kind)))
             for position, node in enumerate(element.nodes):
-                incident[node].append((element, position))
+                if element.kind[0] != "c":
+                    incident[node].append((element, position))
                 if node not in node_colour:
                     node_colour[node] = colours(("top", node[1])) if node[0] == "top" else colours(("inner",))
         coloured.append((node_colour, incident))
