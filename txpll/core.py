@@ -56,6 +56,11 @@ class FlatCore:
     ports: list
     elements: list
     flattened: bool = False      # made here from a hierarchical core
+    paths: dict = field(default_factory=dict)   # net -> its node inside the cell (xf5_sd_0 -> xf5.sd_0)
+
+    def path(self, net):
+        """The net's node name inside the core as the deck's cell has it, for probes and .ic."""
+        return self.paths.get(net, net)
 
     def text(self, name=None, title=None):
         name = name or self.name
@@ -126,6 +131,7 @@ def flat_core(netlist, name=CORE) -> FlatCore:
         return FlatCore(name.lower(), ports, [_element(line) for line in body])
 
     elements = []
+    paths = {}
     counters = defaultdict(int)
 
     def numbered(letter):
@@ -133,7 +139,7 @@ def flat_core(netlist, name=CORE) -> FlatCore:
         counters[letter] += 1
         return f"{'X' if letter == 'x' else letter.upper()}{number}"
 
-    def expand(cell, mapping, prefix, depth):
+    def expand(cell, mapping, prefix, path, depth):
         if depth > 20:
             raise CoreError(f"{cell} nests too deep")
         for line in cells[cell][1]:
@@ -142,7 +148,10 @@ def flat_core(netlist, name=CORE) -> FlatCore:
             def rename(net):
                 if net == "0":
                     return net
-                return mapping.get(net) or f"{prefix}{net}"
+                if net not in mapping:
+                    mapping[net] = f"{prefix}{net}"
+                    paths[mapping[net]] = f"{path}{net}"
+                return mapping[net]
 
             if positional[0][0].lower() == "x" and not positional[-1].lower().startswith(merge.KIT_PREFIX):
                 called = positional[-1].lower()
@@ -155,13 +164,13 @@ def flat_core(netlist, name=CORE) -> FlatCore:
                 if len(nets) != len(inner_ports):
                     raise CoreError(f"{prefix}{positional[0]} gives {len(nets)} nets to {len(inner_ports)} ports")
                 expand(called, {port: rename(net) for port, net in zip(inner_ports, nets)},
-                       f"{prefix}{positional[0]}_", depth + 1)
+                       f"{prefix}{positional[0]}_", f"{path}{positional[0]}.", depth + 1)
                 continue
             element = _element(line, rename)
             elements.append(_element(line, rename, numbered(element.letter)))
 
-    expand(name.lower(), {port: port for port in ports}, "", 0)
-    return FlatCore(name.lower(), ports, elements, flattened=True)
+    expand(name.lower(), {port: port for port in ports}, "", "", 0)
+    return FlatCore(name.lower(), ports, elements, flattened=True, paths=paths)
 
 
 def flat_text(netlist, name=CORE):
