@@ -107,3 +107,14 @@ def test_model_inputs_refuse_a_garbled_file(tmp_path, text):
     path.write_text(text)
     with pytest.raises((bench.BenchError, ValueError)):
         bench.load_inputs(path)
+
+
+def test_the_model_imports_no_bench():
+    import ast
+
+    for path in sorted((Path(__file__).resolve().parents[1] / "txpll" / "model").glob("*.py")):
+        tree = ast.parse(path.read_text())
+        for node in ast.walk(tree):
+            names = ([alias.name for alias in node.names] if isinstance(node, ast.Import)
+                     else [node.module or ""] if isinstance(node, ast.ImportFrom) else [])
+            assert not any(name.split(".")[0] == "benches" for name in names), f"{path.name} imports {names}"

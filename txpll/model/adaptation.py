@@ -10,7 +10,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from txpll.model import fixed, linear, timedomain
+from txpll.model import bands, blocks, calibration, fixed, inputs, linear, timedomain
 from txpll.model.linear import ModelError
 
 # Windows an adaptation run holds before its settled span, and the span itself. At the reset
@@ -88,8 +88,6 @@ def sweep_fixed(oscillator, kps, f_ref, noise, *, pd_sigma=0.0, metastable=0.0, 
 
 def main(argv):
     """Sweep of Kp g against the lag correlations and the linearised loop, on a loop bench's saved inputs."""
-    from benches import loop as bench
-
     parser = argparse.ArgumentParser(description=main.__doc__)
     parser.add_argument("inputs", help="model_inputs.json of a loop bench run")
     parser.add_argument("--targets", default="30,35,40,44,50,55,60,70", help="Kp g in ppm")
@@ -98,15 +96,15 @@ def main(argv):
     parser.add_argument("--settle", metavar="TARGET,RATE",
                         help="run the adaptation at these register fields instead of the fixed-Kp sweep")
     arguments = parser.parse_args(argv)
-    measured, sources, f_noise = bench.load_inputs(arguments.inputs)
-    f_ref, ratio = bench.F_REF, bench.TARGET_RATIO
+    measured, sources, f_noise = inputs.load_inputs(arguments.inputs)
+    f_ref, ratio = inputs.F_REF, inputs.TARGET_RATIO
     f0 = ratio * f_ref
     target = measured["target"]
-    codes = np.array(bench.FINE_CODES, dtype=float)
-    drift_step = bench.blocks.drift_units(target[0], target[3], bench.blocks.gain_ppm(12, target[1], 36, target[2]))
+    codes = np.array(inputs.FINE_CODES, dtype=float)
+    drift_step = blocks.drift_units(target[0], target[3], blocks.gain_ppm(12, target[1], 36, target[2]))
     window = measured["detector"]["window"]
     pd_sigma = window / math.sqrt(12)
-    band = bench.bands.Band("target", tuple(codes), bench.by_code(target), ratio)
+    band = bands.Band("target", tuple(codes), inputs.by_code(target), ratio)
     if arguments.settle:
         target_word, rate = (int(value) for value in arguments.settle.split(","))
         settings = fixed.AdaptSettings(True, target_word, rate)
@@ -115,12 +113,12 @@ def main(argv):
     else:
         print("noise_db,gain_ppm,kp_g_ppm,kp,r1,r2,r3,r4,unlocks,bw_mhz,peaking_db,sigma_ps")
     for change in [float(value) for value in arguments.noise_db.split(",")]:
-        scaled = tuple(source.scaled(10 ** (change / 10)) for source in bench.bands.scaled_sources(sources, f0,
+        scaled = tuple(source.scaled(10 ** (change / 10)) for source in bands.scaled_sources(sources, f0,
                                                                                                    f_noise))
         if arguments.settle:
             cycles = (SETTLE_WINDOWS + SPAN_WINDOWS) * window_cycles() + 8
             noise = timedomain.frequency_noise(scaled, f0, f_ref, cycles, np.random.default_rng(41))
-            kp = bench.calibration.calibrate(band.frequency_at, ratio, f_ref).kp
+            kp = calibration.calibrate(band.frequency_at, ratio, f_ref).kp
             for gain in band.local_gains_ppm():
                 found = settle(timedomain.Oscillator.linear(gain, drift_step), kp, f_ref, noise, settings,
                                pd_sigma=pd_sigma, metastable=window, seed=91)
