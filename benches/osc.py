@@ -23,7 +23,7 @@ from txpll.report import figure
 
 TEMPLATE = Path(__file__).parent / "osc" / "band_curve.sp"
 
-LEAVES = ("osc_stage", "bias", "band_array", "fine_unit", "drift_cell", "unit_decode", "cml2cmos")
+LEAVES = ("osc_core", "bias", "band_array", "drift_cell", "unit_decode", "cml2cmos")
 POWER_GHZ = 1.1
 LINE_OHMS = 1000.0
 

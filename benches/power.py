@@ -18,7 +18,7 @@ from txpll.report import cpu_minutes, figure
 from txpll.spice import Corner, SpiceError, fill, read_wrdata, run
 
 TEMPLATES = Path(__file__).with_name("power")
-LEAVES = ("osc_stage", "bias", "band_array", "fine_unit", "drift_cell", "unit_decode",
+LEAVES = ("osc_core", "bias", "band_array", "drift_cell", "unit_decode",
           "cml2cmos", "out_buf", "mmd_cell_tspc", "mmd_cell", "mmd_retime", "bbpd", "ref_buf")
 
 F_TARGET = 1.1e9
