@@ -391,7 +391,7 @@ def _corner(tmp_path):
     (tmp_path / "cells" / "dco.spice").write_text(_level_text())
     (tmp_path / "header.spice").write_text("* header\n")
     (tmp_path / "cells.spice").write_text(LEAF_TEXT + "".join(
-        f".subckt {cell} a b\n.ends {cell}\n" for cell in ("osc_stage", "bias", "band_array", "unit_decode",
+        f".subckt {cell} a b\n.ends {cell}\n" for cell in ("osc_core", "osc_stage", "bias", "band_array", "unit_decode",
                                                             "cml2cmos")))
     return spice.Corner("tt", "tt", 1.8, 27.0, None, tmp_path / "header.spice", tmp_path / "cells.spice",
                         tmp_path / "run", tmp_path)
