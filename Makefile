@@ -8,9 +8,9 @@ export TMPDIR ?= /tmp
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM := build/cosim/txpll_logic_cosim.so
-# Bench runs at once in a whole sign-off run, each with one ngspice process at a time. Most
-# decks are merged and hold about 1 GB, and at most three decks of the whole dco (about
-# 3.5 GB each) run together, which keeps the run in memory without swap.
+# Bench runs at once in each configuration's sign-off run, each with one ngspice process at
+# a time. Most decks are merged and hold about 1 GB, and at most three decks of the whole dco
+# (about 3.5 GB each) run together, which keeps the run in memory without swap.
 SIGNOFF_JOBS ?= 10
 SIGNOFF_WORKERS ?= 1
 SIGNOFF_HEAVY ?= 3
@@ -53,13 +53,26 @@ pytest:
 test-rtl: deps
 	python3 -m pytest -q tests/test_rtl.py
 
+# Configurations run side by side, each into its own log, which is printed when its run
+# ends. In series the core's checks would come before the lock bench, which ends the run.
 signoff:
-	@status=0; \
+	@mkdir -p build; status=0; declare -A runs; \
 	for config in $(CONFIGS); do \
+	  log=build/signoff-$$(basename $$config .toml).log; \
+	  echo "signoff run $$config, log in $$log"; \
 	  TXPLL_WORKERS=$(SIGNOFF_WORKERS) TXPLL_HEAVY_SLOTS=$(SIGNOFF_HEAVY) \
-	    signoff run -j $(SIGNOFF_JOBS) $$config || status=1; \
+	    signoff run -j $(SIGNOFF_JOBS) $$config > $$log 2>&1 & \
+	  runs[$$!]=$$config; \
 	done; \
-	$(MAKE) --no-print-directory pending; \
+	while (( $${#runs[@]} )); do \
+	  pid=; wait -n -p pid; code=$$?; \
+	  test -n "$$pid" || { echo "lost track of a signoff run"; status=1; break; }; \
+	  config=$${runs[$$pid]}; unset "runs[$$pid]"; \
+	  echo; echo "signoff run $$config ended with exit status $$code:"; \
+	  cat build/signoff-$$(basename $$config .toml).log; \
+	  test $$code = 0 || status=1; \
+	done; \
+	echo; $(MAKE) --no-print-directory pending; \
 	exit $$status
 
 pending:
