@@ -461,3 +461,68 @@ pd         20 to 21     21 to 21     21 to 22     0.5 a corner (0.5 at ss and -4
 Start and end are minutes from the start of .ci/run, from the run folders' file times. The
 benches that print their cost add up to 223 CPU-minutes; the logic bench, pytest and the build
 make the rest. The lock bench at ff, started 12 minutes in, again ends the run.
+
+Start order of a sign-off run
+-----------------------------
+
+signoff 1.6c keeps one queue of runs for each configuration, where a run is one bench at one
+corner or one mismatch sample. It starts them in queue order, a new one as soon as one of the
+``-j`` runs ends. A run takes the place of the first row that needs it. The rows of the
+limits file come first, then those of any other included file, then the configuration's own.
+The order of the ``[[bench]]`` entries and their ``minutes`` (a time-out) play no part.
+
+We measured this on a scratch configuration of kind models with the specification's three
+corners and command benches named as ours. Each bench counted a fixed loop of 2 to 32 million
+steps (0.5 to 8 s), wrote its start, end and corner to a shared file and printed one figure.
+The locked rows stood in the same order in an included limits file (four samples where ours
+have 20), and the own rows in the configuration. At ``-j 1`` the file gives the exact start
+order.
+
+=============================================  ============================================
+Scratch configuration                          Start order at ``-j 1``
+=============================================  ============================================
+Benches and rows as in ``txpll.toml``          osc, hand-off samples, detector samples,
+                                               div, loop, power, lock, logic, hand-off
+                                               corners, detector corners
+``[[bench]]`` entries reversed or lock first   the same
+``minutes`` unset, or 1 or 600 on lock         the same
+Every row in the configuration itself          the same
+Rows reversed                                  lock, logic, detector corners, hand-off
+                                               corners, hand-off samples, div, power,
+                                               loop, detector samples, osc
+The two lock rows moved to the top             lock, then the rest as before
+Own lock row first in the configuration        the same as the first line
+Own lock row in another included file          the same as the first line, whether that
+                                               file is listed before or after the limits
+                                               file
+=============================================  ============================================
+
+At ``-j`` 2, 3 and 4 exactly that many ran at once. With the osc and lock runs 16 times
+longer than the rest (``-j 4``), the three osc runs held three slots and the fourth took the
+next run in the queue each time one ended, so the pool never waits for a batch. The corners
+of one row are queued together, and their order among themselves varied between trials.
+
+For ``signoff/txpll.toml`` the queue holds 61 runs: the osc corners, the 20 hand-off samples,
+the 20 detector samples, div, loop, power at tt, lock, logic, the hand-off corners and the
+four detector corners. The three lock corners are the 51st to 53rd. As far as their file
+times show, the run folders of the fresh-clone run of c8743c8 started in this order. With
+``-j 10`` the osc, div, loop and power runs hold all ten slots once the samples are done, so
+the lock bench waits until the first of them ends (10.6 to 11.7 minutes into that run, 25 to
+29 in the run of ccf5f96).
+
+The lock bench's first row (lock_typical) sits in the locked limits file behind the osc,
+hand-off, detector, divider, loop and power rows, so nothing in the project's own files
+can start it earlier, and ``signoff/txpll.toml`` keeps its order. The number of slots does
+move it. From the order above, 13 slots would start the three lock corners as the last
+samples end, but 13 bench runs at once have not been checked against the machine's 23 GB
+without swap, so ``SIGNOFF_JOBS`` stays at 10.
+
+``make signoff`` starts every configuration in ``signoff/`` at once, each as its own
+``signoff run -j $(SIGNOFF_JOBS)`` with its output in ``build/signoff-NAME.log``. A log is
+printed when its run ends, the target fails if any run fails, and the pending list follows
+once at the end. Each configuration has its own queue, so the drawn core's DRC, LVS,
+extraction and core runs will share the cores with the lock bench instead of coming before
+it. Benches that take a heavy slot use the same lock files (``build/locks`` unless
+``TXPLL_LOCK_DIR`` names another folder) whichever configuration started them. The target
+was tried on a scratch copy of the project with two small configurations of command benches,
+both passing and then one failing, and not on the project's benches.
