@@ -16,7 +16,7 @@ SIGNOFF_WORKERS ?= 1
 SIGNOFF_HEAVY ?= 3
 RTL := $(wildcard rtl/*.sv rtl/*.v)
 
-.PHONY: all deps cosim lock test pytest test-rtl signoff pending unit osc osc-full div pd power handoff loop logic band-channel core-flat core-forms plots clean
+.PHONY: all deps cosim lock test pytest test-rtl signoff pending unit osc osc-full div pd power handoff loop logic band-channel core-flat core-lvs-schematic core-forms plots clean
 
 all: lock
 
@@ -145,6 +145,14 @@ $(CORE_FLAT): cells/osc_core.spice cells/osc_stage.spice cells/fine_unit.spice t
 	python3 -m txpll.core cells/osc_core.spice cells/osc_stage.spice cells/fine_unit.spice --out $@
 
 core-flat: $(CORE_FLAT)
+
+# The core's schematic for LVS, without the wire estimates that its extraction replaces
+CORE_LVS := build/core/osc_core.lvs.spice
+
+$(CORE_LVS): cells/osc_core.spice cells/osc_stage.spice cells/fine_unit.spice txpll/core.py | deps
+	python3 -m txpll.core --lvs cells/osc_core.spice cells/osc_stage.spice cells/fine_unit.spice --out $@
+
+core-lvs-schematic: $(CORE_LVS)
 
 core-forms: deps cosim $(CORE_FLAT)
 	@status=0; \

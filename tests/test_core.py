@@ -137,3 +137,22 @@ def test_the_flat_form_is_written_with_its_generator_named(tmp_path):
     assert core.main([*map(str, paths), "--out", str(out)]) == 0
     assert out.read_text().startswith("* osc_core, flat form of the schematic, written by txpll.core")
     assert core.main([str(out), "--out", str(tmp_path / "again.spice")]) == 1
+
+
+def test_the_lvs_schematic_leaves_out_the_wire_estimates():
+    text = core.lvs_schematic(_cells(CORE_CELLS))
+    cells = merge.subckts(text)
+    assert set(cells) == {"osc_core", "osc_stage", "fine_unit"}
+    for _, body in cells.values():
+        assert all(line[0].lower() == "x" for line in body)
+        assert not any("wiring" in line for line in body)
+    flat = core.flat_core(text)
+    assert sum(element.letter == "x" for element in flat.elements) == 3 * 7 + 48 * 28
+    assert not any(element.letter in "cr" for element in flat.elements)
+    assert merge.device_count(text, "osc_core") == merge.device_count(_cells(CORE_CELLS), "osc_core")
+
+
+def test_the_lvs_schematic_refuses_an_unknown_call():
+    broken = _cells(CORE_CELLS).replace("xwire bit sd_0", "xwire bit sd_0 sd_1 sd_2 sd_3 vss nocell\n* ", 1)
+    with pytest.raises(core.CoreError, match="known cell"):
+        core.lvs_schematic(broken)

@@ -180,6 +180,42 @@ def flat_text(netlist, name=CORE):
     return core.text(title=f"{name}, flat form of the schematic, written by txpll.core from the cell files")
 
 
+def lvs_schematic(netlist, name=CORE):
+    """The core and the cells under it with the wire estimates left out, for LVS.
+
+    A subcircuit that holds only capacitors and resistors is a wire estimate: its calls and its
+    definition go, because LVS refuses ideal elements and the extraction brings its own.
+    """
+    cells = merge.subckts(netlist)
+    if name.lower() not in cells:
+        raise CoreError(f"the netlist holds no {name}")
+    wiring = {cell for cell, (_, body) in cells.items()
+              if body and all(line[0].lower() in "cr" for line in body)}
+    kept, order = {}, []
+
+    def visit(cell):
+        if cell in kept:
+            return
+        kept[cell] = None
+        ports, body = cells[cell]
+        lines = []
+        for line in body:
+            positional, _ = _words(line)
+            letter = positional[0][0].lower()
+            called = positional[-1].lower()
+            if letter == "x" and called in wiring:
+                continue
+            if letter != "x" or not called.startswith(merge.KIT_PREFIX):
+                if letter != "x" or called not in cells:
+                    raise CoreError(f"{cell}.{positional[0]} is not a kit device or a known cell: {line!r}")
+                visit(called)
+            lines.append(line)
+        order.append(f".subckt {cell} {' '.join(ports)}\n" + "\n".join(lines) + f"\n.ends {cell}\n")
+
+    visit(name.lower())
+    return "".join(order)
+
+
 # Units
 
 @dataclass
@@ -368,13 +404,17 @@ def merge_level(level_text, level, netlist, nets, name, cell=CORE):
 
 
 def main(argv=None) -> int:
-    parser = argparse.ArgumentParser(description="Write the flat form of the schematic core.")
+    parser = argparse.ArgumentParser(description="Write the flat form of the schematic core, or its LVS schematic.")
     parser.add_argument("cells", nargs="+", type=Path, help="cell files that hold the core and its leaves")
     parser.add_argument("--out", type=Path, required=True)
+    parser.add_argument("--lvs", action="store_true", help="the schematic for LVS, without the wire estimates")
     arguments = parser.parse_args(argv)
     netlist = "\n".join(path.read_text() for path in arguments.cells)
     try:
-        text = flat_text(netlist)
+        if arguments.lvs:
+            text = f"* {CORE} for LVS, written by txpll.core from the cell files\n" + lvs_schematic(netlist)
+        else:
+            text = flat_text(netlist)
     except (CoreError, merge.MergeError) as error:
         print(f"core: {error}", file=sys.stderr)
         return 1
