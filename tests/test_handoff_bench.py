@@ -201,7 +201,8 @@ def test_garbled_capacitance_wave_fails(tmp_path):
 # Runs
 
 def _environment(monkeypatch, tmp_path, seed):
-    corner = _corner(tmp_path, seed=seed)
+    card = ROOT / "tests" / "cases" / "xhigh_po_card.spice"
+    corner = _corner(tmp_path, f"* tt\n.param MC_MM_SWITCH=1\n.include {card}\n", seed=seed)
     for key, value in (("SIGNOFF_CORNER", "tt"), ("SIGNOFF_PROCESS", "tt"), ("SIGNOFF_VDD", "1.8"),
                        ("SIGNOFF_TEMP", "27"), ("SIGNOFF_HEADER", str(corner.header)),
                        ("SIGNOFF_NETLIST", str(corner.netlist)), ("SIGNOFF_DIR", str(corner.run_dir))):

@@ -274,7 +274,8 @@ def test_run_many_parallelism(tmp_path, monkeypatch, cores, workers, cap, expect
 @pytest.fixture
 def environment(tmp_path):
     header = tmp_path / "header.spice"
-    header.write_text(".param vdd=1.71\n.temp 125\n")
+    card = Path(__file__).parent / "cases" / "xhigh_po_card.spice"
+    header.write_text(f".param vdd=1.71\n.param sw_rs=2000\n.include {card}\n.temp 125\n")
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt halver in out vss\nr1 in out 1k\nr2 out vss 1k\n.ends\n")
     return {

@@ -116,8 +116,8 @@ def model_files(header_text, folder):
     return files
 
 
-def kit_subckt(files, device):
-    """The text of one kit device subcircuit, from the one file among files that defines it."""
+def kit_definition(files, device):
+    """(file, text) of one kit device subcircuit, from the one file among files that defines it."""
     opening = re.compile(rf"^\.subckt\s+{re.escape(device)}\s", re.IGNORECASE | re.MULTILINE)
     found = []
     for path in files:
@@ -135,7 +135,12 @@ def kit_subckt(files, device):
         raise ChannelError(f"no file of the header defines {device}")
     if len(found) > 1:
         raise ChannelError(f"{device} is defined in {', '.join(str(path) for path, _ in found)}")
-    return found[0][1] + "\n"
+    return found[0]
+
+
+def kit_subckt(files, device):
+    """The text of one kit device subcircuit, from the one file among files that defines it."""
+    return kit_definition(files, device)[1] + "\n"
 
 
 def nqs_subckt(text, device):

@@ -15,6 +15,8 @@ from pathlib import Path
 
 import numpy as np
 
+from txpll import resistor_tc
+
 SPICEINIT = """\
 set ngbehavior=hsa
 set ng_nomodcheck
@@ -75,6 +77,12 @@ class Corner:
     netlist: Path
     run_dir: Path
     root: Path
+    # signoff's own header, where header is the run-time copy with the xhigh_po body's TC
+    kit_header: Path | None = None
+
+    def __post_init__(self):
+        if self.kit_header is None:
+            object.__setattr__(self, "kit_header", self.header)
 
     @classmethod
     def from_env(cls, environ=None) -> Corner:
@@ -108,16 +116,28 @@ class Corner:
             if not path.is_file():
                 raise SpiceError(f"{key} names {path}, which does not exist")
 
+        name, process = required("SIGNOFF_CORNER"), required("SIGNOFF_PROCESS")
+        vdd, temp = number("SIGNOFF_VDD"), number("SIGNOFF_TEMP")
+        run_dir = Path(required("SIGNOFF_DIR")).resolve()
+
+        # Every bench runs on a copy of the header whose xhigh_po body carries its card's TC, which
+        # ngspice drops from the kit's own card
+        try:
+            copy = resistor_tc.card_copy(header, run_dir / resistor_tc.FOLDER)
+        except (resistor_tc.ResistorTcError, OSError) as error:
+            raise SpiceError(f"SIGNOFF_HEADER gives no xhigh_po card copy: {error}") from None
+
         return cls(
-            name=required("SIGNOFF_CORNER"),
-            process=required("SIGNOFF_PROCESS"),
-            vdd=number("SIGNOFF_VDD"),
-            temp=number("SIGNOFF_TEMP"),
+            name=name,
+            process=process,
+            vdd=vdd,
+            temp=temp,
             seed=seed,
-            header=header,
+            header=copy,
             netlist=netlist,
-            run_dir=Path(required("SIGNOFF_DIR")).resolve(),
+            run_dir=run_dir,
             root=Path.cwd().resolve(),
+            kit_header=header,
         )
 
     def includes(self) -> str:
