@@ -51,11 +51,6 @@ WRITE_COLUMN = 0
 # and grid, and the spur figure depends on it linearly.
 SUPPLY_RESISTANCE = 2.0
 
-# The temperature curve by the kit's coefficients, an estimate beside the simulated one. ngspice
-# drops the TC of the xhigh_po body (its share of a stage load is read from osc_stage), and the
-# ring's frequency goes roughly as 1/R of its load.
-XHIGH_TC1 = -2.47e-3
-
 # Locked cycles for the run-length statistics of tracking gear
 LOCKED_CYCLES = 1_000_000
 
@@ -199,10 +194,12 @@ def frequencies(run_dir, name, segments):
     return osc.window_frequencies(data[:, 0], data[:, 1], [segment["window"] for segment in segments])
 
 
-def temperature_header(corner, temperature, folder):
-    text = corner.header.read_text()
+def temperature_header(corner, temperature, folder, source=None):
+    """The corner's header, or source, at another temperature."""
+    source = corner.header if source is None else source
+    text = source.read_text()
     if not re.search(r"^\.temp\s+\S+", text, re.MULTILINE):
-        raise BenchError(f"{corner.header} sets no .temp to replace")
+        raise BenchError(f"{source} sets no .temp to replace")
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"header_{'m' if temperature < 0 else ''}{abs(temperature):g}.spice"
     path.write_text(re.sub(r"^\.temp\s+\S+", f".temp {temperature:g}", text, flags=re.MULTILINE))
@@ -284,12 +281,16 @@ def measure(corner):
             spice.run(ring_deck(corner, segments, step_for(guess[ratio]), stop, merged), name, corner.run_dir)
             return frequencies(corner.run_dir, name, segments)
 
-        def temperature_run(temperature):
-            header = temperature_header(corner, temperature, corner.run_dir / "headers")
+        def temperature_run(temperature, flat_body=False):
+            if flat_body:
+                header = temperature_header(corner, temperature, corner.run_dir / "headers_flat_body",
+                                            corner.kit_header)
+            else:
+                header = temperature_header(corner, temperature, corner.run_dir / "headers")
             period = 1 / guess[TARGET_RATIO]
             segments, stop = plan([(target, 24, False, False, period, SETTLE_BAND_PERIODS,
                                     TEMPERATURE_WINDOW_PERIODS)])
-            name = f"loop_temp_{'m' if temperature < 0 else ''}{abs(temperature):g}"
+            name = f"loop_temp_{'flat_' if flat_body else ''}{'m' if temperature < 0 else ''}{abs(temperature):g}"
             spice.run(ring_deck(corner, segments, step_for(guess[TARGET_RATIO]), stop, merged, header), name,
                       corner.run_dir)
             return float(frequencies(corner.run_dir, name, segments)[0])
@@ -298,17 +299,23 @@ def measure(corner):
         temperatures = sorted({drift.RANGE_C[0], corner.temp, drift.RANGE_C[1]})
         hot_cold_jobs = {temperature: pool.submit(timed, f"temp_{temperature:g}", temperature_run, temperature)
                          for temperature in temperatures if temperature != corner.temp}
+        # The same ring on signoff's own header, whose xhigh_po body keeps no TC, for the TC without the copy
+        flat_jobs = {temperature: pool.submit(timed, f"temp_flat_body_{temperature:g}", temperature_run,
+                                              temperature, True)
+                     for temperature in temperatures}
         target_run = timed("target", band_run, TARGET_RATIO, "loop_target", True)
         others = {}
         for ratio in CHANNEL_RATIOS:
             if ratio != TARGET_RATIO:
                 others[ratio] = timed(f"band_{ratio}", band_run, ratio, f"loop_band_{ratio}", False)
         hot_cold = {temperature: job.result() for temperature, job in hot_cold_jobs.items()}
+        flat_body = {temperature: job.result() for temperature, job in flat_jobs.items()}
         found = detector_job.result()
 
     hot_cold[corner.temp] = float(target_run[0])
     return {"scan": scanned, "chosen": chosen, "target": target_run, "others": others,
-            "step": step_for(guess[TARGET_RATIO]), "temperatures": hot_cold, "detector": found, "seconds": seconds}
+            "step": step_for(guess[TARGET_RATIO]), "temperatures": hot_cold, "temperatures_flat_body": flat_body,
+            "detector": found, "seconds": seconds}
 
 
 # Model
@@ -371,6 +378,8 @@ def load_inputs(path):
             "others": {int(ratio): np.asarray(values, dtype=float) for ratio, values in found["others"].items()},
             "step": float(found["step"]),
             "temperatures": {float(t): float(f) for t, f in found["temperatures"].items()},
+            "temperatures_flat_body": {float(t): float(f)
+                                       for t, f in found.get("temperatures_flat_body", {}).items()},
             "detector": {name: float(value) for name, value in found["detector"].items()},
         }
         sources = tuple(linear.NoiseSource(item["name"], item["a"], item["b"],
@@ -424,6 +433,8 @@ def model(corner, measured, sources, f_noise, detector_sigma, adapt=fixed.ADAPT_
     # Drift runs and the locked run adapt from the settled Kp, with the calibrated word as the start's base
     temperatures = sorted(measured["temperatures"])
     curve = drift.TemperatureCurve.fit(temperatures, [measured["temperatures"][t] for t in temperatures])
+    flat = measured.get("temperatures_flat_body") or {}
+    flat_curve = drift.TemperatureCurve.fit(sorted(flat), [flat[t] for t in sorted(flat)]) if flat else None
     oscillator = timedomain.Oscillator.from_table(codes, by_code(target), f_target, drift_step)
     runs = drift.run_all(oscillator, cal.kp, F_REF, curve, RESIDUAL_3SIGMA, scaled, f_target, pd_sigma, window,
                          adapt=adapt, kp_start=kp_start)
@@ -437,6 +448,7 @@ def model(corner, measured, sources, f_noise, detector_sigma, adapt=fixed.ADAPT_
     timed = time_transfer(held[worst_jitter // 2], f_target, scaled, pd_sigma, window, drift_step, jitter.sigma)
     return {"low": low, "high": high, "peak": peak, "jitter": jitter, "loop": loop, "cal": cal, "mean_gain": mean_gain,
             "drift_step": drift_step, "sensitivity": sensitivity, "spur": spur_dbc, "curve": curve,
+            "flat_curve": flat_curve,
             "runs": runs, "unlocks": unlocks, "spare": spare, "measured_runs": measured_runs,
             "locked": locked, "settled": settled, "kp_start": kp_start, "timed": timed}
 
@@ -490,8 +502,8 @@ def print_adaptation(result):
               file=sys.stderr)
 
 
-def print_model(result, xhigh_share=None):
-    """Every figure of the model. The kit-coefficient TC needs the load mix, which a rerun from saved inputs lacks."""
+def print_model(result):
+    """Every figure of the model."""
     figure("jtf_bw_min_mhz", result["low"].result.bandwidth_hz / 1e6)
     figure("jtf_bw_max_mhz", result["high"].result.bandwidth_hz / 1e6)
     figure("jtf_peaking_db", result["peak"].result.peaking_db)
@@ -503,10 +515,11 @@ def print_model(result, xhigh_share=None):
     figure("drift_unlocks_measured_step", drift.summary(result["measured_runs"])[0])
     figure("drift_longest_run", max(run.longest_run for run in result["runs"]))
     figure("tc_sim_ppm_per_k", result["curve"].ppm_per_k())
-    if xhigh_share is None:
-        print("tc_kit_estimate_ppm_per_k not given: the load mix is read from the cell netlist", file=sys.stderr)
+    if result["flat_curve"] is None:
+        print("tc_flat_body_ppm_per_k not given: the saved inputs hold no run on signoff's own header",
+              file=sys.stderr)
     else:
-        figure("tc_kit_estimate_ppm_per_k", result["curve"].ppm_per_k() - 1e6 * xhigh_share * XHIGH_TC1)
+        figure("tc_flat_body_ppm_per_k", result["flat_curve"].ppm_per_k())
     figure("locked_longest_run", result["locked"].longest_run)
     figure("locked_unlocks", result["locked"].unlocks)
     figure("kp_word", result["cal"].kp)
@@ -556,6 +569,9 @@ def print_blocks(corner, measured):
     figure("supply_mhz_per_v", blocks.supply_sensitivity(target[3], target[4], SUPPLY_STEP) / 1e6)
     for temperature, frequency in sorted(measured["temperatures"].items()):
         name = f"f_{'m' if temperature < 0 else ''}{abs(temperature):g}c_ghz".replace(".", "p")
+        figure(name, frequency / 1e9)
+    for temperature, frequency in sorted(measured["temperatures_flat_body"].items()):
+        name = f"f_flat_body_{'m' if temperature < 0 else ''}{abs(temperature):g}c_ghz".replace(".", "p")
         figure(name, frequency / 1e9)
     found = measured["detector"]
     figure("pd_offset_ps", found["offset"] * 1e12)
@@ -665,7 +681,7 @@ def main(argv=None) -> int:
         return 1
 
     figure("dco_l_1mhz_dbc", found.total.l_1mhz_dbc)
-    print_model(result, xhigh_share)
+    print_model(result)
     figure("cpu_minutes", cpu_minutes())
     return 0
 

@@ -59,6 +59,9 @@ def test_temperature_header(tmp_path):
     written = bench.temperature_header(corner, -40.0, tmp_path / "out")
     assert ".temp -40\n" in written.read_text()
     assert ".temp 27" not in written.read_text()
+    kit = tmp_path / "kit_header.spice"
+    kit.write_text("* tt, signoff's own\n.temp 27\n")
+    assert bench.temperature_header(corner, 125.0, tmp_path / "flat", kit).read_text() == "* tt, signoff's own\n.temp 125\n"
     header.write_text("* no temperature\n")
     with pytest.raises(bench.BenchError):
         bench.temperature_header(corner, 125.0, tmp_path / "out")
@@ -88,8 +91,8 @@ def test_model_inputs_round_trip(tmp_path):
     measured = {"scan": np.array([1.4e9, 1.0e9]), "chosen": {16: 148, 20: 79, 22: 54},
                 "target": np.array([1.0e9, 1.004e9, 0.996e9, 0.999e9, 1.0001e9]),
                 "others": {16: np.array([8e8, 8.03e8, 7.97e8])}, "step": 2e-11,
-                "temperatures": {-40.0: 1.05e9, 27.0: 1.0e9}, "detector": {"window": 5e-14, "offset": 1e-12},
-                "seconds": {"scan": 10.0}}
+                "temperatures": {-40.0: 1.05e9, 27.0: 1.0e9}, "temperatures_flat_body": {-40.0: 1.07e9, 27.0: 1.0e9},
+                "detector": {"window": 5e-14, "offset": 1e-12}, "seconds": {"scan": 10.0}}
     sources = (linear.NoiseSource("pair", 100.0, 3e6), linear.NoiseSource("bias", 5.0, 0.0, 2.8e4))
     path = tmp_path / "inputs.json"
     bench.save_inputs(path, measured, sources, 1.0007e9)
@@ -98,6 +101,7 @@ def test_model_inputs_round_trip(tmp_path):
     assert loaded[0].pole == math.inf and loaded[1].pole == 2.8e4 and loaded[1].a == 5.0
     assert found["chosen"] == {16: 148, 20: 79, 22: 54}
     assert found["temperatures"][-40.0] == 1.05e9
+    assert found["temperatures_flat_body"][-40.0] == 1.07e9
     assert np.array_equal(found["target"], measured["target"])
 
 
