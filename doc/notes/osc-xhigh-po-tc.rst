@@ -25,3 +25,11 @@ about 2% faster. Both errors eat into the band reach at the ends where it is
 tightest, so the reach figures are pessimistic rather than optimistic. A TC
 figure of the ring from ngspice will show about -350 ppm/K from this alone
 and must not be used to set the drift budget without this correction.
+
+Fix
+---
+
+Every bench now runs on a run-time copy of the kit's card whose body expression carries the
+card's own tc1 and tc2 (see the note on the xhigh_po body TC through a run-time copy of its
+card). The errors above apply to runs made before the copy, and the loop bench prints the TC on
+signoff's own header beside the one on the copy.
