@@ -91,6 +91,27 @@ and -88 at ss, loop bench in the fresh-clone CI run of ccf5f96, schematic, on th
 was about 90 ppm/K less negative than the copy at tt and 45 at ss. It took the ring's
 frequency as 1/R of its load alone. The difference was not taken apart.
 
-The tt run took 11.6 minutes of wall time and the ss run 9.3, with two workers each while
-other runs shared the machine. The CPU-minutes above are the user and system time of the
-whole ``signoff sim`` (the bench itself printed 14.7 and 10.3).
+Oscillator bench on the copy
+----------------------------
+
+At ss (125 C) the body is about a quarter below its value on the kit's own card, and both ends
+of the reach rise. The osc bench at ss on the schematic (``signoff sim signoff/txpll.toml
+osc --corner ss``, commit c4af8e8, 22.7 CPU-minutes) gave:
+
+======================  =================  ==========================================
+Figure                  On the copy        Before the copy (fresh-clone CI of c8743c8)
+======================  =================  ==========================================
+fmin_ghz, fmax_ghz      0.518, 1.303       0.493, 1.243
+fine_ppm_min, _max      268.2, 426.8       266.0, 430.5
+======================  =================  ==========================================
+
+Every osc row (range_low, range_high, band_overlap, fine_gain_low, fine_gain_high) is still met
+there. The tt and ff corners of the osc bench and the other benches were not rerun on the copy.
+
+Cost
+----
+
+The loop runs took 11.6 minutes of wall time at tt and 9.3 at ss, and the osc run 11.4, with
+two workers each while other runs shared the machine. The CPU-minutes above are the user and
+system time of the whole ``signoff sim`` (the loop bench itself printed 14.7 and 10.3, the osc
+bench 22.6).
