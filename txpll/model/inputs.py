@@ -44,6 +44,8 @@ def load_inputs(path):
             "others": {int(ratio): np.asarray(values, dtype=float) for ratio, values in found["others"].items()},
             "step": float(found["step"]),
             "temperatures": {float(t): float(f) for t, f in found["temperatures"].items()},
+            "temperatures_flat_body": {float(t): float(f)
+                                       for t, f in found.get("temperatures_flat_body", {}).items()},
             "detector": {name: float(value) for name, value in found["detector"].items()},
         }
         sources = tuple(linear.NoiseSource(item["name"], item["a"], item["b"],
