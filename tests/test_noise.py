@@ -1,9 +1,10 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from txpll import noise
+from txpll import core, noise
 
 PERIOD = 1e-9
 
@@ -154,69 +155,177 @@ def test_generators_attribute_devices_and_injectors():
         noise.generators({"onoise_spectrum": np.array([1.0])}, devices)
 
 
-LEAVES = """
-.subckt stage inp inn outp outn nbias vdd vss
-xr vdd outp vss sky130_fd_pr__res_high_po w=1 l=2
-xm outp inp tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=2 mult=2
-xt tail nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5
-.ends stage
-.subckt unit outp outn bit vdd vss
+ROOT = Path(__file__).resolve().parents[1]
+SMALL = (ROOT / "tests" / "cases" / "flat_ring_small.spice").read_text()
+
+BAND = """
+.subckt band outp outn bit vdd vss
 xi drv bit vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 xcp drv outp drv vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 m=2 mult=2
 xcn drv outn drv vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 m=2 mult=2
 cw outp vss 1f
-.ends unit
+.ends band
 """
 
+LEAVES = SMALL + BAND
+
 LEVEL = """
-.subckt dco outp outn nbias b0 b1 vdd vss
-xs1 outn outp ap an nbias vdd vss stage
-xs2 ap an outp outn nbias vdd vss stage
-xu0 ap an b0 vdd vss unit
-xu1 ap an b1 vdd vss unit
-xu2 outp outn b0 vdd vss unit
-cw ap vss 2f
+.subckt dco outp outn nbias b0 fine_0 fine_1 fine_2 vdd vss
+xcore s1p s1n s2p s2n outp outn nbias fine_0 fine_1 fine_2 vdd vss osc_core
+xb1 s1p s1n b0 vdd vss band
+xb3 outp outn b0 vdd vss band
+cw s2p vss 2f
 cx b0 vss 1f
 .ends dco
 """
 
-
-def test_collapse_ring_merges_alike_devices():
-    assert noise.ring_nets(LEVEL, "stage") == ["outn", "outp", "ap", "an"]
-    probes = noise.ring_probes(LEVEL, LEAVES, "stage")
-    assert probes == ["xu0.drv", "xu1.drv", "xu2.drv"]
-
-    text, lines = noise.collapse_ring(LEVEL, LEAVES, {"xu0.drv": 0.0004, "xu1.drv": 0.0, "xu2.drv": 1.8}, stage="stage")
-    assert lines == 4
-    assert "m=4 mult=4" in text and "m=2 mult=2" in text
-    assert "vhold_0 hold_0 vss 0.0000" in text and "vhold_1 hold_1 vss 1.8000" in text
-    assert "xi" not in text and "cx" not in text
-    assert "c_xu0_w ap vss 1f" in text and "cw ap vss 2f" in text
-    assert text.startswith(".subckt dco_ring outn outp ap an nbias vdd vss")
-
-    # unequal holds stay apart
-    text, lines = noise.collapse_ring(LEVEL, LEAVES, {"xu0.drv": 1.8, "xu1.drv": 0.0, "xu2.drv": 1.8}, stage="stage")
-    assert lines == 6
+HELD = {"xcore.xf0_sd_0": 0.0004, "xcore.xf1_sd_0": 1.8, "xcore.xf2_sd_0": 0.0, "xb1.drv": 1.8, "xb3.drv": 0.0}
+NETS = ["s1p", "s1n", "s2p", "s2n", "outp", "outn"]
 
 
-def test_collapse_ring_fails_on_missing_or_bad_levels():
+def test_ring_roles_by_net_name():
+    ring = noise.ring_roles(core.flat_core(SMALL))
+    roles = {device.element.name: device.role for device in ring.devices}
+    assert roles == {"X1": "pair", "X3": "pair", "X8": "pair", "X9": "pair", "X13": "pair", "X14": "pair",
+                     "X2": "tail", "X7": "tail", "X10": "tail", "X15": "tail",
+                     "X4": "load", "X5": "load", "X6": "load", "X11": "load", "X12": "load", "X16": "load",
+                     "X17": "load"}
+    assert ring.nets == NETS
+    assert ring.stages == ["xs1_tail", "xs2_tail", "xs3_tail"]
+    assert ring.own == {"xs1_tail": "xs1_tail", "xs2_tail": "xs2_tail", "xs3_tail": "xs3_tail",
+                        "xs1_midp": "xs1_tail"}
+
+    # drain and source read either way round, and fingers of one device share a label
+    labels = {device.element.name: device.label for device in ring.devices}
+    assert labels["X8"] == "xs2_tail_pair_s2p" and labels["X10"] == "xs2_tail_tail_vss"
+    assert labels["X2"] == labels["X15"] == "xs3_tail_tail_vss"
+    assert labels["X4"] == "xs1_tail_load_vdd_xs1_midp" and labels["X5"] == "xs1_tail_load_s1p_xs1_midp"
+    assert labels["X11"] == "xs2_tail_load_s2p_vdd"
+    # the units' own capacitors stay with the units
+    assert [element.name for element in ring.capacitors] == ["C0", "C1", "C2", "C3", "C4", "C5", "C6", "C9"]
+
+
+def test_collapsed_ring_and_its_probes():
+    ring = noise.level_ring(LEVEL, LEAVES)
+    assert ring.nets == NETS
+    assert ring.probes == ["xcore.xf0_sd_0", "xcore.xf1_sd_0", "xcore.xf2_sd_0", "xb1.drv", "xb3.drv"]
+
+    text, lines = noise.collapse_ring(ring, HELD)
+    body = text.splitlines()
+    assert body[0] == ".subckt dco_ring s1p s1n s2p s2n outp outn nbias vdd vss"
+    assert "X8 xs2_tail s1n s2p vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 m=4 mult=4" in body
+    assert "C4 s1p hold_0 0.21f" in body and "C6 nbias vss 5f" in body
+    # units 0 and 2 are held alike, unit 1 apart, and the units' drivers are left out
+    assert lines == 8
+    assert "xa0 hold_0 s1p hold_0 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.235 m=6 mult=6" in body
+    assert "xa2 hold_1 s2p hold_1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.235 m=3 mult=3" in body
+    assert "c_xb1_w s1p vss 1f" in body and "cw s2p vss 2f" in body
+    assert body[-3:] == ["vhold_0 hold_0 vss 0.0000", "vhold_1 hold_1 vss 1.8000", ".ends dco_ring"]
+    for absent in ("X18 ", "X21 ", "C7 ", "C8 ", "cx ", "xi "):
+        assert not any(line.startswith(absent) for line in body)
+
     with pytest.raises(noise.NoiseError):
-        noise.collapse_ring(LEVEL, LEAVES, {"xu0.drv": 0.0}, stage="stage")
+        noise.collapse_ring(ring, {**HELD, "xb3.drv": math.nan})
     with pytest.raises(noise.NoiseError):
-        noise.collapse_ring(LEVEL, LEAVES, {"xu0.drv": 0.0, "xu1.drv": math.nan, "xu2.drv": 1.8}, stage="stage")
-    with pytest.raises(noise.NoiseError):
-        noise.ring_nets(LEVEL.replace("stage", "other"), "stage")
+        noise.collapse_ring(ring, {probe: HELD[probe] for probe in list(HELD)[1:]})
 
 
-def test_stage_roles_and_probed_cell():
-    assert noise.stage_roles(LEAVES, "stage") == {"xr": "load", "xm": "pair", "xt": "tail"}
-    text, devices = noise.probed_cell(LEAVES, "stage", "stage_probed", {"xr": 250.0})
-    assert "itest_xm outp tail dc 0" in text
-    assert "itest_xt tail vss dc 0" in text
-    assert "fnoise_xr vdd outp vnoise_xr 1" in text and "rnoise_xr nz_xr vss 250" in text
-    assert set(devices) == {"xr", "xm", "xt"}
+def test_probed_ring_and_its_sources():
+    ring = noise.level_ring(LEVEL, LEAVES)
+    text, _ = noise.collapse_ring(ring, HELD, probed=True, injectors={"X5": 250.0})
+    body = text.splitlines()
+    assert "itest_xs2_tail_pair_s2p s2p xs2_tail dc 0" in body
+    assert sum(line.startswith("itest_xs3_tail_tail_vss ") for line in body) == 1
+    assert "rnoise_x5 nz_x5 vss 250" in body and "fnoise_x5 s1p xs1_midp vnoise_x5 1" in body
+    assert sum(line.startswith("itest_") for line in body) == 16
+
+    tests, paths, roles = ring.sources()
+    assert tests["xs1_tail_pair_s1n"] == "i.xring.itest_xs1_tail_pair_s1n"
+    assert paths["xring.x5"] == paths["xring.rnoise_x5"] == "xs1_tail_load_s1p_xs1_midp"
+    assert paths["xring.x2"] == paths["xring.x15"] == "xs3_tail_tail_vss"
+    assert sorted(set(roles.values())) == ["load", "pair", "tail"]
+    assert set(tests) == set(roles)
+
     with pytest.raises(noise.NoiseError):
-        noise.probed_cell(LEAVES, "stage", "stage_probed", {"xq": 1.0})
+        noise.collapse_ring(ring, HELD, probed=True, injectors={"X99": 1.0})
+
+
+@pytest.mark.parametrize("change, message", [
+    ("X99 s1p vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15", "X99 .*fits no role"),
+    ("X98 xs1_midp vdd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15", "X98 touches the load middle"),
+    ("R0 s1p vss 1k", "R0 .*fits no role"),
+])
+def test_ring_roles_refuse_a_device_that_fits_no_role(change, message):
+    netlist = SMALL.replace(".ends osc_core", f"{change}\n.ends osc_core")
+    with pytest.raises(noise.NoiseError, match=message):
+        noise.ring_roles(core.flat_core(netlist))
+
+
+def test_ring_roles_refuse_two_stages_on_one_tail():
+    with pytest.raises(noise.NoiseError, match="drives 4 ring nets"):
+        noise.ring_roles(core.flat_core(SMALL.replace("xs2_tail", "xs1_tail")))
+    untailed = SMALL.replace(" nbias vss vss", " vdd vss vss").replace("vss nbias xs2_tail", "vss vdd xs2_tail")
+    with pytest.raises(noise.NoiseError, match="no tail"):
+        noise.ring_roles(core.flat_core(untailed))
+
+
+def test_ring_roles_refuse_a_ring_of_two_stages():
+    pair = "sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15"
+    load = "sky130_fd_pr__res_high_po w=4.05 l=1.89"
+    netlist = "\n".join([
+        ".subckt osc_core s1p s1n outp outn nbias fine_0 vdd vss",
+        f"X0 s1n outn xs1_tail vss {pair}", f"X1 s1p outp xs1_tail vss {pair}",
+        f"X2 outp s1n xs2_tail vss {pair}", f"X3 outn s1p xs2_tail vss {pair}",
+        "X4 xs1_tail nbias vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5",
+        "X5 xs2_tail nbias vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5",
+        *(f"X{6 + k} vdd {net} vss {load}" for k, net in enumerate(("s1p", "s1n", "outp", "outn"))),
+        "X10 xf0_sd_0 fine_0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15",
+        ".ends osc_core"])
+    with pytest.raises(noise.NoiseError, match="2 stages"):
+        noise.ring_roles(core.flat_core(netlist))
+
+
+def test_both_forms_of_the_core_give_one_ring():
+    cells = "".join((ROOT / "cells" / f"{name}.spice").read_text()
+                    for name in ("osc_core", "osc_stage", "fine_unit"))
+    arrays = "".join((ROOT / "cells" / f"{name}.spice").read_text() for name in ("band_array", "drift_cell"))
+    level = (ROOT / "cells" / "dco.spice").read_text()
+    schematic = noise.level_ring(level, cells + arrays)
+    flat = noise.level_ring(level, core.flat_text(cells) + arrays)
+
+    assert schematic.roles.stages == ["xs1_tail", "xs2_tail", "xs3_tail"]
+    assert [device.role for device in schematic.roles.devices].count("pair") == 6
+    assert len(schematic.roles.devices) == 21
+    assert schematic.nets == flat.nets == NETS
+    assert [(device.label, device.role) for device in schematic.roles.devices] == \
+        [(device.label, device.role) for device in flat.roles.devices]
+
+    # the held nets differ only by the path inside the core
+    assert "xcore.xf5.sd_0" in schematic.probes and "xcore.xf5_sd_0" in flat.probes
+    flat_name = {probe: "xcore." + probe[6:].replace(".", "_") if probe.startswith("xcore.") else probe
+                 for probe in schematic.probes}
+    assert [flat_name[probe] for probe in schematic.probes] == flat.probes
+    levels = {probe: 1.8 * (number % 2) for number, probe in enumerate(schematic.probes)}
+    text, lines = noise.collapse_ring(schematic, levels)
+    assert (text, lines) == noise.collapse_ring(flat, {flat_name[probe]: value for probe, value in levels.items()})
+    assert schematic.sources() == flat.sources()
+
+
+MIRROR = """
+.subckt mirror nbias vdd vss
+xr vdd nbias vss sky130_fd_pr__res_xhigh_po w=1 l=2
+xm nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=2 mult=2
+.ends mirror
+"""
+
+
+def test_probed_cell():
+    text, devices = noise.probed_cell(MIRROR, "mirror", "mirror_probed", {"xr": 250.0})
+    assert "itest_xm nbias vss dc 0" in text
+    assert "fnoise_xr vdd nbias vnoise_xr 1" in text and "rnoise_xr nz_xr vss 250" in text
+    assert set(devices) == {"xr", "xm"}
+    with pytest.raises(noise.NoiseError):
+        noise.probed_cell(MIRROR, "mirror", "mirror_probed", {"xq": 1.0})
 
 
 def test_read_raw(tmp_path):
@@ -276,18 +385,26 @@ def fake_corner(tmp_path, level=LEVEL):
 
 def test_ring_deck_kicks_and_twin(tmp_path):
     corner = fake_corner(tmp_path)
-    ring, _ = noise.collapse_ring(LEVEL, LEAVES, {"xu0.drv": 0.0, "xu1.drv": 0.0, "xu2.drv": 1.8}, stage="stage")
-    nets = noise.ring_nets(LEVEL, "stage")
+    ring, _ = noise.collapse_ring(noise.level_ring(LEVEL, LEAVES), HELD)
+    nets = NETS
     kicks = [("s1p", 10e-9), ("s1n", 13e-9), ("s1p", 16e-9)]
     deck = noise.ring_deck(corner, ring, nets, 5e-12, 20e-9, kicks, twin=True)
     kick_lines = [line for line in deck.splitlines() if line.startswith("ikick_")]
     assert [line.split()[:3] for line in kick_lines] == [["ikick_s1n", "0", "s1n"], ["ikick_s1p", "0", "s1p"]]
     # triangle of 4 fC over 10 ps: peak 0.8 mA
     assert "10.000000n 0.0008" in kick_lines[1] and "16.000000n 0.0008" in kick_lines[1]
-    assert "xring_twin twin_outn twin_outp twin_ap twin_an nbias_twin vdd 0 dco_ring" in deck
-    assert "wrdata wave.txt v(outn) v(outp) v(ap) v(an) v(twin_s1p) v(twin_s1n)" in deck
+    assert "xring_twin twin_s1p twin_s1n twin_s2p twin_s2n twin_outp twin_outn nbias_twin vdd 0 dco_ring" in deck
+    assert "wrdata wave.txt v(s1p) v(s1n) v(s2p) v(s2n) v(outp) v(outn) v(twin_s1p) v(twin_s1n)" in deck
     assert "tran 5.0000p 20.0000n" in deck
     assert "@" not in deck
+
+
+def test_whole_deck_probes_inside_the_dco(tmp_path):
+    corner = fake_corner(tmp_path)
+    probes = noise.level_ring(LEVEL, LEAVES).probes + ["b0"]
+    deck = noise.whole_deck(corner, LEVEL, 80, 24, 16, 5e-12, 20e-9, probes)
+    assert ("wrdata probe_000.txt v(xdco.xcore.xf0_sd_0) v(xdco.xcore.xf1_sd_0) v(xdco.xcore.xf2_sd_0) "
+            "v(xdco.xb1.drv) v(xdco.xb3.drv) v(b0)") in deck
 
 
 def test_node_isfs_shift_by_delay():

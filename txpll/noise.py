@@ -9,12 +9,13 @@ from pathlib import Path
 
 import numpy as np
 
-from txpll import measure, merge, spice
+from txpll import core, measure, merge, spice
 
 TEMPLATES = Path(__file__).resolve().parent.parent / "benches" / "noise"
 
-STAGE_CELL = "osc_stage"
 BIAS_CELL = "bias"
+BIAS_NET = "nbias"
+STAGES = 3
 LEVEL = "dco"
 KIT_PREFIX = "sky130_fd_pr__"
 BEHAVIOURAL_RESISTORS = ("sky130_fd_pr__res_xhigh_po",)
@@ -358,39 +359,253 @@ def _device_words(line):
     return positional[0], positional[1:-1], positional[-1], parameters
 
 
-def ring_nets(level_text, stage=STAGE_CELL, level=LEVEL):
-    """Nets of the level that touch a ring stage, other than its bias and supplies, in order."""
+def _kit(element, kind):
+    return element.letter == "x" and element.cell.startswith(KIT_PREFIX) and kind in element.cell
+
+
+@dataclass(frozen=True)
+class RingDevice:
+    """A kit device of the ring in the flat core, with its role and its stage (the stage's tail net).
+
+    ends are the nets that its test source spans, drain and source for a MOSFET and the two
+    ends for a resistor. Devices of one stage and role on the same ends share one label.
+    """
+
+    element: core.Element
+    role: str
+    stage: str
+    ends: tuple
+
+    @property
+    def label(self) -> str:
+        return "_".join([self.stage, self.role, *(net for net in self.ends if net != self.stage)]).lower()
+
+
+@dataclass
+class Ring:
+    """The ring of a flat core, found by net names."""
+
+    nets: list                  # ring nets in the core's port order
+    devices: list               # RingDevice, in the core's order
+    capacitors: list            # the core's capacitors that go with the ring
+    own: dict                   # a stage's own net (tail, load middle) -> its stage
+    units: dict = field(default_factory=dict)
+
+    @property
+    def stages(self) -> list:
+        return sorted({device.stage for device in self.devices})
+
+    def role_of(self, name):
+        return next(device.role for device in self.devices if device.element.name == name)
+
+
+def ring_roles(flat, bias=BIAS_NET, supply="vdd") -> Ring:
+    """Tails, pair devices and loads of the ring in a flat core, by the nets they sit on.
+
+    A kit MOSFET with its gate on the bias net is a tail, and its diffusion net other than a
+    rail is its stage's tail net. A MOSFET whose gate is on a ring net and whose source is on a
+    tail net is a pair device, and its drain is a ring net. A kit resistor on a ring net is a
+    load, and so is one in series with it towards the supply through a net that only load
+    resistors touch. The fine units' devices, found by core.units, are left to the arrays.
+    Every other kit device, and any plain resistor, fits no role and fails.
+    """
+    units, _ = core.units(flat)
+    in_units = {device.name for unit in units.values() for device in unit.devices}
+    rails = {*SUPPLY_PORTS, "0", bias, supply}
+    kit = [element for element in flat.elements if element.letter == "x" and element.name not in in_units]
+    for element in flat.elements:
+        if element.letter == "r" or (element.letter == "x" and not element.cell.startswith(KIT_PREFIX)):
+            raise NoiseError(f"{element.name} in {flat.name} fits no role of the ring")
+
+    # tails
+    tails = {}
+    for element in kit:
+        if _kit(element, "fet") and element.nets[1] == bias:
+            drain, _, source = element.nets[:3]
+            if drain in rails:
+                drain, source = source, drain
+            if drain in rails or source not in rails:
+                raise NoiseError(f"tail {element.name} needs one diffusion net on a rail and one off them, "
+                                 f"not {element.nets[0]} and {element.nets[2]}")
+            tails[element.name] = RingDevice(element, "tail", drain, (drain, source))
+    if not tails:
+        raise NoiseError(f"no MOSFET of {flat.name} has its gate on {bias}, so the ring has no tail")
+    tail_nets = {device.stage for device in tails.values()}
+
+    # pair devices, and the ring nets they drive
+    pairs = {}
+    for element in kit:
+        if element.name in tails or not _kit(element, "fet"):
+            continue
+        drain, gate, source = element.nets[:3]
+        if source not in tail_nets and drain in tail_nets:
+            drain, source = source, drain
+        if source in tail_nets:
+            pairs[element.name] = RingDevice(element, "pair", source, (drain, source))
+    driver = {}
+    for device in pairs.values():
+        drain = device.ends[0]
+        if driver.setdefault(drain, device.stage) != device.stage:
+            raise NoiseError(f"ring net {drain} is driven by the stages on {driver[drain]} and {device.stage}")
+    for device in pairs.values():
+        gate = device.element.nets[1]
+        if gate not in driver:
+            raise NoiseError(f"{device.element.name} has its source on {device.stage} but its gate on {gate}, "
+                             "which is not a ring net")
+    ring = set(driver)
+    outside = sorted(ring - set(flat.ports))
+    if outside:
+        raise NoiseError(f"ring net {outside[0]} is not a port of {flat.name}")
+
+    # loads, from the ring nets towards the supply
+    touching = {}
+    for element in kit:
+        for net in element.nets:
+            touching.setdefault(net, []).append(element)
+    loads = {}
+    own = {net: net for net in tail_nets}
+    queue = []
+    for element in kit:
+        if _kit(element, "res") and element.name not in loads:
+            ring_ends = [net for net in element.nets[:2] if net in ring]
+            if ring_ends:
+                loads[element.name] = RingDevice(element, "load", driver[ring_ends[0]],
+                                                 tuple(sorted(element.nets[:2])))
+                queue.append(element.name)
+    while queue:
+        device = loads[queue.pop(0)]
+        for net in device.element.nets[:2]:
+            if net in ring or net in rails:
+                continue
+            if own.setdefault(net, device.stage) != device.stage:
+                raise NoiseError(f"load middle {net} is shared by the stages on {own[net]} and {device.stage}")
+            strangers = [element.name for element in touching[net] if not _kit(element, "res")]
+            if strangers:
+                raise NoiseError(f"{strangers[0]} touches the load middle {net}, which only load resistors may touch")
+            series = [element for element in touching[net] if element.name != device.element.name]
+            if not series:
+                raise NoiseError(f"load {device.element.name} ends on {net}, which leads nowhere")
+            for element in series:
+                if element.name not in loads:
+                    loads[element.name] = RingDevice(element, "load", device.stage, tuple(sorted(element.nets[:2])))
+                    queue.append(element.name)
+
+    found = {**tails, **pairs, **loads}
+    for element in kit:
+        if element.name not in found:
+            raise NoiseError(f"{element.name} ({element.cell} on {' '.join(element.nets)}) fits no role of the ring")
+    devices = [found[element.name] for element in kit]
+
+    # stages
+    for stage in sorted(tail_nets):
+        outputs = sorted(net for net, owner in driver.items() if owner == stage)
+        if len(outputs) != 2:
+            raise NoiseError(f"the stage on {stage} drives {len(outputs)} ring nets, not two")
+        for net in outputs:
+            if not any(device.role == "load" and net in device.ends for device in loads.values()):
+                raise NoiseError(f"ring net {net} has no load")
+    if len(tail_nets) != STAGES:
+        raise NoiseError(f"{flat.name} holds {len(tail_nets)} stages (tails on {', '.join(sorted(tail_nets))}), "
+                         f"not {STAGES}")
+
+    live = ring | set(own) | {bias}
+    capacitors = [element for element in flat.elements if element.letter == "c" and set(element.nets) & live]
+    nets = [port for port in flat.ports if port in ring]
+    return Ring(nets, devices, capacitors, own, units)
+
+
+@dataclass
+class LevelRing:
+    """The ring of the level that holds the core, with the arrays' devices on its nets.
+
+    Every net outside the ring that a collapsed device needs is named as a probe, as the
+    level sees it: the core's own nets under its instance (xcore.xf5.sd_0 for a flattened
+    schematic core, xcore.xf5_sd_0 for a flat one), an array cell's under its instance
+    (xb1.band_b_3), and the level's own nets as they are.
+    """
+
+    instance: str
+    flat: object
+    roles: Ring
+    nets: list                  # the ring nets as the level names them
+    core_devices: list          # (RingDevice, nets)
+    core_capacitors: list       # (element, nets)
+    arrays: list                # (instance, device, nets, model, parameters), nets as (tag, net)
+    wires: list                 # the level's capacitors on ring nets
+
+    @property
+    def probes(self) -> list:
+        found = [net for _, nets in self.core_devices + self.core_capacitors for tag, net in nets if tag == "probe"]
+        found += [net for _, _, nets, _, _ in self.arrays for tag, net in nets if tag == "probe"]
+        return list(dict.fromkeys(found))
+
+    def sources(self):
+        """({label: test source}, {device path: label}, {label: role}) for .tf and .noise."""
+        tests = {}
+        paths = {}
+        roles = {}
+        for device, _ in self.core_devices:
+            name = device.element.name.lower()
+            tests[device.label] = f"i.xring.itest_{device.label}"
+            paths[f"xring.{name}"] = device.label
+            paths[f"xring.rnoise_{name}"] = device.label
+            roles[device.label] = device.role
+        return tests, paths, roles
+
+
+def level_ring(level_text, leaves, level=LEVEL, cell=core.CORE) -> LevelRing:
     cells = merge.subckts(level_text)
     if level not in cells:
         raise NoiseError(f"no subcircuit {level} in the level file")
-    level_ports, body = cells[level]
-    nets = []
-    stages = 0
-    for line in body:
-        if line[0].lower() != "x":
-            continue
-        _, instance_nets, cell, _ = _device_words(line)
-        if cell.lower() != stage:
-            continue
-        stages += 1
-        nets += [net for net in instance_nets if net not in SUPPLY_PORTS]
-    if stages == 0:
-        raise NoiseError(f"{level} holds no {stage}")
-    return list(dict.fromkeys(nets))
+    instance, instance_nets = core.core_call(level_text, level, cell)
+    flat = core.flat_core(leaves, cell)
+    if len(instance_nets) != len(flat.ports):
+        raise NoiseError(f"{instance} gives {len(instance_nets)} nets to the {len(flat.ports)} ports of {cell}")
+    port_net = dict(zip(flat.ports, instance_nets))
+    roles = ring_roles(flat)
+    nets = [port_net[net] for net in roles.nets]
+    ring = set(nets)
+    clashes = sorted(set(roles.own) & (ring | set(SUPPLY_PORTS)))
+    if clashes:
+        raise NoiseError(f"the core's own net {clashes[0]} has the name of a net of {level}")
+
+    def inner(net):
+        if net in roles.nets:
+            return ("ring", port_net[net])
+        if net in roles.own:
+            return ("ring", net)
+        if net in port_net:
+            outer = port_net[net]
+            return ("rail", outer) if outer in SUPPLY_PORTS else ("probe", outer)
+        if net == "0":
+            return ("rail", net)
+        return ("probe", f"{instance}.{flat.path(net)}")
+
+    core_devices = [(device, [inner(net) for net in device.element.nets]) for device in roles.devices]
+    core_capacitors = [(element, [inner(net) for net in element.nets]) for element in roles.capacitors]
+
+    # the units' devices on the ring, then the level's arrays
+    arrays = []
+    for unit in roles.units.values():
+        for element in unit.devices:
+            nets_of = [inner(net) for net in element.nets]
+            if any(tag == "ring" for tag, _ in nets_of):
+                arrays.append((instance, element.name, nets_of, element.cell,
+                               [f"{key}={text}" for key, text in element.parameters]))
+    level_arrays, wires = _array_devices(cells[level][1], leaves, ring, cell)
+    return LevelRing(instance, flat, roles, nets, core_devices, core_capacitors, arrays + level_arrays, wires)
 
 
-def _array_devices(level_text, leaves, stage=STAGE_CELL, level=LEVEL):
-    """(instance, device line words with nets resolved) for array devices on ring nets.
+def _array_devices(body, leaves, ring, core_cell):
+    """(instance, device, nets, model, parameters) for the array devices of a level on ring nets.
 
     A net is resolved to the ring net it joins, to vss, or to a probe name, the level
-    instance and the cell's net (xf0.sd_0), or the level net itself for control lines.
+    instance and the cell's net (xb1.band_b_3), or the level net itself for control lines.
     """
-    cells = merge.subckts(level_text)
     leaf_cells = merge.subckts(leaves)
-    ring = set(ring_nets(level_text, stage, level))
     found = []
     wires = []
-    for line in cells[level][1]:
+    for line in body:
         letter = line[0].lower()
         if letter == "c":
             words = line.split()
@@ -400,13 +615,13 @@ def _array_devices(level_text, leaves, stage=STAGE_CELL, level=LEVEL):
         if letter != "x":
             continue
         instance, instance_nets, cell, _ = _device_words(line)
-        if cell.lower() == stage:
+        if cell.lower() == core_cell:
             continue
         if not ring & set(instance_nets):
             continue
         if cell.lower() not in leaf_cells:
             raise NoiseError(f"{instance} calls {cell}, which is not a leaf cell of the netlist")
-        ports, body = leaf_cells[cell.lower()]
+        ports, cell_body = leaf_cells[cell.lower()]
         if len(ports) != len(instance_nets):
             raise NoiseError(f"{instance} has {len(instance_nets)} nets but {cell} has {len(ports)} ports")
         connection = dict(zip(ports, instance_nets))
@@ -421,7 +636,7 @@ def _array_devices(level_text, leaves, stage=STAGE_CELL, level=LEVEL):
                 return ("rail", "vss")
             return ("probe", outer)
 
-        for device in body:
+        for device in cell_body:
             kind = device[0].lower()
             words = device.split()
             if kind == "x":
@@ -442,25 +657,18 @@ def _array_devices(level_text, leaves, stage=STAGE_CELL, level=LEVEL):
     return found, wires
 
 
-def ring_probes(level_text, leaves, stage=STAGE_CELL, level=LEVEL):
-    """Nets whose voltage the collapsed ring needs, as the level sees them (xf0.sd_0, band_3)."""
-    devices, _ = _array_devices(level_text, leaves, stage, level)
-    probes = [name for _, _, nets, _, _ in devices for tag, name in nets if tag == "probe"]
-    return list(dict.fromkeys(probes))
+def collapse_ring(ring: LevelRing, levels, name="dco_ring", resolution=1e-3, probed=False, injectors=None):
+    """The core's ring with every array reduced to its devices on ring nets.
 
-
-def collapse_ring(level_text, leaves, levels, name="dco_ring", stage=STAGE_CELL, stage_as=None,
-                  level=LEVEL, resolution=1e-3):
-    """The ring stages of the level with every array reduced to its devices on ring nets.
-
-    levels maps each probe of ring_probes to its voltage. Nets within `resolution` volts
-    share one ideal source, and devices alike in model, nets and size become one line whose
-    m and mult are the sums. The subcircuit's ports are the ring nets, then nbias vdd vss.
-    Returns the text and the number of merged device lines.
+    levels maps each probe of the ring to its voltage. Nets within `resolution` volts share
+    one ideal source, and array devices alike in model, nets and size become one line whose
+    m and mult are the sums. The ring's own devices and capacitors keep their lines. probed
+    puts a 0 A source across the devices of each label for .tf, and injectors maps a ring
+    device's name to a resistance whose thermal noise is put across it. The subcircuit's
+    ports are the ring nets, then nbias vdd vss. Returns the text and the number of merged
+    device lines.
     """
-    devices, wires = _array_devices(level_text, leaves, stage, level)
-    missing = sorted({net for _, _, nets, _, _ in devices for tag, net in nets
-                      if tag == "probe" and net not in levels})
+    missing = sorted({net for net in ring.probes if net not in levels})
     if missing:
         raise NoiseError(f"no voltage for {len(missing)} net(s), first {missing[0]}")
 
@@ -475,12 +683,35 @@ def collapse_ring(level_text, leaves, levels, name="dco_ring", stage=STAGE_CELL,
             sources[key] = (f"hold_{len(sources)}", key * resolution)
         return sources[key][0]
 
+    def names(nets):
+        return [net if tag != "probe" else level_net(net) for tag, net in nets]
+
+    out = [f".subckt {name} {' '.join(ring.nets)} nbias vdd vss", "* ring"]
+    out += [device.element.text(nets=names(nets)) for device, nets in ring.core_devices]
+    out += [element.text(nets=names(nets)) for element, nets in ring.core_capacitors]
+
+    injectors = dict(injectors or {})
+    if probed:
+        out.append("* test sources")
+        labelled = {}
+        for device, nets in ring.core_devices:
+            ends = [names(nets)[device.element.nets.index(net)] for net in device.ends]
+            if labelled.setdefault(device.label, ends) != ends:
+                raise NoiseError(f"the devices of {device.label} span different nets")
+            if device.element.name in injectors:
+                device_name = device.element.name.lower()
+                out += [f"vnoise_{device_name} nz_{device_name} vss 0",
+                        f"rnoise_{device_name} nz_{device_name} vss {injectors.pop(device.element.name):.6g}",
+                        f"fnoise_{device_name} {ends[0]} {ends[1]} vnoise_{device_name} 1"]
+        out += [f"itest_{label} {ends[0]} {ends[1]} dc 0" for label, ends in labelled.items()]
+    if injectors:
+        raise NoiseError(f"the ring has no device {sorted(injectors)[0]} to inject noise across")
+
     merged = {}
     capacitors = []
-    for instance, device, nets, model, parameters in devices:
-        names = [net if tag != "probe" else level_net(net) for tag, net in nets]
+    for instance, device, nets, model, parameters in ring.arrays:
         if model is None:
-            capacitors.append(f"c_{instance}_{device[1:]} {names[0]} {names[1]} {parameters[0]}")
+            capacitors.append(f"c_{instance}_{device[1:]} {' '.join(names(nets))} {parameters[0]}")
             continue
         counts = {}
         others = []
@@ -490,32 +721,27 @@ def collapse_ring(level_text, leaves, levels, name="dco_ring", stage=STAGE_CELL,
                 counts[key.lower()] = merge.spice_number(value)
             else:
                 others.append(parameter)
-        key = (model.lower(), tuple(names), tuple(sorted(others)))
-        entry = merged.setdefault(key, [0.0, 0.0, model, names, others])
+        key = (model.lower(), tuple(names(nets)), tuple(sorted(others)))
+        entry = merged.setdefault(key, [0.0, 0.0, model, names(nets), others])
         entry[0] += counts.get("m", 1.0)
         entry[1] += counts.get("mult", 1.0)
 
-    nets = ring_nets(level_text, stage, level)
-    stage_lines = []
-    for line in merge.subckts(level_text)[level][1]:
-        if line[0].lower() == "x" and _device_words(line)[2].lower() == stage:
-            words = line.split()
-            if stage_as:
-                words = [stage_as if word.lower() == stage else word for word in words]
-            stage_lines.append(" ".join(words))
-
-    out = [f".subckt {name} {' '.join(nets)} nbias vdd vss", "* ring"] + stage_lines
     out.append("* array devices on the ring")
-    for number, (m, mult, model, names, others) in enumerate(merged.values()):
+    for number, (m, mult, model, device_nets, others) in enumerate(merged.values()):
         if m != int(m) or mult != int(mult):
             raise NoiseError(f"device counts {m} and {mult} are not whole")
-        out.append(" ".join([f"xa{number}", *names, model, *others, f"m={int(m)}", f"mult={int(mult)}"]))
+        out.append(" ".join([f"xa{number}", *device_nets, model, *others, f"m={int(m)}", f"mult={int(mult)}"]))
     out += capacitors
     out.append("* wiring")
-    out += [" ".join(words) for words in wires]
+    out += [" ".join(words) for words in ring.wires]
     out.append("* held nets")
     out += [f"v{net} {net} vss {voltage:.4f}" for net, voltage in sources.values()]
     out.append(f".ends {name}")
+
+    elements = [line.split()[0].lower() for line in out[1:-1] if not line.startswith("*")]
+    repeated = sorted({element for element in elements if elements.count(element) > 1})
+    if repeated:
+        raise NoiseError(f"the collapsed ring names {repeated[0]} twice")
     return "\n".join(out) + "\n", len(merged)
 
 
@@ -557,28 +783,6 @@ def probed_cell(leaves, cell, name, injectors=None):
         raise NoiseError(f"{cell} has no device {missing[0]} to inject noise across")
     out.append(f".ends {name}")
     return "\n".join(out) + "\n", devices
-
-
-def stage_roles(leaves, stage=STAGE_CELL, bias_port="nbias"):
-    """Source of each device of the stage: a resistor is a load, a gate on the bias a tail."""
-    cells = merge.subckts(leaves)
-    if stage not in cells:
-        raise NoiseError(f"no subcircuit {stage} in the netlist")
-    ports, body = cells[stage]
-    if bias_port not in ports:
-        raise NoiseError(f"{stage} has no port {bias_port}")
-    roles = {}
-    for line in body:
-        if line[0].lower() != "x":
-            continue
-        device, nets, model, _ = _device_words(line)
-        if "res" in model.lower():
-            roles[device] = "load"
-        elif "fet" in model.lower():
-            roles[device] = "tail" if nets[1] == bias_port else "pair"
-    if not {"load", "tail", "pair"} <= set(roles.values()):
-        raise NoiseError(f"{stage} lacks a load, a tail or a pair device")
-    return roles
 
 
 # ngspice output
@@ -691,7 +895,9 @@ def whole_deck(corner, level_text, band, fine, drift, step_s, stop_s, probes):
     initial = [f".ic v(xdco.xd{cell}.state)={vdd if cell < drift else 0} "
                f"v(xdco.xd{cell}.store)={0 if cell < drift else vdd}" for cell in range(DRIFT_CELLS)]
     initial.append(f".ic v(xdco.s1p)={vdd} v(xdco.s1n)={vdd - 0.6:g}")
-    hierarchical = [f"v(xdco.{probe})" if "." in probe else f"v({probe})" for probe in probes]
+    # a port of the dco is a node of the deck, every other net lies inside xdco
+    top = {port: "0" if port == "vss" else port for port in _dco_ports(level_text)}
+    hierarchical = [f"v({top[probe]})" if probe in top else f"v(xdco.{probe})" for probe in probes]
     save = ["save v(outp) v(outn)"]
     write = ["wrdata wave.txt v(outp) v(outn)"]
     for start in range(0, len(hierarchical), 12):
@@ -867,16 +1073,28 @@ def combine(base, harmonic, frequencies, signs, roles, phases, offsets, scale=1.
 
 # runs
 
-def _behavioural_resistors(leaves, cells):
+def _behavioural_resistors(leaves, cell):
+    """(cell.device, model, parameters) of every behavioural resistor of a leaf cell."""
     wanted = []
-    for cell in cells:
-        for line in merge.subckts(leaves)[cell][1]:
-            if line[0].lower() != "x":
-                continue
-            device, _, model, parameters = _device_words(line)
-            if model.lower() in BEHAVIOURAL_RESISTORS:
-                wanted.append((cell, device, model, parameters))
+    for line in merge.subckts(leaves)[cell][1]:
+        if line[0].lower() != "x":
+            continue
+        device, _, model, parameters = _device_words(line)
+        if model.lower() in BEHAVIOURAL_RESISTORS:
+            wanted.append((f"{cell}.{device}", model, parameters))
     return wanted
+
+
+def _ring_resistors(ring: LevelRing):
+    """The ring's behavioural resistors, one entry a size: ([(kind, model, parameters)], {device: kind})."""
+    kinds = {}
+    devices = {}
+    for device, _ in ring.core_devices:
+        element = device.element
+        if element.cell in BEHAVIOURAL_RESISTORS:
+            parameters = tuple(f"{key}={text}" for key, text in element.parameters)
+            devices[element.name] = kinds.setdefault((element.cell, parameters), f"ring.{len(kinds)}")
+    return [(kind, model, list(parameters)) for (model, parameters), kind in kinds.items()], devices
 
 
 def resistor_deck(corner, wanted):
@@ -884,7 +1102,7 @@ def resistor_deck(corner, wanted):
     devices = []
     measures = []
     previous = "0"
-    for k, (_, _, model, parameters) in enumerate(wanted):
+    for k, (_, model, parameters) in enumerate(wanted):
         devices.append(f"vr{k} a{k} 0 dc 0.01\nx{k} a{k} 0 0 {model} {' '.join(parameters)}\n"
                        f"h{k} s{k} {previous} vr{k} 1")
         previous = f"s{k}"
@@ -904,16 +1122,16 @@ def resistor_injectors(wanted, results, heads_raw, temperature_c):
     spectrum = generators(read_noise(heads_raw, 2), {f"x{k}": f"x{k}" for k in range(len(wanted))})
     thermal = 4 * BOLTZMANN * (temperature_c + 273.15)
     injectors = {}
-    for k, (cell, device, _, _) in enumerate(wanted):
+    for k, (name, _, _) in enumerate(wanted):
         total = results.get(f"rtot{k}")
         if total is None:
-            raise NoiseError(f"the resistor run lacks the resistance of {cell}.{device}")
+            raise NoiseError(f"the resistor run lacks the resistance of {name}")
         heads = sum(values[0] for (owner, kind), values in spectrum.items()
                     if owner == f"x{k}" and not is_flicker(kind))
         body = thermal / total - heads
         if body <= 0:
-            raise NoiseError(f"{cell}.{device} shows no missing body noise")
-        injectors.setdefault(cell, {})[device] = thermal / body
+            raise NoiseError(f"{name} shows no missing body noise")
+        injectors[name] = thermal / body
     return injectors
 
 
@@ -1010,14 +1228,17 @@ def dco_phase_noise(corner, workdir, band, fine, drift, offsets_hz, step_s=None)
 
     leaves = corner.netlist.read_text(errors="replace")
     level_text = corner.cell_path(LEVEL).read_text()
-    for cell in (STAGE_CELL, BIAS_CELL, "cml2cmos"):
+    for cell in (core.CORE, BIAS_CELL, "cml2cmos"):
         if cell not in merge.subckts(leaves):
-            raise NoiseError(f"the netlist lacks the leaf cell {cell}")
-    nets = ring_nets(level_text)
-    if not set(KICKED) <= set(nets):
-        raise NoiseError(f"the ring nets {nets} lack {KICKED}")
-    probes = ring_probes(level_text, leaves)
-    roles = stage_roles(leaves)
+            raise NoiseError(f"the netlist lacks the cell {cell}")
+    try:
+        ring = level_ring(level_text, leaves)
+    except merge.MergeError as error:
+        raise NoiseError(f"the core's ring can't be found: {error}") from None
+    nets = ring.nets
+    if not {*KICKED, "outp", "outn"} <= set(nets):
+        raise NoiseError(f"the ring nets {nets} lack {KICKED}, outp or outn")
+    probes = ring.probes
 
     # whole dco and resistor calibration
     period = period_guess_ns(band, corner.name) * 1e-9
@@ -1025,7 +1246,8 @@ def dco_phase_noise(corner, workdir, band, fine, drift, offsets_hz, step_s=None)
     stop = STARTUP_NS * 1e-9 + (SETTLE_PERIODS + COUNT_PERIODS + 1) * period * 1.25
     count_from = STARTUP_NS * 1e-9 + SETTLE_PERIODS * period
     whole_text = whole_deck(corner, level_text, band, fine, drift, step, stop, probes)
-    resistors = _behavioural_resistors(leaves, (STAGE_CELL, BIAS_CELL))
+    ring_resistors, resistor_kinds = _ring_resistors(ring)
+    resistors = _behavioural_resistors(leaves, BIAS_CELL) + ring_resistors
     jobs = [(whole_text, "whole", (), True)]
     if resistors:
         jobs.append((resistor_deck(corner, resistors), "resistor"))
@@ -1038,7 +1260,7 @@ def dco_phase_noise(corner, workdir, band, fine, drift, offsets_hz, step_s=None)
     levels = _read_probes(workdir / "whole", probes, count_from)
 
     # collapsed ring, check and kicks
-    ring_text, merged_lines = collapse_ring(level_text, leaves, levels)
+    ring_text, merged_lines = collapse_ring(ring, levels)
     period = 1 / whole_hz
     check_text = ring_deck(corner, ring_text, nets, step, stop)
     isf_step = period / ISF_STEPS
@@ -1067,21 +1289,12 @@ def dco_phase_noise(corner, workdir, band, fine, drift, offsets_hz, step_s=None)
     weights = {net: psi_of(net, phases) for net in nets}
 
     # bias points
-    probed_stage, stage_devices = probed_cell(leaves, STAGE_CELL, "osc_stage_probed", injectors.get(STAGE_CELL))
-    probed_bias, bias_devices = probed_cell(leaves, BIAS_CELL, "bias_probed", injectors.get(BIAS_CELL))
-    noise_ring, _ = collapse_ring(level_text, leaves, levels, stage_as="osc_stage_probed")
-    stage_instances = [line.split()[0] for line in merge.subckts(level_text)[LEVEL][1]
-                       if line[0].lower() == "x" and _device_words(line)[2].lower() == STAGE_CELL]
-    tf_sources = {}
-    device_paths = {}
-    device_source = {}
-    for instance in stage_instances:
-        for device in stage_devices:
-            label = f"{instance}_{device}"
-            tf_sources[label] = f"i.xring.{instance}.itest_{device}"
-            device_paths[f"xring.{instance}.{device}"] = label
-            device_paths[f"xring.{instance}.rnoise_{device}"] = label
-            device_source[label] = roles[device]
+    bias_injectors = {name.split(".", 1)[1]: value for name, value in injectors.items()
+                      if name.startswith(f"{BIAS_CELL}.")}
+    probed_bias, bias_devices = probed_cell(leaves, BIAS_CELL, "bias_probed", bias_injectors)
+    noise_ring, _ = collapse_ring(ring, levels, probed=True,
+                                  injectors={device: injectors[kind] for device, kind in resistor_kinds.items()})
+    tf_sources, device_paths, device_source = ring.sources()
     for device in bias_devices:
         label = f"bias_{device}"
         tf_sources[label] = f"i.xbias.itest_{device}"
@@ -1090,7 +1303,7 @@ def dco_phase_noise(corner, workdir, band, fine, drift, offsets_hz, step_s=None)
         device_source[label] = "bias"
 
     baseband = (offsets[0] / 2, offsets[-1] * 2)
-    noise_text = _bias_point_deck(corner, probed_stage + noise_ring, probed_bias, nets, clean, weights,
+    noise_text = _bias_point_deck(corner, noise_ring, probed_bias, nets, clean, weights,
                                   tf_sources, f0, baseband)
     results = spice.run(noise_text, "bias_points", workdir)
     folder = workdir / "bias_points"
