@@ -166,7 +166,7 @@ def test_channel_netlist_fails_without_its_inputs(tmp_path):
     with pytest.raises(channel.ChannelError, match="no subcircuit band_array"):
         channel.channel_netlist(UNIT, header, tmp_path, {0}, 8)
     with pytest.raises(merge.MergeError, match="defined twice"):
-        channel.channel_netlist(BAND + UNIT + BAND, header, tmp_path, {0}, 8)
+        channel.channel_netlist(BAND + UNIT + BAND.replace("l=0.15", "l=0.3", 1), header, tmp_path, {0}, 8)
     with pytest.raises(channel.ChannelError, match="no file of the header defines"):
         channel.channel_netlist(BAND, ".temp 27\n", tmp_path, {0}, 8)
     no_lvt = KIT.split(".subckt  sky130_fd_pr__nfet_01v8_lvt")[0]

@@ -103,3 +103,9 @@ def test_numbers_with_suffixes():
     assert merge.spice_number("2.5k") == pytest.approx(2500)
     with pytest.raises(MergeError):
         merge.spice_number("six")
+
+
+def test_a_cell_may_come_twice_only_as_the_same_text():
+    assert merge.subckts(LEAVES + LEAVES) == merge.subckts(LEAVES)
+    with pytest.raises(MergeError, match="defined twice"):
+        merge.subckts(LEAVES + LEAVES.replace("200", "300"))

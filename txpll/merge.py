@@ -76,8 +76,10 @@ def subckts(text: str) -> dict[str, tuple[list[str], list[str]]]:
             if current is None:
                 raise MergeError(f".ends with no open subcircuit: {line!r}")
             name, ports, body = current
-            if name in found:
-                raise MergeError(f"subcircuit {name} is defined twice")
+            # signoff's netlist of a cell carries the cells it calls, so a listed child can come
+            # twice; ngspice takes an identical copy, and only a differing one is ambiguous
+            if name in found and found[name] != (ports, body):
+                raise MergeError(f"subcircuit {name} is defined twice, differently")
             found[name] = (ports, body)
             current = None
         elif current is not None:

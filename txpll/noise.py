@@ -395,9 +395,6 @@ class Ring:
     def stages(self) -> list:
         return sorted({device.stage for device in self.devices})
 
-    def role_of(self, name):
-        return next(device.role for device in self.devices if device.element.name == name)
-
 
 def ring_roles(flat, bias=BIAS_NET, supply="vdd") -> Ring:
     """Tails, pair devices and loads of the ring in a flat core, by the nets they sit on.
@@ -525,7 +522,7 @@ class LevelRing:
     """
 
     instance: str
-    flat: object
+    flat: core.FlatCore
     roles: Ring
     nets: list                  # the ring nets as the level names them
     core_devices: list          # (RingDevice, nets)
