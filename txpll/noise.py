@@ -401,7 +401,8 @@ def ring_roles(flat, bias=BIAS_NET, supply="vdd") -> Ring:
 
     A kit MOSFET with its gate on the bias net is a tail, and its diffusion net other than a
     rail is its stage's tail net. A MOSFET whose gate is on a ring net and whose source is on a
-    tail net is a pair device, and its drain is a ring net. A kit resistor on a ring net is a
+    tail net is a pair device, and its drain is a ring net. Drain and source are taken either
+    way round, because an extraction need not keep their order. A kit resistor on a ring net is a
     load, and so is one in series with it towards the supply through a net that only load
     resistors touch. The fine units' devices, found by core.units, are left to the arrays.
     Every other kit device, and any plain resistor, fits no role and fails.
@@ -551,6 +552,7 @@ class LevelRing:
 
 
 def level_ring(level_text, leaves, level=LEVEL, cell=core.CORE) -> LevelRing:
+    """The ring of a level that calls the core, read from the core in leaves in either form."""
     cells = merge.subckts(level_text)
     if level not in cells:
         raise NoiseError(f"no subcircuit {level} in the level file")
