@@ -526,3 +526,13 @@ it. Benches that take a heavy slot use the same lock files (``build/locks`` unle
 ``TXPLL_LOCK_DIR`` names another folder) whichever configuration started them. The target
 was tried on a scratch copy of the project with two small configurations of command benches,
 both passing and then one failing, and not on the project's benches.
+
+The core's flat form
+--------------------
+
+The benches now merge the fine units from the core's flat form by net names (note on the core
+as a flat netlist). At tt the osc, loop and lock benches cost 25.69, 10.47 and 30.86
+CPU-minutes on the cell files and 24.66, 10.41 and 27.91 on the flat form of the schematic
+core, with the same figures (``make core-forms``, schematic). The flat form therefore adds no
+cost of its own. An extracted core will add parasitic capacitors, which the merge sums into
+the groups, so the merged decks keep their device count.

@@ -124,9 +124,9 @@ Two commands do all set-up on a fresh machine (Debian packages, a Python venv un
 | Command | What it does |
 |---|---|
 | `make lock` | The main job: the lock check at the typical corner (`signoff sim signoff/txpll.toml lock --corner tt`) |
-| `make test` | The tests: pytest over the measurement code, the model and the logic, beside `signoff run` on each configuration in `signoff/`, then the pending list |
+| `make test` | The tests: pytest over the measurement code, the model and the logic, beside `signoff run` on each configuration in `signoff/` (side by side, each logged to `build/signoff-NAME.log` and printed when it ends), then the pending list |
 
-One target runs each bench at tt: `make unit`, `make osc`, `make div`, `make pd`, `make power`, `make logic`. `make handoff` runs the hand-off bench as CI does (tt with its 20 mismatch samples, then ss and ff). `make loop` runs the loop bench (block measurements, ISF, .noise and the phase-domain model) at tt. Other runs outside CI are `make osc-full` (every band, and the local gains at every quarter end in all three drift states, at tt; `make osc-full OSC_CORNER=ss` at ss; about six CPU-hours a corner), `make crossings` (each block's shortest bench at the crossings of the specification's ranges, configuration `benches/crossings.toml`). A whole `.ci/run` took 34.7 minutes on eight cores on a fresh clone of c8743c8, and 85.3 minutes on a slower machine of eight cores, and the lock bench at ff ended both.
+One target runs each bench at tt: `make unit`, `make osc`, `make div`, `make pd`, `make power`, `make logic`. `make handoff` runs the hand-off bench as CI does (tt with its 20 mismatch samples, then ss and ff). `make loop` runs the loop bench (block measurements, ISF, .noise and the phase-domain model) at tt. Other runs outside CI are `make osc-full` (every band, and the local gains at every quarter end in all three drift states, at tt; `make osc-full OSC_CORNER=ss` at ss; about six CPU-hours a corner), `make crossings` (each block's shortest bench at the crossings of the specification's ranges, configuration `benches/crossings.toml`), and the core's own targets: `make core-flat` writes the oscillator core in the flat form that its extraction will take (nets x1/n as x1_n, devices renumbered, wire estimates as parasitic capacitors), `make core-forms` runs the osc, loop and lock benches at tt on the cell files and on that flat form, and `make core-lvs-schematic` writes the core's schematic for LVS without the wire estimates. A whole `.ci/run` took 34.7 minutes on eight cores on a fresh clone of c8743c8, and 85.3 minutes on a slower machine of eight cores, and the lock bench at ff ended both.
 
 The machine must already hold ngspice 45, Verilator, Icarus Verilog, `signoff` and the SKY130 PDK under `$PDK_ROOT`. Every package that the specification names is served here.
 
@@ -134,7 +134,7 @@ The machine must already hold ngspice 45, Verilator, Icarus Verilog, `signoff` a
 
 | Folder | Contents |
 |---|---|
-| `cells/` | One hand-written SPICE subcircuit a block, and the levels `dco`, `mmd` and `txpll_analog` |
+| `cells/` | One hand-written SPICE subcircuit a block, with the wire estimates of the core's cells in their own wiring subcircuits, the oscillator core `osc_core` (the part that is drawn), and the levels `dco`, `mmd` and `txpll_analog` |
 | `rtl/` | Synthesisable SystemVerilog of the logic, one module a file, and the co-simulation wrapper |
 | `benches/` | One bench script a row group with its ngspice deck templates, the cocotb logic bench, and the configurations for runs outside CI |
 | `txpll/` | Measurement code used by the benches, merged decks, the DCO noise analysis, and the phase-domain model (`txpll/model/`) |
