@@ -131,6 +131,7 @@ class Deck:
     watched: list = field(default_factory=list)
     written: int = 0
     ends: tuple = None      # periods at fine 0 of the first and last band in ns, in place of the table
+    starts: list = field(default_factory=list)  # segment start times in ns
     creep: list = field(default_factory=list)  # period creep across each window in ppm
 
     def period_ns(self, band, code, drift, corner_name, level):
@@ -286,6 +287,7 @@ def build(deck, corner, level):
     rows = write_rows(deck, level, moving)
     starts, windows, deck.write_at, stop = timeline(deck, corner.name, level, len(rows))
     deck.windows = windows
+    deck.starts = starts
 
     lines = []
     for bit in range(level.bands):
@@ -405,6 +407,23 @@ def frequencies(deck, corner):
     return found
 
 
+def slow_band(deck, corner):
+    """Swing over the last counted window of a deck, and the settling factor after its last code
+    step, or after its start where the step's error sinks into the time grid's noise too soon."""
+    data = spice.read_wrdata(corner.run_dir / deck.name / "wave.txt")
+    t, v = data[:, 0], data[:, 1]
+    start, stop = deck.windows[-1]
+    swing = osc.differential_swing(t, v, start * 1e-9, stop * 1e-9)
+    step = deck.starts[-1]
+    if step:
+        try:
+            return swing, osc.settling_factor(t, v, (step + EDGE_NS) * 1e-9, t[-1]), f"the step at {step:.2f} ns"
+        except osc.SettlingUnresolved as error:
+            print(f"{deck.name}: {error}, so the settling is fitted from the deck's start", file=sys.stderr)
+    end = step * 1e-9 if step else t[-1]
+    return swing, osc.settling_factor(t, v, t[0], end), "the start"
+
+
 def cost(deck, corner):
     """(time points, analysis seconds, peak MB) from a deck's log."""
     log = (corner.run_dir / deck.name / f"{deck.name}.log").read_text(errors="replace")
@@ -499,6 +518,7 @@ def main(argv=None) -> int:
         if stopped:
             return ring_stopped(stopped, results, costs, begin)
         periods = tuple(1e9 / results[deck.name][0][3] for deck in edges)
+        slow_swing, slow_settle, settle_from = slow_band(edges[-1], corner)
         rest = ([] if whole else check_decks(level, periods)) + curve_decks(bands[1:-1], level, whole, periods)
         results.update(run(rest, corner, level, costs, args.workers))
         first = edges + rest
@@ -558,6 +578,8 @@ def main(argv=None) -> int:
     for gain in gains:
         print(f"band {gain.band:3d}, drift {gain.drift:6s}: fine {gain.code:2d} to {gain.code + 1:2d} "
               f"{gain.ppm:.1f} ppm", file=sys.stderr)
+    print(f"band {bands[-1]}, fine {level.units}: {slow_swing * 1e3:.1f} mV peak to peak across the outputs, "
+          f"period error falling to {slow_settle:.3f} of itself a cycle after {settle_from}", file=sys.stderr)
     print(f"core power {core_mw:.3f} mW at band {power_band}, fine {power_code} ({power_hz / 1e9:.4f} GHz)",
           file=sys.stderr)
     for kind in ("curve", "gain"):
@@ -592,6 +614,8 @@ def main(argv=None) -> int:
     figure("fine_mean_ppm_min", summary.fine_ppm_min)
     figure("fine_mean_ppm_max", summary.fine_ppm_max)
     figure("core_mw", core_mw)
+    figure("slow_swing_mv", slow_swing * 1e3)
+    figure("slow_settle_factor", slow_settle)
     figure("f_band0_ghz", f_fine0[0] / 1e9)
     figure("band_step_max_pct", summary.band_step_max_pct)
     figure("cpu_minutes", cpu_minutes)

@@ -673,3 +673,53 @@ def test_period_creep_known_answer_and_sign():
     for bad in ([0.0, 1.0], [0.0, 2.0, 1.0], [0.0, 1.0, np.nan]):
         with pytest.raises(osc.OscError, match="three rising crossings"):
             osc.period_creep_ppm(bad)
+
+
+def settling_ring(ratio, error=20e-12, period=1e-9, cycles=30, step=1e-12, jitter=0.0, seed=5):
+    """A ring whose half periods carry an error falling by sqrt(ratio) each, so its periods fall by ratio a cycle."""
+    rng = np.random.default_rng(seed)
+    halves = period / 2 + error * math.sqrt(ratio) ** np.arange(2 * cycles)
+    crossings = np.concatenate([[0.0], np.cumsum(halves)]) + rng.normal(0.0, jitter, 2 * cycles + 1)
+    t = np.arange(0.0, crossings[-1], step)
+    index = np.clip(np.searchsorted(crossings, t, side="right") - 1, 0, 2 * cycles - 1)
+    start, width = crossings[index], crossings[index + 1] - crossings[index]
+    v = 0.2 * np.sin(np.pi * (t - start) / width) * np.where(index % 2, -1.0, 1.0)
+    return t, v
+
+
+@pytest.mark.parametrize("ratio", [0.77, 0.5, 0.3])
+def test_settling_factor_known_ratio(ratio):
+    t, v = settling_ring(ratio)
+    assert osc.settling_factor(t, v, 0.0, t[-1]) == pytest.approx(ratio, rel=0.03)
+
+
+def test_settling_factor_with_grid_noise():
+    t, v = settling_ring(0.77, jitter=0.05e-12)
+    assert osc.settling_factor(t, v, 0.0, t[-1]) == pytest.approx(0.77, rel=0.05)
+
+
+def test_settling_factor_short_or_noisy_fails():
+    t, v = settling_ring(0.77, cycles=4)
+    with pytest.raises(osc.OscError, match="fewer than the 8"):
+        osc.settling_factor(t, v, 0.0, t[-1])
+    t, v = settling_ring(0.77, error=0.5e-12, jitter=1e-12)
+    with pytest.raises(osc.SettlingUnresolved, match="clear of the time grid's noise"):
+        osc.settling_factor(t, v, 0.0, t[-1])
+    with pytest.raises(osc.OscError, match="outside"):
+        osc.settling_factor(t, v, 0.0, t[-1] + 1e-9)
+
+
+def test_settling_factor_growing_error_fails():
+    t, v = settling_ring(1.2, error=1e-12, cycles=12)
+    with pytest.raises(osc.OscError, match="does not fall"):
+        osc.settling_factor(t, v, 0.0, t[-1])
+
+
+def test_differential_swing():
+    t = np.linspace(0, 10e-9, 2001)
+    v = 0.2 * np.sin(2 * np.pi * 1e9 * t)
+    assert osc.differential_swing(t, v, 2e-9, 8e-9) == pytest.approx(0.4, rel=1e-3)
+    with pytest.raises(osc.OscError, match="fewer than two samples"):
+        osc.differential_swing(t, v, 11e-9, 12e-9)
+    with pytest.raises(osc.OscError, match="not finite"):
+        osc.differential_swing(t, np.where(t > 5e-9, np.nan, v), 2e-9, 8e-9)

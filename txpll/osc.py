@@ -20,6 +20,10 @@ class OscError(ValueError):
     pass
 
 
+class SettlingUnresolved(OscError):
+    """Too few periods stand clear of the time grid's noise for a settling fit."""
+
+
 def _frequencies(name, values) -> np.ndarray:
     try:
         array = np.asarray(values, dtype=float)
@@ -550,3 +554,98 @@ def _tie_groups(text, leaves, groups, latches, name):
             line = " ".join(words)
         out.append(line)
     return "".join(made.values()) + "\n".join(out) + "\n"
+
+
+# Swing and settling at a band
+
+# An error counts as clear of the time grid's noise at this many times its rms, and a fit
+# needs this many such periods
+SETTLE_CLEAR_SIGMAS = 3.0
+SETTLE_CLEAR_PERIODS = 3
+SETTLE_MIN_PERIODS = 8
+# An exact record has no residual at all, so the noise is taken as at least this share of the period
+SETTLE_NOISE_FLOOR = 1e-7
+DECAY_RATIOS = np.linspace(0.01, 0.99, 99)
+
+
+def differential_swing(t, v, start, stop) -> float:
+    """Peak to peak of v inside (start, stop)."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    inside = (t >= start) & (t <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise OscError(f"({start:.4g}, {stop:.4g}) holds fewer than two samples")
+    if not np.all(np.isfinite(v[inside])):
+        raise OscError("the ring's signal holds a value that is not finite")
+    return float(np.ptp(v[inside]))
+
+
+def decay_fit(values):
+    """(settled, first error, ratio, rms residual) of values[k] = settled + error * ratio**k."""
+    values = np.asarray(values, dtype=float)
+    steps = np.arange(values.size)
+
+    def solve(ratio):
+        basis = np.column_stack([np.ones(values.size), ratio ** steps])
+        coefficients, *_ = np.linalg.lstsq(basis, values, rcond=None)
+        residual = values - basis @ coefficients
+        return float(residual @ residual), coefficients
+
+    grid = DECAY_RATIOS
+    costs = [solve(ratio)[0] for ratio in grid]
+    best = int(np.argmin(costs))
+    low, high = grid[max(best - 1, 0)], grid[min(best + 1, grid.size - 1)]
+
+    # golden section inside the grid's best bracket
+    golden = (math.sqrt(5) - 1) / 2
+    for _ in range(60):
+        left, right = high - golden * (high - low), low + golden * (high - low)
+        if solve(left)[0] < solve(right)[0]:
+            high = right
+        else:
+            low = left
+    ratio = (low + high) / 2
+    cost, (settled, error) = solve(ratio)
+    spare = max(values.size - 3, 1)
+    return float(settled), float(error), float(ratio), math.sqrt(cost / spare)
+
+
+def settling_factor(t, v, start, stop) -> float:
+    """Ratio by which the period error falls each cycle after a disturbance at start.
+
+    Periods run from every zero crossing of v to the next one of the same sense, so one is taken
+    each half cycle, and the first (which holds the disturbance) is dropped. The settled period
+    comes from an exponential fit over all of them, and the ratio from the errors that stand
+    clear of the fit's residual, the time grid's noise.
+    """
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if not (math.isfinite(start) and math.isfinite(stop) and t[0] <= start < stop <= t[-1]):
+        raise OscError(f"settling window ({start:.4g}, {stop:.4g}) lies outside the waveform")
+    if not np.all(np.isfinite(v)):
+        raise OscError("the ring's signal holds a value that is not finite")
+    crossings = measure.crossings(t, v, 0.0, "both")
+    crossings = crossings[(crossings >= start) & (crossings <= stop)]
+    periods = (crossings[2:] - crossings[:-2])[1:]
+    if periods.size < SETTLE_MIN_PERIODS:
+        raise OscError(f"({start:.4g}, {stop:.4g}) holds {periods.size} periods after the disturbance, "
+                       f"fewer than the {SETTLE_MIN_PERIODS} a settling fit needs")
+
+    settled, _, ratio, residual = decay_fit(periods)
+    if ratio > DECAY_RATIOS[-1] - 1e-6:
+        raise OscError(f"the period error does not fall inside ({start:.4g}, {stop:.4g})")
+    noise = max(residual, SETTLE_NOISE_FLOOR * settled)
+    errors = periods - settled
+    clear = np.abs(errors) >= SETTLE_CLEAR_SIGMAS * noise
+    count = int(np.argmin(clear)) if not clear.all() else clear.size
+    if count < SETTLE_CLEAR_PERIODS:
+        raise SettlingUnresolved(f"only {count} periods after the disturbance stand clear of the time grid's "
+                                 f"noise ({noise * 1e12:.3f} ps rms), fewer than the {SETTLE_CLEAR_PERIODS} a "
+                                 "settling fit needs")
+    if len({np.sign(error) for error in errors[:count]}) != 1:
+        raise OscError("the period error changes sign while it stands clear of the noise")
+    slope = np.polyfit(np.arange(count), np.log(np.abs(errors[:count])), 1)[0]
+    factor = math.exp(2 * slope)
+    if not factor < 1:
+        raise OscError(f"the period error grows by {factor:.3f} a cycle")
+    return factor
