@@ -3,11 +3,11 @@
 .subckt bias nbias vdd vss
 
 * reference resistor
-* Same mix as the ring loads (nearly a quarter of the resistance in xhigh_po body), so the
-* swing tracks the resistor corners. Three legs of about 9.5 kohm set 300 uA at tt, 100 uA a
-* diode unit, so the current density and nbias are those of one unit at 100 uA.
-xrh vdd mid vss sky130_fd_pr__res_high_po w=0.69 l=14.05 m=3 mult=3
-xrx mid diode vss sky130_fd_pr__res_xhigh_po w=0.69 l=0.74 m=3 mult=3
+* Same mix as the ring loads (0.31 of the resistance in xhigh_po body), so the swing tracks
+* the resistor corners and the temperature. Three legs of about 9.5 kohm set 300 uA at tt,
+* 100 uA a diode unit, so the current density and nbias are those of one unit at 100 uA.
+xrh vdd mid vss sky130_fd_pr__res_high_po w=0.69 l=12.37 m=3 mult=3
+xrx mid diode vss sky130_fd_pr__res_xhigh_po w=0.69 l=0.99 m=3 mult=3
 
 * diode
 * Three units of the ring tails, so a tail of 32 units carries 3.2 mA. Three units rather

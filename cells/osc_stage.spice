@@ -3,26 +3,27 @@
 .subckt osc_stage inp inn outp outn nbias vdd vss
 
 * loads
-* Nearly a quarter of the load's resistance is xhigh_po body, whose tc1 of -2.47e-3 /K by the
-* kit's coefficients pulls the load down as it warms. That cancelled the pair's, tail's and
-* arrays' own slowing on the 72 um pair, where the ring's frequency TC by the kit's
-* coefficients was near zero at 1.0 GHz; on the 80 um pair it is -64 ppm/K at tt and -88 at
-* ss, and the mix is to be chosen again with the pair. Two high_po strips of 4.05 by 1.89 um in parallel (about 127 ohm) and five
-* xhigh_po strips of 8.13 by 0.86 um in parallel (about 48 ohm, 40 of it body) give about
-* 174 ohm at tt. The load is this low because the arrays put 1.2 pF on every node at band 0.
-xrhp vdd midp vss sky130_fd_pr__res_high_po w=4.05 l=1.89 m=2 mult=2
-xrhn vdd midn vss sky130_fd_pr__res_high_po w=4.05 l=1.89 m=2 mult=2
-xrxp midp outp vss sky130_fd_pr__res_xhigh_po w=8.13 l=0.86 m=5 mult=5
-xrxn midn outn vss sky130_fd_pr__res_xhigh_po w=8.13 l=0.86 m=5 mult=5
+* About 0.31 of the load's resistance is xhigh_po body, whose tc1 of -2.47e-3 /K by the kit's
+* coefficients pulls the load down as it warms and cancels the slowing of the pair, the tail and
+* the arrays. Two high_po strips of 4.05 by 1.54 um in parallel (about 113 ohm) and seven
+* xhigh_po strips of 5.73 by 1.13 um in parallel (about 62 ohm, 54 of it body) give about
+* 174 ohm at tt. With the body's TC simulated, the ring's frequency TC near 1.0 GHz is
+* +4.4 ppm/K at tt, where 0.23 of body left -152. The load is this low because the arrays put
+* 1.2 pF on every node at band 0.
+xrhp vdd midp vss sky130_fd_pr__res_high_po w=4.05 l=1.54 m=2 mult=2
+xrhn vdd midn vss sky130_fd_pr__res_high_po w=4.05 l=1.54 m=2 mult=2
+xrxp midp outp vss sky130_fd_pr__res_xhigh_po w=5.73 l=1.13 m=7 mult=7
+xrxn midn outn vss sky130_fd_pr__res_xhigh_po w=5.73 l=1.13 m=7 mult=7
 
 * input pair
-* lvt at minimum length. 80 um keeps the ring running at ff, 1.71 V and 125 C with the low
-* resistors, where 72 um left too little gain for any band past 0. A wider pair ran there with
-* more swing but moved the ring's TC further negative (96 um: -702 ppm/K at ss against -616,
-* and the drift array's spare fell below its row). A longer pair would add more node
-* capacitance than the reach can afford.
-xm1 outn inp tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 m=40 mult=40
-xm2 outp inn tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 m=40 mult=40
+* lvt at minimum length. 96 um keeps the ring running at ff, 1.71 V and 125 C with the low
+* resistors, where the body's TC takes the load lowest: band 255 swings 237 mV across the
+* outputs there and its period error falls to 0.67 of itself a cycle. 80 um stopped at that
+* band once the body's TC was simulated. Each 8 um more moves the ring's TC by about
+* -55 ppm/K, which the mix makes up, and takes fine gain at ss, whose lowest local gain is
+* 263 ppm on this pair. A longer pair would add more node capacitance than the reach can afford.
+xm1 outn inp tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 m=48 mult=48
+xm2 outp inn tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 m=48 mult=48
 
 * tail
 * 32 copies of the bias diode for 3.2 mA, long for output resistance and matching. The core
