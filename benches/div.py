@@ -17,14 +17,14 @@ POWER_FREQUENCY = 1.1e9
 POWER_RATIO = 22
 
 # Fastest band that band search can try, plus at least 5%
-# Band 0 at fine 0 on the rebuilt arrays and the 80 um pair (osc bench, schematic, drift at
-# mid code) is 1.559 GHz at tt, 1.243 GHz at ss and 1.991 GHz at ff, so the table covers
-# 1.6, 1.3 and 2.1 GHz plus 5%. At the crossings it is 1.396 (ss_cold), 1.718 (ff_hot_low),
-# 1.603 (ss_passives_low) and 1.565 GHz (ff_passives_high), each covered here plus 5%.
-# The table must follow the oscillator.
+# Band 0 at fine 0 on the 96 um pair with 0.31 of the load in xhigh_po body (osc bench,
+# schematic, drift at mid code, card copy) is 1.559 GHz at tt, 1.319 GHz at ss and 1.917 GHz
+# at ff. At the crossings it is 1.326 (ss_cold), 1.799 (ff_hot_low), 1.682 (ss_passives_low)
+# and 1.491 GHz (ff_passives_high), each covered here plus 5%. The table must follow the
+# oscillator.
 FASTEST_BAND = {
-    "tt": 1.68e9, "ss": 1.37e9, "ff": 2.21e9,
-    "ss_cold": 1.47e9, "ff_hot_low": 2.21e9, "ss_passives_low": 1.69e9, "ff_passives_high": 2.21e9,
+    "tt": 1.68e9, "ss": 1.39e9, "ff": 2.21e9,
+    "ss_cold": 1.47e9, "ff_hot_low": 2.21e9, "ss_passives_low": 1.77e9, "ff_passives_high": 2.21e9,
 }
 
 # Seeded start states, three a frequency at the end and middle ratios
