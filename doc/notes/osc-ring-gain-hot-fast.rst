@@ -98,3 +98,12 @@ window). The ring's period error falls to 0.77 of itself each cycle at this cros
 a tenth at tt and ff, so the osc bench now waits 30 cycles from its start and 24 after the
 write. The crossing then met every row, with a lowest gain of 270.2 ppm (note on the
 crossings). The slow settling is what is left of the small gain margin here.
+
+On the card copy
+----------------
+
+With the xhigh_po body's own TC simulated, the load at this crossing falls further, and the 80
+um pair with the old mix ran at band 255 with only 100 mV of swing. The pair is now 96 um with
+0.31 of the load in xhigh_po body, which holds the ring's TC near zero and runs the crossing
+with 237 mV at band 255 and a settling factor of 0.67 (notes on the ring load mix on the
+xhigh_po card copy and on the crossings).
