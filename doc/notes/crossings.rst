@@ -180,6 +180,60 @@ The fastest bands (band 0, fine 0) rise to 1.396 GHz at ss_cold and 1.603 GHz at
 ss_passives_low, so the div bench's table now holds 1.47 and 1.69 GHz for them (fastest band
 plus 5%). The div bench was not run again at the crossings.
 
+Oscillator on the card copy
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Once the xhigh_po body carried its card's TC, the hot load fell further, and the load mix
+was chosen again for a near-zero TC (note on the ring load mix on the xhigh_po card copy).
+The pair is now 96 um and 0.31 of the load is xhigh_po body. The osc part of `make crossings`
+was run on these cells and the card copy (``nice -n 19 signoff sim benches/crossings.toml osc
+--corner ff_hot_low,ss_cold,ss_passives_low,ff_passives_high --samples 0 -j 2 --out
+build/crossings/osc`` with ``TXPLL_WORKERS=1``, commit 7661f43, schematic). The osc bench now
+prints the differential swing (``slow_swing_mv``, peak to peak of outp - outn over the counted
+window) and the settling factor (``slow_settle_factor``, the ratio by which the period error
+falls each cycle) at band 255, fine 48. The factor is fitted after the step from fine 0 to 48,
+or after the deck's start where the step's error sinks into the time grid's noise within two
+periods.
+
+================= ====== ======= ======== ========= ========= ======== ====== ===== ======== ======
+Corner            Lowest Highest Overlap  Fine gain Fine gain Merge    Core   Swing Settling CPU
+                  (GHz)  (GHz)   (steps)  min (ppm) max (ppm) check    (mW)   (mV)  factor   (min)
+                                                              (ppm)
+================= ====== ======= ======== ========= ========= ======== ====== ===== ======== ======
+Limit             0.8    1.1     0.25     250       500       100
+ff_hot_low        0.747  1.799   2.19     265.2     399.5     -0.06    17.61  237   0.669    22.9
+ss_cold           0.512  1.326   2.15     271.5     437.8     -0.72    12.18  482   0.057    25.5
+                                                                                    (start)
+ss_passives_low   0.684  1.682   2.22     265.9     413.2     +0.27    16.88  297   0.584    25.6
+ff_passives_high  0.576  1.491   2.16     274.5     446.9     -0.03    16.76  555   0.072    32.5
+                                                                                    (start)
+================= ====== ======= ======== ========= ========= ======== ====== ===== ======== ======
+
+Every osc row is met at every crossing. The CPU column is the bench's own count of its ngspice
+runs. The whole ``signoff sim`` took 58.1 minutes of wall time and 106.9 CPU-minutes for the
+four, two at a time, with two gain decks each.
+
+At ff_hot_low the slowest band swings 237 mV, against about 180 mV on the 80 um pair before
+the copy, and its period error falls to 0.67 of itself a cycle, against 0.77 then. The
+factors of this table and of the earlier 0.77 come from different disturbances, and a fit
+from the deck's start reads lower (0.57 on the same deck). ss_passives_low, which also has
+heat and the low resistors, settles nearly as slowly (0.58). The cold crossings swing about
+twice as much and settle within a cycle or two.
+
+The fastest bands reach 1.799 GHz at ff_hot_low and 1.682 GHz at ss_passives_low, and 1.319
+GHz at ss (osc bench at ss, same cells), so the div bench's table now holds 1.77 GHz for
+ss_passives_low and 1.39 GHz for ss (fastest band plus 5%). The div bench met every row at ss
+(``signoff sim signoff/txpll.toml div --corner ss``, 5.7 CPU-minutes) but failed at
+ss_passives_low (``nice -n 19 signoff sim benches/crossings.toml div --corner ss_passives_low
+--samples 0 --out build/crossings/div`` with ``TXPLL_WORKERS=1``, 5.5 CPU-minutes). At 1.77
+GHz the converter's clock toggled on every input cycle, but the divider's output never rose
+in the 53.7 ns of the start deck at N = 16, nor in the counting deck at the same frequency,
+so the bench stopped with no divided period to count. The div bench last passed at this
+crossing at 1.52 GHz, and the entry of 1.69 GHz was never run, so the divider's limit there
+lies somewhere between 1.52 and 1.77 GHz. The ring's fastest band at this crossing (1.682
+GHz) may therefore lie above what the divider can count, and this stays open until the
+divider is run between those frequencies or made faster.
+
 Detector
 --------
 
