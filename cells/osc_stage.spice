@@ -27,8 +27,8 @@ xm2 outp inn tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=
 
 * tail
 * 32 copies of the bias diode for 3.2 mA, long for output resistance and matching. The core
-* and its bias then take about 16.8 mW at tt near 1.1 GHz, inside the 17 mW that the reach at
-* ss band 0 may use.
+* and its bias then take 16.9 mW at tt near 1.1 GHz, inside the 17 mW that the reach at ss
+* band 0 may use.
 xmt tail nbias vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1 m=32 mult=32
 
 * wiring
