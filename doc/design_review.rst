@@ -192,7 +192,7 @@ The first loop was reviewed from its netlists, benches, notes and a whole sign-o
    * - L7
      - The schematic reach at ss was 3.5% over the row.
      - serious
-     - Four attempts at 1.2 GHz at ss and 0.76 GHz at ff together, none met both within the 16 mW core (note on the grouped tuning units). The arrays rebuilt for the channel are installed (R3-1, Q1), with the plan's later budgets of 1.2 GHz at ss band 0 and 0.79 GHz at ff band 255, fine 48, and an 80 um pair (note on the ring stopped at ff, 1.71 V, 125 C).
+     - Four attempts at 1.2 GHz at ss and 0.76 GHz at ff together, none met both within the 16 mW core (note on the grouped tuning units). The arrays rebuilt for the channel are installed (R3-1, Q1), with the plan's later budgets of 1.2 GHz at ss band 0 and 0.79 GHz at ff band 255, fine 48, and a pair widened first to 80 um (note on the ring stopped at ff, 1.71 V, 125 C) and then to 96 um with the resistor mix chosen again on the kit's own resistor TC (R4-2).
      - Rows range_high and range_low on the osc bench in CI, with the channel simulated; the osc part of ``make crossings`` (note on the crossings).
    * - L8
      - The bias mirror's noise reaches all three tails at once.
@@ -233,7 +233,7 @@ The first loop was reviewed from its netlists, benches, notes and a whole sign-o
 Review of the product loop and of the third plan
 ------------------------------------------------
 
-The product loop was reviewed from its netlists, notes and a whole sign-off run (R3-1 to R3-8), and the plan revised for those findings by reading and calculation (Q1 to Q5). Figures are schematic unless they say model, and name their run. The rebuilt arrays, the osc bench's channel form and the Kp adaptation are installed together with a three-unit bias cell, and the ring's pair was widened to 80 um for the crossing of ff devices, 1.71 V and 125 C with the low resistors. Where a row names the CI run, its figures are in the README's table.
+The product loop was reviewed from its netlists, notes and a whole sign-off run (R3-1 to R3-8), and the plan revised for those findings by reading and calculation (Q1 to Q5). Figures are schematic unless they say model, and name their run. The rebuilt arrays, the osc bench's channel form and the Kp adaptation are installed together with a three-unit bias cell, and the ring's pair was widened to 80 um for the crossing of ff devices, 1.71 V and 125 C with the low resistors (96 um since R4-2). Where a row names the CI run, its figures are in the README's table.
 
 .. list-table::
    :header-rows: 1
@@ -283,7 +283,7 @@ The product loop was reviewed from its netlists, notes and a whole sign-off run 
      - The resistor mix nulled the load's TC but left about -185 ppm/K of the devices' in the ring.
      - serious (specification)
      - Installed with the rebuilt arrays: about 0.23 of the load's resistance in xhigh_po body, which put the ring near 0 ppm/K by the kit's coefficients on the 72 um pair, but not on the installed 80 um pair. The drift rows stay on the simulated TC, and the loop bench prints both.
-     - Figures tc_sim_ppm_per_k and tc_kit_estimate_ppm_per_k of the loop bench (-588 and -26 ppm/K at tt on the 72 um pair, ``signoff sim``); tests/test_load_mix.py. On the installed 80 um pair the kit-coefficient TC is -64 (tt), -88 (ss) and -22 (ff) ppm/K (fresh-clone CI of ccf5f96), a miss after three recorded attempts on the pair (72, 96 and 80 um, note on the ring stopped at ff, 1.71 V, 125 C), listed as pending review-mix-tc with that best figure.
+     - Figures tc_sim_ppm_per_k and tc_kit_estimate_ppm_per_k of the loop bench (-588 and -26 ppm/K at tt on the 72 um pair, ``signoff sim``); tests/test_load_mix.py. On the installed 80 um pair the kit-coefficient TC is -64 (tt), -88 (ss) and -22 (ff) ppm/K (fresh-clone CI of ccf5f96), a miss after three recorded attempts on the pair (72, 96 and 80 um, note on the ring stopped at ff, 1.71 V, 125 C), listed as pending review-mix-tc with that best figure. Superseded by R4-2: on the copy of the xhigh_po card with its own TC the 80 um pair's mix gave -152 (tt), -133 (ss) and -147 (ff) ppm/K, and the mix chosen again there (0.31 of the load in body, 96 um pair) gives +4.4, +44.9 and -23.2 ppm/K, so review-mix-tc is no longer pending.
    * - Q1
      - One device in both arrays reached only 1.166 GHz at ss band 0 and 0.766 GHz at ff band 255 at 16 mW.
      - serious
@@ -309,3 +309,58 @@ The product loop was reviewed from its netlists, notes and a whole sign-off run 
      - serious
      - The decks of the analog top hold the band lines at the run's band from time zero and let go at 7 ns, once the logic's band output has been read back equal to it. The bench fails a deck where they differ.
      - tests/test_lock.py (band 79 held while the logic puts out 0x80, and a written band 80 failing the deck), rows lock_every_corner and model_agreement.
+
+Review of the plan for the drawn core
+-------------------------------------
+
+Before the core is drawn, the plan for that step was reviewed for what the drawn core would break in the benches and in CI's time (R4-1 to R4-3, S1 to S5). Figures are schematic unless they say model, and name their run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 27 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R4-1
+     - At ff devices, 1.71 V and 125 C with the low passives the ring ran with about 180 mV of differential swing at its slow bands, its period error falling only to 0.77 of itself a cycle, and the resistor TC and the extraction lower its margin further.
+     - serious
+     - The osc bench prints the differential swing (slow_swing_mv) and the settling factor (slow_settle_factor, the ratio by which the period error falls a cycle) at band 255, fine 48, and the crossings were run again on the xhigh_po card copy. With the mix chosen again there (R4-2) an 80 um pair stopped at ff_hot_low band 255, so the pair is 96 um (m = 48); 104 and 112 um ran with more margin but cost fine gain at ss (note on the ring's mix on the card copy, every attempt recorded).
+     - ``signoff sim benches/crossings.toml osc`` at the four crossings on the copy and the installed cells (note on the crossings): 237 mV and 0.669 at ff_hot_low, 297 mV and 0.584 at ss_passives_low, 482 mV and 0.057 at ss_cold, 555 mV and 0.072 at ff_passives_high, every osc row met. The same run on the extracted core comes with the layout (pending layout). At ss_passives_low the divider now fails at the ring's fastest band plus 5% (1.77 GHz), listed as pending crossing-div-ss-passives-low.
+   * - R4-2
+     - ngspice builds the xhigh_po body as a behavioural resistor and drops its card's tc1 and tc2, so every simulation left out about -2.5e-3/K on 0.227 of the load, and the drift rows were judged on a TC the kit does not give.
+     - serious
+     - Installed: every bench runs on a run-time copy of the kit's xhigh_po card in its run folder, with the body's expression multiplied by the card's own (1 + tc1 (T - tnom) + tc2 (T - tnom)^2), read from the card (txpll.resistor_tc, through Corner.from_env). The loop bench prints the TC on the copy (tc_sim_ppm_per_k, which the drift rows judge) and on signoff's own header (tc_flat_body_ppm_per_k). The mix was chosen again on the copy: 0.31 of the resistance in xhigh_po body in the ring loads and the bias reference, about 174 ohm at tt, with the 96 um pair of R4-1 (note on the ring's mix on the card copy).
+     - tests/test_resistor_tc.py: a lone 0.69 by 10 um strip moves by -33.36% from -40 to 125 C on the copy against -33.44% for the body's polynomial alone, and by -0.085% on the kit's own card. Loop bench (``signoff sim``, installed cells): tc_sim_ppm_per_k +4.4 (tt), +44.9 (ss) and -23.2 (ff), tc_flat_body_ppm_per_k -640.7, -649.6 and -622.4. Rows drift_hold and drift_spare in CI on the copy.
+   * - R4-3
+     - The model's adaptation sweep imported the loop bench for its saved inputs.
+     - minor
+     - Installed: the loop bench's model inputs (save and load, the reference, the target ratio and the fine codes) live in txpll.model.inputs, which the bench and the sweep both import.
+     - tests/test_model_bench.py checks that no module of txpll/model imports a bench. txpll/lock_model.py, which runs the lock bench's block run and is not part of the model package, still loads the loop bench's deck builders.
+   * - S1
+     - Run one after the other, the core's configuration would delay the lock bench at ff, which already ends the run, and the faults' reruns add to the end, which could take CI past the 120 minutes after which a run is refused.
+     - serious
+     - The Makefile runs every configuration in signoff/ side by side, each logged to build/signoff-NAME.log. signoff queues its runs by the order of the rows, the locked file's first, and neither the order of the [[bench]] entries nor their minutes moves it, so the lock bench keeps its place (51st of 61 runs) and nothing in the project's own files starts it earlier (note on simulation cost, start order, measured on a scratch configuration). The model fault on one own row at one corner, the second circuit fault on the detector's systematic row, and the flow on at most two threads come with the closing work.
+     - The Makefile's signoff target and the fresh-clone CI run of this change (README, note on simulation cost). The timed fresh-clone run with all four faults is not made yet, because the faults are not built (pending fault-circuit-model, fault-circuit, fault-logic and fault-layout).
+   * - S2
+     - The ISF and .noise collapse needed osc_stage as a leaf and probed its devices by name, which a flat extracted core does not have.
+     - serious
+     - Installed: txpll.noise builds the ring from the core's flat form by net names (a gate on nbias is a tail, a gate on a ring net with its source on a tail net a pair device, a kit resistor on a ring net and the one in series with it to vdd a load, the parasitic capacitors on ring nets with the ring), with test sources and noise injectors labelled by stage and role, and the fine units' held nets probed by their node path in the core.
+     - tests/test_noise.py on tests/cases/flat_ring_small.spice (roles, collapsed ring, probes, and a device that fits no role and two stages on one tail refused). The loop bench at tt gave the same figures to the last digit on the cell files and on the flat form of the schematic core (note on the core as a flat netlist). Rows jtf_*, jitter, ref_spur and drift_* on the extracted core come with the layout (pending layout).
+   * - S3
+     - Merging units of an extracted core by scaling one unit's copy fails, because their bit lines differ and a capacitor between two units fits no rule.
+     - serious
+     - Installed: txpll.core merges the core's units from its flat form by their lines and class, with each group carrying the sum of its members' own capacitors, a capacitor between members on the group's node and one to a lone unit kept between the group and that unit. The structural check colours nodes by devices alone and compares each class's devices times m and its capacitance with the whole deck.
+     - tests/test_core.py on tests/cases/flat_core_small.spice (unequal bit-line capacitors, capacitors between members and to a lone unit), with a group scaled from one member caught; the planted merges of tests/test_structure.py and tests/test_lock_merge.py caught on the flat merge. The osc, loop, lock, power and hand-off benches at tt gave the same figures on the cell files and on the flat form (``make core-forms`` and the note on the core as a flat netlist).
+   * - S4
+     - The core's LVS schematic would hold the ideal wire capacitors of osc_stage and fine_unit, which LVS refuses, while removing them strips the schematic benches' wire estimates.
+     - serious
+     - Installed: each of osc_stage and fine_unit calls its own wiring subcircuit, defined in the same file, and ``make core-lvs-schematic`` (txpll.core) writes the core's schematic for LVS without those calls and subcircuits.
+     - tests/test_core.py (the LVS schematic holds only kit devices, the same 1365 as the core, and refuses an unknown call). The schematic benches keep their wire loads: before the card copy the hand-off and power benches gave 0.1016 units and 19.147 mW at tt on the core with its wiring subcircuits, as in the CI run of c8743c8. LVS of the core comes with the layout (pending layout).
+   * - S5
+     - After the core is drawn, a circuit fault planted in osc_stage or fine_unit changes nothing that the benches simulate, which read the extraction.
+     - serious
+     - The plan's fix, for the closing work: circuit faults go in blocks that stay schematic (drift_cell, bias, bbpd), or the patch changes the cell and the layout script with a build that draws and extracts again, each confirmed once to fail its row before it is committed.
+     - Not built yet: pending fault-circuit-model and fault-circuit.

@@ -52,7 +52,7 @@ The hand-off residual is judged in two halves, each at half of the specification
 
 ![Phase noise by source at tt](doc/plots/phase_noise_tt.png)
 
-What is not built or not met yet is listed in `signoff/pending`: the monitor, the logic's OpenROAD flow, the oscillator layout, the four faults, the datasheet, the CI time, and the load mix's TC on the 80 um pair, which misses after three recorded attempts.
+What is not built or not met yet is listed in `signoff/pending`: the monitor, the logic's OpenROAD flow, the oscillator layout, the four faults, the datasheet, the CI time, and the divider at the crossing of ss devices with the low passives, where the faster ring's top band plus 5% (1.77 GHz) is not counted.
 
 ## Registers
 
