@@ -343,7 +343,7 @@ Before the core is drawn, the plan for that step was reviewed for what the drawn
      - Run one after the other, the core's configuration would delay the lock bench at ff, which already ends the run, and the faults' reruns add to the end, which could take CI past the 120 minutes after which a run is refused.
      - serious
      - The Makefile runs every configuration in signoff/ side by side, each logged to build/signoff-NAME.log. signoff queues its runs by the order of the rows, the locked file's first, and neither the order of the [[bench]] entries nor their minutes moves it, so the lock bench keeps its place (51st of 61 runs) and nothing in the project's own files starts it earlier (note on simulation cost, start order, measured on a scratch configuration). The model fault on one own row at one corner, the second circuit fault on the detector's systematic row, and the flow on at most two threads come with the closing work.
-     - The Makefile's signoff target and the fresh-clone CI run of this change (README, note on simulation cost). The timed fresh-clone run with all four faults is not made yet, because the faults are not built (pending fault-circuit-model, fault-circuit, fault-logic and fault-layout).
+     - The Makefile's signoff target, and the fresh-clone CI run of 42495ed: 45.9 minutes and 304.4 CPU-minutes on 8 cores with pytest, the lock bench at ff started 13 minutes in and ended the run (note on simulation cost). The timed fresh-clone run with all four faults is not made yet, because the faults are not built (pending fault-circuit-model, fault-circuit, fault-logic and fault-layout).
    * - S2
      - The ISF and .noise collapse needed osc_stage as a leaf and probed its devices by name, which a flat extracted core does not have.
      - serious

@@ -536,3 +536,43 @@ CPU-minutes on the cell files and 24.66, 10.41 and 27.91 on the flat form of the
 core, with the same figures (``make core-forms``, schematic). The flat form therefore adds no
 cost of its own. An extracted core will add parasitic capacitors, which the merge sums into
 the groups, so the merged decks keep their device count.
+
+Fresh-clone run of 42495ed
+--------------------------
+
+The first whole run with the core as one cell, the merged decks built from its flat form, the
+xhigh_po card copy in every bench, the 96 um pair with the mix chosen on that copy, and the
+configurations run side by side. ``.ci/run`` on a fresh clone with an empty HOME, on 8 cores
+with no swap and nothing else running, exited 0 after 45.9 minutes and 304.4 CPU-minutes (user
+and system from ``/usr/bin/time``, pytest included), with SIGNOFF OPEN, 33 of 38 spec items
+passed and only the flow rows failing.
+
+=========  =====  ======  =====  ===========
+Bench      Corner Start   End    CPU-minutes
+=========  =====  ======  =====  ===========
+osc        tt     0.5     35.7   24.3
+osc        ss     0.5     32.4   21.8
+osc        ff     0.5     36.5   25.9
+div        tt     3.7     13.2   6.9
+div        ss     3.8     12.5   6.1
+div        ff     4.0     18.4   10.5
+loop       tt     4.1     17.6   12.2
+loop       ss     4.1     17.2   10.2
+loop       ff     4.2     22.1   13.3
+power      tt     4.3     12.1   5.3
+lock       tt     12.1    39.4   32.6
+lock       ss     12.5    35.5   27.9
+lock       ff     13.2    45.9   40.7
+handoff    tt     17.6    31.8   8.7
+handoff    ss     18.4    32.2   8.6
+handoff    ff     22.1    36.6   10.2
+pd         tt     24.4    25.4   0.7
+pd         ss     25.5    26.5   0.6
+pd         ff     26.5    27.3   0.6
+=========  =====  ======  =====  ===========
+
+Start and end are minutes from the clone, from the run folders' file times. The 20 hand-off
+samples took 8.8 CPU-minutes together and the 20 detector samples 9.4. Against the run of
+c8743c8 on the same machine the loop bench costs about 3 CPU-minutes a corner more (the
+temperature decks on signoff's own header), and the lock bench 4 to 12 more, and the lock
+bench at ff again ends the run.

@@ -18,31 +18,32 @@ REF ─► ref_buf ─┬──────────────────�
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet). Unless a row says otherwise it comes from one whole `make test` run on a fresh clone of commit c8743c8 (configuration `signoff/txpll.toml`), and names its bench and corner. The full list of rows, met or pending, is printed by `make test`.
+Every figure below is from the schematic (no layout is drawn yet). Every bench runs on a run-time copy of the kit's xhigh_po card that applies the card's own resistor TC to the body, which ngspice drops. Unless a row says otherwise a figure comes from one whole `make test` run on a fresh clone of commit 42495ed (configuration `signoff/txpll.toml`), and names its bench and corner. The full list of rows, met or pending, is printed by `make test`.
 
 | Row or record | Limit | Result | Run |
 |---|---|---|---|
-| Band reach, drift at mid | 0.8 GHz or below, 1.1 GHz or above | 0.604 to 1.559 GHz (tt), 0.493 to 1.243 GHz (ss), 0.770 to 1.991 GHz (ff) | bench osc, each corner, the channel of every on band device simulated, merged dco checked against the whole dco (within 0.46 ppm) |
-| Fine gain, lowest and highest local gain | 250 to 500 ppm a unit | 273.9 to 447.2 (tt), 266.0 to 430.5 (ss), 273.6 to 449.1 (ff) | bench osc, one unit step at fine 0, 12, 24, 36 and 48 over 20 ring cycles, at the screened quarter ends at drift mid and 13 cells off mid |
-| Smallest band overlap | 0.25 band steps | 2.19 (tt), 2.21 (ss), 2.18 (ff) | bench osc, each corner |
-| Hand-off residual (handoff_residual, and own rows handoff_random and handoff_frequency) | 1 fine unit at 3 sigma (own rows 0.5 unit each) | random part -0.0082 to +0.0087 units at 3 sigma (mean 0.0002, sigma 0.0028, 20 samples at tt); worst trade +0.102 (tt), +0.092 (ss), +0.096 units (ff) without mismatch | bench handoff: frequency form on nominal merged decks at each corner, checked node by node against the whole dco; capacitance form alone in each mismatch sample |
+| Band reach, drift at mid | 0.8 GHz or below, 1.1 GHz or above | 0.610 to 1.559 GHz (tt), 0.530 to 1.319 GHz (ss), 0.747 to 1.917 GHz (ff) | bench osc, each corner, the channel of every on band device simulated, merged dco checked against the whole dco (within 0.48 ppm) |
+| Fine gain, lowest and highest local gain | 250 to 500 ppm a unit | 267.8 to 435.7 (tt), 263.5 to 418.0 (ss), 268.0 to 435.2 (ff) | bench osc, one unit step at fine 0, 12, 24, 36 and 48 over 20 ring cycles, at the screened quarter ends at drift mid and 13 cells off mid |
+| Smallest band overlap | 0.25 band steps | 2.18 (tt), 2.21 (ss), 2.18 (ff) | bench osc, each corner |
+| Hand-off residual (handoff_residual, and own rows handoff_random and handoff_frequency) | 1 fine unit at 3 sigma (own rows 0.5 unit each) | random part -0.0082 to +0.0087 units at 3 sigma (mean 0.0002, sigma 0.0028, 20 samples at tt); worst trade +0.087 (tt), +0.096 (ss), +0.102 units (ff) without mismatch | bench handoff: frequency form on nominal merged decks at each corner, checked node by node against the whole dco; capacitance form alone in each mismatch sample |
 | Divider miscounts, N = 16 to 22 at 0.76 and 1.16 GHz and the fastest band plus 5%, from the operating point | 0 | 0 at tt, ss and ff | bench div, each corner |
 | Divider miscounts from nine seeded power-up states (own row) | 0 | 0 at tt, ss and ff | bench div, each corner |
 | Static phase error | 20 ps at 3 sigma | -4.2 to +5.9 ps (mean 0.87 ps, sigma 1.67 ps) | bench pd, tt, 20 mismatch samples |
 | Static phase error without mismatch (own rows) | 8 ps | 1.05 (tt), -2.16 (ss), 4.45 (ff), -3.94 ps (ss at -40 C) | bench pd, each corner |
-| Power at 1.1 GHz, N = 22 | 22 mW | 19.15 mW (17.62 mW in the ring, its bias and the converter) | bench power, tt (band 65, merged search dco checked node by node against the whole dco) |
-| Lock, settling run (lock_typical, lock_every_corner) | settled | 1 at tt (524 cycles), ss (113) and ff (109), each from about 39 ps, starting at fine 24 | bench lock at each corner: behavioural oscillator and divider fitted to this run's transistor ring, with the transistor divider's duty, transistor detector and reference buffer, co-simulated txpll_logic started through its register port (Ki = Kp/64, 44 ppm) |
-| Lock, ten transistor cycles: wrong divider counts and corrections of the wrong sign | 0 and 0 | 0 and 0 at every corner (9 corrections judged at tt, ss and ff); the phase went from 61.0 to 19.3 ps (tt), 60.6 to 18.2 ps (ss) and 60.2 to 19.4 ps (ff), presets -5.6, +0.5 and +0.9 ppm off | bench lock at each corner: whole transistor loop with merged held units (checked node by node against the whole top in tests/test_lock_merge.py), co-simulated txpll_logic with the band lines held at the run's band until the logic puts it out, started in lock from a preset bracketed by two 20-cycle counts in the same deck, 50 steps a ring cycle |
-| Model against the ten cycles (model_agreement) | 20% | 2.71% (tt), 0.46% (ss), 0.23% (ff) | bench lock at each corner, txpll.lock_model's own merged dco block run |
+| Power at 1.1 GHz, N = 22 | 22 mW | 19.20 mW (17.67 mW in the ring, its bias and the converter) | bench power, tt (band 67, merged search dco checked node by node against the whole dco) |
+| Lock, settling run (lock_typical, lock_every_corner) | settled | 1 at tt (273 cycles), ss (71) and ff (26), each from about 39 ps, starting at fine 24 | bench lock at each corner: behavioural oscillator and divider fitted to this run's transistor ring, with the transistor divider's duty, transistor detector and reference buffer, co-simulated txpll_logic started through its register port (Ki = Kp/64, 44 ppm) |
+| Lock, ten transistor cycles: wrong divider counts and corrections of the wrong sign | 0 and 0 | 0 and 0 at every corner (10 corrections judged at tt, 9 at ss and ff); the phase went from 58.5 to 20.1 ps (tt), 60.4 to 16.6 ps (ss) and 59.7 to 14.4 ps (ff), presets -3.5, -0.3 and +13.5 ppm off | bench lock at each corner: whole transistor loop with merged held units (checked node by node against the whole top in tests/test_lock_merge.py), co-simulated txpll_logic with the band lines held at the run's band until the logic puts it out, started in lock from a preset bracketed by two 20-cycle counts in the same deck, 50 steps a ring cycle |
+| Model against the ten cycles (model_agreement) | 20% | 7.14% (tt), 0.02% (ss), 7.58% (ff) | bench lock at each corner, txpll.lock_model's own merged dco block run |
 | Model pull-in from every start phase (own row pull_in_every_phase) | 0 failures | 0 of 320 starts at tt, ss and ff | bench lock at each corner, txpll.model.pullin at the run's duty (0.499 to 0.500), gain and preset error (model) |
 | Logic outputs unknown after reset, drift write hazards | 0, 0 | 0, 0 | bench logic (Icarus) |
 | Self-checking logic bench (logic_bench) | 0 failures | 0 failures in 18 cases, including a million locked cycles, two calibration failures and eight cases of the Kp adaptation (from far low and far high Kp at each corner's noise, frozen through hand-offs, and off) | bench logic (cocotb and Icarus around a plant fed from the model) |
-| Integrated jitter, 10 kHz to 25 MHz | 15 ps (stretch 12) | 5.13 (tt), 5.64 (ss), 3.70 ps (ff) | bench loop, each corner, Kp adapted (register 0x0D at reset) and Ki = Kp/64; model estimate from simulated sensitivities and device noise |
-| Jitter-transfer bandwidth over bands | 0.6 to 2.5 MHz (plan: 5% inside) | 1.45 to 2.04 (tt), 1.86 to 2.26 (ss), 1.78 to 2.18 MHz (ff); the model's time-domain loop at the target band gives 1.23, 1.58 and 1.56 MHz where the linearisation at the same Kp gives 1.61, 2.05 and 1.92 | bench loop, each corner, Kp adapted, model (linearised at the loop's own jitter, as the specification defines the row) |
-| Peaking, reference spur, drift spare | 1 dB (plan: 0.9), -35 dBc, 10% | 0.79 / 0.68 / 0.70 dB, -95.8 / -91.9 / -106.8 dBc, 18.75 / 12.5 / 25% at tt / ss / ff | bench loop, each corner, model |
-| Losses of lock over temperature (drift_hold) | 0 | 0 at tt, ss and ff (longest runs 327, 132 and 282 against the run limit of 512) | bench loop, each corner, model, Kp adapted |
-| DCO phase noise at 1 MHz | budget -95 dBc/Hz | -97.6 (tt), -95.1 (ss), -100.4 dBc/Hz (ff) | txpll.noise inside bench loop, target band, fine 24, drift at mid |
-| Whole sign-off run | 60 minutes and 420 CPU-minutes on 8 cores | 34.7 minutes and 238.3 CPU-minutes with pytest beside it; the same commit took 85.3 minutes and 577 CPU-minutes on a slower 8-core machine in the fresh-clone run of the review of the rebuilt arrays (pending ci-time); the lock bench at ff ends the run | `.ci/run` on a fresh clone of c8743c8, no swap |
+| Integrated jitter, 10 kHz to 25 MHz | 15 ps (stretch 12) | 5.11 (tt), 5.37 (ss), 3.91 ps (ff) | bench loop, each corner, Kp adapted (register 0x0D at reset) and Ki = Kp/64; model estimate from simulated sensitivities and device noise |
+| Jitter-transfer bandwidth over bands | 0.6 to 2.5 MHz (plan: 5% inside) | 1.43 to 2.12 (tt), 1.90 to 2.39 (ss), 1.65 to 2.16 MHz (ff); the model's time-domain loop at the target band gives 1.24, 1.63 and 1.51 MHz where the linearisation at the same Kp gives 1.58, 2.14 and 1.80. The ss figure of 2.39 MHz sits 4.2% inside the row, not the plan's 5% (pending loop-bandwidth-margin) | bench loop, each corner, Kp adapted, model (linearised at the loop's own jitter, as the specification defines the row) |
+| Peaking, reference spur, drift spare | 1 dB (plan: 0.9), -35 dBc, 10% | 0.79 / 0.67 / 0.72 dB, -95.6 / -92.7 / -104.1 dBc, 93.75 / 87.5 / 93.75% at tt / ss / ff | bench loop, each corner, model |
+| Losses of lock over temperature (drift_hold) | 0 | 0 at tt, ss and ff (longest runs 288, 106 and 162 against the run limit of 512) | bench loop, each corner, model, Kp adapted, on the temperature curve of the xhigh_po card copy |
+| Ring frequency TC at the target band, drift rows' curve (own figure) | near zero, the resistor mix's aim | +4.4 (tt), +44.9 (ss), -23.2 ppm/K (ff) on the card copy; -640.7, -649.6 and -622.4 ppm/K on signoff's own header, whose xhigh_po body keeps no TC | bench loop, each corner, target deck at -40, the corner's and 125 C (0.31 of the load in xhigh_po body, 96 um pair) |
+| DCO phase noise at 1 MHz | budget -95 dBc/Hz | -97.7 (tt), -95.3 (ss), -100.0 dBc/Hz (ff) | txpll.noise inside bench loop, target band, fine 24, drift at mid |
+| Whole sign-off run | 60 minutes and 420 CPU-minutes on 8 cores | 45.9 minutes and 304.4 CPU-minutes with pytest beside it; c8743c8 took 34.7 minutes here and 85.3 minutes and 577 CPU-minutes on a slower 8-core machine (pending ci-time); the lock bench at ff ends the run | `.ci/run` on a fresh clone of 42495ed, no swap |
 
 The hand-off residual is judged in two halves, each at half of the specification's unit. The corner runs of the hand-off bench measure the systematic part in frequency (one drift cell against the sixteen fine units that the tracker trades, both directions, at the end of every band quarter), and each mismatch sample measures only the capacitance form, about a CPU-minute a sample. Their sum stays within the specification's one unit, which handoff_residual still judges on the samples. The kit's cards are quasi-static and leave out a gate capacitor's channel, so the osc bench simulates the channel of every band device that is on in each of its decks (a run-time copy of the kit's card with trnqsmod=1), and the reach, overlap and fine-gain rows are judged there. The loop gain adapts to the loop's own jitter (register 0x0D), so the jitter-transfer rows hold with the same margin at every corner. The tuning curve at tt (osc bench, schematic), the lock transient at tt and the phase noise by source at tt are in `doc/plots/`.
 
@@ -52,7 +53,7 @@ The hand-off residual is judged in two halves, each at half of the specification
 
 ![Phase noise by source at tt](doc/plots/phase_noise_tt.png)
 
-What is not built or not met yet is listed in `signoff/pending`: the monitor, the logic's OpenROAD flow, the oscillator layout, the four faults, the datasheet, the CI time, and the divider at the crossing of ss devices with the low passives, where the faster ring's top band plus 5% (1.77 GHz) is not counted.
+What is not built or not met yet is listed in `signoff/pending`: the monitor, the logic's OpenROAD flow, the oscillator layout, the four faults, the datasheet, the CI time, the plan's 5% margin on the highest jitter-transfer bandwidth at ss, and the divider at the crossing of ss devices with the low passives, where the faster ring's top band plus 5% (1.77 GHz) is not counted.
 
 ## Registers
 
@@ -126,7 +127,7 @@ Two commands do all set-up on a fresh machine (Debian packages, a Python venv un
 | `make lock` | The main job: the lock check at the typical corner (`signoff sim signoff/txpll.toml lock --corner tt`) |
 | `make test` | The tests: pytest over the measurement code, the model and the logic, beside `signoff run` on each configuration in `signoff/` (side by side, each logged to `build/signoff-NAME.log` and printed when it ends), then the pending list |
 
-One target runs each bench at tt: `make unit`, `make osc`, `make div`, `make pd`, `make power`, `make logic`. `make handoff` runs the hand-off bench as CI does (tt with its 20 mismatch samples, then ss and ff). `make loop` runs the loop bench (block measurements, ISF, .noise and the phase-domain model) at tt. Other runs outside CI are `make osc-full` (every band, and the local gains at every quarter end in all three drift states, at tt; `make osc-full OSC_CORNER=ss` at ss; about six CPU-hours a corner), `make crossings` (each block's shortest bench at the crossings of the specification's ranges, configuration `benches/crossings.toml`), and the core's own targets: `make core-flat` writes the oscillator core in the flat form that its extraction will take (nets x1/n as x1_n, devices renumbered, wire estimates as parasitic capacitors), `make core-forms` runs the osc, loop and lock benches at tt on the cell files and on that flat form, and `make core-lvs-schematic` writes the core's schematic for LVS without the wire estimates. A whole `.ci/run` took 34.7 minutes on eight cores on a fresh clone of c8743c8, and 85.3 minutes on a slower machine of eight cores, and the lock bench at ff ended both.
+One target runs each bench at tt: `make unit`, `make osc`, `make div`, `make pd`, `make power`, `make logic`. `make handoff` runs the hand-off bench as CI does (tt with its 20 mismatch samples, then ss and ff). `make loop` runs the loop bench (block measurements, ISF, .noise and the phase-domain model) at tt. Other runs outside CI are `make osc-full` (every band, and the local gains at every quarter end in all three drift states, at tt; `make osc-full OSC_CORNER=ss` at ss; about six CPU-hours a corner), `make crossings` (each block's shortest bench at the crossings of the specification's ranges, configuration `benches/crossings.toml`), and the core's own targets: `make core-flat` writes the oscillator core in the flat form that its extraction will take (nets x1/n as x1_n, devices renumbered, wire estimates as parasitic capacitors), `make core-forms` runs the osc, loop and lock benches at tt on the cell files and on that flat form, and `make core-lvs-schematic` writes the core's schematic for LVS without the wire estimates. A whole `.ci/run` took 45.9 minutes on eight cores on a fresh clone of 42495ed (c8743c8 took 85.3 minutes on a slower machine of eight cores), and the lock bench at ff ended it.
 
 The machine must already hold ngspice 45, Verilator, Icarus Verilog, `signoff` and the SKY130 PDK under `$PDK_ROOT`. Every package that the specification names is served here.
 
