@@ -154,6 +154,17 @@ $(CORE_LVS): cells/osc_core.spice cells/osc_stage.spice cells/fine_unit.spice tx
 
 core-lvs-schematic: $(CORE_LVS)
 
+# The drawn core, written by its klayout script
+PYTHON_EXE ?= /opt/eda/bin/python3
+CORE_GDS := build/gds/osc_core.gds
+
+$(CORE_GDS): layout/osc_core.py
+	mkdir -p $(@D)
+	$(PYTHON_EXE) layout/osc_core.py $@
+
+.PHONY: core-gds
+core-gds: $(CORE_GDS)
+
 core-forms: deps cosim $(CORE_FLAT)
 	@status=0; \
 	for bench in $(CORE_FORM_BENCHES); do \

@@ -1,0 +1,428 @@
+"""Oscillator core layout: three ring stages with their loads, and the fine array."""
+
+import sys
+
+import klayout.db as db
+
+# layers (GDS number, datatype)
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
+    "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20),
+    "via": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
+    "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44), "npc": (95, 20),
+    "rpm": (86, 20), "urpm": (79, 20), "polyres": (66, 13),
+}
+PINS = {"li": (67, 16), "met1": (68, 16), "met2": (69, 16), "met3": (70, 16)}
+LABELS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5)}
+GRID = 0.005
+
+RING = ["s1p", "s1n", "s2p", "s2n", "outp", "outn"]
+
+# fine unit frame
+UNIT_W = 12.70
+UNIT_H = 6.40
+CAP_L = 0.235
+GATE_L = 0.15
+GATE_PITCH = 0.70
+GROUP_ORIGIN = [None, 4.38, 7.22, 10.06]
+INV_X = 1.45
+SLOT_X = [0.50, 1.10, 1.70, 2.30]
+OUTP_X, OUTN_X = 2.90, 3.50
+
+# fine unit rows (bottom edge of each band)
+Y_OUTN_BUS, Y_OUTP_BUS = 0.26, 0.68
+Y_CAP = 1.10
+Y_CAP_JOIN = 1.60
+Y_PTAP = 1.92
+Y_NFET = 2.68
+Y_PAD_EH = 3.435
+Y_PAD_BIT = 3.90
+Y_JOG = 4.235
+Y_PFET = 4.50
+Y_NWELL = 4.20
+Y_NTAP = 5.74
+Y_VSS_RAIL, Y_VDD_RAIL = 2.125, 5.945
+TRACK_PITCH = 0.70
+TRACK_W = 0.40
+M2_W = 0.28
+
+
+def dbu(value):
+    nm = round(value * 1000)
+    if nm % 5:
+        raise ValueError(f"{value} um is off the 5 nm grid")
+    return nm
+
+
+class Pen:
+    """Draws boxes, cuts and pins into one cell, in um."""
+
+    def __init__(self, layout, cell):
+        self.layout = layout
+        self.cell = cell
+        self.index = {}
+
+    def layer(self, key):
+        if key not in self.index:
+            self.index[key] = self.layout.layer(*key)
+        return self.index[key]
+
+    def box(self, name, x1, y1, x2, y2):
+        key = LAYERS[name] if isinstance(name, str) else name
+        self.cell.shapes(self.layer(key)).insert(
+            db.Box(dbu(min(x1, x2)), dbu(min(y1, y2)), dbu(max(x1, x2)), dbu(max(y1, y2))))
+
+    def cut(self, name, x, y):
+        half = {"licon": 0.085, "mcon": 0.085, "via": 0.075, "via2": 0.10}[name]
+        self.box(name, x - half, y - half, x + half, y + half)
+
+    def pin(self, metal, x1, y1, x2, y2, text):
+        self.box(PINS[metal], x1, y1, x2, y2)
+        key = self.layer(PINS[metal])
+        trans = db.Trans(dbu((x1 + x2) / 2), dbu((y1 + y2) / 2))
+        self.cell.shapes(key).insert(db.Text(text, trans))
+
+    def li_to_met1(self, x, y):
+        self.cut("mcon", x, y)
+        self.box("met1", x - 0.16, y - 0.14, x + 0.16, y + 0.14)
+
+
+
+# fine unit
+
+def cap_strip(pen, x0, gates):
+    """Gate capacitors on one diffusion, gates "p" on outp and "n" on outn, every source and
+    drain contacted and joined by li above the strip."""
+    end, inner = 0.31, 0.33
+    width = 2 * end + len(gates) * CAP_L + (len(gates) - 1) * inner
+    pen.box("diff", x0, Y_CAP, x0 + width, Y_CAP + 0.42)
+    contacts = [x0 + 0.06 + 0.085]
+    lefts = []
+    x = x0 + end
+    for index, net in enumerate(gates):
+        lefts.append(x)
+        x += CAP_L
+        if index < len(gates) - 1:
+            contacts.append(x + 0.08 + 0.085)
+            x += inner
+    contacts.append(x + 0.08 + 0.085)
+    for cx in contacts:
+        pen.cut("licon", cx, Y_CAP + 0.21)
+        pen.box("li", cx - 0.085, Y_CAP + 0.045, cx + 0.085, Y_CAP_JOIN + 0.17)
+    pen.box("li", contacts[0] - 0.085, Y_CAP_JOIN, contacts[-1] + 0.085, Y_CAP_JOIN + 0.17)
+
+    # gate contacts on the outp or outn li bus below the strip
+    for left, net in zip(lefts, gates):
+        bus = Y_OUTP_BUS if net == "p" else Y_OUTN_BUS
+        pad_y = bus + 0.125
+        cx = left + 0.12
+        pen.box("poly", left, pad_y, left + CAP_L, Y_CAP + 0.42 + 0.13)
+        pen.box("poly", cx - 0.135, pad_y - 0.165, cx + 0.135, pad_y + 0.165)
+        pen.cut("licon", cx, pad_y)
+
+
+def gate_column(pen, x, n_bottom, p_top):
+    pen.box("poly", x, n_bottom - 0.13, x + GATE_L, p_top + 0.13)
+
+
+def poly_pad(pen, xc, y):
+    pen.box("poly", xc - 0.135, y - 0.165, xc + 0.135, y + 0.165)
+    pen.cut("licon", xc, y)
+    pen.box("li", xc - 0.085, y - 0.165, xc + 0.085, y + 0.165)
+    pen.li_to_met1(xc, y)
+
+
+def diff_contact(pen, xc, y):
+    pen.cut("licon", xc, y)
+    pen.box("li", xc - 0.085, y - 0.165, xc + 0.085, y + 0.165)
+
+
+def draw_unit(layout):
+    cell = layout.create_cell("fine_unit")
+    pen = Pen(layout, cell)
+    n_mid = Y_NFET + 0.21
+    p_mid = Y_PFET + 0.42
+    crossings = []
+
+    # gate capacitors, group 0 then groups 1 to 3
+    cap_strip(pen, 0.25, ["p", "n", "p", "n", "p", "n"])
+    for group in (1, 2, 3):
+        cap_strip(pen, GROUP_ORIGIN[group] + 0.40, ["p", "n"])
+    pen.box("li", 0.20, Y_OUTP_BUS, UNIT_W - 0.20, Y_OUTP_BUS + 0.25)
+    pen.box("li", 0.20, Y_OUTN_BUS, UNIT_W - 0.20, Y_OUTN_BUS + 0.25)
+    pen.li_to_met1(OUTP_X, Y_OUTP_BUS + 0.125)
+    pen.li_to_met1(OUTN_X, Y_OUTN_BUS + 0.125)
+    pen.cut("via", OUTP_X, Y_OUTP_BUS + 0.125)
+    pen.cut("via", OUTN_X, Y_OUTN_BUS + 0.125)
+
+    # group 0 inverter
+    gate = INV_X + 0.42
+    pen.box("diff", INV_X, Y_NFET, INV_X + 0.99, Y_NFET + 0.42)
+    pen.box("diff", INV_X, Y_PFET, INV_X + 0.99, Y_PFET + 0.84)
+    gate_column(pen, gate, Y_NFET, Y_PFET + 0.84)
+    poly_pad(pen, gate + 0.075, Y_PAD_BIT)
+    rail_x = INV_X + 0.145
+    out_x = gate + 0.15 + 0.19 + 0.085
+    diff_contact(pen, rail_x, n_mid)
+    diff_contact(pen, rail_x, p_mid)
+    diff_contact(pen, out_x, n_mid)
+    diff_contact(pen, out_x, p_mid)
+    pen.box("li", rail_x - 0.085, Y_PTAP + 0.04, rail_x + 0.085, n_mid)
+    pen.box("li", rail_x - 0.085, p_mid, rail_x + 0.085, Y_NTAP + 0.2)
+    pen.box("li", out_x - 0.085, Y_CAP_JOIN, out_x + 0.085, p_mid + 0.165)
+    crossings.append(out_x)
+
+    # groups 1 to 3: NAND/NOR gating
+    for group in (1, 2, 3):
+        ox = GROUP_ORIGIN[group]
+        gates = [ox + 0.42, ox + 1.12, ox + 1.82]
+        regions = [ox + 0.145, ox + 0.845, ox + 1.545, ox + 2.245]
+        pen.box("diff", ox, Y_NFET, ox + 2.39, Y_NFET + 0.42)
+        pen.box("diff", ox, Y_PFET, ox + 2.39, Y_PFET + 0.84)
+        for x in gates:
+            gate_column(pen, x, Y_NFET, Y_PFET + 0.84)
+        poly_pad(pen, gates[0] + 0.075, Y_PAD_EH)
+        poly_pad(pen, gates[1] + 0.075, Y_PAD_BIT)
+        poly_pad(pen, gates[2] + 0.075, Y_PAD_EH)
+        pen.cut("via", gates[0] + 0.075, Y_PAD_EH)
+        pen.cut("via", gates[2] + 0.075, Y_PAD_EH)
+
+        # nfets: vss | engage | mid | bit | sd | hold | vss
+        for index in (0, 2, 3):
+            diff_contact(pen, regions[index], n_mid)
+        for index in (0, 3):
+            pen.box("li", regions[index] - 0.085, Y_PTAP + 0.04, regions[index] + 0.085, n_mid)
+        # pfets: mid | engage | vdd | bit | mid | hold | sd
+        for index in range(4):
+            diff_contact(pen, regions[index], p_mid)
+        pen.box("li", regions[1] - 0.085, p_mid, regions[1] + 0.085, Y_NTAP + 0.2)
+        pen.cut("mcon", regions[0], p_mid)
+        pen.cut("mcon", regions[2], p_mid)
+        pen.box("met1", regions[0] - 0.145, p_mid - 0.14, regions[2] + 0.145, p_mid + 0.14)
+
+        # drive node from the capacitors through the nfet to the pfet
+        x = regions[2]
+        pen.box("li", x - 0.085, Y_CAP_JOIN, x + 0.085, Y_JOG + 0.17)
+        pen.box("li", x - 0.085, Y_JOG, regions[3] + 0.085, Y_JOG + 0.17)
+        pen.box("li", regions[3] - 0.085, Y_JOG, regions[3] + 0.085, p_mid)
+        crossings.append(x)
+
+    # bit line across the unit
+    pen.box("met1", 0.20, Y_PAD_BIT - 0.16, UNIT_W - 0.20, Y_PAD_BIT + 0.16)
+
+    # vss rail: p-tap strip, li broken where the drive nodes cross
+    pen.box("tap", 0, Y_PTAP, UNIT_W, Y_PTAP + 0.41)
+    pen.box("psdm", 0, Y_PTAP - 0.125, UNIT_W, Y_PTAP + 0.535)
+    rail = db.Region(db.Box(0, dbu(Y_PTAP + 0.04), dbu(UNIT_W), dbu(Y_PTAP + 0.37)))
+    for x in crossings:
+        rail -= db.Region(db.Box(dbu(x - 0.255), 0, dbu(x + 0.255), dbu(UNIT_H)))
+    cell.shapes(pen.layer(LAYERS["li"])).insert(rail)
+    for x in rail_contacts(rail):
+        pen.cut("licon", x, Y_VSS_RAIL)
+        pen.cut("mcon", x, Y_VSS_RAIL)
+    pen.box("met1", 0, Y_VSS_RAIL - 0.225, UNIT_W, Y_VSS_RAIL + 0.225)
+
+    # vdd rail: n-tap strip
+    pen.box("tap", 0, Y_NTAP, UNIT_W, Y_NTAP + 0.41)
+    pen.box("nsdm", 0, Y_NTAP - 0.125, UNIT_W, Y_NTAP + 0.535)
+    pen.box("li", 0, Y_NTAP + 0.04, UNIT_W, Y_NTAP + 0.37)
+    x = 0.25
+    while x < UNIT_W:
+        pen.cut("licon", x, Y_VDD_RAIL)
+        pen.cut("mcon", x, Y_VDD_RAIL)
+        x += 0.5
+    pen.box("met1", 0, Y_VDD_RAIL - 0.225, UNIT_W, Y_VDD_RAIL + 0.225)
+
+    # wells and implants
+    pen.box("nwell", 0, Y_NWELL, UNIT_W, Y_NTAP + 0.59)
+    pen.box("nsdm", 0, Y_CAP - 0.125, UNIT_W, Y_CAP + 0.545)
+    pen.box("nsdm", 0, Y_NFET - 0.125, UNIT_W, Y_NFET + 0.545)
+    pen.box("psdm", 0, Y_PFET - 0.125, UNIT_W, Y_PFET + 1.04)
+    pen.box("lvtn", 0, Y_CAP - 0.18, UNIT_W, Y_CAP + 0.60)
+    pen.box("npc", 0, Y_OUTN_BUS - 0.06, UNIT_W, Y_OUTP_BUS + 0.31)
+    pen.box("npc", 0, Y_PAD_EH - 0.185, UNIT_W, Y_PAD_BIT + 0.185)
+    return cell
+
+
+def rail_contacts(rail):
+    """Contact positions on a 0.5 um pitch where the li rail covers them by 0.08 across."""
+    keep = rail.sized(-dbu(0.165), 0, 2)
+    spots = []
+    x = 0.25
+    while x < UNIT_W:
+        probe = db.Region(db.Box(dbu(x) - 1, dbu(Y_VSS_RAIL) - 1, dbu(x) + 1, dbu(Y_VSS_RAIL) + 1))
+        if (probe - keep).is_empty():
+            spots.append(x)
+        x += 0.5
+    return spots
+
+
+# fine array
+
+def track_y(index):
+    return 0.35 + TRACK_PITCH * index
+
+
+def ring_track(net):
+    return track_y(3 + RING.index(net))
+
+
+class Array:
+    """Four rows of twelve units with their tracks, straps, guard ring and ring bus."""
+
+    def __init__(self, pen, rows=4, cols=12):
+        self.pen = pen
+        self.rows = rows
+        self.cols = cols
+        self.width = cols * UNIT_W
+        self.height = rows * UNIT_H
+        self.strap_left = [-2.2 - 0.6 * n for n in range(6)]
+        self.strap_right = [self.width + 2.2 + 0.6 * n for n in range(6)]
+        self.therm_x = [-5.8 - 0.6 * k for k in range(6)]
+        self.left = -9.4
+        self.right = self.width + 5.6
+        self.bottom = -2.4
+        self.bus_y = [self.height + 2.4 + 0.8 * n for n in range(6)]
+
+    def vline(self, x, y1, y2, y1_cut="via", y2_cut="via"):
+        """met2 between two ends, each a new via or via2, one drawn elsewhere ("on via",
+        "on via2"), or a bare end (None)."""
+        ext = {"via": 0.16, "via2": 0.185, "on via": 0.16, "on via2": 0.185, None: 0.0}
+        low, high = (y1, y1_cut), (y2, y2_cut)
+        if y1 > y2:
+            low, high = high, low
+        self.pen.box("met2", x - M2_W / 2, low[0] - ext[low[1]], x + M2_W / 2, high[0] + ext[high[1]])
+        for y, cut in (low, high):
+            if cut in ("via", "via2"):
+                self.pen.cut(cut, x, y)
+
+    def track(self, y, x1, x2):
+        self.pen.box("met3", x1, y - TRACK_W / 2, x2, y + TRACK_W / 2)
+
+    def draw(self, unit):
+        pen = self.pen
+        for row in range(self.rows):
+            for col in range(self.cols):
+                pen.cell.insert(db.CellInstArray(unit.cell_index(),
+                                                 db.Trans(dbu(col * UNIT_W), dbu(row * UNIT_H))))
+                self.straps(row, col)
+            self.row_lines(row)
+        self.guard_ring()
+        self.bus()
+
+    def preset_on(self, row):
+        return row < 2
+
+    def straps(self, row, col):
+        ux, uy = col * UNIT_W, row * UNIT_H
+        stage = col % 3
+        self.vline(ux + OUTP_X, uy + Y_OUTP_BUS + 0.125, uy + ring_track(RING[2 * stage]),
+                   "on via", "via2")
+        self.vline(ux + OUTN_X, uy + Y_OUTN_BUS + 0.125, uy + ring_track(RING[2 * stage + 1]),
+                   "on via", "via2")
+        for group in (1, 2, 3):
+            engage_x = ux + GROUP_ORIGIN[group] + 0.495
+            hold_x = ux + GROUP_ORIGIN[group] + 1.895
+            pad = uy + Y_PAD_EH
+            therm = uy + track_y(group - 1)
+            if self.preset_on(row):
+                self.vline(engage_x, pad, uy + Y_VDD_RAIL, "on via", "via")
+                self.vline(hold_x, pad, therm, "on via", "via2")
+            else:
+                self.vline(engage_x, pad, therm, "on via", "via2")
+                self.vline(hold_x, pad, uy + Y_VSS_RAIL, "on via", "via")
+
+        # bit line down to the bottom edge
+        x = ux + SLOT_X[row]
+        self.vline(x, uy + Y_PAD_BIT, self.bottom, "via", None)
+        bit = row * self.cols + col
+        pen = self.pen
+        pen.pin("met2", x - 0.1, self.bottom + 0.05, x + 0.1, self.bottom + 0.35, f"fine_{bit}")
+
+    def row_lines(self, row):
+        pen = self.pen
+        uy = row * UNIT_H
+        for net in RING:
+            self.track(uy + ring_track(net), self.strap_left[-1] - 0.3, self.strap_right[-1] + 0.3)
+        for group in (1, 2, 3):
+            name = f"therm_{group}_b" if self.preset_on(row) else f"therm_{group}"
+            column = self.therm_x[group - 1 + (0 if self.preset_on(row) else 3)]
+            y = uy + track_y(group - 1)
+            self.track(y, self.left, self.width)
+            if row % 2 == 0:
+                pen.pin("met3", self.left + 0.05, y - 0.15, self.left + 0.35, y + 0.15, name)
+                if row + 1 < self.rows:
+                    self.vline(column, y, y + UNIT_H, "via2", "via2")
+
+        # n-taps at the row ends need the well 0.18 around them
+        pen.box("nwell", -0.3, uy + Y_NWELL, self.width + 0.3, uy + Y_NTAP + 0.59)
+
+        # rails: vss to the guard ring, vdd to its join column inside the ring
+        pen.box("met1", -1.4, uy + Y_VSS_RAIL - 0.225, self.width + 1.4, uy + Y_VSS_RAIL + 0.225)
+        pen.box("met1", -0.71, uy + Y_VDD_RAIL - 0.225, self.width, uy + Y_VDD_RAIL + 0.225)
+        if 0 < row < self.rows - 1:
+            pen.cut("via", -0.55, uy + Y_VDD_RAIL)
+        if row == 0:
+            pen.pin("met1", -0.5, Y_VDD_RAIL - 0.15, -0.1, Y_VDD_RAIL + 0.15, "vdd")
+
+        # ring tracks joined to the bus at both ends
+        if row > 0:
+            for n, net in enumerate(RING):
+                for x in (self.strap_left[n], self.strap_right[n]):
+                    pen.cut("via2", x, uy + ring_track(net))
+
+    def guard_ring(self):
+        pen = self.pen
+        x1, y1, x2, y2 = -1.6, -1.6, self.width + 1.6, self.height + 1.6
+        sides = [(x1, y1, x2, y1 + 0.41), (x1, y2 - 0.41, x2, y2),
+                 (x1, y1, x1 + 0.41, y2), (x2 - 0.41, y1, x2, y2)]
+        for bx1, by1, bx2, by2 in sides:
+            pen.box("tap", bx1, by1, bx2, by2)
+            pen.box("psdm", bx1 - 0.125, by1 - 0.125, bx2 + 0.125, by2 + 0.125)
+            pen.box("li", bx1 + 0.04, by1 + 0.04, bx2 - 0.04, by2 - 0.04)
+            pen.box("met1", bx1 - 0.02, by1 - 0.02, bx2 + 0.02, by2 + 0.02)
+        for bx1, by1, bx2, by2 in sides:
+            horizontal = bx2 - bx1 > by2 - by1
+            length = (bx2 - bx1) if horizontal else (by2 - by1)
+            start = 0.3 if horizontal else 0.8
+            count = int((length - 2 * start) / 0.5) + 1
+            for k in range(count):
+                t = start + 0.5 * k
+                x = bx1 + t if horizontal else (bx1 + bx2) / 2
+                y = (by1 + by2) / 2 if horizontal else by1 + t
+                pen.cut("licon", x, y)
+                pen.cut("mcon", x, y)
+        pen.pin("met1", x1 + 0.05, self.height / 2, x1 + 0.35, self.height / 2 + 0.3, "vss")
+
+        # vdd join inside the ring
+        self.vline(-0.55, Y_VDD_RAIL, (self.rows - 1) * UNIT_H + Y_VDD_RAIL, "via", "via")
+
+    def bus(self):
+        pen = self.pen
+        for n, net in enumerate(RING):
+            y = self.bus_y[n]
+            self.track(y, self.left, self.right)
+            pen.pin("met3", self.left + 0.05, y - 0.15, self.left + 0.35, y + 0.15, net)
+            for x in (self.strap_left[n], self.strap_right[n]):
+                self.vline(x, ring_track(net), y, "via2", "via2")
+
+
+def build(path, rows=4, cols=12):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("osc_core")
+    unit = draw_unit(layout)
+    Array(Pen(layout, top), rows, cols).draw(unit)
+    top.flatten(-1, True)
+    box = top.bbox()
+    top.transform(db.Trans(-box.left, -box.bottom))
+    layout.write(path)
+    return top.bbox()
+
+
+def main(path):
+    build(path)
+
+
+if __name__ == "__main__":
+    main(sys.argv[1])
