@@ -26,11 +26,10 @@ GATE_L = 0.15
 GATE_PITCH = 0.70
 GROUP_ORIGIN = [None, 4.38, 7.22, 10.06]
 INV_X = 1.45
-SLOT_X = [0.50, 1.10, 1.70, 2.30]
-OUTP_X, OUTN_X = 2.90, 3.50
+OUTP_X, OUTN_X = 0.55, 3.60
 
 # fine unit rows (bottom edge of each band)
-Y_OUTN_BUS, Y_OUTP_BUS = 0.26, 0.68
+Y_OUTN_BUS, Y_OUTP_BUS = 0.05, 0.68
 Y_CAP = 1.10
 Y_CAP_JOIN = 1.60
 Y_PTAP = 1.92
@@ -263,12 +262,13 @@ def track_y(index):
     return 0.35 + TRACK_PITCH * index
 
 
-def ring_track(net):
-    return track_y(3 + RING.index(net))
+def slot_x(row):
+    """Bit line of the unit in this row: group 0's free column, then the bit gates' columns."""
+    return 2.10 if row == 0 else GROUP_ORIGIN[row] + 1.195
 
 
 class Array:
-    """Four rows of twelve units with their tracks, straps, guard ring and ring bus."""
+    """Four rows of twelve units with their therm tracks, straps, guard ring and ring bus."""
 
     def __init__(self, pen, rows=4, cols=12):
         self.pen = pen
@@ -276,13 +276,11 @@ class Array:
         self.cols = cols
         self.width = cols * UNIT_W
         self.height = rows * UNIT_H
-        self.strap_left = [-2.2 - 0.6 * n for n in range(6)]
-        self.strap_right = [self.width + 2.2 + 0.6 * n for n in range(6)]
-        self.therm_x = [-5.8 - 0.6 * k for k in range(6)]
-        self.left = -9.4
-        self.right = self.width + 5.6
+        self.therm_x = [-2.2 - 0.6 * k for k in range(6)]
+        self.left = -5.8
+        self.right = self.width + 1.6
         self.bottom = -2.4
-        self.bus_y = [self.height + 2.4 + 0.8 * n for n in range(6)]
+        self.bus_y = [self.height + 2.4 + 2.0 * n for n in range(len(RING))]
 
     def vline(self, x, y1, y2, y1_cut="via", y2_cut="via"):
         """met2 between two ends, each a new via or via2, one drawn elsewhere ("on via",
@@ -307,19 +305,24 @@ class Array:
                                                  db.Trans(dbu(col * UNIT_W), dbu(row * UNIT_H))))
                 self.straps(row, col)
             self.row_lines(row)
+        for col in range(self.cols):
+            self.ring_columns(col)
         self.guard_ring()
         self.bus()
 
     def preset_on(self, row):
         return row < 2
 
+    def ring_columns(self, col):
+        """Every unit of a column loads one stage, so its outputs rise straight to the bus."""
+        ux = col * UNIT_W
+        stage = col % 3
+        for x, bus, net in ((OUTP_X, Y_OUTP_BUS, RING[2 * stage]),
+                            (OUTN_X, Y_OUTN_BUS, RING[2 * stage + 1])):
+            self.vline(ux + x, bus + 0.125, self.bus_y[RING.index(net)], "on via", "via2")
+
     def straps(self, row, col):
         ux, uy = col * UNIT_W, row * UNIT_H
-        stage = col % 3
-        self.vline(ux + OUTP_X, uy + Y_OUTP_BUS + 0.125, uy + ring_track(RING[2 * stage]),
-                   "on via", "via2")
-        self.vline(ux + OUTN_X, uy + Y_OUTN_BUS + 0.125, uy + ring_track(RING[2 * stage + 1]),
-                   "on via", "via2")
         for group in (1, 2, 3):
             engage_x = ux + GROUP_ORIGIN[group] + 0.495
             hold_x = ux + GROUP_ORIGIN[group] + 1.895
@@ -333,7 +336,7 @@ class Array:
                 self.vline(hold_x, pad, uy + Y_VSS_RAIL, "on via", "via")
 
         # bit line down to the bottom edge
-        x = ux + SLOT_X[row]
+        x = ux + slot_x(row)
         self.vline(x, uy + Y_PAD_BIT, self.bottom, "via", None)
         bit = row * self.cols + col
         pen = self.pen
@@ -342,8 +345,6 @@ class Array:
     def row_lines(self, row):
         pen = self.pen
         uy = row * UNIT_H
-        for net in RING:
-            self.track(uy + ring_track(net), self.strap_left[-1] - 0.3, self.strap_right[-1] + 0.3)
         for group in (1, 2, 3):
             name = f"therm_{group}_b" if self.preset_on(row) else f"therm_{group}"
             column = self.therm_x[group - 1 + (0 if self.preset_on(row) else 3)]
@@ -365,11 +366,6 @@ class Array:
         if row == 0:
             pen.pin("met1", -0.5, Y_VDD_RAIL - 0.15, -0.1, Y_VDD_RAIL + 0.15, "vdd")
 
-        # ring tracks joined to the bus at both ends
-        if row > 0:
-            for n, net in enumerate(RING):
-                for x in (self.strap_left[n], self.strap_right[n]):
-                    pen.cut("via2", x, uy + ring_track(net))
 
     def guard_ring(self):
         pen = self.pen
@@ -403,8 +399,6 @@ class Array:
             y = self.bus_y[n]
             self.track(y, self.left, self.right)
             pen.pin("met3", self.left + 0.05, y - 0.15, self.left + 0.35, y + 0.15, net)
-            for x in (self.strap_left[n], self.strap_right[n]):
-                self.vline(x, ring_track(net), y, "via2", "via2")
 
 
 def build(path, rows=4, cols=12):
