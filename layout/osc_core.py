@@ -308,7 +308,6 @@ class Array:
         for col in range(self.cols):
             self.ring_columns(col)
         self.guard_ring()
-        self.bus()
 
     def preset_on(self, row):
         return row < 2
@@ -393,20 +392,112 @@ class Array:
         # vdd join inside the ring
         self.vline(-0.55, Y_VDD_RAIL, (self.rows - 1) * UNIT_H + Y_VDD_RAIL, "via", "via")
 
-    def bus(self):
-        pen = self.pen
-        for n, net in enumerate(RING):
-            y = self.bus_y[n]
-            self.track(y, self.left, self.right)
-            pen.pin("met3", self.left + 0.05, y - 0.15, self.left + 0.35, y + 0.15, net)
+    def ring_columns_taps(self):
+        taps = {net: [] for net in RING}
+        for col in range(self.cols):
+            stage = col % 3
+            taps[RING[2 * stage]].append(col * UNIT_W + OUTP_X)
+            taps[RING[2 * stage + 1]].append(col * UNIT_W + OUTN_X)
+        return taps
 
 
-def build(path, rows=4, cols=12):
+# ring bus and stages
+
+STAGE_NETS = [
+    {"inp": "outn", "inn": "outp", "outp": "s1p", "outn": "s1n"},
+    {"inp": "s1p", "inn": "s1n", "outp": "s2p", "outn": "s2n"},
+    {"inp": "s2p", "inn": "s2n", "outp": "outp", "outn": "outn"},
+]
+BUS = RING + ["nbias"]
+VSS_JOINS = [6.0, 14.0, 26.0, 34.0]
+
+
+def centre_x(box):
+    return round((box.left + box.right) / 2 / GRID) * GRID
+
+
+def clear_of(x, others, gap=0.5):
+    return all(abs(x - other) >= gap for other in others)
+
+
+def stage_origin(array, stage_width, pins):
+    """Left edge of the three stages, as near the array's centre as keeps every riser through
+    the bus clear of the array's columns."""
+    columns = [x for xs in array.ring_columns_taps().values() for x in xs]
+    risers = [centre_x(pins[name][1]) for name in ("inp", "inn", "outp", "outn", "nbias")]
+    centre = (array.width - 3 * stage_width) / 2
+    for step in range(400):
+        x0 = round((centre + (step // 2) * 0.05 * (1 if step % 2 else -1)) / GRID) * GRID
+        if all(clear_of(x0 + k * stage_width + x, columns) for k in range(3) for x in risers):
+            return x0
+    raise ValueError("no stage position clears the array's columns")
+
+
+def vss_joins(sx, taken):
+    """vss risers near their nominal places, moved off the columns and stubs around them."""
+    joins = []
+    for nominal in VSS_JOINS:
+        for step in range(60):
+            x = round((sx + nominal + (step // 2) * 0.1 * (1 if step % 2 else -1)) / GRID) * GRID
+            if clear_of(x, taken):
+                joins.append(x)
+                break
+    return joins
+
+
+def assemble(pen, array, stage=None, pins=None):
+    """Ring bus over the array, and the three stages above it with their risers."""
+    taps = array.ring_columns_taps()
+    bus_y = dict(zip(BUS, array.bus_y + [array.bus_y[-1] + 2.0]))
+    if stage is not None:
+        taps["nbias"] = []
+        width = pins["vdd"][1].right - pins["vdd"][1].left
+        x0 = stage_origin(array, width, pins)
+        y0 = bus_y["nbias"] + 1.0
+        columns = [x for xs in taps.values() for x in xs]
+        for k, nets in enumerate(STAGE_NETS):
+            sx = x0 + k * width
+            pen.cell.insert(db.CellInstArray(stage.cell_index(), db.Trans(dbu(sx), dbu(y0))))
+            for pin, net in list(nets.items()) + [("nbias", "nbias")]:
+                x = sx + centre_x(pins[pin][1])
+                pen.box("met2", x - 0.15, bus_y[net] - 0.185, x + 0.15, y0 + 0.3)
+                pen.cut("via2", x, bus_y[net])
+                taps[net].append(x)
+
+            # vss from the guard ring to the stage's bottom rail
+            rail = y0 + (pins["vss"][1].bottom + pins["vss"][1].top) / 2
+            stubs = [sx + centre_x(box) for _, box in pins.values()]
+            for x in vss_joins(sx, columns + stubs):
+                array.vline(x, array.height + 1.395, rail, "via", "via2")
+
+        # vdd from the array's join column to the stages' top rail
+        rail = pins["vdd"][1]
+        top = y0 + (rail.bottom + rail.top) / 2
+        array.vline(-0.55, (array.rows - 1) * UNIT_H + Y_VDD_RAIL, top, "on via", "via2")
+        pen.box("met3", -0.75, y0 + rail.bottom, x0, y0 + rail.top)
+
+    for net, xs in taps.items():
+        if not xs:
+            continue
+        y = bus_y[net]
+        left = array.left if net == "nbias" else min(xs) - 0.3
+        array.track(y, left, max(xs) + 0.3)
+        pen.pin("met3", left + 0.05, y - 0.15, left + 0.35, y + 0.15, net)
+
+
+def build(path, rows=4, cols=12, draw_stage=None):
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell("osc_core")
     unit = draw_unit(layout)
-    Array(Pen(layout, top), rows, cols).draw(unit)
+    pen = Pen(layout, top)
+    array = Array(pen, rows, cols)
+    array.draw(unit)
+    if draw_stage:
+        stage, pins = draw_stage(layout)
+        assemble(pen, array, stage, pins)
+    else:
+        assemble(pen, array)
     top.flatten(-1, True)
     box = top.bbox()
     top.transform(db.Trans(-box.left, -box.bottom))
