@@ -20,7 +20,7 @@ RING = ["s1p", "s1n", "s2p", "s2n", "outp", "outn"]
 
 # fine unit frame
 UNIT_W = 12.70
-UNIT_H = 6.40
+UNIT_H = 6.65
 CAP_L = 0.235
 GATE_L = 0.15
 GATE_PITCH = 0.70
@@ -29,18 +29,18 @@ INV_X = 1.45
 OUTP_X, OUTN_X = 0.55, 3.60
 
 # fine unit rows (bottom edge of each band)
-Y_OUTN_BUS, Y_OUTP_BUS = 0.05, 0.68
-Y_CAP = 1.10
-Y_CAP_JOIN = 1.60
-Y_PTAP = 1.92
-Y_NFET = 2.68
-Y_PAD_EH = 3.435
-Y_PAD_BIT = 3.90
-Y_JOG = 4.235
-Y_PFET = 4.50
-Y_NWELL = 4.20
-Y_NTAP = 5.74
-Y_VSS_RAIL, Y_VDD_RAIL = 2.125, 5.945
+Y_OUTN_BUS, Y_OUTP_BUS = 0.25, 0.90
+Y_CAP = 1.35
+Y_CAP_JOIN = 1.85
+Y_PTAP = 2.17
+Y_NFET = 2.93
+Y_PAD_EH = 3.685
+Y_PAD_BIT = 4.15
+Y_JOG = 4.485
+Y_PFET = 4.75
+Y_NWELL = 4.45
+Y_NTAP = 5.99
+Y_VSS_RAIL, Y_VDD_RAIL = Y_PTAP + 0.205, Y_NTAP + 0.205
 TRACK_PITCH = 0.70
 TRACK_W = 0.40
 M2_W = 0.28
@@ -111,6 +111,7 @@ def cap_strip(pen, x0, gates):
     pen.box("li", contacts[0] - 0.085, Y_CAP_JOIN, contacts[-1] + 0.085, Y_CAP_JOIN + 0.17)
 
     # gate contacts on the outp or outn li bus below the strip
+    pads = {"p": [], "n": []}
     for left, net in zip(lefts, gates):
         bus = Y_OUTP_BUS if net == "p" else Y_OUTN_BUS
         pad_y = bus + 0.125
@@ -118,6 +119,8 @@ def cap_strip(pen, x0, gates):
         pen.box("poly", left, pad_y, left + CAP_L, Y_CAP + 0.42 + 0.13)
         pen.box("poly", cx - 0.135, pad_y - 0.165, cx + 0.135, pad_y + 0.165)
         pen.cut("licon", cx, pad_y)
+        pads[net].append(cx)
+    return pads
 
 
 def gate_column(pen, x, n_bottom, p_top):
@@ -144,11 +147,16 @@ def draw_unit(layout):
     crossings = []
 
     # gate capacitors, group 0 then groups 1 to 3
-    cap_strip(pen, 0.25, ["p", "n", "p", "n", "p", "n"])
+    pads = cap_strip(pen, 0.25, ["p", "n", "p", "n", "p", "n"])
     for group in (1, 2, 3):
-        cap_strip(pen, GROUP_ORIGIN[group] + 0.40, ["p", "n"])
-    pen.box("li", 0.20, Y_OUTP_BUS, UNIT_W - 0.20, Y_OUTP_BUS + 0.25)
-    pen.box("li", 0.20, Y_OUTN_BUS, UNIT_W - 0.20, Y_OUTN_BUS + 0.25)
+        more = cap_strip(pen, GROUP_ORIGIN[group] + 0.40, ["p", "n"])
+        for net in pads:
+            pads[net] += more[net]
+
+    # li buses only as long as their gates and riser need
+    for net, x, y in (("p", OUTP_X, Y_OUTP_BUS), ("n", OUTN_X, Y_OUTN_BUS)):
+        xs = pads[net] + [x]
+        pen.box("li", min(xs) - 0.165, y, max(xs) + 0.165, y + 0.25)
     pen.li_to_met1(OUTP_X, Y_OUTP_BUS + 0.125)
     pen.li_to_met1(OUTN_X, Y_OUTN_BUS + 0.125)
     pen.cut("via", OUTP_X, Y_OUTP_BUS + 0.125)
