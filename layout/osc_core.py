@@ -20,7 +20,6 @@ RING = ["s1p", "s1n", "s2p", "s2n", "outp", "outn"]
 
 # fine unit frame
 UNIT_W = 12.70
-UNIT_H = 6.65
 CAP_L = 0.235
 GATE_L = 0.15
 GATE_PITCH = 0.70
@@ -28,19 +27,21 @@ GROUP_ORIGIN = [None, 4.38, 7.22, 10.06]
 INV_X = 1.45
 OUTP_X, OUTN_X = 0.55, 3.60
 
-# fine unit rows (bottom edge of each band)
-Y_OUTN_BUS, Y_OUTP_BUS = 0.25, 0.90
-Y_CAP = 1.35
-Y_CAP_JOIN = 1.85
-Y_PTAP = 2.17
-Y_NFET = 2.93
-Y_PAD_EH = 3.685
-Y_PAD_BIT = 4.15
-Y_JOG = 4.485
-Y_PFET = 4.75
-Y_NWELL = 4.45
-Y_NTAP = 5.99
+# fine unit rows (bottom edges, and centres of pads and rails)
+Y_OUTP_BUS = 0.25
+Y_CAP = 0.66
+Y_OUTN_BUS = Y_CAP + 0.57
+Y_SD_STUB = Y_CAP + 1.075
+Y_PTAP = Y_CAP + 1.30
+Y_NFET = Y_PTAP + 0.76
+Y_PAD_EH = Y_NFET + 0.755
+Y_PAD_BIT = Y_NFET + 1.22
+Y_JOG = Y_NFET + 1.555
+Y_PFET = Y_NFET + 1.82
+Y_NWELL = Y_PFET - 0.30
+Y_NTAP = Y_PFET + 1.24
 Y_VSS_RAIL, Y_VDD_RAIL = Y_PTAP + 0.205, Y_NTAP + 0.205
+UNIT_H = Y_NTAP + 0.66
 TRACK_PITCH = 0.70
 TRACK_W = 0.40
 M2_W = 0.28
@@ -107,20 +108,31 @@ def cap_strip(pen, x0, gates):
     contacts.append(x + 0.08 + 0.085)
     for cx in contacts:
         pen.cut("licon", cx, Y_CAP + 0.21)
-        pen.box("li", cx - 0.085, Y_CAP + 0.045, cx + 0.085, Y_CAP_JOIN + 0.17)
-    pen.box("li", contacts[0] - 0.085, Y_CAP_JOIN, contacts[-1] + 0.085, Y_CAP_JOIN + 0.17)
+        pen.box("li", cx - 0.085, Y_CAP + 0.045, cx + 0.085, Y_CAP + 0.375)
+        pen.cut("mcon", cx, Y_CAP + 0.21)
+    pen.box("met1", contacts[0] - 0.145, Y_CAP + 0.07, contacts[-1] + 0.145, Y_CAP + 0.35)
 
-    # gate contacts on the outp or outn li bus below the strip
+    # outp gates contacted below the strip, outn gates above it, so their buses stay apart
     pads = {"p": [], "n": []}
     for left, net in zip(lefts, gates):
-        bus = Y_OUTP_BUS if net == "p" else Y_OUTN_BUS
-        pad_y = bus + 0.125
         cx = left + 0.12
-        pen.box("poly", left, pad_y, left + CAP_L, Y_CAP + 0.42 + 0.13)
+        if net == "p":
+            pad_y = Y_OUTP_BUS + 0.125
+            pen.box("poly", left, pad_y, left + CAP_L, Y_CAP + 0.42 + 0.13)
+        else:
+            pad_y = Y_OUTN_BUS + 0.125
+            pen.box("poly", left, Y_CAP - 0.13, left + CAP_L, pad_y)
         pen.box("poly", cx - 0.135, pad_y - 0.165, cx + 0.135, pad_y + 0.165)
         pen.cut("licon", cx, pad_y)
         pads[net].append(cx)
     return pads
+
+
+def drive_riser(pen, x, top):
+    """Drive node from the capacitors' met1 join over the outn bus into li up to top."""
+    pen.box("met1", x - 0.145, Y_CAP + 0.07, x + 0.145, Y_SD_STUB + 0.145)
+    pen.cut("mcon", x, Y_SD_STUB)
+    pen.box("li", x - 0.085, Y_SD_STUB - 0.085, x + 0.085, top)
 
 
 def gate_column(pen, x, n_bottom, p_top):
@@ -147,7 +159,7 @@ def draw_unit(layout):
     crossings = []
 
     # gate capacitors, group 0 then groups 1 to 3
-    pads = cap_strip(pen, 0.25, ["p", "n", "p", "n", "p", "n"])
+    pads = cap_strip(pen, 0.25, ["p", "p", "p", "n", "n", "n"])
     for group in (1, 2, 3):
         more = cap_strip(pen, GROUP_ORIGIN[group] + 0.40, ["p", "n"])
         for net in pads:
@@ -176,7 +188,7 @@ def draw_unit(layout):
     diff_contact(pen, out_x, p_mid)
     pen.box("li", rail_x - 0.085, Y_PTAP + 0.04, rail_x + 0.085, n_mid)
     pen.box("li", rail_x - 0.085, p_mid, rail_x + 0.085, Y_NTAP + 0.2)
-    pen.box("li", out_x - 0.085, Y_CAP_JOIN, out_x + 0.085, p_mid + 0.165)
+    drive_riser(pen, out_x, p_mid + 0.165)
     crossings.append(out_x)
 
     # groups 1 to 3: NAND/NOR gating
@@ -209,7 +221,7 @@ def draw_unit(layout):
 
         # drive node from the capacitors through the nfet to the pfet
         x = regions[2]
-        pen.box("li", x - 0.085, Y_CAP_JOIN, x + 0.085, Y_JOG + 0.17)
+        drive_riser(pen, x, Y_JOG + 0.17)
         pen.box("li", x - 0.085, Y_JOG, regions[3] + 0.085, Y_JOG + 0.17)
         pen.box("li", regions[3] - 0.085, Y_JOG, regions[3] + 0.085, p_mid)
         crossings.append(x)
@@ -227,7 +239,7 @@ def draw_unit(layout):
     for x in rail_contacts(rail):
         pen.cut("licon", x, Y_VSS_RAIL)
         pen.cut("mcon", x, Y_VSS_RAIL)
-    pen.box("met1", 0, Y_VSS_RAIL - 0.225, UNIT_W, Y_VSS_RAIL + 0.225)
+    pen.box("met1", 0, Y_VSS_RAIL - 0.145, UNIT_W, Y_VSS_RAIL + 0.145)
 
     # vdd rail: n-tap strip
     pen.box("tap", 0, Y_NTAP, UNIT_W, Y_NTAP + 0.41)
@@ -246,7 +258,8 @@ def draw_unit(layout):
     pen.box("nsdm", 0, Y_NFET - 0.125, UNIT_W, Y_NFET + 0.545)
     pen.box("psdm", 0, Y_PFET - 0.125, UNIT_W, Y_PFET + 1.04)
     pen.box("lvtn", 0, Y_CAP - 0.18, UNIT_W, Y_CAP + 0.60)
-    pen.box("npc", 0, Y_OUTN_BUS - 0.06, UNIT_W, Y_OUTP_BUS + 0.31)
+    pen.box("npc", 0, Y_OUTP_BUS - 0.06, UNIT_W, Y_OUTP_BUS + 0.31)
+    pen.box("npc", 0, Y_OUTN_BUS - 0.06, UNIT_W, Y_OUTN_BUS + 0.31)
     pen.box("npc", 0, Y_PAD_EH - 0.185, UNIT_W, Y_PAD_BIT + 0.185)
     return cell
 
@@ -366,7 +379,7 @@ class Array:
         pen.box("nwell", -0.3, uy + Y_NWELL, self.width + 0.3, uy + Y_NTAP + 0.59)
 
         # rails: vss to the guard ring, vdd to its join column inside the ring
-        pen.box("met1", -1.4, uy + Y_VSS_RAIL - 0.225, self.width + 1.4, uy + Y_VSS_RAIL + 0.225)
+        pen.box("met1", -1.4, uy + Y_VSS_RAIL - 0.145, self.width + 1.4, uy + Y_VSS_RAIL + 0.145)
         pen.box("met1", -0.71, uy + Y_VDD_RAIL - 0.225, self.width, uy + Y_VDD_RAIL + 0.225)
         if 0 < row < self.rows - 1:
             pen.cut("via", -0.55, uy + Y_VDD_RAIL)
