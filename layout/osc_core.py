@@ -88,6 +88,295 @@ class Pen:
 
 
 
+# ring stage
+
+def _snap(value):
+    return int(round(value / GRID)) * round(GRID * 1000)
+
+
+class StagePainter:
+    def __init__(self, layout, cell):
+        self.cell = cell
+        self.index = {name: layout.layer(*spec) for name, spec in LAYERS.items()}
+
+    def box(self, layer, x1, y1, x2, y2):
+        shape = db.Box(_snap(min(x1, x2)), _snap(min(y1, y2)), _snap(max(x1, x2)), _snap(max(y1, y2)))
+        self.cell.shapes(self.index[layer]).insert(shape)
+
+    def square(self, layer, x, y, size):
+        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    @staticmethod
+    def places(low, high, size, space, margin):
+        """Centres of cuts of one size spread evenly between low and high."""
+        pitch = size + space
+        count = max(1, int((high - low - 2 * margin - size) / pitch + 1e-6) + 1)
+        start = (low + high) / 2 - (count - 1) * pitch / 2
+        return [start + k * pitch for k in range(count)]
+
+    def column(self, layer, x, low, high, size, space, margin):
+        for y in self.places(low, high, size, space, margin):
+            self.square(layer, x, y, size)
+
+    def row(self, layer, y, low, high, size, space, margin):
+        for x in self.places(low, high, size, space, margin):
+            self.square(layer, x, y, size)
+
+    def strip(self, x, low, high, metal_low=None, metal_high=None):
+        """Contacted source or drain strip, with met1 from metal_low to metal_high if given."""
+        centres = self.places(low, high, 0.17, 0.17, 0.06)
+        for y in centres:
+            self.square("licon", x, y, 0.17)
+        li_low, li_high = centres[0] - 0.165, centres[-1] + 0.165
+        self.box("li", x - 0.085, li_low, x + 0.085, li_high)
+        if metal_low is None:
+            return li_high
+        cuts = self.places(li_low, li_high, 0.17, 0.19, 0.0)
+        for y in cuts:
+            self.square("mcon", x, y, 0.17)
+        metal_low = min(metal_low, cuts[0] - 0.145)
+        metal_high = max(metal_high, cuts[-1] + 0.145)
+        self.box("met1", x - 0.115, metal_low, x + 0.115, metal_high)
+
+    def via(self, x, y):
+        """met1 pad with one via to met2."""
+        self.box("met1", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
+        self.square("via", x, y, 0.15)
+
+    def via2(self, x, y):
+        self.box("met2", x - 0.15, y - 0.185, x + 0.15, y + 0.185)
+        self.square("via2", x, y, 0.2)
+        self.box("met3", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+
+    def met2_bus(self, x1, x2, y):
+        self.box("met2", x1, y - 0.16, x2, y + 0.16)
+
+
+def _stage_fingers(paint, x0, y0, height, length, pattern, gate_pads, drain_tops, source_bottom):
+    """A row of two-finger units that share their source strips.
+
+    pattern names the group of each unit. A unit's gates are joined by a contacted poly bar
+    under its drain, whose li1 drops to a via at the group's height in gate_pads. Its drain
+    rises to the group's drain_tops, given as (height, via), and every source strip runs down
+    in met1 to source_bottom.
+    """
+    strip = 0.3
+    pitch = 2 * (strip + length)
+    y1 = y0 + height
+    centres = {side: [] for side in set(pattern)}
+    for unit, side in enumerate(pattern):
+        left = x0 + unit * pitch
+        centre = left + strip + length + strip / 2
+        centres[side].append(centre)
+        for gate in (left + strip, left + 2 * strip + length):
+            paint.box("poly", gate, y0 - 0.55, gate + length, y1 + 0.15)
+        paint.box("poly", left + strip, y0 - 0.55, left + pitch, y0 - 0.28)
+        paint.square("licon", centre, y0 - 0.415, 0.17)
+        pad = gate_pads[side]
+        paint.box("li", centre - 0.085, pad - 0.16, centre + 0.085, y0 - 0.25)
+        paint.square("mcon", centre, pad, 0.17)
+        paint.via(centre, pad)
+        top, via = drain_tops[side]
+        if via:
+            # li1 alone over the drain keeps met1 off the source strips beside it, and its
+            # resistance only adds to the drain side of the device
+            li_high = paint.strip(centre, y0, y1)
+            paint.box("li", centre - 0.085, li_high - 0.1, centre + 0.085, y1 + 0.795)
+            for y in (y1 + 0.35, y1 + 0.71):
+                paint.square("mcon", centre, y, 0.17)
+            paint.box("met1", centre - 0.115, y1 + 0.205, centre + 0.115, top + 0.16)
+            paint.via(centre, top)
+        else:
+            paint.strip(centre, y0, y1, y0, top)
+    for unit in range(len(pattern) + 1):
+        paint.strip(x0 + unit * pitch + strip / 2, y0, y1, source_bottom, y1)
+    width = len(pattern) * pitch + strip
+    paint.box("diff", x0, y0, x0 + width, y1)
+    paint.box("npc", x0, y0 - 0.6, x0 + width, y0 - 0.23)
+    return width, centres
+
+
+def _stage_resistor(paint, x, y, width, length):
+    """One poly resistor strip with contacted heads; returns the li1 boxes of its bottom and top heads."""
+    head = 2.08
+    top = y + 2 * head + length
+    paint.box("poly", x, y, x + width, top)
+    paint.box("polyres", x, y + head, x + width, y + head + length)
+    slots = int((width - 0.16 + 0.52) / 0.71)
+    span = slots * 0.19 + (slots - 1) * 0.52
+    first = x + (width - span) / 2
+    for k in range(slots):
+        left = first + k * 0.71
+        paint.box("licon", left, y + 0.08, left + 0.19, y + head)
+        paint.box("licon", left, top - head, left + 0.19, top - 0.08)
+    heads = [(x, y, x + width, y + head + 0.08), (x, top - head - 0.08, x + width, top)]
+    for x1, y1, x2, y2 in heads:
+        paint.box("li", x1, y1, x2, y2)
+        paint.row("mcon", (y1 + y2) / 2, x1, x2, 0.17, 0.33, 0.15)
+    return heads
+
+
+def _stage_bar(paint, heads, left=None, right=None):
+    """met1 over a set of heads (li1 boxes), stretched to left or right; returns its centre height."""
+    x1 = min(head[0] for head in heads) if left is None else left
+    x2 = max(head[2] for head in heads) if right is None else right
+    y1 = min(head[1] + head[3] for head in heads) / 2 - 0.225
+    y2 = max(head[1] + head[3] for head in heads) / 2 + 0.225
+    paint.box("met1", x1, y1, x2, y2)
+    return (y1 + y2) / 2
+
+
+def draw_stage(layout):
+    """One CML stage of the ring (osc_stage without its wiring): lvt pair, tail and poly loads.
+    Returns the cell and its pins as {name: (metal, DBox)}. The origin is at the lower left.
+    inp inn outp outn and nbias are met2 stubs ending on the bottom edge, and vss and vdd are
+    met3 rails along the bottom and the top, across the whole width so that stages abut.
+    """
+    cell = layout.create_cell("osc_stage")
+    paint = StagePainter(layout, cell)
+    width = 40.0
+    centre = width / 2
+
+    # stub and spine columns, mirrored
+    x_outn, x_inp = 1.0, 3.0
+    x_outp, x_inn = width - x_outn, width - x_inp
+
+    # rows of the devices: each pair of met2 buses swaps tracks at the centre, so that the
+    # left half of one side mirrors the right half of the other
+    vss_rail = (0.4, 2.4)
+    ring_bottom = 2.8
+    nbias_bus = 4.0
+    tail_y0, tail_bus = 5.0, (10.6, 11.2)
+    gate_tracks = (11.9, 12.9)
+    pair_y0 = 13.9
+    drain_tracks = (18.6, 19.8)
+    ring_middle = 20.4
+
+    # tail: 32 fingers of 5 by 0.5
+    tail_units = 16
+    tail_x0 = centre - (tail_units * 1.6 + 0.3) / 2
+    tail_width, tail_centres = _stage_fingers(
+        paint, tail_x0, tail_y0, 5.0, 0.5, "t" * tail_units, {"t": nbias_bus},
+        {"t": (tail_bus[1], False)}, ring_bottom)
+    paint.met2_bus(min(tail_centres["t"]) - 0.2, max(tail_centres["t"]) + 0.2, nbias_bus)
+    paint.box("met1", tail_x0, tail_bus[0], tail_x0 + tail_width, tail_bus[1])
+
+    # input pair: 48 fingers of 4 by 0.15 in a common-centroid order whose right half mirrors
+    # the left with the sides exchanged (a drives outn from inp, b drives outp from inn)
+    order = "abbabaab" * 3
+    pattern = [side + ("l" if unit < len(order) // 2 else "r") for unit, side in enumerate(order)]
+    track_of = {"bl": 0, "ar": 0, "al": 1, "br": 1}
+    pair_x0 = centre - (len(order) * 0.9 + 0.3) / 2
+    pair_width, pair_centres = _stage_fingers(
+        paint, pair_x0, pair_y0, 4.0, 0.15, pattern,
+        {key: gate_tracks[track] for key, track in track_of.items()},
+        {key: (drain_tracks[track], True) for key, track in track_of.items()}, tail_bus[0])
+    paint.box("lvtn", pair_x0 - 0.4, pair_y0 - 0.4, pair_x0 + pair_width + 0.4, pair_y0 + 4.4)
+    paint.box("nsdm", tail_x0 - 0.25, tail_y0 - 0.2, tail_x0 + tail_width + 0.25, pair_y0 + 4.2)
+    for tracks, x_a, x_b in ((gate_tracks, x_inp, x_inn), (drain_tracks, x_outn, x_outp)):
+        low, high = tracks
+        # b changes track in met2, a jumps over it in met3
+        paint.met2_bus(x_a - 0.15, centre - 0.3, high)
+        paint.met2_bus(min(pair_centres["bl"]) - 0.2, centre + 0.15, low)
+        paint.box("met2", centre - 0.15, low - 0.16, centre + 0.15, high + 0.16)
+        paint.met2_bus(centre - 0.15, x_b + 0.15, high)
+        paint.met2_bus(centre + 0.4, max(pair_centres["ar"]) + 0.2, low)
+        paint.via2(centre - 0.6, high)
+        paint.via2(centre + 0.6, low)
+        paint.box("met3", centre - 0.8, low - 0.2, centre + 0.8, high + 0.2)
+
+    # loads, left half for outn and its mirror for outp: two rows of three xhigh_po strips,
+    # then one xhigh_po strip beside the two high_po strips. Every out head but one faces the
+    # pair or its neighbour, and the gap under the top row keeps urpm and rpm 0.84 apart.
+    xhigh, high = (5.73, 1.13), (4.05, 1.54)
+    rows = [ring_middle + 0.5 + 0.6]
+    rows.append(rows[0] + xhigh[1] + 4.16 + 0.3)
+    rows.append(rows[1] + xhigh[1] + 4.16 + 1.24)
+    ring_top = rows[2] + high[1] + 4.16 + 0.6
+    vdd_rail = (ring_top + 0.8, ring_top + 2.8)
+    for mirror, spine in ((False, x_outn), (True, x_outp)):
+        def at(x, strip_width=0.0):
+            return width - x - strip_width if mirror else x
+
+        lower = [_stage_resistor(paint, at(1.5 + k * 5.94, xhigh[0]), y, *xhigh)
+                 for y in rows[:2] for k in range(3)]
+        single = _stage_resistor(paint, at(1.5, xhigh[0]), rows[2], *xhigh)
+        pair = [_stage_resistor(paint, at(x, high[0]), rows[2], *high) for x in (8.47, 12.73)]
+
+        def reach(x, outward):
+            return {("left" if outward != mirror else "right"): at(x)}
+
+        out_bars = [_stage_bar(paint, [heads[0] for heads in lower[:3]], **reach(x_outn - 0.13, True)),
+                    _stage_bar(paint, [heads[1] for heads in lower[3:]], **reach(x_outn - 0.13, True)),
+                    _stage_bar(paint, [single[0]], **reach(x_outn - 0.13, True))]
+        mid_bars = [_stage_bar(paint, [heads[1] for heads in lower[:3]] + [heads[0] for heads in lower[3:]]),
+                    _stage_bar(paint, [heads[0] for heads in pair], **reach(7.72, True))]
+        link = _stage_bar(paint, [single[1]], **reach(7.98, False))
+        vdd_bar = _stage_bar(paint, [heads[1] for heads in pair])
+        for y in out_bars:
+            paint.square("via", spine, y, 0.15)
+        paint.box("met2", spine - 0.15, 0.0, spine + 0.15, out_bars[-1] + 0.2)
+        for x in (at(15.7), at(16.3)):
+            paint.box("met2", x - 0.15, mid_bars[0] - 0.2, x + 0.15, mid_bars[1] + 0.2)
+            for y in mid_bars:
+                paint.square("via", x, y, 0.15)
+        paint.box("met2", at(7.85) - 0.15, mid_bars[1] - 0.2, at(7.85) + 0.15, link + 0.2)
+        for y in (mid_bars[1], link):
+            paint.square("via", at(7.85), y, 0.15)
+        for x in (at(9.5), at(12.6), at(15.7)):
+            paint.square("via", x, vdd_bar, 0.15)
+            paint.box("met2", x - 0.15, vdd_bar - 0.2, x + 0.15, vdd_rail[1] - 0.2)
+            paint.via2(x, vdd_rail[1] - 0.4)
+        paint.box("urpm", at(1.3, 18.01), rows[0] - 0.2, at(1.3, 18.01) + 18.01, rows[1] + 5.49)
+        paint.box("urpm", at(1.3, 6.13), rows[2] - 0.2, at(1.3, 6.13) + 6.13, rows[2] + 5.49)
+        paint.box("rpm", at(8.27, 8.71), rows[2] - 0.2, at(8.27, 8.71) + 8.71, rows[2] + 5.9)
+    paint.box("npc", 1.405, rows[0] - 0.095, width - 1.405, rows[2] + 5.795)
+
+    # stubs
+    paint.box("met2", x_inp - 0.15, 0.0, x_inp + 0.15, gate_tracks[1] + 0.16)
+    paint.box("met2", x_inn - 0.15, 0.0, x_inn + 0.15, gate_tracks[1] + 0.16)
+    paint.box("met2", centre - 0.15, 0.0, centre + 0.15, nbias_bus + 0.16)
+
+    # guard ring of p-taps, tied to vss along the bottom
+    left, right = 0.2, width - 0.2
+    across = (ring_bottom, ring_middle, ring_top)
+    for y in across:
+        paint.box("tap", left, y, right, y + 0.5)
+        paint.box("li", left, y, right, y + 0.5)
+        paint.row("licon", y + 0.25, left, right, 0.17, 0.33, 0.08)
+    for x in (left, right - 0.5):
+        paint.box("tap", x, ring_bottom, x + 0.5, ring_top + 0.5)
+        paint.box("li", x, ring_bottom, x + 0.5, ring_top + 0.5)
+        for low, high in zip(across, across[1:]):
+            paint.column("licon", x + 0.25, low + 0.5, high, 0.17, 0.33, 0.2)
+    paint.box("met1", left, ring_bottom, right, ring_bottom + 0.5)
+    paint.row("mcon", ring_bottom + 0.25, left, right, 0.17, 0.33, 0.08)
+    for x in (4.0, 8.0, 12.0, 16.0, 24.0, 28.0, 32.0, 36.0):
+        paint.square("via", x, ring_bottom + 0.25, 0.15)
+        paint.box("met2", x - 0.15, vss_rail[1] - 0.4, x + 0.15, ring_bottom + 0.5)
+        paint.via2(x, vss_rail[1] - 0.2)
+    paint.box("psdm", 0.0, ring_bottom - 0.125, width, ring_bottom + 0.625)
+    paint.box("psdm", 0.0, ring_bottom - 0.125, left + 0.625, ring_middle)
+    paint.box("psdm", right - 0.625, ring_bottom - 0.125, width, ring_middle)
+    paint.box("psdm", 0.0, ring_middle - 0.125, width, ring_top + 0.625)
+
+    # rails
+    paint.box("met3", 0.0, vss_rail[0], width, vss_rail[1])
+    paint.box("met3", 0.0, vdd_rail[0], width, vdd_rail[1])
+
+    def stub(x):
+        return db.DBox(x - 0.15, 0.0, x + 0.15, 0.3)
+
+    pins = {
+        "inp": ("met2", stub(x_inp)), "inn": ("met2", stub(x_inn)),
+        "outp": ("met2", stub(x_outp)), "outn": ("met2", stub(x_outn)),
+        "nbias": ("met2", stub(centre)),
+        "vss": ("met3", db.DBox(0.0, vss_rail[0], width, vss_rail[1])),
+        "vdd": ("met3", db.DBox(0.0, vdd_rail[0], width, vdd_rail[1])),
+    }
+    return cell, pins
+
+
 # fine unit
 
 def cap_strip(pen, x0, gates):
@@ -506,7 +795,7 @@ def assemble(pen, array, stage=None, pins=None):
         pen.pin("met3", left + 0.05, y - 0.15, left + 0.35, y + 0.15, net)
 
 
-def build(path, rows=4, cols=12, draw_stage=None):
+def build(path, rows=4, cols=12, stages=True):
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell("osc_core")
@@ -514,7 +803,7 @@ def build(path, rows=4, cols=12, draw_stage=None):
     pen = Pen(layout, top)
     array = Array(pen, rows, cols)
     array.draw(unit)
-    if draw_stage:
+    if stages:
         stage, pins = draw_stage(layout)
         assemble(pen, array, stage, pins)
     else:
