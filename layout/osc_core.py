@@ -19,11 +19,16 @@ GRID = 0.005
 RING = ["s1p", "s1n", "s2p", "s2n", "outp", "outn"]
 
 # fine unit frame
-UNIT_W = 12.70
+UNIT_W = 11.50
 CAP_L = 0.235
 GATE_L = 0.15
 GATE_PITCH = 0.70
-GROUP_ORIGIN = [None, 4.38, 7.22, 10.06]
+GROUP_ORIGIN = [None, 4.38, 6.78, 9.18]
+GROUP_W = 2.05
+
+# gating columns inside a group: engage, bit and hold gates, and the contact of each diffusion
+GATE_LEFT = (0.30, 0.90, 1.60)
+REGION_X = (0.145, 0.675, 1.325, 1.905)
 INV_X = 1.45
 OUTP_X, OUTN_X = 0.55, 3.60
 
@@ -483,10 +488,10 @@ def draw_unit(layout):
     # groups 1 to 3: NAND/NOR gating
     for group in (1, 2, 3):
         ox = GROUP_ORIGIN[group]
-        gates = [ox + 0.42, ox + 1.12, ox + 1.82]
-        regions = [ox + 0.145, ox + 0.845, ox + 1.545, ox + 2.245]
-        pen.box("diff", ox, Y_NFET, ox + 2.39, Y_NFET + 0.42)
-        pen.box("diff", ox, Y_PFET, ox + 2.39, Y_PFET + 0.84)
+        gates = [ox + x for x in GATE_LEFT]
+        regions = [ox + x for x in REGION_X]
+        pen.box("diff", ox, Y_NFET, ox + GROUP_W, Y_NFET + 0.42)
+        pen.box("diff", ox, Y_PFET, ox + GROUP_W, Y_PFET + 0.84)
         for x in gates:
             gate_column(pen, x, Y_NFET, Y_PFET + 0.84)
         poly_pad(pen, gates[0] + 0.075, Y_PAD_EH)
@@ -574,7 +579,7 @@ def track_y(index):
 
 def slot_x(row):
     """Bit line of the unit in this row: group 0's free column, then the bit gates' columns."""
-    return 2.10 if row == 0 else GROUP_ORIGIN[row] + 1.195
+    return 2.10 if row == 0 else GROUP_ORIGIN[row] + GATE_LEFT[1] + 0.075
 
 
 class Array:
@@ -633,8 +638,8 @@ class Array:
     def straps(self, row, col):
         ux, uy = col * UNIT_W, row * UNIT_H
         for group in (1, 2, 3):
-            engage_x = ux + GROUP_ORIGIN[group] + 0.495
-            hold_x = ux + GROUP_ORIGIN[group] + 1.895
+            engage_x = ux + GROUP_ORIGIN[group] + GATE_LEFT[0] + 0.075
+            hold_x = ux + GROUP_ORIGIN[group] + GATE_LEFT[2] + 0.075
             pad = uy + Y_PAD_EH
             therm = uy + track_y(group - 1)
             if self.preset_on(row):
