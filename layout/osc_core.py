@@ -18,11 +18,10 @@ GRID = 0.005
 
 RING = ["s1p", "s1n", "s2p", "s2n", "outp", "outn"]
 
-# fine unit frame
+# fine unit
 UNIT_W = 11.50
 CAP_L = 0.235
 GATE_L = 0.15
-GATE_PITCH = 0.70
 GROUP_ORIGIN = [None, 4.38, 6.78, 9.18]
 GROUP_W = 2.05
 
@@ -386,7 +385,7 @@ def draw_stage(layout):
 
 def cap_strip(pen, x0, gates):
     """Gate capacitors on one diffusion, gates "p" on outp and "n" on outn, every source and
-    drain contacted and joined by li above the strip."""
+    drain contacted and joined in met1 over the strip."""
     end, inner = 0.31, 0.33
     width = 2 * end + len(gates) * CAP_L + (len(gates) - 1) * inner
     pen.box("diff", x0, Y_CAP, x0 + width, Y_CAP + 0.42)
@@ -583,7 +582,7 @@ def slot_x(row):
 
 
 class Array:
-    """Four rows of twelve units with their therm tracks, straps, guard ring and ring bus."""
+    """Four rows of twelve units with their therm tracks, straps, ring columns and guard ring."""
 
     def __init__(self, pen, rows=4, cols=12):
         self.pen = pen
@@ -593,7 +592,6 @@ class Array:
         self.height = rows * UNIT_H
         self.therm_x = [-2.2 - 0.6 * k for k in range(6)]
         self.left = -5.8
-        self.right = self.width + 1.6
         self.bottom = -2.4
         self.bus_y = [self.height + 2.4 + 2.0 * n for n in range(len(RING))]
 
@@ -604,7 +602,8 @@ class Array:
         low, high = (y1, y1_cut), (y2, y2_cut)
         if y1 > y2:
             low, high = high, low
-        self.pen.box("met2", x - M2_W / 2, low[0] - ext[low[1]], x + M2_W / 2, high[0] + ext[high[1]])
+        self.pen.box("met2", x - M2_W / 2, low[0] - ext[low[1]],
+                     x + M2_W / 2, high[0] + ext[high[1]])
         for y, cut in (low, high):
             if cut in ("via", "via2"):
                 self.pen.cut(cut, x, y)
@@ -679,7 +678,6 @@ class Array:
             pen.cut("via", -0.55, uy + Y_VDD_RAIL)
         if row == 0:
             pen.pin("met1", -0.5, Y_VDD_RAIL - 0.15, -0.1, Y_VDD_RAIL + 0.15, "vdd")
-
 
     def guard_ring(self):
         pen = self.pen
@@ -781,7 +779,8 @@ def assemble(pen, array, stage=None, pins=None):
 
             # vss from the guard ring to the stage's bottom rail
             rail = y0 + (pins["vss"][1].bottom + pins["vss"][1].top) / 2
-            stubs = [sx + centre_x(box) for _, box in pins.values()]
+            stubs = [sx + centre_x(pins[name][1])
+                     for name in ("inp", "inn", "outp", "outn", "nbias")]
             for x in vss_joins(sx, columns + stubs):
                 array.vline(x, array.height + 1.395, rail, "via", "via2")
 
