@@ -784,11 +784,16 @@ def assemble(pen, array, stage=None, pins=None):
             for x in vss_joins(sx, columns + stubs):
                 array.vline(x, array.height + 1.395, rail, "via", "via2")
 
-        # vdd from the array's join column to the stages' top rail
+        # vdd from the array's join column to the stages' top rail, both rails out to the
+        # left edge for their port texts
         rail = pins["vdd"][1]
         top = y0 + (rail.bottom + rail.top) / 2
         array.vline(-0.55, (array.rows - 1) * UNIT_H + Y_VDD_RAIL, top, "on via", "via2")
-        pen.box("met3", -0.75, y0 + rail.bottom, x0, y0 + rail.top)
+        for name in ("vdd", "vss"):
+            rail = pins[name][1]
+            y = y0 + (rail.bottom + rail.top) / 2
+            pen.box("met3", array.left, y - 0.5, x0, y + 0.5)
+            pen.pin("met3", array.left + 0.05, y - 0.15, array.left + 0.35, y + 0.15, name)
 
     for net, xs in taps.items():
         if not xs:
