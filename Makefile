@@ -15,6 +15,9 @@ SIGNOFF_JOBS ?= 10
 SIGNOFF_WORKERS ?= 1
 SIGNOFF_HEAVY ?= 3
 RTL := $(wildcard rtl/*.sv rtl/*.v)
+PYTHON_EXE ?= /opt/eda/bin/python3
+CORE_GDS := build/gds/osc_core.gds
+CORE_LVS := build/core/osc_core.lvs.spice
 
 .PHONY: all deps cosim lock test pytest test-rtl signoff pending unit osc osc-full div pd power handoff loop logic band-channel core-flat core-lvs-schematic core-forms plots clean
 
@@ -55,7 +58,7 @@ test-rtl: deps
 
 # Configurations run side by side, each into its own log, which is printed when its run
 # ends. In series the core's checks would come before the lock bench, which ends the run.
-signoff:
+signoff: $(CORE_GDS) $(CORE_LVS)
 	@mkdir -p build; status=0; declare -A runs; \
 	for config in $(CONFIGS); do \
 	  log=build/signoff-$$(basename $$config .toml).log; \
@@ -147,23 +150,22 @@ $(CORE_FLAT): cells/osc_core.spice cells/osc_stage.spice cells/fine_unit.spice t
 core-flat: $(CORE_FLAT)
 
 # The core's schematic for LVS, without the wire estimates that its extraction replaces
-CORE_LVS := build/core/osc_core.lvs.spice
-
 $(CORE_LVS): cells/osc_core.spice cells/osc_stage.spice cells/fine_unit.spice txpll/core.py | deps
 	python3 -m txpll.core --lvs cells/osc_core.spice cells/osc_stage.spice cells/fine_unit.spice --out $@
 
 core-lvs-schematic: $(CORE_LVS)
 
 # The drawn core, written by its klayout script
-PYTHON_EXE ?= /opt/eda/bin/python3
-CORE_GDS := build/gds/osc_core.gds
-
 $(CORE_GDS): layout/osc_core.py
 	mkdir -p $(@D)
 	$(PYTHON_EXE) layout/osc_core.py $@
 
-.PHONY: core-gds
+.PHONY: core-gds core-png
 core-gds: $(CORE_GDS)
+
+# The layout's picture in the docs
+core-png: $(CORE_GDS)
+	$(PYTHON_EXE) layout/plot.py $(CORE_GDS) doc/plots/osc_core_layout.png
 
 core-forms: deps cosim $(CORE_FLAT)
 	@status=0; \
