@@ -8,6 +8,7 @@ export TMPDIR ?= /tmp
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM := build/cosim/txpll_logic_cosim.so
+CORE_LVS := build/core/osc_core.lvs.spice
 # Bench runs at once in each configuration's sign-off run, each with one ngspice process at
 # a time. Most decks are merged and hold about 1 GB, and at most three decks of the whole dco
 # (about 3.5 GB each) run together, which keeps the run in memory without swap.
@@ -16,7 +17,7 @@ SIGNOFF_WORKERS ?= 1
 SIGNOFF_HEAVY ?= 3
 RTL := $(wildcard rtl/*.sv rtl/*.v)
 
-.PHONY: all deps cosim lock test pytest test-rtl signoff pending unit osc osc-full div pd power handoff loop logic band-channel core-flat core-lvs-schematic core-forms plots clean
+.PHONY: all deps cosim lock test pytest test-rtl signoff pending unit osc osc-full div pd power handoff loop logic band-channel core-flat core-lvs-schematic core-forms core-reach plots clean
 
 all: lock
 
@@ -55,7 +56,7 @@ test-rtl: deps
 
 # Configurations run side by side, each into its own log, which is printed when its run
 # ends. In series the core's checks would come before the lock bench, which ends the run.
-signoff:
+signoff: $(CORE_LVS)
 	@mkdir -p build; status=0; declare -A runs; \
 	for config in $(CONFIGS); do \
 	  log=build/signoff-$$(basename $$config .toml).log; \
@@ -147,12 +148,16 @@ $(CORE_FLAT): cells/osc_core.spice cells/osc_stage.spice cells/fine_unit.spice t
 core-flat: $(CORE_FLAT)
 
 # The core's schematic for LVS, without the wire estimates that its extraction replaces
-CORE_LVS := build/core/osc_core.lvs.spice
-
 $(CORE_LVS): cells/osc_core.spice cells/osc_stage.spice cells/fine_unit.spice txpll/core.py | deps
 	python3 -m txpll.core --lvs cells/osc_core.spice cells/osc_stage.spice cells/fine_unit.spice --out $@
 
 core-lvs-schematic: $(CORE_LVS)
+
+# The core bench at tt on the drawn core's extraction, or on its LVS schematic with
+# CORE_REACH_FLAGS=--schematic
+CORE_REACH_FLAGS ?=
+core-reach: deps $(CORE_LVS)
+	signoff sim signoff/core.toml core --corner tt $(CORE_REACH_FLAGS)
 
 core-forms: deps cosim $(CORE_FLAT)
 	@status=0; \

@@ -5,7 +5,6 @@ from __future__ import annotations
 import argparse
 import csv
 import dataclasses
-import importlib.util
 import math
 import re
 import sys
@@ -14,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from txpll import merge, osc, spice
+from txpll import merge, osc, scripts, spice
 from txpll.report import cpu_minutes, figure
 
 OSC_BENCH = Path(__file__).with_name("osc.py")
@@ -78,12 +77,7 @@ class ChannelError(ValueError):
 
 
 def load_osc_bench():
-    specification = importlib.util.spec_from_file_location("osc_bench", OSC_BENCH)
-    module = importlib.util.module_from_spec(specification)
-    # dataclasses look their module up by name
-    sys.modules[specification.name] = module
-    specification.loader.exec_module(module)
-    return module
+    return scripts.load(OSC_BENCH, "osc_bench")
 
 
 # Derived band arrays
