@@ -19,6 +19,8 @@ from txpll import merge, spice
 
 CORE = "osc_core"
 LINE = re.compile(r"fine_(\d+)$")
+# a net inside an instance, named by its path (xs1_tail, xf5_sd_0)
+NAMED = re.compile(r"x[a-z0-9]+_", re.IGNORECASE)
 COUNTS = ("m", "mult")
 
 
@@ -229,8 +231,10 @@ class Unit:
     def role(self, net):
         if net == self.line:
             return "@line"
-        if net in self.nets:
+        if net in self.nets and net.startswith(self.prefix):
             return "@" + net[len(self.prefix):]
+        if net in self.nets:
+            return "?" + net
         return net
 
     def signature(self):
@@ -241,7 +245,12 @@ class Unit:
 
 def units(core: FlatCore, prefix="xf"):
     """{unit number: Unit}: unit k owns its line fine_k and every net named xfk_..., and every
-    kit device on one of them."""
+    kit device on one of them.
+
+    A net that the extraction left unnamed (no port, and no instance path such as xs1_tail)
+    goes to the unit whose devices reach it, because LVS matched it to one of that unit's own
+    nets. Its name differs from unit to unit, so such a unit forms a class of its own.
+    """
     found = {}
     for number, line in core.unit_lines().items():
         found[number] = Unit(number, line, f"{prefix}{number}_", {line})
@@ -252,12 +261,33 @@ def units(core: FlatCore, prefix="xf"):
                 if net == unit.line or net.startswith(unit.prefix):
                     unit.nets.add(net)
                     owner[net] = unit.number
-    for element in core.elements:
-        if element.letter != "x":
-            continue
+
+    devices = [element for element in core.elements if element.letter == "x"]
+    ports = set(core.ports) | {"0"}
+    adopted = set()
+    growing = True
+    while growing:
+        growing = False
+        for element in devices:
+            owners = {owner[net] for net in element.nets if net in owner}
+            if len(owners) != 1:
+                continue
+            (number,) = owners
+            for net in element.nets:
+                if net not in owner and net not in ports and not NAMED.match(net):
+                    owner[net] = number
+                    found[number].nets.add(net)
+                    adopted.add(net)
+                    growing = True
+
+    for element in devices:
         owners = {owner[net] for net in element.nets if net in owner}
         if len(owners) > 1:
             raise CoreError(f"device {element.name} sits on the nets of units {sorted(owners)}")
+        strangers = [net for net in element.nets if net not in owner and net not in ports]
+        if owners and strangers and adopted & set(element.nets):
+            raise CoreError(f"device {element.name} joins the unnamed net of unit {owners.pop()} "
+                            f"to {strangers[0]}, which belongs to no unit")
         if owners:
             found[owners.pop()].devices.append(element)
     empty = sorted(number for number, unit in found.items() if not unit.devices)

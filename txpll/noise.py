@@ -19,6 +19,9 @@ STAGES = 3
 LEVEL = "dco"
 KIT_PREFIX = "sky130_fd_pr__"
 BEHAVIOURAL_RESISTORS = ("sky130_fd_pr__res_xhigh_po",)
+# Magic names a resistor of one of the kit's fixed widths after it (res_xhigh_po_5p73) and gives
+# it l alone, and the kit's subcircuit of that name calls the generic one
+FIXED_WIDTH = re.compile(r"_\d+p\d+$")
 SUPPLY_PORTS = ("nbias", "vdd", "vss")
 SOURCES = ("pair", "load", "tail", "bias", "other")
 
@@ -1072,6 +1075,11 @@ def combine(base, harmonic, frequencies, signs, roles, phases, offsets, scale=1.
 
 # runs
 
+def is_behavioural(model):
+    """Whether a kit resistor's body is one that ngspice builds as a noiseless behavioural element."""
+    return FIXED_WIDTH.sub("", model.lower()) in BEHAVIOURAL_RESISTORS
+
+
 def _behavioural_resistors(leaves, cell):
     """(cell.device, model, parameters) of every behavioural resistor of a leaf cell."""
     wanted = []
@@ -1079,7 +1087,7 @@ def _behavioural_resistors(leaves, cell):
         if line[0].lower() != "x":
             continue
         device, _, model, parameters = _device_words(line)
-        if model.lower() in BEHAVIOURAL_RESISTORS:
+        if is_behavioural(model):
             wanted.append((f"{cell}.{device}", model, parameters))
     return wanted
 
@@ -1090,7 +1098,7 @@ def _ring_resistors(ring: LevelRing):
     devices = {}
     for device, _ in ring.core_devices:
         element = device.element
-        if element.cell in BEHAVIOURAL_RESISTORS:
+        if is_behavioural(element.cell):
             parameters = tuple(f"{key}={text}" for key, text in element.parameters)
             devices[element.name] = kinds.setdefault((element.cell, parameters), f"ring.{len(kinds)}")
     return [(kind, model, list(parameters)) for (model, parameters), kind in kinds.items()], devices
