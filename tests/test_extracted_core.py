@@ -79,9 +79,13 @@ def test_fingers_merge_and_capacitors_are_summed():
     # units 0 and 3 share stage 1; unit 1 is on another stage and unit 2 has its own class
     assert members["core"] == {0: [0, 3]}
     body = merge.subckts(merged)["top_merged__core"][1]
-    scaled = [line for line in body if "m=2 mult=2" in line]
-    assert [line.split()[0] for line in scaled] == ["X36", "X37", "X38", "X39", "X40"]
-    assert not any(line.split()[0] in ("X41", "X42", "X43", "X44", "X45") for line in body)
+    counts = {line.split()[0]: line.split()[-2:] for line in body if line.startswith("X")}
+    # alike fingers are one line, and the junction that Magic dealt out to a different finger
+    # in each unit stays with the finger that has it
+    assert counts["X36"] == ["m=2", "mult=2"] and counts["X39"] == ["m=4", "mult=4"]
+    assert counts["X37"] == counts["X38"] == ["m=2", "mult=2"]
+    assert "as=0.2436 ps=2.84" in next(line for line in body if line.startswith("X37 "))
+    assert not any(line.split()[0] in ("X40", "X41", "X42", "X43", "X44", "X45") for line in body)
 
     capacitors = _capacitors(merged, "top_merged__core")
     assert capacitors[("line_on", "vss")] == pytest.approx((0.91 + 1.72 + 1.3 + 1.1) * 1e-15)
@@ -94,11 +98,22 @@ def test_fingers_merge_and_capacitors_are_summed():
 
 def test_a_merged_group_one_finger_short_is_caught():
     merged, _ = _merged()
-    short = merged.replace("X40 xf0_sd_0 s1n xf0_sd_0 vss sky130_fd_pr__nfet_01v8_lvt ad=0.0609 pd=0.71 "
-                           "as=0.1218 ps=1.42 w=0.42 l=0.235 m=2 mult=2", "")
+    short = merged.replace("X39 xf0_sd_0 s1n xf0_sd_0 vss sky130_fd_pr__nfet_01v8_lvt ad=0.0609 pd=0.71 "
+                           "as=0.1218 ps=1.42 w=0.42 l=0.235 m=4 mult=4",
+                           "X39 xf0_sd_0 s1n xf0_sd_0 vss sky130_fd_pr__nfet_01v8_lvt ad=0.0609 pd=0.71 "
+                           "as=0.1218 ps=1.42 w=0.42 l=0.235 m=3 mult=3")
     assert short != merged
     differences = structure.compare(EXTRACTED + LEVEL, "top", short, "top_merged", LINES)
     assert differences and "nfet_01v8_lvt" in differences[0]
+
+
+def test_a_junction_lost_in_the_merge_is_caught():
+    merged, _ = _merged()
+    line = next(line for line in merge.subckts(merged)["top_merged__core"][1] if line.startswith("X37 "))
+    lost = merged.replace(line, line.replace("as=0.2436 ps=2.84", "as=0 ps=0"))
+    assert lost != merged
+    differences = structure.compare(EXTRACTED + LEVEL, "top", lost, "top_merged", LINES)
+    assert len(differences) == 1 and "as 0.4872" in differences[0]
 
 
 # Noise ring
@@ -134,9 +149,9 @@ def test_the_collapsed_ring_of_the_extraction():
     held = {probe: 0.0 for probe in ring.probes}
     text, _ = noise.collapse_ring(ring, held)
     body = text.splitlines()
-    # the gate capacitor fingers of every unit held at 0 V on s1p are one line
-    line = next(line for line in body if line.startswith("xa") and " s1p " in line and "l=0.235" in line)
-    assert line.endswith("m=4 mult=4")
+    # the gate capacitor fingers on s1p of the units held at 0 V are one line a junction size
+    lines = [line for line in body if line.startswith("xa") and " s1p " in line and "l=0.235" in line]
+    assert [line.split()[-2:] for line in lines] == [["m=2", "mult=2"], ["m=2", "mult=2"]]
     assert "Cw13 s1p hold_0 2.1e-16" in body
     assert sum(line.startswith("X") for line in body) == 36
 

@@ -101,13 +101,9 @@ def test_structural_check_finds_a_group_scaled_wrong(corner, monkeypatch):
     whole, merged = decks(corner, nets, "loop")
     check(corner, whole, merged, nets)
 
-    # One unit too many in each merged group of fine units
-    original = core._scaled
-
-    def scaled(element, factor):
-        return original(element, factor + 1)
-
-    monkeypatch.setattr(core, "_scaled", scaled)
+    # Every member of a merged group of fine units counted twice
+    original = core.Element.count
+    monkeypatch.setattr(core.Element, "count", lambda self, key: 2 * original(self, key))
     _, wrong = decks(corner, nets, "loop")
     with pytest.raises(MergeError, match="differs"):
         check(corner, whole, wrong, nets)

@@ -22,6 +22,8 @@ LINE = re.compile(r"fine_(\d+)$")
 # a net inside an instance, named by its path (xs1_tail, xf5_sd_0)
 NAMED = re.compile(r"x[a-z0-9]+_", re.IGNORECASE)
 COUNTS = ("m", "mult")
+# Magic gives a shared diffusion's whole area and perimeter to one of the devices on it
+JUNCTION = ("ad", "as", "pd", "ps")
 
 
 class CoreError(merge.MergeError):
@@ -238,9 +240,14 @@ class Unit:
         return net
 
     def signature(self):
-        """The unit's devices in terms of its own nets' roles: units alike in this are one class."""
+        """The unit's devices in terms of its own nets' roles: units alike in this are one class.
+
+        Junction areas and perimeters are left out, because an extraction deals a diffusion's out
+        to a different finger from unit to unit. A group keeps every member's as they are.
+        """
         return tuple(sorted((device.cell, tuple(self.role(net) for net in device.nets),
-                             tuple(sorted(device.parameters))) for device in self.devices))
+                             tuple(sorted(item for item in device.parameters if item[0] not in JUNCTION)))
+                            for device in self.devices))
 
 
 def units(core: FlatCore, prefix="xf"):
@@ -298,23 +305,17 @@ def units(core: FlatCore, prefix="xf"):
 
 # Merged core
 
-def _scaled(element, factor):
-    parameters = dict(element.parameters)
-    order = [key for key, _ in element.parameters] + [key for key in COUNTS if key not in parameters]
-    for key in COUNTS:
-        parameters[key] = str(element.count(key) * factor)
-    return tuple((key, parameters[key]) for key in order)
-
-
 def merged_core(core: FlatCore, lines: dict, name: str):
     """A flat copy of the core in which the units that share a line and a class are one group.
 
     lines maps a unit's line port (fine_k) onto the line net that drives it in the deck. Units
-    whose lines map onto one net and whose devices are alike become the first of them with m
-    and mult multiplied by the count. Each member's own capacitors go onto the group's nets, so
-    a group carries the sum of its members' capacitance, a capacitor between two members lands
-    on the group's node, and one to a unit that stays alone lands between the group and that
-    unit. Returns the text, the ports and {first unit: members} for every group.
+    whose lines map onto one net and whose devices are alike become one group on the first
+    one's nets. Every member's devices and capacitors go onto the group's nets, and those that
+    then coincide are summed: devices alike in every parameter into one line with m and mult
+    added up, capacitors into one value. A group thus carries the sum of its members'
+    capacitance and junctions, a capacitor between two members lands on the group's node, and
+    one to a unit that stays alone lands between the group and that unit. Returns the text, the
+    ports and {first unit: members} for every group.
     """
     found, owner = units(core)
     unknown = sorted(set(lines) - {unit.line for unit in found.values()})
@@ -346,34 +347,38 @@ def merged_core(core: FlatCore, lines: dict, name: str):
     summed = {}
     for element in core.elements:
         touched = {owner[net] for net in element.nets if net in owner} & merged_units
-        if element.letter == "x":
-            if not touched:
-                out.append(element.text(nets=[mapped(net) for net in element.nets]))
-                continue
-            (number,) = touched
-            if number in groups:
-                out.append(element.text(nets=[mapped(net) for net in element.nets],
-                                        parameters=_scaled(element, len(groups[number]))))
-            continue
         nets = tuple(mapped(net) for net in element.nets)
         if not touched:
             out.append(element.text(nets=nets))
             continue
         if element.letter == "r":
             raise CoreError(f"resistor {element.name} on a merged unit, which this merge can't sum")
-        key = tuple(sorted(nets))
+        if element.letter == "x":
+            kept = tuple(item for item in element.parameters if item[0] not in COUNTS)
+            key = ("x", element.cell, nets, kept)
+            start = [element, 0, 0]
+        else:
+            key = ("c", tuple(sorted(nets)))
+            start = [element, 0.0]
         if key not in summed:
-            summed[key] = [element.name, 0.0]
+            summed[key] = start
             out.append(key)
-        summed[key][1] += merge.spice_number(element.value)
+        if element.letter == "x":
+            summed[key][1] += element.count("m")
+            summed[key][2] += element.count("mult")
+        else:
+            summed[key][1] += merge.spice_number(element.value)
 
     text_lines = []
     for entry in out:
-        if isinstance(entry, tuple):
-            label, value = summed[entry]
-            text_lines.append(f"{label} {entry[0]} {entry[1]} {value:.9g}")
-        else:
+        if isinstance(entry, str):
             text_lines.append(entry)
+        elif entry[0] == "x":
+            first, m, mult = summed[entry]
+            text_lines.append(first.text(nets=entry[2], parameters=entry[3] + (("m", str(m)), ("mult", str(mult)))))
+        else:
+            first, value = summed[entry]
+            text_lines.append(f"{first.name} {entry[1][0]} {entry[1][1]} {value:.9g}")
     ports = list(dict.fromkeys(mapped(port) for port in core.ports))
     text = f".subckt {name} {' '.join(ports)}\n" + "\n".join(text_lines) + f"\n.ends {name}\n"
     return text, ports, groups

@@ -8,8 +8,10 @@ from dataclasses import dataclass
 
 from txpll.merge import KIT_PREFIX, MergeError, device_count_of, spice_number, subckts
 
-# Counted parameters of a kit device. Everything else on its line must agree.
+# Counted parameters of a kit device. Everything else on its line must agree, except its
+# junction areas and perimeters, which are summed like the counts.
 COUNTS = ("m", "mult")
+JUNCTION = ("ad", "as", "pd", "ps")
 RELATIVE_TOLERANCE = 1e-5
 MAX_REPORTED = 12
 MAX_ROUNDS = 100
@@ -19,8 +21,10 @@ MAX_ROUNDS = 100
 class Element:
     """One flattened element: its kind, its nodes in pin order and its weights.
 
-    A kit device weighs its m and mult, a capacitor its capacitance and a resistor its
-    conductance, so K alike elements in parallel weigh as much as one scaled K times.
+    A kit device weighs its m and mult and, m times over, its junction areas and perimeters, a
+    capacitor its capacitance and a resistor its conductance, so K alike elements in parallel
+    weigh as much as one scaled K times. An extraction gives a shared diffusion's whole junction
+    to one finger, so two fingers that differ only there are one kind.
     """
 
     kind: tuple
@@ -97,9 +101,10 @@ def flatten(text: str, top: str, labels=None) -> tuple[list[Element], dict]:
                 nets = positional[1:-1]
                 if called.startswith(KIT_PREFIX):
                     kept = tuple(sorted((key, _normal(value)) for key, value in parameters.items()
-                                        if key not in COUNTS))
+                                        if key not in COUNTS + JUNCTION))
                     counts = tuple(device_count_of(words[0], parameters, key) for key in COUNTS)
-                    elements.append(Element(("x", called, kept), tuple(node(net) for net in nets), counts))
+                    junction = tuple(counts[0] * _value(words[0], parameters.get(key, "0")) for key in JUNCTION)
+                    elements.append(Element(("x", called, kept), tuple(node(net) for net in nets), counts + junction))
                     continue
                 if called not in cells:
                     raise MergeError(f"{path}{words[0]} calls {called}, which is not defined")
@@ -219,7 +224,8 @@ def _weight_text(kind, weights):
     if weights is None:
         return "none"
     if kind[0] == "x":
-        return f"m {weights[0]}, mult {weights[1]}"
+        junction = ", ".join(f"{key} {value:.6g}" for key, value in zip(JUNCTION, weights[2:]) if value)
+        return f"m {weights[0]}, mult {weights[1]}" + (f", junctions {junction}" if junction else "")
     if kind[0] == "c":
         return f"{weights[0] * 1e15:.6g} fF"
     return f"{weights[0] * 1e3:.6g} mS"
@@ -228,8 +234,8 @@ def _weight_text(kind, weights):
 def _equal(kind, first, second, tolerance):
     if first is None or second is None:
         return first is second
-    if kind[0] == "x":
-        return first == second
+    if kind[0] == "x" and first[:2] != second[:2]:
+        return False
     return all(math.isclose(a, b, rel_tol=tolerance) for a, b in zip(first, second))
 
 
@@ -273,4 +279,4 @@ def check(whole: str, whole_top: str, merged: str, merged_top: str, whole_labels
         raise MergeError(f"{merged_top} differs from {whole_top} in {len(differences)} classes of element:\n  "
                          f"{shown}{more}")
     elements, _ = flatten(whole, whole_top, whole_labels)
-    return sum(element.weights[0] for element in elements if element.kind[0] == "x")
+    return int(sum(element.weights[0] for element in elements if element.kind[0] == "x"))

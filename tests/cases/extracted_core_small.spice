@@ -1,6 +1,7 @@
 * Small core in the form of Magic's extraction, for the tests: each device a line of its own with
 * its fingers apart (no m), Magic's names and parameter order, xhigh_po of a fixed width named after
-* it with l alone, capacitors in farads, and one unit net that the match left unnamed
+* it with l alone, a shared diffusion's junction on one finger, capacitors in farads, and one unit
+* net that the match left unnamed
 * osc_core, extracted by Magic
 .subckt osc_core s1p s1n s2p s2n outp outn nbias fine_3 fine_2 fine_1 fine_0 vdd vss
 X0 s1n outn xs1_tail vss sky130_fd_pr__nfet_01v8_lvt ad=0.29 pd=2.29 as=0.58 ps=4.58 w=2 l=0.15
@@ -40,13 +41,13 @@ X33 vdd xs3_midn vss sky130_fd_pr__res_high_po w=4.05 l=1.54
 X34 xs3_midn outn vss sky130_fd_pr__res_xhigh_po_5p73 l=1.13
 X35 xs3_midn outn vss sky130_fd_pr__res_xhigh_po_5p73 l=1.13
 X36 xf0_sd_0 fine_0 vss vss sky130_fd_pr__nfet_01v8 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 w=0.42 l=0.15
-X37 xf0_sd_0 s1p xf0_sd_0 vss sky130_fd_pr__nfet_01v8_lvt ad=0.0609 pd=0.71 as=0.1218 ps=1.42 w=0.42 l=0.235
-X38 xf0_sd_0 s1p xf0_sd_0 vss sky130_fd_pr__nfet_01v8_lvt ad=0.0609 pd=0.71 as=0.1218 ps=1.42 w=0.42 l=0.235
+X37 xf0_sd_0 s1p xf0_sd_0 vss sky130_fd_pr__nfet_01v8_lvt ad=0.0609 pd=0.71 as=0.2436 ps=2.84 w=0.42 l=0.235
+X38 xf0_sd_0 s1p xf0_sd_0 vss sky130_fd_pr__nfet_01v8_lvt ad=0.0609 pd=0.71 as=0 ps=0 w=0.42 l=0.235
 X39 xf0_sd_0 s1n xf0_sd_0 vss sky130_fd_pr__nfet_01v8_lvt ad=0.0609 pd=0.71 as=0.1218 ps=1.42 w=0.42 l=0.235
 X40 xf0_sd_0 s1n xf0_sd_0 vss sky130_fd_pr__nfet_01v8_lvt ad=0.0609 pd=0.71 as=0.1218 ps=1.42 w=0.42 l=0.235
 X41 xf3_sd_0 fine_3 vss vss sky130_fd_pr__nfet_01v8 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 w=0.42 l=0.15
-X42 xf3_sd_0 s1p xf3_sd_0 vss sky130_fd_pr__nfet_01v8_lvt ad=0.0609 pd=0.71 as=0.1218 ps=1.42 w=0.42 l=0.235
-X43 xf3_sd_0 s1p xf3_sd_0 vss sky130_fd_pr__nfet_01v8_lvt ad=0.0609 pd=0.71 as=0.1218 ps=1.42 w=0.42 l=0.235
+X42 xf3_sd_0 s1p xf3_sd_0 vss sky130_fd_pr__nfet_01v8_lvt ad=0.0609 pd=0.71 as=0 ps=0 w=0.42 l=0.235
+X43 xf3_sd_0 s1p xf3_sd_0 vss sky130_fd_pr__nfet_01v8_lvt ad=0.0609 pd=0.71 as=0.2436 ps=2.84 w=0.42 l=0.235
 X44 xf3_sd_0 s1n xf3_sd_0 vss sky130_fd_pr__nfet_01v8_lvt ad=0.0609 pd=0.71 as=0.1218 ps=1.42 w=0.42 l=0.235
 X45 xf3_sd_0 s1n xf3_sd_0 vss sky130_fd_pr__nfet_01v8_lvt ad=0.0609 pd=0.71 as=0.1218 ps=1.42 w=0.42 l=0.235
 X46 xf1_sd_0 fine_1 vss vss sky130_fd_pr__nfet_01v8 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 w=0.42 l=0.15
