@@ -86,6 +86,11 @@ def test_fingers_merge_and_capacitors_are_summed():
     assert counts["X37"] == counts["X38"] == ["m=2", "mult=2"]
     assert "as=0.2436 ps=2.84" in next(line for line in body if line.startswith("X37 "))
     assert not any(line.split()[0] in ("X40", "X41", "X42", "X43", "X44", "X45") for line in body)
+    # the stages' alike fingers are one line as well, and fingers with their ends swapped stay apart
+    assert counts["X2"] == counts["X10"] == ["m=2", "mult=2"]
+    assert "X3" not in counts and "X11" not in counts
+    assert counts["X0"] == counts["X1"] == ["w=2", "l=0.15"]
+    assert counts["X7"] == counts["X8"] == ["sky130_fd_pr__res_xhigh_po_5p73", "l=1.13"]
 
     capacitors = _capacitors(merged, "top_merged__core")
     assert capacitors[("line_on", "vss")] == pytest.approx((0.91 + 1.72 + 1.3 + 1.1) * 1e-15)

@@ -348,24 +348,26 @@ def merged_core(core: FlatCore, lines: dict, name: str):
     for element in core.elements:
         touched = {owner[net] for net in element.nets if net in owner} & merged_units
         nets = tuple(mapped(net) for net in element.nets)
-        if not touched:
-            out.append(element.text(nets=nets))
-            continue
-        if element.letter == "r":
+        if element.letter == "r" and touched:
             raise CoreError(f"resistor {element.name} on a merged unit, which this merge can't sum")
         if element.letter == "x":
+            # alike devices in parallel, such as an extraction's fingers, are one line too
             kept = tuple(item for item in element.parameters if item[0] not in COUNTS)
             key = ("x", element.cell, nets, kept)
-            start = [element, 0, 0]
-        else:
+            start = [element, 0, 0, 0]
+        elif touched:
             key = ("c", tuple(sorted(nets)))
             start = [element, 0.0]
+        else:
+            out.append(element.text(nets=nets))
+            continue
         if key not in summed:
             summed[key] = start
             out.append(key)
         if element.letter == "x":
             summed[key][1] += element.count("m")
             summed[key][2] += element.count("mult")
+            summed[key][3] += 1
         else:
             summed[key][1] += merge.spice_number(element.value)
 
@@ -374,8 +376,12 @@ def merged_core(core: FlatCore, lines: dict, name: str):
         if isinstance(entry, str):
             text_lines.append(entry)
         elif entry[0] == "x":
-            first, m, mult = summed[entry]
-            text_lines.append(first.text(nets=entry[2], parameters=entry[3] + (("m", str(m)), ("mult", str(mult)))))
+            first, m, mult, parallel = summed[entry]
+            if parallel == 1:
+                text_lines.append(first.text(nets=entry[2]))
+            else:
+                counts = (("m", str(m)), ("mult", str(mult)))
+                text_lines.append(first.text(nets=entry[2], parameters=entry[3] + counts))
         else:
             first, value = summed[entry]
             text_lines.append(f"{first.name} {entry[1][0]} {entry[1][1]} {value:.9g}")
