@@ -537,6 +537,36 @@ core, with the same figures (``make core-forms``, schematic). The flat form ther
 cost of its own. An extracted core will add parasitic capacitors, which the merge sums into
 the groups, so the merged decks keep their device count.
 
+The drawn core's bench
+----------------------
+
+The core's own configuration (``signoff/core.toml``) has one bench, ``core``, with one merged
+deck a corner: band 0, fine 0 and drift mid, 30 cycles of the schematic's period before a
+window that holds 20 cycles of a ring down to 0.45 of that speed (about 4130 time points).
+It was run with ``signoff sim signoff/core.toml core --corner C`` one corner at a time, with
+``TXPLL_WORKERS=2``, on a machine with a load of 1 to 3. The schematic run is the LVS schematic
+(``--schematic``, no wire estimates), and the extracted run is Magic's extraction of the GDS
+written by ``layout/osc_core.py`` at 804f597.
+
+======  ==============  ===========  ==============  ===========
+Corner  Schematic GHz   CPU-minutes  Extracted GHz   CPU-minutes
+======  ==============  ===========  ==============  ===========
+tt      1.56338         0.43         1.42614         0.67
+ss      1.32297         0.48         1.21844         0.68
+ff      1.92213         0.73         1.71286         0.71
+======  ==============  ===========  ==============  ===========
+
+A deck takes 547 MB on the schematic and 586 MB on the extraction. The flat form of the
+schematic with its wire estimates gave 1.55862 GHz at tt for 0.57 CPU-minutes. The same
+extracted deck at tt with every unit and cell whole (3164 MB, 4.26 CPU-minutes) counted
+1.426146 GHz against the merged deck's 1.426141 GHz, 3.5 ppm apart.
+
+Before alike fingers were put on one line, a netlist in Magic's form written from the flat
+schematic (every m as separate fingers) cost the same deck 1.73 CPU-minutes and 784 MB at tt
+against 0.57 and 548, and the loop bench at tt 30.4 CPU-minutes, where the fresh-clone run
+below took 12.2 on the schematic. The merged decks now take the stages' fingers as one line each, but the loop
+bench's whole-dco and noise-ring decks still hold every finger of the stages.
+
 Fresh-clone run of 42495ed
 --------------------------
 

@@ -18,11 +18,12 @@ REF ─► ref_buf ─┬──────────────────�
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet). Every bench runs on a run-time copy of the kit's xhigh_po card that applies the card's own resistor TC to the body, which ngspice drops. Unless a row says otherwise a figure comes from one whole `make test` run on a fresh clone of commit 42495ed (configuration `signoff/txpll.toml`), and names its bench and corner. The full list of rows, met or pending, is printed by `make test`.
+Every figure below is from the schematic unless its row says extracted. Every bench runs on a run-time copy of the kit's xhigh_po card that applies the card's own resistor TC to the body, which ngspice drops. Unless a row says otherwise a figure comes from one whole `make test` run on a fresh clone of commit 42495ed (configuration `signoff/txpll.toml`), and names its bench and corner. The full list of rows, met or pending, is printed by `make test`.
 
 | Row or record | Limit | Result | Run |
 |---|---|---|---|
 | Band reach, drift at mid | 0.8 GHz or below, 1.1 GHz or above | 0.610 to 1.559 GHz (tt), 0.530 to 1.319 GHz (ss), 0.747 to 1.917 GHz (ff) | bench osc, each corner, the channel of every on band device simulated, merged dco checked against the whole dco (within 0.48 ppm) |
+| Drawn core's reach (core_reach_high, configuration `signoff/core.toml`) | 1.1 GHz or above at band 0, fine 0, drift mid | 1.426 (tt), 1.218 (ss), 1.713 GHz (ff) extracted; 1.563, 1.323 and 1.922 GHz on the core's LVS schematic | bench core, `signoff sim` at each corner outside this run, on Magic's extraction of the first drawn GDS (`layout/osc_core.py` at 804f597, not on this branch yet), merged deck checked node by node against the extraction and within 3.5 ppm of the whole deck at tt |
 | Fine gain, lowest and highest local gain | 250 to 500 ppm a unit | 267.8 to 435.7 (tt), 263.5 to 418.0 (ss), 268.0 to 435.2 (ff) | bench osc, one unit step at fine 0, 12, 24, 36 and 48 over 20 ring cycles, at the screened quarter ends at drift mid and 13 cells off mid |
 | Smallest band overlap | 0.25 band steps | 2.18 (tt), 2.21 (ss), 2.18 (ff) | bench osc, each corner |
 | Hand-off residual (handoff_residual, and own rows handoff_random and handoff_frequency) | 1 fine unit at 3 sigma (own rows 0.5 unit each) | random part -0.0082 to +0.0087 units at 3 sigma (mean 0.0002, sigma 0.0028, 20 samples at tt); worst trade +0.087 (tt), +0.096 (ss), +0.102 units (ff) without mismatch | bench handoff: frequency form on nominal merged decks at each corner, checked node by node against the whole dco; capacitance form alone in each mismatch sample |
@@ -127,7 +128,7 @@ Two commands do all set-up on a fresh machine (Debian packages, a Python venv un
 | `make lock` | The main job: the lock check at the typical corner (`signoff sim signoff/txpll.toml lock --corner tt`) |
 | `make test` | The tests: pytest over the measurement code, the model and the logic, beside `signoff run` on each configuration in `signoff/` (side by side, each logged to `build/signoff-NAME.log` and printed when it ends), then the pending list |
 
-One target runs each bench at tt: `make unit`, `make osc`, `make div`, `make pd`, `make power`, `make logic`. `make handoff` runs the hand-off bench as CI does (tt with its 20 mismatch samples, then ss and ff). `make loop` runs the loop bench (block measurements, ISF, .noise and the phase-domain model) at tt. Other runs outside CI are `make osc-full` (every band, and the local gains at every quarter end in all three drift states, at tt; `make osc-full OSC_CORNER=ss` at ss; about six CPU-hours a corner), `make crossings` (each block's shortest bench at the crossings of the specification's ranges, configuration `benches/crossings.toml`), and the core's own targets: `make core-flat` writes the oscillator core in the flat form that its extraction will take (nets x1/n as x1_n, devices renumbered, wire estimates as parasitic capacitors), `make core-forms` runs the osc, loop and lock benches at tt on the cell files and on that flat form, and `make core-lvs-schematic` writes the core's schematic for LVS without the wire estimates. A whole `.ci/run` took 45.9 minutes on eight cores on a fresh clone of 42495ed (c8743c8 took 85.3 minutes on a slower machine of eight cores), and the lock bench at ff ended it.
+One target runs each bench at tt: `make unit`, `make osc`, `make div`, `make pd`, `make power`, `make logic`. `make handoff` runs the hand-off bench as CI does (tt with its 20 mismatch samples, then ss and ff). `make loop` runs the loop bench (block measurements, ISF, .noise and the phase-domain model) at tt. Other runs outside CI are `make osc-full` (every band, and the local gains at every quarter end in all three drift states, at tt; `make osc-full OSC_CORNER=ss` at ss; about six CPU-hours a corner), `make crossings` (each block's shortest bench at the crossings of the specification's ranges, configuration `benches/crossings.toml`), and the core's own targets: `make core-flat` writes the oscillator core in the flat form that its extraction will take (nets x1/n as x1_n, devices renumbered, wire estimates as parasitic capacitors), `make core-forms` runs the osc, loop and lock benches at tt on the cell files and on that flat form, `make core-lvs-schematic` writes the core's schematic for LVS without the wire estimates, and `make core-reach` runs the core bench at tt on the drawn core's extraction (`make core-reach CORE_REACH_FLAGS=--schematic` on its LVS schematic). A whole `.ci/run` took 45.9 minutes on eight cores on a fresh clone of 42495ed (c8743c8 took 85.3 minutes on a slower machine of eight cores), and the lock bench at ff ended it.
 
 The machine must already hold ngspice 45, Verilator, Icarus Verilog, `signoff` and the SKY130 PDK under `$PDK_ROOT`. Every package that the specification names is served here.
 
