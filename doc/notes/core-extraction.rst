@@ -97,3 +97,26 @@ at tt, 1.21844 at ss and 1.71286 at ff at band 0, fine 0 and drift mid, against 
 10.9% at ff, and ss stays 10.8% above the row's 1.1 GHz. The frequency plan allowed 8% at ss,
 so ss band 0 keeps the margin that the plan meant, with little to spare. The note on
 simulation cost gives each run's CPU-minutes.
+
+The osc bench on it
+-------------------
+
+The same local copy of ``signoff/txpll.toml`` ran ``signoff sim … osc --corner tt`` on the
+extraction (the other cells schematic). Its merged decks stood 0.7 and 1.7 ppm from the whole
+dco with the extracted core at band 128, fine 24.
+
+==========================================  ================  ==================
+Figure at tt                                 Extracted core    Schematic (CI run
+                                                               of 42495ed)
+==========================================  ================  ==================
+Reach (GHz)                                  0.5876 to 1.4261  0.610 to 1.559
+Lowest and highest local fine gain (ppm)     256.4 to 399.6    267.8 to 435.7
+Smallest band overlap (band steps)           2.184             2.18
+CPU-minutes                                  48.3              24.3
+==========================================  ================  ==================
+
+The lowest local gain (band 63, 13 drift cells set, fine 24) still meets the row's 250 ppm but
+not the plan's 263 with 5% of margin, as the extraction's added capacitance dilutes each
+unit's step. The screen picked three quarter ends for gain decks (0, 63 and 64) where the CI
+run picked two, and each gain deck took 750 to 875 s, which accounts for most of the doubled
+cost.

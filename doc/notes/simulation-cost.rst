@@ -561,6 +561,11 @@ schematic with its wire estimates gave 1.55862 GHz at tt for 0.57 CPU-minutes. T
 extracted deck at tt with every unit and cell whole (3164 MB, 4.26 CPU-minutes) counted
 1.426146 GHz against the merged deck's 1.426141 GHz, 3.5 ppm apart.
 
+The osc bench at tt on the same extraction, through a local copy of ``signoff/txpll.toml``
+with the core's layout key, took 48.3 CPU-minutes against 24.3 in the fresh-clone run below.
+Its screen picked three gain decks where that run picked two, each of 750 to 875 s, and its
+whole-dco check deck took 73 s and 2832 MB.
+
 Before alike fingers were put on one line, a netlist in Magic's form written from the flat
 schematic (every m as separate fingers) cost the same deck 1.73 CPU-minutes and 784 MB at tt
 against 0.57 and 548, and the loop bench at tt 30.4 CPU-minutes, where the fresh-clone run
