@@ -19,7 +19,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 CORE_GDS := build/gds/osc_core.gds
 CORE_LVS := build/core/osc_core.lvs.spice
 
-.PHONY: all deps cosim lock test pytest test-rtl signoff pending unit osc osc-full div pd power handoff loop logic band-channel core-flat core-lvs-schematic core-forms plots clean
+.PHONY: all deps cosim lock test pytest test-rtl signoff pending unit osc osc-full div pd power handoff loop logic band-channel core-flat core-lvs-schematic core-forms core-reach core-gds core-png plots clean
 
 all: lock
 
@@ -155,12 +155,17 @@ $(CORE_LVS): cells/osc_core.spice cells/osc_stage.spice cells/fine_unit.spice tx
 
 core-lvs-schematic: $(CORE_LVS)
 
+# The core bench at tt on the drawn core's extraction, or on its LVS schematic with
+# CORE_REACH_FLAGS=--schematic
+CORE_REACH_FLAGS ?=
+core-reach: deps $(CORE_GDS) $(CORE_LVS)
+	signoff sim signoff/core.toml core --corner tt $(CORE_REACH_FLAGS)
+
 # The drawn core, written by its klayout script
 $(CORE_GDS): layout/osc_core.py
 	mkdir -p $(@D)
 	$(PYTHON_EXE) layout/osc_core.py $@
 
-.PHONY: core-gds core-png
 core-gds: $(CORE_GDS)
 
 # The layout's picture in the docs
@@ -170,8 +175,9 @@ core-png: $(CORE_GDS)
 core-forms: deps cosim $(CORE_FLAT)
 	@status=0; \
 	for bench in $(CORE_FORM_BENCHES); do \
-	  signoff sim signoff/txpll.toml $$bench --corner tt --out build/core-forms/cells/$$bench || status=1; \
-	  signoff sim signoff/txpll.toml $$bench --corner tt -D core=$(CORE_FLAT) \
+	  signoff sim signoff/txpll.toml $$bench --corner tt --schematic -D core=cells/osc_core.spice \
+	    --out build/core-forms/cells/$$bench || status=1; \
+	  signoff sim signoff/txpll.toml $$bench --corner tt --schematic -D core=$(CORE_FLAT) \
 	    --out build/core-forms/flat/$$bench || status=1; \
 	done; \
 	exit $$status

@@ -30,8 +30,8 @@ Flat form and merged decks
 resistors only) as it is, a hierarchical one flattened with the extraction's names and fresh
 numbers (X0, X1, ... and C0, C1, ...), the wire estimates becoming capacitors like any
 parasitic. ``make core-flat`` writes that form of the schematic core, and ``signoff sim
-signoff/txpll.toml BENCH -D core=build/core/osc_core.flat.spice`` runs a bench on it in place
-of the cell file.
+signoff/txpll.toml BENCH --schematic -D core=build/core/osc_core.flat.spice`` runs a bench on
+it in place of the drawn core's extraction.
 
 A merged deck groups the units that share a driven line and a class. A unit's class is its
 devices, sizes and pins, with its own nets named by role, so units on different stages or
