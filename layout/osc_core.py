@@ -319,7 +319,8 @@ def draw_stage(layout):
         vdd_bar = _stage_bar(paint, [heads[1] for heads in pair])
         for y in out_bars:
             paint.square("via", spine, y, 0.15)
-        paint.box("met2", spine - 0.15, 0.0, spine + 0.15, out_bars[-1] + 0.2)
+            paint.box("met2", spine - 0.15, y - 0.2, spine + 0.15, y + 0.2)
+        paint.box("met2", spine - 0.07, 0.0, spine + 0.07, out_bars[-1])
         for x in (at(15.7), at(16.3)):
             paint.box("met2", x - 0.15, mid_bars[0] - 0.2, x + 0.15, mid_bars[1] + 0.2)
             for y in mid_bars:
@@ -337,8 +338,8 @@ def draw_stage(layout):
     paint.box("npc", 1.405, rows[0] - 0.095, width - 1.405, rows[2] + 5.795)
 
     # stubs
-    paint.box("met2", x_inp - 0.15, 0.0, x_inp + 0.15, gate_tracks[1] + 0.16)
-    paint.box("met2", x_inn - 0.15, 0.0, x_inn + 0.15, gate_tracks[1] + 0.16)
+    paint.box("met2", x_inp - 0.07, 0.0, x_inp + 0.07, gate_tracks[1])
+    paint.box("met2", x_inn - 0.07, 0.0, x_inn + 0.07, gate_tracks[1])
     paint.box("met2", centre - 0.15, 0.0, centre + 0.15, nbias_bus + 0.16)
 
     # guard ring of p-taps, tied to vss along the bottom
@@ -632,7 +633,12 @@ class Array:
         stage = col % 3
         for x, bus, net in ((OUTP_X, Y_OUTP_BUS, RING[2 * stage]),
                             (OUTN_X, Y_OUTN_BUS, RING[2 * stage + 1])):
-            self.vline(ux + x, bus + 0.125, self.bus_y[RING.index(net)], "on via", "via2")
+            top = self.bus_y[RING.index(net)]
+            self.pen.box("met2", ux + x - 0.07, bus + 0.125, ux + x + 0.07, top)
+            for row in range(self.rows):
+                y = row * UNIT_H + bus + 0.125
+                self.pen.box("met2", ux + x - 0.13, y - 0.16, ux + x + 0.13, y + 0.16)
+            self.vline(ux + x, top - 0.2, top, None, "via2")
 
     def straps(self, row, col):
         ux, uy = col * UNIT_W, row * UNIT_H
@@ -773,7 +779,8 @@ def assemble(pen, array, stage=None, pins=None):
             pen.cell.insert(db.CellInstArray(stage.cell_index(), db.Trans(dbu(sx), dbu(y0))))
             for pin, net in list(nets.items()) + [("nbias", "nbias")]:
                 x = sx + centre_x(pins[pin][1])
-                pen.box("met2", x - 0.15, bus_y[net] - 0.185, x + 0.15, y0 + 0.3)
+                pen.box("met2", x - 0.07, bus_y[net], x + 0.07, y0 + 0.3)
+                pen.box("met2", x - 0.14, bus_y[net] - 0.185, x + 0.14, bus_y[net] + 0.185)
                 pen.cut("via2", x, bus_y[net])
                 taps[net].append(x)
 
@@ -800,7 +807,12 @@ def assemble(pen, array, stage=None, pins=None):
             continue
         y = bus_y[net]
         left = array.left if net == "nbias" else min(xs) - 0.3
-        array.track(y, left, max(xs) + 0.3)
+        if net == "nbias":
+            array.track(y, left, max(xs) + 0.3)
+        else:
+            pen.box("met3", left, y - 0.15, max(xs) + 0.3, y + 0.15)
+            for x in xs:
+                pen.box("met3", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
         pen.pin("met3", left + 0.05, y - 0.15, left + 0.35, y + 0.15, net)
 
 
