@@ -328,7 +328,7 @@ Before the core is drawn, the plan for that step was reviewed for what the drawn
      - At ff devices, 1.71 V and 125 C with the low passives the ring ran with about 180 mV of differential swing at its slow bands, its period error falling only to 0.77 of itself a cycle, and the resistor TC and the extraction lower its margin further.
      - serious
      - The osc bench prints the differential swing (slow_swing_mv) and the settling factor (slow_settle_factor, the ratio by which the period error falls a cycle) at band 255, fine 48, and the crossings were run again on the xhigh_po card copy. With the mix chosen again there (R4-2) an 80 um pair stopped at ff_hot_low band 255, so the pair is 96 um (m = 48); 104 and 112 um ran with more margin but cost fine gain at ss (note on the ring's mix on the card copy, every attempt recorded).
-     - ``signoff sim benches/crossings.toml osc`` at the four crossings on the copy and the installed cells (note on the crossings): 237 mV and 0.669 at ff_hot_low, 297 mV and 0.584 at ss_passives_low, 482 mV and 0.057 at ss_cold, 555 mV and 0.072 at ff_passives_high, every osc row met. The same run on the extracted core comes with the layout (pending layout). At ss_passives_low the divider now fails at the ring's fastest band plus 5% (1.77 GHz), listed as pending crossing-div-ss-passives-low.
+     - ``signoff sim benches/crossings.toml osc`` at the four crossings on the copy and the installed cells (note on the crossings): 237 mV and 0.669 at ff_hot_low, 297 mV and 0.584 at ss_passives_low, 482 mV and 0.057 at ss_cold, 555 mV and 0.072 at ff_passives_high, every osc row met. On the extracted core the osc bench ran again at ff_hot_low (note on the crossings), and the other three crossings stay pending (crossings-extracted). At ss_passives_low the divider now fails at the ring's fastest band plus 5% (1.77 GHz), listed as pending crossing-div-ss-passives-low.
    * - R4-2
      - ngspice builds the xhigh_po body as a behavioural resistor and drops its card's tc1 and tc2, so every simulation left out about -2.5e-3/K on 0.227 of the load, and the drift rows were judged on a TC the kit does not give.
      - serious
@@ -348,7 +348,7 @@ Before the core is drawn, the plan for that step was reviewed for what the drawn
      - The ISF and .noise collapse needed osc_stage as a leaf and probed its devices by name, which a flat extracted core does not have.
      - serious
      - Installed: txpll.noise builds the ring from the core's flat form by net names (a gate on nbias is a tail, a gate on a ring net with its source on a tail net a pair device, a kit resistor on a ring net and the one in series with it to vdd a load, the parasitic capacitors on ring nets with the ring), with test sources and noise injectors labelled by stage and role, and the fine units' held nets probed by their node path in the core.
-     - tests/test_noise.py on tests/cases/flat_ring_small.spice (roles, collapsed ring, probes, and a device that fits no role and two stages on one tail refused). The loop bench at tt gave the same figures to the last digit on the cell files and on the flat form of the schematic core (note on the core as a flat netlist). Rows jtf_*, jitter, ref_spur and drift_* on the extracted core come with the layout (pending layout).
+     - tests/test_noise.py on tests/cases/flat_ring_small.spice (roles, collapsed ring, probes, and a device that fits no role and two stages on one tail refused). The loop bench at tt gave the same figures to the last digit on the cell files and on the flat form of the schematic core (note on the core as a flat netlist). Rows jtf_*, jitter, ref_spur and drift_* now run on the extracted core at every corner (the CI run in the README's table).
    * - S3
      - Merging units of an extracted core by scaling one unit's copy fails, because their bit lines differ and a capacitor between two units fits no rule.
      - serious
@@ -358,9 +358,54 @@ Before the core is drawn, the plan for that step was reviewed for what the drawn
      - The core's LVS schematic would hold the ideal wire capacitors of osc_stage and fine_unit, which LVS refuses, while removing them strips the schematic benches' wire estimates.
      - serious
      - Installed: each of osc_stage and fine_unit calls its own wiring subcircuit, defined in the same file, and ``make core-lvs-schematic`` (txpll.core) writes the core's schematic for LVS without those calls and subcircuits.
-     - tests/test_core.py (the LVS schematic holds only kit devices, the same 1365 as the core, and refuses an unknown call). The schematic benches keep their wire loads: before the card copy the hand-off and power benches gave 0.1016 units and 19.147 mW at tt on the core with its wiring subcircuits, as in the CI run of c8743c8. LVS of the core comes with the layout (pending layout).
+     - tests/test_core.py (the LVS schematic holds only kit devices, the same 1365 as the core, and refuses an unknown call). The schematic benches keep their wire loads: before the card copy the hand-off and power benches gave 0.1016 units and 19.147 mW at tt on the core with its wiring subcircuits, as in the CI run of c8743c8. LVS of the drawn core matches 1365 devices and 63 ports (``signoff run signoff/core.toml``, note on the drawn core).
    * - S5
      - After the core is drawn, a circuit fault planted in osc_stage or fine_unit changes nothing that the benches simulate, which read the extraction.
      - serious
      - The plan's fix, for the closing work: circuit faults go in blocks that stay schematic (drift_cell, bias, bbpd), or the patch changes the cell and the layout script with a build that draws and extracts again, each confirmed once to fail its row before it is committed.
      - Not built yet: pending fault-circuit-model and fault-circuit.
+
+Review of the drawn core
+------------------------
+
+Drawing the core, extracting it and putting it back into the benches found the points below (D1 to D6). Figures are extracted unless they say schematic, and name their run. The single-bench runs were made with ``signoff sim`` on the extraction of ``layout/osc_core.py`` before its ring wiring was narrowed (D2), and the whole run is in the README's table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 27 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - D1
+     - The extraction takes the ring's reach at ss band 0 from 1.323 GHz (the core's LVS schematic) to 1.218 GHz, 7.9% against the 8% that the frequency plan leaves for it.
+     - serious
+     - None needed: core_reach_high and range_high hold at every corner. The margin left is small, so every later change to the core's wiring must be measured at ss on the core bench (under a CPU-minute).
+     - core_reach_high in ``signoff run signoff/core.toml``: 1.426 (tt), 1.218 (ss), 1.713 GHz (ff), and 1.222 GHz at ss after D2 (bench core). Row range_high on the osc bench at every corner.
+   * - D2
+     - The extraction lowers the fine gain, because every ring net carries about 107 fF of wiring and the units switch the same charge. The lowest local gain fell to 256.4 (tt), 251.1 (ss) and 252.5 ppm (ff) against the row's 250 and the plan's 263, from 267.8, 263.5 and 268.0 on the schematic.
+     - serious
+     - The ring wiring runs at minimum width between its contacts (fine array columns, stage risers, bus tracks, stage spines), which took 3.5% off each ring net. Of the 104 fF left, about 32 fF is inside the sixteen units on the net and 7.7 fF in the load heads, and Magic's fringe terms are nearly the same on every metal, so neither layer nor width moves much more (note on the drawn core). The plan's margin stays open.
+     - Rows fine_gain_low and fine_gain_high on the osc bench at every corner; pending fine-gain-margin-extracted.
+   * - D3
+     - Six met3 ring tracks over every row of units, as first planned, put 248 to 279 fF on each ring net from the array alone.
+     - serious
+     - Column c of the array loads stage c mod 3, so each column's two outputs rise on met2 straight to the ring bus, and every ring net has the same wire (four columns, one bus track, two stage stubs): about 63 fF from the array.
+     - The extraction in ``signoff run signoff/core.toml`` (note on the drawn core).
+   * - D4
+     - Magic gives the whole area and perimeter of a shared diffusion to one finger and none to the others, and which finger differs from unit to unit, so the 48 units fell into 29 classes and the merged decks grew to near the whole deck.
+     - serious
+     - A unit's class leaves out junction areas and perimeters, a group keeps each member's, alike parallel fingers of a group go on one line, and the structural check sums areas and perimeters like the device counts. The merged core is 261 device lines against 1830 fingers.
+     - tests/test_extracted_core.py on tests/cases/extracted_core_small.spice (a core in Magic's form: fingers, swapped drain and source, uneven junction areas, capacitors in farads, an unnamed unit net). A whole extracted deck at tt counted within 3.5 ppm of its merged deck (bench core), and the osc bench's whole-dco check within 1.7 ppm (note on the drawn core in the benches).
+   * - D5
+     - Magic writes a 5.73 um xhigh_po under the kit's fixed-width name, which the noise ring did not take for the behavioural resistor it is, so its body noise would have been left out without a word.
+     - serious
+     - txpll.noise treats the fixed-width xhigh_po subcircuits as behavioural and injects their body noise. The run-time card copy applies the body's TC to them too, because the kit's fixed-width subcircuit calls the generic one.
+     - tests/test_extracted_core.py (the noise ring of the small core in Magic's form); bench loop at every corner on the extraction.
+   * - D6
+     - The extracted decks cost more than the schematic's: at tt the osc bench took 43.3 CPU-minutes against 24.3, the loop bench 32.3 against 12.2 and the lock bench 37.4 against 32.6 (single runs against the fresh-clone CI run of 42495ed). The loop bench's whole-dco check and its ISF and .noise ring still carry every stage finger of the extraction.
+     - serious
+     - The core's CPU bill was measured at tt before the layout key entered signoff/txpll.toml (note on the drawn core), and the whole run stays under the 100 minutes that CI allows. Merging the stage fingers in the loop bench's decks is the next lever.
+     - The fresh-clone CI run in the README's table; pending ci-time.

@@ -54,7 +54,9 @@ The hand-off residual is judged in two halves, each at half of the specification
 
 ![Phase noise by source at tt](doc/plots/phase_noise_tt.png)
 
-What is not built or not met yet is listed in `signoff/pending`: the monitor, the logic's OpenROAD flow, the oscillator layout, the four faults, the datasheet, the CI time, the plan's 5% margin on the highest jitter-transfer bandwidth at ss, and the divider at the crossing of ss devices with the low passives, where the faster ring's top band plus 5% (1.77 GHz) is not counted.
+![Layout of the oscillator core](doc/plots/osc_core_layout.png)
+
+What is not built or not met yet is listed in `signoff/pending`: the monitor, the logic's OpenROAD flow, the circuit and logic faults, the datasheet, the CI time, the plan's 5% margins on the highest jitter-transfer bandwidth at ss and on the lowest fine gain of the extracted core, the crossings not yet run on the extracted core, and the divider at the crossing of ss devices with the low passives, where the faster ring's top band plus 5% (1.77 GHz) is not counted.
 
 ## Registers
 
@@ -128,7 +130,7 @@ Two commands do all set-up on a fresh machine (Debian packages, a Python venv un
 | `make lock` | The main job: the lock check at the typical corner (`signoff sim signoff/txpll.toml lock --corner tt`) |
 | `make test` | The tests: pytest over the measurement code, the model and the logic, beside `signoff run` on each configuration in `signoff/` (side by side, each logged to `build/signoff-NAME.log` and printed when it ends), then the pending list |
 
-One target runs each bench at tt: `make unit`, `make osc`, `make div`, `make pd`, `make power`, `make logic`. `make handoff` runs the hand-off bench as CI does (tt with its 20 mismatch samples, then ss and ff). `make loop` runs the loop bench (block measurements, ISF, .noise and the phase-domain model) at tt. Other runs outside CI are `make osc-full` (every band, and the local gains at every quarter end in all three drift states, at tt; `make osc-full OSC_CORNER=ss` at ss; about six CPU-hours a corner), `make crossings` (each block's shortest bench at the crossings of the specification's ranges, configuration `benches/crossings.toml`), and the core's own targets: `make core-flat` writes the oscillator core in the flat form that its extraction will take (nets x1/n as x1_n, devices renumbered, wire estimates as parasitic capacitors), `make core-forms` runs the osc, loop and lock benches at tt on the cell files and on that flat form, `make core-lvs-schematic` writes the core's schematic for LVS without the wire estimates, and `make core-reach` runs the core bench at tt on the drawn core's extraction (`make core-reach CORE_REACH_FLAGS=--schematic` on its LVS schematic). A whole `.ci/run` took 45.9 minutes on eight cores on a fresh clone of 42495ed (c8743c8 took 85.3 minutes on a slower machine of eight cores), and the lock bench at ff ended it.
+One target runs each bench at tt: `make unit`, `make osc`, `make div`, `make pd`, `make power`, `make logic`. `make handoff` runs the hand-off bench as CI does (tt with its 20 mismatch samples, then ss and ff). `make loop` runs the loop bench (block measurements, ISF, .noise and the phase-domain model) at tt. Other runs outside CI are `make osc-full` (every band, and the local gains at every quarter end in all three drift states, at tt; `make osc-full OSC_CORNER=ss` at ss; about six CPU-hours a corner), `make crossings` (each block's shortest bench at the crossings of the specification's ranges, configuration `benches/crossings.toml`), and the core's own targets: `make core-flat` writes the oscillator core in the flat form that its extraction will take (nets x1/n as x1_n, devices renumbered, wire estimates as parasitic capacitors), `make core-forms` runs the osc, loop and lock benches at tt on the cell files and on that flat form, `make core-lvs-schematic` writes the core's schematic for LVS without the wire estimates, `make core-gds` draws the core (`layout/osc_core.py`, run with `$PYTHON_EXE`, which has the klayout module) into `build/gds/osc_core.gds`, `make core-png` draws its picture, and `make core-reach` runs the core bench at tt on the drawn core's extraction (`make core-reach CORE_REACH_FLAGS=--schematic` on its LVS schematic). Every bench that holds the core simulates Magic's extraction of the drawn core; `--schematic -D core=cells/osc_core.spice` runs one on the cell files instead. A whole `.ci/run` took 45.9 minutes on eight cores on a fresh clone of 42495ed (c8743c8 took 85.3 minutes on a slower machine of eight cores), and the lock bench at ff ended it.
 
 The machine must already hold ngspice 45, Verilator, Icarus Verilog, `signoff` and the SKY130 PDK under `$PDK_ROOT`. Every package that the specification names is served here.
 
@@ -136,10 +138,11 @@ The machine must already hold ngspice 45, Verilator, Icarus Verilog, `signoff` a
 
 | Folder | Contents |
 |---|---|
+| `layout/` | The klayout.db script that draws the oscillator core, and the script that draws a layout's picture |
 | `cells/` | One hand-written SPICE subcircuit a block, with the wire estimates of the core's cells in their own wiring subcircuits, the oscillator core `osc_core` (the part that is drawn), and the levels `dco`, `mmd` and `txpll_analog` |
 | `rtl/` | Synthesisable SystemVerilog of the logic, one module a file, and the co-simulation wrapper |
 | `benches/` | One bench script a row group with its ngspice deck templates, the cocotb logic bench, and the configurations for runs outside CI |
 | `txpll/` | Measurement code used by the benches, merged decks, the DCO noise analysis, and the phase-domain model (`txpll/model/`) |
 | `tests/` | pytest tests, RTL testbenches, and test inputs in `tests/cases/` |
-| `signoff/` | The configuration, the locked limits and the pending list |
+| `signoff/` | The configurations (`txpll.toml` for the whole clock, `core.toml` for the drawn core alone), their locked limits and the pending list |
 | `doc/` | Design review, notes on each design failure, plots |
