@@ -328,7 +328,7 @@ Before the core is drawn, the plan for that step was reviewed for what the drawn
      - At ff devices, 1.71 V and 125 C with the low passives the ring ran with about 180 mV of differential swing at its slow bands, its period error falling only to 0.77 of itself a cycle, and the resistor TC and the extraction lower its margin further.
      - serious
      - The osc bench prints the differential swing (slow_swing_mv) and the settling factor (slow_settle_factor, the ratio by which the period error falls a cycle) at band 255, fine 48, and the crossings were run again on the xhigh_po card copy. With the mix chosen again there (R4-2) an 80 um pair stopped at ff_hot_low band 255, so the pair is 96 um (m = 48); 104 and 112 um ran with more margin but cost fine gain at ss (note on the ring's mix on the card copy, every attempt recorded).
-     - ``signoff sim benches/crossings.toml osc`` at the four crossings on the copy and the installed cells (note on the crossings): 237 mV and 0.669 at ff_hot_low, 297 mV and 0.584 at ss_passives_low, 482 mV and 0.057 at ss_cold, 555 mV and 0.072 at ff_passives_high, every osc row met. On the extracted core the osc bench ran again at ff_hot_low (note on the crossings), and the other three crossings stay pending (crossings-extracted). At ss_passives_low the divider now fails at the ring's fastest band plus 5% (1.77 GHz), listed as pending crossing-div-ss-passives-low.
+     - ``signoff sim benches/crossings.toml osc`` at the four crossings on the copy and the installed cells (note on the crossings): 237 mV and 0.669 at ff_hot_low, 297 mV and 0.584 at ss_passives_low, 482 mV and 0.057 at ss_cold, 555 mV and 0.072 at ff_passives_high, every osc row met. On the extracted core the osc bench ran again at ff_hot_low: 284 mV and 0.55, so the ring keeps its margin, but the lowest fine gain is 246.6 ppm, under the row (pending crossing-fine-gain-ff-hot-low, note on the crossings). The other three crossings stay pending (crossings-extracted). At ss_passives_low the divider now fails at the ring's fastest band plus 5% (1.77 GHz), listed as pending crossing-div-ss-passives-low.
    * - R4-2
      - ngspice builds the xhigh_po body as a behavioural resistor and drops its card's tc1 and tc2, so every simulation left out about -2.5e-3/K on 0.227 of the load, and the drift rows were judged on a TC the kit does not give.
      - serious
@@ -388,7 +388,7 @@ Drawing the core, extracting it and putting it back into the benches found the p
      - The extraction lowers the fine gain, because every ring net carries about 107 fF of wiring and the units switch the same charge. The lowest local gain fell to 256.4 (tt), 251.1 (ss) and 252.5 ppm (ff) against the row's 250 and the plan's 263, from 267.8, 263.5 and 268.0 on the schematic.
      - serious
      - The ring wiring runs at minimum width between its contacts (fine array columns, stage risers, bus tracks, stage spines), which took 3.5% off each ring net. Of the 104 fF left, about 32 fF is inside the sixteen units on the net and 7.7 fF in the load heads, and Magic's fringe terms are nearly the same on every metal, so neither layer nor width moves much more (note on the drawn core). The plan's margin stays open.
-     - Rows fine_gain_low and fine_gain_high on the osc bench at every corner; pending fine-gain-margin-extracted.
+     - Rows fine_gain_low and fine_gain_high on the osc bench at every corner; pending fine-gain-margin-extracted. At the crossing ff_hot_low the extracted core's lowest gain is 246.6 ppm, under the row (pending crossing-fine-gain-ff-hot-low, note on the crossings).
    * - D3
      - Six met3 ring tracks over every row of units, as first planned, put 248 to 279 fF on each ring net from the array alone.
      - serious

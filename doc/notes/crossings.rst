@@ -305,3 +305,24 @@ Before the table had these entries, the same four cases were run as ss at
 through a copy of the configuration that added the entries. They gave the same
 rows, with one seeded start that had a wrong period among the two that the row
 ignores.
+
+On the extracted core
+---------------------
+
+Once the benches simulate the drawn core's extraction, the osc bench was run again at
+ff_hot_low, where R4-1 found the ring nearest its oscillation limit (``signoff sim
+benches/crossings.toml osc --corner ff_hot_low --samples 0`` on 867b63d, extracted, 19.5
+CPU-minutes). The ring runs with 284 mV of differential swing at band 255, fine 48, and its
+period error falls to 0.55 of itself a cycle, against 237 mV and 0.669 on the schematic, so
+the extraction costs the ring none of its margin there. Reach 0.707 to 1.634 GHz and overlap
+2.21 band steps hold.
+
+The lowest local fine gain misses: 246.6 ppm (band 63, 13 drift cells set, the fine code
+at the low end of the unit scan), against the row's 250. The highest is 396.5 ppm. Every
+fF that the extraction adds to a ring node dilutes what a unit switches, and this crossing
+combines the low passives' lighter load with the fast devices' smaller switched charge. The
+first attempt, narrowing the ring wiring to minimum width between its contacts, took 3.5%
+off each ring net's wiring and about 0.3% onto the fine gain (note on the drawn core). The
+wiring left is mostly inside the units and the load heads. The miss stays in the pending
+list as crossing-fine-gain-ff-hot-low, and ss_cold, ss_passives_low and ff_passives_high
+have not been run on the extraction (pending crossings-extracted).
