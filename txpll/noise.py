@@ -1178,12 +1178,16 @@ def _bias_point_deck(corner, ring_text, bias_text, nets, clean, weights, tf_sour
         low, high = baseband_hz
         # A noise analysis of more than one frequency leaves its integrated plot current.
         steps.append(f"noise v(sense) vdummy dec {BASEBAND_POINTS_PER_DECADE} {low:.6g} {high:.6g} 1")
-        steps.append(f"setplot previous\nwrite base_{point:02d}.raw")
+        # Every analysis keeps its plot, and the extracted ring's noise plots hold a vector for
+        # each of its devices, so plots are dropped once written or echoed to keep the run
+        # inside ngspice's data limit.
+        steps.append(f"setplot previous\nwrite base_{point:02d}.raw\ndestroy all")
         steps.append(f"noise v(sense) vdummy lin {HARMONICS} {f0:.6g} {HARMONICS * f0:.6g} 1")
-        steps.append(f"setplot previous\nwrite harm_{point:02d}.raw")
+        steps.append(f"setplot previous\nwrite harm_{point:02d}.raw\ndestroy all")
         for label, source in tf_sources.items():
             steps.append(f"tf v(sense) {source}")
             steps.append(f'echo "RESULT tf_{point:02d}_{label} $&transfer_function"')
+            steps.append("destroy all")
         # node capacitance at f0 with the other nodes held, one node driven at a time
         for net in KICKED:
             steps.append(f"alter vf_{net} acmag = 1")
@@ -1191,6 +1195,7 @@ def _bias_point_deck(corner, ring_text, bias_text, nets, clean, weights, tf_sour
             steps.append(f"let cap_{net} = abs(imag(i(vf_{net}))) / (2 * pi * {f0:.6g})")
             steps.append(f'echo "RESULT cap_{point:02d}_{net} $&cap_{net}"')
             steps.append(f"alter vf_{net} acmag = 0")
+            steps.append("destroy all")
     return spice.fill((TEMPLATES / "bias_points.sp").read_text(), {
         "INCLUDES": corner.includes().rstrip("\n"),
         "CELLS": (bias_text + ring_text).rstrip("\n"),

@@ -84,3 +84,13 @@ power      5.3        6.9
 The osc bench's screen picked one gain deck more on the extraction, and the loop bench's
 whole-dco check and its ISF and .noise ring still carry every stage finger of the
 extraction, which is most of its rise.
+
+The noise run's memory
+----------------------
+
+The first whole run on the extraction stopped the loop bench at ss in its bias-point deck,
+after 455 of its results, with ngspice reporting 5134 MB of data against its limit of about
+5333 MB. Every .noise and .tf analysis keeps its plot, and on the extracted ring the noise
+plots hold a vector for each of its many more devices. The deck now destroys each plot once
+it is written or echoed. Run again on the same deck, it held about 330 MB, went past the point
+where it had stopped, and gave the same 455 results to the last printed digit.
