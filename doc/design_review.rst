@@ -385,10 +385,10 @@ Drawing the core, extracting it and putting it back into the benches found the p
      - None needed: core_reach_high and range_high hold at every corner. The margin left is small, so every later change to the core's wiring must be measured at ss on the core bench (under a CPU-minute).
      - core_reach_high in ``signoff run signoff/core.toml``: 1.426 (tt), 1.218 (ss), 1.713 GHz (ff), and 1.222 GHz at ss after D2 (bench core). Row range_high on the osc bench at every corner.
    * - D2
-     - The extraction lowers the fine gain, because every ring net carries about 107 fF of wiring and the units switch the same charge. The lowest local gain fell to 256.4 (tt), 251.1 (ss) and 252.5 ppm (ff) against the row's 250 and the plan's 263, from 267.8, 263.5 and 268.0 on the schematic.
+     - The extraction lowers the fine gain, because every ring net carries about 107 fF of wiring and the units switch the same charge. The lowest local gain fell to 256.4 (tt), 251.1 (ss) and 252.5 ppm (ff) against the row's 250 and the plan's 263, from 267.8, 263.5 and 268.0 on the schematic, and to 255.7, 249.7 and 254.9 ppm on the narrowed layout in the whole run, under the row at ss.
      - serious
-     - The ring wiring runs at minimum width between its contacts (fine array columns, stage risers, bus tracks, stage spines), which took 3.5% off each ring net. Of the 104 fF left, about 32 fF is inside the sixteen units on the net and 7.7 fF in the load heads, and Magic's fringe terms are nearly the same on every metal, so neither layer nor width moves much more (note on the drawn core). The plan's margin stays open.
-     - Rows fine_gain_low and fine_gain_high on the osc bench at every corner; pending fine-gain-margin-extracted. At the crossing ff_hot_low the extracted core's lowest gain is 246.6 ppm, under the row (pending crossing-fine-gain-ff-hot-low, note on the crossings).
+     - The ring wiring runs at minimum width between its contacts (fine array columns, stage risers, bus tracks, stage spines), which took 3.5% off each ring net. Of the 104 fF left, about 32 fF is inside the sixteen units on the net and 7.7 fF in the load heads, and Magic's fringe terms are nearly the same on every metal, so neither layer nor width moves much more (note on the drawn core). The row at ss and the plan's margin stay open, one attempt recorded; the next are in the cells (a larger group 0, or a lighter ring node).
+     - Rows fine_gain_low and fine_gain_high on the osc bench at every corner; pending txpll:spec:fine_gain_low and fine-gain-margin-extracted. At the crossing ff_hot_low the extracted core's lowest gain is 246.6 ppm, under the row (pending crossing-fine-gain-ff-hot-low, note on the crossings).
    * - D3
      - Six met3 ring tracks over every row of units, as first planned, put 248 to 279 fF on each ring net from the array alone.
      - serious

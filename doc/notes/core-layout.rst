@@ -52,7 +52,7 @@ Check                  Result on the drawn core
 =====================  ============================================================
 DRC                    no violation in either deck, 5.5 s
 LVS                    1365 devices and 63 ports match (1830 fingers extracted), 4.3 s
-Extraction             1668 fF of wiring in all, 5.4 s
+Extraction             1668 fF of wiring in all, 1651 fF once the ring wiring was narrowed, 5.4 s
 Whole configuration    44.5 s wall and 2.2 CPU-minutes, the three core runs included
 =====================  ============================================================
 
@@ -61,10 +61,27 @@ column that carries the s2n outputs of column 4. Applied to a copy and drawn aga
 LVS in 4 s with "port s2n lacks 16 nfet_01v8_lvt gate".
 
 The extraction adds capacitance to every ring node, and the ring's own nets carry most of
-it. On this layout each ring net holds about 107 fF of wiring: about 40 fF to vss, 17 fF to
+it. On the first layout each ring net held about 107 fF of wiring: about 40 fF to vss, 17 fF to
 its complement, 11.6 fF to a stage's tail and 10 fF to the units' drive nodes. A stage's own
 output carries 26.6 fF of that, against the 4 fF that the schematic's wire estimate gave.
 The fine units' bit lines extract at 4.5 to 8 fF, against the 1 fF of their estimate.
+
+Drawing the ring wiring at minimum width between its contacts (the fine array's columns,
+the stage risers, the bus tracks and the stages' spines and stubs) took 3.5% off each ring
+net, leaving 102 to 105 fF, all six within 3.1 fF of each other. Most of the rest does not
+move with layout alone. About 32 fF of each net sits inside the sixteen units on it, 7.7 fF
+is the load heads, which Magic reads whole as contact, and Magic's fringe terms are about 37
+to 41 aF/µm an edge on every metal, so a higher metal would save about 10% on the bus. Bus
+pitches of 1.0, 1.4 and 3.0 µm gave totals within about 1 fF of the 2.0 µm kept, because
+wider spacing trades coupling to the complement for coupling to vss.
+
+The fine gain is what this costs. With the same switched charge on a heavier node, the
+lowest local gain fell from 267.8, 263.5 and 268.0 ppm on the schematic to 255.7, 249.7 and
+254.9 ppm at tt, ss and ff on the narrowed layout (whole run in the README's table), so
+fine_gain_low misses at ss by 0.1% and stays in the pending list. The layout before the
+narrowing gave 251.1 ppm at ss in a single run, because the gain decks that the osc bench's
+screen keeps moved with the band curve. The next attempts are in the cells: a larger share
+of group 0 in the unit, which both tuning arrays carry, or a lighter ring node.
 
 The extracted deck's simulation against the schematic's, at tt, each a ``signoff sim`` of one
 bench (CPU-minutes as the bench prints them; the schematic figures are the fresh-clone CI

@@ -611,3 +611,43 @@ samples took 8.8 CPU-minutes together and the 20 detector samples 9.4. Against t
 c8743c8 on the same machine the loop bench costs about 3 CPU-minutes a corner more (the
 temperature decks on signoff's own header), and the lock bench 4 to 12 more, and the lock
 bench at ff again ends the run.
+
+Fresh-clone run of 8d382dd, the extracted core
+----------------------------------------------
+
+The first whole run with every bench that holds the core on Magic's extraction of the drawn
+core, beside the core's own configuration. ``.ci/run`` on a fresh clone with an empty HOME, on
+8 cores with no swap and nothing else running, exited 0 after 66.2 minutes and 424.7
+CPU-minutes (pytest included), with signoff/core.toml at SIGNOFF PASS and signoff/txpll.toml
+at SIGNOFF OPEN (32 of 38 spec items, the flow rows and fine_gain_low at ss pending).
+
+=========  =====  ======  =====  ===========
+Bench      Corner Start   End    CPU-minutes
+=========  =====  ======  =====  ===========
+osc        tt     0.5     55.6   40.5
+osc        ss     0.5     66.2   51.2
+osc        ff     0.5     47.8   32.8
+div        tt     5.2     16.8   8.2
+div        ss     5.2     16.2   7.6
+div        ff     5.6     22.4   12.3
+loop       tt     5.7     42.7   28.1
+loop       ss     5.8     40.0   25.6
+loop       ff     5.8     49.6   30.5
+power      tt     5.8     17.1   8.0
+lock       tt     16.2    48.0   34.0
+lock       ss     16.8    43.5   29.0
+lock       ff     17.1    55.6   42.3
+handoff    tt     29.0    42.5   8.4
+handoff    ss     40.1    50.5   8.3
+handoff    ff     42.5    52.9   9.4
+pd         tt     42.7    43.5   0.5
+pd         ss     43.5    44.2   0.5
+pd         ff     43.5    44.2   0.5
+=========  =====  ======  =====  ===========
+
+The 20 hand-off samples took 12.0 CPU-minutes together and the 20 detector samples 12.3. The
+core's configuration (DRC, LVS, extraction, three core runs and the layout fault) took under
+three CPU-minutes. The osc bench at ss now ends the run: it costs 51.2 CPU-minutes on its one
+worker against 21.8 on the schematic core, and the loop bench about twice its schematic figure,
+because its whole-dco check and its ISF and .noise ring still carry every stage finger of the
+extraction. Those fingers merged as the merged decks already merge them are the next lever.

@@ -18,33 +18,33 @@ REF ─► ref_buf ─┬──────────────────�
 
 ## Results
 
-Every figure below is from the schematic unless its row says extracted. Every bench runs on a run-time copy of the kit's xhigh_po card that applies the card's own resistor TC to the body, which ngspice drops. Unless a row says otherwise a figure comes from one whole `make test` run on a fresh clone of commit 42495ed (configuration `signoff/txpll.toml`), and names its bench and corner. The full list of rows, met or pending, is printed by `make test`.
+Every bench that holds the oscillator core simulates Magic's extraction of the drawn core (`layout/osc_core.py`), so every figure from the osc, hand-off, power, loop and lock benches is extracted; the other blocks are schematic. Every bench runs on a run-time copy of the kit's xhigh_po card that applies the card's own resistor TC to the body, which ngspice drops. Unless a row says otherwise a figure comes from one whole `make test` run on a fresh clone of commit 8d382dd (configurations `signoff/txpll.toml` and `signoff/core.toml`), and names its bench and corner. The full list of rows, met or pending, is printed by `make test`.
 
 | Row or record | Limit | Result | Run |
 |---|---|---|---|
-| Band reach, drift at mid | 0.8 GHz or below, 1.1 GHz or above | 0.610 to 1.559 GHz (tt), 0.530 to 1.319 GHz (ss), 0.747 to 1.917 GHz (ff) | bench osc, each corner, the channel of every on band device simulated, merged dco checked against the whole dco (within 0.48 ppm) |
-| Drawn core's reach (core_reach_high, configuration `signoff/core.toml`) | 1.1 GHz or above at band 0, fine 0, drift mid | 1.426 (tt), 1.218 (ss), 1.713 GHz (ff) extracted; 1.563, 1.323 and 1.922 GHz on the core's LVS schematic | bench core, `signoff sim` at each corner outside this run, on Magic's extraction of the first drawn GDS (`layout/osc_core.py` at 804f597, not on this branch yet), merged deck checked node by node against the extraction and within 3.5 ppm of the whole deck at tt |
-| Fine gain, lowest and highest local gain | 250 to 500 ppm a unit | 267.8 to 435.7 (tt), 263.5 to 418.0 (ss), 268.0 to 435.2 (ff) | bench osc, one unit step at fine 0, 12, 24, 36 and 48 over 20 ring cycles, at the screened quarter ends at drift mid and 13 cells off mid |
-| Smallest band overlap | 0.25 band steps | 2.18 (tt), 2.21 (ss), 2.18 (ff) | bench osc, each corner |
-| Hand-off residual (handoff_residual, and own rows handoff_random and handoff_frequency) | 1 fine unit at 3 sigma (own rows 0.5 unit each) | random part -0.0082 to +0.0087 units at 3 sigma (mean 0.0002, sigma 0.0028, 20 samples at tt); worst trade +0.087 (tt), +0.096 (ss), +0.102 units (ff) without mismatch | bench handoff: frequency form on nominal merged decks at each corner, checked node by node against the whole dco; capacitance form alone in each mismatch sample |
+| Band reach, drift at mid | 0.8 GHz or below, 1.1 GHz or above | 0.588 to 1.431 GHz (tt), 0.515 to 1.222 GHz (ss), 0.702 to 1.718 GHz (ff), extracted | bench osc, each corner, the channel of every on band device simulated, merged dco checked against the whole dco (within 3.6 ppm) |
+| Drawn core's reach (core_reach_high, configuration `signoff/core.toml`) | 1.1 GHz or above at band 0, fine 0, drift mid | 1.431 (tt), 1.222 (ss), 1.718 GHz (ff) extracted; 1.563, 1.323 and 1.922 GHz on the core's LVS schematic | bench core at each corner, merged deck checked node by node against the extraction (a whole extracted deck at tt agreed within 3.5 ppm); the schematic figures from `signoff sim --schematic` outside this run. The same configuration passes DRC in both of the kit's decks, LVS (1365 devices, 63 ports) and the layout fault, and ends SIGNOFF PASS |
+| Fine gain, lowest and highest local gain | 250 to 500 ppm a unit | 255.7 to 401.5 (tt), 249.7 to 395.2 (ss, under the row, pending), 254.9 to 402.1 (ff), extracted; 267.8 to 435.7, 263.5 to 418.0 and 268.0 to 435.2 on the schematic in the run of 42495ed | bench osc, one unit step at fine 0, 12, 24, 36 and 48 over 20 ring cycles, at the screened quarter ends at drift mid and 13 cells off mid |
+| Smallest band overlap | 0.25 band steps | 2.19 (tt), 2.21 (ss), 2.18 (ff), extracted | bench osc, each corner |
+| Hand-off residual (handoff_residual, and own rows handoff_random and handoff_frequency) | 1 fine unit at 3 sigma (own rows 0.5 unit each) | random part -0.0082 to +0.0087 units at 3 sigma (mean 0.0002, sigma 0.0028, 20 samples at tt); worst trade +0.097 (tt), +0.096 (ss), +0.097 units (ff) without mismatch, extracted | bench handoff: frequency form on nominal merged decks at each corner, checked node by node against the whole dco; capacitance form alone in each mismatch sample |
 | Divider miscounts, N = 16 to 22 at 0.76 and 1.16 GHz and the fastest band plus 5%, from the operating point | 0 | 0 at tt, ss and ff | bench div, each corner |
 | Divider miscounts from nine seeded power-up states (own row) | 0 | 0 at tt, ss and ff | bench div, each corner |
 | Static phase error | 20 ps at 3 sigma | -4.2 to +5.9 ps (mean 0.87 ps, sigma 1.67 ps) | bench pd, tt, 20 mismatch samples |
 | Static phase error without mismatch (own rows) | 8 ps | 1.05 (tt), -2.16 (ss), 4.45 (ff), -3.94 ps (ss at -40 C) | bench pd, each corner |
-| Power at 1.1 GHz, N = 22 | 22 mW | 19.20 mW (17.67 mW in the ring, its bias and the converter) | bench power, tt (band 67, merged search dco checked node by node against the whole dco) |
-| Lock, settling run (lock_typical, lock_every_corner) | settled | 1 at tt (273 cycles), ss (71) and ff (26), each from about 39 ps, starting at fine 24 | bench lock at each corner: behavioural oscillator and divider fitted to this run's transistor ring, with the transistor divider's duty, transistor detector and reference buffer, co-simulated txpll_logic started through its register port (Ki = Kp/64, 44 ppm) |
-| Lock, ten transistor cycles: wrong divider counts and corrections of the wrong sign | 0 and 0 | 0 and 0 at every corner (10 corrections judged at tt, 9 at ss and ff); the phase went from 58.5 to 20.1 ps (tt), 60.4 to 16.6 ps (ss) and 59.7 to 14.4 ps (ff), presets -3.5, -0.3 and +13.5 ppm off | bench lock at each corner: whole transistor loop with merged held units (checked node by node against the whole top in tests/test_lock_merge.py), co-simulated txpll_logic with the band lines held at the run's band until the logic puts it out, started in lock from a preset bracketed by two 20-cycle counts in the same deck, 50 steps a ring cycle |
-| Model against the ten cycles (model_agreement) | 20% | 7.14% (tt), 0.02% (ss), 7.58% (ff) | bench lock at each corner, txpll.lock_model's own merged dco block run |
+| Power at 1.1 GHz, N = 22 | 22 mW | 19.20 mW (17.66 mW in the ring, its bias and the converter), extracted | bench power, tt (band 52, merged search dco checked node by node against the whole dco) |
+| Lock, settling run (lock_typical, lock_every_corner) | settled | 1 at tt (519 cycles), ss (601) and ff (98), each from about 39 ps, starting at fine 24, extracted ring | bench lock at each corner: behavioural oscillator and divider fitted to this run's transistor ring, with the transistor divider's duty, transistor detector and reference buffer, co-simulated txpll_logic started through its register port (Ki = Kp/64, 44 ppm) |
+| Lock, ten transistor cycles: wrong divider counts and corrections of the wrong sign | 0 and 0 | 0 and 0 at every corner (9 corrections judged at each); the phase went from 57.9 to 15.0 ps (tt), 58.1 to 14.1 ps (ss) and 60.2 to 18.6 ps (ff), presets +13.0, +30.4 and +5.9 ppm off, extracted | bench lock at each corner: whole transistor loop with merged held units (checked node by node against the whole top in tests/test_lock_merge.py), co-simulated txpll_logic with the band lines held at the run's band until the logic puts it out, started in lock from a preset bracketed by two 20-cycle counts in the same deck, 50 steps a ring cycle |
+| Model against the ten cycles (model_agreement) | 20% | 11.04% (tt), 9.56% (ss), 4.71% (ff), extracted | bench lock at each corner, txpll.lock_model's own merged dco block run |
 | Model pull-in from every start phase (own row pull_in_every_phase) | 0 failures | 0 of 320 starts at tt, ss and ff | bench lock at each corner, txpll.model.pullin at the run's duty (0.499 to 0.500), gain and preset error (model) |
 | Logic outputs unknown after reset, drift write hazards | 0, 0 | 0, 0 | bench logic (Icarus) |
 | Self-checking logic bench (logic_bench) | 0 failures | 0 failures in 18 cases, including a million locked cycles, two calibration failures and eight cases of the Kp adaptation (from far low and far high Kp at each corner's noise, frozen through hand-offs, and off) | bench logic (cocotb and Icarus around a plant fed from the model) |
-| Integrated jitter, 10 kHz to 25 MHz | 15 ps (stretch 12) | 5.11 (tt), 5.37 (ss), 3.91 ps (ff) | bench loop, each corner, Kp adapted (register 0x0D at reset) and Ki = Kp/64; model estimate from simulated sensitivities and device noise |
-| Jitter-transfer bandwidth over bands | 0.6 to 2.5 MHz (plan: 5% inside) | 1.43 to 2.12 (tt), 1.90 to 2.39 (ss), 1.65 to 2.16 MHz (ff); the model's time-domain loop at the target band gives 1.24, 1.63 and 1.51 MHz where the linearisation at the same Kp gives 1.58, 2.14 and 1.80. The ss figure of 2.39 MHz sits 4.2% inside the row, not the plan's 5% (pending loop-bandwidth-margin) | bench loop, each corner, Kp adapted, model (linearised at the loop's own jitter, as the specification defines the row) |
-| Peaking, reference spur, drift spare | 1 dB (plan: 0.9), -35 dBc, 10% | 0.79 / 0.67 / 0.72 dB, -95.6 / -92.7 / -104.1 dBc, 93.75 / 87.5 / 93.75% at tt / ss / ff | bench loop, each corner, model |
-| Losses of lock over temperature (drift_hold) | 0 | 0 at tt, ss and ff (longest runs 288, 106 and 162 against the run limit of 512) | bench loop, each corner, model, Kp adapted, on the temperature curve of the xhigh_po card copy |
-| Ring frequency TC at the target band, drift rows' curve (own figure) | near zero, the resistor mix's aim | +4.4 (tt), +44.9 (ss), -23.2 ppm/K (ff) on the card copy; -640.7, -649.6 and -622.4 ppm/K on signoff's own header, whose xhigh_po body keeps no TC | bench loop, each corner, target deck at -40, the corner's and 125 C (0.31 of the load in xhigh_po body, 96 um pair) |
-| DCO phase noise at 1 MHz | budget -95 dBc/Hz | -97.7 (tt), -95.3 (ss), -100.0 dBc/Hz (ff) | txpll.noise inside bench loop, target band, fine 24, drift at mid |
-| Whole sign-off run | 60 minutes and 420 CPU-minutes on 8 cores | 45.9 minutes and 304.4 CPU-minutes with pytest beside it; c8743c8 took 34.7 minutes here and 85.3 minutes and 577 CPU-minutes on a slower 8-core machine (pending ci-time); the lock bench at ff ends the run | `.ci/run` on a fresh clone of 42495ed, no swap |
+| Integrated jitter, 10 kHz to 25 MHz | 15 ps (stretch 12) | 4.40 (tt), 5.38 (ss), 3.65 ps (ff) | bench loop, each corner on the extracted core, Kp adapted (register 0x0D at reset) and Ki = Kp/64; model estimate from simulated sensitivities and device noise |
+| Jitter-transfer bandwidth over bands | 0.6 to 2.5 MHz (plan: 5% inside) | 1.71 to 2.20 (tt), 1.89 to 2.33 (ss), 1.56 to 2.16 MHz (ff); the model's time-domain loop at the target band gives 1.55, 1.65 and 1.39 MHz where the linearisation at the same Kp gives 1.87, 2.14 and 1.71. Every corner sits at least 5% inside the row | bench loop, each corner on the extracted core, Kp adapted, model (linearised at the loop's own jitter, as the specification defines the row) |
+| Peaking, reference spur, drift spare | 1 dB (plan: 0.9), -35 dBc, 10% | 0.71 / 0.67 / 0.75 dB, -93.3 / -91.6 / -95.0 dBc, 87.5 / 87.5 / 93.75% at tt / ss / ff | bench loop, each corner on the extracted core, model |
+| Losses of lock over temperature (drift_hold) | 0 | 0 at tt, ss and ff (longest runs 203, 147 and 219 against the run limit of 512) | bench loop, each corner on the extracted core, model, Kp adapted, on the temperature curve of the xhigh_po card copy |
+| Ring frequency TC at the target band, drift rows' curve (own figure) | near zero, the resistor mix's aim | +37.3 (tt), +59.9 (ss), +36.7 ppm/K (ff) on the card copy; -607.1, -634.7 and -560.9 ppm/K on signoff's own header, whose xhigh_po body keeps no TC | bench loop, each corner on the extracted core, target deck at -40, the corner's and 125 C (0.31 of the load in xhigh_po body, 96 um pair) |
+| DCO phase noise at 1 MHz | budget -95 dBc/Hz | -98.3 (tt), -95.4 (ss), -100.4 dBc/Hz (ff) | txpll.noise inside bench loop on the extracted ring, target band, fine 24, drift at mid |
+| Whole sign-off run | 60 minutes and 420 CPU-minutes on 8 cores | 66.2 minutes and 424.7 CPU-minutes with pytest beside it, on the extracted core (pending ci-time); the schematic core's run of 42495ed took 45.9 minutes and 304.4 CPU-minutes; the osc bench at ss ends the run | `.ci/run` on a fresh clone of 8d382dd, no swap |
 
 The hand-off residual is judged in two halves, each at half of the specification's unit. The corner runs of the hand-off bench measure the systematic part in frequency (one drift cell against the sixteen fine units that the tracker trades, both directions, at the end of every band quarter), and each mismatch sample measures only the capacitance form, about a CPU-minute a sample. Their sum stays within the specification's one unit, which handoff_residual still judges on the samples. The kit's cards are quasi-static and leave out a gate capacitor's channel, so the osc bench simulates the channel of every band device that is on in each of its decks (a run-time copy of the kit's card with trnqsmod=1), and the reach, overlap and fine-gain rows are judged there. The loop gain adapts to the loop's own jitter (register 0x0D), so the jitter-transfer rows hold with the same margin at every corner. The tuning curve at tt (osc bench, schematic), the lock transient at tt and the phase noise by source at tt are in `doc/plots/`.
 
@@ -56,7 +56,7 @@ The hand-off residual is judged in two halves, each at half of the specification
 
 ![Layout of the oscillator core](doc/plots/osc_core_layout.png)
 
-What is not built or not met yet is listed in `signoff/pending`: the monitor, the logic's OpenROAD flow, the circuit and logic faults, the datasheet, the CI time, the plan's 5% margins on the highest jitter-transfer bandwidth at ss and on the lowest fine gain of the extracted core, the crossings not yet run on the extracted core, and the divider at the crossing of ss devices with the low passives, where the faster ring's top band plus 5% (1.77 GHz) is not counted.
+What is not built or not met yet is listed in `signoff/pending`: the monitor, the logic's OpenROAD flow, the circuit and logic faults, the datasheet, the CI time, the lowest fine gain at ss on the extracted core (0.1% under the row) and the plan's 5% margin on it at tt and ff, the crossings not yet run on the extracted core and the fine gain at the crossing ff_hot_low, and the divider at the crossing of ss devices with the low passives, where the faster ring's top band plus 5% (1.77 GHz) is not counted.
 
 ## Registers
 
@@ -119,7 +119,7 @@ For example, a bench that wants the loop closed at once at band 82 with Kp of 0.
 
 ## Sign-off
 
-`signoff` is a tool this project needs: it is installed on the build machine and judges every row of the specification against the project's benches. Only a run whose last line reads SIGNOFF PASS is signed off. Until every row is met and every part is built, `signoff run` ends SIGNOFF OPEN, and every open item stands in `signoff/pending` with its reason; CI prints that list.
+`signoff` is a tool this project needs: it is installed on the build machine and judges every row of the specification against the project's benches. Only a run whose last line reads SIGNOFF PASS is signed off. `signoff/txpll.toml` holds the whole clock's rows, and `signoff/core.toml` the drawn oscillator core on its own (DRC in the kit's KLayout runset and Magic's full rules, LVS, extraction, its reach on the extraction, and the layout fault). Until every row is met and every part is built, `signoff run` ends SIGNOFF OPEN, and every open item stands in `signoff/pending` with its reason; CI prints that list.
 
 ## Set-up and use
 
@@ -130,7 +130,7 @@ Two commands do all set-up on a fresh machine (Debian packages, a Python venv un
 | `make lock` | The main job: the lock check at the typical corner (`signoff sim signoff/txpll.toml lock --corner tt`) |
 | `make test` | The tests: pytest over the measurement code, the model and the logic, beside `signoff run` on each configuration in `signoff/` (side by side, each logged to `build/signoff-NAME.log` and printed when it ends), then the pending list |
 
-One target runs each bench at tt: `make unit`, `make osc`, `make div`, `make pd`, `make power`, `make logic`. `make handoff` runs the hand-off bench as CI does (tt with its 20 mismatch samples, then ss and ff). `make loop` runs the loop bench (block measurements, ISF, .noise and the phase-domain model) at tt. Other runs outside CI are `make osc-full` (every band, and the local gains at every quarter end in all three drift states, at tt; `make osc-full OSC_CORNER=ss` at ss; about six CPU-hours a corner), `make crossings` (each block's shortest bench at the crossings of the specification's ranges, configuration `benches/crossings.toml`), and the core's own targets: `make core-flat` writes the oscillator core in the flat form that its extraction will take (nets x1/n as x1_n, devices renumbered, wire estimates as parasitic capacitors), `make core-forms` runs the osc, loop and lock benches at tt on the cell files and on that flat form, `make core-lvs-schematic` writes the core's schematic for LVS without the wire estimates, `make core-gds` draws the core (`layout/osc_core.py`, run with `$PYTHON_EXE`, which has the klayout module) into `build/gds/osc_core.gds`, `make core-png` draws its picture, and `make core-reach` runs the core bench at tt on the drawn core's extraction (`make core-reach CORE_REACH_FLAGS=--schematic` on its LVS schematic). Every bench that holds the core simulates Magic's extraction of the drawn core; `--schematic -D core=cells/osc_core.spice` runs one on the cell files instead. A whole `.ci/run` took 45.9 minutes on eight cores on a fresh clone of 42495ed (c8743c8 took 85.3 minutes on a slower machine of eight cores), and the lock bench at ff ended it.
+One target runs each bench at tt: `make unit`, `make osc`, `make div`, `make pd`, `make power`, `make logic`. `make handoff` runs the hand-off bench as CI does (tt with its 20 mismatch samples, then ss and ff). `make loop` runs the loop bench (block measurements, ISF, .noise and the phase-domain model) at tt. Other runs outside CI are `make osc-full` (every band, and the local gains at every quarter end in all three drift states, at tt; `make osc-full OSC_CORNER=ss` at ss; about six CPU-hours a corner), `make crossings` (each block's shortest bench at the crossings of the specification's ranges, configuration `benches/crossings.toml`), and the core's own targets: `make core-flat` writes the oscillator core in the flat form that its extraction will take (nets x1/n as x1_n, devices renumbered, wire estimates as parasitic capacitors), `make core-forms` runs the osc, loop and lock benches at tt on the cell files and on that flat form, `make core-lvs-schematic` writes the core's schematic for LVS without the wire estimates, `make core-gds` draws the core (`layout/osc_core.py`, run with `$PYTHON_EXE`, which has the klayout module) into `build/gds/osc_core.gds`, `make core-png` draws its picture, and `make core-reach` runs the core bench at tt on the drawn core's extraction (`make core-reach CORE_REACH_FLAGS=--schematic` on its LVS schematic). Every bench that holds the core simulates Magic's extraction of the drawn core; `--schematic -D core=cells/osc_core.spice` runs one on the cell files instead. A whole `.ci/run` took 66.2 minutes on eight cores on a fresh clone of 8d382dd with every bench on the extracted core (the schematic core's run of 42495ed took 45.9 minutes), and the osc bench at ss ended it.
 
 The machine must already hold ngspice 45, Verilator, Icarus Verilog, `signoff` and the SKY130 PDK under `$PDK_ROOT`. Every package that the specification names is served here.
 
