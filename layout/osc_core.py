@@ -95,17 +95,14 @@ class Pen:
 # ring stage
 
 def _snap(value):
-    return int(round(value / GRID)) * round(GRID * 1000)
+    return round(round(value / GRID) * GRID, 3)
 
 
-class StagePainter:
-    def __init__(self, layout, cell):
-        self.cell = cell
-        self.index = {name: layout.layer(*spec) for name, spec in LAYERS.items()}
+class StagePainter(Pen):
+    """The stage's pen: coordinates come from sums of pitches, so they are snapped to the grid."""
 
-    def box(self, layer, x1, y1, x2, y2):
-        shape = db.Box(_snap(min(x1, x2)), _snap(min(y1, y2)), _snap(max(x1, x2)), _snap(max(y1, y2)))
-        self.cell.shapes(self.index[layer]).insert(shape)
+    def box(self, name, x1, y1, x2, y2):
+        super().box(name, _snap(x1), _snap(y1), _snap(x2), _snap(y2))
 
     def square(self, layer, x, y, size):
         self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
