@@ -240,7 +240,7 @@ def load_pd_bench():
 
 def detector(corner):
     bench = load_pd_bench()
-    results = spice.run(bench.deck(corner), "loop_pd", corner.run_dir)
+    results = spice.run(bench.deck(corner, pd.ZERO_PASSES), "loop_pd", corner.run_dir)
     trials = pd.trials_from(results)
     offset = pd.balance_skew(trials, corner.vdd)
     zero = pd.zero_skew(results, corner.vdd)

@@ -16,9 +16,12 @@ T2 = 22.0
 # Largest time step. 5 ps moves the answer by 0.1 ps, 2 ps by under 0.02 ps
 STEP = "2p"
 
-# Range of the bisection and trials, two ends and 12 halvings to 0.05 ps
-SKEW_RANGE = 100e-12
-STEPS = 14
+# The logic's inputs on ref_clk, div_clk and pd_early
+LOGIC_CELLS = ("sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__clkbuf_1", "sky130_fd_sc_hd__buf_1")
+
+# Range of the bisection and trials, two ends and 13 halvings to 0.05 ps
+SKEW_RANGE = 200e-12
+STEPS = 15
 
 
 def check_netlist(corner) -> None:
@@ -28,16 +31,19 @@ def check_netlist(corner) -> None:
             raise spice.SpiceError(f"{corner.netlist} holds no {cell}")
 
 
-def deck(corner) -> str:
+def deck(corner, zero_runs) -> str:
     check_netlist(corner)
     ns = lambda value: f"{value:g}n"
+    logic = spice.kit_standard_cells(LOGIC_CELLS, corner.run_dir / "logic_cells.spice")
     return spice.fill((TEMPLATES / "pd.sp").read_text(), {
         "INCLUDES": corner.includes(),
+        "LOGIC_CELLS": logic,
         "VDD": corner.vdd,
         "T1": ns(T1),
         "T2": ns(T2),
         "STEP": STEP,
         "STEPS": STEPS,
+        "ZERO_RUNS": zero_runs,
         "SKEW_LO": f"{-SKEW_RANGE:g}",
         "SKEW_HI": f"{SKEW_RANGE:g}",
         "T_TRIAL": ns(T1 + 2.5),
@@ -55,18 +61,22 @@ def deck(corner) -> str:
 def main() -> int:
     try:
         corner = spice.Corner.from_env()
-        results = spice.run(deck(corner), "pd", corner.run_dir)
+
+        # A mismatch sample is judged on the static error alone, so it runs only the bisection
+        nominal = corner.seed is None
+        results = spice.run(deck(corner, pd.ZERO_PASSES if nominal else 0), "pd", corner.run_dir)
         balance = pd.balance_skew(pd.trials_from(results), corner.vdd)
-        zero = pd.zero_skew(results, corner.vdd)
+        zero = pd.zero_skew(results, corner.vdd) if nominal else None
     except (spice.SpiceError, pd.PdError, OSError) as error:
         print(f"pd bench failed: {error}", file=sys.stderr)
         return 1
 
     figure("static_error_ps", balance * 1e12)
-    figure("decision_ps", zero.decision * 1e12)
-    figure("kickback_fc", zero.kickback * 1e15)
-    figure("supply_pulse_ua", zero.supply_peak * 1e6)
-    figure("supply_charge_fc", zero.supply_charge * 1e15)
+    if zero is not None:
+        figure("decision_ps", zero.decision * 1e12)
+        figure("kickback_fc", zero.kickback * 1e15)
+        figure("supply_pulse_ua", zero.supply_peak * 1e6)
+        figure("supply_charge_fc", zero.supply_charge * 1e15)
     figure("cpu_minutes", cpu_minutes())
     return 0
 

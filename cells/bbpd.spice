@@ -8,11 +8,11 @@
 xmck1n clkb clk vss vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nf=1 m=1  $ quick fall, about 3 fF on the reference buffer
 xmck1p clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nf=1 m=1  $ the falling clock is not timed
 xmck2n clkd clkb vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 m=1  $ about 14 fF of tail, precharge and hold clock
-xmck2p clkd clkb vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18 nf=1 m=1  $ weak on purpose, its rise holds the pmos share of the clock delay
+xmck2p clkd clkb vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 nf=1 m=1  $ weak on purpose, its rise holds the pmos share of the clock delay
 
 * true path of div
-* Four stages match the clock buffer plus the sampling delay of the latch, so the balance point
-* sits near zero skew and follows the corners.
+* Four stages match the clock buffer plus the sampling delay of the latch. The balance holds
+* near zero skew while div has edges as sharp as the clock's, which mmd_retime gives it.
 xmd1n div1 div vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 m=1  $ small load and kickback on div
 xmd1p div1 div vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nf=1 m=1  $ twice the nmos
 xmd2n div2 div1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 m=1  $ delay stage, fan-out of one

@@ -33,10 +33,13 @@ xan8 a_f a_y vss vss sky130_fd_pr__nfet_01v8_lvt w=0.64 l=0.15 ad=0.1856 as=0.18
 * output buffer
 xbp1 a a_z vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 m=1  $ feedback copy of div
 xbn1 a a_z vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=1  $ lvt minimum width
-xbp2 divb a vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nf=1 m=1  $ taper
-xbn2 divb a vss vss sky130_fd_pr__nfet_01v8_lvt w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nf=1 m=1  $ taper
-xbp3 div divb vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 nf=1 m=1  $ drives the detector, the logic input and about 100 um of wire
-xbn3 div divb vss vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nf=1 m=1  $ half of xbp3
+xbp2 divb a vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 nf=1 m=1  $ taper, a third of xbp3
+xbn2 divb a vss vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nf=1 m=1  $ half of xbp2
+* The detector's balance follows the edge of div at about 0.2 ps for every ps of rise time, so
+* div is driven as hard as ref_clk. Into the detector, the logic's clock buffer and 180 um of
+* wire its 20 to 80% rise is 38 ps at tt and 46 ps at ss and -40 C.
+xbp3 div divb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 m=1  $ the output stage of ref_buf
+xbn3 div divb vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 m=1  $ half of xbp3
 
 * wiring
 cw_h_z h_z vss 0.5f

@@ -409,3 +409,21 @@ Drawing the core, extracting it and putting it back into the benches found the p
      - serious
      - The core's CPU bill was measured at tt before the layout key entered signoff/txpll.toml (note on the drawn core), and the whole run stays under the 100 minutes that CI allows. Merging the stage fingers in the loop bench's decks is the next lever.
      - The fresh-clone CI run in the README's table; pending ci-time.
+
+Findings after the drawn core
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 27 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - E1
+     - With the top level's loads the detector balanced at -26.9 ps at 3 sigma (ss, -40 C), set by div's 98 ps edge.
+     - serious
+     - mmd_retime drives div like ref_buf (8/4 um), clkd pmos 2.1 um.
+     - pd rows, 20 samples at every corner and ss, -40 C.

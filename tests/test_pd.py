@@ -259,3 +259,44 @@ def test_recorded_log():
     assert balance * 1e12 == pytest.approx(float(expected["static_error_ps"]), abs=1e-3)
     assert zero.decision * 1e12 == pytest.approx(float(expected["decision_ps"]), abs=0.1)
     assert zero.supply_peak * 1e6 == pytest.approx(float(expected["supply_pulse_ua"]), rel=1e-4)
+
+
+# the bench's deck
+
+def load_bench():
+    import importlib.util
+    path = Path(__file__).parent.parent / "benches" / "pd.py"
+    specification = importlib.util.spec_from_file_location("pd_bench", path)
+    module = importlib.util.module_from_spec(specification)
+    specification.loader.exec_module(module)
+    return module
+
+
+def bench_corner(tmp_path, cells=("bbpd", "ref_buf", "mmd_retime")):
+    from txpll.spice import Corner
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 27\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("".join(f".subckt {cell} a b\n.ends {cell}\n" for cell in cells))
+    return Corner(name="tt", process="tt", vdd=VDD, temp=27, seed=None, header=header,
+                  netlist=netlist, run_dir=tmp_path / "run", root=Path.cwd())
+
+
+def test_bench_deck_loads_the_detector_as_the_analog_top(tmp_path):
+    text = load_bench().deck(bench_corner(tmp_path), pd.ZERO_PASSES)
+    for line in ("cw_ref_clk clk vss 10f", "cw_div_clk div_drv vss 8f", "cw_pd_early early vss 2f"):
+        assert line in text
+    for cell in ("clkbuf_4", "clkbuf_1", "buf_1"):
+        assert f"sky130_fd_sc_hd__{cell}\n" in text
+    assert (tmp_path / "run" / "logic_cells.spice").is_file()
+
+
+def test_bench_deck_zero_skew_runs(tmp_path):
+    bench = load_bench()
+    assert "while pass < 2\n" in bench.deck(bench_corner(tmp_path), pd.ZERO_PASSES)
+    assert "while pass < 0\n" in bench.deck(bench_corner(tmp_path), 0)
+
+
+def test_bench_deck_without_the_divider_flop_fails(tmp_path):
+    with pytest.raises(Exception, match="mmd_retime"):
+        load_bench().deck(bench_corner(tmp_path, ("bbpd", "ref_buf")), pd.ZERO_PASSES)

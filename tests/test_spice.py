@@ -481,3 +481,71 @@ def test_run_many_share(tmp_path, monkeypatch):
     assert seen == [2, 6, 3]
     with pytest.raises(ValueError, match="share"):
         spice.run_many(job, tmp_path / "none", share=0)
+
+
+# Standard cells copied from the kit
+
+STANDARD_CELLS = """* a kit netlist in the kit's form
+.subckt sky130_fd_sc_hd__buf_1 A VGND VNB VPB VPWR X
+X0 VGND a_27_47# X VNB sky130_fd_pr__nfet_01v8 w=520000u l=150000u
+.ends
+
+.subckt sky130_fd_sc_hd__buf_12 A VGND VNB VPB VPWR X
+X0 VGND a_27_47# X VNB sky130_fd_pr__nfet_01v8 w=1e+06u l=150000u
+.ends
+
+.subckt sky130_fd_sc_hd__clkbuf_1 A VGND VNB VPB VPWR X
+X0 VGND A a_75_212# VNB sky130_fd_pr__nfet_01v8 w=520000u l=150000u
+.ends
+"""
+
+
+def fake_kit(root, text=STANDARD_CELLS):
+    folder = root / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "spice"
+    folder.mkdir(parents=True)
+    (folder / "sky130_fd_sc_hd.spice").write_text(text)
+    return root
+
+
+def subckt_names(text):
+    return [line.split()[1] for line in text.splitlines() if line.lower().startswith(".subckt")]
+
+
+def test_standard_cells_copied_in_the_order_asked(tmp_path):
+    kit = fake_kit(tmp_path / "kit")
+    path = spice.kit_standard_cells(["sky130_fd_sc_hd__clkbuf_1", "sky130_fd_sc_hd__buf_1"],
+                                    tmp_path / "run" / "cells.spice", kit)
+    text = path.read_text()
+    assert subckt_names(text) == ["sky130_fd_sc_hd__clkbuf_1", "sky130_fd_sc_hd__buf_1"]
+    assert "w=1e+06u" not in text
+    assert text.count(".ends") == 2
+
+
+def test_standard_cell_name_is_matched_whole(tmp_path):
+    # buf_1 must not pick up buf_12, whose name starts the same
+    kit = fake_kit(tmp_path / "kit")
+    text = spice.kit_standard_cells(["sky130_fd_sc_hd__buf_1"], tmp_path / "cells.spice", kit).read_text()
+    assert subckt_names(text) == ["sky130_fd_sc_hd__buf_1"]
+    assert "w=520000u" in text
+
+
+def test_standard_cell_missing_fails(tmp_path):
+    kit = fake_kit(tmp_path / "kit")
+    with pytest.raises(SpiceError, match="clkbuf_4"):
+        spice.kit_standard_cells(["sky130_fd_sc_hd__clkbuf_4"], tmp_path / "cells.spice", kit)
+
+
+def test_standard_cell_netlist_missing_fails(tmp_path):
+    with pytest.raises(SpiceError, match="no standard-cell netlist"):
+        spice.kit_standard_cells(["sky130_fd_sc_hd__buf_1"], tmp_path / "cells.spice", tmp_path / "nokit")
+
+
+def test_standard_cell_cut_off_fails(tmp_path):
+    kit = fake_kit(tmp_path / "kit", STANDARD_CELLS.rsplit(".ends", 1)[0])
+    with pytest.raises(SpiceError, match="never ends"):
+        spice.kit_standard_cells(["sky130_fd_sc_hd__clkbuf_1"], tmp_path / "cells.spice", kit)
+
+
+def test_standard_cells_of_the_installed_kit(tmp_path):
+    path = spice.kit_standard_cells(["sky130_fd_sc_hd__clkbuf_4"], tmp_path / "cells.spice")
+    assert subckt_names(path.read_text()) == ["sky130_fd_sc_hd__clkbuf_4"]

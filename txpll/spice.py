@@ -404,6 +404,52 @@ def _is_number(text: str) -> bool:
     return True
 
 
+def kit_standard_cells(names, destination, kit_root=None) -> Path:
+    """Copy the named cells of the kit's sky130_fd_sc_hd netlist into one file at destination.
+
+    Benches load the logic's inputs with these cells. The kit's file is read from $PDK_ROOT
+    unless kit_root names it, and every name must be found exactly once.
+    """
+    if kit_root is None:
+        kit_root = os.environ.get("PDK_ROOT", "").strip()
+        if not kit_root:
+            raise SpiceError("PDK_ROOT is not set, so the kit's standard cells can't be read")
+    source = Path(kit_root) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
+    if not source.is_file():
+        raise SpiceError(f"no standard-cell netlist {source}")
+
+    blocks = {}
+    current = None
+    for line in source.read_text(errors="replace").splitlines():
+        words = line.split()
+        if words[:1] and words[0].lower() == ".subckt" and len(words) > 1:
+            current = [line] if words[1] in names else None
+            if current is not None:
+                if words[1] in blocks:
+                    raise SpiceError(f"{source} defines {words[1]} twice")
+                blocks[words[1]] = current
+            continue
+        if current is not None:
+            current.append(line)
+            if words[:1] and words[0].lower() == ".ends":
+                current = None
+
+    missing = [name for name in names if name not in blocks]
+    if missing:
+        raise SpiceError(f"{source} holds no {', '.join(missing)}")
+    unended = [name for name, block in blocks.items() if not block[-1].lower().startswith(".ends")]
+    if unended:
+        raise SpiceError(f"{source} never ends {', '.join(unended)}")
+
+    destination = Path(destination)
+    destination.parent.mkdir(parents=True, exist_ok=True)
+    text = [f"* Copied at run time from {source}"]
+    for name in names:
+        text += blocks[name] + [""]
+    destination.write_text("\n".join(text))
+    return destination
+
+
 def fill(template: str, values: dict) -> str:
     """Replace @KEY@ fields of a deck template, failing on any field left over."""
     text = template

@@ -1,5 +1,6 @@
 * pd bench: bang-bang detector behind the reference buffer
 @INCLUDES@
+.include "@LOGIC_CELLS@"
 .param skew=0 shift1=0 width1=4n
 .param t1=@T1@ t2=@T2@ ramp=0.5n
 
@@ -16,10 +17,12 @@ rref ref_src ref_pin 50
 cpad ref_pin 0 1p
 xref ref_pin clk vdd vss ref_buf
 
-* logic clock root
-xmroot_n root_b clk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 m=1
-xmroot_p root_b clk vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 m=1
-cw_root clk 0 20f
+* clock root, loaded as in txpll_analog
+* The logic's inputs are the kit's standard cells that the flow puts there: the root buffer of
+* the ref_clk tree, the buffer of the div_clk tree and the input buffer of pd_early.
+cw_ref_clk clk vss 10f
+xroot clk vss vss vdd vdd root sky130_fd_sc_hd__clkbuf_4
+cw_root root vss 20f
 
 * divided clock
 * The divider output is retimed on a 1 GHz DCO clock as in the loop. With kill tied to set, div
@@ -36,9 +39,10 @@ vset set 0 pwl(0 0
 + {t2+lead+skew+4n-period/2} {vdd} {t2+lead+skew+4n-period/2+50p} 0)
 xretime dco set set div_drv vdd vss mmd_retime
 
-* gray counter input in the logic
-xmgray_n gray_b div_drv vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88 nf=1 m=1
-xmgray_p gray_b div_drv vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 m=1
+* divided clock to the detector and the logic, as in txpll_analog
+cw_div_clk div_drv vss 8f
+xgray div_drv vss vss vdd vdd gray_clk sky130_fd_sc_hd__clkbuf_1
+cw_gray gray_clk vss 5f
 
 * current probe for kickback
 vkick div_drv div 0
@@ -46,10 +50,10 @@ vkick div_drv div 0
 * detector
 xdut clk div early vdd_pd vss bbpd
 
-* flop input in the logic
-xmcap_n early_b early vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88 nf=1 m=1
-xmcap_p early_b early vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 m=1
-cw_early early 0 5f
+* decision to the logic, as in txpll_analog
+cw_pd_early early vss 2f
+xdecision early vss vss vdd vdd decision sky130_fd_sc_hd__buf_1
+cw_decision decision vss 2f
 
 .control
 set num_threads=1
@@ -104,7 +108,7 @@ end
 * zero skew at the pins, detector preset late and then early
 let offset = pin - trial
 let zero_skew = -offset
-while pass < 2
+while pass < @ZERO_RUNS@
   if pass = 0
     alterparam shift1 = 5n
   else

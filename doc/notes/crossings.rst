@@ -27,25 +27,27 @@ Results
 -------
 
 Detector, bench pd (static error, decision delay after the clock edge), with
-the figures of the specification's own corners for comparison. The systematic
-limit is the plan's 8 ps.
+the detector driven and loaded as in txpll_analog and the figures of the
+specification's own corners for comparison. The systematic limit is the
+plan's 8 ps. The detector's deck holds no resistor or capacitor of the kit,
+so the two crossings of the passives were not run again on the present
+cells, and their last runs gave exactly the figures of ss and ff.
 
 ================= =========== ============= ======================================
 Corner            Static (ps) Decision (ps) Run
 ================= =========== ============= ======================================
-ss_cold           -3.94       440.3         sign-off configuration, ss at -40 C
-ff_hot_low        +2.02       295.1         crossings configuration
-ff_hot_low, -40 C +3.23       295.2         crossings configuration, cold row
-ss_passives_low   -2.16       466.7         crossings configuration
-ff_passives_high  +4.45       241.0         crossings configuration
-tt                +1.05       357.8         sign-off configuration
-ss                -2.16       466.7         crossings configuration
-ff                +4.45       241.0         crossings configuration
+ss_cold           -1.59       416.1         sign-off configuration, ss at -40 C
+ff_hot_low        +1.85       268.2         crossings configuration
+ff_hot_low, -40 C +3.26       260.8         crossings configuration, cold row
+tt                +1.16       337.2         sign-off configuration
+ss                -1.12       437.8         sign-off configuration
+ff                +3.51       217.8         sign-off configuration
 ================= =========== ============= ======================================
 
-At tt, the 20 mismatch samples of the sign-off configuration spread from
--1.98 to +3.51 ps with a sigma of 1.67 ps, which puts the 3 sigma band at
--4.16 to +5.89 ps against the specification's 20 ps.
+The 20 mismatch samples at ss and -40 C have a sigma of 1.66 ps, for a 3
+sigma band of -7.16 to +2.82 ps against the specification's 20 ps (row
+static_phase_error_cold_mismatch). The bands at tt, ss and ff are in the note
+on the detector offset under the top level's loads.
 
 Tuning units, bench unit. No row judges these figures. They are given beside
 tt, ss and ff from the same cells, as they stood during these runs while the
@@ -103,7 +105,9 @@ ff_passives_high  2.21     0            0         0            54.5%
 ================= ======== ============ ========= ============ ========
 
 Every row of the divider is met at every crossing, and every seeded start was
-right from its first counted period.
+right from its first counted period. ff_hot_low and ss_cold were run again
+once mmd_retime had its present output stage and gave the same figures. The
+two crossings of the passives were not run again on it.
 
 Runs
 ----

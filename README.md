@@ -29,8 +29,8 @@ Every bench that holds the oscillator core simulates Magic's extraction of the d
 | Hand-off residual (handoff_residual, and own rows handoff_random and handoff_frequency) | 1 fine unit at 3 sigma (own rows 0.5 unit each) | random part -0.0082 to +0.0087 units at 3 sigma (mean 0.0002, sigma 0.0028, 20 samples at tt); worst trade +0.097 (tt), +0.096 (ss), +0.097 units (ff) without mismatch, extracted | bench handoff: frequency form on nominal merged decks at each corner, checked node by node against the whole dco; capacitance form alone in each mismatch sample |
 | Divider miscounts, N = 16 to 22 at 0.76 and 1.16 GHz and the fastest band plus 5%, from the operating point | 0 | 0 at tt, ss and ff | bench div, each corner |
 | Divider miscounts from nine seeded power-up states (own row) | 0 | 0 at tt, ss and ff | bench div, each corner |
-| Static phase error | 20 ps at 3 sigma | -4.2 to +5.9 ps (mean 0.87 ps, sigma 1.67 ps) | bench pd, tt, 20 mismatch samples |
-| Static phase error without mismatch (own rows) | 8 ps | 1.05 (tt), -2.16 (ss), 4.45 (ff), -3.94 ps (ss at -40 C) | bench pd, each corner |
+| Static phase error (static_phase_error, and own rows static_phase_error_corners and static_phase_error_cold_mismatch) | 20 ps at 3 sigma | -2.1 to +3.5 (tt), -5.4 to +1.8 (ss), +1.1 to +5.2 (ff), -7.2 to +2.8 ps (ss at -40 C), sigma 0.93, 1.19, 0.69 and 1.66 ps | bench pd, 20 mismatch samples at each corner, the detector driven and loaded as in txpll_analog |
+| Static phase error without mismatch (own rows) | 8 ps | 1.16 (tt), -1.12 (ss), 3.51 (ff), -1.59 ps (ss at -40 C) | bench pd, each corner |
 | Power at 1.1 GHz, N = 22 | 22 mW | 19.20 mW (17.66 mW in the ring, its bias and the converter), extracted | bench power, tt (band 52, merged search dco checked node by node against the whole dco) |
 | Lock, settling run (lock_typical, lock_every_corner) | settled | 1 at tt (519 cycles), ss (601) and ff (98), each from about 39 ps, starting at fine 24, extracted ring | bench lock at each corner: behavioural oscillator and divider fitted to this run's transistor ring, with the transistor divider's duty, transistor detector and reference buffer, co-simulated txpll_logic started through its register port (Ki = Kp/64, 44 ppm) |
 | Lock, ten transistor cycles: wrong divider counts and corrections of the wrong sign | 0 and 0 | 0 and 0 at every corner (9 corrections judged at each); the phase went from 57.9 to 15.0 ps (tt), 58.1 to 14.1 ps (ss) and 60.2 to 18.6 ps (ff), presets +13.0, +30.4 and +5.9 ppm off, extracted | bench lock at each corner: whole transistor loop with merged held units (checked node by node against the whole top in tests/test_lock_merge.py), co-simulated txpll_logic with the band lines held at the run's band until the logic puts it out, started in lock from a preset bracketed by two 20-cycle counts in the same deck, 50 steps a ring cycle |
