@@ -27,8 +27,8 @@ TESTBENCHES = ROOT / "tests" / "rtl"
 CHECKPOINTS = 8
 COCOTB_RUN = ROOT / "benches" / "logic_cocotb" / "run.py"
 
-# Two simulators at a time: the million locked cycles alone, every other case, and the Kp
-# adaptation's cases once either is done
+# Two simulators at a time: the million locked cycles alone, every other case, the Kp
+# adaptation's cases and its settling from reset at each corner, each group once one before it is done
 COCOTB_GROUPS = {
     "million": {"locked_million": "locked_million_ss"},
     "cases": {
@@ -51,6 +51,11 @@ COCOTB_GROUPS = {
         "adapt_ff_high": "adapt_ff_from_high",
         "adapt_frozen_in_handoffs": "adapt_frozen_in_handoffs_tt",
         "adapt_off": "adapt_off_ss",
+    },
+    "settled": {
+        "adapt_settled_tt": "adapt_settled_tt",
+        "adapt_settled_ss": "adapt_settled_ss",
+        "adapt_settled_ff": "adapt_settled_ff",
     },
 }
 SIMULATORS = 2

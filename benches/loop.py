@@ -437,7 +437,7 @@ def print_adaptation(result):
         found = item.settled
         print(f"{item.band}, local {item.gain_ppm:.1f} ppm: Kp from {found.kp_start} settled at {found.kp_low} to "
               f"{found.kp_high} (mean {found.kp_mean:.0f}, Kp g {found.kp_mean * item.gain_ppm / 65536:.1f} ppm), "
-              f"lag correlation {found.correlation:.4f}", file=sys.stderr)
+              f"correlation ratio {found.ratio:.4f}", file=sys.stderr)
     timed = result["timed"]
     figure("jtf_bw_time_mhz", timed["transfer"].bandwidth_hz / 1e6)
     figure("jtf_bw_lin_same_mhz", timed["linear"].bandwidth_hz / 1e6)

@@ -427,3 +427,8 @@ Findings after the drawn core
      - serious
      - mmd_retime drives div like ref_buf (8/4 um), clkd pmos 2.1 um.
      - pd rows, 20 samples at every corner and ss, -40 C.
+   * - E2
+     - From reset at ff the lag-1 adaptation settled Kp at 0.35 of the word, giving 0.39 MHz and 2.16 dB.
+     - serious
+     - Lag-2 over lag-1 ratio, dithered modulator, Kp within 3/4 to 2 times the word.
+     - Logic bench cases adapt_settled_tt, _ss and _ff; loop bench.

@@ -92,7 +92,7 @@ module registers (
             manual_kp <= 16'h3000;
             manual_integral <= 22'h18_0000;
             adapt_on <= 1'b1;
-            adapt_target <= 8'd72;
+            adapt_target <= 8'd74;
             adapt_rate <= 4'd8;
         end else begin
             restart <= we && ((addr == RATIO) || (addr == CONTROL && wdata[0]));

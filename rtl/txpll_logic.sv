@@ -4,7 +4,7 @@
 // closed, and every setting and status goes through the register port. The
 // detector's decision is taken on the falling edge and the fine code registered on
 // the next rising edge, one cycle of latency. Kp adapts to the loop's own jitter in
-// tracking gear, starting from the calibrated word.
+// tracking gear, starting from the calibrated word, and the modulator dithers there.
 
 module txpll_logic (
     input  logic        ref_clk,
@@ -293,11 +293,12 @@ module txpll_logic (
     );
 
     sigma_delta sigma_delta (
-        .clk   (ref_clk),
-        .rst_n (rst_sync_n),
-        .level (y),
-        .code  (fine_code),
-        .fine  (fine)
+        .clk       (ref_clk),
+        .rst_n     (rst_sync_n),
+        .dither_on (running && track),
+        .level     (y),
+        .code      (fine_code),
+        .fine      (fine)
     );
 
     always_ff @(posedge ref_clk or negedge rst_sync_n) begin

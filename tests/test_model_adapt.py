@@ -12,7 +12,7 @@ KP = 8000
 
 def run_pattern(pattern, settings, windows=1, kp=KP, kp_start=None, tracking=True, running=True):
     adapter = fixed.KpAdapter(kp if kp_start is None else kp_start, settings)
-    cycles = windows * WINDOW + fixed.ADAPT_LAG
+    cycles = windows * WINDOW + fixed.ADAPT_FILL
     for k in range(cycles):
         adapter.step(bool(pattern[k % len(pattern)]), kp, running, tracking)
     return adapter
@@ -20,11 +20,12 @@ def run_pattern(pattern, settings, windows=1, kp=KP, kp_start=None, tracking=Tru
 
 def test_fast_loop_lowers_kp_and_a_slow_loop_raises_it():
     settings = fixed.AdaptSettings(True, 0, 6)
-    assert fixed.ADAPT_LAG == 1
+    assert fixed.ADAPT_LAGS == (1, 2)
     assert run_pattern([1, 0], settings).kp == KP - (KP >> 6)
     assert run_pattern([1] * 7 + [0] * 7, settings).kp == KP + (KP >> 6)
-    # + + - - correlates 0 at lag 1, so at a target of 0 Kp holds
-    assert run_pattern([1, 1, 0, 0], settings).kp == KP
+    # + + - - correlates 0 at lag 1, a loop in its limit cycle, so Kp falls whatever the target
+    assert run_pattern([1, 1, 0, 0], settings).kp == KP - (KP >> 6)
+    assert run_pattern([1, 1, 0, 0], fixed.AdaptSettings(True, -128, 6)).kp == KP - (KP >> 6)
 
 
 def test_one_step_a_window_at_the_rate():
@@ -38,14 +39,29 @@ def test_one_step_a_window_at_the_rate():
 
 
 def test_target_is_compared_in_both_directions():
-    # lag-1 correlation of 1 1 1 0 0 0 repeated is 1/3, about 43/128
-    pattern = [1, 1, 1, 0, 0, 0]
-    assert run_pattern(pattern, fixed.AdaptSettings(True, 40, 6)).kp > KP
-    assert run_pattern(pattern, fixed.AdaptSettings(True, 46, 6)).kp < KP
-    # and its negative
-    pattern = [1, 0, 1, 0, 0, 1]
-    assert run_pattern(pattern, fixed.AdaptSettings(True, -40, 6)).kp < KP
-    assert run_pattern(pattern, fixed.AdaptSettings(True, -46, 6)).kp > KP
+    # runs of six correlate 2/3 at lag 1 and 1/3 at lag 2, a ratio of 64/128
+    pattern = [1] * 6 + [0] * 6
+    assert run_pattern(pattern, fixed.AdaptSettings(True, 60, 6)).kp > KP
+    assert run_pattern(pattern, fixed.AdaptSettings(True, 68, 6)).kp < KP
+    # runs of four correlate 1/2 at lag 1 and 0 at lag 2, so a target of 0 holds
+    pattern = [1] * 4 + [0] * 4
+    assert run_pattern(pattern, fixed.AdaptSettings(True, 0, 6)).kp == KP
+    assert run_pattern(pattern, fixed.AdaptSettings(True, -10, 6)).kp > KP
+    assert run_pattern(pattern, fixed.AdaptSettings(True, 10, 6)).kp < KP
+
+
+def test_the_ratio_ignores_white_noise_that_scales_both_lags():
+    # Runs of eight correlate 3/4 at lag 1 and 1/2 at lag 2. A coin toss in place of a quarter
+    # of the decisions, drawn at random, lowers both correlations by the same share
+    rng = np.random.default_rng(7)
+    runs = ([1] * 8 + [0] * 8) * (2 * WINDOW // 16 + 1)
+    noisy = [int(rng.integers(2)) if rng.random() < 0.25 else bit for bit in runs]
+    e = 2 * np.array(noisy, dtype=float) - 1
+    near, far = np.mean(e[1:] * e[:-1]), np.mean(e[2:] * e[:-2])
+    assert near < 0.6 * 0.75
+    assert far / near == pytest.approx(0.5 / 0.75, rel=0.1)
+    assert run_pattern(noisy, fixed.AdaptSettings(True, round(128 * 0.6), 6)).kp > KP
+    assert run_pattern(noisy, fixed.AdaptSettings(True, round(128 * 0.72), 6)).kp < KP
 
 
 def test_a_leaning_window_leaves_kp_alone():
@@ -60,20 +76,22 @@ def test_a_leaning_window_leaves_kp_alone():
     assert adapter.held == 2
 
 
-def test_bounds_hold_a_quarter_to_four_times():
+def test_bounds_hold_three_quarters_to_twice():
     fast = fixed.AdaptSettings(True, 0, 1)
-    assert run_pattern([1, 0], fast, windows=12).kp == KP >> 2
+    assert run_pattern([1, 0], fast, windows=12).kp == 6000
     slow = [1] * 8 + [0] * 8
-    assert run_pattern(slow, fast, windows=12).kp == KP << 2
-    assert run_pattern(slow, fast, windows=12, kp=0x6000).kp == 0xFFFF
+    assert run_pattern(slow, fast, windows=12).kp == 16000
+    assert run_pattern(slow, fast, windows=12, kp=0xC000).kp == 0xFFFF
+    assert fixed.adapt_bounds(1) == (1, 2)
+    assert fixed.adapt_bounds(0x2400) == (0x1B00, 0x4800)
 
 
 def test_off_or_idle_follows_the_calibrated_word_and_frozen_holds():
     settings = fixed.AdaptSettings(True, 0, 4)
-    assert run_pattern([1, 0], fixed.AdaptSettings(False, 0, 4), kp_start=5000).kp == KP
-    assert run_pattern([1, 0], settings, kp_start=5000, running=False).kp == KP
-    assert run_pattern([1, 0], settings, kp_start=5000, tracking=False).kp == 5000
-    assert run_pattern([1, 0], settings, kp_start=5000).kp < 5000
+    assert run_pattern([1, 0], fixed.AdaptSettings(False, 0, 4), kp_start=7000).kp == KP
+    assert run_pattern([1, 0], settings, kp_start=7000, running=False).kp == KP
+    assert run_pattern([1, 0], settings, kp_start=7000, tracking=False).kp == 7000
+    assert run_pattern([1, 0], settings, kp_start=7000).kp < 7000
 
 
 def test_leaving_tracking_gear_restarts_the_window():
@@ -83,9 +101,9 @@ def test_leaving_tracking_gear_restarts_the_window():
     for k in range(WINDOW - 10):
         adapter.step(bool(pattern[k % 2]), KP, True, True)
     adapter.step(True, KP, True, False)
-    assert (adapter.total, adapter.count, adapter.filled) == (0, 0, 0)
-    # the lag's first decisions make no pair
-    steps = WINDOW + fixed.ADAPT_LAG - 1
+    assert (adapter.near, adapter.far, adapter.count, adapter.filled) == (0, 0, 0, 0)
+    # the first two decisions make no triple
+    steps = WINDOW + fixed.ADAPT_FILL - 1
     for k in range(steps):
         adapter.step(bool(pattern[k % 2]), KP, True, True)
     assert adapter.kp == KP
@@ -132,7 +150,7 @@ def noise_for(dbc, cycles, seed=5):
 def settled(dbc, kp_start, settings=fixed.AdaptSettings(True, 74, 5)):
     oscillator = timedomain.Oscillator.linear(GAIN, 16.0)
     kp = round(44 / GAIN * 65536)
-    cycles = (48 + 32) * WINDOW + fixed.ADAPT_LAG
+    cycles = (48 + 32) * WINDOW + fixed.ADAPT_FILL
     sources, noise = noise_for(dbc, cycles)
     found = adaptation.settle(oscillator, kp, F_REF, noise, settings, pd_sigma=0.3e-12, seed=3, kp_start=kp_start,
                               settle_windows=48, span_windows=32)

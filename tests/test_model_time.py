@@ -37,7 +37,11 @@ def test_early_raises_the_code_and_late_lowers_it():
     down.step(False, KP, True)
     assert up.integral == fixed.word(24.0) + (KP >> fixed.INTEGRAL_SHIFT)
     assert down.integral == fixed.word(24.0) - (KP >> fixed.INTEGRAL_SHIFT)
-    assert (up.code, down.code) == (24, 23)
+    assert up.level == fixed.word(24.0) + KP
+    assert down.level == fixed.word(24.0) - KP
+    # both drew the same dither, so the code can only follow the level
+    assert up.dither == down.dither
+    assert up.code >= down.code
 
 
 def test_sigma_delta_mean_is_the_level():
@@ -75,7 +79,7 @@ def test_noiseless_loop_pulls_in_a_phase_error():
     assert abs(trace.theta[-1]) < 10e-12
     # late divider: the first decision is late, so the code falls and the ring speeds up
     assert trace.decisions[0] == -1
-    assert trace.codes[0] < 24
+    assert trace.integral[0] < 24
 
 
 def test_time_domain_jitter_agrees_with_the_linear_model():
@@ -213,3 +217,48 @@ def test_frequency_noise_follows_a_pole():
     filtered = timedomain.frequency_noise((linear.NoiseSource("bias", a, 0.0, 250e3),), 1e9, F_REF, 1 << 16, rng)
     expected = math.sqrt(a / 1e18 * 2 * 250e3 * math.atan(F_REF / 2 / 250e3) / F_REF**2 * 2 / 2)
     assert np.std(filtered / F_REF) == pytest.approx(expected, rel=0.05)
+
+
+# Dither of the modulator
+
+def test_dither_only_in_tracking_gear_with_ki_on():
+    for track, integral_on in ((False, True), (True, False)):
+        state = fixed.LoopState(integral=fixed.word(20.3))
+        for _ in range(50):
+            state.step(True, 1000, track, integral_on, False)
+        assert (state.lfsr, state.dither) == (fixed.DITHER_SEED, 0)
+    state = fixed.LoopState(integral=fixed.word(20.3))
+    state.step(True, 1000, True, True, False)
+    half = fixed.lfsr_steps(fixed.DITHER_SEED, 16)
+    assert state.lfsr == fixed.lfsr_steps(half, 16) != fixed.DITHER_SEED
+    assert state.dither == (half & 0xFFFF) + (state.lfsr & 0xFFFF)
+
+
+def test_dithered_codes_average_to_y_and_stop_repeating():
+    # y held at 20.5 units: without dither the codes repeat 20, 21, with it they don't
+    kp = 1
+    plain = fixed.LoopState(integral=fixed.word(20.5))
+    dithered = fixed.LoopState(integral=fixed.word(20.5))
+    plain_codes, dithered_codes = [], []
+    for k in range(4000):
+        early = k % 2 == 0
+        plain.step(early, kp, False, True, False)
+        dithered.step(early, kp, True, True, False)
+        plain_codes.append(plain.code)
+        dithered_codes.append(dithered.code)
+    assert set(dithered_codes) <= {18, 19, 20, 21, 22, 23}
+    assert abs(np.mean(dithered_codes) - 20.5) < 2 / 4000 + 1e-3
+    assert plain_codes[2:12] == [plain_codes[2], plain_codes[3]] * 5
+    pairs = {tuple(dithered_codes[k:k + 2]) for k in range(2, 4000, 2)}
+    assert len({tuple(plain_codes[k:k + 2]) for k in range(2, 4000, 2)}) == 1
+    assert len(pairs) >= 2
+    assert 0.4 < np.mean(np.diff(dithered_codes) != 0) < 0.9
+
+
+def test_dither_holds_the_code_inside_the_array():
+    for level in (0.02, 47.98):
+        state = fixed.LoopState(integral=fixed.word(level))
+        for _ in range(3000):
+            state.step(True, 1, True, True, False)
+            assert 0 <= state.code <= 48
+            assert 0 <= state.residue < fixed.ONE

@@ -121,8 +121,7 @@ def model_rows(config, decisions, first, residue, count, gain_scale=1, sign=1, e
             early = 1 - early
         before = state.residue
         state.step(bool(early), config.kp * gain_scale, config.track, integral_on=True, tracker_on=False)
-        level = (state.code << FRAC) + state.residue - before
-        rows.append((rise, early, before, level, state.integral, state.code, state.residue))
+        rows.append((rise, early, before, state.level, state.integral, state.code, state.residue))
     return rows
 
 
@@ -191,14 +190,15 @@ def test_saturation_never_wraps(tmp_path):
 
 
 def test_thermometer_mean_equals_y(tmp_path):
-    # Kp = 0 holds y at the preset, so the code must average to it
+    # Kp = 0 holds y at the preset, so the code must average to it. The sum of the codes
+    # differs from that of y by the first and last residues and dither words, each under a unit.
     level = 0x11_4CCD
     config = LoopConfig(kp=0, integral=level, track=True)
     rows = run_loop(tmp_path, config, random_decisions(7, 4000))
     held = [row for row in rows if row.y == level]
     assert len(held) > 3900
     units_on = sum(bin(row.fine).count("1") for row in held)
-    assert abs(units_on - len(held) * level / 2**FRAC) < 1.0
+    assert abs(units_on - len(held) * level / 2**FRAC) < 2.0
 
     # With a moving y the running sums differ by less than one unit
     config, decisions = LOOP_CASES["acquisition"]
@@ -397,8 +397,7 @@ def check_filter_against_model(rows, kp):
     for edge, (decision, ki, track, residue_before, y, integral, code, residue) in enumerate(rows):
         assert residue_before == state.residue, f"edge {edge}"
         state.step(bool(decision), kp, bool(track), integral_on=bool(ki), tracker_on=bool(ki))
-        level = (state.code << FRAC) + state.residue - residue_before
-        assert (y, integral, code, residue) == (level, state.integral, state.code, state.residue), f"edge {edge}"
+        assert (y, integral, code, residue) == (state.level, state.integral, state.code, state.residue), f"edge {edge}"
 
 
 SEQUENCE_CASES = {
@@ -732,7 +731,7 @@ def adapt_stimulus(seed, cycles):
             flip = (0.5, 0.2, 0.8, 0.05, 0.35, 0.65)[span % 6]
             limit_cycle = span % 5 == 3
             rate = 1 if limit_cycle else generator.choice([1, 2, 4, 6])
-            settings = fixed.AdaptSettings(span % 7 != 5, generator.randrange(-60, 40), rate)
+            settings = fixed.AdaptSettings(span % 7 != 5, generator.randrange(-40, 100), rate)
         if k % 20000 == 14500:
             running = False
         # The sequencer changes the calibrated word only while the loop is not running
@@ -755,7 +754,7 @@ def adapt_stimulus(seed, cycles):
 
     # Both bounds: a slow loop at a high word, then a fast one at a low word and a mid one
     fast = fixed.AdaptSettings(True, 0, 1)
-    for kp_calibrated, pattern in ((0x6000, [1] * 8 + [0] * 8), (0x0003, [1, 0]), (0x2400, [1, 0])):
+    for kp_calibrated, pattern in ((0xC000, [1] * 8 + [0] * 8), (0x0001, [1, 0]), (0x2400, [1, 0])):
         rows += [(kp_calibrated, fast, False, True, 0)] * 4
         rows += [(kp_calibrated, fast, True, True, pattern[k % len(pattern)]) for k in range(5 * 4096)]
     return rows
@@ -785,7 +784,7 @@ def test_kp_adapt_matches_the_model_bit_for_bit(tmp_path):
     assert adapter.updates > 10
     moves = [b - a for a, b in zip(expected, expected[1:]) if b != a]
     assert any(move > 0 for move in moves) and any(move < 0 for move in moves)
-    assert 0xFFFF in expected and 1 in expected and 0x0900 in expected
+    assert 0xFFFF in expected and 1 in expected and 0x1B00 in expected
     assert adapter.held >= 2
 
 

@@ -494,8 +494,10 @@ def check_handoffs(case, strobes, kp):
         move = strobe.integral_after - strobe.integral_before
         case.check(abs(move - expected) <= ki_acquire,
                    f"cycle {strobe.cycle}: integral moved {move / fixed.ONE:.4f} units at a hand-off")
+        # Beside the proportional step, the modulator's quantisation moves the code by under a
+        # unit and its dither d[k] - d[k-1] by under two more
         step = strobe.code_after - strobe.code_before
-        case.check(abs(step - expected / fixed.ONE) <= kp_units + 1,
+        case.check(abs(step - expected / fixed.ONE) <= kp_units + 3,
                    f"cycle {strobe.cycle}: fine code stepped {step} on the hand-off edge")
 
 
@@ -643,30 +645,28 @@ async def cal_fail_reach(dut):
 # Ring noise at 1 MHz of each corner, from the loop bench's phase noise at the target band
 # (schematic, the last runs at each corner), with the plant's flicker corner
 CORNER_NOISE_DBC = {"tt": -97.6, "ss": -94.9, "ff": -99.6}
-# A faster rate than after reset, so that a case settles in tens of windows. The bounds are a
-# quarter and four times the written word, so far high is twice the calibrated word, which
-# leaves room below it at ff.
+# A faster rate than after reset, so that a case settles in tens of windows. Kp stays within
+# three quarters and one and a half times the written word, so the two starts lie a fifth
+# either side of the calibrated word, where each can still reach the other's.
 CASE_RATE = 5
 SETTLE_WINDOWS = 36
 SPAN_WINDOWS = 24
-FAR_LOW, FAR_HIGH = 0.4, 2.0
+FAR_LOW, FAR_HIGH = 0.8, 1.25
 WINDOW = 1 << fixed.ADAPT_WINDOW_BITS
 
 
-def settled_kp(case, since):
-    """Mean Kp over the last SPAN_WINDOWS windows, from the recorded changes."""
-    end = case.cycle
-    start = end - SPAN_WINDOWS * WINDOW
-    changes = [(cycle, new) for cycle, _, new, _, _ in case.record.kp_changes if cycle > since]
-    level = next((old for cycle, old, _, _, _ in case.record.kp_changes if cycle > start), case.record.previous["kp"])
-    total, at = 0.0, start
-    for cycle, new in changes:
-        if cycle <= start:
+def mean_kp(case, since):
+    """Mean Kp from cycle `since` to now, from the recorded changes."""
+    record = case.record
+    level = next((old for cycle, old, _, _, _ in record.kp_changes if cycle > since), record.previous["kp"])
+    total, at = 0.0, since
+    for cycle, _, new, _, _ in record.kp_changes:
+        if cycle <= since:
             continue
         total += level * (cycle - at)
         at, level = cycle, new
-    total += level * (end - at)
-    return total / (end - start)
+    total += level * (case.cycle - at)
+    return total / (case.cycle - since)
 
 
 def model_settled(ring, band, noise_source, cycles, kp, settings):
@@ -702,7 +702,7 @@ async def adapt_from(dut, name, corner, seed, kp_scale):
         await case.run(SPAN_WINDOWS * WINDOW)
         check_locked(case, since, ratio)
         start = round(cal.kp * kp_scale)
-        held = settled_kp(case, since)
+        held = mean_kp(case, case.cycle - SPAN_WINDOWS * WINDOW)
         source = linear.NoiseSource.from_dbc("ring", dbc, 100e3)
         try:
             expected = model_settled(case.plant.ring, band, source, cycles + 8, start, settings)
@@ -816,5 +816,77 @@ async def adapt_off(dut):
         await case.write(KP_ADAPT, fixed.AdaptSettings(True, fixed.ADAPT_RESET.target, 1).word)
         await case.run(3 * WINDOW)
         changes = [change for change in case.record.kp_changes if change[0] > turned_on]
-        case.check(changes and changes[0][2] < start, f"Kp changes once on again: {changes[:2]}")
+        case.check(changes and changes[0][2] != start, f"Kp never changed once on again: {changes[:2]}")
     case.finish()
+
+
+# Kp settled from reset at each corner's noise
+
+# Ring noise at 1 MHz of the extracted ring at each corner, at the loop bench's target band
+# (the README's figures), with the plant's flicker corner
+SETTLED_NOISE_DBC = {"tt": -98.3, "ss": -95.4, "ff": -100.4}
+SETTLED_WINDOWS = 320
+HELD_WINDOWS = 16
+BANDWIDTH_ROW = (0.6e6, 2.5e6)
+PEAKING_ROW = 1.0
+
+
+async def adapt_settled(dut, name, corner, seed):
+    """From reset with every register at its reset value, through the sequence to lock, then long
+    enough for Kp to settle. The jitter transfer is the loop linearised at the rms timing error
+    that the plant shows at the detector over the last windows, at the Kp held there."""
+    ratio = 4
+    f0 = (16 + ratio) * F_REF
+    source = linear.NoiseSource.from_dbc("ring", SETTLED_NOISE_DBC[corner], plantlib.FLICKER_CORNER_HZ)
+    cycles = 200000 + SETTLED_WINDOWS * WINDOW
+    case = Case(dut, name, corner_ring(corner, seed), seed + 100,
+                noise=timedomain.frequency_noise([source], f0, F_REF, cycles, np.random.default_rng(seed)))
+    await case.start()
+    after = case.cycle
+    await closing_preset(case, after)
+    if await sequence_lock(case, ratio, after):
+        kp_calibrated = await case.read(KP_STATUS)
+        since = case.mark()
+        await case.run((SETTLED_WINDOWS - HELD_WINDOWS) * WINDOW)
+        errors = []
+        codes = []
+
+        def sample(view):
+            errors.append(case.plant.phase_error)
+            codes.append(view["code"])
+            return False
+
+        held_from = case.cycle
+        await case.run(HELD_WINDOWS * WINDOW, stop=sample)
+        check_locked(case, since, ratio)
+
+        kp = mean_kp(case, held_from)
+        band = case.record.previous["band"]
+        gain = case.plant.ring.gain_ppm(band) * (1 - 2 * case.plant.ring.corner.tilt * (np.mean(codes) - 24) / 48)
+        sigma = math.hypot(float(np.std(errors)) / F_REF, case.plant.pd_sigma)
+        loop = linear.Loop(F_REF, f0, gain, round(kp), (source,), case.plant.pd_sigma)
+        bandwidth, peaking = linear.bandwidth(loop, math.sqrt(2 / math.pi) / sigma)
+        case.check(BANDWIDTH_ROW[0] <= bandwidth <= BANDWIDTH_ROW[1],
+                   f"jitter-transfer bandwidth {bandwidth / 1e6:.3f} MHz at the settled Kp {kp:.0f} "
+                   f"({kp / kp_calibrated:.2f} of the calibrated word), outside 0.6 to 2.5 MHz")
+        case.check(peaking <= PEAKING_ROW, f"jitter-transfer peaking {peaking:.2f} dB at the settled Kp {kp:.0f}, "
+                                           f"over 1 dB")
+        cocotb.log.info("%s: band %d, local gain %.1f ppm, Kp calibrated %d, held %.0f (%.2f), sigma %.2f ps, "
+                        "bandwidth %.3f MHz, peaking %.2f dB", name, band, gain, kp_calibrated, kp,
+                        kp / kp_calibrated, sigma * 1e12, bandwidth / 1e6, peaking)
+    case.finish()
+
+
+@cocotb.test()
+async def adapt_settled_tt(dut):
+    await adapt_settled(dut, "adapt_settled_tt", "tt", 91)
+
+
+@cocotb.test()
+async def adapt_settled_ss(dut):
+    await adapt_settled(dut, "adapt_settled_ss", "ss", 92)
+
+
+@cocotb.test()
+async def adapt_settled_ff(dut):
+    await adapt_settled(dut, "adapt_settled_ff", "ff", 93)

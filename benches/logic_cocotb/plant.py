@@ -22,6 +22,9 @@ FINE_UNITS = 48
 CELLS = 32
 MID_CELLS = 16
 
+# Flicker corner of the ring's noise, an estimate
+FLICKER_CORNER_HZ = 100e3
+
 # Control lines switch this long after the reference edge, when the plant looks at them
 CONTROL_DELAY = 0.1e-9
 
@@ -156,7 +159,7 @@ def high_cycles(ratio, duty=0.68):
     return min(ratio - 1, max(1, round(duty * ratio)))
 
 
-def ring_noise(cycles, f0, seed, dbc_at_1mhz=-92.0, flicker_corner_hz=100e3):
+def ring_noise(cycles, f0, seed, dbc_at_1mhz=-92.0, flicker_corner_hz=FLICKER_CORNER_HZ):
     """Cycle-averaged fractional frequency noise of the ring, from the model, at the plan's noisiest
     level. The flicker corner is an estimate, since no bench gives it yet."""
     source = linear.NoiseSource.from_dbc("ring", dbc_at_1mhz, flicker_corner_hz)

@@ -17,11 +17,20 @@ Operation
 ---------
 
 ``kp_adapt`` sits between the sequencer's calibrated Kp and the PI filter. In tracking gear
-it sums e[k] e[k-1] of the detector's decisions (e = +1 early, -1 late) over a window of 4096
-pairs. At the end of each window it compares the sum with the target times 32 and steps Kp by
-Kp >> rate, up when the sum is above the target (a slow loop whose decisions come in runs) and
-down when below (a fast loop whose decisions alternate). Ki is Kp >> ki_shift in the filter,
-so the integral path follows. Kp stays between a quarter and four times the calibrated word.
+it sums e[k] e[k-1] and e[k] e[k-2] of the detector's decisions (e = +1 early, -1 late) over a
+window of 4096 decisions. At the end of each window it compares the lag-2 sum with the target
+(in 1/128) times the lag-1 sum and steps Kp by Kp >> rate, up when the lag-2 sum is the larger
+(a slow loop, whose decisions stay correlated over two cycles) and down when it is the smaller
+or the lag-1 sum is not positive (a fast loop, whose decisions alternate). Ki is Kp >> ki_shift
+in the filter, so the integral path follows. Kp stays between three quarters and twice the
+calibrated word.
+
+White timing noise at the detector (the reference, the detector, the modulator's phase steps)
+scales both sums alike, so their ratio follows the loop gain. The modulator's steps are white
+only when they are dithered, so in tracking gear the sigma-delta adds d[k] - d[k-1] to its sum,
+where d[k] is the sum of two 16-bit LFSR words (triangular over 0 to 2 units). That makes the
+phase steps white with a variance of G^2/4 whatever the fraction of y, against G^2/12 plain
+(note on the Kp adaptation on a quiet ring).
 
 The adaptation holds Kp and starts its window again whenever the filter leaves tracking gear:
 during the 64 cycles of acquisition gear after a drift hand-off, while lock is lost in gear 0,
@@ -35,10 +44,10 @@ Field (0x0D)      Bits        Reset   Meaning
 ================  ==========  ======  ===========================================================
 on                0           1       Adaptation on
 rate              7:4         8       Kp steps by Kp >> rate a window (8 gives 0.39%)
-target            15:8        72      Lag-1 correlation the adaptation holds, signed, in 1/128
+target            15:8        74      Ratio of the lag-2 to the lag-1 sum it holds, signed, in 1/128
 ================  ==========  ======  ===========================================================
 
-The register reads 0x4881 after reset. We leave the adaptation on after reset because the
+The register reads 0x4A81 after reset. We leave the adaptation on after reset because the
 jitter-transfer rows are only held with it. It can't act in a deck that holds acquisition gear
 (gear 1), where Kp is the calibrated word exactly as before, so the lock bench's decks see no
 change whether it is on or off.
@@ -46,7 +55,10 @@ change whether it is on or off.
 Choice of lag and target
 ------------------------
 
-Every figure in this section comes from ``python3 -m txpll.model.adaptation`` on the block
+This section records how the first form, a lag-1 correlation held at 72/128, was chosen. The
+ratio of the lag-2 to the lag-1 correlation, the dither and the bounds replaced it once the
+logic was run from reset until Kp settled at each corner's noise (note on the Kp adaptation on
+a quiet ring). Every figure in this section comes from ``python3 -m txpll.model.adaptation`` on the block
 figures and noise sources of the loop bench at tt (``signoff sim signoff/txpll.toml loop
 --corner tt``, schematic, model estimate, before this change), with the oscillator's noise
 scaled by -2.0 and +2.7 dB to stand for ff and ss (their phase noise at 1 MHz is 2.0 dB below
@@ -106,8 +118,8 @@ local gains the loop bench runs the adaptation in the time-domain loop at that b
 from the error-free calibration, for 256 windows to settle and 128 more, and analyses the
 linearised loop at the lowest and highest Kp of those 128 windows. The rows take the lowest
 and highest bandwidth and the highest peaking over all of them, and the jitter row the worst
-of the target band's. A run that reaches a bound or whose halves differ by more than 8% fails
-the bench. The drift runs and the million locked cycles start from the target band's settled
+of the target band's. A run whose halves differ by more than 8% fails the bench, and a run
+held at a bound is settled there. The drift runs and the million locked cycles start from the target band's settled
 Kp with the adaptation on.
 
 The time-domain loop also measures the jitter transfer at the target band and its settled Kp,

@@ -1,4 +1,4 @@
-"""Kp adaptation in the time-domain loop: where it settles, and the decisions' correlation it acts on."""
+"""Kp adaptation in the time-domain loop: where it settles, and the decisions' correlations it acts on."""
 
 from __future__ import annotations
 
@@ -23,13 +23,14 @@ SETTLED_DRIFT = 0.08
 
 @dataclass(frozen=True)
 class Settled:
-    """Kp words that the adaptation held over its settled span, and the lag correlation there."""
+    """Kp words that the adaptation held over its settled span, and the ratio of the lag-2 to the lag-1
+    correlation there."""
 
     kp_start: int
     kp_low: int
     kp_high: int
     kp_mean: float
-    correlation: float
+    ratio: float
     cycles: int
 
 
@@ -43,6 +44,14 @@ def correlation(decisions, lag):
     return float(np.mean(e[lag:] * e[:-lag]))
 
 
+def correlation_ratio(decisions):
+    """Lag-2 correlation of the decisions over their lag-1 correlation, the ratio the adaptation holds."""
+    near = correlation(decisions, 1)
+    if near <= 0:
+        raise ModelError(f"the decisions' lag-1 correlation is {near:.3g}, so their ratio means nothing")
+    return correlation(decisions, 2) / near
+
+
 def window_cycles():
     return 1 << fixed.ADAPT_WINDOW_BITS
 
@@ -53,26 +62,24 @@ def settle(oscillator, kp, f_ref, noise, settings, *, pd_sigma=0.0, metastable=0
     """Adaptation run in tracking gear from kp_start (the calibrated kp if None) at the given noise.
 
     The drift tracker is off, so that the run stays in tracking gear throughout, and the noise
-    array must cover settle_windows + span_windows windows.
+    array must cover settle_windows + span_windows windows. Kp held at one of its bounds is
+    settled there, as in the logic.
     """
     if not settings.on:
         raise ModelError("the adaptation is off in these settings")
-    cycles = (settle_windows + span_windows) * window_cycles() + fixed.ADAPT_LAG
+    cycles = (settle_windows + span_windows) * window_cycles() + fixed.ADAPT_FILL
     trace = timedomain.run(oscillator, kp, f_ref, cycles, integral=integral, noise=noise, pd_sigma=pd_sigma,
                            metastable=metastable, seed=seed, tracker_on=False, adapt=settings, kp_start=kp_start)
     if trace.unlocks:
         raise ModelError(f"the loop lost lock {trace.unlocks} times while Kp adapted")
     start = settle_windows * window_cycles()
     span = trace.kp[start:]
-    low, high = fixed.adapt_bounds(kp)
-    if span.min() <= low or span.max() >= high:
-        raise ModelError(f"Kp reached its bound ({span.min()} to {span.max()} within {low} to {high}) while adapting")
     halves = np.array_split(span.astype(float), 2)
     if abs(halves[1].mean() / halves[0].mean() - 1) > settled_drift:
         raise ModelError(f"Kp moved from a mean of {halves[0].mean():.0f} to {halves[1].mean():.0f} over the span "
                          f"that should be settled")
     return Settled(int(kp if kp_start is None else kp_start), int(span.min()), int(span.max()), float(span.mean()),
-                   correlation(trace.decisions[start:], fixed.ADAPT_LAG), cycles)
+                   correlation_ratio(trace.decisions[start:]), cycles)
 
 
 def sweep_fixed(oscillator, kps, f_ref, noise, *, pd_sigma=0.0, metastable=0.0, integral=24.0, seed=1,
@@ -108,7 +115,7 @@ def main(argv):
     if arguments.settle:
         target_word, rate = (int(value) for value in arguments.settle.split(","))
         settings = fixed.AdaptSettings(True, target_word, rate)
-        print("noise_db,gain_ppm,kp_start,kp_low,kp_high,kp_mean,kp_g_ppm,correlation,bw_low_mhz,bw_high_mhz,"
+        print("noise_db,gain_ppm,kp_start,kp_low,kp_high,kp_mean,kp_g_ppm,ratio,bw_low_mhz,bw_high_mhz,"
               "peaking_db")
     else:
         print("noise_db,gain_ppm,kp_g_ppm,kp,r1,r2,r3,r4,unlocks,bw_mhz,peaking_db,sigma_ps")
@@ -125,7 +132,7 @@ def main(argv):
                 results = [linear.analyse(linear.Loop(f_ref, f0, gain, word, scaled, pd_sigma))
                            for word in (found.kp_low, found.kp_high)]
                 print(f"{change:g},{gain:.1f},{kp},{found.kp_low},{found.kp_high},{found.kp_mean:.0f},"
-                      f"{found.kp_mean * gain / 65536:.1f},{found.correlation:.4f},{results[0].bandwidth_hz / 1e6:.3f},"
+                      f"{found.kp_mean * gain / 65536:.1f},{found.ratio:.4f},{results[0].bandwidth_hz / 1e6:.3f},"
                       f"{results[1].bandwidth_hz / 1e6:.3f},{max(r.peaking_db for r in results):.3f}", flush=True)
             continue
         noise = timedomain.frequency_noise(scaled, f0, f_ref, arguments.cycles, np.random.default_rng(29))

@@ -4,14 +4,17 @@ PI filter in fine units with 16 fractional bits, as in the RTL:
     y[k] = sat(I[k] + Kp e[k]),   I[k+1] = sat(I[k] + Ki e[k]),   Ki = Kp >> INTEGRAL_SHIFT,
 with Kp << 2 and Ki << 4 in acquisition gear, Kp << HOLD_SHIFT in acquisition gear while Ki is off
 (the sequencer's hold), and both words saturating at 0 and 48 units.
-First-order sigma-delta:  s = y + r,  code = s >> 16,  r' = s mod 2^16.
+First-order sigma-delta:  s = y + r + d[k] - d[k-1],  code = s >> 16,  r' = s mod 2^16, held at
+code 0 or 48 where s leaves 0 to 49 units. The dither d[k] is the sum of two fresh 16-bit words of
+an LFSR (x^23 + x^18 + 1, sixteen steps a word), triangular over 0 to 2 units, in tracking gear
+with Ki on, as the logic runs it, and 0 otherwise.
 Drift tracker on the integral:  I >= 36  ->  one cell set, I -= 16, y -= 16;
 I <= 12  ->  one cell cleared, I += 16, y += 16, each in the cycle it is seen.
-Kp adaptation in tracking gear: over each window of 2^ADAPT_WINDOW_BITS decision pairs the sum
-of e[k] e[k - ADAPT_LAG] is compared with the target (a signed fraction of 1/128), and Kp steps
-by Kp >> rate, up when the sum is above the target and down when below, held within a quarter
-and four times the calibrated Kp. A window whose decisions lean by more than ADAPT_LEAN_SHARE
-of its pairs one way (a temperature ramp) leaves Kp as it is.
+Kp adaptation in tracking gear: over each window of 2^ADAPT_WINDOW_BITS decisions the sums
+S1 of e[k] e[k - 1] and S2 of e[k] e[k - 2] are formed, and Kp steps by Kp >> rate, up when
+128 S2 > target S1 with S1 > 0 and down when 128 S2 < target S1 or S1 <= 0, held within three
+quarters and twice the calibrated Kp. A window whose decisions lean by more than
+an eighth of its decisions one way (a temperature ramp) leaves Kp as it is.
 """
 
 from __future__ import annotations
@@ -26,6 +29,11 @@ KP_BITS = 16
 INTEGRAL_SHIFT = 6
 HOLD_SHIFT = 4
 
+DITHER_SEED = 0x5A5A5A
+DITHER_STEPS = 16
+DITHER_TERMS = 2
+TOP_SUM = 49 * ONE
+
 DRIFT_CELLS = 32
 DRIFT_MID = 16
 HANDOFF_HIGH = 36 * ONE
@@ -33,10 +41,10 @@ HANDOFF_LOW = 12 * ONE
 HANDOFF_STEP = 16 * ONE
 ACQUIRE_AFTER_HANDOFF = 64
 
-ADAPT_LAG = 1
+ADAPT_LAGS = (1, 2)
+ADAPT_FILL = max(ADAPT_LAGS)
 ADAPT_WINDOW_BITS = 12
 ADAPT_TARGET_BITS = 8
-ADAPT_TARGET_SHIFT = ADAPT_WINDOW_BITS - (ADAPT_TARGET_BITS - 1)
 ADAPT_LEAN_SHIFT = 3
 ADAPT_LEAN_LIMIT = 1 << (ADAPT_WINDOW_BITS - ADAPT_LEAN_SHIFT)
 
@@ -65,6 +73,13 @@ def gear_steps(kp: int, track: bool, integral_on: bool = True) -> tuple[int, int
     return kp << 2, ki << 4
 
 
+def lfsr_steps(state: int, steps: int) -> int:
+    """The dither's LFSR, x^23 + x^18 + 1, stepped `steps` times."""
+    for _ in range(steps):
+        state = ((state << 1) | (((state >> 22) ^ (state >> 17)) & 1)) & ((1 << 23) - 1)
+    return state
+
+
 @dataclass
 class LoopState:
     """Registers of the filter, modulator and drift tracker."""
@@ -76,6 +91,9 @@ class LoopState:
     acquire_left: int = 0
     acquire_after_handoff: int = ACQUIRE_AFTER_HANDOFF
     tracking: bool = False
+    lfsr: int = DITHER_SEED
+    dither: int = 0
+    level: int = MID_SCALE
 
     def step(self, early: bool, kp: int, track: bool, integral_on: bool = True, tracker_on: bool = True) -> int:
         """One reference edge: the decision in, the registered fine code out.
@@ -102,16 +120,28 @@ class LoopState:
         elif self.acquire_left:
             self.acquire_left -= 1
 
-        total = y + self.residue
-        self.code = total >> FRACTION_BITS
-        self.residue = total & (ONE - 1)
+        dither = 0
+        if in_track and integral_on:
+            for _ in range(DITHER_TERMS):
+                self.lfsr = lfsr_steps(self.lfsr, DITHER_STEPS)
+                dither += self.lfsr & (ONE - 1)
+        total = y + self.residue + dither - self.dither
+        self.dither = dither
+        self.level = y
+        if total < 0:
+            self.code, self.residue = 0, 0
+        elif total >= TOP_SUM:
+            self.code, self.residue = 48, ONE - 1
+        else:
+            self.code = total >> FRACTION_BITS
+            self.residue = total & (ONE - 1)
         self.integral = integral
         return handoff
 
 
 @dataclass(frozen=True)
 class AdaptSettings:
-    """The adaptation's register fields: on, target (signed, 1/128 of the lag correlation), rate."""
+    """The adaptation's register fields: on, target (signed, the ratio S2/S1 in 1/128), rate."""
 
     on: bool = True
     target: int = 0
@@ -136,7 +166,8 @@ class AdaptSettings:
 
 
 def adapt_bounds(kp_calibrated: int) -> tuple[int, int]:
-    return max(kp_calibrated >> 2, 1), min(kp_calibrated << 2, (1 << KP_BITS) - 1)
+    low = 1 if kp_calibrated < 2 else kp_calibrated - (kp_calibrated >> 2)
+    return low, min(kp_calibrated << 1, (1 << KP_BITS) - 1)
 
 
 @dataclass
@@ -147,14 +178,15 @@ class KpAdapter:
     settings: AdaptSettings = AdaptSettings()
     history: int = 0
     filled: int = 0
-    total: int = 0
+    near: int = 0
+    far: int = 0
     lean: int = 0
     count: int = 0
     updates: int = 0
     held: int = 0
 
     def clear(self) -> None:
-        self.history = self.filled = self.total = self.lean = self.count = 0
+        self.history = self.filled = self.near = self.far = self.lean = self.count = 0
 
     def step(self, early: bool, kp_calibrated: int, running: bool, tracking: bool) -> int:
         """One reference edge: returns the Kp in use from the next edge on.
@@ -171,27 +203,28 @@ class KpAdapter:
             self.clear()
             return self.kp
 
-        if self.filled >= ADAPT_LAG:
-            lagged = (self.history >> (ADAPT_LAG - 1)) & 1
-            self.total += 1 if int(early) == lagged else -1
+        bit = int(early)
+        if self.filled >= ADAPT_FILL:
+            self.near += 1 if bit == self.history & 1 else -1
+            self.far += 1 if bit == (self.history >> 1) & 1 else -1
             self.lean += 1 if early else -1
             self.count += 1
             if self.count == 1 << ADAPT_WINDOW_BITS:
                 low, high = adapt_bounds(kp_calibrated)
-                target = settings.target << ADAPT_TARGET_SHIFT
                 step = self.kp >> settings.rate
+                far, near = self.far << 7, self.near * settings.target
                 if abs(self.lean) > ADAPT_LEAN_LIMIT:
                     self.held += 1
-                elif self.total > target:
+                elif self.near > 0 and far > near:
                     self.kp = min(self.kp + step, high)
-                elif self.total < target:
+                elif self.near <= 0 or far < near:
                     self.kp = max(self.kp - step, low)
                 self.updates += 1
-                self.total = self.lean = self.count = 0
-        self.history = ((self.history << 1) | int(early)) & ((1 << ADAPT_LAG) - 1)
-        self.filled = min(self.filled + 1, ADAPT_LAG)
+                self.near = self.far = self.lean = self.count = 0
+        self.history = ((self.history << 1) | bit) & 0b11
+        self.filled = min(self.filled + 1, ADAPT_FILL)
         return self.kp
 
 
 # Reset values of the adaptation's register
-ADAPT_RESET = AdaptSettings(True, 72, 8)
+ADAPT_RESET = AdaptSettings(True, 74, 8)

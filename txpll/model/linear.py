@@ -5,9 +5,10 @@ Loop gain per reference cycle, with one cycle of latency and fine gain G = g T_r
     L(z) = K G (Kp + Ki / (z - 1)) z^-1 / (z - 1),   H = L / (1 + L).
 Timing noise (one-sided, s^2/Hz) of the oscillator  S_dco = 2 L_dco(f) / (2 pi f0)^2  with
 L_dco(f) = sum over sources of (a/f^2 + b/f^3) / (1 + (f/p)^2), where only a source filtered
-ahead of the ring (the bias line) has a finite pole p, of the first-order sigma-delta
-2 (G^2/12) / f_ref, of the detector and divider  2 sigma_pd^2 / f_ref, and of the detector's
-own quantisation  2 (1 - 2/pi) / (K^2 f_ref). At the detector input
+ahead of the ring (the bias line) has a finite pole p, of the dithered first-order sigma-delta
+2 (G^2/4) / f_ref (three times the plain modulator's G^2/12), of the detector and divider
+2 sigma_pd^2 / f_ref, and of the detector's own quantisation  2 (1 - 2/pi) / (K^2 f_ref). At the
+detector input
     sigma^2 = int_0^{f_ref/2} (S_dco,aliased + S_sd + S_pd) |1/(1+L)|^2 + S_q |H|^2 df,
 solved together with K. At the output
     S_out = (S_dco + S_sd) |1 - H|^2 + (S_pd + S_q) |H|^2,
@@ -28,6 +29,8 @@ from txpll.model import fixed
 JITTER_BAND = (10e3, 25e6)
 ALIASES = 16
 GRID_POINTS = 3000
+# Phase variance of the dithered first-order modulator, in fine-unit steps squared
+SIGMA_DELTA_SHARE = 1 / 4
 
 
 class ModelError(ValueError):
@@ -239,7 +242,7 @@ def sigma_at(loop: Loop, sigma):
     response = closed_loop(loop, gain, f)
     error = 1 - response
     quantisation = white_psd(loop, (1 - 2 / math.pi) / gain**2)
-    inner = (dco_sampled_psd(loop, f) + white_psd(loop, loop.step**2 / 12) + white_psd(loop, loop.pd_sigma**2))
+    inner = (dco_sampled_psd(loop, f) + white_psd(loop, SIGMA_DELTA_SHARE * loop.step**2) + white_psd(loop, loop.pd_sigma**2))
     variance = _integrate(f, inner * np.abs(error) ** 2 + quantisation * np.abs(response) ** 2)
     return math.sqrt(variance)
 
@@ -288,7 +291,7 @@ def output_psd(loop: Loop, result_gain, f):
     response = closed_loop(loop, result_gain, f)
     error = np.abs(1 - response) ** 2
     shaped = {source.name: dco_timing_psd(loop, f, [source]) * error for source in loop.sources}
-    shaped["sigma-delta"] = white_psd(loop, loop.step**2 / 12) * error * np.ones_like(f)
+    shaped["sigma-delta"] = white_psd(loop, SIGMA_DELTA_SHARE * loop.step**2) * error * np.ones_like(f)
     shaped["detector and divider"] = white_psd(loop, loop.pd_sigma**2) * np.abs(response) ** 2
     shaped["detector quantisation"] = white_psd(loop, (1 - 2 / math.pi) / result_gain**2) * np.abs(response) ** 2
     return shaped

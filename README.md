@@ -1,6 +1,6 @@
 # elk-pacer: transmit clock PLL on SKY130
 
-elk-pacer is the transmit clock of a multi-rate serial-link PHY: an integer-N digital bang-bang PLL on the SKY130 open PDK that makes 0.8 to 1.1 GHz in 50 MHz channels from a 50 MHz reference (N = 16 to 22). A sense-amplifier flop compares the reference with the divided clock, and its early bit drives a proportional-integral filter in logic, clocked by the reference, with a first-order sigma-delta on the last fine unit. The oscillator is a three-stage CML ring of source-coupled pairs with mixed poly-resistor loads, tuned by three capacitor arrays: an 8-bit band array set by band search, 48 thermometer fine units driven by the filter, and 32 latched drift cells (four rows by eight columns, each sixteen fine units) that track temperature while the loop is locked. A fine unit and a drift cell are built of one gate-capacitor device in cumulative groups, so a drift cell is exactly sixteen fine units in every band quarter. After reset the logic writes every drift cell, searches the band and the fine code, calibrates the loop gain from two counts, and closes the loop; while locked, its drift tracker trades one drift cell for sixteen fine units in a single reference cycle.
+elk-pacer is the transmit clock of a multi-rate serial-link PHY: an integer-N digital bang-bang PLL on the SKY130 open PDK that makes 0.8 to 1.1 GHz in 50 MHz channels from a 50 MHz reference (N = 16 to 22). A sense-amplifier flop compares the reference with the divided clock, and its early bit drives a proportional-integral filter in logic, clocked by the reference, with a first-order sigma-delta on the last fine unit, dithered in tracking gear. The oscillator is a three-stage CML ring of source-coupled pairs with mixed poly-resistor loads, tuned by three capacitor arrays: an 8-bit band array set by band search, 48 thermometer fine units driven by the filter, and 32 latched drift cells (four rows by eight columns, each sixteen fine units) that track temperature while the loop is locked. A fine unit and a drift cell are built of one gate-capacitor device in cumulative groups, so a drift cell is exactly sixteen fine units in every band quarter. After reset the logic writes every drift cell, searches the band and the fine code, calibrates the loop gain from two counts, and closes the loop; while locked, its drift tracker trades one drift cell for sixteen fine units in a single reference cycle.
 
 ```
 REF ─► ref_buf ─┬──────────────────────────────► ref_clk (logic clock)
@@ -37,7 +37,7 @@ Every bench that holds the oscillator core simulates Magic's extraction of the d
 | Model against the ten cycles (model_agreement) | 20% | 11.04% (tt), 9.56% (ss), 4.71% (ff), extracted | bench lock at each corner, txpll.lock_model's own merged dco block run |
 | Model pull-in from every start phase (own row pull_in_every_phase) | 0 failures | 0 of 320 starts at tt, ss and ff | bench lock at each corner, txpll.model.pullin at the run's duty (0.499 to 0.500), gain and preset error (model) |
 | Logic outputs unknown after reset, drift write hazards | 0, 0 | 0, 0 | bench logic (Icarus) |
-| Self-checking logic bench (logic_bench) | 0 failures | 0 failures in 18 cases, including a million locked cycles, two calibration failures and eight cases of the Kp adaptation (from far low and far high Kp at each corner's noise, frozen through hand-offs, and off) | bench logic (cocotb and Icarus around a plant fed from the model) |
+| Self-checking logic bench (logic_bench) | 0 failures | 0 failures in 21 cases, including a million locked cycles, two calibration failures, eight cases of the Kp adaptation (from a fifth below and a quarter above the calibrated word at each corner's noise, frozen through hand-offs, and off) and three of Kp settled from reset at each corner's noise (1.31 million cycles after lock; 1.56, 1.80 and 1.50 MHz with 0.75, 0.69 and 0.77 dB of peaking at tt, ss and ff, linearised at the plant's own jitter) | bench logic (cocotb and Icarus around a plant fed from the model) |
 | Integrated jitter, 10 kHz to 25 MHz | 15 ps (stretch 12) | 4.40 (tt), 5.38 (ss), 3.65 ps (ff) | bench loop, each corner on the extracted core, Kp adapted (register 0x0D at reset) and Ki = Kp/64; model estimate from simulated sensitivities and device noise |
 | Jitter-transfer bandwidth over bands | 0.6 to 2.5 MHz (plan: 5% inside) | 1.71 to 2.20 (tt), 1.89 to 2.33 (ss), 1.56 to 2.16 MHz (ff); the model's time-domain loop at the target band gives 1.55, 1.65 and 1.39 MHz where the linearisation at the same Kp gives 1.87, 2.14 and 1.71. Every corner sits at least 5% inside the row | bench loop, each corner on the extracted core, Kp adapted, model (linearised at the loop's own jitter, as the specification defines the row) |
 | Peaking, reference spur, drift spare | 1 dB (plan: 0.9), -35 dBc, 10% | 0.71 / 0.67 / 0.75 dB, -93.3 / -91.6 / -95.0 dBc, 87.5 / 87.5 / 93.75% at tt / ss / ff | bench loop, each corner on the extracted core, model |
@@ -83,8 +83,8 @@ Writing the ratio register, or the control register with its start bit set, open
 | 0x0B | manual_integral[15:0] | 0 | RW | Fraction of the manual mode's integral preset. |
 | 0x0C | ki_shift[3:0] | 6 | RW | Ki is Kp >> ki_shift in tracking gear (6 gives Kp/64), and acquisition gear multiplies it by 16. Takes effect at once. |
 | 0x0D | adapt[0] on | 1 | RW | Kp adaptation on. Off, Kp is the calibrated word. |
-| 0x0D | adapt[7:4] rate | 8 | RW | At the end of each window of 4096 decision pairs in tracking gear, Kp steps by Kp >> rate (8 gives 0.39%). |
-| 0x0D | adapt[15:8] target | 72 | RW | Lag-1 correlation of the decisions that the adaptation holds, signed, in 1/128 (72 gives 0.5625). Kp steps up when the window's correlation is above it and down when below, stays within a quarter and four times the calibrated word, and holds outside tracking gear, through the 64 cycles after a hand-off and in windows whose decisions lean more than an eighth one way. |
+| 0x0D | adapt[7:4] rate | 8 | RW | At the end of each window of 4096 decisions in tracking gear, Kp steps by Kp >> rate (8 gives 0.39%). |
+| 0x0D | adapt[15:8] target | 74 | RW | Ratio of the decisions' lag-2 correlation to their lag-1 correlation that the adaptation holds, signed, in 1/128 (74 gives 0.578). Kp steps up when the window's ratio is above it and down when below or when the lag-1 correlation is not positive, stays within three quarters and twice the calibrated word, and holds outside tracking gear, through the 64 cycles after a hand-off and in windows whose decisions lean more than an eighth one way. |
 | 0x10 | status | 0 | R | Bit 0 lock, 1 cal_fail, 2 loop closed, 3 tracking gear, 4 Ki enabled, 5 drift array full, 6 drift array empty, bits 11:8 sequencer state (table below). |
 | 0x11 | band[7:0] | 0x80 | R | Band in use. |
 | 0x12 | fine | 24 | R | Bits 5:0 the fine code in use, bits 13:8 the fine search result. |
