@@ -31,7 +31,7 @@ Every bench that holds the oscillator core simulates Magic's extraction of the d
 | Divider miscounts from nine seeded power-up states (own row) | 0 | 0 at tt, ss and ff | bench div, each corner |
 | Static phase error (static_phase_error, and own rows static_phase_error_corners and static_phase_error_cold_mismatch) | 20 ps at 3 sigma | -2.1 to +3.5 (tt), -5.4 to +1.8 (ss), +1.1 to +5.2 (ff), -7.2 to +2.8 ps (ss at -40 C), sigma 0.93, 1.19, 0.69 and 1.66 ps | bench pd, 20 mismatch samples at each corner, the detector driven and loaded as in txpll_analog |
 | Static phase error without mismatch (own rows) | 8 ps | 1.16 (tt), -1.12 (ss), 3.51 (ff), -1.59 ps (ss at -40 C) | bench pd, each corner |
-| Power at 1.1 GHz, N = 22 | 22 mW | 19.20 mW (17.66 mW in the ring, its bias and the converter), extracted | bench power, tt (band 52, merged search dco checked node by node against the whole dco) |
+| Power at 1.1 GHz, N = 22, with 200 fF on CLKOUT | 22 mW | 19.20 mW (17.66 mW in the ring, its bias and the converter), extracted | bench power, tt (band 52, merged search dco checked node by node against the whole dco) |
 | Lock, settling run (lock_typical, lock_every_corner) | settled | 1 at tt (519 cycles), ss (601) and ff (98), each from about 39 ps, starting at fine 24, extracted ring | bench lock at each corner: behavioural oscillator and divider fitted to this run's transistor ring, with the transistor divider's duty, transistor detector and reference buffer, co-simulated txpll_logic started through its register port (Ki = Kp/64, 44 ppm) |
 | Lock, ten transistor cycles: wrong divider counts and corrections of the wrong sign | 0 and 0 | 0 and 0 at every corner (9 corrections judged at each); the phase went from 57.9 to 15.0 ps (tt), 58.1 to 14.1 ps (ss) and 60.2 to 18.6 ps (ff), presets +13.0, +30.4 and +5.9 ppm off, extracted | bench lock at each corner: whole transistor loop with merged held units (checked node by node against the whole top in tests/test_lock_merge.py), co-simulated txpll_logic with the band lines held at the run's band until the logic puts it out, started in lock from a preset bracketed by two 20-cycle counts in the same deck, 50 steps a ring cycle |
 | Model against the ten cycles (model_agreement) | 20% | 11.04% (tt), 9.56% (ss), 4.71% (ff), extracted | bench lock at each corner, txpll.lock_model's own merged dco block run |
@@ -45,6 +45,8 @@ Every bench that holds the oscillator core simulates Magic's extraction of the d
 | Ring frequency TC at the target band, drift rows' curve (own figure) | near zero, the resistor mix's aim | +37.3 (tt), +59.9 (ss), +36.7 ppm/K (ff) on the card copy; -607.1, -634.7 and -560.9 ppm/K on signoff's own header, whose xhigh_po body keeps no TC | bench loop, each corner on the extracted core, target deck at -40, the corner's and 125 C (0.31 of the load in xhigh_po body, 96 um pair) |
 | DCO phase noise at 1 MHz | budget -95 dBc/Hz | -98.3 (tt), -95.4 (ss), -100.4 dBc/Hz (ff) | txpll.noise inside bench loop on the extracted ring, target band, fine 24, drift at mid |
 | Whole sign-off run | 60 minutes and 420 CPU-minutes on 8 cores | 66.2 minutes and 424.7 CPU-minutes with pytest beside it, on the extracted core (pending ci-time); the schematic core's run of 42495ed took 45.9 minutes and 304.4 CPU-minutes; the osc bench at ss ends the run | `.ci/run` on a fresh clone of 8d382dd, no swap |
+
+The static phase error holds for the loads that the bench puts on the detector's nets, which are those of txpll_analog (10 fF of wire on ref_clk, 8 fF on div_clk and 2 fF on pd_early) and, standing for the logic's inputs until the logic has a gate netlist, the kit's sky130_fd_sc_hd__clkbuf_4 on ref_clk, clkbuf_1 on div_clk and buf_1 on pd_early, each about 2.1 fF of input in the kit's typical Liberty. The balance moves with the edge of div_clk, so a heavier load there shifts it. In nominal runs of the pd bench on the present cells (outside CI, note on the detector offset under the top level's loads), 10 fF more on div_clk moved it by -3.1 ps at tt and -6.5 ps at ss and -40 C, 10 fF more on ref_clk by +1.6 and +3.4 ps, and a clkbuf_16 at the ref_clk root by +0.7 and +1.2 ps. The power row is measured with 200 fF on CLKOUT, a pad and its trace, and a heavier pad adds its own C V^2 f to it.
 
 The hand-off residual is judged in two halves, each at half of the specification's unit. The corner runs of the hand-off bench measure the systematic part in frequency (one drift cell against the sixteen fine units that the tracker trades, both directions, at the end of every band quarter), and each mismatch sample measures only the capacitance form, about a CPU-minute a sample. Their sum stays within the specification's one unit, which handoff_residual still judges on the samples. The kit's cards are quasi-static and leave out a gate capacitor's channel, so the osc bench simulates the channel of every band device that is on in each of its decks (a run-time copy of the kit's card with trnqsmod=1), and the reach, overlap and fine-gain rows are judged there. The loop gain adapts to the loop's own jitter (register 0x0D), so the jitter-transfer rows hold with the same margin at every corner. The tuning curve at tt (osc bench, schematic), the lock transient at tt and the phase noise by source at tt are in `doc/plots/`.
 
