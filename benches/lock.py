@@ -822,7 +822,7 @@ def transistor_run(corner, netlist, band, opened, preset, kp, lone):
     if figures["codes"].min() < lone[0] or figures["codes"].max() > lone[1]:
         raise SpiceError(f"the ten cycles applied codes {figures['codes'].min():g} to {figures['codes'].max():g}, "
                          f"outside the loop deck's lone units {lone[0]} to {lone[1]}")
-    figures.update(kp=kp / (1 << lock.FRACTION_BITS), points=results["points"])
+    figures.update(kp=kp / (1 << lock.FRACTION_BITS), kp_word=kp, points=results["points"])
     return figures
 
 
@@ -964,7 +964,8 @@ def main():
         try:
             model.update(lock_model.replay_figures(block, band, preset_code, start_phase_ps, preset_error_ppm,
                                                    transistor["phase"] * 1e12, ratio=RATIO, f_ref=1 / T_REF,
-                                                   first_decision=transistor["first_early"]))
+                                                   first_decision=transistor["first_early"],
+                                                   kp_word=transistor["kp_word"]))
         except ModelError as error:
             model_failure = error
 

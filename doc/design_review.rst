@@ -432,3 +432,8 @@ Findings after the drawn core
      - serious
      - Lag-2 over lag-1 ratio, dithered modulator, Kp within 3/4 to 2 times the word.
      - Logic bench cases adapt_settled_tt, _ss and _ff; loop bench.
+   * - E3
+     - The model's replay calibrated its own Kp, 0.1% off the written word, so one modulator code moved a cycle and model_agreement read 26.1% at ss.
+     - serious
+     - The replay runs the Kp word written to the logic.
+     - Row model_agreement; tests/test_model_replay.py.

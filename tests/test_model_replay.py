@@ -217,3 +217,35 @@ def test_windows_hold_twenty_cycles_of_a_slow_ring_after_settling():
         # 20 whole cycles of a ring 4% slow still fit
         assert (end - start) * 0.96e9 >= lock_model.WINDOW_CYCLES + 1
     assert stop > segments[-1]["window"][1]
+
+
+# The Kp word written to the logic
+
+SS_PRESET = 19.0844
+SS_OFFSET = 24.0811
+SS_GAIN = 291.925
+
+
+def test_replay_runs_the_written_kp_word_and_keeps_its_own_beside():
+    own = replay.replay(58.2e-12, SS_OFFSET, SS_GAIN, SS_PRESET, F_REF, RATIO, first_decision=False)
+    written = replay.replay(58.2e-12, SS_OFFSET, SS_GAIN, SS_PRESET, F_REF, RATIO, first_decision=False,
+                            kp=own.kp - 10)
+    assert written.kp == own.kp - 10
+    assert written.calibrated_kp == own.calibrated_kp == own.kp
+
+
+def test_written_kp_word_sets_the_modulator_codes():
+    # A word 0.1% under the replay's own calibration takes the modulator's residue over one
+    # unit a cycle earlier, so the ninth code differs (the lock bench's ten cycles at ss)
+    own = replay.replay(58.2e-12, SS_OFFSET, SS_GAIN, SS_PRESET, F_REF, RATIO, first_decision=False)
+    written = replay.replay(58.2e-12, SS_OFFSET, SS_GAIN, SS_PRESET, F_REF, RATIO, first_decision=False,
+                            kp=own.kp - 10)
+    assert list(own.codes) == [18, 18, 19, 18, 19, 18, 18, 18, 18]
+    assert list(written.codes) == [18, 18, 19, 18, 19, 18, 18, 18, 19]
+    assert written.correction < own.correction
+
+
+@pytest.mark.parametrize("word", [0, 1 << 16, 9849.0, True, -3])
+def test_replay_refuses_a_kp_word_that_does_not_fit(word):
+    with pytest.raises(ModelError):
+        replay.replay(58.2e-12, SS_OFFSET, SS_GAIN, SS_PRESET, F_REF, RATIO, first_decision=False, kp=word)

@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from txpll import core, merge, osc, spice
-from txpll.model import blocks, replay
+from txpll.model import blocks, fixed, replay
 from txpll.model.linear import ModelError
 
 FINE_CODES = (12, 24, 36)
@@ -96,17 +96,19 @@ def transistor_inputs(band, preset, start_phase_ps, offset_ppm, phases_ps):
     return int(band), preset, start, offset, phases
 
 
-def agreement(start_phase_ps, offset_ppm, phases_ps, gain_ppm, preset, ratio, f_ref, first_decision=FIRST_DECISION):
+def agreement(start_phase_ps, offset_ppm, phases_ps, gain_ppm, preset, ratio, f_ref, first_decision=FIRST_DECISION,
+              kp_word=None):
     """Replay from the transistor run's start and the figures that compare the two."""
     phases = _numbers("transistor phases", phases_ps, replay.CYCLES)
     model = replay.replay(start_phase_ps * 1e-12, offset_ppm, gain_ppm, preset, f_ref, ratio,
-                          first_decision=first_decision)
+                          first_decision=first_decision, kp=kp_word)
     transistor = float(phases[0] - phases[-1])
     model_fall = model.correction * 1e12
     figures = {
         "model_gain_ppm": model.gain_ppm,
         "model_calibrated_gain_ppm": model.calibrated_gain_ppm,
         "model_kp_units": model.kp_units,
+        "model_calibrated_kp_units": model.calibrated_kp / fixed.ONE,
     }
     for k, value in enumerate(model.phases):
         figures[f"model_phase_ps_{k}"] = value * 1e12
@@ -206,18 +208,18 @@ def block_figures(corner, band, preset, *, ratio, f_ref, steps_per_cycle=STEPS_P
 
 
 def replay_figures(block, band, preset, start_phase_ps, offset_ppm, phases_ps, *, ratio, f_ref,
-                   first_decision=FIRST_DECISION):
+                   first_decision=FIRST_DECISION, kp_word=None):
     """The replay of the ten cycles on a block run made for the same band and preset side.
 
     first_decision is the decision the logic held from reset when the run started (True for
-    early), part of the start state like the start phase.
+    early), and kp_word the Kp word written to it, part of the start state like the start phase.
     """
     band, preset, start, offset, phases = transistor_inputs(band, preset, start_phase_ps, offset_ppm, phases_ps)
     if not isinstance(first_decision, (bool, np.bool_)):
         raise ModelError(f"the first decision must be True (early) or False (late), got {first_decision!r}")
     if window_codes(preset) != tuple(block["codes"]):
         raise ModelError(f"the block run stepped fine {block['codes']}, not the codes for a preset of {preset:g}")
-    return agreement(start, offset, phases, block["gain_ppm"], preset, ratio, f_ref, bool(first_decision))
+    return agreement(start, offset, phases, block["gain_ppm"], preset, ratio, f_ref, bool(first_decision), kp_word)
 
 
 def model_agreement(corner, band, preset, start_phase_ps, offset_ppm, phases_ps, *, ratio, f_ref,

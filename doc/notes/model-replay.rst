@@ -26,9 +26,19 @@ two ngspice processes.
 
 The model's gain is the local gain over the span that holds the preset (24 to 36 for a preset
 above 24). The replay builds a constant-gain oscillator through the preset offset at the preset
-code, calibrates Kp on it with the sequencer's counts at 12 and 36, and runs nine reference
-cycles with the logic's fixed-point filter and sigma-delta in acquisition gear. Both the local
-gain and the calibrated gain are printed.
+code and runs nine reference cycles with the logic's fixed-point filter and sigma-delta in
+acquisition gear, on the Kp word that the bench wrote to the logic. Both the local gain and the
+gain of the model's own calibration (the sequencer's counts at 12 and 36 on its oscillator) are
+printed, with the word that calibration gives (``model_calibrated_kp_units``).
+
+The written word is part of the logic's start state, like the held decision below. The replay
+first ran on the word of its own calibration. At ss, with the present detector and divider
+output, that word was 9859 against the 9849 the bench wrote from the open counts. After eight
+cycles the replay's modulator residue stood at 0.990 units where the logic's had passed 1.0, so
+the ninth code was 18 in the replay and 19 in the logic, and model_error_pct read 26.1% (fresh
+clone CI of 463e7db). On the written word the replay takes the logic's codes one for one, and
+the same run gives 11.3% (tt 12.8%, ff 0.3%, unchanged). The model's own gain still sets every
+step, so a wrong gain still shows as a wrong correction.
 
 Start of the replay
 -------------------

@@ -29,6 +29,7 @@ class Replay:
     kp: int
     gain_ppm: float
     calibrated_gain_ppm: float
+    calibrated_kp: int
 
     @property
     def kp_units(self) -> float:
@@ -55,12 +56,14 @@ def oscillator(gain_ppm, preset, offset_ppm):
 
 
 def replay(start_phase, offset_ppm, gain_ppm, preset, f_ref, ratio, *, first_code=24, first_decision=None,
-           cycles=CYCLES, track=False) -> Replay:
+           cycles=CYCLES, track=False, kp=None) -> Replay:
     """The model's phase at each reference edge from the transistor run's start.
 
     The code over the first cycle is first_code, or, when first_decision is given (True for
     early), the code that the logic registers on the first edge from the decision it already
-    holds, as in a deck that hands the fine lines to the logic just before that edge.
+    holds, as in a deck that hands the fine lines to the logic just before that edge. kp is the
+    Kp word written to the logic, part of its start state; without it the replay runs on the
+    word that its own calibration gives.
     """
     for name, value in (("start phase", start_phase), ("preset offset", offset_ppm), ("gain", gain_ppm),
                         ("preset", preset), ("reference frequency", f_ref)):
@@ -79,13 +82,18 @@ def replay(start_phase, offset_ppm, gain_ppm, preset, f_ref, ratio, *, first_cod
     model = oscillator(gain_ppm, preset, offset_ppm)
     f_target = ratio * f_ref
     cal = calibration.calibrate(frequency_function(model, f_target), ratio, f_ref)
+    if kp is None:
+        kp = cal.kp
+    elif isinstance(kp, bool) or not isinstance(kp, (int, np.integer)) or not 0 < kp < 1 << fixed.KP_BITS:
+        raise ModelError(f"the Kp word {kp!r} must be a whole number from 1 to 65535")
+    kp = int(kp)
 
     # Filter and modulator with the logic's arithmetic, no tracker in ten cycles
     state = fixed.LoopState(integral=fixed.word(preset))
     if first_decision is None:
         code = int(first_code)
     else:
-        state.step(first_decision, cal.kp, track, True, False)
+        state.step(first_decision, kp, track, True, False)
         code = state.code
 
     period = 1 / f_ref
@@ -93,13 +101,13 @@ def replay(start_phase, offset_ppm, gain_ppm, preset, f_ref, ratio, *, first_cod
     phases = [theta]
     codes = []
     for _ in range(cycles - 1):
-        state.step(theta < 0, cal.kp, track, True, False)
+        state.step(theta < 0, kp, track, True, False)
         theta += period * (math.exp(-model.log_frequency[code]) - 1)
         codes.append(code)
         code = state.code
         phases.append(theta)
     phases = np.array(phases)
-    return Replay(phases, np.array(codes), float(phases[0] - phases[-1]), cal.kp, float(gain_ppm), cal.gain_ppm)
+    return Replay(phases, np.array(codes), float(phases[0] - phases[-1]), kp, float(gain_ppm), cal.gain_ppm, cal.kp)
 
 
 def model_error_pct(model_correction, transistor_correction):
