@@ -27,9 +27,24 @@ TESTBENCHES = ROOT / "tests" / "rtl"
 CHECKPOINTS = 8
 COCOTB_RUN = ROOT / "benches" / "logic_cocotb" / "run.py"
 
-# Two simulators at a time: the million locked cycles alone, every other case, the Kp
-# adaptation's cases and its settling from reset at each corner, each group once one before it is done
+# Two simulators at a time, each taking the next group once its last is done. The groups go
+# longest first (in the fresh-clone run of 5db1469: the adaptation's cases 8.1 minutes, its
+# settling from reset 6.4, 5.4 and 5.1 at tt, ss and ff, the million locked cycles 4.3 and
+# every other case 1.8), so the cocotb part takes about 16 minutes in place of 31 in series.
 COCOTB_GROUPS = {
+    "adapt": {
+        "adapt_tt_low": "adapt_tt_from_low",
+        "adapt_tt_high": "adapt_tt_from_high",
+        "adapt_ss_low": "adapt_ss_from_low",
+        "adapt_ss_high": "adapt_ss_from_high",
+        "adapt_ff_low": "adapt_ff_from_low",
+        "adapt_ff_high": "adapt_ff_from_high",
+        "adapt_frozen_in_handoffs": "adapt_frozen_in_handoffs_tt",
+        "adapt_off": "adapt_off_ss",
+    },
+    "settled_tt": {"adapt_settled_tt": "adapt_settled_tt"},
+    "settled_ss": {"adapt_settled_ss": "adapt_settled_ss"},
+    "settled_ff": {"adapt_settled_ff": "adapt_settled_ff"},
     "million": {"locked_million": "locked_million_ss"},
     "cases": {
         "reset_lock_tt": "reset_lock_tt_n20",
@@ -42,24 +57,10 @@ COCOTB_GROUPS = {
         "cal_fail_gain": "cal_fail_gain_900ppm",
         "cal_fail_reach": "cal_fail_reach_n22",
     },
-    "adapt": {
-        "adapt_tt_low": "adapt_tt_from_low",
-        "adapt_tt_high": "adapt_tt_from_high",
-        "adapt_ss_low": "adapt_ss_from_low",
-        "adapt_ss_high": "adapt_ss_from_high",
-        "adapt_ff_low": "adapt_ff_from_low",
-        "adapt_ff_high": "adapt_ff_from_high",
-        "adapt_frozen_in_handoffs": "adapt_frozen_in_handoffs_tt",
-        "adapt_off": "adapt_off_ss",
-    },
-    "settled": {
-        "adapt_settled_tt": "adapt_settled_tt",
-        "adapt_settled_ss": "adapt_settled_ss",
-        "adapt_settled_ff": "adapt_settled_ff",
-    },
 }
 SIMULATORS = 2
-COCOTB_MINUTES = 25
+# A group that runs this long has hung: the longest took 8.1 minutes in that run
+COCOTB_MINUTES = 50
 
 
 class BenchError(RuntimeError):

@@ -651,3 +651,50 @@ three CPU-minutes. The osc bench at ss now ends the run: it costs 51.2 CPU-minut
 worker against 21.8 on the schematic core, and the loop bench about twice its schematic figure,
 because its whole-dco check and its ISF and .noise ring still carry every stage finger of the
 extraction. Those fingers merged as the merged decks already merge them are the next lever.
+
+Fresh-clone run of 5db1469
+--------------------------
+
+The run after the detector's top-level loads, the Kp adaptation on the lag-2 ratio and the
+replay on the written Kp word. ``.ci/run`` on a fresh clone, as for 8d382dd, exited 0 after
+71.5 minutes and 509.4 CPU-minutes (pytest included). Every bench printed about a fifth more
+CPU-minutes than in the run of 463e7db on the same decks the day before (59.0 minutes and
+420.8 CPU-minutes; osc 42.1 against 35.0 at tt), so the machine was slower that day.
+
+=========  =====  ======  =====  ===========
+Bench      Corner Start   End    CPU-minutes
+=========  =====  ======  =====  ===========
+osc        tt     0.7     63.2   42.1
+osc        ss     0.7     71.5   50.9
+osc        ff     0.7     54.5   34.3
+div        tt     5.0     19.4   10.1
+div        ss     5.2     18.3   8.8
+div        ff     5.4     25.2   14.8
+loop       tt     5.4     48.3   30.4
+loop       ss     5.4     46.5   27.2
+loop       ff     5.5     57.0   32.0
+power      tt     5.8     19.0   9.2
+lock       tt     18.3    58.0   39.3
+lock       ss     19.0    51.0   33.2
+lock       ff     19.4    65.9   47.4
+logic             25.2    46.5   about 31
+handoff    tt     46.5    59.4   9.1
+handoff    ss     46.5    59.4   8.9
+handoff    ff     48.3    62.3   9.9
+pd         tt     51.0    52.2   0.9
+pd         ss     52.2    53.7   1.0
+pd         ff     53.7    54.9   0.8
+pd         cold   54.5    55.8   0.8
+=========  =====  ======  =====  ===========
+
+The 20 hand-off samples took 12.0 CPU-minutes and the 80 detector samples (20 at each of tt,
+ss, ff and ss at -40 C) 34.6, about 0.43 each. The logic bench prints no cost of its own; its
+cocotb groups simulated for 31.0 minutes in all, two at a time, the three cases of the Kp
+settling from reset 16.9 of them in one group.
+
+That run took the logic bench 21.3 minutes of wall time, against signoff's time-out of 30
+minutes for a bench that sets none, and its settling group 16.9 against the bench's own guard
+of 25, so a machine a third slower would have stopped it. The bench now sets 60 minutes, its
+guard is 50 minutes a group, and it starts its groups longest first with the settling split by
+corner. Alone on this machine (``signoff sim signoff/txpll.toml logic``) it then took 14.6
+minutes of wall time and 28.5 CPU-minutes.

@@ -18,7 +18,7 @@ REF ─► ref_buf ─┬──────────────────�
 
 ## Results
 
-Every bench that holds the oscillator core simulates Magic's extraction of the drawn core (`layout/osc_core.py`), so every figure from the osc, hand-off, power, loop and lock benches is extracted; the other blocks are schematic. Every bench runs on a run-time copy of the kit's xhigh_po card that applies the card's own resistor TC to the body, which ngspice drops. Unless a row says otherwise a figure comes from one whole `make test` run on a fresh clone of commit 8d382dd (configurations `signoff/txpll.toml` and `signoff/core.toml`), and names its bench and corner. The full list of rows, met or pending, is printed by `make test`.
+Every bench that holds the oscillator core simulates Magic's extraction of the drawn core (`layout/osc_core.py`), so every figure from the osc, hand-off, power, loop and lock benches is extracted; the other blocks are schematic. Every bench runs on a run-time copy of the kit's xhigh_po card that applies the card's own resistor TC to the body, which ngspice drops. Unless a row says otherwise a figure comes from one whole `make test` run on a fresh clone of commit 5db1469 (configurations `signoff/txpll.toml` and `signoff/core.toml`), and names its bench and corner. The full list of rows, met or pending, is printed by `make test`.
 
 | Row or record | Limit | Result | Run |
 |---|---|---|---|
@@ -32,19 +32,19 @@ Every bench that holds the oscillator core simulates Magic's extraction of the d
 | Static phase error (static_phase_error, and own rows static_phase_error_corners and static_phase_error_cold_mismatch) | 20 ps at 3 sigma | -2.1 to +3.5 (tt), -5.4 to +1.8 (ss), +1.1 to +5.2 (ff), -7.2 to +2.8 ps (ss at -40 C), sigma 0.93, 1.19, 0.69 and 1.66 ps | bench pd, 20 mismatch samples at each corner, the detector driven and loaded as in txpll_analog |
 | Static phase error without mismatch (own rows) | 8 ps | 1.16 (tt), -1.12 (ss), 3.51 (ff), -1.59 ps (ss at -40 C) | bench pd, each corner |
 | Power at 1.1 GHz, N = 22, with 200 fF on CLKOUT | 22 mW | 19.20 mW (17.66 mW in the ring, its bias and the converter), extracted | bench power, tt (band 52, merged search dco checked node by node against the whole dco) |
-| Lock, settling run (lock_typical, lock_every_corner) | settled | 1 at tt (519 cycles), ss (601) and ff (98), each from about 39 ps, starting at fine 24, extracted ring | bench lock at each corner: behavioural oscillator and divider fitted to this run's transistor ring, with the transistor divider's duty, transistor detector and reference buffer, co-simulated txpll_logic started through its register port (Ki = Kp/64, 44 ppm) |
-| Lock, ten transistor cycles: wrong divider counts and corrections of the wrong sign | 0 and 0 | 0 and 0 at every corner (9 corrections judged at each); the phase went from 57.9 to 15.0 ps (tt), 58.1 to 14.1 ps (ss) and 60.2 to 18.6 ps (ff), presets +13.0, +30.4 and +5.9 ppm off, extracted | bench lock at each corner: whole transistor loop with merged held units (checked node by node against the whole top in tests/test_lock_merge.py), co-simulated txpll_logic with the band lines held at the run's band until the logic puts it out, started in lock from a preset bracketed by two 20-cycle counts in the same deck, 50 steps a ring cycle |
-| Model against the ten cycles (model_agreement) | 20% | 11.04% (tt), 9.56% (ss), 4.71% (ff), extracted | bench lock at each corner, txpll.lock_model's own merged dco block run |
+| Lock, settling run (lock_typical, lock_every_corner) | settled | 1 at tt (538 cycles), ss (601) and ff (80), each from about 39 ps, starting at fine 24, extracted ring | bench lock at each corner: behavioural oscillator and divider fitted to this run's transistor ring, with the transistor divider's duty, transistor detector and reference buffer, co-simulated txpll_logic started through its register port (Ki = Kp/64, 44 ppm) |
+| Lock, ten transistor cycles: wrong divider counts and corrections of the wrong sign | 0 and 0 | 0 and 0 at every corner (9 corrections judged at each); the phase went from 58.4 to 15.8 ps (tt), 58.2 to 18.8 ps (ss) and 60.4 to 18.3 ps (ff), presets +19.5, +24.1 and -8.5 ppm off, extracted | bench lock at each corner: whole transistor loop with merged held units (checked node by node against the whole top in tests/test_lock_merge.py), co-simulated txpll_logic with the band lines held at the run's band until the logic puts it out, started in lock from a preset bracketed by two 20-cycle counts in the same deck, 50 steps a ring cycle |
+| Model against the ten cycles (model_agreement) | 20% | 12.85% (tt), 11.26% (ss), 0.32% (ff), extracted | bench lock at each corner, txpll.lock_model's own merged dco block run at the Kp word that the logic was given |
 | Model pull-in from every start phase (own row pull_in_every_phase) | 0 failures | 0 of 320 starts at tt, ss and ff | bench lock at each corner, txpll.model.pullin at the run's duty (0.499 to 0.500), gain and preset error (model) |
 | Logic outputs unknown after reset, drift write hazards | 0, 0 | 0, 0 | bench logic (Icarus) |
 | Self-checking logic bench (logic_bench) | 0 failures | 0 failures in 21 cases, including a million locked cycles, two calibration failures, eight cases of the Kp adaptation (from a fifth below and a quarter above the calibrated word at each corner's noise, frozen through hand-offs, and off) and three of Kp settled from reset at each corner's noise (1.31 million cycles after lock; 1.56, 1.80 and 1.50 MHz with 0.75, 0.69 and 0.77 dB of peaking at tt, ss and ff, linearised at the plant's own jitter) | bench logic (cocotb and Icarus around a plant fed from the model) |
-| Integrated jitter, 10 kHz to 25 MHz | 15 ps (stretch 12) | 4.40 (tt), 5.38 (ss), 3.65 ps (ff) | bench loop, each corner on the extracted core, Kp adapted (register 0x0D at reset) and Ki = Kp/64; model estimate from simulated sensitivities and device noise |
-| Jitter-transfer bandwidth over bands | 0.6 to 2.5 MHz (plan: 5% inside) | 1.71 to 2.20 (tt), 1.89 to 2.33 (ss), 1.56 to 2.16 MHz (ff); the model's time-domain loop at the target band gives 1.55, 1.65 and 1.39 MHz where the linearisation at the same Kp gives 1.87, 2.14 and 1.71. Every corner sits at least 5% inside the row | bench loop, each corner on the extracted core, Kp adapted, model (linearised at the loop's own jitter, as the specification defines the row) |
-| Peaking, reference spur, drift spare | 1 dB (plan: 0.9), -35 dBc, 10% | 0.71 / 0.67 / 0.75 dB, -93.3 / -91.6 / -95.0 dBc, 87.5 / 87.5 / 93.75% at tt / ss / ff | bench loop, each corner on the extracted core, model |
-| Losses of lock over temperature (drift_hold) | 0 | 0 at tt, ss and ff (longest runs 203, 147 and 219 against the run limit of 512) | bench loop, each corner on the extracted core, model, Kp adapted, on the temperature curve of the xhigh_po card copy |
+| Integrated jitter, 10 kHz to 25 MHz | 15 ps (stretch 12) | 5.51 (tt), 6.08 (ss), 4.53 ps (ff) | bench loop, each corner on the extracted core, Kp adapted (register 0x0D at reset) and Ki = Kp/64; model estimate from simulated sensitivities and device noise |
+| Jitter-transfer bandwidth over bands | 0.6 to 2.5 MHz (plan: 5% inside) | 1.44 to 1.72 (tt), 1.75 to 1.98 (ss), 1.28 to 1.55 MHz (ff); the model's time-domain loop at the target band gives 1.33, 1.58 and 1.32 MHz where the linearisation at the same Kp gives 1.50, 1.90 and 1.48. Every corner sits at least 5% inside the row | bench loop, each corner on the extracted core, Kp adapted, model (linearised at the loop's own jitter, as the specification defines the row) |
+| Peaking, reference spur, drift spare | 1 dB (plan: 0.9), -35 dBc, 10% | 0.79 / 0.70 / 0.85 dB, -93.2 / -91.6 / -95.2 dBc, 87.5 / 87.5 / 93.75% at tt / ss / ff; the time-domain loop at the target band shows 1.17 / 0.94 / 1.14 dB, which the specification's linearised row does not judge (note on the Kp adaptation) | bench loop, each corner on the extracted core, model |
+| Losses of lock over temperature (drift_hold) | 0 | 0 at tt, ss and ff (longest runs 100, 94 and 117 against the run limit of 512) | bench loop, each corner on the extracted core, model, Kp adapted, on the temperature curve of the xhigh_po card copy |
 | Ring frequency TC at the target band, drift rows' curve (own figure) | near zero, the resistor mix's aim | +37.3 (tt), +59.9 (ss), +36.7 ppm/K (ff) on the card copy; -607.1, -634.7 and -560.9 ppm/K on signoff's own header, whose xhigh_po body keeps no TC | bench loop, each corner on the extracted core, target deck at -40, the corner's and 125 C (0.31 of the load in xhigh_po body, 96 um pair) |
 | DCO phase noise at 1 MHz | budget -95 dBc/Hz | -98.3 (tt), -95.4 (ss), -100.4 dBc/Hz (ff) | txpll.noise inside bench loop on the extracted ring, target band, fine 24, drift at mid |
-| Whole sign-off run | 60 minutes and 420 CPU-minutes on 8 cores | 66.2 minutes and 424.7 CPU-minutes with pytest beside it, on the extracted core (pending ci-time); the schematic core's run of 42495ed took 45.9 minutes and 304.4 CPU-minutes; the osc bench at ss ends the run | `.ci/run` on a fresh clone of 8d382dd, no swap |
+| Whole sign-off run | 60 minutes and 420 CPU-minutes on 8 cores | 71.5 minutes and 509.4 CPU-minutes with pytest beside it, on the extracted core (pending ci-time); 463e7db, on the same decks, took 59.0 minutes and 420.8 CPU-minutes the day before, so the machine was slower by about a fifth; the osc bench at ss ends the run | `.ci/run` on a fresh clone of 5db1469, no swap |
 
 The static phase error holds for the loads that the bench puts on the detector's nets, which are those of txpll_analog (10 fF of wire on ref_clk, 8 fF on div_clk and 2 fF on pd_early) and, standing for the logic's inputs until the logic has a gate netlist, the kit's sky130_fd_sc_hd__clkbuf_4 on ref_clk, clkbuf_1 on div_clk and buf_1 on pd_early, each about 2.1 fF of input in the kit's typical Liberty. The balance moves with the edge of div_clk, so a heavier load there shifts it. In nominal runs of the pd bench on the present cells (outside CI, note on the detector offset under the top level's loads), 10 fF more on div_clk moved it by -3.1 ps at tt and -6.5 ps at ss and -40 C, 10 fF more on ref_clk by +1.6 and +3.4 ps, and a clkbuf_16 at the ref_clk root by +0.7 and +1.2 ps. The power row is measured with 200 fF on CLKOUT, a pad and its trace, and a heavier pad adds its own C V^2 f to it.
 
@@ -132,7 +132,7 @@ Two commands do all set-up on a fresh machine (Debian packages, a Python venv un
 | `make lock` | The main job: the lock check at the typical corner (`signoff sim signoff/txpll.toml lock --corner tt`) |
 | `make test` | The tests: pytest over the measurement code, the model and the logic, beside `signoff run` on each configuration in `signoff/` (side by side, each logged to `build/signoff-NAME.log` and printed when it ends), then the pending list |
 
-One target runs each bench at tt: `make unit`, `make osc`, `make div`, `make pd`, `make power`, `make logic`. `make handoff` runs the hand-off bench as CI does (tt with its 20 mismatch samples, then ss and ff). `make loop` runs the loop bench (block measurements, ISF, .noise and the phase-domain model) at tt. Other runs outside CI are `make osc-full` (every band, and the local gains at every quarter end in all three drift states, at tt; `make osc-full OSC_CORNER=ss` at ss; about six CPU-hours a corner), `make crossings` (each block's shortest bench at the crossings of the specification's ranges, configuration `benches/crossings.toml`), and the core's own targets: `make core-flat` writes the oscillator core in the flat form that its extraction will take (nets x1/n as x1_n, devices renumbered, wire estimates as parasitic capacitors), `make core-forms` runs the osc, loop and lock benches at tt on the cell files and on that flat form, `make core-lvs-schematic` writes the core's schematic for LVS without the wire estimates, `make core-gds` draws the core (`layout/osc_core.py`, run with `$PYTHON_EXE`, which has the klayout module) into `build/gds/osc_core.gds`, `make core-png` draws its picture, and `make core-reach` runs the core bench at tt on the drawn core's extraction (`make core-reach CORE_REACH_FLAGS=--schematic` on its LVS schematic). Every bench that holds the core simulates Magic's extraction of the drawn core; `--schematic -D core=cells/osc_core.spice` runs one on the cell files instead. A whole `.ci/run` took 66.2 minutes on eight cores on a fresh clone of 8d382dd with every bench on the extracted core (the schematic core's run of 42495ed took 45.9 minutes), and the osc bench at ss ended it.
+One target runs each bench at tt: `make unit`, `make osc`, `make div`, `make pd`, `make power`, `make logic`. `make handoff` runs the hand-off bench as CI does (tt with its 20 mismatch samples, then ss and ff). `make loop` runs the loop bench (block measurements, ISF, .noise and the phase-domain model) at tt. Other runs outside CI are `make osc-full` (every band, and the local gains at every quarter end in all three drift states, at tt; `make osc-full OSC_CORNER=ss` at ss; about six CPU-hours a corner), `make crossings` (each block's shortest bench at the crossings of the specification's ranges, configuration `benches/crossings.toml`), and the core's own targets: `make core-flat` writes the oscillator core in the flat form that its extraction will take (nets x1/n as x1_n, devices renumbered, wire estimates as parasitic capacitors), `make core-forms` runs the osc, loop and lock benches at tt on the cell files and on that flat form, `make core-lvs-schematic` writes the core's schematic for LVS without the wire estimates, `make core-gds` draws the core (`layout/osc_core.py`, run with `$PYTHON_EXE`, which has the klayout module) into `build/gds/osc_core.gds`, `make core-png` draws its picture, and `make core-reach` runs the core bench at tt on the drawn core's extraction (`make core-reach CORE_REACH_FLAGS=--schematic` on its LVS schematic). Every bench that holds the core simulates Magic's extraction of the drawn core; `--schematic -D core=cells/osc_core.spice` runs one on the cell files instead. A whole `.ci/run` took 71.5 minutes on eight cores on a fresh clone of 5db1469 with every bench on the extracted core (463e7db took 59.0 minutes on a faster day of the same machine, and the schematic core's run of 42495ed 45.9 minutes), and the osc bench at ss ended it.
 
 The machine must already hold ngspice 45, Verilator, Icarus Verilog, `signoff` and the SKY130 PDK under `$PDK_ROOT`. Every package that the specification names is served here.
 
