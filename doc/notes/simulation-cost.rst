@@ -698,3 +698,15 @@ of 25, so a machine a third slower would have stopped it. The bench now sets 60 
 guard is 50 minutes a group, and it starts its groups longest first with the settling split by
 corner. Alone on this machine (``signoff sim signoff/txpll.toml logic``) it then took 14.6
 minutes of wall time and 28.5 CPU-minutes.
+
+Fresh-clone run of 74c8015
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the logic bench's groups in that order, ``.ci/run`` on a fresh clone of 74c8015 exited 0
+after 58.6 minutes and 429.0 CPU-minutes (pytest included), with every figure equal to the
+run of 5db1469. The logic bench ran from minute 21.1 to 36.4 (15.3 minutes), the lock bench at
+ff ended at 56.2 and the osc bench at ss at 58.6. The benches printed 380.9 CPU-minutes
+against 458.0 in the run of 5db1469 (osc 34.0, 39.7 and 27.5 at tt, ss and ff, lock 35.3,
+29.9 and 42.1, loop 23.5, 21.3 and 26.3), so the machine again set most of the difference.
+The 80 detector samples took 31.6 CPU-minutes and the 20 hand-off samples 9.7. The run kept
+at most 18.3 GB in use of the machine's 23 GB, read with ``free`` every 10 seconds.

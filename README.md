@@ -18,7 +18,7 @@ REF ─► ref_buf ─┬──────────────────�
 
 ## Results
 
-Every bench that holds the oscillator core simulates Magic's extraction of the drawn core (`layout/osc_core.py`), so every figure from the osc, hand-off, power, loop and lock benches is extracted; the other blocks are schematic. Every bench runs on a run-time copy of the kit's xhigh_po card that applies the card's own resistor TC to the body, which ngspice drops. Unless a row says otherwise a figure comes from one whole `make test` run on a fresh clone of commit 5db1469 (configurations `signoff/txpll.toml` and `signoff/core.toml`), and names its bench and corner. The full list of rows, met or pending, is printed by `make test`.
+Every bench that holds the oscillator core simulates Magic's extraction of the drawn core (`layout/osc_core.py`), so every figure from the osc, hand-off, power, loop and lock benches is extracted; the other blocks are schematic. Every bench runs on a run-time copy of the kit's xhigh_po card that applies the card's own resistor TC to the body, which ngspice drops. Unless a row says otherwise a figure comes from one whole `make test` run on a fresh clone of commit 74c8015 (configurations `signoff/txpll.toml` and `signoff/core.toml`), and names its bench and corner. The full list of rows, met or pending, is printed by `make test`.
 
 | Row or record | Limit | Result | Run |
 |---|---|---|---|
@@ -44,7 +44,7 @@ Every bench that holds the oscillator core simulates Magic's extraction of the d
 | Losses of lock over temperature (drift_hold) | 0 | 0 at tt, ss and ff (longest runs 100, 94 and 117 against the run limit of 512) | bench loop, each corner on the extracted core, model, Kp adapted, on the temperature curve of the xhigh_po card copy |
 | Ring frequency TC at the target band, drift rows' curve (own figure) | near zero, the resistor mix's aim | +37.3 (tt), +59.9 (ss), +36.7 ppm/K (ff) on the card copy; -607.1, -634.7 and -560.9 ppm/K on signoff's own header, whose xhigh_po body keeps no TC | bench loop, each corner on the extracted core, target deck at -40, the corner's and 125 C (0.31 of the load in xhigh_po body, 96 um pair) |
 | DCO phase noise at 1 MHz | budget -95 dBc/Hz | -98.3 (tt), -95.4 (ss), -100.4 dBc/Hz (ff) | txpll.noise inside bench loop on the extracted ring, target band, fine 24, drift at mid |
-| Whole sign-off run | 60 minutes and 420 CPU-minutes on 8 cores | 71.5 minutes and 509.4 CPU-minutes with pytest beside it, on the extracted core (pending ci-time); 463e7db, on the same decks, took 59.0 minutes and 420.8 CPU-minutes the day before, so the machine was slower by about a fifth; the osc bench at ss ends the run | `.ci/run` on a fresh clone of 5db1469, no swap |
+| Whole sign-off run | 60 minutes and 420 CPU-minutes on 8 cores | 58.6 minutes and 429.0 CPU-minutes with pytest beside it, on the extracted core (pending ci-time); 5db1469, on the same decks but for the logic bench's order, took 71.5 minutes and 509.4 CPU-minutes earlier the same day, when each bench printed about a fifth more; the osc bench at ss ends the run | `.ci/run` on a fresh clone of 74c8015, no swap |
 
 The static phase error holds for the loads that the bench puts on the detector's nets, which are those of txpll_analog (10 fF of wire on ref_clk, 8 fF on div_clk and 2 fF on pd_early) and, standing for the logic's inputs until the logic has a gate netlist, the kit's sky130_fd_sc_hd__clkbuf_4 on ref_clk, clkbuf_1 on div_clk and buf_1 on pd_early, each about 2.1 fF of input in the kit's typical Liberty. The balance moves with the edge of div_clk, so a heavier load there shifts it. In nominal runs of the pd bench on the present cells (outside CI, note on the detector offset under the top level's loads), 10 fF more on div_clk moved it by -3.1 ps at tt and -6.5 ps at ss and -40 C, 10 fF more on ref_clk by +1.6 and +3.4 ps, and a clkbuf_16 at the ref_clk root by +0.7 and +1.2 ps. The power row is measured with 200 fF on CLKOUT, a pad and its trace, and a heavier pad adds its own C V^2 f to it.
 
@@ -132,7 +132,7 @@ Two commands do all set-up on a fresh machine (Debian packages, a Python venv un
 | `make lock` | The main job: the lock check at the typical corner (`signoff sim signoff/txpll.toml lock --corner tt`) |
 | `make test` | The tests: pytest over the measurement code, the model and the logic, beside `signoff run` on each configuration in `signoff/` (side by side, each logged to `build/signoff-NAME.log` and printed when it ends), then the pending list |
 
-One target runs each bench at tt: `make unit`, `make osc`, `make div`, `make pd`, `make power`, `make logic`. `make handoff` runs the hand-off bench as CI does (tt with its 20 mismatch samples, then ss and ff). `make loop` runs the loop bench (block measurements, ISF, .noise and the phase-domain model) at tt. Other runs outside CI are `make osc-full` (every band, and the local gains at every quarter end in all three drift states, at tt; `make osc-full OSC_CORNER=ss` at ss; about six CPU-hours a corner), `make crossings` (each block's shortest bench at the crossings of the specification's ranges, configuration `benches/crossings.toml`), and the core's own targets: `make core-flat` writes the oscillator core in the flat form that its extraction will take (nets x1/n as x1_n, devices renumbered, wire estimates as parasitic capacitors), `make core-forms` runs the osc, loop and lock benches at tt on the cell files and on that flat form, `make core-lvs-schematic` writes the core's schematic for LVS without the wire estimates, `make core-gds` draws the core (`layout/osc_core.py`, run with `$PYTHON_EXE`, which has the klayout module) into `build/gds/osc_core.gds`, `make core-png` draws its picture, and `make core-reach` runs the core bench at tt on the drawn core's extraction (`make core-reach CORE_REACH_FLAGS=--schematic` on its LVS schematic). Every bench that holds the core simulates Magic's extraction of the drawn core; `--schematic -D core=cells/osc_core.spice` runs one on the cell files instead. A whole `.ci/run` took 71.5 minutes on eight cores on a fresh clone of 5db1469 with every bench on the extracted core (463e7db took 59.0 minutes on a faster day of the same machine, and the schematic core's run of 42495ed 45.9 minutes), and the osc bench at ss ended it.
+One target runs each bench at tt: `make unit`, `make osc`, `make div`, `make pd`, `make power`, `make logic`. `make handoff` runs the hand-off bench as CI does (tt with its 20 mismatch samples, then ss and ff). `make loop` runs the loop bench (block measurements, ISF, .noise and the phase-domain model) at tt. Other runs outside CI are `make osc-full` (every band, and the local gains at every quarter end in all three drift states, at tt; `make osc-full OSC_CORNER=ss` at ss; about six CPU-hours a corner), `make crossings` (each block's shortest bench at the crossings of the specification's ranges, configuration `benches/crossings.toml`), and the core's own targets: `make core-flat` writes the oscillator core in the flat form that its extraction will take (nets x1/n as x1_n, devices renumbered, wire estimates as parasitic capacitors), `make core-forms` runs the osc, loop and lock benches at tt on the cell files and on that flat form, `make core-lvs-schematic` writes the core's schematic for LVS without the wire estimates, `make core-gds` draws the core (`layout/osc_core.py`, run with `$PYTHON_EXE`, which has the klayout module) into `build/gds/osc_core.gds`, `make core-png` draws its picture, and `make core-reach` runs the core bench at tt on the drawn core's extraction (`make core-reach CORE_REACH_FLAGS=--schematic` on its LVS schematic). Every bench that holds the core simulates Magic's extraction of the drawn core; `--schematic -D core=cells/osc_core.spice` runs one on the cell files instead. A whole `.ci/run` took 58.6 minutes on eight cores on a fresh clone of 74c8015 with every bench on the extracted core (5db1469 took 71.5 minutes earlier the same day on a slower spell of the same machine, and the schematic core's run of 42495ed 45.9 minutes), and the osc bench at ss ended it.
 
 The machine must already hold ngspice 45, Verilator, Icarus Verilog, `signoff` and the SKY130 PDK under `$PDK_ROOT`. Every package that the specification names is served here.
 
