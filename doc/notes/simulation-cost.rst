@@ -658,8 +658,8 @@ Fresh-clone run of 5db1469
 The run after the detector's top-level loads, the Kp adaptation on the lag-2 ratio and the
 replay on the written Kp word. ``.ci/run`` on a fresh clone, as for 8d382dd, exited 0 after
 71.5 minutes and 509.4 CPU-minutes (pytest included). Every bench printed about a fifth more
-CPU-minutes than in the run of 463e7db on the same decks the day before (59.0 minutes and
-420.8 CPU-minutes; osc 42.1 against 35.0 at tt), so the machine was slower that day.
+CPU-minutes than in the earlier run of 463e7db on the same decks (59.0 minutes and 420.8
+CPU-minutes; osc 42.1 against 35.0 at tt), so the machine was slower during it.
 
 =========  =====  ======  =====  ===========
 Bench      Corner Start   End    CPU-minutes
@@ -694,7 +694,7 @@ settling from reset 16.9 of them in one group.
 
 That run took the logic bench 21.3 minutes of wall time, against signoff's time-out of 30
 minutes for a bench that sets none, and its settling group 16.9 against the bench's own guard
-of 25, so a machine a third slower would have stopped it. The bench now sets 60 minutes, its
+of 25, so a machine about 1.4 times slower would have stopped it. The bench now sets 60 minutes, its
 guard is 50 minutes a group, and it starts its groups longest first with the settling split by
 corner. Alone on this machine (``signoff sim signoff/txpll.toml logic``) it then took 14.6
 minutes of wall time and 28.5 CPU-minutes.
