@@ -674,6 +674,10 @@ class Array:
         # n-taps at the row ends need the well 0.18 around them
         pen.box("nwell", -0.3, uy + Y_NWELL, self.width + 0.3, uy + Y_NTAP + 0.59)
 
+        # and their implants 0.125 beyond them (nsd.5a, psd.5a)
+        pen.box("psdm", -0.125, uy + Y_PTAP - 0.125, self.width + 0.125, uy + Y_PTAP + 0.535)
+        pen.box("nsdm", -0.125, uy + Y_NTAP - 0.125, self.width + 0.125, uy + Y_NTAP + 0.535)
+
         # rails: vss to the guard ring, vdd to its join column inside the ring
         pen.box("met1", -1.4, uy + Y_VSS_RAIL - 0.145, self.width + 1.4, uy + Y_VSS_RAIL + 0.145)
         pen.box("met1", -0.71, uy + Y_VDD_RAIL - 0.225, self.width, uy + Y_VDD_RAIL + 0.225)

@@ -30,7 +30,8 @@ and the three stages side by side (xs1, xs2, xs3 from the left). It is 145.5 by 
   three-input gates) above them in an nfet row and a pfet row with their own taps. Every
   unit is the same cell. Only its straps differ: rows 0 and 1 (units on at the preset codes)
   tie engage to vdd and hold to the therm_b lines, rows 2 and 3 tie engage to the therm
-  lines and hold to vss.
+  lines and hold to vss. The unit's tap strips run its whole width, so they join into one
+  strip a row, and the array draws their implants 0.125 µm past both row ends.
 - **Ring wiring.** Column c of the array loads stage c mod 3, so each column's outp and outn
   rise on met2 straight to the ring bus, one met3 track a ring net. Every ring net has the
   same wire: four columns, one bus track and two stage stubs. A first version ran six met3
@@ -47,10 +48,16 @@ Checks and cost
 Magic's full DRC, the LVS match in netgen and the extraction (capacitance only), then the
 core bench at tt, ss and ff on the extraction.
 
+Neither DRC deck checks that nsdm and psdm cover diffusion and tap by 0.125 µm (nsd.5a and
+psd.5a, with no enclosure at a butting edge). Magic reads the implants only to tell the
+diffusion's type, and the KLayout runset has no such rule. ``layout/implants.py`` checks it on the GDS, and
+``tests/test_layout.py`` runs it on a freshly drawn core and on small cases of known answer.
+
 =====================  ============================================================
 Check                  Result on the drawn core
 =====================  ============================================================
 DRC                    no violation in either deck, 5.5 s
+Implant enclosure      no violation (nsd.5a, psd.5a), 0.2 s
 LVS                    1365 devices and 63 ports match (1830 fingers extracted), 4.3 s
 Extraction             1668 fF of wiring in all, 1651 fF once the ring wiring was narrowed, 5.4 s
 Whole configuration    44.5 s wall and 2.2 CPU-minutes, the three core runs included

@@ -23,7 +23,7 @@ Every bench that holds the oscillator core simulates Magic's extraction of the d
 | Row or record | Limit | Result | Run |
 |---|---|---|---|
 | Band reach, drift at mid | 0.8 GHz or below, 1.1 GHz or above | 0.588 to 1.431 GHz (tt), 0.515 to 1.222 GHz (ss), 0.702 to 1.718 GHz (ff), extracted | bench osc, each corner, the channel of every on band device simulated, merged dco checked against the whole dco (within 3.6 ppm) |
-| Drawn core's reach (core_reach_high, configuration `signoff/core.toml`) | 1.1 GHz or above at band 0, fine 0, drift mid | 1.431 (tt), 1.222 (ss), 1.718 GHz (ff) extracted; 1.563, 1.323 and 1.922 GHz on the core's LVS schematic | bench core at each corner, merged deck checked node by node against the extraction (a whole extracted deck at tt agreed within 3.5 ppm); the schematic figures from `signoff sim --schematic` outside this run. The same configuration passes DRC in both of the kit's decks, LVS (1365 devices, 63 ports) and the layout fault, and ends SIGNOFF PASS |
+| Drawn core's reach (core_reach_high, configuration `signoff/core.toml`) | 1.1 GHz or above at band 0, fine 0, drift mid | 1.431 (tt), 1.222 (ss), 1.718 GHz (ff) extracted; 1.563, 1.323 and 1.922 GHz on the core's LVS schematic | bench core at each corner, merged deck checked node by node against the extraction (a whole extracted deck at tt agreed within 3.5 ppm); the schematic figures from `signoff sim --schematic` outside this run. The same configuration passes DRC in both of the kit's decks, LVS (1365 devices, 63 ports) and the layout fault, and ends SIGNOFF PASS. The implant enclosure of diffusion and tap (nsd.5a, psd.5a), which neither deck checks, shows no violation in tests/test_layout.py |
 | Fine gain, lowest and highest local gain | 250 to 500 ppm a unit | 255.7 to 401.5 (tt), 249.7 to 395.2 (ss, under the row, pending), 254.9 to 402.1 (ff), extracted; 267.8 to 435.7, 263.5 to 418.0 and 268.0 to 435.2 on the schematic in the run of 42495ed | bench osc, one unit step at fine 0, 12, 24, 36 and 48 over 20 ring cycles, at the screened quarter ends at drift mid and 13 cells off mid |
 | Smallest band overlap | 0.25 band steps | 2.19 (tt), 2.21 (ss), 2.18 (ff), extracted | bench osc, each corner |
 | Hand-off residual (handoff_residual, and own rows handoff_random and handoff_frequency) | 1 fine unit at 3 sigma (own rows 0.5 unit each) | random part -0.0082 to +0.0087 units at 3 sigma (mean 0.0002, sigma 0.0028, 20 samples at tt); worst trade +0.097 (tt), +0.096 (ss), +0.097 units (ff) without mismatch, extracted | bench handoff: frequency form on nominal merged decks at each corner, checked node by node against the whole dco; capacitance form alone in each mismatch sample |
@@ -140,7 +140,7 @@ The machine must already hold ngspice 45, Verilator, Icarus Verilog, `signoff` a
 
 | Folder | Contents |
 |---|---|
-| `layout/` | The klayout.db script that draws the oscillator core, and the script that draws a layout's picture |
+| `layout/` | The klayout.db script that draws the oscillator core, the implant enclosure check, and the script that draws a layout's picture |
 | `cells/` | One hand-written SPICE subcircuit a block, with the wire estimates of the core's cells in their own wiring subcircuits, the oscillator core `osc_core` (the part that is drawn), and the levels `dco`, `mmd` and `txpll_analog` |
 | `rtl/` | Synthesisable SystemVerilog of the logic, one module a file, and the co-simulation wrapper |
 | `benches/` | One bench script a row group with its ngspice deck templates, the cocotb logic bench, and the configurations for runs outside CI |
