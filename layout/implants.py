@@ -4,14 +4,15 @@ import sys
 
 import klayout.db as db
 
-DIFF, TAP = (65, 20), (65, 44)
-IMPLANTS = {"nsd.5a": (93, 44), "psd.5a": (94, 20)}
+from osc_core import LAYERS
+
+RULES = {"nsd.5a": "nsdm", "psd.5a": "psdm"}
 ENCLOSURE = 0.125
 SHOWN = 3
 
 
-def region(layout, cell, layer):
-    index = layout.find_layer(*layer)
+def region(layout, cell, name):
+    index = layout.find_layer(*LAYERS[name])
     if index is None:
         return db.Region()
     return db.Region(cell.begin_shapes_rec(index)).merged()
@@ -20,24 +21,15 @@ def region(layout, cell, layer):
 def violations(layout, cell):
     """Edges of diffusion and tap that their own implant covers by less than the enclosure.
     An edge shared with diffusion or tap under the other implant is a butting edge and needs none."""
-    difftap = region(layout, cell, DIFF) + region(layout, cell, TAP)
-    difftap.merge()
-    implants = {rule: region(layout, cell, layer) for rule, layer in IMPLANTS.items()}
+    difftap = (region(layout, cell, "diff") + region(layout, cell, "tap")).merged()
+    implants = {rule: region(layout, cell, name) for rule, name in RULES.items()}
     reach = round(ENCLOSURE / layout.dbu)
 
     found = {}
     for rule, implant in implants.items():
-        other = db.Region()
-        for name, shapes in implants.items():
-            if name != rule:
-                other += shapes
-        own = difftap & implant
-        butting = (difftap & other).edges()
-        edges = own.edges() - butting
-        short = edges.extended_out(reach) - implant
-
-        # the pieces can lie off their edge, and an edge near a piece need not be short
-        found[rule] = [edge for edge in edges.interacting(short.sized(reach)).each()
+        other = sum((shapes for name, shapes in implants.items() if name != rule), db.Region())
+        edges = (difftap & implant).edges() - (difftap & other).edges()
+        found[rule] = [edge for edge in edges.each()
                        if not (db.Edges([edge]).extended_out(reach) - implant).is_empty()]
     return found
 

@@ -50,8 +50,9 @@ core bench at tt, ss and ff on the extraction.
 
 Neither DRC deck checks that nsdm and psdm cover diffusion and tap by 0.125 µm (nsd.5a and
 psd.5a, with no enclosure at a butting edge). Magic reads the implants only to tell the
-diffusion's type, and the KLayout runset has no such rule. ``layout/implants.py`` checks it on the GDS, and
-``tests/test_layout.py`` runs it on a freshly drawn core and on small cases of known answer.
+diffusion's type, and the KLayout runset has no such rule. ``layout/implants.py`` checks it
+on the GDS, and ``tests/test_layout.py`` runs it on a freshly drawn core and on small cases
+of known answer.
 
 =====================  ============================================================
 Check                  Result on the drawn core
